@@ -1,0 +1,223 @@
+Flow
+====
+
+Every cell is characterised on the netlist that ``signoff`` extracts from its layout, and ``signoff`` simulates that same file. ngspice measures the cell in a small set of testbenches, a logical-effort model is fitted to the results, and the model is written as NLDM Liberty. Each stage is a subcommand of ``python -m nuance`` and a target of the Makefile.
+
+.. list-table:: Stages
+   :header-rows: 1
+
+   * - Stage
+     - Command
+     - Writes
+   * - netlists
+     - ``python -m nuance netlists --view extracted``
+     - ``build/netlists/extracted/CORNER/CELL.sp``
+   * - characterise
+     - ``python -m nuance characterise --view extracted --corner CORNER --cell CELL``
+     - ``models/extracted/CORNER/CELL.json``
+   * - liberty
+     - ``python -m nuance liberty --view extracted --corner CORNER``
+     - ``lib/extracted/CORNER/CELL.lib``
+   * - merge
+     - ``python -m nuance merge --view extracted --corner CORNER``
+     - ``build/lib/extracted/CORNER/nuance_CORNER.lib``
+
+The model files and the Liberty fragments are committed. The liberty and merge stages run no simulation, and the library can therefore be built from committed files without ngspice.
+
+Netlists
+--------
+
+``signoff extract`` extracts the built cells and sky130_fd_sc_hd__inv_1, which the testbenches use as a reference stage. Each corner takes the extraction given in ``nuance/corners.py`` and gets its own folder, ``build/netlists/extracted/CORNER``. ``signoff/extracted.toml`` names the same files with ``netlist = "build/netlists/$view/{corner}/{cell}.sp"``, so the arcs check of ``signoff`` simulates exactly the characterised netlist.
+
+.. list-table:: Extraction by corner
+   :header-rows: 1
+
+   * - Corner
+     - Parasitics
+     - Kit median of dfxtp_1, R and C
+     - Kit median of dfxtp_1, C only
+   * - ss_n40C_1v60
+     - R and C
+     - 9.05 %
+     - 7.02 %
+   * - tt_025C_1v80
+     - C only
+     - 14.21 %
+     - 5.46 %
+   * - ss_125C_1v60
+     - R and C
+     - not compared
+     - not compared
+
+The medians are those of ``signoff run --only reference,arcs`` on libraries of dfxtp_1 alone, characterised once on each extraction (the R and C column with ``signoff/extracted.toml``, the C-only column with a copy of it set to ``parasitics = "c"``). The plan chose R and C from a probe of six cells, in which C only gave 11.1 % at ss_n40C_1v60. At tt_025C_1v80 only the C-only netlist meets the 10 % bound, so the kit's tt and ss tables do not come from one netlist view. The difference is kept visible here and in the report of each cell. Devices come from the combined ngspice model library of the PDK.
+
+Testbenches
+-----------
+
+Each cell is described in ``cells/CELL.toml``, which gives its pins, its Liberty function and, for each arc, the input vectors that produce the measured output edges. The deck templates are in ``decks/``. ngspice runs in batch mode with one thread, and ``JOBS`` runs go in parallel.
+
+.. list-table:: Testbenches
+   :header-rows: 1
+
+   * - Testbench
+     - Stimulus
+     - Result
+   * - capacitance
+     - a 0.0794 ns ramp on one input pin
+     - pin capacitance (charge over VDD) for rise and fall
+   * - tau
+     - inv_1 driving inv_1 at effort h, behind an inv_1 shaping stage
+     - tau
+   * - effort
+     - the related pin driven by two inv_1 stages at effort h, the output loaded with h times the pin capacitance
+     - g and p of each output edge
+   * - grid
+     - an ideal ramp on the related pin and a capacitor on the output, at each point of the kit's index grid
+     - delay and slew tables
+
+The tau and effort testbenches run at h = 1, 2, 4, 6 and 8. Delays and slews are measured at the thresholds of the kit's Liberty header. An output edge must start within 10 % of one rail and end within 10 % of the other, otherwise the run fails.
+
+The step limit of each transient follows its fastest edge. It is a quarter of the input ramp or a twentieth of the output swing expected at that load (20 ps plus 5 ns/pF, over 0.6), whichever is shorter, and lies between 1 ps and 50 ps. A limit set by the input ramp alone left the small-load output slews of dfxtp_1 off by up to 50 % at slow clock edges, and fall slews at 0.5 fF moved 2.3 % between a 10 ps and a 2.5 ps limit. ``tests/test_step_limit.py`` runs one point of every testbench again at half the limit and requires each delay, slew and charge to move by less than 0.5 %.
+
+Cache
+-----
+
+The results of each deck are stored in ``build/cache`` under a SHA-256 key computed over:
+
+- the deck text,
+- the path and content of each file that the deck includes, netlists and device models among them,
+- the corner name,
+- the version line of ngspice.
+
+A change to any of these misses the cache. Each characterisation writes a record to ``build/records`` with the number of decks, the cache hits, the core-seconds and the wall time.
+
+Delay model
+-----------
+
+The electrical effort of an arc is the load divided by the capacitance of its related pin. The tau testbench gives tau as the mean of the rise and fall slopes of delay against h, and the effort testbench gives g and p of each output edge:
+
+.. math::
+
+   d = \tau (g h + p)
+
+This line is stored in the model file but does not produce the tables, because it cannot follow the delay over the 500:1 load range of the index grid. Each row of each delay and slew table, at one input slew s, is fitted instead with a row model:
+
+.. math::
+
+   d = \tau (p_s + g_s h + c_s \sqrt{h})
+
+The fit is a least-squares fit on relative error and needs at least three loads. The Liberty tables hold the values of the row models. The ``max_capacitance`` of an output is the last index load of its arcs.
+
+Fit bound
+---------
+
+A point passes when the row model lies within 5 % of the ngspice value or within 2 ps of it, whichever is larger. This is the bound of the arcs check of ``signoff``. An arc with any point outside the bound is moved to ``left_out`` in the model file with the reason, is not written to Liberty, and must be listed in ``signoff/pending`` as ``nuance:arc:CELL/CORNER/CLK-Q`` (related pin, then output pin).
+
+``python -m nuance check fits`` recomputes the table entries from the stored rows, applies the bound to all points, and fails when a left-out arc is not listed. A missing or unreadable model file also fails the check.
+
+Liberty
+-------
+
+A fragment holds the ``cell`` group of one model file. The merge places the header of the kit's Liberty for the corner's kit table, with the operating conditions of the corner, ahead of all fragments of the view and corner. Units are those of the kit (ns, pF and V), and a kit header with other units is refused.
+
+``python -m nuance report`` summarises the model files and run records in ``reports/``.
+
+Corners
+-------
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Kit table
+     - Parasitics
+   * - ss_n40C_1v60
+     - ss
+     - 1.60 V
+     - -40 °C
+     - ss_n40C_1v60
+     - R and C
+   * - ss_125C_1v60
+     - ss
+     - 1.60 V
+     - 125 °C
+     - ss_100C_1v60
+     - R and C
+   * - tt_025C_1v80
+     - tt
+     - 1.80 V
+     - 25 °C
+     - tt_025C_1v80
+     - C only
+
+The three corners are those of the locked limits. The kit ships no Liberty at 125 °C, so ss_125C_1v60 takes its header and index grids from the 100 °C table, and the reference check of ``signoff`` does not compare it. The tt index grid of the kit ends at a 1.5 ns slew, where the ss grids end at 5 ns.
+
+Sign-off
+--------
+
+``signoff/extracted.toml`` includes the locked limits in ``signoff/flops.limits.toml`` and is run with ``make signoff``. Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that all failures are listed in ``signoff/pending``, one row per line as ``KEY  reason``.
+
+.. list-table:: Pending rows
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+   * - ``extracted:liberty:CELL/CORNER/present``
+     - a cell left out of the library at one corner
+   * - ``nuance:arc:CELL/CORNER/CLK-Q``
+     - an arc left out by the fit bound
+   * - ``nuance:checks:NAME``
+     - a project check that is not built yet
+   * - other ``nuance:`` keys
+     - parts of the kit, faults and rules that are not built yet
+
+The configuration sets no ``wider`` bound. An arc that misses the bound is left out and listed instead of being written with a looser one. CI fails when the pending list names an accuracy check, because such a row would let a missed delay, slew or median pass. The accuracy checks are ``reference`` and ``arcs`` of ``signoff`` and the project rows ``nuance:unseen``, ``nuance:paths`` and ``nuance:kit-median``. Rows that end in ``/present`` are exempt because the part they name is not in the library.
+
+Continuous integration
+----------------------
+
+CI runs ``.ci/run`` in a fresh clone with ``CI=true`` and an empty home directory. It prints the wall time of each step and the total.
+
+.. list-table:: CI steps
+   :header-rows: 1
+
+   * - Step
+     - Command
+     - Fails when
+   * - setup
+     - ``apt-get install make patch``, ``make install``
+     - a package cannot be installed
+   * - netlists
+     - ``make netlists``
+     - an extraction fails
+   * - test
+     - ``make test``
+     - a test fails or pytest collects none
+   * - sample
+     - ``make sample``
+     - dfxtp_1 cannot be characterised afresh at the three corners from an empty cache
+   * - merge
+     - ``make merge``
+     - the committed fragments in ``lib/`` do not merge
+   * - signoff
+     - ``signoff run signoff/extracted.toml``
+     - the last line is neither ``SIGNOFF PASS`` nor ``SIGNOFF OPEN``
+   * - check
+     - ``make check`` on ``models/`` and on ``build/sample/models``
+     - a point misses the fit bound or a left-out arc is not listed
+   * - pending
+     - ``python -m nuance check pending``
+     - a row names an accuracy check
+
+Constraints
+-----------
+
+Setup, hold, recovery, removal and pulse width are not characterised yet. The search will keep to these rules:
+
+- A bisection probe in which the output makes no edge is an outcome of the probe, not an error.
+- Each mode is judged by a separate criterion.
+- Each constraint table is one deck.
+- Removal is searched with RESET_B rising near or after the CLK edge. The probe passes when Q stays low, without a glitch, until the next CLK edge. The recovery criterion must not be used for removal.

@@ -1,0 +1,369 @@
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit
+from .spice import Deck
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "decks"
+CELLS = ROOT / "cells"
+
+SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+
+FAST_NS = 0.05
+STEP_NS = 1.0
+# settle time after a measured ramp: 1 ns plus 45 ns/pF of load, enough for a
+# full output swing of dfxtp_1 into 346 fF at 125 C
+SETTLE_NS = 1.0
+SETTLE_NS_PER_PF = 45.0
+# ideal source edge feeding the shaping stage of the effort and tau benches
+SOURCE_RAMP_NS = 0.02
+
+
+class BenchError(ValueError):
+    pass
+
+
+def load_cell(name, cells=CELLS):
+    path = Path(cells) / f"{name}.toml"
+    if not path.is_file():
+        raise BenchError(f"{path}: no cell description")
+    with open(path, "rb") as handle:
+        cell = tomllib.load(handle)
+    if cell.get("cell") != name:
+        raise BenchError(f"{path}: describes {cell.get('cell')}, not {name}")
+    return cell
+
+
+def models_path():
+    return kit.pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def inputs_of(cell):
+    return [pin["name"] for pin in cell["pin"] if pin["direction"] == "input"]
+
+
+@dataclass
+class Step:
+    changes: dict
+    measured: bool = False
+    target: tuple = None
+
+
+def parse_vectors(vectors, inputs):
+    steps = []
+    for number, text in enumerate(vectors):
+        step = Step({})
+        for token in text.split():
+            if token == "@":
+                step.measured = True
+                continue
+            measured = token.startswith("@")
+            name, _, level = token.lstrip("@").partition("=")
+            if level not in ("0", "1"):
+                raise BenchError(f"vector {number} '{text}': level of {name} must be 0 or 1")
+            if measured:
+                step.measured = True
+                step.target = (name, int(level))
+            else:
+                if name not in inputs:
+                    raise BenchError(f"vector {number} '{text}': {name} is not an input")
+                step.changes[name] = int(level)
+        steps.append(step)
+    if not steps or set(steps[0].changes) != set(inputs):
+        raise BenchError(f"first vector must set every input ({', '.join(inputs)})")
+    if steps[0].measured:
+        raise BenchError("the first vector only sets levels")
+    levels = dict(steps[0].changes)
+    for number, step in enumerate(steps[1:], 1):
+        moved = [name for name, level in step.changes.items() if levels[name] != level]
+        if step.measured and len(moved) != 1:
+            raise BenchError(f"measured vector {number} must move exactly one input, moves {moved}")
+        levels.update(step.changes)
+    return steps
+
+
+@dataclass
+class Time:
+    ns: float = 0.0
+    ramps: int = 0
+    settles: int = 0
+
+    def __add__(self, other):
+        return Time(self.ns + other.ns, self.ramps + other.ramps, self.settles + other.settles)
+
+    def expression(self):
+        return "{%.6g + %d*ramp + %d*settle}" % (self.ns * 1e-9, self.ramps, self.settles)
+
+    def value(self, ramp, settle):
+        return self.ns * 1e-9 + self.ramps * ramp + self.settles * settle
+
+
+@dataclass
+class Edge:
+    pin: str
+    rising: bool
+    start: Time
+    end: Time
+    target: tuple = None
+
+
+@dataclass
+class Timeline:
+    waves: dict
+    measured: list
+    stop: Time
+
+
+def timeline(steps):
+    levels = dict(steps[0].changes)
+    waves = {name: [(Time(), level)] for name, level in levels.items()}
+    measured = []
+    now = Time(STEP_NS, 0, 1) if len(steps) > 1 and steps[1].measured else Time(STEP_NS)
+    for number, step in enumerate(steps[1:], 1):
+        following = steps[number + 1] if number + 1 < len(steps) else None
+        duration = Time(0, 1, 0) if step.measured else Time(FAST_NS)
+        for name, level in step.changes.items():
+            if levels[name] == level:
+                continue
+            waves[name].append((now, levels[name]))
+            waves[name].append((now + duration, level))
+            if step.measured:
+                measured.append(Edge(name, level == 1, now, None, step.target))
+            levels[name] = level
+        if step.measured:
+            end = now + duration + Time(0, 0, 1)
+            measured[-1].end = end
+            now = end + Time(0.2)
+        elif following is not None and following.measured:
+            now = now + Time(STEP_NS, 0, 1)
+        else:
+            now = now + Time(STEP_NS)
+    return Timeline(waves, measured, now)
+
+
+def pwl(node, wave):
+    points = " ".join(f"{time.expression()} {'{vdd}' if level else '0'}" for time, level in wave)
+    return f"v{node} {node} 0 pwl({points})"
+
+
+# The limit follows the fastest edge of a point: a quarter of the input ramp, or a
+# twentieth of the output's own swing, which at the smallest loads is the shorter.
+# A coarser limit left the small-load output slews of dfxtp_1 up to 50% off.
+EDGE_NS = 0.02
+EDGE_NS_PER_PF = 5.0
+
+
+def step_limit(ramp, load_pf):
+    swing = (EDGE_NS + EDGE_NS_PER_PF * load_pf) * 1e-9 / 0.6
+    return min(50e-12, max(1e-12, min(ramp / 4, swing / 20)))
+
+
+def settle_for(cload_pf):
+    return (SETTLE_NS + SETTLE_NS_PER_PF * cload_pf) * 1e-9
+
+
+def render(template, values):
+    text = (DECKS / template).read_text()
+    for key, value in values.items():
+        text = text.replace("{{%s}}" % key, str(value))
+    if "{{" in text:
+        start = text.index("{{")
+        raise BenchError(f"{template}: unfilled field {text[start:text.index('}}', start) + 2]}")
+    return text
+
+
+@dataclass
+class Thresholds:
+    input_rise: float
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    lower_rise: float
+    upper_rise: float
+    lower_fall: float
+    upper_fall: float
+
+    @classmethod
+    def from_header(cls, header):
+        value = lambda name: header.number(name) / 100.0
+        return cls(value("input_threshold_pct_rise"), value("input_threshold_pct_fall"),
+                   value("output_threshold_pct_rise"), value("output_threshold_pct_fall"),
+                   value("slew_lower_threshold_pct_rise"), value("slew_upper_threshold_pct_rise"),
+                   value("slew_lower_threshold_pct_fall"), value("slew_upper_threshold_pct_fall"))
+
+
+def delay_measures(point, index, edge, input_node, output_node, rising_out, times, vdd, thresholds):
+    start, end = times
+    direction_in = "rise" if edge.rising else "fall"
+    direction_out = "rise" if rising_out else "fall"
+    level_in = (thresholds.input_rise if edge.rising else thresholds.input_fall) * vdd
+    level_out = (thresholds.output_rise if rising_out else thresholds.output_fall) * vdd
+    if rising_out:
+        first, second = thresholds.lower_rise * vdd, thresholds.upper_rise * vdd
+    else:
+        first, second = thresholds.upper_fall * vdd, thresholds.lower_fall * vdd
+    tag = f"{index}"
+    lines = [
+        f"meas tran d{tag} trig v({input_node}) val={level_in:.6g} {direction_in}=1 td={start:.6g} "
+        f"targ v({output_node}) val={level_out:.6g} {direction_out}=1 td={start:.6g}",
+        f"meas tran s{tag} trig v({output_node}) val={first:.6g} {direction_out}=1 td={start:.6g} "
+        f"targ v({output_node}) val={second:.6g} {direction_out}=1 td={start:.6g}",
+        f"meas tran b{tag} find v({output_node}) at={start:.6g}",
+        f"meas tran a{tag} find v({output_node}) at={end:.6g}",
+    ]
+    names = [f"d{tag}", f"s{tag}", f"b{tag}", f"a{tag}"]
+    lines += [f'echo "nw {point} {name} = $&{name}"' for name in names]
+    return lines, names
+
+
+@dataclass
+class Sweep:
+    decks: list = field(default_factory=list)
+    expected: dict = field(default_factory=dict)
+    points: dict = field(default_factory=dict)
+
+
+def _header_values(corner, netlists, cell_names, title):
+    names = list(dict.fromkeys(cell_names))
+    includes = "\n".join(f'.include "{(Path(netlists) / f"{name}.sp").resolve()}"' for name in names)
+    return {"title": title, "models": models_path(), "process": corner.process, "includes": includes,
+            "temp": corner.temp, "vdd": corner.vdd}
+
+
+def _instance(cell, name="xdut", overrides=None):
+    overrides = overrides or {}
+    nodes = [overrides.get(port, SUPPLY_NODES.get(port, port.lower())) for port in cell["ports"]]
+    return f"{name} {' '.join(nodes)} {cell['cell']}"
+
+
+def _sweep_block(point, params, ramp, stop, load_pf, scale=1.0):
+    lines = [f"alterparam {key}={value:.6g}" for key, value in params.items()]
+    lines += ["reset", f"tran 1p {stop:.6g} 0 {scale * step_limit(ramp, load_pf):.6g}"]
+    return lines
+
+
+def _split(points, decks):
+    return [points[number::decks] for number in range(decks) if points[number::decks]]
+
+
+def grid_sweep(cell, arc, corner, header, netlists, slews, loads, decks=3, name=None, scale=1.0):
+    """Ideal ramp on the related pin, a capacitor on the output, every index point."""
+    thresholds = Thresholds.from_header(header)
+    steps = parse_vectors(arc["vectors"], inputs_of(cell))
+    line = timeline(steps)
+    if not line.measured or any(edge.pin != arc["related_pin"] for edge in line.measured):
+        raise BenchError(f"{cell['cell']}: measured edges of {arc['related_pin']} to {arc['pin']} must all move "
+                         f"{arc['related_pin']}")
+    output = arc["pin"].lower()
+    name = name or f"grid_{cell['cell']}_{arc['related_pin']}_{arc['pin']}_{corner.name}"
+    sweep = Sweep()
+    points = [(i, j) for i in range(len(slews)) for j in range(len(loads))]
+    for number, chunk in enumerate(_split(points, decks)):
+        deck_name = f"{name}_{number}"
+        control = []
+        expected = {}
+        for i, j in chunk:
+            ramp = slews[i] * 1e-9 / (thresholds.upper_rise - thresholds.lower_rise)
+            settle = settle_for(loads[j])
+            point = f"p{i}_{j}"
+            control += _sweep_block(point, {"ramp": ramp, "settle": settle, "cload": loads[j] * 1e-12}, ramp,
+                                    line.stop.value(ramp, settle), loads[j], scale)
+            names = []
+            for index, edge in enumerate(line.measured):
+                rising_out = edge.target[1] == 1
+                times = (edge.start.value(ramp, settle), edge.end.value(ramp, settle))
+                lines, measured = delay_measures(point, index, edge, edge.pin.lower(), output, rising_out, times,
+                                                 corner.vdd, thresholds)
+                control += lines
+                names += measured
+            expected[point] = names
+            sweep.points[point] = {"slew": slews[i], "load": loads[j], "i": i, "j": j, "deck": deck_name}
+        sources = "\n".join(pwl(pin.lower(), wave) for pin, wave in line.waves.items())
+        text = render("grid.sp", {**_header_values(corner, netlists, [cell["cell"]], deck_name),
+                                  "sources": sources, "instance": _instance(cell), "output": output,
+                                  "control": "\n".join(control)})
+        sweep.decks.append(Deck(deck_name, text, corner.name, chunk))
+        sweep.expected[deck_name] = expected
+    return sweep, line
+
+
+def effort_sweep(cell, arc, corner, header, netlists, inverter, c_inverter_pf, c_pin_pf, efforts, name,
+                 scale=1.0):
+    """Related pin driven by two inv_1 stages at effort h, output loaded with h * C_pin."""
+    thresholds = Thresholds.from_header(header)
+    steps = parse_vectors(arc["vectors"], inputs_of(cell))
+    line = timeline(steps)
+    related = arc["related_pin"]
+    output = arc["pin"].lower()
+    node = related.lower()
+    waves = dict(line.waves)
+    wave = waves.pop(related)
+    sources = [pwl(pin.lower(), item) for pin, item in waves.items()]
+    sources.append(pwl(f"{node}_src", wave))
+    chain = [
+        _instance(inverter, "xshape", {"A": f"{node}_src", "Y": f"{node}_b"}),
+        _instance(inverter, "xdrive", {"A": f"{node}_b", "Y": node}),
+        f"cside1 {node}_b 0 {{cside1}}",
+        f"cside2 {node} 0 {{cside2}}",
+    ]
+    control = []
+    expected = {}
+    points = {}
+    ramp = SOURCE_RAMP_NS * 1e-9 / (thresholds.upper_rise - thresholds.lower_rise)
+    for effort in efforts:
+        side_drive = effort * c_inverter_pf - c_pin_pf
+        if side_drive < 0:
+            raise BenchError(f"{cell['cell']} {related}: pin load {c_pin_pf} pF exceeds h={effort} times inv_1")
+        load = effort * c_pin_pf
+        settle = settle_for(load) + 1e-9
+        point = f"h{effort:g}"
+        params = {"ramp": ramp, "settle": settle, "cload": load * 1e-12,
+                  "cside1": (effort - 1) * c_inverter_pf * 1e-12, "cside2": side_drive * 1e-12}
+        control += _sweep_block(point, params, ramp, line.stop.value(ramp, settle), load, scale)
+        names = []
+        for index, edge in enumerate(line.measured):
+            times = (edge.start.value(ramp, settle), edge.end.value(ramp, settle))
+            lines, measured = delay_measures(point, index, edge, node, output, edge.target[1] == 1, times,
+                                             corner.vdd, thresholds)
+            control += lines
+            names += measured
+        expected[point] = names
+        points[point] = {"h": effort, "load": load}
+    text = render("effort.sp", {**_header_values(corner, netlists, [inverter["cell"], cell["cell"]], name),
+                                "sources": "\n".join(sources), "chain": "\n".join(chain),
+                                "instance": _instance(cell), "output": output, "control": "\n".join(control)})
+    return Sweep([Deck(name, text, corner.name, list(points))], {name: expected}, points), line
+
+
+def tau_sweep(inverter, corner, header, netlists, c_inverter_pf, efforts, name, scale=1.0):
+    """inv_1 driven by an inv_1 shaping stage, both at effort h."""
+    arc = {"pin": "Y", "related_pin": "A", "vectors": ["A=1", "A=0 @Y=1", "A=1 @Y=0"]}
+    return effort_sweep(inverter, arc, corner, header, netlists, inverter, c_inverter_pf, c_inverter_pf, efforts, name,
+                        scale)
+
+
+def capacitance_sweep(cell, pin, corner, header, netlists, slew_ns, name, scale=1.0):
+    """Charge drawn from an ideal ramp on the pin over each marked edge."""
+    thresholds = Thresholds.from_header(header)
+    steps = parse_vectors(pin["capacitance"], inputs_of(cell))
+    line = timeline(steps)
+    if any(edge.pin != pin["name"] for edge in line.measured):
+        raise BenchError(f"{cell['cell']} {pin['name']}: capacitance vectors must move only {pin['name']}")
+    ramp = slew_ns * 1e-9 / (thresholds.upper_rise - thresholds.lower_rise)
+    settle = settle_for(0.0)
+    control = _sweep_block("c", {"ramp": ramp, "settle": settle, "cload": 0.0}, ramp, line.stop.value(ramp, settle),
+                           0.0, scale)
+    names = []
+    for index, edge in enumerate(line.measured):
+        start, end = edge.start.value(ramp, settle), edge.end.value(ramp, settle)
+        control.append(f"meas tran q{index} integ i(v{pin['name'].lower()}) from={start:.6g} to={end:.6g}")
+        control.append(f'echo "nw c q{index} = $&q{index}"')
+        names.append(f"q{index}")
+    sources = "\n".join(pwl(name_.lower(), wave) for name_, wave in line.waves.items())
+    text = render("capacitance.sp", {**_header_values(corner, netlists, [cell["cell"]], name),
+                                     "sources": sources, "instance": _instance(cell),
+                                     "control": "\n".join(control)})
+    return Sweep([Deck(name, text, corner.name, ["c"])], {name: {"c": names}}, {"c": {}}), line

@@ -1,0 +1,160 @@
+import argparse
+import json
+import os
+import shlex
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from . import corners
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ["sky130_fd_sc_hd__dfxtp_1"]
+INVERTER = "sky130_fd_sc_hd__inv_1"
+
+
+def _command(argv):
+    return "python -m nuance " + " ".join(shlex.quote(word) for word in argv)
+
+
+def _jobs(value):
+    return value if value else max(1, os.cpu_count() or 1)
+
+
+def netlists(arguments):
+    view = arguments.view
+    if view != "extracted":
+        raise SystemExit(f"view {view} is not built")
+    cells = arguments.cells or CELLS + [INVERTER]
+    target = ROOT / "build" / "netlists" / view
+    built = corners.load()
+    for parasitics in sorted({corner.parasitics for corner in built.values()}):
+        folder = target / parasitics
+        process = subprocess.run(["signoff", "extract", f"signoff/{view}.toml", "-D", f"parasitics={parasitics}",
+                                  "--to", str(folder), *cells], cwd=ROOT, capture_output=True, text=True)
+        sys.stdout.write(process.stdout)
+        if process.returncode != 0:
+            sys.stderr.write(process.stderr)
+            raise SystemExit(f"signoff extract ({parasitics}) failed with exit {process.returncode}")
+        for corner in built.values():
+            if corner.parasitics != parasitics:
+                continue
+            (target / corner.name).mkdir(parents=True, exist_ok=True)
+            for cell in cells:
+                source = folder / f"{cell}.spice"
+                if not source.is_file():
+                    raise SystemExit(f"{source}: signoff extract wrote no netlist")
+                shutil.copyfile(source, target / corner.name / f"{cell}.sp")
+                print(f"wrote {(target / corner.name / (cell + '.sp')).relative_to(ROOT)}")
+
+
+def characterise(arguments, argv):
+    from . import model
+    build = Path(arguments.build)
+    netlist_dir = build / "netlists" / arguments.view
+    written, record = model.characterise(arguments.view, arguments.corner, arguments.cell, netlist_dir,
+                                         arguments.models, build / "cache", build / "runs",
+                                         _jobs(arguments.jobs), _command(argv))
+    for path, data in written:
+        print(f"wrote {path}")
+        for arc in data["left_out"]:
+            print(f"left out: {data['cell']} {arc['related_pin']} to {arc['pin']} at {data['corner']['name']}: "
+                  f"{arc['reason']}")
+    record_path = build / "records" / f"{arguments.cell}.{arguments.view}.json"
+    record_path.parent.mkdir(parents=True, exist_ok=True)
+    record_path.write_text(json.dumps(record, indent=1) + "\n")
+    print(f"{record['decks']} decks, {record['cache_hits']} from the cache, {record['core_seconds']} core-seconds, "
+          f"{record['wall_seconds']} s on {record['jobs']} workers")
+
+
+def liberty(arguments, argv):
+    from . import kit, liberty as writer
+    header_corner = corners.get(arguments.corner)
+    header = kit.read_header(kit.liberty_path(header_corner))
+    folder = Path(arguments.models) / arguments.view / arguments.corner
+    models = sorted(folder.glob("*.json"))
+    if not models:
+        raise SystemExit(f"{folder}: no model files")
+    for path in models:
+        out = writer.fragment_path(arguments.view, arguments.corner, path.stem, arguments.lib)
+        writer.write_fragment(path, header, out, _command(argv))
+        print(f"wrote {out}")
+
+
+def merge(arguments, argv):
+    from . import liberty as writer
+    out = Path(arguments.out) / arguments.view / arguments.corner / f"nuance_{arguments.corner}.lib"
+    writer.merge(arguments.view, arguments.corner, Path(arguments.lib), out, _command(argv))
+    print(f"wrote {out}")
+
+
+def check(arguments):
+    from . import checks
+    if arguments.what == "fits":
+        failures = checks.fits(Path(arguments.models), Path(arguments.pending))
+    elif arguments.what == "pending":
+        failures = checks.pending_gate(Path(arguments.pending))
+    else:
+        raise SystemExit(f"unknown check {arguments.what}")
+    if failures:
+        raise SystemExit(1)
+
+
+def report(arguments):
+    from . import report as reporter
+    reporter.write(Path(arguments.models), Path(arguments.build), Path(arguments.out))
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    parser = argparse.ArgumentParser(prog="python -m nuance")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    step = commands.add_parser("netlists")
+    step.add_argument("--view", default="extracted")
+    step.add_argument("--cells", nargs="*")
+
+    step = commands.add_parser("characterise")
+    step.add_argument("--view", default="extracted")
+    step.add_argument("--corner", nargs="+", default=list(corners.BUILT))
+    step.add_argument("--cell", required=True)
+    step.add_argument("--models", default="models")
+    step.add_argument("--build", default="build")
+    step.add_argument("--jobs", type=int, default=0)
+
+    step = commands.add_parser("liberty")
+    step.add_argument("--view", default="extracted")
+    step.add_argument("--corner", required=True)
+    step.add_argument("--models", default="models")
+    step.add_argument("--lib", default="lib")
+
+    step = commands.add_parser("merge")
+    step.add_argument("--view", default="extracted")
+    step.add_argument("--corner", required=True)
+    step.add_argument("--lib", default="lib")
+    step.add_argument("--out", default="build/lib")
+
+    step = commands.add_parser("check")
+    step.add_argument("what", choices=["fits", "pending"])
+    step.add_argument("--models", default="models")
+    step.add_argument("--pending", default="signoff/pending")
+
+    step = commands.add_parser("report")
+    step.add_argument("--models", default="models")
+    step.add_argument("--build", default="build")
+    step.add_argument("--out", default="reports")
+
+    arguments = parser.parse_args(argv)
+    if arguments.command == "netlists":
+        netlists(arguments)
+    elif arguments.command == "characterise":
+        characterise(arguments, argv)
+    elif arguments.command == "liberty":
+        liberty(arguments, argv)
+    elif arguments.command == "merge":
+        merge(arguments, argv)
+    elif arguments.command == "check":
+        check(arguments)
+    elif arguments.command == "report":
+        report(arguments)

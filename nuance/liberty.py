@@ -1,0 +1,374 @@
+import json
+import math
+import re
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+from liberty.types import Attribute, EscapedString, Group
+
+from . import corners as corners_module
+from . import kit
+from .corners import Corner
+
+
+class LibertyError(RuntimeError):
+    pass
+
+
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+TEMPLATE = re.compile(r"^nuance_delay_(\d+)x(\d+)$")
+
+# the hd cells tie each primary rail to its bulk pin
+RELATED_BIAS = {"VPWR": "VPB", "VGND": "VNB"}
+RAILS = ("VPWR", "VGND", "VPB", "VNB")
+FF_ATTRIBUTES = ("clocked_on", "next_state", "clear", "preset", "clear_preset_var1", "clear_preset_var2")
+LATCH_ATTRIBUTES = ("enable", "data_in", "clear", "preset", "clear_preset_var1", "clear_preset_var2")
+PIN_FLAGS = ("clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin")
+
+
+def number(value):
+    """A number with 7 significant digits, as Liberty text."""
+    value = float(value)
+    if not math.isfinite(value):
+        raise LibertyError(f"not a finite number: {value}")
+    text = "%.7g" % value
+    return "0" if text == "-0" else text
+
+
+def _quoted(value):
+    return EscapedString(str(value))
+
+
+def _inline(value):
+    # a quoted string inside a one-line complex attribute, e.g. voltage_map ("VPWR", 1.6):
+    # the formatter breaks a complex attribute over lines when it holds an EscapedString
+    return '"%s"' % value
+
+
+def _corner(corner):
+    return corner if isinstance(corner, Corner) else corners_module.get(corner)
+
+
+def _corner_name(corner):
+    return corner.name if isinstance(corner, Corner) else str(corner)
+
+
+def _comment(command):
+    return "/* written by: %s */" % str(command).replace("*/", "* /")
+
+
+def template_name(rows, columns):
+    return f"nuance_delay_{rows}x{columns}"
+
+
+def fragment_path(view, corner, cell, root="lib"):
+    return Path(root) / view / _corner_name(corner) / f"{cell}.lib"
+
+
+def merged_path(view, corner, root="build/lib"):
+    name = _corner_name(corner)
+    return Path(root) / view / name / f"nuance_{name}.lib"
+
+
+def check_units(header):
+    """Fail unless the kit header's units are the ones the models use (ns, pF, V)."""
+    time_unit = str(header.attributes.get("time_unit", "")).strip().lower()
+    if time_unit != "1ns":
+        raise LibertyError(f"{header.path}: time_unit is {header.attributes.get('time_unit')}, models are in 1ns")
+    voltage_unit = str(header.attributes.get("voltage_unit", "")).strip().lower()
+    if voltage_unit != "1v":
+        raise LibertyError(f"{header.path}: voltage_unit is {header.attributes.get('voltage_unit')}, not 1V")
+    scale, unit = header.capacitive_load_unit
+    if float(scale) != 1.0 or str(unit).strip().lower() != "pf":
+        raise LibertyError(f"{header.path}: capacitive_load_unit is {scale} {unit}, models are in 1 pf")
+
+
+def read_library(path):
+    """Parse a Liberty file (a library or a single cell fragment) with liberty-parser."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: no such Liberty file")
+    try:
+        return parse_liberty(path.read_text())
+    except Exception as error:
+        first = str(error).splitlines()[0] if str(error) else type(error).__name__
+        raise LibertyError(f"{path}: does not parse: {first}") from None
+
+
+
+def read_model(path):
+    path = Path(path)
+    try:
+        model = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise LibertyError(f"{path}: model not found") from None
+    except json.JSONDecodeError as error:
+        raise LibertyError(f"{path}: model is not valid JSON: {error}") from None
+    if not isinstance(model, dict):
+        raise LibertyError(f"{path}: model is not a JSON object")
+    for key in ("cell", "corner", "area", "pins", "pg_pins", "arcs"):
+        if key not in model:
+            raise LibertyError(f"{path}: model has no {key}")
+    return model
+
+
+def _left_out(arc, left_out):
+    for entry in left_out:
+        if entry.get("pin") == arc.get("pin") and entry.get("related_pin") == arc.get("related_pin") \
+                and entry.get("timing_type", arc.get("timing_type")) == arc.get("timing_type"):
+            return True
+    return False
+
+
+def written_arcs(model, path):
+    left_out = model.get("left_out") or []
+    for entry in left_out:
+        if "pin" not in entry or "related_pin" not in entry:
+            raise LibertyError(f"{path}: left_out entry without pin and related_pin: {entry}")
+    return [arc for arc in model["arcs"] if not _left_out(arc, left_out)]
+
+
+def _check_arc(arc, path):
+    name = f"{path}: arc {arc.get('related_pin')} -> {arc.get('pin')} ({arc.get('timing_type')})"
+    for key in ("pin", "related_pin", "timing_type", "timing_sense", "index_1", "index_2"):
+        if key not in arc:
+            raise LibertyError(f"{name} has no {key}")
+    if any(key in arc for key in CONSTRAINT_TABLES):
+        raise LibertyError(f"{name}: constraint tables are not written yet")
+    rows, columns = len(arc["index_1"]), len(arc["index_2"])
+    if rows == 0 or columns == 0:
+        raise LibertyError(f"{name} has an empty index")
+    for table in DELAY_TABLES:
+        values = arc.get(table)
+        if values is None:
+            raise LibertyError(f"{name} has no {table}")
+        if len(values) != rows or any(len(row) != columns for row in values):
+            raise LibertyError(f"{name}: {table} is not {rows}x{columns}")
+
+
+
+def _table(kind, index_1, index_2, values):
+    group = Group(kind, [_quoted(template_name(len(index_1), len(index_2)))])
+    group.attributes.append(Attribute("index_1", [_quoted(", ".join(number(x) for x in index_1))]))
+    group.attributes.append(Attribute("index_2", [_quoted(", ".join(number(x) for x in index_2))]))
+    group.attributes.append(Attribute("values", [_quoted(", ".join(number(x) for x in row)) for row in values]))
+    return group
+
+
+def timing_group(arc):
+    group = Group("timing", [], [
+        Attribute("related_pin", _quoted(arc["related_pin"])),
+        Attribute("timing_type", _quoted(arc["timing_type"])),
+        Attribute("timing_sense", _quoted(arc["timing_sense"])),
+    ])
+    for table in DELAY_TABLES:
+        group.groups.append(_table(table, arc["index_1"], arc["index_2"], arc[table]))
+    return group
+
+
+def _pg_pin(pin, names):
+    name = pin["name"]
+    group = Group("pg_pin", [_quoted(name)], [
+        Attribute("pg_type", _quoted(pin["pg_type"])),
+        Attribute("voltage_name", _quoted(name)),
+    ])
+    if name in RELATED_BIAS and RELATED_BIAS[name] in names:
+        group.attributes.append(Attribute("related_bias_pin", _quoted(RELATED_BIAS[name])))
+    return group
+
+
+def _pin(pin, path):
+    name = pin["name"]
+    direction = pin.get("direction")
+    if direction not in ("input", "output", "inout", "internal"):
+        raise LibertyError(f"{path}: pin {name} has direction {direction}")
+    group = Group("pin", [_quoted(name)], [Attribute("direction", _quoted(direction))])
+    if pin.get("clock"):
+        group.attributes.append(Attribute("clock", "true"))
+    for key in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
+        if key in pin:
+            group.attributes.append(Attribute(key, number(pin[key])))
+    if direction == "input" and "capacitance" not in pin:
+        raise LibertyError(f"{path}: input pin {name} has no capacitance")
+    if "function" in pin:
+        group.attributes.append(Attribute("function", _quoted(pin["function"])))
+    if "state_function" in pin:
+        group.attributes.append(Attribute("state_function", _quoted(pin["state_function"])))
+    for key in PIN_FLAGS:
+        if pin.get(key):
+            group.attributes.append(Attribute(key, "true"))
+    group.attributes.append(Attribute("related_power_pin", _quoted("VPWR")))
+    group.attributes.append(Attribute("related_ground_pin", _quoted("VGND")))
+    return group
+
+
+def _state_group(kind, state, keys, path):
+    variables = state.get("variables")
+    if not variables or len(variables) != 2:
+        raise LibertyError(f"{path}: {kind} needs two variables")
+    group = Group(kind, [_quoted(v) for v in variables])
+    for key in keys:
+        if key in state:
+            group.attributes.append(Attribute(key, _quoted(state[key])))
+    return group
+
+
+def cell_group(model, path="model"):
+    """The `cell` group of one model (a dict read from the model JSON)."""
+    cell = model["cell"]
+    group = Group("cell", [_quoted(cell)], [Attribute("area", number(model["area"]))])
+    if "clock_gating_integrated_cell" in model:
+        group.attributes.append(Attribute("clock_gating_integrated_cell",
+                                          _quoted(model["clock_gating_integrated_cell"])))
+    if "statetable" in model:
+        raise LibertyError(f"{path}: statetable is not written yet")
+    if "ff" in model:
+        group.groups.append(_state_group("ff", model["ff"], FF_ATTRIBUTES, path))
+    if "latch" in model:
+        group.groups.append(_state_group("latch", model["latch"], LATCH_ATTRIBUTES, path))
+
+    pg_names = {pin["name"] for pin in model["pg_pins"]}
+    for name in ("VPWR", "VGND"):
+        if name not in pg_names:
+            raise LibertyError(f"{path}: no pg_pin {name}")
+    for pin in sorted(model["pg_pins"], key=lambda p: p["name"]):
+        group.groups.append(_pg_pin(pin, pg_names))
+
+    pins = {}
+    for pin in model["pins"]:
+        pins[pin["name"]] = _pin(pin, path)
+        group.groups.append(pins[pin["name"]])
+
+    for arc in written_arcs(model, path):
+        _check_arc(arc, path)
+        if arc["pin"] not in pins or arc["related_pin"] not in pins:
+            raise LibertyError(f"{path}: arc {arc['related_pin']} -> {arc['pin']} names an unknown pin")
+        pins[arc["pin"]].groups.append(timing_group(arc))
+    return group
+
+
+
+def _write(out_path, text):
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    partial = out_path.with_name(out_path.name + ".partial")
+    partial.write_text(text)
+    partial.replace(out_path)
+    return out_path
+
+
+def write_fragment(model_path, header, out_path, command):
+    """Write the one-cell Liberty fragment of a model file; returns out_path."""
+    check_units(header)
+    model = read_model(model_path)
+    kit_table = model["corner"].get("kit_table") if isinstance(model["corner"], dict) else None
+    if kit_table and header.library != f"sky130_fd_sc_hd__{kit_table}":
+        raise LibertyError(f"{model_path}: model's kit table is {kit_table}, header is from {header.library}")
+    group = cell_group(model, model_path)
+    text = _comment(command) + "\n" + str(group) + "\n"
+    return _write(out_path, text)
+
+
+def _templates_used(cell, path):
+    used = {}
+    for pin in cell.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            for table in timing.groups:
+                if not table.args:
+                    raise LibertyError(f"{path}: {table.group_name} has no template")
+                name = str(table.args[0]).strip('"')
+                match = TEMPLATE.match(name)
+                if match is None:
+                    raise LibertyError(f"{path}: unknown template {name}")
+                sizes = tuple(len(table.get_array(key).flatten()) for key in ("index_1", "index_2"))
+                if sizes != (int(match.group(1)), int(match.group(2))):
+                    raise LibertyError(f"{path}: {table.group_name} indices {sizes} do not fit {name}")
+                used[name] = sizes
+    return used
+
+
+def write_header(header, corner, templates):
+    """The library group (without cells) of the merged library of `corner`.
+
+    `templates` are the template names the fragments use (nuance_delay_RxC)."""
+    check_units(header)
+    corner = _corner(corner)
+    name = corner.name
+    a = header.attributes
+    library = Group("library", [_quoted(f"nuance_{name}")])
+    attributes = [
+        ("delay_model", a["delay_model"]),
+        ("time_unit", _quoted(a["time_unit"])),
+        ("voltage_unit", _quoted(a["voltage_unit"])),
+        ("current_unit", _quoted(a["current_unit"])),
+        ("pulling_resistance_unit", _quoted(a["pulling_resistance_unit"])),
+        ("leakage_power_unit", _quoted(a["leakage_power_unit"])),
+        ("capacitive_load_unit", [number(header.capacitive_load_unit[0]),
+                                  _inline(header.capacitive_load_unit[1])]),
+    ]
+    for key in kit.HEADER_ATTRIBUTES:
+        if key.endswith(("_pct_rise", "_pct_fall")) or key in ("slew_derate_from_library", "default_max_transition"):
+            attributes.append((key, number(a[key])))
+    attributes += [
+        ("nom_process", number(1.0)),
+        ("nom_voltage", number(corner.vdd)),
+        ("nom_temperature", number(corner.temp)),
+        ("default_operating_conditions", _quoted(name)),
+    ]
+    for key, value in attributes:
+        library.attributes.append(Attribute(key, value))
+    for rail in RAILS:
+        voltage = corner.vdd if rail in ("VPWR", "VPB") else 0.0
+        library.attributes.append(Attribute("voltage_map", [_inline(rail), number(voltage)]))
+
+    library.groups.append(Group("operating_conditions", [_quoted(name)], [
+        Attribute("process", number(1.0)),
+        Attribute("voltage", number(corner.vdd)),
+        Attribute("temperature", number(corner.temp)),
+        Attribute("tree_type", _quoted("balanced_tree")),
+    ]))
+    for template in sorted(set(templates)):
+        match = TEMPLATE.match(template)
+        if match is None:
+            raise LibertyError(f"unknown template {template}")
+        rows, columns = int(match.group(1)), int(match.group(2))
+        library.groups.append(Group("lu_table_template", [_quoted(template)], [
+            Attribute("variable_1", "input_net_transition"),
+            Attribute("variable_2", "total_output_net_capacitance"),
+            Attribute("index_1", [_quoted(", ".join(str(i + 1) for i in range(rows)))]),
+            Attribute("index_2", [_quoted(", ".join(str(i + 1) for i in range(columns)))]),
+        ]))
+    return library
+
+
+def merge(view, corner, fragments, out_path, command=None, header=None):
+    """Join the header and every fragment in FRAGMENTS/VIEW/CORNER/*.lib into out_path.
+
+    `fragments` is the fragment root (the `root` of fragment_path, normally lib).
+    `header` defaults to the kit header of the corner's kit table."""
+    corner = _corner(corner)
+    folder = Path(fragments) / view / corner.name
+    if not folder.is_dir():
+        raise LibertyError(f"{folder}: no fragment folder")
+    files = sorted(folder.glob("*.lib"))
+    if not files:
+        raise LibertyError(f"{folder}: no fragments")
+    if header is None:
+        header = kit.read_header(kit.liberty_path(corner))
+    cells, templates = [], {}
+    for path in files:
+        group = read_library(path)
+        if group.group_name != "cell" or not group.args:
+            raise LibertyError(f"{path}: fragment is not one cell group")
+        cell = str(group.args[0]).strip('"')
+        if cell != path.stem:
+            raise LibertyError(f"{path}: fragment holds cell {cell}")
+        templates.update(_templates_used(group, path))
+        cells.append(group)
+    library = write_header(header, corner, templates)
+    library.groups.extend(cells)
+    if command is None:
+        command = f"python -m nuance liberty --view {view} --corner {corner.name}"
+    text = _comment(command) + "\n" + str(library) + "\n"
+    return _write(out_path, text)

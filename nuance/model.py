@@ -1,0 +1,266 @@
+import json
+import time
+from pathlib import Path
+
+from . import benches, corners, effort, kit, spice
+
+INVERTER = "sky130_fd_sc_hd__inv_1"
+EFFORTS = (1, 2, 4, 6, 8)
+CAPACITANCE_SLEW_NS = 0.0793701
+TABLES = {1: ("cell_rise", "rise_transition"), 0: ("cell_fall", "fall_transition")}
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def model_path(models, view, corner, cell):
+    return Path(models) / view / corner / f"{cell}.json"
+
+
+def _edge(results, deck, point, index, rising, vdd):
+    values = results[point]
+    before, after = values[f"b{index}"], values[f"a{index}"]
+    start_ok = before < 0.1 * vdd if rising else before > 0.9 * vdd
+    end_ok = after > 0.9 * vdd if rising else after < 0.1 * vdd
+    if not (start_ok and end_ok):
+        raise spice.SpiceError(f"{deck}: point {point} edge {index}: output went from {before:.3f} V to "
+                               f"{after:.3f} V, not rail to rail")
+    delay, slew = values[f"d{index}"] * 1e9, values[f"s{index}"] * 1e9
+    if delay <= 0 or slew <= 0:
+        raise spice.SpiceError(f"{deck}: point {point} edge {index}: delay {delay} ns, slew {slew} ns")
+    return delay, slew
+
+
+def capacitance(results, deck, vdd, line):
+    charges = results[deck]["c"]
+    rise = [abs(charges[f"q{k}"]) for k, edge in enumerate(line.measured) if edge.rising]
+    fall = [abs(charges[f"q{k}"]) for k, edge in enumerate(line.measured) if not edge.rising]
+    if not rise or not fall:
+        raise ModelError(f"{deck}: capacitance needs a rising and a falling edge")
+    rise_pf = sum(rise) / len(rise) / vdd * 1e12
+    fall_pf = sum(fall) / len(fall) / vdd * 1e12
+    return {"capacitance": 0.5 * (rise_pf + fall_pf), "rise_capacitance": rise_pf, "fall_capacitance": fall_pf}
+
+
+class Job:
+    """Every sweep of one cell at one corner."""
+
+    def __init__(self, view, corner, cell_name, netlists):
+        self.view = view
+        self.corner = corners.get(corner)
+        self.cell = benches.load_cell(cell_name)
+        self.inverter = benches.load_cell(INVERTER)
+        self.netlists = Path(netlists)
+        self.liberty = kit.liberty_path(self.corner)
+        self.header = kit.read_header(self.liberty)
+        for name, unit in (("time_unit", "1ns"), ("voltage_unit", "1V")):
+            if self.header.attributes[name] != unit:
+                raise ModelError(f"{self.liberty}: {name} is {self.header.attributes[name]}, not {unit}")
+        if self.header.capacitive_load_unit != (1.0, "pf"):
+            raise ModelError(f"{self.liberty}: capacitive_load_unit is {self.header.capacitive_load_unit}")
+        self.grids = kit.read_grids(self.liberty, cell_name)
+        self.lines = {}
+        self.sweeps = {}
+
+    def tag(self, what):
+        return f"{what}_{self.cell['cell'].split('__')[-1]}_{self.corner.name}"
+
+    def first_decks(self):
+        decks = []
+        sweep, line = benches.capacitance_sweep(self.inverter, self.inverter["pin"][0], self.corner, self.header,
+                                                self.netlists, CAPACITANCE_SLEW_NS, f"cap_inv_1_A_{self.corner.name}")
+        self.sweeps["cap:inverter"] = (sweep, line)
+        for pin in self.cell["pin"]:
+            if pin["direction"] != "input":
+                continue
+            sweep, line = benches.capacitance_sweep(self.cell, pin, self.corner, self.header, self.netlists,
+                                                    CAPACITANCE_SLEW_NS, self.tag(f"cap_{pin['name']}"))
+            self.sweeps[f"cap:{pin['name']}"] = (sweep, line)
+        for arc in self.cell["arc"]:
+            slews, loads = kit.delay_index(self.grids, arc["pin"], arc["related_pin"])
+            sweep, line = benches.grid_sweep(self.cell, arc, self.corner, self.header, self.netlists, slews, loads,
+                                             name=self.tag(f"grid_{arc['related_pin']}_{arc['pin']}"))
+            self.sweeps[f"grid:{arc['related_pin']}:{arc['pin']}"] = (sweep, line)
+        for key, (sweep, _) in self.sweeps.items():
+            decks += sweep.decks
+        return decks
+
+    def second_decks(self, results):
+        self.results = results
+        vdd = self.corner.vdd
+        self.caps = {}
+        sweep, line = self.sweeps["cap:inverter"]
+        self.caps["inverter"] = capacitance(results, sweep.decks[0].name, vdd, line)
+        for pin in self.cell["pin"]:
+            if pin["direction"] == "input":
+                sweep, line = self.sweeps[f"cap:{pin['name']}"]
+                self.caps[pin["name"]] = capacitance(results, sweep.decks[0].name, vdd, line)
+        c_inverter = self.caps["inverter"]["capacitance"]
+        decks = []
+        sweep, line = benches.tau_sweep(self.inverter, self.corner, self.header, self.netlists, c_inverter, EFFORTS,
+                                        f"tau_inv_1_{self.corner.name}")
+        self.sweeps["tau"] = (sweep, line)
+        decks += sweep.decks
+        for arc in self.cell["arc"]:
+            c_pin = self.caps[arc["related_pin"]]["capacitance"]
+            sweep, line = benches.effort_sweep(self.cell, arc, self.corner, self.header, self.netlists,
+                                               self.inverter, c_inverter, c_pin, EFFORTS,
+                                               self.tag(f"effort_{arc['related_pin']}_{arc['pin']}"))
+            self.sweeps[f"effort:{arc['related_pin']}:{arc['pin']}"] = (sweep, line)
+            decks += sweep.decks
+        return decks
+
+    def _effort_edges(self, key):
+        sweep, line = self.sweeps[key]
+        deck = sweep.decks[0].name
+        results = self.results[deck]
+        curves = {}
+        for index, edge in enumerate(line.measured):
+            rising = edge.target[1] == 1
+            h, delays, slews = [], [], []
+            for point, info in sweep.points.items():
+                delay, slew = _edge(results, deck, point, index, rising, self.corner.vdd)
+                h.append(info["h"])
+                delays.append(delay)
+                slews.append(slew)
+            curves[rising] = (h, delays, slews)
+        return curves
+
+    def build(self, results, command):
+        self.results.update(results)
+        inverter = self._effort_edges("tau")
+        tau = effort.fit_tau(inverter[1][0], inverter[1][1], inverter[0][1])
+        model = {
+            "generated_by": command,
+            "cell": self.cell["cell"],
+            "view": self.view,
+            "corner": {"name": self.corner.name, "process": self.corner.process, "vdd": self.corner.vdd,
+                       "temp": self.corner.temp, "kit_table": self.corner.kit_table,
+                       "parasitics": self.corner.parasitics},
+            "tau_ns": tau.tau,
+            "inverter": {"cell": INVERTER, **self.caps["inverter"], "g_rise": tau.g_rise, "g_fall": tau.g_fall,
+                         "p_rise": tau.p_rise, "p_fall": tau.p_fall, "h": inverter[1][0],
+                         "rise_ns": inverter[1][1], "fall_ns": inverter[0][1],
+                         "rise_slew_ns": inverter[1][2], "fall_slew_ns": inverter[0][2]},
+            "pins": [],
+            "pg_pins": [{"name": "VGND", "pg_type": "primary_ground"}, {"name": "VNB", "pg_type": "pwell"},
+                        {"name": "VPB", "pg_type": "nwell"}, {"name": "VPWR", "pg_type": "primary_power"}],
+            "arcs": [],
+            "left_out": [],
+        }
+        for key in ("ff", "latch", "statetable", "clock_gating_integrated_cell"):
+            if key in self.cell:
+                model[key] = self.cell[key]
+        for pin in self.cell["pin"]:
+            entry = {"name": pin["name"], "direction": pin["direction"]}
+            if pin["direction"] == "input":
+                if pin.get("clock"):
+                    entry["clock"] = True
+                entry.update(self.caps[pin["name"]])
+            else:
+                entry["function"] = pin["function"]
+            model["pins"].append(entry)
+        for arc in self.cell["arc"]:
+            built = self.build_arc(arc, tau.tau)
+            worst = max(table["worst"]["ratio"] for table in built["fit"]["tables"].values())
+            if worst > 1.0:
+                missed = [f"{name} {table['worst']['error_pct']:+.1f}% at slew {table['worst']['slew']} ns, "
+                          f"load {table['worst']['load']} pF"
+                          for name, table in built["fit"]["tables"].items() if table["worst"]["ratio"] > 1.0]
+                built["reason"] = "row model misses: " + "; ".join(missed)
+                model["left_out"].append(built)
+            else:
+                model["arcs"].append(built)
+        outputs = {arc["pin"] for arc in model["arcs"]}
+        for entry in model["pins"]:
+            if entry["direction"] == "output":
+                loads = [arc["index_2"][-1] for arc in model["arcs"] + model["left_out"] if arc["pin"] == entry["name"]]
+                entry["max_capacitance"] = min(loads)
+        model["area"] = cell_area(self.cell["cell"])
+        return model
+
+    def build_arc(self, arc, tau):
+        key = f"{arc['related_pin']}:{arc['pin']}"
+        c_in = self.caps[arc["related_pin"]]["capacitance"]
+        curves = self._effort_edges(f"effort:{key}")
+        fit = {"c_in": c_in, "effort": {}, "tables": {}}
+        for rising, (h, delays, slews) in curves.items():
+            g, p = effort.fit_effort(h, delays, tau, f"{key} effort")
+            fit["effort"]["rise" if rising else "fall"] = {"g": g, "p": p, "h": h, "delay_ns": delays,
+                                                            "slew_ns": slews}
+        sweep, line = self.sweeps[f"grid:{key}"]
+        slews_index, loads_index = kit.delay_index(self.grids, arc["pin"], arc["related_pin"])
+        measured = {name: [[None] * len(loads_index) for _ in slews_index] for pair in TABLES.values()
+                    for name in pair}
+        for point, info in sweep.points.items():
+            results = self.results[info["deck"]]
+            for index, edge in enumerate(line.measured):
+                rising = edge.target[1] == 1
+                delay, slew = _edge(results, info["deck"], point, index, rising, self.corner.vdd)
+                delay_name, slew_name = TABLES[int(rising)]
+                measured[delay_name][info["i"]][info["j"]] = delay
+                measured[slew_name][info["i"]][info["j"]] = slew
+        h = [load / c_in for load in loads_index]
+        entry = {"pin": arc["pin"], "related_pin": arc["related_pin"], "timing_type": arc["timing_type"],
+                 "timing_sense": arc["timing_sense"], "index_1": slews_index, "index_2": loads_index}
+        for name, rows in measured.items():
+            fitted_rows = []
+            table = []
+            judged = []
+            for i, row in enumerate(rows):
+                what = f"{self.cell['cell']} {key} {name} {self.corner.name} slew {slews_index[i]}"
+                fitted = effort.fit_row(h, row, tau, what)
+                values = [float(value) for value in fitted(h, tau)]
+                fitted_rows.append({"p": fitted.p, "g": fitted.g, "c": fitted.c})
+                table.append(values)
+                judged += [((i, j), values[j], row[j]) for j in range(len(row))]
+            ratio, (i, j), model_value, measured_value = effort.worst(judged)
+            entry[name] = table
+            fit["tables"][name] = {"measured": rows, "rows": fitted_rows,
+                                   "worst": {"ratio": ratio, "i": i, "j": j, "slew": slews_index[i],
+                                             "load": loads_index[j],
+                                             "error_pct": effort.error_pct(model_value, measured_value),
+                                             "error_ns": model_value - measured_value}}
+        entry["fit"] = fit
+        return entry
+
+
+def cell_area(cell):
+    lef = kit.pdk_root() / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
+    if not lef.is_file():
+        raise kit.KitError(f"{lef}: kit LEF not found")
+    inside = False
+    for line in lef.read_text().splitlines():
+        words = line.split()
+        if words[:2] == ["MACRO", cell]:
+            inside = True
+        elif inside and words[:1] == ["SIZE"]:
+            return round(float(words[1]) * float(words[3]), 6)
+        elif inside and words[:1] == ["END"] and words[1:2] == [cell]:
+            break
+    raise kit.KitError(f"{lef}: no SIZE for {cell}")
+
+
+def characterise(view, corner_names, cell_name, netlists, models, cache, runs, jobs, command):
+    started = time.time()
+    work = [Job(view, corner, cell_name, Path(netlists) / corner) for corner in corner_names]
+    first = [deck for job in work for deck in job.first_decks()]
+    expected = {name: value for job in work for sweep, _ in job.sweeps.values()
+                for name, value in sweep.expected.items()}
+    results, seconds, hits = spice.run_all(first, expected, cache, runs, jobs)
+    second = [deck for job in work for deck in job.second_decks(results)]
+    expected = {name: value for job in work for sweep, _ in job.sweeps.values()
+                for name, value in sweep.expected.items()}
+    more, more_seconds, more_hits = spice.run_all(second, expected, cache, runs, jobs)
+    written = []
+    for job in work:
+        model = job.build(more, command)
+        path = model_path(models, view, job.corner.name, cell_name)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(model, indent=1) + "\n")
+        written.append((path, model))
+    record = {"command": command, "cell": cell_name, "view": view, "corners": list(corner_names), "decks": len(first) + len(second),
+              "cache_hits": hits + more_hits, "core_seconds": round(seconds + more_seconds, 1),
+              "wall_seconds": round(time.time() - started, 1), "jobs": jobs, "ngspice": spice.ngspice_version()}
+    return written, record

@@ -1,0 +1,53 @@
+import pytest
+
+from nuance import benches
+
+
+def test_vectors_parse_and_mark_the_measured_edge():
+    steps = benches.parse_vectors(["CLK=0 D=0", "CLK=1", "D=1", "CLK=0", "CLK=1 @Q=1"], ["CLK", "D"])
+    assert [step.measured for step in steps] == [False, False, False, False, True]
+    assert steps[-1].target == ("Q", 1)
+
+
+@pytest.mark.parametrize("vectors, message", [
+    (["CLK=0"], "every input"),
+    (["CLK=0 D=0", "CLK=2"], "0 or 1"),
+    (["CLK=0 D=0", "E=1"], "not an input"),
+    (["CLK=0 D=0", "CLK=1 D=1 @Q=1"], "exactly one input"),
+    (["CLK=0 D=0", "CLK=0 @Q=1"], "exactly one input"),
+    (["CLK=0 D=0 @"], "only sets levels"),
+])
+def test_bad_vectors_fail(vectors, message):
+    with pytest.raises(benches.BenchError, match=message):
+        benches.parse_vectors(vectors, ["CLK", "D"])
+
+
+def test_timeline_places_measured_edges_after_a_settle():
+    steps = benches.parse_vectors(["CLK=0 D=1", "CLK=1 @Q=1", "CLK=0", "CLK=1 @Q=1"], ["CLK", "D"])
+    line = benches.timeline(steps)
+    ramp, settle = 1e-9, 10e-9
+    first, second = line.measured
+    assert first.start.value(ramp, settle) == pytest.approx(1e-9 + settle)
+    assert first.end.value(ramp, settle) == pytest.approx(1e-9 + settle + ramp + settle)
+    assert second.start.value(ramp, settle) > first.end.value(ramp, settle) + settle
+    clock = line.waves["CLK"]
+    times = [time.value(ramp, settle) for time, _ in clock]
+    assert times == sorted(times)
+
+
+def test_step_limit_follows_the_faster_edge():
+    slow_ramp = 8.3e-9
+    assert benches.step_limit(slow_ramp, 0.0005) < 3e-12
+    assert benches.step_limit(slow_ramp, 0.263) == pytest.approx(50e-12)
+    assert benches.step_limit(16.7e-12, 0.263) == pytest.approx(16.7e-12 / 4)
+    assert benches.step_limit(1e-15, 0.0) == pytest.approx(1e-12)
+
+
+def test_unfilled_template_field_fails():
+    with pytest.raises(benches.BenchError, match="unfilled"):
+        benches.render("grid.sp", {"title": "x"})
+
+
+def test_unknown_cell_fails(tmp_path):
+    with pytest.raises(benches.BenchError, match="no cell description"):
+        benches.load_cell("sky130_fd_sc_hd__nokit_1", tmp_path)

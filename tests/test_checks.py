@@ -1,0 +1,112 @@
+import copy
+import json
+
+import pytest
+
+from nuance import checks, effort
+
+TAU = 0.03
+SLEWS = [0.01, 0.1, 1.0]
+LOADS = [0.0005, 0.005, 0.05]
+C_IN = 0.002
+
+
+def model_file(tmp_path, measured_scale=None, left_out=False):
+    rows = [{"p": 15.0 + i, "g": 1.2, "c": 0.8} for i in range(len(SLEWS))]
+    tables = {}
+    arc = {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "timing_sense": "non_unate",
+           "index_1": SLEWS, "index_2": LOADS, "fit": {"c_in": C_IN, "tables": tables}}
+    for name in checks.TABLES:
+        values = [[float(effort.Row(**row)(load / C_IN, TAU)) for load in LOADS] for row in rows]
+        arc[name] = values
+        tables[name] = {"measured": copy.deepcopy(values), "rows": rows}
+    if measured_scale:
+        name, i, j, scale = measured_scale
+        tables[name]["measured"][i][j] = arc[name][i][j] * scale
+    model = {"cell": "sky130_fd_sc_hd__dfxtp_1", "corner": {"name": "ss_n40C_1v60"}, "tau_ns": TAU,
+             "arcs": [] if left_out else [arc], "left_out": [dict(arc, reason="test")] if left_out else []}
+    folder = tmp_path / "models" / "extracted" / "ss_n40C_1v60"
+    folder.mkdir(parents=True)
+    (folder / "sky130_fd_sc_hd__dfxtp_1.json").write_text(json.dumps(model))
+    pending = tmp_path / "pending"
+    pending.write_text("# none\n")
+    return tmp_path / "models", pending
+
+
+def test_exact_fit_passes(tmp_path):
+    models, pending = model_file(tmp_path)
+    assert checks.fits(models, pending, out=lambda text: None) == []
+
+
+def test_residual_just_past_five_percent_fails(tmp_path):
+    # the written entry is the model; measured 1/1.051 of it puts the model 5.1% high
+    models, pending = model_file(tmp_path, ("cell_fall", 2, 2, 1 / 1.051))
+    failures = checks.fits(models, pending, out=lambda text: None)
+    assert len(failures) == 1 and "cell_fall" in failures[0] and "1.0 ns" in failures[0]
+
+
+def test_residual_just_inside_five_percent_passes(tmp_path):
+    models, pending = model_file(tmp_path, ("rise_transition", 2, 2, 1 / 1.049))
+    assert checks.fits(models, pending, out=lambda text: None) == []
+
+
+def test_left_out_arc_must_be_listed(tmp_path):
+    models, pending = model_file(tmp_path, left_out=True)
+    assert checks.fits(models, pending, out=lambda text: None)
+    pending.write_text("nuance:arc:sky130_fd_sc_hd__dfxtp_1/ss_n40C_1v60/CLK-Q  misses\n")
+    assert checks.fits(models, pending, out=lambda text: None) == []
+
+
+def test_table_that_is_not_its_row_model_fails(tmp_path):
+    models, pending = model_file(tmp_path)
+    path = next(models.rglob("*.json"))
+    model = json.loads(path.read_text())
+    model["arcs"][0]["cell_rise"][1][1] *= 1.01
+    path.write_text(json.dumps(model))
+    with pytest.raises(checks.CheckError, match="row model gives"):
+        checks.fits(models, pending, out=lambda text: None)
+
+
+def test_garbled_or_missing_inputs_fail(tmp_path):
+    models, pending = model_file(tmp_path)
+    with pytest.raises(checks.CheckError, match="pending"):
+        checks.fits(models, tmp_path / "absent", out=lambda text: None)
+    with pytest.raises(checks.CheckError, match="no model files"):
+        checks.fits(tmp_path / "empty", pending, out=lambda text: None)
+    path = next(models.rglob("*.json"))
+    path.write_text("{ not json")
+    with pytest.raises(checks.CheckError):
+        checks.fits(models, pending, out=lambda text: None)
+    path.write_text(json.dumps({"cell": "x", "corner": {"name": "c"}, "tau_ns": 1, "arcs": [{"pin": "Q"}],
+                                "left_out": []}))
+    with pytest.raises(checks.CheckError, match="missing"):
+        checks.fits(models, pending, out=lambda text: None)
+
+
+@pytest.mark.parametrize("row, accuracy", [
+    ("extracted:arcs:sky130_fd_sc_hd__dfxtp_1/ss_n40C_1v60  misses", True),
+    ("extracted:reference  misses", True),
+    ("extracted:reference:ss_n40C_1v60  tool: the median is not computed", True),
+    ("nuance:unseen  misses", True),
+    ("nuance:unseen:sky130_fd_sc_hd__dfxtp_1  misses", True),
+    ("nuance:paths:met1  misses", True),
+    ("nuance:kit-median  misses", True),
+    ("extracted:liberty:sky130_fd_sc_hd__dfrtp_4/ss_n40C_1v60/present  not built", False),
+    ("extracted:liberty:tt_025C_1v80/present  left out", False),
+    ("nuance:unseenx  another row", False),
+    ("nuance:checks:unseen  not built", False),
+    ("nuance:arc:sky130_fd_sc_hd__dfxtp_1/ss_n40C_1v60/CLK-Q  left out", False),
+])
+def test_pending_gate(tmp_path, row, accuracy):
+    path = tmp_path / "pending"
+    path.write_text("# list\n\n" + row + "\n")
+    assert bool(checks.pending_gate(path, out=lambda text: None)) == accuracy
+
+
+def test_pending_row_without_reason_or_file_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("nuance:alpha\n")
+    with pytest.raises(checks.CheckError, match="no reason"):
+        checks.pending_gate(path, out=lambda text: None)
+    with pytest.raises(checks.CheckError, match="not found"):
+        checks.pending_gate(tmp_path / "absent", out=lambda text: None)

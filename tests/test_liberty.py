@@ -1,0 +1,427 @@
+"""The Liberty writer and merge step (nuance/liberty.py)."""
+
+import copy
+import dataclasses
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nuance import corners, kit, liberty
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+MODEL = CASES / "model_dfxtp_1.json"
+PATCH = ROOT / "tests" / "faults" / "swap_rise_fall_dfxtp_1.patch"
+DFF = "sky130_fd_sc_hd__dfxtp_1"
+VIEW = "extracted"
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+PARTNER = {"cell_rise": "cell_fall", "cell_fall": "cell_rise",
+           "rise_transition": "fall_transition", "fall_transition": "rise_transition"}
+
+
+def command(corner):
+    return f"python -m nuance liberty --view {VIEW} --corner {corner}"
+
+
+@pytest.fixture(scope="session")
+def headers():
+    return {name: kit.read_header(kit.liberty_path(corners.get(name))) for name in corners.BUILT}
+
+
+def base_model():
+    return json.loads(MODEL.read_text())
+
+
+def model_at(corner_name, model=None):
+    """The synthetic model moved to another corner (the tables stay as they are)."""
+    model = copy.deepcopy(model or base_model())
+    corner = corners.get(corner_name)
+    model["corner"] = dataclasses.asdict(corner)
+    model["generated_by"] = model["generated_by"].replace("ss_n40C_1v60", corner_name)
+    return model
+
+
+def save(model, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(model, indent=1))
+    return path
+
+
+def write(tmp_path, headers, corner="ss_n40C_1v60", model=None):
+    model = model_at(corner, model)
+    model_path = save(model, tmp_path / "models" / VIEW / corner / f"{model['cell']}.json")
+    out = liberty.fragment_path(VIEW, corner, model["cell"], tmp_path / "lib")
+    return liberty.write_fragment(model_path, headers[corner], out, command(corner))
+
+
+def q_timing(group, related="CLK"):
+    pin = group.get_group("pin", "Q")
+    return [t for t in pin.get_groups("timing") if str(t["related_pin"]).strip('"') == related]
+
+
+def table(timing, name):
+    groups = timing.get_groups(name)
+    assert len(groups) == 1, name
+    return groups[0]
+
+
+# ------------------------------------------------------------ fragment
+
+
+def test_fragment_path():
+    path = liberty.fragment_path(VIEW, "ss_n40C_1v60", DFF, "lib")
+    assert path == Path("lib") / VIEW / "ss_n40C_1v60" / f"{DFF}.lib"
+    assert liberty.fragment_path(VIEW, corners.get("ss_125C_1v60"), DFF, "lib").parent.name == "ss_125C_1v60"
+
+
+def test_fragment_first_line_names_command(tmp_path, headers):
+    path = write(tmp_path, headers)
+    first = path.read_text().splitlines()[0]
+    assert first == f"/* written by: {command('ss_n40C_1v60')} */"
+
+
+@pytest.mark.parametrize("corner", corners.BUILT)
+def test_fragment_tables_equal_model(tmp_path, headers, corner):
+    model = base_model()
+    path = write(tmp_path, headers, corner)
+    cell = liberty.read_library(path)
+    assert cell.group_name == "cell" and str(cell.args[0]).strip('"') == DFF
+    (arc,) = model["arcs"]
+    (timing,) = q_timing(cell)
+    assert timing["timing_type"] == "rising_edge"
+    assert timing["timing_sense"] == "non_unate"
+    for name in TABLES:
+        group = table(timing, name)
+        assert str(group.args[0]).strip('"') == "nuance_delay_7x7"
+        np.testing.assert_allclose(group.get_array("index_1").flatten(), arc["index_1"], rtol=1e-6)
+        np.testing.assert_allclose(group.get_array("index_2").flatten(), arc["index_2"], rtol=1e-6)
+        values = group.get_array("values")
+        assert values.shape == (7, 7)
+        # the table holds its own model table ...
+        np.testing.assert_allclose(values, np.array(arc[name]), rtol=1e-6, atol=0)
+        # ... and not its partner, which differs (so a rise/fall swap is caught)
+        partner = np.array(arc[PARTNER[name]])
+        assert not np.allclose(values, partner, rtol=1e-3, atol=0), f"{name} looks like {PARTNER[name]}"
+
+
+def test_fragment_contents(tmp_path, headers):
+    model = base_model()
+    cell = liberty.read_library(write(tmp_path, headers))
+    assert cell["area"] == pytest.approx(model["area"], rel=1e-7)
+
+    pg = {str(g.args[0]).strip('"'): g for g in cell.get_groups("pg_pin")}
+    assert set(pg) == {"VPWR", "VGND", "VPB", "VNB"}
+    kinds = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+    for name, group in pg.items():
+        assert group["pg_type"] == kinds[name]
+        assert group["voltage_name"] == name
+    assert pg["VPWR"]["related_bias_pin"] == "VPB"
+    assert pg["VGND"]["related_bias_pin"] == "VNB"
+
+    pins = {p["name"]: p for p in model["pins"]}
+    signal = {str(g.args[0]).strip('"'): g for g in cell.get_groups("pin")}
+    assert set(signal) == set(pins)
+    for name, group in signal.items():
+        assert group["direction"] == pins[name]["direction"]
+        assert group["related_power_pin"] == "VPWR"
+        assert group["related_ground_pin"] == "VGND"
+        if pins[name]["direction"] == "input":
+            for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                assert group[key] == pytest.approx(pins[name][key], rel=1e-7)
+    assert str(signal["CLK"]["clock"]) == "true"
+    assert signal["D"]["clock"] is None
+    assert signal["Q"]["function"] == "IQ"
+    assert signal["Q"]["max_capacitance"] == pytest.approx(0.263224, rel=1e-7)
+
+    ff = cell.get_group("ff")
+    assert [str(a).strip('"') for a in ff.args] == ["IQ", "IQ_N"]
+    assert ff["clocked_on"] == "CLK"
+    assert ff["next_state"] == "D"
+
+
+def test_numbers_have_seven_significant_digits():
+    assert liberty.number(0.123456789) == "0.1234568"
+    assert liberty.number(1234567.89) == "1234568"
+    assert liberty.number(-0.0) == "0"
+    with pytest.raises(liberty.LibertyError):
+        liberty.number(float("nan"))
+
+
+def test_latch_cell_is_written(tmp_path, headers):
+    model = base_model()
+    model["cell"] = "sky130_fd_sc_hd__dlxtp_1"
+    del model["ff"]
+    model["latch"] = {"variables": ["IQ", "IQ_N"], "enable": "GATE", "data_in": "D"}
+    for pin in model["pins"]:
+        if pin["name"] == "CLK":
+            pin["name"] = "GATE"
+            del pin["clock"]
+    model["arcs"][0].update(related_pin="GATE", timing_type="combinational", timing_sense="positive_unate")
+    cell = liberty.read_library(write(tmp_path, headers, model=model))
+    latch = cell.get_group("latch")
+    assert latch["enable"] == "GATE" and latch["data_in"] == "D"
+    assert not cell.get_groups("ff")
+
+
+# ------------------------------------------------------------ refusals
+
+
+def test_other_time_unit_fails(tmp_path):
+    header = kit.read_header(CASES / "liberty_header_1ps.lib")
+    assert header.attributes["time_unit"] == "1ps"
+    out = tmp_path / "out.lib"
+    with pytest.raises(liberty.LibertyError, match="time_unit"):
+        liberty.write_fragment(MODEL, header, out, "test")
+    assert not out.exists()
+    with pytest.raises(liberty.LibertyError, match="time_unit"):
+        liberty.write_header(header, corners.get("ss_n40C_1v60"), ["nuance_delay_7x7"])
+
+
+def test_other_load_unit_fails(tmp_path, headers):
+    header = dataclasses.replace(headers["ss_n40C_1v60"], capacitive_load_unit=(1.0, "ff"))
+    with pytest.raises(liberty.LibertyError, match="capacitive_load_unit"):
+        liberty.write_fragment(MODEL, header, tmp_path / "out.lib", "test")
+
+
+def test_header_of_another_kit_table_fails(tmp_path, headers):
+    with pytest.raises(liberty.LibertyError, match="kit table"):
+        liberty.write_fragment(MODEL, headers["ss_125C_1v60"], tmp_path / "out.lib", "test")
+
+
+@pytest.mark.parametrize("missing", TABLES)
+def test_missing_table_fails(tmp_path, headers, missing):
+    model = base_model()
+    del model["arcs"][0][missing]
+    with pytest.raises(liberty.LibertyError, match=missing):
+        write(tmp_path, headers, model=model)
+    assert not liberty.fragment_path(VIEW, "ss_n40C_1v60", DFF, tmp_path / "lib").exists()
+
+
+def test_ragged_table_fails(tmp_path, headers):
+    model = base_model()
+    model["arcs"][0]["cell_rise"][3].pop()
+    with pytest.raises(liberty.LibertyError, match="cell_rise is not 7x7"):
+        write(tmp_path, headers, model=model)
+
+
+def test_garbled_model_fails(tmp_path, headers):
+    path = CASES / "liberty_garbled_model.json"
+    with pytest.raises(liberty.LibertyError, match="not valid JSON") as caught:
+        liberty.write_fragment(path, headers["ss_n40C_1v60"], tmp_path / "out.lib", "test")
+    assert str(path) in str(caught.value)
+    assert not (tmp_path / "out.lib").exists()
+
+
+def test_missing_model_fails(tmp_path, headers):
+    with pytest.raises(liberty.LibertyError, match="not found"):
+        liberty.write_fragment(tmp_path / "nosuch.json", headers["ss_n40C_1v60"], tmp_path / "out.lib", "test")
+
+
+def test_left_out_arcs_are_absent(tmp_path, headers):
+    model = base_model()
+    kept = model["arcs"][0]
+    dropped = copy.deepcopy(kept)
+    dropped.update(timing_type="falling_edge")
+    del dropped["cell_fall"]  # a left-out arc need not be complete
+    model["arcs"].append(dropped)
+    model["left_out"] = [{"pin": "Q", "related_pin": "CLK", "timing_type": "falling_edge",
+                          "reason": "test: fit did not converge"}]
+    cell = liberty.read_library(write(tmp_path, headers, model=model))
+    timings = q_timing(cell)
+    assert [t["timing_type"] for t in timings] == ["rising_edge"]
+    assert "falling_edge" not in liberty.fragment_path(VIEW, "ss_n40C_1v60", DFF, tmp_path / "lib").read_text()
+
+
+def test_only_arc_left_out(tmp_path, headers):
+    model = base_model()
+    model["left_out"] = [{"pin": "Q", "related_pin": "CLK", "reason": "test"}]
+    path = write(tmp_path, headers, model=model)
+    cell = liberty.read_library(path)
+    assert q_timing(cell) == []
+    assert "cell_rise" not in path.read_text()
+
+
+# ------------------------------------------------------------ merge
+
+
+def merged(tmp_path, headers, corner):
+    write(tmp_path, headers, corner)
+    out = liberty.merged_path(VIEW, corner, tmp_path / "build" / "lib")
+    return liberty.merge(VIEW, corner, tmp_path / "lib", out, command=command(corner))
+
+
+def test_merged_path():
+    assert liberty.merged_path(VIEW, "ss_125C_1v60") == Path("build/lib/extracted/ss_125C_1v60/nuance_ss_125C_1v60.lib")
+
+
+@pytest.mark.parametrize("corner", corners.BUILT)
+def test_merged_library(tmp_path, headers, corner):
+    path = merged(tmp_path, headers, corner)
+    assert path == tmp_path / "build" / "lib" / VIEW / corner / f"nuance_{corner}.lib"
+    assert path.read_text().splitlines()[0] == f"/* written by: {command(corner)} */"
+    library = liberty.read_library(path)
+    assert library.group_name == "library"
+    assert str(library.args[0]).strip('"') == f"nuance_{corner}"
+    c = corners.get(corner)
+    header = headers[corner]
+    assert library["time_unit"] == "1ns"
+    assert library["delay_model"] == "table_lookup"
+    assert library.get_attributes("capacitive_load_unit") == [[1.0, "pf"]]
+    for key in kit.HEADER_ATTRIBUTES:
+        if key.endswith(("_pct_rise", "_pct_fall")) or key in ("slew_derate_from_library", "default_max_transition"):
+            assert library[key] == pytest.approx(header.number(key)), key
+    assert library["nom_temperature"] == pytest.approx(c.temp)
+    assert library["nom_voltage"] == pytest.approx(c.vdd)
+    assert library["default_operating_conditions"] == corner
+    conditions = library.get_group("operating_conditions", corner)
+    assert conditions["temperature"] == pytest.approx(c.temp)
+    assert conditions["voltage"] == pytest.approx(c.vdd)
+    maps = {str(name).strip('"'): value for name, value in library.get_attributes("voltage_map")}
+    assert maps == {"VPWR": c.vdd, "VPB": c.vdd, "VGND": 0.0, "VNB": 0.0}
+    (template,) = library.get_groups("lu_table_template")
+    assert template.args[0] == "nuance_delay_7x7"
+    assert template["variable_1"] == "input_net_transition"
+    assert template["variable_2"] == "total_output_net_capacitance"
+    assert len(template.get_array("index_1").flatten()) == 7
+    assert len(template.get_array("index_2").flatten()) == 7
+    (cell,) = library.get_groups("cell")
+    (timing,) = q_timing(cell)
+    np.testing.assert_allclose(table(timing, "cell_rise").get_array("values"),
+                               base_model()["arcs"][0]["cell_rise"], rtol=1e-6)
+
+
+def test_125C_header_has_own_temperature(headers):
+    library = liberty.write_header(headers["ss_125C_1v60"], "ss_125C_1v60", ["nuance_delay_7x7"])
+    assert library["nom_temperature"] == "125"
+    assert library.get_group("operating_conditions", "ss_125C_1v60")["temperature"] == "125"
+    assert "100C" not in str(library)
+    assert str(library.args[0]) == '"nuance_ss_125C_1v60"'
+
+
+def test_header_templates_follow_sizes(headers):
+    library = liberty.write_header(headers["ss_n40C_1v60"], "ss_n40C_1v60",
+                                   ["nuance_delay_7x7", "nuance_delay_5x3"])
+    sizes = {str(t.args[0]).strip('"'): (len(t.get_array("index_1").flatten()), len(t.get_array("index_2").flatten()))
+             for t in library.get_groups("lu_table_template")}
+    assert sizes == {"nuance_delay_7x7": (7, 7), "nuance_delay_5x3": (5, 3)}
+    with pytest.raises(liberty.LibertyError):
+        liberty.write_header(headers["ss_n40C_1v60"], "ss_n40C_1v60", ["del_1_7_7"])
+
+
+def test_merge_missing_folder_fails(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="no fragment folder"):
+        liberty.merge(VIEW, "ss_n40C_1v60", tmp_path / "lib", tmp_path / "out.lib")
+    assert not (tmp_path / "out.lib").exists()
+
+
+def test_merge_empty_folder_fails(tmp_path):
+    (tmp_path / "lib" / VIEW / "ss_n40C_1v60").mkdir(parents=True)
+    with pytest.raises(liberty.LibertyError, match="no fragments"):
+        liberty.merge(VIEW, "ss_n40C_1v60", tmp_path / "lib", tmp_path / "out.lib")
+    assert not (tmp_path / "out.lib").exists()
+
+
+def test_merge_unparsable_fragment_fails(tmp_path, headers):
+    write(tmp_path, headers)
+    bad = liberty.fragment_path(VIEW, "ss_n40C_1v60", "sky130_fd_sc_hd__dfxtp_2", tmp_path / "lib")
+    shutil.copy(CASES / "liberty_fragment_garbled.lib", bad)
+    with pytest.raises(liberty.LibertyError, match="does not parse") as caught:
+        liberty.merge(VIEW, "ss_n40C_1v60", tmp_path / "lib", tmp_path / "out.lib")
+    assert str(bad) in str(caught.value)
+    assert not (tmp_path / "out.lib").exists()
+
+
+def test_merge_fragment_named_after_another_cell_fails(tmp_path, headers):
+    path = write(tmp_path, headers)
+    path.rename(path.with_name("sky130_fd_sc_hd__dfxtp_2.lib"))
+    with pytest.raises(liberty.LibertyError, match="holds cell"):
+        liberty.merge(VIEW, "ss_n40C_1v60", tmp_path / "lib", tmp_path / "out.lib")
+
+
+# ------------------------------------------------------------ OpenSTA and Yosys
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not installed")
+    return path
+
+
+@pytest.mark.parametrize("corner", corners.BUILT)
+def test_opensta_reads_merged(tmp_path, headers, corner):
+    sta = tool("sta")
+    path = merged(tmp_path, headers, corner)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {{{path}}}\n"
+                      f"puts \"cells: [llength [get_lib_cells nuance_{corner}/*]]\"\n"
+                      "exit\n")
+    run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)],
+                         capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "warning" not in output.lower(), output
+    assert "error" not in output.lower(), output
+    assert "cells: 1" in output, output
+
+
+@pytest.mark.parametrize("corner", corners.BUILT)
+def test_yosys_reads_merged(tmp_path, headers, corner):
+    yosys = tool("yosys")
+    path = merged(tmp_path, headers, corner)
+    run = subprocess.run([yosys, "-p", f"read_liberty -lib {path}"],
+                         capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "ERROR" not in output, output
+    assert "Imported 1 cell types" in output, output
+
+
+# ------------------------------------------------------------ planted fault
+
+
+def test_fault_patch_applies_to_writer():
+    patch = tool("patch")
+    assert PATCH.read_text().splitlines()[0].lower().startswith("deliberate test bug")
+    run = subprocess.run([patch, "-p1", "--dry-run", "-i", str(PATCH)], cwd=ROOT,
+                         capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "nuance/liberty.py" in run.stdout
+    assert "offset" not in run.stdout and "fuzz" not in run.stdout.lower(), run.stdout
+
+
+def test_fault_patch_swaps_dfxtp_1_only(tmp_path, headers):
+    patch = tool("patch")
+    tree = tmp_path / "tree"
+    shutil.copytree(ROOT / "nuance", tree / "nuance", ignore=shutil.ignore_patterns("__pycache__"))
+    run = subprocess.run([patch, "-p1", "-i", str(PATCH)], cwd=tree,
+                         capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    other = base_model()
+    other["cell"] = "sky130_fd_sc_hd__dfxtp_2"
+    models = {DFF: save(base_model(), tmp_path / f"{DFF}.json"),
+              "sky130_fd_sc_hd__dfxtp_2": save(other, tmp_path / "sky130_fd_sc_hd__dfxtp_2.json")}
+    kit_path = headers["ss_n40C_1v60"].path
+    for cell, model_path in models.items():
+        out = tmp_path / "out" / f"{cell}.lib"
+        script = ("import sys\n"
+                  "from nuance import kit, liberty\n"
+                  "assert liberty.__file__.startswith(sys.argv[4]), liberty.__file__\n"
+                  "liberty.write_fragment(sys.argv[1], kit.read_header(sys.argv[2]), sys.argv[3], 'fault test')\n")
+        env = dict(os.environ, PYTHONPATH=str(tree))
+        run = subprocess.run([sys.executable, "-c", script, str(model_path), kit_path, str(out), str(tree)],
+                             cwd=tmp_path, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        assert run.returncode == 0, run.stdout + run.stderr
+        (timing,) = q_timing(liberty.read_library(out))
+        arc = base_model()["arcs"][0]
+        for name in TABLES:
+            values = table(timing, name).get_array("values")
+            expected = arc[PARTNER[name]] if cell == DFF else arc[name]
+            np.testing.assert_allclose(values, expected, rtol=1e-6, err_msg=f"{cell} {name}")

@@ -1,0 +1,62 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nuance import benches, corners, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+NETLISTS = ROOT / "build" / "netlists" / "extracted" / "ss_n40C_1v60"
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+CORNER = "ss_n40C_1v60"
+
+
+def committed(corner=CORNER):
+    return json.loads((ROOT / "models" / "extracted" / corner / f"{CELL}.json").read_text())
+
+
+def test_fanout_of_four_chain_agrees_with_tau_g_and_p(tmp_path):
+    netlist = NETLISTS / "sky130_fd_sc_hd__inv_1.sp"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make netlists first")
+    corner = corners.get(CORNER)
+    text = (CASES / "fo4_inv_1.sp").read_text()
+    for key, value in {"models": benches.models_path(), "process": corner.process, "netlist": netlist.resolve(),
+                       "temp": corner.temp, "vdd": corner.vdd, "half": corner.vdd / 2}.items():
+        text = text.replace("{{%s}}" % key, str(value))
+    deck = spice.Deck("fo4", text, CORNER, ["fo4"])
+    results, _, _ = spice.run_deck(deck, tmp_path / "cache", tmp_path / "runs", {"fo4": ["rise", "fall"]})
+    model = committed()
+    inverter, tau = model["inverter"], model["tau_ns"]
+    for edge in ("rise", "fall"):
+        predicted = tau * (inverter[f"g_{edge}"] * 4 + inverter[f"p_{edge}"])
+        simulated = results["fo4"][edge] * 1e9
+        # the fall is about two thirds of the rise here, so 10% catches a swapped edge or a doubled tau
+        assert predicted == pytest.approx(simulated, rel=0.10), edge
+
+
+def grid_delay(arc, table, tau, slew, load):
+    """Row model at one load, interpolated linearly in slew between index rows."""
+    rows = arc["fit"]["tables"][table]["rows"]
+    h = load / arc["fit"]["c_in"]
+    values = [tau * (row["p"] + row["g"] * h + row["c"] * np.sqrt(h)) for row in rows]
+    return float(np.interp(slew, arc["index_1"], values))
+
+
+@pytest.mark.parametrize("corner", ["ss_n40C_1v60", "ss_125C_1v60", "tt_025C_1v80"])
+def test_effort_slope_agrees_with_the_ideal_ramp_grid(corner):
+    model = committed(corner)
+    tau = model["tau_ns"]
+    inverter = model["inverter"]
+    arc = model["arcs"][0]
+    c_in = arc["fit"]["c_in"]
+    # CLK rises in both measured edges, so the driver's edge is inv_1's rising output at the same effort
+    slews = dict(zip(inverter["h"], inverter["rise_slew_ns"]))
+    for edge, table in (("rise", "cell_rise"), ("fall", "cell_fall")):
+        slope_effort = model["arcs"][0]["fit"]["effort"][edge]["g"] * tau
+        low, high = (grid_delay(arc, table, tau, slews[h], h * c_in) for h in (1, 8))
+        slope_grid = (high - low) / 7.0
+        # rise and fall slopes differ by about 60%, so 15% catches a swapped edge or a doubled tau
+        assert slope_grid == pytest.approx(slope_effort, rel=0.15), (corner, edge, slope_grid, slope_effort)

@@ -1,0 +1,56 @@
+import pytest
+
+from nuance import spice
+
+
+def deck_with(tmp_path, netlist_text, corner="ss_n40C_1v60"):
+    netlist = tmp_path / "cell.sp"
+    netlist.write_text(netlist_text)
+    text = f'* probe\n.include "{netlist}"\n.end\n'
+    return spice.Deck("probe", text, corner, ["p"])
+
+
+def test_cache_key_follows_included_netlist(tmp_path):
+    first = spice.cache_key(deck_with(tmp_path, "X0 a b c d nfet w=0.65 l=0.15\n"))
+    same = spice.cache_key(deck_with(tmp_path, "X0 a b c d nfet w=0.65 l=0.15\n"))
+    changed = spice.cache_key(deck_with(tmp_path, "X0 a b c d nfet w=0.65 l=0.30\n"))
+    assert first == same
+    assert changed != first
+
+
+def test_cache_key_follows_corner(tmp_path):
+    cold = spice.cache_key(deck_with(tmp_path, "X0\n", "ss_n40C_1v60"))
+    hot = spice.cache_key(deck_with(tmp_path, "X0\n", "ss_125C_1v60"))
+    assert cold != hot
+
+
+def test_missing_include_fails(tmp_path):
+    deck = spice.Deck("probe", f'.include "{tmp_path / "absent.sp"}"\n', "ss_n40C_1v60", [])
+    with pytest.raises(spice.SpiceError, match="absent.sp"):
+        spice.cache_key(deck)
+
+
+def test_results_are_parsed():
+    text = "Warning: Eta0 = -0.0286 is negative.\nnw p0_0 d0 = 5.19653E-10\nnw p0_0 s0 = 4.6e-11\n"
+    results = spice.parse_output(text, "deck.sp", {"p0_0": ["d0", "s0"]})
+    assert results == {"p0_0": {"d0": 5.19653e-10, "s0": 4.6e-11}}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("nw p0_0 d0 = \n", "did not measure"),
+    ("nw p0_0 d0 = 1e-10 extra\n", "unparsed"),
+    ("nw p0_0 d0 = abc\n", "did not measure"),
+    ("Error: measure  d0  trig(TRIG) : out of interval\nnw p0_0 d0 = 1e-10\n", "out of interval"),
+    ("meas tran d0 trig v(clk) val=0.8 rise=1 failed!\n", "failed"),
+    ("nw p0_0 s0 = 1e-10\n", "no result d0"),
+])
+def test_garbled_or_missing_results_fail(text, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.parse_output(text, "deck.sp", {"p0_0": ["d0"]})
+
+
+def test_failed_run_is_not_cached(tmp_path):
+    deck = spice.Deck("broken", "* broken\nv1 a 0 pwl(\n.control\nrun\n.endc\n.end\n", "ss_n40C_1v60", ["p"])
+    with pytest.raises(spice.SpiceError, match="broken"):
+        spice.run_deck(deck, tmp_path / "cache", tmp_path / "runs", {"p": ["d0"]})
+    assert not list((tmp_path / "cache").glob("*.json")) if (tmp_path / "cache").exists() else True

@@ -1,0 +1,64 @@
+# nuance-wire
+
+nuance-wire characterises the output stages of the sky130_fd_sc_hd flip-flops, latches and clock gates. Each arc is simulated in ngspice on the cell's extracted netlist, fitted with a logical-effort model and written as NLDM Liberty at ss_n40C_1v60, ss_125C_1v60 and tt_025C_1v80. OpenSTA, Yosys and the sign-off tool `signoff` read the libraries. Checks of the wires that these cells drive will be added later.
+
+The library now contains the CLK to Q arc of sky130_fd_sc_hd__dfxtp_1 from the extracted view at the three corners. The ss corners use the R and C extraction and tt the C-only one, for the reason given in `doc/flow.rst`. The other cells and corners of the sign-off limits are listed in `signoff/pending`.
+
+## Setting up
+
+A fresh machine needs two commands, run from the top of the repository:
+
+```
+make library
+make test
+```
+
+`make library` installs the Python packages it needs, then extracts the netlists, characterises the cells and writes the library. `make test` installs the same packages and runs pytest. The packages are numpy, scipy, lmfit, liberty-parser and pytest, pinned in `requirements.txt`, and matplotlib is added for plots.
+
+The tools below are not installed by the project. Every machine of the chip kind has them.
+
+| Tool | Use |
+|---|---|
+| signoff | extraction of the cell netlists and sign-off of the library |
+| ngspice 45 | simulation |
+| Magic | layout extraction, run by signoff |
+| OpenSTA (`sta`) | reads the library in sign-off |
+| Yosys | reads the library in sign-off |
+| sky130A PDK under `$PDK_ROOT` | device models, cell layouts and the kit's Liberty |
+
+## Make targets
+
+| Target | Action |
+|---|---|
+| `library` | `install`, `netlists`, `models`, `fragments` and `merge` in that order |
+| `install` | installs the Python packages of `requirements.txt` with pip |
+| `netlists` | writes the extracted netlists of each corner to `build/netlists/extracted/CORNER` |
+| `models` | characterises the built cells at the three corners into `models/` |
+| `fragments` | writes a Liberty fragment per cell and corner to `lib/` from the model files |
+| `merge` | merges the fragments of `lib/` into `build/lib/extracted/CORNER/nuance_CORNER.lib` |
+| `test` | `install`, then pytest |
+| `sample` | characterises dfxtp_1 at the three corners from an empty cache into `build/sample` |
+| `signoff` | runs `signoff run signoff/extracted.toml` |
+| `check` | runs the fit check on `models/` (`MODELS=DIR` for another folder) |
+| `clean` | removes `build/` |
+
+`JOBS` sets the number of ngspice runs in parallel (default: the output of `nproc`) and `PYTHON` the interpreter (default: `python3`).
+
+## Sign-off
+
+`make signoff` runs the whole sign-off, which takes several minutes. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all failures are listed in `signoff/pending`.
+
+CI runs `.ci/run`, which installs what it uses, runs the tests, characterises a sample afresh, merges the committed fragments, runs the sign-off and the fit checks, and prints the wall time of each step.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `nuance/` | the Python package (`python -m nuance`) |
+| `cells/` | cell descriptions (pins, arcs and stimulus vectors) |
+| `decks/` | ngspice deck templates |
+| `models/` | committed model files, `VIEW/CORNER/CELL.json` |
+| `lib/` | committed Liberty fragments, `VIEW/CORNER/CELL.lib` |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `tests/` | pytest tests, recorded cases and fault patches |
+| `doc/` | the reference manual, starting at `doc/index.rst` |

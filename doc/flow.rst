@@ -115,6 +115,37 @@ A point passes when the row model lies within 5 % of the ngspice value or within
 
 ``python -m nuance check fits`` recomputes the table entries from the stored rows, applies the bound to all points, and fails when a left-out arc is not listed. A missing or unreadable model file also fails the check.
 
+Second simulations
+------------------
+
+``signoff`` simulates the tables and the pin capacitances again, but not tau, g and p. These are compared with a second simulation in ``tests/test_second_simulation.py``, tightly enough to catch a doubled tau or a swapped edge.
+
+.. list-table:: tau, g and p of inv_1 against a fanout-of-4 chain of real inv_1 gates (d = tau (4 g + p))
+   :header-rows: 1
+
+   * - Corner
+     - Rise, model (ps)
+     - Rise, chain (ps)
+     - Fall, model (ps)
+     - Fall, chain (ps)
+   * - ss_n40C_1v60
+     - 212.2
+     - 201.7
+     - 140.8
+     - 144.2
+   * - ss_125C_1v60
+     - 172.5
+     - 169.7
+     - 136.5
+     - 133.5
+   * - tt_025C_1v80
+     - 122.4
+     - 121.7
+     - 86.9
+     - 84.8
+
+The test allows 10 %. The slope g tau of the CLK to Q effort line is also compared with the slope of the ideal-ramp grid between h = 1 and h = 8, read at the slew that inv_1 gives at each effort. The grid slope is 0.93 to 0.99 of the effort slope at the three corners, against an allowance of 15 %, while rise and fall slopes differ by about 60 %. The figures are those of the committed model files of dfxtp_1, and the chain was run with the ``fo4_inv_1.sp`` deck of ``tests/cases`` on ngspice-45.
+
 Liberty
 -------
 
@@ -221,3 +252,10 @@ Setup, hold, recovery, removal and pulse width are not characterised yet. The se
 - Each mode is judged by a separate criterion.
 - Each constraint table is one deck.
 - Removal is searched with RESET_B rising near or after the CLK edge. The probe passes when Q stays low, without a glitch, until the next CLK edge. The recovery criterion must not be used for removal.
+- SCE of sdfxtp_2 and DE of edfxtp_1 are searched in every data and stored state in which the pin changes the captured value (for SCE rising: D=0 with SCD=1, and D=1 with SCD=0). Each table point takes the worst result over those states. The constraint budget counts each state as a search of its own.
+- The clock-gate hold of dlclkp_4 passes only when GCLK reaches 90 % of VDD and stays there until CLK falls, with a pulse width within 10 % of its value at a large offset. A runt pulse on GCLK is a fail.
+
+Wires
+-----
+
+Wires, their reduction and SPEF are not built yet. The extraction carries no temperature coefficient, so each ladder will be scaled by the ratio that the kit's ``sky130_fd_pr__res_generic_mN`` model gives at the corner's temperature before Elmore, pi, SPEF and the ngspice path use it. One SPEF is written for each corner, and a test compares its total R with the per-unit R of that corner times the length.

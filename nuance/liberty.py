@@ -96,7 +96,6 @@ def read_library(path):
         raise LibertyError(f"{path}: does not parse: {first}") from None
 
 
-
 def read_model(path):
     path = Path(path)
     try:
@@ -145,7 +144,6 @@ def _check_arc(arc, path):
             raise LibertyError(f"{name} has no {table}")
         if len(values) != rows or any(len(row) != columns for row in values):
             raise LibertyError(f"{name}: {table} is not {rows}x{columns}")
-
 
 
 def _table(kind, index_1, index_2, values):
@@ -246,7 +244,6 @@ def cell_group(model, path="model"):
             raise LibertyError(f"{path}: arc {arc['related_pin']} -> {arc['pin']} names an unknown pin")
         pins[arc["pin"]].groups.append(timing_group(arc))
     return group
-
 
 
 def _write(out_path, text):

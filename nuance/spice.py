@@ -11,7 +11,7 @@ from functools import lru_cache
 from pathlib import Path
 
 RESULT = re.compile(r"^nw\s+(\S+)\s+(\S+)\s*=\s*(\S*)\s*$")
-INCLUDE = re.compile(r"^\s*\.(include|lib)\s+\"?([^\"\s]+)\"?", re.IGNORECASE | re.MULTILINE)
+INCLUDE = re.compile(r"^[ \t]*\.(include|inc|lib)[ \t]+(\"[^\"]+\"|\S+)([ \t]+\S+)?", re.IGNORECASE | re.MULTILINE)
 ERROR = re.compile(r"error|failed|cannot|can't|not found|aborted|singular|timestep too small", re.IGNORECASE)
 # model-card warnings the sky130 models print on every load
 HARMLESS = re.compile(r"^Warning: (Eta0|Pdiblcb|P?[Kk]1|Nfactor) ", re.IGNORECASE)
@@ -30,7 +30,22 @@ class Deck:
 
     @property
     def includes(self):
-        return [match.group(2) for match in INCLUDE.finditer(self.text)]
+        return included_paths(self.text, None)
+
+
+def included_paths(text, folder):
+    """Files named by .include and by .lib FILE SECTION; a lone .lib NAME opens a section."""
+    paths = []
+    for match in INCLUDE.finditer(text):
+        kind, name, section = match.groups()
+        if kind.lower() == "lib" and section is None:
+            continue
+        name = name.strip('"')
+        path = Path(name)
+        if folder is not None and not path.is_absolute():
+            path = Path(folder) / path
+        paths.append(str(path))
+    return paths
 
 
 @lru_cache(maxsize=None)
@@ -68,10 +83,25 @@ def file_digest(path):
     return _cached_digest(str(path), status.st_mtime_ns, status.st_size)
 
 
+def _tree(path, seen):
+    """Every file that a deck reaches through path, each once."""
+    path = os.path.normpath(str(path))
+    if path in seen:
+        return
+    seen.append(path)
+    file_digest(path)
+    text = Path(path).read_text(errors="replace")
+    for child in included_paths(text, Path(path).parent):
+        _tree(child, seen)
+
+
 def cache_key(deck: Deck):
     digest = hashlib.sha256()
     digest.update(deck.text.encode())
+    seen = []
     for path in deck.includes:
+        _tree(path, seen)
+    for path in seen:
         digest.update(path.encode())
         digest.update(file_digest(path).encode())
     digest.update(deck.corner.encode())

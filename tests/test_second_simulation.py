@@ -17,23 +17,24 @@ def committed(corner=CORNER):
     return json.loads((ROOT / "models" / "extracted" / corner / f"{CELL}.json").read_text())
 
 
-def test_fanout_of_four_chain_agrees_with_tau_g_and_p(tmp_path):
-    netlist = NETLISTS / "sky130_fd_sc_hd__inv_1.sp"
+@pytest.mark.parametrize("corner_name", ["ss_n40C_1v60", "ss_125C_1v60", "tt_025C_1v80"])
+def test_fanout_of_four_chain_agrees_with_tau_g_and_p(tmp_path, corner_name):
+    netlist = NETLISTS.parent / corner_name / "sky130_fd_sc_hd__inv_1.sp"
     if not netlist.is_file():
         pytest.fail(f"{netlist} is missing; run make netlists first")
-    corner = corners.get(CORNER)
+    corner = corners.get(corner_name)
     text = (CASES / "fo4_inv_1.sp").read_text()
     for key, value in {"models": benches.models_path(), "process": corner.process, "netlist": netlist.resolve(),
                        "temp": corner.temp, "vdd": corner.vdd, "half": corner.vdd / 2}.items():
         text = text.replace("{{%s}}" % key, str(value))
-    deck = spice.Deck("fo4", text, CORNER, ["fo4"])
+    deck = spice.Deck("fo4", text, corner_name, ["fo4"])
     results, _, _ = spice.run_deck(deck, tmp_path / "cache", tmp_path / "runs", {"fo4": ["rise", "fall"]})
-    model = committed()
+    model = committed(corner_name)
     inverter, tau = model["inverter"], model["tau_ns"]
     for edge in ("rise", "fall"):
         predicted = tau * (inverter[f"g_{edge}"] * 4 + inverter[f"p_{edge}"])
         simulated = results["fo4"][edge] * 1e9
-        # the fall is about two thirds of the rise here, so 10% catches a swapped edge or a doubled tau
+        # the fall is 64 to 79% of the rise, so 10% catches a swapped edge or a doubled tau
         assert predicted == pytest.approx(simulated, rel=0.10), edge
 
 

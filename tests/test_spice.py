@@ -54,3 +54,21 @@ def test_failed_run_is_not_cached(tmp_path):
     with pytest.raises(spice.SpiceError, match="broken"):
         spice.run_deck(deck, tmp_path / "cache", tmp_path / "runs", {"p": ["d0"]})
     assert not list((tmp_path / "cache").glob("*.json")) if (tmp_path / "cache").exists() else True
+
+
+def test_cache_key_follows_files_that_an_include_reaches(tmp_path):
+    models = tmp_path / "models"
+    models.mkdir()
+    (models / "fet.spice").write_text(".model nfet nmos level=1 vto=0.5\n")
+    (models / "all.lib").write_text(".lib ss\n.include fet.spice\n.endl ss\n")
+    deck = spice.Deck("probe", f'* probe\n.lib "{models / "all.lib"}" ss\n.end\n', "ss_n40C_1v60", ["p"])
+    first = spice.cache_key(deck)
+    (models / "fet.spice").write_text(".model nfet nmos level=1 vto=0.6\n")
+    assert spice.cache_key(deck) != first
+
+
+def test_nested_include_that_is_missing_fails(tmp_path):
+    (tmp_path / "top.spice").write_text(".include absent.spice\n")
+    deck = spice.Deck("probe", f'.include "{tmp_path / "top.spice"}"\n', "ss_n40C_1v60", [])
+    with pytest.raises(spice.SpiceError, match="absent.spice"):
+        spice.cache_key(deck)

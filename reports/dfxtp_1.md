@@ -60,4 +60,4 @@ The median error of the library's delay and slew tables against the kit's own ta
 
 ## Run cost
 
-The last characterisation of this cell (`python -m nuance characterise --cell sky130_fd_sc_hd__dfxtp_1 --jobs 8`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`) ran 24 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 24 of them from the cache, in 0.0 core-seconds on 8 workers (ngspice-45 : Circuit level simulation program).
+The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models build/sample/models --jobs 2`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`) ran 24 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 0 of them from the cache, in 785.1 core-seconds on 2 workers (ngspice-45 : Circuit level simulation program).

@@ -201,7 +201,7 @@ Sign-off
    * - ``nuance:arc:CELL/CORNER/CLK-Q``
      - an arc left out by the fit bound
    * - ``nuance:checks:NAME``
-     - a project check that is not built yet
+     - a project check that is not built yet. The row fails CI once ``python -m nuance check NAME`` exists, and it may never name ``arcs`` or ``reference``.
    * - other ``nuance:`` keys
      - parts of the kit, faults and rules that are not built yet
 

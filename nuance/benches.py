@@ -1,4 +1,3 @@
-import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -189,6 +188,10 @@ class Thresholds:
     @classmethod
     def from_header(cls, header):
         value = lambda name: header.number(name) / 100.0
+        # one ramp parameter serves both edges of a deck
+        if (value("slew_lower_threshold_pct_rise"), value("slew_upper_threshold_pct_rise")) != \
+                (value("slew_lower_threshold_pct_fall"), value("slew_upper_threshold_pct_fall")):
+            raise BenchError(f"{header.path}: rise and fall slew thresholds differ")
         return cls(value("input_threshold_pct_rise"), value("input_threshold_pct_fall"),
                    value("output_threshold_pct_rise"), value("output_threshold_pct_fall"),
                    value("slew_lower_threshold_pct_rise"), value("slew_upper_threshold_pct_rise"),

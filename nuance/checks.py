@@ -99,6 +99,8 @@ def fits(models, pending, out=print):
 
 ACCURACY_CHECKS = ("reference", "arcs")
 ACCURACY_ROWS = ("nuance:unseen", "nuance:paths", "nuance:kit-median")
+# own checks that exist; a nuance:checks:NAME row only stands for a check not written yet
+BUILT_CHECKS = ("fits", "pending")
 
 
 def pending_rows(path):
@@ -122,7 +124,10 @@ def accuracy_rows(path):
     found = []
     for number, key, reason in pending_rows(path):
         parts = key.split(":")
-        if key.startswith("nuance:"):
+        if key.startswith("nuance:checks:"):
+            if parts[2] in BUILT_CHECKS or parts[2] in ACCURACY_CHECKS:
+                found.append((number, key, reason))
+        elif key.startswith("nuance:"):
             if any(key == prefix or key.startswith(prefix + ":") for prefix in ACCURACY_ROWS):
                 found.append((number, key, reason))
         elif len(parts) >= 2 and parts[1] in ACCURACY_CHECKS:

@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import corners
+from . import checks, corners
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["sky130_fd_sc_hd__dfxtp_1"]
@@ -90,7 +90,6 @@ def merge(arguments, argv):
 
 
 def check(arguments):
-    from . import checks
     if arguments.what == "fits":
         failures = checks.fits(Path(arguments.models), Path(arguments.pending))
     elif arguments.what == "pending":
@@ -136,7 +135,7 @@ def main(argv=None):
     step.add_argument("--out", default="build/lib")
 
     step = commands.add_parser("check")
-    step.add_argument("what", choices=["fits", "pending"])
+    step.add_argument("what", choices=list(checks.BUILT_CHECKS))
     step.add_argument("--models", default="models")
     step.add_argument("--pending", default="signoff/pending")
 

@@ -172,7 +172,6 @@ class Job:
                 model["left_out"].append(built)
             else:
                 model["arcs"].append(built)
-        outputs = {arc["pin"] for arc in model["arcs"]}
         for entry in model["pins"]:
             if entry["direction"] == "output":
                 loads = [arc["index_2"][-1] for arc in model["arcs"] + model["left_out"] if arc["pin"] == entry["name"]]

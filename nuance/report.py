@@ -1,7 +1,7 @@
 import json
 from pathlib import Path
 
-from . import checks, effort
+from . import checks
 
 TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 

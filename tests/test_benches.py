@@ -51,3 +51,26 @@ def test_unfilled_template_field_fails():
 def test_unknown_cell_fails(tmp_path):
     with pytest.raises(benches.BenchError, match="no cell description"):
         benches.load_cell("sky130_fd_sc_hd__nokit_1", tmp_path)
+
+
+class Header:
+    path = "kit.lib"
+
+    def __init__(self, **values):
+        self.values = {"input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
+                       "output_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
+                       "slew_lower_threshold_pct_rise": 20, "slew_upper_threshold_pct_rise": 80,
+                       "slew_lower_threshold_pct_fall": 20, "slew_upper_threshold_pct_fall": 80, **values}
+
+    def number(self, name):
+        return float(self.values[name])
+
+
+def test_thresholds_are_read_as_fractions():
+    thresholds = benches.Thresholds.from_header(Header())
+    assert (thresholds.lower_rise, thresholds.upper_rise) == (0.2, 0.8)
+
+
+def test_unequal_rise_and_fall_slew_thresholds_fail():
+    with pytest.raises(benches.BenchError, match="differ"):
+        benches.Thresholds.from_header(Header(slew_lower_threshold_pct_fall=10))

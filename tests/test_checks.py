@@ -95,6 +95,8 @@ def test_garbled_or_missing_inputs_fail(tmp_path):
     ("extracted:liberty:tt_025C_1v80/present  left out", False),
     ("nuance:unseenx  another row", False),
     ("nuance:checks:unseen  not built", False),
+    ("nuance:checks:fits  a check that exists cannot be pending", True),
+    ("nuance:checks:arcs  signoff's own check", True),
     ("nuance:arc:sky130_fd_sc_hd__dfxtp_1/ss_n40C_1v60/CLK-Q  left out", False),
 ])
 def test_pending_gate(tmp_path, row, accuracy):

@@ -31,7 +31,7 @@ The design review raised ten findings against the architecture. Each is listed w
      - The ngspice cache returns old results after a netlist changes.
      - high
      - The key holds the content of all included files, the corner and the ngspice version.
-     - ``tests/test_spice.py`` (a changed included netlist misses the cache)
+     - ``tests/test_spice.py`` (a changed included netlist, and a changed file that an included model library reaches, miss the cache)
    * - R5
      - The planted dfrtp_4 fault enlarges one finger of the pull-up only, which is too small a change to be caught.
      - medium
@@ -46,7 +46,7 @@ The design review raised ten findings against the architecture. Each is listed w
      - CI takes over 60 minutes on two cores.
      - high
      - Each fault is planted in one configuration only, and the model files are committed so that CI characterises a sample instead of all cells.
-     - ``.ci/run`` timed on a clean clone pinned to two cores
+     - ``.ci/run`` timed on a clean clone pinned to two cores (``taskset -c 0,1``, empty HOME): 535 s in all, of which the sample of dfxtp_1 at three corners took 398 s and 785 core-seconds
    * - R8
      - A gate resistance taken from the small-h effort overstates the driver.
      - medium

@@ -58,3 +58,18 @@ def test_area_comes_from_the_kit_lef():
     assert model.cell_area("sky130_fd_sc_hd__dfxtp_1") == pytest.approx(7.36 * 2.72)
     with pytest.raises(Exception, match="no SIZE"):
         model.cell_area("sky130_fd_sc_hd__nokit_1")
+
+
+def test_capacitance_bench_reads_a_known_capacitor(tmp_path):
+    from nuance import corners, kit
+    corner = corners.get("ss_n40C_1v60")
+    header = kit.read_header(kit.liberty_path(corner))
+    (tmp_path / "probe_cap.sp").write_text(".subckt probe_cap A VGND VPWR\nc1 A VGND 2f\nc2 A VPWR 1f\n.ends\n")
+    cell = {"cell": "probe_cap", "ports": ["A", "VGND", "VPWR"],
+            "pin": [{"name": "A", "direction": "input", "capacitance": ["A=0", "A=1 @", "A=0 @"]}]}
+    sweep, line = benches.capacitance_sweep(cell, cell["pin"][0], corner, header, tmp_path, 0.0793701, "probe_cap")
+    results, _, _ = spice.run_all(sweep.decks, sweep.expected, tmp_path / "cache", tmp_path / "runs", 1)
+    values = model.capacitance(results, "probe_cap", corner.vdd, line)
+    # 2 fF to ground and 1 fF to the supply both take the full swing
+    assert values["rise_capacitance"] == pytest.approx(0.003, rel=0.005)
+    assert values["fall_capacitance"] == pytest.approx(0.003, rel=0.005)

@@ -72,3 +72,51 @@ def test_nested_include_that_is_missing_fails(tmp_path):
     deck = spice.Deck("probe", f'.include "{tmp_path / "top.spice"}"\n', "ss_n40C_1v60", [])
     with pytest.raises(spice.SpiceError, match="absent.spice"):
         spice.cache_key(deck)
+
+
+def rc_deck(level):
+    return spice.Deck("rc", f"""* rc step
+v1 in 0 pwl(0 0 1n 0 1.01n 1)
+r1 in out 1k
+c1 out 0 1p
+.control
+tran 1p 10n
+meas tran d0 trig v(in) val=0.5 rise=1 targ v(out) val={level} rise=1
+echo "nw p d0 = $&d0"
+.endc
+.end
+""", "ss_n40C_1v60", ["p"])
+
+
+def test_real_run_is_parsed_and_cached(tmp_path):
+    results, _, hit = spice.run_deck(rc_deck(0.5), tmp_path / "cache", tmp_path / "runs", {"p": ["d0"]})
+    assert results["p"]["d0"] == pytest.approx(0.693e-9, rel=0.02)
+    assert not hit
+    again, _, hit = spice.run_deck(rc_deck(0.5), tmp_path / "cache", tmp_path / "runs", {"p": ["d0"]})
+    assert hit and again == results
+
+
+def test_measure_that_never_crosses_stops_with_the_deck_path(tmp_path):
+    with pytest.raises(spice.SpiceError, match=r"rc\.sp"):
+        spice.run_deck(rc_deck(1.5), tmp_path / "cache", tmp_path / "runs", {"p": ["d0"]})
+    assert not list((tmp_path / "cache").glob("*.json")) if (tmp_path / "cache").exists() else True
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_measure_lines_give_the_rc_hand_values(tmp_path, rising):
+    from nuance import benches
+    thresholds = benches.Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8)
+    edge = benches.Edge("IN", rising, benches.Time(1.0), benches.Time(9.0))
+    lines, names = benches.delay_measures("p", 0, edge, "in", "out", rising, (1e-9, 9e-9), 1.0, thresholds)
+    start, end = (0, 1) if rising else (1, 0)
+    text = "\n".join([f"* rc {rising}", f"v1 in 0 pwl(0 {start} 1n {start} 1.001n {end})", "r1 in out 1k",
+                      "c1 out 0 1p", f".ic v(out)={start}", ".control", "tran 1p 10n 0 5p uic", *lines, ".endc",
+                      ".end"])
+    results, _, _ = spice.run_deck(spice.Deck(f"rc{int(rising)}", text, "ss_n40C_1v60", ["p"]),
+                                   tmp_path / "cache", tmp_path / "runs", {"p": names})
+    values = results["p"]
+    # RC = 1 ns: 50% at ln 2 RC, 20% to 80% in ln 4 RC
+    assert values["d0"] == pytest.approx(0.6931e-9, rel=0.01)
+    assert values["s0"] == pytest.approx(1.3863e-9, rel=0.01)
+    assert values["b0"] == pytest.approx(start, abs=0.01)
+    assert values["a0"] == pytest.approx(end, abs=0.01)

@@ -41,7 +41,7 @@ merge:
 	  $(NUANCE) merge --view $(VIEW) --corner $$corner --lib $(LIB) --out $(OUT); \
 	done
 
-test: install
+test: install netlists
 	$(PYTHON) -m pytest
 
 # empty the cache first so that the sample repeats all ngspice runs

@@ -91,15 +91,21 @@ def _parse(text, path, what):
         raise KitError(f"{path}: {what} does not parse: {first}") from None
 
 
+COMMENT = re.compile(r"/\*.*?\*/", re.DOTALL)
+
+
 def read_header(path) -> Header:
     text = _read(path)
     match = re.search(r"^\s*cell\s*\(", text, re.MULTILINE)
-    if not text.lstrip().startswith("library") or match is None:
+    if not COMMENT.sub("", text).lstrip().startswith("library") or match is None:
         raise KitError(f"{path}: no library group with cells")
     library = _parse(text[:match.start()] + "\n}\n", path, "header")
     attributes = {}
     for name in HEADER_ATTRIBUTES:
-        value = library.get(name)
+        try:
+            value = library.get(name)
+        except AssertionError:
+            raise KitError(f"{path}: header gives {name} more than once") from None
         if value is None:
             raise KitError(f"{path}: header has no {name}")
         attributes[name] = str(value).strip('"')
@@ -132,6 +138,8 @@ def _indices(group):
 
 def read_grids(path, cell) -> CellGrids:
     text = _read(path)
+    if not COMMENT.sub("", text).lstrip().startswith("library"):
+        raise KitError(f"{path}: no library group")
     group = _parse("library (kit) {\n" + _cell_text(text, cell, path) + "\n}\n", path, f"cell {cell}")
     cell_group = group.groups[0]
     area = cell_group.get("area")

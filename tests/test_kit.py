@@ -120,3 +120,18 @@ def test_header_without_time_unit():
 def test_cell_not_closed():
     path = CASES / "kit_cell_not_closed.lib"
     _raises_with_path(kit.read_grids, path, DFF, match="not closed")
+
+
+def test_header_after_a_comment_is_read():
+    header = kit.read_header(CASES / "kit_comment_first.lib")
+    assert header.attributes["time_unit"] == "1ns"
+
+
+def test_attribute_given_twice_fails_with_the_path():
+    with pytest.raises(kit.KitError, match="kit_twice_time_unit.lib"):
+        kit.read_header(CASES / "kit_twice_time_unit.lib")
+
+
+def test_grids_of_a_file_with_no_library_fail():
+    with pytest.raises(kit.KitError, match="no library"):
+        kit.read_grids(CASES / "kit_no_library.lib", DFF)

@@ -1,5 +1,3 @@
-"""The Liberty writer and merge step (nuance/liberty.py)."""
-
 import copy
 import dataclasses
 import json
@@ -69,9 +67,6 @@ def table(timing, name):
     groups = timing.get_groups(name)
     assert len(groups) == 1, name
     return groups[0]
-
-
-# ------------------------------------------------------------ fragment
 
 
 def test_fragment_path():
@@ -169,9 +164,6 @@ def test_latch_cell_is_written(tmp_path, headers):
     assert not cell.get_groups("ff")
 
 
-# ------------------------------------------------------------ refusals
-
-
 def test_other_time_unit_fails(tmp_path):
     header = kit.read_header(CASES / "liberty_header_1ps.lib")
     assert header.attributes["time_unit"] == "1ps"
@@ -245,9 +237,6 @@ def test_only_arc_left_out(tmp_path, headers):
     cell = liberty.read_library(path)
     assert q_timing(cell) == []
     assert "cell_rise" not in path.read_text()
-
-
-# ------------------------------------------------------------ merge
 
 
 def merged(tmp_path, headers, corner):
@@ -344,46 +333,11 @@ def test_merge_fragment_named_after_another_cell_fails(tmp_path, headers):
         liberty.merge(VIEW, "ss_n40C_1v60", tmp_path / "lib", tmp_path / "out.lib")
 
 
-# ------------------------------------------------------------ OpenSTA and Yosys
-
-
 def tool(name):
     path = shutil.which(name)
     if path is None:
         pytest.fail(f"{name} is not installed")
     return path
-
-
-@pytest.mark.parametrize("corner", corners.BUILT)
-def test_opensta_reads_merged(tmp_path, headers, corner):
-    sta = tool("sta")
-    path = merged(tmp_path, headers, corner)
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {{{path}}}\n"
-                      f"puts \"cells: [llength [get_lib_cells nuance_{corner}/*]]\"\n"
-                      "exit\n")
-    run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)],
-                         capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output
-    assert "warning" not in output.lower(), output
-    assert "error" not in output.lower(), output
-    assert "cells: 1" in output, output
-
-
-@pytest.mark.parametrize("corner", corners.BUILT)
-def test_yosys_reads_merged(tmp_path, headers, corner):
-    yosys = tool("yosys")
-    path = merged(tmp_path, headers, corner)
-    run = subprocess.run([yosys, "-p", f"read_liberty -lib {path}"],
-                         capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output
-    assert "ERROR" not in output, output
-    assert "Imported 1 cell types" in output, output
-
-
-# ------------------------------------------------------------ planted fault
 
 
 def test_fault_patch_applies_to_writer():

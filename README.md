@@ -13,7 +13,7 @@ make library
 make test
 ```
 
-`make library` installs the Python packages it needs, then extracts the netlists, characterises the cells and writes the library. `make test` installs the same packages and runs pytest. The packages are numpy, scipy, lmfit, liberty-parser and pytest, pinned in `requirements.txt`, and matplotlib is added for plots.
+`make library` installs the Python packages it needs, then extracts the netlists, characterises the cells and writes the library. `make test` installs the same packages, extracts the netlists that the ngspice tests use, and runs pytest. The packages are numpy, scipy, lmfit, liberty-parser and pytest, pinned in `requirements.txt`, and matplotlib is added for plots.
 
 The tools below are not installed by the project. Every machine of the chip kind has them.
 
@@ -36,7 +36,7 @@ The tools below are not installed by the project. Every machine of the chip kind
 | `models` | characterises the built cells at the three corners into `models/` |
 | `fragments` | writes a Liberty fragment per cell and corner to `lib/` from the model files |
 | `merge` | merges the fragments of `lib/` into `build/lib/extracted/CORNER/nuance_CORNER.lib` |
-| `test` | `install`, then pytest |
+| `test` | `install` and `netlists`, then pytest |
 | `sample` | characterises dfxtp_1 at the three corners from an empty cache into `build/sample` |
 | `signoff` | runs `signoff run signoff/extracted.toml` |
 | `check` | runs the fit check on `models/` (`MODELS=DIR` for another folder) |

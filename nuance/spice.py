@@ -83,6 +83,11 @@ def file_digest(path):
     return _cached_digest(str(path), status.st_mtime_ns, status.st_size)
 
 
+@lru_cache(maxsize=1024)
+def _children(path, mtime_ns, size):
+    return tuple(included_paths(Path(path).read_text(errors="replace"), Path(path).parent))
+
+
 def _tree(path, seen):
     """Every file that a deck reaches through path, each once."""
     path = os.path.normpath(str(path))
@@ -90,8 +95,8 @@ def _tree(path, seen):
         return
     seen.append(path)
     file_digest(path)
-    text = Path(path).read_text(errors="replace")
-    for child in included_paths(text, Path(path).parent):
+    status = os.stat(path)
+    for child in _children(path, status.st_mtime_ns, status.st_size):
         _tree(child, seen)
 
 

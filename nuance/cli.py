@@ -18,6 +18,15 @@ def _command(argv):
     return "python -m nuance " + " ".join(shlex.quote(word) for word in argv)
 
 
+def canonical(stage, view, corner, cell=None):
+    """The command recorded in a written file: only the options that decide its content, in a fixed order,
+    so that the same work writes the same line whatever folders, workers or spelling were used."""
+    words = [stage, "--view", view, "--corner", corner]
+    if cell is not None:
+        words += ["--cell", cell]
+    return _command(words)
+
+
 def _jobs(value):
     return value if value else max(1, os.cpu_count() or 1)
 
@@ -54,8 +63,11 @@ def characterise(arguments, argv):
     build = Path(arguments.build)
     netlist_dir = build / "netlists" / arguments.view
     written, record = model.characterise(arguments.view, arguments.corner, arguments.cell, netlist_dir,
-                                         arguments.models, build / "cache", build / "runs",
-                                         _jobs(arguments.jobs), _command(argv))
+                                         arguments.models, Path(arguments.cache or build / "cache"),
+                                         build / "runs", _jobs(arguments.jobs), _command(argv),
+                                         lambda corner: canonical("characterise", arguments.view, corner,
+                                                                  arguments.cell),
+                                         out=lambda text: print(text, flush=True))
     for path, data in written:
         print(f"wrote {path}")
         for arc in data["left_out"]:
@@ -68,7 +80,7 @@ def characterise(arguments, argv):
           f"{record['wall_seconds']} s on {record['jobs']} workers")
 
 
-def liberty(arguments, argv):
+def liberty(arguments):
     from . import kit, liberty as writer
     header_corner = corners.get(arguments.corner)
     header = kit.read_header(kit.liberty_path(header_corner))
@@ -78,14 +90,15 @@ def liberty(arguments, argv):
         raise SystemExit(f"{folder}: no model files")
     for path in models:
         out = writer.fragment_path(arguments.view, arguments.corner, path.stem, arguments.lib)
-        writer.write_fragment(path, header, out, _command(argv))
+        writer.write_fragment(path, header, out, canonical("liberty", arguments.view, arguments.corner))
         print(f"wrote {out}")
 
 
-def merge(arguments, argv):
+def merge(arguments):
     from . import liberty as writer
     out = Path(arguments.out) / arguments.view / arguments.corner / f"nuance_{arguments.corner}.lib"
-    writer.merge(arguments.view, arguments.corner, Path(arguments.lib), out, _command(argv))
+    writer.merge(arguments.view, arguments.corner, Path(arguments.lib), out,
+                 canonical("merge", arguments.view, arguments.corner))
     print(f"wrote {out}")
 
 
@@ -120,6 +133,7 @@ def main(argv=None):
     step.add_argument("--cell", required=True)
     step.add_argument("--models", default="models")
     step.add_argument("--build", default="build")
+    step.add_argument("--cache", help="result cache (default: BUILD/cache)")
     step.add_argument("--jobs", type=int, default=0)
 
     step = commands.add_parser("liberty")
@@ -150,9 +164,9 @@ def main(argv=None):
     elif arguments.command == "characterise":
         characterise(arguments, argv)
     elif arguments.command == "liberty":
-        liberty(arguments, argv)
+        liberty(arguments)
     elif arguments.command == "merge":
-        merge(arguments, argv)
+        merge(arguments)
     elif arguments.command == "check":
         check(arguments)
     elif arguments.command == "report":

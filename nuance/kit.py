@@ -55,7 +55,8 @@ def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise KitError("PDK_ROOT is not set")
-    return Path(root)
+    # decks run in their own folders, so a relative root would not reach the models there
+    return Path(root).absolute()
 
 
 def liberty_path(corner: Corner) -> Path:

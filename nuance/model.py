@@ -241,25 +241,29 @@ def cell_area(cell):
     raise kit.KitError(f"{lef}: no SIZE for {cell}")
 
 
-def characterise(view, corner_names, cell_name, netlists, models, cache, runs, jobs, command):
+def characterise(view, corner_names, cell_name, netlists, models, cache, runs, jobs, command, recorded, out=print):
+    """recorded(corner) gives the command written into that corner's model file."""
     started = time.time()
     work = [Job(view, corner, cell_name, Path(netlists) / corner) for corner in corner_names]
     first = [deck for job in work for deck in job.first_decks()]
     expected = {name: value for job in work for sweep, _ in job.sweeps.values()
                 for name, value in sweep.expected.items()}
-    results, seconds, hits = spice.run_all(first, expected, cache, runs, jobs)
+    out(f"{cell_name}: {len(first)} capacitance and grid decks")
+    results, seconds, hits = spice.run_all(first, expected, cache, runs, jobs, out)
     second = [deck for job in work for deck in job.second_decks(results)]
     expected = {name: value for job in work for sweep, _ in job.sweeps.values()
                 for name, value in sweep.expected.items()}
-    more, more_seconds, more_hits = spice.run_all(second, expected, cache, runs, jobs)
+    out(f"{cell_name}: {len(second)} tau and effort decks")
+    more, more_seconds, more_hits = spice.run_all(second, expected, cache, runs, jobs, out)
     written = []
     for job in work:
-        model = job.build(more, command)
+        model = job.build(more, recorded(job.corner.name))
         path = model_path(models, view, job.corner.name, cell_name)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(model, indent=1) + "\n")
         written.append((path, model))
-    record = {"command": command, "cell": cell_name, "view": view, "corners": list(corner_names), "decks": len(first) + len(second),
-              "cache_hits": hits + more_hits, "core_seconds": round(seconds + more_seconds, 1),
-              "wall_seconds": round(time.time() - started, 1), "jobs": jobs, "ngspice": spice.ngspice_version()}
+    record = {"command": command, "cell": cell_name, "view": view, "corners": list(corner_names),
+              "decks": len(first) + len(second), "cache_hits": hits + more_hits,
+              "core_seconds": round(seconds + more_seconds, 1), "wall_seconds": round(time.time() - started, 1),
+              "jobs": jobs, "ngspice": spice.ngspice_version()}
     return written, record

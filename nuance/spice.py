@@ -5,11 +5,14 @@ import re
 import shutil
 import subprocess
 import tempfile
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
+from . import kit
+
+REPOSITORY = Path(os.path.abspath(__file__)).parent.parent
 RESULT = re.compile(r"^nw\s+(\S+)\s+(\S+)\s*=\s*(\S*)\s*$")
 INCLUDE = re.compile(r"^[ \t]*\.(include|inc|lib)[ \t]+(\"[^\"]+\"|\S+)([ \t]+\S+)?", re.IGNORECASE | re.MULTILINE)
 ERROR = re.compile(r"error|failed|cannot|can't|not found|aborted|singular|timestep too small", re.IGNORECASE)
@@ -100,14 +103,40 @@ def _tree(path, seen):
         _tree(child, seen)
 
 
+@lru_cache(maxsize=8)
+def _relabel(pdk_root):
+    labels = {}
+    for label, folder in (("<repository>", REPOSITORY), ("<pdk>", pdk_root)):
+        if folder is None:
+            continue
+        for spelling in (os.path.abspath(folder), os.path.realpath(folder)):
+            if len(spelling) > 1:
+                labels.setdefault(spelling, label)
+
+    # try the longest spelling first, because one root may lie inside the other.
+    # A match must end at a separator, so a sibling such as pdk_old stays whole.
+    spellings = sorted(labels, key=len, reverse=True)
+    pattern = re.compile(r"(?<![^\s\"'=])(%s)(?=[/\s\"']|$)" % "|".join(map(re.escape, spellings)))
+    return lambda text: pattern.sub(lambda match: labels[match.group(1)], text)
+
+
+def portable(text):
+    """Text with the repository and PDK roots replaced by labels, for keys only."""
+    try:
+        pdk_root = str(kit.pdk_root())
+    except kit.KitError:
+        pdk_root = None
+    return _relabel(pdk_root)(text)
+
+
 def cache_key(deck: Deck):
     digest = hashlib.sha256()
-    digest.update(deck.text.encode())
+    digest.update(portable(deck.text).encode())
     seen = []
     for path in deck.includes:
         _tree(path, seen)
     for path in seen:
-        digest.update(path.encode())
+        digest.update(portable(path).encode())
         digest.update(file_digest(path).encode())
     digest.update(deck.corner.encode())
     digest.update(ngspice_version().encode())
@@ -177,18 +206,41 @@ def _task(arguments):
     return run_deck(deck, cache_dir, run_root, expected)
 
 
-def run_all(decks, expected, cache_dir, run_root, jobs):
+def progress_line(name, done, total, seconds, hit):
+    width = len(str(total))
+    cost = "cache" if hit else f"{seconds:.1f} core-s"
+    return f"{done:>{width}}/{total} {name} {cost}"
+
+
+def run_all(decks, expected, cache_dir, run_root, jobs, out=None):
     Path(run_root).mkdir(parents=True, exist_ok=True)
     tasks = [(deck, cache_dir, run_root, expected[deck.name]) for deck in decks]
+    outcomes = {}
+
+    def finished(deck, outcome):
+        outcomes[deck.name] = outcome
+        if out is not None:
+            results, spent, hit = outcome
+            out(progress_line(deck.name, len(outcomes), len(tasks), spent, hit))
+
     if jobs <= 1 or len(tasks) <= 1:
-        outcomes = [_task(task) for task in tasks]
+        for task in tasks:
+            finished(task[0], _task(task))
     else:
         with ProcessPoolExecutor(max_workers=jobs) as pool:
-            outcomes = list(pool.map(_task, tasks))
+            futures = {pool.submit(_task, task): task[0] for task in tasks}
+            try:
+                for future in as_completed(futures):
+                    finished(futures[future], future.result())
+            except BaseException:
+                # stop at the first failed deck instead of running the queue out
+                pool.shutdown(wait=True, cancel_futures=True)
+                raise
     merged = {}
     seconds = 0.0
     hits = 0
-    for deck, (results, spent, hit) in zip(decks, outcomes):
+    for deck in decks:
+        results, spent, hit = outcomes[deck.name]
         merged[deck.name] = results
         seconds += spent
         hits += hit

@@ -1,3 +1,9 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from nuance import spice
@@ -120,3 +126,106 @@ def test_measure_lines_give_the_rc_hand_values(tmp_path, rising):
     assert values["s0"] == pytest.approx(1.3863e-9, rel=0.01)
     assert values["b0"] == pytest.approx(start, abs=0.01)
     assert values["a0"] == pytest.approx(end, abs=0.01)
+
+
+NETLISTS = "build/netlists/extracted/ss_n40C_1v60"
+
+# renders the inv_1 capacitance deck of the tree it runs in and prints its key,
+# and with a cache folder also runs a small deck that includes the same netlist
+PROBE = """
+import sys
+from pathlib import Path
+from nuance import benches, corners, kit, model, spice
+
+corner = corners.get("ss_n40C_1v60")
+inverter = benches.load_cell(model.INVERTER)
+header = kit.read_header(kit.liberty_path(corner))
+netlists = Path("build/netlists/extracted") / corner.name
+sweep, _ = benches.capacitance_sweep(inverter, inverter["pin"][0], corner, header, netlists,
+                                     model.CAPACITANCE_SLEW_NS, f"cap_inv_1_A_{corner.name}")
+netlist = (netlists / f"{model.INVERTER}.sp").resolve()
+print(spice.__file__)
+print(spice.cache_key(sweep.decks[0]))
+if len(sys.argv) > 1:
+    text = (f'* rc with a netlist\\n.include "{netlist}"\\nv1 in 0 pwl(0 0 1n 0 1.01n 1)\\nr1 in out 1k\\n'
+            'c1 out 0 1p\\n.control\\ntran 1p 10n\\n'
+            'meas tran d0 trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1\\n'
+            'echo "nw p d0 = $&d0"\\n.endc\\n.end\\n')
+    _, _, hit = spice.run_deck(spice.Deck("rc", text, corner.name, ["p"]), sys.argv[1], sys.argv[2], {"p": ["d0"]})
+    print(hit)
+"""
+
+
+def probe(tree, *folders):
+    environment = dict(os.environ, PYTHONPATH=str(tree))
+    process = subprocess.run([sys.executable, "-c", PROBE, *map(str, folders)], cwd=tree, env=environment,
+                             capture_output=True, text=True, timeout=300)
+    assert process.returncode == 0, process.stderr
+    module, key, *hit = process.stdout.split()
+    assert Path(module).resolve().is_relative_to(Path(tree).resolve())
+    return key, hit == ["True"]
+
+
+def test_cache_key_survives_a_moved_checkout(tmp_path):
+    root = spice.REPOSITORY
+    if not (root / NETLISTS).is_dir():
+        pytest.fail(f"{NETLISTS} is missing; run make netlists")
+    copy = tmp_path / "checkout"
+    shutil.copytree(root / "nuance", copy / "nuance", ignore=shutil.ignore_patterns("__pycache__"))
+    for folder in ("decks", "cells", NETLISTS):
+        shutil.copytree(root / folder, copy / folder)
+    (copy / "signoff").mkdir()
+    shutil.copy(root / "signoff" / "flops.limits.toml", copy / "signoff")
+
+    key, hit = probe(root, tmp_path / "cache", tmp_path / "runs")
+    assert not hit
+    shutil.copytree(tmp_path / "cache", copy / "build" / "cache")
+    moved, hit = probe(copy, copy / "build" / "cache", copy / "build" / "runs")
+    assert moved == key and hit
+
+    netlist = copy / NETLISTS / "sky130_fd_sc_hd__inv_1.sp"
+    text = netlist.read_text()
+    assert " w=0.65 " in text
+    netlist.write_text(text.replace(" w=0.65 ", " w=0.66 ", 1))
+    changed, _ = probe(copy)
+    assert changed != key
+
+
+def pdk_deck(root):
+    models = root / "models"
+    models.mkdir(parents=True)
+    (models / "fet.spice").write_text(".model nfet nmos level=1 vto=0.5\n")
+    (models / "all.lib").write_text(".lib ss\n.include fet.spice\n.endl ss\n")
+    return models
+
+
+def test_cache_key_survives_a_moved_pdk(tmp_path, monkeypatch):
+    first = pdk_deck(tmp_path / "first")
+    second = pdk_deck(tmp_path / "second")
+    link = tmp_path / "link"
+    link.symlink_to(tmp_path / "second")
+    keys = []
+    # the second PDK_ROOT is a link and the deck names the file behind it
+    for root, models in ((tmp_path / "first", first), (link, second)):
+        monkeypatch.setenv("PDK_ROOT", str(root))
+        deck = spice.Deck("probe", f'* probe\n.lib "{models / "all.lib"}" ss\n.end\n', "ss_n40C_1v60", ["p"])
+        keys.append(spice.cache_key(deck))
+    assert keys[0] == keys[1]
+
+    (second / "fet.spice").write_text(".model nfet nmos level=1 vto=0.6\n")
+    assert spice.cache_key(deck) != keys[0]
+
+
+def test_path_outside_both_roots_stays_absolute(tmp_path, monkeypatch):
+    # there is no shared root to measure such a path from, so two copies of one
+    # netlist in different folders give different keys
+    keys = []
+    for folder in ("first", "second"):
+        root = tmp_path / folder / "pdk"
+        beside = tmp_path / folder / "pdk_old"
+        root.mkdir(parents=True)
+        beside.mkdir()
+        (beside / "cell.sp").write_text("X0 a b c d nfet w=0.65 l=0.15\n")
+        monkeypatch.setenv("PDK_ROOT", str(root))
+        keys.append(spice.cache_key(spice.Deck("probe", f'.include "{beside / "cell.sp"}"\n', "ss_n40C_1v60", [])))
+    assert keys[0] != keys[1]

@@ -13,47 +13,63 @@ LIB := lib
 OUT := build/lib
 CACHE := build/cache
 SAMPLE := build/sample
+SAMPLE_CELL := sky130_fd_sc_hd__dfxtp_1
+SAMPLE_CACHE := $(SAMPLE)/cache
 
-NUANCE = $(PYTHON) -m nuance
+VENV := .venv
+INSTALLED := $(VENV)/installed
+NUANCE = $(VENV)/bin/python -m nuance
 
-.PHONY: library install netlists models fragments merge test sample signoff check clean
+.PHONY: library install netlists models fragments merge test sample signoff check pending clean
 
 library: install netlists models fragments merge
 
-install:
-	$(PYTHON) -m pip install -r requirements.txt
+install: $(INSTALLED)
 
-netlists:
+# the packages go into a virtual environment of the repository, so pip never touches the system interpreter
+$(INSTALLED): requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -r requirements.txt
+	touch $@
+
+netlists: install
 	$(NUANCE) netlists --view $(VIEW)
 
-models:
+models: install
 	for cell in $(CELLS); do \
-	  $(NUANCE) characterise --view $(VIEW) --corner $(CORNERS) --cell $$cell --models $(MODELS) --jobs $(JOBS); \
+	  $(NUANCE) characterise --view $(VIEW) --corner $(CORNERS) --cell $$cell --models $(MODELS) \
+	    --cache $(CACHE) --jobs $(JOBS); \
 	done
 
-fragments:
+fragments: install
 	for corner in $(CORNERS); do \
 	  $(NUANCE) liberty --view $(VIEW) --corner $$corner --models $(MODELS) --lib $(LIB); \
 	done
 
-merge:
+merge: install
 	for corner in $(CORNERS); do \
 	  $(NUANCE) merge --view $(VIEW) --corner $$corner --lib $(LIB) --out $(OUT); \
 	done
 
 test: install netlists
-	$(PYTHON) -m pytest
+	$(VENV)/bin/python -m pytest
 
-# empty the cache first so that the sample repeats all ngspice runs
-sample:
-	rm -rf $(CACHE) $(SAMPLE)
-	$(MAKE) models fragments CELLS=sky130_fd_sc_hd__dfxtp_1 MODELS=$(SAMPLE)/models LIB=$(SAMPLE)/lib
+# a cache of its own, emptied with the sample, so that every ngspice run is repeated
+sample: install
+	rm -rf $(SAMPLE)
+	$(MAKE) models fragments CELLS=$(SAMPLE_CELL) MODELS=$(SAMPLE)/models LIB=$(SAMPLE)/lib CACHE=$(SAMPLE_CACHE)
 
-signoff:
+# the rebuilt entries of the configuration compare the committed fragments with the sample's,
+# which may come from the main cache here
+signoff: netlists merge
+	$(MAKE) sample SAMPLE_CACHE=$(CACHE)
 	signoff run signoff/$(VIEW).toml
 
-check:
+check: install
 	$(NUANCE) check fits --models $(MODELS)
+
+pending: install
+	$(NUANCE) check pending
 
 clean:
 	rm -rf build

@@ -24,6 +24,10 @@ Every cell is characterised on the netlist that ``signoff`` extracts from its la
 
 The model files and the Liberty fragments are committed. The liberty and merge stages run no simulation, and the library can therefore be built from committed files without ngspice.
 
+Each model file and fragment records the command that makes it, reduced to the options that decide its content (for example ``python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfxtp_1``). Folders, worker counts and the order of the options are left out, so a rebuild that gives equal tables leaves the tree unchanged. The characterise stage prints one line for each finished deck with its count against the total of its pass and either ``cache`` or the core-seconds that the run took.
+
+The Makefile runs every stage with the interpreter of a virtual environment in ``.venv``, which ``make install`` creates and fills from ``requirements.txt``.
+
 Netlists
 --------
 
@@ -89,7 +93,7 @@ The results of each deck are stored in ``build/cache`` under a SHA-256 key compu
 - the corner name,
 - the version line of ngspice.
 
-A change to any of these misses the cache. Each characterisation writes a record to ``build/records`` with the number of decks, the cache hits, the core-seconds and the wall time.
+A change to any of these misses the cache. A path under the repository root or under ``PDK_ROOT``, whether spelled through a link or resolved, enters the key relative to that root, so a second checkout or a moved PDK hits the same entries. Any other path enters whole, and the deck that ngspice runs keeps its absolute paths. Each characterisation writes a record to ``build/records`` with the number of decks, the cache hits, the core-seconds and the wall time.
 
 Delay model
 -----------
@@ -189,7 +193,7 @@ The three corners are those of the locked limits. The kit ships no Liberty at 12
 Sign-off
 --------
 
-``signoff/extracted.toml`` includes the locked limits in ``signoff/flops.limits.toml`` and is run with ``make signoff``. Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that all failures are listed in ``signoff/pending``, one row per line as ``KEY  reason``.
+``signoff/extracted.toml`` includes the locked limits in ``signoff/flops.limits.toml`` and is run with ``make signoff``. Its ``rebuilt`` items compare the committed fragments of dfxtp_1 with the fragments of the sample in ``build/sample``, so the target extracts the netlists, merges the library and makes the sample before ``signoff`` starts. The sample takes its results from ``build/cache`` there, where CI repeats every run. Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that all failures are listed in ``signoff/pending``, one row per line as ``KEY  reason``.
 
 .. list-table:: Pending rows
    :header-rows: 1
@@ -219,7 +223,7 @@ CI runs ``.ci/run`` in a fresh clone with ``CI=true`` and an empty home director
      - Command
      - Fails when
    * - setup
-     - ``apt-get install make patch``, ``make install``
+     - ``apt-get install make patch python3-venv``, ``make install``
      - a package cannot be installed
    * - netlists
      - ``make netlists``
@@ -229,7 +233,7 @@ CI runs ``.ci/run`` in a fresh clone with ``CI=true`` and an empty home director
      - a test fails or pytest collects none
    * - sample
      - ``make sample``
-     - dfxtp_1 cannot be characterised afresh at the three corners from an empty cache
+     - dfxtp_1 cannot be characterised afresh at the three corners from an empty cache of its own (``build/sample/cache``)
    * - merge
      - ``make merge``
      - the committed fragments in ``lib/`` do not merge
@@ -240,7 +244,7 @@ CI runs ``.ci/run`` in a fresh clone with ``CI=true`` and an empty home director
      - ``make check`` on ``models/`` and on ``build/sample/models``
      - a point misses the fit bound or a left-out arc is not listed
    * - pending
-     - ``python -m nuance check pending``
+     - ``make pending``
      - a row names an accuracy check
 
 Constraints

@@ -6,14 +6,15 @@ The library now contains the CLK to Q arc of sky130_fd_sc_hd__dfxtp_1 from the e
 
 ## Setting up
 
-A fresh machine needs two commands, run from the top of the repository:
+A fresh machine needs three commands, run from the top of the repository in this order:
 
 ```
 make library
 make test
+make signoff
 ```
 
-`make library` installs the Python packages it needs, then extracts the netlists, characterises the cells and writes the library. `make test` installs the same packages, extracts the netlists that the ngspice tests use, and runs pytest. The packages are numpy, scipy, lmfit, liberty-parser and pytest, pinned in `requirements.txt`, and matplotlib is added for plots.
+`make library` creates a virtual environment in `.venv` and installs the Python packages there, then extracts the netlists, characterises the cells and writes the library. It prints one line for each finished ngspice deck, with its name, its count against the total and either `cache` or the core-seconds it took. `make test` extracts the netlists that the ngspice tests use and runs pytest. `make signoff` characterises the CI sample again (dfxtp_1 at the three corners, from the result cache when `make library` has filled it), merges the library and runs the sign-off. The packages are numpy, scipy, lmfit, liberty-parser and pytest, pinned in `requirements.txt`, and matplotlib is added for plots. pip only writes into `.venv`, so the system interpreter is never changed and no root access is needed.
 
 The tools below are not installed by the project. Every machine of the chip kind has them.
 
@@ -31,22 +32,23 @@ The tools below are not installed by the project. Every machine of the chip kind
 | Target | Action |
 |---|---|
 | `library` | `install`, `netlists`, `models`, `fragments` and `merge` in that order |
-| `install` | installs the Python packages of `requirements.txt` with pip |
+| `install` | creates `.venv` and installs the packages of `requirements.txt` into it, again only when that file changes |
 | `netlists` | writes the extracted netlists of each corner to `build/netlists/extracted/CORNER` |
 | `models` | characterises the built cells at the three corners into `models/` |
 | `fragments` | writes a Liberty fragment per cell and corner to `lib/` from the model files |
 | `merge` | merges the fragments of `lib/` into `build/lib/extracted/CORNER/nuance_CORNER.lib` |
 | `test` | `install` and `netlists`, then pytest |
-| `sample` | characterises dfxtp_1 at the three corners from an empty cache into `build/sample` |
-| `signoff` | runs `signoff run signoff/extracted.toml` |
+| `sample` | characterises dfxtp_1 at the three corners into `build/sample`, with a result cache of its own that starts empty |
+| `signoff` | `netlists`, `merge` and the sample (taking results from `build/cache`), then `signoff run signoff/extracted.toml` |
 | `check` | runs the fit check on `models/` (`MODELS=DIR` for another folder) |
+| `pending` | prints `signoff/pending` and fails when a row names an accuracy check |
 | `clean` | removes `build/` |
 
-`JOBS` sets the number of ngspice runs in parallel (default: the output of `nproc`) and `PYTHON` the interpreter (default: `python3`).
+`JOBS` sets the number of ngspice runs in parallel (default: the output of `nproc`) and `PYTHON` the interpreter that creates `.venv` (default: `python3`, which needs its `venv` module).
 
 ## Sign-off
 
-`make signoff` runs the whole sign-off, which takes several minutes. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all failures are listed in `signoff/pending`.
+`make signoff` runs the whole sign-off, which takes several minutes. Its `rebuilt` items compare the committed fragments of dfxtp_1 with those of the sample in `build/sample`, so the target makes the sample first. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all failures are listed in `signoff/pending`.
 
 CI runs `.ci/run`, which installs what it uses, runs the tests, characterises a sample afresh, merges the committed fragments, runs the sign-off and the fit checks, and prints the wall time of each step.
 

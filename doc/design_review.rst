@@ -1,11 +1,11 @@
 Design review
 =============
 
-The design review raised ten findings against the architecture. Each is listed with the fix that the plan adopts and the test or run that covers it in this slice. A finding whose part is not built yet names its row in ``signoff/pending``.
+The architecture went through a design review before any design work. Its first round searched the whole plan for three classes of failure (ordinary operation, limits and errors, budgets) and worked each case with short ngspice runs and the kit's tables. A second round read the plan against the specification without simulation and raised six more cases, which were checked on the first slice (dfxtp_1 at three corners) where a run could show them. Each finding below gives its failing case, the severity that the review gave it, the fix now in the plan and the test or run of this repository that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
-.. list-table:: Findings
+.. list-table:: First round
    :header-rows: 1
-   :widths: 6 34 10 28 22
+   :widths: 6 36 8 24 26
 
    * - ID
      - Finding and failing case
@@ -13,90 +13,97 @@ The design review raised ten findings against the architecture. Each is listed w
      - Fix
      - Covered by
    * - R1
-     - The straight effort line misses the simulated delays across the 500:1 load range of the index grid.
+     - One straight effort line per slew row cannot follow delay over the 500:1 load range of the index grid. For dlclkp_4 GCLK fall at a 10 ps slew at ss_n40C_1v60, ngspice gives 183.9 ps to 874.4 ps between 0.5 fF and 803 fF, and the line is 12.6 % off at 68.5 fF, which is one of the fitted loads. The edfxtp_1 Q fall row is 10.1 % off at 33.7 fF. The arcs check of ``signoff`` would fail on grid points and the arcs would be dropped.
      - high
-     - A row model with a square-root term, fitted per input slew.
-     - ``tests/test_effort.py`` (row-model fit on twenty-four recorded rows of dfxtp_1, and a bent row that the straight line misses) and ``python -m nuance check fits``. On dfxtp_1 the straight line also fits every recorded row, within 2.7 %, so the case of R1 itself waits for dlclkp_4 and edfxtp_1 (``nuance:review:R1-rows``).
+     - Every row is fitted over all index loads with the row model of the flow, which adds a square-root term. The two failing rows then fit within 2.2 % and 2.3 %.
+     - ``tests/test_effort.py`` fits the row model to 24 recorded rows of dfxtp_1 and shows a bent row that the straight line misses. ``python -m nuance check fits`` applies the bound to every table point in CI. The straight line fits every dfxtp_1 row within 2.7 %, so the rows of R1 wait for dlclkp_4 and edfxtp_1 under ``nuance:review:R1-rows`` and their test is a strict expected failure. Points off the grid wait under ``nuance:checks:unseen``.
    * - R2
-     - With C-only extraction the median error against the kit at ss_n40C_1v60 is 11.1 %, over the 10 % bound.
+     - A probe of six cells on C-only extraction gave a kit median of 11.1 % at ss_n40C_1v60, over the 10 % bound, so a correct characteriser would fail ``reference`` at a corner that the block must close at.
      - high
-     - Characterise the R and C view, which gives 7.5 %.
-     - the ``reference`` check of ``signoff`` at ss_n40C_1v60 in CI. On dfxtp_1 alone the R and C view gives 9.05 % and the C-only view 7.02 % (the extraction table of the flow).
+     - Characterise on the R and C extraction, which gave 7.5 % in the same probe. No bound is widened.
+     - The ``reference`` check of ``signoff`` at ss_n40C_1v60 in CI, on a library of dfxtp_1 alone. On that cell R and C gives 9.05 % and C only 7.02 %, as the extraction table of the flow records with the command that made them. The other cells wait under their ``extracted:liberty:CELL/ss_n40C_1v60/present`` rows.
    * - R3
-     - The constraint bisection treats a probe with no output edge as a failure of the run, and one criterion serves all modes.
+     - Constraint bisection stops at its first failing probe, and one push-out criterion serves every mode. With data at the clock edge Q never crosses and the run fails. For dlxtn_1 a D-to-Q push-out rule returns about 3.7 ns against a real 416 ps, and a passing disable of dlclkp_4 has no GCLK edge to time.
      - high
-     - A probe with no output edge is an outcome, and each mode has a separate criterion.
+     - A probe with no output edge is an outcome. Both ends of the bracket are simulated first and must differ. Flop, latch and clock gate are each judged by a separate criterion.
      - ``nuance:constraints:search``
    * - R4
-     - The ngspice cache returns old results after a netlist changes.
-     - high
-     - The key holds the content of all included files, the corner and the ngspice version.
-     - ``tests/test_spice.py`` (a changed included netlist, and a changed file that an included model library reaches, miss the cache)
-   * - R5
-     - The planted dfrtp_4 fault enlarges one finger of the pull-up only, which is too small a change to be caught.
+     - A planted netlist fault reuses the clean results. The deck includes the netlist by path, so the hash of the deck does not change and the cache returns the clean tables. Any re-extraction has the same effect.
      - medium
-     - Double the length of every finger.
+     - The cache key covers the content of every included file, the corner and the version of ngspice.
+     - ``test_cache_key_follows_included_netlist``, ``test_cache_key_follows_files_that_an_include_reaches`` and ``test_cache_key_follows_corner`` in ``tests/test_spice.py`` change one device of an included netlist, a file that an included model library reaches, and the corner, and each gets a new key. The dfrtp_4 fault waits under ``nuance:faults:dfrtp_4-pullup``.
+   * - R5
+     - Doubling ``l`` of one finger of the dfrtp_4 Q pull-up moves CLK to Q rise by only 3.8 % at 0.5 fF and 5.9 % at 21 fF, which the sampled point of ``signoff`` may not catch.
+     - high
+     - The fault doubles ``l`` of every finger of that pull-up (one transistor of the schematic), which moved the delay by 23 % at 0.5 fF and 28.5 % at 6 fF.
      - ``nuance:faults:dfrtp_4-pullup``
    * - R6
-     - The constraint searches exceed their run-time budget.
-     - medium
-     - One deck per constraint table.
+     - The constraint bisections break the library budget. At 14 steps and one model load each, the 372 constraint points of a corner take 42 minutes on 8 cores at 0.8 s a transient, and a transient on one thread takes 1.6 s.
+     - high
+     - One deck per constraint table, brackets started from the neighbouring point, 10 steps, transients under 20 ns and budgets counted in measured core-seconds.
      - ``nuance:constraints:search``
    * - R7
-     - CI takes over 60 minutes on two cores.
+     - CI runs past 60 minutes on two cores. The dfrtp_4 fault rebuild characterises the whole cell again (31 min), both configurations list every fault, and the writer faults need tables that a fresh clone does not have. In ``plain.toml`` the dfrtp_4 patch changes nothing, and the faults check fails.
      - high
-     - Each fault is planted in one configuration only, and the model files are committed so that CI characterises a sample instead of all cells.
-     - ``.ci/run`` timed on a clean clone pinned to two cores (``taskset -c 0,1``, empty HOME): 535 s in all, of which the sample of dfxtp_1 at three corners took 398 s and 785 core-seconds
+     - Each fault is placed only in the configuration where it must fail and rebuilds only its arc at one corner. The model files are committed, so a writer fault rewrites fragments without simulation.
+     - The closing CI run of the first slice, ``.ci/run`` on a clean clone pinned to two cores (``taskset -c 0,1``) with an empty HOME, took 535 s in all. The sample of dfxtp_1 at three corners took 398 s of it and 785 core-seconds. The writer fault in ``signoff/extracted.toml`` is rebuilt with ``make fragments merge``.
    * - R8
-     - A gate resistance taken from the small-h effort overstates the driver.
+     - A gate resistance taken from the small-h effort testbench overstates the driver at wire loads. The dlclkp_4 fall slope is 2.0 to 3.3 ps/fF at h of 1 to 8 but 0.72 to 1.04 ps/fF at 85 to 254 fF, which puts the met1 crossover near 300 um instead of 140 um.
      - medium
-     - Take the slope of the row model at the load of the wire.
+     - K Rgate is the slope of the row model at the wire's load, solved at each length. The small-h value is reported beside it.
      - ``nuance:wires``
    * - R9
-     - Paths are timed past the last index load.
+     - Paths out to three crossover lengths run past the drawn wires and past the last index load of the clock gate. 12.5 mm of met4 is 0.95 pF against 0.803 pF, and OpenSTA extrapolates the very table that the 10 % gate checks.
      - medium
-     - Stop each path at the last index load.
+     - Each path stops where wire and pin capacitance reach the last index load of its driver, and wires are drawn at the lengths used.
      - ``nuance:checks:paths``
    * - R10
-     - In the plain view the diffusion areas and perimeters have the wrong units under ``.option scale=1.0u``.
-     - high
-     - Give them in um² and um, the units that the scale implies.
+     - The plain-view diffusion rule as first written (``ad = w * 0.29u``) is 10\ :sup:`6` too small under the ``.option scale=1.0u`` of the models. The plain view also lies near 23 % from the kit even when it is correct.
+     - medium
+     - Areas and perimeters are given in the scaled units of the netlist (um² and um), one device is checked against a hand calculation, and plain cells are listed with their error wherever they miss 25 %.
      - ``nuance:plain-view``
 
-Issue 6
--------
+Two alternatives were not taken. Building the tables from direct runs, with the effort fit kept for analysis (R1), was set aside because the specification asks for Liberty from the fits and the row model fits the failing rows. Setting ``unlike_kit`` on the cold corner (R2) was set aside because that setting is meant for a biased or shifted corner and would hide a comparison that R and C extraction passes.
 
-Issue 6 raised six cases that the plan had not covered.
+Second round
+------------
 
-.. list-table:: Cases of issue 6
+.. list-table:: Second round
    :header-rows: 1
-   :widths: 6 44 20 30
+   :widths: 6 36 8 24 26
 
-   * - Case
-     - Failing case
-     - State
-     - Where
-   * - 1
-     - tt_025C_1v80 is a corner of the locked limits but was missing from the plan, and the R and C view has a median error of 11.5 % against the kit there.
-     - fixed
-     - The case holds for dfxtp_1: 14.21 % on the R and C netlist, 5.46 % on the C-only one. tt is characterised and signed off on the C-only extraction, ss on R and C (``nuance/corners.py``, ``tests/test_kit.py``), and the sample in CI covers all three corners.
-   * - 2
-     - Removal was searched with the recovery criterion.
-     - not built
-     - the Constraints section of the flow, and ``nuance:constraints:removal``
-   * - 3
-     - A rule that widened the bound would let an arc that misses ship.
-     - handled
-     - The project has no such rule. An arc that misses is left out and listed.
-   * - 4
-     - SCE and DE were searched for one data state only.
-     - not built
+   * - ID
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The locked limits hold tt_025C_1v80 as well, and no single extraction meets the 10 % kit median at both kit corners. On dfxtp_1 the medians are 14.21 % on R and C and 5.46 % on C only at tt_025C_1v80, and 9.05 % and 7.02 % at ss_n40C_1v60.
+     - high
+     - Extraction by corner. tt is characterised and signed off on the C-only netlist and the ss corners on R and C, and ``signoff`` simulates the same netlist. The CI sample covers all three corners.
+     - ``test_tt_takes_the_c_only_extraction_and_ss_the_r_and_c_one`` in ``tests/test_kit.py`` holds the choice in ``nuance/corners.py``. The ``reference`` check of ``signoff`` runs at tt_025C_1v80 and ss_n40C_1v60 in CI, and the extraction table of the flow records the medians.
+   * - S2
+     - Removal searched with the recovery criterion lands on the recovery boundary with its sign reversed, so a RESET_B release 0.29 ns before CLK passes both checks.
+     - high
+     - Removal has a criterion of its own. With D = 1 and Q = 0, RESET_B rises near or after CLK, and Q must stay low without a glitch until the next CLK edge.
+     - ``nuance:constraints:removal``
+   * - S3
+     - A rule that allowed a wider bound behind a ``tool:`` row would let an arc that misses by 5 % ship with CI green.
+     - high
+     - The rule is deleted. An arc that misses is left out and listed with its error, and an accuracy row on the pending list fails CI whatever its reason.
+     - The pending step of ``.ci/run`` runs ``python -m nuance check pending``. ``test_pending_gate`` in ``tests/test_checks.py`` sorts accuracy rows from other rows, among them a ``reference`` row with a ``tool:`` reason, and ``test_pending_row_without_reason_or_file_fails`` refuses a row with no reason. ``test_left_out_arc_must_be_listed`` covers the listing of a left-out arc by ``check fits``.
+   * - S4
+     - SCE of sdfxtp_2 and DE of edfxtp_1 were searched in one data state only, so the easier state could be written.
+     - high
+     - Every state in which the pin changes the captured value is searched and the worst is written. The budget counts each state.
      - ``nuance:constraints:data-states``
-   * - 5
-     - Clock-gate hold accepts a runt pulse on GCLK.
-     - not built
+   * - S5
+     - The clock-gate hold criterion accepts a runt pulse on GCLK, and the bisection converges on one.
+     - high
+     - GCLK must reach 90 % of VDD and stay there until CLK falls, with a width within 10 % of its value at a large offset.
      - ``nuance:constraints:gclk-runt``
-   * - 6
-     - The wire ladders keep the nominal-temperature resistance at -40 °C and 125 °C.
-     - not built
+   * - S6
+     - Ladders, SPEF and the ngspice path keep the nominal wire resistance at -40 °C and 125 °C, so OpenSTA and ngspice agree on a wrong wire.
+     - medium
+     - Each ladder is scaled by the resistance ratio of the kit resistor model at the corner temperature, with one SPEF per corner.
      - ``nuance:wires:temperature``

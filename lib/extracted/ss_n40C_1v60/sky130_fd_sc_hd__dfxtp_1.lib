@@ -1,4 +1,4 @@
-/* written by: python -m nuance liberty --view extracted --corner ss_n40C_1v60 --models models --lib lib */
+/* written by: python -m nuance liberty --view extracted --corner ss_n40C_1v60 */
 cell ("sky130_fd_sc_hd__dfxtp_1") {
   area : 20.0192;
   ff ("IQ", "IQ_N") {

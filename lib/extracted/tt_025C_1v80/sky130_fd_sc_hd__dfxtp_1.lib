@@ -1,4 +1,4 @@
-/* written by: python -m nuance liberty --view extracted --corner tt_025C_1v80 --models models --lib lib */
+/* written by: python -m nuance liberty --view extracted --corner tt_025C_1v80 */
 cell ("sky130_fd_sc_hd__dfxtp_1") {
   area : 20.0192;
   ff ("IQ", "IQ_N") {

@@ -12,6 +12,7 @@ MODELS := models
 LIB := lib
 OUT := build/lib
 CACHE := build/cache
+RECORDS := build/records
 SAMPLE := build/sample
 SAMPLE_CELL := sky130_fd_sc_hd__dfxtp_1
 SAMPLE_CACHE := $(SAMPLE)/cache
@@ -38,7 +39,7 @@ netlists: install
 models: install
 	for cell in $(CELLS); do \
 	  $(NUANCE) characterise --view $(VIEW) --corner $(CORNERS) --cell $$cell --models $(MODELS) \
-	    --cache $(CACHE) --jobs $(JOBS); \
+	    --cache $(CACHE) --records $(RECORDS) --jobs $(JOBS); \
 	done
 
 fragments: install
@@ -57,7 +58,8 @@ test: install netlists
 # a cache of its own, emptied with the sample, so that every ngspice run is repeated
 sample: install
 	rm -rf $(SAMPLE)
-	$(MAKE) models fragments CELLS=$(SAMPLE_CELL) MODELS=$(SAMPLE)/models LIB=$(SAMPLE)/lib CACHE=$(SAMPLE_CACHE)
+	$(MAKE) models fragments CELLS=$(SAMPLE_CELL) MODELS=$(SAMPLE)/models LIB=$(SAMPLE)/lib CACHE=$(SAMPLE_CACHE) \
+	  RECORDS=$(SAMPLE)/records
 
 # the rebuilt entries of the configuration compare the committed fragments with the sample's,
 # which may come from the main cache here

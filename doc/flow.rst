@@ -93,7 +93,7 @@ The results of each deck are stored in ``build/cache`` under a SHA-256 key compu
 - the corner name,
 - the version line of ngspice.
 
-A change to any of these misses the cache. A path under the repository root or under ``PDK_ROOT``, whether spelled through a link or resolved, enters the key relative to that root, so a second checkout or a moved PDK hits the same entries. Any other path enters whole, and the deck that ngspice runs keeps its absolute paths. Each characterisation writes a record to ``build/records`` with the number of decks, the cache hits, the core-seconds and the wall time.
+A change to any of these misses the cache. A path under the repository root or under ``PDK_ROOT``, whether spelled through a link or resolved, enters the key relative to that root, so a second checkout or a moved PDK hits the same entries. Any other path enters whole, and the deck that ngspice runs keeps its absolute paths. Each characterisation writes a record to ``build/records`` (the sample's to ``build/sample/records``) with the number of decks, the cache hits, the core-seconds and the wall time.
 
 Delay model
 -----------

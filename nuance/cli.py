@@ -73,7 +73,7 @@ def characterise(arguments, argv):
         for arc in data["left_out"]:
             print(f"left out: {data['cell']} {arc['related_pin']} to {arc['pin']} at {data['corner']['name']}: "
                   f"{arc['reason']}")
-    record_path = build / "records" / f"{arguments.cell}.{arguments.view}.json"
+    record_path = Path(arguments.records or build / "records") / f"{arguments.cell}.{arguments.view}.json"
     record_path.parent.mkdir(parents=True, exist_ok=True)
     record_path.write_text(json.dumps(record, indent=1) + "\n")
     print(f"{record['decks']} decks, {record['cache_hits']} from the cache, {record['core_seconds']} core-seconds, "
@@ -134,6 +134,7 @@ def main(argv=None):
     step.add_argument("--models", default="models")
     step.add_argument("--build", default="build")
     step.add_argument("--cache", help="result cache (default: BUILD/cache)")
+    step.add_argument("--records", help="folder of run records (default: BUILD/records)")
     step.add_argument("--jobs", type=int, default=0)
 
     step = commands.add_parser("liberty")

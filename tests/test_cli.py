@@ -30,13 +30,15 @@ def test_model_files_record_one_command_a_corner_whatever_was_typed(tmp_path, mo
     lines = []
     for words in (["--cell", CELL, "--jobs", "8"],
                   ["--jobs", "2", "--models", str(tmp_path / "m"), "--cache", str(tmp_path / "c"),
-                   "--corner", "ss_n40C_1v60", "ss_125C_1v60", "--cell", CELL]):
+                   "--records", str(tmp_path / "r"), "--corner", "ss_n40C_1v60", "ss_125C_1v60", "--cell", CELL]):
         cli.main(["characterise", "--build", str(tmp_path / "build"), *words])
         lines.append(seen["lines"])
     assert lines[0]["ss_n40C_1v60"] == lines[1]["ss_n40C_1v60"] == \
         f"python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell {CELL}"
     assert lines[1]["ss_125C_1v60"].endswith(f"--corner ss_125C_1v60 --cell {CELL}")
     assert seen["cache"] == tmp_path / "c"
+    assert (tmp_path / "build" / "records" / f"{CELL}.extracted.json").is_file()
+    assert (tmp_path / "r" / f"{CELL}.extracted.json").is_file()
 
 
 def test_fragment_line_does_not_follow_folders_or_spelling(tmp_path):

@@ -22,7 +22,8 @@ def test_signoff_makes_the_sample_before_it_runs():
     lines = dry_run("signoff")
     extract = position(lines, "-m nuance netlists")
     merge = position(lines, "-m nuance merge")
-    sample = position(lines, "-m nuance characterise", "--models build/sample/models", "--cache build/cache")
+    sample = position(lines, "-m nuance characterise", "--models build/sample/models", "--cache build/cache",
+                      "--records build/sample/records")
     fragments = position(lines, "-m nuance liberty", "--lib build/sample/lib")
     verdict = position(lines, "signoff run signoff/extracted.toml")
     assert max(extract, merge, sample, fragments) < verdict
@@ -32,6 +33,7 @@ def test_sample_starts_from_an_empty_cache_of_its_own():
     lines = dry_run("sample")
     assert position(lines, "rm -rf build/sample") < position(lines, "-m nuance characterise",
                                                               "--cache build/sample/cache")
+    position(lines, "-m nuance characterise", "--records build/sample/records")
     assert not any("rm" in line.split() and "build/cache" in line.split() for line in lines)
 
 

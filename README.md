@@ -38,7 +38,7 @@ The tools below are not installed by the project. Every machine of the chip kind
 | `fragments` | writes a Liberty fragment per cell and corner to `lib/` from the model files |
 | `merge` | merges the fragments of `lib/` into `build/lib/extracted/CORNER/nuance_CORNER.lib` |
 | `test` | `install` and `netlists`, then pytest |
-| `sample` | characterises dfxtp_1 at the three corners into `build/sample`, with a result cache of its own that starts empty |
+| `sample` | characterises dfxtp_1 at the three corners into `build/sample`, with a result cache and run records of its own, the cache starting empty |
 | `signoff` | `netlists`, `merge` and the sample (taking results from `build/cache`), then `signoff run signoff/extracted.toml` |
 | `check` | runs the fit check on `models/` (`MODELS=DIR` for another folder) |
 | `pending` | prints `signoff/pending` and fails when a row names an accuracy check |

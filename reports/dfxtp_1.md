@@ -6,9 +6,9 @@ Written by `python -m nuance report` from the model files below and from the sig
 
 | view | corner | parasitics | made by |
 | --- | --- | --- | --- |
-| extracted | ss_125C_1v60 | R and C | `python -m nuance characterise --cell sky130_fd_sc_hd__dfxtp_1 --jobs 8` |
-| extracted | ss_n40C_1v60 | R and C | `python -m nuance characterise --cell sky130_fd_sc_hd__dfxtp_1 --jobs 8` |
-| extracted | tt_025C_1v80 | C only | `python -m nuance characterise --cell sky130_fd_sc_hd__dfxtp_1 --jobs 8` |
+| extracted | ss_125C_1v60 | R and C | `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfxtp_1` |
+| extracted | ss_n40C_1v60 | R and C | `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfxtp_1` |
+| extracted | tt_025C_1v80 | C only | `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1` |
 
 ## tau and inv_1
 
@@ -60,4 +60,4 @@ The median error of the library's delay and slew tables against the kit's own ta
 
 ## Run cost
 
-The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models build/sample/models --jobs 2`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`) ran 24 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 0 of them from the cache, in 785.1 core-seconds on 2 workers (ngspice-45 : Circuit level simulation program).
+The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --jobs 8`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`) ran 24 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 0 of them from the cache, in 1063.2 core-seconds on 8 workers (ngspice-45 : Circuit level simulation program).

@@ -19,8 +19,7 @@ def _command(argv):
 
 
 def canonical(stage, view, corner, cell=None):
-    """The command recorded in a written file: only the options that decide its content, in a fixed order,
-    so that the same work writes the same line whatever folders, workers or spelling were used."""
+    """Only the options that decide a written file's content, so that the same work records the same line."""
     words = [stage, "--view", view, "--corner", corner]
     if cell is not None:
         words += ["--cell", cell]

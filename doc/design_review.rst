@@ -31,7 +31,7 @@ The architecture went through a design review before any design work. Its first 
      - A planted netlist fault reuses the clean results. The deck includes the netlist by path, so the hash of the deck does not change and the cache returns the clean tables. Any re-extraction has the same effect.
      - medium
      - The cache key covers the content of every included file, the corner and the version of ngspice.
-     - ``test_cache_key_follows_included_netlist``, ``test_cache_key_follows_files_that_an_include_reaches`` and ``test_cache_key_follows_corner`` in ``tests/test_spice.py`` change one device of an included netlist, a file that an included model library reaches, and the corner, and each gets a new key. The dfrtp_4 fault waits under ``nuance:faults:dfrtp_4-pullup``.
+     - ``test_cache_key_follows_included_netlist``, ``test_cache_key_follows_files_that_an_include_reaches``, ``test_cache_key_follows_corner`` and ``test_cache_key_follows_ngspice_version`` in ``tests/test_spice.py`` change one device of an included netlist, a file that an included model library reaches, the corner and the ngspice version, and each gets a new key. ``test_cache_key_survives_a_moved_checkout`` gives a copy of the tree the same key and a changed netlist in that copy a new one. The dfrtp_4 fault waits under ``nuance:faults:dfrtp_4-pullup``.
    * - R5
      - Doubling ``l`` of one finger of the dfrtp_4 Q pull-up moves CLK to Q rise by only 3.8 % at 0.5 fF and 5.9 % at 21 fF, which the sampled point of ``signoff`` may not catch.
      - high

@@ -229,3 +229,10 @@ def test_path_outside_both_roots_stays_absolute(tmp_path, monkeypatch):
         monkeypatch.setenv("PDK_ROOT", str(root))
         keys.append(spice.cache_key(spice.Deck("probe", f'.include "{beside / "cell.sp"}"\n', "ss_n40C_1v60", [])))
     assert keys[0] != keys[1]
+
+
+def test_cache_key_follows_ngspice_version(tmp_path, monkeypatch):
+    deck = deck_with(tmp_path, "X0 a b c d nfet w=0.65 l=0.15\n")
+    first = spice.cache_key(deck)
+    monkeypatch.setattr(spice, "ngspice_version", lambda: "ngspice-46 : Circuit level simulation program")
+    assert spice.cache_key(deck) != first

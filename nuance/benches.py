@@ -254,6 +254,14 @@ def _split(points, decks):
 
 def grid_sweep(cell, arc, corner, header, netlists, slews, loads, decks=3, name=None, scale=1.0):
     """Ideal ramp on the related pin, a capacitor on the output, every index point."""
+    points = [(f"p{i}_{j}", slews[i], loads[j], {"i": i, "j": j}) for i in range(len(slews))
+              for j in range(len(loads))]
+    name = name or f"grid_{cell['cell']}_{arc['related_pin']}_{arc['pin']}_{corner.name}"
+    return point_sweep(cell, arc, corner, header, netlists, points, decks, name, scale)
+
+
+def point_sweep(cell, arc, corner, header, netlists, points, decks, name, scale=1.0):
+    """Ideal ramp and capacitor at listed points (tag, slew in ns, load in pF, extra info)."""
     thresholds = Thresholds.from_header(header)
     steps = parse_vectors(arc["vectors"], inputs_of(cell))
     line = timeline(steps)
@@ -261,19 +269,16 @@ def grid_sweep(cell, arc, corner, header, netlists, slews, loads, decks=3, name=
         raise BenchError(f"{cell['cell']}: measured edges of {arc['related_pin']} to {arc['pin']} must all move "
                          f"{arc['related_pin']}")
     output = arc["pin"].lower()
-    name = name or f"grid_{cell['cell']}_{arc['related_pin']}_{arc['pin']}_{corner.name}"
     sweep = Sweep()
-    points = [(i, j) for i in range(len(slews)) for j in range(len(loads))]
     for number, chunk in enumerate(_split(points, decks)):
         deck_name = f"{name}_{number}"
         control = []
         expected = {}
-        for i, j in chunk:
-            ramp = slews[i] * 1e-9 / (thresholds.upper_rise - thresholds.lower_rise)
-            settle = settle_for(loads[j])
-            point = f"p{i}_{j}"
-            control += _sweep_block(point, {"ramp": ramp, "settle": settle, "cload": loads[j] * 1e-12}, ramp,
-                                    line.stop.value(ramp, settle), loads[j], scale)
+        for point, slew, load, info in chunk:
+            ramp = slew * 1e-9 / (thresholds.upper_rise - thresholds.lower_rise)
+            settle = settle_for(load)
+            control += _sweep_block(point, {"ramp": ramp, "settle": settle, "cload": load * 1e-12}, ramp,
+                                    line.stop.value(ramp, settle), load, scale)
             names = []
             for index, edge in enumerate(line.measured):
                 rising_out = edge.target[1] == 1
@@ -283,12 +288,12 @@ def grid_sweep(cell, arc, corner, header, netlists, slews, loads, decks=3, name=
                 control += lines
                 names += measured
             expected[point] = names
-            sweep.points[point] = {"slew": slews[i], "load": loads[j], "i": i, "j": j, "deck": deck_name}
+            sweep.points[point] = {"slew": slew, "load": load, **info, "deck": deck_name}
         sources = "\n".join(pwl(pin.lower(), wave) for pin, wave in line.waves.items())
         text = render("grid.sp", {**_header_values(corner, netlists, [cell["cell"]], deck_name),
                                   "sources": sources, "instance": _instance(cell), "output": output,
                                   "control": "\n".join(control)})
-        sweep.decks.append(Deck(deck_name, text, corner.name, chunk))
+        sweep.decks.append(Deck(deck_name, text, corner.name, [point for point, *_ in chunk]))
         sweep.expected[deck_name] = expected
     return sweep, line
 
@@ -296,6 +301,27 @@ def grid_sweep(cell, arc, corner, header, netlists, slews, loads, decks=3, name=
 def effort_sweep(cell, arc, corner, header, netlists, inverter, c_inverter_pf, c_pin_pf, efforts, name,
                  scale=1.0):
     """Related pin driven by two inv_1 stages at effort h, output loaded with h * C_pin."""
+    pairs = [(f"h{effort:g}", effort, effort) for effort in efforts]
+    return driven_sweep(cell, arc, corner, header, netlists, inverter, c_inverter_pf, c_pin_pf, pairs, name, scale)
+
+
+def mismatch_sweep(cell, arc, corner, header, netlists, inverter, c_inverter_pf, c_pin_pf, efforts, input_efforts,
+                   name, decks=2, scale=1.0):
+    """As the effort bench, with the driving stages at input effort h_in against output effort h."""
+    pairs = [(f"h{effort:g}_i{effort_in:g}", effort, effort_in) for effort in efforts for effort_in in input_efforts]
+    sweeps = [driven_sweep(cell, arc, corner, header, netlists, inverter, c_inverter_pf, c_pin_pf, chunk,
+                           f"{name}_{number}", scale)
+              for number, chunk in enumerate(_split(pairs, decks))]
+    merged = Sweep()
+    for sweep, line in sweeps:
+        merged.decks += sweep.decks
+        merged.expected.update(sweep.expected)
+        merged.points.update(sweep.points)
+    return merged, sweeps[0][1]
+
+
+def driven_sweep(cell, arc, corner, header, netlists, inverter, c_inverter_pf, c_pin_pf, pairs, name, scale=1.0):
+    """pairs are (tag, output effort h, input effort h_in); the shaping and driving stages both work at h_in."""
     thresholds = Thresholds.from_header(header)
     steps = parse_vectors(arc["vectors"], inputs_of(cell))
     line = timeline(steps)
@@ -316,15 +342,14 @@ def effort_sweep(cell, arc, corner, header, netlists, inverter, c_inverter_pf, c
     expected = {}
     points = {}
     ramp = SOURCE_RAMP_NS * 1e-9 / (thresholds.upper_rise - thresholds.lower_rise)
-    for effort in efforts:
-        side_drive = effort * c_inverter_pf - c_pin_pf
+    for point, effort, effort_in in pairs:
+        side_drive = effort_in * c_inverter_pf - c_pin_pf
         if side_drive < 0:
-            raise BenchError(f"{cell['cell']} {related}: pin load {c_pin_pf} pF exceeds h={effort} times inv_1")
+            raise BenchError(f"{cell['cell']} {related}: pin load {c_pin_pf} pF exceeds h={effort_in} times inv_1")
         load = effort * c_pin_pf
         settle = settle_for(load) + 1e-9
-        point = f"h{effort:g}"
         params = {"ramp": ramp, "settle": settle, "cload": load * 1e-12,
-                  "cside1": (effort - 1) * c_inverter_pf * 1e-12, "cside2": side_drive * 1e-12}
+                  "cside1": (effort_in - 1) * c_inverter_pf * 1e-12, "cside2": side_drive * 1e-12}
         control += _sweep_block(point, params, ramp, line.stop.value(ramp, settle), load, scale)
         names = []
         for index, edge in enumerate(line.measured):
@@ -334,7 +359,7 @@ def effort_sweep(cell, arc, corner, header, netlists, inverter, c_inverter_pf, c
             control += lines
             names += measured
         expected[point] = names
-        points[point] = {"h": effort, "load": load}
+        points[point] = {"h": effort, "h_in": effort_in, "load": load}
     text = render("effort.sp", {**_header_values(corner, netlists, [inverter["cell"], cell["cell"]], name),
                                 "sources": "\n".join(sources), "chain": "\n".join(chain),
                                 "instance": _instance(cell), "output": output, "control": "\n".join(control)})

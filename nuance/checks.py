@@ -2,7 +2,7 @@ import json
 import math
 from pathlib import Path
 
-from . import effort
+from . import effort, tables
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -97,10 +97,129 @@ def fits(models, pending, out=print):
     return failures
 
 
+def fragment_tables(path, arc_keys):
+    """Index and tables of each (related_pin, pin, timing_type) timing group in a Liberty fragment."""
+    from . import liberty
+    try:
+        cell = liberty.read_library(path)
+    except liberty.LibertyError as error:
+        raise CheckError(str(error)) from None
+    found = {}
+    for pin in cell.get_groups("pin"):
+        pin_name = str(pin.args[0]).strip('"')
+        for timing in pin.get_groups("timing"):
+            key = (str(timing.get("related_pin")).strip('"'), pin_name, str(timing.get("timing_type")).strip('"'))
+            if key not in arc_keys:
+                continue
+            entry = {}
+            for name in TABLES:
+                groups = timing.get_groups(name)
+                if len(groups) != 1:
+                    raise CheckError(f"{path}: {key[0]} to {key[1]} has {len(groups)} {name} groups")
+                group = groups[0]
+                try:
+                    index = (list(map(float, group.get_array("index_1").flatten())),
+                             list(map(float, group.get_array("index_2").flatten())))
+                    values = group.get_array("values").tolist()
+                except Exception as error:
+                    raise CheckError(f"{path}: {key[0]} to {key[1]} {name} does not read: {error}") from None
+                entry.setdefault("index", index)
+                if entry["index"] != index:
+                    raise CheckError(f"{path}: {key[0]} to {key[1]} tables have different indices")
+                entry[name] = values
+            found[key] = entry
+    return found
+
+
+def heldout_records(arc, path):
+    """Held-out points of an arc as tables.Point and their measured values, refusing a partial set."""
+    name = f"{path}: {arc.get('related_pin')} to {arc.get('pin')}"
+    try:
+        stored = arc["heldout"]["points"]
+        expected = tables.heldout_points(arc["index_1"], arc["index_2"])
+    except (KeyError, TypeError) as error:
+        raise CheckError(f"{name}: missing {error}") from None
+    except tables.TableError as error:
+        raise CheckError(f"{name}: {error}") from None
+    by_label = {}
+    for entry in stored:
+        if not isinstance(entry, dict) or "label" not in entry or not isinstance(entry.get("measured"), dict):
+            raise CheckError(f"{name}: garbled held-out point {entry}")
+        by_label[entry["label"]] = entry
+    wanted = {point.label for point in expected}
+    if set(by_label) != wanted:
+        missing = sorted(wanted - set(by_label)) or sorted(set(by_label) - wanted)
+        raise CheckError(f"{name}: held-out points do not match the index ({missing[0]})")
+    measured = {}
+    for point in expected:
+        entry = by_label[point.label]
+        if not (math.isclose(entry.get("slew", math.nan), point.slew, rel_tol=1e-9)
+                and math.isclose(entry.get("load", math.nan), point.load, rel_tol=1e-9)):
+            raise CheckError(f"{name}: held-out point {point.label} is not at ({point.slew}, {point.load})")
+        measured[point.label] = entry["measured"]
+    return expected, measured
+
+
+def unseen(models, lib, pending, out=print):
+    """Every held-out point against the written Liberty table, bilinear as OpenSTA interpolates."""
+    files = sorted(Path(models).rglob("*.json"))
+    if not files:
+        raise CheckError(f"{models}: no model files")
+    listed = pending_keys(pending)
+    failures = []
+    for path in files:
+        model = load_model(path)
+        cell, corner = model["cell"], model["corner"]["name"]
+        view = model.get("view", path.parent.parent.name)
+        fragment = Path(lib) / view / corner / f"{cell}.lib"
+        if not fragment.is_file():
+            raise CheckError(f"{fragment}: no fragment for {path}")
+        keys = {(arc["related_pin"], arc["pin"], arc["timing_type"]) for arc in model["arcs"] + model["left_out"]}
+        written = fragment_tables(fragment, keys)
+        for arc in model["left_out"]:
+            key = arc_key(cell, corner, arc)
+            if (arc["related_pin"], arc["pin"], arc["timing_type"]) in written:
+                failures.append(f"{key} is left out but written in {fragment}")
+                out(f"FAIL {key} is left out but written in {fragment}")
+            elif key in listed:
+                out(f"left out and listed: {key} {arc.get('reason', '')}")
+            else:
+                failures.append(f"{key} is left out but not in {pending}")
+                out(f"FAIL {key} is left out but not in {pending}")
+        for arc in model["arcs"]:
+            tables_key = (arc["related_pin"], arc["pin"], arc["timing_type"])
+            if tables_key not in written:
+                raise CheckError(f"{fragment}: no {arc['related_pin']} to {arc['pin']} timing group")
+            entry = written[tables_key]
+            index_1, index_2 = entry["index"]
+            if not (len(index_1) == len(arc["index_1"]) and len(index_2) == len(arc["index_2"])
+                    and all(math.isclose(a, b, rel_tol=1e-6) for a, b in zip(index_1 + index_2,
+                                                                             arc["index_1"] + arc["index_2"]))):
+                raise CheckError(f"{fragment}: {arc['related_pin']} to {arc['pin']} index differs from {path}")
+            points, measured = heldout_records(arc, path)
+            try:
+                _, worst = tables.judge(points, {name: entry[name] for name in TABLES}, index_1, index_2, measured)
+            except (tables.TableError, effort.FitError) as error:
+                raise CheckError(f"{path}: {arc['related_pin']} to {arc['pin']}: {error}") from None
+            for name in TABLES:
+                item = worst[name]
+                text = (f"{cell} {arc['related_pin']} to {arc['pin']} {name} {corner}: worst of {len(points)} "
+                        f"held-out points at {item['label']} (slew {item['slew']:.6g} ns, load {item['load']:.6g} pF), "
+                        f"Liberty {item['liberty']:.5f} ns against ngspice {item['measured']:.5f} ns "
+                        f"({item['error_pct']:+.2f}%, {item['error_ns'] * 1000:+.2f} ps)")
+                if item["ratio"] > 1.0:
+                    failures.append(text)
+                    out("FAIL " + text)
+                else:
+                    out("pass " + text)
+    out(f"{len(failures)} failed")
+    return failures
+
+
 ACCURACY_CHECKS = ("reference", "arcs")
 ACCURACY_ROWS = ("nuance:unseen", "nuance:paths", "nuance:kit-median")
 # own checks that exist; a nuance:checks:NAME row only stands for a check not written yet
-BUILT_CHECKS = ("fits", "pending")
+BUILT_CHECKS = ("fits", "unseen", "playback", "pending")
 
 
 def pending_rows(path):

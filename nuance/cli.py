@@ -104,6 +104,13 @@ def merge(arguments):
 def check(arguments):
     if arguments.what == "fits":
         failures = checks.fits(Path(arguments.models), Path(arguments.pending))
+    elif arguments.what == "unseen":
+        failures = checks.unseen(Path(arguments.models), Path(arguments.lib), Path(arguments.pending))
+    elif arguments.what == "playback":
+        from . import playback
+        build = Path(arguments.build)
+        failures = playback.check(Path(arguments.models), Path(arguments.cache or build / "cache"), build / "runs",
+                                  _jobs(arguments.jobs), out=lambda text: print(text, flush=True))
     elif arguments.what == "pending":
         failures = checks.pending_gate(Path(arguments.pending))
     else:
@@ -113,8 +120,11 @@ def check(arguments):
 
 
 def report(arguments):
-    from . import report as reporter
+    from . import plots, report as reporter
     reporter.write(Path(arguments.models), Path(arguments.build), Path(arguments.out))
+    if arguments.plots:
+        for path in plots.write(Path(arguments.models), Path(arguments.plots)):
+            print(f"wrote {path}")
 
 
 def main(argv=None):
@@ -151,12 +161,17 @@ def main(argv=None):
     step = commands.add_parser("check")
     step.add_argument("what", choices=list(checks.BUILT_CHECKS))
     step.add_argument("--models", default="models")
+    step.add_argument("--lib", default="lib")
     step.add_argument("--pending", default="signoff/pending")
+    step.add_argument("--build", default="build")
+    step.add_argument("--cache", help="result cache of the playback decks (default: BUILD/cache)")
+    step.add_argument("--jobs", type=int, default=0)
 
     step = commands.add_parser("report")
     step.add_argument("--models", default="models")
     step.add_argument("--build", default="build")
     step.add_argument("--out", default="reports")
+    step.add_argument("--plots", help="folder for the delay against effort plots (PNG)")
 
     arguments = parser.parse_args(argv)
     if arguments.command == "netlists":

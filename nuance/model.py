@@ -2,12 +2,15 @@ import json
 import time
 from pathlib import Path
 
-from . import benches, corners, effort, kit, spice
+from . import benches, corners, effort, kit, spice, tables
 
 INVERTER = "sky130_fd_sc_hd__inv_1"
 EFFORTS = (1, 2, 4, 6, 8)
+MISMATCH_EFFORTS = (1, 2, 4, 8)
+HELDOUT_DECKS = 3
 CAPACITANCE_SLEW_NS = 0.0793701
 TABLES = {1: ("cell_rise", "rise_transition"), 0: ("cell_fall", "fall_transition")}
+EDGES = {1: "rise", 0: "fall"}
 
 
 class ModelError(RuntimeError):
@@ -62,6 +65,14 @@ class Job:
         self.grids = kit.read_grids(self.liberty, cell_name)
         self.lines = {}
         self.sweeps = {}
+        self.results = {}
+        self.index = {}
+        self.added = {}
+        self.rounds = {}
+        self.misses = {}
+        self.measured = {}
+        self.point_sweeps = []
+        self.refined = False
 
     def tag(self, what):
         return f"{what}_{self.cell['cell'].split('__')[-1]}_{self.corner.name}"
@@ -78,16 +89,82 @@ class Job:
                                                     CAPACITANCE_SLEW_NS, self.tag(f"cap_{pin['name']}"))
             self.sweeps[f"cap:{pin['name']}"] = (sweep, line)
         for arc in self.cell["arc"]:
+            key = self.arc_key(arc)
             slews, loads = kit.delay_index(self.grids, arc["pin"], arc["related_pin"])
+            self.index[key] = (list(slews), list(loads))
+            self.added[key] = {"index_1": [], "index_2": []}
+            self.rounds[key] = 0
+            self.measured[key] = {}
             sweep, line = benches.grid_sweep(self.cell, arc, self.corner, self.header, self.netlists, slews, loads,
                                              name=self.tag(f"grid_{arc['related_pin']}_{arc['pin']}"))
-            self.sweeps[f"grid:{arc['related_pin']}:{arc['pin']}"] = (sweep, line)
+            self.sweeps[f"grid:{key}"] = (sweep, line)
+            self.point_sweeps.append((key, sweep, line))
+            points = [(f"u{number}", point.slew, point.load, {"label": point.label})
+                      for number, point in enumerate(tables.heldout_points(slews, loads))]
+            sweep, line = benches.point_sweep(self.cell, arc, self.corner, self.header, self.netlists, points,
+                                              HELDOUT_DECKS, self.tag(f"heldout_{arc['related_pin']}_{arc['pin']}"))
+            self.sweeps[f"heldout:{key}"] = (sweep, line)
+            self.point_sweeps.append((key, sweep, line))
         for key, (sweep, _) in self.sweeps.items():
             decks += sweep.decks
         return decks
 
+    @staticmethod
+    def arc_key(arc):
+        return f"{arc['related_pin']}:{arc['pin']}"
+
+    @staticmethod
+    def point_key(slew, load):
+        return f"{slew:.9g}/{load:.9g}"
+
+    def absorb(self, results):
+        """Delay and slew of every point sweep whose decks have run, by slew and load."""
+        self.results.update(results)
+        for key, sweep, line in self.point_sweeps:
+            for point, info in sweep.points.items():
+                if info["deck"] not in self.results:
+                    continue
+                values = {}
+                for index, edge in enumerate(line.measured):
+                    rising = edge.target[1] == 1
+                    delay, slew = _edge(self.results[info["deck"]], info["deck"], point, index, rising,
+                                        self.corner.vdd)
+                    delay_name, slew_name = TABLES[int(rising)]
+                    values[delay_name] = delay
+                    values[slew_name] = slew
+                self.measured[key][self.point_key(info["slew"], info["load"])] = values
+
+    def refine_decks(self, round_number):
+        """Decks of the points that refined indices need, for every arc with a held-out miss."""
+        decks = []
+        self.refined = False
+        for arc in self.cell["arc"]:
+            key = self.arc_key(arc)
+            if not self.misses.get(key) or self.rounds[key] >= tables.REFINE_ROUNDS:
+                continue
+            slews, loads = self.index[key]
+            slews, loads, added = tables.refine(slews, loads, self.misses[key])
+            self.index[key] = (slews, loads)
+            for axis in added:
+                self.added[key][axis] += added[axis]
+            self.rounds[key] += 1
+            self.refined = True
+            wanted = [(slew, load) for slew in slews for load in loads]
+            wanted += [(point.slew, point.load) for point in tables.heldout_points(slews, loads)]
+            missing = list(dict.fromkeys(pair for pair in wanted if self.point_key(*pair) not in self.measured[key]))
+            points = [(f"r{number}", slew, load, {}) for number, (slew, load) in enumerate(missing)]
+            if not points:
+                continue
+            sweep, line = benches.point_sweep(self.cell, arc, self.corner, self.header, self.netlists, points,
+                                              HELDOUT_DECKS,
+                                              self.tag(f"refine{round_number}_{arc['related_pin']}_{arc['pin']}"))
+            self.sweeps[f"refine{round_number}:{key}"] = (sweep, line)
+            self.point_sweeps.append((key, sweep, line))
+            decks += sweep.decks
+        return decks
+
     def second_decks(self, results):
-        self.results = results
+        self.absorb(results)
         vdd = self.corner.vdd
         self.caps = {}
         sweep, line = self.sweeps["cap:inverter"]
@@ -109,28 +186,36 @@ class Job:
                                                self.tag(f"effort_{arc['related_pin']}_{arc['pin']}"))
             self.sweeps[f"effort:{arc['related_pin']}:{arc['pin']}"] = (sweep, line)
             decks += sweep.decks
+            sweep, line = benches.mismatch_sweep(self.cell, arc, self.corner, self.header, self.netlists,
+                                                 self.inverter, c_inverter, c_pin, MISMATCH_EFFORTS,
+                                                 MISMATCH_EFFORTS,
+                                                 self.tag(f"mismatch_{arc['related_pin']}_{arc['pin']}"))
+            self.sweeps[f"mismatch:{arc['related_pin']}:{arc['pin']}"] = (sweep, line)
+            decks += sweep.decks
         return decks
 
     def _effort_edges(self, key):
+        """(h, delay, slew, h_in) lists of each output edge of a driven sweep, keyed by a rising output."""
         sweep, line = self.sweeps[key]
-        deck = sweep.decks[0].name
-        results = self.results[deck]
+        deck_of = {point: deck.name for deck in sweep.decks for point in deck.points}
         curves = {}
         for index, edge in enumerate(line.measured):
             rising = edge.target[1] == 1
-            h, delays, slews = [], [], []
+            h, h_in, delays, slews = [], [], [], []
             for point, info in sweep.points.items():
-                delay, slew = _edge(results, deck, point, index, rising, self.corner.vdd)
+                deck = deck_of[point]
+                delay, slew = _edge(self.results[deck], deck, point, index, rising, self.corner.vdd)
                 h.append(info["h"])
+                h_in.append(info["h_in"])
                 delays.append(delay)
                 slews.append(slew)
-            curves[rising] = (h, delays, slews)
+            curves[rising] = (h, delays, slews, h_in)
         return curves
 
-    def build(self, results, command):
-        self.results.update(results)
+    def build(self, command):
         inverter = self._effort_edges("tau")
         tau = effort.fit_tau(inverter[1][0], inverter[1][1], inverter[0][1])
+        self.tau = tau
         model = {
             "generated_by": command,
             "cell": self.cell["cell"],
@@ -163,12 +248,20 @@ class Job:
             model["pins"].append(entry)
         for arc in self.cell["arc"]:
             built = self.build_arc(arc, tau.tau)
-            worst = max(table["worst"]["ratio"] for table in built["fit"]["tables"].values())
-            if worst > 1.0:
-                missed = [f"{name} {table['worst']['error_pct']:+.1f}% at slew {table['worst']['slew']} ns, "
-                          f"load {table['worst']['load']} pF"
-                          for name, table in built["fit"]["tables"].items() if table["worst"]["ratio"] > 1.0]
-                built["reason"] = "row model misses: " + "; ".join(missed)
+            reasons = []
+            missed = [f"{name} {table['worst']['error_pct']:+.1f}% at slew {table['worst']['slew']} ns, "
+                      f"load {table['worst']['load']} pF"
+                      for name, table in built["fit"]["tables"].items() if table["worst"]["ratio"] > 1.0]
+            if missed:
+                reasons.append("row model misses: " + "; ".join(missed))
+            missed = [f"{name} {worst['error_pct']:+.1f}% at {worst['label']} (slew {worst['slew']:.6g} ns, "
+                      f"load {worst['load']:.6g} pF)"
+                      for name, worst in built["heldout"]["worst"].items() if worst["ratio"] > 1.0]
+            if missed:
+                reasons.append(f"held-out points miss after {built['heldout']['rounds']} refinement rounds: "
+                               + "; ".join(missed))
+            if reasons:
+                built["reason"] = "; ".join(reasons)
                 model["left_out"].append(built)
             else:
                 model["arcs"].append(built)
@@ -180,29 +273,21 @@ class Job:
         return model
 
     def build_arc(self, arc, tau):
-        key = f"{arc['related_pin']}:{arc['pin']}"
+        key = self.arc_key(arc)
         c_in = self.caps[arc["related_pin"]]["capacitance"]
         curves = self._effort_edges(f"effort:{key}")
         fit = {"c_in": c_in, "effort": {}, "tables": {}}
-        for rising, (h, delays, slews) in curves.items():
+        for rising, (h, delays, slews, _) in curves.items():
             g, p = effort.fit_effort(h, delays, tau, f"{key} effort")
-            fit["effort"]["rise" if rising else "fall"] = {"g": g, "p": p, "h": h, "delay_ns": delays,
-                                                            "slew_ns": slews}
-        sweep, line = self.sweeps[f"grid:{key}"]
-        slews_index, loads_index = kit.delay_index(self.grids, arc["pin"], arc["related_pin"])
-        measured = {name: [[None] * len(loads_index) for _ in slews_index] for pair in TABLES.values()
-                    for name in pair}
-        for point, info in sweep.points.items():
-            results = self.results[info["deck"]]
-            for index, edge in enumerate(line.measured):
-                rising = edge.target[1] == 1
-                delay, slew = _edge(results, info["deck"], point, index, rising, self.corner.vdd)
-                delay_name, slew_name = TABLES[int(rising)]
-                measured[delay_name][info["i"]][info["j"]] = delay
-                measured[slew_name][info["i"]][info["j"]] = slew
+            fit["effort"][EDGES[int(rising)]] = {"g": g, "p": p, "h": h, "delay_ns": delays, "slew_ns": slews}
+        slews_index, loads_index = self.index[key]
+        measured = {name: [[self._measured(key, slew, load, name) for load in loads_index] for slew in slews_index]
+                    for pair in TABLES.values() for name in pair}
         h = [load / c_in for load in loads_index]
+        _, line = self.sweeps[f"grid:{key}"]
         entry = {"pin": arc["pin"], "related_pin": arc["related_pin"], "timing_type": arc["timing_type"],
-                 "timing_sense": arc["timing_sense"], "index_1": slews_index, "index_2": loads_index}
+                 "timing_sense": arc["timing_sense"], "index_1": slews_index, "index_2": loads_index,
+                 "input_edge": {EDGES[edge.target[1]]: EDGES[int(edge.rising)] for edge in line.measured}}
         for name, rows in measured.items():
             fitted_rows = []
             table = []
@@ -222,7 +307,51 @@ class Job:
                                              "error_pct": effort.error_pct(model_value, measured_value),
                                              "error_ns": model_value - measured_value}}
         entry["fit"] = fit
+
+        points = tables.heldout_points(slews_index, loads_index)
+        seen = {point.label: {name: self._measured(key, point.slew, point.load, name) for name in tables.TABLES}
+                for point in points}
+        entries, worst = tables.judge(points, {name: entry[name] for name in tables.TABLES}, slews_index,
+                                      loads_index, seen)
+        self.misses[key] = tables.misses(entries)
+        entry["heldout"] = {"points": entries, "worst": worst,
+                            "added": {axis: list(values) for axis, values in self.added[key].items()},
+                            "rounds": self.rounds[key]}
+        entry["compact"] = self.build_compact(arc, entry, tau)
         return entry
+
+    def _measured(self, key, slew, load, name):
+        values = self.measured[key].get(self.point_key(slew, load))
+        if values is None:
+            raise ModelError(f"{self.cell['cell']} {key} {self.corner.name}: no ngspice run at slew {slew} ns, "
+                             f"load {load} pF")
+        return values[name]
+
+    def build_compact(self, arc, entry, tau):
+        """One g, p and alpha an output edge from the mismatch testbench, judged on the whole grid."""
+        key = self.arc_key(arc)
+        c_in = entry["fit"]["c_in"]
+        inverter = self._effort_edges("tau")
+        compact = {}
+        for rising, (h, delays, _, h_in) in self._effort_edges(f"mismatch:{key}").items():
+            edge = EDGES[int(rising)]
+            driver = entry["input_edge"][edge]
+            g_in = self.tau.g_rise if driver == "rise" else self.tau.g_fall
+            what = f"{self.cell['cell']} {key} {edge} {self.corner.name}"
+            fitted = effort.fit_compact(h, h_in, delays, tau, g_in, what)
+            played = fitted(h, h_in, tau)
+            bench_worst = max(abs(effort.error_pct(float(value), measured)) for value, measured in zip(played, delays))
+            driver_curve = inverter[driver == "rise"]
+            mapping = effort.slew_map(driver_curve[0], driver_curve[2], f"inv_1 {driver} slew {self.corner.name}")
+            delay_name = TABLES[int(rising)][0]
+            grid = effort.compact_on_grid(fitted, mapping, tau, c_in, entry["index_1"], entry["index_2"],
+                                          entry["fit"]["tables"][delay_name]["measured"], what)
+            grid["mapping"] = {"intercept_ns": mapping.intercept, "slope_ns": mapping.slope}
+            compact[edge] = {"g": fitted.g, "p": fitted.p, "alpha": fitted.alpha, "g_in": g_in,
+                             "driver_edge": driver,
+                             "bench": {"h": h, "h_in": h_in, "delay_ns": delays, "worst_pct": bench_worst},
+                             "grid": grid}
+        return compact
 
 
 def cell_area(cell):
@@ -241,29 +370,45 @@ def cell_area(cell):
     raise kit.KitError(f"{lef}: no SIZE for {cell}")
 
 
-def characterise(view, corner_names, cell_name, netlists, models, cache, runs, jobs, command, recorded, out=print):
+def characterise(view, corner_names, cell_name, netlists, models_folder, cache, runs, jobs, command, recorded,
+                 out=print):
     """recorded(corner) gives the command written into that corner's model file."""
     started = time.time()
     work = [Job(view, corner, cell_name, Path(netlists) / corner) for corner in corner_names]
     first = [deck for job in work for deck in job.first_decks()]
     expected = {name: value for job in work for sweep, _ in job.sweeps.values()
                 for name, value in sweep.expected.items()}
-    out(f"{cell_name}: {len(first)} capacitance and grid decks")
+    out(f"{cell_name}: {len(first)} capacitance, grid and held-out decks")
     results, seconds, hits = spice.run_all(first, expected, cache, runs, jobs, out)
     second = [deck for job in work for deck in job.second_decks(results)]
     expected = {name: value for job in work for sweep, _ in job.sweeps.values()
                 for name, value in sweep.expected.items()}
-    out(f"{cell_name}: {len(second)} tau and effort decks")
+    out(f"{cell_name}: {len(second)} tau, effort and mismatch decks")
     more, more_seconds, more_hits = spice.run_all(second, expected, cache, runs, jobs, out)
-    written = []
     for job in work:
-        model = job.build(more, recorded(job.corner.name))
-        path = model_path(models, view, job.corner.name, cell_name)
+        job.absorb(more)
+    decks, hits, seconds = len(first) + len(second), hits + more_hits, seconds + more_seconds
+    models = [job.build(recorded(job.corner.name)) for job in work]
+    for round_number in range(1, tables.REFINE_ROUNDS + 1):
+        refined = [deck for job in work for deck in job.refine_decks(round_number)]
+        if not any(job.refined for job in work):
+            break
+        expected = {name: value for job in work for sweep, _ in job.sweeps.values()
+                    for name, value in sweep.expected.items()}
+        out(f"{cell_name}: {len(refined)} decks of refinement round {round_number}")
+        more, more_seconds, more_hits = spice.run_all(refined, expected, cache, runs, jobs, out)
+        for job in work:
+            job.absorb(more)
+        decks, hits, seconds = decks + len(refined), hits + more_hits, seconds + more_seconds
+        models = [job.build(recorded(job.corner.name)) for job in work]
+    written = []
+    for job, model in zip(work, models):
+        path = model_path(models_folder, view, job.corner.name, cell_name)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(model, indent=1) + "\n")
         written.append((path, model))
     record = {"command": command, "cell": cell_name, "view": view, "corners": list(corner_names),
-              "decks": len(first) + len(second), "cache_hits": hits + more_hits,
-              "core_seconds": round(seconds + more_seconds, 1), "wall_seconds": round(time.time() - started, 1),
+              "decks": decks, "cache_hits": hits, "core_seconds": round(seconds, 1),
+              "wall_seconds": round(time.time() - started, 1),
               "jobs": jobs, "ngspice": spice.ngspice_version()}
     return written, record

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nuance import benches, corners, spice
+from nuance import benches, corners, effort, spice, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -61,3 +61,30 @@ def test_effort_slope_agrees_with_the_ideal_ramp_grid(corner):
         slope_grid = (high - low) / 7.0
         # rise and fall slopes differ by about 60%, so 15% catches a swapped edge or a doubled tau
         assert slope_grid == pytest.approx(slope_effort, rel=0.15), (corner, edge, slope_grid, slope_effort)
+
+
+@pytest.mark.parametrize("corner", ["ss_n40C_1v60", "ss_125C_1v60", "tt_025C_1v80"])
+def test_alpha_and_compact_model_agree_with_the_ideal_ramp_grid(corner):
+    model = committed(corner)
+    tau = model["tau_ns"]
+    arc = model["arcs"][0]
+    c_in = arc["fit"]["c_in"]
+    mapping = effort.slew_map(model["inverter"]["h"], model["inverter"]["rise_slew_ns"])
+    slew = {h: mapping.intercept + mapping.slope * h for h in (1, 4, 8)}
+    measured = {table: arc["fit"]["tables"][table]["measured"] for table in ("cell_rise", "cell_fall")}
+
+    def grid(table, h_in, h):
+        return tables.interpolate(arc["index_1"], arc["index_2"], measured[table], slew[h_in], h * c_in)
+
+    for edge, table, other in (("rise", "cell_rise", "cell_fall"), ("fall", "cell_fall", "cell_rise")):
+        fitted = arc["compact"][edge]
+        compact = effort.Compact(fitted["g"], fitted["p"], fitted["alpha"], fitted["g_in"])
+
+        # alpha from two driver slews at h = 4 on the ideal-ramp grid, a separate simulation
+        alpha_grid = -np.log(grid(table, 8, 4) / grid(table, 1, 4)) / np.log(8)
+        assert fitted["alpha"] == pytest.approx(alpha_grid, rel=0.20), (corner, edge, alpha_grid)
+
+        # the other edge grows by 25% or more apart, so 10% catches a swapped edge
+        growth = float(compact(8, 8, tau) - compact(1, 1, tau))
+        assert growth == pytest.approx(grid(table, 8, 8) - grid(table, 1, 1), rel=0.10), (corner, edge)
+        assert growth != pytest.approx(grid(other, 8, 8) - grid(other, 1, 1), rel=0.20), (corner, edge)

@@ -1,0 +1,139 @@
+import bisect
+import math
+from dataclasses import dataclass
+
+from . import effort
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# an arc's index gains points in at most this many rounds before the arc is left out
+REFINE_ROUNDS = 2
+
+
+class TableError(ValueError):
+    pass
+
+
+def _axis(values, what):
+    values = [float(value) for value in values]
+    if len(values) < 2:
+        raise TableError(f"{what}: an axis needs two values")
+    if not all(math.isfinite(value) for value in values):
+        raise TableError(f"{what}: an axis value is not a finite number")
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise TableError(f"{what}: axis values must rise")
+    return values
+
+
+def _interval(axis, value):
+    """Lower index of the interval holding value; the end intervals also serve outside the axis."""
+    return min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
+
+
+def interpolate(index_1, index_2, values, slew, load):
+    """Bilinear value at (slew, load), with linear extrapolation from the end intervals, as OpenSTA does."""
+    slews, loads = _axis(index_1, "index_1"), _axis(index_2, "index_2")
+    if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
+        raise TableError(f"values are not {len(slews)}x{len(loads)}")
+    for value in (slew, load):
+        if not math.isfinite(value):
+            raise TableError(f"point ({slew}, {load}) is not finite")
+    i, j = _interval(slews, slew), _interval(loads, load)
+    x = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    y = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return ((1 - x) * (1 - y) * values[i][j] + x * (1 - y) * values[i + 1][j]
+            + (1 - x) * y * values[i][j + 1] + x * y * values[i + 1][j + 1])
+
+
+@dataclass(frozen=True)
+class Point:
+    label: str
+    slew: float
+    load: float
+    axis: str
+    interval: int
+
+
+def _middle(values):
+    return values[(len(values) - 1) // 2]
+
+
+def geometric_midpoint(low, high):
+    return math.sqrt(low * high)
+
+
+def heldout_points(index_1, index_2):
+    """The unseen points of one table: interval midpoints along each axis and a point 3/4 into each last interval."""
+    slews, loads = _axis(index_1, "index_1"), _axis(index_2, "index_2")
+    points = []
+    for i in sorted({0, (len(slews) - 1) // 2, len(slews) - 1}):
+        for j in range(len(loads) - 1):
+            points.append(Point(f"load {j}-{j + 1} at slew {i}", slews[i],
+                                geometric_midpoint(loads[j], loads[j + 1]), "index_2", j))
+    for j in sorted({0, (len(loads) - 1) // 2, len(loads) - 1}):
+        for i in range(len(slews) - 1):
+            points.append(Point(f"slew {i}-{i + 1} at load {j}", geometric_midpoint(slews[i], slews[i + 1]),
+                                loads[j], "index_1", i))
+    last = len(loads) - 2
+    points.append(Point(f"load 3/4 of {last}-{last + 1} at slew {(len(slews) - 1) // 2}", _middle(slews),
+                        loads[last] + 0.75 * (loads[last + 1] - loads[last]), "index_2", last))
+    last = len(slews) - 2
+    points.append(Point(f"slew 3/4 of {last}-{last + 1} at load {(len(loads) - 1) // 2}",
+                        slews[last] + 0.75 * (slews[last + 1] - slews[last]), _middle(loads), "index_1", last))
+    return points
+
+
+def judge(points, tables, index_1, index_2, measured):
+    """Held-out errors of every table.
+
+    points are Point; tables maps a table name to its values; measured maps a point label to
+    {table name: ngspice value}. Returns one entry per point and the worst of each table."""
+    entries = []
+    judged = {name: [] for name in tables}
+    for point in points:
+        values = measured.get(point.label)
+        if values is None:
+            raise TableError(f"no measurement at {point.label}")
+        entry = {"label": point.label, "slew": point.slew, "load": point.load, "axis": point.axis,
+                 "interval": point.interval, "measured": {}, "liberty": {}}
+        for name, table in tables.items():
+            if name not in values:
+                raise TableError(f"{point.label}: no measured {name}")
+            value = float(values[name])
+            if not math.isfinite(value) or value <= 0:
+                raise TableError(f"{point.label}: measured {name} is {values[name]}")
+            liberty = interpolate(index_1, index_2, table, point.slew, point.load)
+            entry["measured"][name] = value
+            entry["liberty"][name] = liberty
+            judged[name].append((point, liberty, value))
+        entries.append(entry)
+    worst = {}
+    for name, items in judged.items():
+        ratio, point, liberty, value = effort.worst([(point, liberty, value) for point, liberty, value in items])
+        worst[name] = {"ratio": ratio, "label": point.label, "slew": point.slew, "load": point.load,
+                       "axis": point.axis, "interval": point.interval, "liberty": liberty, "measured": value,
+                       "error_pct": effort.error_pct(liberty, value), "error_ns": liberty - value}
+    return entries, worst
+
+
+def misses(entries):
+    """(axis, interval) of every held-out point outside 5% or 2 ps in any table."""
+    missed = set()
+    for entry in entries:
+        for name, value in entry["measured"].items():
+            if abs(effort.residual(entry["liberty"][name], value)) > 1.0:
+                missed.add((entry["axis"], entry["interval"]))
+    return sorted(missed)
+
+
+def refine(index_1, index_2, missed):
+    """The index with the geometric midpoint of every missed interval added."""
+    axes = {"index_1": list(index_1), "index_2": list(index_2)}
+    added = {"index_1": [], "index_2": []}
+    for axis, interval in missed:
+        values = axes[axis]
+        if not 0 <= interval < len(values) - 1:
+            raise TableError(f"{axis} has no interval {interval}")
+        added[axis].append(geometric_midpoint(values[interval], values[interval + 1]))
+    for axis in axes:
+        axes[axis] = sorted(set(axes[axis]) | set(added[axis]))
+    return axes["index_1"], axes["index_2"], added

@@ -21,7 +21,9 @@ VENV := .venv
 INSTALLED := $(VENV)/installed
 NUANCE = $(VENV)/bin/python -m nuance
 
-.PHONY: library install netlists models fragments merge test sample signoff check pending clean
+PLOTS := build/plots
+
+.PHONY: library install netlists models fragments merge test sample signoff check report pending clean
 
 library: install netlists models fragments merge
 
@@ -69,6 +71,12 @@ signoff: netlists merge
 
 check: install
 	$(NUANCE) check fits --models $(MODELS)
+	$(NUANCE) check unseen --models $(MODELS) --lib $(LIB)
+	$(NUANCE) check playback --models $(MODELS) --cache $(CACHE) --jobs $(JOBS)
+
+# reads the sign-off report of the last make signoff
+report: install
+	$(NUANCE) report --models $(MODELS) --build build --out reports --plots $(PLOTS)
 
 pending: install
 	$(NUANCE) check pending

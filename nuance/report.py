@@ -1,101 +1,386 @@
+import bisect
 import json
+import math
 from pathlib import Path
 
-from . import checks
+from . import checks, effort
 
 TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+EDGES = ("rise", "fall")
+# lower edges of the error bins after the first, in percent of the measured value
+HISTOGRAM_EDGES = (0.5, 1.0, 2.0, 3.0, 5.0)
+HISTOGRAM_WIDTH = 40
 
 
 class ReportError(RuntimeError):
     pass
 
 
-def _models(models, cell):
+def _name(keys):
+    return ".".join(str(key) for key in keys)
+
+
+def field(data, source, *keys):
+    """The value under keys in data. source names the file (and arc) in the error."""
+    value = data
+    for key in keys:
+        try:
+            value = value[key]
+        except (KeyError, IndexError, TypeError):
+            raise ReportError(f"{source}: no {_name(keys)}") from None
+    if value is None:
+        raise ReportError(f"{source}: {_name(keys)} is empty")
+    return value
+
+
+def number(data, source, *keys):
+    value = field(data, source, *keys)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ReportError(f"{source}: {_name(keys)} is not a finite number")
+    return float(value)
+
+
+def numbers(data, source, *keys):
+    values = field(data, source, *keys)
+    if not isinstance(values, list):
+        raise ReportError(f"{source}: {_name(keys)} is not a list")
+    return [number(data, source, *keys, index) for index in range(len(values))]
+
+
+def arc_source(path, arc):
+    return f"{path}: {field(arc, path, 'related_pin')} to {field(arc, path, 'pin')}"
+
+
+def arcs(path, model):
+    """(arc, kept) for the arcs written to the library and then those left out."""
+    kept = field(model, path, "arcs")
+    left_out = field(model, path, "left_out")
+    return [(arc, True) for arc in kept] + [(arc, False) for arc in left_out]
+
+
+def load_models(models, cell):
     files = sorted(Path(models).glob(f"*/*/{cell}.json"))
     if not files:
         raise ReportError(f"{models}: no model files of {cell}")
-    return [(path, checks.load_model(path)) for path in files]
+    entries = []
+    for path in files:
+        try:
+            entries.append((path, checks.load_model(path)))
+        except checks.CheckError as error:
+            raise ReportError(str(error)) from None
+    return entries
 
 
 def _signoff(build):
     path = Path(build) / "signoff" / "extracted" / "report.json"
     if not path.is_file():
         raise ReportError(f"{path}: no sign-off report; run signoff run signoff/extracted.toml first")
-    data = json.loads(path.read_text())
-    return path, data
+    return path, json.loads(path.read_text())
+
+
+def _record(build, cell):
+    path = Path(build) / "records" / f"{cell}.extracted.json"
+    if not path.is_file():
+        return path, None
+    return path, json.loads(path.read_text())
+
+
+def _corner(path, model):
+    return field(model, path, "corner", "name")
+
+
+def _pct_ps(pct, ns):
+    return f"{pct:+.2f}% ({ns * 1000:+.2f} ps)"
+
+
+def _values(values):
+    return ", ".join(f"{value:g}" for value in values) if values else "none"
+
+
+def alpha_place(alpha):
+    low, high = effort.STATIC_ALPHA
+    if alpha < low:
+        return "below"
+    if alpha > high:
+        return "above"
+    return "inside"
+
+
+def histogram(errors):
+    """Counts of |error| per bin; each bin holds its lower edge."""
+    counts = [0] * (len(HISTOGRAM_EDGES) + 1)
+    for error in errors:
+        counts[bisect.bisect_right(HISTOGRAM_EDGES, abs(error))] += 1
+    return counts
+
+
+def histogram_labels():
+    edges = HISTOGRAM_EDGES
+    return ([f"below {edges[0]:g}%"] + [f"{low:g} to {high:g}%" for low, high in zip(edges, edges[1:])]
+            + [f"{edges[-1]:g}% and above"])
+
+
+def interpolation_errors(path, model):
+    """Percent error of the Liberty value against ngspice at every point between index points."""
+    errors = []
+    for arc, _ in arcs(path, model):
+        source = arc_source(path, arc)
+        points = field(arc, source, "heldout", "points")
+        if not points:
+            raise ReportError(f"{source}: heldout.points is empty")
+        for index in range(len(points)):
+            for name in TABLE_NAMES:
+                liberty = number(arc, source, "heldout", "points", index, "liberty", name)
+                measured = number(arc, source, "heldout", "points", index, "measured", name)
+                if measured <= 0:
+                    raise ReportError(f"{source}: heldout.points.{index}.measured.{name} is not positive")
+                errors.append(effort.error_pct(liberty, measured))
+    return errors
+
+
+def _runs(entries, record_path, record):
+    lines = ["", "These figures come from the following runs.", ""]
+    for path, model in entries:
+        lines.append(f"- {_corner(path, model)} from `{field(model, path, 'generated_by')}`")
+    if record is not None:
+        lines.append(f"- the last characterisation of the cell, `{field(record, record_path, 'command')}` "
+                     f"(recorded in `{record_path}`)")
+    return lines
+
+
+def _files_section(entries):
+    lines = ["## Model files", "", "| view | corner | parasitics | made by |", "| --- | --- | --- | --- |"]
+    for path, model in entries:
+        parasitics = field(model, path, "corner", "parasitics")
+        kinds = {"rc": "R and C", "c": "C only"}
+        if parasitics not in kinds:
+            raise ReportError(f"{path}: corner.parasitics is {parasitics!r}, not rc or c")
+        lines.append(f"| {field(model, path, 'view')} | {_corner(path, model)} | {kinds[parasitics]} "
+                     f"| `{field(model, path, 'generated_by')}` |")
+    return lines
+
+
+def _tau_section(entries):
+    lines = ["", "## tau and inv_1", "",
+             "tau is the mean slope of inv_1's delay against h in its matched-effort bench (h = 1, 2, 4, 6, 8).", "",
+             "| corner | tau (ps) | C_in of A (fF) | g rise | g fall | p rise | p fall |",
+             "| --- | --- | --- | --- | --- | --- | --- |"]
+    for path, model in entries:
+        inverter = [number(model, path, "inverter", key)
+                    for key in ("capacitance", "g_rise", "g_fall", "p_rise", "p_fall")]
+        lines.append(f"| {_corner(path, model)} | {number(model, path, 'tau_ns') * 1000:.2f} "
+                     f"| {inverter[0] * 1000:.3f} | {inverter[1]:.3f} | {inverter[2]:.3f} | {inverter[3]:.3f} "
+                     f"| {inverter[4]:.3f} |")
+    return lines
+
+
+def _effort_section(entries):
+    lines = ["", "## Effort of each arc", "",
+             "g and p come from the effort bench, with the related pin driven by two inv_1 stages at effort h and "
+             "the output loaded with h times the pin's own capacitance. The edge is that of the output.", "",
+             "| corner | arc | C_in (fF) | g rise | p rise | g fall | p fall |",
+             "| --- | --- | --- | --- | --- | --- | --- |"]
+    for path, model in entries:
+        for arc, _ in arcs(path, model):
+            source = arc_source(path, arc)
+            values = [number(arc, source, "fit", "effort", edge, key) for edge in EDGES for key in ("g", "p")]
+            lines.append(f"| {_corner(path, model)} | {arc['related_pin']} to {arc['pin']} "
+                         f"| {number(arc, source, 'fit', 'c_in') * 1000:.3f} | {values[0]:.3f} | {values[1]:.2f} "
+                         f"| {values[2]:.3f} | {values[3]:.2f} |")
+    return lines
+
+
+def _correction_section(entries, runs):
+    low, high = effort.STATIC_ALPHA
+    span = f"{low:.2f} to {high:.2f}"
+    lines = ["", "## Input-transition correction", "",
+             "The effort bench keeps the driver's effort equal to the load's, so its g and p describe the arc "
+             "only at matched effort. The mismatch testbench sets the driver's effort h_in apart from h over "
+             "16 points, and the compact model", "",
+             "    d = tau * (g * h + p) * (g * h / (g_in * h_in)) ^ alpha", "",
+             "is fitted to it by least squares on relative error. g_in is the logical effort of the driving inv_1 "
+             "for its output edge (the driver edge), and the worst error is that of the fit over the mismatch "
+             "testbench.", "",
+             f"*Logical Effort: Designing Fast CMOS Circuits*, section 1.5.4, quotes alpha from {span} for static "
+             "gates. The range is given for comparison and sets no limit. Above the range means a weaker "
+             "dependence on the input transition than in those gates.", "",
+             f"| corner | arc | edge | driver edge | alpha | g | p | g_in | worst error | against {span} |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for path, model in entries:
+        for arc, _ in arcs(path, model):
+            source = arc_source(path, arc)
+            for edge in EDGES:
+                alpha = number(arc, source, "compact", edge, "alpha")
+                g, p, g_in = (number(arc, source, "compact", edge, key) for key in ("g", "p", "g_in"))
+                worst = number(arc, source, "compact", edge, "bench", "worst_pct")
+                driver = field(arc, source, "compact", edge, "driver_edge")
+                lines.append(f"| {_corner(path, model)} | {arc['related_pin']} to {arc['pin']} | {edge} | {driver} "
+                             f"| {alpha:+.3f} | {g:.3f} | {p:.2f} | {g_in:.3f} | {worst:+.2f}% "
+                             f"| {alpha_place(alpha)} |")
+    return lines + runs
+
+
+def _grid_section(entries, runs):
+    lines = ["", "## Compact model on the NLDM grid", "",
+             "The compact model writes no table, because the Liberty tables come from the row models. It is set "
+             "here against the cell_rise and cell_fall tables measured by ngspice, to show how far it carries. "
+             "The load of each point gives h = load / C_in, and the input slew gives h_in through inv_1's own "
+             "output slew against effort (slew = intercept + slope * h). A slew at or below the intercept maps to "
+             "no positive effort, and its row is counted as outside.", "",
+             "| corner | arc | edge | worst error | at slew (ns) | at load (pF) | points judged | points outside "
+             "| intercept (ps) | slope (ps) |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for path, model in entries:
+        for arc, _ in arcs(path, model):
+            source = arc_source(path, arc)
+            for edge in EDGES:
+                grid = ("compact", edge, "grid")
+                pct, ns, slew, load = (number(arc, source, *grid, key)
+                                       for key in ("worst_pct", "worst_ns", "slew", "load"))
+                points, outside = (int(number(arc, source, *grid, key)) for key in ("points", "outside"))
+                intercept = number(arc, source, *grid, "mapping", "intercept_ns")
+                slope = number(arc, source, *grid, "mapping", "slope_ns")
+                lines.append(f"| {_corner(path, model)} | {arc['related_pin']} to {arc['pin']} | {edge} "
+                             f"| {_pct_ps(pct, ns)} | {slew:g} | {load:g} | {points} | {outside} "
+                             f"| {intercept * 1000:.2f} | {slope * 1000:.2f} |")
+    return lines + runs
+
+
+def _residual_section(entries):
+    lines = ["", "## Row-model residuals", "",
+             "The worst residual of the row model d = tau * (p_s + g_s * h + c_s * sqrt(h)) over every index point "
+             "of each table. The bound is 5% or 2 ps, whichever is larger.", "",
+             "| corner | arc | table | worst error | at slew (ns) | at load (pF) | kept |",
+             "| --- | --- | --- | --- | --- | --- | --- |"]
+    for path, model in entries:
+        for arc, kept in arcs(path, model):
+            source = arc_source(path, arc)
+            for name in TABLE_NAMES:
+                worst = {key: number(arc, source, "fit", "tables", name, "worst", key)
+                         for key in ("error_pct", "error_ns", "slew", "load")}
+                lines.append(f"| {_corner(path, model)} | {arc['related_pin']} to {arc['pin']} | {name} "
+                             f"| {_pct_ps(worst['error_pct'], worst['error_ns'])} "
+                             f"| {worst['slew']:g} | {worst['load']:g} "
+                             f"| {'yes' if kept else 'left out'} |")
+    return lines
+
+
+def _bound(measured):
+    if effort.BOUND_PCT / 100.0 * abs(measured) >= effort.BOUND_NS:
+        return f"{effort.BOUND_PCT:g}% ({effort.allowed(measured) * 1000:.2f} ps)"
+    return f"{effort.BOUND_NS * 1000:g} ps"
+
+
+def _histogram_block(corner, errors):
+    counts = histogram(errors)
+    labels = histogram_labels()
+    width = max(len(label) for label in labels)
+    largest = max(counts)
+    lines = ["```", f"{corner}, {len(errors)} errors"]
+    for label, count in zip(labels, counts):
+        bar = "#" * (max(1, round(count * HISTOGRAM_WIDTH / largest)) if count else 0)
+        lines.append(f"{label:<{width}}  {bar:<{HISTOGRAM_WIDTH}}  {count:>3}")
+    return lines + ["```"]
+
+
+def _interpolation_section(entries, runs):
+    lines = ["", "## Interpolation between index points", "",
+             "Every arc is also simulated at points between its index points, most of them at the geometric "
+             "midpoint of one interval of one axis and at an index value of the other. There the bilinear value "
+             "of the written table is compared with ngspice. The point label names the interval and the index of "
+             f"the other axis. The bound is {effort.BOUND_PCT:g}% of the measured value or "
+             f"{effort.BOUND_NS * 1000:g} ps, whichever is larger. An arc that misses it gains index points in "
+             "refinement rounds, and is left out of the library when it still misses.", "",
+             "| corner | arc | table | worst error | point | at slew (ns) | at load (pF) | bound | kept |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for path, model in entries:
+        for arc, kept in arcs(path, model):
+            source = arc_source(path, arc)
+            for name in TABLE_NAMES:
+                worst = {key: number(arc, source, "heldout", "worst", name, key)
+                         for key in ("error_pct", "error_ns", "slew", "load", "measured")}
+                label = field(arc, source, "heldout", "worst", name, "label")
+                lines.append(f"| {_corner(path, model)} | {arc['related_pin']} to {arc['pin']} | {name} "
+                             f"| {_pct_ps(worst['error_pct'], worst['error_ns'])} "
+                             f"| {label} | {worst['slew']:g} "
+                             f"| {worst['load']:g} | {_bound(worst['measured'])} "
+                             f"| {'yes' if kept else 'left out'} |")
+    lines += ["", "The index points added by refinement are listed per arc.", "",
+              "| corner | arc | index_1 added (ns) | index_2 added (pF) | rounds | kept |",
+              "| --- | --- | --- | --- | --- | --- |"]
+    for path, model in entries:
+        for arc, kept in arcs(path, model):
+            source = arc_source(path, arc)
+            slews = numbers(arc, source, "heldout", "added", "index_1")
+            loads = numbers(arc, source, "heldout", "added", "index_2")
+            rounds = int(number(arc, source, "heldout", "rounds"))
+            lines.append(f"| {_corner(path, model)} | {arc['related_pin']} to {arc['pin']} | {_values(slews)} "
+                         f"| {_values(loads)} | {rounds} | {'yes' if kept else 'left out'} |")
+    lines += runs
+    lines += ["", "### Error of every point", "",
+              "The histograms count the error of the Liberty value against ngspice, in percent, at every point "
+              "and in every table of every arc of the corner. Each bin holds its lower edge. An error of "
+              f"{HISTOGRAM_EDGES[-1]:g}% or more can still be inside the bound where "
+              f"{effort.BOUND_NS * 1000:g} ps is the larger.", ""]
+    for path, model in entries:
+        lines += _histogram_block(_corner(path, model), interpolation_errors(path, model)) + [""]
+    return lines[:-1]
+
+
+def _kit_section(signoff_path, signoff):
+    figures = field(signoff, signoff_path, "figures")
+    medians = {key: value for key, value in figures.items() if key.startswith("kit_median_error_")}
+    if not medians:
+        raise ReportError(f"{signoff_path}: no kit median figure")
+    lines = ["", "## Kit median", "",
+             "The median error of the library's delay and slew tables against the kit's own tables at the same "
+             "corner, as `signoff` reports it over every cell present in the merged library. The kit ships no "
+             "table at ss_125C_1v60, so that corner is not compared.", "",
+             "| figure | value (%) |", "| --- | --- |"]
+    for key in sorted(medians):
+        lines.append(f"| {key} | {number(figures, signoff_path, key):.2f} |")
+    return lines
+
+
+def _cost_section(record_path, record):
+    if record is None:
+        return []
+    corners = field(record, record_path, "corners")
+    return ["", "## Run cost", "",
+            f"The last characterisation of this cell (`{field(record, record_path, 'command')}`, recorded in "
+            f"`{record_path}`) ran {int(number(record, record_path, 'decks'))} decks at {', '.join(corners)}, "
+            f"{int(number(record, record_path, 'cache_hits'))} of them from the cache, in "
+            f"{number(record, record_path, 'core_seconds'):g} core-seconds on "
+            f"{int(number(record, record_path, 'jobs'))} workers ({field(record, record_path, 'ngspice')})."]
 
 
 def cell_report(cell, models, build):
-    entries = _models(models, cell)
+    entries = load_models(models, cell)
     signoff_path, signoff = _signoff(build)
-    record_path = Path(build) / "records" / f"{cell}.extracted.json"
-    record = json.loads(record_path.read_text()) if record_path.is_file() else None
-    short = cell.split("__")[-1]
-    lines = [f"# {short}", "",
+    record_path, record = _record(build, cell)
+    runs = _runs(entries, record_path, record)
+    lines = [f"# {cell.split('__')[-1]}", "",
              f"Written by `python -m nuance report` from the model files below and from the sign-off report "
-             f"`{signoff_path}` (signoff {signoff.get('version', '?')}, configuration {signoff.get('name', '?')}, "
-             f"verdict {signoff.get('verdict', '?')}).", ""]
-    lines += ["## Model files", "", "| view | corner | parasitics | made by |", "| --- | --- | --- | --- |"]
-    for path, model in entries:
-        kind = {"rc": "R and C", "c": "C only"}[model["corner"]["parasitics"]]
-        lines.append(f"| {model['view']} | {model['corner']['name']} | {kind} | `{model['generated_by']}` |")
-    lines += ["", "## tau and inv_1", "",
-              "tau is the mean slope of inv_1's delay against h in its matched-effort bench (h = 1, 2, 4, 6, 8).", "",
-              "| corner | tau (ps) | C_in of A (fF) | g rise | g fall | p rise | p fall |",
-              "| --- | --- | --- | --- | --- | --- | --- |"]
-    for path, model in entries:
-        inverter = model["inverter"]
-        lines.append(f"| {model['corner']['name']} | {model['tau_ns'] * 1000:.2f} | {inverter['capacitance'] * 1000:.3f} "
-                     f"| {inverter['g_rise']:.3f} | {inverter['g_fall']:.3f} | {inverter['p_rise']:.3f} "
-                     f"| {inverter['p_fall']:.3f} |")
-    lines += ["", "## Effort of each arc", "",
-              "g and p come from the effort bench, with the related pin driven by two inv_1 stages at effort h and "
-              "the output loaded with h times the pin's own capacitance. The edge is that of the output.", "",
-              "| corner | arc | C_in (fF) | g rise | p rise | g fall | p fall |",
-              "| --- | --- | --- | --- | --- | --- | --- |"]
-    for path, model in entries:
-        for arc in model["arcs"] + model["left_out"]:
-            fit = arc["fit"]
-            rise, fall = fit["effort"]["rise"], fit["effort"]["fall"]
-            lines.append(f"| {model['corner']['name']} | {arc['related_pin']} to {arc['pin']} | "
-                         f"{fit['c_in'] * 1000:.3f} | {rise['g']:.3f} | {rise['p']:.2f} | {fall['g']:.3f} | "
-                         f"{fall['p']:.2f} |")
-    lines += ["", "## Row-model residuals", "",
-              "The worst residual of the row model d = tau * (p_s + g_s * h + c_s * sqrt(h)) over every index point "
-              "of each table. The bound is 5% or 2 ps, whichever is larger.", "",
-              "| corner | arc | table | worst error | at slew (ns) | at load (pF) | kept |",
-              "| --- | --- | --- | --- | --- | --- | --- |"]
-    for path, model in entries:
-        for kept, arcs in ((True, model["arcs"]), (False, model["left_out"])):
-            for arc in arcs:
-                for name in TABLE_NAMES:
-                    worst = arc["fit"]["tables"][name]["worst"]
-                    lines.append(f"| {model['corner']['name']} | {arc['related_pin']} to {arc['pin']} | {name} | "
-                                 f"{worst['error_pct']:+.2f}% ({worst['error_ns'] * 1000:+.2f} ps) | {worst['slew']} "
-                                 f"| {worst['load']} | {'yes' if kept else 'left out'} |")
-    figures = signoff.get("figures", {})
-    medians = {key: value for key, value in figures.items() if key.startswith("kit_median_error_")}
-    lines += ["", "## Kit median", "",
-              "The median error of the library's delay and slew tables against the kit's own tables at the same "
-              "corner, as `signoff` reports it over every cell present in the merged library. The kit ships no "
-              "table at ss_125C_1v60, so that corner is not compared.", "",
-              "| figure | value (%) |", "| --- | --- |"]
-    if not medians:
-        raise ReportError(f"{signoff_path}: no kit median figure")
-    for key, value in sorted(medians.items()):
-        lines.append(f"| {key} | {value:.2f} |")
-    if record is not None:
-        lines += ["", "## Run cost", "",
-                  f"The last characterisation of this cell (`{record['command']}`, recorded in `{record_path}`) ran "
-                  f"{record['decks']} decks at "
-                  f"{', '.join(record['corners'])}, {record['cache_hits']} of them from the cache, in "
-                  f"{record['core_seconds']} core-seconds on {record['jobs']} workers ({record['ngspice']})."]
+             f"`{signoff_path}` (signoff {field(signoff, signoff_path, 'version')}, configuration "
+             f"{field(signoff, signoff_path, 'name')}, verdict {field(signoff, signoff_path, 'verdict')}).", ""]
+    lines += _files_section(entries)
+    lines += _tau_section(entries)
+    lines += _effort_section(entries)
+    lines += _correction_section(entries, runs)
+    lines += _grid_section(entries, runs)
+    lines += _residual_section(entries)
+    lines += _interpolation_section(entries, runs)
+    lines += _kit_section(signoff_path, signoff)
+    lines += _cost_section(record_path, record)
     return "\n".join(lines) + "\n"
 
 
 def write(models, build, out, cells=("sky130_fd_sc_hd__dfxtp_1",)):
     Path(out).mkdir(parents=True, exist_ok=True)
+    paths = []
     for cell in cells:
         path = Path(out) / f"{cell.split('__')[-1]}.md"
         path.write_text(cell_report(cell, models, build))
         print(f"wrote {path}")
+        paths.append(path)
+    return paths

@@ -1,0 +1,148 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from nuance import effort, plots, report
+
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+CASE = Path(__file__).parent / "cases" / "report_dfxtp_1.json"
+SECOND = "python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfxtp_1"
+RECORD = "python -m nuance characterise --corner tt_025C_1v80 ss_n40C_1v60 --jobs 8"
+
+
+def case():
+    return json.loads(CASE.read_text())
+
+
+def second_corner():
+    model = case()
+    model["corner"]["name"] = "ss_n40C_1v60"
+    model["generated_by"] = SECOND
+    model["arcs"][0]["compact"]["rise"]["alpha"] = -0.35
+    return model
+
+
+def tree(tmp_path, models, record=False):
+    for model in models:
+        folder = tmp_path / "models" / "extracted" / model["corner"]["name"]
+        folder.mkdir(parents=True)
+        (folder / f"{CELL}.json").write_text(json.dumps(model))
+    build = tmp_path / "build"
+    (build / "signoff" / "extracted").mkdir(parents=True)
+    (build / "signoff" / "extracted" / "report.json").write_text(json.dumps(
+        {"version": "1.6c", "name": "extracted", "verdict": "OPEN",
+         "figures": {"kit_median_error_tt_025C_1v80_extracted_pct": 5.46}}))
+    if record:
+        (build / "records").mkdir()
+        (build / "records" / f"{CELL}.extracted.json").write_text(json.dumps(
+            {"command": RECORD, "corners": ["tt_025C_1v80", "ss_n40C_1v60"], "decks": 16, "cache_hits": 2,
+             "core_seconds": 700.5, "jobs": 8, "ngspice": "ngspice-45"}))
+    return tmp_path / "models", build
+
+
+def section(text, heading):
+    start = text.index(f"## {heading}\n")
+    end = text.find("\n## ", start + 1)
+    return text[start:end if end > 0 else len(text)]
+
+
+def test_report_shows_new_figures_and_their_runs(tmp_path):
+    text = report.cell_report(CELL, *tree(tmp_path, [case(), second_corner()], record=True))
+    made = case()["generated_by"]
+
+    correction = section(text, "Input-transition correction")
+    assert effort.STATIC_ALPHA == (-0.32, -0.20)
+    assert "section 1.5.4" in correction and "against -0.32 to -0.20 |" in correction
+    assert "| tt_025C_1v80 | CLK to Q | rise | rise | -0.260 | 1.128 | 12.89 | 1.168 | -0.40% | inside |" in correction
+    assert "| tt_025C_1v80 | CLK to Q | fall | rise | -0.140 | 0.758 | 13.79 | 1.168 | +0.60% | above |" in correction
+    assert "| ss_n40C_1v60 | CLK to Q | rise | rise | -0.350 |" in correction and correction.count("below |") == 1
+
+    grid = section(text, "Compact model on the NLDM grid")
+    assert "| tt_025C_1v80 | CLK to Q | rise | +140.33% (+693.20 ps) | 1.5 | 0.0005 | 48 | 8 | 15.66 | 25.74 |" in grid
+    assert "| tt_025C_1v80 | CLK to Q | fall | +56.63% (+588.07 ps) | 1.5 | 0.162058 | 48 | 8 |" in grid
+
+    between = section(text, "Interpolation between index points")
+    assert ("| tt_025C_1v80 | CLK to Q | cell_fall | -2.20% (-10.44 ps) | slew 5-6 at load 1 | 0.987985 "
+            "| 0.00131045 | 5% (23.73 ps) | yes |") in between
+    assert "| fall_transition | +6.10% (+1.25 ps) | slew 5-6 at load 1 | 0.987985 | 0.00131045 | 2 ps | yes |" in between
+    assert "| tt_025C_1v80 | CLK to Q | none | 0.038194 | 1 | yes |" in between
+    block = between[between.index("```\ntt_025C_1v80, 24 errors"):]
+    counts = [int(line.split()[-1]) for line in block.splitlines()[2:8]]
+    assert counts == [13, 4, 3, 2, 1, 1]
+
+    for part in (correction, grid, between):
+        assert f"- tt_025C_1v80 from `{made}`" in part and f"- ss_n40C_1v60 from `{SECOND}`" in part
+        assert f"`{RECORD}`" in part
+
+
+@pytest.mark.parametrize("keys, name", [
+    (("compact", "fall", "alpha"), "compact.fall.alpha"),
+    (("compact", "rise", "bench", "worst_pct"), "compact.rise.bench.worst_pct"),
+    (("compact", "rise", "grid", "outside"), "compact.rise.grid.outside"),
+    (("heldout", "added"), "heldout.added.index_1"),
+    (("heldout", "points", 2, "liberty", "cell_fall"), "heldout.points.2.liberty.cell_fall"),
+])
+def test_missing_field_names_file_and_field(tmp_path, keys, name):
+    model = case()
+    parent = model["arcs"][0]
+    for key in keys[:-1]:
+        parent = parent[key]
+    del parent[keys[-1]]
+    models, build = tree(tmp_path, [model])
+    with pytest.raises(report.ReportError, match=f"{CELL}.json: CLK to Q: no {name}$"):
+        report.cell_report(CELL, models, build)
+
+
+def test_missing_command_fails(tmp_path):
+    model = case()
+    del model["generated_by"]
+    with pytest.raises(report.ReportError, match="tt_025C_1v80/.*json: no generated_by"):
+        report.cell_report(CELL, *tree(tmp_path, [model]))
+
+
+def test_histogram_bins_hold_their_lower_edge():
+    errors = [0.0, -0.3, 0.4999, 0.5, -0.9999, -1.0, 2.0, 2.5, -2.9999, 2.1, 4.9999, 5.0, -12.0]
+    assert report.histogram(errors) == [3, 2, 1, 4, 1, 2]
+    assert report.histogram_labels() == ["below 0.5%", "0.5 to 1%", "1 to 2%", "2 to 3%", "3 to 5%", "5% and above"]
+
+
+def test_plots_one_png_per_corner_and_edge(tmp_path):
+    models, build = tree(tmp_path, [case(), second_corner()])
+    paths = plots.write(models, tmp_path / "plots")
+    assert sorted(path.name for path in paths) == sorted(
+        f"{CELL}_CLK_{corner}_{edge}.png" for corner in ("tt_025C_1v80", "ss_n40C_1v60") for edge in ("rise", "fall"))
+    assert all(path.read_bytes().startswith(b"\x89PNG") for path in paths)
+
+
+def test_matched_grid_point_by_hand():
+    model = case()
+    arc = model["arcs"][0]
+    inverter = model["inverter"]
+    h = 6
+
+    # the fall output is fired by a rising CLK, so the driver's rising slew applies
+    assert arc["input_edge"]["fall"] == "rise"
+    slew = inverter["rise_slew_ns"][inverter["h"].index(h)]
+    load = h * arc["fit"]["c_in"]
+    slews, loads, table = arc["index_1"], arc["index_2"], arc["fit"]["tables"]["cell_fall"]["measured"]
+    i = max(k for k, value in enumerate(slews[:-1]) if value <= slew)
+    j = max(k for k, value in enumerate(loads[:-1]) if value <= load)
+    x = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    y = (load - loads[j]) / (loads[j + 1] - loads[j])
+    expected = ((1 - x) * (1 - y) * table[i][j] + x * (1 - y) * table[i + 1][j]
+                + (1 - x) * y * table[i][j + 1] + x * y * table[i + 1][j + 1])
+
+    points = {point[0]: point for point in plots.matched_grid(CASE, model, arc, "fall")}
+    assert points[h][1:] == pytest.approx((slew, load, expected), rel=1e-12)
+    assert abs(expected - 0.3905) < 0.0005
+    assert plots.driver_slew(CASE, model, arc, "fall", 3) == pytest.approx(
+        0.5 * (inverter["rise_slew_ns"][1] + inverter["rise_slew_ns"][2]))
+
+
+def test_plot_without_input_edge_fails(tmp_path):
+    model = case()
+    del model["arcs"][0]["input_edge"]
+    models, build = tree(tmp_path, [model])
+    with pytest.raises(report.ReportError, match="CLK to Q: no input_edge.rise"):
+        plots.write(models, tmp_path / "plots")

@@ -16,7 +16,7 @@ The architecture went through a design review before any design work. Its first 
      - One straight effort line per slew row cannot follow delay over the 500:1 load range of the index grid. For dlclkp_4 GCLK fall at a 10 ps slew at ss_n40C_1v60, ngspice gives 183.9 ps to 874.4 ps between 0.5 fF and 803 fF, and the line is 12.6 % off at 68.5 fF, which is one of the fitted loads. The edfxtp_1 Q fall row is 10.1 % off at 33.7 fF. The arcs check of ``signoff`` would fail on grid points and the arcs would be dropped.
      - high
      - Every row is fitted over all index loads with the row model of the flow, which adds a square-root term. The two failing rows then fit within 2.2 % and 2.3 %.
-     - ``tests/test_effort.py`` fits the row model to 24 recorded rows of dfxtp_1 and shows a bent row that the straight line misses. ``python -m nuance check fits`` applies the bound to every table point in CI. The straight line fits every dfxtp_1 row within 2.7 %, so the rows of R1 wait for dlclkp_4 and edfxtp_1 under ``nuance:review:R1-rows`` and their test is a strict expected failure. Points off the grid wait under ``nuance:checks:unseen``.
+     - ``tests/test_effort.py`` fits the row model to 24 recorded rows of dfxtp_1 and shows a bent row that the straight line misses. ``python -m nuance check fits`` applies the bound to every table point in CI. The straight line fits every dfxtp_1 row within 2.7 %, so the rows of R1 wait for dlclkp_4 and edfxtp_1 under ``nuance:review:R1-rows`` and their test is a strict expected failure. ``python -m nuance check unseen`` compares 38 held-out points of each arc and corner with the written tables, where the worst point of the committed dfxtp_1 model files stands at 0.57 of the bound (cell_fall at ss_125C_1v60).
    * - R2
      - A probe of six cells on C-only extraction gave a kit median of 11.1 % at ss_n40C_1v60, over the 10 % bound, so a correct characteriser would fail ``reference`` at a corner that the block must close at.
      - high

@@ -75,9 +75,15 @@ Each cell is described in ``cells/CELL.toml``, which gives its pins, its Liberty
    * - effort
      - the related pin driven by two inv_1 stages at effort h, the output loaded with h times the pin capacitance
      - g and p of each output edge
+   * - mismatch
+     - as effort, with the two driving stages at input effort h_in of 1, 2, 4 and 8 against output effort h of 1, 2, 4 and 8
+     - alpha and the compact model of each output edge
    * - grid
      - an ideal ramp on the related pin and a capacitor on the output, at each point of the kit's index grid
      - delay and slew tables
+   * - held-out
+     - as grid, at the held-out points between index points
+     - delay and slew that no fit has seen
 
 The tau and effort testbenches run at h = 1, 2, 4, 6 and 8. Delays and slews are measured at the thresholds of the kit's Liberty header. An output edge must start within 10 % of one rail and end within 10 % of the other, otherwise the run fails.
 
@@ -112,12 +118,41 @@ This line is stored in the model file but does not produce the tables, because i
 
 The fit is a least-squares fit on relative error and needs at least three loads. The Liberty tables hold the values of the row models. The ``max_capacitance`` of an output is the last index load of its arcs.
 
+Input-transition correction
+---------------------------
+
+A slow input edge lengthens the delay of a stage. Logical Effort (section 1.5.4, further elaboration) describes the effect with a correction to the delay at matched input and output effort, which the project reads as
+
+.. math::
+
+   d = d_0 \left( \frac{f}{f_{in}} \right)^{\alpha}
+
+with f = g h the stage effort of the arc, f_in = g_in h_in the stage effort of the driving inv_1 (g_in is the g of inv_1 for the driver's output edge) and d_0 = tau (g h + p). This reading reproduces Table 4B of that section (4.24, 4.77, 5.18, 5.83 and 6.34 tau for f_in = 2, 3, 4, 6 and 8 at f = 4 and d_0 = 5.18) at alpha = -0.29, which ``tests/test_alpha.py`` checks to 0.01 tau.
+
+For each output edge, g, p and alpha are fitted together with lmfit to the 16 points of the mismatch testbench, by least squares on relative error. Together they form the compact model of the edge. It is evaluated on the whole grid, where the input slew of each row is mapped to the effort of a driving inv_1 through the straight line of inv_1's output slew against effort in its tau testbench. A slew faster than an inv_1 can make at any positive effort lies outside that mapping, and those points are counted but not judged. The compact model writes no table. Its worst error over the grid is reported, so the report shows how far a single g, p and alpha per edge can go.
+
+The section quotes alpha between -0.20 and -0.32 for static gates. A flip-flop's CLK to Q path contains several stages behind the clock input, and only the first of them sees the input edge, so its alpha is expected to be smaller in magnitude. The committed model files of dfxtp_1 give -0.072 to -0.092 over both edges and the three corners, and the compact model's worst grid error is 26 to 86 %, at the largest loads and slowest slews (``reports/dfxtp_1.md`` lists each figure with the run that made it). The range is reported beside each alpha and is not a pass mark.
+
 Fit bound
 ---------
 
 A point passes when the row model lies within 5 % of the ngspice value or within 2 ps of it, whichever is larger. This is the bound of the arcs check of ``signoff``. An arc with any point outside the bound is moved to ``left_out`` in the model file with the reason, is not written to Liberty, and must be listed in ``signoff/pending`` as ``nuance:arc:CELL/CORNER/CLK-Q`` (related pin, then output pin).
 
 ``python -m nuance check fits`` recomputes the table entries from the stored rows, applies the bound to all points, and fails when a left-out arc is not listed. A missing or unreadable model file also fails the check.
+
+Held-out points
+---------------
+
+Each arc is also simulated at points between the index points, and none of these enters a fit. They are the geometric midpoint of every pair of neighbouring index loads at the first, middle and last index slew, the geometric midpoint of every pair of neighbouring index slews at the first, middle and last index load, and one point three quarters of the way into the last interval of each axis (at the middle slew or the middle load). A 7 by 7 table has 38 such points, each with a rise and a fall edge.
+
+``python -m nuance check unseen`` reads the written Liberty fragment of each model file, interpolates each of its four tables at every held-out point, and compares the result with the ngspice value stored in the model file. The interpolation is bilinear inside the grid and extends the end intervals linearly outside it, as OpenSTA does. ``tests/test_dcalc.py`` compares it with OpenSTA's ``report_dcalc`` on the merged library at four points, to 1e-5 ns. The check fails when any point of a written arc is off by more than 5 % or 2 ps, whichever is larger, and its message names the arc, table, corner and point. It also fails when the held-out set of a model file does not match its index, when a value is missing or not a number, and when a left-out arc is written or not listed.
+
+Where a held-out point misses during characterisation, the geometric midpoint of its interval is added to the index, and the new grid and held-out points are simulated and fitted like the others. This is repeated at most twice. An arc that still misses is left out with its measured error. The added values are kept in the model file. In the committed model files of dfxtp_1 no interval missed at any corner, so the written indices are the kit's, and the worst held-out point lies at 0.57 of the bound (cell_fall at ss_125C_1v60, 2.87 % low).
+
+Playback
+--------
+
+No tool reads the model file, so ``python -m nuance check playback`` plays it back in ngspice. For each arc a deck holds, at every held-out point and output edge, an ideal input ramp and a behavioural output that crosses 50 % after the model's delay with the model's 20 to 80 % time. ngspice evaluates both from the numbers in the model file: tau, the pin capacitance, the row coefficients of the two index slews around the point and the load of the point's own capacitor. It measures them with the same measure statements as the transistor testbenches. The measured values are compared with the transistor netlist's values at the same points, with the bound of 5 % or 2 ps.
 
 Second simulations
 ------------------
@@ -155,7 +190,7 @@ Liberty
 
 A fragment holds the ``cell`` group of one model file. The merge places the header of the kit's Liberty for the corner's kit table, with the operating conditions of the corner, ahead of all fragments of the view and corner. Units are those of the kit (ns, pF and V), and a kit header with other units is refused.
 
-``python -m nuance report`` summarises the model files and run records in ``reports/``.
+``make report`` runs ``python -m nuance report``, which summarises the model files, the run records and the last sign-off report in ``reports/``, and draws the delay of each edge against h in ``build/plots`` (PNG, not committed). A plot shows the effort testbench points, the fitted effort line and the grid delays at the slew that the driving inv_1 gives at each effort.
 
 Corners
 -------
@@ -203,7 +238,7 @@ Sign-off
    * - ``extracted:liberty:CELL/CORNER/present``
      - a cell left out of the library at one corner
    * - ``nuance:arc:CELL/CORNER/CLK-Q``
-     - an arc left out by the fit bound
+     - an arc left out by the fit bound or by its held-out points
    * - ``nuance:checks:NAME``
      - a project check that is not built yet. The row fails CI once ``python -m nuance check NAME`` exists, and it may never name ``arcs`` or ``reference``.
    * - other ``nuance:`` keys
@@ -241,8 +276,8 @@ CI runs ``.ci/run`` in a fresh clone with ``CI=true`` and an empty home director
      - ``signoff run signoff/extracted.toml``
      - the last line is neither ``SIGNOFF PASS`` nor ``SIGNOFF OPEN``
    * - check
-     - ``make check`` on ``models/`` and on ``build/sample/models``
-     - a point misses the fit bound or a left-out arc is not listed
+     - ``make check`` on the committed model files and fragments and on those of ``build/sample``
+     - a point misses the fit bound, a held-out point misses in Liberty or in playback, or a left-out arc is not listed
    * - pending
      - ``make pending``
      - a row names an accuracy check

@@ -2,7 +2,7 @@
 
 nuance-wire characterises the output stages of the sky130_fd_sc_hd flip-flops, latches and clock gates. Each arc is simulated in ngspice on the cell's extracted netlist, fitted with a logical-effort model and written as NLDM Liberty at ss_n40C_1v60, ss_125C_1v60 and tt_025C_1v80. OpenSTA, Yosys and the sign-off tool `signoff` read the libraries. Checks of the wires that these cells drive will be added later.
 
-The library now contains the CLK to Q arc of sky130_fd_sc_hd__dfxtp_1 from the extracted view at the three corners. The ss corners use the R and C extraction and tt the C-only one, for the reason given in `doc/flow.rst`. The other cells and corners of the sign-off limits are listed in `signoff/pending`.
+The library now contains the CLK to Q arc of sky130_fd_sc_hd__dfxtp_1 from the extracted view at the three corners. Each arc is also simulated at points between the index points, which no fit uses, and the written tables are checked there. The ss corners use the R and C extraction and tt the C-only one, for the reason given in `doc/flow.rst`. The other cells and corners of the sign-off limits are listed in `signoff/pending`.
 
 ## Setting up
 
@@ -40,7 +40,8 @@ The tools below are not installed by the project. Every machine of the chip kind
 | `test` | `install` and `netlists`, then pytest |
 | `sample` | characterises dfxtp_1 at the three corners into `build/sample`, with a result cache and run records of its own, the cache starting empty |
 | `signoff` | `netlists`, `merge` and the sample (taking results from `build/cache`), then `signoff run signoff/extracted.toml` |
-| `check` | runs the fit check on `models/` (`MODELS=DIR` for another folder) |
+| `check` | runs the fit, held-out and playback checks on `models/` and `lib/` (`MODELS=DIR LIB=DIR` for others) |
+| `report` | rewrites `reports/` from the model files and the last sign-off report, and draws delay against h in `build/plots` |
 | `pending` | prints `signoff/pending` and fails when a row names an accuracy check |
 | `clean` | removes `build/` |
 
@@ -50,7 +51,7 @@ The tools below are not installed by the project. Every machine of the chip kind
 
 `make signoff` runs the whole sign-off, which takes several minutes. Its `rebuilt` items compare the committed fragments of dfxtp_1 with those of the sample in `build/sample`, so the target makes the sample first. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all failures are listed in `signoff/pending`.
 
-CI runs `.ci/run`, which installs what it uses, runs the tests, characterises a sample afresh, merges the committed fragments, runs the sign-off and the fit checks, and prints the wall time of each step.
+CI runs `.ci/run`, which installs what it uses, runs the tests, characterises a sample afresh, merges the committed fragments, runs the sign-off and the project's own checks (fits, held-out points and playback of the model files), and prints the wall time of each step.
 
 ## Repository
 

@@ -30,6 +30,52 @@ g and p come from the effort bench, with the related pin driven by two inv_1 sta
 | ss_n40C_1v60 | CLK to Q | 1.911 | 1.376 | 14.78 | 0.847 | 17.15 |
 | tt_025C_1v80 | CLK to Q | 2.037 | 1.106 | 13.02 | 0.743 | 13.93 |
 
+## Input-transition correction
+
+The effort bench keeps the driver's effort equal to the load's, so its g and p describe the arc only at matched effort. The mismatch testbench sets the driver's effort h_in apart from h over 16 points, and the compact model
+
+    d = tau * (g * h + p) * (g * h / (g_in * h_in)) ^ alpha
+
+is fitted to it by least squares on relative error. g_in is the logical effort of the driving inv_1 for its output edge (the driver edge), and the worst error is that of the fit over the mismatch testbench.
+
+*Logical Effort: Designing Fast CMOS Circuits*, section 1.5.4, quotes alpha from -0.32 to -0.20 for static gates. The range is given for comparison and sets no limit. Above the range means a weaker dependence on the input transition than in those gates.
+
+| corner | arc | edge | driver edge | alpha | g | p | g_in | worst error | against -0.32 to -0.20 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_125C_1v60 | CLK to Q | rise | rise | -0.076 | 1.156 | 15.52 | 1.115 | +3.37% | above |
+| ss_125C_1v60 | CLK to Q | fall | rise | -0.072 | 0.812 | 16.56 | 1.115 | +3.55% | above |
+| ss_n40C_1v60 | CLK to Q | rise | rise | -0.092 | 1.397 | 15.12 | 1.189 | +3.93% | above |
+| ss_n40C_1v60 | CLK to Q | fall | rise | -0.085 | 0.773 | 16.71 | 1.189 | +4.24% | above |
+| tt_025C_1v80 | CLK to Q | rise | rise | -0.074 | 1.103 | 13.04 | 1.168 | +3.02% | above |
+| tt_025C_1v80 | CLK to Q | fall | rise | -0.072 | 0.694 | 13.51 | 1.168 | +3.38% | above |
+
+These figures come from the following runs.
+
+- ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
+- ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
+- tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1`
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/fresh-cache --records build/records --jobs 8` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
+
+## Compact model on the NLDM grid
+
+The compact model writes no table, because the Liberty tables come from the row models. It is set here against the cell_rise and cell_fall tables measured by ngspice, to show how far it carries. The load of each point gives h = load / C_in, and the input slew gives h_in through inv_1's own output slew against effort (slew = intercept + slope * h). A slew at or below the intercept maps to no positive effort, and its row is counted as outside.
+
+| corner | arc | edge | worst error | at slew (ns) | at load (pF) | points judged | points outside | intercept (ps) | slope (ps) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_125C_1v60 | CLK to Q | rise | -42.41% (-577.21 ps) | 5 | 0.00442418 | 42 | 7 | 22.39 | 33.83 |
+| ss_125C_1v60 | CLK to Q | fall | +63.66% (+1672.78 ps) | 0.629961 | 0.346384 | 42 | 7 | 22.39 | 33.83 |
+| ss_n40C_1v60 | CLK to Q | rise | -48.95% (-892.29 ps) | 5 | 0.00403728 | 35 | 14 | 28.84 | 42.64 |
+| ss_n40C_1v60 | CLK to Q | fall | +85.81% (+1758.88 ps) | 0.629961 | 0.263224 | 35 | 14 | 28.84 | 42.64 |
+| tt_025C_1v80 | CLK to Q | rise | +26.34% (+445.40 ps) | 1.5 | 0.162058 | 42 | 7 | 15.66 | 25.74 |
+| tt_025C_1v80 | CLK to Q | fall | +46.30% (+421.60 ps) | 0.282311 | 0.162058 | 42 | 7 | 15.66 | 25.74 |
+
+These figures come from the following runs.
+
+- ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
+- ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
+- tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1`
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/fresh-cache --records build/records --jobs 8` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
+
 ## Row-model residuals
 
 The worst residual of the row model d = tau * (p_s + g_s * h + c_s * sqrt(h)) over every index point of each table. The bound is 5% or 2 ps, whichever is larger.
@@ -38,7 +84,7 @@ The worst residual of the row model d = tau * (p_s + g_s * h + c_s * sqrt(h)) ov
 | --- | --- | --- | --- | --- | --- | --- |
 | ss_125C_1v60 | CLK to Q | cell_rise | -0.35% (-1.81 ps) | 0.0281727 | 0.00442418 | yes |
 | ss_125C_1v60 | CLK to Q | cell_fall | -0.60% (-3.65 ps) | 0.0281727 | 0.0131603 | yes |
-| ss_125C_1v60 | CLK to Q | rise_transition | +0.43% (+0.41 ps) | 5.0 | 0.00442418 | yes |
+| ss_125C_1v60 | CLK to Q | rise_transition | +0.43% (+0.41 ps) | 5 | 0.00442418 | yes |
 | ss_125C_1v60 | CLK to Q | fall_transition | +1.34% (+1.59 ps) | 0.223607 | 0.0131603 | yes |
 | ss_n40C_1v60 | CLK to Q | cell_rise | +0.12% (+2.42 ps) | 0.0793701 | 0.0926331 | yes |
 | ss_n40C_1v60 | CLK to Q | cell_fall | +0.60% (+6.16 ps) | 0.01 | 0.0926331 | yes |
@@ -48,6 +94,74 @@ The worst residual of the row model d = tau * (p_s + g_s * h + c_s * sqrt(h)) ov
 | tt_025C_1v80 | CLK to Q | cell_fall | +0.64% (+3.46 ps) | 0.122474 | 0.0618331 | yes |
 | tt_025C_1v80 | CLK to Q | rise_transition | -0.51% (-1.35 ps) | 1.5 | 0.0235923 | yes |
 | tt_025C_1v80 | CLK to Q | fall_transition | +2.04% (+2.25 ps) | 0.01 | 0.0235923 | yes |
+
+## Interpolation between index points
+
+Every arc is also simulated at points between its index points, most of them at the geometric midpoint of one interval of one axis and at an index value of the other. There the bilinear value of the written table is compared with ngspice. The point label names the interval and the index of the other axis. The bound is 5% of the measured value or 2 ps, whichever is larger. An arc that misses it gains index points in refinement rounds, and is left out of the library when it still misses.
+
+| corner | arc | table | worst error | point | at slew (ns) | at load (pF) | bound | kept |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_125C_1v60 | CLK to Q | cell_rise | -2.50% (-27.69 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (55.34 ps) | yes |
+| ss_125C_1v60 | CLK to Q | cell_fall | -2.87% (-34.68 ps) | slew 5-6 at load 3 | 2.9789 | 0.0131603 | 5% (60.48 ps) | yes |
+| ss_125C_1v60 | CLK to Q | rise_transition | +0.67% (+0.96 ps) | load 2-3 at slew 6 | 5 | 0.00763043 | 5% (7.12 ps) | yes |
+| ss_125C_1v60 | CLK to Q | fall_transition | +1.70% (+3.16 ps) | load 3-4 at slew 0 | 0.01 | 0.0226976 | 5% (9.28 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | cell_rise | -1.90% (-26.29 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (69.22 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | cell_fall | -2.06% (-31.22 ps) | slew 5-6 at load 3 | 2.9789 | 0.0114722 | 5% (75.76 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | rise_transition | +0.26% (+0.22 ps) | load 1-2 at slew 6 | 5 | 0.00239502 | 5% (4.21 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | fall_transition | +2.07% (+2.75 ps) | load 3-4 at slew 0 | 0.01 | 0.0193387 | 5% (6.65 ps) | yes |
+| tt_025C_1v80 | CLK to Q | cell_rise | -1.46% (-6.69 ps) | slew 5-6 at load 0 | 0.987985 | 0.0005 | 5% (22.87 ps) | yes |
+| tt_025C_1v80 | CLK to Q | cell_fall | -1.84% (-9.30 ps) | slew 5-6 at load 3 | 0.987985 | 0.00900162 | 5% (25.24 ps) | yes |
+| tt_025C_1v80 | CLK to Q | rise_transition | +0.51% (+0.38 ps) | load 2-3 at slew 6 | 1.5 | 0.00556026 | 5% (3.77 ps) | yes |
+| tt_025C_1v80 | CLK to Q | fall_transition | +2.00% (+1.48 ps) | load 3-4 at slew 6 | 1.5 | 0.0145729 | 5% (3.72 ps) | yes |
+
+The index points added by refinement are listed per arc.
+
+| corner | arc | index_1 added (ns) | index_2 added (pF) | rounds | kept |
+| --- | --- | --- | --- | --- | --- |
+| ss_125C_1v60 | CLK to Q | none | none | 0 | yes |
+| ss_n40C_1v60 | CLK to Q | none | none | 0 | yes |
+| tt_025C_1v80 | CLK to Q | none | none | 0 | yes |
+
+These figures come from the following runs.
+
+- ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
+- ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
+- tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1`
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/fresh-cache --records build/records --jobs 8` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
+
+### Error of every point
+
+The histograms count the error of the Liberty value against ngspice, in percent, at every point and in every table of every arc of the corner. Each bin holds its lower edge. An error of 5% or more can still be inside the bound where 2 ps is the larger.
+
+```
+ss_125C_1v60, 152 errors
+below 0.5%    ########################################   94
+0.5 to 1%     ###########                                26
+1 to 2%       ###########                                27
+2 to 3%       ##                                          5
+3 to 5%                                                   0
+5% and above                                              0
+```
+
+```
+ss_n40C_1v60, 152 errors
+below 0.5%    ########################################   99
+0.5 to 1%     ########                                   20
+1 to 2%       ############                               30
+2 to 3%       #                                           3
+3 to 5%                                                   0
+5% and above                                              0
+```
+
+```
+tt_025C_1v80, 152 errors
+below 0.5%    ########################################   97
+0.5 to 1%     ##########                                 24
+1 to 2%       #############                              31
+2 to 3%                                                   0
+3 to 5%                                                   0
+5% and above                                              0
+```
 
 ## Kit median
 
@@ -60,4 +174,4 @@ The median error of the library's delay and slew tables against the kit's own ta
 
 ## Run cost
 
-The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --jobs 8`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`) ran 24 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 0 of them from the cache, in 1063.2 core-seconds on 8 workers (ngspice-45 : Circuit level simulation program).
+The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/fresh-cache --records build/records --jobs 8`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`) ran 39 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 0 of them from the cache, in 2039.3 core-seconds on 8 workers (ngspice-45 : Circuit level simulation program).

@@ -66,13 +66,28 @@ def table_points(arc, name, tau, path):
     return points
 
 
-def fits(models, pending, out=print):
+def model_files(models):
     files = sorted(Path(models).rglob("*.json"))
     if not files:
         raise CheckError(f"{models}: no model files")
+    return files
+
+
+def left_out_listed(model, listed, pending, failures, out):
+    """A left-out arc must stand in the pending list."""
+    for arc in model["left_out"]:
+        key = arc_key(model["cell"], model["corner"]["name"], arc)
+        if key in listed:
+            out(f"left out and listed: {key} {arc.get('reason', '')}")
+        else:
+            failures.append(f"{key} is left out but not in {pending}")
+            out(f"FAIL {key} is left out but not in {pending}")
+
+
+def fits(models, pending, out=print):
     listed = pending_keys(pending)
     failures = []
-    for path in files:
+    for path in model_files(models):
         model = load_model(path)
         cell, corner, tau = model["cell"], model["corner"]["name"], model["tau_ns"]
         for arc in model["arcs"]:
@@ -86,13 +101,7 @@ def fits(models, pending, out=print):
                     out("FAIL " + text)
                 else:
                     out("pass " + text)
-        for arc in model["left_out"]:
-            key = arc_key(cell, corner, arc)
-            if key in listed:
-                out(f"left out and listed: {key} {arc.get('reason', '')}")
-            else:
-                failures.append(f"{key} is left out but not in {pending}")
-                out(f"FAIL {key} is left out but not in {pending}")
+        left_out_listed(model, listed, pending, failures, out)
     out(f"{len(failures)} failed")
     return failures
 
@@ -162,12 +171,9 @@ def heldout_records(arc, path):
 
 def unseen(models, lib, pending, out=print):
     """Every held-out point against the written Liberty table, bilinear as OpenSTA interpolates."""
-    files = sorted(Path(models).rglob("*.json"))
-    if not files:
-        raise CheckError(f"{models}: no model files")
     listed = pending_keys(pending)
     failures = []
-    for path in files:
+    for path in model_files(models):
         model = load_model(path)
         cell, corner = model["cell"], model["corner"]["name"]
         view = model.get("view", path.parent.parent.name)
@@ -177,15 +183,11 @@ def unseen(models, lib, pending, out=print):
         keys = {(arc["related_pin"], arc["pin"], arc["timing_type"]) for arc in model["arcs"] + model["left_out"]}
         written = fragment_tables(fragment, keys)
         for arc in model["left_out"]:
-            key = arc_key(cell, corner, arc)
             if (arc["related_pin"], arc["pin"], arc["timing_type"]) in written:
+                key = arc_key(cell, corner, arc)
                 failures.append(f"{key} is left out but written in {fragment}")
                 out(f"FAIL {key} is left out but written in {fragment}")
-            elif key in listed:
-                out(f"left out and listed: {key} {arc.get('reason', '')}")
-            else:
-                failures.append(f"{key} is left out but not in {pending}")
-                out(f"FAIL {key} is left out but not in {pending}")
+        left_out_listed(model, listed, pending, failures, out)
         for arc in model["arcs"]:
             tables_key = (arc["related_pin"], arc["pin"], arc["timing_type"])
             if tables_key not in written:

@@ -163,16 +163,15 @@ class Job:
             decks += sweep.decks
         return decks
 
-    def second_decks(self, results):
-        self.absorb(results)
+    def second_decks(self):
         vdd = self.corner.vdd
         self.caps = {}
         sweep, line = self.sweeps["cap:inverter"]
-        self.caps["inverter"] = capacitance(results, sweep.decks[0].name, vdd, line)
+        self.caps["inverter"] = capacitance(self.results, sweep.decks[0].name, vdd, line)
         for pin in self.cell["pin"]:
             if pin["direction"] == "input":
                 sweep, line = self.sweeps[f"cap:{pin['name']}"]
-                self.caps[pin["name"]] = capacitance(results, sweep.decks[0].name, vdd, line)
+                self.caps[pin["name"]] = capacitance(self.results, sweep.decks[0].name, vdd, line)
         c_inverter = self.caps["inverter"]["capacitance"]
         decks = []
         sweep, line = benches.tau_sweep(self.inverter, self.corner, self.header, self.netlists, c_inverter, EFFORTS,
@@ -375,31 +374,27 @@ def characterise(view, corner_names, cell_name, netlists, models_folder, cache, 
     """recorded(corner) gives the command written into that corner's model file."""
     started = time.time()
     work = [Job(view, corner, cell_name, Path(netlists) / corner) for corner in corner_names]
-    first = [deck for job in work for deck in job.first_decks()]
-    expected = {name: value for job in work for sweep, _ in job.sweeps.values()
-                for name, value in sweep.expected.items()}
-    out(f"{cell_name}: {len(first)} capacitance, grid and held-out decks")
-    results, seconds, hits = spice.run_all(first, expected, cache, runs, jobs, out)
-    second = [deck for job in work for deck in job.second_decks(results)]
-    expected = {name: value for job in work for sweep, _ in job.sweeps.values()
-                for name, value in sweep.expected.items()}
-    out(f"{cell_name}: {len(second)} tau, effort and mismatch decks")
-    more, more_seconds, more_hits = spice.run_all(second, expected, cache, runs, jobs, out)
-    for job in work:
-        job.absorb(more)
-    decks, hits, seconds = len(first) + len(second), hits + more_hits, seconds + more_seconds
+    spent = {"decks": 0, "hits": 0, "seconds": 0.0}
+
+    def run_pass(decks, what):
+        expected = {name: value for job in work for sweep, _ in job.sweeps.values()
+                    for name, value in sweep.expected.items()}
+        out(f"{cell_name}: {len(decks)} {what}")
+        results, seconds, hits = spice.run_all(decks, expected, cache, runs, jobs, out)
+        for job in work:
+            job.absorb(results)
+        spent["decks"] += len(decks)
+        spent["hits"] += hits
+        spent["seconds"] += seconds
+
+    run_pass([deck for job in work for deck in job.first_decks()], "capacitance, grid and held-out decks")
+    run_pass([deck for job in work for deck in job.second_decks()], "tau, effort and mismatch decks")
     models = [job.build(recorded(job.corner.name)) for job in work]
     for round_number in range(1, tables.REFINE_ROUNDS + 1):
         refined = [deck for job in work for deck in job.refine_decks(round_number)]
         if not any(job.refined for job in work):
             break
-        expected = {name: value for job in work for sweep, _ in job.sweeps.values()
-                    for name, value in sweep.expected.items()}
-        out(f"{cell_name}: {len(refined)} decks of refinement round {round_number}")
-        more, more_seconds, more_hits = spice.run_all(refined, expected, cache, runs, jobs, out)
-        for job in work:
-            job.absorb(more)
-        decks, hits, seconds = decks + len(refined), hits + more_hits, seconds + more_seconds
+        run_pass(refined, f"decks of refinement round {round_number}")
         models = [job.build(recorded(job.corner.name)) for job in work]
     written = []
     for job, model in zip(work, models):
@@ -408,7 +403,7 @@ def characterise(view, corner_names, cell_name, netlists, models_folder, cache, 
         path.write_text(json.dumps(model, indent=1) + "\n")
         written.append((path, model))
     record = {"command": command, "cell": cell_name, "view": view, "corners": list(corner_names),
-              "decks": decks, "cache_hits": hits, "core_seconds": round(seconds, 1),
+              "decks": spent["decks"], "cache_hits": spent["hits"], "core_seconds": round(spent["seconds"], 1),
               "wall_seconds": round(time.time() - started, 1),
               "jobs": jobs, "ngspice": spice.ngspice_version()}
     return written, record

@@ -339,7 +339,8 @@ class Job:
             what = f"{self.cell['cell']} {key} {edge} {self.corner.name}"
             fitted = effort.fit_compact(h, h_in, delays, tau, g_in, what)
             played = fitted(h, h_in, tau)
-            bench_worst = max(abs(effort.error_pct(float(value), measured)) for value, measured in zip(played, delays))
+            bench_worst = max((effort.error_pct(float(value), measured) for value, measured in zip(played, delays)),
+                              key=abs)
             driver_curve = inverter[driver == "rise"]
             mapping = effort.slew_map(driver_curve[0], driver_curve[2], f"inv_1 {driver} slew {self.corner.name}")
             delay_name = TABLES[int(rising)][0]

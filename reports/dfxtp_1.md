@@ -42,12 +42,12 @@ is fitted to it by least squares on relative error. g_in is the logical effort o
 
 | corner | arc | edge | driver edge | alpha | g | p | g_in | worst error | against -0.32 to -0.20 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | CLK to Q | rise | rise | -0.076 | 1.156 | 15.52 | 1.115 | +3.37% | above |
-| ss_125C_1v60 | CLK to Q | fall | rise | -0.072 | 0.812 | 16.56 | 1.115 | +3.55% | above |
-| ss_n40C_1v60 | CLK to Q | rise | rise | -0.092 | 1.397 | 15.12 | 1.189 | +3.93% | above |
-| ss_n40C_1v60 | CLK to Q | fall | rise | -0.085 | 0.773 | 16.71 | 1.189 | +4.24% | above |
-| tt_025C_1v80 | CLK to Q | rise | rise | -0.074 | 1.103 | 13.04 | 1.168 | +3.02% | above |
-| tt_025C_1v80 | CLK to Q | fall | rise | -0.072 | 0.694 | 13.51 | 1.168 | +3.38% | above |
+| ss_125C_1v60 | CLK to Q | rise | rise | -0.076 | 1.156 | 15.52 | 1.115 | -3.37% | above |
+| ss_125C_1v60 | CLK to Q | fall | rise | -0.072 | 0.812 | 16.56 | 1.115 | -3.55% | above |
+| ss_n40C_1v60 | CLK to Q | rise | rise | -0.092 | 1.397 | 15.12 | 1.189 | -3.93% | above |
+| ss_n40C_1v60 | CLK to Q | fall | rise | -0.085 | 0.773 | 16.71 | 1.189 | -4.24% | above |
+| tt_025C_1v80 | CLK to Q | rise | rise | -0.074 | 1.103 | 13.04 | 1.168 | -3.02% | above |
+| tt_025C_1v80 | CLK to Q | fall | rise | -0.072 | 0.694 | 13.51 | 1.168 | -3.38% | above |
 
 These figures come from the following runs.
 
@@ -174,4 +174,4 @@ The median error of the library's delay and slew tables against the kit's own ta
 
 ## Run cost
 
-The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/fresh-cache --records build/records --jobs 8`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`) ran 39 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 0 of them from the cache, in 2039.3 core-seconds on 8 workers (ngspice-45 : Circuit level simulation program).
+The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/fresh-cache --records build/records --jobs 8`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`) ran 39 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 0 of them from the cache, in 1447.8 core-seconds on 8 workers (ngspice-45 : Circuit level simulation program).

@@ -5,6 +5,8 @@ from pathlib import Path
 from . import effort, tables
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+CONSTRAINT_KEYS = ("pin", "related_pin", "timing_type", "mode")
 
 
 class CheckError(RuntimeError):
@@ -35,6 +37,15 @@ def load_model(path):
     for key in ("cell", "corner", "tau_ns", "arcs", "left_out"):
         if key not in model:
             raise CheckError(f"{path}: no {key}")
+    constraints = model.get("constraints", [])
+    if not isinstance(constraints, list):
+        raise CheckError(f"{path}: constraints is not a list")
+    for number, entry in enumerate(constraints):
+        if not isinstance(entry, dict):
+            raise CheckError(f"{path}: constraint {number} is not an object")
+        for key in CONSTRAINT_KEYS:
+            if not isinstance(entry.get(key), str):
+                raise CheckError(f"{path}: constraint {number} has no {key}")
     return model
 
 
@@ -117,6 +128,8 @@ def fragment_tables(path, arc_keys):
     for pin in cell.get_groups("pin"):
         pin_name = str(pin.args[0]).strip('"')
         for timing in pin.get_groups("timing"):
+            if any(timing.get_groups(name) for name in CONSTRAINT_TABLES):
+                continue
             key = (str(timing.get("related_pin")).strip('"'), pin_name, str(timing.get("timing_type")).strip('"'))
             if key not in arc_keys:
                 continue

@@ -17,7 +17,14 @@ class LibertyError(RuntimeError):
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
-TEMPLATE = re.compile(r"^nuance_delay_(\d+)x(\d+)$")
+CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling", "recovery_rising",
+                    "recovery_falling", "removal_rising", "removal_falling", "min_pulse_width")
+TEMPLATE = re.compile(r"^nuance_(delay|constraint|pulse)_(\d+(?:x\d+)?)$")
+TEMPLATE_VARIABLES = {
+    "delay": ("input_net_transition", "total_output_net_capacitance"),
+    "constraint": ("related_pin_transition", "constrained_pin_transition"),
+    "pulse": ("related_pin_transition",),
+}
 
 # the hd cells tie each primary rail to its bulk pin
 RELATED_BIAS = {"VPWR": "VPB", "VGND": "VNB"}
@@ -54,12 +61,19 @@ def _corner_name(corner):
     return corner.name if isinstance(corner, Corner) else str(corner)
 
 
-def _comment(command):
-    return "/* written by: %s */" % str(command).replace("*/", "* /")
+def template_name(*sizes, kind="delay"):
+    return f"nuance_{kind}_" + "x".join(str(size) for size in sizes)
 
 
-def template_name(rows, columns):
-    return f"nuance_delay_{rows}x{columns}"
+def template_sizes(name):
+    """Kind and index sizes of a template name, or None for a name of no known kind."""
+    match = TEMPLATE.match(name)
+    if match is None:
+        return None
+    kind, sizes = match.group(1), tuple(int(size) for size in match.group(2).split("x"))
+    if len(sizes) != len(TEMPLATE_VARIABLES[kind]) or 0 in sizes:
+        return None
+    return kind, sizes
 
 
 def fragment_path(view, corner, cell, root="lib"):
@@ -128,28 +142,10 @@ def written_arcs(model, path):
     return [arc for arc in model["arcs"] if not _left_out(arc, left_out)]
 
 
-def _check_arc(arc, path):
-    name = f"{path}: arc {arc.get('related_pin')} -> {arc.get('pin')} ({arc.get('timing_type')})"
-    for key in ("pin", "related_pin", "timing_type", "timing_sense", "index_1", "index_2"):
-        if key not in arc:
-            raise LibertyError(f"{name} has no {key}")
-    if any(key in arc for key in CONSTRAINT_TABLES):
-        raise LibertyError(f"{name}: constraint tables are not written yet")
-    rows, columns = len(arc["index_1"]), len(arc["index_2"])
-    if rows == 0 or columns == 0:
-        raise LibertyError(f"{name} has an empty index")
-    for table in DELAY_TABLES:
-        values = arc.get(table)
-        if values is None:
-            raise LibertyError(f"{name} has no {table}")
-        if len(values) != rows or any(len(row) != columns for row in values):
-            raise LibertyError(f"{name}: {table} is not {rows}x{columns}")
-
-
-def _table(kind, index_1, index_2, values):
-    group = Group(kind, [_quoted(template_name(len(index_1), len(index_2)))])
-    group.attributes.append(Attribute("index_1", [_quoted(", ".join(number(x) for x in index_1))]))
-    group.attributes.append(Attribute("index_2", [_quoted(", ".join(number(x) for x in index_2))]))
+def _table(kind, template, indices, values):
+    group = Group(kind, [_quoted(template)])
+    for position, index in enumerate(indices, 1):
+        group.attributes.append(Attribute(f"index_{position}", [_quoted(", ".join(number(x) for x in index))]))
     group.attributes.append(Attribute("values", [_quoted(", ".join(number(x) for x in row)) for row in values]))
     return group
 
@@ -160,8 +156,9 @@ def timing_group(arc):
         Attribute("timing_type", _quoted(arc["timing_type"])),
         Attribute("timing_sense", _quoted(arc["timing_sense"])),
     ])
+    template = template_name(len(arc["index_1"]), len(arc["index_2"]))
     for table in DELAY_TABLES:
-        group.groups.append(_table(table, arc["index_1"], arc["index_2"], arc[table]))
+        group.groups.append(_table(table, template, (arc["index_1"], arc["index_2"]), arc[table]))
     return group
 
 
@@ -238,12 +235,122 @@ def cell_group(model, path="model"):
         pins[pin["name"]] = _pin(pin, path)
         group.groups.append(pins[pin["name"]])
 
+    for entry in written_constraints(model, pins, path):
+        pins[entry["pin"]].groups.append(constraint_group(entry))
+
     for arc in written_arcs(model, path):
         _check_arc(arc, path)
         if arc["pin"] not in pins or arc["related_pin"] not in pins:
             raise LibertyError(f"{path}: arc {arc['related_pin']} -> {arc['pin']} names an unknown pin")
         pins[arc["pin"]].groups.append(timing_group(arc))
     return group
+
+
+def _check_arc(arc, path):
+    name = f"{path}: arc {arc.get('related_pin')} -> {arc.get('pin')} ({arc.get('timing_type')})"
+    for key in ("pin", "related_pin", "timing_type", "timing_sense", "index_1", "index_2"):
+        if key not in arc:
+            raise LibertyError(f"{name} has no {key}")
+    if any(key in arc for key in CONSTRAINT_TABLES):
+        raise LibertyError(f"{name} holds a constraint table, which belongs in constraints")
+    rows, columns = len(arc["index_1"]), len(arc["index_2"])
+    if rows == 0 or columns == 0:
+        raise LibertyError(f"{name} has an empty index")
+    for table in DELAY_TABLES:
+        values = arc.get(table)
+        if values is None:
+            raise LibertyError(f"{name} has no {table}")
+        if len(values) != rows or any(len(row) != columns for row in values):
+            raise LibertyError(f"{name}: {table} is not {rows}x{columns}")
+
+
+def _finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _check_constraint(entry, pins, path):
+    name = f"{path}: constraint {entry.get('related_pin')} -> {entry.get('pin')} ({entry.get('timing_type')})"
+    for key in ("pin", "related_pin", "timing_type", "index_1"):
+        if key not in entry:
+            raise LibertyError(f"{name} has no {key}")
+    if entry["timing_type"] not in CONSTRAINT_TYPES:
+        raise LibertyError(f"{name}: timing_type {entry['timing_type']} is not a constraint type")
+    for key in ("pin", "related_pin"):
+        if entry[key] not in pins:
+            raise LibertyError(f"{name}: {key} {entry[key]} is not a pin of the cell")
+
+    pulse = entry["timing_type"] == "min_pulse_width"
+    if pulse and entry["pin"] != entry["related_pin"]:
+        raise LibertyError(f"{name}: a pulse width must be related to its own pin")
+    if pulse and "index_2" in entry:
+        raise LibertyError(f"{name} has an index_2, but a pulse width table has index_1 only")
+    for key in ("index_1",) if pulse else ("index_1", "index_2"):
+        index = entry.get(key)
+        if not isinstance(index, list) or not index or not all(_finite(x) for x in index):
+            raise LibertyError(f"{name}: {key} is not a list of finite numbers")
+        if any(later <= earlier for earlier, later in zip(index, index[1:])):
+            raise LibertyError(f"{name}: {key} does not increase")
+
+    if all(entry.get(table) is None for table in CONSTRAINT_TABLES):
+        raise LibertyError(f"{name} has neither rise_constraint nor fall_constraint")
+    rows = len(entry["index_1"])
+    if pulse:
+        shape, size = (1, rows), f"{rows} values"
+    else:
+        columns = len(entry["index_2"])
+        shape, size = (rows, columns), f"{rows}x{columns}"
+    for table in CONSTRAINT_TABLES:
+        values = entry.get(table)
+        if values is None:
+            continue
+        grid = [values] if pulse else values
+        if not (isinstance(grid, list) and len(grid) == shape[0]
+                and all(isinstance(row, list) and len(row) == shape[1] for row in grid)):
+            raise LibertyError(f"{name}: {table} is not {size}")
+        for value in (value for row in grid for value in row):
+            if not _finite(value):
+                raise LibertyError(f"{name}: {table} holds {value!r}, not a finite number")
+            if pulse and value <= 0:
+                raise LibertyError(f"{name}: {table} holds {value}, and a pulse width must be positive")
+
+
+def written_constraints(model, pins, path):
+    """The model's constraint entries, each checked against the pins of the cell."""
+    constraints = model.get("constraints", [])
+    if not isinstance(constraints, list):
+        raise LibertyError(f"{path}: constraints is not a list")
+    seen = set()
+    for entry in constraints:
+        if not isinstance(entry, dict):
+            raise LibertyError(f"{path}: constraint entry is not an object: {entry!r}")
+        _check_constraint(entry, pins, path)
+        key = (entry["pin"], entry["related_pin"], entry["timing_type"])
+        if key in seen:
+            raise LibertyError(f"{path}: constraint {key[1]} -> {key[0]} ({key[2]}) is given twice")
+        seen.add(key)
+    return constraints
+
+
+def constraint_group(entry):
+    group = Group("timing", [], [
+        Attribute("related_pin", _quoted(entry["related_pin"])),
+        Attribute("timing_type", _quoted(entry["timing_type"])),
+    ])
+    if entry["timing_type"] == "min_pulse_width":
+        indices = (entry["index_1"],)
+        template = template_name(len(entry["index_1"]), kind="pulse")
+    else:
+        indices = (entry["index_1"], entry["index_2"])
+        template = template_name(len(entry["index_1"]), len(entry["index_2"]), kind="constraint")
+    for table in CONSTRAINT_TABLES:
+        if entry.get(table) is not None:
+            values = [entry[table]] if len(indices) == 1 else entry[table]
+            group.groups.append(_table(table, template, indices, values))
+    return group
+
+
+def _comment(command):
+    return "/* written by: %s */" % str(command).replace("*/", "* /")
 
 
 def _write(out_path, text):
@@ -275,11 +382,15 @@ def _templates_used(cell, path):
                 if not table.args:
                     raise LibertyError(f"{path}: {table.group_name} has no template")
                 name = str(table.args[0]).strip('"')
-                match = TEMPLATE.match(name)
-                if match is None:
+                found = template_sizes(name)
+                if found is None:
                     raise LibertyError(f"{path}: unknown template {name}")
-                sizes = tuple(len(table.get_array(key).flatten()) for key in ("index_1", "index_2"))
-                if sizes != (int(match.group(1)), int(match.group(2))):
+                kind, wanted = found
+                if (kind == "delay") != (table.group_name in DELAY_TABLES):
+                    raise LibertyError(f"{path}: {table.group_name} uses the {kind} template {name}")
+                sizes = tuple(len(table.get_array(key).flatten()) for key in ("index_1", "index_2")
+                              if table.get(key) is not None)
+                if sizes != wanted:
                     raise LibertyError(f"{path}: {table.group_name} indices {sizes} do not fit {name}")
                 used[name] = sizes
     return used
@@ -288,7 +399,8 @@ def _templates_used(cell, path):
 def write_header(header, corner, templates):
     """The library group (without cells) of the merged library of `corner`.
 
-    `templates` are the template names the fragments use (nuance_delay_RxC)."""
+    `templates` are the template names the fragments use (nuance_delay_RxC, nuance_constraint_RxC
+    and nuance_pulse_R)."""
     check_units(header)
     corner = _corner(corner)
     name = corner.name
@@ -326,16 +438,17 @@ def write_header(header, corner, templates):
         Attribute("tree_type", _quoted("balanced_tree")),
     ]))
     for template in sorted(set(templates)):
-        match = TEMPLATE.match(template)
-        if match is None:
+        found = template_sizes(template)
+        if found is None:
             raise LibertyError(f"unknown template {template}")
-        rows, columns = int(match.group(1)), int(match.group(2))
-        library.groups.append(Group("lu_table_template", [_quoted(template)], [
-            Attribute("variable_1", "input_net_transition"),
-            Attribute("variable_2", "total_output_net_capacitance"),
-            Attribute("index_1", [_quoted(", ".join(str(i + 1) for i in range(rows)))]),
-            Attribute("index_2", [_quoted(", ".join(str(i + 1) for i in range(columns)))]),
-        ]))
+        kind, sizes = found
+        group = Group("lu_table_template", [_quoted(template)])
+        for position, variable in enumerate(TEMPLATE_VARIABLES[kind], 1):
+            group.attributes.append(Attribute(f"variable_{position}", variable))
+        for position, size in enumerate(sizes, 1):
+            group.attributes.append(Attribute(f"index_{position}",
+                                              [_quoted(", ".join(str(i + 1) for i in range(size)))]))
+        library.groups.append(group)
     return library
 
 

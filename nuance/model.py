@@ -2,7 +2,7 @@ import json
 import time
 from pathlib import Path
 
-from . import benches, corners, effort, kit, spice, tables
+from . import benches, constraints, corners, effort, kit, spice, tables
 
 INVERTER = "sky130_fd_sc_hd__inv_1"
 EFFORTS = (1, 2, 4, 6, 8)
@@ -73,6 +73,7 @@ class Job:
         self.measured = {}
         self.point_sweeps = []
         self.refined = False
+        self.benches = []
 
     def tag(self, what):
         return f"{what}_{self.cell['cell'].split('__')[-1]}_{self.corner.name}"
@@ -107,7 +108,32 @@ class Job:
             self.point_sweeps.append((key, sweep, line))
         for key, (sweep, _) in self.sweeps.items():
             decks += sweep.decks
+        for spec in constraints.load_specs(self.cell):
+            for table, states in spec.tables.items():
+                for state in range(len(states)):
+                    bench = self.constraint_bench(spec, table, state)
+                    self.benches.append(bench)
+                    decks.append(bench.deck)
         return decks
+
+    def constraint_bench(self, spec, table, state):
+        grid = self.grids.constraint.get((spec.pin, spec.related_pin, spec.timing_type, table))
+        if grid is None:
+            raise ModelError(f"{self.liberty}: {self.cell['cell']} has no {table} of {spec.timing_type} "
+                             f"{spec.related_pin} to {spec.pin}")
+        if len(grid) != (1 if spec.pulse else 2):
+            raise ModelError(f"{self.liberty}: {self.cell['cell']} {spec.timing_type} {table} has "
+                             f"{len(grid)} indices")
+        output = spec.tables[table][state].output
+        loads = [loads[0] for key, (_, loads) in self.index.items() if key.split(":")[1] == output]
+        if not loads:
+            raise ModelError(f"{self.cell['cell']}: no delay arc to {output}, so no load for the constraint bench")
+        edge = table.split("_")[0]
+        if len(spec.tables[table]) > 1:
+            edge += f"_s{state}"
+        return constraints.constraint_bench(self.cell, spec, table, self.corner, self.header, self.netlists,
+                                            grid[0], [] if spec.pulse else grid[1], min(loads),
+                                            self.tag(f"constraint_{spec.timing_type}_{spec.pin}_{edge}"), state)
 
     @staticmethod
     def arc_key(arc):
@@ -264,6 +290,7 @@ class Job:
                 model["left_out"].append(built)
             else:
                 model["arcs"].append(built)
+        model["constraints"] = self.build_constraints()
         for entry in model["pins"]:
             if entry["direction"] == "output":
                 loads = [arc["index_2"][-1] for arc in model["arcs"] + model["left_out"] if arc["pin"] == entry["name"]]
@@ -318,6 +345,43 @@ class Job:
                             "rounds": self.rounds[key]}
         entry["compact"] = self.build_compact(arc, entry, tau)
         return entry
+
+    def build_constraints(self):
+        """Constraint tables from the searches the decks ran, each walked again in Python.
+
+        A table searched in several data states holds the greatest value of each point."""
+        entries = {}
+        for bench in self.benches:
+            spec = bench.spec
+            key = (spec.pin, spec.related_pin, spec.timing_type)
+            if key not in entries:
+                entries[key] = {"pin": spec.pin, "related_pin": spec.related_pin, "timing_type": spec.timing_type,
+                                "mode": spec.mode, "index_1": bench.index_1}
+                if not spec.pulse:
+                    entries[key]["index_2"] = bench.index_2
+                entries[key]["search"] = {}
+            entry = entries[key]
+            if entry["index_1"] != bench.index_1 or entry.get("index_2", []) != bench.index_2:
+                raise ModelError(f"{self.cell['cell']} {spec.timing_type}: rise and fall tables differ in index")
+            values, facts = constraints.replay(bench, self.results[bench.deck.name], self.corner.vdd)
+            table_spec = spec.tables[bench.table][bench.state]
+            search = entry["search"].setdefault(bench.table, {"decks": [], "load_pf": bench.load_pf, "probes": 0,
+                                                               "states": []})
+            search["decks"].append(bench.deck.name)
+            search["probes"] += sum(fact["probes"] for fact in facts.values())
+            search["states"].append({
+                "deck": bench.deck.name, "prefix": table_spec.prefix,
+                "edges": [f"{edge.pin}={edge.level}" for edge in (table_spec.first, table_spec.second)],
+                "output": f"{table_spec.output}={int(table_spec.rising)}",
+                "values": constraints.table_values(bench, values),
+                "reference_ns": constraints.table_facts(bench, facts, "reference_ns"),
+                "widened": constraints.table_facts(bench, facts, "widened"),
+                "bracket_ns": constraints.table_facts(bench, facts, "bracket_ns"),
+            })
+        for entry in entries.values():
+            for table, search in entry["search"].items():
+                entry[table], search["worst_state"] = constraints.worst([state["values"] for state in search["states"]])
+        return list(entries.values())
 
     def _measured(self, key, slew, load, name):
         values = self.measured[key].get(self.point_key(slew, load))
@@ -376,35 +440,57 @@ def characterise(view, corner_names, cell_name, netlists, models_folder, cache, 
     started = time.time()
     work = [Job(view, corner, cell_name, Path(netlists) / corner) for corner in corner_names]
     spent = {"decks": 0, "hits": 0, "seconds": 0.0}
+    costs = {}
 
     def run_pass(decks, what):
         expected = {name: value for job in work for sweep, _ in job.sweeps.values()
                     for name, value in sweep.expected.items()}
+        # a constraint deck's results are walked by constraints.replay, not named ahead
+        expected.update({bench.deck.name: {} for job in work for bench in job.benches})
         out(f"{cell_name}: {len(decks)} {what}")
-        results, seconds, hits = spice.run_all(decks, expected, cache, runs, jobs, out)
+        results, seconds, hits = spice.run_all(decks, expected, cache, runs, jobs, out, costs)
         for job in work:
             job.absorb(results)
         spent["decks"] += len(decks)
         spent["hits"] += hits
         spent["seconds"] += seconds
 
-    run_pass([deck for job in work for deck in job.first_decks()], "capacitance, grid and held-out decks")
+    run_pass([deck for job in work for deck in job.first_decks()],
+             "capacitance, grid, held-out and constraint decks")
     run_pass([deck for job in work for deck in job.second_decks()], "tau, effort and mismatch decks")
-    models = [job.build(recorded(job.corner.name)) for job in work]
+    models = [_built(job, recorded, runs) for job in work]
     for round_number in range(1, tables.REFINE_ROUNDS + 1):
         refined = [deck for job in work for deck in job.refine_decks(round_number)]
         if not any(job.refined for job in work):
             break
         run_pass(refined, f"decks of refinement round {round_number}")
-        models = [job.build(recorded(job.corner.name)) for job in work]
+        models = [_built(job, recorded, runs) for job in work]
     written = []
     for job, model in zip(work, models):
         path = model_path(models_folder, view, job.corner.name, cell_name)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(model, indent=1) + "\n")
         written.append((path, model))
+    constraint_decks = [bench.deck.name for job in work for bench in job.benches]
     record = {"command": command, "cell": cell_name, "view": view, "corners": list(corner_names),
               "decks": spent["decks"], "cache_hits": spent["hits"], "core_seconds": round(spent["seconds"], 1),
+              "constraint_decks": len(constraint_decks),
+              "constraint_core_seconds": round(sum(costs[name] for name in constraint_decks), 1),
+              "constraint_deck_seconds": {name: round(costs[name], 1) for name in constraint_decks},
               "wall_seconds": round(time.time() - started, 1),
               "jobs": jobs, "ngspice": spice.ngspice_version()}
     return written, record
+
+
+def _built(job, recorded, runs):
+    """The model of one job; a failed constraint search leaves its deck in the run folder."""
+    try:
+        return job.build(recorded(job.corner.name))
+    except constraints.ConstraintError as error:
+        deck = next((bench.deck for bench in job.benches if str(error).startswith(bench.deck.name + ":")), None)
+        if deck is None:
+            raise
+        path = Path(runs) / f"{deck.name}.sp"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(deck.text)
+        raise constraints.ConstraintError(f"{path}: {error}") from None

@@ -6,6 +6,7 @@ from pathlib import Path
 from . import checks, effort
 
 TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 EDGES = ("rise", "fall")
 # lower edges of the error bins after the first, in percent of the measured value
 HISTOGRAM_EDGES = (0.5, 1.0, 2.0, 3.0, 5.0)
@@ -335,10 +336,100 @@ def _kit_section(signoff_path, signoff):
     lines = ["", "## Kit median", "",
              "The median error of the library's delay and slew tables against the kit's own tables at the same "
              "corner, as `signoff` reports it over every cell present in the merged library. The kit ships no "
-             "table at ss_125C_1v60, so that corner is not compared.", "",
+             "table at ss_125C_1v60, so that corner is not compared. The figures that end in constraints_pct "
+             "compare the setup, hold and pulse width tables in the same way. `signoff` prints them without a "
+             "bound, because the kit's constraint criterion is not known.", "",
              "| figure | value (%) |", "| --- | --- |"]
     for key in sorted(medians):
         lines.append(f"| {key} | {number(figures, signoff_path, key):.2f} |")
+    return lines
+
+
+def constraint_source(path, entry):
+    return (f"{path}: constraint {field(entry, path, 'related_pin')} to {field(entry, path, 'pin')} "
+            f"({field(entry, path, 'timing_type')})")
+
+
+def constraint_extremes(entry, source, table):
+    """(least, its point) and (greatest, its point) of one constraint table.
+
+    A point is (related slew, constrained slew), or (related slew,) for a pulse width table. The first point
+    in row order wins a tie."""
+    index_1 = numbers(entry, source, "index_1")
+    if field(entry, source, "timing_type") == "min_pulse_width":
+        values = numbers(entry, source, table)
+        if len(values) != len(index_1):
+            raise ReportError(f"{source}: {table} has {len(values)} values for {len(index_1)} slews")
+        points = [((slew,), value) for slew, value in zip(index_1, values)]
+    else:
+        index_2 = numbers(entry, source, "index_2")
+        rows = field(entry, source, table)
+        if not isinstance(rows, list) or len(rows) != len(index_1):
+            raise ReportError(f"{source}: {table} does not have {len(index_1)} rows")
+        points = []
+        for row, related in enumerate(index_1):
+            values = numbers(entry, source, table, row)
+            if len(values) != len(index_2):
+                raise ReportError(f"{source}: {table} row {row} does not have {len(index_2)} values")
+            points += [((related, constrained), value) for constrained, value in zip(index_2, values)]
+    least = min(points, key=lambda point: point[1])
+    greatest = max(points, key=lambda point: point[1])
+    return (least[1], least[0]), (greatest[1], greatest[0])
+
+
+def _slews(point):
+    return ", ".join(f"{slew:g}" for slew in point)
+
+
+def _constraints_section(entries, record_path, record):
+    lines = ["", "## Constraints", "",
+             "Each constraint table is searched in a deck of its own. The least and greatest value of each table "
+             "are given with the index point where they occur, as the slew of the related pin and then that of "
+             "the constrained pin. A pulse width table has the related slew only. Setup and hold values can be "
+             "negative.", "",
+             "| corner | pin | related pin | timing type | table | least (ns) | at slews (ns) | greatest (ns) "
+             "| at slews (ns) | probes | core-seconds |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    totals, empty = [], []
+    for path, model in entries:
+        corner = _corner(path, model)
+        count, probes, seconds = 0, 0, 0.0
+        for entry in model.get("constraints", []):
+            source = constraint_source(path, entry)
+            written = [table for table in CONSTRAINT_TABLES if entry.get(table) is not None]
+            if not written:
+                raise ReportError(f"{source}: no rise_constraint or fall_constraint")
+            for table in written:
+                (least, at_least), (greatest, at_greatest) = constraint_extremes(entry, source, table)
+                table_probes = int(number(entry, source, "search", table, "probes"))
+                if record is None:
+                    raise ReportError(f"{record_path}: no run record, and the model files hold constraints")
+                decks = field(entry, source, "search", table, "decks")
+                if not isinstance(decks, list) or not decks:
+                    raise ReportError(f"{source}: search.{table}.decks is not a list of decks")
+                table_seconds = sum(number(record, record_path, "constraint_deck_seconds", deck) for deck in decks)
+                count += 1
+                probes += table_probes
+                seconds += table_seconds
+                lines.append(f"| {corner} | {entry['pin']} | {entry['related_pin']} | {entry['timing_type']} "
+                             f"| {table} | {least:g} | {_slews(at_least)} | {greatest:g} | {_slews(at_greatest)} "
+                             f"| {table_probes} | {table_seconds:.1f} |")
+        if count:
+            totals.append(f"| {corner} | {count} | {probes} | {seconds:.1f} |")
+        else:
+            empty.append(corner)
+    if not totals:
+        return ["", "## Constraints", "", f"No constraints are characterised at {', '.join(empty)}."]
+
+    if record is None:
+        raise ReportError(f"{record_path}: no run record, and the model files hold constraints")
+    lines += ["", "The constraint tables of each corner add up as follows.", "",
+              "| corner | tables | probes | core-seconds |", "| --- | --- | --- | --- |"] + totals
+    if empty:
+        lines += ["", f"No constraints are characterised at {', '.join(empty)}."]
+    lines += ["", f"The last characterisation of this cell (`{field(record, record_path, 'command')}`, recorded in "
+                  f"`{record_path}`) ran {int(number(record, record_path, 'constraint_decks'))} constraint decks "
+                  f"in {number(record, record_path, 'constraint_core_seconds'):.1f} core-seconds."]
     return lines
 
 
@@ -371,6 +462,7 @@ def cell_report(cell, models, build):
     lines += _residual_section(entries)
     lines += _interpolation_section(entries, runs)
     lines += _kit_section(signoff_path, signoff)
+    lines += _constraints_section(entries, record_path, record)
     lines += _cost_section(record_path, record)
     return "\n".join(lines) + "\n"
 

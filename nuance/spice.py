@@ -212,7 +212,8 @@ def progress_line(name, done, total, seconds, hit):
     return f"{done:>{width}}/{total} {name} {cost}"
 
 
-def run_all(decks, expected, cache_dir, run_root, jobs, out=None):
+def run_all(decks, expected, cache_dir, run_root, jobs, out=None, costs=None):
+    """costs, when given, receives each deck's core-seconds by name (0 for a cache hit)."""
     Path(run_root).mkdir(parents=True, exist_ok=True)
     tasks = [(deck, cache_dir, run_root, expected[deck.name]) for deck in decks]
     outcomes = {}
@@ -242,6 +243,8 @@ def run_all(decks, expected, cache_dir, run_root, jobs, out=None):
     for deck in decks:
         results, spent, hit = outcomes[deck.name]
         merged[deck.name] = results
+        if costs is not None:
+            costs[deck.name] = spent
         seconds += spent
         hits += hit
     return merged, seconds, hits

@@ -1,5 +1,6 @@
 import copy
 import json
+from pathlib import Path
 
 import pytest
 
@@ -114,3 +115,39 @@ def test_pending_row_without_reason_or_file_fails(tmp_path):
         checks.pending_gate(path, out=lambda text: None)
     with pytest.raises(checks.CheckError, match="not found"):
         checks.pending_gate(tmp_path / "absent", out=lambda text: None)
+
+
+CONSTRAINT_CASE = Path(__file__).parent / "cases" / "model_dfxtp_1_constraints.json"
+CONSTRAINTS = json.loads(CONSTRAINT_CASE.read_text())["constraints"]
+
+
+def with_constraints(models, constraints):
+    path = next(models.rglob("*.json"))
+    model = json.loads(path.read_text())
+    model["constraints"] = constraints
+    model["left_out_constraints"] = []
+    path.write_text(json.dumps(model))
+    return path
+
+
+def test_constraints_leave_the_fit_check_alone(tmp_path):
+    models, pending = model_file(tmp_path)
+    with_constraints(models, CONSTRAINTS)
+    lines = []
+    assert checks.fits(models, pending, out=lines.append) == []
+    assert len([line for line in lines if line.startswith("pass")]) == len(checks.TABLES)
+
+
+@pytest.mark.parametrize("constraints, message", [
+    ({"pin": "D"}, "constraints is not a list"),
+    (["setup_rising"], "constraint 0 is not an object"),
+    ([CONSTRAINTS[0], {key: value for key, value in CONSTRAINTS[1].items() if key != "mode"}],
+     "constraint 1 has no mode"),
+    ([dict(CONSTRAINTS[2], related_pin=None)], "constraint 0 has no related_pin"),
+])
+def test_garbled_constraint_entry_fails_with_the_file(tmp_path, constraints, message):
+    models, pending = model_file(tmp_path)
+    path = with_constraints(models, constraints)
+    with pytest.raises(checks.CheckError, match=message) as caught:
+        checks.fits(models, pending, out=lambda text: None)
+    assert str(caught.value).startswith(f"{path}: ")

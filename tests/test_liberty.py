@@ -2,6 +2,7 @@ import copy
 import dataclasses
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -379,3 +380,221 @@ def test_fault_patch_swaps_dfxtp_1_only(tmp_path, headers):
             values = table(timing, name).get_array("values")
             expected = arc[PARTNER[name]] if cell == DFF else arc[name]
             np.testing.assert_allclose(values, expected, rtol=1e-6, err_msg=f"{cell} {name}")
+
+
+CONSTRAINT_MODEL = CASES / "model_dfxtp_1_constraints.json"
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising")
+
+
+def constraint_model():
+    return json.loads(CONSTRAINT_MODEL.read_text())
+
+
+def constraint_timing(cell, pin, timing_type):
+    groups = [t for t in cell.get_group("pin", pin).get_groups("timing")
+              if str(t["timing_type"]).strip('"') == timing_type]
+    assert len(groups) == 1, timing_type
+    return groups[0]
+
+
+def test_constraint_case_is_marked_constructed():
+    model = constraint_model()
+    assert "constructed" in model["note"] and "not simulated" in model["note"]
+    base = base_model()
+    assert {key: value for key, value in model.items() if key not in ("note", "constraints")} == base
+
+
+def test_constraint_groups_are_written(tmp_path, headers):
+    model = constraint_model()
+    entries = {entry["timing_type"]: entry for entry in model["constraints"]}
+    cell = liberty.read_library(write(tmp_path, headers, model=model))
+
+    for timing_type in CONSTRAINT_TYPES:
+        entry = entries[timing_type]
+        timing = constraint_timing(cell, "D", timing_type)
+        assert timing["related_pin"] == "CLK"
+        assert timing["timing_sense"] is None
+        for name in liberty.CONSTRAINT_TABLES:
+            group = table(timing, name)
+            assert str(group.args[0]).strip('"') == "nuance_constraint_3x4"
+            np.testing.assert_allclose(group.get_array("index_1").flatten(), entry["index_1"], rtol=1e-6)
+            np.testing.assert_allclose(group.get_array("index_2").flatten(), entry["index_2"], rtol=1e-6)
+            values = group.get_array("values")
+            assert values.shape == (3, 4)
+            np.testing.assert_allclose(values, entry[name], rtol=1e-6, atol=0)
+
+    entry = entries["min_pulse_width"]
+    timing = constraint_timing(cell, "CLK", "min_pulse_width")
+    assert timing["related_pin"] == "CLK"
+    assert timing["timing_sense"] is None
+    for name in liberty.CONSTRAINT_TABLES:
+        group = table(timing, name)
+        assert str(group.args[0]).strip('"') == "nuance_pulse_3"
+        assert group.get("index_2") is None
+        np.testing.assert_allclose(group.get_array("index_1").flatten(), entry["index_1"], rtol=1e-6)
+        np.testing.assert_allclose(group.get_array("values"), [entry[name]], rtol=1e-6, atol=0)
+
+    (arc,) = q_timing(cell)
+    assert arc["timing_type"] == "rising_edge"
+
+
+def test_constraint_with_one_table_writes_that_table(tmp_path, headers):
+    model = constraint_model()
+    model["left_out_constraints"] = [{"pin": "D", "related_pin": "CLK", "timing_type": "setup_falling",
+                                      "reason": "test"}]
+    del model["constraints"][0]["fall_constraint"]
+    cell = liberty.read_library(write(tmp_path, headers, model=model))
+    timing = constraint_timing(cell, "D", "setup_rising")
+    assert timing.get_groups("fall_constraint") == []
+    np.testing.assert_allclose(table(timing, "rise_constraint").get_array("values"),
+                               model["constraints"][0]["rise_constraint"], rtol=1e-6)
+
+
+def garble(model, fault):
+    setup, hold, pulse = model["constraints"]
+    if fault == "transposed":
+        setup["rise_constraint"] = [list(column) for column in zip(*setup["rise_constraint"])]
+    elif fault == "short":
+        setup["fall_constraint"][1].pop()
+    elif fault == "short pulse":
+        pulse["rise_constraint"].pop()
+    elif fault == "nan":
+        hold["rise_constraint"][2][1] = float("nan")
+    elif fault == "bool":
+        hold["fall_constraint"][0][0] = True
+    elif fault == "negative pulse":
+        pulse["fall_constraint"][1] = -0.27
+    elif fault == "unknown timing type":
+        setup["timing_type"] = "setup_rise"
+    elif fault == "unknown pin":
+        hold["pin"] = "DE"
+    elif fault == "unknown related pin":
+        setup["related_pin"] = "GATE"
+    elif fault == "no table":
+        del pulse["rise_constraint"], pulse["fall_constraint"]
+    elif fault == "no index_2":
+        del setup["index_2"]
+    return model
+
+
+@pytest.mark.parametrize("fault, named, message", [
+    ("transposed", "CLK -> D (setup_rising)", "rise_constraint is not 3x4"),
+    ("short", "CLK -> D (setup_rising)", "fall_constraint is not 3x4"),
+    ("short pulse", "CLK -> CLK (min_pulse_width)", "rise_constraint is not 3 values"),
+    ("nan", "CLK -> D (hold_rising)", "rise_constraint holds nan, not a finite number"),
+    ("bool", "CLK -> D (hold_rising)", "fall_constraint holds True, not a finite number"),
+    ("negative pulse", "CLK -> CLK (min_pulse_width)", "a pulse width must be positive"),
+    ("unknown timing type", "CLK -> D (setup_rise)", "is not a constraint type"),
+    ("unknown pin", "CLK -> DE (hold_rising)", "pin DE is not a pin of the cell"),
+    ("unknown related pin", "GATE -> D (setup_rising)", "related_pin GATE is not a pin of the cell"),
+    ("no table", "CLK -> CLK (min_pulse_width)", "neither rise_constraint nor fall_constraint"),
+    ("no index_2", "CLK -> D (setup_rising)", "index_2 is not a list"),
+])
+def test_bad_constraint_fails(tmp_path, headers, fault, named, message):
+    with pytest.raises(liberty.LibertyError) as caught:
+        write(tmp_path, headers, model=garble(constraint_model(), fault))
+    text = str(caught.value)
+    assert str(tmp_path / "models" / VIEW) in text and f"constraint {named}" in text and message in text, text
+    assert not liberty.fragment_path(VIEW, "ss_n40C_1v60", DFF, tmp_path / "lib").exists()
+
+
+def test_delay_arc_with_constraint_table_fails(tmp_path, headers):
+    model = base_model()
+    model["arcs"][0]["rise_constraint"] = model["arcs"][0]["cell_rise"]
+    with pytest.raises(liberty.LibertyError, match="CLK -> Q .rising_edge. holds a constraint table"):
+        write(tmp_path, headers, model=model)
+
+
+def constraint_library(tmp_path, headers, corner="ss_n40C_1v60"):
+    write(tmp_path, headers, corner, model=constraint_model())
+    out = liberty.merged_path(VIEW, corner, tmp_path / "build" / "lib")
+    return liberty.merge(VIEW, corner, tmp_path / "lib", out, command=command(corner))
+
+
+def test_merge_writes_three_template_kinds(tmp_path, headers):
+    library = liberty.read_library(constraint_library(tmp_path, headers))
+    templates = {str(t.args[0]).strip('"'): t for t in library.get_groups("lu_table_template")}
+    assert set(templates) == {"nuance_delay_7x7", "nuance_constraint_3x4", "nuance_pulse_3"}
+    expected = {"nuance_delay_7x7": (("input_net_transition", "total_output_net_capacitance"), (7, 7)),
+                "nuance_constraint_3x4": (("related_pin_transition", "constrained_pin_transition"), (3, 4)),
+                "nuance_pulse_3": (("related_pin_transition",), (3,))}
+    for name, (variables, sizes) in expected.items():
+        template = templates[name]
+        assert tuple(template[f"variable_{i + 1}"] for i in range(len(variables))) == variables
+        assert template["variable_3"] is None
+        keys = [key for key in ("index_1", "index_2") if template.get(key) is not None]
+        assert tuple(len(template.get_array(key).flatten()) for key in keys) == sizes
+
+
+@pytest.mark.parametrize("template, fault", [
+    ("nuance_constraint_3x5", "do not fit"),
+    ("nuance_pulse_4", "do not fit"),
+    ("nuance_pulse_3x4", "unknown template"),
+    ("nuance_delay_3x4", "uses the delay template"),
+])
+def test_merge_refuses_a_template_that_does_not_fit(tmp_path, headers, template, fault):
+    path = write(tmp_path, headers, model=constraint_model())
+    old = "nuance_pulse_3" if template.startswith("nuance_pulse") else "nuance_constraint_3x4"
+    path.write_text(path.read_text().replace(f'("{old}")', f'("{template}")', 1))
+    with pytest.raises(liberty.LibertyError, match=fault):
+        liberty.merge(VIEW, "ss_n40C_1v60", tmp_path / "lib", tmp_path / "out.lib")
+    assert not (tmp_path / "out.lib").exists()
+
+
+def test_header_refuses_unknown_constraint_templates(headers):
+    for name in ("nuance_constraint_3", "nuance_pulse_3x3", "nuance_pulse_0", "nuance_hold_3x3"):
+        with pytest.raises(liberty.LibertyError, match="unknown template"):
+            liberty.write_header(headers["ss_n40C_1v60"], "ss_n40C_1v60", [name])
+
+
+STA_SCRIPT = """read_liberty {{{library}}}
+report_lib_cell nuance_ss_n40C_1v60/{cell}
+read_verilog {{{netlist}}}
+link_design top
+create_clock -name clk -period 5 [get_ports clk]
+set_clock_transition {clock_slew} [get_clocks clk]
+set_input_transition {data_slew} [get_ports d]
+set_input_delay 1 -clock clk [get_ports d]
+report_checks -path_delay max -rise_to [get_pins u1/D] -digits 4
+report_checks -path_delay max -fall_to [get_pins u1/D] -digits 4
+report_checks -path_delay min -rise_to [get_pins u1/D] -digits 4
+report_checks -path_delay min -fall_to [get_pins u1/D] -digits 4
+report_check_types -min_pulse_width -verbose -digits 4
+"""
+
+STA_NETLIST = f"""module top (clk, d, q);
+  input clk;
+  input d;
+  output q;
+  {DFF} u1 (.CLK(clk), .D(d), .Q(q));
+endmodule
+"""
+
+
+def test_opensta_reads_constraints_without_warning(tmp_path, headers):
+    sta = tool("sta")
+    library = constraint_library(tmp_path, headers)
+    netlist = tmp_path / "top.v"
+    netlist.write_text(STA_NETLIST)
+    script = tmp_path / "constraints.tcl"
+    # index point 1 of the clock slew and 2 of the data slew, so a swapped axis reads another entry
+    script.write_text(STA_SCRIPT.format(library=library, cell=DFF, netlist=netlist, clock_slew=0.3, data_slew=0.5))
+    run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], cwd=tmp_path,
+                         capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "Error" not in output and "Warning" not in output, output
+
+    arcs = output[output.index("Timing arcs"):output.index("Startpoint")]
+    for kind in ("width", "setup", "hold", "Reg Clk to Q"):
+        assert f"\n  {kind}\n" in arcs, arcs
+
+    entries = {entry["timing_type"]: entry for entry in constraint_model()["constraints"]}
+    setup = [-float(value) for value in re.findall(r"^\s*(\S+)\s+\S+\s+library setup time$", output, re.M)]
+    hold = [float(value) for value in re.findall(r"^\s*(\S+)\s+\S+\s+library hold time$", output, re.M)]
+    assert setup == pytest.approx([entries["setup_rising"][name][1][2] for name in liberty.CONSTRAINT_TABLES],
+                                  abs=1e-4), output
+    assert hold == pytest.approx([entries["hold_rising"][name][1][2] for name in liberty.CONSTRAINT_TABLES],
+                                 abs=1e-4), output
+    (width,) = re.findall(r"^\s*(\S+)\s+required pulse width \(high\)$", output, re.M)
+    assert float(width) == pytest.approx(entries["min_pulse_width"]["rise_constraint"][1], abs=1e-4), output

@@ -61,7 +61,7 @@ def fake_runner(cell_delay, heldout_scale=1.0):
     """A stand-in for spice.run_all and the list of deck names it was given."""
     seen = []
 
-    def run_all(decks, expected, cache, runs, jobs, out=None):
+    def run_all(decks, expected, cache, runs, jobs, out=None, costs=None):
         results = {}
         for deck in decks:
             seen.append(deck.name)
@@ -95,6 +95,8 @@ def characterise(monkeypatch, tmp_path, cell_delay, heldout_scale=1.0):
     monkeypatch.setattr(model.spice, "run_all", run_all)
     monkeypatch.setattr(model.spice, "ngspice_version", lambda: "ngspice-stand-in")
     monkeypatch.setattr(model.kit, "delay_index", lambda grids, pin, related: (list(SLEWS), list(LOADS)))
+    # the stand-in runner answers delay decks only
+    monkeypatch.setattr(model.constraints, "load_specs", lambda cell: [])
     written, _ = model.characterise("extracted", [CORNER], CELL, NETLISTS, tmp_path / "models", tmp_path / "cache",
                                     tmp_path / "runs", 1, "cmd", lambda corner: "cmd", out=lambda line: None)
     ((path, _),) = written

@@ -7,6 +7,9 @@ from nuance import effort, plots, report
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 CASE = Path(__file__).parent / "cases" / "report_dfxtp_1.json"
+CONSTRAINTS = Path(__file__).parent / "cases" / "model_dfxtp_1_constraints.json"
+CONSTRAINT_RUN = {"constraint_decks": 6, "constraint_core_seconds": 435.9,
+                  "constraint_deck_seconds": {"constraint_setup_rising_D_rise_dfxtp_1_ss_n40C_1v60": 98.6, "constraint_setup_rising_D_fall_dfxtp_1_ss_n40C_1v60": 104.2, "constraint_hold_rising_D_rise_dfxtp_1_ss_n40C_1v60": 93.1, "constraint_hold_rising_D_fall_dfxtp_1_ss_n40C_1v60": 95.7, "constraint_min_pulse_width_CLK_rise_dfxtp_1_ss_n40C_1v60": 21.4, "constraint_min_pulse_width_CLK_fall_dfxtp_1_ss_n40C_1v60": 22.9}}
 SECOND = "python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfxtp_1"
 RECORD = "python -m nuance characterise --corner tt_025C_1v80 ss_n40C_1v60 --jobs 8"
 
@@ -23,7 +26,7 @@ def second_corner():
     return model
 
 
-def tree(tmp_path, models, record=False):
+def tree(tmp_path, models, record=False, record_keys=None):
     for model in models:
         folder = tmp_path / "models" / "extracted" / model["corner"]["name"]
         folder.mkdir(parents=True)
@@ -37,8 +40,13 @@ def tree(tmp_path, models, record=False):
         (build / "records").mkdir()
         (build / "records" / f"{CELL}.extracted.json").write_text(json.dumps(
             {"command": RECORD, "corners": ["tt_025C_1v80", "ss_n40C_1v60"], "decks": 16, "cache_hits": 2,
-             "core_seconds": 700.5, "jobs": 8, "ngspice": "ngspice-45"}))
+             "core_seconds": 700.5, "jobs": 8, "ngspice": "ngspice-45", **(record_keys or {})}))
     return tmp_path / "models", build
+
+
+def with_constraints(model):
+    model["constraints"] = json.loads(CONSTRAINTS.read_text())["constraints"]
+    return model
 
 
 def section(text, heading):
@@ -146,3 +154,51 @@ def test_plot_without_input_edge_fails(tmp_path):
     models, build = tree(tmp_path, [model])
     with pytest.raises(report.ReportError, match="CLK to Q: no input_edge.rise"):
         plots.write(models, tmp_path / "plots")
+
+
+def test_model_without_constraints_says_so(tmp_path):
+    text = report.cell_report(CELL, *tree(tmp_path, [case()]))
+    assert section(text, "Constraints").strip().endswith("No constraints are characterised at tt_025C_1v80.")
+
+
+# the extremes sit at (0.3 ns, 0.5 ns) and (1.5 ns, 0.1 ns), least first and then greatest first
+@pytest.mark.parametrize("first, second", [(-0.2, 0.4), (0.4, -0.2)])
+def test_constraint_extremes_and_their_points(tmp_path, first, second):
+    model = with_constraints(second_corner())
+    setup = model["constraints"][0]
+    values = [[0.05, 0.07, 0.11, 0.16], [0.03, 0.06, first, 0.13], [0.01, second, 0.08, 0.12]]
+    setup["rise_constraint"] = values
+    text = report.cell_report(CELL, *tree(tmp_path, [case(), model], record=True, record_keys=CONSTRAINT_RUN))
+    part = section(text, "Constraints")
+    least, greatest = sorted([(first, "0.3, 0.5"), (second, "1.5, 0.1")])
+    assert (f"| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | {least[0]:g} | {least[1]} "
+            f"| {greatest[0]:g} | {greatest[1]} | 124 | 98.6 |") in part
+    assert "| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | -0.414 | 0.01, 1.5 | 0.094 | 1.5, 0.01 " \
+           "| 122 | 95.7 |" in part
+    assert "| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.262 | 0.01 | 0.577 | 1.5 " \
+           "| 33 | 21.4 |" in part
+    assert "| ss_n40C_1v60 | 6 | 564 | 435.9 |" in part
+    assert "No constraints are characterised at tt_025C_1v80." in part
+    assert f"(`{RECORD}`, recorded in" in part and "ran 6 constraint decks in 435.9 core-seconds." in part
+
+
+@pytest.mark.parametrize("missing", ["constraint_core_seconds", "constraint_decks", "constraint_deck_seconds"])
+def test_record_without_constraint_cost_fails(tmp_path, missing):
+    keys = {key: value for key, value in CONSTRAINT_RUN.items() if key != missing}
+    models, build = tree(tmp_path, [with_constraints(case())], record=True, record_keys=keys)
+    with pytest.raises(report.ReportError, match=f"{CELL}.extracted.json: no {missing}\\b"):
+        report.cell_report(CELL, models, build)
+
+
+def test_constraints_without_a_record_fail(tmp_path):
+    with pytest.raises(report.ReportError, match="no run record"):
+        report.cell_report(CELL, *tree(tmp_path, [with_constraints(case())]))
+
+
+def test_constraint_without_probes_fails(tmp_path):
+    model = with_constraints(case())
+    del model["constraints"][1]["search"]["fall_constraint"]["probes"]
+    models, build = tree(tmp_path, [model], record=True, record_keys=CONSTRAINT_RUN)
+    with pytest.raises(report.ReportError,
+                       match="constraint CLK to D .hold_rising.: no search.fall_constraint.probes$"):
+        report.cell_report(CELL, models, build)

@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 import pytest
 
@@ -14,7 +15,7 @@ BASE = {"cell_rise": [[0.50, 0.60, 1.40], [0.52, 0.63, 1.45], [0.70, 0.85, 1.70]
         "fall_transition": [[0.03, 0.07, 0.50], [0.04, 0.08, 0.51], [0.08, 0.12, 0.55]]}
 
 
-def write_case(tmp_path, scales=(), left_out=False, pending=""):
+def write_case(tmp_path, scales=(), left_out=False, pending="", constraints=()):
     """Model file and fragment of one arc whose held-out values equal the table but for the scaled points."""
     points = tables.heldout_points(SLEWS, LOADS)
     entries = []
@@ -33,7 +34,8 @@ def write_case(tmp_path, scales=(), left_out=False, pending=""):
                       {"name": "Q", "direction": "output", "function": "IQ"}],
              "pg_pins": [{"name": "VGND", "pg_type": "primary_ground"}, {"name": "VPWR", "pg_type": "primary_power"}],
              "ff": {"variables": ["IQ", "IQ_N"], "clocked_on": "CLK", "next_state": "D"},
-             "arcs": [] if left_out else [arc], "left_out": [dict(arc, reason="test")] if left_out else []}
+             "arcs": [] if left_out else [arc], "left_out": [dict(arc, reason="test")] if left_out else [],
+             "constraints": list(constraints)}
     path = tmp_path / "models" / "extracted" / CORNER / f"{CELL}.json"
     path.parent.mkdir(parents=True)
     path.write_text(json.dumps(model))
@@ -41,6 +43,10 @@ def write_case(tmp_path, scales=(), left_out=False, pending=""):
     liberty.write_fragment(path, header, liberty.fragment_path("extracted", CORNER, CELL, tmp_path / "lib"), "test")
     (tmp_path / "pending").write_text(pending or "# none\n")
     return path
+
+
+CONSTRAINT_CASE = Path(__file__).parent / "cases" / "model_dfxtp_1_constraints.json"
+CONSTRAINTS = json.loads(CONSTRAINT_CASE.read_text())["constraints"]
 
 
 def run(tmp_path):
@@ -119,3 +125,13 @@ def test_left_out_arc_must_be_listed_and_absent_from_the_fragment(tmp_path):
     assert run(tmp_path)[0]
     (tmp_path / "pending").write_text(f"nuance:arc:{CELL}/{CORNER}/CLK-Q  misses\n")
     assert run(tmp_path)[0] == []
+
+
+def test_constraint_groups_are_not_taken_as_arcs(tmp_path):
+    write_case(tmp_path, [(3, "cell_fall", 1 / 1.051)], constraints=CONSTRAINTS)
+    text = (tmp_path / "lib" / "extracted" / CORNER / f"{CELL}.lib").read_text()
+    assert all(f'timing_type : "{entry["timing_type"]}"' in text for entry in CONSTRAINTS)
+    failures, lines = run(tmp_path)
+    assert len(failures) == 1 and "cell_fall" in failures[0]
+    judged = [line for line in lines if line.startswith(("pass", "FAIL"))]
+    assert len(judged) == 4 and all("CLK to Q" in line for line in judged)

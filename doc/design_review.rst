@@ -26,7 +26,7 @@ The architecture went through a design review before any design work. Its first 
      - Constraint bisection stops at its first failing probe, and one push-out criterion serves every mode. With data at the clock edge Q never crosses and the run fails. For dlxtn_1 a D-to-Q push-out rule returns about 3.7 ns against a real 416 ps, and a passing disable of dlclkp_4 has no GCLK edge to time.
      - high
      - A probe with no output edge is an outcome. Both ends of the bracket are simulated first and must differ. Flop, latch and clock gate are each judged by a separate criterion.
-     - ``nuance:constraints:search``
+     - ``tests/test_criteria.py`` judges every mode on recorded probe outcomes, among them probes with no output edge, push-out just past and just inside 10 % and a clock-gate runt. ``tests/test_constraints.py`` covers the search: ends that agree widen twice and then fail (in Python and in an ngspice deck of dfxtp_1), a recorded deck of dfxtp_1 holds probes in which Q did not move, and altered or garbled probe lines fail. The setup, hold and pulse items of ``signoff`` run on dfxtp_1 at the three corners in CI. The latch and clock-gate testbenches wait for their cells.
    * - R4
      - A planted netlist fault reuses the clean results. The deck includes the netlist by path, so the hash of the deck does not change and the cache returns the clean tables. Any re-extraction has the same effect.
      - medium
@@ -41,7 +41,7 @@ The architecture went through a design review before any design work. Its first 
      - The constraint bisections break the library budget. At 14 steps and one model load each, the 372 constraint points of a corner take 42 minutes on 8 cores at 0.8 s a transient, and a transient on one thread takes 1.6 s.
      - high
      - One deck per constraint table, brackets started from the neighbouring point, 10 steps, transients under 20 ns and budgets counted in measured core-seconds.
-     - ``nuance:constraints:search``
+     - The constraint section of ``reports/dfxtp_1.md`` gives the probes and core-seconds of every constraint deck from the run record of the committed model files. ``constraints.replay`` fails a probe that needs more than 20 ns.
    * - R7
      - CI runs past 60 minutes on two cores. The dfrtp_4 fault rebuild characterises the whole cell again (31 min), both configurations list every fault, and the writer faults need tables that a fresh clone does not have. In ``plain.toml`` the dfrtp_4 patch changes nothing, and the faults check fails.
      - high

@@ -31,6 +31,26 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
     fall_capacitance : 0.002008388;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
+    timing () {
+      related_pin : "CLK";
+      timing_type : "min_pulse_width";
+      rise_constraint ("nuance_pulse_3") {
+        index_1 ( \
+          "0.01, 2.5, 5" \
+        );
+        values ( \
+          "0.273301, 0.967511, 1.23607" \
+        );
+      }
+      fall_constraint ("nuance_pulse_3") {
+        index_1 ( \
+          "0.01, 2.5, 5" \
+        );
+        values ( \
+          "0.379648, 1.48221, 2.12089" \
+        );
+      }
+    }
   }
   pin ("D") {
     direction : "input";
@@ -39,6 +59,66 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
     fall_capacitance : 0.001791213;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
+    timing () {
+      related_pin : "CLK";
+      timing_type : "setup_rising";
+      rise_constraint ("nuance_constraint_3x3") {
+        index_1 ( \
+          "0.01, 2.5, 5" \
+        );
+        index_2 ( \
+          "0.01, 2.5, 5" \
+        );
+        values ( \
+          "0.152344, 0.642578, 0.832031", \
+          "-0.112305, 0.303711, 0.450195", \
+          "-0.179688, 0.21875, 0.350586" \
+        );
+      }
+      fall_constraint ("nuance_constraint_3x3") {
+        index_1 ( \
+          "0.01, 2.5, 5" \
+        );
+        index_2 ( \
+          "0.01, 2.5, 5" \
+        );
+        values ( \
+          "0.21875, 1.20117, 1.83398", \
+          "-0.277344, 0.669922, 1.30664", \
+          "-0.466797, 0.460937, 1.0918" \
+        );
+      }
+    }
+    timing () {
+      related_pin : "CLK";
+      timing_type : "hold_rising";
+      rise_constraint ("nuance_constraint_3x3") {
+        index_1 ( \
+          "0.01, 2.5, 5" \
+        );
+        index_2 ( \
+          "0.01, 2.5, 5" \
+        );
+        values ( \
+          "-0.0703125, -0.482422, -0.59375", \
+          "0.148437, -0.239258, -0.359375", \
+          "0.194336, -0.191406, -0.30957" \
+        );
+      }
+      fall_constraint ("nuance_constraint_3x3") {
+        index_1 ( \
+          "0.01, 2.5, 5" \
+        );
+        index_2 ( \
+          "0.01, 2.5, 5" \
+        );
+        values ( \
+          "-0.046875, -0.867188, -1.31836", \
+          "0.386719, -0.494141, -1.0625", \
+          "0.556641, -0.316406, -0.890625" \
+        );
+      }
+    }
   }
   pin ("Q") {
     direction : "output";

@@ -31,6 +31,26 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
     fall_capacitance : 0.001910612;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
+    timing () {
+      related_pin : "CLK";
+      timing_type : "min_pulse_width";
+      rise_constraint ("nuance_pulse_3") {
+        index_1 ( \
+          "0.01, 2.5, 5" \
+        );
+        values ( \
+          "0.292637, 1.33288, 2.00475" \
+        );
+      }
+      fall_constraint ("nuance_pulse_3") {
+        index_1 ( \
+          "0.01, 2.5, 5" \
+        );
+        values ( \
+          "0.491797, 2.83004, 4.8066" \
+        );
+      }
+    }
   }
   pin ("D") {
     direction : "input";
@@ -39,6 +59,66 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
     fall_capacitance : 0.001731619;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
+    timing () {
+      related_pin : "CLK";
+      timing_type : "setup_rising";
+      rise_constraint ("nuance_constraint_3x3") {
+        index_1 ( \
+          "0.01, 2.5, 5" \
+        );
+        index_2 ( \
+          "0.01, 2.5, 5" \
+        );
+        values ( \
+          "0.175781, 0.882813, 1.33887", \
+          "-0.289062, 0.369141, 0.793945", \
+          "-0.519531, 0.121094, 0.540039" \
+        );
+      }
+      fall_constraint ("nuance_constraint_3x3") {
+        index_1 ( \
+          "0.01, 2.5, 5" \
+        );
+        index_2 ( \
+          "0.01, 2.5, 5" \
+        );
+        values ( \
+          "0.273438, 1.69922, 2.91992", \
+          "-0.431641, 0.960938, 2.16406", \
+          "-0.861328, 0.521484, 1.71484" \
+        );
+      }
+    }
+    timing () {
+      related_pin : "CLK";
+      timing_type : "hold_rising";
+      rise_constraint ("nuance_constraint_3x3") {
+        index_1 ( \
+          "0.01, 2.5, 5" \
+        );
+        index_2 ( \
+          "0.01, 2.5, 5" \
+        );
+        values ( \
+          "-0.0625, -0.697266, -1.07129", \
+          "0.341797, -0.273438, -0.65918", \
+          "0.569336, -0.0361328, -0.423828" \
+        );
+      }
+      fall_constraint ("nuance_constraint_3x3") {
+        index_1 ( \
+          "0.01, 2.5, 5" \
+        );
+        index_2 ( \
+          "0.01, 2.5, 5" \
+        );
+        values ( \
+          "-0.0429688, -1.26953, -2.21094", \
+          "0.639648, -0.717773, -1.80957", \
+          "1.06641, -0.316406, -1.42578" \
+        );
+      }
+    }
   }
   pin ("Q") {
     direction : "output";

@@ -31,6 +31,26 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
     fall_capacitance : 0.002037361;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
+    timing () {
+      related_pin : "CLK";
+      timing_type : "min_pulse_width";
+      rise_constraint ("nuance_pulse_3") {
+        index_1 ( \
+          "0.01, 0.5, 1.5" \
+        );
+        values ( \
+          "0.155352, 0.281214, 0.352288" \
+        );
+      }
+      fall_constraint ("nuance_pulse_3") {
+        index_1 ( \
+          "0.01, 0.5, 1.5" \
+        );
+        values ( \
+          "0.223027, 0.504018, 0.920415" \
+        );
+      }
+    }
   }
   pin ("D") {
     direction : "input";
@@ -39,6 +59,66 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
     fall_capacitance : 0.001829617;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
+    timing () {
+      related_pin : "CLK";
+      timing_type : "setup_rising";
+      rise_constraint ("nuance_constraint_3x3") {
+        index_1 ( \
+          "0.01, 0.5, 1.5" \
+        );
+        index_2 ( \
+          "0.01, 0.5, 1.5" \
+        );
+        values ( \
+          "0.0742188, 0.183594, 0.254883", \
+          "0.000976563, 0.0986328, 0.15332", \
+          "-0.00585937, 0.0869141, 0.136719" \
+        );
+      }
+      fall_constraint ("nuance_constraint_3x3") {
+        index_1 ( \
+          "0.01, 0.5, 1.5" \
+        );
+        index_2 ( \
+          "0.01, 0.5, 1.5" \
+        );
+        values ( \
+          "0.117188, 0.335938, 0.667969", \
+          "0.0078125, 0.225586, 0.552734", \
+          "-0.0625, 0.15332, 0.475586" \
+        );
+      }
+    }
+    timing () {
+      related_pin : "CLK";
+      timing_type : "hold_rising";
+      rise_constraint ("nuance_constraint_3x3") {
+        index_1 ( \
+          "0.01, 0.5, 1.5" \
+        );
+        index_2 ( \
+          "0.01, 0.5, 1.5" \
+        );
+        values ( \
+          "-0.03125, -0.125977, -0.164062", \
+          "0.0253906, -0.0644531, -0.101562", \
+          "0.0253906, -0.0615234, -0.0986328" \
+        );
+      }
+      fall_constraint ("nuance_constraint_3x3") {
+        index_1 ( \
+          "0.01, 0.5, 1.5" \
+        );
+        index_2 ( \
+          "0.01, 0.5, 1.5" \
+        );
+        values ( \
+          "-0.03125, -0.236328, -0.496094", \
+          "0.0673828, -0.142578, -0.426758", \
+          "0.129883, -0.0771484, -0.364258" \
+        );
+      }
+    }
   }
   pin ("Q") {
     direction : "output";

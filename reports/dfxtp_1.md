@@ -54,7 +54,7 @@ These figures come from the following runs.
 - ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
 - ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
 - tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/fresh-cache --records build/records --jobs 8` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/fresh2-cache --records build/records --jobs 7` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
 
 ## Compact model on the NLDM grid
 
@@ -74,7 +74,7 @@ These figures come from the following runs.
 - ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
 - ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
 - tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/fresh-cache --records build/records --jobs 8` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/fresh2-cache --records build/records --jobs 7` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
 
 ## Row-model residuals
 
@@ -127,7 +127,7 @@ These figures come from the following runs.
 - ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
 - ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
 - tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/fresh-cache --records build/records --jobs 8` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/fresh2-cache --records build/records --jobs 7` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
 
 ### Error of every point
 
@@ -165,13 +165,50 @@ below 0.5%    ########################################   97
 
 ## Kit median
 
-The median error of the library's delay and slew tables against the kit's own tables at the same corner, as `signoff` reports it over every cell present in the merged library. The kit ships no table at ss_125C_1v60, so that corner is not compared.
+The median error of the library's delay and slew tables against the kit's own tables at the same corner, as `signoff` reports it over every cell present in the merged library. The kit ships no table at ss_125C_1v60, so that corner is not compared. The figures that end in constraints_pct compare the setup, hold and pulse width tables in the same way. `signoff` prints them without a bound, because the kit's constraint criterion is not known.
 
 | figure | value (%) |
 | --- | --- |
+| kit_median_error_ss_n40C_1v60_constraints_pct | 16.47 |
 | kit_median_error_ss_n40C_1v60_extracted_pct | 9.05 |
+| kit_median_error_tt_025C_1v80_constraints_pct | 12.31 |
 | kit_median_error_tt_025C_1v80_extracted_pct | 5.46 |
+
+## Constraints
+
+Each constraint table is searched in a deck of its own. The least and greatest value of each table are given with the index point where they occur, as the slew of the related pin and then that of the constrained pin. A pulse width table has the related slew only. Setup and hold values can be negative.
+
+| corner | pin | related pin | timing type | table | least (ns) | at slews (ns) | greatest (ns) | at slews (ns) | probes | core-seconds |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | -0.179688 | 5, 0.01 | 0.832031 | 0.01, 5 | 117 | 223.6 |
+| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | -0.466797 | 5, 0.01 | 1.83398 | 0.01, 5 | 124 | 242.6 |
+| ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | -0.59375 | 0.01, 5 | 0.194336 | 5, 0.01 | 117 | 248.2 |
+| ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | -1.31836 | 0.01, 5 | 0.556641 | 5, 0.01 | 122 | 251.4 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.273301 | 0.01 | 1.23607 | 5 | 74 | 121.6 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.379648 | 0.01 | 2.12089 | 5 | 76 | 145.4 |
+| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | -0.519531 | 5, 0.01 | 1.33887 | 0.01, 5 | 121 | 233.5 |
+| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | -0.861328 | 5, 0.01 | 2.91992 | 0.01, 5 | 124 | 238.6 |
+| ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | -1.07129 | 0.01, 5 | 0.569336 | 5, 0.01 | 120 | 256.7 |
+| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | -2.21094 | 0.01, 5 | 1.06641 | 5, 0.01 | 123 | 253.6 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.292637 | 0.01 | 2.00475 | 5 | 76 | 109.8 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.491797 | 0.01 | 4.8066 | 5 | 77 | 127.8 |
+| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | -0.00585937 | 1.5, 0.01 | 0.254883 | 0.01, 1.5 | 117 | 64.0 |
+| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | -0.0625 | 1.5, 0.01 | 0.667969 | 0.01, 1.5 | 117 | 61.8 |
+| tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | -0.164062 | 0.01, 1.5 | 0.0253906 | 0.5, 0.01 | 117 | 63.2 |
+| tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | -0.496094 | 0.01, 1.5 | 0.129883 | 1.5, 0.01 | 117 | 61.7 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 0.155352 | 0.01 | 0.352288 | 1.5 | 72 | 42.9 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 0.223027 | 0.01 | 0.920415 | 1.5 | 72 | 40.0 |
+
+The constraint tables of each corner add up as follows.
+
+| corner | tables | probes | core-seconds |
+| --- | --- | --- | --- |
+| ss_125C_1v60 | 6 | 630 | 1232.8 |
+| ss_n40C_1v60 | 6 | 641 | 1220.0 |
+| tt_025C_1v80 | 6 | 612 | 333.6 |
+
+The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/fresh2-cache --records build/records --jobs 7`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`) ran 24 constraint decks in 2786.2 core-seconds.
 
 ## Run cost
 
-The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/fresh-cache --records build/records --jobs 8`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`) ran 39 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 0 of them from the cache, in 1447.8 core-seconds on 8 workers (ngspice-45 : Circuit level simulation program).
+The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/fresh2-cache --records build/records --jobs 7`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`) ran 63 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 0 of them from the cache, in 4581.9 core-seconds on 7 workers (ngspice-45 : Circuit level simulation program).

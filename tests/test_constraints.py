@@ -171,6 +171,9 @@ def test_replay_of_a_recorded_deck():
     unmoved = [name for point in recorded().values() for name in point if name.startswith("x")
                and "d" + name[1:] not in point]
     assert unmoved
+    first = recorded()["c0_0"]
+    assert first["x0"] == pytest.approx(-2e-9) and "d0" not in first and first["v0"] == 0.0
+    assert first["l0"] < 0.1 * 1.6
 
 
 def altered(change):
@@ -230,3 +233,46 @@ def test_deck_that_finds_no_change_of_outcome_fails_with_its_path(tmp_path, monk
     assert [results["c0_0"][f"v{k}"] for k in range(4)] == [0.0] * 4
     with pytest.raises(constraints.ConstraintError, match="no change of outcome after 2 widenings"):
         constraints.replay(bench, results, 1.6)
+
+
+def edge_times(tmp_path, timing_type, table, x, ramp_1, ramp_2, start, crossings):
+    """50 % crossings of the bench's own sources, simulated without the cell."""
+    cell = benches.load_cell(CELL)
+    spec = next(spec for spec in constraints.load_specs(cell) if spec.timing_type == timing_type)
+    text, _ = constraints.sources(spec, spec.tables[table][0], benches.inputs_of(cell))
+    t1 = start + max(ramp_1 / 2, ramp_2 / 2 - x)
+    measures = [f"meas tran {name} when v({node})=0.8 cross={cross}" for name, (node, cross) in crossings.items()]
+    echoes = [f'echo "nw e {name} = $&{name}"' for name in crossings]
+    deck = "\n".join([
+        f"* edges {timing_type} {table}",
+        f".param vdd=1.6 x={x}n t1={t1}n r1={ramp_1}n r2={ramp_2}n",
+        text, "rclk clk 0 1k", "rd d 0 1k",
+        ".control", "set num_threads=1", f"tran 1p {t1 + abs(x) + ramp_1 + ramp_2 + 1}n 0 2p",
+        *measures, *echoes, ".endc", ".end"])
+    results, _, _ = spice.run_deck(spice.Deck(f"edges_{timing_type}", deck, "ss_n40C_1v60", ["e"]),
+                                   tmp_path / "cache", tmp_path / "runs", {"e": list(crossings)})
+    return {name: value * 1e9 for name, value in results["e"].items()}
+
+
+@pytest.mark.parametrize("width, ramp", [(0.3, 0.0167), (2.0, 8.33), (0.05, 0.5)])
+def test_pulse_source_is_as_wide_as_asked_at_half_swing(tmp_path, width, ramp):
+    # a width under the full ramp makes a triangle that stops short of the rail; the prefix clock
+    # pulse makes the first two crossings
+    times = edge_times(tmp_path, "min_pulse_width", "rise_constraint", width, ramp, ramp, 4.0,
+                       {"up": ("clk", 3), "down": ("clk", 4)})
+    assert times["down"] - times["up"] == pytest.approx(width, abs=1e-3)
+
+
+@pytest.mark.parametrize("x", [0.35, -0.6])
+def test_setup_source_places_d_before_the_clock_by_the_offset(tmp_path, x):
+    times = edge_times(tmp_path, "setup_rising", "rise_constraint", x, 4.2, 1.7, 2.5,
+                       {"clock": ("clk", 3), "data": ("d", 1)})
+    assert times["clock"] - times["data"] == pytest.approx(x, abs=1e-3)
+
+
+@pytest.mark.parametrize("x", [0.35, -0.6])
+def test_hold_source_places_d_after_the_clock_by_the_offset(tmp_path, x):
+    # the prefix moves D once before the measured clock edge
+    times = edge_times(tmp_path, "hold_rising", "rise_constraint", x, 1.7, 4.2, 3.5,
+                       {"clock": ("clk", 3), "data": ("d", 2)})
+    assert times["data"] - times["clock"] == pytest.approx(x, abs=1e-3)

@@ -1,18 +1,16 @@
 import math
 from dataclasses import dataclass, field
 
-from . import benches, criteria
+from . import benches, criteria, liberty
 from .spice import Deck
 
-TIMING_TYPES = {
-    "setup_rising": "before", "setup_falling": "before", "recovery_rising": "before", "recovery_falling": "before",
-    "hold_rising": "after", "hold_falling": "after", "removal_rising": "after", "removal_falling": "after",
-    "min_pulse_width": "after",
-}
-TABLES = ("rise_constraint", "fall_constraint")
+# whether the constrained edge comes before the related one
+TIMING_TYPES = {name: "before" if name.startswith(("setup", "recovery")) else "after"
+                for name in liberty.CONSTRAINT_TYPES}
+TABLES = liberty.CONSTRAINT_TABLES
 # the edge a mode's delay rule is timed from
 TIMED = {"flop": "related", "latch": "constrained", "gate_enable": "related", "gate_hold": "related"}
-NEEDS_REFERENCE = ("flop", "latch", "gate_enable", "gate_hold")
+NEEDS_REFERENCE = tuple(mode for mode, criterion in criteria.MODES.items() if criterion.reference)
 SEARCHED = ("flop", "pulse")
 
 # A 250 MHz bench clock: the first point of a table starts from plus and minus half its period.
@@ -37,7 +35,11 @@ KEPT = ("dead", "prev", "ref", "dq", "k", "x", "lo", "hi", "ok", "moved", "oklo"
 
 
 class ConstraintError(RuntimeError):
-    pass
+    """deck is the failed search's deck, where one is known."""
+
+    def __init__(self, message, deck=None):
+        super().__init__(message)
+        self.deck = deck
 
 
 @dataclass
@@ -169,8 +171,6 @@ class Search:
             return self.low
         if self.high_passed is None:
             return self.high
-        if self.low_passed == self.high_passed:
-            return self._next_end
         return 0.5 * (self.low + self.high)
 
     def _widen(self):
@@ -179,12 +179,10 @@ class Search:
             self.high, self.high_passed = self.low, True
             self.low = self.low / 4 if self.pulse else self.low - 2 * width
             self.low_passed = None
-            self._next_end = self.low
         else:
             self.low, self.low_passed = self.high, False
             self.high = self.high + 2 * width
             self.high_passed = None
-            self._next_end = self.high
         self.widened += 1
 
     def record(self, passed):
@@ -516,7 +514,15 @@ def _close(printed, exact):
 def replay(bench, results, vdd):
     """Walk every point's search again from the deck's printed probes and judge each probe in Python.
 
-    Returns (values in ns by point, search facts). Any disagreement with the deck fails."""
+    Returns (values in ns by point, search facts). Any disagreement with the deck fails, and the error
+    carries the deck."""
+    try:
+        return _replay(bench, results, vdd)
+    except (ConstraintError, criteria.CriterionError) as error:
+        raise ConstraintError(str(error), bench.deck) from None
+
+
+def _replay(bench, results, vdd):
     spec = bench.spec
     table_spec = spec.tables[bench.table][bench.state]
     deck = bench.deck.name

@@ -487,10 +487,9 @@ def _built(job, recorded, runs):
     try:
         return job.build(recorded(job.corner.name))
     except constraints.ConstraintError as error:
-        deck = next((bench.deck for bench in job.benches if str(error).startswith(bench.deck.name + ":")), None)
-        if deck is None:
+        if error.deck is None:
             raise
-        path = Path(runs) / f"{deck.name}.sp"
+        path = Path(runs) / f"{error.deck.name}.sp"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(deck.text)
-        raise constraints.ConstraintError(f"{path}: {error}") from None
+        path.write_text(error.deck.text)
+        raise constraints.ConstraintError(f"{path}: {error}", error.deck) from None

@@ -4,9 +4,9 @@ import math
 from pathlib import Path
 
 from . import checks, effort
+from .liberty import CONSTRAINT_TABLES
 
 TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 EDGES = ("rise", "fall")
 # lower edges of the error bins after the first, in percent of the measured value
 HISTOGRAM_EDGES = (0.5, 1.0, 2.0, 3.0, 5.0)

@@ -204,11 +204,14 @@ def probe_count(point):
     (lambda results: results["c0_0"].update(p2=0.9), "prefix left"),
     (lambda results: results["c0_0"].update(widened=1.0), "widened"),
     (lambda results: push_out(results, 1.1001), "the deck says pass, the criterion says"),
+    (lambda results: results["c0_0"].update(dr=0.0), "reference delay_ns is 0"),
 ])
 def test_replay_fails_on_altered_output(change, message):
     results = altered(change)
-    with pytest.raises(constraints.ConstraintError, match=message):
-        constraints.replay(bench_for("setup_rising", "rise_constraint"), results, 1.6)
+    bench = bench_for("setup_rising", "rise_constraint")
+    with pytest.raises(constraints.ConstraintError, match=message) as failed:
+        constraints.replay(bench, results, 1.6)
+    assert failed.value.deck is bench.deck
 
 
 def test_push_out_just_inside_ten_percent_keeps_the_pass():

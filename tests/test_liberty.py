@@ -12,6 +12,7 @@ import numpy as np
 import pytest
 
 from nuance import corners, kit, liberty
+from test_dcalc import NETLIST
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -70,6 +71,16 @@ def table(timing, name):
     return groups[0]
 
 
+def assert_table(group, template, indices, shape):
+    """Checks the template, indices and shape of a written table and returns its values."""
+    assert str(group.args[0]).strip('"') == template
+    for position, index in enumerate(indices, 1):
+        np.testing.assert_allclose(group.get_array(f"index_{position}").flatten(), index, rtol=1e-6)
+    values = group.get_array("values")
+    assert values.shape == shape
+    return values
+
+
 def test_fragment_path():
     path = liberty.fragment_path(VIEW, "ss_n40C_1v60", DFF, "lib")
     assert path == Path("lib") / VIEW / "ss_n40C_1v60" / f"{DFF}.lib"
@@ -94,11 +105,7 @@ def test_fragment_tables_equal_model(tmp_path, headers, corner):
     assert timing["timing_sense"] == "non_unate"
     for name in TABLES:
         group = table(timing, name)
-        assert str(group.args[0]).strip('"') == "nuance_delay_7x7"
-        np.testing.assert_allclose(group.get_array("index_1").flatten(), arc["index_1"], rtol=1e-6)
-        np.testing.assert_allclose(group.get_array("index_2").flatten(), arc["index_2"], rtol=1e-6)
-        values = group.get_array("values")
-        assert values.shape == (7, 7)
+        values = assert_table(group, "nuance_delay_7x7", (arc["index_1"], arc["index_2"]), (7, 7))
         # the table holds its own model table ...
         np.testing.assert_allclose(values, np.array(arc[name]), rtol=1e-6, atol=0)
         # ... and not its partner, which differs (so a rise/fall swap is caught)
@@ -416,11 +423,7 @@ def test_constraint_groups_are_written(tmp_path, headers):
         assert timing["timing_sense"] is None
         for name in liberty.CONSTRAINT_TABLES:
             group = table(timing, name)
-            assert str(group.args[0]).strip('"') == "nuance_constraint_3x4"
-            np.testing.assert_allclose(group.get_array("index_1").flatten(), entry["index_1"], rtol=1e-6)
-            np.testing.assert_allclose(group.get_array("index_2").flatten(), entry["index_2"], rtol=1e-6)
-            values = group.get_array("values")
-            assert values.shape == (3, 4)
+            values = assert_table(group, "nuance_constraint_3x4", (entry["index_1"], entry["index_2"]), (3, 4))
             np.testing.assert_allclose(values, entry[name], rtol=1e-6, atol=0)
 
     entry = entries["min_pulse_width"]
@@ -429,10 +432,9 @@ def test_constraint_groups_are_written(tmp_path, headers):
     assert timing["timing_sense"] is None
     for name in liberty.CONSTRAINT_TABLES:
         group = table(timing, name)
-        assert str(group.args[0]).strip('"') == "nuance_pulse_3"
         assert group.get("index_2") is None
-        np.testing.assert_allclose(group.get_array("index_1").flatten(), entry["index_1"], rtol=1e-6)
-        np.testing.assert_allclose(group.get_array("values"), [entry[name]], rtol=1e-6, atol=0)
+        values = assert_table(group, "nuance_pulse_3", (entry["index_1"],), (1, 3))
+        np.testing.assert_allclose(values, [entry[name]], rtol=1e-6, atol=0)
 
     (arc,) = q_timing(cell)
     assert arc["timing_type"] == "rising_edge"
@@ -562,20 +564,13 @@ report_checks -path_delay min -fall_to [get_pins u1/D] -digits 4
 report_check_types -min_pulse_width -verbose -digits 4
 """
 
-STA_NETLIST = f"""module top (clk, d, q);
-  input clk;
-  input d;
-  output q;
-  {DFF} u1 (.CLK(clk), .D(d), .Q(q));
-endmodule
-"""
 
 
 def test_opensta_reads_constraints_without_warning(tmp_path, headers):
     sta = tool("sta")
     library = constraint_library(tmp_path, headers)
     netlist = tmp_path / "top.v"
-    netlist.write_text(STA_NETLIST)
+    netlist.write_text(NETLIST)
     script = tmp_path / "constraints.tcl"
     # index point 1 of the clock slew and 2 of the data slew, so a swapped axis reads another entry
     script.write_text(STA_SCRIPT.format(library=library, cell=DFF, netlist=netlist, clock_slew=0.3, data_slew=0.5))

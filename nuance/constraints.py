@@ -8,30 +8,41 @@ from .spice import Deck
 TIMING_TYPES = {name: "before" if name.startswith(("setup", "recovery")) else "after"
                 for name in liberty.CONSTRAINT_TYPES}
 TABLES = liberty.CONSTRAINT_TABLES
-# the edge a mode's delay rule is timed from
-TIMED = {"flop": "related", "latch": "constrained", "gate_enable": "related", "gate_hold": "related"}
-NEEDS_REFERENCE = tuple(mode for mode, criterion in criteria.MODES.items() if criterion.reference)
-SEARCHED = ("flop", "pulse")
+# Offsets, ramps, delays and brackets are whole ticks of 0.1 ps, in the deck and in replay alike.
+# Six printed digits then carry every value exactly, so replay repeats each step to the last bit.
+TICK_NS = 1e-4
 
-# A 250 MHz bench clock: the first point of a table starts from plus and minus half its period.
-CLOCK_PERIOD_NS = 4.0
-NEIGHBOUR_NS = 0.5
-WIDENINGS = 2
-STEPS = 10
-PULSE_FLOOR_NS = 0.02
+# the first point starts from plus and minus half of a 4 ns bench clock period
+FIRST_HALF = 20000
+PULSE_FLOOR = 200
+# a later point's half-width: 0.1 ns, plus 5 % of the change of the full ramps from its neighbour where
+# no parallel pair has shown that change, set on the bisection's dfxtp_1 tables so that none of their
+# points needs a second widening
+HALF_MIN = 1000
+HALF_PER_RAMP = 0.05
+WIDEN = 4
+WIDENINGS = 4
+RESOLUTION = 10
+# a secant step lands at least 0.5 ps inside each end, so a good estimate closes the bracket
+INSIDE = 5
+MAX_STEPS = 40
 STOP_LIMIT_NS = 20.0
 
 PREFIX_START_NS = 0.5
 PREFIX_STEP_NS = 1.0
 # after the later ramp ends, and after the timed edge for the output to settle
-EDGE_SETTLE_NS = 0.3
-OUTPUT_WINDOW_NS = 2.0
-# the reference edges lie this far apart beyond touching, and at least half a clock period apart
-REFERENCE_GAP_NS = 0.1
-# print precision of ngspice's echo is six digits
+EDGE_SETTLE = 3000
+OUTPUT_WINDOW = 20000
+# the reference edges lie this far apart beyond touching, and at least 2 ns apart
+REFERENCE_GAP = 1000
+REFERENCE_FLOOR = 20000
+
+# levels are printed to six digits, so a level that close to its bound may be judged either way
 PRINTED = 2e-5
-KEPT = ("dead", "prev", "ref", "dq", "k", "x", "lo", "hi", "ok", "moved", "oklo", "okhi", "nwid", "wid", "w",
-        "step", "half1", "half2", "t1v", "tstop", "tedge", "tend", "r1v", "r2v", "hmax")
+KEPT = ("dead", "ref", "dqt", "hasd", "k", "x", "xs", "xp", "dp", "lo", "hi", "ok", "moved", "lev", "pre", "tq",
+        "oklo", "okhi", "dlo", "dhi", "flo", "fhi", "wlo", "whi", "f", "c", "num", "den", "nwid", "agree",
+        "stuck", "w", "step", "last", "t1t", "t2t", "t1s", "tstop", "stops", "tedge", "tend", "r1t", "r2t",
+        "hmax", "resp", "lowp")
 
 
 class ConstraintError(RuntimeError):
@@ -95,7 +106,7 @@ def load_specs(cell):
             raise ConstraintError(f"{where}: unknown timing_type")
         if entry["mode"] not in criteria.MODES:
             raise ConstraintError(f"{where}: unknown mode {entry['mode']}")
-        if entry["mode"] not in SEARCHED:
+        if criteria.MODES[entry["mode"]].measures is None:
             raise ConstraintError(f"{where}: the bench does not measure mode {entry['mode']} yet")
         if (entry["timing_type"] == "min_pulse_width") != (entry["mode"] == "pulse"):
             raise ConstraintError(f"{where}: min_pulse_width goes with mode pulse")
@@ -147,99 +158,49 @@ def _table_spec(body, entry, inputs, outputs, where):
     return TableSpec(prefix, first, second, name, level == "1")
 
 
-class Search:
-    """Bracket, widening and bisection of one table point, as the deck runs it.
+def ticks(value_ns):
+    return int(round(value_ns / TICK_NS))
 
-    The pass end is the larger offset. The deck's control script follows the same
-    steps, and replay() walks them again from the recorded probes."""
 
-    def __init__(self, low, high, pulse=False):
-        if not low < high:
-            raise ConstraintError(f"bracket [{low}, {high}] is empty")
-        self.low, self.high = low, high
-        self.pulse = pulse
-        self.low_passed = None
-        self.high_passed = None
-        self.widened = 0
-        self.steps = 0
-        self.failed = False
-        self.done = False
-        self.probes = 0
+def edge_start(x, ramp_1, ramp_2):
+    """The 50 % point of the first edge after the prefix (ticks), so that neither ramp starts before it."""
+    return math.ceil(max(ramp_1, ramp_2 - 2 * x) / 2)
 
-    def offset(self):
-        if self.low_passed is None:
-            return self.low
-        if self.high_passed is None:
-            return self.high
-        return 0.5 * (self.low + self.high)
 
-    def _widen(self):
-        width = self.high - self.low
-        if self.low_passed:
-            self.high, self.high_passed = self.low, True
-            self.low = self.low / 4 if self.pulse else self.low - 2 * width
-            self.low_passed = None
-        else:
-            self.low, self.low_passed = self.high, False
-            self.high = self.high + 2 * width
-            self.high_passed = None
-        self.widened += 1
+def probe_stop(x, ramp_1, ramp_2, start, far_edge=True):
+    """The stop time of a probe at offset x (ticks): each edge's ramp plus a settle, and its 50 % point
+    plus the output window. A reference probe leaves out a constrained edge that comes after the related one."""
+    first = start + edge_start(x, ramp_1, ramp_2)
+    edges = [(first, ramp_1)] + ([(first + x, ramp_2)] if far_edge else [])
+    return max(max(middle + ramp / 2 + EDGE_SETTLE, middle + OUTPUT_WINDOW) for middle, ramp in edges)
 
-    def record(self, passed):
-        if self.done:
-            raise ConstraintError("probe recorded after the search ended")
-        passed = bool(passed)
-        self.probes += 1
-        bisecting = self.low_passed is not None and self.high_passed is not None \
-            and self.low_passed != self.high_passed
-        if bisecting:
-            middle = 0.5 * (self.low + self.high)
-            if passed:
-                self.high = middle
+
+def offset_limits(ramp_1, ramp_2, start, pulse, where):
+    """The least and greatest offset (ticks) whose probe stops within the 20 ns limit.
+
+    The stop time falls with the offset up to (ramp_2 - ramp_1) / 2 and rises after it."""
+    limit = STOP_LIMIT_NS / TICK_NS
+    turn = math.ceil((ramp_2 - ramp_1) / 2)
+    if probe_stop(turn, ramp_1, ramp_2, start) > limit:
+        raise ConstraintError(f"{where}: no offset fits a probe within {STOP_LIMIT_NS:g} ns")
+
+    def edge(inside, outside):
+        while abs(outside - inside) > 1:
+            middle = (inside + outside) // 2
+            if probe_stop(middle, ramp_1, ramp_2, start) <= limit:
+                inside = middle
             else:
-                self.low = middle
-            self.steps += 1
-            if self.steps == STEPS:
-                self.done = True
-            return
-        if self.low_passed is None:
-            self.low_passed = passed
-        else:
-            self.high_passed = passed
-        if self.low_passed is None or self.high_passed is None:
-            return
-        if self.low_passed == self.high_passed:
-            if self.widened == WIDENINGS:
-                self.failed = True
-                self.done = True
-                return
-            self._widen()
-            return
-        if self.low_passed and not self.high_passed:
-            raise ConstraintError(f"the smaller offset {self.low:.6g} passes and the larger {self.high:.6g} fails")
+                outside = middle
+        return inside
 
-    @property
-    def result(self):
-        if not self.done or self.failed:
-            raise ConstraintError("the search has no result")
-        return self.high
-
-
-def start_bracket(previous, pulse):
-    """The first bracket of a point (ns), from the neighbouring point's result or, first, the clock period."""
-    if previous is None:
-        if pulse:
-            return PULSE_FLOOR_NS, CLOCK_PERIOD_NS / 2
-        return -CLOCK_PERIOD_NS / 2, CLOCK_PERIOD_NS / 2
-    low, high = previous - NEIGHBOUR_NS, previous + NEIGHBOUR_NS
-    if pulse and low < PULSE_FLOOR_NS:
-        low = PULSE_FLOOR_NS
+    reach = int(2 * limit)
+    low, high = edge(turn, turn - reach), edge(turn, turn + reach)
+    if pulse:
+        low = max(low, 1)
+    if high - low < 2 * RESOLUTION:
+        raise ConstraintError(f"{where}: the offsets that fit within {STOP_LIMIT_NS:g} ns span "
+                              f"{(high - low) * TICK_NS:g} ns")
     return low, high
-
-
-def reference_offset(ramp_1, ramp_2):
-    """The large offset of the reference probe (s), from the full ramps of the two edges (s)."""
-    return max((ramp_1 + ramp_2) / 2 + REFERENCE_GAP_NS * 1e-9, CLOCK_PERIOD_NS / 2 * 1e-9)
 
 
 def walk(rows, columns):
@@ -255,6 +216,261 @@ def point_name(i, j):
     return f"c{i}_{j}"
 
 
+def prediction(order, number):
+    """The value of point `number` of the walk from finished neighbours, as (coefficient, point) terms.
+
+    The step from the previous point is repeated from a parallel pair one line over where both are
+    finished, else from the pair behind the previous point, else the previous value stands alone."""
+    point, previous = order[number], order[number - 1]
+    done = set(order[:number])
+    step = (point[0] - previous[0], point[1] - previous[1])
+    across = [(0, 1), (0, -1)] if step[0] else [(1, 0), (-1, 0)]
+    for shift in across:
+        beside = (point[0] - shift[0], point[1] - shift[1])
+        behind = (previous[0] - shift[0], previous[1] - shift[1])
+        if beside in done and behind in done:
+            return ((1, previous), (1, beside), (-1, behind))
+    behind = (previous[0] - step[0], previous[1] - step[1])
+    if behind in done:
+        return ((2, previous), (-1, behind))
+    return ((1, previous),)
+
+
+def half_width(ramps, point, previous, terms):
+    """A step repeated from a parallel pair has seen the change of the ramps already; the others widen with it."""
+    if len(terms) == 3:
+        return HALF_MIN
+    change = abs(ramps[point][0] - ramps[previous][0]) + abs(ramps[point][1] - ramps[previous][1])
+    return HALF_MIN + int(round(HALF_PER_RAMP * change))
+
+
+def start_bracket(centre, half, low_limit, high_limit):
+    """A bracket of half-width `half` about `centre`, shifted to lie inside the limits (ticks)."""
+    low, high = centre - half, centre + half
+    if high > high_limit:
+        low, high = low - (high - high_limit), high_limit
+    if low < low_limit:
+        low, high = low_limit, high + (low_limit - low)
+    if high > high_limit:
+        high = high_limit
+    return low, high
+
+
+@dataclass
+class PointPlan:
+    """What the deck and replay both need to know of one point before it runs; offsets in ticks."""
+    i: int
+    j: int
+    ramp_1: int
+    ramp_2: int
+    step_s: float
+    low_limit: int
+    high_limit: int
+    floor: int
+    start: tuple = (-FIRST_HALF, FIRST_HALF)
+    terms: tuple = ()
+    half: int = FIRST_HALF
+    line: int | None = None
+    reference_here: bool = False
+    reference_offset: int = 0
+
+    @property
+    def name(self):
+        return point_name(self.i, self.j)
+
+
+def plan(spec, index_1, index_2, full, start, load_pf, where):
+    if RESOLUTION < 2 * INSIDE:
+        raise ConstraintError(f"a {RESOLUTION}-tick resolution leaves no room for steps {INSIDE} ticks inside "
+                              f"each end")
+    mode = criteria.MODES[spec.mode]
+    columns = 1 if spec.pulse else len(index_2)
+    order = walk(len(index_1), columns)
+    related_first = TIMING_TYPES[spec.timing_type] == "after"
+    ramps = {}
+    for i, j in order:
+        related = ticks(index_1[i] * full)
+        constrained = related if spec.pulse else ticks(index_2[j] * full)
+        ramps[(i, j)] = (related, constrained) if related_first else (constrained, related)
+
+    lines = {}
+    for point in order:
+        key = mode.reference_line(*point)
+        if key is not None:
+            lines.setdefault(key, []).append(point)
+    offsets = {key: max(REFERENCE_FLOOR, max(math.ceil(sum(ramps[point]) / 2) + REFERENCE_GAP for point in points))
+               for key, points in lines.items()}
+    numbers = {key: number for number, key in enumerate(lines)}
+
+    plans = []
+    for number, (i, j) in enumerate(order):
+        ramp_1, ramp_2 = ramps[(i, j)]
+        here = f"{where} point {point_name(i, j)}"
+        low_limit, high_limit = offset_limits(ramp_1, ramp_2, start, spec.pulse, here)
+        floor = max(low_limit, PULSE_FLOOR) if spec.pulse else low_limit
+        limit = step_limit_ns(ramp_1 * TICK_NS, ramp_2 * TICK_NS, load_pf) * 1e-9
+        entry = PointPlan(i, j, ramp_1, ramp_2, float(f"{limit:.6g}"), low_limit, high_limit, floor)
+        if spec.pulse:
+            entry.start = (PULSE_FLOOR, FIRST_HALF)
+        if number:
+            entry.terms = prediction(order, number)
+            entry.half = half_width(ramps, (i, j), order[number - 1], entry.terms)
+        key = mode.reference_line(i, j)
+        if key is not None:
+            entry.line = numbers[key]
+            entry.reference_here = lines[key][0] == (i, j)
+            entry.reference_offset = offsets[key]
+            if entry.reference_here:
+                stop = probe_stop(entry.reference_offset, ramp_1, ramp_2, start, far_edge=not related_first)
+                if stop * TICK_NS > STOP_LIMIT_NS:
+                    raise ConstraintError(f"{here}: the reference probe needs a {stop * TICK_NS:.3f} ns transient, "
+                                          f"over {STOP_LIMIT_NS:g} ns")
+        plans.append(entry)
+    return plans
+
+
+def first_bracket(entry, values):
+    """The start bracket of a point from its plan and the finished points' values (ticks)."""
+    if not entry.terms:
+        return max(entry.start[0], entry.floor), min(entry.start[1], entry.high_limit)
+    centre = sum(coefficient * values[point_name(*point)] for coefficient, point in entry.terms)
+    return start_bracket(centre, entry.half, entry.floor, entry.high_limit)
+
+
+# f of a secant step: the timed delay minus this many references
+PUSH_LIMIT = float(f"{1 + criteria.PUSH_OUT:.6g}")
+
+
+class Search:
+    """The search of one point in ticks, step for step as the deck's control script runs it.
+
+    offset() gives the next probe and record() takes its outcome, with the timed delay in ticks
+    where the mode times one and the output moved. The pass end is the larger offset."""
+
+    def __init__(self, low, high, low_limit, high_limit, pulse=False, secant=False, reference=None):
+        if not low < high:
+            raise ConstraintError(f"bracket [{low}, {high}] is empty")
+        if secant and reference is None:
+            raise ConstraintError("a secant search needs a reference delay")
+        self.low, self.high = low, high
+        self.start = (low, high)
+        self.low_limit, self.high_limit = low_limit, high_limit
+        self.pulse, self.secant, self.reference = pulse, secant, reference
+        self.low_passed = self.high_passed = None
+        self.low_weight = self.high_weight = None
+        self.last = None
+        self.widened = 0
+        self.steps = 0
+        self.probes = 0
+        self.failure = None
+        self.done = False
+        self.phase = "low"
+        self.next = low
+
+    def offset(self):
+        if self.done:
+            raise ConstraintError("the search has ended")
+        return self.next
+
+    @property
+    def result(self):
+        if not self.done or self.failure:
+            raise ConstraintError("the search has no result")
+        return self.high
+
+    def _fail(self, reason):
+        self.failure = reason
+        self.done = True
+
+    def record(self, passed, delay=None):
+        if self.done:
+            raise ConstraintError("probe recorded after the search ended")
+        passed = bool(passed)
+        self.probes += 1
+        weight = delay - PUSH_LIMIT * self.reference if self.secant and delay is not None else None
+        if self.phase == "low":
+            self.low_passed, self.low_weight = passed, weight
+            self.phase, self.next = "high", self.high
+            return
+        if self.phase in ("high", "widen-high"):
+            self.high_passed, self.high_weight = passed, weight
+            self._bracket()
+            return
+        if self.phase == "widen-low":
+            self.low_passed, self.low_weight = passed, weight
+            self._bracket()
+            return
+
+        # steps
+        self.steps += 1
+        if passed:
+            self.high, self.high_passed, self.high_weight = self.next, True, weight
+            if self.last == "high" and self.low_weight is not None:
+                self.low_weight /= 2
+            self.last = "high"
+        else:
+            self.low, self.low_passed, self.low_weight = self.next, False, weight
+            if self.last == "low" and self.high_weight is not None:
+                self.high_weight /= 2
+            self.last = "low"
+        self._advance()
+
+    def _bracket(self):
+        """After both ends are known: widen, refuse a reversed bracket, or start the steps."""
+        if self.low_passed == self.high_passed:
+            if self.widened == WIDENINGS:
+                self._fail("nobracket")
+                return
+            width = self.high - self.low
+            if self.low_passed:
+                self.high, self.high_passed, self.high_weight = self.low, True, self.low_weight
+                low = self.low - WIDEN * width
+                if self.pulse:
+                    low = max(low, math.ceil(self.high / 4))
+                low = max(low, self.low_limit)
+                if low >= self.high:
+                    self._fail("limit")
+                    return
+                self.low, self.next = low, low
+                self.phase = "widen-low"
+            else:
+                self.low, self.low_passed, self.low_weight = self.high, False, self.high_weight
+                high = min(self.high + WIDEN * width, self.high_limit)
+                if high <= self.low:
+                    self._fail("limit")
+                    return
+                self.high, self.next = high, high
+                self.phase = "widen-high"
+            self.widened += 1
+            return
+        if self.low_passed:
+            self._fail("reversed")
+            return
+        self.phase = "step"
+        self._advance()
+
+    def _advance(self):
+        low, high = self.low, self.high
+        if high - low <= RESOLUTION:
+            self.done = True
+            return
+        if self.steps == MAX_STEPS:
+            self._fail("nosteps")
+            return
+        if self.secant and self.low_weight is not None and self.high_weight is not None:
+            numerator = self.high_weight * (high - low)
+            denominator = self.high_weight - self.low_weight
+            offset = high - numerator / denominator
+            offset = math.floor(offset + 0.5)
+            if offset < low + INSIDE:
+                offset = low + INSIDE
+            if offset > high - INSIDE:
+                offset = high - INSIDE
+        else:
+            offset = (low + high) // 2
+        self.next = offset
+
+
 @dataclass
 class Bench:
     deck: Deck
@@ -263,9 +479,9 @@ class Bench:
     index_1: list
     index_2: list
     load_pf: float
-    start_ns: float
+    start: int
     state: int = 0
-    order: list = field(default_factory=list)
+    plans: list = field(default_factory=list)
 
 
 def _prefix_waves(table_spec, inputs):
@@ -310,159 +526,251 @@ def sources(spec, table_spec, inputs):
     return "\n".join(lines), start
 
 
-def step_limit_ns(ramp_1, ramp_2):
-    return min(0.02, max(0.002, min(ramp_1, ramp_2) / 4))
+def step_limit_ns(ramp_1, ramp_2, load_pf):
+    """The transient step limit of a probe (ns): a quarter of the faster full input ramp or of the output's
+    expected full swing at the bench load, whichever is shorter, between 2 ps and 20 ps."""
+    swing = (benches.EDGE_NS + benches.EDGE_NS_PER_PF * load_pf) / 0.6
+    return min(0.02, max(0.002, min(ramp_1, ramp_2, swing) / 4))
+
+
+@dataclass(frozen=True)
+class Lines:
+    """What a mode's measure statements need of one probe."""
+    output: str
+    rising: bool
+    vdd: float
+    start_s: float
+    timed: str | None
+    reference: bool
 
 
 class Script:
-    """The control lines of one deck."""
+    """The control lines of one deck: every point's search, as Search runs it in Python."""
 
-    def __init__(self, spec, table_spec, vdd, start_ns):
+    def __init__(self, spec, table_spec, vdd, start):
         self.spec = spec
+        self.mode = criteria.MODES[spec.mode]
         self.table = table_spec
         self.vdd = vdd
-        self.start = start_ns * 1e-9
+        self.start = start
         self.lines = []
         self.output = table_spec.output.lower()
         self.rising = table_spec.rising
-        self.timed = TIMED.get(spec.mode)
-        related_first = TIMING_TYPES[spec.timing_type] == "after"
-        if self.timed is None:
-            self.timed_expression = None
-        elif (self.timed == "related") == related_first:
-            self.timed_expression = "t1v"
-        else:
-            self.timed_expression = "t1v + x"
+        self.related_first = TIMING_TYPES[spec.timing_type] == "after"
+        self.timed = None
+        if self.mode.timed_from is not None:
+            self.timed = "t1s" if (self.mode.timed_from == "related") == self.related_first else "t1s + xs"
+        self.secant = self.mode.secant
 
     def add(self, *lines):
         self.lines.extend(lines)
 
+    def _keep_larger(self, name, expression):
+        self.add(f"let tedge = {expression}", f"if tedge > {name}", f"  let {name} = tedge", "end")
+
     def probe(self, point, name, reference=False):
-        """One transient at offset x; sets ok (and dq when the output moved)."""
-        vdd = self.vdd
-        self.add("let half1 = r1v/2",
-                 "let half2 = r2v/2 - x",
-                 "let t1v = half1",
-                 "if half2 > half1",
-                 "  let t1v = half2",
+        """One transient at offset x (ticks); sets ok, and f for a secant step."""
+        self.add("let t1t = r1t",
+                 "let t2t = r2t - 2*x",
+                 "if t2t > t1t",
+                 "  let t1t = t2t",
                  "end",
-                 f"let t1v = t1v + {self.start:.6g}",
-                 "alterparam x = $&x",
-                 "alterparam t1 = $&t1v",
-                 "reset")
-        # every edge gets its ramp plus a short settle, and its 50 % point plus the output window
-        edges = [("t1v", "r1v")]
+                 f"let t1t = ceil(t1t/2) + {self.start}",
+                 "let t1s = t1t*1e-13",
+                 "let xs = x*1e-13",
+                 "alterparam x = $&xs",
+                 "alterparam t1 = $&t1s",
+                 "reset",
+                 "let tstop = 0")
+        edges = [("t1t", "r1t")]
         # a far constrained edge after the related one cannot move the reference
-        if not (reference and TIMING_TYPES[self.spec.timing_type] == "after"):
-            edges.append(("t1v + x", "r2v"))
-        self.add("let tstop = 0")
+        if not (reference and self.related_first):
+            edges.append(("t1t + x", "r2t"))
         for middle, ramp in edges:
-            self.add(f"let tedge = {middle} + {ramp}/2 + {EDGE_SETTLE_NS * 1e-9:.6g}",
-                     "if tedge > tstop", "  let tstop = tedge", "end",
-                     f"let tedge = {middle} + {OUTPUT_WINDOW_NS * 1e-9:.6g}",
-                     "if tedge > tstop", "  let tstop = tedge", "end")
-        self.add("tran 1p $&tstop 0 $&hmax",
-                 "let tend = tstop - 1p",
-                 f"meas tran lev find v({self.output}) at=$&tend",
-                 f"meas tran pre find v({self.output}) at={self.start:.6g}",
-                 "let ok = 0",
-                 "let moved = 0")
-        if self.rising:
-            self.add(f"if lev >= {criteria.HIGH * vdd:.6g}", "  let moved = 1", "end")
-        else:
-            self.add(f"if lev <= {criteria.LOW * vdd:.6g}", "  let moved = 1", "end")
-        self.add(f'echo "nw {point} x{name} = $&x"',
+            self._keep_larger("tstop", f"{middle} + {ramp}/2 + {EDGE_SETTLE}")
+            self._keep_larger("tstop", f"{middle} + {OUTPUT_WINDOW}")
+        self.add("let stops = tstop*1e-13",
+                 "tran 1p $&stops 0 $&hmax",
+                 "let tend = stops - 1e-12")
+        self.add(*self.mode.measures(Lines(self.output, self.rising, self.vdd, self.start * TICK_NS * 1e-9,
+                                           self.timed, reference)))
+        self.add("let xp = x/10",
+                 f'echo "nw {point} x{name} = $&xp"',
                  f'echo "nw {point} l{name} = $&lev"',
                  f'echo "nw {point} p{name} = $&pre"',
-                 f'echo "nw {point} e{name} = $&tstop"')
-        self.add("if moved > 0.5")
-        if self.timed_expression is not None:
-            direction = "rise" if self.rising else "fall"
-            self.add(f"  meas tran tq when v({self.output})={0.5 * vdd:.6g} {direction}=last",
-                     f"  let dq = tq - ({self.timed_expression})",
-                     f'  echo "nw {point} d{name} = $&dq"')
-        if reference:
-            self.add("  let ok = 1")
-        elif self.spec.mode == "pulse":
-            self.add("  let ok = 1")
-        else:
-            self.add(f"  if dq <= {1 + criteria.PUSH_OUT:.6g}*ref", "    let ok = 1", "  end")
-        self.add("end")
+                 f'echo "nw {point} e{name} = $&stops"')
+        if self.timed is not None:
+            self.add("if hasd > 0.5", "  let dp = dqt/10", f'  echo "nw {point} d{name} = $&dp"', "end")
         if not reference:
             self.add(f'echo "nw {point} v{name} = $&ok"')
+            if self.secant:
+                self.add("let f = 0", "if hasd > 0.5", f"  let f = dqt - {PUSH_LIMIT!r}*ref", "end")
         self.add("destroy all")
 
     def counted_probe(self, point):
         self.add("let k = k + 1")
         self.probe(point, "$&k")
 
-    def point(self, point, ramp_1, ramp_2, first):
-        pulse = self.spec.pulse
+    def _take(self, end):
+        """Keep the last probe's outcome as the low or high end."""
+        self.add(f"let ok{end} = ok")
+        if self.secant:
+            self.add(f"let d{end} = hasd", f"let w{end} = f")
+
+    def _move(self, target, source):
+        self.add(f"let ok{target} = ok{source}")
+        if self.secant:
+            self.add(f"let d{target} = d{source}", f"let w{target} = w{source}")
+
+    def point(self, entry, values):
+        point = entry.name
         self.add(f"* point {point}", "if dead < 0.5",
-                 f"let r1v = {ramp_1:.6g}", f"let r2v = {ramp_2:.6g}",
-                 "alterparam r1 = $&r1v", "alterparam r2 = $&r2v",
-                 f"let hmax = {step_limit_ns(ramp_1 * 1e9, ramp_2 * 1e9) * 1e-9:.6g}",
+                 f"alterparam r1 = {entry.ramp_1 * 1e-13:.6g}", f"alterparam r2 = {entry.ramp_2 * 1e-13:.6g}",
+                 f"let r1t = {entry.ramp_1}", f"let r2t = {entry.ramp_2}",
+                 f"let hmax = {entry.step_s:.6g}",
                  "let k = -1")
-        if first:
-            low, high = start_bracket(None, pulse)
-            self.add(f"let lo = {low * 1e-9:.6g}", f"let hi = {high * 1e-9:.6g}")
-        else:
-            self.add(f"let lo = prev - {NEIGHBOUR_NS * 1e-9:.6g}", f"let hi = prev + {NEIGHBOUR_NS * 1e-9:.6g}")
-            if pulse:
-                self.add(f"if lo < {PULSE_FLOOR_NS * 1e-9:.6g}", f"  let lo = {PULSE_FLOOR_NS * 1e-9:.6g}", "end")
-        if self.spec.mode in NEEDS_REFERENCE:
-            self.add(f"let x = {reference_offset(ramp_1, ramp_2):.6g}")
+        if entry.reference_here:
+            self.add(f"let x = {entry.reference_offset}")
             self.probe(point, "r", reference=True)
             self.add("if moved < 0.5", f'  echo "nw {point} unmoved = 1"', "  let dead = 1", "end",
-                     "let ref = dq")
-        self.add("if dead < 0.5",
-                 "let x = lo")
+                     f"let ref{entry.line} = dqt")
+        self.add("end", "if dead < 0.5")
+        if entry.line is not None:
+            self.add(f"let ref = ref{entry.line}")
+
+        # start bracket
+        if not entry.terms:
+            low, high = first_bracket(entry, values)
+            self.add(f"let lo = {low}", f"let hi = {high}")
+        else:
+            centre = " + ".join(f"{coefficient}*v{i}_{j}" for coefficient, (i, j) in entry.terms)
+            self.add(f"let c = {centre}",
+                     f"let lo = c - {entry.half}",
+                     f"let hi = c + {entry.half}",
+                     f"if hi > {entry.high_limit}",
+                     f"  let lo = lo - (hi - {entry.high_limit})",
+                     f"  let hi = {entry.high_limit}",
+                     "end",
+                     f"if lo < {entry.floor}",
+                     f"  let hi = hi + ({entry.floor} - lo)",
+                     f"  let lo = {entry.floor}",
+                     "end",
+                     f"if hi > {entry.high_limit}",
+                     f"  let hi = {entry.high_limit}",
+                     "end")
+        self.add("let x = lo")
         self.counted_probe(point)
-        self.add("let oklo = ok", "let x = hi")
+        self._take("lo")
+        self.add("let x = hi")
         self.counted_probe(point)
-        self.add("let okhi = ok",
-                 "let nwid = 0",
-                 "let wid = 0",
-                 f"while wid < {WIDENINGS}",
-                 "  if oklo eq okhi",
-                 "    let w = hi - lo",
-                 "    if oklo > 0.5",
-                 "      let hi = lo")
-        self.add("      let lo = lo/4" if pulse else "      let lo = lo - 2*w")
-        self.add("      let x = lo")
-        self.counted_probe(point)
-        self.add("      let oklo = ok",
+        self._take("hi")
+
+        # widenings
+        self.add("let nwid = 0",
+                 "let stuck = 0",
+                 "let agree = 0",
+                 "if oklo eq okhi",
+                 "  let agree = 1",
+                 "end",
+                 f"while agree > 0.5 and nwid < {WIDENINGS} and stuck < 0.5",
+                 "  let w = hi - lo",
+                 "  if oklo > 0.5")
+        self._move("hi", "lo")
+        self.add("    let hi = lo",
+                 f"    let lo = lo - {WIDEN}*w")
+        if self.spec.pulse:
+            self.add("    let c = ceil(hi/4)", "    if lo < c", "      let lo = c", "    end")
+        self.add(f"    if lo < {entry.low_limit}",
+                 f"      let lo = {entry.low_limit}",
+                 "    end",
+                 "    if lo >= hi",
+                 "      let stuck = 1",
                  "    else",
-                 "      let lo = hi",
-                 "      let hi = hi + 2*w",
+                 "      let x = lo")
+        self.counted_probe(point)
+        self._take("lo")
+        self.add("      let nwid = nwid + 1",
+                 "    end",
+                 "  else")
+        self._move("lo", "hi")
+        self.add("    let lo = hi",
+                 f"    let hi = hi + {WIDEN}*w",
+                 f"    if hi > {entry.high_limit}",
+                 f"      let hi = {entry.high_limit}",
+                 "    end",
+                 "    if hi <= lo",
+                 "      let stuck = 1",
+                 "    else",
                  "      let x = hi")
         self.counted_probe(point)
-        self.add("      let okhi = ok",
+        self._take("hi")
+        self.add("      let nwid = nwid + 1",
                  "    end",
-                 "    let nwid = nwid + 1",
                  "  end",
-                 "  let wid = wid + 1",
+                 "  let agree = 0",
+                 "  if oklo eq okhi",
+                 "    let agree = 1",
+                 "  end",
                  "end",
-                 "if oklo eq okhi",
+                 "if stuck > 0.5",
+                 f'  echo "nw {point} limit = $&nwid"',
+                 "  let dead = 1",
+                 "end",
+                 "if agree > 0.5 and stuck < 0.5",
                  f'  echo "nw {point} nobracket = $&nwid"',
                  "  let dead = 1",
-                 "else",
-                 "  let step = 0",
-                 f"  while step < {STEPS}",
-                 "    let x = (lo + hi)/2")
-        self.counted_probe(point)
-        self.add("    if ok > 0.5",
-                 "      let hi = x",
-                 "    else",
-                 "      let lo = x",
-                 "    end",
-                 "    let step = step + 1",
-                 "  end",
-                 f'  echo "nw {point} res = $&hi"',
-                 f'  echo "nw {point} low = $&lo"',
-                 f'  echo "nw {point} widened = $&nwid"',
-                 "  let prev = hi",
                  "end",
+                 "if agree < 0.5 and oklo > 0.5",
+                 f'  echo "nw {point} reversed = 1"',
+                 "  let dead = 1",
+                 "end",
+                 "end")
+
+        # steps
+        self.add("if dead < 0.5",
+                 "let step = 0",
+                 "let last = 0",
+                 f"while hi - lo > {RESOLUTION} and step < {MAX_STEPS}",
+                 "  let c = floor((lo + hi)/2)")
+        if self.secant:
+            self.add("  if dlo > 0.5 and dhi > 0.5",
+                     "    let num = whi*(hi - lo)",
+                     "    let den = whi - wlo",
+                     "    let c = hi - num/den",
+                     "    let c = floor(c + 0.5)",
+                     f"    if c < lo + {INSIDE}",
+                     f"      let c = lo + {INSIDE}",
+                     "    end",
+                     f"    if c > hi - {INSIDE}",
+                     f"      let c = hi - {INSIDE}",
+                     "    end",
+                     "  end")
+        self.add("  let x = c")
+        self.counted_probe(point)
+        self.add("  if ok > 0.5",
+                 "    let hi = x")
+        if self.secant:
+            self.add("    let dhi = hasd", "    let whi = f", "    if last > 1.5", "      let wlo = wlo/2", "    end")
+        self.add("    let last = 2",
+                 "  else",
+                 "    let lo = x")
+        if self.secant:
+            self.add("    let dlo = hasd", "    let wlo = f", "    if last > 0.5 and last < 1.5",
+                     "      let whi = whi/2", "    end")
+        self.add("    let last = 1",
+                 "  end",
+                 "  let step = step + 1",
+                 "end",
+                 f"if hi - lo > {RESOLUTION}",
+                 f'  echo "nw {point} nosteps = $&step"',
+                 "  let dead = 1",
+                 "else",
+                 "  let resp = hi/10",
+                 "  let lowp = lo/10",
+                 f'  echo "nw {point} res = $&resp"',
+                 f'  echo "nw {point} low = $&lowp"',
+                 f'  echo "nw {point} widened = $&nwid"',
+                 f"  let v{entry.i}_{entry.j} = hi",
                  "end",
                  "end")
 
@@ -476,25 +784,24 @@ def constraint_bench(cell, spec, table, corner, header, netlists, index_1, index
         raise ConstraintError(f"{header.path}: the constraint bench times edges at 50 %")
     full = 1.0 / (thresholds.upper_rise - thresholds.lower_rise)
     inputs = benches.inputs_of(cell)
-    text_sources, start = sources(spec, table_spec, inputs)
+    text_sources, start_ns = sources(spec, table_spec, inputs)
+    start = ticks(start_ns)
+    plans = plan(spec, index_1, index_2, full, start, load_pf, name)
     script = Script(spec, table_spec, corner.vdd, start)
+    values = {}
     # vectors made after the first transient would go with its plot at each destroy
-    script.add(*(f"let {name} = 0" for name in KEPT))
-    related_first = TIMING_TYPES[spec.timing_type] == "after"
-    columns = 1 if spec.pulse else len(index_2)
-    order = walk(len(index_1), columns)
-    for number, (i, j) in enumerate(order):
-        related = index_1[i] * full * 1e-9
-        constrained = related if spec.pulse else index_2[j] * full * 1e-9
-        ramp_1, ramp_2 = (related, constrained) if related_first else (constrained, related)
-        script.point(point_name(i, j), ramp_1, ramp_2, number == 0)
+    kept = list(KEPT) + [f"v{entry.i}_{entry.j}" for entry in plans] + \
+        [f"ref{line}" for line in sorted({entry.line for entry in plans if entry.line is not None})]
+    script.add(*(f"let {vector} = 0" for vector in kept))
+    for entry in plans:
+        script.point(entry, values)
     values = {**benches._header_values(corner, netlists, [cell["cell"]], name),
               "sources": text_sources, "instance": benches._instance(cell), "output": table_spec.output.lower(),
               "cload": f"{load_pf * 1e-12:.6g}", "control": "\n".join(script.lines)}
     text = benches.render("constraint.sp", values)
-    deck = Deck(name, text, corner.name, [point_name(i, j) for i, j in order])
+    deck = Deck(name, text, corner.name, [entry.name for entry in plans])
     return Bench(deck, spec, table, list(index_1), [] if spec.pulse else list(index_2), load_pf, start, state,
-                 order)
+                 plans)
 
 
 def _number(values, key, where):
@@ -506,9 +813,23 @@ def _number(values, key, where):
     return value
 
 
-def _close(printed, exact):
-    """Offsets in ns; the deck carries its own doubles, Python the six printed digits."""
-    return abs(printed - exact) <= PRINTED * max(abs(exact), 1.0)
+def _ticks(values, key, where):
+    """A printed time in ps as whole ticks; anything else is garbled."""
+    value = _number(values, key, where) * 10
+    whole = round(value)
+    if abs(value - whole) > 1e-6:
+        raise ConstraintError(f"{where}: {key} = {value / 10:g} ps is not a whole tick of 0.1 ps")
+    return int(whole)
+
+
+FAILURES = ("nobracket", "limit", "reversed", "nosteps")
+
+
+def failure_text(name):
+    return {"nobracket": f"the bracket held no change of outcome after {WIDENINGS} widenings",
+            "limit": f"the bracket cannot widen further without a probe over {STOP_LIMIT_NS:g} ns",
+            "reversed": "the smaller offset passes and the larger fails",
+            "nosteps": f"the bracket did not narrow to {RESOLUTION * TICK_NS * 1e3:g} ps in {MAX_STEPS} steps"}[name]
 
 
 def replay(bench, results, vdd):
@@ -524,62 +845,85 @@ def replay(bench, results, vdd):
 
 def _replay(bench, results, vdd):
     spec = bench.spec
+    mode = criteria.MODES[spec.mode]
     table_spec = spec.tables[bench.table][bench.state]
     deck = bench.deck.name
-    previous = None
+    old_rail = 0.0 if table_spec.rising else vdd
+    done = {}
+    references = {}
     values = {}
     facts = {}
-    old_rail = 0.0 if table_spec.rising else vdd
-    for number, (i, j) in enumerate(bench.order):
-        point = point_name(i, j)
+    for entry in bench.plans:
+        point = entry.name
         where = f"{deck}: point {point}"
         found = results.get(point, {})
-        if "nobracket" in found:
-            raise ConstraintError(f"{where}: the bracket held no change of outcome after {WIDENINGS} widenings")
-        if "unmoved" in found:
-            raise ConstraintError(f"{where}: {table_spec.output} did not move at the large reference offset")
+        probes = 0
+
+        # reference
         reference = criteria.Reference()
-        if spec.mode in NEEDS_REFERENCE:
-            reference = criteria.Reference(delay_ns=_number(found, "dr", where) * 1e9)
-            _probe_checks(found, "r", where, old_rail, vdd)
-        low, high = start_bracket(None if previous is None else previous * 1e9, spec.pulse)
-        search = Search(low, high, spec.pulse)
+        served = None
+        if entry.line is not None:
+            if entry.reference_here:
+                if "unmoved" in found:
+                    raise ConstraintError(f"{where}: {table_spec.output} did not move at the large reference "
+                                          f"offset")
+                if _ticks(found, "xr", where) != entry.reference_offset:
+                    raise ConstraintError(f"{where}: the reference ran at {found['xr']:g} ps, the plan gives "
+                                          f"{entry.reference_offset / 10:g} ps")
+                _probe_checks(found, "r", where, old_rail, vdd)
+                references[entry.line] = (_ticks(found, "dr", where), point)
+                probes += 1
+            if entry.line not in references:
+                raise ConstraintError(f"{where}: no reference probe ran before this point")
+            delay, served = references[entry.line]
+            reference = criteria.Reference(delay_ns=delay * TICK_NS)
+
+        # search
+        low, high = first_bracket(entry, done)
+        search = Search(low, high, entry.low_limit, entry.high_limit, spec.pulse, mode.secant,
+                        references[entry.line][0] if mode.secant else None)
         k = 0
         while not search.done:
-            offset = _number(found, f"x{k}", where) * 1e9
-            if not _close(offset, search.offset()):
-                raise ConstraintError(f"{where}: probe {k} ran at {offset:.6g} ns, the search gives "
-                                      f"{search.offset():.6g} ns")
+            offset = _ticks(found, f"x{k}", where)
+            if offset != search.offset():
+                raise ConstraintError(f"{where}: probe {k} ran at {offset / 10:g} ps, the search gives "
+                                      f"{search.offset() / 10:g} ps")
             _probe_checks(found, str(k), where, old_rail, vdd)
-            delay = found.get(f"d{k}")
-            probe = criteria.Probe(offset_ns=offset, level_v=_number(found, f"l{k}", where),
-                                   delay_ns=None if delay is None else delay * 1e9)
-            verdict = criteria.judge(spec.mode, probe, reference, vdd, table_spec.rising)
+            delay = _ticks(found, f"d{k}", where) if f"d{k}" in found else None
+            probe = criteria.Probe(offset_ns=offset * TICK_NS, level_v=_number(found, f"l{k}", where),
+                                   delay_ns=None if delay is None else delay * TICK_NS)
+            verdict = mode(probe, reference, vdd, table_spec.rising)
             ran = _number(found, f"v{k}", where)
             if ran not in (0.0, 1.0):
                 raise ConstraintError(f"{where}: probe {k} verdict {ran} is neither 0 nor 1")
-            if bool(ran) != verdict.passed and not _borderline(probe, reference, spec.mode, vdd):
-                raise ConstraintError(f"{where}: probe {k} at {offset:.6g} ns: the deck says "
+            if bool(ran) != verdict.passed and not _borderline(probe, vdd):
+                raise ConstraintError(f"{where}: probe {k} at {offset / 10:g} ps: the deck says "
                                       f"{'pass' if ran else 'fail'}, the criterion says {verdict.reason}")
-            search.record(bool(ran))
+            search.record(bool(ran), delay)
             k += 1
         if f"x{k}" in found:
             raise ConstraintError(f"{where}: probe {k} runs past the end of the search")
-        if search.failed:
-            raise ConstraintError(f"{where}: the bracket held no change of outcome after {WIDENINGS} widenings")
-        result = _number(found, "res", where) * 1e9
-        if not _close(result, search.result):
-            raise ConstraintError(f"{where}: the deck's result {result:.6g} ns differs from the search's "
-                                  f"{search.result:.6g} ns")
+        stopped = [name for name in FAILURES if name in found]
+        if search.failure:
+            if search.failure not in stopped:
+                raise ConstraintError(f"{where}: the search stops ({failure_text(search.failure)}), the deck "
+                                      f"does not")
+            raise ConstraintError(f"{where}: {failure_text(search.failure)}")
+        if stopped:
+            raise ConstraintError(f"{where}: the deck stops ({failure_text(stopped[0])}), the search does not")
+        if _ticks(found, "res", where) != search.result or _ticks(found, "low", where) != search.low:
+            raise ConstraintError(f"{where}: the deck ends on [{found.get('low')}, {found.get('res')}] ps, the "
+                                  f"search on [{search.low / 10:g}, {search.high / 10:g}] ps")
         if _number(found, "widened", where) != search.widened:
             raise ConstraintError(f"{where}: the deck widened {found['widened']:g} times, the search "
                                   f"{search.widened}")
-        # the six digits the deck printed, without the noise of the change of unit
-        values[(i, j)] = float(f"{result:.6g}")
-        facts[(i, j)] = {"probes": k + (1 if spec.mode in NEEDS_REFERENCE else 0), "widened": search.widened,
-                         "bracket_ns": [search.low, search.high],
-                         "reference_ns": reference.delay_ns}
-        previous = found["res"]
+        done[point] = search.result
+        values[(entry.i, entry.j)] = search.result / 1e4
+        facts[(entry.i, entry.j)] = {
+            "probes": k + probes, "widened": search.widened,
+            "start_ns": [search.start[0] / 1e4, search.start[1] / 1e4],
+            "bracket_ns": [search.low / 1e4, search.high / 1e4],
+            "reference_ns": reference.delay_ns, "reference_point": served}
     return values, facts
 
 
@@ -593,14 +937,9 @@ def _probe_checks(found, name, where, old_rail, vdd):
         raise ConstraintError(f"{where}: probe {name} needs a {stop:.3f} ns transient, over {STOP_LIMIT_NS:g} ns")
 
 
-def _borderline(probe, reference, mode, vdd):
-    """A level or delay within print precision of its limit may be judged either way."""
-    if any(abs(probe.level_v - share * vdd) <= PRINTED * vdd for share in (criteria.HIGH, criteria.LOW)):
-        return True
-    if mode not in NEEDS_REFERENCE or probe.delay_ns is None or reference.delay_ns is None:
-        return False
-    limit = (1 + criteria.PUSH_OUT) * reference.delay_ns
-    return abs(probe.delay_ns - limit) <= PRINTED * limit
+def _borderline(probe, vdd):
+    """A level within print precision of its bound may be judged either way; delays are exact ticks."""
+    return any(abs(probe.level_v - share * vdd) <= PRINTED * vdd for share in (criteria.HIGH, criteria.LOW))
 
 
 def table_values(bench, values):

@@ -41,13 +41,19 @@ class Verdict:
 
 
 @dataclass(frozen=True)
-class Criterion:
-    """The pass rule of one mode.
+class Mode:
+    """One constraint mode: its pass rule, what a probe of it measures and how its search runs.
 
     ``probe`` and ``reference`` name the fields the rule reads. Every probe must also carry a
     finite offset_ns and level_v, read or not. Fields in ``unmoved`` can be None in a probe
     whose output did not move (for gate_hold, one that made a runt), and that probe fails.
     ``rising`` is the only output direction the mode accepts, or None when both are accepted.
+
+    ``timed_from`` is the input edge ("related" or "constrained") that the timed delay starts
+    from. ``shared_along`` is the index along which the reference does not change, so one
+    reference probe serves every point of a line along it. ``secant`` modes step on the timed
+    delay, the others bisect. ``measures`` gives the deck lines of a probe, or None for a mode
+    whose cell is not characterised yet.
     """
     mode: str
     output: str
@@ -56,7 +62,21 @@ class Criterion:
     reference: tuple[str, ...]
     unmoved: tuple[str, ...]
     rising: bool | None
-    rule: Callable[["Criterion", Probe, Reference, float, bool], Verdict]
+    rule: Callable[["Mode", Probe, Reference, float, bool], Verdict]
+    timed_from: str | None = None
+    shared_along: str | None = None
+    secant: bool = False
+    measures: Callable | None = None
+
+    @property
+    def needs_reference(self):
+        return bool(self.reference)
+
+    def reference_line(self, i, j):
+        """The key of the reference probe that serves point (i, j), or None."""
+        if not self.needs_reference:
+            return None
+        return ("row", i) if self.shared_along == "index_2" else ("column", j)
 
     def __call__(self, probe, reference, vdd, rising):
         if not isinstance(probe, Probe):
@@ -189,52 +209,112 @@ def _pulse_in_time(criterion, probe, reference, vdd, rising):
     return _push_out(criterion, probe.delay_ns, reference.delay_ns)
 
 
+def _within(criterion, name, value, reference):
+    change = value / reference - 1
+    side = "longer" if change >= 0 else "shorter"
+    reason = f"{name} {value:.3f} ns is {_percent(change)} % {side} than {reference:.3f} ns"
+    if _at_most(abs(value - reference), PUSH_OUT * reference):
+        return Verdict(True, reason)
+    return Verdict(False, f"{reason}, past the {PUSH_OUT * 100:g} % limit")
+
+
 def _full_pulse(criterion, probe, reference, vdd, rising):
-    """gate_hold: a full-height pulse that holds until CLK falls, width within 10 % either way."""
+    """gate_hold: a full-height pulse that holds until CLK falls, on time and as wide as at a large offset."""
     bound = HIGH * vdd
     if not _at_least(probe.high_v, bound):
         return Verdict(False, f"{criterion.output} peaks at {probe.high_v:.2f} V, short of {bound:.2f} V")
 
     low = _present(criterion, probe, "low_v")
     width = _present(criterion, probe, "width_ns")
+    delay = _present(criterion, probe, "delay_ns")
     if not _at_least(low, bound):
         return Verdict(False, f"{criterion.output} sags to {low:.2f} V before CLK falls, "
                               f"below {bound:.2f} V")
 
-    change = width / reference.width_ns - 1
-    side = "longer" if change >= 0 else "shorter"
-    reason = (f"{criterion.output} width {width:.3f} ns is {_percent(change)} % {side} "
-              f"than {reference.width_ns:.3f} ns")
-    if _at_most(abs(width - reference.width_ns), PUSH_OUT * reference.width_ns):
-        return Verdict(True, reason)
-    return Verdict(False, f"{reason}, past the {PUSH_OUT * 100:g} % limit")
+    # a late edge can leave the width nearly whole, so the delay is judged on its own
+    timed = _within(criterion, criterion.timed, delay, reference.delay_ns)
+    if not timed.passed:
+        return timed
+    sized = _within(criterion, f"{criterion.output} width", width, reference.width_ns)
+    if not sized.passed:
+        return sized
+    return Verdict(True, f"{timed.reason}; {sized.reason}")
+
+
+# deck lines of a probe
+#
+# Each takes the probe's Lines and returns the control lines that follow its transient. They set
+# lev, pre and moved, the timed delay dqt in ticks with hasd when the mode times one, and the
+# verdict ok.
+
+TICKS_PER_SECOND = 1e13
+
+
+def _level_lines(lines):
+    vdd = lines.vdd
+    out = [f"meas tran lev find v({lines.output}) at=$&tend",
+           f"meas tran pre find v({lines.output}) at={lines.start_s:.6g}",
+           "let moved = 0"]
+    if lines.rising:
+        out += [f"if lev >= {HIGH * vdd:.6g}", "  let moved = 1", "end"]
+    else:
+        out += [f"if lev <= {LOW * vdd:.6g}", "  let moved = 1", "end"]
+    return out
+
+
+def _timed_lines(lines):
+    direction = "rise" if lines.rising else "fall"
+    return ["let hasd = 0", "let dqt = 0", "if moved > 0.5",
+            f"  meas tran tq when v({lines.output})={0.5 * lines.vdd:.6g} {direction}=last",
+            f"  let dqt = floor((tq - ({lines.timed}))*{TICKS_PER_SECOND:g} + 0.5)",
+            "  let hasd = 1", "end"]
+
+
+def _stored_in_time_lines(lines):
+    out = _level_lines(lines) + _timed_lines(lines)
+    if lines.reference:
+        return out + ["let ok = moved"]
+    return out + ["let ok = 0", "if moved > 0.5",
+                  f"  if dqt <= {1 + PUSH_OUT:.6g}*ref", "    let ok = 1", "  end", "end"]
+
+
+def _stored_lines(lines):
+    return _level_lines(lines) + ["let ok = moved"]
 
 
 # removal and gate_disable read only the greatest level over the watch window. The probe can run
 # past the next CLK edge, where Q captures D = 1 and GCLK pulses, so level_v is not read.
-MODES = {criterion.mode: criterion for criterion in (
-    Criterion("flop", "Q", "CLK to Q", rising=None, rule=_stored_in_time,
-              probe=("level_v", "delay_ns"), unmoved=("delay_ns",), reference=("delay_ns",)),
-    Criterion("removal", "Q", None, rising=False, rule=_stays_low,
-              probe=("high_v",), unmoved=(), reference=()),
-    Criterion("latch", "Q", "D to Q", rising=None, rule=_stored_in_time,
-              probe=("level_v", "delay_ns"), unmoved=("delay_ns",), reference=("delay_ns",)),
-    Criterion("gate_enable", "GCLK", "CLK to GCLK", rising=True, rule=_pulse_in_time,
-              probe=("high_v", "delay_ns"), unmoved=("delay_ns",), reference=("delay_ns",)),
-    Criterion("gate_hold", "GCLK", None, rising=True, rule=_full_pulse,
-              probe=("high_v", "low_v", "width_ns"), unmoved=("low_v", "width_ns"), reference=("width_ns",)),
-    Criterion("gate_disable", "GCLK", None, rising=False, rule=_stays_low,
-              probe=("high_v",), unmoved=(), reference=()),
-    Criterion("pulse", "Q", None, rising=None, rule=_stored,
-              probe=("level_v",), unmoved=(), reference=()),
+MODES = {mode.mode: mode for mode in (
+    Mode("flop", "Q", "CLK to Q", rising=None, rule=_stored_in_time,
+         probe=("level_v", "delay_ns"), unmoved=("delay_ns",), reference=("delay_ns",),
+         timed_from="related", shared_along="index_2", secant=True, measures=_stored_in_time_lines),
+    Mode("removal", "Q", None, rising=False, rule=_stays_low,
+         probe=("high_v",), unmoved=(), reference=()),
+    Mode("latch", "Q", "D to Q", rising=None, rule=_stored_in_time,
+         probe=("level_v", "delay_ns"), unmoved=("delay_ns",), reference=("delay_ns",),
+         timed_from="constrained", shared_along="index_1", secant=True),
+    Mode("gate_enable", "GCLK", "CLK to GCLK", rising=True, rule=_pulse_in_time,
+         probe=("high_v", "delay_ns"), unmoved=("delay_ns",), reference=("delay_ns",),
+         timed_from="related", shared_along="index_2", secant=True),
+    Mode("gate_hold", "GCLK", "CLK to GCLK", rising=True, rule=_full_pulse,
+         probe=("high_v", "low_v", "width_ns", "delay_ns"), unmoved=("low_v", "width_ns", "delay_ns"),
+         reference=("delay_ns", "width_ns"), timed_from="related", shared_along="index_2"),
+    Mode("gate_disable", "GCLK", None, rising=False, rule=_stays_low,
+         probe=("high_v",), unmoved=(), reference=()),
+    Mode("pulse", "Q", None, rising=None, rule=_stored,
+         probe=("level_v",), unmoved=(), reference=(), measures=_stored_lines),
 )}
 
 
-def judge(mode, probe, reference, vdd, rising):
-    criterion = MODES.get(mode) if isinstance(mode, str) else None
-    if criterion is None:
+def get(mode):
+    found = MODES.get(mode) if isinstance(mode, str) else None
+    if found is None:
         raise CriterionError(f"mode {mode!r} is not one of {', '.join(MODES)}")
-    return criterion(probe, reference, vdd, rising)
+    return found
+
+
+def judge(mode, probe, reference, vdd, rising):
+    return get(mode)(probe, reference, vdd, rising)
 
 
 def passes(mode, probe, reference, vdd, rising):

@@ -375,7 +375,10 @@ class Job:
                 "output": f"{table_spec.output}={int(table_spec.rising)}",
                 "values": constraints.table_values(bench, values),
                 "reference_ns": constraints.table_facts(bench, facts, "reference_ns"),
+                "reference_point": constraints.table_facts(bench, facts, "reference_point"),
+                "probes": constraints.table_facts(bench, facts, "probes"),
                 "widened": constraints.table_facts(bench, facts, "widened"),
+                "start_ns": constraints.table_facts(bench, facts, "start_ns"),
                 "bracket_ns": constraints.table_facts(bench, facts, "bracket_ns"),
             })
         for entry in entries.values():

@@ -433,6 +433,105 @@ def _constraints_section(entries, record_path, record):
     return lines
 
 
+def _point_slews(entry, source, point):
+    """The slews of a table point named c{row}_{column}."""
+    row, column = (int(number) for number in point[1:].split("_"))
+    index_1 = numbers(entry, source, "index_1")
+    if field(entry, source, "timing_type") == "min_pulse_width":
+        return (index_1[row],)
+    return index_1[row], numbers(entry, source, "index_2")[column]
+
+
+def _differences(points, rows):
+    by_row = {}
+    for point in points:
+        row = int(point["point"][1:].split("_")[0])
+        by_row.setdefault(row, []).append(point)
+    text = []
+    for row in range(rows):
+        ordered = sorted(by_row.get(row, []), key=lambda point: int(point["point"].split("_")[1]))
+        text.append(" ".join(f"{point['difference_ps']:+.1f}" for point in ordered))
+    return " / ".join(text)
+
+
+def _search_section(path, comparison, entries):
+    """The side-by-side run of the bisection and the secant search, and the values the step limit moved."""
+    if comparison is None:
+        return []
+    old = field(comparison, path, "old")
+    tables = field(comparison, path, "tables")
+    lines = ["", "## Constraint search, side by side", "",
+             f"The bisection of commit {old} and the present search ran every constraint deck of this cell in one "
+             f"run (`{field(comparison, path, 'generated_by')}`, {field(comparison, path, 'ngspice')}, recorded in "
+             f"`{path}`), the decks of the two searches alternating on {int(number(comparison, path, 'jobs'))} "
+             f"workers and both with the step limit of {old}. A transient count holds the reference probes, "
+             f"which the bisection ran at every point and the present search once a line. The differences are "
+             f"the present value minus the bisection's, in ps, row by row (related slew) with the constrained "
+             f"slews in index order.", "",
+             "| corner | timing type | table | state | transients a point, bisection (mean, largest) "
+             "| transients a point, present (mean, largest) | core-seconds, bisection | core-seconds, present "
+             "| differences (ps) | inside the old bracket |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    totals = {"old": [0, 0, 0.0], "new": [0, 0, 0.0]}
+    outside = []
+    for table in tables:
+        points = field(table, path, "points")
+        rows = 1 + max(int(point["point"][1:].split("_")[0]) for point in points)
+        inside = sum(1 for point in points if point["inside"])
+        outside += [f"{table['deck']} {point['point']}" for point in points if not point["inside"]]
+        cells = []
+        for search in ("old", "new"):
+            figures = field(table, path, search)
+            totals[search][0] += int(number(figures, path, "transients"))
+            totals[search][1] += len(points)
+            totals[search][2] += number(figures, path, "core_seconds")
+            cells.append(f"{number(figures, path, 'mean_transients'):.1f}, "
+                         f"{int(number(figures, path, 'largest_transients'))}")
+        lines.append(f"| {table['corner']} | {table['timing_type']} | {table['table']} | {table['state']} "
+                     f"| {cells[0]} | {cells[1]} | {table['old']['core_seconds']:.1f} "
+                     f"| {table['new']['core_seconds']:.1f} | {_differences(points, rows)} "
+                     f"| {inside} of {len(points)} |")
+    old_total, new_total = totals["old"], totals["new"]
+    lines += ["", f"Over all {len(tables)} decks the bisection ran {old_total[0]} transients "
+                  f"({old_total[0] / old_total[1]:.2f} a point) in {old_total[2]:.1f} core-seconds, and the present "
+                  f"search {new_total[0]} ({new_total[0] / new_total[1]:.2f} a point) in {new_total[2]:.1f}. "
+              + (f"Every present value lies inside the bisection's final bracket widened by 1 ps on each side."
+                 if not outside else
+                 f"{len(outside)} present values lie outside the bisection's final bracket widened by 1 ps: "
+                 f"{', '.join(outside)}.")]
+
+    # values that the present step limit moved
+    models = {(_corner(model_path, model), entry["timing_type"]): (model_path, entry)
+              for model_path, model in entries for entry in model.get("constraints", [])}
+    moved = []
+    for table in tables:
+        key = (table["corner"], table["timing_type"])
+        if key not in models:
+            raise ReportError(f"{path}: no model file holds {table['timing_type']} at {table['corner']}")
+        model_path, entry = models[key]
+        source = constraint_source(model_path, entry)
+        states = field(entry, source, "search", table["table"], "states")
+        if not isinstance(states, list) or len(states) <= table["state"]:
+            raise ReportError(f"{source}: no state {table['state']} of {table['table']}")
+        values = field(states[table["state"]], source, "values")
+        for point in table["points"]:
+            row, column = (int(number) for number in point["point"][1:].split("_"))
+            written = values[row] if entry["timing_type"] == "min_pulse_width" else values[row][column]
+            change = round((written - point["new_ns"]) * 1e3, 1)
+            if change:
+                moved.append(f"| {table['corner']} | {table['timing_type']} | {table['table']} | {table['state']} "
+                             f"| {_slews(_point_slews(entry, source, point['point']))} | {point['new_ns']:g} "
+                             f"| {written:g} | {change:+.1f} |")
+    lines += ["", "### Values moved by the step limit", "",
+              f"The model files were written with the present step limit, which also follows the output edge. "
+              f"Against the present search with the step limit of {old} above, {len(moved)} of "
+              f"{sum(len(table['points']) for table in tables)} searched values moved."]
+    if moved:
+        lines += ["", "| corner | timing type | table | state | at slews (ns) | with the old limit (ns) "
+                      "| written (ns) | moved (ps) |", "| --- | --- | --- | --- | --- | --- | --- | --- |"] + moved
+    return lines
+
+
 def _cost_section(record_path, record):
     if record is None:
         return []
@@ -445,8 +544,22 @@ def _cost_section(record_path, record):
             f"{int(number(record, record_path, 'jobs'))} workers ({field(record, record_path, 'ngspice')})."]
 
 
-def cell_report(cell, models, build):
+def _comparison(out, cell):
+    """The side-by-side record of tools/search_side_by_side.py, where it covers this cell."""
+    path = Path(out) / "constraint_search.json"
+    if not path.is_file():
+        return path, None
+    try:
+        comparison = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path}: {error}") from None
+    return path, comparison if field(comparison, path, "cell") == cell else None
+
+
+def cell_report(cell, models, build, out=None):
+    """out is the report folder, where a side-by-side record of the constraint search may lie."""
     entries = load_models(models, cell)
+    comparison_path, comparison = _comparison(out, cell) if out is not None else (None, None)
     signoff_path, signoff = _signoff(build)
     record_path, record = _record(build, cell)
     runs = _runs(entries, record_path, record)
@@ -463,6 +576,7 @@ def cell_report(cell, models, build):
     lines += _interpolation_section(entries, runs)
     lines += _kit_section(signoff_path, signoff)
     lines += _constraints_section(entries, record_path, record)
+    lines += _search_section(comparison_path, comparison, entries)
     lines += _cost_section(record_path, record)
     return "\n".join(lines) + "\n"
 
@@ -472,7 +586,7 @@ def write(models, build, out, cells=("sky130_fd_sc_hd__dfxtp_1",)):
     paths = []
     for cell in cells:
         path = Path(out) / f"{cell.split('__')[-1]}.md"
-        path.write_text(cell_report(cell, models, build))
+        path.write_text(cell_report(cell, models, build, out))
         print(f"wrote {path}")
         paths.append(path)
     return paths

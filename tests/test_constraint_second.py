@@ -4,18 +4,16 @@ from pathlib import Path
 
 import pytest
 
-from nuance import benches, corners, criteria, spice
+from nuance import benches, constraints, corners, criteria, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 CELL = "sky130_fd_sc_hd__dfxtp_1"
-CORNER = "ss_n40C_1v60"
-NETLIST = ROOT / "build" / "netlists" / "extracted" / CORNER / f"{CELL}.sp"
-MODEL = ROOT / "models" / "extracted" / CORNER / f"{CELL}.json"
 
 # slews are taken from 20 % to 80 % of the swing
 RAMP_PER_SLEW = 1 / 0.6
 MARGIN_NS = 0.010
+LOAD_PF = 0.0005
 MARGIN_SHARE = 0.02
 PLACED_NS = 0.001
 
@@ -32,6 +30,10 @@ class Point:
     reference_ns: float
     edges: tuple
     output: str | None
+    corner: str = "ss_n40C_1v60"
+    # the five points where an independent bench found the cell short of the push-out limit run at the
+    # bench's own load with half of its step limit, and must pass at the table value itself
+    at_value: bool = False
 
 
 POINTS = {point.name: point for point in (
@@ -41,7 +43,29 @@ POINTS = {point.name: point for point in (
           ("CLK=1", "D=0"), "Q=1"),
     Point("pulse", "min_pulse_width", "fall_constraint", 0, None, "constraint_second_pulse.sp", 3.0,
           ("CLK=0", "CLK=1"), None),
+    Point("setup_fall_ss_2p5_5", "setup_rising", "fall_constraint", 1, 2, "constraint_second_setup.sp", 4.0,
+          ("D=0", "CLK=1"), "Q=0", at_value=True),
+    Point("setup_fall_ss_5_2p5", "setup_rising", "fall_constraint", 2, 1, "constraint_second_setup.sp", 4.0,
+          ("D=0", "CLK=1"), "Q=0", at_value=True),
+    Point("setup_fall_tt_0p5_1p5", "setup_rising", "fall_constraint", 1, 2, "constraint_second_setup.sp", 4.0,
+          ("D=0", "CLK=1"), "Q=0", "tt_025C_1v80", True),
+    Point("setup_fall_tt_1p5_0p5", "setup_rising", "fall_constraint", 2, 1, "constraint_second_setup.sp", 4.0,
+          ("D=0", "CLK=1"), "Q=0", "tt_025C_1v80", True),
+    Point("low_pulse_tt_0p5", "min_pulse_width", "fall_constraint", 1, None, "constraint_second_pulse.sp", 3.0,
+          ("CLK=0", "CLK=1"), None, "tt_025C_1v80", True),
 )}
+# the two ss_n40C_1v60 points stay short of the limit by a fraction of a ps, as signoff/pending lists them
+SHORT = ("setup_fall_ss_2p5_5", "setup_fall_ss_5_2p5")
+FIVE = [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason="nuance:constraints:second-bench"))
+        if name in SHORT else name for name, point in POINTS.items() if point.at_value]
+
+
+def netlist(point):
+    return ROOT / "build" / "netlists" / "extracted" / point.corner / f"{CELL}.sp"
+
+
+def model_path(point):
+    return ROOT / "models" / "extracted" / point.corner / f"{CELL}.json"
 
 
 @dataclass
@@ -65,7 +89,7 @@ class Simulated:
 
 
 def committed(point):
-    model = json.loads(MODEL.read_text())
+    model = json.loads(model_path(point).read_text())
     entry = next(entry for entry in model["constraints"] if entry["timing_type"] == point.timing_type)
     search = entry["search"][point.table]
     clock_slew = entry["index_1"][point.row]
@@ -92,9 +116,9 @@ def render(template, values):
 
 
 def simulate(point, folder):
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST} is missing; run make netlists first")
-    corner = corners.get(CORNER)
+    if not netlist(point).is_file():
+        pytest.fail(f"{netlist(point)} is missing; run make netlists first")
+    corner = corners.get(point.corner)
     mode, value, clock_slew, data_slew, state = committed(point)
     assert tuple(state["edges"]) == point.edges, state["edges"]
 
@@ -104,8 +128,12 @@ def simulate(point, folder):
     new = int(output.partition("=")[2])
     assert f"D={1 - new}" in state["prefix"][0].split(), state["prefix"]
 
+    clock_ramp, data_ramp = clock_slew * RAMP_PER_SLEW, data_slew * RAMP_PER_SLEW
     margin = max(MARGIN_NS, MARGIN_SHARE * abs(value))
-    offsets = {"reference": point.reference_ns, "above": value + margin, "below": value - margin}
+    reference = max(point.reference_ns, (clock_ramp + data_ramp) / 2 + 0.5)
+    offsets = {"reference": reference, "above": value + margin, "below": value - margin}
+    if point.at_value:
+        offsets["value"] = value
     if point.timing_type == "setup_rising":
         offsets["wrong"] = -abs(value)
     elif point.timing_type == "hold_rising":
@@ -113,14 +141,23 @@ def simulate(point, folder):
     labels = {name: f"{offset * 1e-9:.6g}" for name, offset in offsets.items()}
     assert len(set(labels.values())) == len(labels), labels
 
+    # the clock edge comes after the prefix and the earliest D edge, and the stop after the clock ramp
+    clock_at = max(11.0, 4.5 + max(offsets.values()) + data_ramp / 2, 4.5 + clock_ramp / 2)
+    stop = max(15.0, clock_at + clock_ramp / 2 + 2.5)
+    if point.at_value:
+        step_ps = constraints.step_limit_ns(clock_ramp, data_ramp, LOAD_PF) * 1e3 / 2
+        load = f"{LOAD_PF * 1e3:g}f"
+    else:
+        step_ps, load = 4.0, "1f"
     text = render(point.template, {
-        "models": benches.models_path(), "process": corner.process, "netlist": NETLIST.resolve(),
+        "models": benches.models_path(), "process": corner.process, "netlist": netlist(point).resolve(),
         "temp": corner.temp, "vdd": corner.vdd, "half": corner.vdd / 2,
-        "clock_ramp": f"{clock_slew * RAMP_PER_SLEW * 1e-9:.6g}",
-        "data_ramp": f"{data_slew * RAMP_PER_SLEW * 1e-9:.6g}",
+        "clock_ramp": f"{clock_ramp * 1e-9:.6g}", "data_ramp": f"{data_ramp * 1e-9:.6g}",
         "old": "{vdd}" if new == 0 else "0", "new": "{vdd}" if new == 1 else "0",
-        "offsets": " ".join(labels.values())})
-    deck = spice.Deck(f"constraint_second_{point.name}", text, CORNER, list(labels.values()))
+        "edge": "rise" if new else "fall", "beyond": ">" if new else "<",
+        "clock_at": f"{clock_at:.6g}n", "stop": f"{stop:.6g}n", "end": f"{stop - 0.01:.6g}n",
+        "step": f"{step_ps:.6g}p", "load": load, "offsets": " ".join(labels.values())})
+    deck = spice.Deck(f"constraint_second_{point.name}", text, point.corner, list(labels.values()))
     expected = {label: ["before", "level", "placed"] for label in labels.values()}
     results, _, _ = spice.run_deck(deck, folder / "cache", folder / "runs", expected)
 
@@ -200,3 +237,12 @@ def test_constrained_edge_on_the_wrong_side_fails(simulated, name):
     check_stimulus(result, "wrong")
     outcome = verdict(result, "wrong")
     assert not outcome.passed, f"{result.runs['wrong'].offset_ns:g} ns: {outcome.reason}"
+
+
+# the written value itself, with half of the bench's step limit and at its load
+@pytest.mark.parametrize("name", FIVE)
+def test_written_value_passes_with_the_step_limit_halved(simulated, name):
+    result = simulated(name)
+    check_stimulus(result, "value")
+    outcome = verdict(result, "value")
+    assert outcome.passed, f"{result.value_ns:g} ns: {outcome.reason}"

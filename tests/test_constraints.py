@@ -1,69 +1,231 @@
 import copy
 import json
+import math
 from pathlib import Path
 
 import pytest
 
-from nuance import benches, constraints, corners, kit, spice
+from nuance import benches, constraints, corners, criteria, kit, spice
+from nuance.constraints import ConstraintError, Search
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
-CASE = Path(__file__).parent / "cases" / "constraint_setup_rise_ss_n40C_1v60.json"
+CASES = Path(__file__).parent / "cases"
+CASE = CASES / "constraint_setup_rise_ss_n40C_1v60.json"
+BISECTION = CASES / "constraint_setup_rise_ss_n40C_1v60_bisection.json"
+REFERENCE = 5000
 
 
-def boundary_search(threshold, low, high, pulse=False):
-    search = constraints.Search(low, high, pulse)
+def push_out(metastable, point_10):
+    """A flop that stores only past `metastable` (ticks), CLK to Q growing as 1/(x - metastable) toward it,
+    with its 10 % push-out at `point_10`."""
+    scale = 0.1 * REFERENCE * (point_10 - metastable)
+
+    def outcome(x):
+        if x <= metastable:
+            return False, None
+        delay = round(REFERENCE + scale / (x - metastable))
+        return delay <= 1.1 * REFERENCE, delay
+
+    return outcome
+
+
+def step_at(boundary):
+    def outcome(x):
+        return x >= boundary, None
+    return outcome
+
+
+def run(search, outcome):
     offsets = []
     while not search.done:
         offsets.append(search.offset())
-        search.record(offsets[-1] >= threshold)
-    return search, offsets
+        search.record(*outcome(offsets[-1]))
+    return offsets
 
 
-def test_search_ends_on_the_pass_side_within_one_step():
-    search, offsets = boundary_search(0.3141, -2.0, 2.0)
-    assert offsets[:2] == [-2.0, 2.0]
-    assert len(offsets) == 2 + constraints.STEPS
-    assert 0.3141 <= search.result < 0.3141 + 4.0 / 2 ** constraints.STEPS
-    assert search.widened == 0
+def secant(low, high, low_limit=-200000, high_limit=200000):
+    return Search(low, high, low_limit, high_limit, secant=True, reference=REFERENCE)
 
 
-@pytest.mark.parametrize("threshold, widened, first_new_end", [(-0.8, 1, -1.0), (1.9, 2, 1.5), (-2.5, 2, -1.0)])
-def test_search_widens_toward_the_missing_outcome(threshold, widened, first_new_end):
-    search, offsets = boundary_search(threshold, 0.0, 0.5)
-    assert search.widened == widened and not search.failed
-    assert offsets[2] == first_new_end
-    assert threshold <= search.result < threshold + 2 ** widened * 0.5 / 2 ** constraints.STEPS + 1e-12
+# step rule on stand-in probes
+
+def test_smooth_push_out_ends_within_a_picosecond_of_its_ten_percent_point():
+    outcome = push_out(1000, 1763)
+    search = secant(-20000, 20000)
+    offsets = run(search, outcome)
+    assert not search.failure
+    assert outcome(search.result)[0] and not outcome(search.low)[0]
+    assert 1763 <= search.result <= 1763 + constraints.RESOLUTION
+    bisection = Search(-20000, 20000, -200000, 200000)
+    assert len(offsets) < len(run(bisection, outcome))
+    assert 1763 <= bisection.result <= 1763 + constraints.RESOLUTION
 
 
-@pytest.mark.parametrize("threshold", [-10.0, 10.0])
-def test_bracket_whose_ends_agree_widens_twice_and_fails(threshold):
-    search, offsets = boundary_search(threshold, 0.0, 0.5)
-    assert search.failed and search.widened == constraints.WIDENINGS
-    assert len(offsets) == 2 + constraints.WIDENINGS
-    with pytest.raises(constraints.ConstraintError, match="no result"):
+def test_fail_side_without_an_output_edge_bisects_until_the_output_moves():
+    outcome = push_out(1000, 1763)
+    search = secant(-20000, 20000)
+    offsets = run(search, outcome)
+    silent = [offset for offset in offsets if outcome(offset)[1] is None]
+    assert silent and all(offset <= 1000 for offset in silent)
+    assert search.widened == 0 and 1763 <= search.result <= 1773
+
+
+def test_no_delay_anywhere_bisects_to_the_boundary():
+    search = secant(-20000, 20000)
+    offsets = run(search, step_at(-7321))
+    assert offsets[2] == 0 and offsets[3] == -10000
+    assert -7321 <= search.result <= -7321 + constraints.RESOLUTION
+
+
+def test_a_jump_of_2_4_ns_between_neighbours_needs_one_widening():
+    ramps = {(0, 0): (167, 167), (1, 0): (41667, 167)}
+    half = constraints.half_width(ramps, (1, 0), (0, 0), ((1, (0, 0)),))
+    assert half == constraints.HALF_MIN + round(constraints.HALF_PER_RAMP * 41500)
+    neighbour = 4918
+    low, high = constraints.start_bracket(neighbour, half, -200000, 200000)
+    search = secant(low, high)
+    offsets = run(search, push_out(neighbour + 23900, neighbour + 24000))
+    assert search.widened == 1
+    assert offsets[2] == high + constraints.WIDEN * (high - low)
+    assert neighbour + 24000 <= search.result <= neighbour + 24000 + constraints.RESOLUTION
+
+
+@pytest.mark.parametrize("passed", [False, True])
+def test_a_bracket_that_never_changes_outcome_fails_after_four_widenings(passed):
+    search = secant(-1000, 1000)
+    offsets = run(search, lambda x: (passed, REFERENCE if passed else None))
+    assert search.failure == "nobracket"
+    assert search.widened == constraints.WIDENINGS == 4
+    assert len(offsets) == 2 + 4
+    sign = -1 if passed else 1
+    assert offsets[2:] == [sign * 9000, sign * 41000, sign * 169000, sign * 200000]
+    with pytest.raises(ConstraintError, match="no result"):
         search.result
 
 
-def test_pulse_bracket_narrows_toward_zero():
-    search, offsets = boundary_search(0.004, 0.02, 2.0, pulse=True)
-    assert offsets[2] == 0.005 and offsets[3] == 0.00125
-    assert all(offset > 0 for offset in offsets)
-    assert 0.004 <= search.result
+def test_widening_by_four_widths():
+    search = secant(0, 100)
+    run(search, step_at(300))
+    assert search.widened == 1 and search.start == (0, 100)
+    search = secant(0, 100)
+    offsets = run(search, step_at(-300))
+    assert offsets[2] == -400 and search.widened == 1
 
 
-def test_a_smaller_offset_that_passes_against_a_larger_that_fails_is_refused():
-    search = constraints.Search(0.0, 1.0)
-    search.record(True)
-    with pytest.raises(constraints.ConstraintError, match="passes and the larger"):
-        search.record(False)
+def test_a_reversed_bracket_is_refused():
+    search = secant(0, 1000)
+    search.record(True, REFERENCE)
+    search.record(False, None)
+    assert search.failure == "reversed" and search.done
 
 
-def test_start_brackets():
-    assert constraints.start_bracket(None, False) == (-2.0, 2.0)
-    assert constraints.start_bracket(0.3, False) == pytest.approx((-0.2, 0.8))
-    assert constraints.start_bracket(None, True) == (constraints.PULSE_FLOOR_NS, 2.0)
-    assert constraints.start_bracket(0.3, True) == (constraints.PULSE_FLOOR_NS, 0.8)
+def test_pulse_widening_keeps_the_width_positive():
+    search = Search(200, 1000, 1, 60000, pulse=True)
+    offsets = run(search, step_at(3))
+    assert all(offset >= 1 for offset in offsets)
+    assert offsets[2:] == [50, 13, 4, 1]
+    assert search.failure is None and search.result == 4
 
+
+def test_pulse_and_removal_bisect():
+    assert not criteria.MODES["pulse"].secant and not criteria.MODES["removal"].secant
+    assert criteria.MODES["flop"].secant and criteria.MODES["latch"].secant
+    search = Search(200, 20000, 1, 60000, pulse=True)
+    offsets = run(search, step_at(4918))
+    assert offsets[2:4] == [10100, 5150]
+    assert 4918 <= search.result <= 4928
+
+
+def test_an_empty_bracket_and_a_secant_search_without_reference_are_refused():
+    with pytest.raises(ConstraintError, match="empty"):
+        secant(10, 10)
+    with pytest.raises(ConstraintError, match="reference"):
+        Search(0, 10, -100, 100, secant=True)
+
+
+def test_recording_past_the_end_fails():
+    search = secant(0, 100)
+    run(search, step_at(50))
+    with pytest.raises(ConstraintError, match="after the search ended"):
+        search.record(True, REFERENCE)
+
+
+# stop limit
+
+def test_probe_stop_follows_the_edges():
+    # a setup offset of 1 ns with 16.7 ps ramps: the second edge's 50 % point plus the 2 ns window
+    assert constraints.probe_stop(10000, 167, 167, 25000) == 25000 + 84 + 10000 + 20000
+    # slow ramps: the second ramp's end plus the settle
+    assert constraints.probe_stop(10000, 83333, 83333, 25000) == 25000 + 41667 + 10000 + 83333 / 2 + 3000
+    # a reference after the related edge leaves its far edge out
+    assert constraints.probe_stop(90000, 167, 167, 25000, far_edge=False) == 25000 + 84 + 20000
+
+
+@pytest.mark.parametrize("start, fits", [(179916 - 100, True), (179916 + 10, False)])
+def test_no_offset_over_the_twenty_nanosecond_limit(start, fits):
+    # the least stop of 167-tick ramps is the start, the half ramp and the 2 ns window
+    if not fits:
+        with pytest.raises(ConstraintError, match="no offset fits"):
+            constraints.offset_limits(167, 167, start, False, "t")
+        return
+    low, high = constraints.offset_limits(167, 167, start, False, "t")
+    assert constraints.probe_stop(high, 167, 167, start) <= 200000 < constraints.probe_stop(high + 1, 167, 167, start)
+    assert constraints.probe_stop(low, 167, 167, start) <= 200000 < constraints.probe_stop(low - 1, 167, 167, start)
+
+
+@pytest.mark.parametrize("start, fits", [(29333, True), (29344, False)])
+def test_a_probe_that_would_need_20_001_ns_fails(start, fits):
+    # the reference of a 5 ns row is 8.43 ns out and ends 17.07 ns after the prefix
+    spec = next(spec for spec in constraints.load_specs(benches.load_cell(CELL)) if spec.timing_type == "setup_rising")
+    if fits:
+        constraints.plan(spec, [5.0], [5.0], 1 / 0.6, start, 0.0005, "t")
+        return
+    with pytest.raises(ConstraintError, match="reference probe needs a 20.001 ns transient"):
+        constraints.plan(spec, [5.0], [5.0], 1 / 0.6, start, 0.0005, "t")
+
+
+def test_replay_refuses_a_probe_over_the_limit():
+    results = altered(lambda results: results["c0_0"].update(e3=20.001e-9))
+    with pytest.raises(ConstraintError, match="over 20 ns"):
+        constraints.replay(bench_for("setup_rising", "rise_constraint"), results, 1.6)
+
+
+def test_a_boundary_past_the_limit_fails_at_the_limit():
+    search = Search(10000, 12000, -50000, 30000, secant=True, reference=REFERENCE)
+    offsets = run(search, step_at(45000))
+    assert max(offsets) == 30000 and search.failure == "limit"
+
+
+def test_low_pulse_near_the_stop_limit():
+    # ss_n40C_1v60 writes a 4.81 ns low pulse at a 5 ns slew, over the 4 ns bench clock period
+    bench = bench_for("min_pulse_width", "fall_constraint", (0.01, 2.5, 5.0), state=1)
+    last = bench.plans[-1]
+    assert (last.i, last.j) == (2, 0) and last.terms == ((2, (1, 0)), (-1, (0, 0)))
+    done = {"c0_0": 4918, "c1_0": 28300}
+    low, high = constraints.first_bracket(last, done)
+    stops = []
+
+    def stored_from(boundary):
+        def outcome(x):
+            stops.append(constraints.probe_stop(x, last.ramp_1, last.ramp_2, bench.start))
+            return x >= boundary, None
+        return outcome
+
+    search = Search(low, high, last.low_limit, last.high_limit, pulse=True)
+    run(search, stored_from(48066))
+    assert 48066 <= search.result <= 48076
+    assert max(stops) * constraints.TICK_NS <= constraints.STOP_LIMIT_NS
+
+    # a boundary past the last offset that fits fails there, without a probe over the limit
+    stops.clear()
+    search = Search(low, high, last.low_limit, last.high_limit, pulse=True)
+    run(search, stored_from(70000))
+    assert search.failure == "limit" and last.high_limit < 70000
+    assert max(stops) * constraints.TICK_NS <= constraints.STOP_LIMIT_NS
+    assert f"if hi > {last.high_limit}" in bench.deck.text
+
+
+# plan
 
 def test_walk_steps_to_a_neighbour():
     order = constraints.walk(3, 3)
@@ -71,9 +233,60 @@ def test_walk_steps_to_a_neighbour():
     assert all(abs(a[0] - b[0]) + abs(a[1] - b[1]) == 1 for a, b in zip(order, order[1:]))
 
 
+def test_prediction_repeats_the_step_from_finished_neighbours():
+    order = constraints.walk(3, 3)
+    terms = [constraints.prediction(order, number) for number in range(1, 9)]
+    assert terms[0] == ((1, (0, 0)),)
+    assert terms[1] == ((2, (0, 1)), (-1, (0, 0)))
+    assert terms[2] == ((1, (0, 2)),)
+    assert terms[3] == ((1, (1, 2)), (1, (0, 1)), (-1, (0, 2)))
+    assert terms[5] == ((2, (1, 0)), (-1, (0, 0)))
+    assert terms[7] == ((1, (2, 1)), (1, (1, 2)), (-1, (1, 1)))
+    # a table that is a plane is predicted exactly
+    plane = {f"c{i}_{j}": 300 * i - 70 * j + 11 for i in range(3) for j in range(3)}
+    for number in (4, 5, 7, 8):
+        predicted = sum(coefficient * plane[constraints.point_name(*point)]
+                        for coefficient, point in constraints.prediction(order, number))
+        assert predicted == plane[constraints.point_name(*order[number])]
+
+
+def test_start_bracket_is_shifted_inside_the_limits():
+    assert constraints.start_bracket(0, 1000, -5000, 5000) == (-1000, 1000)
+    assert constraints.start_bracket(4500, 1000, -5000, 5000) == (3000, 5000)
+    assert constraints.start_bracket(150, 1000, 200, 5000) == (200, 2200)
+
+
+def test_flop_references_are_shared_along_the_data_ramps():
+    bench = bench_for("setup_rising", "rise_constraint")
+    lines = {}
+    for entry in bench.plans:
+        lines.setdefault(entry.line, set()).add(entry.i)
+    assert all(len(rows) == 1 for rows in lines.values()) and len(lines) == 3
+    here = [entry.name for entry in bench.plans if entry.reference_here]
+    assert here == ["c0_0", "c1_2", "c2_0"]
+    assert bench.deck.text.count("nw c0_0 xr") == 1 and "nw c0_1 xr" not in bench.deck.text
+
+
+def test_a_latch_reference_is_never_shared_across_data_ramps():
+    latch = criteria.MODES["latch"]
+    assert latch.shared_along == "index_1" and latch.timed_from == "constrained"
+    spec = constraints.Spec("D", "GATE_N", "setup_rising", "latch", {})
+    plans = constraints.plan(spec, [0.01, 0.5, 1.5], [0.01, 0.5, 1.5], 1 / 0.6, 25000, 0.0005, "latch")
+    for first in plans:
+        for second in plans:
+            assert (first.line == second.line) == (first.j == second.j)
+
+
+def test_pulse_tables_have_no_reference():
+    bench = bench_for("min_pulse_width", "rise_constraint", (0.01, 2.5, 5.0))
+    assert all(entry.line is None for entry in bench.plans)
+    assert "xr" not in bench.deck.text
+
+
+# cell descriptions
+
 def cell_with(edit):
-    cell = benches.load_cell(CELL)
-    cell = copy.deepcopy(cell)
+    cell = copy.deepcopy(benches.load_cell(CELL))
     edit(cell["constraint"])
     return cell
 
@@ -102,7 +315,7 @@ def test_worst_state_is_the_greatest_offset(first, second):
 
 
 def test_worst_of_no_state_fails():
-    with pytest.raises(constraints.ConstraintError, match="no state"):
+    with pytest.raises(ConstraintError, match="no state"):
         constraints.worst([])
 
 
@@ -118,23 +331,27 @@ def test_worst_of_no_state_fails():
     (lambda entries: entries[2].update(rise_constraint=["CLK=1"]), "a state is a table"),
     (lambda entries: entries[0].update(mode="glitch"), "unknown mode"),
     (lambda entries: entries[0].update(mode="removal"), "does not measure"),
+    (lambda entries: entries[0].update(mode="latch"), "does not measure"),
     (lambda entries: entries[0].update(timing_type="setup_sideways"), "unknown timing_type"),
     (lambda entries: entries[2].update(mode="flop"), "goes with mode pulse"),
     (lambda entries: [entries[0].pop(table) for table in constraints.TABLES], "no rise_constraint"),
 ])
 def test_garbled_constraint_descriptions_fail(edit, message):
-    with pytest.raises(constraints.ConstraintError, match=message):
+    with pytest.raises(ConstraintError, match=message):
         constraints.load_specs(cell_with(edit))
 
 
-def bench_for(timing_type, table, index_1=(0.01, 2.5, 5.0), index_2=(0.01, 2.5, 5.0)):
+# decks
+
+def bench_for(timing_type, table, index_1=(0.01, 2.5, 5.0), index_2=(0.01, 2.5, 5.0), state=0):
     corner = corners.get("ss_n40C_1v60")
     cell = benches.load_cell(CELL)
     spec = next(spec for spec in constraints.load_specs(cell) if spec.timing_type == timing_type)
     header = kit.read_header(kit.liberty_path(corner))
     netlists = Path("build") / "netlists" / "extracted" / corner.name
+    name = f"constraint_{timing_type}_{spec.pin}_{table.split('_')[0]}_dfxtp_1_ss_n40C_1v60"
     return constraints.constraint_bench(cell, spec, table, corner, header, netlists, list(index_1),
-                                        [] if spec.pulse else list(index_2), 0.0005, f"t_{timing_type}_{table}")
+                                        [] if spec.pulse else list(index_2), 0.0005, name, state)
 
 
 def test_deck_places_the_edges():
@@ -151,13 +368,33 @@ def test_deck_places_the_edges():
 
 
 def test_reference_offset_is_large_at_every_slew():
-    assert constraints.reference_offset(1.67e-11, 1.67e-11) == pytest.approx(2e-9)
-    assert constraints.reference_offset(8.33e-9, 8.33e-9) == pytest.approx(8.43e-9)
+    fast = bench_for("setup_rising", "rise_constraint", (0.01,), (0.01,))
+    assert fast.plans[0].reference_offset == constraints.REFERENCE_FLOOR
+    # the row's slowest D ramp sets its offset
+    bench = bench_for("setup_rising", "rise_constraint")
+    offsets = {entry.i: entry.reference_offset for entry in bench.plans}
+    assert offsets[0] == math.ceil((167 + 83333) / 2) + constraints.REFERENCE_GAP
+    assert offsets[2] == 83333 + constraints.REFERENCE_GAP
 
+
+@pytest.mark.parametrize("name, value", [("INSIDE", 4), ("HALF_PER_RAMP", 0.06), ("WIDEN", 3),
+                                         ("RESOLUTION", 20), ("WIDENINGS", 3)])
+def test_a_changed_step_rule_misses_the_cache(monkeypatch, name, value):
+    before = spice.cache_key(bench_for("setup_rising", "rise_constraint").deck)
+    monkeypatch.setattr(constraints, name, value)
+    assert spice.cache_key(bench_for("setup_rising", "rise_constraint").deck) != before
+
+
+# replay of a recorded deck
 
 def recorded():
-    data = json.loads(CASE.read_text())
-    return data["results"]
+    return json.loads(CASE.read_text())["results"]
+
+
+def altered(change):
+    results = copy.deepcopy(recorded())
+    change(results)
+    return results
 
 
 def test_replay_of_a_recorded_deck():
@@ -168,24 +405,39 @@ def test_replay_of_a_recorded_deck():
     # setup shrinks as the clock slows and grows as D slows
     assert table[0][0] > table[2][0] and table[0][2] > table[0][0]
     # probes that left Q at the old value are outcomes
-    unmoved = [name for point in recorded().values() for name in point if name.startswith("x")
-               and "d" + name[1:] not in point]
-    assert unmoved
     first = recorded()["c0_0"]
-    assert first["x0"] == pytest.approx(-2e-9) and "d0" not in first and first["v0"] == 0.0
+    assert first["x0"] == -2000.0 and "d0" not in first and first["v0"] == 0.0
     assert first["l0"] < 0.1 * 1.6
+    assert {facts[point]["reference_point"] for point in facts} == {"c0_0", "c1_2", "c2_0"}
+    assert sum(facts[point]["probes"] for point in facts) == \
+        sum(1 for point in recorded().values() for name in point if name[0] == "x")
 
 
-def altered(change):
-    results = copy.deepcopy(recorded())
-    change(results)
-    return results
+def test_recorded_values_lie_inside_the_bisection_brackets():
+    bench = bench_for("setup_rising", "rise_constraint")
+    values, _ = constraints.replay(bench, recorded(), 1.6)
+    old = json.loads(BISECTION.read_text())["results"]
+    for (i, j), value in values.items():
+        point = old[constraints.point_name(i, j)]
+        assert point["low"] * 1e9 - 0.001 - 1e-9 <= value <= point["res"] * 1e9 + 0.001 + 1e-9, (i, j)
 
 
-def push_out(results, scale):
-    point = results["c0_0"]
-    k = next(k for k in range(20) if point.get(f"v{k}") == 1.0)
-    point[f"d{k}"] = point["dr"] * scale
+def verdict_flipped(results):
+    point = results["c1_1"]
+    k = max(int(name[1:]) for name in point if name[0] == "v" and name[1:].isdigit())
+    point[f"v{k}"] = 1.0 - point[f"v{k}"]
+
+
+def delay_pushed(results, scale):
+    # the last probe of a point feeds no later step, so only its verdict can change
+    for name, point in results.items():
+        k = probe_count(point) - 1
+        if point[f"v{k}"] == 1.0:
+            row = name.split("_")[0]
+            reference = next(other["dr"] for key, other in results.items() if key.split("_")[0] == row and "dr" in other)
+            point[f"d{k}"] = math.floor(reference * 10 * scale) / 10
+            return
+    raise AssertionError("no point ends on a passing probe")
 
 
 def probe_count(point):
@@ -193,49 +445,69 @@ def probe_count(point):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda results: results["c0_0"].update(v3=1.0 - results["c0_0"]["v3"]), "the deck says"),
-    (lambda results: results["c0_0"].update(x4=results["c0_0"]["x4"] + 1e-12), "ran at"),
+    (verdict_flipped, "the deck says"),
+    (lambda results: results["c0_0"].update(x4=results["c0_0"]["x4"] + 0.1), "ran at"),
+    (lambda results: results["c0_0"].update(x4=results["c0_0"]["x4"] + 0.05), "whole tick"),
+    (lambda results: results["c0_0"].update(xr=results["c0_0"]["xr"] + 0.1), "reference ran at"),
     (lambda results: results["c1_1"].pop("res"), "no res"),
     (lambda results: results["c1_1"].update(res=float("nan")), "res is not a number"),
+    (lambda results: results["c1_1"].update(res=results["c1_1"]["res"] + 0.1), "ends on"),
     (lambda results: results["c2_2"].pop("l5"), "no l5"),
-    (lambda results: results["c0_1"].update(nobracket=2.0), "no change of outcome"),
+    (lambda results: results["c0_1"].update(nobracket=2.0), "the deck stops"),
     (lambda results: results["c0_0"].update({f"x{probe_count(results['c0_0'])}": 0.0}), "past the end"),
-    (lambda results: results["c0_0"].update(e3=2.1e-8), "over 20 ns"),
     (lambda results: results["c0_0"].update(p2=0.9), "prefix left"),
     (lambda results: results["c0_0"].update(widened=1.0), "widened"),
-    (lambda results: push_out(results, 1.1001), "the deck says pass, the criterion says"),
+    (lambda results: delay_pushed(results, 1.1001), "the deck says pass, the criterion says"),
     (lambda results: results["c0_0"].update(dr=0.0), "reference delay_ns is 0"),
+    (lambda results: results["c1_2"].pop("dr"), "no dr"),
+    (lambda results: results["c1_2"].update(unmoved=1.0), "did not move"),
 ])
 def test_replay_fails_on_altered_output(change, message):
     results = altered(change)
     bench = bench_for("setup_rising", "rise_constraint")
-    with pytest.raises(constraints.ConstraintError, match=message) as failed:
+    with pytest.raises(ConstraintError, match=message) as failed:
         constraints.replay(bench, results, 1.6)
     assert failed.value.deck is bench.deck
 
 
 def test_push_out_just_inside_ten_percent_keeps_the_pass():
-    results = altered(lambda results: push_out(results, 1.0999))
+    results = altered(lambda results: delay_pushed(results, 1.0999))
     constraints.replay(bench_for("setup_rising", "rise_constraint"), results, 1.6)
 
 
 def test_garbled_measure_line_fails():
-    text = "nw c0_0 x0 = -2E-09\nnw c0_0 l0 = \nnw c0_0 p0 = 1.6\n"
+    text = "nw c0_0 x0 = -2000\nnw c0_0 l0 = \nnw c0_0 p0 = 1.6\n"
     with pytest.raises(spice.SpiceError, match="did not measure"):
         spice.parse_output(text, "deck.sp", {})
     with pytest.raises(spice.SpiceError, match="unparsed"):
-        spice.parse_output("nw c0_0 x0 -2E-09\n", "deck.sp", {})
+        spice.parse_output("nw c0_0 x0 -2000\n", "deck.sp", {})
 
 
-def test_deck_that_finds_no_change_of_outcome_fails_with_its_path(tmp_path, monkeypatch):
-    # a 10 ps bracket a nanosecond short of the setup time stays short after both widenings
-    monkeypatch.setattr(constraints, "start_bracket", lambda previous, pulse: (-1.0, -0.99))
+def test_rerun_of_the_recorded_deck_repeats_it(tmp_path):
+    # the ss_n40C_1v60 setup rise table again in ngspice: the same probes as recorded, and every value
+    # inside the bisection search's final bracket widened by 1 ps
+    bench = bench_for("setup_rising", "rise_constraint")
+    assert bench.deck.name == json.loads(CASE.read_text())["deck"]
+    results, _, _ = spice.run_deck(bench.deck, tmp_path / "cache", tmp_path / "runs", {})
+    assert results == recorded()
+    values, _ = constraints.replay(bench, results, 1.6)
+    old = json.loads(BISECTION.read_text())["results"]
+    for (i, j), value in values.items():
+        point = old[constraints.point_name(i, j)]
+        assert point["low"] * 1e9 - 0.001 - 1e-9 <= value <= point["res"] * 1e9 + 0.001 + 1e-9, (i, j)
+
+
+def test_deck_that_finds_no_change_of_outcome_fails(tmp_path, monkeypatch):
+    # a 10 ps bracket two nanoseconds short of the setup time, allowed one widening, stays short
+    monkeypatch.setattr(constraints, "WIDENINGS", 1)
+    monkeypatch.setattr(constraints, "first_bracket", lambda entry, values: (-20050, -19950))
     bench = bench_for("setup_rising", "rise_constraint", [0.01], [0.01])
     results, _, _ = spice.run_deck(bench.deck, tmp_path / "cache", tmp_path / "runs", {})
-    assert results["c0_0"]["nobracket"] == 2.0
-    assert [results["c0_0"][f"v{k}"] for k in range(4)] == [0.0] * 4
-    with pytest.raises(constraints.ConstraintError, match="no change of outcome after 2 widenings"):
+    assert results["c0_0"]["nobracket"] == 1.0
+    assert [results["c0_0"][f"v{k}"] for k in range(3)] == [0.0] * 3
+    with pytest.raises(ConstraintError, match="no change of outcome after 1 widenings") as failed:
         constraints.replay(bench, results, 1.6)
+    assert failed.value.deck is bench.deck
 
 
 def edge_times(tmp_path, timing_type, table, x, ramp_1, ramp_2, start, crossings):
@@ -279,3 +551,35 @@ def test_hold_source_places_d_after_the_clock_by_the_offset(tmp_path, x):
     times = edge_times(tmp_path, "hold_rising", "rise_constraint", x, 1.7, 4.2, 3.5,
                        {"clock": ("clk", 3), "data": ("d", 2)})
     assert times["data"] - times["clock"] == pytest.approx(x, abs=1e-3)
+
+
+def test_no_recorded_point_needs_a_second_widening():
+    # the half-width rule on the tables that the bisection wrote, each value standing in as a sharp boundary
+    recorded_tables = json.loads((CASES / "constraint_tables_bisection.json").read_text())["tables"]
+    cell = benches.load_cell(CELL)
+    specs = {spec.timing_type: spec for spec in constraints.load_specs(cell)}
+    widened = []
+    for table in recorded_tables:
+        corner = corners.get(table["corner"])
+        header = kit.read_header(kit.liberty_path(corner))
+        spec = specs[table["timing_type"]]
+        bench = constraints.constraint_bench(cell, spec, table["table"], corner, header, Path("build"),
+                                             table["index_1"], table["index_2"] or [], 0.0005, "t", table["state"])
+        done = {}
+        for entry in bench.plans:
+            value = table["values_ns"][entry.i] if spec.pulse else table["values_ns"][entry.i][entry.j]
+            boundary = constraints.ticks(value)
+            low, high = constraints.first_bracket(entry, done)
+            search = Search(low, high, entry.low_limit, entry.high_limit, spec.pulse)
+            run(search, step_at(boundary))
+            assert boundary <= search.result <= boundary + constraints.RESOLUTION
+            done[entry.name] = search.result
+            widened.append(search.widened)
+    assert len(widened) == 12 * 9 + 12 * 3
+    assert max(widened) == 1
+
+
+def test_a_resolution_finer_than_the_secant_margin_is_refused(monkeypatch):
+    monkeypatch.setattr(constraints, "RESOLUTION", 2 * constraints.INSIDE - 1)
+    with pytest.raises(ConstraintError, match="no room"):
+        bench_for("setup_rising", "rise_constraint", (0.01,), (0.01,))

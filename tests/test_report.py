@@ -202,3 +202,65 @@ def test_constraint_without_probes_fails(tmp_path):
     with pytest.raises(report.ReportError,
                        match="constraint CLK to D .hold_rising.: no search.fall_constraint.probes$"):
         report.cell_report(CELL, models, build)
+
+
+def comparison(tmp_path, model, inside=True):
+    rows = model["constraints"][0]["rise_constraint"]
+    model["constraints"][0]["search"]["rise_constraint"]["states"] = [{"values": rows}]
+    points = [{"point": "c0_0", "old_ns": rows[0][0] - 0.0004, "new_ns": rows[0][0], "difference_ps": 0.4,
+               "old_bracket_ns": [rows[0][0] - 0.0008, rows[0][0] - 0.0004], "inside": True,
+               "old_transients": 14, "new_transients": 12},
+              {"point": "c1_1", "old_ns": rows[1][1] - 0.0017, "new_ns": rows[1][1] - 0.0021, "difference_ps": -0.4,
+               "old_bracket_ns": [rows[1][1] - 0.0027, rows[1][1] - 0.0017], "inside": inside,
+               "old_transients": 13, "new_transients": 9}]
+    record = {"generated_by": "python tools/search_side_by_side.py --old 6879725 --jobs 4", "cell": CELL,
+              "old": "6879725", "jobs": 4, "ngspice": "ngspice-45", "wall_seconds": 10.0, "core_seconds": 90.0,
+              "tables": [{"deck": "constraint_setup_rising_D_rise_dfxtp_1_ss_n40C_1v60", "corner": "ss_n40C_1v60",
+                          "timing_type": "setup_rising", "table": "rise_constraint", "state": 0, "points": points,
+                          "old": {"transients": 27, "mean_transients": 13.5, "largest_transients": 14,
+                                  "core_seconds": 50.0},
+                          "new": {"transients": 21, "mean_transients": 10.5, "largest_transients": 12,
+                                  "core_seconds": 40.0}}]}
+    out = tmp_path / "reports"
+    out.mkdir()
+    (out / "constraint_search.json").write_text(json.dumps(record))
+    return out
+
+
+@pytest.mark.parametrize("inside", [True, False])
+def test_side_by_side_section_and_the_values_the_step_limit_moved(tmp_path, inside):
+    model = with_constraints(second_corner())
+    out = comparison(tmp_path, model, inside)
+    models, build = tree(tmp_path, [case(), model], record=True, record_keys=CONSTRAINT_RUN)
+    part = section(report.cell_report(CELL, models, build, out), "Constraint search, side by side")
+    assert ("| ss_n40C_1v60 | setup_rising | rise_constraint | 0 | 13.5, 14 | 10.5, 12 | 50.0 | 40.0 "
+            f"| +0.4 / -0.4 | {2 if inside else 1} of 2 |") in part
+    assert "ran 27 transients (13.50 a point) in 50.0 core-seconds, and the present search 21 (10.50 a point)" in part
+    assert ("Every present value lies inside" in part) is inside
+    if not inside:
+        assert "1 present values lie outside the bisection's final bracket widened by 1 ps: " \
+               "constraint_setup_rising_D_rise_dfxtp_1_ss_n40C_1v60 c1_1." in part
+    # c0_0 did not move; c1_1 moved by 2.1 ps, at CLK 0.3 ns and D 0.1 ns
+    assert "1 of 2 searched values moved" in part
+    assert "| ss_n40C_1v60 | setup_rising | rise_constraint | 0 | 0.3, 0.1 |" in part and "| +2.1 |" in part
+
+
+def test_side_by_side_of_a_table_no_model_holds_fails(tmp_path):
+    model = with_constraints(second_corner())
+    out = comparison(tmp_path, model)
+    record = json.loads((out / "constraint_search.json").read_text())
+    record["tables"][0]["corner"] = "ss_125C_1v60"
+    (out / "constraint_search.json").write_text(json.dumps(record))
+    models, build = tree(tmp_path, [case(), model], record=True, record_keys=CONSTRAINT_RUN)
+    with pytest.raises(report.ReportError, match="no model file holds setup_rising at ss_125C_1v60"):
+        report.cell_report(CELL, models, build, out)
+
+
+def test_side_by_side_of_another_cell_is_left_out(tmp_path):
+    model = with_constraints(second_corner())
+    out = comparison(tmp_path, model)
+    record = json.loads((out / "constraint_search.json").read_text())
+    record["cell"] = "sky130_fd_sc_hd__dfrtp_4"
+    (out / "constraint_search.json").write_text(json.dumps(record))
+    models, build = tree(tmp_path, [case(), model], record=True, record_keys=CONSTRAINT_RUN)
+    assert "side by side" not in report.cell_report(CELL, models, build, out)

@@ -18,7 +18,7 @@ def main(cache):
     out = Path(__file__).with_name("constraint_setup_rise_ss_n40C_1v60.json")
     note = (f"ngspice-45 results of the deck {DECK}, as python -m nuance characterise --view extracted "
             f"--corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfxtp_1 ran it, copied from the result cache by "
-            f"tests/cases/constraint_case.py")
+            f"tests/cases/constraint_case.py. Offsets, delays, res and low are in ps, stop times in seconds")
     out.write_text(json.dumps({"note": note, "deck": DECK, "results": found[0]["results"]}, indent=1) + "\n")
     print(f"wrote {out}")
 

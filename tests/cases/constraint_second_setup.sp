@@ -1,32 +1,32 @@
-* dfxtp_1 setup of a rising D, a second simulation of one table point
+* dfxtp_1 setup of a D edge, a second simulation of one table point
 .lib "{{models}}" {{process}}
 .include "{{netlist}}"
 .temp {{temp}}
-.param vdd={{vdd}} x=4n tc=11n rc={{clock_ramp}} rd={{data_ramp}}
+.param vdd={{vdd}} x=4n tc={{clock_at}} rc={{clock_ramp}} rd={{data_ramp}}
 
 vdd vpwr 0 {vdd}
-* two clock cycles write Q = 0, and x places the D edge before the clock
+* two clock cycles write the old Q, and x places the D edge before the clock
 vclk clk 0 pwl(0 0 1n 0 1.05n {vdd} 2n {vdd} 2.05n 0 3n 0 3.05n {vdd} 4n {vdd} 4.05n 0 {tc - rc/2} 0 {tc + rc/2} {vdd})
-vd d 0 pwl(0 0 {tc - x - rd/2} 0 {tc - x + rd/2} {vdd})
+vd d 0 pwl(0 {{old}} {tc - x - rd/2} {{old}} {tc - x + rd/2} {{new}})
 xdut clk d 0 0 vpwr vpwr q sky130_fd_sc_hd__dfxtp_1
-cload q 0 1f
+cload q 0 {{load}}
 
 .control
 set num_threads=1
 foreach offset {{offsets}}
   alterparam x = $offset
   reset
-  tran 1p 15n 0 4p
+  tran 1p {{stop}} 0 {{step}}
   meas tran before find v(q) at=4.5n
-  meas tran level find v(q) at=14.99n
+  meas tran level find v(q) at={{end}}
   meas tran clock when v(clk)={{half}} rise=last
-  meas tran data when v(d)={{half}} rise=last
+  meas tran data when v(d)={{half}} {{edge}}=last
   let placed = clock - data
   echo "nw $offset before = $&before"
   echo "nw $offset level = $&level"
   echo "nw $offset placed = $&placed"
-  if level > {{half}}
-    meas tran output when v(q)={{half}} rise=last
+  if level {{beyond}} {{half}}
+    meas tran output when v(q)={{half}} {{edge}}=last
     let delay = output - clock
     echo "nw $offset delay = $&delay"
   end

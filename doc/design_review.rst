@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture went through a design review before any design work. Its first round searched the whole plan for three classes of failure (ordinary operation, limits and errors, budgets) and worked each case with short ngspice runs and the kit's tables. A second round read the plan against the specification without simulation and raised six more cases, which were checked on the first slice (dfxtp_1 at three corners) where a run could show them. Each finding below gives its failing case, the severity that the review gave it, the fix now in the plan and the test or run of this repository that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
+The architecture went through a design review before any design work. Its first round searched the whole plan for three classes of failure (ordinary operation, limits and errors, budgets) and worked each case with short ngspice runs and the kit's tables. A second round read the plan against the specification without simulation and raised six more cases, which were checked on the first slice (dfxtp_1 at three corners) where a run could show them. A third round read the change of the constraint search. Each finding below gives its failing case, the severity that the review gave it, the fix now in the plan and the test or run of this repository that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 .. list-table:: First round
    :header-rows: 1
@@ -40,8 +40,8 @@ The architecture went through a design review before any design work. Its first 
    * - R6
      - The constraint bisections break the library budget. At 14 steps and one model load each, the 372 constraint points of a corner take 42 minutes on 8 cores at 0.8 s a transient, and a transient on one thread takes 1.6 s.
      - high
-     - One deck per constraint table, brackets started from the neighbouring point, 10 steps, transients under 20 ns and budgets counted in measured core-seconds.
-     - The constraint section of ``reports/dfxtp_1.md`` gives the probes and core-seconds of every constraint deck from the run record of the committed model files. ``constraints.replay`` fails a probe that needs more than 20 ns.
+     - One deck per constraint table, brackets predicted from the finished neighbours, secant steps to a 1 ps bracket (third round), transients under 20 ns and budgets counted in measured core-seconds.
+     - The constraint section of ``reports/dfxtp_1.md`` gives the probes and core-seconds of every constraint deck from the run record of the committed model files, and its side-by-side section compares both searches. The offsets of a point are held to those whose probe stops within 20 ns, and ``constraints.replay`` fails a probe that needs more than 20 ns.
    * - R7
      - CI runs past 60 minutes on two cores. The dfrtp_4 fault rebuild characterises the whole cell again (31 min), both configurations list every fault, and the writer faults need tables that a fresh clone does not have. In ``plain.toml`` the dfrtp_4 patch changes nothing, and the faults check fails.
      - high
@@ -107,3 +107,43 @@ Second round
      - medium
      - Each ladder is scaled by the resistance ratio of the kit resistor model at the corner temperature, with one SPEF per corner.
      - ``nuance:wires:temperature``
+
+Third round
+-----------
+
+The change from the fixed bisection to a predicted bracket with secant steps was read by one reviewer who had no part in it, with the plan, the constraint code of the first slice and its recorded probes. The reviewer replayed the recorded probes through a root finder and ran two small clock-gate decks.
+
+.. list-table:: Third round
+   :header-rows: 1
+   :widths: 6 36 8 24 26
+
+   * - ID
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A reference shared across the ramps of the constrained pin breaks the latch, whose timed delay runs from the D edge. D to Q of dlxtn_1 at 0.5 fF is 0.667 ns with a 10 ps D ramp and 1.825 ns with a 5 ns one, so a reference from the first column fails every probe of the third, and one from the third passes 2.0 ns in the first.
+     - high
+     - Each mode names the index along which its reference does not change. The latch shares its reference only across GATE_N slews. Flop setup and hold share one reference for each CLK slew, because CLK to Q at a large offset moves by less than 0.4 ps across D ramps.
+     - ``test_a_latch_reference_is_never_shared_across_data_ramps`` and ``test_flop_references_are_shared_along_the_data_ramps`` in ``tests/test_constraints.py``. The model file records the point whose probe served as each point's reference. The latch tables of dlxtn_1 wait under ``extracted:liberty:sky130_fd_sc_hd__dlxtn_1/CORNER/present``.
+   * - C2
+     - A search driven from Python through the shared library or pipe mode of ngspice is not the batch run of generated decks that the specification asks for, and a cache key of deck, table and settings misses a change of criterion or step rule, so stale tables come back.
+     - high
+     - The search stays in the generated control script of a deck run with ``ngspice -b``. The key is the deck text, which holds the whole search. Python replays every printed decision with the same mode objects and step rule, and offsets, delays and brackets are whole ticks of 0.1 ps in both, so that the replay is exact.
+     - ``test_replay_fails_on_altered_output`` (a flipped verdict, an offset moved by one tick or by half a tick, a changed result, a stop that the search does not make, a delay pushed past 10 %) and ``test_a_changed_step_rule_misses_the_cache`` in ``tests/test_constraints.py``.
+   * - C3
+     - The second point of a table has one finished neighbour, so a bracket width taken from the spread of the neighbours is undefined. With the fixed start of 0.5 ns the low pulse at ss_n40C_1v60 (0.413 ns to 2.830 ns between neighbours) already needed both widenings, and setup fall jumps by 1.43 ns between (0, 0) and (0, 1).
+     - medium
+     - The half-width of a later point is at least 0.1 ns and grows with the change of the ramps from its neighbour, by a rule set so that no recorded dfxtp_1 point needs more than one widening. A bracket widens by four times its width, up to four times.
+     - ``test_no_recorded_point_needs_a_second_widening`` replays the rule on all 144 points of the bisection's dfxtp_1 tables, and ``test_a_jump_of_2_4_ns_between_neighbours_needs_one_widening`` covers a jump of 2.4 ns.
+   * - C4
+     - The budget of 6 transients a point cannot be reached. On the failing side Q has no edge until a probe lands within tens of ps of the root, so the first steps are bisections. Replayed on the recorded curves, a root finder needs 7.5 to 11.5 transients a point for start brackets of 0.1 ns to 2 ns, against 10 to 14 for bisection. The glitch peak of removal is a step, on which a root finder does worse than bisection.
+     - medium
+     - The budget counts 8 to 10 transients a searched state and counts the data states (48 searches a corner on dfxtp_1). Removal and the pulse widths bisect.
+     - The side-by-side run of both searches on the 24 dfxtp_1 decks in ``reports/dfxtp_1.md``, with transients a point and core-seconds, and ``test_pulse_and_removal_bisect``.
+   * - C5
+     - A clock-gate hold judged by the GCLK width alone passes a gated edge 2.5 times late. With a 2 ns CLK high, at -0.208 ns GCLK reaches 1.6 V and is 9.4 % short (1.859 ns against 2.052 ns), while CLK to GCLK is 325 ps against 132 ps.
+     - medium
+     - The hold criterion also requires CLK to GCLK within 10 % of its value at a large offset.
+     - ``hold_late_gclk_nearly_full_width`` and the cases just inside and just past 10 % early and late in ``tests/cases/probes_gate.json``. The measurements of the clock gate wait under ``nuance:constraints:gclk-runt``.

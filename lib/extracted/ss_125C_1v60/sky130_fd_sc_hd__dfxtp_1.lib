@@ -39,7 +39,7 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.273301, 0.967511, 1.23607" \
+          "0.2732, 0.9674, 1.2356" \
         );
       }
       fall_constraint ("nuance_pulse_3") {
@@ -47,7 +47,7 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.379648, 1.48221, 2.12089" \
+          "0.3795, 1.4824, 2.1211" \
         );
       }
     }
@@ -70,9 +70,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.152344, 0.642578, 0.832031", \
-          "-0.112305, 0.303711, 0.450195", \
-          "-0.179688, 0.21875, 0.350586" \
+          "0.1522, 0.6419, 0.8311", \
+          "-0.1123, 0.3032, 0.4499", \
+          "-0.1804, 0.2181, 0.3507" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -83,9 +83,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.21875, 1.20117, 1.83398", \
-          "-0.277344, 0.669922, 1.30664", \
-          "-0.466797, 0.460937, 1.0918" \
+          "0.2172, 1.2006, 1.8326", \
+          "-0.2788, 0.6691, 1.3055", \
+          "-0.4675, 0.4597, 1.09" \
         );
       }
     }
@@ -100,9 +100,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "-0.0703125, -0.482422, -0.59375", \
-          "0.148437, -0.239258, -0.359375", \
-          "0.194336, -0.191406, -0.30957" \
+          "-0.0727, -0.4833, -0.5939", \
+          "0.1486, -0.2395, -0.3591", \
+          "0.1943, -0.1912, -0.3097" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -113,9 +113,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "-0.046875, -0.867188, -1.31836", \
-          "0.386719, -0.494141, -1.0625", \
-          "0.556641, -0.316406, -0.890625" \
+          "-0.0493, -0.8692, -1.3183", \
+          "0.3852, -0.4944, -1.0624", \
+          "0.5565, -0.3167, -0.8919" \
         );
       }
     }

@@ -39,7 +39,7 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.292637, 1.33288, 2.00475" \
+          "0.2915, 1.3325, 2.004" \
         );
       }
       fall_constraint ("nuance_pulse_3") {
@@ -47,7 +47,7 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.491797, 2.83004, 4.8066" \
+          "0.4917, 2.8293, 4.8051" \
         );
       }
     }
@@ -70,9 +70,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.175781, 0.882813, 1.33887", \
-          "-0.289062, 0.369141, 0.793945", \
-          "-0.519531, 0.121094, 0.540039" \
+          "0.1727, 0.8814, 1.3384", \
+          "-0.2894, 0.3686, 0.7939", \
+          "-0.5198, 0.1209, 0.5392" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -83,9 +83,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.273438, 1.69922, 2.91992", \
-          "-0.431641, 0.960938, 2.16406", \
-          "-0.861328, 0.521484, 1.71484" \
+          "0.2735, 1.6993, 2.9185", \
+          "-0.4331, 0.9594, 2.1636", \
+          "-0.8617, 0.5211, 1.7148" \
         );
       }
     }
@@ -100,9 +100,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "-0.0625, -0.697266, -1.07129", \
-          "0.341797, -0.273438, -0.65918", \
-          "0.569336, -0.0361328, -0.423828" \
+          "-0.0648, -0.6991, -1.0714", \
+          "0.3409, -0.2735, -0.6589", \
+          "0.5694, -0.0377, -0.4241" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -113,9 +113,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "-0.0429688, -1.26953, -2.21094", \
-          "0.639648, -0.717773, -1.80957", \
-          "1.06641, -0.316406, -1.42578" \
+          "-0.0461, -1.2705, -2.2118", \
+          "0.6383, -0.7172, -1.8093", \
+          "1.0663, -0.3177, -1.4256" \
         );
       }
     }

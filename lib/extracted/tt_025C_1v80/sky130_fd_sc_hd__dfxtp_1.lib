@@ -39,7 +39,7 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "0.155352, 0.281214, 0.352288" \
+          "0.1542, 0.2818, 0.353" \
         );
       }
       fall_constraint ("nuance_pulse_3") {
@@ -47,7 +47,7 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "0.223027, 0.504018, 0.920415" \
+          "0.2219, 0.5042, 0.9198" \
         );
       }
     }
@@ -70,9 +70,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "0.0742188, 0.183594, 0.254883", \
-          "0.000976563, 0.0986328, 0.15332", \
-          "-0.00585937, 0.0869141, 0.136719" \
+          "0.0731, 0.1836, 0.2548", \
+          "0.0001, 0.0986, 0.154", \
+          "-0.006, 0.0867, 0.136" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -83,9 +83,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "0.117188, 0.335938, 0.667969", \
-          "0.0078125, 0.225586, 0.552734", \
-          "-0.0625, 0.15332, 0.475586" \
+          "0.114, 0.3362, 0.6672", \
+          "0.0078, 0.2247, 0.5519", \
+          "-0.0625, 0.1529, 0.4755" \
         );
       }
     }
@@ -100,9 +100,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "-0.03125, -0.125977, -0.164062", \
-          "0.0253906, -0.0644531, -0.101562", \
-          "0.0253906, -0.0615234, -0.0986328" \
+          "-0.0313, -0.1259, -0.1643", \
+          "0.0249, -0.0642, -0.1016", \
+          "0.0256, -0.0615, -0.0989" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -113,9 +113,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "-0.03125, -0.236328, -0.496094", \
-          "0.0673828, -0.142578, -0.426758", \
-          "0.129883, -0.0771484, -0.364258" \
+          "-0.0336, -0.2368, -0.4967", \
+          "0.067, -0.1407, -0.4244", \
+          "0.1293, -0.0769, -0.3636" \
         );
       }
     }

@@ -54,7 +54,7 @@ These figures come from the following runs.
 - ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
 - ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
 - tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/fresh2-cache --records build/records --jobs 7` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 8` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
 
 ## Compact model on the NLDM grid
 
@@ -74,7 +74,7 @@ These figures come from the following runs.
 - ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
 - ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
 - tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/fresh2-cache --records build/records --jobs 7` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 8` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
 
 ## Row-model residuals
 
@@ -127,7 +127,7 @@ These figures come from the following runs.
 - ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
 - ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
 - tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/fresh2-cache --records build/records --jobs 7` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 8` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
 
 ### Error of every point
 
@@ -169,9 +169,9 @@ The median error of the library's delay and slew tables against the kit's own ta
 
 | figure | value (%) |
 | --- | --- |
-| kit_median_error_ss_n40C_1v60_constraints_pct | 16.47 |
+| kit_median_error_ss_n40C_1v60_constraints_pct | 17.78 |
 | kit_median_error_ss_n40C_1v60_extracted_pct | 9.05 |
-| kit_median_error_tt_025C_1v80_constraints_pct | 12.31 |
+| kit_median_error_tt_025C_1v80_constraints_pct | 11.43 |
 | kit_median_error_tt_025C_1v80_extracted_pct | 5.46 |
 
 ## Constraints
@@ -180,35 +180,140 @@ Each constraint table is searched in a deck of its own. The least and greatest v
 
 | corner | pin | related pin | timing type | table | least (ns) | at slews (ns) | greatest (ns) | at slews (ns) | probes | core-seconds |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | -0.179688 | 5, 0.01 | 0.832031 | 0.01, 5 | 117 | 223.6 |
-| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | -0.466797 | 5, 0.01 | 1.83398 | 0.01, 5 | 124 | 242.6 |
-| ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | -0.59375 | 0.01, 5 | 0.194336 | 5, 0.01 | 117 | 248.2 |
-| ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | -1.31836 | 0.01, 5 | 0.556641 | 5, 0.01 | 122 | 251.4 |
-| ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.273301 | 0.01 | 1.23607 | 5 | 74 | 121.6 |
-| ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.379648 | 0.01 | 2.12089 | 5 | 76 | 145.4 |
-| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | -0.519531 | 5, 0.01 | 1.33887 | 0.01, 5 | 121 | 233.5 |
-| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | -0.861328 | 5, 0.01 | 2.91992 | 0.01, 5 | 124 | 238.6 |
-| ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | -1.07129 | 0.01, 5 | 0.569336 | 5, 0.01 | 120 | 256.7 |
-| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | -2.21094 | 0.01, 5 | 1.06641 | 5, 0.01 | 123 | 253.6 |
-| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.292637 | 0.01 | 2.00475 | 5 | 76 | 109.8 |
-| ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.491797 | 0.01 | 4.8066 | 5 | 77 | 127.8 |
-| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | -0.00585937 | 1.5, 0.01 | 0.254883 | 0.01, 1.5 | 117 | 64.0 |
-| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | -0.0625 | 1.5, 0.01 | 0.667969 | 0.01, 1.5 | 117 | 61.8 |
-| tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | -0.164062 | 0.01, 1.5 | 0.0253906 | 0.5, 0.01 | 117 | 63.2 |
-| tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | -0.496094 | 0.01, 1.5 | 0.129883 | 1.5, 0.01 | 117 | 61.7 |
-| tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 0.155352 | 0.01 | 0.352288 | 1.5 | 72 | 42.9 |
-| tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 0.223027 | 0.01 | 0.920415 | 1.5 | 72 | 40.0 |
+| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | -0.1804 | 5, 0.01 | 0.8311 | 0.01, 5 | 92 | 189.3 |
+| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | -0.4675 | 5, 0.01 | 1.8326 | 0.01, 5 | 105 | 227.3 |
+| ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | -0.5939 | 0.01, 5 | 0.1943 | 5, 0.01 | 104 | 248.6 |
+| ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | -1.3183 | 0.01, 5 | 0.5565 | 5, 0.01 | 83 | 198.8 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.2732 | 0.01 | 1.2356 | 5 | 74 | 145.4 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.3795 | 0.01 | 2.1211 | 5 | 82 | 175.5 |
+| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | -0.5198 | 5, 0.01 | 1.3384 | 0.01, 5 | 83 | 180.3 |
+| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | -0.8617 | 5, 0.01 | 2.9185 | 0.01, 5 | 110 | 259.4 |
+| ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | -1.0714 | 0.01, 5 | 0.5694 | 5, 0.01 | 113 | 292.7 |
+| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | -2.2118 | 0.01, 5 | 1.0663 | 5, 0.01 | 82 | 208.2 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.2915 | 0.01 | 2.004 | 5 | 81 | 170.3 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.4917 | 0.01 | 4.8051 | 5 | 80 | 199.0 |
+| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | -0.006 | 1.5, 0.01 | 0.2548 | 0.01, 1.5 | 85 | 40.3 |
+| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | -0.0625 | 1.5, 0.01 | 0.6672 | 0.01, 1.5 | 98 | 48.5 |
+| tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | -0.1643 | 0.01, 1.5 | 0.0256 | 1.5, 0.01 | 98 | 51.9 |
+| tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | -0.4967 | 0.01, 1.5 | 0.1293 | 1.5, 0.01 | 82 | 48.5 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 0.1542 | 0.01 | 0.353 | 1.5 | 71 | 46.7 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 0.2219 | 0.01 | 0.9198 | 1.5 | 77 | 52.8 |
 
 The constraint tables of each corner add up as follows.
 
 | corner | tables | probes | core-seconds |
 | --- | --- | --- | --- |
-| ss_125C_1v60 | 6 | 630 | 1232.8 |
-| ss_n40C_1v60 | 6 | 641 | 1220.0 |
-| tt_025C_1v80 | 6 | 612 | 333.6 |
+| ss_125C_1v60 | 6 | 540 | 1184.9 |
+| ss_n40C_1v60 | 6 | 549 | 1309.9 |
+| tt_025C_1v80 | 6 | 511 | 288.7 |
 
-The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/fresh2-cache --records build/records --jobs 7`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`) ran 24 constraint decks in 2786.2 core-seconds.
+The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 8`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`) ran 24 constraint decks in 2783.4 core-seconds.
+
+## Constraint search, side by side
+
+The bisection of commit 6879725 and the present search ran every constraint deck of this cell in one run (`python tools/search_side_by_side.py --old 6879725 --jobs 4 --out reports/constraint_search.json`, ngspice-45 : Circuit level simulation program, recorded in `reports/constraint_search.json`), the decks of the two searches alternating on 4 workers and both with the step limit of 6879725. A transient count holds the reference probes, which the bisection ran at every point and the present search once a line. The differences are the present value minus the bisection's, in ps, row by row (related slew) with the constrained slews in index order.
+
+| corner | timing type | table | state | transients a point, bisection (mean, largest) | transients a point, present (mean, largest) | core-seconds, bisection | core-seconds, present | differences (ps) | inside the old bracket |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_125C_1v60 | hold_rising | fall_constraint | 0 | 13.6, 14 | 9.3, 14 | 248.1 | 189.3 | -2.4 -2.0 +0.1 / -1.8 -1.3 -0.5 / -0.1 -0.2 -1.4 | 9 of 9 |
+| ss_n40C_1v60 | hold_rising | fall_constraint | 0 | 13.7, 14 | 9.0, 14 | 260.5 | 182.2 | -3.1 -1.0 -0.9 / -1.4 -0.0 -0.0 / -0.1 -0.9 -0.2 | 9 of 9 |
+| tt_025C_1v80 | hold_rising | fall_constraint | 0 | 13.0, 13 | 9.1, 15 | 61.5 | 46.2 | -2.4 -0.5 -0.6 / -1.0 +0.4 -0.1 / -0.6 +0.7 +1.0 | 9 of 9 |
+| ss_125C_1v60 | hold_rising | rise_constraint | 0 | 13.0, 13 | 11.6, 16 | 242.5 | 228.5 | -2.4 -0.9 -0.1 / -0.2 -0.4 +0.1 / +0.2 -0.1 -0.2 | 9 of 9 |
+| ss_n40C_1v60 | hold_rising | rise_constraint | 0 | 13.3, 14 | 12.6, 17 | 256.3 | 243.3 | -2.3 -1.8 -0.1 / -0.9 -0.3 -0.0 / +0.1 -1.8 -0.6 | 9 of 9 |
+| tt_025C_1v80 | hold_rising | rise_constraint | 0 | 13.0, 13 | 11.0, 15 | 52.4 | 51.5 | -0.1 +0.1 -0.2 / -0.5 -0.3 -0.6 / +0.2 -0.1 -0.4 | 9 of 9 |
+| ss_125C_1v60 | min_pulse_width | fall_constraint | 0 | 12.7, 13 | 14.0, 15 | 63.0 | 66.0 | -1.1 / +0.2 / -0.6 | 3 of 3 |
+| ss_n40C_1v60 | min_pulse_width | fall_constraint | 0 | 13.0, 14 | 13.3, 15 | 63.7 | 67.5 | -0.2 / -0.7 / -1.5 | 3 of 3 |
+| tt_025C_1v80 | min_pulse_width | fall_constraint | 0 | 12.0, 12 | 12.7, 14 | 22.3 | 23.2 | +0.8 / +0.1 / -0.4 | 3 of 3 |
+| ss_125C_1v60 | min_pulse_width | fall_constraint | 1 | 12.7, 13 | 13.3, 15 | 64.7 | 68.7 | -0.1 / -0.6 / -1.0 | 3 of 3 |
+| ss_n40C_1v60 | min_pulse_width | fall_constraint | 1 | 12.7, 13 | 13.3, 15 | 63.5 | 69.8 | -0.1 / -0.8 / +0.2 | 3 of 3 |
+| tt_025C_1v80 | min_pulse_width | fall_constraint | 1 | 12.0, 12 | 13.0, 14 | 23.1 | 23.6 | -1.1 / +0.2 / -0.6 | 3 of 3 |
+| ss_125C_1v60 | min_pulse_width | rise_constraint | 0 | 12.3, 13 | 12.3, 13 | 58.9 | 54.6 | -0.1 / -0.1 / -0.5 | 3 of 3 |
+| ss_n40C_1v60 | min_pulse_width | rise_constraint | 0 | 12.7, 13 | 13.3, 15 | 58.2 | 61.2 | -1.1 / -0.4 / -1.8 | 3 of 3 |
+| tt_025C_1v80 | min_pulse_width | rise_constraint | 0 | 12.0, 12 | 11.7, 13 | 20.5 | 22.0 | -1.1 / +0.6 / -0.3 | 3 of 3 |
+| ss_125C_1v60 | min_pulse_width | rise_constraint | 1 | 12.3, 13 | 12.7, 13 | 57.9 | 59.2 | -0.2 / -0.3 / -0.6 | 3 of 3 |
+| ss_n40C_1v60 | min_pulse_width | rise_constraint | 1 | 12.7, 13 | 13.7, 16 | 63.6 | 67.3 | -0.0 / -0.0 / -0.2 | 3 of 3 |
+| tt_025C_1v80 | min_pulse_width | rise_constraint | 1 | 12.0, 12 | 11.7, 13 | 21.4 | 21.3 | -1.2 / -0.1 / -0.2 | 3 of 3 |
+| ss_125C_1v60 | setup_rising | fall_constraint | 0 | 13.8, 14 | 11.7, 15 | 214.6 | 193.3 | -1.6 -0.6 -1.4 / -1.1 -0.7 -1.1 / -0.3 -1.0 -1.6 | 9 of 9 |
+| ss_n40C_1v60 | setup_rising | fall_constraint | 0 | 13.8, 14 | 12.2, 18 | 226.4 | 205.2 | +0.1 +0.1 -1.4 / -1.6 -1.3 -0.5 / -0.4 -0.3 +0.1 | 9 of 9 |
+| tt_025C_1v80 | setup_rising | fall_constraint | 0 | 13.0, 13 | 10.7, 15 | 47.1 | 35.7 | -3.2 +0.3 -0.8 / +0.2 -0.1 -0.1 / -0.1 -0.0 +0.0 | 9 of 9 |
+| ss_125C_1v60 | setup_rising | rise_constraint | 0 | 13.0, 13 | 10.0, 12 | 202.5 | 159.8 | -0.1 -0.7 -0.9 / -0.2 -0.4 -0.2 / -0.6 -0.1 +0.6 | 9 of 9 |
+| ss_n40C_1v60 | setup_rising | rise_constraint | 0 | 13.4, 14 | 9.2, 13 | 230.3 | 165.2 | -3.1 -1.4 -0.5 / -0.3 -0.6 +0.6 / -0.3 -0.1 -0.9 | 9 of 9 |
+| tt_025C_1v80 | setup_rising | rise_constraint | 0 | 13.0, 13 | 9.4, 13 | 52.4 | 41.5 | -1.1 +0.0 -0.1 / -1.0 -0.6 +0.3 / -0.1 +0.6 +0.1 | 9 of 9 |
+
+Over all 24 decks the bisection ran 1883 transients (13.08 a point) in 2675.4 core-seconds, and the present search 1597 (11.09 a point) in 2346.1. Every present value lies inside the bisection's final bracket widened by 1 ps on each side.
+
+### Values moved by the step limit
+
+The model files were written with the present step limit, which also follows the output edge. Against the present search with the step limit of 6879725 above, 65 of 144 searched values moved.
+
+| corner | timing type | table | state | at slews (ns) | with the old limit (ns) | written (ns) | moved (ps) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_125C_1v60 | hold_rising | fall_constraint | 0 | 2.5, 0.01 | 0.3849 | 0.3852 | +0.3 |
+| ss_125C_1v60 | hold_rising | fall_constraint | 0 | 2.5, 2.5 | -0.4954 | -0.4944 | +1.0 |
+| ss_125C_1v60 | hold_rising | fall_constraint | 0 | 2.5, 5 | -1.063 | -1.0624 | +0.6 |
+| ss_125C_1v60 | hold_rising | fall_constraint | 0 | 5, 2.5 | -0.3166 | -0.3167 | -0.1 |
+| ss_125C_1v60 | hold_rising | fall_constraint | 0 | 5, 5 | -0.892 | -0.8919 | +0.1 |
+| ss_n40C_1v60 | hold_rising | fall_constraint | 0 | 2.5, 0.01 | 0.6382 | 0.6383 | +0.1 |
+| ss_n40C_1v60 | hold_rising | fall_constraint | 0 | 2.5, 2.5 | -0.7178 | -0.7172 | +0.6 |
+| ss_n40C_1v60 | hold_rising | fall_constraint | 0 | 2.5, 5 | -1.8096 | -1.8093 | +0.3 |
+| ss_n40C_1v60 | hold_rising | fall_constraint | 0 | 5, 2.5 | -0.3173 | -0.3177 | -0.4 |
+| ss_n40C_1v60 | hold_rising | fall_constraint | 0 | 5, 5 | -1.426 | -1.4256 | +0.4 |
+| tt_025C_1v80 | hold_rising | fall_constraint | 0 | 0.5, 0.01 | 0.0664 | 0.067 | +0.6 |
+| tt_025C_1v80 | hold_rising | fall_constraint | 0 | 0.5, 0.5 | -0.1422 | -0.1407 | +1.5 |
+| tt_025C_1v80 | hold_rising | fall_constraint | 0 | 0.5, 1.5 | -0.4269 | -0.4244 | +2.5 |
+| tt_025C_1v80 | hold_rising | fall_constraint | 0 | 1.5, 0.5 | -0.0765 | -0.0769 | -0.4 |
+| tt_025C_1v80 | hold_rising | fall_constraint | 0 | 1.5, 1.5 | -0.3633 | -0.3636 | -0.3 |
+| ss_125C_1v60 | hold_rising | rise_constraint | 0 | 2.5, 0.01 | 0.1482 | 0.1486 | +0.4 |
+| ss_125C_1v60 | hold_rising | rise_constraint | 0 | 2.5, 2.5 | -0.2397 | -0.2395 | +0.2 |
+| ss_125C_1v60 | hold_rising | rise_constraint | 0 | 2.5, 5 | -0.3593 | -0.3591 | +0.2 |
+| ss_125C_1v60 | hold_rising | rise_constraint | 0 | 5, 0.01 | 0.1945 | 0.1943 | -0.2 |
+| ss_125C_1v60 | hold_rising | rise_constraint | 0 | 5, 2.5 | -0.1915 | -0.1912 | +0.3 |
+| ss_125C_1v60 | hold_rising | rise_constraint | 0 | 5, 5 | -0.3098 | -0.3097 | +0.1 |
+| ss_n40C_1v60 | hold_rising | rise_constraint | 0 | 2.5, 2.5 | -0.2737 | -0.2735 | +0.2 |
+| ss_n40C_1v60 | hold_rising | rise_constraint | 0 | 2.5, 5 | -0.6592 | -0.6589 | +0.3 |
+| ss_n40C_1v60 | hold_rising | rise_constraint | 0 | 5, 2.5 | -0.0379 | -0.0377 | +0.2 |
+| ss_n40C_1v60 | hold_rising | rise_constraint | 0 | 5, 5 | -0.4244 | -0.4241 | +0.3 |
+| tt_025C_1v80 | hold_rising | rise_constraint | 0 | 0.5, 0.5 | -0.0648 | -0.0642 | +0.6 |
+| tt_025C_1v80 | hold_rising | rise_constraint | 0 | 0.5, 1.5 | -0.1022 | -0.1016 | +0.6 |
+| tt_025C_1v80 | hold_rising | rise_constraint | 0 | 1.5, 0.5 | -0.0616 | -0.0615 | +0.1 |
+| tt_025C_1v80 | hold_rising | rise_constraint | 0 | 1.5, 1.5 | -0.099 | -0.0989 | +0.1 |
+| ss_125C_1v60 | min_pulse_width | fall_constraint | 0 | 5 | 2.1203 | 2.1211 | +0.8 |
+| ss_n40C_1v60 | min_pulse_width | rise_constraint | 0 | 5 | 2.003 | 2.004 | +1.0 |
+| tt_025C_1v80 | min_pulse_width | rise_constraint | 0 | 1.5 | 0.352 | 0.353 | +1.0 |
+| ss_125C_1v60 | min_pulse_width | rise_constraint | 1 | 2.5 | 0.8568 | 0.8578 | +1.0 |
+| tt_025C_1v80 | min_pulse_width | rise_constraint | 1 | 0.5 | 0.2485 | 0.2492 | +0.7 |
+| tt_025C_1v80 | min_pulse_width | rise_constraint | 1 | 1.5 | 0.2909 | 0.2913 | +0.4 |
+| ss_125C_1v60 | setup_rising | fall_constraint | 0 | 2.5, 0.01 | -0.2784 | -0.2788 | -0.4 |
+| ss_125C_1v60 | setup_rising | fall_constraint | 0 | 2.5, 2.5 | 0.6692 | 0.6691 | -0.1 |
+| ss_125C_1v60 | setup_rising | fall_constraint | 0 | 5, 0.01 | -0.4671 | -0.4675 | -0.4 |
+| ss_125C_1v60 | setup_rising | fall_constraint | 0 | 5, 2.5 | 0.4599 | 0.4597 | -0.2 |
+| ss_125C_1v60 | setup_rising | fall_constraint | 0 | 5, 5 | 1.0902 | 1.09 | -0.2 |
+| ss_n40C_1v60 | setup_rising | fall_constraint | 0 | 2.5, 0.01 | -0.4332 | -0.4331 | +0.1 |
+| ss_n40C_1v60 | setup_rising | fall_constraint | 0 | 2.5, 2.5 | 0.9596 | 0.9594 | -0.2 |
+| ss_n40C_1v60 | setup_rising | fall_constraint | 0 | 5, 2.5 | 0.5212 | 0.5211 | -0.1 |
+| ss_n40C_1v60 | setup_rising | fall_constraint | 0 | 5, 5 | 1.7149 | 1.7148 | -0.1 |
+| tt_025C_1v80 | setup_rising | fall_constraint | 0 | 0.5, 0.01 | 0.008 | 0.0078 | -0.2 |
+| tt_025C_1v80 | setup_rising | fall_constraint | 0 | 0.5, 0.5 | 0.2255 | 0.2247 | -0.8 |
+| tt_025C_1v80 | setup_rising | fall_constraint | 0 | 0.5, 1.5 | 0.5526 | 0.5519 | -0.7 |
+| tt_025C_1v80 | setup_rising | fall_constraint | 0 | 1.5, 0.01 | -0.0626 | -0.0625 | +0.1 |
+| tt_025C_1v80 | setup_rising | fall_constraint | 0 | 1.5, 0.5 | 0.1533 | 0.1529 | -0.4 |
+| tt_025C_1v80 | setup_rising | fall_constraint | 0 | 1.5, 1.5 | 0.4756 | 0.4755 | -0.1 |
+| ss_125C_1v60 | setup_rising | rise_constraint | 0 | 2.5, 0.01 | -0.1125 | -0.1123 | +0.2 |
+| ss_125C_1v60 | setup_rising | rise_constraint | 0 | 2.5, 2.5 | 0.3033 | 0.3032 | -0.1 |
+| ss_125C_1v60 | setup_rising | rise_constraint | 0 | 2.5, 5 | 0.45 | 0.4499 | -0.1 |
+| ss_125C_1v60 | setup_rising | rise_constraint | 0 | 5, 0.01 | -0.1803 | -0.1804 | -0.1 |
+| ss_125C_1v60 | setup_rising | rise_constraint | 0 | 5, 2.5 | 0.2186 | 0.2181 | -0.5 |
+| ss_125C_1v60 | setup_rising | rise_constraint | 0 | 5, 5 | 0.3512 | 0.3507 | -0.5 |
+| ss_n40C_1v60 | setup_rising | rise_constraint | 0 | 2.5, 2.5 | 0.3685 | 0.3686 | +0.1 |
+| ss_n40C_1v60 | setup_rising | rise_constraint | 0 | 2.5, 5 | 0.7945 | 0.7939 | -0.6 |
+| ss_n40C_1v60 | setup_rising | rise_constraint | 0 | 5, 2.5 | 0.121 | 0.1209 | -0.1 |
+| ss_n40C_1v60 | setup_rising | rise_constraint | 0 | 5, 5 | 0.5391 | 0.5392 | +0.1 |
+| tt_025C_1v80 | setup_rising | rise_constraint | 0 | 0.5, 0.01 | 0 | 0.0001 | +0.1 |
+| tt_025C_1v80 | setup_rising | rise_constraint | 0 | 0.5, 0.5 | 0.098 | 0.0986 | +0.6 |
+| tt_025C_1v80 | setup_rising | rise_constraint | 0 | 0.5, 1.5 | 0.1536 | 0.154 | +0.4 |
+| tt_025C_1v80 | setup_rising | rise_constraint | 0 | 1.5, 0.5 | 0.0875 | 0.0867 | -0.8 |
+| tt_025C_1v80 | setup_rising | rise_constraint | 0 | 1.5, 1.5 | 0.1368 | 0.136 | -0.8 |
 
 ## Run cost
 
-The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/fresh2-cache --records build/records --jobs 7`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`) ran 63 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 0 of them from the cache, in 4581.9 core-seconds on 7 workers (ngspice-45 : Circuit level simulation program).
+The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 8`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`) ran 63 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 0 of them from the cache, in 4467 core-seconds on 8 workers (ngspice-45 : Circuit level simulation program).

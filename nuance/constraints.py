@@ -8,6 +8,7 @@ from .spice import Deck
 TIMING_TYPES = {name: "before" if name.startswith(("setup", "recovery")) else "after"
                 for name in liberty.CONSTRAINT_TYPES}
 TABLES = liberty.CONSTRAINT_TABLES
+
 # Offsets, ramps, delays and brackets are whole ticks of 0.1 ps, in the deck and in replay alike.
 # Six printed digits then carry every value exactly, so replay repeats each step to the last bit.
 TICK_NS = 1e-4
@@ -40,7 +41,7 @@ REFERENCE_FLOOR = 20000
 # levels are printed to six digits, so a level that close to its bound may be judged either way
 PRINTED = 2e-5
 KEPT = ("dead", "ref", "dqt", "hasd", "k", "x", "xs", "xp", "dp", "lo", "hi", "ok", "moved", "lev", "pre", "tq",
-        "oklo", "okhi", "dlo", "dhi", "flo", "fhi", "wlo", "whi", "f", "c", "num", "den", "nwid", "agree",
+        "oklo", "okhi", "dlo", "dhi", "wlo", "whi", "f", "c", "num", "den", "nwid", "agree",
         "stuck", "w", "step", "last", "t1t", "t2t", "t1s", "tstop", "stops", "tedge", "tend", "r1t", "r2t",
         "hmax", "resp", "lowp")
 

@@ -316,12 +316,12 @@ CI runs ``.ci/run`` in a fresh clone with ``CI=true`` and an empty home director
    * - netlists
      - ``make netlists``
      - an extraction fails
-   * - test
-     - ``make test``
-     - a test fails or pytest collects none
    * - sample
      - ``make sample``
      - dfxtp_1 cannot be characterised afresh at the three corners from an empty cache of its own (``build/sample/cache``)
+   * - test
+     - ``make test``
+     - a test fails or pytest collects none. The rerun of the recorded constraint deck takes the sample's run of that deck from ``build/sample/cache``.
    * - merge
      - ``make merge``
      - the committed fragments in ``lib/`` do not merge

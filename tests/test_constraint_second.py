@@ -1,4 +1,5 @@
 import json
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -172,14 +173,12 @@ def simulate(point, folder):
 
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
-    done = {}
-
-    def get(name):
-        if name not in done:
-            done[name] = simulate(POINTS[name], tmp_path_factory.mktemp(name))
-        return done[name]
-
-    return get
+    # every point's deck, two at a time
+    folder = tmp_path_factory.mktemp("second")
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        running = {name: pool.submit(simulate, point, folder / name) for name, point in POINTS.items()}
+        done = {name: future.result() for name, future in running.items()}
+    return done.__getitem__
 
 
 def reference_of(result):

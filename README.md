@@ -51,7 +51,7 @@ The tools below are not installed by the project. Every machine of the chip kind
 
 `make signoff` runs the whole sign-off, which takes several minutes. Its `rebuilt` items compare the committed fragments of dfxtp_1 with those of the sample in `build/sample`, so the target makes the sample first. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all failures are listed in `signoff/pending`.
 
-CI runs `.ci/run`, which installs what it uses, runs the tests, characterises a sample afresh, merges the committed fragments, runs the sign-off and the project's own checks (fits, held-out points and playback of the model files), and prints the wall time of each step.
+CI runs `.ci/run`, which installs what it uses, characterises a sample afresh, runs the tests, merges the committed fragments, runs the sign-off and the project's own checks (fits, held-out points and playback of the model files), and prints the wall time of each step.
 
 ## Repository
 

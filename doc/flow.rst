@@ -335,6 +335,31 @@ CI runs ``.ci/run`` in a fresh clone with ``CI=true`` and an empty home director
      - ``make pending``
      - a row names an accuracy check
 
+Budgets
+~~~~~~~
+
+.. list-table:: Budgets against the runs that measured them
+   :header-rows: 1
+
+   * - Item
+     - Budget
+     - Measured
+     - Run
+   * - transients a searched point
+     - 8 to 10
+     - 11.1 (1600 over the 144 searched points of the three corners), against 13.1 for the bisection
+     - the ``make library`` that wrote the committed model files, and the side-by-side run in ``reports/dfxtp_1.md``
+   * - CI sample, dfxtp_1 at three corners
+     - about 2,000 core-seconds
+     - 4355.6 core-seconds on two workers, 2733.1 of them in the 24 constraint decks
+     - ``.ci/run`` of b7817cd on a clean clone pinned to two idle cores
+   * - CI
+     - under 60 minutes on two cores
+     - 2658 s
+     - the same run
+
+The sample stays over its budget and is listed in ``signoff/pending`` as ``nuance:budget:ci-sample``. At the old step limit the search saves 12 % of the core-seconds of the constraint decks, and the step limit that follows the output edge costs more than that at slow ramps.
+
 Constraints
 -----------
 

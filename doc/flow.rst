@@ -491,7 +491,7 @@ The points of a table are walked in a snake through the rows, so that each point
 - else where the point behind the previous one is finished, the previous value plus the change of the last step,
 - else the previous value.
 
-The half-width is 0.1 ns, plus 5 % of the change of the full ramps (summed over both edges) from the previous point where the prediction did not come from a parallel step. The rule was set on the 144 points of the dfxtp_1 tables that the bisection wrote, where it needs at most one widening at any point (``test_no_recorded_point_needs_a_second_widening``). The largest prediction errors there were 2.42 ns for the first step along a row of the ss_n40C_1v60 low pulse, 0.53 ns for a straight extrapolation and 0.15 ns for a parallel step.
+The half-width is 0.1 ns, plus 5 % of the change of the full ramps (summed over both edges) from the previous point where the prediction did not come from a parallel step. The rule was set on the 144 points of the dfxtp_1 tables that the bisection wrote, where it needs at most one widening at any point (``test_no_recorded_point_needs_a_second_widening``). The largest prediction errors there were 2.42 ns where only the previous value stood (the ss_n40C_1v60 low pulse from the 0.01 ns to the 2.5 ns slew), 0.53 ns for a straight extrapolation and 0.15 ns for a parallel step.
 
 Both ends of a bracket are simulated first. When both pass, the lower end becomes the upper end and a new lower end is placed four times the bracket width below it. When both fail, the upper end becomes the lower end and a new upper end is placed four times the width above it. A pulse keeps its lower end at a quarter of the old one or above, so that the width stays positive. A bracket may widen four times. If its ends still agree, or if a lower end passes while the upper end fails, the run fails and leaves the deck in the run folder.
 

@@ -623,7 +623,7 @@ class Script:
         if self.secant:
             self.add(f"let d{target} = d{source}", f"let w{target} = w{source}")
 
-    def point(self, entry, values):
+    def point(self, entry):
         point = entry.name
         self.add(f"* point {point}", "if dead < 0.5",
                  f"alterparam r1 = {entry.ramp_1 * 1e-13:.6g}", f"alterparam r2 = {entry.ramp_2 * 1e-13:.6g}",
@@ -641,7 +641,7 @@ class Script:
 
         # start bracket
         if not entry.terms:
-            low, high = first_bracket(entry, values)
+            low, high = first_bracket(entry, {})
             self.add(f"let lo = {low}", f"let hi = {high}")
         else:
             centre = " + ".join(f"{coefficient}*v{i}_{j}" for coefficient, (i, j) in entry.terms)
@@ -789,13 +789,12 @@ def constraint_bench(cell, spec, table, corner, header, netlists, index_1, index
     start = ticks(start_ns)
     plans = plan(spec, index_1, index_2, full, start, load_pf, name)
     script = Script(spec, table_spec, corner.vdd, start)
-    values = {}
     # vectors made after the first transient would go with its plot at each destroy
     kept = list(KEPT) + [f"v{entry.i}_{entry.j}" for entry in plans] + \
         [f"ref{line}" for line in sorted({entry.line for entry in plans if entry.line is not None})]
     script.add(*(f"let {vector} = 0" for vector in kept))
     for entry in plans:
-        script.point(entry, values)
+        script.point(entry)
     values = {**benches._header_values(corner, netlists, [cell["cell"]], name),
               "sources": text_sources, "instance": benches._instance(cell), "output": table_spec.output.lower(),
               "cload": f"{load_pf * 1e-12:.6g}", "control": "\n".join(script.lines)}

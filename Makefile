@@ -3,11 +3,14 @@ SHELL := bash
 .NOTPARALLEL:
 
 PYTHON ?= python3
-JOBS ?= $(shell nproc)
+# the cores this process may run on; nproc would follow OMP_NUM_THREADS, which sign-off sets to 1
+JOBS ?= $(shell $(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
 
 VIEW := extracted
-CELLS := sky130_fd_sc_hd__dfxtp_1
+CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4
 CORNERS := ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80
+# RELATED:PIN of the arcs to build again into the committed model files; empty builds whole cells
+ARCS :=
 MODELS := models
 LIB := lib
 OUT := build/lib
@@ -41,7 +44,7 @@ netlists: install
 models: install
 	for cell in $(CELLS); do \
 	  $(NUANCE) characterise --view $(VIEW) --corner $(CORNERS) --cell $$cell --models $(MODELS) \
-	    --cache $(CACHE) --records $(RECORDS) --jobs $(JOBS); \
+	    --cache $(CACHE) --records $(RECORDS) --jobs $(JOBS) $(if $(ARCS),--arc $(ARCS)); \
 	done
 
 fragments: install

@@ -31,12 +31,12 @@ The architecture went through a design review before any design work. Its first 
      - A planted netlist fault reuses the clean results. The deck includes the netlist by path, so the hash of the deck does not change and the cache returns the clean tables. Any re-extraction has the same effect.
      - medium
      - The cache key covers the content of every included file, the corner and the version of ngspice.
-     - ``test_cache_key_follows_included_netlist``, ``test_cache_key_follows_files_that_an_include_reaches``, ``test_cache_key_follows_corner`` and ``test_cache_key_follows_ngspice_version`` in ``tests/test_spice.py`` change one device of an included netlist, a file that an included model library reaches, the corner and the ngspice version, and each gets a new key. ``test_cache_key_survives_a_moved_checkout`` gives a copy of the tree the same key and a changed netlist in that copy a new one. The dfrtp_4 fault waits under ``nuance:faults:dfrtp_4-pullup``.
+     - ``test_cache_key_follows_included_netlist``, ``test_cache_key_follows_files_that_an_include_reaches``, ``test_cache_key_follows_corner`` and ``test_cache_key_follows_ngspice_version`` in ``tests/test_spice.py`` change one device of an included netlist, a file that an included model library reaches, the corner and the ngspice version, and each gets a new key. ``test_cache_key_survives_a_moved_checkout`` gives a copy of the tree the same key and a changed netlist in that copy a new one. The dfrtp_4 pull-up fault includes its doubled netlist from a folder of its own, so its decks miss the cache.
    * - R5
      - Doubling ``l`` of one finger of the dfrtp_4 Q pull-up moves CLK to Q rise by only 3.8 % at 0.5 fF and 5.9 % at 21 fF, which the sampled point of ``signoff`` may not catch.
      - high
      - The fault doubles ``l`` of every finger of that pull-up (one transistor of the schematic), which moved the delay by 23 % at 0.5 fF and 28.5 % at 6 fF.
-     - ``nuance:faults:dfrtp_4-pullup``
+     - The ``[[fault]]`` entry of ``double_pullup_dfrtp_4.patch`` in ``signoff/extracted.toml`` rebuilds dfrtp_4 CLK to Q at ss_n40C_1v60 and must fail ``arcs`` on its rise delay. In the sign-off run that closed the dfrtp_4 arcs (``signoff run signoff/extracted.toml``, signoff 1.6c) the fault's model moved CLK to Q rise at ss_n40C_1v60 by 16.6 % at 0.5 fF and 19.7 % at 6 fF at the fastest CLK slew (6.0 % and 7.3 % at the slowest), less than the 23 % and 28.5 % of the probe, and 96 % at 887 fF, where ``arcs`` caught it (8189 ps in the table against 4224 ps in ngspice).
    * - R6
      - The constraint bisections break the library budget. At 14 steps and one model load each, the 372 constraint points of a corner take 42 minutes on 8 cores at 0.8 s a transient, and a transient on one thread takes 1.6 s.
      - high

@@ -26,6 +26,8 @@ The model files and the Liberty fragments are committed. The liberty and merge s
 
 Each model file and fragment records the command that makes it, reduced to the options that decide its content (for example ``python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfxtp_1``). Folders, worker counts and the order of the options are left out, so a rebuild that gives equal tables leaves the tree unchanged. The characterise stage prints one line for each finished deck with its count against the total of its pass and either ``cache`` or the core-seconds that the run took.
 
+``--arc RELATED:PIN`` builds only the named arcs again and writes them into the committed model file of each corner, which must exist. Only the capacitance of the related pins, tau and the arcs' own testbenches run. Everything else in the file is kept, the related pins take their new capacitance, and the command is added to the file's ``rebuilt_by`` list. A tau that differs from the file's value refuses the rebuild, because it means another inverter netlist. The record goes to ``build/records/CELL.VIEW.arcs.json`` so that the record of the whole cell stays. ``make models ARCS=CLK:Q`` passes the option on.
+
 The Makefile runs every stage with the interpreter of a virtual environment in ``.venv``, which ``make install`` creates and fills from ``requirements.txt``.
 
 Netlists
@@ -85,9 +87,20 @@ Each cell is described in ``cells/CELL.toml``, which gives its pins, its Liberty
      - as grid, at the held-out points between index points
      - delay and slew that no fit has seen
 
-The tau and effort testbenches run at h = 1, 2, 4, 6 and 8. Delays and slews are measured at the thresholds of the kit's Liberty header. An output edge must start within 10 % of one rail and end within 10 % of the other, otherwise the run fails.
+The tau and effort testbenches run at h = 1, 2, 4, 6 and 8. A related pin larger than the input of inv_1 loads the driver past an input effort of 1 before any side load is added, and the driver is never scaled below the kit's sizes, so those points are not run. RESET_B of dfrtp_4 (3.58 fF at ss_n40C_1v60, against 2.24 fF for inv_1) therefore starts its effort testbench at h = 2 and its mismatch testbench at h_in = 2. Delays and slews are measured at the thresholds of the kit's Liberty header. An output edge must start within 10 % of one rail and end within 10 % of the other, otherwise the run fails.
+
+After each measured edge, and before each measured edge that follows other changes, the testbench waits for the output to settle: 1 ns plus 45 ns/pF of load, which covers a full swing of dfxtp_1. A cell description may set its own time (``settle_ns``, ``settle_ns_per_pf``). dfrtp_4 takes 2.5 ns and 20 ns/pF, because its CLK to Q reaches 1.5 ns at ss_n40C_1v60 and its output swings fully into the last index load in about 10 ns, and the settle gives twice that. A settle that is too short is caught by the rail check above. With 12 ns/pF the build of the pull-up fault stopped there, because the faulted cell's Q rise into 887 fF reached only 1.288 V.
+
+Side states
+~~~~~~~~~~~
+
+Where an arc's vectors measure the same output edge more than once, each measurement is a side state of the arc, named by the levels of the other inputs while the related pin moves. A Liberty arc without ``when`` must hold its slowest side state, so each table takes the greater value over the states at every point, the delay and the transition separately. The effort and mismatch testbenches take the greater value in the same way. The model file lists the states under ``fit.side_states`` and keeps each state's table under ``states_measured``. The side states of one output edge must follow the same input edge, otherwise the model is refused.
+
+The clear arc of dfrtp_4 (RESET_B to Q, Q falling only, so ``cell_fall`` and ``fall_transition`` alone) is measured with CLK low and with CLK high, each time over Q = 1 written through the clock. In the committed model files the delays of the two states differ by at most 3.1 % at ss_n40C_1v60, 9.2 % at ss_125C_1v60 and 4.6 % at tt_025C_1v80, all at the slowest RESET_B slew. The transitions differ far more there: with CLK low the output follows the slow RESET_B edge, and its fall transition is up to 1.98, 2.63 and 1.63 times that with CLK high at the small loads of the three corners. That shape is also why the row model misses the clear's fall transition (see Fit bound).
 
 The step limit of each transient follows its fastest edge. It is a quarter of the input ramp or a twentieth of the output swing expected at that load (20 ps plus 5 ns/pF, over 0.6), whichever is shorter, and lies between 1 ps and 50 ps. A limit set by the input ramp alone left the small-load output slews of dfxtp_1 off by up to 50 % at slow clock edges, and fall slews at 0.5 fF moved 2.3 % between a 10 ps and a 2.5 ps limit. ``tests/test_step_limit.py`` runs one point of every testbench again at half the limit and requires each delay, slew and charge to move by less than 0.5 %.
+
+A cell description can set both terms of the expected swing from its own edges (``edge_ns`` at no load and ``edge_ns_per_pf``). dfrtp_4 sets 1.25 ns/pF, a quarter of the default, because its fall slew grows by 1.2 to 1.5 ns/pF at ss_n40C_1v60, and with the default rate its fall slews moved by up to 0.69 % at half the limit at 73 fF and 255 fF (slew 0.63 ns). It sets 40 ps at no load, its fastest output edge at the first index load (CLK to Q rise at tt_025C_1v80; 69 ps and 107 ps at ss_n40C_1v60), which doubles the limit at the smallest loads against the default 20 ps. The test of dfrtp_4 runs CLK to Q and the clear at the first index slew and load, the clear again at 0.63 ns and 255 fF, the effort testbench at h = 1 and the CLK capacitance, and the largest movement there is 0.27 % (the clear's fall slew with CLK high at 0.63 ns and 255 fF, ss_n40C_1v60, run on ngspice-45 by that test).
 
 Cache
 -----
@@ -138,6 +151,8 @@ Fit bound
 
 A point passes when the row model lies within 5 % of the ngspice value or within 2 ps of it, whichever is larger. This is the bound of the arcs check of ``signoff``. An arc with any point outside the bound is moved to ``left_out`` in the model file with the reason, is not written to Liberty, and must be listed in ``signoff/pending`` as ``nuance:arc:CELL/CORNER/CLK-Q`` (related pin, then output pin).
 
+The row model misses the fall transition of dfrtp_4's clear at every corner, by 10.3 to 11.6 % (``signoff/pending`` gives each figure). At the fastest RESET_B slew of ss_n40C_1v60 the slope of the transition against load falls from 3.1 ns/pF between the two smallest index loads to 1.2 ns/pF between 73 fF and 255 fF, and rises again to 1.5 ns/pF up to 887 fF. At slow slews the CLK-low state adds the input-limited edge at small loads. Three terms cannot follow that row within 5 %, while its cell_fall fits within 2.8 %. The clear is therefore left out of the library at all three corners.
+
 ``python -m nuance check fits`` recomputes the table entries from the stored rows, applies the bound to all points, and fails when a left-out arc is not listed. A missing or unreadable model file also fails the check.
 
 Held-out points
@@ -147,7 +162,7 @@ Each arc is also simulated at points between the index points, and none of these
 
 ``python -m nuance check unseen`` reads the written Liberty fragment of each model file, interpolates each of its four tables at every held-out point, and compares the result with the ngspice value stored in the model file. The interpolation is bilinear inside the grid and extends the end intervals linearly outside it, as OpenSTA does. ``tests/test_dcalc.py`` compares it with OpenSTA's ``report_dcalc`` on the merged library at four points, to 1e-5 ns. The check fails when any point of a written arc is off by more than 5 % or 2 ps, whichever is larger, and its message names the arc, table, corner and point. It also fails when the held-out set of a model file does not match its index, when a value is missing or not a number, and when a left-out arc is written or not listed.
 
-Where a held-out point misses during characterisation, the geometric midpoint of its interval is added to the index, and the new grid and held-out points are simulated and fitted like the others. This is repeated at most twice. An arc that still misses is left out with its measured error. The added values are kept in the model file. In the committed model files of dfxtp_1 no interval missed at any corner, so the written indices are the kit's, and the worst held-out point lies at 0.57 of the bound (cell_fall at ss_125C_1v60, 2.87 % low).
+Where a held-out point misses during characterisation, the geometric midpoint of its interval is added to the index, and the new grid and held-out points are simulated and fitted like the others. This is repeated at most twice. An arc that still misses is left out with its measured error. An arc whose row model already misses at its own index points is left out without refinement, because added points help only the interpolation. The added values are kept in the model file. In the committed model files of dfxtp_1 no interval missed at any corner, so the written indices are the kit's, and the worst held-out point lies at 0.57 of the bound (cell_fall at ss_125C_1v60, 2.87 % low).
 
 Playback
 --------
@@ -297,6 +312,26 @@ Sign-off
    * - other ``nuance:`` keys
      - parts of the kit, faults and rules that are not built yet
 
+The faults check of ``signoff`` applies each patch of ``tests/faults`` to a copy of the project, runs the build of its ``[[fault]]`` entry there and requires the named item to fail. ``tests/test_faults.py`` applies every patch to a copy and checks what the pull-up patch does to the netlist.
+
+.. list-table:: Planted faults
+   :header-rows: 1
+
+   * - Patch
+     - What it plants
+     - Build in the copy
+     - Must fail
+   * - ``swap_rise_fall_dfxtp_1.patch``
+     - the writer swaps the rise and fall tables of dfxtp_1
+     - ``make fragments merge``
+     - ``arcs``
+   * - ``double_pullup_dfrtp_4.patch``
+     - the netlist that the testbenches include for dfrtp_4 doubles ``l`` of every finger of the Q pull-up (the four pfets between Q and VPWR), in a copy beside the extraction, so ``build/netlists``, which ``signoff`` simulates, stays as extracted
+     - ``make models fragments merge CELLS=sky130_fd_sc_hd__dfrtp_4 CORNERS=ss_n40C_1v60 ARCS=CLK:Q``, which characterises that arc at that corner again
+     - ``arcs:sky130_fd_sc_hd__dfrtp_4/ss_n40C_1v60/delay/CLK-Q/rise``
+
+``signoff`` runs a fault's build with ``OMP_NUM_THREADS=1``, which ``nproc`` follows, so the Makefile counts the cores the process may run on instead.
+
 The configuration sets no ``wider`` bound. An arc that misses the bound is left out and listed instead of being written with a looser one. CI fails when the pending list names an accuracy check, because such a row would let a missed delay, slew or median pass. The accuracy checks are ``reference`` and ``arcs`` of ``signoff`` and the project rows ``nuance:unseen``, ``nuance:paths`` and ``nuance:kit-median``. Rows that end in ``/present`` are exempt because the part they name is not in the library.
 
 Continuous integration
@@ -353,6 +388,10 @@ Budgets
      - about 2,000 core-seconds
      - 4355.6 core-seconds on two workers, 2733.1 of them in the 24 constraint decks
      - ``.ci/run`` of b7817cd on a clean clone pinned to two idle cores
+   * - dfrtp_4 delay arcs at three corners (no constraints yet)
+     - part of about 25,000 core-seconds for the library
+     - 5980.7 core-seconds over its 69 decks, each counted at the cost of its own run, of which 15 (the capacitance decks and tau) had run in an earlier characterisation and came from the cache
+     - the characterisation that wrote the committed model files of dfrtp_4, on eight workers of a shared machine
    * - CI
      - under 60 minutes on two cores
      - 2658 s

@@ -1,3 +1,4 @@
+import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -107,6 +108,8 @@ class Edge:
     start: Time
     end: Time
     target: tuple = None
+    # the levels of the other inputs while the edge moves, e.g. "CLK=0 D=1": its side state
+    state: str = ""
 
 
 @dataclass
@@ -130,7 +133,8 @@ def timeline(steps):
             waves[name].append((now, levels[name]))
             waves[name].append((now + duration, level))
             if step.measured:
-                measured.append(Edge(name, level == 1, now, None, step.target))
+                state = " ".join(f"{other}={levels[other]}" for other in levels if other != name)
+                measured.append(Edge(name, level == 1, now, None, step.target, state))
             levels[name] = level
         if step.measured:
             end = now + duration + Time(0, 0, 1)
@@ -155,13 +159,48 @@ EDGE_NS = 0.02
 EDGE_NS_PER_PF = 5.0
 
 
-def step_limit(ramp, load_pf):
-    swing = (EDGE_NS + EDGE_NS_PER_PF * load_pf) * 1e-9 / 0.6
+def step_limit(ramp, load_pf, per_pf=EDGE_NS_PER_PF, base=EDGE_NS):
+    swing = (base + per_pf * load_pf) * 1e-9 / 0.6
     return min(50e-12, max(1e-12, min(ramp / 4, swing / 20)))
 
 
-def settle_for(cload_pf):
-    return (SETTLE_NS + SETTLE_NS_PER_PF * cload_pf) * 1e-9
+def edge_rate(cell):
+    """ns of output edge a pF of load in the step limit: the cell's own where its description sets one (a
+    stronger output is faster into the same load), else the rate set on dfxtp_1."""
+    return _positive(cell, "edge_ns_per_pf", EDGE_NS_PER_PF)
+
+
+def edge_base(cell):
+    """The output edge (20 to 80 %) at no load in the step limit: the cell's own where its description sets
+    one (a slower output stage), else dfxtp_1's."""
+    return _positive(cell, "edge_ns", EDGE_NS)
+
+
+def settle_for(cload_pf, per_pf=SETTLE_NS_PER_PF, base=SETTLE_NS):
+    return (base + per_pf * cload_pf) * 1e-9
+
+
+def _positive(cell, key, default):
+    value = cell.get(key, default)
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not 0 < value < math.inf:
+        raise BenchError(f"{cell['cell']}: {key} is {value!r}, not a positive number")
+    return float(value)
+
+
+def settle_rate(cell):
+    """ns of settle a pF of load: the cell's own where its description sets one (a stronger output swings
+    sooner), else the rate set on dfxtp_1."""
+    return _positive(cell, "settle_ns_per_pf", SETTLE_NS_PER_PF)
+
+
+def settle_base(cell):
+    """ns of settle at no load: the cell's own where its description sets one (a slower clock to output
+    needs more), else the time set on dfxtp_1."""
+    return _positive(cell, "settle_ns", SETTLE_NS)
+
+
+def cell_settle(cell, cload_pf):
+    return settle_for(cload_pf, settle_rate(cell), settle_base(cell))
 
 
 def render(template, values):
@@ -229,9 +268,14 @@ class Sweep:
     points: dict = field(default_factory=dict)
 
 
+def bench_netlist(netlists, cell_name):
+    """The netlist that a bench includes for a cell: the very file that sign-off simulates."""
+    return (Path(netlists) / f"{cell_name}.sp").resolve()
+
+
 def _header_values(corner, netlists, cell_names, title):
     names = list(dict.fromkeys(cell_names))
-    includes = "\n".join(f'.include "{(Path(netlists) / f"{name}.sp").resolve()}"' for name in names)
+    includes = "\n".join(f'.include "{bench_netlist(netlists, name)}"' for name in names)
     return {"title": title, "models": models_path(), "process": corner.process, "includes": includes,
             "temp": corner.temp, "vdd": corner.vdd}
 
@@ -242,9 +286,9 @@ def _instance(cell, name="xdut", overrides=None):
     return f"{name} {' '.join(nodes)} {cell['cell']}"
 
 
-def _sweep_block(point, params, ramp, stop, load_pf, scale=1.0):
+def _sweep_block(point, params, ramp, stop, load_pf, scale=1.0, per_pf=EDGE_NS_PER_PF, base=EDGE_NS):
     lines = [f"alterparam {key}={value:.6g}" for key, value in params.items()]
-    lines += ["reset", f"tran 1p {stop:.6g} 0 {scale * step_limit(ramp, load_pf):.6g}"]
+    lines += ["reset", f"tran 1p {stop:.6g} 0 {scale * step_limit(ramp, load_pf, per_pf, base):.6g}"]
     return lines
 
 
@@ -276,9 +320,9 @@ def point_sweep(cell, arc, corner, header, netlists, points, decks, name, scale=
         expected = {}
         for point, slew, load, info in chunk:
             ramp = slew * 1e-9 / (thresholds.upper_rise - thresholds.lower_rise)
-            settle = settle_for(load)
+            settle = cell_settle(cell, load)
             control += _sweep_block(point, {"ramp": ramp, "settle": settle, "cload": load * 1e-12}, ramp,
-                                    line.stop.value(ramp, settle), load, scale)
+                                    line.stop.value(ramp, settle), load, scale, edge_rate(cell), edge_base(cell))
             names = []
             for index, edge in enumerate(line.measured):
                 rising_out = edge.target[1] == 1
@@ -298,17 +342,30 @@ def point_sweep(cell, arc, corner, header, netlists, points, decks, name, scale=
     return sweep, line
 
 
+def reachable(pairs, c_inverter_pf, c_pin_pf, what):
+    """The (tag, h, h_in) pairs whose input effort an inv_1 driver can work at: a pin larger than inv_1's
+    input already loads the driver past h_in = 1, and the driver is never scaled below the kit's sizes."""
+    kept = [pair for pair in pairs if pair[2] * c_inverter_pf >= c_pin_pf]
+    if not kept:
+        raise BenchError(f"{what}: pin load {c_pin_pf} pF puts every input effort "
+                         f"{sorted({pair[2] for pair in pairs})} out of reach of inv_1")
+    return kept
+
+
 def effort_sweep(cell, arc, corner, header, netlists, inverter, c_inverter_pf, c_pin_pf, efforts, name,
                  scale=1.0):
-    """Related pin driven by two inv_1 stages at effort h, output loaded with h * C_pin."""
-    pairs = [(f"h{effort:g}", effort, effort) for effort in efforts]
+    """Related pin driven by two inv_1 stages at effort h, output loaded with h * C_pin; an effort that a
+    large pin puts out of inv_1's reach is left out."""
+    pairs = reachable([(f"h{effort:g}", effort, effort) for effort in efforts], c_inverter_pf, c_pin_pf,
+                      f"{cell['cell']} {arc['related_pin']}")
     return driven_sweep(cell, arc, corner, header, netlists, inverter, c_inverter_pf, c_pin_pf, pairs, name, scale)
 
 
 def mismatch_sweep(cell, arc, corner, header, netlists, inverter, c_inverter_pf, c_pin_pf, efforts, input_efforts,
                    name, decks=2, scale=1.0):
     """As the effort bench, with the driving stages at input effort h_in against output effort h."""
-    pairs = [(f"h{effort:g}_i{effort_in:g}", effort, effort_in) for effort in efforts for effort_in in input_efforts]
+    pairs = reachable([(f"h{effort:g}_i{effort_in:g}", effort, effort_in) for effort in efforts
+                       for effort_in in input_efforts], c_inverter_pf, c_pin_pf, f"{cell['cell']} {arc['related_pin']}")
     sweeps = [driven_sweep(cell, arc, corner, header, netlists, inverter, c_inverter_pf, c_pin_pf, chunk,
                            f"{name}_{number}", scale)
               for number, chunk in enumerate(_split(pairs, decks))]
@@ -347,10 +404,11 @@ def driven_sweep(cell, arc, corner, header, netlists, inverter, c_inverter_pf, c
         if side_drive < 0:
             raise BenchError(f"{cell['cell']} {related}: pin load {c_pin_pf} pF exceeds h={effort_in} times inv_1")
         load = effort * c_pin_pf
-        settle = settle_for(load) + 1e-9
+        settle = cell_settle(cell, load) + 1e-9
         params = {"ramp": ramp, "settle": settle, "cload": load * 1e-12,
                   "cside1": (effort_in - 1) * c_inverter_pf * 1e-12, "cside2": side_drive * 1e-12}
-        control += _sweep_block(point, params, ramp, line.stop.value(ramp, settle), load, scale)
+        control += _sweep_block(point, params, ramp, line.stop.value(ramp, settle), load, scale,
+                                edge_rate(cell), edge_base(cell))
         names = []
         for index, edge in enumerate(line.measured):
             times = (edge.start.value(ramp, settle), edge.end.value(ramp, settle))
@@ -381,7 +439,7 @@ def capacitance_sweep(cell, pin, corner, header, netlists, slew_ns, name, scale=
     if any(edge.pin != pin["name"] for edge in line.measured):
         raise BenchError(f"{cell['cell']} {pin['name']}: capacitance vectors must move only {pin['name']}")
     ramp = slew_ns * 1e-9 / (thresholds.upper_rise - thresholds.lower_rise)
-    settle = settle_for(0.0)
+    settle = cell_settle(cell, 0.0)
     control = _sweep_block("c", {"ramp": ramp, "settle": settle, "cload": 0.0}, ramp, line.stop.value(ramp, settle),
                            0.0, scale)
     names = []

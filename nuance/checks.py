@@ -77,6 +77,14 @@ def table_points(arc, name, tau, path):
     return points
 
 
+def held_tables(arc, path):
+    """The delay tables of one arc of a model file, refusing a half pair."""
+    try:
+        return tables.arc_tables(arc, f"{path}: {arc.get('related_pin')} to {arc.get('pin')}")
+    except tables.TableError as error:
+        raise CheckError(str(error)) from None
+
+
 def model_files(models):
     files = sorted(Path(models).rglob("*.json"))
     if not files:
@@ -102,7 +110,7 @@ def fits(models, pending, out=print):
         model = load_model(path)
         cell, corner, tau = model["cell"], model["corner"]["name"], model["tau_ns"]
         for arc in model["arcs"]:
-            for name in TABLES:
+            for name in held_tables(arc, path):
                 ratio, (slew, load), value, measured = effort.worst(table_points(arc, name, tau, path))
                 text = (f"{cell} {arc['related_pin']} to {arc['pin']} {name} {corner}: worst at slew {slew} ns, "
                         f"load {load} pF, row model {value:.5f} ns against {measured:.5f} ns "
@@ -136,6 +144,8 @@ def fragment_tables(path, arc_keys):
             entry = {}
             for name in TABLES:
                 groups = timing.get_groups(name)
+                if not groups:
+                    continue
                 if len(groups) != 1:
                     raise CheckError(f"{path}: {key[0]} to {key[1]} has {len(groups)} {name} groups")
                 group = groups[0]
@@ -149,6 +159,8 @@ def fragment_tables(path, arc_keys):
                 if entry["index"] != index:
                     raise CheckError(f"{path}: {key[0]} to {key[1]} tables have different indices")
                 entry[name] = values
+            if "index" not in entry:
+                raise CheckError(f"{path}: {key[0]} to {key[1]} has no delay table")
             found[key] = entry
     return found
 
@@ -211,12 +223,17 @@ def unseen(models, lib, pending, out=print):
                     and all(math.isclose(a, b, rel_tol=1e-6) for a, b in zip(index_1 + index_2,
                                                                              arc["index_1"] + arc["index_2"]))):
                 raise CheckError(f"{fragment}: {arc['related_pin']} to {arc['pin']} index differs from {path}")
+            names = held_tables(arc, path)
+            found = [name for name in TABLES if name in entry]
+            if found != names:
+                raise CheckError(f"{fragment}: {arc['related_pin']} to {arc['pin']} holds {', '.join(found)}, "
+                                 f"{path} holds {', '.join(names)}")
             points, measured = heldout_records(arc, path)
             try:
-                _, worst = tables.judge(points, {name: entry[name] for name in TABLES}, index_1, index_2, measured)
+                _, worst = tables.judge(points, {name: entry[name] for name in names}, index_1, index_2, measured)
             except (tables.TableError, effort.FitError) as error:
                 raise CheckError(f"{path}: {arc['related_pin']} to {arc['pin']}: {error}") from None
-            for name in TABLES:
+            for name in names:
                 item = worst[name]
                 text = (f"{cell} {arc['related_pin']} to {arc['pin']} {name} {corner}: worst of {len(points)} "
                         f"held-out points at {item['label']} (slew {item['slew']:.6g} ns, load {item['load']:.6g} pF), "

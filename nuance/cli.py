@@ -10,7 +10,7 @@ from pathlib import Path
 from . import checks, corners
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["sky130_fd_sc_hd__dfxtp_1"]
+CELLS = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4"]
 INVERTER = "sky130_fd_sc_hd__inv_1"
 
 
@@ -18,11 +18,13 @@ def _command(argv):
     return "python -m nuance " + " ".join(shlex.quote(word) for word in argv)
 
 
-def canonical(stage, view, corner, cell=None):
+def canonical(stage, view, corner, cell=None, arcs=None):
     """Only the options that decide a written file's content, so that the same work records the same line."""
     words = [stage, "--view", view, "--corner", corner]
     if cell is not None:
         words += ["--cell", cell]
+    if arcs:
+        words += ["--arc", *arcs]
     return _command(words)
 
 
@@ -65,14 +67,16 @@ def characterise(arguments, argv):
                                          arguments.models, Path(arguments.cache or build / "cache"),
                                          build / "runs", _jobs(arguments.jobs), _command(argv),
                                          lambda corner: canonical("characterise", arguments.view, corner,
-                                                                  arguments.cell),
-                                         out=lambda text: print(text, flush=True))
+                                                                  arguments.cell, arguments.arc),
+                                         out=lambda text: print(text, flush=True), only=arguments.arc)
     for path, data in written:
         print(f"wrote {path}")
         for arc in data["left_out"]:
             print(f"left out: {data['cell']} {arc['related_pin']} to {arc['pin']} at {data['corner']['name']}: "
                   f"{arc['reason']}")
-    record_path = Path(arguments.records or build / "records") / f"{arguments.cell}.{arguments.view}.json"
+    # a rebuild of some arcs keeps the record of the whole cell
+    suffix = ".arcs" if arguments.arc else ""
+    record_path = Path(arguments.records or build / "records") / f"{arguments.cell}.{arguments.view}{suffix}.json"
     record_path.parent.mkdir(parents=True, exist_ok=True)
     record_path.write_text(json.dumps(record, indent=1) + "\n")
     print(f"{record['decks']} decks, {record['cache_hits']} from the cache, {record['core_seconds']} core-seconds, "
@@ -140,6 +144,8 @@ def main(argv=None):
     step.add_argument("--view", default="extracted")
     step.add_argument("--corner", nargs="+", default=list(corners.BUILT))
     step.add_argument("--cell", required=True)
+    step.add_argument("--arc", nargs="+", metavar="RELATED:PIN",
+                      help="build only these arcs again, into the committed model files")
     step.add_argument("--models", default="models")
     step.add_argument("--build", default="build")
     step.add_argument("--cache", help="result cache (default: BUILD/cache)")

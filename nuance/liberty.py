@@ -7,7 +7,7 @@ from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
 from . import corners as corners_module
-from . import kit
+from . import kit, tables
 from .corners import Corner
 
 
@@ -157,7 +157,7 @@ def timing_group(arc):
         Attribute("timing_sense", _quoted(arc["timing_sense"])),
     ])
     template = template_name(len(arc["index_1"]), len(arc["index_2"]))
-    for table in DELAY_TABLES:
+    for table in tables.arc_tables(arc):
         group.groups.append(_table(table, template, (arc["index_1"], arc["index_2"]), arc[table]))
     return group
 
@@ -256,10 +256,12 @@ def _check_arc(arc, path):
     rows, columns = len(arc["index_1"]), len(arc["index_2"])
     if rows == 0 or columns == 0:
         raise LibertyError(f"{name} has an empty index")
-    for table in DELAY_TABLES:
-        values = arc.get(table)
-        if values is None:
-            raise LibertyError(f"{name} has no {table}")
+    try:
+        held = tables.arc_tables(arc, name)
+    except tables.TableError as error:
+        raise LibertyError(str(error)) from None
+    for table in held:
+        values = arc[table]
         if len(values) != rows or any(len(row) != columns for row in values):
             raise LibertyError(f"{name}: {table} is not {rows}x{columns}")
 

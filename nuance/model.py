@@ -1,4 +1,6 @@
+import copy
 import json
+import math
 import time
 from pathlib import Path
 
@@ -49,10 +51,20 @@ def capacitance(results, deck, vdd, line):
 class Job:
     """Every sweep of one cell at one corner."""
 
-    def __init__(self, view, corner, cell_name, netlists):
+    def __init__(self, view, corner, cell_name, netlists, only=None):
         self.view = view
         self.corner = corners.get(corner)
         self.cell = benches.load_cell(cell_name)
+        known = [self.arc_key(arc) for arc in self.cell["arc"]]
+        for key in only or []:
+            if key not in known:
+                raise ModelError(f"{cell_name} has no arc {key}; its arcs are {', '.join(known)}")
+        # a rebuild of some arcs runs only what those arcs need and no constraint deck
+        self.only = list(only) if only else None
+        self.arcs = [arc for arc in self.cell["arc"] if self.only is None or self.arc_key(arc) in self.only]
+        related = {arc["related_pin"] for arc in self.arcs}
+        self.measured_pins = [pin for pin in self.cell["pin"] if pin["direction"] == "input"
+                              and (self.only is None or pin["name"] in related)]
         self.inverter = benches.load_cell(INVERTER)
         self.netlists = Path(netlists)
         self.liberty = kit.liberty_path(self.corner)
@@ -70,6 +82,7 @@ class Job:
         self.added = {}
         self.rounds = {}
         self.misses = {}
+        self.row_missed = {}
         self.measured = {}
         self.point_sweeps = []
         self.refined = False
@@ -83,13 +96,11 @@ class Job:
         sweep, line = benches.capacitance_sweep(self.inverter, self.inverter["pin"][0], self.corner, self.header,
                                                 self.netlists, CAPACITANCE_SLEW_NS, f"cap_inv_1_A_{self.corner.name}")
         self.sweeps["cap:inverter"] = (sweep, line)
-        for pin in self.cell["pin"]:
-            if pin["direction"] != "input":
-                continue
+        for pin in self.measured_pins:
             sweep, line = benches.capacitance_sweep(self.cell, pin, self.corner, self.header, self.netlists,
                                                     CAPACITANCE_SLEW_NS, self.tag(f"cap_{pin['name']}"))
             self.sweeps[f"cap:{pin['name']}"] = (sweep, line)
-        for arc in self.cell["arc"]:
+        for arc in self.arcs:
             key = self.arc_key(arc)
             slews, loads = kit.delay_index(self.grids, arc["pin"], arc["related_pin"])
             self.index[key] = (list(slews), list(loads))
@@ -108,7 +119,7 @@ class Job:
             self.point_sweeps.append((key, sweep, line))
         for key, (sweep, _) in self.sweeps.items():
             decks += sweep.decks
-        for spec in constraints.load_specs(self.cell):
+        for spec in constraints.load_specs(self.cell) if self.only is None else []:
             for table, states in spec.tables.items():
                 for state in range(len(states)):
                     bench = self.constraint_bench(spec, table, state)
@@ -144,29 +155,35 @@ class Job:
         return f"{slew:.9g}/{load:.9g}"
 
     def absorb(self, results):
-        """Delay and slew of every point sweep whose decks have run, by slew and load."""
+        """Delay and slew of every point sweep whose decks have run, by slew and load.
+
+        Where several measured edges move the output the same way, they are the arc's side states,
+        and each table takes the slower (the greater value) at the point; every state's value is kept."""
         self.results.update(results)
         for key, sweep, line in self.point_sweeps:
             for point, info in sweep.points.items():
                 if info["deck"] not in self.results:
                     continue
-                values = {}
+                found = {}
                 for index, edge in enumerate(line.measured):
                     rising = edge.target[1] == 1
-                    delay, slew = _edge(self.results[info["deck"]], info["deck"], point, index, rising,
-                                        self.corner.vdd)
-                    delay_name, slew_name = TABLES[int(rising)]
-                    values[delay_name] = delay
-                    values[slew_name] = slew
+                    found.setdefault(rising, []).append(_edge(self.results[info["deck"]], info["deck"], point,
+                                                              index, rising, self.corner.vdd))
+                values = {"states": {}}
+                for rising, pairs in found.items():
+                    for name, column in zip(TABLES[int(rising)], zip(*pairs)):
+                        values[name], _ = tables.slower(list(column), f"{info['deck']} point {point} {name}")
+                        values["states"][name] = list(column)
                 self.measured[key][self.point_key(info["slew"], info["load"])] = values
 
     def refine_decks(self, round_number):
         """Decks of the points that refined indices need, for every arc with a held-out miss."""
         decks = []
         self.refined = False
-        for arc in self.cell["arc"]:
+        for arc in self.arcs:
             key = self.arc_key(arc)
-            if not self.misses.get(key) or self.rounds[key] >= tables.REFINE_ROUNDS:
+            # added index points only help interpolation; a row model that misses at its own points stays out
+            if not self.misses.get(key) or self.rounds[key] >= tables.REFINE_ROUNDS or self.row_missed.get(key):
                 continue
             slews, loads = self.index[key]
             slews, loads, added = tables.refine(slews, loads, self.misses[key])
@@ -194,17 +211,16 @@ class Job:
         self.caps = {}
         sweep, line = self.sweeps["cap:inverter"]
         self.caps["inverter"] = capacitance(self.results, sweep.decks[0].name, vdd, line)
-        for pin in self.cell["pin"]:
-            if pin["direction"] == "input":
-                sweep, line = self.sweeps[f"cap:{pin['name']}"]
-                self.caps[pin["name"]] = capacitance(self.results, sweep.decks[0].name, vdd, line)
+        for pin in self.measured_pins:
+            sweep, line = self.sweeps[f"cap:{pin['name']}"]
+            self.caps[pin["name"]] = capacitance(self.results, sweep.decks[0].name, vdd, line)
         c_inverter = self.caps["inverter"]["capacitance"]
         decks = []
         sweep, line = benches.tau_sweep(self.inverter, self.corner, self.header, self.netlists, c_inverter, EFFORTS,
                                         f"tau_inv_1_{self.corner.name}")
         self.sweeps["tau"] = (sweep, line)
         decks += sweep.decks
-        for arc in self.cell["arc"]:
+        for arc in self.arcs:
             c_pin = self.caps[arc["related_pin"]]["capacitance"]
             sweep, line = benches.effort_sweep(self.cell, arc, self.corner, self.header, self.netlists,
                                                self.inverter, c_inverter, c_pin, EFFORTS,
@@ -220,20 +236,22 @@ class Job:
         return decks
 
     def _effort_edges(self, key):
-        """(h, delay, slew, h_in) lists of each output edge of a driven sweep, keyed by a rising output."""
+        """(h, delay, slew, h_in) lists of each output edge of a driven sweep, keyed by a rising output;
+        of several side states, the slower at each point, as in the tables."""
         sweep, line = self.sweeps[key]
         deck_of = {point: deck.name for deck in sweep.decks for point in deck.points}
         curves = {}
-        for index, edge in enumerate(line.measured):
-            rising = edge.target[1] == 1
+        for rising in dict.fromkeys(edge.target[1] == 1 for edge in line.measured):
+            indices = [index for index, edge in enumerate(line.measured) if (edge.target[1] == 1) == rising]
             h, h_in, delays, slews = [], [], [], []
             for point, info in sweep.points.items():
                 deck = deck_of[point]
-                delay, slew = _edge(self.results[deck], deck, point, index, rising, self.corner.vdd)
+                pairs = [_edge(self.results[deck], deck, point, index, rising, self.corner.vdd) for index in indices]
+                what = f"{deck} point {point}"
                 h.append(info["h"])
                 h_in.append(info["h_in"])
-                delays.append(delay)
-                slews.append(slew)
+                delays.append(tables.slower([delay for delay, _ in pairs], what)[0])
+                slews.append(tables.slower([slew for _, slew in pairs], what)[0])
             curves[rising] = (h, delays, slews, h_in)
         return curves
 
@@ -271,22 +289,14 @@ class Job:
             else:
                 entry["function"] = pin["function"]
             model["pins"].append(entry)
-        for arc in self.cell["arc"]:
+        if self.only is not None:
+            raise ModelError(f"{self.cell['cell']}: a rebuild of {', '.join(self.only)} goes into a model file "
+                             "through rebuild()")
+        for arc in self.arcs:
             built = self.build_arc(arc, tau.tau)
-            reasons = []
-            missed = [f"{name} {table['worst']['error_pct']:+.1f}% at slew {table['worst']['slew']} ns, "
-                      f"load {table['worst']['load']} pF"
-                      for name, table in built["fit"]["tables"].items() if table["worst"]["ratio"] > 1.0]
-            if missed:
-                reasons.append("row model misses: " + "; ".join(missed))
-            missed = [f"{name} {worst['error_pct']:+.1f}% at {worst['label']} (slew {worst['slew']:.6g} ns, "
-                      f"load {worst['load']:.6g} pF)"
-                      for name, worst in built["heldout"]["worst"].items() if worst["ratio"] > 1.0]
-            if missed:
-                reasons.append(f"held-out points miss after {built['heldout']['rounds']} refinement rounds: "
-                               + "; ".join(missed))
-            if reasons:
-                built["reason"] = "; ".join(reasons)
+            reason = judged_reason(built)
+            if reason:
+                built["reason"] = reason
                 model["left_out"].append(built)
             else:
                 model["arcs"].append(built)
@@ -298,6 +308,44 @@ class Job:
         model["area"] = cell_area(self.cell["cell"])
         return model
 
+    def rebuild(self, existing, command):
+        """The model file `existing` with the arcs of this job built again, each kept or left out as in
+        build(), and the capacitance of their related pins measured again; all else is the file's own.
+
+        tau comes from inv_1 alone, so a tau that differs from the file's means another inverter netlist or
+        bench, and the whole cell must be characterised again."""
+        inverter = self._effort_edges("tau")
+        tau = effort.fit_tau(inverter[1][0], inverter[1][1], inverter[0][1])
+        self.tau = tau
+        if not math.isclose(tau.tau, existing["tau_ns"], rel_tol=1e-6):
+            raise ModelError(f"{self.cell['cell']} {self.corner.name}: tau is {tau.tau} ns, the model file holds "
+                             f"{existing['tau_ns']} ns; characterise the whole cell")
+        model = copy.deepcopy(existing)
+        for pin in model["pins"]:
+            if pin["name"] in self.caps:
+                pin.update(self.caps[pin["name"]])
+        for arc in self.arcs:
+            built = self.build_arc(arc, tau.tau)
+            reason = judged_reason(built)
+            same = lambda entry: (entry["related_pin"], entry["pin"], entry["timing_type"]) == \
+                (arc["related_pin"], arc["pin"], arc["timing_type"])
+            model["arcs"] = [entry for entry in model["arcs"] if not same(entry)]
+            model["left_out"] = [entry for entry in model["left_out"] if not same(entry)]
+            if reason:
+                built["reason"] = reason
+                model["left_out"].append(built)
+            else:
+                model["arcs"].append(built)
+        order = [self.arc_key(arc) for arc in self.cell["arc"]]
+        for key in ("arcs", "left_out"):
+            model[key].sort(key=lambda entry: order.index(self.arc_key(entry)))
+        for entry in model["pins"]:
+            if entry["direction"] == "output":
+                entry["max_capacitance"] = min(arc["index_2"][-1] for arc in model["arcs"] + model["left_out"]
+                                               if arc["pin"] == entry["name"])
+        model["rebuilt_by"] = model.get("rebuilt_by", []) + [command]
+        return model
+
     def build_arc(self, arc, tau):
         key = self.arc_key(arc)
         c_in = self.caps[arc["related_pin"]]["capacitance"]
@@ -307,13 +355,18 @@ class Job:
             g, p = effort.fit_effort(h, delays, tau, f"{key} effort")
             fit["effort"][EDGES[int(rising)]] = {"g": g, "p": p, "h": h, "delay_ns": delays, "slew_ns": slews}
         slews_index, loads_index = self.index[key]
-        measured = {name: [[self._measured(key, slew, load, name) for load in loads_index] for slew in slews_index]
-                    for pair in TABLES.values() for name in pair}
-        h = [load / c_in for load in loads_index]
         _, line = self.sweeps[f"grid:{key}"]
+        input_edge = input_edges(line, f"{self.cell['cell']} {key}")
+        names = [name for name in tables.TABLES if any(name in TABLES[int(edge == "rise")] for edge in input_edge)]
+        measured = {name: [[self._measured(key, slew, load, name) for load in loads_index] for slew in slews_index]
+                    for name in names}
+        h = [load / c_in for load in loads_index]
         entry = {"pin": arc["pin"], "related_pin": arc["related_pin"], "timing_type": arc["timing_type"],
                  "timing_sense": arc["timing_sense"], "index_1": slews_index, "index_2": loads_index,
-                 "input_edge": {EDGES[edge.target[1]]: EDGES[int(edge.rising)] for edge in line.measured}}
+                 "input_edge": input_edge}
+        states = side_states(line)
+        if states:
+            fit["side_states"] = {"states": states, "written": "the greater value of the states at each point"}
         for name, rows in measured.items():
             fitted_rows = []
             table = []
@@ -332,14 +385,21 @@ class Job:
                                              "load": loads_index[j],
                                              "error_pct": effort.error_pct(model_value, measured_value),
                                              "error_ns": model_value - measured_value}}
+            edge = "rise" if name in tables.PAIRS["rise"] else "fall"
+            if edge in states:
+                # one table a side state, in the order of fit.side_states
+                fit["tables"][name]["states_measured"] = [
+                    [[self._measured(key, slew, load, "states")[name][k] for load in loads_index]
+                     for slew in slews_index] for k in range(len(states[edge]))]
         entry["fit"] = fit
 
         points = tables.heldout_points(slews_index, loads_index)
-        seen = {point.label: {name: self._measured(key, point.slew, point.load, name) for name in tables.TABLES}
+        seen = {point.label: {name: self._measured(key, point.slew, point.load, name) for name in names}
                 for point in points}
-        entries, worst = tables.judge(points, {name: entry[name] for name in tables.TABLES}, slews_index,
+        entries, worst = tables.judge(points, {name: entry[name] for name in names}, slews_index,
                                       loads_index, seen)
         self.misses[key] = tables.misses(entries)
+        self.row_missed[key] = any(table["worst"]["ratio"] > 1.0 for table in fit["tables"].values())
         entry["heldout"] = {"points": entries, "worst": worst,
                             "added": {axis: list(values) for axis, values in self.added[key].items()},
                             "rounds": self.rounds[key]}
@@ -421,6 +481,43 @@ class Job:
         return compact
 
 
+def judged_reason(built):
+    """Why a built arc is left out of the library (its row model or held-out points miss), or None."""
+    reasons = []
+    row_missed = [f"{name} {table['worst']['error_pct']:+.1f}% at slew {table['worst']['slew']} ns, "
+                  f"load {table['worst']['load']} pF"
+                  for name, table in built["fit"]["tables"].items() if table["worst"]["ratio"] > 1.0]
+    if row_missed:
+        reasons.append("row model misses: " + "; ".join(row_missed))
+    missed = [f"{name} {worst['error_pct']:+.1f}% at {worst['label']} (slew {worst['slew']:.6g} ns, "
+              f"load {worst['load']:.6g} pF)"
+              for name, worst in built["heldout"]["worst"].items() if worst["ratio"] > 1.0]
+    if missed:
+        rounds = built["heldout"]["rounds"]
+        how = "with the index unrefined, because the row model misses" if row_missed and not rounds else \
+            f"after {rounds} refinement rounds"
+        reasons.append(f"held-out points miss {how}: " + "; ".join(missed))
+    return "; ".join(reasons) or None
+
+
+def input_edges(line, what):
+    """The input edge of each output edge that a bench measures; side states must agree on it."""
+    found = {}
+    for edge in line.measured:
+        output, given = EDGES[edge.target[1]], EDGES[int(edge.rising)]
+        if found.setdefault(output, given) != given:
+            raise ModelError(f"{what}: the {output} of the output follows both a rising and a falling input")
+    return found
+
+
+def side_states(line):
+    """The side state of each measured edge, by output edge, where an output edge is measured more than once."""
+    states = {}
+    for edge in line.measured:
+        states.setdefault(EDGES[edge.target[1]], []).append(edge.state)
+    return {edge: labels for edge, labels in states.items() if len(labels) > 1}
+
+
 def cell_area(cell):
     lef = kit.pdk_root() / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
     if not lef.is_file():
@@ -438,11 +535,20 @@ def cell_area(cell):
 
 
 def characterise(view, corner_names, cell_name, netlists, models_folder, cache, runs, jobs, command, recorded,
-                 out=print):
-    """recorded(corner) gives the command written into that corner's model file."""
+                 out=print, only=None):
+    """recorded(corner) gives the command written into that corner's model file.
+
+    With `only` (arc keys RELATED:PIN), those arcs are built again into each corner's committed model file."""
     started = time.time()
-    work = [Job(view, corner, cell_name, Path(netlists) / corner) for corner in corner_names]
-    spent = {"decks": 0, "hits": 0, "seconds": 0.0}
+    existing = {}
+    if only:
+        for corner in corner_names:
+            path = model_path(models_folder, view, corner, cell_name)
+            if not path.is_file():
+                raise ModelError(f"{path}: no model file to rebuild {', '.join(only)} into")
+            existing[corner] = json.loads(path.read_text())
+    work = [Job(view, corner, cell_name, Path(netlists) / corner, only) for corner in corner_names]
+    spent = {"decks": 0, "hits": 0, "seconds": 0.0, "every": 0.0}
     costs = {}
 
     def run_pass(decks, what):
@@ -457,17 +563,18 @@ def characterise(view, corner_names, cell_name, netlists, models_folder, cache, 
         spent["decks"] += len(decks)
         spent["hits"] += hits
         spent["seconds"] += seconds
+        spent["every"] += sum(spice.stored_seconds(deck, cache) for deck in decks)
 
     run_pass([deck for job in work for deck in job.first_decks()],
              "capacitance, grid, held-out and constraint decks")
     run_pass([deck for job in work for deck in job.second_decks()], "tau, effort and mismatch decks")
-    models = [_built(job, recorded, runs) for job in work]
+    models = [_built(job, recorded, runs, existing) for job in work]
     for round_number in range(1, tables.REFINE_ROUNDS + 1):
         refined = [deck for job in work for deck in job.refine_decks(round_number)]
         if not any(job.refined for job in work):
             break
         run_pass(refined, f"decks of refinement round {round_number}")
-        models = [_built(job, recorded, runs) for job in work]
+        models = [_built(job, recorded, runs, existing) for job in work]
     written = []
     for job, model in zip(work, models):
         path = model_path(models_folder, view, job.corner.name, cell_name)
@@ -476,7 +583,10 @@ def characterise(view, corner_names, cell_name, netlists, models_folder, cache, 
         written.append((path, model))
     constraint_decks = [bench.deck.name for job in work for bench in job.benches]
     record = {"command": command, "cell": cell_name, "view": view, "corners": list(corner_names),
+              "arcs": list(only) if only else "all",
               "decks": spent["decks"], "cache_hits": spent["hits"], "core_seconds": round(spent["seconds"], 1),
+              # each deck's cost when it ran, cached or not: the cost of the whole work from an empty cache
+              "every_deck_core_seconds": round(spent["every"], 1),
               "constraint_decks": len(constraint_decks),
               "constraint_core_seconds": round(sum(costs[name] for name in constraint_decks), 1),
               "constraint_deck_seconds": {name: round(costs[name], 1) for name in constraint_decks},
@@ -485,9 +595,11 @@ def characterise(view, corner_names, cell_name, netlists, models_folder, cache, 
     return written, record
 
 
-def _built(job, recorded, runs):
+def _built(job, recorded, runs, existing):
     """The model of one job; a failed constraint search leaves its deck in the run folder."""
     try:
+        if job.only is not None:
+            return job.rebuild(existing[job.corner.name], recorded(job.corner.name))
         return job.build(recorded(job.corner.name))
     except constraints.ConstraintError as error:
         if error.deck is None:

@@ -4,7 +4,7 @@ from collections import namedtuple
 from functools import lru_cache
 from pathlib import Path
 
-from . import benches, checks, corners, effort, kit, spice
+from . import benches, checks, corners, effort, kit, spice, tables
 
 TABLES = checks.TABLES
 # output edge and result prefix of each table in a playback deck
@@ -56,7 +56,7 @@ def _rows(arc, name, count, what):
     return checked
 
 
-def _points(arc, what):
+def _points(arc, names, what):
     heldout = arc.get("heldout")
     points = heldout.get("points") if isinstance(heldout, dict) else None
     if not isinstance(points, list) or not points:
@@ -69,7 +69,7 @@ def _points(arc, what):
         if not isinstance(point.get("measured"), dict):
             raise PlaybackError(f"{what}: {label} has no measured values")
         measured = {}
-        for name in TABLES:
+        for name in names:
             if name not in point["measured"]:
                 raise PlaybackError(f"{what}: {label} has no measured {name}")
             measured[name] = _number(point["measured"][name], f"{what}: {label} measured {name}", positive=True)
@@ -91,8 +91,11 @@ def _arc(arc, path):
     what = f"{path}: {name}"
 
     edges = arc.get("input_edge")
-    if not isinstance(edges, dict) or any(edges.get(edge) not in EDGES for edge in EDGES):
+    if not isinstance(edges, dict) or not edges or any(edge not in EDGES or given not in EDGES
+                                                       for edge, given in edges.items()):
         raise PlaybackError(f"{what}: input_edge must give rise or fall for each output edge, not {edges!r}")
+    # the tables of the output edges that the arc moves
+    names = [name for name in TABLES if any(name in tables.PAIRS[edge] for edge in edges)]
     index_1 = arc.get("index_1")
     if not isinstance(index_1, list) or len(index_1) < 2:
         raise PlaybackError(f"{what}: index_1 needs two slews")
@@ -102,10 +105,11 @@ def _arc(arc, path):
     fit = arc.get("fit")
     c_in = fit.get("c_in") if isinstance(fit, dict) else None
 
-    return {"name": name, "words": words, "input_rises": {edge: edges[edge] == "rise" for edge in EDGES},
+    return {"name": name, "words": words, "input_rises": {edge: edges[edge] == "rise" for edge in EDGES if edge in edges},
+            "edges": [edge for edge in EDGES if edge in edges], "tables": names,
             "index_1": index_1, "c_in": _number(c_in, f"{what}: fit c_in", positive=True),
-            "rows": {table: _rows(arc, table, len(index_1), what) for table in TABLES},
-            "points": _points(arc, what)}
+            "rows": {table: _rows(arc, table, len(index_1), what) for table in names},
+            "points": _points(arc, names, what)}
 
 
 def _model(model, path):
@@ -131,7 +135,13 @@ def _model(model, path):
     names = [arc["deck"] for arc in arcs]
     if len(set(names)) != len(names):
         raise PlaybackError(f"{path}: two arcs share a deck name")
+    try:
+        described = benches.load_cell(cell)
+        settle = (benches.settle_rate(described), benches.settle_base(described))
+    except benches.BenchError as error:
+        raise PlaybackError(f"{path}: {error}") from None
     return {"cell": cell, "corner": corner, "view": view, "vdd": _number(vdd, f"{path}: vdd", positive=True),
+            "settle": settle,
             "tau": _number(tau, f"{path}: tau_ns", positive=True), "arcs": arcs}
 
 
@@ -149,7 +159,7 @@ def point_params(arc, point):
     first, second = bracket(arc["index_1"], point["slew"])
     params = {"slew": point["slew"] * 1e-9, "cload": point["load"] * 1e-12,
               "slew0": arc["index_1"][first] * 1e-9, "slew1": arc["index_1"][second] * 1e-9}
-    for name in TABLES:
+    for name in arc["tables"]:
         for number, i in enumerate((first, second)):
             for key in "pgc":
                 params[f"{name}_{key}{number}"] = arc["rows"][name][i][key]
@@ -166,6 +176,33 @@ def _input_slew(tag, edge, rising, vdd, limits):
             f'echo "nw {tag} i{edge} = $&i{edge}"']
 
 
+def edge_lines(edge, input_rises):
+    """Parameters, input ramp, driver output and load of one output edge of a playback deck."""
+    delay, transition = tables.PAIRS[edge]
+    rows = " ".join(f"{name}_{key}{number}=0" for name in (delay, transition) for number in (0, 1) for key in "pgc")
+    cross = f"{edge}_cross"
+    if edge == "rise":
+        begin = f"{cross} + {delay} - output_rise*{edge}_ramp"
+        out = f"pwl(0 0 {{{edge}_begin}} 0 {{{edge}_begin + {edge}_ramp}} {{vdd}})"
+    else:
+        begin = f"{cross} + {delay} - (1 - output_fall)*{edge}_ramp"
+        out = f"pwl(0 {{vdd}} {{{edge}_begin}} {{vdd}} {{{edge}_begin + {edge}_ramp}} 0)"
+    between = lambda name: f"{{between({', '.join(f'{name}_{key}{number}' for number in (0, 1) for key in 'pgc')})}}"
+    return "\n".join([
+        f".param {rows}",
+        f".param {delay}={between(delay)}",
+        f".param {transition}={between(transition)}",
+        f".param {edge}_input_rises={int(input_rises)}",
+        f".param {cross}={{start + ramp*({edge}_input_rises ? input_rise : 1 - input_fall)}}",
+        f"vin_{edge} in_{edge} 0 pwl(0 {{vdd*(1 - {edge}_input_rises)}} {{start}} {{vdd*(1 - {edge}_input_rises)}} "
+        f"{{start + ramp}} {{vdd*{edge}_input_rises}})",
+        f".param {edge}_ramp={{{transition}/(upper - lower)}}",
+        f".param {edge}_begin={{{begin}}}",
+        f"vout_{edge} out_{edge} 0 {out}",
+        f"cload_{edge} out_{edge} 0 {{cload}}",
+    ])
+
+
 def _deck(model, arc, limits):
     vdd = model["vdd"]
     lower, upper = limits.lower_rise, limits.upper_rise
@@ -175,12 +212,12 @@ def _deck(model, arc, limits):
     for k, point in enumerate(arc["points"]):
         tag = f"p{k}"
         ramp = point["slew"] * 1e-9 / (upper - lower)
-        end = start + ramp + benches.settle_for(point["load"])
+        end = start + ramp + benches.settle_for(point["load"], *model["settle"])
         control += [f"alterparam {key}={value:.12g}" for key, value in point_params(arc, point).items()]
         stop = end + TAIL_NS * 1e-9
         control += ["reset", f"tran {stop / 1000:.6g} {stop:.6g}"]
         names = []
-        for edge in EDGES:
+        for edge in arc["edges"]:
             rising = arc["input_rises"][edge]
             lines, measured = benches.delay_measures(tag, edge, InputEdge(rising), f"in_{edge}", f"out_{edge}",
                                                      edge == "rise", (start, end), vdd, limits)
@@ -192,8 +229,9 @@ def _deck(model, arc, limits):
         "c_in": f"{arc['c_in'] * 1e-12:.12g}", "input_rise": f"{limits.input_rise:.6g}",
         "input_fall": f"{limits.input_fall:.6g}", "output_rise": f"{limits.output_rise:.6g}",
         "output_fall": f"{limits.output_fall:.6g}", "lower": f"{lower:.6g}", "upper": f"{upper:.6g}",
-        "start": f"{start:.6g}", "rise_input_rises": int(arc["input_rises"]["rise"]),
-        "fall_input_rises": int(arc["input_rises"]["fall"]), "control": "\n".join(control)})
+        "start": f"{start:.6g}",
+        "edges": "\n\n".join(edge_lines(edge, arc["input_rises"][edge]) for edge in arc["edges"]),
+        "control": "\n".join(control)})
     return spice.Deck(arc["deck"], text, model["corner"], list(expected)), expected
 
 
@@ -232,7 +270,7 @@ def judge(model, results, path):
             values = results[arc["deck"]].get(tag)
             if values is None:
                 raise PlaybackError(f"{what}: no results at {point['label']}")
-            for edge in EDGES:
+            for edge in arc["edges"]:
                 slew = _result(values, f"i{edge}", what) * 1e9
                 if not math.isclose(slew, point["slew"], rel_tol=1e-3):
                     raise PlaybackError(f"{what}: at {point['label']} the {edge} input ramp has a slew of "
@@ -243,7 +281,7 @@ def judge(model, results, path):
                 if low > 0.1 * vdd or high < 0.9 * vdd:
                     raise PlaybackError(f"{what}: at {point['label']} the {edge} output went from {before:.3f} V "
                                         f"to {after:.3f} V in its window, not rail to rail")
-            for name in TABLES:
+            for name in arc["tables"]:
                 edge, prefix = PLAYED[name]
                 played = _result(values, f"{prefix}{edge}", what) * 1e9
                 measured = point["measured"][name]

@@ -6,7 +6,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 from . import tables
-from .report import ReportError, arc_source, arcs, field, load_models, number, numbers
+from .report import CELLS, ReportError, arc_edges, arc_source, arcs, field, load_models, number, numbers
 
 EDGES = ("rise", "fall")
 
@@ -91,7 +91,7 @@ def arc_figure(path, model, arc, edge):
     return figure
 
 
-def write(models, out_folder, cells=("sky130_fd_sc_hd__dfxtp_1",)):
+def write(models, out_folder, cells=CELLS):
     out_folder = Path(out_folder)
     out_folder.mkdir(parents=True, exist_ok=True)
     paths = []
@@ -100,7 +100,7 @@ def write(models, out_folder, cells=("sky130_fd_sc_hd__dfxtp_1",)):
             corner = field(model, path, "corner", "name")
             for arc, _ in arcs(path, model):
                 related = field(arc, path, "related_pin")
-                for edge in EDGES:
+                for edge in arc_edges(arc_source(path, arc), arc):
                     target = out_folder / f"{cell}_{related}_{corner}_{edge}.png"
 
                     # the name carries no view or output pin, so a second arc of the same name is refused

@@ -5,8 +5,9 @@ from pathlib import Path
 
 from . import checks, effort
 from .liberty import CONSTRAINT_TABLES
+from .tables import PAIRS, TableError, arc_tables, slower
 
-TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CELLS = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4")
 EDGES = ("rise", "fall")
 # lower edges of the error bins after the first, in percent of the measured value
 HISTOGRAM_EDGES = (0.5, 1.0, 2.0, 3.0, 5.0)
@@ -50,6 +51,20 @@ def numbers(data, source, *keys):
 
 def arc_source(path, arc):
     return f"{path}: {field(arc, path, 'related_pin')} to {field(arc, path, 'pin')}"
+
+
+def held_tables(source, arc):
+    """The delay tables of an arc, refusing a half pair."""
+    try:
+        return arc_tables(arc, source)
+    except TableError as error:
+        raise ReportError(str(error)) from None
+
+
+def arc_edges(source, arc):
+    """The output edges whose tables an arc holds; a clear or preset arc has one."""
+    held = held_tables(source, arc)
+    return [edge for edge, pair in PAIRS.items() if pair[0] in held]
 
 
 def arcs(path, model):
@@ -130,7 +145,7 @@ def interpolation_errors(path, model):
         if not points:
             raise ReportError(f"{source}: heldout.points is empty")
         for index in range(len(points)):
-            for name in TABLE_NAMES:
+            for name in held_tables(source, arc):
                 liberty = number(arc, source, "heldout", "points", index, "liberty", name)
                 measured = number(arc, source, "heldout", "points", index, "measured", name)
                 if measured <= 0:
@@ -158,7 +173,23 @@ def _files_section(entries):
             raise ReportError(f"{path}: corner.parasitics is {parasitics!r}, not rc or c")
         lines.append(f"| {field(model, path, 'view')} | {_corner(path, model)} | {kinds[parasitics]} "
                      f"| `{field(model, path, 'generated_by')}` |")
-    return lines
+    return lines + _one_edge_note(entries)
+
+
+def _one_edge_note(entries):
+    single = {}
+    for path, model in entries:
+        for arc, _ in arcs(path, model):
+            source = arc_source(path, arc)
+            edges = arc_edges(source, arc)
+            if len(edges) == 1:
+                single.setdefault((arc["related_pin"], arc["pin"], field(arc, source, "timing_type"), edges[0]), None)
+    if not single:
+        return []
+    text = [f"The {related} to {pin} arc ({timing_type}) moves {pin} one way only and holds the {edge} tables "
+            f"alone ({' and '.join(PAIRS[edge])})." for related, pin, timing_type, edge in single]
+    return ["", " ".join(text) + " Where a table below has a column for each output edge, the edge that an arc "
+            "does not have reads none, and the rows of that edge are left out."]
 
 
 def _tau_section(entries):
@@ -178,16 +209,28 @@ def _tau_section(entries):
 def _effort_section(entries):
     lines = ["", "## Effort of each arc", "",
              "g and p come from the effort bench, with the related pin driven by two inv_1 stages at effort h and "
-             "the output loaded with h times the pin's own capacitance. The edge is that of the output.", "",
-             "| corner | arc | C_in (fF) | g rise | p rise | g fall | p fall |",
-             "| --- | --- | --- | --- | --- | --- | --- |"]
+             "the output loaded with h times the pin's own capacitance. The edge is that of the output. An input "
+             "effort below the ratio of the pin's capacitance to inv_1's input is out of an inv_1 driver's reach "
+             "and is not run, so a pin larger than inv_1's input starts above h = 1. The efforts run are listed "
+             "for each arc.", "",
+             "| corner | arc | C_in (fF) | g rise | p rise | g fall | p fall | h run |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- |"]
     for path, model in entries:
         for arc, _ in arcs(path, model):
             source = arc_source(path, arc)
-            values = [number(arc, source, "fit", "effort", edge, key) for edge in EDGES for key in ("g", "p")]
+            edges = arc_edges(source, arc)
+            cells, runs = [], {}
+            for edge in EDGES:
+                if edge not in edges:
+                    cells += ["none", "none"]
+                    continue
+                cells += [f"{number(arc, source, 'fit', 'effort', edge, 'g'):.3f}",
+                          f"{number(arc, source, 'fit', 'effort', edge, 'p'):.2f}"]
+                runs[edge] = _values(numbers(arc, source, "fit", "effort", edge, "h"))
+            run = (next(iter(runs.values())) if len(set(runs.values())) == 1
+                   else "; ".join(f"{edge} {values}" for edge, values in runs.items()))
             lines.append(f"| {_corner(path, model)} | {arc['related_pin']} to {arc['pin']} "
-                         f"| {number(arc, source, 'fit', 'c_in') * 1000:.3f} | {values[0]:.3f} | {values[1]:.2f} "
-                         f"| {values[2]:.3f} | {values[3]:.2f} |")
+                         f"| {number(arc, source, 'fit', 'c_in') * 1000:.3f} | {' | '.join(cells)} | {run} |")
     return lines
 
 
@@ -196,8 +239,8 @@ def _correction_section(entries, runs):
     span = f"{low:.2f} to {high:.2f}"
     lines = ["", "## Input-transition correction", "",
              "The effort bench keeps the driver's effort equal to the load's, so its g and p describe the arc "
-             "only at matched effort. The mismatch testbench sets the driver's effort h_in apart from h over "
-             "16 points, and the compact model", "",
+             "only at matched effort. The mismatch testbench sets the driver's effort h_in apart from h, at the "
+             "points and efforts given in the table, and the compact model", "",
              "    d = tau * (g * h + p) * (g * h / (g_in * h_in)) ^ alpha", "",
              "is fitted to it by least squares on relative error. g_in is the logical effort of the driving inv_1 "
              "for its output edge (the driver edge), and the worst error is that of the fit over the mismatch "
@@ -205,17 +248,22 @@ def _correction_section(entries, runs):
              f"*Logical Effort: Designing Fast CMOS Circuits*, section 1.5.4, quotes alpha from {span} for static "
              "gates. The range is given for comparison and sets no limit. Above the range means a weaker "
              "dependence on the input transition than in those gates.", "",
-             f"| corner | arc | edge | driver edge | alpha | g | p | g_in | worst error | against {span} |",
-             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+             f"| corner | arc | edge | driver edge | points | h | h_in | alpha | g | p | g_in | worst error "
+             f"| against {span} |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for path, model in entries:
         for arc, _ in arcs(path, model):
             source = arc_source(path, arc)
-            for edge in EDGES:
+            for edge in arc_edges(source, arc):
                 alpha = number(arc, source, "compact", edge, "alpha")
                 g, p, g_in = (number(arc, source, "compact", edge, key) for key in ("g", "p", "g_in"))
                 worst = number(arc, source, "compact", edge, "bench", "worst_pct")
                 driver = field(arc, source, "compact", edge, "driver_edge")
+                h, h_in = (numbers(arc, source, "compact", edge, "bench", key) for key in ("h", "h_in"))
+                if len(h) != len(h_in) or not h:
+                    raise ReportError(f"{source}: compact.{edge}.bench.h and h_in differ in length")
                 lines.append(f"| {_corner(path, model)} | {arc['related_pin']} to {arc['pin']} | {edge} | {driver} "
+                             f"| {len(h)} | {_values(sorted(set(h)))} | {_values(sorted(set(h_in)))} "
                              f"| {alpha:+.3f} | {g:.3f} | {p:.2f} | {g_in:.3f} | {worst:+.2f}% "
                              f"| {alpha_place(alpha)} |")
     return lines + runs
@@ -234,7 +282,7 @@ def _grid_section(entries, runs):
     for path, model in entries:
         for arc, _ in arcs(path, model):
             source = arc_source(path, arc)
-            for edge in EDGES:
+            for edge in arc_edges(source, arc):
                 grid = ("compact", edge, "grid")
                 pct, ns, slew, load = (number(arc, source, *grid, key)
                                        for key in ("worst_pct", "worst_ns", "slew", "load"))
@@ -247,6 +295,87 @@ def _grid_section(entries, runs):
     return lines + runs
 
 
+def _state_tables(arc, source, name, count):
+    """The states_measured tables of one table of an arc, each checked against the index."""
+    rows, columns = len(numbers(arc, source, "index_1")), len(numbers(arc, source, "index_2"))
+    keys = ("fit", "tables", name, "states_measured")
+    measured = field(arc, source, *keys)
+    if not isinstance(measured, list) or len(measured) != count:
+        raise ReportError(f"{source}: {_name(keys)} does not hold {count} tables, one a side state")
+    for state in range(count):
+        for row in range(rows):
+            if len(numbers(arc, source, *keys, state, row)) != columns:
+                raise ReportError(f"{source}: {_name(keys + (state, row))} does not have {columns} values")
+    return [[numbers(arc, source, *keys, state, row) for row in range(rows)] for state in range(count)]
+
+
+def side_state_figures(arc, source, name, states):
+    """The number of index points at which each state is the slower, and the largest difference between the
+    states as (percent of the faster, ns, slew, load, slower state)."""
+    index_1 = numbers(arc, source, "index_1")
+    index_2 = numbers(arc, source, "index_2")
+    measured = _state_tables(arc, source, name, len(states))
+    counts = [0] * len(states)
+    largest = None
+    for row, slew in enumerate(index_1):
+        written = numbers(arc, source, "fit", "tables", name, "measured", row)
+        if len(written) != len(index_2):
+            raise ReportError(f"{source}: fit.tables.{name}.measured row {row} does not have {len(index_2)} values")
+        for column, load in enumerate(index_2):
+            values = [table[row][column] for table in measured]
+            try:
+                value, position = slower(values, f"{source}: fit.tables.{name}.states_measured at slew {slew} ns, "
+                                                 f"load {load} pF")
+            except TableError as error:
+                raise ReportError(str(error)) from None
+            if not math.isclose(written[column], value, rel_tol=1e-9):
+                raise ReportError(f"{source}: fit.tables.{name}.measured at slew {slew} ns, load {load} pF is not "
+                                  f"the greater of its side states ({value:g} ns)")
+            counts[position] += 1
+            difference = value - min(values)
+            pct = 100.0 * difference / min(values)
+            if largest is None or pct > largest[0]:
+                largest = (pct, difference, slew, load, position)
+    return counts, largest
+
+
+def _side_state_section(entries):
+    rows = []
+    for path, model in entries:
+        for arc, _ in arcs(path, model):
+            source = arc_source(path, arc)
+            if "side_states" not in field(arc, source, "fit"):
+                continue
+            edges = arc_edges(source, arc)
+            given = field(arc, source, "fit", "side_states", "states")
+            if not isinstance(given, dict) or not given:
+                raise ReportError(f"{source}: fit.side_states.states names no output edge")
+            for edge, states in given.items():
+                if edge not in edges:
+                    raise ReportError(f"{source}: fit.side_states.states.{edge} is given, but the arc holds no "
+                                      f"{edge} tables")
+                if (not isinstance(states, list) or len(states) < 2
+                        or not all(isinstance(state, str) for state in states)):
+                    raise ReportError(f"{source}: fit.side_states.states.{edge} is not a list of two or more states")
+                for name in PAIRS[edge]:
+                    counts, (pct, ns, slew, load, position) = side_state_figures(arc, source, name, states)
+                    slower_in = ", ".join(f"{count} ({state})" for count, state in zip(counts, states))
+                    rows.append(f"| {_corner(path, model)} | {arc['related_pin']} to {arc['pin']} | {name} "
+                                f"| {slower_in} | {_pct_ps(pct, ns)} | {slew:g} | {load:g} "
+                                f"| {states[position]} |")
+    if not rows:
+        return []
+    return ["", "## Side states", "",
+            "An arc that moves its output the same way from more than one side state is measured in each of them, "
+            "and its written table holds the greater value of the states at each index point. The table counts "
+            "the index points at which each state is the slower (a tie counts for the state listed first), and "
+            "gives the largest difference between the states, in percent of the faster state's value, with the "
+            "point where it occurs.", "",
+            "| corner | arc | table | points where slower (state) | largest difference | at slew (ns) "
+            "| at load (pF) | slower there |",
+            "| --- | --- | --- | --- | --- | --- | --- | --- |"] + rows
+
+
 def _residual_section(entries):
     lines = ["", "## Row-model residuals", "",
              "The worst residual of the row model d = tau * (p_s + g_s * h + c_s * sqrt(h)) over every index point "
@@ -256,7 +385,7 @@ def _residual_section(entries):
     for path, model in entries:
         for arc, kept in arcs(path, model):
             source = arc_source(path, arc)
-            for name in TABLE_NAMES:
+            for name in held_tables(source, arc):
                 worst = {key: number(arc, source, "fit", "tables", name, "worst", key)
                          for key in ("error_pct", "error_ns", "slew", "load")}
                 lines.append(f"| {_corner(path, model)} | {arc['related_pin']} to {arc['pin']} | {name} "
@@ -297,7 +426,7 @@ def _interpolation_section(entries, runs):
     for path, model in entries:
         for arc, kept in arcs(path, model):
             source = arc_source(path, arc)
-            for name in TABLE_NAMES:
+            for name in held_tables(source, arc):
                 worst = {key: number(arc, source, "heldout", "worst", name, key)
                          for key in ("error_pct", "error_ns", "slew", "load", "measured")}
                 label = field(arc, source, "heldout", "worst", name, "label")
@@ -317,6 +446,7 @@ def _interpolation_section(entries, runs):
             rounds = int(number(arc, source, "heldout", "rounds"))
             lines.append(f"| {_corner(path, model)} | {arc['related_pin']} to {arc['pin']} | {_values(slews)} "
                          f"| {_values(loads)} | {rounds} | {'yes' if kept else 'left out'} |")
+    lines += _left_out(entries)
     lines += runs
     lines += ["", "### Error of every point", "",
               "The histograms count the error of the Liberty value against ngspice, in percent, at every point "
@@ -328,21 +458,74 @@ def _interpolation_section(entries, runs):
     return lines[:-1]
 
 
-def _kit_section(signoff_path, signoff):
+def _left_out(entries):
+    rows = []
+    for path, model in entries:
+        for arc, kept in arcs(path, model):
+            if not kept:
+                source = arc_source(path, arc)
+                rows.append(f"| {_corner(path, model)} | {arc['related_pin']} to {arc['pin']} "
+                            f"| {field(arc, source, 'reason')} |")
+    if not rows:
+        return []
+    return ["", "An arc whose row model already misses at its own index points gains no index points, because "
+                "added points only help the interpolation. The arcs left out of the library give these reasons.", "",
+            "| corner | arc | reason |", "| --- | --- | --- |"] + rows
+
+
+def _kit_section(signoff_path, signoff, cell):
     figures = field(signoff, signoff_path, "figures")
     medians = {key: value for key, value in figures.items() if key.startswith("kit_median_error_")}
     if not medians:
         raise ReportError(f"{signoff_path}: no kit median figure")
     lines = ["", "## Kit median", "",
              "The median error of the library's delay and slew tables against the kit's own tables at the same "
-             "corner, as `signoff` reports it over every cell present in the merged library. The kit ships no "
+             "corner, as `signoff` reports it. Each median is taken over every cell of the merged library at that "
+             "corner, not over this cell alone, and the cells are listed below the figures. The kit ships no "
              "table at ss_125C_1v60, so that corner is not compared. The figures that end in constraints_pct "
              "compare the setup, hold and pulse width tables in the same way. `signoff` prints them without a "
              "bound, because the kit's constraint criterion is not known.", "",
              "| figure | value (%) |", "| --- | --- |"]
     for key in sorted(medians):
         lines.append(f"| {key} | {number(figures, signoff_path, key):.2f} |")
+
+    # the corner is what lies between the prefix and the kind of table
+    corners = dict.fromkeys(key[len("kit_median_error_"):].removesuffix("_pct").rsplit("_", 1)[0]
+                            for key in sorted(medians))
+    lines += ["", "The merged library of that sign-off run held these cells.", "",
+              "| corner | cells |", "| --- | --- |"]
+    missing = []
+    for corner in corners:
+        cells = library_cells(signoff_path, signoff, corner)
+        lines.append(f"| {corner} | {', '.join(cells)} |")
+        if cell not in cells:
+            missing.append(corner)
+    if missing:
+        lines += ["", f"{cell} was not in the merged library at {', '.join(missing)}, so the medians there do not "
+                      f"cover it."]
     return lines
+
+
+def library_cells(signoff_path, signoff, corner):
+    """The cells of the merged library at one corner, from the liberty check's CELL/CORNER/CHECK items.
+
+    A cell that the configuration lists but the library lacks has a failed present item."""
+    items = field(signoff, signoff_path, "checks", "liberty", "items")
+    if not isinstance(items, list):
+        raise ReportError(f"{signoff_path}: checks.liberty.items is not a list")
+    found, absent = [], set()
+    for item in items:
+        parts = str(item.get("name", "")).split("/") if isinstance(item, dict) else []
+        if len(parts) != 3 or parts[1] != corner:
+            continue
+        if parts[2] == "present" and item.get("status") != "pass":
+            absent.add(parts[0])
+        elif parts[0] not in found:
+            found.append(parts[0])
+    cells = [name for name in found if name not in absent]
+    if not cells:
+        raise ReportError(f"{signoff_path}: checks.liberty.items name no cell of the library at {corner}")
+    return cells
 
 
 def constraint_source(path, entry):
@@ -419,7 +602,7 @@ def _constraints_section(entries, record_path, record):
         else:
             empty.append(corner)
     if not totals:
-        return ["", "## Constraints", "", f"No constraints are characterised at {', '.join(empty)}."]
+        return ["", "## Constraints", "", "This cell has no constraint tables in these model files."]
 
     if record is None:
         raise ReportError(f"{record_path}: no run record, and the model files hold constraints")
@@ -541,7 +724,18 @@ def _cost_section(record_path, record):
             f"`{record_path}`) ran {int(number(record, record_path, 'decks'))} decks at {', '.join(corners)}, "
             f"{int(number(record, record_path, 'cache_hits'))} of them from the cache, in "
             f"{number(record, record_path, 'core_seconds'):g} core-seconds on "
-            f"{int(number(record, record_path, 'jobs'))} workers ({field(record, record_path, 'ngspice')})."]
+            f"{int(number(record, record_path, 'jobs'))} workers ({field(record, record_path, 'ngspice')}).",
+            "", _whole_cost(record_path, record)]
+
+
+def _whole_cost(record_path, record):
+    if "every_deck_core_seconds" not in record:
+        return ("Those core-seconds count only the decks that the command simulated. The record holds no "
+                "every_deck_core_seconds, so the cost of the whole work from an empty cache is not known for this "
+                "cell.")
+    return ("Those core-seconds (core_seconds) count only the decks that the command simulated. Every deck of the "
+            f"work, cached or not, took {number(record, record_path, 'every_deck_core_seconds'):g} core-seconds when "
+            "it ran (every_deck_core_seconds), which is the cost of the whole work from an empty cache.")
 
 
 def _comparison(out, cell):
@@ -572,16 +766,17 @@ def cell_report(cell, models, build, out=None):
     lines += _effort_section(entries)
     lines += _correction_section(entries, runs)
     lines += _grid_section(entries, runs)
+    lines += _side_state_section(entries)
     lines += _residual_section(entries)
     lines += _interpolation_section(entries, runs)
-    lines += _kit_section(signoff_path, signoff)
+    lines += _kit_section(signoff_path, signoff, cell)
     lines += _constraints_section(entries, record_path, record)
     lines += _search_section(comparison_path, comparison, entries)
     lines += _cost_section(record_path, record)
     return "\n".join(lines) + "\n"
 
 
-def write(models, build, out, cells=("sky130_fd_sc_hd__dfxtp_1",)):
+def write(models, build, out, cells=CELLS):
     Path(out).mkdir(parents=True, exist_ok=True)
     paths = []
     for cell in cells:

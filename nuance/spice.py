@@ -201,6 +201,19 @@ def run_deck(deck: Deck, cache_dir, run_root, expected):
     return results, seconds, False
 
 
+def stored_seconds(deck, cache_dir):
+    """The core-seconds that the cached run of a deck took when it ran."""
+    cached = Path(cache_dir) / f"{cache_key(deck)}.json"
+    try:
+        with open(cached) as handle:
+            seconds = json.load(handle)["core_seconds"]
+    except (OSError, ValueError, KeyError) as error:
+        raise SpiceError(f"{cached}: no stored cost of {deck.name} ({error})") from None
+    if isinstance(seconds, bool) or not isinstance(seconds, (int, float)) or not seconds >= 0:
+        raise SpiceError(f"{cached}: stored cost of {deck.name} is {seconds!r}")
+    return float(seconds)
+
+
 def _task(arguments):
     deck, cache_dir, run_root, expected = arguments
     return run_deck(deck, cache_dir, run_root, expected)

@@ -5,12 +5,44 @@ from dataclasses import dataclass
 from . import effort
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# the delay and transition table of each output edge; an arc holds both of an edge or neither
+PAIRS = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 # an arc's index gains points in at most this many rounds before the arc is left out
 REFINE_ROUNDS = 2
 
 
 class TableError(ValueError):
     pass
+
+
+def arc_tables(arc, what="arc"):
+    """The delay tables that an arc holds, in the order of TABLES.
+
+    A clear or preset arc moves its output one way only, so it holds one edge's pair."""
+    held = []
+    for pair in PAIRS.values():
+        present = [arc.get(name) is not None for name in pair]
+        if any(present) and not all(present):
+            missing = pair[present.index(False)]
+            raise TableError(f"{what}: has {pair[present.index(True)]} but no {missing}")
+        if all(present):
+            held += pair
+    if not held:
+        raise TableError(f"{what}: holds no delay table")
+    return [name for name in TABLES if name in held]
+
+
+def slower(values, what="side states"):
+    """The greatest of the side states' values at one point and its position in the list (the first of
+    equals): a Liberty arc without `when` must hold its slowest side state."""
+    if not values:
+        raise TableError(f"{what}: no value")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or value <= 0:
+            raise TableError(f"{what}: {value!r} is not a positive number")
+    position = max(range(len(values)), key=lambda k: (values[k], -k))
+    return float(values[position]), position
 
 
 def _axis(values, what):

@@ -74,3 +74,44 @@ def test_thresholds_are_read_as_fractions():
 def test_unequal_rise_and_fall_slew_thresholds_fail():
     with pytest.raises(benches.BenchError, match="differ"):
         benches.Thresholds.from_header(Header(slew_lower_threshold_pct_fall=10))
+
+
+def test_clear_arc_edges_carry_their_side_states():
+    cell = benches.load_cell("sky130_fd_sc_hd__dfrtp_4")
+    (arc,) = [arc for arc in cell["arc"] if arc["timing_type"] == "clear"]
+    line = benches.timeline(benches.parse_vectors(arc["vectors"], benches.inputs_of(cell)))
+    assert [(edge.pin, edge.rising, edge.target) for edge in line.measured] == [("RESET_B", False, ("Q", 0))] * 2
+    assert [edge.state for edge in line.measured] == ["CLK=0 D=1", "CLK=1 D=1"]
+
+
+def test_settle_rate_of_a_cell_and_the_default():
+    cell = benches.load_cell("sky130_fd_sc_hd__dfrtp_4")
+    assert benches.settle_rate(cell) == cell["settle_ns_per_pf"] != benches.SETTLE_NS_PER_PF
+    assert benches.settle_rate({"cell": "sky130_fd_sc_hd__dfxtp_1"}) == benches.SETTLE_NS_PER_PF
+    assert benches.settle_rate({"cell": "sky130_fd_sc_hd__dfxtp_1", "settle_ns_per_pf": 1e-6}) == 1e-6
+
+
+@pytest.mark.parametrize("rate", [0, 0.0, -15.0, "15", True, float("nan"), float("inf")])
+def test_settle_rate_that_is_not_a_positive_number_fails(rate):
+    with pytest.raises(benches.BenchError, match="settle_ns_per_pf"):
+        benches.settle_rate({"cell": "sky130_fd_sc_hd__dfrtp_4", "settle_ns_per_pf": rate})
+    with pytest.raises(benches.BenchError, match="settle_ns "):
+        benches.settle_base({"cell": "sky130_fd_sc_hd__dfrtp_4", "settle_ns": rate})
+
+
+def test_settle_of_a_cell_at_a_load():
+    cell = benches.load_cell("sky130_fd_sc_hd__dfrtp_4")
+    assert benches.settle_base({"cell": "sky130_fd_sc_hd__dfxtp_1"}) == benches.SETTLE_NS
+    # 2.5 ns and 20 ns/pF at the last ss_n40C_1v60 index load
+    assert benches.cell_settle(cell, 0.886546) == pytest.approx((2.5 + 20.0 * 0.886546) * 1e-9)
+    assert benches.cell_settle({"cell": "sky130_fd_sc_hd__dfxtp_1"}, 0.1) == pytest.approx(5.5e-9)
+
+
+def test_input_effort_out_of_reach_of_inv_1_is_left_out():
+    pairs = [("h1", 1, 1), ("h2", 2, 2), ("h4", 4, 4), ("h8", 8, 8)]
+    # a pin just within one inv_1 input keeps h_in = 1, and just past it loses it
+    assert benches.reachable(pairs, 0.002, 0.002, "pin") == pairs
+    assert benches.reachable(pairs, 0.002, 0.0020001, "pin") == pairs[1:]
+    assert benches.reachable(pairs, 0.002, 0.016, "pin") == pairs[3:]
+    with pytest.raises(benches.BenchError, match="out of reach"):
+        benches.reachable(pairs, 0.002, 0.0160001, "pin")

@@ -12,12 +12,12 @@ LOADS = [0.0005, 0.005, 0.05]
 C_IN = 0.002
 
 
-def model_file(tmp_path, measured_scale=None, left_out=False):
+def model_file(tmp_path, measured_scale=None, left_out=False, names=checks.TABLES):
     rows = [{"p": 15.0 + i, "g": 1.2, "c": 0.8} for i in range(len(SLEWS))]
     tables = {}
     arc = {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "timing_sense": "non_unate",
            "index_1": SLEWS, "index_2": LOADS, "fit": {"c_in": C_IN, "tables": tables}}
-    for name in checks.TABLES:
+    for name in names:
         values = [[float(effort.Row(**row)(load / C_IN, TAU)) for load in LOADS] for row in rows]
         arc[name] = values
         tables[name] = {"measured": copy.deepcopy(values), "rows": rows}
@@ -151,3 +151,48 @@ def test_garbled_constraint_entry_fails_with_the_file(tmp_path, constraints, mes
     with pytest.raises(checks.CheckError, match=message) as caught:
         checks.fits(models, pending, out=lambda text: None)
     assert str(caught.value).startswith(f"{path}: ")
+
+
+FALL_PAIR = ("cell_fall", "fall_transition")
+
+
+def test_fit_check_judges_only_the_tables_an_arc_holds(tmp_path):
+    models, pending = model_file(tmp_path, names=FALL_PAIR)
+    lines = []
+    assert checks.fits(models, pending, out=lines.append) == []
+    judged = [line for line in lines if line.startswith("pass")]
+    assert len(judged) == 2 and all("fall" in line for line in judged)
+
+
+def test_held_tables_of_a_clear_arc_and_of_half_a_pair():
+    arc = {"pin": "Q", "related_pin": "RESET_B", "cell_fall": [[0.4]], "fall_transition": [[0.1]]}
+    assert checks.held_tables(arc, "dfrtp_4.json") == list(FALL_PAIR)
+    del arc["fall_transition"]
+    with pytest.raises(checks.CheckError, match="dfrtp_4.json: RESET_B to Q: has cell_fall but no fall_transition"):
+        checks.held_tables(arc, "dfrtp_4.json")
+
+
+def clear_fragment(tmp_path, held):
+    """A one-cell fragment whose RESET_B clear arc holds the given 2x2 tables."""
+    body = ""
+    for name, values in held.items():
+        rows = ", ".join(f'"{row[0]}, {row[1]}"' for row in values)
+        body += (f'      {name} ("nuance_delay_2x2") {{\n        index_1 ("0.01, 0.1");\n'
+                 f'        index_2 ("0.001, 0.01");\n        values ({rows});\n      }}\n')
+    path = tmp_path / "sky130_fd_sc_hd__dfrtp_4.lib"
+    path.write_text('cell ("sky130_fd_sc_hd__dfrtp_4") {\n  pin ("Q") {\n    timing () {\n'
+                    '      related_pin : "RESET_B";\n      timing_type : "clear";\n'
+                    '      timing_sense : "positive_unate";\n' + body + "    }\n  }\n}\n")
+    return path
+
+
+def test_fragment_with_the_fall_pair_only_reads(tmp_path):
+    held = {"cell_fall": [[0.2, 0.3], [0.4, 0.5]], "fall_transition": [[0.05, 0.08], [0.06, 0.09]]}
+    entry = checks.fragment_tables(clear_fragment(tmp_path, held), {("RESET_B", "Q", "clear")})
+    assert entry == {("RESET_B", "Q", "clear"): {"index": ([0.01, 0.1], [0.001, 0.01]), **held}}
+
+
+def test_fragment_without_a_delay_table_fails(tmp_path):
+    path = clear_fragment(tmp_path, {})
+    with pytest.raises(checks.CheckError, match="RESET_B to Q has no delay table"):
+        checks.fragment_tables(path, {("RESET_B", "Q", "clear")})

@@ -21,8 +21,9 @@ def test_canonical_command_keeps_only_what_decides_the_content():
 def test_model_files_record_one_command_a_corner_whatever_was_typed(tmp_path, monkeypatch):
     seen = {}
 
-    def fake(view, corners, cell, netlists, models, cache, runs, jobs, command, recorded, out=print):
+    def fake(view, corners, cell, netlists, models, cache, runs, jobs, command, recorded, out=print, only=None):
         seen["cache"] = cache
+        seen["only"] = only
         seen["lines"] = {corner: recorded(corner) for corner in corners}
         return [], {"decks": 0, "cache_hits": 0, "core_seconds": 0.0, "wall_seconds": 0.0, "jobs": jobs}
 
@@ -39,6 +40,16 @@ def test_model_files_record_one_command_a_corner_whatever_was_typed(tmp_path, mo
     assert seen["cache"] == tmp_path / "c"
     assert (tmp_path / "build" / "records" / f"{CELL}.extracted.json").is_file()
     assert (tmp_path / "r" / f"{CELL}.extracted.json").is_file()
+
+    # a rebuild of one arc names it in the model file's line and keeps the record of the whole cell
+    (tmp_path / "r" / f"{CELL}.extracted.json").unlink()
+    cli.main(["characterise", "--build", str(tmp_path / "build"), "--records", str(tmp_path / "r"),
+              "--corner", "ss_n40C_1v60", "--cell", CELL, "--arc", "CLK:Q"])
+    assert seen["only"] == ["CLK:Q"]
+    assert seen["lines"]["ss_n40C_1v60"] == \
+        f"python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell {CELL} --arc CLK:Q"
+    assert (tmp_path / "r" / f"{CELL}.extracted.arcs.json").is_file()
+    assert not (tmp_path / "r" / f"{CELL}.extracted.json").exists()
 
 
 def test_fragment_line_does_not_follow_folders_or_spelling(tmp_path):

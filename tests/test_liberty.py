@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nuance import corners, kit, liberty
+from nuance import checks, corners, kit, liberty
 from test_dcalc import NETLIST
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -199,6 +199,37 @@ def test_missing_table_fails(tmp_path, headers, missing):
     model = base_model()
     del model["arcs"][0][missing]
     with pytest.raises(liberty.LibertyError, match=missing):
+        write(tmp_path, headers, model=model)
+    assert not liberty.fragment_path(VIEW, "ss_n40C_1v60", DFF, tmp_path / "lib").exists()
+
+
+def with_clear_arc(model):
+    """The synthetic model with a RESET_B clear arc that holds only the fall pair."""
+    model["pins"].insert(2, {"name": "RESET_B", "direction": "input", "capacitance": 0.0017})
+    clear = copy.deepcopy(model["arcs"][0])
+    clear.update(related_pin="RESET_B", timing_type="clear", timing_sense="positive_unate")
+    del clear["cell_rise"], clear["rise_transition"]
+    model["arcs"].append(clear)
+    return model
+
+
+def test_clear_arc_writes_the_fall_pair_only(tmp_path, headers):
+    model = with_clear_arc(base_model())
+    path = write(tmp_path, headers, model=model)
+    (timing,) = q_timing(liberty.read_library(path), "RESET_B")
+    assert timing["timing_type"] == "clear" and timing["timing_sense"] == "positive_unate"
+    assert [group.group_name for group in timing.groups] == ["cell_fall", "fall_transition"]
+    for name in ("cell_fall", "fall_transition"):
+        np.testing.assert_allclose(table(timing, name).get_array("values"), model["arcs"][1][name], rtol=1e-6)
+    found = checks.fragment_tables(path, {("RESET_B", "Q", "clear")})
+    assert set(found[("RESET_B", "Q", "clear")]) == {"index", "cell_fall", "fall_transition"}
+
+
+@pytest.mark.parametrize("missing", ["cell_fall", "fall_transition"])
+def test_clear_arc_with_half_a_pair_fails(tmp_path, headers, missing):
+    model = with_clear_arc(base_model())
+    del model["arcs"][1][missing]
+    with pytest.raises(liberty.LibertyError, match=f"RESET_B -> Q .clear.*no {missing}"):
         write(tmp_path, headers, model=model)
     assert not liberty.fragment_path(VIEW, "ss_n40C_1v60", DFF, tmp_path / "lib").exists()
 

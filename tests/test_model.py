@@ -1,3 +1,5 @@
+from types import SimpleNamespace
+
 import pytest
 
 from nuance import benches, model, spice
@@ -73,3 +75,91 @@ def test_capacitance_bench_reads_a_known_capacitor(tmp_path):
     # 2 fF to ground and 1 fF to the supply both take the full swing
     assert values["rise_capacitance"] == pytest.approx(0.003, rel=0.005)
     assert values["fall_capacitance"] == pytest.approx(0.003, rel=0.005)
+
+
+def clear_line():
+    cell = benches.load_cell("sky130_fd_sc_hd__dfrtp_4")
+    (arc,) = [arc for arc in cell["arc"] if arc["timing_type"] == "clear"]
+    return benches.timeline(benches.parse_vectors(arc["vectors"], benches.inputs_of(cell)))
+
+
+def falls(delays, slews):
+    """Results of one point at which every measured edge is a full output fall, times in ns."""
+    values = {}
+    for index, (delay, slew) in enumerate(zip(delays, slews)):
+        values.update({f"d{index}": delay * 1e-9, f"s{index}": slew * 1e-9, f"b{index}": 1.59, f"a{index}": 0.01})
+    return {"p0": values}
+
+
+def bare_job(**attributes):
+    # __init__ is skipped because it reads the kit, and absorb and _effort_edges need only these
+    job = model.Job.__new__(model.Job)
+    job.corner = SimpleNamespace(name="ss_n40C_1v60", vdd=VDD)
+    job.results = {}
+    job.__dict__.update(attributes)
+    return job
+
+
+# the slower delay and the slower transition come from different side states
+SIDE_STATES = [((0.62, 0.55), (0.071, 0.083)), ((0.55, 0.62), (0.083, 0.071))]
+
+
+@pytest.mark.parametrize("delays, slews", SIDE_STATES)
+def test_absorb_keeps_the_slower_side_state_of_each_table(delays, slews):
+    sweep = benches.Sweep(points={"p0": {"deck": "clear_0", "slew": 0.1, "load": 0.01}})
+    job = bare_job(point_sweeps=[("RESET_B:Q", sweep, clear_line())], measured={"RESET_B:Q": {}})
+    job.absorb({"clear_0": falls(delays, slews)})
+    values = job.measured["RESET_B:Q"][model.Job.point_key(0.1, 0.01)]
+    assert set(values) == {"cell_fall", "fall_transition", "states"}
+    assert values["cell_fall"] == pytest.approx(0.62)
+    assert values["fall_transition"] == pytest.approx(0.083)
+    assert values["states"]["cell_fall"] == pytest.approx(list(delays))
+    assert values["states"]["fall_transition"] == pytest.approx(list(slews))
+
+
+@pytest.mark.parametrize("delays, slews", SIDE_STATES)
+def test_effort_edges_keep_the_slower_side_state(delays, slews):
+    sweep = benches.Sweep(decks=[spice.Deck("effort_0", "", "ss_n40C_1v60", ["p0"])],
+                          points={"p0": {"h": 2.0, "h_in": 4.0}})
+    job = bare_job(sweeps={"effort:RESET_B:Q": (sweep, clear_line())}, results={"effort_0": falls(delays, slews)})
+    curves = job._effort_edges("effort:RESET_B:Q")
+    assert list(curves) == [False]
+    h, found_delays, found_slews, h_in = curves[False]
+    assert (h, h_in) == ([2.0], [4.0])
+    assert found_delays == pytest.approx([0.62]) and found_slews == pytest.approx([0.083])
+
+
+def test_clear_arc_has_one_input_edge_and_two_side_states():
+    line = clear_line()
+    assert model.input_edges(line, "RESET_B:Q") == {"fall": "fall"}
+    assert model.side_states(line) == {"fall": ["CLK=0 D=1", "CLK=1 D=1"]}
+
+
+@pytest.mark.parametrize("vectors", [
+    ["A=0 B=1", "A=1 @Y=0", "B=0", "A=0 @Y=0"],
+    ["A=1 B=1", "A=0 @Y=0", "B=0", "A=1 @Y=0"],
+])
+def test_output_fall_after_a_rising_and_a_falling_input_fails(vectors):
+    with pytest.raises(model.ModelError, match="both a rising and a falling"):
+        model.input_edges(line_of(vectors, ["A", "B"]), "A:Y")
+
+
+def test_rebuild_of_an_arc_the_cell_lacks_is_refused(tmp_path):
+    with pytest.raises(model.ModelError, match="has no arc D:Q"):
+        model.Job("extracted", "ss_n40C_1v60", "sky130_fd_sc_hd__dfrtp_4", tmp_path, ["D:Q"])
+
+
+def test_rebuild_of_one_arc_runs_its_related_pin_and_no_constraint(tmp_path):
+    job = model.Job("extracted", "ss_n40C_1v60", "sky130_fd_sc_hd__dfxtp_1", tmp_path, ["CLK:Q"])
+    assert [pin["name"] for pin in job.measured_pins] == ["CLK"]
+    names = [deck.name for deck in job.first_decks()]
+    assert not job.benches and not any(name.startswith("constraint") for name in names)
+    assert not any(name.startswith("cap_D") for name in names)
+    whole = model.Job("extracted", "ss_n40C_1v60", "sky130_fd_sc_hd__dfxtp_1", tmp_path)
+    assert [pin["name"] for pin in whole.measured_pins] == ["CLK", "D"]
+
+
+def test_rebuild_without_a_model_file_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="no model file to rebuild CLK:Q into"):
+        model.characterise("extracted", ["ss_n40C_1v60"], "sky130_fd_sc_hd__dfrtp_4", tmp_path, tmp_path / "models",
+                           tmp_path / "cache", tmp_path / "runs", 1, "test", lambda corner: "test", only=["CLK:Q"])

@@ -91,8 +91,36 @@ def test_played_point_follows_uneven_thresholds(tmp_path, monkeypatch):
 def test_input_ramp_follows_input_edge():
     decks, _ = playback.decks(model([arc(input_edge={"rise": "fall", "fall": "rise"})]), "test")
     text = decks[0].text
-    assert "rise_input_rises=0 fall_input_rises=1" in text
+    assert ".param rise_input_rises=0" in text and ".param fall_input_rises=1" in text
     assert "trig v(in_rise) val=0.9 fall=1" in text and "trig v(in_fall) val=0.9 rise=1" in text
+
+
+def clear_arc():
+    """A clear arc: the output only falls, after a falling input, so it holds cell_fall and fall_transition."""
+    one = arc(input_edge={"fall": "fall"})
+    one["timing_type"] = "clear"
+    one["related_pin"] = "RESET_B"
+    one["fit"]["tables"] = {name: one["fit"]["tables"][name] for name in ("cell_fall", "fall_transition")}
+    for entry in one["heldout"]["points"]:
+        entry["measured"] = {name: entry["measured"][name] for name in ("cell_fall", "fall_transition")}
+    return one
+
+
+def test_clear_arc_plays_its_falling_edge_alone(tmp_path):
+    decks, _ = playback.decks(model([clear_arc()]), "test")
+    assert "vout_fall" in decks[0].text and "vout_rise" not in decks[0].text
+    entries = play(tmp_path, model([clear_arc()]))
+    assert sorted({entry["table"] for entry in entries}) == ["cell_fall", "fall_transition"]
+    for entry in entries:
+        expected = model_value(entry["table"], entry["slew"], entry["load"])
+        assert entry["played"] == pytest.approx(expected, rel=1e-3), entry["table"] + " at " + entry["label"]
+
+
+def test_clear_arc_without_its_falling_rows_fails():
+    data = model([clear_arc()])
+    del data["arcs"][0]["fit"]["tables"]["fall_transition"]
+    with pytest.raises(playback.PlaybackError, match="no rows of fall_transition"):
+        playback.decks(data, "test")
 
 
 @pytest.mark.parametrize("errors, passes", [

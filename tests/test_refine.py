@@ -93,6 +93,8 @@ def fake_runner(cell_delay, heldout_scale=1.0):
 def characterise(monkeypatch, tmp_path, cell_delay, heldout_scale=1.0):
     run_all, seen = fake_runner(cell_delay, heldout_scale)
     monkeypatch.setattr(model.spice, "run_all", run_all)
+    # the stand-in runner keeps no cache, so there is no stored cost to count
+    monkeypatch.setattr(model.spice, "stored_seconds", lambda deck, cache: 0.0)
     monkeypatch.setattr(model.spice, "ngspice_version", lambda: "ngspice-stand-in")
     monkeypatch.setattr(model.kit, "delay_index", lambda grids, pin, related: (list(SLEWS), list(LOADS)))
     # the stand-in runner answers delay decks only

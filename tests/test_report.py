@@ -1,3 +1,4 @@
+import copy
 import json
 from pathlib import Path
 
@@ -6,6 +7,8 @@ import pytest
 from nuance import effort, plots, report
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
+DFRTP = "sky130_fd_sc_hd__dfrtp_4"
+STATES = ["CLK=0 D=1", "CLK=1 D=1"]
 CASE = Path(__file__).parent / "cases" / "report_dfxtp_1.json"
 CONSTRAINTS = Path(__file__).parent / "cases" / "model_dfxtp_1_constraints.json"
 CONSTRAINT_RUN = {"constraint_decks": 6, "constraint_core_seconds": 435.9,
@@ -26,22 +29,62 @@ def second_corner():
     return model
 
 
-def tree(tmp_path, models, record=False, record_keys=None):
+def tree(tmp_path, models, record=False, record_keys=None, library=(CELL,), absent=()):
     for model in models:
         folder = tmp_path / "models" / "extracted" / model["corner"]["name"]
-        folder.mkdir(parents=True)
-        (folder / f"{CELL}.json").write_text(json.dumps(model))
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{model['cell']}.json").write_text(json.dumps(model))
     build = tmp_path / "build"
     (build / "signoff" / "extracted").mkdir(parents=True)
+    items = ([{"name": "tt_025C_1v80/opensta", "status": "pass"}]
+             + [{"name": f"{cell}/tt_025C_1v80/{check}", "status": "pass"}
+                for cell in library for check in ("pins", "tables")]
+             + [{"name": f"{cell}/tt_025C_1v80/present", "status": "fail"} for cell in absent])
     (build / "signoff" / "extracted" / "report.json").write_text(json.dumps(
         {"version": "1.6c", "name": "extracted", "verdict": "OPEN",
-         "figures": {"kit_median_error_tt_025C_1v80_extracted_pct": 5.46}}))
+         "figures": {"kit_median_error_tt_025C_1v80_extracted_pct": 5.46},
+         "checks": {"liberty": {"items": items}}}))
     if record:
         (build / "records").mkdir()
-        (build / "records" / f"{CELL}.extracted.json").write_text(json.dumps(
-            {"command": RECORD, "corners": ["tt_025C_1v80", "ss_n40C_1v60"], "decks": 16, "cache_hits": 2,
-             "core_seconds": 700.5, "jobs": 8, "ngspice": "ngspice-45", **(record_keys or {})}))
+        for cell in dict.fromkeys(model["cell"] for model in models):
+            (build / "records" / f"{cell}.extracted.json").write_text(json.dumps(
+                {"command": RECORD, "corners": ["tt_025C_1v80", "ss_n40C_1v60"], "decks": 16, "cache_hits": 2,
+                 "core_seconds": 700.5, "jobs": 8, "ngspice": "ngspice-45", **(record_keys or {})}))
     return tmp_path / "models", build
+
+
+def clear_arc():
+    """The case's CLK to Q arc cut down to a RESET_B clear: fall tables only, no effort of 1 and two side
+    states, the second 5% faster everywhere."""
+    arc = copy.deepcopy(case()["arcs"][0])
+    arc.update(related_pin="RESET_B", timing_type="clear", timing_sense="positive_unate", input_edge={"fall": "fall"})
+    for name in ("cell_rise", "rise_transition"):
+        del arc[name], arc["fit"]["tables"][name], arc["heldout"]["worst"][name]
+        for point in arc["heldout"]["points"]:
+            del point["measured"][name], point["liberty"][name]
+    del arc["fit"]["effort"]["rise"], arc["compact"]["rise"]
+    arc["compact"]["fall"]["driver_edge"] = "fall"
+    fall = arc["fit"]["effort"]["fall"]
+    for key in ("h", "delay_ns", "slew_ns"):
+        fall[key] = fall[key][1:]
+    bench = arc["compact"]["fall"]["bench"]
+    kept = [k for k, effort_in in enumerate(bench["h_in"]) if effort_in >= 2]
+    for key in ("h", "h_in", "delay_ns"):
+        bench[key] = [bench[key][k] for k in kept]
+    arc["fit"]["side_states"] = {"states": {"fall": STATES}, "written": "the greater value of the states at each point"}
+    for name in ("cell_fall", "fall_transition"):
+        table = arc["fit"]["tables"][name]["measured"]
+        arc["fit"]["tables"][name]["states_measured"] = [copy.deepcopy(table),
+                                                         [[0.95 * value for value in row] for row in table]]
+    return arc
+
+
+def dfrtp_4():
+    model = case()
+    model["cell"] = DFRTP
+    model["generated_by"] = f"python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell {DFRTP}"
+    model["arcs"].append(clear_arc())
+    return model
 
 
 def with_constraints(model):
@@ -62,9 +105,12 @@ def test_report_shows_new_figures_and_their_runs(tmp_path):
     correction = section(text, "Input-transition correction")
     assert effort.STATIC_ALPHA == (-0.32, -0.20)
     assert "section 1.5.4" in correction and "against -0.32 to -0.20 |" in correction
-    assert "| tt_025C_1v80 | CLK to Q | rise | rise | -0.260 | 1.128 | 12.89 | 1.168 | -0.40% | inside |" in correction
-    assert "| tt_025C_1v80 | CLK to Q | fall | rise | -0.140 | 0.758 | 13.79 | 1.168 | +0.60% | above |" in correction
-    assert "| ss_n40C_1v60 | CLK to Q | rise | rise | -0.350 |" in correction and correction.count("below |") == 1
+    assert ("| tt_025C_1v80 | CLK to Q | rise | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.260 | 1.128 | 12.89 | 1.168 "
+            "| -0.40% | inside |") in correction
+    assert ("| tt_025C_1v80 | CLK to Q | fall | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.140 | 0.758 | 13.79 | 1.168 "
+            "| +0.60% | above |") in correction
+    assert "| ss_n40C_1v60 | CLK to Q | rise | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.350 |" in correction
+    assert correction.count("below |") == 1
 
     grid = section(text, "Compact model on the NLDM grid")
     assert "| tt_025C_1v80 | CLK to Q | rise | +140.33% (+693.20 ps) | 1.5 | 0.0005 | 48 | 8 | 15.66 | 25.74 |" in grid
@@ -117,7 +163,7 @@ def test_histogram_bins_hold_their_lower_edge():
 
 def test_plots_one_png_per_corner_and_edge(tmp_path):
     models, build = tree(tmp_path, [case(), second_corner()])
-    paths = plots.write(models, tmp_path / "plots")
+    paths = plots.write(models, tmp_path / "plots", cells=(CELL,))
     assert sorted(path.name for path in paths) == sorted(
         f"{CELL}_CLK_{corner}_{edge}.png" for corner in ("tt_025C_1v80", "ss_n40C_1v60") for edge in ("rise", "fall"))
     assert all(path.read_bytes().startswith(b"\x89PNG") for path in paths)
@@ -153,12 +199,146 @@ def test_plot_without_input_edge_fails(tmp_path):
     del model["arcs"][0]["input_edge"]
     models, build = tree(tmp_path, [model])
     with pytest.raises(report.ReportError, match="CLK to Q: no input_edge.rise"):
-        plots.write(models, tmp_path / "plots")
+        plots.write(models, tmp_path / "plots", cells=(CELL,))
 
 
 def test_model_without_constraints_says_so(tmp_path):
     text = report.cell_report(CELL, *tree(tmp_path, [case()]))
-    assert section(text, "Constraints").strip().endswith("No constraints are characterised at tt_025C_1v80.")
+    assert section(text, "Constraints").strip().endswith("This cell has no constraint tables in these model files.")
+
+
+def test_cell_without_constraint_tables_or_search_record(tmp_path):
+    out = comparison(tmp_path, with_constraints(second_corner()))
+    models, build = tree(tmp_path, [dfrtp_4()], record=True, library=(CELL, DFRTP))
+    text = report.cell_report(DFRTP, models, build, out)
+    assert section(text, "Constraints") == ("## Constraints\n\n"
+                                            "This cell has no constraint tables in these model files.\n")
+    assert "side by side" not in text
+
+
+def test_arc_with_one_output_edge(tmp_path):
+    models, build = tree(tmp_path, [dfrtp_4()], library=(CELL, DFRTP))
+    text = report.cell_report(DFRTP, models, build)
+    note = ("The RESET_B to Q arc (clear) moves Q one way only and holds the fall tables alone "
+            "(cell_fall and fall_transition).")
+    assert text.count(note) == 1 and text.count(" reads none") == 1
+
+    assert "| tt_025C_1v80 | RESET_B to Q | 2.037 | none | none | 0.743 | 13.93 | 2, 4, 6, 8 |" in text
+    assert "| tt_025C_1v80 | CLK to Q | 2.037 | 1.106 | 13.02 | 0.743 | 13.93 | 1, 2, 4, 6, 8 |" in text
+    correction = section(text, "Input-transition correction")
+    assert "| tt_025C_1v80 | RESET_B to Q | fall | fall | 12 | 1, 2, 4, 8 | 2, 4, 8 | -0.140 |" in correction
+    assert "| tt_025C_1v80 | CLK to Q | rise | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.260 |" in correction
+    for heading in ("Input-transition correction", "Compact model on the NLDM grid", "Row-model residuals",
+                    "Interpolation between index points"):
+        part = section(text, heading)
+        assert "RESET_B to Q | fall" in part or "RESET_B to Q | cell_fall" in part
+        assert "RESET_B to Q | rise" not in part and "RESET_B to Q | cell_rise" not in part
+        assert "RESET_B to Q | rise_transition" not in part
+    assert "tt_025C_1v80, 36 errors" in text
+
+
+def test_left_out_arc_gives_its_reason(tmp_path):
+    model = dfrtp_4()
+    model["left_out"] = [model["arcs"].pop()]
+    model["left_out"][0]["reason"] = "row model misses: fall_transition +10.6% at slew 1.5 ns, load 0.171484 pF"
+    models, build = tree(tmp_path, [model], library=(CELL, DFRTP))
+    part = section(report.cell_report(DFRTP, models, build), "Interpolation between index points")
+    assert "| tt_025C_1v80 | RESET_B to Q | row model misses: fall_transition +10.6% at slew 1.5 ns" in part
+    assert "| tt_025C_1v80 | RESET_B to Q | cell_fall | -2.20% (-10.44 ps) |" in part and "| left out |" in part
+
+
+# state 1 is 5% faster, except at three points where state 0 is 10%, 30% and 5% faster
+@pytest.mark.parametrize("swap", [False, True])
+def test_side_state_counts_and_largest_difference(tmp_path, swap):
+    model = dfrtp_4()
+    table = model["arcs"][1]["fit"]["tables"]["cell_fall"]
+    written = table["measured"]
+    first, second = table["states_measured"]
+    for (row, column), ratio in {(1, 2): 1.1, (4, 5): 1.3, (6, 7): 1.05}.items():
+        first[row][column] = written[row][column] / ratio
+        second[row][column] = written[row][column]
+    if swap:
+        table["states_measured"] = [second, first]
+    models, build = tree(tmp_path, [model], library=(CELL, DFRTP))
+    part = section(report.cell_report(DFRTP, models, build), "Side states")
+    counts = [f"3 ({STATES[0]})", f"53 ({STATES[1]})"] if swap else [f"53 ({STATES[0]})", f"3 ({STATES[1]})"]
+    slower = STATES[0] if swap else STATES[1]
+    difference = (written[4][5] - written[4][5] / 1.3) * 1000
+    assert (f"| tt_025C_1v80 | RESET_B to Q | cell_fall | {', '.join(counts)} | +30.00% ({difference:+.2f} ps) "
+            f"| {model['arcs'][1]['index_1'][4]:g} | {model['arcs'][1]['index_2'][5]:g} | {slower} |") in part
+    assert f"| tt_025C_1v80 | RESET_B to Q | fall_transition | 56 ({STATES[0]}), 0 ({STATES[1]}) | +5.26% " in part
+    assert "CLK to Q" not in part
+
+
+def drop_states(arc):
+    del arc["fit"]["tables"]["cell_fall"]["states_measured"]
+
+
+def one_state(arc):
+    arc["fit"]["tables"]["fall_transition"]["states_measured"].pop()
+
+
+def faster_written(arc):
+    arc["fit"]["tables"]["cell_fall"]["measured"][2][3] *= 0.9
+
+
+def rise_states(arc):
+    arc["fit"]["side_states"]["states"]["rise"] = STATES
+
+
+@pytest.mark.parametrize("garble, message", [
+    (drop_states, "RESET_B to Q: no fit.tables.cell_fall.states_measured$"),
+    (one_state, "fit.tables.fall_transition.states_measured does not hold 2 tables"),
+    (faster_written, "fit.tables.cell_fall.measured at slew 0.0531329 ns, load 0.00900162 pF is not the greater"),
+    (rise_states, "fit.side_states.states.rise is given, but the arc holds no rise tables"),
+])
+def test_garbled_side_states_fail(tmp_path, garble, message):
+    model = dfrtp_4()
+    garble(model["arcs"][1])
+    models, build = tree(tmp_path, [model], library=(CELL, DFRTP))
+    with pytest.raises(report.ReportError, match=message):
+        report.cell_report(DFRTP, models, build)
+
+
+def test_half_pair_fails(tmp_path):
+    model = dfrtp_4()
+    del model["arcs"][1]["fall_transition"]
+    models, build = tree(tmp_path, [model], library=(CELL, DFRTP))
+    with pytest.raises(report.ReportError, match="RESET_B to Q: has cell_fall but no fall_transition"):
+        report.cell_report(DFRTP, models, build)
+
+
+@pytest.mark.parametrize("keys", [{}, {"every_deck_core_seconds": 2210.4}])
+def test_cost_of_the_whole_work(tmp_path, keys):
+    models, build = tree(tmp_path, [case()], record=True, record_keys=keys)
+    part = section(report.cell_report(CELL, models, build), "Run cost")
+    assert "in 700.5 core-seconds on 8 workers (ngspice-45)." in part
+    if keys:
+        assert "Those core-seconds (core_seconds) count only the decks that the command simulated." in part
+        assert "took 2210.4 core-seconds when it ran (every_deck_core_seconds)" in part
+    else:
+        assert "The record holds no every_deck_core_seconds, so the cost of the whole work" in part
+
+
+def test_kit_median_names_the_cells_of_the_library(tmp_path):
+    models, build = tree(tmp_path, [case(), dfrtp_4()], library=(CELL, DFRTP))
+    part = section(report.cell_report(DFRTP, models, build), "Kit median")
+    assert "every cell of the merged library at that corner" in part
+    assert f"| tt_025C_1v80 | {CELL}, {DFRTP} |" in part and "do not cover it" not in part
+
+    models, build = tree(tmp_path / "older", [case(), dfrtp_4()], absent=(DFRTP,))
+    part = section(report.cell_report(DFRTP, models, build), "Kit median")
+    assert f"| tt_025C_1v80 | {CELL} |" in part
+    assert f"{DFRTP} was not in the merged library at tt_025C_1v80, so the medians there do not cover it." in part
+
+
+def test_plots_of_the_default_cells(tmp_path):
+    models, build = tree(tmp_path, [case(), dfrtp_4()])
+    paths = plots.write(models, tmp_path / "plots")
+    assert sorted(path.name for path in paths) == sorted(
+        [f"{CELL}_CLK_tt_025C_1v80_{edge}.png" for edge in ("rise", "fall")]
+        + [f"{DFRTP}_CLK_tt_025C_1v80_{edge}.png" for edge in ("rise", "fall")]
+        + [f"{DFRTP}_RESET_B_tt_025C_1v80_fall.png"])
 
 
 # the extremes sit at (0.3 ns, 0.5 ns) and (1.5 ns, 0.1 ns), least first and then greatest first

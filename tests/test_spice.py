@@ -236,3 +236,20 @@ def test_cache_key_follows_ngspice_version(tmp_path, monkeypatch):
     first = spice.cache_key(deck)
     monkeypatch.setattr(spice, "ngspice_version", lambda: "ngspice-46 : Circuit level simulation program")
     assert spice.cache_key(deck) != first
+
+
+def test_stored_cost_of_a_cached_run(tmp_path):
+    deck = rc_deck(0.5)
+    results, spent, hit = spice.run_deck(deck, tmp_path / "cache", tmp_path / "runs", {"p": ["d0"]})
+    assert not hit and spice.stored_seconds(deck, tmp_path / "cache") == pytest.approx(spent)
+    assert spice.run_deck(deck, tmp_path / "cache", tmp_path / "runs", {"p": ["d0"]})[1:] == (0.0, True)
+
+
+@pytest.mark.parametrize("stored", [None, '{"deck": "rc"}', '{"core_seconds": -1}', '{"core_seconds": "2"}', "{"])
+def test_missing_or_garbled_stored_cost_fails(tmp_path, stored):
+    deck = rc_deck(0.5)
+    if stored is not None:
+        (tmp_path / "cache").mkdir()
+        (tmp_path / "cache" / f"{spice.cache_key(deck)}.json").write_text(stored)
+    with pytest.raises(spice.SpiceError, match="cost of rc"):
+        spice.stored_seconds(deck, tmp_path / "cache")

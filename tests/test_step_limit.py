@@ -8,7 +8,17 @@ from nuance import benches, constraints, corners, kit, model, spice
 ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = ROOT / "build" / "netlists" / "extracted" / "ss_n40C_1v60"
 CELL = "sky130_fd_sc_hd__dfxtp_1"
+DFRTP_4 = "sky130_fd_sc_hd__dfrtp_4"
 CORNER = "ss_n40C_1v60"
+MODELS = ROOT / "models" / "extracted" / CORNER
+# The first index slew and load give the sharpest input ramp and output edge, where the limit is almost all
+# intrinsic term. The clear point checks the load term, where dfxtp_1's rate moved dfrtp_4's fall slew most.
+FAST_POINT = (0.01, 0.0005)
+CLEAR_POINT = (0.629961, 0.254827)
+
+
+def tag(scale):
+    return f"x{scale:g}".replace(".", "p")
 
 
 def sweeps(scale):
@@ -17,33 +27,24 @@ def sweeps(scale):
     cell = benches.load_cell(CELL)
     inverter = benches.load_cell(model.INVERTER)
     arc = cell["arc"][0]
-    committed = json.loads((ROOT / "models" / "extracted" / CORNER / f"{CELL}.json").read_text())
+    committed = json.loads((MODELS / f"{CELL}.json").read_text())
     c_inverter = committed["inverter"]["capacitance"]
     c_clock = next(pin["capacitance"] for pin in committed["pins"] if pin["name"] == "CLK")
-    tag = f"x{scale:g}".replace(".", "p")
     made = [
         benches.grid_sweep(cell, arc, corner, header, NETLISTS, [0.223607], [0.0005], decks=1,
-                           name=f"grid_{tag}", scale=scale),
+                           name=f"grid_{tag(scale)}", scale=scale),
         benches.effort_sweep(cell, arc, corner, header, NETLISTS, inverter, c_inverter, c_clock, [1],
-                             f"effort_{tag}", scale),
-        benches.tau_sweep(inverter, corner, header, NETLISTS, c_inverter, [1], f"tau_{tag}", scale),
+                             f"effort_{tag(scale)}", scale),
+        benches.tau_sweep(inverter, corner, header, NETLISTS, c_inverter, [1], f"tau_{tag(scale)}", scale),
         benches.capacitance_sweep(cell, cell["pin"][0], corner, header, NETLISTS, model.CAPACITANCE_SLEW_NS,
-                                  f"cap_{tag}", scale),
+                                  f"cap_{tag(scale)}", scale),
     ]
     return [sweep for sweep, _ in made]
 
 
-def test_half_step_limit_moves_every_bench_less_than_half_a_percent(tmp_path):
-    if not (NETLISTS / f"{CELL}.sp").is_file():
-        pytest.fail(f"{NETLISTS} holds no netlist of {CELL}; run make netlists first")
-    decks, expected = [], {}
-    for scale in (1.0, 0.5):
-        for sweep in sweeps(scale):
-            decks += sweep.decks
-            expected.update(sweep.expected)
-    results, _, hits = spice.run_all(decks, expected, tmp_path / "cache", tmp_path / "runs", 4)
-    assert hits == 0
-    compared = 0
+def movements(results):
+    """Percent change of every delay, slew and charge at half the limit, largest first."""
+    moved = []
     for name, points in results.items():
         if "_x0p5" in name:
             continue
@@ -52,9 +53,93 @@ def test_half_step_limit_moves_every_bench_less_than_half_a_percent(tmp_path):
             for key, value in values.items():
                 if key[0] in "dsq":
                     other = half[point][key]
-                    assert abs(other - value) <= 0.005 * abs(value), f"{name} {point} {key}: {value} against {other}"
-                    compared += 1
-    assert compared >= 14
+                    moved.append((100 * abs(other - value) / abs(value), f"{name} {point} {key}: {value} against "
+                                  f"{other}"))
+    return sorted(moved, reverse=True)
+
+
+def simulate(sweeps, tmp_path, jobs):
+    decks, expected = [], {}
+    for sweep in sweeps:
+        decks += sweep.decks
+        expected.update(sweep.expected)
+    results, _, hits = spice.run_all(decks, expected, tmp_path / "cache", tmp_path / "runs", jobs)
+    assert hits == 0
+    return results
+
+
+def committed_clock(cell_name):
+    path = MODELS / f"{cell_name}.json"
+    if not path.is_file():
+        return None
+    pins = json.loads(path.read_text())["pins"]
+    return next(pin["capacitance"] for pin in pins if pin["name"] == "CLK")
+
+
+def test_half_step_limit_moves_every_bench_less_than_half_a_percent(tmp_path):
+    if not (NETLISTS / f"{CELL}.sp").is_file():
+        pytest.fail(f"{NETLISTS} holds no netlist of {CELL}; run make netlists first")
+    results = simulate(sweeps(1.0) + sweeps(0.5), tmp_path, 4)
+    moved = movements(results)
+    assert moved[0][0] <= 0.5, moved[0][1]
+    assert len(moved) >= 14
+
+
+def test_half_step_limit_moves_every_dfrtp_4_bench_less_than_half_a_percent(tmp_path):
+    if not (NETLISTS / f"{DFRTP_4}.sp").is_file():
+        pytest.fail(f"{NETLISTS} holds no netlist of {DFRTP_4}; run make netlists first")
+    if not (MODELS / f"{CELL}.json").is_file():
+        pytest.fail(f"{MODELS} holds no model file of {CELL}, whose inv_1 entry drives the effort bench")
+    corner = corners.get(CORNER)
+    header = kit.read_header(kit.liberty_path(corner))
+    cell = benches.load_cell(DFRTP_4)
+    inverter = benches.load_cell(model.INVERTER)
+    arcs = {arc["timing_type"]: arc for arc in cell["arc"]}
+    clock = next(pin for pin in cell["pin"] if pin["name"] == "CLK")
+    c_inverter = json.loads((MODELS / f"{CELL}.json").read_text())["inverter"]["capacitance"]
+
+    # CLK capacitance first, because the effort bench loads Q with it
+    measured = [benches.capacitance_sweep(cell, clock, corner, header, NETLISTS, model.CAPACITANCE_SLEW_NS,
+                                          f"cap_{tag(scale)}", scale) for scale in (1.0, 0.5)]
+    results = simulate([sweep for sweep, _ in measured], tmp_path, 2)
+    c_clock = committed_clock(DFRTP_4)
+    if c_clock is None:
+        c_clock = model.capacitance(results, "cap_x1", corner.vdd, measured[0][1])["capacitance"]
+
+    # clock to Q, clear and effort
+    made = []
+    for scale in (1.0, 0.5):
+        made += [
+            benches.point_sweep(cell, arcs["rising_edge"], corner, header, NETLISTS, [("fast", *FAST_POINT, {})],
+                                1, f"grid_clk_{tag(scale)}", scale),
+            benches.point_sweep(cell, arcs["clear"], corner, header, NETLISTS,
+                                [("fast", *FAST_POINT, {}), ("slow", *CLEAR_POINT, {})], 1,
+                                f"grid_clear_{tag(scale)}", scale),
+            benches.effort_sweep(cell, arcs["rising_edge"], corner, header, NETLISTS, inverter, c_inverter, c_clock,
+                                 [1], f"effort_{tag(scale)}", scale),
+        ]
+    results.update(simulate([sweep for sweep, _ in made], tmp_path, 4))
+
+    moved = movements(results)
+    assert moved[0][0] <= 0.5, moved[0][1]
+    assert len(moved) == 18
+
+
+def test_dfrtp_4_steps_on_its_own_load_term_and_dfxtp_1_on_the_default():
+    strong = benches.load_cell(DFRTP_4)
+    load = CLEAR_POINT[1]
+    assert benches.edge_rate(benches.load_cell(CELL)) == benches.EDGE_NS_PER_PF
+    assert benches.edge_rate(strong) == strong["edge_ns_per_pf"] < benches.EDGE_NS_PER_PF
+    assert benches.step_limit(1e-9, load, benches.edge_rate(strong)) < benches.step_limit(1e-9, load)
+    assert benches.edge_base(benches.load_cell(CELL)) == benches.EDGE_NS
+    assert benches.edge_base(strong) == strong["edge_ns"] > benches.EDGE_NS
+    # 40 ps at no load doubles the limit at the first index load against dfxtp_1's 20 ps
+    assert benches.step_limit(1e-9, 0.0005, benches.edge_rate(strong), benches.edge_base(strong)) == \
+        pytest.approx((0.04 + 1.25 * 0.0005) * 1e-9 / 0.6 / 20)
+    with pytest.raises(benches.BenchError, match="edge_ns_per_pf"):
+        benches.edge_rate({"cell": DFRTP_4, "edge_ns_per_pf": "1.25"})
+    with pytest.raises(benches.BenchError, match="edge_ns "):
+        benches.edge_base({"cell": DFRTP_4, "edge_ns": 0})
 
 
 def test_half_step_limit_moves_a_constraint_value_less_than_half_a_percent(tmp_path, monkeypatch):

@@ -137,3 +137,45 @@ def test_refine_adds_the_midpoint_of_each_missed_interval():
     assert loads == [0.001, 0.01, pytest.approx(0.0316228, rel=1e-5), 0.1]
     with pytest.raises(tables.TableError):
         tables.refine(SLEWS, LOADS, [("index_2", 2)])
+
+
+FULL = {name: VALUES for name in tables.TABLES}
+
+
+@pytest.mark.parametrize("kept, held", [
+    (tables.TABLES, list(tables.TABLES)),
+    (("cell_fall", "fall_transition"), ["cell_fall", "fall_transition"]),
+    (("rise_transition", "cell_rise"), ["cell_rise", "rise_transition"]),
+])
+def test_arc_tables_are_whole_pairs_in_table_order(kept, held):
+    arc = {name: FULL[name] for name in kept}
+    assert tables.arc_tables(arc) == held
+
+
+@pytest.mark.parametrize("missing", tables.TABLES)
+def test_half_a_pair_fails(missing):
+    arc = {name: values for name, values in FULL.items() if name != missing}
+    with pytest.raises(tables.TableError, match=f"no {missing}"):
+        tables.arc_tables(arc, "RESET_B to Q")
+
+
+def test_arc_without_a_delay_table_fails():
+    with pytest.raises(tables.TableError, match="no delay table"):
+        tables.arc_tables({"cell_rise": None, "rise_transition": None, "index_1": SLEWS})
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([0.41, 0.43], (0.43, 1)),
+    ([0.43, 0.41], (0.43, 0)),
+    ([0.43, 0.43], (0.43, 0)),
+    ([1e-12], (1e-12, 0)),
+])
+def test_slower_picks_the_greater_value_and_the_first_of_equals(values, expected):
+    assert tables.slower(values) == expected
+
+
+@pytest.mark.parametrize("values", [[], [0.4, math.nan], [0.4, 0.0], [-0.4], [0.4, math.inf], [True, 0.4],
+                                    ["0.4"]])
+def test_slower_refuses_a_missing_or_garbled_value(values):
+    with pytest.raises(tables.TableError):
+        tables.slower(values, "RESET_B to Q cell_fall")

@@ -15,7 +15,7 @@ BASE = {"cell_rise": [[0.50, 0.60, 1.40], [0.52, 0.63, 1.45], [0.70, 0.85, 1.70]
         "fall_transition": [[0.03, 0.07, 0.50], [0.04, 0.08, 0.51], [0.08, 0.12, 0.55]]}
 
 
-def write_case(tmp_path, scales=(), left_out=False, pending="", constraints=()):
+def write_case(tmp_path, scales=(), left_out=False, pending="", constraints=(), clear=False):
     """Model file and fragment of one arc whose held-out values equal the table but for the scaled points."""
     points = tables.heldout_points(SLEWS, LOADS)
     entries = []
@@ -27,10 +27,14 @@ def write_case(tmp_path, scales=(), left_out=False, pending="", constraints=()):
         entries[number]["measured"][name] *= factor
     arc = {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "timing_sense": "non_unate",
            "index_1": SLEWS, "index_2": LOADS, **BASE, "heldout": {"points": entries}}
+    if clear:
+        arc.update(related_pin="RESET_B", timing_type="clear", timing_sense="positive_unate")
+        del arc["cell_rise"], arc["rise_transition"]
     model = {"cell": CELL, "view": "extracted", "corner": {"name": CORNER, "kit_table": CORNER}, "area": 20.0,
              "tau_ns": 0.036,
              "pins": [{"name": "CLK", "direction": "input", "clock": True, "capacitance": 0.0019},
                       {"name": "D", "direction": "input", "capacitance": 0.0017},
+                      {"name": "RESET_B", "direction": "input", "capacitance": 0.0018},
                       {"name": "Q", "direction": "output", "function": "IQ"}],
              "pg_pins": [{"name": "VGND", "pg_type": "primary_ground"}, {"name": "VPWR", "pg_type": "primary_power"}],
              "ff": {"variables": ["IQ", "IQ_N"], "clocked_on": "CLK", "next_state": "D"},
@@ -135,3 +139,41 @@ def test_constraint_groups_are_not_taken_as_arcs(tmp_path):
     assert len(failures) == 1 and "cell_fall" in failures[0]
     judged = [line for line in lines if line.startswith(("pass", "FAIL"))]
     assert len(judged) == 4 and all("CLK to Q" in line for line in judged)
+
+
+def fragment_of(tmp_path):
+    return tmp_path / "lib" / "extracted" / CORNER / f"{CELL}.lib"
+
+
+def test_clear_arc_is_judged_on_its_fall_pair(tmp_path):
+    write_case(tmp_path, [(3, "fall_transition", 1 / 1.051)], clear=True)
+    failures, lines = run(tmp_path)
+    judged = [line for line in lines if line.startswith(("pass", "FAIL"))]
+    assert [line.split()[5] for line in judged] == ["cell_fall", "fall_transition"]
+    assert len(failures) == 1 and "RESET_B to Q fall_transition" in failures[0]
+
+
+def test_clear_arc_fragment_with_half_a_pair_fails(tmp_path):
+    write_case(tmp_path, clear=True)
+    cell = liberty.read_library(fragment_of(tmp_path))
+    (timing,) = cell.get_group("pin", "Q").get_groups("timing")
+    timing.groups = [group for group in timing.groups if group.group_name != "fall_transition"]
+    fragment_of(tmp_path).write_text(str(cell) + "\n")
+    with pytest.raises(checks.CheckError, match="holds cell_fall, .* holds cell_fall, fall_transition"):
+        run(tmp_path)
+
+
+@pytest.mark.parametrize("clear", [True, False])
+def test_fragment_tables_that_differ_from_the_model_fail(tmp_path, clear):
+    # the model file gains or loses the rise pair after its fragment is written
+    path = write_case(tmp_path, clear=clear)
+    model = json.loads(path.read_text())
+    arc = model["arcs"][0]
+    for name in ("cell_rise", "rise_transition"):
+        if clear:
+            arc[name] = BASE[name]
+        else:
+            del arc[name]
+    path.write_text(json.dumps(model))
+    with pytest.raises(checks.CheckError, match="holds"):
+        run(tmp_path)

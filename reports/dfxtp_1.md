@@ -22,17 +22,17 @@ tau is the mean slope of inv_1's delay against h in its matched-effort bench (h 
 
 ## Effort of each arc
 
-g and p come from the effort bench, with the related pin driven by two inv_1 stages at effort h and the output loaded with h times the pin's own capacitance. The edge is that of the output.
+g and p come from the effort bench, with the related pin driven by two inv_1 stages at effort h and the output loaded with h times the pin's own capacitance. The edge is that of the output. An input effort below the ratio of the pin's capacitance to inv_1's input is out of an inv_1 driver's reach and is not run, so a pin larger than inv_1's input starts above h = 1. The efforts run are listed for each arc.
 
-| corner | arc | C_in (fF) | g rise | p rise | g fall | p fall |
-| --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | CLK to Q | 2.008 | 1.163 | 15.37 | 0.863 | 16.80 |
-| ss_n40C_1v60 | CLK to Q | 1.911 | 1.376 | 14.78 | 0.847 | 17.15 |
-| tt_025C_1v80 | CLK to Q | 2.037 | 1.106 | 13.02 | 0.743 | 13.93 |
+| corner | arc | C_in (fF) | g rise | p rise | g fall | p fall | h run |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_125C_1v60 | CLK to Q | 2.008 | 1.163 | 15.37 | 0.863 | 16.80 | 1, 2, 4, 6, 8 |
+| ss_n40C_1v60 | CLK to Q | 1.911 | 1.376 | 14.78 | 0.847 | 17.15 | 1, 2, 4, 6, 8 |
+| tt_025C_1v80 | CLK to Q | 2.037 | 1.106 | 13.02 | 0.743 | 13.93 | 1, 2, 4, 6, 8 |
 
 ## Input-transition correction
 
-The effort bench keeps the driver's effort equal to the load's, so its g and p describe the arc only at matched effort. The mismatch testbench sets the driver's effort h_in apart from h over 16 points, and the compact model
+The effort bench keeps the driver's effort equal to the load's, so its g and p describe the arc only at matched effort. The mismatch testbench sets the driver's effort h_in apart from h, at the points and efforts given in the table, and the compact model
 
     d = tau * (g * h + p) * (g * h / (g_in * h_in)) ^ alpha
 
@@ -40,14 +40,14 @@ is fitted to it by least squares on relative error. g_in is the logical effort o
 
 *Logical Effort: Designing Fast CMOS Circuits*, section 1.5.4, quotes alpha from -0.32 to -0.20 for static gates. The range is given for comparison and sets no limit. Above the range means a weaker dependence on the input transition than in those gates.
 
-| corner | arc | edge | driver edge | alpha | g | p | g_in | worst error | against -0.32 to -0.20 |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | CLK to Q | rise | rise | -0.076 | 1.156 | 15.52 | 1.115 | -3.37% | above |
-| ss_125C_1v60 | CLK to Q | fall | rise | -0.072 | 0.812 | 16.56 | 1.115 | -3.55% | above |
-| ss_n40C_1v60 | CLK to Q | rise | rise | -0.092 | 1.397 | 15.12 | 1.189 | -3.93% | above |
-| ss_n40C_1v60 | CLK to Q | fall | rise | -0.085 | 0.773 | 16.71 | 1.189 | -4.24% | above |
-| tt_025C_1v80 | CLK to Q | rise | rise | -0.074 | 1.103 | 13.04 | 1.168 | -3.02% | above |
-| tt_025C_1v80 | CLK to Q | fall | rise | -0.072 | 0.694 | 13.51 | 1.168 | -3.38% | above |
+| corner | arc | edge | driver edge | points | h | h_in | alpha | g | p | g_in | worst error | against -0.32 to -0.20 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_125C_1v60 | CLK to Q | rise | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.076 | 1.156 | 15.52 | 1.115 | -3.37% | above |
+| ss_125C_1v60 | CLK to Q | fall | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.072 | 0.812 | 16.56 | 1.115 | -3.55% | above |
+| ss_n40C_1v60 | CLK to Q | rise | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.092 | 1.397 | 15.12 | 1.189 | -3.93% | above |
+| ss_n40C_1v60 | CLK to Q | fall | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.085 | 0.773 | 16.71 | 1.189 | -4.24% | above |
+| tt_025C_1v80 | CLK to Q | rise | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.074 | 1.103 | 13.04 | 1.168 | -3.02% | above |
+| tt_025C_1v80 | CLK to Q | fall | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.072 | 0.694 | 13.51 | 1.168 | -3.38% | above |
 
 These figures come from the following runs.
 
@@ -165,14 +165,21 @@ below 0.5%    ########################################   97
 
 ## Kit median
 
-The median error of the library's delay and slew tables against the kit's own tables at the same corner, as `signoff` reports it over every cell present in the merged library. The kit ships no table at ss_125C_1v60, so that corner is not compared. The figures that end in constraints_pct compare the setup, hold and pulse width tables in the same way. `signoff` prints them without a bound, because the kit's constraint criterion is not known.
+The median error of the library's delay and slew tables against the kit's own tables at the same corner, as `signoff` reports it. Each median is taken over every cell of the merged library at that corner, not over this cell alone, and the cells are listed below the figures. The kit ships no table at ss_125C_1v60, so that corner is not compared. The figures that end in constraints_pct compare the setup, hold and pulse width tables in the same way. `signoff` prints them without a bound, because the kit's constraint criterion is not known.
 
 | figure | value (%) |
 | --- | --- |
 | kit_median_error_ss_n40C_1v60_constraints_pct | 17.78 |
-| kit_median_error_ss_n40C_1v60_extracted_pct | 9.05 |
+| kit_median_error_ss_n40C_1v60_extracted_pct | 6.40 |
 | kit_median_error_tt_025C_1v80_constraints_pct | 11.43 |
-| kit_median_error_tt_025C_1v80_extracted_pct | 5.46 |
+| kit_median_error_tt_025C_1v80_extracted_pct | 3.96 |
+
+The merged library of that sign-off run held these cells.
+
+| corner | cells |
+| --- | --- |
+| ss_n40C_1v60 | sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtp_4 |
+| tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtp_4 |
 
 ## Constraints
 
@@ -317,3 +324,5 @@ The model files were written with the present step limit, which also follows the
 ## Run cost
 
 The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 8`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`) ran 63 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 0 of them from the cache, in 4467 core-seconds on 8 workers (ngspice-45 : Circuit level simulation program).
+
+Those core-seconds count only the decks that the command simulated. The record holds no every_deck_core_seconds, so the cost of the whole work from an empty cache is not known for this cell.

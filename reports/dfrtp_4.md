@@ -1,0 +1,239 @@
+# dfrtp_4
+
+Written by `python -m nuance report` from the model files below and from the sign-off report `build/signoff/extracted/report.json` (signoff 1.6c, configuration extracted, verdict OPEN).
+
+## Model files
+
+| view | corner | parasitics | made by |
+| --- | --- | --- | --- |
+| extracted | ss_125C_1v60 | R and C | `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfrtp_4` |
+| extracted | ss_n40C_1v60 | R and C | `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfrtp_4` |
+| extracted | tt_025C_1v80 | C only | `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4` |
+
+The RESET_B to Q arc (clear) moves Q one way only and holds the fall tables alone (cell_fall and fall_transition). Where a table below has a column for each output edge, the edge that an arc does not have reads none, and the rows of that edge are left out.
+
+## tau and inv_1
+
+tau is the mean slope of inv_1's delay against h in its matched-effort bench (h = 1, 2, 4, 6, 8).
+
+| corner | tau (ps) | C_in of A (fF) | g rise | g fall | p rise | p fall |
+| --- | --- | --- | --- | --- | --- | --- |
+| ss_125C_1v60 | 31.55 | 2.394 | 1.115 | 0.885 | 1.007 | 0.785 |
+| ss_n40C_1v60 | 36.16 | 2.242 | 1.189 | 0.811 | 1.112 | 0.650 |
+| tt_025C_1v80 | 21.61 | 2.422 | 1.168 | 0.832 | 0.991 | 0.695 |
+
+## Effort of each arc
+
+g and p come from the effort bench, with the related pin driven by two inv_1 stages at effort h and the output loaded with h times the pin's own capacitance. The edge is that of the output. An input effort below the ratio of the pin's capacitance to inv_1's input is out of an inv_1 driver's reach and is not run, so a pin larger than inv_1's input starts above h = 1. The efforts run are listed for each arc.
+
+| corner | arc | C_in (fF) | g rise | p rise | g fall | p fall | h run |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_125C_1v60 | CLK to Q | 2.042 | 0.828 | 21.82 | 0.787 | 27.07 | 1, 2, 4, 6, 8 |
+| ss_125C_1v60 | RESET_B to Q | 3.697 | none | none | 0.838 | 15.89 | 2, 4, 6, 8 |
+| ss_n40C_1v60 | CLK to Q | 1.944 | 0.877 | 20.12 | 0.814 | 27.64 | 1, 2, 4, 6, 8 |
+| ss_n40C_1v60 | RESET_B to Q | 3.579 | none | none | 0.660 | 16.38 | 2, 4, 6, 8 |
+| tt_025C_1v80 | CLK to Q | 2.070 | 0.704 | 17.78 | 0.676 | 22.18 | 1, 2, 4, 6, 8 |
+| tt_025C_1v80 | RESET_B to Q | 3.762 | none | none | 0.744 | 13.38 | 2, 4, 6, 8 |
+
+## Input-transition correction
+
+The effort bench keeps the driver's effort equal to the load's, so its g and p describe the arc only at matched effort. The mismatch testbench sets the driver's effort h_in apart from h, at the points and efforts given in the table, and the compact model
+
+    d = tau * (g * h + p) * (g * h / (g_in * h_in)) ^ alpha
+
+is fitted to it by least squares on relative error. g_in is the logical effort of the driving inv_1 for its output edge (the driver edge), and the worst error is that of the fit over the mismatch testbench.
+
+*Logical Effort: Designing Fast CMOS Circuits*, section 1.5.4, quotes alpha from -0.32 to -0.20 for static gates. The range is given for comparison and sets no limit. Above the range means a weaker dependence on the input transition than in those gates.
+
+| corner | arc | edge | driver edge | points | h | h_in | alpha | g | p | g_in | worst error | against -0.32 to -0.20 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_125C_1v60 | CLK to Q | rise | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.059 | 0.764 | 21.51 | 1.115 | -3.27% | above |
+| ss_125C_1v60 | CLK to Q | fall | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.047 | 0.719 | 26.70 | 1.115 | -2.77% | above |
+| ss_125C_1v60 | RESET_B to Q | fall | fall | 12 | 1, 2, 4, 8 | 2, 4, 8 | -0.075 | 0.905 | 15.50 | 0.885 | +3.58% | above |
+| ss_n40C_1v60 | CLK to Q | rise | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.076 | 0.802 | 19.71 | 1.189 | -3.88% | above |
+| ss_n40C_1v60 | CLK to Q | fall | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.056 | 0.730 | 27.11 | 1.189 | -3.19% | above |
+| ss_n40C_1v60 | RESET_B to Q | fall | fall | 12 | 1, 2, 4, 8 | 2, 4, 8 | -0.060 | 0.699 | 15.92 | 0.811 | -3.08% | above |
+| tt_025C_1v80 | CLK to Q | rise | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.061 | 0.646 | 17.27 | 1.168 | -3.13% | above |
+| tt_025C_1v80 | CLK to Q | fall | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.048 | 0.615 | 21.64 | 1.168 | -2.68% | above |
+| tt_025C_1v80 | RESET_B to Q | fall | fall | 12 | 1, 2, 4, 8 | 2, 4, 8 | -0.077 | 0.803 | 12.96 | 0.832 | +3.76% | above |
+
+These figures come from the following runs.
+
+- ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
+- ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
+- tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4`
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 8` (recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`)
+
+## Compact model on the NLDM grid
+
+The compact model writes no table, because the Liberty tables come from the row models. It is set here against the cell_rise and cell_fall tables measured by ngspice, to show how far it carries. The load of each point gives h = load / C_in, and the input slew gives h_in through inv_1's own output slew against effort (slew = intercept + slope * h). A slew at or below the intercept maps to no positive effort, and its row is counted as outside.
+
+| corner | arc | edge | worst error | at slew (ns) | at load (pF) | points judged | points outside | intercept (ps) | slope (ps) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_125C_1v60 | CLK to Q | rise | +193.50% (+8585.99 ps) | 1.77477 | 1.18638 | 42 | 7 | 22.39 | 33.83 |
+| ss_125C_1v60 | CLK to Q | fall | +317.62% (+9236.74 ps) | 0.629961 | 1.18638 | 42 | 7 | 22.39 | 33.83 |
+| ss_125C_1v60 | RESET_B to Q | fall | +208.28% (+5428.68 ps) | 0.629961 | 1.18638 | 42 | 7 | 12.78 | 21.95 |
+| ss_n40C_1v60 | CLK to Q | rise | +149.42% (+7161.57 ps) | 1.77477 | 0.886546 | 35 | 14 | 28.84 | 42.64 |
+| ss_n40C_1v60 | CLK to Q | fall | +351.97% (+8040.29 ps) | 0.223607 | 0.886546 | 35 | 14 | 28.84 | 42.64 |
+| ss_n40C_1v60 | RESET_B to Q | fall | +203.19% (+3840.46 ps) | 0.223607 | 0.886546 | 42 | 7 | 10.95 | 18.87 |
+| tt_025C_1v80 | CLK to Q | rise | +133.45% (+2207.54 ps) | 1.5 | 0.551157 | 42 | 7 | 15.66 | 25.74 |
+| tt_025C_1v80 | CLK to Q | fall | +216.35% (+2416.36 ps) | 0.282311 | 0.551157 | 42 | 7 | 15.66 | 25.74 |
+| tt_025C_1v80 | RESET_B to Q | fall | +158.82% (+1381.88 ps) | 0.122474 | 0.551157 | 49 | 0 | 7.66 | 14.99 |
+
+These figures come from the following runs.
+
+- ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
+- ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
+- tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4`
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 8` (recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`)
+
+## Side states
+
+An arc that moves its output the same way from more than one side state is measured in each of them, and its written table holds the greater value of the states at each index point. The table counts the index points at which each state is the slower (a tie counts for the state listed first), and gives the largest difference between the states, in percent of the faster state's value, with the point where it occurs.
+
+| corner | arc | table | points where slower (state) | largest difference | at slew (ns) | at load (pF) | slower there |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_125C_1v60 | RESET_B to Q | cell_fall | 38 (CLK=0 D=1), 11 (CLK=1 D=1) | +9.21% (+236.99 ps) | 5 | 0.0889487 | CLK=0 D=1 |
+| ss_125C_1v60 | RESET_B to Q | fall_transition | 31 (CLK=0 D=1), 18 (CLK=1 D=1) | +163.26% (+127.73 ps) | 5 | 0.0005 | CLK=0 D=1 |
+| ss_n40C_1v60 | RESET_B to Q | cell_fall | 33 (CLK=0 D=1), 16 (CLK=1 D=1) | +3.08% (+117.57 ps) | 5 | 0.254827 | CLK=0 D=1 |
+| ss_n40C_1v60 | RESET_B to Q | fall_transition | 12 (CLK=0 D=1), 37 (CLK=1 D=1) | +97.76% (+91.55 ps) | 5 | 0.00605174 | CLK=0 D=1 |
+| tt_025C_1v80 | RESET_B to Q | cell_fall | 35 (CLK=0 D=1), 14 (CLK=1 D=1) | +4.57% (+51.40 ps) | 1.5 | 0.171484 | CLK=0 D=1 |
+| tt_025C_1v80 | RESET_B to Q | fall_transition | 34 (CLK=0 D=1), 15 (CLK=1 D=1) | +63.32% (+44.89 ps) | 1.5 | 0.0166006 | CLK=0 D=1 |
+
+## Row-model residuals
+
+The worst residual of the row model d = tau * (p_s + g_s * h + c_s * sqrt(h)) over every index point of each table. The bound is 5% or 2 ps, whichever is larger.
+
+| corner | arc | table | worst error | at slew (ns) | at load (pF) | kept |
+| --- | --- | --- | --- | --- | --- | --- |
+| ss_125C_1v60 | CLK to Q | cell_rise | +1.52% (+24.88 ps) | 0.01 | 0.324849 | yes |
+| ss_125C_1v60 | CLK to Q | cell_fall | +1.22% (+18.01 ps) | 0.01 | 0.324849 | yes |
+| ss_125C_1v60 | CLK to Q | rise_transition | +3.16% (+12.75 ps) | 0.223607 | 0.0889487 | yes |
+| ss_125C_1v60 | CLK to Q | fall_transition | +3.13% (+21.72 ps) | 0.0281727 | 0.324849 | yes |
+| ss_125C_1v60 | RESET_B to Q | cell_fall | +2.79% (+30.90 ps) | 0.01 | 0.324849 | left out |
+| ss_125C_1v60 | RESET_B to Q | fall_transition | -11.64% (-33.59 ps) | 5 | 0.0243555 | left out |
+| ss_n40C_1v60 | CLK to Q | cell_rise | +0.78% (+13.68 ps) | 0.01 | 0.254827 | yes |
+| ss_n40C_1v60 | CLK to Q | cell_fall | +0.71% (+10.26 ps) | 0.01 | 0.254827 | yes |
+| ss_n40C_1v60 | CLK to Q | rise_transition | +1.63% (+7.17 ps) | 1.77477 | 0.0732471 | yes |
+| ss_n40C_1v60 | CLK to Q | fall_transition | +2.84% (+13.53 ps) | 0.0281727 | 0.254827 | yes |
+| ss_n40C_1v60 | RESET_B to Q | cell_fall | +1.68% (+18.10 ps) | 0.0793701 | 0.254827 | left out |
+| ss_n40C_1v60 | RESET_B to Q | fall_transition | +10.32% (+46.90 ps) | 5 | 0.254827 | left out |
+| tt_025C_1v80 | CLK to Q | cell_rise | +1.02% (+7.42 ps) | 0.01 | 0.171484 | yes |
+| tt_025C_1v80 | CLK to Q | cell_fall | -0.47% (-2.91 ps) | 0.122474 | 0.0533548 | yes |
+| tt_025C_1v80 | CLK to Q | rise_transition | +2.78% (+4.80 ps) | 0.282311 | 0.0533548 | yes |
+| tt_025C_1v80 | CLK to Q | fall_transition | +3.16% (+7.49 ps) | 0.0230506 | 0.171484 | yes |
+| tt_025C_1v80 | RESET_B to Q | cell_fall | -1.46% (-5.81 ps) | 0.01 | 0.0533548 | left out |
+| tt_025C_1v80 | RESET_B to Q | fall_transition | +10.59% (+23.64 ps) | 1.5 | 0.171484 | left out |
+
+## Interpolation between index points
+
+Every arc is also simulated at points between its index points, most of them at the geometric midpoint of one interval of one axis and at an index value of the other. There the bilinear value of the written table is compared with ngspice. The point label names the interval and the index of the other axis. The bound is 5% of the measured value or 2 ps, whichever is larger. An arc that misses it gains index points in refinement rounds, and is left out of the library when it still misses.
+
+| corner | arc | table | worst error | point | at slew (ns) | at load (pF) | bound | kept |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_125C_1v60 | CLK to Q | cell_rise | -2.93% (-41.93 ps) | slew 5-6 at load 3 | 2.9789 | 0.0243555 | 5% (71.54 ps) | yes |
+| ss_125C_1v60 | CLK to Q | cell_fall | -2.46% (-38.45 ps) | slew 5-6 at load 3 | 2.9789 | 0.0243555 | 5% (78.11 ps) | yes |
+| ss_125C_1v60 | CLK to Q | rise_transition | -2.47% (-3.19 ps) | load 2-3 at slew 0 | 0.01 | 0.0127446 | 5% (6.45 ps) | yes |
+| ss_125C_1v60 | CLK to Q | fall_transition | -3.05% (-4.08 ps) | load 2-3 at slew 0 | 0.01 | 0.0127446 | 5% (6.68 ps) | yes |
+| ss_125C_1v60 | RESET_B to Q | cell_fall | -3.59% (-69.66 ps) | slew 5-6 at load 3 | 2.9789 | 0.0243555 | 5% (97.14 ps) | left out |
+| ss_125C_1v60 | RESET_B to Q | fall_transition | +13.86% (+59.54 ps) | load 4-5 at slew 6 | 5 | 0.169985 | 5% (21.47 ps) | left out |
+| ss_n40C_1v60 | CLK to Q | cell_rise | -2.07% (-34.99 ps) | slew 5-6 at load 3 | 2.9789 | 0.021054 | 5% (84.47 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | cell_fall | -1.69% (-32.47 ps) | slew 5-6 at load 3 | 2.9789 | 0.021054 | 5% (96.24 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | rise_transition | +1.58% (+4.19 ps) | load 3-4 at slew 6 | 5 | 0.0392701 | 5% (13.28 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | fall_transition | -2.08% (-29.18 ps) | slew 4-5 at load 6 | 1.05737 | 0.886546 | 5% (70.25 ps) | yes |
+| ss_n40C_1v60 | RESET_B to Q | cell_fall | -2.48% (-58.46 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (117.98 ps) | left out |
+| ss_n40C_1v60 | RESET_B to Q | fall_transition | -10.19% (-25.85 ps) | load 3-4 at slew 6 | 5 | 0.0392701 | 5% (12.69 ps) | left out |
+| tt_025C_1v80 | CLK to Q | cell_rise | -1.80% (-11.00 ps) | slew 5-6 at load 3 | 0.987985 | 0.0166006 | 5% (30.61 ps) | yes |
+| tt_025C_1v80 | CLK to Q | cell_fall | -1.36% (-8.79 ps) | slew 5-6 at load 0 | 0.987985 | 0.0005 | 5% (32.29 ps) | yes |
+| tt_025C_1v80 | CLK to Q | rise_transition | +2.44% (+6.78 ps) | load 4-5 at slew 6 | 1.5 | 0.095653 | 5% (13.88 ps) | yes |
+| tt_025C_1v80 | CLK to Q | fall_transition | -2.44% (-2.40 ps) | load 3-4 at slew 6 | 1.5 | 0.0297611 | 5% (4.92 ps) | yes |
+| tt_025C_1v80 | RESET_B to Q | cell_fall | -2.38% (-17.37 ps) | slew 5-6 at load 0 | 0.987985 | 0.0005 | 5% (36.45 ps) | left out |
+| tt_025C_1v80 | RESET_B to Q | fall_transition | -9.13% (-12.05 ps) | load 3-4 at slew 6 | 1.5 | 0.0297611 | 5% (6.60 ps) | left out |
+
+The index points added by refinement are listed per arc.
+
+| corner | arc | index_1 added (ns) | index_2 added (pF) | rounds | kept |
+| --- | --- | --- | --- | --- | --- |
+| ss_125C_1v60 | CLK to Q | none | none | 0 | yes |
+| ss_125C_1v60 | RESET_B to Q | none | none | 0 | left out |
+| ss_n40C_1v60 | CLK to Q | none | none | 0 | yes |
+| ss_n40C_1v60 | RESET_B to Q | none | none | 0 | left out |
+| tt_025C_1v80 | CLK to Q | none | none | 0 | yes |
+| tt_025C_1v80 | RESET_B to Q | none | none | 0 | left out |
+
+An arc whose row model already misses at its own index points gains no index points, because added points only help the interpolation. The arcs left out of the library give these reasons.
+
+| corner | arc | reason |
+| --- | --- | --- |
+| ss_125C_1v60 | RESET_B to Q | row model misses: fall_transition -11.6% at slew 5.0 ns, load 0.0243555 pF; held-out points miss with the index unrefined, because the row model misses: fall_transition +13.9% at load 4-5 at slew 6 (slew 5 ns, load 0.169985 pF) |
+| ss_n40C_1v60 | RESET_B to Q | row model misses: fall_transition +10.3% at slew 5.0 ns, load 0.254827 pF; held-out points miss with the index unrefined, because the row model misses: fall_transition -10.2% at load 3-4 at slew 6 (slew 5 ns, load 0.0392701 pF) |
+| tt_025C_1v80 | RESET_B to Q | row model misses: fall_transition +10.6% at slew 1.5 ns, load 0.171484 pF; held-out points miss with the index unrefined, because the row model misses: fall_transition -9.1% at load 3-4 at slew 6 (slew 1.5 ns, load 0.0297611 pF) |
+
+These figures come from the following runs.
+
+- ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
+- ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
+- tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4`
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 8` (recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`)
+
+### Error of every point
+
+The histograms count the error of the Liberty value against ngspice, in percent, at every point and in every table of every arc of the corner. Each bin holds its lower edge. An error of 5% or more can still be inside the bound where 2 ps is the larger.
+
+```
+ss_125C_1v60, 228 errors
+below 0.5%    ########################################   58
+0.5 to 1%     ###############################            45
+1 to 2%       #######################################    56
+2 to 3%       ############################               40
+3 to 5%       ########                                   12
+5% and above  ############                               17
+```
+
+```
+ss_n40C_1v60, 228 errors
+below 0.5%    ########################################   88
+0.5 to 1%     ##########################                 57
+1 to 2%       #######################                    51
+2 to 3%       ########                                   18
+3 to 5%       ####                                        8
+5% and above  ###                                         6
+```
+
+```
+tt_025C_1v80, 228 errors
+below 0.5%    ########################################   85
+0.5 to 1%     ###################                        41
+1 to 2%       ####################                       43
+2 to 3%       #################                          36
+3 to 5%       #######                                    15
+5% and above  ####                                        8
+```
+
+## Kit median
+
+The median error of the library's delay and slew tables against the kit's own tables at the same corner, as `signoff` reports it. Each median is taken over every cell of the merged library at that corner, not over this cell alone, and the cells are listed below the figures. The kit ships no table at ss_125C_1v60, so that corner is not compared. The figures that end in constraints_pct compare the setup, hold and pulse width tables in the same way. `signoff` prints them without a bound, because the kit's constraint criterion is not known.
+
+| figure | value (%) |
+| --- | --- |
+| kit_median_error_ss_n40C_1v60_constraints_pct | 17.78 |
+| kit_median_error_ss_n40C_1v60_extracted_pct | 6.40 |
+| kit_median_error_tt_025C_1v80_constraints_pct | 11.43 |
+| kit_median_error_tt_025C_1v80_extracted_pct | 3.96 |
+
+The merged library of that sign-off run held these cells.
+
+| corner | cells |
+| --- | --- |
+| ss_n40C_1v60 | sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtp_4 |
+| tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtp_4 |
+
+## Constraints
+
+This cell has no constraint tables in these model files.
+
+## Run cost
+
+The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 8`, recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`) ran 69 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 15 of them from the cache, in 5771.4 core-seconds on 8 workers (ngspice-45 : Circuit level simulation program).
+
+Those core-seconds (core_seconds) count only the decks that the command simulated. Every deck of the work, cached or not, took 5980.7 core-seconds when it ran (every_deck_core_seconds), which is the cost of the whole work from an empty cache.

@@ -46,7 +46,7 @@ The architecture went through a design review before any design work. Its first 
      - CI runs past 60 minutes on two cores. The dfrtp_4 fault rebuild characterises the whole cell again (31 min), both configurations list every fault, and the writer faults need tables that a fresh clone does not have. In ``plain.toml`` the dfrtp_4 patch changes nothing, and the faults check fails.
      - high
      - Each fault is placed only in the configuration where it must fail and rebuilds only its arc at one corner. The model files are committed, so a writer fault rewrites fragments without simulation.
-     - The closing CI run of the first slice, ``.ci/run`` on a clean clone pinned to two cores (``taskset -c 0,1``) with an empty HOME, took 535 s in all. The sample of dfxtp_1 at three corners took 398 s of it and 785 core-seconds. The writer fault in ``signoff/extracted.toml`` is rebuilt with ``make fragments merge``.
+     - The closing CI run of the first slice, ``.ci/run`` on a clean clone pinned to two cores (``taskset -c 0,1``) with an empty HOME, took 535 s in all. The sample of dfxtp_1 at three corners took 398 s of it and 785 core-seconds. The writer fault in ``signoff/extracted.toml`` is rebuilt with ``make fragments merge``. With the dfrtp_4 pull-up fault, which rebuilds one arc at one corner, the CI run of c0654b5 took 3364 s in the same way, and its faults check 730 s of it.
    * - R8
      - A gate resistance taken from the small-h effort testbench overstates the driver at wire loads. The dlclkp_4 fall slope is 2.0 to 3.3 ps/fF at h of 1 to 8 but 0.72 to 1.04 ps/fF at 85 to 254 fF, which puts the met1 crossover near 300 um instead of 140 um.
      - medium

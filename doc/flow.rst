@@ -386,15 +386,15 @@ Budgets
      - the ``make library`` that wrote the committed model files, and the side-by-side run in ``reports/dfxtp_1.md``
    * - CI sample, dfxtp_1 at three corners
      - about 2,000 core-seconds
-     - 4355.6 core-seconds on two workers, 2733.1 of them in the 24 constraint decks
-     - ``.ci/run`` of b7817cd on a clean clone pinned to two idle cores
+     - 4160.5 core-seconds on two workers, 2606.9 of them in the 24 constraint decks
+     - ``.ci/run`` of c0654b5 on a clean clone pinned to two idle cores
    * - dfrtp_4 delay arcs at three corners (no constraints yet)
      - part of about 25,000 core-seconds for the library
      - 5980.7 core-seconds over its 69 decks, each counted at the cost of its own run, of which 15 (the capacitance decks and tau) had run in an earlier characterisation and came from the cache
      - the characterisation that wrote the committed model files of dfrtp_4, on eight workers of a shared machine
    * - CI
      - under 60 minutes on two cores
-     - 2658 s
+     - 3364 s, of which 2118 s the sample, 375 s the tests and 760 s the sign-off, whose faults check took 730 s with the rebuild of dfrtp_4 CLK to Q
      - the same run
 
 The sample stays over its budget and is listed in ``signoff/pending`` as ``nuance:budget:ci-sample``. At the old step limit the search saves 12 % of the core-seconds of the constraint decks, and the step limit that follows the output edge costs more than that at slow ramps.

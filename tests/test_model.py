@@ -163,3 +163,63 @@ def test_rebuild_without_a_model_file_fails(tmp_path):
     with pytest.raises(model.ModelError, match="no model file to rebuild CLK:Q into"):
         model.characterise("extracted", ["ss_n40C_1v60"], "sky130_fd_sc_hd__dfrtp_4", tmp_path, tmp_path / "models",
                            tmp_path / "cache", tmp_path / "runs", 1, "test", lambda corner: "test", only=["CLK:Q"])
+
+
+def built_arc(related, timing_type, last_load, ratio=0.5):
+    return {"pin": "Q", "related_pin": related, "timing_type": timing_type, "index_2": [0.001, last_load],
+            "fit": {"tables": {"cell_fall": {"worst": {"ratio": ratio, "error_pct": 6.0 * ratio, "slew": 5.0,
+                                                       "load": last_load}}}},
+            "heldout": {"worst": {}, "rounds": 0}}
+
+
+def rebuilding_job(monkeypatch, tau_ns, new_arc):
+    job = model.Job.__new__(model.Job)
+    job.cell = benches.load_cell("sky130_fd_sc_hd__dfrtp_4")
+    job.corner = SimpleNamespace(name="ss_n40C_1v60")
+    job.arcs = [arc for arc in job.cell["arc"] if arc["related_pin"] == "CLK"]
+    job.caps = {"inverter": {"capacitance": 0.0022}, "CLK": {"capacitance": 0.0021, "rise_capacitance": 0.0021,
+                                                             "fall_capacitance": 0.0021}}
+    job._effort_edges = lambda key: {True: ([1], [1], [1], [1]), False: ([1], [1], [1], [1])}
+    monkeypatch.setattr(model.effort, "fit_tau", lambda *curves: SimpleNamespace(tau=tau_ns))
+    job.build_arc = lambda arc, tau: new_arc
+    return job
+
+
+def committed_file():
+    return {"tau_ns": 0.036, "pins": [{"name": "CLK", "direction": "input", "capacitance": 0.0019},
+                                      {"name": "RESET_B", "direction": "input", "capacitance": 0.0036},
+                                      {"name": "Q", "direction": "output", "function": "IQ", "max_capacitance": 0.9}],
+            "arcs": [built_arc("CLK", "rising_edge", 0.9)], "constraints": ["kept as it is"],
+            "left_out": [dict(built_arc("RESET_B", "clear", 0.9, ratio=2.0), reason="row model misses")]}
+
+
+def test_rebuild_replaces_only_its_arc_and_related_pin(monkeypatch):
+    existing = committed_file()
+    new = built_arc("CLK", "rising_edge", 0.5)
+    rebuilt = rebuilding_job(monkeypatch, 0.036, new).rebuild(existing, "cmd --arc CLK:Q")
+    assert rebuilt["arcs"] == [new] and rebuilt["left_out"] == existing["left_out"]
+    assert rebuilt["constraints"] == ["kept as it is"] and rebuilt["rebuilt_by"] == ["cmd --arc CLK:Q"]
+    pins = {pin["name"]: pin for pin in rebuilt["pins"]}
+    assert pins["CLK"]["capacitance"] == 0.0021 and pins["RESET_B"]["capacitance"] == 0.0036
+    # the clear still reaches 0.9 pF, the rebuilt arc 0.5 pF, and the output takes the lesser
+    assert pins["Q"]["max_capacitance"] == 0.5
+    assert existing["arcs"][0]["index_2"][-1] == 0.9 and "rebuilt_by" not in existing
+
+
+def test_rebuilt_arc_that_misses_is_left_out_in_cell_order(monkeypatch):
+    missed = built_arc("CLK", "rising_edge", 0.9, ratio=1.01)
+    rebuilt = rebuilding_job(monkeypatch, 0.036, missed).rebuild(committed_file(), "cmd")
+    assert rebuilt["arcs"] == []
+    assert [entry["related_pin"] for entry in rebuilt["left_out"]] == ["CLK", "RESET_B"]
+    assert rebuilt["left_out"][0]["reason"].startswith("row model misses: cell_fall +6.1%")
+
+
+@pytest.mark.parametrize("tau_ns", [0.036 * (1 + 2e-6), 0.036 * (1 - 2e-6)])
+def test_rebuild_with_another_tau_is_refused(monkeypatch, tau_ns):
+    with pytest.raises(model.ModelError, match="characterise the whole cell"):
+        rebuilding_job(monkeypatch, tau_ns, built_arc("CLK", "rising_edge", 0.5)).rebuild(committed_file(), "cmd")
+
+
+def test_rebuild_within_the_tau_tolerance_goes_on(monkeypatch):
+    rebuilding_job(monkeypatch, 0.036 * (1 + 5e-7), built_arc("CLK", "rising_edge", 0.5)).rebuild(committed_file(),
+                                                                                                 "cmd")

@@ -3,7 +3,7 @@ nuance-wire
 
 nuance-wire characterises the output stages of the sky130_fd_sc_hd flip-flops, latches and clock gates. The arcs are simulated in ngspice on extracted netlists, fitted with a logical-effort model and written as NLDM Liberty. OpenSTA, Yosys and ``signoff`` read the libraries.
 
-The sign-off limits name six cells at three corners. The library now contains dfxtp_1 with its CLK to Q arc, setup, hold and pulse widths, and the CLK to Q arc of dfrtp_4, at the three corners and from the extracted view. The clear arc of dfrtp_4 is left out because its fall transition misses the fit bound, and it and the other parts are listed in ``signoff/pending``.
+The sign-off limits name six cells at three corners. The library now contains dfxtp_1 with its CLK to Q arc, setup, hold and pulse widths, and dfrtp_4 with its CLK to Q arc, setup, hold, recovery, removal and pulse widths, at the three corners and from the extracted view. The clear arc of dfrtp_4 is left out because its fall transition misses the fit bound, and it and the other parts are listed in ``signoff/pending``.
 
 .. list-table:: State of the library
    :header-rows: 1
@@ -17,9 +17,9 @@ The sign-off limits name six cells at three corners. The library now contains df
      - CLK to Q, constraints
      - CLK to Q, constraints
    * - sky130_fd_sc_hd__dfrtp_4
-     - CLK to Q
-     - CLK to Q
-     - CLK to Q
+     - CLK to Q, constraints
+     - CLK to Q, constraints
+     - CLK to Q, constraints
    * - sky130_fd_sc_hd__sdfxtp_2
      - pending
      - pending

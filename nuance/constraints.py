@@ -119,6 +119,12 @@ def load_specs(cell):
             if not states:
                 raise ConstraintError(f"{where}: no state")
             tables[table] = [_table_spec(body, entry, inputs, outputs, f"{where}") for body in states]
+            mode = criteria.MODES[entry["mode"]]
+            for state in tables[table]:
+                if mode.rising is not None and state.rising != mode.rising:
+                    raise ConstraintError(f"{where}: output {state.output}={int(state.rising)} does not suit mode "
+                                          f"{mode.mode}, whose {mode.output} must end "
+                                          f"{'high' if mode.rising else 'low'}")
         if not tables:
             raise ConstraintError(f"{where}: no rise_constraint or fall_constraint")
         specs.append(Spec(entry["pin"], entry["related_pin"], entry["timing_type"], entry["mode"], tables))
@@ -602,6 +608,8 @@ class Script:
                  f'echo "nw {point} e{name} = $&stops"')
         if self.timed is not None:
             self.add("if hasd > 0.5", "  let dp = dqt/10", f'  echo "nw {point} d{name} = $&dp"', "end")
+        if "high_v" in self.mode.probe:
+            self.add(f'echo "nw {point} h{name} = $&top"')
         if not reference:
             self.add(f'echo "nw {point} v{name} = $&ok"')
             if self.secant:
@@ -790,7 +798,8 @@ def constraint_bench(cell, spec, table, corner, header, netlists, index_1, index
     plans = plan(spec, index_1, index_2, full, start, load_pf, name)
     script = Script(spec, table_spec, corner.vdd, start)
     # vectors made after the first transient would go with its plot at each destroy
-    kept = list(KEPT) + [f"v{entry.i}_{entry.j}" for entry in plans] + \
+    kept = list(KEPT) + (["top"] if "high_v" in script.mode.probe else []) + \
+        [f"v{entry.i}_{entry.j}" for entry in plans] + \
         [f"ref{line}" for line in sorted({entry.line for entry in plans if entry.line is not None})]
     script.add(*(f"let {vector} = 0" for vector in kept))
     for entry in plans:
@@ -848,7 +857,8 @@ def _replay(bench, results, vdd):
     mode = criteria.MODES[spec.mode]
     table_spec = spec.tables[bench.table][bench.state]
     deck = bench.deck.name
-    old_rail = 0.0 if table_spec.rising else vdd
+    new_rail = vdd if table_spec.rising else 0.0
+    old_rail = new_rail if mode.keeps else vdd - new_rail
     done = {}
     references = {}
     values = {}
@@ -890,8 +900,9 @@ def _replay(bench, results, vdd):
                                       f"{search.offset() / 10:g} ps")
             _probe_checks(found, str(k), where, old_rail, vdd)
             delay = _ticks(found, f"d{k}", where) if f"d{k}" in found else None
+            high = _number(found, f"h{k}", where) if "high_v" in mode.probe else None
             probe = criteria.Probe(offset_ns=offset * TICK_NS, level_v=_number(found, f"l{k}", where),
-                                   delay_ns=None if delay is None else delay * TICK_NS)
+                                   delay_ns=None if delay is None else delay * TICK_NS, high_v=high)
             verdict = mode(probe, reference, vdd, table_spec.rising)
             ran = _number(found, f"v{k}", where)
             if ran not in (0.0, 1.0):
@@ -939,7 +950,8 @@ def _probe_checks(found, name, where, old_rail, vdd):
 
 def _borderline(probe, vdd):
     """A level within print precision of its bound may be judged either way; delays are exact ticks."""
-    return any(abs(probe.level_v - share * vdd) <= PRINTED * vdd for share in (criteria.HIGH, criteria.LOW))
+    levels = [probe.level_v] + ([probe.high_v] if probe.high_v is not None else [])
+    return any(abs(level - share * vdd) <= PRINTED * vdd for level in levels for share in (criteria.HIGH, criteria.LOW))
 
 
 def table_values(bench, values):

@@ -49,6 +49,9 @@ class Mode:
     whose output did not move (for gate_hold, one that made a runt), and that probe fails.
     ``rising`` is the only output direction the mode accepts, or None when both are accepted.
 
+    ``keeps`` marks a mode whose output starts at the value it must keep, so the prefix leaves it there
+    rather than at the other rail.
+
     ``timed_from`` is the input edge ("related" or "constrained") that the timed delay starts
     from. ``shared_along`` is the index along which the reference does not change, so one
     reference probe serves every point of a line along it. ``secant`` modes step on the timed
@@ -67,6 +70,7 @@ class Mode:
     shared_along: str | None = None
     secant: bool = False
     measures: Callable | None = None
+    keeps: bool = False
 
     @property
     def needs_reference(self):
@@ -282,6 +286,15 @@ def _stored_lines(lines):
     return _level_lines(lines) + ["let ok = moved"]
 
 
+def _peak_lines(lines):
+    return _level_lines(lines) + [
+        f"meas tran top max v({lines.output}) from={lines.start_s:.6g} to=$&tend",
+        "let ok = 0",
+        f"if top < {LOW * lines.vdd:.6g}",
+        "  let ok = 1",
+        "end"]
+
+
 # removal and gate_disable read only the greatest level over the watch window. The probe can run
 # past the next CLK edge, where Q captures D = 1 and GCLK pulses, so level_v is not read.
 MODES = {mode.mode: mode for mode in (
@@ -289,7 +302,7 @@ MODES = {mode.mode: mode for mode in (
          probe=("level_v", "delay_ns"), unmoved=("delay_ns",), reference=("delay_ns",),
          timed_from="related", shared_along="index_2", secant=True, measures=_stored_in_time_lines),
     Mode("removal", "Q", None, rising=False, rule=_stays_low,
-         probe=("high_v",), unmoved=(), reference=()),
+         probe=("high_v",), unmoved=(), reference=(), measures=_peak_lines, keeps=True),
     Mode("latch", "Q", "D to Q", rising=None, rule=_stored_in_time,
          probe=("level_v", "delay_ns"), unmoved=("delay_ns",), reference=("delay_ns",),
          timed_from="constrained", shared_along="index_1", secant=True),
@@ -300,7 +313,7 @@ MODES = {mode.mode: mode for mode in (
          probe=("high_v", "low_v", "width_ns", "delay_ns"), unmoved=("low_v", "width_ns", "delay_ns"),
          reference=("delay_ns", "width_ns"), timed_from="related", shared_along="index_2"),
     Mode("gate_disable", "GCLK", None, rising=False, rule=_stays_low,
-         probe=("high_v",), unmoved=(), reference=()),
+         probe=("high_v",), unmoved=(), reference=(), keeps=True),
     Mode("pulse", "Q", None, rising=None, rule=_stored,
          probe=("level_v",), unmoved=(), reference=(), measures=_stored_lines),
 )}

@@ -1,5 +1,4 @@
 import json
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -116,7 +115,7 @@ def render(template, values):
     return text
 
 
-def simulate(point, folder):
+def bench(point):
     if not netlist(point).is_file():
         pytest.fail(f"{netlist(point)} is missing; run make netlists first")
     corner = corners.get(point.corner)
@@ -159,25 +158,29 @@ def simulate(point, folder):
         "clock_at": f"{clock_at:.6g}n", "stop": f"{stop:.6g}n", "end": f"{stop - 0.01:.6g}n",
         "step": f"{step_ps:.6g}p", "load": load, "offsets": " ".join(labels.values())})
     deck = spice.Deck(f"constraint_second_{point.name}", text, point.corner, list(labels.values()))
-    expected = {label: ["before", "level", "placed"] for label in labels.values()}
-    results, _, _ = spice.run_deck(deck, folder / "cache", folder / "runs", expected)
+    return deck, labels, Simulated(point, value, margin, corner.vdd, mode, bool(new), {})
 
-    runs = {}
+
+def read_runs(result, labels, results):
     for name, label in labels.items():
         found = results[label]
         delay = found.get("delay")
-        runs[name] = Run(float(label) * 1e9, found["before"], found["level"], found["placed"] * 1e9,
-                         None if delay is None else delay * 1e9)
-    return Simulated(point, value, margin, corner.vdd, mode, bool(new), runs)
+        result.runs[name] = Run(float(label) * 1e9, found["before"], found["level"], found["placed"] * 1e9,
+                                None if delay is None else delay * 1e9)
 
 
 @pytest.fixture(scope="module")
-def simulated(tmp_path_factory):
-    # every point's deck, two at a time
+def simulated(tmp_path_factory, jobs):
     folder = tmp_path_factory.mktemp("second")
-    with ProcessPoolExecutor(max_workers=2) as pool:
-        running = {name: pool.submit(simulate, point, folder / name) for name, point in POINTS.items()}
-        done = {name: future.result() for name, future in running.items()}
+    made = {name: bench(point) for name, point in POINTS.items()}
+    decks = [deck for deck, _, _ in made.values()]
+    expected = {deck.name: {label: ["before", "level", "placed"] for label in labels.values()}
+                for deck, labels, _ in made.values()}
+    results, _, _ = spice.run_all(decks, expected, folder / "cache", folder / "runs", jobs)
+    done = {}
+    for name, (deck, labels, result) in made.items():
+        read_runs(result, labels, results[deck.name])
+        done[name] = result
     return done.__getitem__
 
 

@@ -331,7 +331,8 @@ def test_worst_of_no_state_fails():
     (lambda entries: entries[2].update(rise_constraint=[]), "no state"),
     (lambda entries: entries[2].update(rise_constraint=["CLK=1"]), "a state is a table"),
     (lambda entries: entries[0].update(mode="glitch"), "unknown mode"),
-    (lambda entries: entries[0].update(mode="removal"), "does not measure"),
+    (lambda entries: entries[0].update(mode="removal"), "does not suit mode removal"),
+    (lambda entries: entries[0].update(mode="gate_enable"), "does not measure"),
     (lambda entries: entries[0].update(mode="latch"), "does not measure"),
     (lambda entries: entries[0].update(timing_type="setup_sideways"), "unknown timing_type"),
     (lambda entries: entries[2].update(mode="flop"), "goes with mode pulse"),
@@ -344,13 +345,17 @@ def test_garbled_constraint_descriptions_fail(edit, message):
 
 # decks
 
-def bench_for(timing_type, table, index_1=(0.01, 2.5, 5.0), index_2=(0.01, 2.5, 5.0), state=0):
+def bench_for(timing_type, table, index_1=(0.01, 2.5, 5.0), index_2=(0.01, 2.5, 5.0), state=0, cell_name=CELL,
+              pin=None):
     corner = corners.get("ss_n40C_1v60")
-    cell = benches.load_cell(CELL)
-    spec = next(spec for spec in constraints.load_specs(cell) if spec.timing_type == timing_type)
+    cell = benches.load_cell(cell_name)
+    spec = next(spec for spec in constraints.load_specs(cell)
+                if spec.timing_type == timing_type and pin in (None, spec.pin))
     header = kit.read_header(kit.liberty_path(corner))
     netlists = Path("build") / "netlists" / "extracted" / corner.name
-    name = f"constraint_{timing_type}_{spec.pin}_{table.split('_')[0]}_dfxtp_1_ss_n40C_1v60"
+    edge = table.split("_")[0] + (f"_s{state}" if len(spec.tables[table]) > 1 else "")
+    short = cell_name.split("__")[-1]
+    name = f"constraint_{timing_type}_{spec.pin}_{edge}_{short}_ss_n40C_1v60"
     return constraints.constraint_bench(cell, spec, table, corner, header, netlists, list(index_1),
                                         [] if spec.pulse else list(index_2), 0.0005, name, state)
 
@@ -586,3 +591,163 @@ def test_a_resolution_finer_than_the_secant_margin_is_refused(monkeypatch):
     monkeypatch.setattr(constraints, "RESOLUTION", 2 * constraints.INSIDE - 1)
     with pytest.raises(ConstraintError, match="no room"):
         bench_for("setup_rising", "rise_constraint", (0.01,), (0.01,))
+
+
+# clear release of dfrtp_4
+
+DFRTP_4 = "sky130_fd_sc_hd__dfrtp_4"
+REMOVAL = CASES / "constraint_removal_rise_ss_n40C_1v60.json"
+VDD = 1.6
+
+
+def clear_release(recovery, removal):
+    """Q of a flop with D = 1 and Q = 0 against s, the RESET_B release after the CLK edge (ticks).
+
+    A release `recovery` ticks or more before CLK stores 1 with CLK to Q within 10 % of the reference, a later one
+    before CLK stores 1 late, one from CLK up to `removal` glitches Q above 10 % of VDD and back, and a later one
+    leaves Q low. Returns (end level, peak, delay in ticks or None)."""
+    def outcome(s):
+        if s < 0:
+            return VDD, VDD, round(REFERENCE * (1 + 0.1 * recovery / -s))
+        if s < removal:
+            return 0.0, VDD * (0.5 - 0.4 * s / removal), None
+        return 0.0, 0.01, None
+    return outcome
+
+
+def test_removal_search_does_not_return_the_recovery_boundary_with_its_sign_flipped():
+    outcome = clear_release(recovery=3000, removal=1200)
+
+    # recovery: RESET_B first, the offset runs to the CLK edge, so s = -x
+    recovery = secant(-20000, 20000)
+    while not recovery.done:
+        x = recovery.offset()
+        level, _, delay = outcome(-x)
+        probe = criteria.Probe(x * constraints.TICK_NS, level, None if delay is None else delay * constraints.TICK_NS)
+        passed = criteria.passes("flop", probe, criteria.Reference(REFERENCE * constraints.TICK_NS), VDD, True)
+        recovery.record(passed, delay)
+
+    # removal: CLK first, the offset runs to the RESET_B release, so s = x
+    removal = Search(-20000, 20000, -200000, 200000)
+    while not removal.done:
+        x = removal.offset()
+        level, peak, _ = outcome(x)
+        probe = criteria.Probe(x * constraints.TICK_NS, level, high_v=peak)
+        removal.record(criteria.passes("removal", probe, criteria.Reference(), VDD, False))
+
+    assert not recovery.failure and not removal.failure
+    assert 3000 <= recovery.result <= 3000 + constraints.RESOLUTION
+    assert 1200 <= removal.result <= 1200 + constraints.RESOLUTION
+    # the recovery boundary, 0.30 ns before CLK, is -3000 on the removal axis
+    assert abs(removal.result + recovery.result) > 1000
+
+
+@pytest.mark.parametrize("offset, peak, passed", [(1199, 0.10003 * VDD, False), (1200, 0.01, True),
+                                                   (0, 0.5 * VDD, False), (-3000, VDD, False)])
+def test_removal_fails_a_glitch_that_returns_low(offset, peak, passed):
+    # a probe whose Q ends low but passed 10 % of VDD on the way is a failed probe
+    probe = criteria.Probe(offset * constraints.TICK_NS, 0.0 if offset >= 0 else VDD, high_v=peak)
+    assert criteria.passes("removal", probe, criteria.Reference(), VDD, False) is passed
+
+
+def test_dfrtp_4_constraints_read():
+    specs = constraints.load_specs(benches.load_cell(DFRTP_4))
+    assert [(spec.timing_type, spec.pin, spec.mode, sorted(spec.tables)) for spec in specs] == [
+        ("setup_rising", "D", "flop", ["fall_constraint", "rise_constraint"]),
+        ("hold_rising", "D", "flop", ["fall_constraint", "rise_constraint"]),
+        ("recovery_rising", "RESET_B", "flop", ["rise_constraint"]),
+        ("removal_rising", "RESET_B", "removal", ["rise_constraint"]),
+        ("min_pulse_width", "CLK", "pulse", ["fall_constraint", "rise_constraint"]),
+        ("min_pulse_width", "RESET_B", "pulse", ["fall_constraint"])]
+    recovery, removal = specs[2].tables["rise_constraint"][0], specs[3].tables["rise_constraint"][0]
+    assert (recovery.first.pin, recovery.second.pin, recovery.rising) == ("RESET_B", "CLK", True)
+    assert (removal.first.pin, removal.second.pin, removal.rising) == ("CLK", "RESET_B", False)
+    # the clear pulse is searched with CLK low and with CLK high
+    assert len(specs[5].tables["fall_constraint"]) == 2
+    assert all(step.split()[0] != "RESET_B=0" for spec in specs[:2] for states in spec.tables.values()
+               for state in states for step in state.prefix)
+
+
+def removal_bench(index_1=(0.01, 2.5, 5.0), index_2=(0.01, 2.5, 5.0)):
+    return bench_for("removal_rising", "rise_constraint", index_1, index_2, cell_name=DFRTP_4)
+
+
+def test_removal_deck_prints_the_peak_and_starts_from_q_low():
+    bench = removal_bench()
+    text = bench.deck.text
+    assert "meas tran top max v(q) from=" in text and "let top = 0" in text
+    assert "if top < 0.16" in text
+    assert 'echo "nw c0_0 h$&k = $&top"' in text
+    assert "vreset_b reset_b 0 pwl(" in text and "{t1 + x - r2/2} 0 {t1 + x + r2/2} {vdd})" in text
+    assert all(entry.line is None for entry in bench.plans)
+    assert "let top = 0" not in bench_for("setup_rising", "rise_constraint").deck.text
+
+
+def recorded_removal():
+    return json.loads(REMOVAL.read_text())["results"]
+
+
+def test_replay_of_a_recorded_removal_deck():
+    bench = removal_bench()
+    assert bench.deck.name == json.loads(REMOVAL.read_text())["deck"]
+    values, facts = constraints.replay(bench, recorded_removal(), VDD)
+    table = constraints.table_values(bench, values)
+    assert len(table) == 3 and all(len(row) == 3 for row in table)
+    points = recorded_removal().values()
+    # failed probes where Q rose to the rail and where it glitched and came back low
+    probes = [(point[f"l{k}"], point[f"h{k}"], point[f"v{k}"]) for point in points
+              for k in range(probe_count(point))]
+    assert any(level > 0.9 * VDD and not passed for level, _, passed in probes)
+    assert any(level < 0.1 * VDD and peak >= 0.1 * VDD and not passed for level, peak, passed in probes)
+    assert all(fact["reference_point"] is None for fact in facts.values())
+
+
+def removal_passes_a_glitch(results):
+    for point in results.values():
+        for k in range(probe_count(point)):
+            if point[f"l{k}"] < 0.1 * VDD <= point[f"h{k}"]:
+                point[f"h{k}"] = 0.05 * VDD
+                return
+    raise AssertionError("no glitch recorded")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda results: results["c0_0"].pop("h1"), "no h1"),
+    (lambda results: results["c0_0"].update(h1="low"), "h1 is not a number"),
+    (removal_passes_a_glitch, "the deck says fail, the criterion says"),
+    (lambda results: results["c0_0"].update(p0=VDD), "prefix left"),
+])
+def test_replay_of_a_removal_deck_fails_on_altered_output(change, message):
+    results = copy.deepcopy(recorded_removal())
+    change(results)
+    bench = removal_bench()
+    with pytest.raises(ConstraintError, match=message) as failed:
+        constraints.replay(bench, results, VDD)
+    assert failed.value.deck is bench.deck
+
+
+def test_garbled_peak_line_fails():
+    with pytest.raises(spice.SpiceError, match="h3 did not measure"):
+        spice.parse_output("nw c0_0 x3 = 562.5\nnw c0_0 h3 = 0.0136.2\n", "deck.sp", {})
+
+
+# the committed tables against each other
+
+MODELS = Path(__file__).resolve().parent.parent / "models" / "extracted"
+PAIRED = [("setup_rising", "hold_rising", "rise_constraint"), ("setup_rising", "hold_rising", "fall_constraint"),
+          ("recovery_rising", "removal_rising", "rise_constraint")]
+
+
+@pytest.mark.parametrize("path", sorted(MODELS.glob("*/*.json")), ids=lambda path: f"{path.parent.name}-{path.stem}")
+def test_no_offset_passes_both_sides_of_a_committed_window(path):
+    # an edge that passed both the early and the late check would store the new value and keep the old one
+    entries = {entry["timing_type"]: entry for entry in json.loads(path.read_text()).get("constraints", [])}
+    checked = 0
+    for early, late, table in PAIRED:
+        if early not in entries or late not in entries:
+            continue
+        for row_early, row_late in zip(entries[early][table], entries[late][table]):
+            for before, after in zip(row_early, row_late):
+                assert before + after > 0, (early, late, table, before, after)
+                checked += 1
+    assert checked or not entries

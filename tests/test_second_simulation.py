@@ -11,24 +11,39 @@ CASES = Path(__file__).parent / "cases"
 NETLISTS = ROOT / "build" / "netlists" / "extracted" / "ss_n40C_1v60"
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 CORNER = "ss_n40C_1v60"
+FO4_CORNERS = ["ss_n40C_1v60", "ss_125C_1v60", "tt_025C_1v80"]
 
 
 def committed(corner=CORNER):
     return json.loads((ROOT / "models" / "extracted" / corner / f"{CELL}.json").read_text())
 
 
-@pytest.mark.parametrize("corner_name", ["ss_n40C_1v60", "ss_125C_1v60", "tt_025C_1v80"])
-def test_fanout_of_four_chain_agrees_with_tau_g_and_p(tmp_path, corner_name):
+def fanout_of_four(corner_name):
     netlist = NETLISTS.parent / corner_name / "sky130_fd_sc_hd__inv_1.sp"
-    if not netlist.is_file():
-        pytest.fail(f"{netlist} is missing; run make netlists first")
     corner = corners.get(corner_name)
     text = (CASES / "fo4_inv_1.sp").read_text()
     for key, value in {"models": benches.models_path(), "process": corner.process, "netlist": netlist.resolve(),
                        "temp": corner.temp, "vdd": corner.vdd, "half": corner.vdd / 2}.items():
         text = text.replace("{{%s}}" % key, str(value))
-    deck = spice.Deck("fo4", text, corner_name, ["fo4"])
-    results, _, _ = spice.run_deck(deck, tmp_path / "cache", tmp_path / "runs", {"fo4": ["rise", "fall"]})
+    return netlist, spice.Deck(f"fo4_{corner_name}", text, corner_name, ["fo4"])
+
+
+# a corner without its netlist is left out of the batch and fails in its own test
+@pytest.fixture(scope="module")
+def chains(tmp_path_factory, jobs):
+    decks = [deck for netlist, deck in map(fanout_of_four, FO4_CORNERS) if netlist.is_file()]
+    folder = tmp_path_factory.mktemp("fo4")
+    results, _, _ = spice.run_all(decks, {deck.name: {"fo4": ["rise", "fall"]} for deck in decks},
+                                  folder / "cache", folder / "runs", jobs)
+    return results
+
+
+@pytest.mark.parametrize("corner_name", FO4_CORNERS)
+def test_fanout_of_four_chain_agrees_with_tau_g_and_p(chains, corner_name):
+    netlist, deck = fanout_of_four(corner_name)
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make netlists first")
+    results = chains[deck.name]
     model = committed(corner_name)
     inverter, tau = model["inverter"], model["tau_ns"]
     for edge in ("rise", "fall"):

@@ -58,14 +58,20 @@ def movements(results):
     return sorted(moved, reverse=True)
 
 
-def simulate(sweeps, tmp_path, jobs):
+def simulate(decks, expected, folder, jobs):
+    # half-limit decks start first because they run longest and would otherwise leave a core idle at the end
+    order = sorted(decks, key=lambda deck: "_x0p5" not in deck.name)
+    results, _, hits = spice.run_all(order, expected, folder / "cache", folder / "runs", jobs)
+    assert hits == 0
+    return results
+
+
+def simulate_sweeps(sweeps, folder, jobs):
     decks, expected = [], {}
     for sweep in sweeps:
         decks += sweep.decks
         expected.update(sweep.expected)
-    results, _, hits = spice.run_all(decks, expected, tmp_path / "cache", tmp_path / "runs", jobs)
-    assert hits == 0
-    return results
+    return simulate(decks, expected, folder, jobs)
 
 
 def committed_clock(cell_name):
@@ -76,16 +82,53 @@ def committed_clock(cell_name):
     return next(pin["capacitance"] for pin in pins if pin["name"] == "CLK")
 
 
-def test_half_step_limit_moves_every_bench_less_than_half_a_percent(tmp_path):
+def narrow(patch):
+    # hold fall at CLK 2.5 ns and D 0.01 ns, the point of dfxtp_1 whose boundary moved most with the limit,
+    # searched to 0.2 ps from 20 ps either side of the committed value
+    committed = json.loads((MODELS / f"{CELL}.json").read_text())
+    entry = next(entry for entry in committed["constraints"] if entry["timing_type"] == "hold_rising")
+    value = constraints.ticks(entry["fall_constraint"][1][0])
+    patch.setattr(constraints, "RESOLUTION", 2)
+    patch.setattr(constraints, "INSIDE", 1)
+    patch.setattr(constraints, "first_bracket", lambda entry, values: (value - 200, value + 200))
+
+
+def hold_benches():
+    corner = corners.get(CORNER)
+    header = kit.read_header(kit.liberty_path(corner))
+    cell = benches.load_cell(CELL)
+    spec = next(spec for spec in constraints.load_specs(cell) if spec.timing_type == "hold_rising")
+    limit = constraints.step_limit_ns
+    made = []
+    with pytest.MonkeyPatch.context() as patch:
+        narrow(patch)
+        for scale in (1.0, 0.5):
+            patch.setattr(constraints, "step_limit_ns", lambda *ramps, scale=scale: scale * limit(*ramps))
+            made.append(constraints.constraint_bench(cell, spec, "fall_constraint", corner, header, NETLISTS,
+                                                     [2.5], [0.01], 0.0005, f"hold_x{scale:g}".replace(".", "p")))
+    return made
+
+
+# dfxtp_1 sweeps and the hold search in one batch
+@pytest.fixture(scope="module")
+def dfxtp_1(tmp_path_factory, jobs):
     if not (NETLISTS / f"{CELL}.sp").is_file():
         pytest.fail(f"{NETLISTS} holds no netlist of {CELL}; run make netlists first")
-    results = simulate(sweeps(1.0) + sweeps(0.5), tmp_path, 4)
-    moved = movements(results)
-    assert moved[0][0] <= 0.5, moved[0][1]
-    assert len(moved) >= 14
+    made = sweeps(1.0) + sweeps(0.5)
+    hold = hold_benches()
+    decks = [bench.deck for bench in hold]
+    expected = {bench.deck.name: {} for bench in hold}
+    for sweep in made:
+        decks += sweep.decks
+        expected.update(sweep.expected)
+    results = simulate(decks, expected, tmp_path_factory.mktemp("dfxtp_1"), jobs)
+    swept = {deck.name: results[deck.name] for sweep in made for deck in sweep.decks}
+    return swept, hold, results
 
 
-def test_half_step_limit_moves_every_dfrtp_4_bench_less_than_half_a_percent(tmp_path):
+# a batch of its own, because its cap and effort decks carry the same names (and titles) as those of dfxtp_1
+@pytest.fixture(scope="module")
+def dfrtp_4(tmp_path_factory, jobs):
     if not (NETLISTS / f"{DFRTP_4}.sp").is_file():
         pytest.fail(f"{NETLISTS} holds no netlist of {DFRTP_4}; run make netlists first")
     if not (MODELS / f"{CELL}.json").is_file():
@@ -97,13 +140,17 @@ def test_half_step_limit_moves_every_dfrtp_4_bench_less_than_half_a_percent(tmp_
     arcs = {arc["timing_type"]: arc for arc in cell["arc"]}
     clock = next(pin for pin in cell["pin"] if pin["name"] == "CLK")
     c_inverter = json.loads((MODELS / f"{CELL}.json").read_text())["inverter"]["capacitance"]
+    folder = tmp_path_factory.mktemp("dfrtp_4")
 
-    # CLK capacitance first, because the effort bench loads Q with it
+    # the effort bench loads Q with the CLK capacitance, so those decks run first when no model file gives it
     measured = [benches.capacitance_sweep(cell, clock, corner, header, NETLISTS, model.CAPACITANCE_SLEW_NS,
                                           f"cap_{tag(scale)}", scale) for scale in (1.0, 0.5)]
-    results = simulate([sweep for sweep, _ in measured], tmp_path, 2)
+    waiting = [sweep for sweep, _ in measured]
+    results = {}
     c_clock = committed_clock(DFRTP_4)
     if c_clock is None:
+        results = simulate_sweeps(waiting, folder, jobs)
+        waiting = []
         c_clock = model.capacitance(results, "cap_x1", corner.vdd, measured[0][1])["capacitance"]
 
     # clock to Q, clear and effort
@@ -118,9 +165,19 @@ def test_half_step_limit_moves_every_dfrtp_4_bench_less_than_half_a_percent(tmp_
             benches.effort_sweep(cell, arcs["rising_edge"], corner, header, NETLISTS, inverter, c_inverter, c_clock,
                                  [1], f"effort_{tag(scale)}", scale),
         ]
-    results.update(simulate([sweep for sweep, _ in made], tmp_path, 4))
+    results.update(simulate_sweeps(waiting + [sweep for sweep, _ in made], folder, jobs))
+    return results
 
-    moved = movements(results)
+
+def test_half_step_limit_moves_every_bench_less_than_half_a_percent(dfxtp_1):
+    swept, _, _ = dfxtp_1
+    moved = movements(swept)
+    assert moved[0][0] <= 0.5, moved[0][1]
+    assert len(moved) >= 14
+
+
+def test_half_step_limit_moves_every_dfrtp_4_bench_less_than_half_a_percent(dfrtp_4):
+    moved = movements(dfrtp_4)
     assert moved[0][0] <= 0.5, moved[0][1]
     assert len(moved) == 18
 
@@ -142,30 +199,10 @@ def test_dfrtp_4_steps_on_its_own_load_term_and_dfxtp_1_on_the_default():
         benches.edge_base({"cell": DFRTP_4, "edge_ns": 0})
 
 
-def test_half_step_limit_moves_a_constraint_value_less_than_half_a_percent(tmp_path, monkeypatch):
-    # hold fall at CLK 2.5 ns and D 0.01 ns, the point of dfxtp_1 whose boundary moved most with the limit,
-    # searched to 0.2 ps from 20 ps either side of the committed value
-    if not (NETLISTS / f"{CELL}.sp").is_file():
-        pytest.fail(f"{NETLISTS} holds no netlist of {CELL}; run make netlists first")
-    committed = json.loads((ROOT / "models" / "extracted" / CORNER / f"{CELL}.json").read_text())
-    entry = next(entry for entry in committed["constraints"] if entry["timing_type"] == "hold_rising")
-    value = constraints.ticks(entry["fall_constraint"][1][0])
-    corner = corners.get(CORNER)
-    header = kit.read_header(kit.liberty_path(corner))
-    cell = benches.load_cell(CELL)
-    spec = next(spec for spec in constraints.load_specs(cell) if spec.timing_type == "hold_rising")
-    monkeypatch.setattr(constraints, "RESOLUTION", 2)
-    monkeypatch.setattr(constraints, "INSIDE", 1)
-    monkeypatch.setattr(constraints, "first_bracket", lambda entry, values: (value - 200, value + 200))
-    limit = constraints.step_limit_ns
-    made = []
-    for scale in (1.0, 0.5):
-        monkeypatch.setattr(constraints, "step_limit_ns", lambda *ramps, scale=scale: scale * limit(*ramps))
-        made.append(constraints.constraint_bench(cell, spec, "fall_constraint", corner, header, NETLISTS, [2.5],
-                                                 [0.01], 0.0005, f"hold_x{scale:g}".replace(".", "p")))
+def test_half_step_limit_moves_a_constraint_value_less_than_half_a_percent(dfxtp_1, monkeypatch):
+    _, made, results = dfxtp_1
     assert made[0].plans[0].step_s == pytest.approx(2 * made[1].plans[0].step_s)
-    results, _, hits = spice.run_all([bench.deck for bench in made], {bench.deck.name: {} for bench in made},
-                                     tmp_path / "cache", tmp_path / "runs", 2)
-    assert hits == 0
-    full, half = (constraints.replay(bench, results[bench.deck.name], corner.vdd)[0][(0, 0)] for bench in made)
+    narrow(monkeypatch)
+    vdd = corners.get(CORNER).vdd
+    full, half = (constraints.replay(bench, results[bench.deck.name], vdd)[0][(0, 0)] for bench in made)
     assert abs(full - half) <= 0.005 * abs(full), f"{full} ns against {half} ns"

@@ -32,6 +32,26 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
     fall_capacitance : 0.002042281;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
+    timing () {
+      related_pin : "CLK";
+      timing_type : "min_pulse_width";
+      rise_constraint ("nuance_pulse_3") {
+        index_1 ( \
+          "0.01, 2.5, 5" \
+        );
+        values ( \
+          "0.3273, 0.9785, 1.2441" \
+        );
+      }
+      fall_constraint ("nuance_pulse_3") {
+        index_1 ( \
+          "0.01, 2.5, 5" \
+        );
+        values ( \
+          "0.3843, 1.4794, 2.1124" \
+        );
+      }
+    }
   }
   pin ("D") {
     direction : "input";
@@ -40,6 +60,66 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
     fall_capacitance : 0.002115306;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
+    timing () {
+      related_pin : "CLK";
+      timing_type : "setup_rising";
+      rise_constraint ("nuance_constraint_3x3") {
+        index_1 ( \
+          "0.01, 2.5, 5" \
+        );
+        index_2 ( \
+          "0.01, 2.5, 5" \
+        );
+        values ( \
+          "0.1577, 0.6613, 0.8615", \
+          "-0.1077, 0.3355, 0.5006", \
+          "-0.17, 0.2625, 0.418" \
+        );
+      }
+      fall_constraint ("nuance_constraint_3x3") {
+        index_1 ( \
+          "0.01, 2.5, 5" \
+        );
+        index_2 ( \
+          "0.01, 2.5, 5" \
+        );
+        values ( \
+          "0.208, 1.1959, 1.8382", \
+          "-0.2704, 0.668, 1.3033", \
+          "-0.4557, 0.4619, 1.0897" \
+        );
+      }
+    }
+    timing () {
+      related_pin : "CLK";
+      timing_type : "hold_rising";
+      rise_constraint ("nuance_constraint_3x3") {
+        index_1 ( \
+          "0.01, 2.5, 5" \
+        );
+        index_2 ( \
+          "0.01, 2.5, 5" \
+        );
+        values ( \
+          "-0.0876, -0.5322, -0.6709", \
+          "0.1444, -0.2732, -0.4119", \
+          "0.1971, -0.2188, -0.3557" \
+        );
+      }
+      fall_constraint ("nuance_constraint_3x3") {
+        index_1 ( \
+          "0.01, 2.5, 5" \
+        );
+        index_2 ( \
+          "0.01, 2.5, 5" \
+        );
+        values ( \
+          "-0.0482, -0.8525, -1.2851", \
+          "0.4003, -0.454, -1.0001", \
+          "0.575, -0.2717, -0.8246" \
+        );
+      }
+    }
   }
   pin ("RESET_B") {
     direction : "input";
@@ -48,6 +128,52 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
     fall_capacitance : 0.003696812;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
+    timing () {
+      related_pin : "CLK";
+      timing_type : "recovery_rising";
+      rise_constraint ("nuance_constraint_3x3") {
+        index_1 ( \
+          "0.01, 2.5, 5" \
+        );
+        index_2 ( \
+          "0.01, 2.5, 5" \
+        );
+        values ( \
+          "-0.3655, 0.7126, 1.922", \
+          "-0.9913, -0.1126, 0.8645", \
+          "-1.2792, -0.4612, 0.4375" \
+        );
+      }
+    }
+    timing () {
+      related_pin : "CLK";
+      timing_type : "removal_rising";
+      rise_constraint ("nuance_constraint_3x3") {
+        index_1 ( \
+          "0.01, 2.5, 5" \
+        );
+        index_2 ( \
+          "0.01, 2.5, 5" \
+        );
+        values ( \
+          "0.5078, 1.2488, 1.8042", \
+          "1.081, 1.7877, 2.3158", \
+          "1.3579, 2.034, 2.5488" \
+        );
+      }
+    }
+    timing () {
+      related_pin : "RESET_B";
+      timing_type : "min_pulse_width";
+      fall_constraint ("nuance_pulse_3") {
+        index_1 ( \
+          "0.01, 2.5, 5" \
+        );
+        values ( \
+          "0.6018, 2.5128, 3.7574" \
+        );
+      }
+    }
   }
   pin ("Q") {
     direction : "output";

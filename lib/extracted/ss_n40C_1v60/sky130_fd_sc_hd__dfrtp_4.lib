@@ -32,6 +32,26 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
     fall_capacitance : 0.001944487;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
+    timing () {
+      related_pin : "CLK";
+      timing_type : "min_pulse_width";
+      rise_constraint ("nuance_pulse_3") {
+        index_1 ( \
+          "0.01, 2.5, 5" \
+        );
+        values ( \
+          "0.3138, 1.3385, 2.0073" \
+        );
+      }
+      fall_constraint ("nuance_pulse_3") {
+        index_1 ( \
+          "0.01, 2.5, 5" \
+        );
+        values ( \
+          "0.5023, 2.8192, 4.7872" \
+        );
+      }
+    }
   }
   pin ("D") {
     direction : "input";
@@ -40,6 +60,66 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
     fall_capacitance : 0.002056212;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
+    timing () {
+      related_pin : "CLK";
+      timing_type : "setup_rising";
+      rise_constraint ("nuance_constraint_3x3") {
+        index_1 ( \
+          "0.01, 2.5, 5" \
+        );
+        index_2 ( \
+          "0.01, 2.5, 5" \
+        );
+        values ( \
+          "0.1841, 0.9078, 1.3766", \
+          "-0.2913, 0.3899, 0.833", \
+          "-0.5302, 0.1328, 0.5695" \
+        );
+      }
+      fall_constraint ("nuance_constraint_3x3") {
+        index_1 ( \
+          "0.01, 2.5, 5" \
+        );
+        index_2 ( \
+          "0.01, 2.5, 5" \
+        );
+        values ( \
+          "0.2635, 1.6909, 2.9107", \
+          "-0.422, 0.9617, 2.1607", \
+          "-0.845, 0.5274, 1.7158" \
+        );
+      }
+    }
+    timing () {
+      related_pin : "CLK";
+      timing_type : "hold_rising";
+      rise_constraint ("nuance_constraint_3x3") {
+        index_1 ( \
+          "0.01, 2.5, 5" \
+        );
+        index_2 ( \
+          "0.01, 2.5, 5" \
+        );
+        values ( \
+          "-0.0762, -0.741, -1.1415", \
+          "0.3389, -0.302, -0.7065", \
+          "0.5751, -0.0571, -0.4629" \
+        );
+      }
+      fall_constraint ("nuance_constraint_3x3") {
+        index_1 ( \
+          "0.01, 2.5, 5" \
+        );
+        index_2 ( \
+          "0.01, 2.5, 5" \
+        );
+        values ( \
+          "-0.0375, -1.2164, -2.1259", \
+          "0.6641, -0.6784, -1.7478", \
+          "1.0824, -0.286, -1.3754" \
+        );
+      }
+    }
   }
   pin ("RESET_B") {
     direction : "input";
@@ -48,6 +128,52 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
     fall_capacitance : 0.003577887;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
+    timing () {
+      related_pin : "CLK";
+      timing_type : "recovery_rising";
+      rise_constraint ("nuance_constraint_3x3") {
+        index_1 ( \
+          "0.01, 2.5, 5" \
+        );
+        index_2 ( \
+          "0.01, 2.5, 5" \
+        );
+        values ( \
+          "-0.3814, 0.7455, 2.0313", \
+          "-1.2044, -0.2526, 0.8208", \
+          "-1.7284, -0.8472, 0.1336" \
+        );
+      }
+    }
+    timing () {
+      related_pin : "CLK";
+      timing_type : "removal_rising";
+      rise_constraint ("nuance_constraint_3x3") {
+        index_1 ( \
+          "0.01, 2.5, 5" \
+        );
+        index_2 ( \
+          "0.01, 2.5, 5" \
+        );
+        values ( \
+          "0.5644, 1.7559, 2.86", \
+          "1.3184, 2.4951, 3.5836", \
+          "1.805, 2.9652, 4.0443" \
+        );
+      }
+    }
+    timing () {
+      related_pin : "RESET_B";
+      timing_type : "min_pulse_width";
+      fall_constraint ("nuance_pulse_3") {
+        index_1 ( \
+          "0.01, 2.5, 5" \
+        );
+        values ( \
+          "0.7237, 3.4787, 5.8611" \
+        );
+      }
+    }
   }
   pin ("Q") {
     direction : "output";

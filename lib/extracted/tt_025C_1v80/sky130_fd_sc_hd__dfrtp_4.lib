@@ -32,6 +32,26 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
     fall_capacitance : 0.002071167;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
+    timing () {
+      related_pin : "CLK";
+      timing_type : "min_pulse_width";
+      rise_constraint ("nuance_pulse_3") {
+        index_1 ( \
+          "0.01, 0.5, 1.5" \
+        );
+        values ( \
+          "0.1862, 0.2903, 0.361" \
+        );
+      }
+      fall_constraint ("nuance_pulse_3") {
+        index_1 ( \
+          "0.01, 0.5, 1.5" \
+        );
+        values ( \
+          "0.2229, 0.5095, 0.9283" \
+        );
+      }
+    }
   }
   pin ("D") {
     direction : "input";
@@ -40,6 +60,66 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
     fall_capacitance : 0.002152333;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
+    timing () {
+      related_pin : "CLK";
+      timing_type : "setup_rising";
+      rise_constraint ("nuance_constraint_3x3") {
+        index_1 ( \
+          "0.01, 0.5, 1.5" \
+        );
+        index_2 ( \
+          "0.01, 0.5, 1.5" \
+        );
+        values ( \
+          "0.0721, 0.1859, 0.2623", \
+          "0.0008, 0.1041, 0.1671", \
+          "-0.0054, 0.0932, 0.1503" \
+        );
+      }
+      fall_constraint ("nuance_constraint_3x3") {
+        index_1 ( \
+          "0.01, 0.5, 1.5" \
+        );
+        index_2 ( \
+          "0.01, 0.5, 1.5" \
+        );
+        values ( \
+          "0.1093, 0.3314, 0.6643", \
+          "0.0076, 0.2224, 0.5493", \
+          "-0.0593, 0.1533, 0.4734" \
+        );
+      }
+    }
+    timing () {
+      related_pin : "CLK";
+      timing_type : "hold_rising";
+      rise_constraint ("nuance_constraint_3x3") {
+        index_1 ( \
+          "0.01, 0.5, 1.5" \
+        );
+        index_2 ( \
+          "0.01, 0.5, 1.5" \
+        );
+        values ( \
+          "-0.0373, -0.1397, -0.1905", \
+          "0.0204, -0.0752, -0.1218", \
+          "0.0249, -0.0685, -0.1151" \
+        );
+      }
+      fall_constraint ("nuance_constraint_3x3") {
+        index_1 ( \
+          "0.01, 0.5, 1.5" \
+        );
+        index_2 ( \
+          "0.01, 0.5, 1.5" \
+        );
+        values ( \
+          "-0.0297, -0.2296, -0.4795", \
+          "0.0744, -0.1285, -0.4034", \
+          "0.1365, -0.0626, -0.3407" \
+        );
+      }
+    }
   }
   pin ("RESET_B") {
     direction : "input";
@@ -48,6 +128,52 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
     fall_capacitance : 0.003760278;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
+    timing () {
+      related_pin : "CLK";
+      timing_type : "recovery_rising";
+      rise_constraint ("nuance_constraint_3x3") {
+        index_1 ( \
+          "0.01, 0.5, 1.5" \
+        );
+        index_2 ( \
+          "0.01, 0.5, 1.5" \
+        );
+        values ( \
+          "-0.2068, -0.0578, 0.3515", \
+          "-0.3465, -0.2102, 0.1586", \
+          "-0.4506, -0.3217, 0.0201" \
+        );
+      }
+    }
+    timing () {
+      related_pin : "CLK";
+      timing_type : "removal_rising";
+      rise_constraint ("nuance_constraint_3x3") {
+        index_1 ( \
+          "0.01, 0.5, 1.5" \
+        );
+        index_2 ( \
+          "0.01, 0.5, 1.5" \
+        );
+        values ( \
+          "0.286, 0.4312, 0.713", \
+          "0.4114, 0.5551, 0.8307", \
+          "0.5087, 0.6468, 0.9145" \
+        );
+      }
+    }
+    timing () {
+      related_pin : "RESET_B";
+      timing_type : "min_pulse_width";
+      fall_constraint ("nuance_pulse_3") {
+        index_1 ( \
+          "0.01, 0.5, 1.5" \
+        );
+        values ( \
+          "0.3447, 0.7584, 1.4137" \
+        );
+      }
+    }
   }
   pin ("Q") {
     direction : "output";

@@ -62,7 +62,7 @@ These figures come from the following runs.
 - ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
 - ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
 - tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 8` (recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`)
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 6` (recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`)
 
 ## Compact model on the NLDM grid
 
@@ -85,7 +85,7 @@ These figures come from the following runs.
 - ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
 - ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
 - tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 8` (recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`)
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 6` (recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`)
 
 ## Side states
 
@@ -174,7 +174,7 @@ These figures come from the following runs.
 - ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
 - ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
 - tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 8` (recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`)
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 6` (recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`)
 
 ### Error of every point
 
@@ -216,9 +216,9 @@ The median error of the library's delay and slew tables against the kit's own ta
 
 | figure | value (%) |
 | --- | --- |
-| kit_median_error_ss_n40C_1v60_constraints_pct | 17.78 |
+| kit_median_error_ss_n40C_1v60_constraints_pct | 17.23 |
 | kit_median_error_ss_n40C_1v60_extracted_pct | 6.40 |
-| kit_median_error_tt_025C_1v80_constraints_pct | 11.43 |
+| kit_median_error_tt_025C_1v80_constraints_pct | 9.76 |
 | kit_median_error_tt_025C_1v80_extracted_pct | 3.96 |
 
 The merged library of that sign-off run held these cells.
@@ -230,10 +230,50 @@ The merged library of that sign-off run held these cells.
 
 ## Constraints
 
-This cell has no constraint tables in these model files.
+Each constraint table is searched in a deck of its own. The least and greatest value of each table are given with the index point where they occur, as the slew of the related pin and then that of the constrained pin. A pulse width table has the related slew only. Setup and hold values can be negative.
+
+| corner | pin | related pin | timing type | table | least (ns) | at slews (ns) | greatest (ns) | at slews (ns) | probes | core-seconds |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | -0.17 | 5, 0.01 | 0.8615 | 0.01, 5 | 92 | 410.3 |
+| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | -0.4557 | 5, 0.01 | 1.8382 | 0.01, 5 | 99 | 467.2 |
+| ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | -0.6709 | 0.01, 5 | 0.1971 | 5, 0.01 | 98 | 493.6 |
+| ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | -1.2851 | 0.01, 5 | 0.575 | 5, 0.01 | 84 | 412.3 |
+| ss_125C_1v60 | RESET_B | CLK | recovery_rising | rise_constraint | -1.2792 | 5, 0.01 | 1.922 | 0.01, 5 | 76 | 382.7 |
+| ss_125C_1v60 | RESET_B | CLK | removal_rising | rise_constraint | 0.5078 | 0.01, 0.01 | 2.5488 | 5, 5 | 108 | 557.6 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.3273 | 0.01 | 1.2441 | 5 | 74 | 280.3 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.3843 | 0.01 | 2.1124 | 5 | 82 | 364.2 |
+| ss_125C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.6018 | 0.01 | 3.7574 | 5 | 83 | 330.1 |
+| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | -0.5302 | 5, 0.01 | 1.3766 | 0.01, 5 | 91 | 440.5 |
+| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | -0.845 | 5, 0.01 | 2.9107 | 0.01, 5 | 102 | 494.9 |
+| ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | -1.1415 | 0.01, 5 | 0.5751 | 5, 0.01 | 113 | 599.4 |
+| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | -2.1259 | 0.01, 5 | 1.0824 | 5, 0.01 | 80 | 408.7 |
+| ss_n40C_1v60 | RESET_B | CLK | recovery_rising | rise_constraint | -1.7284 | 5, 0.01 | 2.0313 | 0.01, 5 | 81 | 450.2 |
+| ss_n40C_1v60 | RESET_B | CLK | removal_rising | rise_constraint | 0.5644 | 0.01, 0.01 | 4.0443 | 5, 5 | 108 | 613.8 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.3138 | 0.01 | 2.0073 | 5 | 81 | 336.1 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.5023 | 0.01 | 4.7872 | 5 | 80 | 384.2 |
+| ss_n40C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.7237 | 0.01 | 5.8611 | 5 | 80 | 361.4 |
+| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | -0.0054 | 1.5, 0.01 | 0.2623 | 0.01, 1.5 | 88 | 66.9 |
+| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | -0.0593 | 1.5, 0.01 | 0.6643 | 0.01, 1.5 | 95 | 74.7 |
+| tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | -0.1905 | 0.01, 1.5 | 0.0249 | 1.5, 0.01 | 98 | 80.7 |
+| tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | -0.4795 | 0.01, 1.5 | 0.1365 | 1.5, 0.01 | 83 | 75.6 |
+| tt_025C_1v80 | RESET_B | CLK | recovery_rising | rise_constraint | -0.4506 | 1.5, 0.01 | 0.3515 | 0.01, 1.5 | 78 | 71.8 |
+| tt_025C_1v80 | RESET_B | CLK | removal_rising | rise_constraint | 0.286 | 0.01, 0.01 | 0.9145 | 1.5, 1.5 | 101 | 89.4 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 0.1862 | 0.01 | 0.361 | 1.5 | 71 | 68.6 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 0.2229 | 0.01 | 0.9283 | 1.5 | 76 | 74.5 |
+| tt_025C_1v80 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.3447 | 0.01 | 1.4137 | 1.5 | 77 | 68.6 |
+
+The constraint tables of each corner add up as follows.
+
+| corner | tables | probes | core-seconds |
+| --- | --- | --- | --- |
+| ss_125C_1v60 | 9 | 796 | 3698.3 |
+| ss_n40C_1v60 | 9 | 816 | 4089.2 |
+| tt_025C_1v80 | 9 | 767 | 670.8 |
+
+The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 6`, recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`) ran 36 constraint decks in 8458.3 core-seconds.
 
 ## Run cost
 
-The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 8`, recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`) ran 69 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 15 of them from the cache, in 5771.4 core-seconds on 8 workers (ngspice-45 : Circuit level simulation program).
+The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 6`, recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`) ran 105 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 69 of them from the cache, in 8458.3 core-seconds on 6 workers (ngspice-45 : Circuit level simulation program).
 
-Those core-seconds (core_seconds) count only the decks that the command simulated. Every deck of the work, cached or not, took 5980.7 core-seconds when it ran (every_deck_core_seconds), which is the cost of the whole work from an empty cache.
+Those core-seconds (core_seconds) count only the decks that the command simulated. Every deck of the work, cached or not, took 14439 core-seconds when it ran (every_deck_core_seconds), which is the cost of the whole work from an empty cache.

@@ -169,9 +169,9 @@ The median error of the library's delay and slew tables against the kit's own ta
 
 | figure | value (%) |
 | --- | --- |
-| kit_median_error_ss_n40C_1v60_constraints_pct | 17.78 |
+| kit_median_error_ss_n40C_1v60_constraints_pct | 17.23 |
 | kit_median_error_ss_n40C_1v60_extracted_pct | 6.40 |
-| kit_median_error_tt_025C_1v80_constraints_pct | 11.43 |
+| kit_median_error_tt_025C_1v80_constraints_pct | 9.76 |
 | kit_median_error_tt_025C_1v80_extracted_pct | 3.96 |
 
 The merged library of that sign-off run held these cells.

@@ -471,6 +471,8 @@ dfrtp_4 has the same data and clock tables, with RESET_B held high, and three ta
 
 The recovery and removal prefixes write Q = 1 through the clock and then clear it, with D = 1, so that a clock edge that comes after the release stores 1. Recovery uses the ``flop`` criterion, so the edge must store 1 with CLK to Q at most 10 % above its value at a large offset. Removal has a criterion of its own (``removal``). Q must stay below 10 % of VDD from the end of the prefix to the stop of the probe, which has no later clock edge, so a glitch that returns low is a failed probe, and so is a probe in which Q rises to the rail. A search of removal with the recovery criterion would end on the recovery boundary with its sign flipped (finding S2 of the design review), and ``test_removal_search_does_not_return_the_recovery_boundary_with_its_sign_flipped`` holds the two apart. Since no offset can both store 1 in time and keep Q low, recovery plus removal must be positive at every point, and the same holds for setup plus hold of each data edge. ``test_no_offset_passes_both_sides_of_a_committed_window`` checks both on the committed model files.
 
+``tests/test_clear_second.py`` simulates the first point of both ss_n40C_1v60 tables again (slews of 0.01 ns) with a stimulus of its own. A running clock writes Q = 1, RESET_B clears it with CLK low and is released at an offset from the next CLK edge, and Q is watched up to 0.1 ns before the edge after that, a 4 ns period later. The step is 4 ps and the load 1 fF. A release 10 ps on the passing side of each written value must pass and one 10 ps on the other side must fail, by the same mode objects. Run with ``pytest tests/test_clear_second.py`` on the model files committed with it, recovery stored 1 with CLK to Q 9.7 % above its value at a 2 ns offset on the passing side and 12.2 % above on the other, and removal kept Q at 0.013 V on the passing side while Q rose to the rail on the other. The removal value with its sign flipped, a release 0.56 ns before CLK, stores 1 in time.
+
 A table can list several data states, each searched in a deck of its own, and each point then takes the greatest value over the states, because a Liberty constraint without a condition must hold for all of them. The pulse widths of dfxtp_1 are searched storing 1 over Q = 0 and storing 0 over Q = 1. The RESET_B low pulse of dfrtp_4 is searched with CLK low and with CLK high, as the clear arc's side states are. The model file keeps the values of every state and the state that gave each written point.
 
 The offset runs from the 50 % point of the first edge to that of the second, so a larger offset is easier in every table and the written value is the smallest offset that passes. Edges are straight ramps of the index slew over 20 % to 80 %. The related pin's slew is index_1 and the constrained pin's slew is index_2, as in the kit's ``vio`` template. The prefix moves one input a nanosecond with 50 ps edges. A pulse narrower than its full ramp is a triangle that stops short of the rail at its 50 % width. The output is loaded with the first index load of its delay table.

@@ -907,7 +907,7 @@ def _replay(bench, results, vdd):
             ran = _number(found, f"v{k}", where)
             if ran not in (0.0, 1.0):
                 raise ConstraintError(f"{where}: probe {k} verdict {ran} is neither 0 nor 1")
-            if bool(ran) != verdict.passed and not _borderline(probe, vdd):
+            if bool(ran) != verdict.passed and not _borderline(probe, mode, vdd):
                 raise ConstraintError(f"{where}: probe {k} at {offset / 10:g} ps: the deck says "
                                       f"{'pass' if ran else 'fail'}, the criterion says {verdict.reason}")
             search.record(bool(ran), delay)
@@ -948,9 +948,10 @@ def _probe_checks(found, name, where, old_rail, vdd):
         raise ConstraintError(f"{where}: probe {name} needs a {stop:.3f} ns transient, over {STOP_LIMIT_NS:g} ns")
 
 
-def _borderline(probe, vdd):
-    """A level within print precision of its bound may be judged either way; delays are exact ticks."""
-    levels = [probe.level_v] + ([probe.high_v] if probe.high_v is not None else [])
+def _borderline(probe, mode, vdd):
+    """A level that the mode reads, within print precision of its bound, may be judged either way; delays are
+    exact ticks."""
+    levels = [getattr(probe, name) for name in ("level_v", "high_v") if name in mode.probe]
     return any(abs(level - share * vdd) <= PRINTED * vdd for level in levels for share in (criteria.HIGH, criteria.LOW))
 
 

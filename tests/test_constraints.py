@@ -726,6 +726,30 @@ def test_replay_of_a_removal_deck_fails_on_altered_output(change, message):
     assert failed.value.deck is bench.deck
 
 
+def first_probe(results, passed):
+    for name, point in results.items():
+        for k in range(probe_count(point)):
+            if point[f"v{k}"] == float(passed):
+                return point, k
+    raise AssertionError("no such probe recorded")
+
+
+def test_removal_replay_forgives_a_peak_within_print_precision_of_its_bound():
+    results = copy.deepcopy(recorded_removal())
+    point, k = first_probe(results, True)
+    point[f"h{k}"] = 0.1 * VDD + 0.5 * constraints.PRINTED * VDD
+    constraints.replay(removal_bench(), results, VDD)
+
+
+def test_removal_replay_judges_the_peak_and_not_the_end_level():
+    # a level at its bound does not excuse a verdict that the peak contradicts
+    results = copy.deepcopy(recorded_removal())
+    point, k = first_probe(results, False)
+    point[f"v{k}"], point[f"l{k}"] = 1.0, 0.1 * VDD
+    with pytest.raises(ConstraintError, match="the deck says pass, the criterion says Q peaks"):
+        constraints.replay(removal_bench(), results, VDD)
+
+
 def test_garbled_peak_line_fails():
     with pytest.raises(spice.SpiceError, match="h3 did not measure"):
         spice.parse_output("nw c0_0 x3 = 562.5\nnw c0_0 h3 = 0.0136.2\n", "deck.sp", {})

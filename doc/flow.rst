@@ -312,7 +312,7 @@ Sign-off
    * - other ``nuance:`` keys
      - parts of the kit, faults and rules that are not built yet
 
-The faults check of ``signoff`` applies each patch of ``tests/faults`` to a copy of the project, runs the build of its ``[[fault]]`` entry there and requires the named item to fail. ``tests/test_faults.py`` applies every patch to a copy and checks what the pull-up patch does to the netlist.
+The faults check of ``signoff`` applies each patch of ``tests/faults`` to a copy of the project, runs the build of its ``[[fault]]`` entry there and requires the named item to fail. Only the named items are simulated in the copy, so each entry names the items of the tables that its patch changes. ``tests/test_faults.py`` applies every patch to a copy and checks what the pull-up patch does to the netlist.
 
 .. list-table:: Planted faults
    :header-rows: 1
@@ -324,7 +324,7 @@ The faults check of ``signoff`` applies each patch of ``tests/faults`` to a copy
    * - ``swap_rise_fall_dfxtp_1.patch``
      - the writer swaps the rise and fall tables of dfxtp_1
      - ``make fragments merge``
-     - ``arcs``
+     - ``arcs:sky130_fd_sc_hd__dfxtp_1/*/*/CLK-Q/*``, the CLK to Q delay and slew items of dfxtp_1 at every corner
    * - ``double_pullup_dfrtp_4.patch``
      - the netlist that the testbenches include for dfrtp_4 doubles ``l`` of every finger of the Q pull-up (the four pfets between Q and VPWR), in a copy beside the extraction, so ``build/netlists``, which ``signoff`` simulates, stays as extracted
      - ``make models fragments merge CELLS=sky130_fd_sc_hd__dfrtp_4 CORNERS=ss_n40C_1v60 ARCS=CLK:Q``, which characterises that arc at that corner again
@@ -388,10 +388,10 @@ Budgets
      - about 2,000 core-seconds
      - 4160.5 core-seconds on two workers, 2606.9 of them in the 24 constraint decks
      - ``.ci/run`` of c0654b5 on a clean clone pinned to two idle cores
-   * - dfrtp_4 delay arcs at three corners (no constraints yet)
+   * - dfrtp_4 at three corners
      - part of about 25,000 core-seconds for the library
-     - 5980.7 core-seconds over its 69 decks, each counted at the cost of its own run, of which 15 (the capacitance decks and tau) had run in an earlier characterisation and came from the cache
-     - the characterisation that wrote the committed model files of dfrtp_4, on eight workers of a shared machine
+     - 14439.0 core-seconds over its 105 decks, each counted at the cost of its own run. The 36 constraint decks took 8458.3 of them, about twice dfxtp_1's a table, because each transient of the larger netlist costs about twice as much. The 69 delay, capacitance and effort decks took 5980.7 in earlier runs and came from the cache.
+     - the characterisation that wrote the committed model files of dfrtp_4 (``build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json``), on six workers of a shared machine
    * - CI
      - under 60 minutes on two cores
      - 3364 s, of which 2118 s the sample, 375 s the tests and 760 s the sign-off, whose faults check took 730 s with the rebuild of dfrtp_4 CLK to Q

@@ -386,16 +386,18 @@ Budgets
      - the ``make library`` that wrote the committed model files, and the side-by-side run in ``reports/dfxtp_1.md``
    * - CI sample, dfxtp_1 at three corners
      - about 2,000 core-seconds
-     - 4160.5 core-seconds on two workers, 2606.9 of them in the 24 constraint decks
-     - ``.ci/run`` of c0654b5 on a clean clone pinned to two idle cores
+     - 3896.4 core-seconds on two workers, 2379.4 of them in the 24 constraint decks
+     - ``.ci/run`` of bac14db on a clean clone pinned to two idle cores
    * - dfrtp_4 at three corners
      - part of about 25,000 core-seconds for the library
      - 14439.0 core-seconds over its 105 decks, each counted at the cost of its own run. The 36 constraint decks took 8458.3 of them, about twice dfxtp_1's a table, because each transient of the larger netlist costs about twice as much. The 69 delay, capacitance and effort decks took 5980.7 in earlier runs and came from the cache.
      - the characterisation that wrote the committed model files of dfrtp_4 (``build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json``), on six workers of a shared machine
    * - CI
      - under 60 minutes on two cores
-     - 3364 s, of which 2118 s the sample, 375 s the tests and 760 s the sign-off, whose faults check took 730 s with the rebuild of dfrtp_4 CLK to Q
+     - 3247 s, of which 1972 s the sample, 394 s the tests and 780 s the sign-off, whose faults check took 728 s with the rebuild of dfrtp_4 CLK to Q
      - the same run
+
+The margin depends on the speed of the machine at the time. The run of 1d23498, an hour earlier on the same machine with the same sample, took 3656 s, over the limit, because its sample decks cost 4652.7 core-seconds. One of its grid decks (``grid_CLK_Q_dfxtp_1_ss_n40C_1v60_0``) took 126.4 core-seconds there and 79.5 when it was run again alone after that CI run.
 
 The sample stays over its budget and is listed in ``signoff/pending`` as ``nuance:budget:ci-sample``. At the old step limit the search saves 12 % of the core-seconds of the constraint decks, and the step limit that follows the output edge costs more than that at slow ramps.
 

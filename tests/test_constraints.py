@@ -741,6 +741,14 @@ def test_removal_replay_forgives_a_peak_within_print_precision_of_its_bound():
     constraints.replay(removal_bench(), results, VDD)
 
 
+def test_removal_replay_refuses_a_peak_just_past_print_precision_of_its_bound():
+    results = copy.deepcopy(recorded_removal())
+    point, k = first_probe(results, True)
+    point[f"h{k}"] = 0.1 * VDD + 1.5 * constraints.PRINTED * VDD
+    with pytest.raises(ConstraintError, match="the deck says pass, the criterion says Q peaks"):
+        constraints.replay(removal_bench(), results, VDD)
+
+
 def test_removal_replay_judges_the_peak_and_not_the_end_level():
     # a level at its bound does not excuse a verdict that the peak contradicts
     results = copy.deepcopy(recorded_removal())

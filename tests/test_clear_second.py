@@ -4,16 +4,11 @@ from pathlib import Path
 import pytest
 
 from nuance import benches, corners, criteria, spice
+from tests.test_constraint_second import MARGIN_NS, MARGIN_SHARE, PLACED_NS, RAMP_PER_SLEW, ROOT, render
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).parent / "cases"
 CELL = "sky130_fd_sc_hd__dfrtp_4"
 CORNER = "ss_n40C_1v60"
 
-RAMP_PER_SLEW = 1 / 0.6
-MARGIN_NS = 0.010
-MARGIN_SHARE = 0.02
-PLACED_NS = 0.001
 STEP_PS = 4.0
 LOAD = "1f"
 CLOCK_AT_NS = 8.0
@@ -50,17 +45,13 @@ DECKS = {"clear_second_recovery": ("reference", "recovery_above", "recovery_belo
 def deck_text(corner, netlist, labels):
     _, clock_slew, reset_slew = committed("removal_rising")
     assert (clock_slew, reset_slew) == committed("recovery_rising")[1:]
-    text = (CASES / "clear_second.sp").read_text()
-    for key, value in {"models": benches.models_path(), "process": corner.process, "netlist": netlist.resolve(),
-                       "temp": corner.temp, "vdd": corner.vdd, "half": corner.vdd / 2,
-                       "clock_ramp": f"{clock_slew * RAMP_PER_SLEW * 1e-9:.6g}",
-                       "reset_ramp": f"{reset_slew * RAMP_PER_SLEW * 1e-9:.6g}",
-                       "clock_at": f"{CLOCK_AT_NS:g}n", "cleared_at": f"{CLOCK_AT_NS - 2.1:g}n",
-                       "watch_end": f"{CLOCK_AT_NS + WATCH_NS:g}n", "stop": f"{CLOCK_AT_NS + 5:g}n",
-                       "step": f"{STEP_PS:g}p", "load": LOAD, "offsets": " ".join(labels)}.items():
-        text = text.replace("{{%s}}" % key, str(value))
-    assert "{{" not in text
-    return text
+    return render("clear_second.sp", {
+        "models": benches.models_path(), "process": corner.process, "netlist": netlist.resolve(),
+        "temp": corner.temp, "vdd": corner.vdd, "half": corner.vdd / 2,
+        "clock_ramp": f"{clock_slew * RAMP_PER_SLEW * 1e-9:.6g}", "reset_ramp": f"{reset_slew * RAMP_PER_SLEW * 1e-9:.6g}",
+        "clock_at": f"{CLOCK_AT_NS:g}n", "cleared_at": f"{CLOCK_AT_NS - 2.1:g}n",
+        "watch_end": f"{CLOCK_AT_NS + WATCH_NS:g}n", "stop": f"{CLOCK_AT_NS + 5:g}n",
+        "step": f"{STEP_PS:g}p", "load": LOAD, "offsets": " ".join(labels)})
 
 
 @pytest.fixture(scope="module")
@@ -102,24 +93,12 @@ def kept_low(found, vdd, name):
     return criteria.judge("removal", probe, criteria.Reference(), vdd, False)
 
 
-def test_recovery_plus_margin_stores_in_time(runs):
-    outcome = stored(*runs, "recovery_above")
-    assert outcome.passed, outcome.reason
-
-
-def test_recovery_minus_margin_is_late_or_not_stored(runs):
-    outcome = stored(*runs, "recovery_below")
-    assert not outcome.passed, outcome.reason
-
-
-def test_removal_plus_margin_keeps_q_low_until_the_next_edge(runs):
-    outcome = kept_low(*runs, "removal_above")
-    assert outcome.passed, outcome.reason
-
-
-def test_removal_minus_margin_disturbs_q(runs):
-    outcome = kept_low(*runs, "removal_below")
-    assert not outcome.passed, outcome.reason
+# recovery must store 1 in time on its passing side, removal must keep Q low until the next edge on its own
+@pytest.mark.parametrize("judged, name, passes", [(stored, "recovery_above", True), (stored, "recovery_below", False),
+                                                  (kept_low, "removal_above", True), (kept_low, "removal_below", False)])
+def test_written_value_plus_margin_passes_and_minus_margin_fails(runs, judged, name, passes):
+    outcome = judged(*runs, name)
+    assert outcome.passed is passes, outcome.reason
 
 
 def test_removal_with_its_sign_flipped_stores_the_new_value(runs):

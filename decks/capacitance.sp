@@ -2,6 +2,7 @@
 .lib "{{models}}" {{process}}
 {{includes}}
 .temp {{temp}}
+{{options}}
 .param vdd={{vdd}} ramp=10p settle=1n cload=0
 
 vdd vpwr 0 {vdd}

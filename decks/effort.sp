@@ -2,6 +2,7 @@
 .lib "{{models}}" {{process}}
 {{includes}}
 .temp {{temp}}
+{{options}}
 .param vdd={{vdd}} ramp=10p settle=1n cload=1f cside1=0 cside2=0
 
 vdd vpwr 0 {vdd}

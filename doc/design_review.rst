@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture went through a design review before any design work. Its first round searched the whole plan for three classes of failure (ordinary operation, limits and errors, budgets) and worked each case with short ngspice runs and the kit's tables. A second round read the plan against the specification without simulation and raised six more cases, which were checked on the first slice (dfxtp_1 at three corners) where a run could show them. A third round read the change of the constraint search. Each finding below gives its failing case, the severity that the review gave it, the fix now in the plan and the test or run of this repository that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
+The architecture went through a design review before any design work. Its first round searched the whole plan for three classes of failure (ordinary operation, limits and errors, budgets) and worked each case with short ngspice runs and the kit's tables. A second round read the plan against the specification without simulation and raised six more cases, which were checked on the first slice (dfxtp_1 at three corners) where a run could show them. A third round read the change of the constraint search, and a fourth the error control of the testbenches and the input-limited row term. Each finding below gives its failing case, the severity that the review gave it, the fix now in the plan and the test or run of this repository that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 .. list-table:: First round
    :header-rows: 1
@@ -147,3 +147,60 @@ The change from the fixed bisection to a predicted bracket with secant steps was
      - medium
      - The hold criterion also requires CLK to GCLK within 10 % of its value at a large offset.
      - ``hold_late_gclk_nearly_full_width`` and the cases just inside and just past 10 % early and late in ``tests/cases/probes_gate.json``. The measurements of the clock gate wait under ``nuance:constraints:gclk-runt``.
+
+Fourth round
+------------
+
+Two changes were read by one reviewer who had no part in them, with the specification, the plan, the committed model files of dfxtp_1 and dfrtp_4 and seven single-point ngspice runs. The first change as reviewed was a step-limit rule that dropped the input-ramp term at large loads. Before this record was written it became the error control of the testbenches, because the reviewer's cost model showed the rule saving about 5.7 % of the library, with the costly points at small loads and slow ramps. A second reviewer then read the error-control change with seventeen more single-point runs (grid points at ss_n40C_1v60 and tt_025C_1v80, the tau deck of inv_1 and a blind-node case on dfrtp_4).
+
+.. list-table:: Fourth round
+   :header-rows: 1
+   :widths: 6 36 8 24 26
+
+   * - ID
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - CI was budgeted from its fastest run. The same work took 3,247 s and 3,656 s on two cores for issue 10's commits, and the step rule as reviewed gave back about 170 s, so the slower run would end about 110 s from the limit before four cells, the plain configuration, the path check and two faults are added.
+     - high
+     - CI is budgeted on the slower of two measured runs, under 40 minutes while the rest is still to come. The savings come from the error control of every bench kind, constraint decks included, and no sample corner, fault or check is dropped to get there.
+     - The two clean-clone runs of ``.ci/run`` pinned to two cores after the error-control change, with their per-step times in the Budgets of the flow manual. A slower run over 2,400 s stays in ``signoff/pending`` as ``nuance:budget:ci-sample``.
+   * - D2
+     - The library budget (25,000 core-seconds for six cells) is 76 % spent on two cells, and a rule that touches only the grid and held-out decks leaves the constraint decks (8,458 core-seconds of dfrtp_4) as they are.
+     - medium
+     - The budget gives the measured cost of each cell and the six-cell projection at today's cost, and the constraint probes take the error control too, after their own side-by-side run.
+     - The side-by-side run of old and new settings in ``reports/error_control.md`` (``tools/error_control.py``), with core-seconds per deck kind and corner and a whole characterisation of both cells before and after. ``nuance:budget:library`` holds the figure while it is over.
+   * - D3
+     - The refinement of the clear was described on the load axis only. At ss_n40C_1v60 the cited miss lies on the slew axis (1.77 to 5 ns at 21 fF), and with four-term rows each ss corner misses on both axes.
+     - low
+     - Refinement on either axis, and each ss corner gains a slow-slew row and a load column, counted in the budget.
+     - Not built yet. The clear stays out of the library under ``nuance:arc:sky130_fd_sc_hd__dfrtp_4/CORNER/RESET_B-Q``.
+   * - E1
+     - Both settings first proposed miss a converged run by more than the plan allowed. At the dfxtp_1 grid points p1_1 and p4_1 (ss_n40C_1v60) rise_transition was 0.246 % and 0.264 % off with ``trtol=0.1`` and a 50 ps guard, and 0.489 % and 0.296 % with ``trtol=0.3`` and 200 ps, against 0.043 % and 0.048 % with the step limit of the time. ``trtol=0.05`` met the bound at 0.097 % and saved only 1.29 times on that deck.
+     - high
+     - Each bench kind is judged against converged runs (a 0.5 ps step limit with default tolerances) within 0.3 % on every delay and slew, and may take its own setting. The budget is restated at a passing setting.
+     - The converged runs of ``reports/error_control.md`` at the four corner points of every grid deck and two points of every other delay testbench, at ss_n40C_1v60 and tt_025C_1v80.
+   * - E2
+     - The side-by-side left out the tau, effort, mismatch and capacitance testbenches. On the tau deck of inv_1 the slews moved by up to 0.358 % (``trtol=0.1``) and 0.813 % (``trtol=0.3``) from the converged run, and those slews feed the effort and mismatch points.
+     - medium
+     - Every bench kind is in the study and judged against converged runs.
+     - The same study.
+   * - E3
+     - A half-tolerance test with the old 0.5 % bound passes a setting twice as far off. Halving ``trtol`` from 0.1 to 0.05 moved the p4_1 slew by 0.178 % while it stood 0.264 % from the converged value. Halving both tolerances does catch a blind node (dfrtp_4 at 0.5 fF moved from 5.8 % to 0.8 % off).
+     - medium
+     - The half-tolerance bound is 0.15 %.
+     - ``tests/test_step_limit.py`` on both cells, at the fastest input into the largest load and the slowest into the smallest, for every bench kind and the hold search.
+   * - E4
+     - Even the faster setting leaves the slowest measured CI run at about 2,620 s and the passing one near 3,110 s, against 2,400 s while four cells and the wire checks are still to come.
+     - medium
+     - Fewer transients a constraint point follow from a start at the prediction with model steps (see Search in the flow manual). The CI goal stays on the pending list until it is met.
+     - Two pinned CI runs after each of the error-control and search changes. ``nuance:budget:ci-sample`` holds the figure while it is over.
+   * - E5
+     - The constraint side-by-side was judged against the values of the time, which are themselves up to 0.4 % off on tt slews, and one claim (the same number of probes) was wrong for each deck (548 and 546 against 549).
+     - low
+     - The constraint decks are judged against converged runs of three points a table, and the claim is corrected.
+     - The converged constraint points of ``reports/error_control.md`` at ss_n40C_1v60.
+
+The first reviewer found no accuracy fault in either change at the points run. The second did not check constraint decks under the new settings, ss_125C_1v60, the effort and mismatch decks, or hosts with another ngspice build. The cache key holds only the version line of ngspice, so a KLU and a Sparse build of the same version share keys.

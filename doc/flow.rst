@@ -98,9 +98,16 @@ Where an arc's vectors measure the same output edge more than once, each measure
 
 The clear arc of dfrtp_4 (RESET_B to Q, Q falling only, so ``cell_fall`` and ``fall_transition`` alone) is measured with CLK low and with CLK high, each time over Q = 1 written through the clock. In the committed model files the delays of the two states differ by at most 3.1 % at ss_n40C_1v60, 9.2 % at ss_125C_1v60 and 4.6 % at tt_025C_1v80, all at the slowest RESET_B slew. The transitions differ far more there: with CLK low the output follows the slow RESET_B edge, and its fall transition is up to 1.98, 2.63 and 1.63 times that with CLK high at the small loads of the three corners. That shape is also why the row model misses the clear's fall transition (see Fit bound).
 
-The step limit of each transient follows its fastest edge. It is a quarter of the input ramp or a twentieth of the output swing expected at that load (20 ps plus 5 ns/pF, over 0.6), whichever is shorter, and lies between 1 ps and 50 ps. A limit set by the input ramp alone left the small-load output slews of dfxtp_1 off by up to 50 % at slow clock edges, and fall slews at 0.5 fF moved 2.3 % between a 10 ps and a 2.5 ps limit. ``tests/test_step_limit.py`` runs one point of every testbench again at half the limit and requires each delay, slew and charge to move by less than 0.5 %.
+Error control
+~~~~~~~~~~~~~
 
-A cell description can set both terms of the expected swing from its own edges (``edge_ns`` at no load and ``edge_ns_per_pf``). dfrtp_4 sets 1.25 ns/pF, a quarter of the default, because its fall slew grows by 1.2 to 1.5 ns/pF at ss_n40C_1v60, and with the default rate its fall slews moved by up to 0.69 % at half the limit at 73 fF and 255 fF (slew 0.63 ns). It sets 40 ps at no load, its fastest output edge at the first index load (CLK to Q rise at tt_025C_1v80; 69 ps and 107 ps at ss_n40C_1v60), which doubles the limit at the smallest loads against the default 20 ps. The test of dfrtp_4 runs CLK to Q and the clear at the first index slew and load, the clear again at 0.63 ns and 255 fF, the effort testbench at h = 1 and the CLK capacitance, and the largest movement there is 0.27 % (the clear's fall slew with CLK high at 0.63 ns and 255 fF, ss_n40C_1v60, run on ngspice-45 by that test).
+ngspice resolves the edges with its own truncation-error control. Every deck sets the charge tolerance and the truncation tolerance of its bench kind with an ``.option`` line, and keeps a coarse step limit in ``tran`` only as a guard. The settings of each kind stand in ``decks/error_control.toml``, and the deck text carries them, so a change misses the cache.
+
+The charge tolerance is the setting that matters at small loads. The ngspice default (``chgtol``, 1e-14 C) is more than the whole charge of a 0.5 fF load at 1.6 V (8e-16 C), so the truncation error of a lightly loaded output is never checked and only a step limit can resolve its edge. The runs that preceded the fourth review round put ``rise_transition`` of dfrtp_4 7.7 % off at 0.5 fF with a 50 ps limit and the default tolerances, and the study repeats that case on every grid deck (``coarse`` in ``reports/error_control.md``). Each bench therefore refuses a charge tolerance that is not below the charge of its smallest load (the first index load for the grid, held-out and constraint testbenches, the smallest h times the pin capacitance for the tau, effort and mismatch testbenches, and the cell's first index load for the capacitance testbench, whose output is unloaded). Forcing fine steps in windows through the breakpoints of an idle source is no alternative, because each breakpoint restarts the integration order. In those same runs it moved ``cell_rise`` by 0.32 %.
+
+The settings were chosen by the study in ``reports/error_control.md``. It judges each bench kind against converged runs (a 0.5 ps step limit with the default tolerances) at the four corner points of every grid deck and two points of every other delay testbench, at ss_n40C_1v60 and tt_025C_1v80, with a bound of 0.3 % on every delay, slew and charge. The constraint decks are judged against converged searches of three points a table at ss_n40C_1v60, within the 1 ps resolution of the search. The same study gives the core-seconds of every deck kind before and after.
+
+``tests/test_step_limit.py`` runs every bench kind of both cells again with all three settings halved, at the fastest input into the largest load and the slowest input into the smallest, and requires each delay, slew and charge to move by less than 0.15 %. It also searches the hold fall point of dfxtp_1 at ss_n40C_1v60 (CLK slew 2.5 ns, D slew 0.01 ns) again to 0.2 ps with the constraint settings halved, with the same bound. A looser bound would pass a setting twice as far off (finding E3 of the design review).
 
 Cache
 -----
@@ -200,58 +207,69 @@ Second simulations
 
 The test allows 10 %. The slope g tau of the CLK to Q effort line is also compared with the slope of the ideal-ramp grid between h = 1 and h = 8, read at the slew that inv_1 gives at each effort. The grid slope is 0.93 to 0.99 of the effort slope at the three corners, against an allowance of 15 %, while rise and fall slopes differ by about 60 %. The figures are those of the committed model files of dfxtp_1, and the chain was run with the ``fo4_inv_1.sp`` deck of ``tests/cases`` on ngspice-45.
 
-``signoff`` checks one point of each constraint table only roughly (the cell works at the value and fails 30 % short of it). ``tests/test_constraint_second.py`` simulates points of the committed tables again with decks of its own (``constraint_second_*.sp`` in ``tests/cases``). They write the old Q with two clock cycles and place the edges at other times than the testbench. Each point must pass at its value plus a margin and fail at its value minus the margin, with a margin of 2 % of the value or 10 ps, whichever is larger. A data edge on the wrong side of the clock must fail. The first three points load Q with 1 fF and step at most 4 ps. The other five are the points where an independent testbench found the cell short of the push-out limit at the written value. They run at the testbench's own 0.5 fF load with half of its step limit and must also pass at the value itself.
+``signoff`` checks one point of each constraint table only roughly (the cell works at the value and fails 30 % short of it). ``tests/test_constraint_second.py`` simulates points of the committed tables again with decks of its own (``constraint_second_*.sp`` in ``tests/cases``). They write the old Q with two clock cycles and place the edges at other times than the testbench. Each point must pass at its value plus a margin and fail at its value minus the margin, with a margin of 2 % of the value or 10 ps, whichever is larger. A data edge on the wrong side of the clock must fail at the first setup and hold points. Three points (setup rise, hold fall and the low pulse of dfxtp_1 at ss_n40C_1v60) load Q with 1 fF and step at most 4 ps with the default tolerances. The other thirteen are points where an independent testbench found the cell short of the push-out limit at the written value. They run at the testbench's own 0.5 fF load with the constraint settings halved, must also pass at the value itself, and look for the first passing offset in steps of 0.25 ps up to 3 ps above it.
 
-.. list-table:: Second simulation of constraint points (tests/test_constraint_second.py on the committed model files, ngspice-45)
+.. list-table:: Second simulation at the written values (``tools/error_control.py second`` on the committed model files, ngspice-45)
    :header-rows: 1
 
    * - Point
      - Table value (ns)
      - At the value
-     - Value plus margin
-     - Value minus margin
-   * - ss_n40C_1v60 setup_rising rise, CLK 0.01 ns, D 2.5 ns
-     - 0.8814
-     - not run
-     - CLK to Q 7.3 % above the reference, pass
-     - 13.4 % above, fail
-   * - ss_n40C_1v60 hold_rising fall, CLK 2.5 ns, D 0.01 ns
-     - 0.6383
-     - not run
-     - 8.5 % above, pass
-     - 11.2 % above, fail
-   * - ss_n40C_1v60 min_pulse_width fall, CLK 0.01 ns, storing 0
-     - 0.4917
-     - not run
-     - Q stores 0, pass
-     - Q stays at 1, fail
-   * - ss_n40C_1v60 setup_rising fall, CLK 2.5 ns, D 5 ns
-     - 2.1636
-     - 10.2 % above, fail
-     - 2.0 % above, pass
-     - 230 % above, fail
-   * - ss_n40C_1v60 setup_rising fall, CLK 5 ns, D 2.5 ns
+     - First pass above (ps)
+   * - dfxtp_1 ss_n40C_1v60 setup_rising fall, CLK 2.5 ns, D 5 ns
+     - 2.1635
+     - fail
+     - 0.5
+   * - dfxtp_1 ss_n40C_1v60 setup_rising fall, CLK 5 ns, D 2.5 ns
      - 0.5211
-     - 10.2 % above, fail
-     - 4.6 % above, pass
-     - 28.0 % above, fail
-   * - tt_025C_1v80 setup_rising fall, CLK 0.5 ns, D 1.5 ns
-     - 0.5519
-     - 9.9 % above, pass
-     - 4.5 % above, pass
-     - 24.0 % above, fail
-   * - tt_025C_1v80 setup_rising fall, CLK 1.5 ns, D 0.5 ns
-     - 0.1529
-     - 9.960 % above, pass
-     - 5.4 % above, pass
-     - 30.1 % above, fail
-   * - tt_025C_1v80 min_pulse_width fall, CLK 0.5 ns, storing 0
+     - fail
+     - 0.25
+   * - dfxtp_1 tt_025C_1v80 setup_rising fall, CLK 0.5 ns, D 1.5 ns
+     - 0.5518
+     - pass
+     - 0.25
+   * - dfxtp_1 tt_025C_1v80 setup_rising fall, CLK 1.5 ns, D 0.5 ns
+     - 0.1528
+     - fail
+     - 0.25
+   * - dfxtp_1 tt_025C_1v80 min_pulse_width fall, CLK 0.5 ns
      - 0.5042
-     - Q stores 0, pass
-     - Q stores 0, pass
-     - Q stays at 1, fail
+     - pass
+     - 0.25
+   * - dfxtp_1 ss_125C_1v60 setup_rising fall, CLK 0.01 ns, D 2.5 ns
+     - 1.2003
+     - fail
+     - 0.5
+   * - dfxtp_1 ss_125C_1v60 hold_rising fall, CLK 0.01 ns, D 2.5 ns
+     - -0.8684
+     - pass
+     - 0.25
+   * - dfxtp_1 ss_n40C_1v60 setup_rising fall, CLK 5 ns, D 0.01 ns
+     - -0.8611
+     - fail
+     - 0.25
+   * - dfxtp_1 ss_n40C_1v60 hold_rising fall, CLK 0.01 ns, D 2.5 ns
+     - -1.2702
+     - fail
+     - 0.25
+   * - dfrtp_4 tt_025C_1v80 setup_rising fall, CLK 0.5 ns, D 0.5 ns
+     - 0.2223
+     - fail
+     - 0.25
+   * - dfrtp_4 ss_125C_1v60 setup_rising fall, CLK 2.5 ns, D 2.5 ns
+     - 0.6680
+     - fail
+     - 0.5
+   * - dfrtp_4 ss_n40C_1v60 setup_rising fall, CLK 2.5 ns, D 2.5 ns
+     - 0.9617
+     - fail
+     - 0.25
+   * - dfrtp_4 ss_n40C_1v60 hold_rising rise, CLK 0.01 ns, D 2.5 ns
+     - -0.7407
+     - pass
+     - 0.25
 
-The two ss_n40C_1v60 setup points fail at their own value by 0.16 and 0.17 points of push-out, and pass 1 ps later (9.57 % and 9.30 %). Their boundary in the second deck therefore lies about 0.3 ps and 0.2 ps above the written value, inside the 1 ps resolution of the search, while the testbench's own boundary lies below it. The two cases are strict expected failures of the test and stand in ``signoff/pending`` as ``nuance:constraints:second-bench``.
+Nine of the thirteen points fail at their own value and pass 0.25 ps or 0.5 ps above it, inside the 1 ps resolution of the search. They are strict expected failures of the test and stand in ``signoff/pending`` as ``nuance:constraints:second-bench``. The independent testbench had found eight of them 1.16 ps to 2.09 ps short, so the two stimuli differ by about a picosecond. ``reports/error_control.md`` gives the same points on the model files before the error control, run with the same second simulation. Three verdicts changed, and at each of them the written value had moved (by -0.1 ps, +0.3 ps and +0.8 ps) while the boundary that the second simulation finds agrees between the two runs to its 0.25 ps step.
 
 Liberty
 -------
@@ -570,7 +588,7 @@ Inside the bracket each step is an Illinois (regula falsi) step on the timed del
 
 Each probe stops 0.3 ns after the end of its later ramp and at least 2 ns after the 50 % point of each edge. The reference probe of a hold table does not wait for its far D edge, which comes after the stop. The prefix and the ramps of a point fix the least and the greatest offset whose probe stops within 20 ns, and every bracket is kept inside them. A bracket that would have to widen past them fails the run instead of running a longer probe. At ss_n40C_1v60 the low pulse at a 5 ns slew is 4.81 ns wide, over the 4 ns bench clock period, and its probes may reach 6.87 ns before the limit (``test_low_pulse_near_the_stop_limit``).
 
-The step limit of a probe follows its fastest edge, input or output. It is a quarter of the faster full input ramp or a quarter of the output's expected full swing at the bench load, whichever is shorter, and lies between 2 ps and 20 ps. The expected swing is the one of dfxtp_1's delay testbenches, 20 ps plus 5 ns/pF over 0.6, which is 37.5 ps at the 0.5 fF load, so a probe of dfxtp_1 with slow ramps steps at most 9.4 ps across a Q edge of 26 to 69 ps (10 to 90 %), where the input ramps alone allowed 20 ps. Every cell takes this swing. dfrtp_4's own edge settings would give 67.7 ps, so its constraint probes step finer than its delay testbenches would. ``tests/test_step_limit.py`` searches the hold fall point of ss_n40C_1v60 at a CLK slew of 2.5 ns and a D slew of 0.01 ns again at half the limit, to 0.1 ps, and requires its value to move by less than 0.5 %. The values that the output term moved are listed in ``reports/dfxtp_1.md``.
+A probe takes the error control of the constraint kind (Error control). Its step limit is the guard of that kind, the same for every probe. ``tests/test_step_limit.py`` searches one hold point again with the settings halved.
 
 Every probe prints its offset, the output level at its end and at the start of the edges, its stop time, its verdict and, when the output moved, its delay. A removal probe also prints the greatest output level from the end of the prefix to its stop. ``constraints.replay`` walks every search again in Python from these lines with the same mode objects and step rule. It fails when a probe ran at another offset than the search gives, when the Python criterion disagrees with the deck (except for a level within the six printed digits of its bound), when the deck and the search end or stop differently, when the prefix did not leave the old value (Q low for removal, which keeps it), when a probe needs more than 20 ns, or when a value is missing, not a number or not a whole tick. The model file keeps each table with its deck, load, transient count of every point, reference delays and the point that served each, start brackets, widenings and final brackets. The key of the result cache is the deck text, which holds the whole search, so a change of rule or limit misses the cache.
 

@@ -152,28 +152,63 @@ def pwl(node, wave):
     return f"v{node} {node} 0 pwl({points})"
 
 
-# The limit follows the fastest edge of a point: a quarter of the input ramp, or a
-# twentieth of the output's own swing, which at the smallest loads is the shorter.
-# A coarser limit left the small-load output slews of dfxtp_1 up to 50% off.
-EDGE_NS = 0.02
-EDGE_NS_PER_PF = 5.0
+@dataclass(frozen=True)
+class ErrorControl:
+    """ngspice's charge and truncation tolerances of a bench, and the step limit kept as a guard (s)."""
+    chgtol: float
+    trtol: float
+    guard: float
+    source: str = ""
+
+    def option(self):
+        return f".option chgtol={self.chgtol:.6g} trtol={self.trtol:.6g}"
+
+    def halved(self):
+        return ErrorControl(self.chgtol / 2, self.trtol / 2, self.guard / 2, self.source)
+
+    def check(self, load_pf, vdd, where):
+        """The truncation error of an output node is only checked where its charge is above chgtol."""
+        charge = load_pf * 1e-12 * vdd
+        if not self.chgtol < charge:
+            raise BenchError(f"{self.source}: chgtol {self.chgtol:g} C is not below the {charge:.3g} C of the "
+                             f"smallest load of {where} ({load_pf:g} pF at {vdd:g} V)")
+        return self
 
 
-def step_limit(ramp, load_pf, per_pf=EDGE_NS_PER_PF, base=EDGE_NS):
-    swing = (base + per_pf * load_pf) * 1e-9 / 0.6
-    return min(50e-12, max(1e-12, min(ramp / 4, swing / 20)))
+ERROR_CONTROL = DECKS / "error_control.toml"
+BENCH_KINDS = ("capacitance", "grid", "heldout", "tau", "effort", "mismatch", "constraint")
 
 
-def edge_rate(cell):
-    """ns of output edge a pF of load in the step limit: the cell's own where its description sets one (a
-    stronger output is faster into the same load), else the rate set on dfxtp_1."""
-    return _positive(cell, "edge_ns_per_pf", EDGE_NS_PER_PF)
+def read_error_control(path=ERROR_CONTROL):
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    settings = {}
+    for kind in BENCH_KINDS:
+        entry = table.get(kind)
+        if not isinstance(entry, dict):
+            raise BenchError(f"{path}: no [{kind}] settings")
+        unknown = sorted(set(entry) - {"chgtol", "trtol", "guard_ps"})
+        if unknown:
+            raise BenchError(f"{path}: [{kind}] has unknown keys {', '.join(unknown)}")
+        values = {}
+        for key in ("chgtol", "trtol", "guard_ps"):
+            value = entry.get(key)
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not 0 < value < math.inf:
+                raise BenchError(f"{path}: [{kind}] {key} is {value!r}, not a positive number")
+            values[key] = float(value)
+        settings[kind] = ErrorControl(values["chgtol"], values["trtol"], values["guard_ps"] * 1e-12, str(path))
+    extra = sorted(set(table) - set(BENCH_KINDS))
+    if extra:
+        raise BenchError(f"{path}: unknown bench kinds {', '.join(extra)}")
+    return settings
 
 
-def edge_base(cell):
-    """The output edge (20 to 80 %) at no load in the step limit: the cell's own where its description sets
-    one (a slower output stage), else dfxtp_1's."""
-    return _positive(cell, "edge_ns", EDGE_NS)
+def error_control(kind, path=ERROR_CONTROL):
+    return read_error_control(path)[kind]
 
 
 def settle_for(cload_pf, per_pf=SETTLE_NS_PER_PF, base=SETTLE_NS):
@@ -273,11 +308,11 @@ def bench_netlist(netlists, cell_name):
     return (Path(netlists) / f"{cell_name}.sp").resolve()
 
 
-def _header_values(corner, netlists, cell_names, title):
+def _header_values(corner, netlists, cell_names, title, control):
     names = list(dict.fromkeys(cell_names))
     includes = "\n".join(f'.include "{bench_netlist(netlists, name)}"' for name in names)
     return {"title": title, "models": models_path(), "process": corner.process, "includes": includes,
-            "temp": corner.temp, "vdd": corner.vdd}
+            "temp": corner.temp, "options": control.option(), "vdd": corner.vdd}
 
 
 def _instance(cell, name="xdut", overrides=None):
@@ -286,9 +321,9 @@ def _instance(cell, name="xdut", overrides=None):
     return f"{name} {' '.join(nodes)} {cell['cell']}"
 
 
-def _sweep_block(point, params, ramp, stop, load_pf, scale=1.0, per_pf=EDGE_NS_PER_PF, base=EDGE_NS):
+def _sweep_block(point, params, stop, control):
     lines = [f"alterparam {key}={value:.6g}" for key, value in params.items()]
-    lines += ["reset", f"tran 1p {stop:.6g} 0 {scale * step_limit(ramp, load_pf, per_pf, base):.6g}"]
+    lines += ["reset", f"tran 1p {stop:.6g} 0 {control.guard:.6g}"]
     return lines
 
 
@@ -296,17 +331,18 @@ def _split(points, decks):
     return [points[number::decks] for number in range(decks) if points[number::decks]]
 
 
-def grid_sweep(cell, arc, corner, header, netlists, slews, loads, decks=3, name=None, scale=1.0):
+def grid_sweep(cell, arc, corner, header, netlists, slews, loads, decks=3, name=None, control=None):
     """Ideal ramp on the related pin, a capacitor on the output, every index point."""
     points = [(f"p{i}_{j}", slews[i], loads[j], {"i": i, "j": j}) for i in range(len(slews))
               for j in range(len(loads))]
     name = name or f"grid_{cell['cell']}_{arc['related_pin']}_{arc['pin']}_{corner.name}"
-    return point_sweep(cell, arc, corner, header, netlists, points, decks, name, scale)
+    return point_sweep(cell, arc, corner, header, netlists, points, decks, name, control or error_control("grid"))
 
 
-def point_sweep(cell, arc, corner, header, netlists, points, decks, name, scale=1.0):
+def point_sweep(cell, arc, corner, header, netlists, points, decks, name, control):
     """Ideal ramp and capacitor at listed points (tag, slew in ns, load in pF, extra info)."""
     thresholds = Thresholds.from_header(header)
+    control.check(min(load for _, _, load, _ in points), corner.vdd, name)
     steps = parse_vectors(arc["vectors"], inputs_of(cell))
     line = timeline(steps)
     if not line.measured or any(edge.pin != arc["related_pin"] for edge in line.measured):
@@ -316,27 +352,27 @@ def point_sweep(cell, arc, corner, header, netlists, points, decks, name, scale=
     sweep = Sweep()
     for number, chunk in enumerate(_split(points, decks)):
         deck_name = f"{name}_{number}"
-        control = []
+        script = []
         expected = {}
         for point, slew, load, info in chunk:
             ramp = slew * 1e-9 / (thresholds.upper_rise - thresholds.lower_rise)
             settle = cell_settle(cell, load)
-            control += _sweep_block(point, {"ramp": ramp, "settle": settle, "cload": load * 1e-12}, ramp,
-                                    line.stop.value(ramp, settle), load, scale, edge_rate(cell), edge_base(cell))
+            script += _sweep_block(point, {"ramp": ramp, "settle": settle, "cload": load * 1e-12},
+                                   line.stop.value(ramp, settle), control)
             names = []
             for index, edge in enumerate(line.measured):
                 rising_out = edge.target[1] == 1
                 times = (edge.start.value(ramp, settle), edge.end.value(ramp, settle))
                 lines, measured = delay_measures(point, index, edge, edge.pin.lower(), output, rising_out, times,
                                                  corner.vdd, thresholds)
-                control += lines
+                script += lines
                 names += measured
             expected[point] = names
             sweep.points[point] = {"slew": slew, "load": load, **info, "deck": deck_name}
         sources = "\n".join(pwl(pin.lower(), wave) for pin, wave in line.waves.items())
-        text = render("grid.sp", {**_header_values(corner, netlists, [cell["cell"]], deck_name),
+        text = render("grid.sp", {**_header_values(corner, netlists, [cell["cell"]], deck_name, control),
                                   "sources": sources, "instance": _instance(cell), "output": output,
-                                  "control": "\n".join(control)})
+                                  "control": "\n".join(script)})
         sweep.decks.append(Deck(deck_name, text, corner.name, [point for point, *_ in chunk]))
         sweep.expected[deck_name] = expected
     return sweep, line
@@ -353,21 +389,23 @@ def reachable(pairs, c_inverter_pf, c_pin_pf, what):
 
 
 def effort_sweep(cell, arc, corner, header, netlists, inverter, c_inverter_pf, c_pin_pf, efforts, name,
-                 scale=1.0):
+                 control=None):
     """Related pin driven by two inv_1 stages at effort h, output loaded with h * C_pin; an effort that a
     large pin puts out of inv_1's reach is left out."""
     pairs = reachable([(f"h{effort:g}", effort, effort) for effort in efforts], c_inverter_pf, c_pin_pf,
                       f"{cell['cell']} {arc['related_pin']}")
-    return driven_sweep(cell, arc, corner, header, netlists, inverter, c_inverter_pf, c_pin_pf, pairs, name, scale)
+    return driven_sweep(cell, arc, corner, header, netlists, inverter, c_inverter_pf, c_pin_pf, pairs, name,
+                        control or error_control("effort"))
 
 
 def mismatch_sweep(cell, arc, corner, header, netlists, inverter, c_inverter_pf, c_pin_pf, efforts, input_efforts,
-                   name, decks=2, scale=1.0):
+                   name, decks=2, control=None):
     """As the effort bench, with the driving stages at input effort h_in against output effort h."""
     pairs = reachable([(f"h{effort:g}_i{effort_in:g}", effort, effort_in) for effort in efforts
                        for effort_in in input_efforts], c_inverter_pf, c_pin_pf, f"{cell['cell']} {arc['related_pin']}")
+    control = control or error_control("mismatch")
     sweeps = [driven_sweep(cell, arc, corner, header, netlists, inverter, c_inverter_pf, c_pin_pf, chunk,
-                           f"{name}_{number}", scale)
+                           f"{name}_{number}", control)
               for number, chunk in enumerate(_split(pairs, decks))]
     merged = Sweep()
     for sweep, line in sweeps:
@@ -377,9 +415,10 @@ def mismatch_sweep(cell, arc, corner, header, netlists, inverter, c_inverter_pf,
     return merged, sweeps[0][1]
 
 
-def driven_sweep(cell, arc, corner, header, netlists, inverter, c_inverter_pf, c_pin_pf, pairs, name, scale=1.0):
+def driven_sweep(cell, arc, corner, header, netlists, inverter, c_inverter_pf, c_pin_pf, pairs, name, control):
     """pairs are (tag, output effort h, input effort h_in); the shaping and driving stages both work at h_in."""
     thresholds = Thresholds.from_header(header)
+    control.check(min(effort for _, effort, _ in pairs) * c_pin_pf, corner.vdd, name)
     steps = parse_vectors(arc["vectors"], inputs_of(cell))
     line = timeline(steps)
     related = arc["related_pin"]
@@ -395,7 +434,7 @@ def driven_sweep(cell, arc, corner, header, netlists, inverter, c_inverter_pf, c
         f"cside1 {node}_b 0 {{cside1}}",
         f"cside2 {node} 0 {{cside2}}",
     ]
-    control = []
+    script = []
     expected = {}
     points = {}
     ramp = SOURCE_RAMP_NS * 1e-9 / (thresholds.upper_rise - thresholds.lower_rise)
@@ -407,49 +446,49 @@ def driven_sweep(cell, arc, corner, header, netlists, inverter, c_inverter_pf, c
         settle = cell_settle(cell, load) + 1e-9
         params = {"ramp": ramp, "settle": settle, "cload": load * 1e-12,
                   "cside1": (effort_in - 1) * c_inverter_pf * 1e-12, "cside2": side_drive * 1e-12}
-        control += _sweep_block(point, params, ramp, line.stop.value(ramp, settle), load, scale,
-                                edge_rate(cell), edge_base(cell))
+        script += _sweep_block(point, params, line.stop.value(ramp, settle), control)
         names = []
         for index, edge in enumerate(line.measured):
             times = (edge.start.value(ramp, settle), edge.end.value(ramp, settle))
             lines, measured = delay_measures(point, index, edge, node, output, edge.target[1] == 1, times,
                                              corner.vdd, thresholds)
-            control += lines
+            script += lines
             names += measured
         expected[point] = names
         points[point] = {"h": effort, "h_in": effort_in, "load": load}
-    text = render("effort.sp", {**_header_values(corner, netlists, [inverter["cell"], cell["cell"]], name),
+    text = render("effort.sp", {**_header_values(corner, netlists, [inverter["cell"], cell["cell"]], name, control),
                                 "sources": "\n".join(sources), "chain": "\n".join(chain),
-                                "instance": _instance(cell), "output": output, "control": "\n".join(control)})
+                                "instance": _instance(cell), "output": output, "control": "\n".join(script)})
     return Sweep([Deck(name, text, corner.name, list(points))], {name: expected}, points), line
 
 
-def tau_sweep(inverter, corner, header, netlists, c_inverter_pf, efforts, name, scale=1.0):
+def tau_sweep(inverter, corner, header, netlists, c_inverter_pf, efforts, name, control=None):
     """inv_1 driven by an inv_1 shaping stage, both at effort h."""
     arc = {"pin": "Y", "related_pin": "A", "vectors": ["A=1", "A=0 @Y=1", "A=1 @Y=0"]}
     return effort_sweep(inverter, arc, corner, header, netlists, inverter, c_inverter_pf, c_inverter_pf, efforts, name,
-                        scale)
+                        control or error_control("tau"))
 
 
-def capacitance_sweep(cell, pin, corner, header, netlists, slew_ns, name, scale=1.0):
-    """Charge drawn from an ideal ramp on the pin over each marked edge."""
+def capacitance_sweep(cell, pin, corner, header, netlists, slew_ns, name, load_pf, control=None):
+    """Charge drawn from an ideal ramp on the pin over each marked edge. The output is unloaded, so the
+    charge tolerance is held below the charge of load_pf, the cell's smallest index load."""
     thresholds = Thresholds.from_header(header)
+    control = (control or error_control("capacitance")).check(load_pf, corner.vdd, name)
     steps = parse_vectors(pin["capacitance"], inputs_of(cell))
     line = timeline(steps)
     if any(edge.pin != pin["name"] for edge in line.measured):
         raise BenchError(f"{cell['cell']} {pin['name']}: capacitance vectors must move only {pin['name']}")
     ramp = slew_ns * 1e-9 / (thresholds.upper_rise - thresholds.lower_rise)
     settle = cell_settle(cell, 0.0)
-    control = _sweep_block("c", {"ramp": ramp, "settle": settle, "cload": 0.0}, ramp, line.stop.value(ramp, settle),
-                           0.0, scale)
+    script = _sweep_block("c", {"ramp": ramp, "settle": settle, "cload": 0.0}, line.stop.value(ramp, settle), control)
     names = []
     for index, edge in enumerate(line.measured):
         start, end = edge.start.value(ramp, settle), edge.end.value(ramp, settle)
-        control.append(f"meas tran q{index} integ i(v{pin['name'].lower()}) from={start:.6g} to={end:.6g}")
-        control.append(f'echo "nw c q{index} = $&q{index}"')
+        script.append(f"meas tran q{index} integ i(v{pin['name'].lower()}) from={start:.6g} to={end:.6g}")
+        script.append(f'echo "nw c q{index} = $&q{index}"')
         names.append(f"q{index}")
     sources = "\n".join(pwl(name_.lower(), wave) for name_, wave in line.waves.items())
-    text = render("capacitance.sp", {**_header_values(corner, netlists, [cell["cell"]], name),
+    text = render("capacitance.sp", {**_header_values(corner, netlists, [cell["cell"]], name, control),
                                      "sources": sources, "instance": _instance(cell),
-                                     "control": "\n".join(control)})
+                                     "control": "\n".join(script)})
     return Sweep([Deck(name, text, corner.name, ["c"])], {name: {"c": names}}, {"c": {}}), line

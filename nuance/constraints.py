@@ -286,7 +286,7 @@ class PointPlan:
         return point_name(self.i, self.j)
 
 
-def plan(spec, index_1, index_2, full, start, load_pf, where):
+def plan(spec, index_1, index_2, full, start, guard_s, where):
     if RESOLUTION < 2 * INSIDE:
         raise ConstraintError(f"a {RESOLUTION}-tick resolution leaves no room for steps {INSIDE} ticks inside "
                               f"each end")
@@ -315,8 +315,7 @@ def plan(spec, index_1, index_2, full, start, load_pf, where):
         here = f"{where} point {point_name(i, j)}"
         low_limit, high_limit = offset_limits(ramp_1, ramp_2, start, spec.pulse, here)
         floor = max(low_limit, PULSE_FLOOR) if spec.pulse else low_limit
-        limit = step_limit_ns(ramp_1 * TICK_NS, ramp_2 * TICK_NS, load_pf) * 1e-9
-        entry = PointPlan(i, j, ramp_1, ramp_2, float(f"{limit:.6g}"), low_limit, high_limit, floor)
+        entry = PointPlan(i, j, ramp_1, ramp_2, float(f"{guard_s:.6g}"), low_limit, high_limit, floor)
         if spec.pulse:
             entry.start = (PULSE_FLOOR, FIRST_HALF)
         if number:
@@ -531,13 +530,6 @@ def sources(spec, table_spec, inputs):
             points += [f"{{t1 + x - r2/2}} {_level(old)}", f"{{t1 + x + r2/2}} {_level(second.level)}"]
         lines.append(f"v{name.lower()} {name.lower()} 0 pwl({' '.join(points)})")
     return "\n".join(lines), start
-
-
-def step_limit_ns(ramp_1, ramp_2, load_pf):
-    """The transient step limit of a probe (ns): a quarter of the faster full input ramp or of the output's
-    expected full swing at the bench load, whichever is shorter, between 2 ps and 20 ps."""
-    swing = (benches.EDGE_NS + benches.EDGE_NS_PER_PF * load_pf) / 0.6
-    return min(0.02, max(0.002, min(ramp_1, ramp_2, swing) / 4))
 
 
 @dataclass(frozen=True)
@@ -784,8 +776,10 @@ class Script:
                  "end")
 
 
-def constraint_bench(cell, spec, table, corner, header, netlists, index_1, index_2, load_pf, name, state=0):
+def constraint_bench(cell, spec, table, corner, header, netlists, index_1, index_2, load_pf, name, state=0,
+                     control=None):
     """One deck that searches every point of one constraint table in one data state."""
+    control = (control or benches.error_control("constraint")).check(load_pf, corner.vdd, name)
     table_spec = spec.tables[table][state]
     thresholds = benches.Thresholds.from_header(header)
     if (thresholds.input_rise, thresholds.input_fall) != (0.5, 0.5) or \
@@ -795,7 +789,7 @@ def constraint_bench(cell, spec, table, corner, header, netlists, index_1, index
     inputs = benches.inputs_of(cell)
     text_sources, start_ns = sources(spec, table_spec, inputs)
     start = ticks(start_ns)
-    plans = plan(spec, index_1, index_2, full, start, load_pf, name)
+    plans = plan(spec, index_1, index_2, full, start, control.guard, name)
     script = Script(spec, table_spec, corner.vdd, start)
     # vectors made after the first transient would go with its plot at each destroy
     kept = list(KEPT) + (["top"] if "high_v" in script.mode.probe else []) + \
@@ -804,7 +798,7 @@ def constraint_bench(cell, spec, table, corner, header, netlists, index_1, index
     script.add(*(f"let {vector} = 0" for vector in kept))
     for entry in plans:
         script.point(entry)
-    values = {**benches._header_values(corner, netlists, [cell["cell"]], name),
+    values = {**benches._header_values(corner, netlists, [cell["cell"]], name, control),
               "sources": text_sources, "instance": benches._instance(cell), "output": table_spec.output.lower(),
               "cload": f"{load_pf * 1e-12:.6g}", "control": "\n".join(script.lines)}
     text = benches.render("constraint.sp", values)

@@ -93,12 +93,14 @@ class Job:
 
     def first_decks(self):
         decks = []
+        smallest = min(kit.delay_index(self.grids, arc["pin"], arc["related_pin"])[1][0] for arc in self.cell["arc"])
         sweep, line = benches.capacitance_sweep(self.inverter, self.inverter["pin"][0], self.corner, self.header,
-                                                self.netlists, CAPACITANCE_SLEW_NS, f"cap_inv_1_A_{self.corner.name}")
+                                                self.netlists, CAPACITANCE_SLEW_NS, f"cap_inv_1_A_{self.corner.name}",
+                                                smallest)
         self.sweeps["cap:inverter"] = (sweep, line)
         for pin in self.measured_pins:
             sweep, line = benches.capacitance_sweep(self.cell, pin, self.corner, self.header, self.netlists,
-                                                    CAPACITANCE_SLEW_NS, self.tag(f"cap_{pin['name']}"))
+                                                    CAPACITANCE_SLEW_NS, self.tag(f"cap_{pin['name']}"), smallest)
             self.sweeps[f"cap:{pin['name']}"] = (sweep, line)
         for arc in self.arcs:
             key = self.arc_key(arc)
@@ -114,7 +116,8 @@ class Job:
             points = [(f"u{number}", point.slew, point.load, {"label": point.label})
                       for number, point in enumerate(tables.heldout_points(slews, loads))]
             sweep, line = benches.point_sweep(self.cell, arc, self.corner, self.header, self.netlists, points,
-                                              HELDOUT_DECKS, self.tag(f"heldout_{arc['related_pin']}_{arc['pin']}"))
+                                              HELDOUT_DECKS, self.tag(f"heldout_{arc['related_pin']}_{arc['pin']}"),
+                                              benches.error_control("heldout"))
             self.sweeps[f"heldout:{key}"] = (sweep, line)
             self.point_sweeps.append((key, sweep, line))
         for key, (sweep, _) in self.sweeps.items():
@@ -200,7 +203,8 @@ class Job:
                 continue
             sweep, line = benches.point_sweep(self.cell, arc, self.corner, self.header, self.netlists, points,
                                               HELDOUT_DECKS,
-                                              self.tag(f"refine{round_number}_{arc['related_pin']}_{arc['pin']}"))
+                                              self.tag(f"refine{round_number}_{arc['related_pin']}_{arc['pin']}"),
+                                              benches.error_control("grid"))
             self.sweeps[f"refine{round_number}:{key}"] = (sweep, line)
             self.point_sweeps.append((key, sweep, line))
             decks += sweep.decks
@@ -581,15 +585,18 @@ def characterise(view, corner_names, cell_name, netlists, models_folder, cache, 
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(model, indent=1) + "\n")
         written.append((path, model))
-    constraint_decks = [bench.deck.name for job in work for bench in job.benches]
+    constraint_benches = [bench for job in work for bench in job.benches]
+    constraint_decks = [bench.deck.name for bench in constraint_benches]
+    own = {bench.deck.name: spice.stored_seconds(bench.deck, cache) for bench in constraint_benches}
     record = {"command": command, "cell": cell_name, "view": view, "corners": list(corner_names),
               "arcs": list(only) if only else "all",
               "decks": spent["decks"], "cache_hits": spent["hits"], "core_seconds": round(spent["seconds"], 1),
               # each deck's cost when it ran, cached or not: the cost of the whole work from an empty cache
               "every_deck_core_seconds": round(spent["every"], 1),
               "constraint_decks": len(constraint_decks),
-              "constraint_core_seconds": round(sum(costs[name] for name in constraint_decks), 1),
-              "constraint_deck_seconds": {name: round(costs[name], 1) for name in constraint_decks},
+              # each constraint deck at the cost of its own run, cached or not
+              "constraint_core_seconds": round(sum(own[name] for name in constraint_decks), 1),
+              "constraint_deck_seconds": {name: round(own[name], 1) for name in constraint_decks},
               "wall_seconds": round(time.time() - started, 1),
               "jobs": jobs, "ngspice": spice.ngspice_version()}
     return written, record

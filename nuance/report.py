@@ -611,8 +611,9 @@ def _constraints_section(entries, record_path, record):
     if empty:
         lines += ["", f"No constraints are characterised at {', '.join(empty)}."]
     lines += ["", f"The last characterisation of this cell (`{field(record, record_path, 'command')}`, recorded in "
-                  f"`{record_path}`) ran {int(number(record, record_path, 'constraint_decks'))} constraint decks "
-                  f"in {number(record, record_path, 'constraint_core_seconds'):.1f} core-seconds."]
+                  f"`{record_path}`) ran {int(number(record, record_path, 'constraint_decks'))} constraint decks, "
+                  f"which took {number(record, record_path, 'constraint_core_seconds'):.1f} core-seconds when each "
+                  f"ran, from the cache or not."]
     return lines
 
 

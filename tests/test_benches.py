@@ -35,12 +35,96 @@ def test_timeline_places_measured_edges_after_a_settle():
     assert times == sorted(times)
 
 
-def test_step_limit_follows_the_faster_edge():
-    slow_ramp = 8.3e-9
-    assert benches.step_limit(slow_ramp, 0.0005) < 3e-12
-    assert benches.step_limit(slow_ramp, 0.263) == pytest.approx(50e-12)
-    assert benches.step_limit(16.7e-12, 0.263) == pytest.approx(16.7e-12 / 4)
-    assert benches.step_limit(1e-15, 0.0) == pytest.approx(1e-12)
+SETTINGS = """
+[capacitance]
+chgtol = 1e-17
+trtol = 0.05
+guard_ps = 50
+[grid]
+chgtol = 1e-17
+trtol = 0.05
+guard_ps = 50
+[heldout]
+chgtol = 1e-17
+trtol = 0.05
+guard_ps = 50
+[tau]
+chgtol = 1e-17
+trtol = 0.05
+guard_ps = 50
+[effort]
+chgtol = 1e-17
+trtol = 0.05
+guard_ps = 50
+[mismatch]
+chgtol = 1e-17
+trtol = 0.05
+guard_ps = 50
+[constraint]
+chgtol = 1e-17
+trtol = 0.1
+guard_ps = 50
+"""
+
+
+def settings_file(tmp_path, text=SETTINGS):
+    path = tmp_path / "error_control.toml"
+    path.write_text(text)
+    return path
+
+
+def test_error_control_reads_every_bench_kind(tmp_path):
+    settings = benches.read_error_control(settings_file(tmp_path))
+    assert sorted(settings) == sorted(benches.BENCH_KINDS)
+    assert settings["grid"].option() == ".option chgtol=1e-17 trtol=0.05"
+    assert settings["constraint"].trtol == 0.1
+    assert settings["grid"].guard == pytest.approx(50e-12)
+    half = settings["grid"].halved()
+    assert (half.chgtol, half.trtol, half.guard) == pytest.approx((5e-18, 0.025, 25e-12))
+
+
+def test_committed_error_control_reads():
+    settings = benches.read_error_control()
+    assert all(entry.source == str(benches.ERROR_CONTROL) for entry in settings.values())
+
+
+# 0.5 fF at 1.6 V holds 8e-16 C
+@pytest.mark.parametrize("chgtol, passes", [(7.99e-16, True), (8.01e-16, False)])
+def test_charge_tolerance_must_lie_below_the_smallest_load(tmp_path, chgtol, passes):
+    control = benches.ErrorControl(chgtol, 0.05, 50e-12, "settings.toml")
+    if passes:
+        assert control.check(0.0005, 1.6, "grid_x") is control
+    else:
+        with pytest.raises(benches.BenchError, match=r"settings.toml: chgtol .* not below the 8e-16 C .* grid_x"):
+            control.check(0.0005, 1.6, "grid_x")
+
+
+@pytest.mark.parametrize("key, value", [("chgtol", "0"), ("trtol", "-0.05"), ("guard_ps", '"50"'),
+                                        ("trtol", "true"), ("chgtol", "nan"), ("guard_ps", "inf")])
+def test_garbled_setting_is_refused_with_its_file(tmp_path, key, value):
+    text = SETTINGS.replace(f"[grid]\nchgtol = 1e-17\ntrtol = 0.05\nguard_ps = 50",
+                            "[grid]\n" + "\n".join(f"{name} = {value if name == key else default}"
+                                                    for name, default in (("chgtol", "1e-17"), ("trtol", "0.05"),
+                                                                          ("guard_ps", "50"))))
+    path = settings_file(tmp_path, text)
+    with pytest.raises(benches.BenchError, match=rf"{path}: \[grid\] {key} is"):
+        benches.read_error_control(path)
+
+
+@pytest.mark.parametrize("text, message", [
+    (SETTINGS.replace("[tau]", "[taus]"), r"no \[tau\]"),
+    (SETTINGS + "[grid2]\nchgtol = 1e-17\ntrtol = 0.05\nguard_ps = 50\n", "unknown bench kinds grid2"),
+    (SETTINGS.replace("guard_ps = 50\n[heldout]", "guard_ps = 50\nreltol = 1e-4\n[heldout]"), "unknown keys reltol"),
+    ("[grid\n", "error_control.toml"),
+])
+def test_garbled_settings_file_is_refused(tmp_path, text, message):
+    with pytest.raises(benches.BenchError, match=message):
+        benches.read_error_control(settings_file(tmp_path, text))
+
+
+def test_missing_settings_file_is_refused(tmp_path):
+    with pytest.raises(benches.BenchError, match="missing.toml"):
+        benches.read_error_control(tmp_path / "missing.toml")
 
 
 def test_unfilled_template_field_fails():
@@ -115,3 +199,32 @@ def test_input_effort_out_of_reach_of_inv_1_is_left_out():
     assert benches.reachable(pairs, 0.002, 0.016, "pin") == pairs[3:]
     with pytest.raises(benches.BenchError, match="out of reach"):
         benches.reachable(pairs, 0.002, 0.0160001, "pin")
+
+
+def grid_and_constraint_keys(control):
+    from pathlib import Path
+    from nuance import constraints, corners, kit, spice
+    corner = corners.get("ss_n40C_1v60")
+    header = kit.read_header(kit.liberty_path(corner))
+    netlists = Path(__file__).resolve().parent.parent / "build" / "netlists" / "extracted" / corner.name
+    if not (netlists / "sky130_fd_sc_hd__dfxtp_1.sp").is_file():
+        pytest.fail(f"{netlists} holds no dfxtp_1 netlist; run make netlists first")
+    cell = benches.load_cell("sky130_fd_sc_hd__dfxtp_1")
+    sweep, _ = benches.grid_sweep(cell, cell["arc"][0], corner, header, netlists, [0.01], [0.0005], decks=1,
+                                  name="grid_keys", control=control)
+    spec = constraints.load_specs(cell)[0]
+    table = next(iter(spec.tables))
+    bench = constraints.constraint_bench(cell, spec, table, corner, header, netlists, [0.01], [0.01], 0.0005,
+                                         "constraint_keys", control=control)
+    assert control.option() in sweep.decks[0].text and control.option() in bench.deck.text
+    return spice.cache_key(sweep.decks[0]), spice.cache_key(bench.deck)
+
+
+@pytest.mark.parametrize("changed", [
+    benches.ErrorControl(2e-17, 0.05, 50e-12), benches.ErrorControl(1e-17, 0.1, 50e-12),
+    benches.ErrorControl(1e-17, 0.05, 25e-12)])
+def test_changed_error_control_misses_the_cache(changed):
+    same = grid_and_constraint_keys(benches.ErrorControl(1e-17, 0.05, 50e-12))
+    assert grid_and_constraint_keys(benches.ErrorControl(1e-17, 0.05, 50e-12)) == same
+    keys = grid_and_constraint_keys(changed)
+    assert keys[0] != same[0] and keys[1] != same[1]

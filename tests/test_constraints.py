@@ -179,10 +179,10 @@ def test_a_probe_that_would_need_20_001_ns_fails(start, fits):
     # the reference of a 5 ns row is 8.43 ns out and ends 17.07 ns after the prefix
     spec = next(spec for spec in constraints.load_specs(benches.load_cell(CELL)) if spec.timing_type == "setup_rising")
     if fits:
-        constraints.plan(spec, [5.0], [5.0], 1 / 0.6, start, 0.0005, "t")
+        constraints.plan(spec, [5.0], [5.0], 1 / 0.6, start, 5e-11, "t")
         return
     with pytest.raises(ConstraintError, match="reference probe needs a 20.001 ns transient"):
-        constraints.plan(spec, [5.0], [5.0], 1 / 0.6, start, 0.0005, "t")
+        constraints.plan(spec, [5.0], [5.0], 1 / 0.6, start, 5e-11, "t")
 
 
 def test_replay_refuses_a_probe_over_the_limit():
@@ -272,7 +272,7 @@ def test_a_latch_reference_is_never_shared_across_data_ramps():
     latch = criteria.MODES["latch"]
     assert latch.shared_along == "index_1" and latch.timed_from == "constrained"
     spec = constraints.Spec("D", "GATE_N", "setup_rising", "latch", {})
-    plans = constraints.plan(spec, [0.01, 0.5, 1.5], [0.01, 0.5, 1.5], 1 / 0.6, 25000, 0.0005, "latch")
+    plans = constraints.plan(spec, [0.01, 0.5, 1.5], [0.01, 0.5, 1.5], 1 / 0.6, 25000, 5e-11, "latch")
     for first in plans:
         for second in plans:
             assert (first.line == second.line) == (first.j == second.j)

@@ -69,7 +69,8 @@ def test_capacitance_bench_reads_a_known_capacitor(tmp_path):
     (tmp_path / "probe_cap.sp").write_text(".subckt probe_cap A VGND VPWR\nc1 A VGND 2f\nc2 A VPWR 1f\n.ends\n")
     cell = {"cell": "probe_cap", "ports": ["A", "VGND", "VPWR"],
             "pin": [{"name": "A", "direction": "input", "capacitance": ["A=0", "A=1 @", "A=0 @"]}]}
-    sweep, line = benches.capacitance_sweep(cell, cell["pin"][0], corner, header, tmp_path, 0.0793701, "probe_cap")
+    sweep, line = benches.capacitance_sweep(cell, cell["pin"][0], corner, header, tmp_path, 0.0793701, "probe_cap",
+                                            0.0005)
     results, _, _ = spice.run_all(sweep.decks, sweep.expected, tmp_path / "cache", tmp_path / "runs", 1)
     values = model.capacitance(results, "probe_cap", corner.vdd, line)
     # 2 fF to ground and 1 fF to the supply both take the full swing

@@ -359,7 +359,7 @@ def test_constraint_extremes_and_their_points(tmp_path, first, second):
            "| 33 | 21.4 |" in part
     assert "| ss_n40C_1v60 | 6 | 564 | 435.9 |" in part
     assert "No constraints are characterised at tt_025C_1v80." in part
-    assert f"(`{RECORD}`, recorded in" in part and "ran 6 constraint decks in 435.9 core-seconds." in part
+    assert f"(`{RECORD}`, recorded in" in part and "ran 6 constraint decks, which took 435.9 core-seconds when each" in part
 
 
 @pytest.mark.parametrize("missing", ["constraint_core_seconds", "constraint_decks", "constraint_deck_seconds"])

@@ -142,7 +142,7 @@ inverter = benches.load_cell(model.INVERTER)
 header = kit.read_header(kit.liberty_path(corner))
 netlists = Path("build/netlists/extracted") / corner.name
 sweep, _ = benches.capacitance_sweep(inverter, inverter["pin"][0], corner, header, netlists,
-                                     model.CAPACITANCE_SLEW_NS, f"cap_inv_1_A_{corner.name}")
+                                     model.CAPACITANCE_SLEW_NS, f"cap_inv_1_A_{corner.name}", 0.0005)
 netlist = (netlists / f"{model.INVERTER}.sp").resolve()
 print(spice.__file__)
 print(spice.cache_key(sweep.decks[0]))

@@ -33,6 +33,8 @@ from nuance import constraints, model
 
 task, cell, view, netlists, corners, old_limit, data = sys.argv[1:8]
 if old_limit == "1":
+    if not hasattr(constraints, "step_limit_ns"):
+        sys.exit("nuance.constraints has no step_limit_ns, so the older step limit cannot be put back")
     constraints.step_limit_ns = lambda ramp_1, ramp_2, *rest: min(0.02, max(0.002, min(ramp_1, ramp_2) / 4))
 out = {}
 results = json.loads(Path(data).read_text()) if task == "replay" else None

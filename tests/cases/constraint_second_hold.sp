@@ -1,32 +1,34 @@
-* dfxtp_1 hold of a falling D, a second simulation of one table point
+* {{cell}} hold of a D edge after the clock, a second simulation of one table point
 .lib "{{models}}" {{process}}
 .include "{{netlist}}"
 .temp {{temp}}
-.param vdd={{vdd}} x=4n tc=10n rc={{clock_ramp}} rd={{data_ramp}}
+{{options}}
+.param vdd={{vdd}} x=4n tc={{clock_at}} rc={{clock_ramp}} rd={{data_ramp}}
 
 vdd vpwr 0 {vdd}
-* two clock cycles write Q = 0, D rises to the value to store, and x places its fall after the clock
+{{held}}
+* two clock cycles write the old Q, D moves to the value to store, and x places its return after the clock
 vclk clk 0 pwl(0 0 1n 0 1.05n {vdd} 2n {vdd} 2.05n 0 3n 0 3.05n {vdd} 4n {vdd} 4.05n 0 {tc - rc/2} 0 {tc + rc/2} {vdd})
-vd d 0 pwl(0 0 5n 0 5.05n {vdd} {tc + x - rd/2} {vdd} {tc + x + rd/2} 0)
-xdut clk d 0 0 vpwr vpwr q sky130_fd_sc_hd__dfxtp_1
-cload q 0 1f
+vd d 0 pwl(0 {{old}} 5n {{old}} 5.05n {{new}} {tc + x - rd/2} {{new}} {tc + x + rd/2} {{old}})
+{{instance}}
+cload q 0 {{load}}
 
 .control
 set num_threads=1
 foreach offset {{offsets}}
   alterparam x = $offset
   reset
-  tran 1p 15n 0 4p
+  tran 1p {{stop}} 0 {{step}}
   meas tran before find v(q) at=7.5n
-  meas tran level find v(q) at=14.99n
+  meas tran level find v(q) at={{end}}
   meas tran clock when v(clk)={{half}} rise=last
-  meas tran data when v(d)={{half}} fall=last
+  meas tran data when v(d)={{half}} {{release}}=last
   let placed = data - clock
   echo "nw $offset before = $&before"
   echo "nw $offset level = $&level"
   echo "nw $offset placed = $&placed"
-  if level > {{half}}
-    meas tran output when v(q)={{half}} rise=last
+  if level {{beyond}} {{half}}
+    meas tran output when v(q)={{half}} {{edge}}=last
     let delay = output - clock
     echo "nw $offset delay = $&delay"
   end

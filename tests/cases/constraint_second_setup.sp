@@ -1,14 +1,16 @@
-* dfxtp_1 setup of a D edge, a second simulation of one table point
+* {{cell}} setup of a D edge, a second simulation of one table point
 .lib "{{models}}" {{process}}
 .include "{{netlist}}"
 .temp {{temp}}
+{{options}}
 .param vdd={{vdd}} x=4n tc={{clock_at}} rc={{clock_ramp}} rd={{data_ramp}}
 
 vdd vpwr 0 {vdd}
+{{held}}
 * two clock cycles write the old Q, and x places the D edge before the clock
 vclk clk 0 pwl(0 0 1n 0 1.05n {vdd} 2n {vdd} 2.05n 0 3n 0 3.05n {vdd} 4n {vdd} 4.05n 0 {tc - rc/2} 0 {tc + rc/2} {vdd})
 vd d 0 pwl(0 {{old}} {tc - x - rd/2} {{old}} {tc - x + rd/2} {{new}})
-xdut clk d 0 0 vpwr vpwr q sky130_fd_sc_hd__dfxtp_1
+{{instance}}
 cload q 0 {{load}}
 
 .control

@@ -27,9 +27,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
   pin ("CLK") {
     direction : "input";
     clock : true;
-    capacitance : 0.0020422;
-    rise_capacitance : 0.002042119;
-    fall_capacitance : 0.002042281;
+    capacitance : 0.002042303;
+    rise_capacitance : 0.00204235;
+    fall_capacitance : 0.002042256;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
     timing () {
@@ -55,8 +55,8 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
   }
   pin ("D") {
     direction : "input";
-    capacitance : 0.002115144;
-    rise_capacitance : 0.002114981;
+    capacitance : 0.002115275;
+    rise_capacitance : 0.002115244;
     fall_capacitance : 0.002115306;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
@@ -71,9 +71,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.1577, 0.6613, 0.8615", \
-          "-0.1077, 0.3355, 0.5006", \
-          "-0.17, 0.2625, 0.418" \
+          "0.1577, 0.661, 0.8609", \
+          "-0.1078, 0.3356, 0.5006", \
+          "-0.1697, 0.2625, 0.4181" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -84,9 +84,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.208, 1.1959, 1.8382", \
-          "-0.2704, 0.668, 1.3033", \
-          "-0.4557, 0.4619, 1.0897" \
+          "0.207, 1.1956, 1.8379", \
+          "-0.2701, 0.668, 1.3033", \
+          "-0.4555, 0.4619, 1.0898" \
         );
       }
     }
@@ -101,9 +101,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "-0.0876, -0.5322, -0.6709", \
-          "0.1444, -0.2732, -0.4119", \
-          "0.1971, -0.2188, -0.3557" \
+          "-0.088, -0.5316, -0.6708", \
+          "0.1435, -0.2733, -0.412", \
+          "0.1971, -0.2186, -0.3557" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -114,18 +114,18 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "-0.0482, -0.8525, -1.2851", \
-          "0.4003, -0.454, -1.0001", \
-          "0.575, -0.2717, -0.8246" \
+          "-0.0482, -0.8518, -1.2851", \
+          "0.4004, -0.454, -1", \
+          "0.5748, -0.2717, -0.8246" \
         );
       }
     }
   }
   pin ("RESET_B") {
     direction : "input";
-    capacitance : 0.003697459;
-    rise_capacitance : 0.003698106;
-    fall_capacitance : 0.003696812;
+    capacitance : 0.003698369;
+    rise_capacitance : 0.003697356;
+    fall_capacitance : 0.003699381;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
     timing () {
@@ -139,9 +139,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "-0.3655, 0.7126, 1.922", \
-          "-0.9913, -0.1126, 0.8645", \
-          "-1.2792, -0.4612, 0.4375" \
+          "-0.3659, 0.7119, 1.9204", \
+          "-0.9908, -0.112, 0.8656", \
+          "-1.2792, -0.4614, 0.4374" \
         );
       }
     }
@@ -156,9 +156,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.5078, 1.2488, 1.8042", \
-          "1.081, 1.7877, 2.3158", \
-          "1.3579, 2.034, 2.5488" \
+          "0.5078, 1.2494, 1.8042", \
+          "1.0808, 1.7881, 2.3164", \
+          "1.3575, 2.0342, 2.5484" \
         );
       }
     }
@@ -193,13 +193,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.00182605, 0.00666891, 0.0243555, 0.0889487, 0.324849, 1.18638" \
         );
         values ( \
-          "0.670623, 0.6818687, 0.7088897, 0.7807243, 0.9917622, 1.664438, 3.93373", \
-          "0.6782059, 0.6894168, 0.7163748, 0.7881007, 0.9989742, 1.671494, 3.941067", \
-          "0.6994744, 0.7106706, 0.7376015, 0.8092794, 1.020075, 1.692495, 3.962059", \
-          "0.7600219, 0.7711715, 0.798023, 0.8695844, 1.080286, 1.752998, 4.024836", \
-          "0.9007664, 0.9117652, 0.9383542, 1.009508, 1.219774, 1.892908, 4.170133", \
-          "1.142457, 1.153264, 1.179517, 1.250139, 1.459798, 2.133262, 4.416559", \
-          "1.515374, 1.525978, 1.551871, 1.621915, 1.830863, 2.504411, 4.793141" \
+          "0.6707666, 0.6820232, 0.7090642, 0.7809336, 0.9920251, 1.664757, 3.933985", \
+          "0.678218, 0.6894647, 0.7164883, 0.7883298, 0.9993883, 1.67213, 3.941646", \
+          "0.6994562, 0.7106738, 0.7376461, 0.8094057, 1.020367, 1.693138, 3.963496", \
+          "0.7600582, 0.7712009, 0.7980415, 0.8695919, 1.080307, 1.753172, 4.025768", \
+          "0.9007968, 0.9117896, 0.9383667, 1.009497, 1.219713, 1.892736, 4.169692", \
+          "1.142516, 1.153314, 1.179549, 1.250132, 1.459695, 2.132903, 4.41545", \
+          "1.515389, 1.525987, 1.551871, 1.621892, 1.830785, 2.504176, 4.792427" \
         );
       }
       cell_fall ("nuance_delay_7x7") {
@@ -210,13 +210,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.00182605, 0.00666891, 0.0243555, 0.0889487, 0.324849, 1.18638" \
         );
         values ( \
-          "0.8331754, 0.8467192, 0.8749325, 0.9373609, 1.08775, 1.488675, 2.669467", \
-          "0.8407366, 0.854254, 0.8824192, 0.9447638, 1.095022, 1.495805, 2.676719", \
-          "0.8618494, 0.8753711, 0.9035439, 0.9659016, 1.116179, 1.516976, 2.697837", \
-          "0.9216782, 0.9352201, 0.9634316, 1.025863, 1.176278, 1.577334, 2.758671", \
-          "1.058424, 1.071901, 1.100004, 1.162277, 1.312574, 1.714074, 2.89871", \
-          "1.290904, 1.304293, 1.332239, 1.394261, 1.544255, 1.945821, 3.13293", \
-          "1.638013, 1.651311, 1.679092, 1.740831, 1.8904, 2.291576, 3.479485" \
+          "0.8333038, 0.8468539, 0.875079, 0.9375282, 1.087951, 1.488918, 2.669709", \
+          "0.8407416, 0.8542881, 0.8825067, 0.9449453, 1.095354, 1.496316, 2.677183", \
+          "0.8618295, 0.8753653, 0.903565, 0.9659728, 1.116342, 1.517301, 2.698424", \
+          "0.9217722, 0.935275, 0.9634161, 1.025728, 1.175972, 1.576907, 2.75876", \
+          "1.058517, 1.071959, 1.099991, 1.162124, 1.312137, 1.713034, 2.896286", \
+          "1.290986, 1.304344, 1.332228, 1.394118, 1.543813, 1.944639, 3.129716", \
+          "1.638109, 1.651383, 1.679118, 1.740763, 1.890136, 2.290873, 3.477711" \
         );
       }
       rise_transition ("nuance_delay_7x7") {
@@ -227,13 +227,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.00182605, 0.00666891, 0.0243555, 0.0889487, 0.324849, 1.18638" \
         );
         values ( \
-          "0.07706553, 0.08277155, 0.1022435, 0.1707448, 0.4159261, 1.30181, 4.518913", \
-          "0.077057, 0.08276948, 0.1022532, 0.1707744, 0.4159853, 1.301895, 4.518931", \
-          "0.0770446, 0.08275623, 0.1022388, 0.17076, 0.4159781, 1.301928, 4.519138", \
-          "0.07707123, 0.08278277, 0.1022651, 0.1707854, 0.4160003, 1.301939, 4.519111", \
-          "0.07708541, 0.082797, 0.10228, 0.1708038, 0.4160335, 1.302029, 4.519417", \
-          "0.0771472, 0.08285802, 0.1023388, 0.1708554, 0.4160609, 1.301972, 4.51906", \
-          "0.07738848, 0.08308238, 0.1025328, 0.1709989, 0.4161344, 1.30201, 4.519386" \
+          "0.07708403, 0.08280257, 0.1022983, 0.1708446, 0.41611, 1.302148, 4.519523", \
+          "0.07708683, 0.0828057, 0.1023022, 0.17085, 0.4161195, 1.302169, 4.519579", \
+          "0.07709509, 0.08281238, 0.1023051, 0.170843, 0.4160835, 1.302041, 4.519142", \
+          "0.07709281, 0.08281234, 0.1023092, 0.1708548, 0.4161088, 1.302088, 4.519214", \
+          "0.07712014, 0.08283075, 0.1023127, 0.1708375, 0.4160801, 1.302141, 4.519799", \
+          "0.0771728, 0.08288782, 0.1023763, 0.1709067, 0.4161344, 1.302074, 4.519162", \
+          "0.07740165, 0.0831065, 0.1025764, 0.1710739, 0.4162496, 1.302128, 4.51924" \
         );
       }
       fall_transition ("nuance_delay_7x7") {
@@ -244,13 +244,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.00182605, 0.00666891, 0.0243555, 0.0889487, 0.324849, 1.18638" \
         );
         values ( \
-          "0.09816834, 0.1029594, 0.1160275, 0.1552892, 0.2825009, 0.7161768, 2.240928", \
-          "0.09816298, 0.1029595, 0.1160378, 0.1553175, 0.2825586, 0.7162725, 2.241029", \
-          "0.09815099, 0.1029547, 0.1160461, 0.1553497, 0.2826312, 0.7164034, 2.241203", \
-          "0.09815487, 0.1029579, 0.1160503, 0.1553625, 0.2826868, 0.7166363, 2.242123", \
-          "0.09816049, 0.1029665, 0.1160629, 0.1553773, 0.2826855, 0.7165299, 2.241545", \
-          "0.09818196, 0.1029848, 0.1160761, 0.1553846, 0.2826947, 0.7165916, 2.241885", \
-          "0.09820805, 0.1030098, 0.1160988, 0.1554012, 0.2826942, 0.7165387, 2.241659" \
+          "0.09816212, 0.1029699, 0.1160698, 0.1553912, 0.2827134, 0.716587, 2.241667", \
+          "0.09815055, 0.102965, 0.1160768, 0.1554182, 0.2827686, 0.7166596, 2.24164", \
+          "0.09815636, 0.1029714, 0.1160838, 0.1554247, 0.2827682, 0.716624, 2.241456", \
+          "0.09818144, 0.1029904, 0.1160921, 0.1554155, 0.2827363, 0.7165886, 2.241559", \
+          "0.09817992, 0.1029926, 0.1161008, 0.1554348, 0.282769, 0.7166216, 2.241501", \
+          "0.09822042, 0.1030216, 0.1161091, 0.1554079, 0.2826906, 0.7165027, 2.241516", \
+          "0.09822807, 0.1030351, 0.1161333, 0.1554505, 0.2827618, 0.7166038, 2.241584" \
         );
       }
     }

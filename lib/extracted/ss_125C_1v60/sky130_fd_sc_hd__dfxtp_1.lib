@@ -26,9 +26,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
   pin ("CLK") {
     direction : "input";
     clock : true;
-    capacitance : 0.002008403;
-    rise_capacitance : 0.002008419;
-    fall_capacitance : 0.002008388;
+    capacitance : 0.002008481;
+    rise_capacitance : 0.002008537;
+    fall_capacitance : 0.002008425;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
     timing () {
@@ -47,15 +47,15 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.3795, 1.4824, 2.1211" \
+          "0.3795, 1.4824, 2.1203" \
         );
       }
     }
   }
   pin ("D") {
     direction : "input";
-    capacitance : 0.001791669;
-    rise_capacitance : 0.001792125;
+    capacitance : 0.001791872;
+    rise_capacitance : 0.001792531;
     fall_capacitance : 0.001791213;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
@@ -70,9 +70,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.1522, 0.6419, 0.8311", \
-          "-0.1123, 0.3032, 0.4499", \
-          "-0.1804, 0.2181, 0.3507" \
+          "0.1522, 0.6417, 0.8308", \
+          "-0.1126, 0.3032, 0.45", \
+          "-0.1799, 0.2182, 0.3511" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -83,9 +83,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.2172, 1.2006, 1.8326", \
-          "-0.2788, 0.6691, 1.3055", \
-          "-0.4675, 0.4597, 1.09" \
+          "0.2171, 1.2003, 1.8323", \
+          "-0.2781, 0.6692, 1.3055", \
+          "-0.4667, 0.4597, 1.09" \
         );
       }
     }
@@ -100,9 +100,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "-0.0727, -0.4833, -0.5939", \
-          "0.1486, -0.2395, -0.3591", \
-          "0.1943, -0.1912, -0.3097" \
+          "-0.0727, -0.483, -0.5936", \
+          "0.1484, -0.2396, -0.3591", \
+          "0.1941, -0.1911, -0.3096" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -113,9 +113,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "-0.0493, -0.8692, -1.3183", \
-          "0.3852, -0.4944, -1.0624", \
-          "0.5565, -0.3167, -0.8919" \
+          "-0.0492, -0.8684, -1.318", \
+          "0.3849, -0.4949, -1.0623", \
+          "0.5562, -0.3167, -0.892" \
         );
       }
     }
@@ -138,13 +138,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00148731, 0.00442418, 0.0131603, 0.0391467, 0.116447, 0.346384" \
         );
         values ( \
-          "0.4701191, 0.481979, 0.5151126, 0.6099731, 0.8857636, 1.695137, 4.083713", \
-          "0.4776214, 0.4894609, 0.5225605, 0.6173664, 0.8930745, 1.70234, 4.090835", \
-          "0.4988476, 0.5106996, 0.5438182, 0.6386498, 0.9143804, 1.723621, 4.11188", \
-          "0.5594654, 0.5713013, 0.6044003, 0.6992221, 0.9750078, 1.784557, 4.173986", \
-          "0.6986293, 0.7104198, 0.7434659, 0.8382718, 1.114254, 1.924808, 4.317949", \
-          "0.9389289, 0.9506517, 0.9835939, 1.078258, 1.354107, 2.164762, 4.559066", \
-          "1.314591, 1.32627, 1.359148, 1.453739, 1.72957, 2.540523, 4.936306" \
+          "0.4701721, 0.4820593, 0.5152366, 0.6101623, 0.8860346, 1.695458, 4.08385", \
+          "0.4776061, 0.4894887, 0.5226591, 0.6175756, 0.8934406, 1.702877, 4.091366", \
+          "0.4988326, 0.5107012, 0.5438503, 0.6387392, 0.9145835, 1.724064, 4.112867", \
+          "0.5594733, 0.5713065, 0.6044024, 0.6992226, 0.9750172, 1.784616, 4.174233", \
+          "0.6986645, 0.7104313, 0.7434267, 0.8381163, 1.113812, 1.923616, 4.314704", \
+          "0.938978, 0.9506699, 0.9835528, 1.078097, 1.353689, 2.163748, 4.556567", \
+          "1.314594, 1.326241, 1.359059, 1.45353, 1.72911, 2.539487, 4.933864" \
         );
       }
       cell_fall ("nuance_delay_7x7") {
@@ -155,13 +155,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00148731, 0.00442418, 0.0131603, 0.0391467, 0.116447, 0.346384" \
         );
         values ( \
-          "0.5114482, 0.5194553, 0.5396089, 0.5932381, 0.7418627, 1.165168, 2.391905", \
-          "0.5189489, 0.5269351, 0.5470547, 0.6006315, 0.7491844, 1.172421, 2.399203", \
-          "0.5400052, 0.5480105, 0.5681627, 0.6217952, 0.7704421, 1.193835, 2.420868", \
-          "0.5997114, 0.6076999, 0.6278309, 0.6814496, 0.830141, 1.253813, 2.481932", \
-          "0.7348188, 0.7427756, 0.7628736, 0.8164993, 0.9653927, 1.389979, 2.621355", \
-          "0.9651038, 0.9729983, 0.9930056, 1.046525, 1.195385, 1.620358, 2.853724", \
-          "1.309588, 1.317383, 1.337235, 1.390531, 1.539136, 1.964062, 3.198513" \
+          "0.511509, 0.5195365, 0.5397229, 0.593402, 0.7420928, 1.165452, 2.392105", \
+          "0.5189409, 0.5269613, 0.5471369, 0.6008016, 0.7494795, 1.172853, 2.399637", \
+          "0.5400188, 0.54802, 0.5681658, 0.6217897, 0.7704283, 1.193827, 2.42093", \
+          "0.5997685, 0.607723, 0.6277974, 0.6813245, 0.8298754, 1.253358, 2.481304", \
+          "0.7350019, 0.7428723, 0.7628176, 0.8161696, 0.9645594, 1.388184, 2.617624", \
+          "0.9654159, 0.9731853, 0.9929748, 1.046113, 1.194298, 1.618054, 2.84917", \
+          "1.309827, 1.31751, 1.337168, 1.390125, 1.53814, 1.962025, 3.194611" \
         );
       }
       rise_transition ("nuance_delay_7x7") {
@@ -172,13 +172,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00148731, 0.00442418, 0.0131603, 0.0391467, 0.116447, 0.346384" \
         );
         values ( \
-          "0.04189458, 0.05511799, 0.09650756, 0.2231707, 0.6060549, 1.755542, 5.192982", \
-          "0.04189112, 0.05511748, 0.09651212, 0.223184, 0.6060828, 1.755595, 5.193075", \
-          "0.04187693, 0.05510793, 0.09651059, 0.2231964, 0.6061195, 1.755674, 5.19323", \
-          "0.04189383, 0.05511859, 0.09651212, 0.223187, 0.6061056, 1.755695, 5.193439", \
-          "0.04191678, 0.05513705, 0.09652372, 0.2231894, 0.6061, 1.755699, 5.193528", \
-          "0.04206039, 0.05525346, 0.09659731, 0.2232013, 0.6060418, 1.755627, 5.193755", \
-          "0.04268813, 0.05577179, 0.09694692, 0.2233193, 0.6059372, 1.755665, 5.1956" \
+          "0.04189912, 0.05512474, 0.09652587, 0.2232321, 0.606259, 1.756196, 5.19502", \
+          "0.04189195, 0.05511689, 0.09651488, 0.2232097, 0.6061996, 1.756021, 5.19449", \
+          "0.04188755, 0.05511667, 0.09652208, 0.2232304, 0.6062455, 1.756116, 5.194687", \
+          "0.04190704, 0.055131, 0.09652936, 0.223231, 0.6062509, 1.756178, 5.194992", \
+          "0.04191069, 0.05513968, 0.0965439, 0.2232473, 0.6062453, 1.756061, 5.194462", \
+          "0.04205739, 0.0552634, 0.09662662, 0.2232552, 0.606112, 1.755648, 5.193458", \
+          "0.04269173, 0.05577282, 0.09694826, 0.2233353, 0.6060205, 1.755989, 5.196712" \
         );
       }
       fall_transition ("nuance_delay_7x7") {
@@ -189,13 +189,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00148731, 0.00442418, 0.0131603, 0.0391467, 0.116447, 0.346384" \
         );
         values ( \
-          "0.03207388, 0.03863118, 0.05891168, 0.1205755, 0.3063057, 0.8627631, 2.524855", \
-          "0.03206118, 0.03863538, 0.05894239, 0.1206441, 0.3064164, 0.8628771, 2.52477", \
-          "0.03206804, 0.03864433, 0.05895656, 0.120672, 0.3064821, 0.86305, 2.525252", \
-          "0.03208469, 0.03865644, 0.05896264, 0.1206731, 0.3064906, 0.8631193, 2.525568", \
-          "0.03208026, 0.03865953, 0.05897573, 0.1206946, 0.3065005, 0.8630311, 2.525079", \
-          "0.03211317, 0.03867277, 0.0589612, 0.1206504, 0.3064594, 0.8631569, 2.525973", \
-          "0.03219055, 0.03874894, 0.05903329, 0.1207096, 0.3064785, 0.8630544, 2.525505" \
+          "0.03205926, 0.03862958, 0.05893318, 0.1206388, 0.3064468, 0.8630556, 2.52546", \
+          "0.0320552, 0.03862961, 0.05893781, 0.120644, 0.3064313, 0.8629397, 2.524979", \
+          "0.03205532, 0.03862684, 0.05893306, 0.1206448, 0.3064682, 0.863118, 2.525636", \
+          "0.03205423, 0.03862484, 0.05892883, 0.1206348, 0.3064426, 0.8630483, 2.52544", \
+          "0.03206046, 0.03863497, 0.05894451, 0.1206565, 0.3064641, 0.8630383, 2.525282", \
+          "0.03209466, 0.0386627, 0.05896225, 0.1206605, 0.3064549, 0.8630372, 2.525387", \
+          "0.03217883, 0.038731, 0.05900641, 0.1206726, 0.3064402, 0.8630611, 2.52573" \
         );
       }
     }

@@ -27,9 +27,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
   pin ("CLK") {
     direction : "input";
     clock : true;
-    capacitance : 0.001944491;
-    rise_capacitance : 0.001944494;
-    fall_capacitance : 0.001944487;
+    capacitance : 0.001944616;
+    rise_capacitance : 0.001944619;
+    fall_capacitance : 0.001944612;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
     timing () {
@@ -40,7 +40,7 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.3138, 1.3385, 2.0073" \
+          "0.3128, 1.3385, 2.0068" \
         );
       }
       fall_constraint ("nuance_pulse_3") {
@@ -55,9 +55,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
   }
   pin ("D") {
     direction : "input";
-    capacitance : 0.002056025;
-    rise_capacitance : 0.002055837;
-    fall_capacitance : 0.002056212;
+    capacitance : 0.002056166;
+    rise_capacitance : 0.002056131;
+    fall_capacitance : 0.0020562;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
     timing () {
@@ -71,9 +71,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.1841, 0.9078, 1.3766", \
-          "-0.2913, 0.3899, 0.833", \
-          "-0.5302, 0.1328, 0.5695" \
+          "0.1841, 0.9076, 1.3763", \
+          "-0.291, 0.39, 0.833", \
+          "-0.5302, 0.133, 0.5695" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -84,9 +84,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.2635, 1.6909, 2.9107", \
-          "-0.422, 0.9617, 2.1607", \
-          "-0.845, 0.5274, 1.7158" \
+          "0.2636, 1.6905, 2.9104", \
+          "-0.4215, 0.9617, 2.1607", \
+          "-0.8444, 0.5275, 1.7159" \
         );
       }
     }
@@ -101,9 +101,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "-0.0762, -0.741, -1.1415", \
-          "0.3389, -0.302, -0.7065", \
-          "0.5751, -0.0571, -0.4629" \
+          "-0.0762, -0.7407, -1.1412", \
+          "0.3386, -0.3019, -0.7065", \
+          "0.5747, -0.0571, -0.4629" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -114,18 +114,18 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "-0.0375, -1.2164, -2.1259", \
-          "0.6641, -0.6784, -1.7478", \
-          "1.0824, -0.286, -1.3754" \
+          "-0.0377, -1.2159, -2.1257", \
+          "0.6637, -0.6783, -1.7476", \
+          "1.082, -0.2861, -1.3754" \
         );
       }
     }
   }
   pin ("RESET_B") {
     direction : "input";
-    capacitance : 0.003578525;
-    rise_capacitance : 0.003579163;
-    fall_capacitance : 0.003577887;
+    capacitance : 0.003581625;
+    rise_capacitance : 0.003580381;
+    fall_capacitance : 0.003582869;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
     timing () {
@@ -139,9 +139,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "-0.3814, 0.7455, 2.0313", \
-          "-1.2044, -0.2526, 0.8208", \
-          "-1.7284, -0.8472, 0.1336" \
+          "-0.3816, 0.7451, 2.0306", \
+          "-1.2042, -0.2527, 0.821", \
+          "-1.7283, -0.8472, 0.1338" \
         );
       }
     }
@@ -158,7 +158,7 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
         values ( \
           "0.5644, 1.7559, 2.86", \
           "1.3184, 2.4951, 3.5836", \
-          "1.805, 2.9652, 4.0443" \
+          "1.8044, 2.9654, 4.0445" \
         );
       }
     }
@@ -170,7 +170,7 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.7237, 3.4787, 5.8611" \
+          "0.7246, 3.4776, 5.8611" \
         );
       }
     }
@@ -193,13 +193,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.0017395, 0.00605174, 0.021054, 0.0732471, 0.254827, 0.886546" \
         );
         values ( \
-          "0.7062358, 0.7155942, 0.7403606, 0.8119901, 1.034083, 1.756187, 4.174093", \
-          "0.7149031, 0.7242294, 0.7489387, 0.8204711, 1.042417, 1.764359, 4.182363", \
-          "0.7390621, 0.748388, 0.7730954, 0.8446202, 1.066537, 1.788376, 4.206013", \
-          "0.8077926, 0.8170862, 0.8417407, 0.9131924, 1.135062, 1.857124, 4.276257", \
-          "0.9741614, 0.9833324, 1.007785, 1.078956, 1.300631, 2.023475, 4.448057", \
-          "1.305817, 1.314834, 1.33902, 1.409768, 1.630914, 2.353676, 4.781242", \
-          "1.961809, 1.970642, 1.994514, 2.064773, 2.28534, 3.008186, 5.439962" \
+          "0.7064002, 0.7157674, 0.7405494, 0.8122045, 1.034334, 1.756465, 4.17428", \
+          "0.7149267, 0.7242868, 0.7490567, 0.8206941, 1.042807, 1.764962, 4.183016", \
+          "0.739067, 0.7484068, 0.7731422, 0.8447267, 1.066781, 1.788967, 4.207565", \
+          "0.8078248, 0.8171103, 0.8417533, 0.9131965, 1.135095, 1.857365, 4.277427", \
+          "0.9741709, 0.9833486, 1.007808, 1.07897, 1.300555, 2.022979, 4.445892", \
+          "1.305796, 1.314817, 1.339008, 1.409756, 1.63087, 2.353457, 4.780303", \
+          "1.961772, 1.97061, 1.994488, 2.064749, 2.285295, 3.008007, 5.4392" \
         );
       }
       cell_fall ("nuance_delay_7x7") {
@@ -210,13 +210,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.0017395, 0.00605174, 0.021054, 0.0732471, 0.254827, 0.886546" \
         );
         values ( \
-          "0.9744878, 0.9869797, 1.011763, 1.063148, 1.176944, 1.451648, 2.181297", \
-          "0.9831911, 0.9956517, 1.020379, 1.071668, 1.185313, 1.459834, 2.189485", \
-          "1.007, 1.019474, 1.044224, 1.095548, 1.209236, 1.483759, 2.213142", \
-          "1.074195, 1.086678, 1.111443, 1.16279, 1.276498, 1.550983, 2.280029", \
-          "1.237237, 1.249685, 1.274395, 1.325679, 1.439401, 1.714373, 2.44593", \
-          "1.563411, 1.575767, 1.600323, 1.651377, 1.764877, 2.04015, 2.774759", \
-          "2.208898, 2.221281, 2.245881, 2.296989, 2.410494, 2.685448, 3.418319" \
+          "0.9746188, 0.9871131, 1.011901, 1.063295, 1.17711, 1.451854, 2.1816", \
+          "0.9831724, 0.9956668, 1.020455, 1.071849, 1.185663, 1.460406, 2.190143", \
+          "1.006976, 1.019466, 1.044247, 1.09563, 1.209429, 1.484166, 2.213972", \
+          "1.074197, 1.08667, 1.11142, 1.162754, 1.276489, 1.551203, 2.281304", \
+          "1.237222, 1.249665, 1.274364, 1.325616, 1.439248, 1.713936, 2.444569", \
+          "1.563237, 1.575637, 1.60026, 1.651392, 1.764868, 2.039512, 2.770914", \
+          "2.208881, 2.221226, 2.245754, 2.296733, 2.410011, 2.684583, 3.416888" \
         );
       }
       rise_transition ("nuance_delay_7x7") {
@@ -227,13 +227,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.0017395, 0.00605174, 0.021054, 0.0732471, 0.254827, 0.886546" \
         );
         values ( \
-          "0.06956916, 0.07584658, 0.09795394, 0.1753654, 0.4456138, 1.387548, 4.667796", \
-          "0.06956553, 0.07584794, 0.09796366, 0.1753875, 0.4456476, 1.387565, 4.667644", \
-          "0.06957247, 0.07585379, 0.09796791, 0.1753902, 0.4456528, 1.387593, 4.667777", \
-          "0.06957389, 0.07585726, 0.0979752, 0.1754046, 0.4456804, 1.387645, 4.667874", \
-          "0.06958694, 0.07586698, 0.09797936, 0.1754007, 0.445669, 1.387646, 4.667994", \
-          "0.06960747, 0.07589063, 0.09800766, 0.1754336, 0.4456964, 1.387614, 4.667681", \
-          "0.06966835, 0.07594571, 0.09805311, 0.1754652, 0.4457169, 1.387665, 4.667962" \
+          "0.06957757, 0.07587318, 0.09801427, 0.175488, 0.4458501, 1.387989, 4.668589", \
+          "0.0695727, 0.07586878, 0.09801167, 0.175492, 0.4458779, 1.3881, 4.668995", \
+          "0.06957622, 0.07586297, 0.0979894, 0.1754422, 0.4457878, 1.387974, 4.668934", \
+          "0.06958796, 0.07588013, 0.09801549, 0.1754809, 0.4458359, 1.38799, 4.668721", \
+          "0.06959364, 0.07588236, 0.09801194, 0.1754688, 0.4458159, 1.387983, 4.668832", \
+          "0.06962412, 0.07591194, 0.09803941, 0.1754908, 0.4458225, 1.387942, 4.66864", \
+          "0.06967194, 0.07596924, 0.09811297, 0.1755898, 0.4459515, 1.388068, 4.66855" \
         );
       }
       fall_transition ("nuance_delay_7x7") {
@@ -244,13 +244,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.0017395, 0.00605174, 0.021054, 0.0732471, 0.254827, 0.886546" \
         );
         values ( \
-          "0.1077552, 0.1110734, 0.1199471, 0.1458374, 0.2266195, 0.4903314, 1.375466", \
-          "0.107745, 0.1110735, 0.1199654, 0.1458863, 0.226713, 0.4904657, 1.375528", \
-          "0.1077374, 0.1110681, 0.1199659, 0.1459046, 0.2267882, 0.4907291, 1.376428", \
-          "0.1077488, 0.1110785, 0.1199744, 0.1459086, 0.226781, 0.4906907, 1.376296", \
-          "0.107759, 0.1110895, 0.1199853, 0.1459151, 0.2267641, 0.4905775, 1.375821", \
-          "0.1077878, 0.1111124, 0.1199986, 0.1459143, 0.2267507, 0.4905882, 1.376042", \
-          "0.1077867, 0.1111195, 0.1200205, 0.1459632, 0.2268472, 0.490764, 1.376333" \
+          "0.1077713, 0.111103, 0.1200019, 0.1459395, 0.2268102, 0.4906893, 1.376142", \
+          "0.1077588, 0.1110975, 0.1200085, 0.1459648, 0.2268579, 0.4907343, 1.376028", \
+          "0.1077784, 0.1111105, 0.1200097, 0.1459461, 0.2268092, 0.4906551, 1.37598", \
+          "0.1077749, 0.1111095, 0.1200126, 0.1459544, 0.2268203, 0.4906461, 1.375846", \
+          "0.1077897, 0.1111251, 0.1200295, 0.1459729, 0.2268387, 0.4906539, 1.375797", \
+          "0.1078017, 0.1111374, 0.1200427, 0.1459894, 0.2268671, 0.4907239, 1.376013", \
+          "0.1078249, 0.1111614, 0.1200676, 0.1460131, 0.2268794, 0.4906828, 1.37576" \
         );
       }
     }

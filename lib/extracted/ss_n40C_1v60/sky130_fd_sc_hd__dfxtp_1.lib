@@ -26,9 +26,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
   pin ("CLK") {
     direction : "input";
     clock : true;
-    capacitance : 0.001910622;
-    rise_capacitance : 0.001910631;
-    fall_capacitance : 0.001910612;
+    capacitance : 0.001910775;
+    rise_capacitance : 0.001910812;
+    fall_capacitance : 0.001910737;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
     timing () {
@@ -39,7 +39,7 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.2915, 1.3325, 2.004" \
+          "0.2915, 1.3325, 2.003" \
         );
       }
       fall_constraint ("nuance_pulse_3") {
@@ -47,16 +47,16 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.4917, 2.8293, 4.8051" \
+          "0.4917, 2.8283, 4.8051" \
         );
       }
     }
   }
   pin ("D") {
     direction : "input";
-    capacitance : 0.001732331;
-    rise_capacitance : 0.001733044;
-    fall_capacitance : 0.001731619;
+    capacitance : 0.001732541;
+    rise_capacitance : 0.001733412;
+    fall_capacitance : 0.001731669;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
     timing () {
@@ -70,9 +70,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.1727, 0.8814, 1.3384", \
-          "-0.2894, 0.3686, 0.7939", \
-          "-0.5198, 0.1209, 0.5392" \
+          "0.1727, 0.8811, 1.3381", \
+          "-0.289, 0.3685, 0.7945", \
+          "-0.5195, 0.1206, 0.5391" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -83,9 +83,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.2735, 1.6993, 2.9185", \
-          "-0.4331, 0.9594, 2.1636", \
-          "-0.8617, 0.5211, 1.7148" \
+          "0.2736, 1.6993, 2.9182", \
+          "-0.4324, 0.9593, 2.1635", \
+          "-0.8611, 0.5211, 1.7149" \
         );
       }
     }
@@ -100,9 +100,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "-0.0648, -0.6991, -1.0714", \
-          "0.3409, -0.2735, -0.6589", \
-          "0.5694, -0.0377, -0.4241" \
+          "-0.0648, -0.6986, -1.0711", \
+          "0.3406, -0.2734, -0.6589", \
+          "0.5691, -0.0377, -0.4242" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -113,9 +113,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "-0.0461, -1.2705, -2.2118", \
-          "0.6383, -0.7172, -1.8093", \
-          "1.0663, -0.3177, -1.4256" \
+          "-0.0463, -1.2702, -2.2119", \
+          "0.6378, -0.7171, -1.8091", \
+          "1.0653, -0.3174, -1.4258" \
         );
       }
     }
@@ -138,13 +138,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00142079, 0.00403728, 0.0114722, 0.0325992, 0.0926331, 0.263224" \
         );
         values ( \
-          "0.520499, 0.5352562, 0.5759847, 0.689686, 1.009354, 1.911942, 4.466984", \
-          "0.5290853, 0.5438195, 0.5845102, 0.6981502, 1.017722, 1.920167, 4.475025", \
-          "0.553211, 0.5679674, 0.6086891, 0.7223637, 1.041943, 1.944259, 4.49849", \
-          "0.6218607, 0.6366072, 0.6773226, 0.7910161, 1.110711, 2.01346, 4.569098", \
-          "0.785849, 0.8005849, 0.8412901, 0.9549873, 1.274749, 2.17778, 4.73438", \
-          "1.114563, 1.129205, 1.16978, 1.283335, 1.603072, 2.506677, 5.065992", \
-          "1.767109, 1.781731, 1.822273, 1.935779, 2.255456, 3.159023, 5.718451" \
+          "0.5205393, 0.535323, 0.5760925, 0.6898519, 1.009587, 1.912201, 4.467037", \
+          "0.5290442, 0.5438304, 0.5846039, 0.6983696, 1.018114, 1.92074, 4.475587", \
+          "0.5531766, 0.5679537, 0.6087137, 0.7224622, 1.042193, 1.94484, 4.499847", \
+          "0.6218264, 0.6365848, 0.6773176, 0.7910323, 1.110741, 2.013449, 4.568839", \
+          "0.7858246, 0.8005492, 0.8412326, 0.9548851, 1.274549, 2.177352, 4.733387", \
+          "1.114472, 1.12915, 1.169765, 1.283332, 1.602938, 2.505886, 5.062856", \
+          "1.767053, 1.781678, 1.822215, 1.935686, 2.255225, 3.158333, 5.71635" \
         );
       }
       cell_fall ("nuance_delay_7x7") {
@@ -155,13 +155,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00142079, 0.00403728, 0.0114722, 0.0325992, 0.0926331, 0.263224" \
         );
         values ( \
-          "0.5981216, 0.6050019, 0.6209929, 0.6604318, 0.7623858, 1.035044, 1.781081", \
-          "0.6067723, 0.6136119, 0.6295383, 0.6688791, 0.7706988, 1.043219, 1.789273", \
-          "0.6305522, 0.6374005, 0.65334, 0.6926989, 0.7945373, 1.067056, 1.813012", \
-          "0.6973149, 0.7042599, 0.7203516, 0.7599358, 0.862066, 1.134826, 1.880477", \
-          "0.8587264, 0.8655814, 0.8815528, 0.9210242, 1.023219, 1.296812, 2.045927", \
-          "1.182442, 1.189189, 1.205005, 1.244285, 1.34636, 1.620331, 2.371724", \
-          "1.824747, 1.831461, 1.847215, 1.886382, 1.988239, 2.26176, 3.012168" \
+          "0.5981761, 0.6050771, 0.6211007, 0.6605878, 0.7626033, 1.03531, 1.78127", \
+          "0.6067253, 0.613621, 0.6296365, 0.6691125, 0.771117, 1.043826, 1.789852", \
+          "0.6304986, 0.6373805, 0.6533756, 0.6928246, 0.7948053, 1.067536, 1.813772", \
+          "0.697477, 0.7043259, 0.7202715, 0.7596544, 0.8615728, 1.134338, 1.88103", \
+          "0.8588423, 0.8656269, 0.8814757, 0.9207293, 1.022525, 1.295356, 2.042927", \
+          "1.182511, 1.189215, 1.204943, 1.244034, 1.345674, 1.61858, 2.367237", \
+          "1.824943, 1.831559, 1.847154, 1.886064, 1.987523, 2.260473, 3.010198" \
         );
       }
       rise_transition ("nuance_delay_7x7") {
@@ -172,13 +172,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00142079, 0.00403728, 0.0114722, 0.0325992, 0.0926331, 0.263224" \
         );
         values ( \
-          "0.04671443, 0.0647837, 0.1170797, 0.2672848, 0.6968082, 1.921885, 5.410711", \
-          "0.04670506, 0.06478226, 0.1170899, 0.2673099, 0.6968447, 1.921902, 5.410584", \
-          "0.04669971, 0.06478207, 0.1170976, 0.2673285, 0.6968752, 1.921933, 5.410565", \
-          "0.04672141, 0.06479167, 0.1170896, 0.267299, 0.6968322, 1.921933, 5.41082", \
-          "0.04672629, 0.06479633, 0.1170945, 0.2673061, 0.6968478, 1.921977, 5.410952", \
-          "0.04676463, 0.06483179, 0.1171251, 0.2673284, 0.6968562, 1.921961, 5.410895", \
-          "0.04685387, 0.0649028, 0.1171692, 0.2673378, 0.6968375, 1.921982, 5.411228" \
+          "0.04671086, 0.06482012, 0.1171794, 0.2674794, 0.6971295, 1.922325, 5.411082", \
+          "0.04673814, 0.06482978, 0.1171616, 0.2674219, 0.6970233, 1.922189, 5.411043", \
+          "0.0467086, 0.06481195, 0.1171633, 0.2674559, 0.6971101, 1.92236, 5.411343", \
+          "0.04672641, 0.06482348, 0.1171673, 0.2674558, 0.6971278, 1.922477, 5.411827", \
+          "0.04674752, 0.06483835, 0.1171714, 0.2674413, 0.6970801, 1.922369, 5.411603", \
+          "0.04680128, 0.06488582, 0.1172078, 0.2674577, 0.6970589, 1.922273, 5.411352", \
+          "0.04688819, 0.06495363, 0.1172434, 0.2674391, 0.696949, 1.92201, 5.41083" \
         );
       }
       fall_transition ("nuance_delay_7x7") {
@@ -189,13 +189,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00142079, 0.00403728, 0.0114722, 0.0325992, 0.0926331, 0.263224" \
         );
         values ( \
-          "0.03128813, 0.03606801, 0.05022991, 0.09144874, 0.2102226, 0.550503, 1.522115", \
-          "0.03128165, 0.03607361, 0.05025518, 0.09150515, 0.2103258, 0.5506688, 1.52234", \
-          "0.03128317, 0.0360817, 0.0502765, 0.09155493, 0.210441, 0.5509442, 1.523027", \
-          "0.03129029, 0.0360723, 0.05024252, 0.09148889, 0.2103475, 0.5508797, 1.523226", \
-          "0.03129228, 0.03608675, 0.05027589, 0.09154817, 0.2104335, 0.5509626, 1.523167", \
-          "0.0313022, 0.03609265, 0.05027551, 0.09153858, 0.2104124, 0.5509333, 1.523156", \
-          "0.0313289, 0.03610757, 0.05027382, 0.09151811, 0.2103864, 0.5509725, 1.523516" \
+          "0.03127798, 0.03605395, 0.05021345, 0.09144022, 0.2102614, 0.5507184, 1.522903", \
+          "0.03127502, 0.03605346, 0.05021695, 0.0914499, 0.21028, 0.5507476, 1.522937", \
+          "0.03127595, 0.03605464, 0.05021818, 0.09145012, 0.2102755, 0.5507264, 1.522864", \
+          "0.03128266, 0.03605895, 0.0502193, 0.09144831, 0.2102757, 0.5507496, 1.522982", \
+          "0.03128578, 0.03606244, 0.0502232, 0.09145225, 0.2102778, 0.5507436, 1.522947", \
+          "0.03130313, 0.03607608, 0.05023136, 0.09145343, 0.2102736, 0.5507484, 1.523018", \
+          "0.03132732, 0.03609659, 0.0502462, 0.09146023, 0.2102712, 0.5507426, 1.523042" \
         );
       }
     }

@@ -27,9 +27,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
   pin ("CLK") {
     direction : "input";
     clock : true;
-    capacitance : 0.002070317;
-    rise_capacitance : 0.002069467;
-    fall_capacitance : 0.002071167;
+    capacitance : 0.002071142;
+    rise_capacitance : 0.002071272;
+    fall_capacitance : 0.002071011;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
     timing () {
@@ -55,9 +55,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
   }
   pin ("D") {
     direction : "input";
-    capacitance : 0.002151439;
-    rise_capacitance : 0.002150544;
-    fall_capacitance : 0.002152333;
+    capacitance : 0.002152375;
+    rise_capacitance : 0.002152333;
+    fall_capacitance : 0.002152417;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
     timing () {
@@ -71,9 +71,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "0.0721, 0.1859, 0.2623", \
-          "0.0008, 0.1041, 0.1671", \
-          "-0.0054, 0.0932, 0.1503" \
+          "0.0721, 0.1857, 0.2625", \
+          "0.001, 0.1042, 0.1664", \
+          "-0.0052, 0.0931, 0.1505" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -84,9 +84,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "0.1093, 0.3314, 0.6643", \
-          "0.0076, 0.2224, 0.5493", \
-          "-0.0593, 0.1533, 0.4734" \
+          "0.1093, 0.3311, 0.664", \
+          "0.0078, 0.2223, 0.5487", \
+          "-0.0587, 0.1531, 0.4734" \
         );
       }
     }
@@ -101,9 +101,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "-0.0373, -0.1397, -0.1905", \
-          "0.0204, -0.0752, -0.1218", \
-          "0.0249, -0.0685, -0.1151" \
+          "-0.0373, -0.1395, -0.1904", \
+          "0.0203, -0.0751, -0.1217", \
+          "0.0247, -0.0688, -0.1149" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -114,18 +114,18 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "-0.0297, -0.2296, -0.4795", \
-          "0.0744, -0.1285, -0.4034", \
-          "0.1365, -0.0626, -0.3407" \
+          "-0.0297, -0.2294, -0.4787", \
+          "0.0748, -0.1283, -0.4022", \
+          "0.1364, -0.063, -0.3397" \
         );
       }
     }
   }
   pin ("RESET_B") {
     direction : "input";
-    capacitance : 0.003762075;
-    rise_capacitance : 0.003763872;
-    fall_capacitance : 0.003760278;
+    capacitance : 0.003763811;
+    rise_capacitance : 0.003764022;
+    fall_capacitance : 0.0037636;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
     timing () {
@@ -139,9 +139,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "-0.2068, -0.0578, 0.3515", \
-          "-0.3465, -0.2102, 0.1586", \
-          "-0.4506, -0.3217, 0.0201" \
+          "-0.2067, -0.0582, 0.352", \
+          "-0.3468, -0.2098, 0.1592", \
+          "-0.4504, -0.3218, 0.02" \
         );
       }
     }
@@ -158,7 +158,7 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
         values ( \
           "0.286, 0.4312, 0.713", \
           "0.4114, 0.5551, 0.8307", \
-          "0.5087, 0.6468, 0.9145" \
+          "0.508, 0.6469, 0.9146" \
         );
       }
     }
@@ -193,13 +193,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0533548, 0.171484, 0.551157" \
         );
         values ( \
-          "0.3714514, 0.3772518, 0.390185, 0.4215171, 0.5038688, 0.7356519, 1.421635", \
-          "0.376297, 0.382081, 0.3949861, 0.4262723, 0.5085562, 0.7402638, 1.42626", \
-          "0.3873749, 0.3931624, 0.4060729, 0.437366, 0.5196526, 0.7513348, 1.437188", \
-          "0.4127538, 0.4185274, 0.431415, 0.462673, 0.5449169, 0.7765869, 1.462625", \
-          "0.4592023, 0.4649197, 0.4777272, 0.5089082, 0.5912276, 0.8237197, 1.513438", \
-          "0.5225962, 0.5282891, 0.5410542, 0.5721641, 0.6543718, 0.8867141, 1.576327", \
-          "0.5956185, 0.6012849, 0.6140064, 0.6450504, 0.7271793, 0.9595073, 1.649502" \
+          "0.3715602, 0.3773675, 0.3903125, 0.421664, 0.5040441, 0.7358585, 1.421834", \
+          "0.3763101, 0.3821128, 0.3950503, 0.4263909, 0.50876, 0.7405816, 1.426657", \
+          "0.3873702, 0.3931649, 0.4060893, 0.4374102, 0.5197568, 0.7515782, 1.437783", \
+          "0.4127466, 0.4185228, 0.4314174, 0.4626949, 0.5449961, 0.776841, 1.463425", \
+          "0.459152, 0.464899, 0.477746, 0.5089542, 0.5911818, 0.8230582, 1.510223", \
+          "0.5225674, 0.5282786, 0.5410669, 0.5721884, 0.6543197, 0.8862133, 1.574019", \
+          "0.5956032, 0.6012821, 0.6140183, 0.6450633, 0.7271135, 0.9590406, 1.647483" \
         );
       }
       cell_fall ("nuance_delay_7x7") {
@@ -210,13 +210,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0533548, 0.171484, 0.551157" \
         );
         values ( \
-          "0.4636736, 0.4717324, 0.48691, 0.5164672, 0.5769996, 0.709765, 1.025707", \
-          "0.4684699, 0.4765169, 0.4916748, 0.5212001, 0.5816871, 0.7144087, 1.030393", \
-          "0.4793509, 0.4874032, 0.5025715, 0.5321183, 0.5926533, 0.7254907, 1.041779", \
-          "0.5043317, 0.5123199, 0.527392, 0.556827, 0.6173558, 0.7508069, 1.070203", \
-          "0.549179, 0.5571897, 0.572302, 0.601809, 0.6624663, 0.7961466, 1.115949", \
-          "0.609995, 0.6179624, 0.633011, 0.6624479, 0.7231214, 0.8572862, 1.179422", \
-          "0.6782351, 0.6863149, 0.7015314, 0.7311619, 0.7918373, 0.9248965, 1.241485" \
+          "0.4637637, 0.4718244, 0.4870056, 0.5165696, 0.5771152, 0.7099077, 1.02591", \
+          "0.4684671, 0.4765267, 0.4917063, 0.5212678, 0.5818105, 0.7146027, 1.030619", \
+          "0.4793193, 0.4873797, 0.5025605, 0.5321239, 0.5926688, 0.7254613, 1.041467", \
+          "0.5041872, 0.5122445, 0.5274203, 0.5569758, 0.6175106, 0.7502979, 1.066336", \
+          "0.5490849, 0.5571394, 0.5723103, 0.6018586, 0.6623849, 0.7951712, 1.111253", \
+          "0.6098337, 0.6178859, 0.6330532, 0.6625959, 0.7231155, 0.8559001, 1.172012", \
+          "0.6782652, 0.6863146, 0.7014774, 0.7310134, 0.7915256, 0.9243116, 1.240473" \
         );
       }
       rise_transition ("nuance_delay_7x7") {
@@ -227,13 +227,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0533548, 0.171484, 0.551157" \
         );
         values ( \
-          "0.04100699, 0.04409447, 0.05357001, 0.08322222, 0.1770861, 0.4761881, 1.432892", \
-          "0.04102214, 0.04411543, 0.05360051, 0.08326696, 0.1771472, 0.4762489, 1.432857", \
-          "0.04101013, 0.0441036, 0.05358954, 0.08325927, 0.177151, 0.4762911, 1.433025", \
-          "0.04101906, 0.04411507, 0.05360568, 0.08328421, 0.177193, 0.4763683, 1.43318", \
-          "0.0409778, 0.04408577, 0.05359524, 0.0832992, 0.1772267, 0.4763491, 1.432788", \
-          "0.04102616, 0.04411678, 0.05359886, 0.08326568, 0.1771651, 0.4763606, 1.433328", \
-          "0.04101725, 0.04412152, 0.05362478, 0.08331894, 0.1772332, 0.4763456, 1.432811" \
+          "0.04093797, 0.0440444, 0.05355259, 0.08325906, 0.1772066, 0.4764144, 1.433166", \
+          "0.04093913, 0.04403775, 0.05353307, 0.08322011, 0.1771444, 0.4763482, 1.433213", \
+          "0.04094935, 0.04404876, 0.05354479, 0.08323078, 0.1771458, 0.4763089, 1.433024", \
+          "0.04094948, 0.04405344, 0.05355722, 0.0832558, 0.1771892, 0.4763719, 1.433079", \
+          "0.0409508, 0.04405509, 0.05355968, 0.08326046, 0.1772002, 0.4764017, 1.433167", \
+          "0.04096465, 0.04406664, 0.05356746, 0.08326262, 0.1771959, 0.4763979, 1.433202", \
+          "0.04100822, 0.04410465, 0.05359631, 0.0832776, 0.1771943, 0.4763928, 1.433276" \
         );
       }
       fall_transition ("nuance_delay_7x7") {
@@ -244,13 +244,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0533548, 0.171484, 0.551157" \
         );
         values ( \
-          "0.05354822, 0.05669768, 0.06364891, 0.08030514, 0.1236462, 0.2446729, 0.6008996", \
-          "0.05354498, 0.056705, 0.06367427, 0.08035997, 0.1237446, 0.2448197, 0.6010378", \
-          "0.05354276, 0.05669962, 0.06366491, 0.0803489, 0.1237479, 0.2449049, 0.60145", \
-          "0.05354018, 0.05669801, 0.06366794, 0.08036959, 0.1238303, 0.2451944, 0.602421", \
-          "0.05354969, 0.05670617, 0.06367388, 0.0803722, 0.1238289, 0.2451924, 0.6024388", \
-          "0.05354788, 0.0567072, 0.06367946, 0.08038415, 0.1238466, 0.2452021, 0.6023754", \
-          "0.05354833, 0.05670262, 0.06366659, 0.08035882, 0.1238066, 0.2451604, 0.6024099" \
+          "0.05352505, 0.05668145, 0.0636456, 0.08032658, 0.123717, 0.2448484, 0.6013148", \
+          "0.05354759, 0.05669975, 0.06365695, 0.08032759, 0.1237063, 0.2448386, 0.6013771", \
+          "0.05355479, 0.05670767, 0.06366582, 0.08033706, 0.1237133, 0.2448299, 0.6013038", \
+          "0.05354146, 0.05669618, 0.06365744, 0.08033355, 0.1237163, 0.2448372, 0.6012956", \
+          "0.05355889, 0.05671066, 0.06366705, 0.08033578, 0.1237097, 0.2448289, 0.6013293", \
+          "0.05353813, 0.05669363, 0.06365613, 0.08033395, 0.1237182, 0.2448366, 0.601274", \
+          "0.05355318, 0.0567043, 0.0636599, 0.08032844, 0.1237059, 0.2448442, 0.6014192" \
         );
       }
     }

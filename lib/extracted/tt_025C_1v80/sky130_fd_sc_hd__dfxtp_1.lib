@@ -26,9 +26,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
   pin ("CLK") {
     direction : "input";
     clock : true;
-    capacitance : 0.002036506;
-    rise_capacitance : 0.00203565;
-    fall_capacitance : 0.002037361;
+    capacitance : 0.002037367;
+    rise_capacitance : 0.002037417;
+    fall_capacitance : 0.002037317;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
     timing () {
@@ -39,7 +39,7 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "0.1542, 0.2818, 0.353" \
+          "0.1542, 0.2818, 0.352" \
         );
       }
       fall_constraint ("nuance_pulse_3") {
@@ -54,9 +54,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
   }
   pin ("D") {
     direction : "input";
-    capacitance : 0.001828803;
-    rise_capacitance : 0.001827989;
-    fall_capacitance : 0.001829617;
+    capacitance : 0.001829597;
+    rise_capacitance : 0.001829611;
+    fall_capacitance : 0.001829583;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
     timing () {
@@ -70,9 +70,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "0.0731, 0.1836, 0.2548", \
-          "0.0001, 0.0986, 0.154", \
-          "-0.006, 0.0867, 0.136" \
+          "0.0736, 0.1835, 0.2551", \
+          "0.0003, 0.0986, 0.154", \
+          "-0.0058, 0.0866, 0.1358" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -83,9 +83,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "0.114, 0.3362, 0.6672", \
-          "0.0078, 0.2247, 0.5519", \
-          "-0.0625, 0.1529, 0.4755" \
+          "0.1139, 0.3359, 0.667", \
+          "0.008, 0.2247, 0.5518", \
+          "-0.0624, 0.1528, 0.4755" \
         );
       }
     }
@@ -100,9 +100,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "-0.0313, -0.1259, -0.1643", \
-          "0.0249, -0.0642, -0.1016", \
-          "0.0256, -0.0615, -0.0989" \
+          "-0.0313, -0.1256, -0.1644", \
+          "0.0247, -0.064, -0.1014", \
+          "0.0254, -0.0611, -0.099" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -113,9 +113,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "-0.0336, -0.2368, -0.4967", \
-          "0.067, -0.1407, -0.4244", \
-          "0.1293, -0.0769, -0.3636" \
+          "-0.0336, -0.2366, -0.4965", \
+          "0.068, -0.1404, -0.4239", \
+          "0.1291, -0.0767, -0.3636" \
         );
       }
     }
@@ -138,13 +138,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058" \
         );
         values ( \
-          "0.2723635, 0.2790766, 0.2958278, 0.3383667, 0.4476475, 0.7304861, 1.465985", \
-          "0.2771437, 0.2838545, 0.3006015, 0.3431321, 0.4523951, 0.7351937, 1.470599", \
-          "0.2881646, 0.2948895, 0.3116576, 0.3542176, 0.463516, 0.7463399, 1.481702", \
-          "0.3134602, 0.3201333, 0.3368407, 0.3793631, 0.4887599, 0.7721598, 1.509547", \
-          "0.359023, 0.3657161, 0.3824658, 0.4250825, 0.5346996, 0.818634, 1.557352", \
-          "0.4217633, 0.4283792, 0.4450246, 0.4875269, 0.5971016, 0.8813414, 1.621534", \
-          "0.4944342, 0.5011479, 0.5179148, 0.5605171, 0.6700004, 0.9534283, 1.690567" \
+          "0.2723845, 0.2791157, 0.2958935, 0.3384685, 0.4477892, 0.7306436, 1.466041", \
+          "0.2771293, 0.28386, 0.3006377, 0.3432136, 0.452539, 0.7354096, 1.470855", \
+          "0.2881556, 0.2948834, 0.3116569, 0.3542278, 0.4635494, 0.7464256, 1.481911", \
+          "0.3133896, 0.3201108, 0.336875, 0.3794342, 0.4887461, 0.7716304, 1.507192", \
+          "0.3590044, 0.3657157, 0.3824657, 0.4250071, 0.5343037, 0.8171982, 1.552868", \
+          "0.421677, 0.4283733, 0.4451023, 0.4876178, 0.5968931, 0.8798082, 1.615655", \
+          "0.4944814, 0.5011681, 0.517884, 0.5603849, 0.6696543, 0.9526056, 1.688631" \
         );
       }
       cell_fall ("nuance_delay_7x7") {
@@ -155,13 +155,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058" \
         );
         values ( \
-          "0.2881018, 0.2926035, 0.3022596, 0.3240988, 0.3757217, 0.5019299, 0.8179908", \
-          "0.2928391, 0.2973408, 0.3069965, 0.3288346, 0.3804542, 0.5066529, 0.8226879", \
-          "0.3036424, 0.3081822, 0.3179004, 0.3398418, 0.3916344, 0.5181283, 0.8346808", \
-          "0.3285573, 0.3329928, 0.3425769, 0.3643921, 0.4162186, 0.5433917, 0.8626798", \
-          "0.3727787, 0.3772543, 0.3869057, 0.4088365, 0.4608673, 0.5884162, 0.9084306", \
-          "0.4329879, 0.4373458, 0.4468359, 0.4685817, 0.5205132, 0.6484256, 0.9704027", \
-          "0.5004844, 0.5049059, 0.514482, 0.5363229, 0.5882919, 0.7159606, 1.036745" \
+          "0.2881321, 0.2926451, 0.3023185, 0.3241832, 0.3758409, 0.5020887, 0.8181694", \
+          "0.2928352, 0.2973455, 0.3070149, 0.3288744, 0.3805265, 0.5067726, 0.8228703", \
+          "0.3036984, 0.3082007, 0.3178589, 0.3397048, 0.3913474, 0.5176103, 0.8338199", \
+          "0.3284839, 0.332973, 0.3426124, 0.3644343, 0.4160551, 0.5423273, 0.8586683", \
+          "0.3728214, 0.3772891, 0.3868981, 0.408682, 0.4602705, 0.5865674, 0.9031502", \
+          "0.4328801, 0.4373223, 0.4468954, 0.4686349, 0.5201877, 0.646521, 0.9634103", \
+          "0.5005086, 0.5049299, 0.5144733, 0.5361758, 0.5876973, 0.7140558, 1.031184" \
         );
       }
       rise_transition ("nuance_delay_7x7") {
@@ -172,13 +172,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058" \
         );
         values ( \
-          "0.02557051, 0.03314378, 0.05408365, 0.1107316, 0.2620595, 0.6633054, 1.722422", \
-          "0.02554757, 0.03312793, 0.05407775, 0.1107379, 0.2620752, 0.6633094, 1.722336", \
-          "0.02556793, 0.03314542, 0.05409212, 0.1107511, 0.2620969, 0.6633717, 1.722535", \
-          "0.02555955, 0.03313345, 0.05407631, 0.1107343, 0.262092, 0.6634217, 1.722767", \
-          "0.02558433, 0.03315728, 0.05409925, 0.1107574, 0.2621198, 0.6634686, 1.722875", \
-          "0.02562501, 0.03318226, 0.05410207, 0.110733, 0.2620738, 0.6634468, 1.723047", \
-          "0.02571024, 0.03325665, 0.05416087, 0.1107717, 0.2620934, 0.6634706, 1.72317" \
+          "0.02554432, 0.03312981, 0.05409088, 0.1107769, 0.2621763, 0.6635639, 1.722977", \
+          "0.02555056, 0.03312767, 0.05407603, 0.1107437, 0.2621193, 0.6634837, 1.7229", \
+          "0.02554865, 0.03312832, 0.05408026, 0.1107523, 0.2621309, 0.66349, 1.722871", \
+          "0.02554521, 0.03312783, 0.05408425, 0.1107626, 0.2621494, 0.6635158, 1.722893", \
+          "0.02555111, 0.03313075, 0.05408178, 0.1107501, 0.2621168, 0.6634413, 1.722726", \
+          "0.02560038, 0.03317314, 0.05411568, 0.1107771, 0.2621508, 0.6635337, 1.723037", \
+          "0.02570449, 0.03326106, 0.05418043, 0.1108123, 0.2621591, 0.6635534, 1.723218" \
         );
       }
       fall_transition ("nuance_delay_7x7") {
@@ -189,13 +189,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058" \
         );
         values ( \
-          "0.01853327, 0.02174813, 0.03030128, 0.05292444, 0.112551, 0.269367, 0.6812391", \
-          "0.01854953, 0.02177301, 0.03033932, 0.05298173, 0.112634, 0.2694774, 0.6813566", \
-          "0.01852426, 0.02175193, 0.03032789, 0.05299346, 0.112703, 0.269691, 0.6819399", \
-          "0.01854372, 0.02176729, 0.0303394, 0.05300605, 0.1127365, 0.2698085, 0.682325", \
-          "0.0185279, 0.02175448, 0.03033234, 0.05301062, 0.112766, 0.2698942, 0.6825433", \
-          "0.01854862, 0.02176452, 0.03032907, 0.05299618, 0.1127607, 0.2699751, 0.6829511", \
-          "0.01852352, 0.021759, 0.03034897, 0.05304078, 0.1128022, 0.2698984, 0.6823868" \
+          "0.01849418, 0.02170049, 0.03024458, 0.05286558, 0.1125215, 0.2694708, 0.6817839", \
+          "0.01848842, 0.021695, 0.03024032, 0.05286545, 0.1125336, 0.2695173, 0.6819245", \
+          "0.0184945, 0.02170128, 0.03024645, 0.05287005, 0.1125324, 0.2694979, 0.6818527", \
+          "0.01849192, 0.02169903, 0.03024415, 0.05286621, 0.1125221, 0.2694672, 0.681762", \
+          "0.01849173, 0.02169904, 0.03024464, 0.05286789, 0.1125269, 0.2694798, 0.6817949", \
+          "0.01849728, 0.0217016, 0.03024345, 0.05286346, 0.1125246, 0.2695007, 0.6819044", \
+          "0.01850401, 0.02171123, 0.03025673, 0.05287991, 0.112539, 0.2694929, 0.6818115" \
         );
       }
     }

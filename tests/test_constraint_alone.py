@@ -1,0 +1,49 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from nuance import constraints, model, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNER = "ss_n40C_1v60"
+VIEW = "extracted"
+RESOLUTION_NS = constraints.RESOLUTION * constraints.TICK_NS
+
+# A point searched alone has its own reference probe, placed for its own ramps, where the table shares one
+# reference along a line. The recovery point's push-out curve is shallow there, so a 0.25 % change of
+# reference moves its boundary by about 10 ps.
+POINTS = [
+    pytest.param("sky130_fd_sc_hd__dfxtp_1", "setup_rising", "rise_constraint", 1, 1, id="dfxtp_1-setup-c1_1"),
+    pytest.param("sky130_fd_sc_hd__dfrtp_4", "recovery_rising", "rise_constraint", 2, 1, id="dfrtp_4-recovery-c2_1",
+                 marks=pytest.mark.xfail(strict=True, reason="nuance:constraints:recovery-reference")),
+]
+
+
+def alone(cell, timing_type, table, i, j, folder):
+    """The written value of one table point and the value that the same search finds with the point alone,
+    started from the 1 ps bracket whose passing end is the written value."""
+    written = json.loads(model.model_path(ROOT / "models", VIEW, CORNER, cell).read_text())
+    job = model.Job(VIEW, CORNER, cell, ROOT / "build" / "netlists" / VIEW / CORNER)
+    if not (job.netlists / f"{cell}.sp").is_file():
+        pytest.fail(f"{job.netlists} holds no netlist of {cell}; run make netlists first")
+    job.first_decks()
+    bench = next(bench for bench in job.benches if bench.spec.timing_type == timing_type and bench.table == table
+                 and bench.state == 0)
+    entry = next(entry for entry in written["constraints"] if entry["timing_type"] == timing_type)
+    value = entry["search"][table]["states"][0]["values"][i][j]
+    ticks = constraints.ticks(value)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(constraints, "first_bracket", lambda entry, values: (ticks - constraints.RESOLUTION, ticks))
+        point = constraints.constraint_bench(job.cell, bench.spec, table, job.corner, job.header, job.netlists,
+                                             [bench.index_1[i]], [bench.index_2[j]], bench.load_pf,
+                                             f"alone_{timing_type}_c{i}_{j}", 0)
+        results, _, _ = spice.run_deck(point.deck, folder / "cache", folder / "runs", {})
+        found, _ = constraints.replay(point, results, job.corner.vdd)
+    return value, found[(0, 0)]
+
+
+@pytest.mark.parametrize("cell, timing_type, table, i, j", POINTS)
+def test_a_point_searched_alone_finds_its_written_value(tmp_path, cell, timing_type, table, i, j):
+    written, found = alone(cell, timing_type, table, i, j, tmp_path)
+    assert abs(found - written) <= RESOLUTION_NS + 1e-9, f"written {written} ns, alone {found} ns"

@@ -59,7 +59,7 @@ CI runs `.ci/run`, which installs what it uses, characterises a sample afresh, r
 |---|---|
 | `nuance/` | the Python package (`python -m nuance`) |
 | `cells/` | cell descriptions (pins, arcs and stimulus vectors) |
-| `decks/` | ngspice deck templates |
+| `decks/` | ngspice deck templates and the error control of each bench kind (`error_control.toml`) |
 | `models/` | committed model files, `VIEW/CORNER/CELL.json` |
 | `lib/` | committed Liberty fragments, `VIEW/CORNER/CELL.lib` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |

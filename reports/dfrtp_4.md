@@ -18,9 +18,9 @@ tau is the mean slope of inv_1's delay against h in its matched-effort bench (h 
 
 | corner | tau (ps) | C_in of A (fF) | g rise | g fall | p rise | p fall |
 | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | 31.55 | 2.394 | 1.115 | 0.885 | 1.007 | 0.785 |
-| ss_n40C_1v60 | 36.16 | 2.242 | 1.189 | 0.811 | 1.112 | 0.650 |
-| tt_025C_1v80 | 21.61 | 2.422 | 1.168 | 0.832 | 0.991 | 0.695 |
+| ss_125C_1v60 | 31.57 | 2.395 | 1.115 | 0.885 | 1.006 | 0.785 |
+| ss_n40C_1v60 | 36.18 | 2.243 | 1.189 | 0.811 | 1.111 | 0.649 |
+| tt_025C_1v80 | 21.61 | 2.423 | 1.169 | 0.831 | 0.990 | 0.697 |
 
 ## Effort of each arc
 
@@ -28,12 +28,12 @@ g and p come from the effort bench, with the related pin driven by two inv_1 sta
 
 | corner | arc | C_in (fF) | g rise | p rise | g fall | p fall | h run |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | CLK to Q | 2.042 | 0.828 | 21.82 | 0.787 | 27.07 | 1, 2, 4, 6, 8 |
-| ss_125C_1v60 | RESET_B to Q | 3.697 | none | none | 0.838 | 15.89 | 2, 4, 6, 8 |
-| ss_n40C_1v60 | CLK to Q | 1.944 | 0.877 | 20.12 | 0.814 | 27.64 | 1, 2, 4, 6, 8 |
-| ss_n40C_1v60 | RESET_B to Q | 3.579 | none | none | 0.660 | 16.38 | 2, 4, 6, 8 |
-| tt_025C_1v80 | CLK to Q | 2.070 | 0.704 | 17.78 | 0.676 | 22.18 | 1, 2, 4, 6, 8 |
-| tt_025C_1v80 | RESET_B to Q | 3.762 | none | none | 0.744 | 13.38 | 2, 4, 6, 8 |
+| ss_125C_1v60 | CLK to Q | 2.042 | 0.827 | 21.81 | 0.787 | 27.06 | 1, 2, 4, 6, 8 |
+| ss_125C_1v60 | RESET_B to Q | 3.698 | none | none | 0.838 | 15.88 | 2, 4, 6, 8 |
+| ss_n40C_1v60 | CLK to Q | 1.945 | 0.877 | 20.11 | 0.814 | 27.63 | 1, 2, 4, 6, 8 |
+| ss_n40C_1v60 | RESET_B to Q | 3.582 | none | none | 0.660 | 16.37 | 2, 4, 6, 8 |
+| tt_025C_1v80 | CLK to Q | 2.071 | 0.704 | 17.78 | 0.675 | 22.18 | 1, 2, 4, 6, 8 |
+| tt_025C_1v80 | RESET_B to Q | 3.764 | none | none | 0.744 | 13.38 | 2, 4, 6, 8 |
 
 ## Input-transition correction
 
@@ -47,22 +47,22 @@ is fitted to it by least squares on relative error. g_in is the logical effort o
 
 | corner | arc | edge | driver edge | points | h | h_in | alpha | g | p | g_in | worst error | against -0.32 to -0.20 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | CLK to Q | rise | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.059 | 0.764 | 21.51 | 1.115 | -3.27% | above |
-| ss_125C_1v60 | CLK to Q | fall | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.047 | 0.719 | 26.70 | 1.115 | -2.77% | above |
-| ss_125C_1v60 | RESET_B to Q | fall | fall | 12 | 1, 2, 4, 8 | 2, 4, 8 | -0.075 | 0.905 | 15.50 | 0.885 | +3.58% | above |
-| ss_n40C_1v60 | CLK to Q | rise | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.076 | 0.802 | 19.71 | 1.189 | -3.88% | above |
-| ss_n40C_1v60 | CLK to Q | fall | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.056 | 0.730 | 27.11 | 1.189 | -3.19% | above |
-| ss_n40C_1v60 | RESET_B to Q | fall | fall | 12 | 1, 2, 4, 8 | 2, 4, 8 | -0.060 | 0.699 | 15.92 | 0.811 | -3.08% | above |
-| tt_025C_1v80 | CLK to Q | rise | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.061 | 0.646 | 17.27 | 1.168 | -3.13% | above |
-| tt_025C_1v80 | CLK to Q | fall | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.048 | 0.615 | 21.64 | 1.168 | -2.68% | above |
-| tt_025C_1v80 | RESET_B to Q | fall | fall | 12 | 1, 2, 4, 8 | 2, 4, 8 | -0.077 | 0.803 | 12.96 | 0.832 | +3.76% | above |
+| ss_125C_1v60 | CLK to Q | rise | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.059 | 0.764 | 21.50 | 1.115 | -3.27% | above |
+| ss_125C_1v60 | CLK to Q | fall | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.047 | 0.719 | 26.68 | 1.115 | -2.77% | above |
+| ss_125C_1v60 | RESET_B to Q | fall | fall | 12 | 1, 2, 4, 8 | 2, 4, 8 | -0.075 | 0.905 | 15.49 | 0.885 | +3.58% | above |
+| ss_n40C_1v60 | CLK to Q | rise | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.076 | 0.802 | 19.70 | 1.189 | -3.88% | above |
+| ss_n40C_1v60 | CLK to Q | fall | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.056 | 0.729 | 27.10 | 1.189 | -3.20% | above |
+| ss_n40C_1v60 | RESET_B to Q | fall | fall | 12 | 1, 2, 4, 8 | 2, 4, 8 | -0.060 | 0.699 | 15.91 | 0.811 | -3.09% | above |
+| tt_025C_1v80 | CLK to Q | rise | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.061 | 0.646 | 17.27 | 1.169 | -3.13% | above |
+| tt_025C_1v80 | CLK to Q | fall | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.048 | 0.615 | 21.64 | 1.169 | -2.69% | above |
+| tt_025C_1v80 | RESET_B to Q | fall | fall | 12 | 1, 2, 4, 8 | 2, 4, 8 | -0.077 | 0.803 | 12.96 | 0.831 | +3.77% | above |
 
 These figures come from the following runs.
 
 - ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
 - ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
 - tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 6` (recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`)
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/study/new/cache --records build/records --jobs 4` (recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`)
 
 ## Compact model on the NLDM grid
 
@@ -70,22 +70,22 @@ The compact model writes no table, because the Liberty tables come from the row 
 
 | corner | arc | edge | worst error | at slew (ns) | at load (pF) | points judged | points outside | intercept (ps) | slope (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | CLK to Q | rise | +193.50% (+8585.99 ps) | 1.77477 | 1.18638 | 42 | 7 | 22.39 | 33.83 |
-| ss_125C_1v60 | CLK to Q | fall | +317.62% (+9236.74 ps) | 0.629961 | 1.18638 | 42 | 7 | 22.39 | 33.83 |
-| ss_125C_1v60 | RESET_B to Q | fall | +208.28% (+5428.68 ps) | 0.629961 | 1.18638 | 42 | 7 | 12.78 | 21.95 |
-| ss_n40C_1v60 | CLK to Q | rise | +149.42% (+7161.57 ps) | 1.77477 | 0.886546 | 35 | 14 | 28.84 | 42.64 |
-| ss_n40C_1v60 | CLK to Q | fall | +351.97% (+8040.29 ps) | 0.223607 | 0.886546 | 35 | 14 | 28.84 | 42.64 |
-| ss_n40C_1v60 | RESET_B to Q | fall | +203.19% (+3840.46 ps) | 0.223607 | 0.886546 | 42 | 7 | 10.95 | 18.87 |
-| tt_025C_1v80 | CLK to Q | rise | +133.45% (+2207.54 ps) | 1.5 | 0.551157 | 42 | 7 | 15.66 | 25.74 |
-| tt_025C_1v80 | CLK to Q | fall | +216.35% (+2416.36 ps) | 0.282311 | 0.551157 | 42 | 7 | 15.66 | 25.74 |
-| tt_025C_1v80 | RESET_B to Q | fall | +158.82% (+1381.88 ps) | 0.122474 | 0.551157 | 49 | 0 | 7.66 | 14.99 |
+| ss_125C_1v60 | CLK to Q | rise | +193.57% (+8587.39 ps) | 1.77477 | 1.18638 | 42 | 7 | 22.39 | 33.84 |
+| ss_125C_1v60 | CLK to Q | fall | +317.88% (+9237.35 ps) | 0.629961 | 1.18638 | 42 | 7 | 22.39 | 33.84 |
+| ss_125C_1v60 | RESET_B to Q | fall | +208.20% (+5426.99 ps) | 0.629961 | 1.18638 | 42 | 7 | 12.72 | 21.98 |
+| ss_n40C_1v60 | CLK to Q | rise | +149.48% (+7162.87 ps) | 1.77477 | 0.886546 | 35 | 14 | 28.90 | 42.65 |
+| ss_n40C_1v60 | CLK to Q | fall | +351.62% (+8036.73 ps) | 0.223607 | 0.886546 | 35 | 14 | 28.90 | 42.65 |
+| ss_n40C_1v60 | RESET_B to Q | fall | +202.85% (+3836.46 ps) | 0.223607 | 0.886546 | 42 | 7 | 10.91 | 18.90 |
+| tt_025C_1v80 | CLK to Q | rise | +133.65% (+2208.15 ps) | 1.5 | 0.551157 | 42 | 7 | 15.64 | 25.74 |
+| tt_025C_1v80 | CLK to Q | fall | +217.54% (+2419.20 ps) | 0.282311 | 0.551157 | 42 | 7 | 15.64 | 25.74 |
+| tt_025C_1v80 | RESET_B to Q | fall | +158.47% (+1380.37 ps) | 0.122474 | 0.551157 | 49 | 0 | 7.60 | 14.99 |
 
 These figures come from the following runs.
 
 - ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
 - ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
 - tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 6` (recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`)
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/study/new/cache --records build/records --jobs 4` (recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`)
 
 ## Side states
 
@@ -93,12 +93,12 @@ An arc that moves its output the same way from more than one side state is measu
 
 | corner | arc | table | points where slower (state) | largest difference | at slew (ns) | at load (pF) | slower there |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | RESET_B to Q | cell_fall | 38 (CLK=0 D=1), 11 (CLK=1 D=1) | +9.21% (+236.99 ps) | 5 | 0.0889487 | CLK=0 D=1 |
-| ss_125C_1v60 | RESET_B to Q | fall_transition | 31 (CLK=0 D=1), 18 (CLK=1 D=1) | +163.26% (+127.73 ps) | 5 | 0.0005 | CLK=0 D=1 |
-| ss_n40C_1v60 | RESET_B to Q | cell_fall | 33 (CLK=0 D=1), 16 (CLK=1 D=1) | +3.08% (+117.57 ps) | 5 | 0.254827 | CLK=0 D=1 |
-| ss_n40C_1v60 | RESET_B to Q | fall_transition | 12 (CLK=0 D=1), 37 (CLK=1 D=1) | +97.76% (+91.55 ps) | 5 | 0.00605174 | CLK=0 D=1 |
-| tt_025C_1v80 | RESET_B to Q | cell_fall | 35 (CLK=0 D=1), 14 (CLK=1 D=1) | +4.57% (+51.40 ps) | 1.5 | 0.171484 | CLK=0 D=1 |
-| tt_025C_1v80 | RESET_B to Q | fall_transition | 34 (CLK=0 D=1), 15 (CLK=1 D=1) | +63.32% (+44.89 ps) | 1.5 | 0.0166006 | CLK=0 D=1 |
+| ss_125C_1v60 | RESET_B to Q | cell_fall | 38 (CLK=0 D=1), 11 (CLK=1 D=1) | +9.22% (+237.05 ps) | 5 | 0.0889487 | CLK=0 D=1 |
+| ss_125C_1v60 | RESET_B to Q | fall_transition | 30 (CLK=0 D=1), 19 (CLK=1 D=1) | +163.03% (+127.72 ps) | 5 | 0.0005 | CLK=0 D=1 |
+| ss_n40C_1v60 | RESET_B to Q | cell_fall | 33 (CLK=0 D=1), 16 (CLK=1 D=1) | +3.08% (+117.67 ps) | 5 | 0.254827 | CLK=0 D=1 |
+| ss_n40C_1v60 | RESET_B to Q | fall_transition | 13 (CLK=0 D=1), 36 (CLK=1 D=1) | +97.72% (+91.54 ps) | 5 | 0.00605174 | CLK=0 D=1 |
+| tt_025C_1v80 | RESET_B to Q | cell_fall | 35 (CLK=0 D=1), 14 (CLK=1 D=1) | +4.59% (+51.59 ps) | 1.5 | 0.171484 | CLK=0 D=1 |
+| tt_025C_1v80 | RESET_B to Q | fall_transition | 34 (CLK=0 D=1), 15 (CLK=1 D=1) | +63.63% (+45.03 ps) | 1.5 | 0.0166006 | CLK=0 D=1 |
 
 ## Row-model residuals
 
@@ -106,24 +106,24 @@ The worst residual of the row model d = tau * (p_s + g_s * h + c_s * sqrt(h)) ov
 
 | corner | arc | table | worst error | at slew (ns) | at load (pF) | kept |
 | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | CLK to Q | cell_rise | +1.52% (+24.88 ps) | 0.01 | 0.324849 | yes |
-| ss_125C_1v60 | CLK to Q | cell_fall | +1.22% (+18.01 ps) | 0.01 | 0.324849 | yes |
-| ss_125C_1v60 | CLK to Q | rise_transition | +3.16% (+12.75 ps) | 0.223607 | 0.0889487 | yes |
-| ss_125C_1v60 | CLK to Q | fall_transition | +3.13% (+21.72 ps) | 0.0281727 | 0.324849 | yes |
-| ss_125C_1v60 | RESET_B to Q | cell_fall | +2.79% (+30.90 ps) | 0.01 | 0.324849 | left out |
-| ss_125C_1v60 | RESET_B to Q | fall_transition | -11.64% (-33.59 ps) | 5 | 0.0243555 | left out |
-| ss_n40C_1v60 | CLK to Q | cell_rise | +0.78% (+13.68 ps) | 0.01 | 0.254827 | yes |
-| ss_n40C_1v60 | CLK to Q | cell_fall | +0.71% (+10.26 ps) | 0.01 | 0.254827 | yes |
-| ss_n40C_1v60 | CLK to Q | rise_transition | +1.63% (+7.17 ps) | 1.77477 | 0.0732471 | yes |
-| ss_n40C_1v60 | CLK to Q | fall_transition | +2.84% (+13.53 ps) | 0.0281727 | 0.254827 | yes |
-| ss_n40C_1v60 | RESET_B to Q | cell_fall | +1.68% (+18.10 ps) | 0.0793701 | 0.254827 | left out |
-| ss_n40C_1v60 | RESET_B to Q | fall_transition | +10.32% (+46.90 ps) | 5 | 0.254827 | left out |
-| tt_025C_1v80 | CLK to Q | cell_rise | +1.02% (+7.42 ps) | 0.01 | 0.171484 | yes |
-| tt_025C_1v80 | CLK to Q | cell_fall | -0.47% (-2.91 ps) | 0.122474 | 0.0533548 | yes |
-| tt_025C_1v80 | CLK to Q | rise_transition | +2.78% (+4.80 ps) | 0.282311 | 0.0533548 | yes |
-| tt_025C_1v80 | CLK to Q | fall_transition | +3.16% (+7.49 ps) | 0.0230506 | 0.171484 | yes |
-| tt_025C_1v80 | RESET_B to Q | cell_fall | -1.46% (-5.81 ps) | 0.01 | 0.0533548 | left out |
-| tt_025C_1v80 | RESET_B to Q | fall_transition | +10.59% (+23.64 ps) | 1.5 | 0.171484 | left out |
+| ss_125C_1v60 | CLK to Q | cell_rise | +1.52% (+24.87 ps) | 0.01 | 0.324849 | yes |
+| ss_125C_1v60 | CLK to Q | cell_fall | +1.22% (+17.99 ps) | 0.01 | 0.324849 | yes |
+| ss_125C_1v60 | CLK to Q | rise_transition | +3.17% (+12.80 ps) | 0.0793701 | 0.0889487 | yes |
+| ss_125C_1v60 | CLK to Q | fall_transition | +3.12% (+21.67 ps) | 0.0793701 | 0.324849 | yes |
+| ss_125C_1v60 | RESET_B to Q | cell_fall | +2.79% (+30.89 ps) | 0.01 | 0.324849 | left out |
+| ss_125C_1v60 | RESET_B to Q | fall_transition | -11.67% (-33.68 ps) | 5 | 0.0243555 | left out |
+| ss_n40C_1v60 | CLK to Q | cell_rise | +0.79% (+13.70 ps) | 0.01 | 0.254827 | yes |
+| ss_n40C_1v60 | CLK to Q | cell_fall | +0.71% (+10.18 ps) | 0.01 | 0.254827 | yes |
+| ss_n40C_1v60 | CLK to Q | rise_transition | +1.59% (+6.97 ps) | 5 | 0.0732471 | yes |
+| ss_n40C_1v60 | CLK to Q | fall_transition | +2.83% (+13.52 ps) | 0.629961 | 0.254827 | yes |
+| ss_n40C_1v60 | RESET_B to Q | cell_fall | +1.67% (+17.38 ps) | 0.01 | 0.254827 | left out |
+| ss_n40C_1v60 | RESET_B to Q | fall_transition | +10.40% (+47.18 ps) | 5 | 0.254827 | left out |
+| tt_025C_1v80 | CLK to Q | cell_rise | +1.02% (+7.43 ps) | 0.01 | 0.171484 | yes |
+| tt_025C_1v80 | CLK to Q | cell_fall | -0.46% (-2.67 ps) | 0.01 | 0.0533548 | yes |
+| tt_025C_1v80 | CLK to Q | rise_transition | +2.79% (+4.80 ps) | 0.01 | 0.0533548 | yes |
+| tt_025C_1v80 | CLK to Q | fall_transition | +3.11% (+7.39 ps) | 0.0230506 | 0.171484 | yes |
+| tt_025C_1v80 | RESET_B to Q | cell_fall | -1.46% (-5.80 ps) | 0.01 | 0.0533548 | left out |
+| tt_025C_1v80 | RESET_B to Q | fall_transition | +10.80% (+23.98 ps) | 1.5 | 0.171484 | left out |
 
 ## Interpolation between index points
 
@@ -131,24 +131,24 @@ Every arc is also simulated at points between its index points, most of them at 
 
 | corner | arc | table | worst error | point | at slew (ns) | at load (pF) | bound | kept |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | CLK to Q | cell_rise | -2.93% (-41.93 ps) | slew 5-6 at load 3 | 2.9789 | 0.0243555 | 5% (71.54 ps) | yes |
-| ss_125C_1v60 | CLK to Q | cell_fall | -2.46% (-38.45 ps) | slew 5-6 at load 3 | 2.9789 | 0.0243555 | 5% (78.11 ps) | yes |
-| ss_125C_1v60 | CLK to Q | rise_transition | -2.47% (-3.19 ps) | load 2-3 at slew 0 | 0.01 | 0.0127446 | 5% (6.45 ps) | yes |
-| ss_125C_1v60 | CLK to Q | fall_transition | -3.05% (-4.08 ps) | load 2-3 at slew 0 | 0.01 | 0.0127446 | 5% (6.68 ps) | yes |
-| ss_125C_1v60 | RESET_B to Q | cell_fall | -3.59% (-69.66 ps) | slew 5-6 at load 3 | 2.9789 | 0.0243555 | 5% (97.14 ps) | left out |
-| ss_125C_1v60 | RESET_B to Q | fall_transition | +13.86% (+59.54 ps) | load 4-5 at slew 6 | 5 | 0.169985 | 5% (21.47 ps) | left out |
-| ss_n40C_1v60 | CLK to Q | cell_rise | -2.07% (-34.99 ps) | slew 5-6 at load 3 | 2.9789 | 0.021054 | 5% (84.47 ps) | yes |
-| ss_n40C_1v60 | CLK to Q | cell_fall | -1.69% (-32.47 ps) | slew 5-6 at load 3 | 2.9789 | 0.021054 | 5% (96.24 ps) | yes |
-| ss_n40C_1v60 | CLK to Q | rise_transition | +1.58% (+4.19 ps) | load 3-4 at slew 6 | 5 | 0.0392701 | 5% (13.28 ps) | yes |
-| ss_n40C_1v60 | CLK to Q | fall_transition | -2.08% (-29.18 ps) | slew 4-5 at load 6 | 1.05737 | 0.886546 | 5% (70.25 ps) | yes |
-| ss_n40C_1v60 | RESET_B to Q | cell_fall | -2.48% (-58.46 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (117.98 ps) | left out |
-| ss_n40C_1v60 | RESET_B to Q | fall_transition | -10.19% (-25.85 ps) | load 3-4 at slew 6 | 5 | 0.0392701 | 5% (12.69 ps) | left out |
-| tt_025C_1v80 | CLK to Q | cell_rise | -1.80% (-11.00 ps) | slew 5-6 at load 3 | 0.987985 | 0.0166006 | 5% (30.61 ps) | yes |
-| tt_025C_1v80 | CLK to Q | cell_fall | -1.36% (-8.79 ps) | slew 5-6 at load 0 | 0.987985 | 0.0005 | 5% (32.29 ps) | yes |
-| tt_025C_1v80 | CLK to Q | rise_transition | +2.44% (+6.78 ps) | load 4-5 at slew 6 | 1.5 | 0.095653 | 5% (13.88 ps) | yes |
-| tt_025C_1v80 | CLK to Q | fall_transition | -2.44% (-2.40 ps) | load 3-4 at slew 6 | 1.5 | 0.0297611 | 5% (4.92 ps) | yes |
-| tt_025C_1v80 | RESET_B to Q | cell_fall | -2.38% (-17.37 ps) | slew 5-6 at load 0 | 0.987985 | 0.0005 | 5% (36.45 ps) | left out |
-| tt_025C_1v80 | RESET_B to Q | fall_transition | -9.13% (-12.05 ps) | load 3-4 at slew 6 | 1.5 | 0.0297611 | 5% (6.60 ps) | left out |
+| ss_125C_1v60 | CLK to Q | cell_rise | -2.93% (-41.94 ps) | slew 5-6 at load 3 | 2.9789 | 0.0243555 | 5% (71.54 ps) | yes |
+| ss_125C_1v60 | CLK to Q | cell_fall | -2.46% (-38.47 ps) | slew 5-6 at load 3 | 2.9789 | 0.0243555 | 5% (78.10 ps) | yes |
+| ss_125C_1v60 | CLK to Q | rise_transition | -2.46% (-3.18 ps) | load 2-3 at slew 0 | 0.01 | 0.0127446 | 5% (6.45 ps) | yes |
+| ss_125C_1v60 | CLK to Q | fall_transition | -3.04% (-4.06 ps) | load 2-3 at slew 6 | 5 | 0.0127446 | 5% (6.68 ps) | yes |
+| ss_125C_1v60 | RESET_B to Q | cell_fall | -3.59% (-69.65 ps) | slew 5-6 at load 3 | 2.9789 | 0.0243555 | 5% (97.13 ps) | left out |
+| ss_125C_1v60 | RESET_B to Q | fall_transition | +13.94% (+59.80 ps) | load 4-5 at slew 6 | 5 | 0.169985 | 5% (21.45 ps) | left out |
+| ss_n40C_1v60 | CLK to Q | cell_rise | -2.07% (-34.98 ps) | slew 5-6 at load 3 | 2.9789 | 0.021054 | 5% (84.46 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | cell_fall | -1.68% (-32.39 ps) | slew 5-6 at load 3 | 2.9789 | 0.021054 | 5% (96.24 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | rise_transition | +1.58% (+4.20 ps) | load 3-4 at slew 3 | 0.223607 | 0.0392701 | 5% (13.28 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | fall_transition | -2.07% (-29.14 ps) | slew 3-4 at load 6 | 0.375318 | 0.886546 | 5% (70.25 ps) | yes |
+| ss_n40C_1v60 | RESET_B to Q | cell_fall | -2.48% (-58.46 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (117.97 ps) | left out |
+| ss_n40C_1v60 | RESET_B to Q | fall_transition | -10.23% (-25.97 ps) | load 3-4 at slew 6 | 5 | 0.0392701 | 5% (12.69 ps) | left out |
+| tt_025C_1v80 | CLK to Q | cell_rise | -1.79% (-10.96 ps) | slew 5-6 at load 3 | 0.987985 | 0.0166006 | 5% (30.60 ps) | yes |
+| tt_025C_1v80 | CLK to Q | cell_fall | -1.37% (-8.85 ps) | slew 5-6 at load 0 | 0.987985 | 0.0005 | 5% (32.29 ps) | yes |
+| tt_025C_1v80 | CLK to Q | rise_transition | +2.42% (+6.72 ps) | load 4-5 at slew 6 | 1.5 | 0.095653 | 5% (13.88 ps) | yes |
+| tt_025C_1v80 | CLK to Q | fall_transition | -2.45% (-2.41 ps) | load 3-4 at slew 6 | 1.5 | 0.0297611 | 5% (4.91 ps) | yes |
+| tt_025C_1v80 | RESET_B to Q | cell_fall | -2.38% (-17.35 ps) | slew 5-6 at load 0 | 0.987985 | 0.0005 | 5% (36.45 ps) | left out |
+| tt_025C_1v80 | RESET_B to Q | fall_transition | -9.28% (-12.24 ps) | load 3-4 at slew 6 | 1.5 | 0.0297611 | 5% (6.60 ps) | left out |
 
 The index points added by refinement are listed per arc.
 
@@ -165,16 +165,16 @@ An arc whose row model already misses at its own index points gains no index poi
 
 | corner | arc | reason |
 | --- | --- | --- |
-| ss_125C_1v60 | RESET_B to Q | row model misses: fall_transition -11.6% at slew 5.0 ns, load 0.0243555 pF; held-out points miss with the index unrefined, because the row model misses: fall_transition +13.9% at load 4-5 at slew 6 (slew 5 ns, load 0.169985 pF) |
-| ss_n40C_1v60 | RESET_B to Q | row model misses: fall_transition +10.3% at slew 5.0 ns, load 0.254827 pF; held-out points miss with the index unrefined, because the row model misses: fall_transition -10.2% at load 3-4 at slew 6 (slew 5 ns, load 0.0392701 pF) |
-| tt_025C_1v80 | RESET_B to Q | row model misses: fall_transition +10.6% at slew 1.5 ns, load 0.171484 pF; held-out points miss with the index unrefined, because the row model misses: fall_transition -9.1% at load 3-4 at slew 6 (slew 1.5 ns, load 0.0297611 pF) |
+| ss_125C_1v60 | RESET_B to Q | row model misses: fall_transition -11.7% at slew 5.0 ns, load 0.0243555 pF; held-out points miss with the index unrefined, because the row model misses: fall_transition +13.9% at load 4-5 at slew 6 (slew 5 ns, load 0.169985 pF) |
+| ss_n40C_1v60 | RESET_B to Q | row model misses: fall_transition +10.4% at slew 5.0 ns, load 0.254827 pF; held-out points miss with the index unrefined, because the row model misses: fall_transition -10.2% at load 3-4 at slew 6 (slew 5 ns, load 0.0392701 pF) |
+| tt_025C_1v80 | RESET_B to Q | row model misses: fall_transition +10.8% at slew 1.5 ns, load 0.171484 pF; held-out points miss with the index unrefined, because the row model misses: fall_transition -9.3% at load 3-4 at slew 6 (slew 1.5 ns, load 0.0297611 pF) |
 
 These figures come from the following runs.
 
 - ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
 - ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
 - tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 6` (recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`)
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/study/new/cache --records build/records --jobs 4` (recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`)
 
 ### Error of every point
 
@@ -193,21 +193,21 @@ below 0.5%    ########################################   58
 ```
 ss_n40C_1v60, 228 errors
 below 0.5%    ########################################   88
-0.5 to 1%     ##########################                 57
+0.5 to 1%     #########################                  56
 1 to 2%       #######################                    51
-2 to 3%       ########                                   18
-3 to 5%       ####                                        8
-5% and above  ###                                         6
+2 to 3%       #########                                  19
+3 to 5%       ###                                         7
+5% and above  ###                                         7
 ```
 
 ```
 tt_025C_1v80, 228 errors
 below 0.5%    ########################################   85
-0.5 to 1%     ###################                        41
-1 to 2%       ####################                       43
+0.5 to 1%     ##################                         39
+1 to 2%       #####################                      45
 2 to 3%       #################                          36
-3 to 5%       #######                                    15
-5% and above  ####                                        8
+3 to 5%       #####                                      11
+5% and above  ######                                     12
 ```
 
 ## Kit median
@@ -216,10 +216,10 @@ The median error of the library's delay and slew tables against the kit's own ta
 
 | figure | value (%) |
 | --- | --- |
-| kit_median_error_ss_n40C_1v60_constraints_pct | 17.23 |
+| kit_median_error_ss_n40C_1v60_constraints_pct | 17.25 |
 | kit_median_error_ss_n40C_1v60_extracted_pct | 6.40 |
 | kit_median_error_tt_025C_1v80_constraints_pct | 9.76 |
-| kit_median_error_tt_025C_1v80_extracted_pct | 3.96 |
+| kit_median_error_tt_025C_1v80_extracted_pct | 3.91 |
 
 The merged library of that sign-off run held these cells.
 
@@ -234,46 +234,46 @@ Each constraint table is searched in a deck of its own. The least and greatest v
 
 | corner | pin | related pin | timing type | table | least (ns) | at slews (ns) | greatest (ns) | at slews (ns) | probes | core-seconds |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | -0.17 | 5, 0.01 | 0.8615 | 0.01, 5 | 92 | 410.3 |
-| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | -0.4557 | 5, 0.01 | 1.8382 | 0.01, 5 | 99 | 467.2 |
-| ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | -0.6709 | 0.01, 5 | 0.1971 | 5, 0.01 | 98 | 493.6 |
-| ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | -1.2851 | 0.01, 5 | 0.575 | 5, 0.01 | 84 | 412.3 |
-| ss_125C_1v60 | RESET_B | CLK | recovery_rising | rise_constraint | -1.2792 | 5, 0.01 | 1.922 | 0.01, 5 | 76 | 382.7 |
-| ss_125C_1v60 | RESET_B | CLK | removal_rising | rise_constraint | 0.5078 | 0.01, 0.01 | 2.5488 | 5, 5 | 108 | 557.6 |
-| ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.3273 | 0.01 | 1.2441 | 5 | 74 | 280.3 |
-| ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.3843 | 0.01 | 2.1124 | 5 | 82 | 364.2 |
-| ss_125C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.6018 | 0.01 | 3.7574 | 5 | 83 | 330.1 |
-| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | -0.5302 | 5, 0.01 | 1.3766 | 0.01, 5 | 91 | 440.5 |
-| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | -0.845 | 5, 0.01 | 2.9107 | 0.01, 5 | 102 | 494.9 |
-| ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | -1.1415 | 0.01, 5 | 0.5751 | 5, 0.01 | 113 | 599.4 |
-| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | -2.1259 | 0.01, 5 | 1.0824 | 5, 0.01 | 80 | 408.7 |
-| ss_n40C_1v60 | RESET_B | CLK | recovery_rising | rise_constraint | -1.7284 | 5, 0.01 | 2.0313 | 0.01, 5 | 81 | 450.2 |
-| ss_n40C_1v60 | RESET_B | CLK | removal_rising | rise_constraint | 0.5644 | 0.01, 0.01 | 4.0443 | 5, 5 | 108 | 613.8 |
-| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.3138 | 0.01 | 2.0073 | 5 | 81 | 336.1 |
-| ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.5023 | 0.01 | 4.7872 | 5 | 80 | 384.2 |
-| ss_n40C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.7237 | 0.01 | 5.8611 | 5 | 80 | 361.4 |
-| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | -0.0054 | 1.5, 0.01 | 0.2623 | 0.01, 1.5 | 88 | 66.9 |
-| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | -0.0593 | 1.5, 0.01 | 0.6643 | 0.01, 1.5 | 95 | 74.7 |
-| tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | -0.1905 | 0.01, 1.5 | 0.0249 | 1.5, 0.01 | 98 | 80.7 |
-| tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | -0.4795 | 0.01, 1.5 | 0.1365 | 1.5, 0.01 | 83 | 75.6 |
-| tt_025C_1v80 | RESET_B | CLK | recovery_rising | rise_constraint | -0.4506 | 1.5, 0.01 | 0.3515 | 0.01, 1.5 | 78 | 71.8 |
-| tt_025C_1v80 | RESET_B | CLK | removal_rising | rise_constraint | 0.286 | 0.01, 0.01 | 0.9145 | 1.5, 1.5 | 101 | 89.4 |
-| tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 0.1862 | 0.01 | 0.361 | 1.5 | 71 | 68.6 |
-| tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 0.2229 | 0.01 | 0.9283 | 1.5 | 76 | 74.5 |
-| tt_025C_1v80 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.3447 | 0.01 | 1.4137 | 1.5 | 77 | 68.6 |
+| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | -0.1697 | 5, 0.01 | 0.8609 | 0.01, 5 | 90 | 144.3 |
+| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | -0.4555 | 5, 0.01 | 1.8379 | 0.01, 5 | 98 | 138.6 |
+| ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | -0.6708 | 0.01, 5 | 0.1971 | 5, 0.01 | 98 | 168.5 |
+| ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | -1.2851 | 0.01, 5 | 0.5748 | 5, 0.01 | 83 | 156.0 |
+| ss_125C_1v60 | RESET_B | CLK | recovery_rising | rise_constraint | -1.2792 | 5, 0.01 | 1.9204 | 0.01, 5 | 79 | 141.1 |
+| ss_125C_1v60 | RESET_B | CLK | removal_rising | rise_constraint | 0.5078 | 0.01, 0.01 | 2.5484 | 5, 5 | 108 | 186.9 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.3273 | 0.01 | 1.2441 | 5 | 74 | 128.4 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.3843 | 0.01 | 2.1124 | 5 | 82 | 161.5 |
+| ss_125C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.6018 | 0.01 | 3.7574 | 5 | 83 | 125.1 |
+| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | -0.5302 | 5, 0.01 | 1.3763 | 0.01, 5 | 90 | 151.2 |
+| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | -0.8444 | 5, 0.01 | 2.9104 | 0.01, 5 | 102 | 171.2 |
+| ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | -1.1412 | 0.01, 5 | 0.5747 | 5, 0.01 | 113 | 239.3 |
+| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | -2.1257 | 0.01, 5 | 1.082 | 5, 0.01 | 80 | 158.9 |
+| ss_n40C_1v60 | RESET_B | CLK | recovery_rising | rise_constraint | -1.7283 | 5, 0.01 | 2.0306 | 0.01, 5 | 81 | 177.9 |
+| ss_n40C_1v60 | RESET_B | CLK | removal_rising | rise_constraint | 0.5644 | 0.01, 0.01 | 4.0445 | 5, 5 | 108 | 227.0 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.3128 | 0.01 | 2.0068 | 5 | 80 | 167.9 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.5023 | 0.01 | 4.7872 | 5 | 81 | 176.6 |
+| ss_n40C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.7246 | 0.01 | 5.8611 | 5 | 80 | 142.2 |
+| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | -0.0052 | 1.5, 0.01 | 0.2625 | 0.01, 1.5 | 86 | 40.7 |
+| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | -0.0587 | 1.5, 0.01 | 0.664 | 0.01, 1.5 | 96 | 42.8 |
+| tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | -0.1904 | 0.01, 1.5 | 0.0247 | 1.5, 0.01 | 94 | 47.9 |
+| tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | -0.4787 | 0.01, 1.5 | 0.1364 | 1.5, 0.01 | 83 | 45.8 |
+| tt_025C_1v80 | RESET_B | CLK | recovery_rising | rise_constraint | -0.4504 | 1.5, 0.01 | 0.352 | 0.01, 1.5 | 78 | 42.8 |
+| tt_025C_1v80 | RESET_B | CLK | removal_rising | rise_constraint | 0.286 | 0.01, 0.01 | 0.9146 | 1.5, 1.5 | 101 | 52.2 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 0.1862 | 0.01 | 0.361 | 1.5 | 71 | 47.0 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 0.2229 | 0.01 | 0.9283 | 1.5 | 76 | 47.2 |
+| tt_025C_1v80 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.3447 | 0.01 | 1.4137 | 1.5 | 77 | 39.4 |
 
 The constraint tables of each corner add up as follows.
 
 | corner | tables | probes | core-seconds |
 | --- | --- | --- | --- |
-| ss_125C_1v60 | 9 | 796 | 3698.3 |
-| ss_n40C_1v60 | 9 | 816 | 4089.2 |
-| tt_025C_1v80 | 9 | 767 | 670.8 |
+| ss_125C_1v60 | 9 | 795 | 1350.4 |
+| ss_n40C_1v60 | 9 | 815 | 1612.2 |
+| tt_025C_1v80 | 9 | 762 | 405.8 |
 
-The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 6`, recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`) ran 36 constraint decks in 8458.3 core-seconds.
+The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/study/new/cache --records build/records --jobs 4`, recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`) ran 36 constraint decks, which took 3368.5 core-seconds when each ran, from the cache or not.
 
 ## Run cost
 
-The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 6`, recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`) ran 105 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 69 of them from the cache, in 8458.3 core-seconds on 6 workers (ngspice-45 : Circuit level simulation program).
+The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/study/new/cache --records build/records --jobs 4`, recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`) ran 105 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 105 of them from the cache, in 0 core-seconds on 4 workers (ngspice-45 : Circuit level simulation program).
 
-Those core-seconds (core_seconds) count only the decks that the command simulated. Every deck of the work, cached or not, took 14439 core-seconds when it ran (every_deck_core_seconds), which is the cost of the whole work from an empty cache.
+Those core-seconds (core_seconds) count only the decks that the command simulated. Every deck of the work, cached or not, took 5849.1 core-seconds when it ran (every_deck_core_seconds), which is the cost of the whole work from an empty cache.

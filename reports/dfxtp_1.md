@@ -16,9 +16,9 @@ tau is the mean slope of inv_1's delay against h in its matched-effort bench (h 
 
 | corner | tau (ps) | C_in of A (fF) | g rise | g fall | p rise | p fall |
 | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | 31.55 | 2.394 | 1.115 | 0.885 | 1.007 | 0.785 |
-| ss_n40C_1v60 | 36.16 | 2.242 | 1.189 | 0.811 | 1.112 | 0.650 |
-| tt_025C_1v80 | 21.61 | 2.422 | 1.168 | 0.832 | 0.991 | 0.695 |
+| ss_125C_1v60 | 31.57 | 2.395 | 1.115 | 0.885 | 1.006 | 0.785 |
+| ss_n40C_1v60 | 36.18 | 2.243 | 1.189 | 0.811 | 1.111 | 0.649 |
+| tt_025C_1v80 | 21.61 | 2.423 | 1.169 | 0.831 | 0.990 | 0.697 |
 
 ## Effort of each arc
 
@@ -26,9 +26,9 @@ g and p come from the effort bench, with the related pin driven by two inv_1 sta
 
 | corner | arc | C_in (fF) | g rise | p rise | g fall | p fall | h run |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | CLK to Q | 2.008 | 1.163 | 15.37 | 0.863 | 16.80 | 1, 2, 4, 6, 8 |
-| ss_n40C_1v60 | CLK to Q | 1.911 | 1.376 | 14.78 | 0.847 | 17.15 | 1, 2, 4, 6, 8 |
-| tt_025C_1v80 | CLK to Q | 2.037 | 1.106 | 13.02 | 0.743 | 13.93 | 1, 2, 4, 6, 8 |
+| ss_125C_1v60 | CLK to Q | 2.008 | 1.162 | 15.36 | 0.862 | 16.79 | 1, 2, 4, 6, 8 |
+| ss_n40C_1v60 | CLK to Q | 1.911 | 1.376 | 14.77 | 0.847 | 17.15 | 1, 2, 4, 6, 8 |
+| tt_025C_1v80 | CLK to Q | 2.037 | 1.106 | 13.02 | 0.742 | 13.93 | 1, 2, 4, 6, 8 |
 
 ## Input-transition correction
 
@@ -42,19 +42,19 @@ is fitted to it by least squares on relative error. g_in is the logical effort o
 
 | corner | arc | edge | driver edge | points | h | h_in | alpha | g | p | g_in | worst error | against -0.32 to -0.20 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | CLK to Q | rise | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.076 | 1.156 | 15.52 | 1.115 | -3.37% | above |
-| ss_125C_1v60 | CLK to Q | fall | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.072 | 0.812 | 16.56 | 1.115 | -3.55% | above |
-| ss_n40C_1v60 | CLK to Q | rise | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.092 | 1.397 | 15.12 | 1.189 | -3.93% | above |
-| ss_n40C_1v60 | CLK to Q | fall | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.085 | 0.773 | 16.71 | 1.189 | -4.24% | above |
-| tt_025C_1v80 | CLK to Q | rise | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.074 | 1.103 | 13.04 | 1.168 | -3.02% | above |
-| tt_025C_1v80 | CLK to Q | fall | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.072 | 0.694 | 13.51 | 1.168 | -3.38% | above |
+| ss_125C_1v60 | CLK to Q | rise | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.076 | 1.156 | 15.51 | 1.115 | -3.37% | above |
+| ss_125C_1v60 | CLK to Q | fall | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.072 | 0.811 | 16.55 | 1.115 | -3.55% | above |
+| ss_n40C_1v60 | CLK to Q | rise | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.092 | 1.396 | 15.11 | 1.189 | -3.93% | above |
+| ss_n40C_1v60 | CLK to Q | fall | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.085 | 0.773 | 16.70 | 1.189 | -4.24% | above |
+| tt_025C_1v80 | CLK to Q | rise | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.074 | 1.103 | 13.04 | 1.169 | -3.03% | above |
+| tt_025C_1v80 | CLK to Q | fall | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.072 | 0.693 | 13.51 | 1.169 | -3.39% | above |
 
 These figures come from the following runs.
 
 - ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
 - ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
 - tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 8` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/study/new/cache --records build/records --jobs 4` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
 
 ## Compact model on the NLDM grid
 
@@ -62,19 +62,19 @@ The compact model writes no table, because the Liberty tables come from the row 
 
 | corner | arc | edge | worst error | at slew (ns) | at load (pF) | points judged | points outside | intercept (ps) | slope (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | CLK to Q | rise | -42.41% (-577.21 ps) | 5 | 0.00442418 | 42 | 7 | 22.39 | 33.83 |
-| ss_125C_1v60 | CLK to Q | fall | +63.66% (+1672.78 ps) | 0.629961 | 0.346384 | 42 | 7 | 22.39 | 33.83 |
-| ss_n40C_1v60 | CLK to Q | rise | -48.95% (-892.29 ps) | 5 | 0.00403728 | 35 | 14 | 28.84 | 42.64 |
-| ss_n40C_1v60 | CLK to Q | fall | +85.81% (+1758.88 ps) | 0.629961 | 0.263224 | 35 | 14 | 28.84 | 42.64 |
-| tt_025C_1v80 | CLK to Q | rise | +26.34% (+445.40 ps) | 1.5 | 0.162058 | 42 | 7 | 15.66 | 25.74 |
-| tt_025C_1v80 | CLK to Q | fall | +46.30% (+421.60 ps) | 0.282311 | 0.162058 | 42 | 7 | 15.66 | 25.74 |
+| ss_125C_1v60 | CLK to Q | rise | -42.40% (-577.13 ps) | 5 | 0.00442418 | 42 | 7 | 22.39 | 33.84 |
+| ss_125C_1v60 | CLK to Q | fall | +63.77% (+1673.73 ps) | 0.629961 | 0.346384 | 42 | 7 | 22.39 | 33.84 |
+| ss_n40C_1v60 | CLK to Q | rise | -48.94% (-892.18 ps) | 5 | 0.00403728 | 35 | 14 | 28.90 | 42.65 |
+| ss_n40C_1v60 | CLK to Q | fall | +85.98% (+1760.18 ps) | 0.629961 | 0.263224 | 35 | 14 | 28.90 | 42.65 |
+| tt_025C_1v80 | CLK to Q | rise | +26.39% (+445.88 ps) | 1.5 | 0.162058 | 42 | 7 | 15.64 | 25.74 |
+| tt_025C_1v80 | CLK to Q | fall | +46.88% (+424.41 ps) | 0.282311 | 0.162058 | 42 | 7 | 15.64 | 25.74 |
 
 These figures come from the following runs.
 
 - ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
 - ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
 - tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 8` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/study/new/cache --records build/records --jobs 4` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
 
 ## Row-model residuals
 
@@ -82,18 +82,18 @@ The worst residual of the row model d = tau * (p_s + g_s * h + c_s * sqrt(h)) ov
 
 | corner | arc | table | worst error | at slew (ns) | at load (pF) | kept |
 | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | CLK to Q | cell_rise | -0.35% (-1.81 ps) | 0.0281727 | 0.00442418 | yes |
-| ss_125C_1v60 | CLK to Q | cell_fall | -0.60% (-3.65 ps) | 0.0281727 | 0.0131603 | yes |
-| ss_125C_1v60 | CLK to Q | rise_transition | +0.43% (+0.41 ps) | 5 | 0.00442418 | yes |
-| ss_125C_1v60 | CLK to Q | fall_transition | +1.34% (+1.59 ps) | 0.223607 | 0.0131603 | yes |
-| ss_n40C_1v60 | CLK to Q | cell_rise | +0.12% (+2.42 ps) | 0.0793701 | 0.0926331 | yes |
-| ss_n40C_1v60 | CLK to Q | cell_fall | +0.60% (+6.16 ps) | 0.01 | 0.0926331 | yes |
-| ss_n40C_1v60 | CLK to Q | rise_transition | +0.15% (+0.18 ps) | 1.77477 | 0.00403728 | yes |
-| ss_n40C_1v60 | CLK to Q | fall_transition | +1.81% (+3.74 ps) | 0.01 | 0.0325992 | yes |
-| tt_025C_1v80 | CLK to Q | cell_rise | +0.17% (+1.28 ps) | 0.122474 | 0.0618331 | yes |
-| tt_025C_1v80 | CLK to Q | cell_fall | +0.64% (+3.46 ps) | 0.122474 | 0.0618331 | yes |
-| tt_025C_1v80 | CLK to Q | rise_transition | -0.51% (-1.35 ps) | 1.5 | 0.0235923 | yes |
-| tt_025C_1v80 | CLK to Q | fall_transition | +2.04% (+2.25 ps) | 0.01 | 0.0235923 | yes |
+| ss_125C_1v60 | CLK to Q | cell_rise | -0.34% (-1.75 ps) | 0.01 | 0.00442418 | yes |
+| ss_125C_1v60 | CLK to Q | cell_fall | -0.60% (-3.59 ps) | 0.01 | 0.0131603 | yes |
+| ss_125C_1v60 | CLK to Q | rise_transition | -0.45% (-2.76 ps) | 5 | 0.0391467 | yes |
+| ss_125C_1v60 | CLK to Q | fall_transition | +1.34% (+1.60 ps) | 0.0793701 | 0.0131603 | yes |
+| ss_n40C_1v60 | CLK to Q | cell_rise | +0.11% (+0.60 ps) | 0.01 | 0.0005 | yes |
+| ss_n40C_1v60 | CLK to Q | cell_fall | +0.60% (+6.18 ps) | 0.01 | 0.0926331 | yes |
+| ss_n40C_1v60 | CLK to Q | rise_transition | -0.16% (-1.15 ps) | 0.629961 | 0.0325992 | yes |
+| ss_n40C_1v60 | CLK to Q | fall_transition | +1.80% (+3.73 ps) | 0.01 | 0.0325992 | yes |
+| tt_025C_1v80 | CLK to Q | cell_rise | +0.15% (+0.41 ps) | 0.01 | 0.0005 | yes |
+| tt_025C_1v80 | CLK to Q | cell_fall | +0.64% (+3.17 ps) | 0.01 | 0.0618331 | yes |
+| tt_025C_1v80 | CLK to Q | rise_transition | -0.52% (-1.38 ps) | 1.5 | 0.0235923 | yes |
+| tt_025C_1v80 | CLK to Q | fall_transition | +2.02% (+2.23 ps) | 0.0230506 | 0.0235923 | yes |
 
 ## Interpolation between index points
 
@@ -101,18 +101,18 @@ Every arc is also simulated at points between its index points, most of them at 
 
 | corner | arc | table | worst error | point | at slew (ns) | at load (pF) | bound | kept |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | CLK to Q | cell_rise | -2.50% (-27.69 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (55.34 ps) | yes |
-| ss_125C_1v60 | CLK to Q | cell_fall | -2.87% (-34.68 ps) | slew 5-6 at load 3 | 2.9789 | 0.0131603 | 5% (60.48 ps) | yes |
-| ss_125C_1v60 | CLK to Q | rise_transition | +0.67% (+0.96 ps) | load 2-3 at slew 6 | 5 | 0.00763043 | 5% (7.12 ps) | yes |
-| ss_125C_1v60 | CLK to Q | fall_transition | +1.70% (+3.16 ps) | load 3-4 at slew 0 | 0.01 | 0.0226976 | 5% (9.28 ps) | yes |
-| ss_n40C_1v60 | CLK to Q | cell_rise | -1.90% (-26.29 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (69.22 ps) | yes |
-| ss_n40C_1v60 | CLK to Q | cell_fall | -2.06% (-31.22 ps) | slew 5-6 at load 3 | 2.9789 | 0.0114722 | 5% (75.76 ps) | yes |
-| ss_n40C_1v60 | CLK to Q | rise_transition | +0.26% (+0.22 ps) | load 1-2 at slew 6 | 5 | 0.00239502 | 5% (4.21 ps) | yes |
-| ss_n40C_1v60 | CLK to Q | fall_transition | +2.07% (+2.75 ps) | load 3-4 at slew 0 | 0.01 | 0.0193387 | 5% (6.65 ps) | yes |
-| tt_025C_1v80 | CLK to Q | cell_rise | -1.46% (-6.69 ps) | slew 5-6 at load 0 | 0.987985 | 0.0005 | 5% (22.87 ps) | yes |
-| tt_025C_1v80 | CLK to Q | cell_fall | -1.84% (-9.30 ps) | slew 5-6 at load 3 | 0.987985 | 0.00900162 | 5% (25.24 ps) | yes |
-| tt_025C_1v80 | CLK to Q | rise_transition | +0.51% (+0.38 ps) | load 2-3 at slew 6 | 1.5 | 0.00556026 | 5% (3.77 ps) | yes |
-| tt_025C_1v80 | CLK to Q | fall_transition | +2.00% (+1.48 ps) | load 3-4 at slew 6 | 1.5 | 0.0145729 | 5% (3.72 ps) | yes |
+| ss_125C_1v60 | CLK to Q | cell_rise | -2.49% (-27.58 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (55.34 ps) | yes |
+| ss_125C_1v60 | CLK to Q | cell_fall | -2.89% (-35.01 ps) | slew 5-6 at load 3 | 2.9789 | 0.0131603 | 5% (60.48 ps) | yes |
+| ss_125C_1v60 | CLK to Q | rise_transition | +0.66% (+0.94 ps) | load 2-3 at slew 6 | 5 | 0.00763043 | 5% (7.12 ps) | yes |
+| ss_125C_1v60 | CLK to Q | fall_transition | +1.72% (+3.19 ps) | load 3-4 at slew 6 | 5 | 0.0226976 | 5% (9.28 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | cell_rise | -1.90% (-26.31 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (69.22 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | cell_fall | -2.07% (-31.43 ps) | slew 5-6 at load 3 | 2.9789 | 0.0114722 | 5% (75.76 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | rise_transition | +0.27% (+0.23 ps) | load 1-2 at slew 3 | 0.223607 | 0.00239502 | 5% (4.20 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | fall_transition | +2.07% (+2.75 ps) | load 3-4 at slew 3 | 0.223607 | 0.0193387 | 5% (6.65 ps) | yes |
+| tt_025C_1v80 | CLK to Q | cell_rise | -1.48% (-6.75 ps) | slew 5-6 at load 0 | 0.987985 | 0.0005 | 5% (22.87 ps) | yes |
+| tt_025C_1v80 | CLK to Q | cell_fall | -1.83% (-9.24 ps) | slew 5-6 at load 3 | 0.987985 | 0.00900162 | 5% (25.23 ps) | yes |
+| tt_025C_1v80 | CLK to Q | rise_transition | +0.56% (+0.23 ps) | load 1-2 at slew 6 | 1.5 | 0.00212151 | 5% (2.05 ps) | yes |
+| tt_025C_1v80 | CLK to Q | fall_transition | +1.89% (+1.40 ps) | load 3-4 at slew 6 | 1.5 | 0.0145729 | 5% (3.71 ps) | yes |
 
 The index points added by refinement are listed per arc.
 
@@ -127,7 +127,7 @@ These figures come from the following runs.
 - ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
 - ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
 - tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 8` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/study/new/cache --records build/records --jobs 4` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
 
 ### Error of every point
 
@@ -146,17 +146,17 @@ below 0.5%    ########################################   94
 ```
 ss_n40C_1v60, 152 errors
 below 0.5%    ########################################   99
-0.5 to 1%     ########                                   20
-1 to 2%       ############                               30
-2 to 3%       #                                           3
+0.5 to 1%     #########                                  22
+1 to 2%       ###########                                27
+2 to 3%       ##                                          4
 3 to 5%                                                   0
 5% and above                                              0
 ```
 
 ```
 tt_025C_1v80, 152 errors
-below 0.5%    ########################################   97
-0.5 to 1%     ##########                                 24
+below 0.5%    ########################################   93
+0.5 to 1%     ############                               28
 1 to 2%       #############                              31
 2 to 3%                                                   0
 3 to 5%                                                   0
@@ -169,10 +169,10 @@ The median error of the library's delay and slew tables against the kit's own ta
 
 | figure | value (%) |
 | --- | --- |
-| kit_median_error_ss_n40C_1v60_constraints_pct | 17.23 |
+| kit_median_error_ss_n40C_1v60_constraints_pct | 17.25 |
 | kit_median_error_ss_n40C_1v60_extracted_pct | 6.40 |
 | kit_median_error_tt_025C_1v80_constraints_pct | 9.76 |
-| kit_median_error_tt_025C_1v80_extracted_pct | 3.96 |
+| kit_median_error_tt_025C_1v80_extracted_pct | 3.91 |
 
 The merged library of that sign-off run held these cells.
 
@@ -187,34 +187,34 @@ Each constraint table is searched in a deck of its own. The least and greatest v
 
 | corner | pin | related pin | timing type | table | least (ns) | at slews (ns) | greatest (ns) | at slews (ns) | probes | core-seconds |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | -0.1804 | 5, 0.01 | 0.8311 | 0.01, 5 | 92 | 189.3 |
-| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | -0.4675 | 5, 0.01 | 1.8326 | 0.01, 5 | 105 | 227.3 |
-| ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | -0.5939 | 0.01, 5 | 0.1943 | 5, 0.01 | 104 | 248.6 |
-| ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | -1.3183 | 0.01, 5 | 0.5565 | 5, 0.01 | 83 | 198.8 |
-| ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.2732 | 0.01 | 1.2356 | 5 | 74 | 145.4 |
-| ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.3795 | 0.01 | 2.1211 | 5 | 82 | 175.5 |
-| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | -0.5198 | 5, 0.01 | 1.3384 | 0.01, 5 | 83 | 180.3 |
-| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | -0.8617 | 5, 0.01 | 2.9185 | 0.01, 5 | 110 | 259.4 |
-| ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | -1.0714 | 0.01, 5 | 0.5694 | 5, 0.01 | 113 | 292.7 |
-| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | -2.2118 | 0.01, 5 | 1.0663 | 5, 0.01 | 82 | 208.2 |
-| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.2915 | 0.01 | 2.004 | 5 | 81 | 170.3 |
-| ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.4917 | 0.01 | 4.8051 | 5 | 80 | 199.0 |
-| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | -0.006 | 1.5, 0.01 | 0.2548 | 0.01, 1.5 | 85 | 40.3 |
-| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | -0.0625 | 1.5, 0.01 | 0.6672 | 0.01, 1.5 | 98 | 48.5 |
-| tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | -0.1643 | 0.01, 1.5 | 0.0256 | 1.5, 0.01 | 98 | 51.9 |
-| tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | -0.4967 | 0.01, 1.5 | 0.1293 | 1.5, 0.01 | 82 | 48.5 |
-| tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 0.1542 | 0.01 | 0.353 | 1.5 | 71 | 46.7 |
-| tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 0.2219 | 0.01 | 0.9198 | 1.5 | 77 | 52.8 |
+| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | -0.1799 | 5, 0.01 | 0.8308 | 0.01, 5 | 91 | 80.4 |
+| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | -0.4667 | 5, 0.01 | 1.8323 | 0.01, 5 | 105 | 90.5 |
+| ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | -0.5936 | 0.01, 5 | 0.1941 | 5, 0.01 | 101 | 103.2 |
+| ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | -1.318 | 0.01, 5 | 0.5562 | 5, 0.01 | 85 | 86.5 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.2732 | 0.01 | 1.2356 | 5 | 75 | 79.5 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.3795 | 0.01 | 2.1203 | 5 | 82 | 89.9 |
+| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | -0.5195 | 5, 0.01 | 1.3381 | 0.01, 5 | 84 | 81.0 |
+| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | -0.8611 | 5, 0.01 | 2.9182 | 0.01, 5 | 109 | 115.8 |
+| ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | -1.0711 | 0.01, 5 | 0.5691 | 5, 0.01 | 112 | 136.0 |
+| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | -2.2119 | 0.01, 5 | 1.0653 | 5, 0.01 | 81 | 89.9 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.2915 | 0.01 | 2.003 | 5 | 81 | 97.1 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.4917 | 0.01 | 4.8051 | 5 | 80 | 103.4 |
+| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | -0.0058 | 1.5, 0.01 | 0.2551 | 0.01, 1.5 | 86 | 30.2 |
+| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | -0.0624 | 1.5, 0.01 | 0.667 | 0.01, 1.5 | 98 | 33.4 |
+| tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | -0.1644 | 0.01, 1.5 | 0.0254 | 1.5, 0.01 | 102 | 37.9 |
+| tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | -0.4965 | 0.01, 1.5 | 0.1291 | 1.5, 0.01 | 81 | 30.2 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 0.1542 | 0.01 | 0.352 | 1.5 | 71 | 32.3 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 0.2219 | 0.01 | 0.9198 | 1.5 | 77 | 34.9 |
 
 The constraint tables of each corner add up as follows.
 
 | corner | tables | probes | core-seconds |
 | --- | --- | --- | --- |
-| ss_125C_1v60 | 6 | 540 | 1184.9 |
-| ss_n40C_1v60 | 6 | 549 | 1309.9 |
-| tt_025C_1v80 | 6 | 511 | 288.7 |
+| ss_125C_1v60 | 6 | 539 | 530.0 |
+| ss_n40C_1v60 | 6 | 547 | 623.2 |
+| tt_025C_1v80 | 6 | 515 | 198.9 |
 
-The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 8`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`) ran 24 constraint decks in 2783.4 core-seconds.
+The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/study/new/cache --records build/records --jobs 4`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`) ran 24 constraint decks, which took 1352.0 core-seconds when each ran, from the cache or not.
 
 ## Constraint search, side by side
 
@@ -251,78 +251,108 @@ Over all 24 decks the bisection ran 1883 transients (13.08 a point) in 2675.4 co
 
 ### Values moved by the step limit
 
-The model files were written with the present step limit, which also follows the output edge. Against the present search with the step limit of 6879725 above, 65 of 144 searched values moved.
+The model files were written with the present step limit, which also follows the output edge. Against the present search with the step limit of 6879725 above, 95 of 144 searched values moved.
 
 | corner | timing type | table | state | at slews (ns) | with the old limit (ns) | written (ns) | moved (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | hold_rising | fall_constraint | 0 | 2.5, 0.01 | 0.3849 | 0.3852 | +0.3 |
-| ss_125C_1v60 | hold_rising | fall_constraint | 0 | 2.5, 2.5 | -0.4954 | -0.4944 | +1.0 |
-| ss_125C_1v60 | hold_rising | fall_constraint | 0 | 2.5, 5 | -1.063 | -1.0624 | +0.6 |
+| ss_125C_1v60 | hold_rising | fall_constraint | 0 | 0.01, 0.01 | -0.0493 | -0.0492 | +0.1 |
+| ss_125C_1v60 | hold_rising | fall_constraint | 0 | 0.01, 2.5 | -0.8692 | -0.8684 | +0.8 |
+| ss_125C_1v60 | hold_rising | fall_constraint | 0 | 0.01, 5 | -1.3183 | -1.318 | +0.3 |
+| ss_125C_1v60 | hold_rising | fall_constraint | 0 | 2.5, 2.5 | -0.4954 | -0.4949 | +0.5 |
+| ss_125C_1v60 | hold_rising | fall_constraint | 0 | 2.5, 5 | -1.063 | -1.0623 | +0.7 |
+| ss_125C_1v60 | hold_rising | fall_constraint | 0 | 5, 0.01 | 0.5565 | 0.5562 | -0.3 |
 | ss_125C_1v60 | hold_rising | fall_constraint | 0 | 5, 2.5 | -0.3166 | -0.3167 | -0.1 |
-| ss_125C_1v60 | hold_rising | fall_constraint | 0 | 5, 5 | -0.892 | -0.8919 | +0.1 |
-| ss_n40C_1v60 | hold_rising | fall_constraint | 0 | 2.5, 0.01 | 0.6382 | 0.6383 | +0.1 |
-| ss_n40C_1v60 | hold_rising | fall_constraint | 0 | 2.5, 2.5 | -0.7178 | -0.7172 | +0.6 |
-| ss_n40C_1v60 | hold_rising | fall_constraint | 0 | 2.5, 5 | -1.8096 | -1.8093 | +0.3 |
-| ss_n40C_1v60 | hold_rising | fall_constraint | 0 | 5, 2.5 | -0.3173 | -0.3177 | -0.4 |
-| ss_n40C_1v60 | hold_rising | fall_constraint | 0 | 5, 5 | -1.426 | -1.4256 | +0.4 |
-| tt_025C_1v80 | hold_rising | fall_constraint | 0 | 0.5, 0.01 | 0.0664 | 0.067 | +0.6 |
-| tt_025C_1v80 | hold_rising | fall_constraint | 0 | 0.5, 0.5 | -0.1422 | -0.1407 | +1.5 |
-| tt_025C_1v80 | hold_rising | fall_constraint | 0 | 0.5, 1.5 | -0.4269 | -0.4244 | +2.5 |
-| tt_025C_1v80 | hold_rising | fall_constraint | 0 | 1.5, 0.5 | -0.0765 | -0.0769 | -0.4 |
+| ss_n40C_1v60 | hold_rising | fall_constraint | 0 | 0.01, 0.01 | -0.0461 | -0.0463 | -0.2 |
+| ss_n40C_1v60 | hold_rising | fall_constraint | 0 | 0.01, 2.5 | -1.2705 | -1.2702 | +0.3 |
+| ss_n40C_1v60 | hold_rising | fall_constraint | 0 | 0.01, 5 | -2.2118 | -2.2119 | -0.1 |
+| ss_n40C_1v60 | hold_rising | fall_constraint | 0 | 2.5, 0.01 | 0.6382 | 0.6378 | -0.4 |
+| ss_n40C_1v60 | hold_rising | fall_constraint | 0 | 2.5, 2.5 | -0.7178 | -0.7171 | +0.7 |
+| ss_n40C_1v60 | hold_rising | fall_constraint | 0 | 2.5, 5 | -1.8096 | -1.8091 | +0.5 |
+| ss_n40C_1v60 | hold_rising | fall_constraint | 0 | 5, 0.01 | 1.0663 | 1.0653 | -1.0 |
+| ss_n40C_1v60 | hold_rising | fall_constraint | 0 | 5, 2.5 | -0.3173 | -0.3174 | -0.1 |
+| ss_n40C_1v60 | hold_rising | fall_constraint | 0 | 5, 5 | -1.426 | -1.4258 | +0.2 |
+| tt_025C_1v80 | hold_rising | fall_constraint | 0 | 0.01, 0.5 | -0.2368 | -0.2366 | +0.2 |
+| tt_025C_1v80 | hold_rising | fall_constraint | 0 | 0.01, 1.5 | -0.4967 | -0.4965 | +0.2 |
+| tt_025C_1v80 | hold_rising | fall_constraint | 0 | 0.5, 0.01 | 0.0664 | 0.068 | +1.6 |
+| tt_025C_1v80 | hold_rising | fall_constraint | 0 | 0.5, 0.5 | -0.1422 | -0.1404 | +1.8 |
+| tt_025C_1v80 | hold_rising | fall_constraint | 0 | 0.5, 1.5 | -0.4269 | -0.4239 | +3.0 |
+| tt_025C_1v80 | hold_rising | fall_constraint | 0 | 1.5, 0.01 | 0.1293 | 0.1291 | -0.2 |
+| tt_025C_1v80 | hold_rising | fall_constraint | 0 | 1.5, 0.5 | -0.0765 | -0.0767 | -0.2 |
 | tt_025C_1v80 | hold_rising | fall_constraint | 0 | 1.5, 1.5 | -0.3633 | -0.3636 | -0.3 |
-| ss_125C_1v60 | hold_rising | rise_constraint | 0 | 2.5, 0.01 | 0.1482 | 0.1486 | +0.4 |
-| ss_125C_1v60 | hold_rising | rise_constraint | 0 | 2.5, 2.5 | -0.2397 | -0.2395 | +0.2 |
+| ss_125C_1v60 | hold_rising | rise_constraint | 0 | 0.01, 2.5 | -0.4833 | -0.483 | +0.3 |
+| ss_125C_1v60 | hold_rising | rise_constraint | 0 | 0.01, 5 | -0.5939 | -0.5936 | +0.3 |
+| ss_125C_1v60 | hold_rising | rise_constraint | 0 | 2.5, 0.01 | 0.1482 | 0.1484 | +0.2 |
+| ss_125C_1v60 | hold_rising | rise_constraint | 0 | 2.5, 2.5 | -0.2397 | -0.2396 | +0.1 |
 | ss_125C_1v60 | hold_rising | rise_constraint | 0 | 2.5, 5 | -0.3593 | -0.3591 | +0.2 |
-| ss_125C_1v60 | hold_rising | rise_constraint | 0 | 5, 0.01 | 0.1945 | 0.1943 | -0.2 |
-| ss_125C_1v60 | hold_rising | rise_constraint | 0 | 5, 2.5 | -0.1915 | -0.1912 | +0.3 |
-| ss_125C_1v60 | hold_rising | rise_constraint | 0 | 5, 5 | -0.3098 | -0.3097 | +0.1 |
-| ss_n40C_1v60 | hold_rising | rise_constraint | 0 | 2.5, 2.5 | -0.2737 | -0.2735 | +0.2 |
+| ss_125C_1v60 | hold_rising | rise_constraint | 0 | 5, 0.01 | 0.1945 | 0.1941 | -0.4 |
+| ss_125C_1v60 | hold_rising | rise_constraint | 0 | 5, 2.5 | -0.1915 | -0.1911 | +0.4 |
+| ss_125C_1v60 | hold_rising | rise_constraint | 0 | 5, 5 | -0.3098 | -0.3096 | +0.2 |
+| ss_n40C_1v60 | hold_rising | rise_constraint | 0 | 0.01, 2.5 | -0.6991 | -0.6986 | +0.5 |
+| ss_n40C_1v60 | hold_rising | rise_constraint | 0 | 0.01, 5 | -1.0714 | -1.0711 | +0.3 |
+| ss_n40C_1v60 | hold_rising | rise_constraint | 0 | 2.5, 0.01 | 0.3409 | 0.3406 | -0.3 |
+| ss_n40C_1v60 | hold_rising | rise_constraint | 0 | 2.5, 2.5 | -0.2737 | -0.2734 | +0.3 |
 | ss_n40C_1v60 | hold_rising | rise_constraint | 0 | 2.5, 5 | -0.6592 | -0.6589 | +0.3 |
+| ss_n40C_1v60 | hold_rising | rise_constraint | 0 | 5, 0.01 | 0.5694 | 0.5691 | -0.3 |
 | ss_n40C_1v60 | hold_rising | rise_constraint | 0 | 5, 2.5 | -0.0379 | -0.0377 | +0.2 |
-| ss_n40C_1v60 | hold_rising | rise_constraint | 0 | 5, 5 | -0.4244 | -0.4241 | +0.3 |
-| tt_025C_1v80 | hold_rising | rise_constraint | 0 | 0.5, 0.5 | -0.0648 | -0.0642 | +0.6 |
-| tt_025C_1v80 | hold_rising | rise_constraint | 0 | 0.5, 1.5 | -0.1022 | -0.1016 | +0.6 |
-| tt_025C_1v80 | hold_rising | rise_constraint | 0 | 1.5, 0.5 | -0.0616 | -0.0615 | +0.1 |
-| tt_025C_1v80 | hold_rising | rise_constraint | 0 | 1.5, 1.5 | -0.099 | -0.0989 | +0.1 |
-| ss_125C_1v60 | min_pulse_width | fall_constraint | 0 | 5 | 2.1203 | 2.1211 | +0.8 |
-| ss_n40C_1v60 | min_pulse_width | rise_constraint | 0 | 5 | 2.003 | 2.004 | +1.0 |
-| tt_025C_1v80 | min_pulse_width | rise_constraint | 0 | 1.5 | 0.352 | 0.353 | +1.0 |
-| ss_125C_1v60 | min_pulse_width | rise_constraint | 1 | 2.5 | 0.8568 | 0.8578 | +1.0 |
+| ss_n40C_1v60 | hold_rising | rise_constraint | 0 | 5, 5 | -0.4244 | -0.4242 | +0.2 |
+| tt_025C_1v80 | hold_rising | rise_constraint | 0 | 0.01, 0.5 | -0.1259 | -0.1256 | +0.3 |
+| tt_025C_1v80 | hold_rising | rise_constraint | 0 | 0.01, 1.5 | -0.1643 | -0.1644 | -0.1 |
+| tt_025C_1v80 | hold_rising | rise_constraint | 0 | 0.5, 0.01 | 0.0249 | 0.0247 | -0.2 |
+| tt_025C_1v80 | hold_rising | rise_constraint | 0 | 0.5, 0.5 | -0.0648 | -0.064 | +0.8 |
+| tt_025C_1v80 | hold_rising | rise_constraint | 0 | 0.5, 1.5 | -0.1022 | -0.1014 | +0.8 |
+| tt_025C_1v80 | hold_rising | rise_constraint | 0 | 1.5, 0.01 | 0.0256 | 0.0254 | -0.2 |
+| tt_025C_1v80 | hold_rising | rise_constraint | 0 | 1.5, 0.5 | -0.0616 | -0.0611 | +0.5 |
+| ss_n40C_1v60 | min_pulse_width | fall_constraint | 0 | 2.5 | 2.8293 | 2.8283 | -1.0 |
+| ss_n40C_1v60 | min_pulse_width | fall_constraint | 1 | 2.5 | 2.7448 | 2.7438 | -1.0 |
+| ss_n40C_1v60 | min_pulse_width | fall_constraint | 1 | 5 | 4.6657 | 4.6658 | +0.1 |
 | tt_025C_1v80 | min_pulse_width | rise_constraint | 1 | 0.5 | 0.2485 | 0.2492 | +0.7 |
 | tt_025C_1v80 | min_pulse_width | rise_constraint | 1 | 1.5 | 0.2909 | 0.2913 | +0.4 |
-| ss_125C_1v60 | setup_rising | fall_constraint | 0 | 2.5, 0.01 | -0.2784 | -0.2788 | -0.4 |
-| ss_125C_1v60 | setup_rising | fall_constraint | 0 | 2.5, 2.5 | 0.6692 | 0.6691 | -0.1 |
-| ss_125C_1v60 | setup_rising | fall_constraint | 0 | 5, 0.01 | -0.4671 | -0.4675 | -0.4 |
+| ss_125C_1v60 | setup_rising | fall_constraint | 0 | 0.01, 0.01 | 0.2172 | 0.2171 | -0.1 |
+| ss_125C_1v60 | setup_rising | fall_constraint | 0 | 0.01, 2.5 | 1.2006 | 1.2003 | -0.3 |
+| ss_125C_1v60 | setup_rising | fall_constraint | 0 | 0.01, 5 | 1.8326 | 1.8323 | -0.3 |
+| ss_125C_1v60 | setup_rising | fall_constraint | 0 | 2.5, 0.01 | -0.2784 | -0.2781 | +0.3 |
+| ss_125C_1v60 | setup_rising | fall_constraint | 0 | 5, 0.01 | -0.4671 | -0.4667 | +0.4 |
 | ss_125C_1v60 | setup_rising | fall_constraint | 0 | 5, 2.5 | 0.4599 | 0.4597 | -0.2 |
 | ss_125C_1v60 | setup_rising | fall_constraint | 0 | 5, 5 | 1.0902 | 1.09 | -0.2 |
-| ss_n40C_1v60 | setup_rising | fall_constraint | 0 | 2.5, 0.01 | -0.4332 | -0.4331 | +0.1 |
-| ss_n40C_1v60 | setup_rising | fall_constraint | 0 | 2.5, 2.5 | 0.9596 | 0.9594 | -0.2 |
+| ss_n40C_1v60 | setup_rising | fall_constraint | 0 | 0.01, 0.01 | 0.2735 | 0.2736 | +0.1 |
+| ss_n40C_1v60 | setup_rising | fall_constraint | 0 | 0.01, 5 | 2.9185 | 2.9182 | -0.3 |
+| ss_n40C_1v60 | setup_rising | fall_constraint | 0 | 2.5, 0.01 | -0.4332 | -0.4324 | +0.8 |
+| ss_n40C_1v60 | setup_rising | fall_constraint | 0 | 2.5, 2.5 | 0.9596 | 0.9593 | -0.3 |
+| ss_n40C_1v60 | setup_rising | fall_constraint | 0 | 2.5, 5 | 2.1636 | 2.1635 | -0.1 |
+| ss_n40C_1v60 | setup_rising | fall_constraint | 0 | 5, 0.01 | -0.8617 | -0.8611 | +0.6 |
 | ss_n40C_1v60 | setup_rising | fall_constraint | 0 | 5, 2.5 | 0.5212 | 0.5211 | -0.1 |
-| ss_n40C_1v60 | setup_rising | fall_constraint | 0 | 5, 5 | 1.7149 | 1.7148 | -0.1 |
-| tt_025C_1v80 | setup_rising | fall_constraint | 0 | 0.5, 0.01 | 0.008 | 0.0078 | -0.2 |
+| tt_025C_1v80 | setup_rising | fall_constraint | 0 | 0.01, 0.01 | 0.114 | 0.1139 | -0.1 |
+| tt_025C_1v80 | setup_rising | fall_constraint | 0 | 0.01, 0.5 | 0.3362 | 0.3359 | -0.3 |
+| tt_025C_1v80 | setup_rising | fall_constraint | 0 | 0.01, 1.5 | 0.6672 | 0.667 | -0.2 |
 | tt_025C_1v80 | setup_rising | fall_constraint | 0 | 0.5, 0.5 | 0.2255 | 0.2247 | -0.8 |
-| tt_025C_1v80 | setup_rising | fall_constraint | 0 | 0.5, 1.5 | 0.5526 | 0.5519 | -0.7 |
-| tt_025C_1v80 | setup_rising | fall_constraint | 0 | 1.5, 0.01 | -0.0626 | -0.0625 | +0.1 |
-| tt_025C_1v80 | setup_rising | fall_constraint | 0 | 1.5, 0.5 | 0.1533 | 0.1529 | -0.4 |
+| tt_025C_1v80 | setup_rising | fall_constraint | 0 | 0.5, 1.5 | 0.5526 | 0.5518 | -0.8 |
+| tt_025C_1v80 | setup_rising | fall_constraint | 0 | 1.5, 0.01 | -0.0626 | -0.0624 | +0.2 |
+| tt_025C_1v80 | setup_rising | fall_constraint | 0 | 1.5, 0.5 | 0.1533 | 0.1528 | -0.5 |
 | tt_025C_1v80 | setup_rising | fall_constraint | 0 | 1.5, 1.5 | 0.4756 | 0.4755 | -0.1 |
-| ss_125C_1v60 | setup_rising | rise_constraint | 0 | 2.5, 0.01 | -0.1125 | -0.1123 | +0.2 |
+| ss_125C_1v60 | setup_rising | rise_constraint | 0 | 0.01, 2.5 | 0.6419 | 0.6417 | -0.2 |
+| ss_125C_1v60 | setup_rising | rise_constraint | 0 | 0.01, 5 | 0.8311 | 0.8308 | -0.3 |
+| ss_125C_1v60 | setup_rising | rise_constraint | 0 | 2.5, 0.01 | -0.1125 | -0.1126 | -0.1 |
 | ss_125C_1v60 | setup_rising | rise_constraint | 0 | 2.5, 2.5 | 0.3033 | 0.3032 | -0.1 |
-| ss_125C_1v60 | setup_rising | rise_constraint | 0 | 2.5, 5 | 0.45 | 0.4499 | -0.1 |
-| ss_125C_1v60 | setup_rising | rise_constraint | 0 | 5, 0.01 | -0.1803 | -0.1804 | -0.1 |
-| ss_125C_1v60 | setup_rising | rise_constraint | 0 | 5, 2.5 | 0.2186 | 0.2181 | -0.5 |
-| ss_125C_1v60 | setup_rising | rise_constraint | 0 | 5, 5 | 0.3512 | 0.3507 | -0.5 |
-| ss_n40C_1v60 | setup_rising | rise_constraint | 0 | 2.5, 2.5 | 0.3685 | 0.3686 | +0.1 |
-| ss_n40C_1v60 | setup_rising | rise_constraint | 0 | 2.5, 5 | 0.7945 | 0.7939 | -0.6 |
-| ss_n40C_1v60 | setup_rising | rise_constraint | 0 | 5, 2.5 | 0.121 | 0.1209 | -0.1 |
-| ss_n40C_1v60 | setup_rising | rise_constraint | 0 | 5, 5 | 0.5391 | 0.5392 | +0.1 |
-| tt_025C_1v80 | setup_rising | rise_constraint | 0 | 0.5, 0.01 | 0 | 0.0001 | +0.1 |
+| ss_125C_1v60 | setup_rising | rise_constraint | 0 | 5, 0.01 | -0.1803 | -0.1799 | +0.4 |
+| ss_125C_1v60 | setup_rising | rise_constraint | 0 | 5, 2.5 | 0.2186 | 0.2182 | -0.4 |
+| ss_125C_1v60 | setup_rising | rise_constraint | 0 | 5, 5 | 0.3512 | 0.3511 | -0.1 |
+| ss_n40C_1v60 | setup_rising | rise_constraint | 0 | 0.01, 2.5 | 0.8814 | 0.8811 | -0.3 |
+| ss_n40C_1v60 | setup_rising | rise_constraint | 0 | 0.01, 5 | 1.3384 | 1.3381 | -0.3 |
+| ss_n40C_1v60 | setup_rising | rise_constraint | 0 | 2.5, 0.01 | -0.2894 | -0.289 | +0.4 |
+| ss_n40C_1v60 | setup_rising | rise_constraint | 0 | 5, 0.01 | -0.5198 | -0.5195 | +0.3 |
+| ss_n40C_1v60 | setup_rising | rise_constraint | 0 | 5, 2.5 | 0.121 | 0.1206 | -0.4 |
+| tt_025C_1v80 | setup_rising | rise_constraint | 0 | 0.01, 0.01 | 0.0731 | 0.0736 | +0.5 |
+| tt_025C_1v80 | setup_rising | rise_constraint | 0 | 0.01, 0.5 | 0.1836 | 0.1835 | -0.1 |
+| tt_025C_1v80 | setup_rising | rise_constraint | 0 | 0.01, 1.5 | 0.2548 | 0.2551 | +0.3 |
+| tt_025C_1v80 | setup_rising | rise_constraint | 0 | 0.5, 0.01 | 0 | 0.0003 | +0.3 |
 | tt_025C_1v80 | setup_rising | rise_constraint | 0 | 0.5, 0.5 | 0.098 | 0.0986 | +0.6 |
 | tt_025C_1v80 | setup_rising | rise_constraint | 0 | 0.5, 1.5 | 0.1536 | 0.154 | +0.4 |
-| tt_025C_1v80 | setup_rising | rise_constraint | 0 | 1.5, 0.5 | 0.0875 | 0.0867 | -0.8 |
-| tt_025C_1v80 | setup_rising | rise_constraint | 0 | 1.5, 1.5 | 0.1368 | 0.136 | -0.8 |
+| tt_025C_1v80 | setup_rising | rise_constraint | 0 | 1.5, 0.01 | -0.006 | -0.0058 | +0.2 |
+| tt_025C_1v80 | setup_rising | rise_constraint | 0 | 1.5, 0.5 | 0.0875 | 0.0866 | -0.9 |
+| tt_025C_1v80 | setup_rising | rise_constraint | 0 | 1.5, 1.5 | 0.1368 | 0.1358 | -1.0 |
 
 ## Run cost
 
-The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 8`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`) ran 63 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 0 of them from the cache, in 4467 core-seconds on 8 workers (ngspice-45 : Circuit level simulation program).
+The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/study/new/cache --records build/records --jobs 4`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`) ran 63 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 63 of them from the cache, in 0 core-seconds on 4 workers (ngspice-45 : Circuit level simulation program).
 
-Those core-seconds count only the decks that the command simulated. The record holds no every_deck_core_seconds, so the cost of the whole work from an empty cache is not known for this cell.
+Those core-seconds (core_seconds) count only the decks that the command simulated. Every deck of the work, cached or not, took 2210 core-seconds when it ran (every_deck_core_seconds), which is the cost of the whole work from an empty cache.

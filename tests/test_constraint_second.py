@@ -20,7 +20,8 @@ MARGIN_SHARE = 0.02
 PLACED_NS = 0.001
 SLEW_MATCH_NS = 1e-6
 
-# the boundary above a written value is looked for in 0.25 ps steps up to 3 ps
+# tools/error_control.py looks for the boundary above a written value in 0.25 ps steps up to 3 ps; the test
+# itself runs only the value
 STEP_PS = 0.25
 STEPS = 12
 
@@ -171,7 +172,7 @@ def step_name(step):
     return f"step_{step}"
 
 
-def bench(point):
+def bench(point, scan=False):
     if not netlist(point).is_file():
         pytest.fail(f"{netlist(point)} is missing; run make netlists first")
     corner = corners.get(point.corner)
@@ -192,7 +193,8 @@ def bench(point):
     scanned = {}
     if point.at_value:
         scanned["value"] = value
-        scanned.update({step_name(step): value + step * STEP_PS * 1e-3 for step in range(1, STEPS + 1)})
+        if scan:
+            scanned.update({step_name(step): value + step * STEP_PS * 1e-3 for step in range(1, STEPS + 1)})
     offsets.update(scanned)
     if point.name in WRONG_SIDE:
         offsets["wrong"] = -abs(value) if point.timing_type == "setup_rising" else -(abs(value) + 1.0)
@@ -236,9 +238,9 @@ def read_runs(result, labels, results):
                                 None if delay is None else delay * 1e9)
 
 
-def simulate(folder, jobs):
+def simulate(folder, jobs, scan=False):
     """Every point, one deck each; returns the results by name and the core-seconds of the runs."""
-    made = {name: bench(point) for name, point in POINTS.items()}
+    made = {name: bench(point, scan) for name, point in POINTS.items()}
     decks = [deck for deck, _, _ in made.values()]
     expected = {deck.name: {label: ["before", "level", "placed"] for label in labels.values()}
                 for deck, labels, _ in made.values()}
@@ -277,6 +279,8 @@ def boundary_ps(result):
 
 
 def shortfall(result):
+    if step_name(1) not in result.runs:
+        return "the steps above it are run by tools/error_control.py second"
     above = boundary_ps(result)
     if above is None:
         return f"still failing {STEPS * STEP_PS:g} ps above the value"
@@ -332,7 +336,6 @@ def test_constrained_edge_on_the_wrong_side_fails(simulated, name):
 @pytest.mark.parametrize("name", AT_VALUE)
 def test_written_value_passes_with_the_tolerances_halved(simulated, name):
     result = simulated(name)
-    for run in ("value", *(step_name(step) for step in range(1, STEPS + 1))):
-        check_stimulus(result, run)
+    check_stimulus(result, "value")
     outcome = verdict(result, "value")
     assert outcome.passed, f"{result.value_ns:g} ns: {outcome.reason}, {shortfall(result)}"

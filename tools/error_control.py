@@ -18,7 +18,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nuance import benches, constraints, corners, kit, model, spice  # noqa: E402
+import search_side_by_side  # noqa: E402
+from nuance import benches, constraints, corners, model, spice  # noqa: E402
 
 CELLS = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4")
 CORNERS = ("ss_n40C_1v60", "tt_025C_1v80")
@@ -249,12 +250,14 @@ def second_command(arguments):
                                                  f"{point.cell}.json"], cwd=ROOT, capture_output=True,
                                                 check=True).stdout)
         second.model_path = lambda point: models / VIEW / point.corner / f"{point.cell}.json"
-    done, seconds = second.simulate(folder, arguments.jobs)
+    done, seconds = second.simulate(folder, arguments.jobs, scan=True)
     rows = []
     for name, point in second.POINTS.items():
         if not point.at_value:
             continue
         result = done[name]
+        for run in ("value", *(second.step_name(step) for step in range(1, second.STEPS + 1))):
+            second.check_stimulus(result, run)
         outcome = second.verdict(result, "value")
         rows.append({"name": name, "cell": point.cell, "corner": point.corner, "timing_type": point.timing_type,
                      "table": point.table, "clock_slew": point.clock_slew, "data_slew": point.data_slew,
@@ -265,11 +268,7 @@ def second_command(arguments):
 
 
 def old_tree(commit, folder):
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    archive = subprocess.run(["git", "archive", commit], cwd=ROOT, capture_output=True, check=True).stdout
-    subprocess.run(["tar", "-x", "-C", str(folder)], input=archive, check=True)
+    search_side_by_side.old_tree(commit, folder)
     shutil.copytree(ROOT / "build" / "netlists", folder / "build" / "netlists")
     return folder
 

@@ -166,7 +166,7 @@ Two changes were read by one reviewer who had no part in them, with the specific
      - CI was budgeted from its fastest run. The same work took 3,247 s and 3,656 s on two cores for issue 10's commits, and the step rule as reviewed gave back about 170 s, so the slower run would end about 110 s from the limit before four cells, the plain configuration, the path check and two faults are added.
      - high
      - CI is budgeted on the slower of two measured runs, under 40 minutes while the rest is still to come. The savings come from the error control of every bench kind, constraint decks included, and no sample corner, fault or check is dropped to get there.
-     - The two clean-clone runs of ``.ci/run`` pinned to two cores after the error-control change, with their per-step times in the Budgets of the flow manual. A slower run over 2,400 s stays in ``signoff/pending`` as ``nuance:budget:ci-sample``.
+     - The two clean-clone runs of ``.ci/run`` pinned to two cores after the error-control change (1958 s and 1616 s), with their per-step times in the Budgets of the flow manual. A slower run over 2,400 s would put ``nuance:budget:ci-sample`` back in ``signoff/pending``.
    * - D2
      - The library budget (25,000 core-seconds for six cells) is 76 % spent on two cells, and a rule that touches only the grid and held-out decks leaves the constraint decks (8,458 core-seconds of dfrtp_4) as they are.
      - medium
@@ -196,7 +196,7 @@ Two changes were read by one reviewer who had no part in them, with the specific
      - Even the faster setting leaves the slowest measured CI run at about 2,620 s and the passing one near 3,110 s, against 2,400 s while four cells and the wire checks are still to come.
      - medium
      - Fewer transients a constraint point follow from a start at the prediction with model steps (see Search in the flow manual). The CI goal stays on the pending list until it is met.
-     - Two pinned CI runs after each of the error-control and search changes. ``nuance:budget:ci-sample`` holds the figure while it is over.
+     - The same two runs, whose slower one took 1958 s with the sample at 1985.9 core-seconds. The runs after the change of the search are still to come.
    * - E5
      - The constraint side-by-side was judged against the values of the time, which are themselves up to 0.4 % off on tt slews, and one claim (the same number of probes) was wrong for each deck (548 and 546 against 549).
      - low

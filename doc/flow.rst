@@ -207,7 +207,7 @@ Second simulations
 
 The test allows 10 %. The slope g tau of the CLK to Q effort line is also compared with the slope of the ideal-ramp grid between h = 1 and h = 8, read at the slew that inv_1 gives at each effort. The grid slope is 0.93 to 0.99 of the effort slope at the three corners, against an allowance of 15 %, while rise and fall slopes differ by about 60 %. The figures are those of the committed model files of dfxtp_1, and the chain was run with the ``fo4_inv_1.sp`` deck of ``tests/cases`` on ngspice-45.
 
-``signoff`` checks one point of each constraint table only roughly (the cell works at the value and fails 30 % short of it). ``tests/test_constraint_second.py`` simulates points of the committed tables again with decks of its own (``constraint_second_*.sp`` in ``tests/cases``). They write the old Q with two clock cycles and place the edges at other times than the testbench. Each point must pass at its value plus a margin and fail at its value minus the margin, with a margin of 2 % of the value or 10 ps, whichever is larger. A data edge on the wrong side of the clock must fail at the first setup and hold points. Three points (setup rise, hold fall and the low pulse of dfxtp_1 at ss_n40C_1v60) load Q with 1 fF and step at most 4 ps with the default tolerances. The other thirteen are points where an independent testbench found the cell short of the push-out limit at the written value. They run at the testbench's own 0.5 fF load with the constraint settings halved, must also pass at the value itself, and look for the first passing offset in steps of 0.25 ps up to 3 ps above it.
+``signoff`` checks one point of each constraint table only roughly (the cell works at the value and fails 30 % short of it). ``tests/test_constraint_second.py`` simulates points of the committed tables again with decks of its own (``constraint_second_*.sp`` in ``tests/cases``). They write the old Q with two clock cycles and place the edges at other times than the testbench. Each point must pass at its value plus a margin and fail at its value minus the margin, with a margin of 2 % of the value or 10 ps, whichever is larger. A data edge on the wrong side of the clock must fail at the first setup and hold points. Three points (setup rise, hold fall and the low pulse of dfxtp_1 at ss_n40C_1v60) load Q with 1 fF and step at most 4 ps with the default tolerances. The other thirteen are points where an independent testbench found the cell short of the push-out limit at the written value. They run at the testbench's own 0.5 fF load with the constraint settings halved and must also pass at the value itself. ``tools/error_control.py second`` runs the same decks with offsets in steps of 0.25 ps up to 3 ps above the value and gives the first that passes.
 
 .. list-table:: Second simulation at the written values (``tools/error_control.py second`` on the committed model files, ngspice-45)
    :header-rows: 1
@@ -400,24 +400,26 @@ Budgets
      - Run
    * - transients a searched point
      - 8 to 10
-     - 11.1 (1600 over the 144 searched points of the three corners), against 13.1 for the bisection
-     - the ``make library`` that wrote the committed model files, and the side-by-side run in ``reports/dfxtp_1.md``
-   * - CI sample, dfxtp_1 at three corners
-     - about 2,000 core-seconds
-     - 3896.4 core-seconds on two workers, 2379.4 of them in the 24 constraint decks
-     - ``.ci/run`` of bac14db on a clean clone pinned to two idle cores
+     - 11.1 on dfxtp_1 (1601 over its 144 searched points of the three corners) and 11.0 on dfrtp_4 (2372 over 216)
+     - the committed model files, written from the side-by-side run of ``reports/error_control.md``
+   * - dfxtp_1 at three corners
+     - part of about 25,000 core-seconds for the library
+     - 2210.0 core-seconds over its 63 decks, 1352.0 of them in the 24 constraint decks, against 2641.5 with the old step limits
+     - the side-by-side run of ``reports/error_control.md`` (``tools/error_control.py library``), both settings from empty caches at the same time on four workers each
    * - dfrtp_4 at three corners
      - part of about 25,000 core-seconds for the library
-     - 14439.0 core-seconds over its 105 decks, each counted at the cost of its own run. The 36 constraint decks took 8458.3 of them, about twice dfxtp_1's a table, because each transient of the larger netlist costs about twice as much. The 69 delay, capacitance and effort decks took 5980.7 in earlier runs and came from the cache.
-     - the characterisation that wrote the committed model files of dfrtp_4 (``build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json``), on six workers of a shared machine
-   * - CI
-     - under 60 minutes on two cores
-     - 3247 s, of which 1972 s the sample, 394 s the tests and 780 s the sign-off, whose faults check took 728 s with the rebuild of dfrtp_4 CLK to Q
+     - 5849.1 core-seconds over its 105 decks, 3368.5 of them in the 36 constraint decks, against 7622.7 with the old step limits
      - the same run
+   * - CI sample, dfxtp_1 at three corners
+     - about 2,000 core-seconds
+     - 1985.9 and 1792.7 core-seconds on two workers, 1213.3 and 1093.9 of them in the 24 constraint decks
+     - ``.ci/run`` of 0bb807b and of 2a44cb6, each on a clean clone pinned to two otherwise idle cores
+   * - CI
+     - under 60 minutes on two cores, and under 40 minutes while four cells and the wire and path checks are still to come
+     - 1958 s and 1616 s. The slower run took 31 s for the set-up, 6 s for the netlists, 1009 s for the sample, 524 s for the tests, 6 s for the merge, 371 s for the sign-off (341 s of it in the faults check with the rebuild of dfrtp_4 CLK to Q) and 10 s for the checks
+     - the same runs
 
-The margin depends on the speed of the machine at the time. The run of 1d23498, an hour earlier on the same machine with the same sample, took 3656 s, over the limit, because its sample decks cost 4652.7 core-seconds. One of its grid decks (``grid_CLK_Q_dfxtp_1_ss_n40C_1v60_0``) took 126.4 core-seconds there and 79.5 when it was run again alone after that CI run.
-
-The sample stays over its budget and is listed in ``signoff/pending`` as ``nuance:budget:ci-sample``. At the old step limit the search saves 12 % of the core-seconds of the constraint decks, and the step limit that follows the output edge costs more than that at slow ramps.
+Before the error control, the CI runs of 1d23498 and 0ee1140 took 3656 s and 3072 s, with the sample at 4652.7 and 3694.0 core-seconds. Between the two runs above, the second simulation moved its 0.25 ps steps out of the tests into the study tool, and its decks took 89 s of the test step instead of 239 s. The sample alone differs by 193 core-seconds between the runs with the same decks. The sample of the slower run lies 14 core-seconds under its budget, so a slower machine can still take it over.
 
 Constraints
 -----------

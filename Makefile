@@ -26,7 +26,7 @@ NUANCE = $(VENV)/bin/python -m nuance
 
 PLOTS := build/plots
 
-.PHONY: library install netlists models fragments merge test sample signoff check report pending clean
+.PHONY: library install netlists models fragments merge map test sample signoff check report pending clean
 
 library: install netlists models fragments merge
 
@@ -56,6 +56,9 @@ merge: install
 	for corner in $(CORNERS); do \
 	  $(NUANCE) merge --view $(VIEW) --corner $$corner --lib $(LIB) --out $(OUT); \
 	done
+
+map: install
+	$(NUANCE) map --view $(VIEW) --corner $(CORNERS) --lib $(OUT)
 
 test: install netlists
 	$(VENV)/bin/python -m pytest

@@ -7,8 +7,8 @@
 .param slew=10p cload=1f slew0=10p slew1=10p
 
 * row model, linear in slew between the rows
-.func row(p, g, c) {tau*(p + g*h + c*sqrt(h))}
-.func between(p0, g0, c0, p1, g1, c1) {(1 - weight)*row(p0, g0, c0) + weight*row(p1, g1, c1)}
+.func row(p, g, c, f, s) {tau*(p + g*h + c*sqrt(h) + f/(1 + h/s))}
+.func between(p0, g0, c0, f0, s0, p1, g1, c1, f1, s1) {(1 - weight)*row(p0, g0, c0, f0, s0) + weight*row(p1, g1, c1, f1, s1)}
 .param h={cload/cin}
 .param weight={slew1 > slew0 ? (slew - slew0)/(slew1 - slew0) : 0}
 .param ramp={slew/(upper - lower)}

@@ -96,7 +96,7 @@ Side states
 
 Where an arc's vectors measure the same output edge more than once, each measurement is a side state of the arc, named by the levels of the other inputs while the related pin moves. A Liberty arc without ``when`` must hold its slowest side state, so each table takes the greater value over the states at every point, the delay and the transition separately. The effort and mismatch testbenches take the greater value in the same way. The model file lists the states under ``fit.side_states`` and keeps each state's table under ``states_measured``. The side states of one output edge must follow the same input edge, otherwise the model is refused.
 
-The clear arc of dfrtp_4 (RESET_B to Q, Q falling only, so ``cell_fall`` and ``fall_transition`` alone) is measured with CLK low and with CLK high, each time over Q = 1 written through the clock. In the committed model files the delays of the two states differ by at most 3.1 % at ss_n40C_1v60, 9.2 % at ss_125C_1v60 and 4.6 % at tt_025C_1v80, all at the slowest RESET_B slew. The transitions differ far more there: with CLK low the output follows the slow RESET_B edge, and its fall transition is up to 1.98, 2.63 and 1.63 times that with CLK high at the small loads of the three corners. That shape is also why the row model misses the clear's fall transition (see Fit bound).
+The clear arc of dfrtp_4 (RESET_B to Q, Q falling only, so ``cell_fall`` and ``fall_transition`` alone) is measured in four side states, each over Q = 1 written through the clock: D = 1 with CLK low and with CLK high, then D = 0 with CLK high and with CLK low. In the committed model files the slowest delay comes from D = 1 with CLK low at 35 to 46 of the index points of each corner, and from D = 0 with CLK high at 9 to 15. The delays of the states differ by at most 3.1 % at ss_n40C_1v60, 9.2 % at ss_125C_1v60 and 4.6 % at tt_025C_1v80, all at the slowest RESET_B slew. The transitions differ far more there, because with CLK low the output follows the slow RESET_B edge. The slowest fall transition is up to 1.98, 2.63 and 1.64 times the fastest state's at the small loads of the three corners, and at ss_n40C_1v60 it comes from D = 0 with CLK low at 12 of the 72 index points, the largest difference among them. Measuring the D = 0 states moved the slowest measured value at the clear's index points by up to 0.25 % against the two-state files of a8cc841 (``reports/row_terms.md``). That input-limited shape is what the fourth row term follows (see Fit bound).
 
 Error control
 ~~~~~~~~~~~~~
@@ -134,9 +134,22 @@ This line is stored in the model file but does not produce the tables, because i
 
 .. math::
 
-   d = \tau (p_s + g_s h + c_s \sqrt{h})
+   d = \tau \left(p_s + g_s h + c_s \sqrt{h} + \frac{f_s}{1 + h / h_s}\right)
 
-The fit is a least-squares fit on relative error and needs at least three loads. The Liberty tables hold the values of the row models. The ``max_capacitance`` of an output is the last index load of its arcs.
+The fit is a least-squares fit on relative error. The first three terms follow the slope of delay against load, which falls by about five times over the grid as the output edge outgrows the input edge. The fourth term is the part of the output edge that follows a slow input ramp and fades as the load grows. Its sign and size are left free. To keep the fit linear and deterministic, h_s is taken from twelve values spread geometrically between the arc's first and last index load (as efforts), a linear fit is made for each, and the one with the smallest worst relative residual is kept (the first of equals). The model file records f_s and h_s beside p_s, g_s and c_s, with ``terms`` set to 4.
+
+A row keeps the three-term fit, and its record says why under ``kept``, when
+
+* it has fewer than five loads, so that four terms would leave no residual to judge,
+* the four-term fit has a larger worst residual than the three-term fit, which the least-squares criterion allows, or
+* it is a ``cell_rise`` or ``cell_fall`` row and the slope of the four-term fit is zero or negative anywhere between its first and last load, checked at 2,001 efforts spread geometrically over that span. The wire model reads Rgate from that slope.
+
+Both worst residuals are stored with every row (``worst_pct_three``, ``worst_pct_four``). The Liberty tables hold the values of the row models. The ``max_capacitance`` of an output is the last index load of its arcs.
+
+Slope against load
+~~~~~~~~~~~~~~~~~~
+
+For every ``cell_rise`` and ``cell_fall`` row, the model file keeps the secant slope of the written row over each index interval whose lower load is at least 6 fF, beside the measured secant slope over the same interval, and the worst difference of each table under ``slopes``. A measured row whose delay does not rise over such an interval is refused, because its slope would give no Rgate. The bound on the difference comes with the wire checks, so the slope report gates nothing yet.
 
 Input-transition correction
 ---------------------------
@@ -158,7 +171,7 @@ Fit bound
 
 A point passes when the row model lies within 5 % of the ngspice value or within 2 ps of it, whichever is larger. This is the bound of the arcs check of ``signoff``. An arc with any point outside the bound is moved to ``left_out`` in the model file with the reason, is not written to Liberty, and must be listed in ``signoff/pending`` as ``nuance:arc:CELL/CORNER/CLK-Q`` (related pin, then output pin).
 
-The row model misses the fall transition of dfrtp_4's clear at every corner, by 10.3 to 11.6 % (``signoff/pending`` gives each figure). At the fastest RESET_B slew of ss_n40C_1v60 the slope of the transition against load falls from 3.1 ns/pF between the two smallest index loads to 1.2 ns/pF between 73 fF and 255 fF, and rises again to 1.5 ns/pF up to 887 fF. At slow slews the CLK-low state adds the input-limited edge at small loads. Three terms cannot follow that row within 5 %, while its cell_fall fits within 2.8 %. The clear is therefore left out of the library at all three corners.
+With three terms the row model missed the fall transition of dfrtp_4's clear at every corner, by 10.3 to 11.6 %, and the clear was left out. At the fastest RESET_B slew of ss_n40C_1v60 the slope of that transition against load falls from 3.1 ns/pF between the two smallest index loads to 1.2 ns/pF between 73 fF and 255 fF, and rises again to 1.5 ns/pF up to 887 fF, and at slow slews the CLK-low states add the input-limited edge at small loads. With the fourth term its worst residual is +3.44, -2.72 and +2.53 % at ss_n40C_1v60, ss_125C_1v60 and tt_025C_1v80, the clear's cell_fall fits within 0.80 %, and every CLK to Q table of both cells fits within 0.72 % (0.47 to 3.17 % with three terms). ``reports/row_terms.md`` lists every table before and after, from the model files that ``make models`` wrote from an empty cache for this change. No row of either cell kept three terms.
 
 ``python -m nuance check fits`` recomputes the table entries from the stored rows, applies the bound to all points, and fails when a left-out arc is not listed. A missing or unreadable model file also fails the check.
 
@@ -169,7 +182,7 @@ Each arc is also simulated at points between the index points, and none of these
 
 ``python -m nuance check unseen`` reads the written Liberty fragment of each model file, interpolates each of its four tables at every held-out point, and compares the result with the ngspice value stored in the model file. The interpolation is bilinear inside the grid and extends the end intervals linearly outside it, as OpenSTA does. ``tests/test_dcalc.py`` compares it with OpenSTA's ``report_dcalc`` on the merged library at four points, to 1e-5 ns. The check fails when any point of a written arc is off by more than 5 % or 2 ps, whichever is larger, and its message names the arc, table, corner and point. It also fails when the held-out set of a model file does not match its index, when a value is missing or not a number, and when a left-out arc is written or not listed.
 
-Where a held-out point misses during characterisation, the geometric midpoint of its interval is added to the index, and the new grid and held-out points are simulated and fitted like the others. This is repeated at most twice. An arc that still misses is left out with its measured error. An arc whose row model already misses at its own index points is left out without refinement, because added points help only the interpolation. The added values are kept in the model file. In the committed model files of dfxtp_1 no interval missed at any corner, so the written indices are the kit's, and the worst held-out point lies at 0.57 of the bound (cell_fall at ss_125C_1v60, 2.87 % low).
+Where a held-out point misses during characterisation, the geometric midpoint of its interval is added to the index, and the new grid and held-out points are simulated and fitted like the others. This is repeated at most twice. An arc that still misses is left out with its measured error. An arc whose row model already misses at its own index points is left out without refinement, because added points help only the interpolation. The added values are kept in the model file. In the committed model files no interval of dfxtp_1 or of dfrtp_4's CLK to Q missed at any corner, so their indices are the kit's, and their worst held-out point lies at 0.55 of the bound (dfxtp_1 cell_fall at ss_125C_1v60, 2.75 % low). The clear's fall transition missed between index points at both ss corners once its rows fitted. At ss_n40C_1v60 two rounds added the slews 2.9789 and 2.2993 ns and the load 39.27 fF, at ss_125C_1v60 one round added the slew 1.0574 ns and the load 170.0 fF, and tt_025C_1v80 needed none. Its worst held-out points then lie at 0.78, 0.81 and 0.99 of the bound (-3.92, -4.06 and -4.93 %), so tt_025C_1v80 passes with 1 % of the bound to spare.
 
 Playback
 --------
@@ -278,6 +291,49 @@ A fragment holds the ``cell`` group of one model file. The merge places the head
 
 ``make report`` runs ``python -m nuance report``, which summarises the model files, the run records and the last sign-off report in ``reports/``, and draws the delay of each edge against h in ``build/plots`` (PNG, not committed). A plot shows the effort testbench points, the fitted effort line and the grid delays at the slew that the driving inv_1 gives at each effort.
 
+Mapping with Yosys
+~~~~~~~~~~~~~~~~~~
+
+``make map`` runs ``python -m nuance map``, which maps two small designs of ``designs/`` onto the merged library of each corner with Yosys's ``dfflibmap``. It reads ``build/lib/extracted/CORNER/nuance_CORNER.lib``, so ``make merge`` must have run. ``designs/flops.toml`` gives the library cell and the count that each design must get.
+
+.. list-table:: Designs
+   :header-rows: 1
+
+   * - Design
+     - Registers
+     - Library cell
+     - Count
+   * - counter_enable
+     - 4-bit counter with enable, no reset
+     - sky130_fd_sc_hd__dfxtp_1
+     - 4
+   * - counter_reset
+     - 4-bit counter, cleared by the asynchronous active-low ``reset_n``
+     - sky130_fd_sc_hd__dfrtp_4
+     - 4
+
+``designs/map.ys`` runs ``read_verilog``, ``synth -top DESIGN -flatten``, ``dfflibmap -liberty LIB``, ``opt_clean`` and ``stat``, and the stat section of the top module is parsed. A design passes when its library cell appears exactly the given number of times, when no Yosys flip-flop or latch (``$_DFF_*``, ``$_DFFE_*``, ``$_SDFF_*``, ``$dff``, ``$adff`` and the like) is left and when no Yosys warning line names the library file. The cell counts by type must add up to the total that stat gives. A stat line that does not parse, a missing count, a Yosys error and a run longer than 300 s all fail. A failing library gives one line on stderr that names its file, and the command exits with 1. The library holds only flip-flops, so the logic between them stays as Yosys's internal gates.
+
+.. list-table:: Cells after mapping, equal at the three corners
+   :header-rows: 1
+
+   * - Design
+     - Library cells
+     - Yosys gates
+     - Total
+   * - counter_enable
+     - 4 sky130_fd_sc_hd__dfxtp_1
+     - 4 ``$_MUX_``, 2 ``$_XOR_``, 1 ``$_AND_``, 1 ``$_NAND_``, 1 ``$_NOT_``, 1 ``$_XNOR_``
+     - 14
+   * - counter_reset
+     - 4 sky130_fd_sc_hd__dfrtp_4
+     - 2 ``$_XOR_``, 1 ``$_AND_``, 1 ``$_NAND_``, 1 ``$_NOT_``, 1 ``$_XNOR_``
+     - 10
+
+The counts are those of ``make map`` with Yosys 0.69 on the libraries merged from the committed fragments. The enable of counter_enable becomes four multiplexers in front of dfxtp_1, because the library has no flip-flop with an enable.
+
+Yosys drops a flip-flop whose ``ff`` group it cannot read, and it prints no warning. With a broken ``next_state`` in dfxtp_1, counter_enable is mapped onto dfrtp_4 with RESET_B tied high and Yosys exits with 0, so only the count catches it. When no cell of the library fits a design's flip-flops (no cells at all, or dfrtp_4 without ``next_state`` for counter_reset), ``dfflibmap`` stops with an error that the flip-flop cannot be legalized. ``tests/test_yosys.py`` maps both designs onto an ss_n40C_1v60 library that it merges itself, and checks that a library without cells, the two broken ``ff`` groups above and a missing library file each fail with one line.
+
 Corners
 -------
 
@@ -378,6 +434,9 @@ CI runs ``.ci/run`` in a fresh clone with ``CI=true`` and an empty home director
    * - merge
      - ``make merge``
      - the committed fragments in ``lib/`` do not merge
+   * - map
+     - ``make map``
+     - a counter of ``designs/`` does not get its four flip-flops from a merged library
    * - signoff
      - ``signoff run signoff/extracted.toml``
      - the last line is neither ``SIGNOFF PASS`` nor ``SIGNOFF OPEN``
@@ -410,6 +469,18 @@ Budgets
      - part of about 25,000 core-seconds for the library
      - 5849.1 core-seconds over its 105 decks, 3368.5 of them in the 36 constraint decks, against 7622.7 with the old step limits
      - the same run
+   * - both cells at three corners, with the clear's four side states and its refinement
+     - part of about 25,000 core-seconds for the library
+     - 4244.8 core-seconds for dfxtp_1 (63 decks, the same decks as above, so this run was 1.92 times slower for each deck) and 15780.8 for dfrtp_4 (113 decks run, and 7 from the cache, six of them shared with dfxtp_1 and one clear grid deck at tt_025C_1v80 that had been run alone in 49.8 core-seconds), 7370.7 of them in the 42 constraint decks and 5656.0 in the clear's other grid, held-out, effort, mismatch and refinement decks
+     - ``make models`` from an empty cache for the fourth row term, six workers on an eight-core machine that was running other work
+   * - dfrtp_4 clear arc at tt_025C_1v80
+     - none yet
+     - 435.5 core-seconds over 12 decks with four side states, against 226.7 with the two states of a8cc841. tt_025C_1v80 needs no refinement
+     - ``python -m nuance characterise --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --arc RESET_B:Q`` in both trees from empty caches, started together with two workers each on the same four cores (the old one finished after 120 s of the new one's 230 s)
+   * - refinement of the clear
+     - counted in the library's budget
+     - 1151.2 core-seconds over 9 decks: 824.0 in round 1 at both ss corners and 327.2 in round 2 at ss_n40C_1v60
+     - the same ``make models`` run
    * - CI sample, dfxtp_1 at three corners
      - about 2,000 core-seconds
      - 1985.9 and 1792.7 core-seconds on two workers, 1213.3 and 1093.9 of them in the 24 constraint decks
@@ -495,7 +566,7 @@ The recovery and removal prefixes write Q = 1 through the clock and then clear i
 
 ``tests/test_clear_second.py`` simulates the first point of both ss_n40C_1v60 tables again (slews of 0.01 ns) with a stimulus of its own. A running clock writes Q = 1, RESET_B clears it with CLK low and is released at an offset from the next CLK edge, and Q is watched up to 0.1 ns before the edge after that, a 4 ns period later. The step is 4 ps and the load 1 fF. A release 10 ps on the passing side of each written value must pass and one 10 ps on the other side must fail, by the same mode objects. Run with ``pytest tests/test_clear_second.py`` on the model files committed with it, recovery stored 1 with CLK to Q 9.7 % above its value at a 2 ns offset on the passing side and 12.2 % above on the other, and removal kept Q at 0.013 V on the passing side while Q rose to the rail on the other. The removal value with its sign flipped, a release 0.56 ns before CLK, stores 1 in time.
 
-A table can list several data states, each searched in a deck of its own, and each point then takes the greatest value over the states, because a Liberty constraint without a condition must hold for all of them. The pulse widths of dfxtp_1 are searched storing 1 over Q = 0 and storing 0 over Q = 1. The RESET_B low pulse of dfrtp_4 is searched with CLK low and with CLK high, as the clear arc's side states are. The model file keeps the values of every state and the state that gave each written point.
+A table can list several data states, each searched in a deck of its own, and each point then takes the greatest value over the states, because a Liberty constraint without a condition must hold for all of them. The pulse widths of dfxtp_1 are searched storing 1 over Q = 0 and storing 0 over Q = 1. The RESET_B low pulse of dfrtp_4 is searched in the clear arc's four side states (D = 1 and D = 0, each with CLK low and with CLK high). Recovery and removal are searched with D = 1 only, because the clock edge after the release must store a value that differs from the cleared Q for either to mean anything. The model file keeps the values of every state and the state that gave each written point.
 
 The offset runs from the 50 % point of the first edge to that of the second, so a larger offset is easier in every table and the written value is the smallest offset that passes. Edges are straight ramps of the index slew over 20 % to 80 %. The related pin's slew is index_1 and the constrained pin's slew is index_2, as in the kit's ``vio`` template. The prefix moves one input a nanosecond with 50 ps edges. A pulse narrower than its full ramp is a triangle that stops short of the rail at its 50 % width. The output is loaded with the first index load of its delay table.
 

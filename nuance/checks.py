@@ -67,7 +67,10 @@ def table_points(arc, name, tau, path):
     for i, slew in enumerate(slews):
         if len(measured[i]) != len(loads) or len(written[i]) != len(loads):
             raise CheckError(f"{path}: {name} row {i} has the wrong length")
-        row = effort.Row(rows[i]["p"], rows[i]["g"], rows[i]["c"])
+        try:
+            row = effort.row_from_record(rows[i], f"{path}: {name} row {i}")
+        except effort.FitError as error:
+            raise CheckError(str(error)) from None
         for j, load in enumerate(loads):
             value = float(row(load / c_in, tau))
             if not math.isclose(value, written[i][j], rel_tol=1e-6, abs_tol=1e-9):

@@ -105,6 +105,14 @@ def merge(arguments):
     print(f"wrote {out}")
 
 
+def map_designs(arguments):
+    from . import liberty as writer, synthesis
+    libraries = [writer.merged_path(arguments.view, corner, arguments.lib) for corner in arguments.corner]
+    failures = synthesis.map_libraries(libraries, arguments.designs, out=lambda text: print(text, flush=True))
+    if failures:
+        raise SystemExit("\n".join(failures))
+
+
 def check(arguments):
     if arguments.what == "fits":
         failures = checks.fits(Path(arguments.models), Path(arguments.pending))
@@ -164,6 +172,12 @@ def main(argv=None):
     step.add_argument("--lib", default="lib")
     step.add_argument("--out", default="build/lib")
 
+    step = commands.add_parser("map")
+    step.add_argument("--view", default="extracted")
+    step.add_argument("--corner", nargs="+", default=list(corners.BUILT))
+    step.add_argument("--lib", default="build/lib", help="root of the merged libraries")
+    step.add_argument("--designs", default="designs")
+
     step = commands.add_parser("check")
     step.add_argument("what", choices=list(checks.BUILT_CHECKS))
     step.add_argument("--models", default="models")
@@ -188,6 +202,8 @@ def main(argv=None):
         liberty(arguments)
     elif arguments.command == "merge":
         merge(arguments)
+    elif arguments.command == "map":
+        map_designs(arguments)
     elif arguments.command == "check":
         check(arguments)
     elif arguments.command == "report":

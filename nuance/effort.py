@@ -61,10 +61,54 @@ class Row:
     p: float
     g: float
     c: float
+    f: float = 0.0
+    h_s: float = None
+
+    @property
+    def terms(self):
+        return 3 if self.h_s is None else 4
 
     def __call__(self, h, tau):
         h = np.asarray(h, dtype=float)
-        return tau * (self.p + self.g * h + self.c * np.sqrt(h))
+        value = self.p + self.g * h + self.c * np.sqrt(h)
+        if self.h_s is not None:
+            value = value + self.f / (1 + h / self.h_s)
+        return tau * value
+
+    def slope(self, h, tau):
+        """d(delay)/dh, in the unit of tau."""
+        h = np.asarray(h, dtype=float)
+        value = self.g + 0.5 * self.c / np.sqrt(h)
+        if self.h_s is not None:
+            value = value - self.f / self.h_s / (1 + h / self.h_s) ** 2
+        return tau * value
+
+
+# h_s candidates of the fourth term, geometric over an arc's index loads
+H_S_COUNT = 12
+# points at which a row's slope must stay positive, geometric between its first and last load
+SLOPE_POINTS = 2001
+
+
+def _row_basis(h, values, tau, h_s):
+    columns = [np.ones_like(h), h, np.sqrt(h)]
+    if h_s is not None:
+        columns.append(1 / (1 + h / h_s))
+    return tau * np.column_stack(columns) / values[:, None]
+
+
+def _solve(h, values, tau, h_s):
+    solution, *_ = np.linalg.lstsq(_row_basis(h, values, tau, h_s), np.ones_like(h), rcond=None)
+    if not np.all(np.isfinite(solution)):
+        raise FitError("the least-squares solution is not finite")
+    if h_s is None:
+        return Row(*map(float, solution))
+    return Row(*map(float, solution), h_s=float(h_s))
+
+
+def worst_pct(row, h, values, tau):
+    """The largest |model - measured| / measured of a row, in percent."""
+    return float(np.max(np.abs(row(h, tau) / values - 1.0))) * 100.0
 
 
 def fit_row(h, values, tau, what="row"):
@@ -72,9 +116,90 @@ def fit_row(h, values, tau, what="row"):
     h, values = _checked(h, values, what)
     if len(h) < 3:
         raise FitError(f"{what}: the row model needs three loads")
-    basis = tau * np.column_stack([np.ones_like(h), h, np.sqrt(h)]) / values[:, None]
-    solution, *_ = np.linalg.lstsq(basis, np.ones_like(h), rcond=None)
-    return Row(*map(float, solution))
+    return _solve(h, values, tau, None)
+
+
+def h_s_candidates(h_first, h_last, count=H_S_COUNT):
+    h_first, h_last = float(h_first), float(h_last)
+    if not (0 < h_first < h_last and math.isfinite(h_last)):
+        raise FitError(f"h_s candidates need 0 < first < last effort, not {h_first} and {h_last}")
+    return [float(value) for value in np.geomspace(h_first, h_last, count)]
+
+
+def fit_row_four(h, values, tau, candidates, what="row"):
+    """The four-term row d = tau * (p + g*h + c*sqrt(h) + f / (1 + h/h_s)) of the h_s with the smallest
+    worst relative residual (the first of equals), and that residual in percent."""
+    h, values = _checked(h, values, what)
+    if len(h) < 5:
+        raise FitError(f"{what}: four terms need five loads, so that a residual is left to judge")
+    if not candidates:
+        raise FitError(f"{what}: no h_s candidates")
+    best = None
+    for h_s in candidates:
+        if not (math.isfinite(h_s) and h_s > 0):
+            raise FitError(f"{what}: h_s {h_s} is not a positive finite number")
+        row = _solve(h, values, tau, h_s)
+        residual = worst_pct(row, h, values, tau)
+        if best is None or residual < best[1]:
+            best = (row, residual)
+    return best
+
+
+def falling_slope(row, h_first, h_last, tau):
+    """The first effort between h_first and h_last where the row's slope is zero or negative, or None."""
+    points = np.geomspace(h_first, h_last, SLOPE_POINTS)
+    slopes = row.slope(points, tau)
+    bad = np.flatnonzero(~(slopes > 0))
+    return float(points[bad[0]]) if len(bad) else None
+
+
+def choose_row(h, values, tau, candidates, what="row", positive_slope=False):
+    """The row model of one table row: four terms where they fit better than three, else three.
+
+    With positive_slope, a four-term row whose slope is zero or negative anywhere between its first and
+    last load also keeps three terms. Returns the row and a record of the choice."""
+    h, values = _checked(h, values, what)
+    three = fit_row(h, values, tau, what)
+    record = {"worst_pct_three": worst_pct(three, h, values, tau)}
+    if len(h) < 5:
+        record.update(terms=3, kept="fewer than five loads")
+        return three, record
+    four, residual = fit_row_four(h, values, tau, candidates, what)
+    record["worst_pct_four"] = residual
+    if residual > record["worst_pct_three"]:
+        record.update(terms=3, kept="four terms fit worse")
+        return three, record
+    if positive_slope:
+        falls = falling_slope(four, h[0], h[-1], tau)
+        if falls is not None:
+            record.update(terms=3, kept=f"four-term slope not positive at h {falls:.4g}")
+            return three, record
+    record["terms"] = 4
+    return four, record
+
+
+def row_from_record(record, what="row"):
+    """A Row from its model-file record: p, g and c, with f and h_s where it kept four terms."""
+    if not isinstance(record, dict):
+        raise FitError(f"{what}: not a set of coefficients")
+    values = {}
+    for key in ("p", "g", "c"):
+        value = record.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise FitError(f"{what}: coefficient {key} is {value!r}, not a finite number")
+        values[key] = float(value)
+    h_s = record.get("h_s")
+    if h_s is None:
+        if record.get("f", 0.0) not in (0, 0.0):
+            raise FitError(f"{what}: f is {record.get('f')!r} with no h_s")
+        return Row(**values)
+    f = record.get("f")
+    for key, value in (("f", f), ("h_s", h_s)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise FitError(f"{what}: coefficient {key} is {value!r}, not a finite number")
+    if h_s <= 0:
+        raise FitError(f"{what}: h_s is {h_s}, not positive")
+    return Row(**values, f=float(f), h_s=float(h_s))
 
 
 def fit_line_row(h, values, tau, what="row"):

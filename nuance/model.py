@@ -13,6 +13,9 @@ HELDOUT_DECKS = 3
 CAPACITANCE_SLEW_NS = 0.0793701
 TABLES = {1: ("cell_rise", "rise_transition"), 0: ("cell_fall", "fall_transition")}
 EDGES = {1: "rise", 0: "fall"}
+DELAY_TABLES = ("cell_rise", "cell_fall")
+# the wire model reads Rgate from the row slope at loads of a wire, so slopes are reported from here up
+SLOPE_FROM_PF = 0.006
 
 
 class ModelError(RuntimeError):
@@ -371,15 +374,19 @@ class Job:
         states = side_states(line)
         if states:
             fit["side_states"] = {"states": states, "written": "the greater value of the states at each point"}
+        candidates = effort.h_s_candidates(h[0], h[-1])
+        fit["h_s_candidates"] = candidates
         for name, rows in measured.items():
             fitted_rows = []
             table = []
             judged = []
+            delay = name in DELAY_TABLES
             for i, row in enumerate(rows):
                 what = f"{self.cell['cell']} {key} {name} {self.corner.name} slew {slews_index[i]}"
-                fitted = effort.fit_row(h, row, tau, what)
+                fitted, record = effort.choose_row(h, row, tau, candidates, what, positive_slope=delay)
                 values = [float(value) for value in fitted(h, tau)]
-                fitted_rows.append({"p": fitted.p, "g": fitted.g, "c": fitted.c})
+                fitted_rows.append({"p": fitted.p, "g": fitted.g, "c": fitted.c, "f": fitted.f,
+                                    "h_s": fitted.h_s, **record})
                 table.append(values)
                 judged += [((i, j), values[j], row[j]) for j in range(len(row))]
             ratio, (i, j), model_value, measured_value = effort.worst(judged)
@@ -389,6 +396,9 @@ class Job:
                                              "load": loads_index[j],
                                              "error_pct": effort.error_pct(model_value, measured_value),
                                              "error_ns": model_value - measured_value}}
+            if delay:
+                fit["tables"][name]["slopes"] = slope_report(loads_index, slews_index, rows, table,
+                                                              f"{self.cell['cell']} {key} {name} {self.corner.name}")
             edge = "rise" if name in tables.PAIRS["rise"] else "fall"
             if edge in states:
                 # one table a side state, in the order of fit.side_states
@@ -483,6 +493,34 @@ class Job:
                              "bench": {"h": h, "h_in": h_in, "delay_ns": delays, "worst_pct": bench_worst},
                              "grid": grid}
         return compact
+
+
+def slope_report(loads, slews, measured, written, what="slopes"):
+    """Secant slope (ns/pF, which is ps/fF) of the row model over every index interval from SLOPE_FROM_PF up,
+    beside the measured secant slope; the worst difference is the largest |fitted / measured - 1|."""
+    rows = []
+    worst = None
+    for i, slew in enumerate(slews):
+        intervals = []
+        for j in range(len(loads) - 1):
+            if loads[j] < SLOPE_FROM_PF:
+                continue
+            span = loads[j + 1] - loads[j]
+            fitted = (written[i][j + 1] - written[i][j]) / span
+            seen = (measured[i][j + 1] - measured[i][j]) / span
+            if not seen > 0:
+                raise ModelError(f"{what} slew {slew} ns: the measured delay does not rise between {loads[j]} and "
+                                 f"{loads[j + 1]} pF, so its slope gives no Rgate")
+            difference = 100.0 * (fitted / seen - 1.0)
+            intervals.append({"loads": [loads[j], loads[j + 1]], "fitted": fitted, "measured": seen,
+                              "difference_pct": difference})
+            if worst is None or abs(difference) > abs(worst["difference_pct"]):
+                worst = {"slew": slew, "loads": [loads[j], loads[j + 1]], "fitted": fitted, "measured": seen,
+                         "difference_pct": difference}
+        rows.append({"slew": slew, "intervals": intervals})
+    if worst is None:
+        raise ModelError(f"{what}: no index interval from {SLOPE_FROM_PF} pF up")
+    return {"from_pf": SLOPE_FROM_PF, "rows": rows, "worst": worst}
 
 
 def judged_reason(built):

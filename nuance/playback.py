@@ -11,6 +11,8 @@ TABLES = checks.TABLES
 PLAYED = {"cell_rise": ("rise", "d"), "rise_transition": ("rise", "s"),
           "cell_fall": ("fall", "d"), "fall_transition": ("fall", "s")}
 EDGES = ("rise", "fall")
+# row coefficients in a deck's parameters; s is the fourth term's h_s
+ROW_KEYS = ("p", "g", "c", "f", "s")
 START_NS = 0.1
 # the run goes on past the window, because a find at the last time point can fail to measure
 TAIL_NS = 0.1
@@ -52,7 +54,13 @@ def _rows(arc, name, count, what):
         for key in "pgc":
             if key not in row:
                 raise PlaybackError(f"{what}: {name} row {i} has no coefficient {key}")
-        checked.append({key: _number(row[key], f"{what}: {name} row {i} {key}") for key in "pgc"})
+        try:
+            model = effort.row_from_record(row, f"{what}: {name} row {i}")
+        except effort.FitError as error:
+            raise PlaybackError(str(error)) from None
+        # a three-term row plays back with f = 0 and any positive h_s
+        checked.append({"p": model.p, "g": model.g, "c": model.c, "f": model.f,
+                        "s": 1.0 if model.h_s is None else model.h_s})
     return checked
 
 
@@ -161,7 +169,7 @@ def point_params(arc, point):
               "slew0": arc["index_1"][first] * 1e-9, "slew1": arc["index_1"][second] * 1e-9}
     for name in arc["tables"]:
         for number, i in enumerate((first, second)):
-            for key in "pgc":
+            for key in ROW_KEYS:
                 params[f"{name}_{key}{number}"] = arc["rows"][name][i][key]
     return params
 
@@ -179,7 +187,8 @@ def _input_slew(tag, edge, rising, vdd, limits):
 def edge_lines(edge, input_rises):
     """Parameters, input ramp, driver output and load of one output edge of a playback deck."""
     delay, transition = tables.PAIRS[edge]
-    rows = " ".join(f"{name}_{key}{number}=0" for name in (delay, transition) for number in (0, 1) for key in "pgc")
+    rows = " ".join(f"{name}_{key}{number}={int(key == 's')}" for name in (delay, transition) for number in (0, 1)
+                    for key in ROW_KEYS)
     cross = f"{edge}_cross"
     if edge == "rise":
         begin = f"{cross} + {delay} - output_rise*{edge}_ramp"
@@ -187,7 +196,7 @@ def edge_lines(edge, input_rises):
     else:
         begin = f"{cross} + {delay} - (1 - output_fall)*{edge}_ramp"
         out = f"pwl(0 {{vdd}} {{{edge}_begin}} {{vdd}} {{{edge}_begin + {edge}_ramp}} 0)"
-    between = lambda name: f"{{between({', '.join(f'{name}_{key}{number}' for number in (0, 1) for key in 'pgc')})}}"
+    between = lambda name: f"{{between({', '.join(f'{name}_{key}{number}' for number in (0, 1) for key in ROW_KEYS)})}}"
     return "\n".join([
         f".param {rows}",
         f".param {delay}={between(delay)}",

@@ -9,6 +9,7 @@ from .tables import PAIRS, TableError, arc_tables, slower
 
 CELLS = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4")
 EDGES = ("rise", "fall")
+DELAY_TABLES = tuple(pair[0] for pair in PAIRS.values())
 # lower edges of the error bins after the first, in percent of the measured value
 HISTOGRAM_EDGES = (0.5, 1.0, 2.0, 3.0, 5.0)
 HISTOGRAM_WIDTH = 40
@@ -376,22 +377,210 @@ def _side_state_section(entries):
             "| --- | --- | --- | --- | --- | --- | --- | --- |"] + rows
 
 
+def four_term_file(path, model):
+    """Whether a model file was written with the four-term row model. Older files hold p, g and c alone."""
+    for arc, _ in arcs(path, model):
+        fit = arc.get("fit") if isinstance(arc, dict) else None
+        if not isinstance(fit, dict):
+            continue
+        if "h_s_candidates" in fit:
+            return True
+        tables = fit.get("tables")
+        for table in tables.values() if isinstance(tables, dict) else ():
+            rows = table.get("rows") if isinstance(table, dict) else None
+            if isinstance(rows, list) and any(isinstance(row, dict) and "terms" in row for row in rows):
+                return True
+    return False
+
+
+def row_terms(arc, source, name, four):
+    """Slew, terms, worst residuals (%) and the reason for three terms of every row of one table.
+
+    A row of an older file counts as a three-term row with no residuals recorded."""
+    slews = numbers(arc, source, "index_1")
+    loads = numbers(arc, source, "index_2")
+    keys = ("fit", "tables", name, "rows")
+    rows = field(arc, source, *keys)
+    if not isinstance(rows, list) or len(rows) != len(slews):
+        raise ReportError(f"{source}: {_name(keys)} does not hold {len(slews)} rows, one a slew")
+    candidates = numbers(arc, source, "fit", "h_s_candidates") if four else []
+    found = []
+    for i, slew in enumerate(slews):
+        row = field(arc, source, *keys, i)
+        if not four:
+            found.append({"slew": slew, "terms": 3, "three": None, "four": None, "written": None, "reason": None})
+            continue
+        at = keys + (i,)
+        terms = field(arc, source, *at, "terms")
+        if type(terms) is not int or terms not in (3, 4):
+            raise ReportError(f"{source}: {_name(at + ('terms',))} is {terms!r}, not 3 or 4")
+        three = number(arc, source, *at, "worst_pct_three")
+        four_pct = number(arc, source, *at, "worst_pct_four") if len(loads) >= 5 else None
+        if terms == 4:
+            if four_pct is None:
+                raise ReportError(f"{source}: {_name(at)} keeps four terms on {len(loads)} loads, fewer than five")
+            number(arc, source, *at, "f")
+            h_s = number(arc, source, *at, "h_s")
+            if not any(math.isclose(h_s, candidate, rel_tol=1e-9) for candidate in candidates):
+                raise ReportError(f"{source}: {_name(at + ('h_s',))} is {h_s:g}, not one of fit.h_s_candidates")
+            found.append({"slew": slew, "terms": 4, "three": three, "four": four_pct, "written": four_pct,
+                          "reason": None})
+            continue
+
+        # a three-term row with an h_s would be written with four terms
+        if not isinstance(row, dict) or row.get("h_s") is not None:
+            raise ReportError(f"{source}: {_name(at)} keeps three terms but gives an h_s")
+        reason = field(arc, source, *at, "kept")
+        if not isinstance(reason, str) or not reason.strip():
+            raise ReportError(f"{source}: {_name(at + ('kept',))} is not a reason")
+        found.append({"slew": slew, "terms": 3, "three": three, "four": four_pct, "written": three,
+                      "reason": reason})
+    return found
+
+
+def _listed(names):
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def _pct(value):
+    return "not recorded" if value is None else f"{value:.3f}%"
+
+
 def _residual_section(entries):
     lines = ["", "## Row-model residuals", "",
-             "The worst residual of the row model d = tau * (p_s + g_s * h + c_s * sqrt(h)) over every index point "
-             "of each table. The bound is 5% or 2 ps, whichever is larger.", "",
-             "| corner | arc | table | worst error | at slew (ns) | at load (pF) | kept |",
-             "| --- | --- | --- | --- | --- | --- | --- |"]
+             "Each row of a table (one input slew) is fitted on its own against h = load / C_in, by least squares "
+             "on relative error, with the row model", "",
+             "    d = tau * (p + g * h + c * sqrt(h) + f / (1 + h / h_s))", "",
+             f"h_s is taken from {effort.H_S_COUNT} values spaced geometrically between the arc's first and last "
+             "index load, expressed in h, and the value with the smallest worst residual of the row is kept. A row "
+             "keeps the three terms p, g and c when four terms fit worse or when it has fewer than five loads. A "
+             "row of cell_rise or cell_fall also keeps three terms when its four-term slope is zero or negative "
+             "anywhere between its first and last load.", "",
+             "The worst error is that of the index point nearest its bound, which is "
+             f"{effort.BOUND_PCT:g}% of the measured value or {effort.BOUND_NS * 1000:g} ps, whichever is larger. "
+             "The two residual columns give the largest |relative residual| over the rows of the table, first "
+             "with three terms in every row and then with the terms that each row keeps, so the difference is "
+             "what the fourth term gains.", "",
+             "| corner | arc | table | rows with four terms | worst residual, three terms | worst residual, as "
+             "written | worst error | at slew (ns) | at load (pF) | kept |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    three_term, older, newer = [], [], False
     for path, model in entries:
+        corner = _corner(path, model)
+        four = four_term_file(path, model)
+        if four:
+            newer = True
+        else:
+            older.append(corner)
         for arc, kept in arcs(path, model):
             source = arc_source(path, arc)
             for name in held_tables(source, arc):
                 worst = {key: number(arc, source, "fit", "tables", name, "worst", key)
                          for key in ("error_pct", "error_ns", "slew", "load")}
-                lines.append(f"| {_corner(path, model)} | {arc['related_pin']} to {arc['pin']} | {name} "
+                rows = row_terms(arc, source, name, four)
+                count = sum(1 for row in rows if row["terms"] == 4)
+                three = max(row["three"] for row in rows) if four else None
+                written = max(row["written"] for row in rows) if four else None
+                lines.append(f"| {corner} | {arc['related_pin']} to {arc['pin']} | {name} "
+                             f"| {count} of {len(rows)} | {_pct(three)} | {_pct(written)} "
                              f"| {_pct_ps(worst['error_pct'], worst['error_ns'])} "
                              f"| {worst['slew']:g} | {worst['load']:g} "
                              f"| {'yes' if kept else 'left out'} |")
+                three_term += [f"| {corner} | {arc['related_pin']} to {arc['pin']} | {name} | {row['slew']:g} "
+                               f"| {_pct(row['three'])} | {'none' if row['four'] is None else _pct(row['four'])} "
+                               f"| {row['reason']} |" for row in rows if row["reason"] is not None]
+    if three_term:
+        lines += ["", "These rows keep three terms. The residual with four terms is that of the best h_s, and "
+                      "reads none where the row has fewer than five loads.", "",
+                  "| corner | arc | table | slew (ns) | worst residual, three terms | worst residual, four terms "
+                  "| reason |", "| --- | --- | --- | --- | --- | --- | --- |"] + three_term
+    elif newer:
+        lines += ["", "No row of the files written with four terms keeps three terms." if older
+                  else "No row keeps three terms."]
+    if older:
+        lines += ["", f"The model files of {_listed(older)} were written before the fourth term. Their rows hold "
+                      "p, g and c alone, count as three-term rows and record no residual of their own, so the "
+                      "residual columns read not recorded there."]
+    return lines
+
+
+def slope_worst(arc, source, name):
+    """The lower load limit of a delay table's slopes and its interval of largest |difference_pct| (the first of
+    equals), checked against the worst that the file gives."""
+    keys = ("fit", "tables", name, "slopes")
+    field(arc, source, *keys)
+    start = number(arc, source, *keys, "from_pf")
+    rows = field(arc, source, *keys, "rows")
+    if not isinstance(rows, list) or not rows:
+        raise ReportError(f"{source}: {_name(keys + ('rows',))} is not a list of rows")
+    worst = None
+    for i in range(len(rows)):
+        slew = number(arc, source, *keys, "rows", i, "slew")
+        intervals = field(arc, source, *keys, "rows", i, "intervals")
+        if not isinstance(intervals, list):
+            raise ReportError(f"{source}: {_name(keys + ('rows', i, 'intervals'))} is not a list")
+        for j in range(len(intervals)):
+            at = keys + ("rows", i, "intervals", j)
+            loads = numbers(arc, source, *at, "loads")
+            if len(loads) != 2 or not start <= loads[0] < loads[1]:
+                raise ReportError(f"{source}: {_name(at + ('loads',))} is not an interval from {start:g} pF up")
+            fitted, measured, pct = (number(arc, source, *at, key)
+                                     for key in ("fitted", "measured", "difference_pct"))
+            if measured <= 0:
+                raise ReportError(f"{source}: {_name(at + ('measured',))} is not positive")
+            if not math.isclose(pct, 100.0 * (fitted / measured - 1.0), rel_tol=1e-9, abs_tol=1e-9):
+                raise ReportError(f"{source}: {_name(at + ('difference_pct',))} is not 100 * (fitted / measured - 1)")
+            if worst is None or abs(pct) > abs(worst["difference_pct"]):
+                worst = {"slew": slew, "loads": loads, "fitted": fitted, "measured": measured, "difference_pct": pct}
+    if worst is None:
+        raise ReportError(f"{source}: {_name(keys + ('rows',))} holds no interval")
+
+    given = {key: number(arc, source, *keys, "worst", key)
+             for key in ("slew", "fitted", "measured", "difference_pct")}
+    given["loads"] = numbers(arc, source, *keys, "worst", "loads")
+    same = all(math.isclose(given[key], worst[key], rel_tol=1e-9) for key in ("slew", "fitted", "measured"))
+    same = same and math.isclose(given["difference_pct"], worst["difference_pct"], rel_tol=1e-9, abs_tol=1e-9)
+    same = same and len(given["loads"]) == 2 and all(map(math.isclose, given["loads"], worst["loads"]))
+    if not same:
+        raise ReportError(f"{source}: {_name(keys + ('worst',))} is not the largest difference of its rows")
+    return start, worst
+
+
+def _slope_section(entries):
+    rows, starts, older = [], set(), []
+    for path, model in entries:
+        corner = _corner(path, model)
+        if not four_term_file(path, model):
+            older.append(corner)
+            continue
+        for arc, kept in arcs(path, model):
+            source = arc_source(path, arc)
+            for name in held_tables(source, arc):
+                if name not in DELAY_TABLES:
+                    continue
+                start, worst = slope_worst(arc, source, name)
+                starts.add(start)
+                low, high = worst["loads"]
+                rows.append(f"| {corner} | {arc['related_pin']} to {arc['pin']} | {name} "
+                            f"| {worst['difference_pct']:+.2f}% | {worst['slew']:g} | {low:g} to {high:g} "
+                            f"| {worst['fitted']:.3f} | {worst['measured']:.3f} | {'yes' if kept else 'left out'} |")
+    lines = ["", "## Slope against load", ""]
+    absent = [f"The model files of {_listed(older)} hold no slopes, because they were written before the "
+              "fourth term."] if older else []
+    if not rows:
+        return lines + absent
+    lines += ["The wire model reads Rgate from the slope of the written delay against load. Each row of cell_rise "
+              "and cell_fall therefore records the secant slope of the written table over every index interval "
+              f"whose lower load is at least {' or '.join(f'{start * 1000:g}' for start in sorted(starts))} fF, "
+              "beside the secant slope that ngspice measured. The table gives the largest difference between the "
+              "two, as 100 * (fitted / measured - 1), with the slew and the load interval where it occurs. Both "
+              "slopes are in ps/fF. The bound on this difference comes with the wire checks, so none is applied "
+              "here.", "",
+              "| corner | arc | table | worst difference | at slew (ns) | between loads (pF) | fitted (ps/fF) "
+              "| measured (ps/fF) | kept |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"] + rows
+    if absent:
+        lines += [""] + absent
     return lines
 
 
@@ -769,6 +958,7 @@ def cell_report(cell, models, build, out=None):
     lines += _grid_section(entries, runs)
     lines += _side_state_section(entries)
     lines += _residual_section(entries)
+    lines += _slope_section(entries)
     lines += _interpolation_section(entries, runs)
     lines += _kit_section(signoff_path, signoff, cell)
     lines += _constraints_section(entries, record_path, record)

@@ -164,8 +164,8 @@ def test_clear_arc_edges_carry_their_side_states():
     cell = benches.load_cell("sky130_fd_sc_hd__dfrtp_4")
     (arc,) = [arc for arc in cell["arc"] if arc["timing_type"] == "clear"]
     line = benches.timeline(benches.parse_vectors(arc["vectors"], benches.inputs_of(cell)))
-    assert [(edge.pin, edge.rising, edge.target) for edge in line.measured] == [("RESET_B", False, ("Q", 0))] * 2
-    assert [edge.state for edge in line.measured] == ["CLK=0 D=1", "CLK=1 D=1"]
+    assert [(edge.pin, edge.rising, edge.target) for edge in line.measured] == [("RESET_B", False, ("Q", 0))] * 4
+    assert [edge.state for edge in line.measured] == ["CLK=0 D=1", "CLK=1 D=1", "CLK=1 D=0", "CLK=0 D=0"]
 
 
 def test_settle_rate_of_a_cell_and_the_default():

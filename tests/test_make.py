@@ -38,7 +38,7 @@ def test_sample_starts_from_an_empty_cache_of_its_own():
 
 
 def test_every_stage_runs_in_the_virtual_environment():
-    for target in ("netlists", "models", "fragments", "merge", "check", "pending"):
+    for target in ("netlists", "models", "fragments", "merge", "map", "check", "pending"):
         words = [line.split() for line in dry_run(target)]
         interpreters = [line[number - 2] for line in words for number, word in enumerate(line) if word == "nuance"]
         assert interpreters and set(interpreters) == {".venv/bin/python"}, (target, interpreters)

@@ -102,7 +102,8 @@ def bare_job(**attributes):
 
 
 # the slower delay and the slower transition come from different side states
-SIDE_STATES = [((0.62, 0.55), (0.071, 0.083)), ((0.55, 0.62), (0.083, 0.071))]
+SIDE_STATES = [((0.62, 0.55, 0.60, 0.58), (0.071, 0.083, 0.075, 0.080)),
+               ((0.55, 0.58, 0.60, 0.62), (0.083, 0.080, 0.075, 0.071))]
 
 
 @pytest.mark.parametrize("delays, slews", SIDE_STATES)
@@ -130,10 +131,10 @@ def test_effort_edges_keep_the_slower_side_state(delays, slews):
     assert found_delays == pytest.approx([0.62]) and found_slews == pytest.approx([0.083])
 
 
-def test_clear_arc_has_one_input_edge_and_two_side_states():
+def test_clear_arc_has_one_input_edge_and_four_side_states():
     line = clear_line()
     assert model.input_edges(line, "RESET_B:Q") == {"fall": "fall"}
-    assert model.side_states(line) == {"fall": ["CLK=0 D=1", "CLK=1 D=1"]}
+    assert model.side_states(line) == {"fall": ["CLK=0 D=1", "CLK=1 D=1", "CLK=1 D=0", "CLK=0 D=0"]}
 
 
 @pytest.mark.parametrize("vectors", [
@@ -224,3 +225,46 @@ def test_rebuild_with_another_tau_is_refused(monkeypatch, tau_ns):
 def test_rebuild_within_the_tau_tolerance_goes_on(monkeypatch):
     rebuilding_job(monkeypatch, 0.036 * (1 + 5e-7), built_arc("CLK", "rising_edge", 0.5)).rebuild(committed_file(),
                                                                                                  "cmd")
+
+
+SLOPE_LOADS = [0.001, 0.006, 0.02, 0.05]
+
+
+def test_slope_report_by_hand():
+    measured = [[0.1, 0.2, 0.3, 0.36]]
+    written = [[0.1, 0.2, 0.31, 0.36]]
+    report = model.slope_report(SLOPE_LOADS, [0.01], measured, written, "case")
+    first, second = report["rows"][0]["intervals"]
+    # 0.1 ns over 14 fF measured against 0.11 ns written, then 0.06 against 0.05 ns over 30 fF
+    assert (first["measured"], first["fitted"]) == pytest.approx((0.1 / 0.014, 0.11 / 0.014))
+    assert first["difference_pct"] == pytest.approx(10.0)
+    assert second["difference_pct"] == pytest.approx(-100 / 6)
+    assert report["worst"]["loads"] == [0.02, 0.05]
+
+
+def test_slope_report_worst_in_either_order():
+    measured = [[0.1, 0.2, 0.3, 0.36], [0.1, 0.2, 0.3, 0.36]]
+    small = [0.1, 0.2, 0.301, 0.361]
+    large = [0.1, 0.2, 0.35, 0.41]
+    for rows, slew in (([small, large], 1.0), ([large, small], 0.01)):
+        report = model.slope_report(SLOPE_LOADS, [0.01, 1.0], measured, rows, "case")
+        assert report["worst"]["slew"] == slew
+        assert report["worst"]["difference_pct"] == pytest.approx(50.0)
+
+
+def test_slope_report_starts_at_six_ff():
+    just_below = model.slope_report([0.001, 0.00599, 0.02, 0.05], [0.01], [[0.1, 0.2, 0.3, 0.36]],
+                                    [[0.1, 0.2, 0.3, 0.36]], "case")
+    at = model.slope_report([0.001, 0.006, 0.02, 0.05], [0.01], [[0.1, 0.2, 0.3, 0.36]],
+                            [[0.1, 0.2, 0.3, 0.36]], "case")
+    assert [item["loads"][0] for item in just_below["rows"][0]["intervals"]] == [0.02]
+    assert [item["loads"][0] for item in at["rows"][0]["intervals"]] == [0.006, 0.02]
+
+
+@pytest.mark.parametrize("loads, measured, match", [
+    ([0.001, 0.006, 0.02, 0.05], [[0.1, 0.2, 0.2, 0.36]], "does not rise"),
+    ([0.001, 0.002, 0.003, 0.005], [[0.1, 0.2, 0.3, 0.36]], "no index interval"),
+])
+def test_slope_report_refuses_a_flat_row_or_no_interval(loads, measured, match):
+    with pytest.raises(model.ModelError, match=match):
+        model.slope_report(loads, [0.01], measured, measured, "case")

@@ -14,9 +14,9 @@ SLEWS = [0.01, 0.1, 1.0]
 LOADS = [0.0005, 0.005, 0.05]
 
 # rise and fall rows lie far apart to expose a swapped edge, and fall_transition stays under 40 ps to reach
-# the 2 ps floor
+# the 2 ps floor; cell_rise has the fourth term, so the deck's own evaluation of it is compared with Python's
 ROWS = {
-    "cell_rise": [{"p": 4.0 + 2.0 * i, "g": 1.0, "c": 0.5} for i in range(3)],
+    "cell_rise": [{"p": 4.0 + 2.0 * i, "g": 1.0, "c": 0.5, "f": 3.0 - i, "h_s": 4.0, "terms": 4} for i in range(3)],
     "cell_fall": [{"p": 6.0 + 3.0 * i, "g": 2.0, "c": 0.2} for i in range(3)],
     "rise_transition": [{"p": 2.0 + i, "g": 3.0, "c": 0.1} for i in range(3)],
     "fall_transition": [{"p": 0.4 + 0.1 * i, "g": 0.05, "c": 0.0} for i in range(3)],
@@ -28,7 +28,7 @@ BETWEEN = ("slew 1-2 at load 1", math.sqrt(SLEWS[1] * SLEWS[2]), LOADS[1])
 def model_value(name, slew, load):
     i = min(max(bisect.bisect_right(SLEWS, slew) - 1, 0), len(SLEWS) - 2)
     x = (slew - SLEWS[i]) / (SLEWS[i + 1] - SLEWS[i])
-    low, high = (effort.Row(**ROWS[name][k])(load / C_IN, TAU) for k in (i, i + 1))
+    low, high = (effort.row_from_record(ROWS[name][k])(load / C_IN, TAU) for k in (i, i + 1))
     return float((1 - x) * low + x * high)
 
 

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from nuance import effort, plots, report
+from nuance.model import slope_report
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 DFRTP = "sky130_fd_sc_hd__dfrtp_4"
@@ -306,6 +307,173 @@ def test_half_pair_fails(tmp_path):
     models, build = tree(tmp_path, [model], library=(CELL, DFRTP))
     with pytest.raises(report.ReportError, match="RESET_B to Q: has cell_fall but no fall_transition"):
         report.cell_report(DFRTP, models, build)
+
+
+def four_terms(model):
+    """The case as the four-term fit writes it: every row at the fourth h_s candidate, worst residuals rising with
+    the slew, and the slopes of the delay tables."""
+    for arc in model["arcs"] + model["left_out"]:
+        h = [load / arc["fit"]["c_in"] for load in arc["index_2"]]
+        candidates = effort.h_s_candidates(h[0], h[-1])
+        arc["fit"]["h_s_candidates"] = candidates
+        for name, table in arc["fit"]["tables"].items():
+            for i, row in enumerate(table["rows"]):
+                row.update(f=-0.2, h_s=candidates[3], terms=4, worst_pct_three=0.5 + 0.1 * i,
+                           worst_pct_four=0.05 + 0.01 * i)
+            if name in report.DELAY_TABLES:
+                table["slopes"] = slope_report(arc["index_2"], arc["index_1"], table["measured"], arc[name])
+    return model
+
+
+def three_terms(row, reason, three, four):
+    row.update(f=0.0, h_s=None, terms=3, kept=reason, worst_pct_three=three, worst_pct_four=four)
+
+
+def test_four_term_columns_and_rows_that_keep_three(tmp_path):
+    model = four_terms(case())
+    tables = model["arcs"][0]["fit"]["tables"]
+    three_terms(tables["cell_rise"]["rows"][5], "four-term slope not positive at h 3.162", 1.0, 0.1)
+    three_terms(tables["cell_fall"]["rows"][2], "four terms fit worse", 0.9, 1.1)
+    text = report.cell_report(CELL, *tree(tmp_path, [model]))
+
+    part = section(text, "Row-model residuals")
+    assert "d = tau * (p + g * h + c * sqrt(h) + f / (1 + h / h_s))" in part
+    assert "| tt_025C_1v80 | CLK to Q | cell_rise | 6 of 7 | 1.100% | 1.000% | +0.17% (+1.28 ps) | 0.122474 " in part
+    assert "| tt_025C_1v80 | CLK to Q | cell_fall | 6 of 7 | 1.100% | 0.900% | +0.64% (+3.46 ps) |" in part
+    assert "| tt_025C_1v80 | CLK to Q | rise_transition | 7 of 7 | 1.100% | 0.110% | -0.51% (-1.35 ps) |" in part
+    assert "| tt_025C_1v80 | CLK to Q | fall_transition | 7 of 7 | 1.100% | 0.110% |" in part
+    listed = part[part.index("These rows keep three terms."):]
+    assert listed.count("| tt_025C_1v80 |") == 2
+    assert "| tt_025C_1v80 | CLK to Q | cell_rise | 0.650743 | 1.000% | 0.100% " \
+           "| four-term slope not positive at h 3.162 |" in listed
+    assert "| tt_025C_1v80 | CLK to Q | cell_fall | 0.0531329 | 0.900% | 1.100% | four terms fit worse |" in listed
+    assert "No row" not in part and "not recorded" not in part
+
+    slopes = section(text, "Slope against load")
+    assert "at least 6 fF" in slopes and "reads Rgate" in slopes
+    assert "| tt_025C_1v80 | CLK to Q | cell_rise | -1.69% | 1.5 | 0.0235923 to 0.038194 | 7.434 | 7.562 | yes |" \
+        in slopes
+    assert "| tt_025C_1v80 | CLK to Q | cell_fall | +6.07% | 0.650743 | 0.038194 to 0.0618331 | 3.312 | 3.123 | yes |" \
+        in slopes
+    assert "transition" not in slopes and "hold no slopes" not in slopes
+
+
+def test_older_files_keep_three_terms_and_have_no_slopes(tmp_path):
+    text = report.cell_report(CELL, *tree(tmp_path, [case(), four_terms(second_corner())]))
+    part = section(text, "Row-model residuals")
+    assert ("| tt_025C_1v80 | CLK to Q | cell_rise | 0 of 7 | not recorded | not recorded | +0.17% (+1.28 ps) "
+            "| 0.122474 | 0.0618331 | yes |") in part
+    assert "| ss_n40C_1v60 | CLK to Q | cell_rise | 7 of 7 | 1.100% | 0.110% |" in part
+    assert "No row of the files written with four terms keeps three terms." in part
+    assert "The model files of tt_025C_1v80 were written before the fourth term." in part
+
+    slopes = section(text, "Slope against load")
+    assert "| ss_n40C_1v60 | CLK to Q | cell_fall | +6.07% |" in slopes and "tt_025C_1v80 |" not in slopes
+    assert slopes.endswith("The model files of tt_025C_1v80 hold no slopes, because they were written before the "
+                           "fourth term.\n")
+
+    text = report.cell_report(CELL, *tree(tmp_path / "older", [case()]))
+    assert section(text, "Slope against load") == ("## Slope against load\n\nThe model files of tt_025C_1v80 hold "
+                                                   "no slopes, because they were written before the fourth term.\n")
+    assert "These rows keep three terms" not in text and "No row" not in text
+
+
+# row 2 of cell_rise is 9% low over its first interval and 8% high over its last, or the other way round
+@pytest.mark.parametrize("low_first", [True, False])
+def test_slope_worst_is_the_largest_difference(tmp_path, low_first):
+    model = four_terms(case())
+    slopes = model["arcs"][0]["fit"]["tables"]["cell_rise"]["slopes"]
+    intervals = slopes["rows"][2]["intervals"]
+    low, high = (0, -1) if low_first else (-1, 0)
+    for position, fitted in ((low, 6.37), (high, 7.56)):
+        intervals[position].update(fitted=fitted, measured=7.0, difference_pct=100.0 * (fitted / 7.0 - 1.0))
+    slopes["worst"] = {"slew": slopes["rows"][2]["slew"], **intervals[low]}
+    loads = intervals[low]["loads"]
+    text = report.cell_report(CELL, *tree(tmp_path, [model]))
+    assert (f"| tt_025C_1v80 | CLK to Q | cell_rise | -9.00% | 0.0531329 | {loads[0]:g} to {loads[1]:g} | 6.370 "
+            f"| 7.000 | yes |") in section(text, "Slope against load")
+    assert "No row keeps three terms." in section(text, "Row-model residuals")
+
+
+def test_row_of_four_loads_keeps_three_terms_without_a_four_term_residual():
+    arc = four_terms(case())["arcs"][0]
+    arc["index_2"] = arc["index_2"][:4]
+    for row in arc["fit"]["tables"]["cell_rise"]["rows"]:
+        three_terms(row, "fewer than five loads", 0.3, None)
+        del row["worst_pct_four"]
+    rows = report.row_terms(arc, "case", "cell_rise", True)
+    assert [(row["terms"], row["three"], row["four"], row["reason"]) for row in rows] == \
+        [(3, 0.3, None, "fewer than five loads")] * 7
+
+
+def slopes_of(model, name="cell_rise"):
+    return model["arcs"][0]["fit"]["tables"][name]["slopes"]
+
+
+def rows_of(model, name):
+    return model["arcs"][0]["fit"]["tables"][name]["rows"]
+
+
+def no_slopes(model):
+    del model["arcs"][0]["fit"]["tables"]["cell_fall"]["slopes"]
+
+
+def text_difference(model):
+    slopes_of(model)["rows"][1]["intervals"][0]["difference_pct"] = "-0.4%"
+
+
+def moved_fitted(model):
+    slopes_of(model)["rows"][1]["intervals"][0]["fitted"] *= 1.01
+
+
+def smaller_worst(model):
+    interval = slopes_of(model)["rows"][0]["intervals"][0]
+    slopes_of(model)["worst"] = {"slew": slopes_of(model)["rows"][0]["slew"], **interval}
+
+
+def no_terms(model):
+    del rows_of(model, "rise_transition")[6]["terms"]
+
+
+def text_terms(model):
+    rows_of(model, "cell_fall")[3]["terms"] = "4"
+
+
+def empty_residual(model):
+    rows_of(model, "fall_transition")[2]["worst_pct_three"] = None
+
+
+def foreign_h_s(model):
+    rows_of(model, "cell_rise")[0]["h_s"] *= 1.5
+
+
+def three_with_h_s(model):
+    rows_of(model, "cell_fall")[4].update(terms=3, kept="four terms fit worse")
+
+
+def three_without_reason(model):
+    three_terms(rows_of(model, "cell_fall")[4], None, 0.9, 1.1)
+
+
+@pytest.mark.parametrize("garble, message", [
+    (no_slopes, "no fit.tables.cell_fall.slopes$"),
+    (text_difference, "fit.tables.cell_rise.slopes.rows.1.intervals.0.difference_pct is not a finite number"),
+    (moved_fitted, r"fit.tables.cell_rise.slopes.rows.1.intervals.0.difference_pct is not 100 \* \(fitted / "
+                   r"measured - 1\)"),
+    (smaller_worst, "fit.tables.cell_rise.slopes.worst is not the largest difference of its rows"),
+    (no_terms, "no fit.tables.rise_transition.rows.6.terms$"),
+    (text_terms, "fit.tables.cell_fall.rows.3.terms is '4', not 3 or 4"),
+    (empty_residual, "fit.tables.fall_transition.rows.2.worst_pct_three is empty"),
+    (foreign_h_s, "fit.tables.cell_rise.rows.0.h_s is .*, not one of fit.h_s_candidates"),
+    (three_with_h_s, "fit.tables.cell_fall.rows.4 keeps three terms but gives an h_s"),
+    (three_without_reason, "fit.tables.cell_fall.rows.4.kept is empty$"),
+])
+def test_garbled_four_term_file_fails(tmp_path, garble, message):
+    model = four_terms(case())
+    garble(model)
+    models, build = tree(tmp_path, [model])
+    with pytest.raises(report.ReportError, match=f"{CELL}.json: CLK to Q: {message}"):
+        report.cell_report(CELL, models, build)
 
 
 @pytest.mark.parametrize("keys", [{}, {"every_deck_core_seconds": 2210.4}])

@@ -57,7 +57,7 @@ def grid_delay(arc, table, tau, slew, load):
     """Row model at one load, interpolated linearly in slew between index rows."""
     rows = arc["fit"]["tables"][table]["rows"]
     h = load / arc["fit"]["c_in"]
-    values = [tau * (row["p"] + row["g"] * h + row["c"] * np.sqrt(h)) for row in rows]
+    values = [float(effort.row_from_record(row)(h, tau)) for row in rows]
     return float(np.interp(slew, arc["index_1"], values))
 
 

@@ -145,7 +145,7 @@ def simulated(tmp_path_factory, jobs):
     return by_cell, hold, results
 
 
-@pytest.mark.parametrize("cell_name, count", [(CELL, 42), (DFRTP_4, 66)])
+@pytest.mark.parametrize("cell_name, count", [(CELL, 42), (DFRTP_4, 98)])
 def test_halved_tolerances_move_every_bench_less_than_the_bound(simulated, cell_name, count):
     by_cell, _, _ = simulated
     moved = movements(by_cell[cell_name])

@@ -138,13 +138,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00148731, 0.00442418, 0.0131603, 0.0391467, 0.116447, 0.346384" \
         );
         values ( \
-          "0.4701721, 0.4820593, 0.5152366, 0.6101623, 0.8860346, 1.695458, 4.08385", \
-          "0.4776061, 0.4894887, 0.5226591, 0.6175756, 0.8934406, 1.702877, 4.091366", \
-          "0.4988326, 0.5107012, 0.5438503, 0.6387392, 0.9145835, 1.724064, 4.112867", \
-          "0.5594733, 0.5713065, 0.6044024, 0.6992226, 0.9750172, 1.784616, 4.174233", \
-          "0.6986645, 0.7104313, 0.7434267, 0.8381163, 1.113812, 1.923616, 4.314704", \
-          "0.938978, 0.9506699, 0.9835528, 1.078097, 1.353689, 2.163748, 4.556567", \
-          "1.314594, 1.326241, 1.359059, 1.45353, 1.72911, 2.539487, 4.933864" \
+          "0.4687845, 0.4821025, 0.5169315, 0.6113635, 0.884012, 1.691426, 4.093421", \
+          "0.4762085, 0.4895278, 0.5243586, 0.6187911, 0.8914376, 1.698846, 4.10083", \
+          "0.4974115, 0.5107289, 0.5455573, 0.6399904, 0.9126407, 1.72005, 4.122008", \
+          "0.5579894, 0.5713038, 0.6061293, 0.7005662, 0.9732289, 1.780648, 4.182573", \
+          "0.6970612, 0.7103687, 0.7451866, 0.8396274, 1.112311, 1.919756, 4.321662", \
+          "0.9372181, 0.9505272, 0.9853504, 1.079812, 1.352539, 2.160048, 4.562012", \
+          "1.312647, 1.326007, 1.360908, 1.455465, 1.728306, 2.535949, 4.93801" \
         );
       }
       cell_fall ("nuance_delay_7x7") {
@@ -155,13 +155,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00148731, 0.00442418, 0.0131603, 0.0391467, 0.116447, 0.346384" \
         );
         values ( \
-          "0.511509, 0.5195365, 0.5397229, 0.593402, 0.7420928, 1.165452, 2.392105", \
-          "0.5189409, 0.5269613, 0.5471369, 0.6008016, 0.7494795, 1.172853, 2.399637", \
-          "0.5400188, 0.54802, 0.5681658, 0.6217897, 0.7704283, 1.193827, 2.42093", \
-          "0.5997685, 0.607723, 0.6277974, 0.6813245, 0.8298754, 1.253358, 2.481304", \
-          "0.7350019, 0.7428723, 0.7628176, 0.8161696, 0.9645594, 1.388184, 2.617624", \
-          "0.9654159, 0.9731853, 0.9929748, 1.046113, 1.194298, 1.618054, 2.84917", \
-          "1.309827, 1.31751, 1.337168, 1.390125, 1.53814, 1.962025, 3.194611" \
+          "0.5086353, 0.5192921, 0.5423244, 0.5968348, 0.7406672, 1.157985, 2.401942", \
+          "0.5160536, 0.5267094, 0.5497406, 0.6042502, 0.7480833, 1.165403, 2.409361", \
+          "0.5370884, 0.5477469, 0.5707803, 0.6252883, 0.7691099, 1.186411, 2.430367", \
+          "0.596744, 0.6073961, 0.6304228, 0.6849297, 0.8287648, 1.246078, 2.489967", \
+          "0.7317981, 0.7424432, 0.7654633, 0.8199711, 0.963826, 1.381159, 2.624968", \
+          "0.9619818, 0.9726257, 0.9956451, 1.050155, 1.194017, 1.611346, 2.855076", \
+          "1.306172, 1.31682, 1.33985, 1.394385, 1.538294, 1.95566, 3.199262" \
         );
       }
       rise_transition ("nuance_delay_7x7") {
@@ -172,13 +172,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00148731, 0.00442418, 0.0131603, 0.0391467, 0.116447, 0.346384" \
         );
         values ( \
-          "0.04189912, 0.05512474, 0.09652587, 0.2232321, 0.606259, 1.756196, 5.19502", \
-          "0.04189195, 0.05511689, 0.09651488, 0.2232097, 0.6061996, 1.756021, 5.19449", \
-          "0.04188755, 0.05511667, 0.09652208, 0.2232304, 0.6062455, 1.756116, 5.194687", \
-          "0.04190704, 0.055131, 0.09652936, 0.223231, 0.6062509, 1.756178, 5.194992", \
-          "0.04191069, 0.05513968, 0.0965439, 0.2232473, 0.6062453, 1.756061, 5.194462", \
-          "0.04205739, 0.0552634, 0.09662662, 0.2232552, 0.606112, 1.755648, 5.193458", \
-          "0.04269173, 0.05577282, 0.09694826, 0.2233353, 0.6060205, 1.755989, 5.196712" \
+          "0.04182289, 0.05533312, 0.09636756, 0.2226818, 0.6072914, 1.759337, 5.188376", \
+          "0.04180805, 0.05534658, 0.09634066, 0.2226038, 0.6073373, 1.759481, 5.18717", \
+          "0.04180959, 0.05532993, 0.09636011, 0.2226673, 0.6073019, 1.75933, 5.187889", \
+          "0.04182845, 0.05534591, 0.0963662, 0.2226637, 0.6073155, 1.759416, 5.18814", \
+          "0.04182853, 0.05536447, 0.09637334, 0.2226542, 0.6073589, 1.759448, 5.187296", \
+          "0.04197633, 0.05548481, 0.09645914, 0.2226719, 0.6072083, 1.758978, 5.186382", \
+          "0.04260519, 0.05600654, 0.09677369, 0.2227241, 0.6071797, 1.75949, 5.189184" \
         );
       }
       fall_transition ("nuance_delay_7x7") {
@@ -189,13 +189,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00148731, 0.00442418, 0.0131603, 0.0391467, 0.116447, 0.346384" \
         );
         values ( \
-          "0.03205926, 0.03862958, 0.05893318, 0.1206388, 0.3064468, 0.8630556, 2.52546", \
-          "0.0320552, 0.03862961, 0.05893781, 0.120644, 0.3064313, 0.8629397, 2.524979", \
-          "0.03205532, 0.03862684, 0.05893306, 0.1206448, 0.3064682, 0.863118, 2.525636", \
-          "0.03205423, 0.03862484, 0.05892883, 0.1206348, 0.3064426, 0.8630483, 2.52544", \
-          "0.03206046, 0.03863497, 0.05894451, 0.1206565, 0.3064641, 0.8630383, 2.525282", \
-          "0.03209466, 0.0386627, 0.05896225, 0.1206605, 0.3064549, 0.8630372, 2.525387", \
-          "0.03217883, 0.038731, 0.05900641, 0.1206726, 0.3064402, 0.8630611, 2.52573" \
+          "0.03169698, 0.0391367, 0.0594947, 0.1192313, 0.3030083, 0.8659448, 2.549961", \
+          "0.03168987, 0.03914138, 0.05950442, 0.1192241, 0.3029625, 0.8658554, 2.549701", \
+          "0.03168961, 0.0391393, 0.05950038, 0.1192231, 0.3029948, 0.8660369, 2.550389", \
+          "0.03168985, 0.03913488, 0.05949364, 0.1192195, 0.302985, 0.8659562, 2.550088", \
+          "0.03169279, 0.03915022, 0.05951505, 0.1192276, 0.3029727, 0.8659727, 2.550164", \
+          "0.0317278, 0.03917612, 0.05953123, 0.1192373, 0.3029762, 0.8659605, 2.550173", \
+          "0.03181165, 0.03924372, 0.05957567, 0.1192533, 0.3029679, 0.865976, 2.550449" \
         );
       }
     }

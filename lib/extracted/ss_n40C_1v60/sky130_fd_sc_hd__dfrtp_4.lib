@@ -193,13 +193,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.0017395, 0.00605174, 0.021054, 0.0732471, 0.254827, 0.886546" \
         );
         values ( \
-          "0.7064002, 0.7157674, 0.7405494, 0.8122045, 1.034334, 1.756465, 4.17428", \
-          "0.7149267, 0.7242868, 0.7490567, 0.8206941, 1.042807, 1.764962, 4.183016", \
-          "0.739067, 0.7484068, 0.7731422, 0.8447267, 1.066781, 1.788967, 4.207565", \
-          "0.8078248, 0.8171103, 0.8417533, 0.9131965, 1.135095, 1.857365, 4.277427", \
-          "0.9741709, 0.9833486, 1.007808, 1.07897, 1.300555, 2.022979, 4.445892", \
-          "1.305796, 1.314817, 1.339008, 1.409756, 1.63087, 2.353457, 4.780303", \
-          "1.961772, 1.97061, 1.994488, 2.064749, 2.285295, 3.008007, 5.4392" \
+          "0.7044407, 0.7135453, 0.7418175, 0.8184952, 1.034559, 1.742233, 4.193652", \
+          "0.7129516, 0.7220565, 0.7503247, 0.826997, 1.043071, 1.750773, 4.202191", \
+          "0.7370441, 0.7461486, 0.7744123, 0.8510778, 1.067155, 1.774866, 4.226249", \
+          "0.8056706, 0.8147732, 0.8430301, 0.9196854, 1.135759, 1.843479, 4.294868", \
+          "0.9717475, 0.9808491, 1.009091, 1.085723, 1.301812, 2.009581, 4.460891", \
+          "1.302963, 1.312061, 1.34029, 1.416903, 1.632993, 2.340788, 4.792088", \
+          "1.95844, 1.967538, 1.995744, 2.072324, 2.288443, 2.996335, 5.447566" \
         );
       }
       cell_fall ("nuance_delay_7x7") {
@@ -210,13 +210,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.0017395, 0.00605174, 0.021054, 0.0732471, 0.254827, 0.886546" \
         );
         values ( \
-          "0.9746188, 0.9871131, 1.011901, 1.063295, 1.17711, 1.451854, 2.1816", \
-          "0.9831724, 0.9956668, 1.020455, 1.071849, 1.185663, 1.460406, 2.190143", \
-          "1.006976, 1.019466, 1.044247, 1.09563, 1.209429, 1.484166, 2.213972", \
-          "1.074197, 1.08667, 1.11142, 1.162754, 1.276489, 1.551203, 2.281304", \
-          "1.237222, 1.249665, 1.274364, 1.325616, 1.439248, 1.713936, 2.444569", \
-          "1.563237, 1.575637, 1.60026, 1.651392, 1.764868, 2.039512, 2.770914", \
-          "2.208881, 2.221226, 2.245754, 2.296733, 2.410011, 2.684583, 3.416888" \
+          "0.9742853, 0.9845184, 1.010086, 1.068223, 1.183258, 1.441774, 2.186123", \
+          "0.9828318, 0.9930656, 1.018637, 1.076785, 1.191827, 1.450333, 2.194645", \
+          "1.006616, 1.016848, 1.042423, 1.100586, 1.215635, 1.474112, 2.218414", \
+          "1.073788, 1.084019, 1.109589, 1.167734, 1.282768, 1.541258, 2.285569", \
+          "1.236708, 1.246938, 1.27251, 1.330665, 1.445705, 1.704178, 2.448492", \
+          "1.562566, 1.572792, 1.598368, 1.656543, 1.771591, 2.030029, 2.774358", \
+          "2.208017, 2.218245, 2.24382, 2.301986, 2.417029, 2.675477, 3.419775" \
         );
       }
       rise_transition ("nuance_delay_7x7") {
@@ -227,13 +227,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.0017395, 0.00605174, 0.021054, 0.0732471, 0.254827, 0.886546" \
         );
         values ( \
-          "0.06957757, 0.07587318, 0.09801427, 0.175488, 0.4458501, 1.387989, 4.668589", \
-          "0.0695727, 0.07586878, 0.09801167, 0.175492, 0.4458779, 1.3881, 4.668995", \
-          "0.06957622, 0.07586297, 0.0979894, 0.1754422, 0.4457878, 1.387974, 4.668934", \
-          "0.06958796, 0.07588013, 0.09801549, 0.1754809, 0.4458359, 1.38799, 4.668721", \
-          "0.06959364, 0.07588236, 0.09801194, 0.1754688, 0.4458159, 1.387983, 4.668832", \
-          "0.06962412, 0.07591194, 0.09803941, 0.1754908, 0.4458225, 1.387942, 4.66864", \
-          "0.06967194, 0.07596924, 0.09811297, 0.1755898, 0.4459515, 1.388068, 4.66855" \
+          "0.06884955, 0.07630527, 0.0992758, 0.174961, 0.4393982, 1.386691, 4.722896", \
+          "0.0688474, 0.07629923, 0.09926842, 0.1749668, 0.4394494, 1.386806, 4.723099", \
+          "0.06884476, 0.07629725, 0.09925717, 0.1749129, 0.4393051, 1.38667, 4.723504", \
+          "0.06885238, 0.07631708, 0.09929091, 0.1749492, 0.4393166, 1.386677, 4.723588", \
+          "0.0688594, 0.0763185, 0.09928493, 0.1749377, 0.4393076, 1.386673, 4.723611", \
+          "0.06888956, 0.07634801, 0.09931271, 0.1749605, 0.439315, 1.386631, 4.723405", \
+          "0.06893242, 0.07640825, 0.09939517, 0.1750574, 0.4394036, 1.386744, 4.723639" \
         );
       }
       fall_transition ("nuance_delay_7x7") {
@@ -244,13 +244,56 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.0017395, 0.00605174, 0.021054, 0.0732471, 0.254827, 0.886546" \
         );
         values ( \
-          "0.1077713, 0.111103, 0.1200019, 0.1459395, 0.2268102, 0.4906893, 1.376142", \
-          "0.1077588, 0.1110975, 0.1200085, 0.1459648, 0.2268579, 0.4907343, 1.376028", \
-          "0.1077784, 0.1111105, 0.1200097, 0.1459461, 0.2268092, 0.4906551, 1.37598", \
-          "0.1077749, 0.1111095, 0.1200126, 0.1459544, 0.2268203, 0.4906461, 1.375846", \
-          "0.1077897, 0.1111251, 0.1200295, 0.1459729, 0.2268387, 0.4906539, 1.375797", \
-          "0.1078017, 0.1111374, 0.1200427, 0.1459894, 0.2268671, 0.4907239, 1.376013", \
-          "0.1078249, 0.1111614, 0.1200676, 0.1460131, 0.2268794, 0.4906828, 1.37576" \
+          "0.1063427, 0.1108777, 0.1214019, 0.1483593, 0.2257006, 0.4783966, 1.404084", \
+          "0.1063337, 0.110873, 0.1214055, 0.1483791, 0.2257503, 0.4784672, 1.403898", \
+          "0.1063554, 0.110886, 0.1214041, 0.1483564, 0.2257042, 0.4784097, 1.403796", \
+          "0.1063453, 0.1108841, 0.121414, 0.1483765, 0.2257105, 0.4783438, 1.403801", \
+          "0.1063539, 0.1108988, 0.121437, 0.1484058, 0.2257253, 0.478301, 1.403872", \
+          "0.1063773, 0.1109126, 0.1214386, 0.1484023, 0.2257616, 0.4784676, 1.403852", \
+          "0.106392, 0.1109354, 0.1214721, 0.1484412, 0.2257689, 0.4783556, 1.403764" \
+        );
+      }
+    }
+    timing () {
+      related_pin : "RESET_B";
+      timing_type : "clear";
+      timing_sense : "positive_unate";
+      cell_fall ("nuance_delay_9x8") {
+        index_1 ( \
+          "0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 2.299318, 2.978901, 5" \
+        );
+        index_2 ( \
+          "0.0005, 0.0017395, 0.00605174, 0.021054, 0.03927015, 0.0732471, 0.254827, 0.886546" \
+        );
+        values ( \
+          "0.5690497, 0.5793757, 0.6068746, 0.6701334, 0.7206737, 0.7887037, 1.040864, 1.769799", \
+          "0.5786916, 0.5889949, 0.6165084, 0.6798528, 0.7304279, 0.7984425, 1.050393, 1.779344", \
+          "0.6074545, 0.6177419, 0.645253, 0.7086221, 0.7592025, 0.8271968, 1.079021, 1.807993", \
+          "0.6912142, 0.7014628, 0.7289545, 0.7923457, 0.8429189, 0.9108536, 1.162398, 1.891443", \
+          "0.9338055, 0.9437439, 0.9711498, 1.034908, 1.085521, 1.153016, 1.402099, 2.131307", \
+          "1.632985, 1.641796, 1.668605, 1.732897, 1.783217, 1.848877, 2.089373, 2.818985", \
+          "1.954786, 1.963423, 1.989564, 2.052313, 2.101702, 2.166603, 2.406517, 3.135837", \
+          "2.362741, 2.372262, 2.396996, 2.454033, 2.500747, 2.565475, 2.814138, 3.540597", \
+          "3.417868, 3.429816, 3.464891, 3.546277, 3.607456, 3.683433, 3.937855, 4.665202" \
+        );
+      }
+      fall_transition ("nuance_delay_9x8") {
+        index_1 ( \
+          "0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 2.299318, 2.978901, 5" \
+        );
+        index_2 ( \
+          "0.0005, 0.0017395, 0.00605174, 0.021054, 0.03927015, 0.0732471, 0.254827, 0.886546" \
+        );
+        values ( \
+          "0.1140978, 0.1135277, 0.1236449, 0.1606774, 0.1937274, 0.2419405, 0.4719244, 1.360925", \
+          "0.1143669, 0.1137355, 0.1237719, 0.1606967, 0.1936562, 0.2417295, 0.471309, 1.360301", \
+          "0.1091892, 0.1162363, 0.1305255, 0.1614449, 0.190249, 0.2371083, 0.4695253, 1.375377", \
+          "0.1096573, 0.1167008, 0.130949, 0.1616813, 0.1902519, 0.2367068, 0.4678054, 1.375475", \
+          "0.1117522, 0.1187716, 0.1328089, 0.1626132, 0.1900379, 0.2345204, 0.4592851, 1.376585", \
+          "0.1140328, 0.121166, 0.1351826, 0.164193, 0.1903994, 0.2326147, 0.4495759, 1.378379", \
+          "0.1206413, 0.1264663, 0.1383812, 0.1645957, 0.189535, 0.2311289, 0.4508093, 1.37765", \
+          "0.1402018, 0.1348429, 0.1400142, 0.1728146, 0.2016246, 0.2417287, 0.4485897, 1.374288", \
+          "0.1712055, 0.1723467, 0.1894546, 0.2254818, 0.2463204, 0.2748968, 0.4634121, 1.374038" \
         );
       }
     }

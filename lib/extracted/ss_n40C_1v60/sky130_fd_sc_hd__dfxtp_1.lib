@@ -138,13 +138,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00142079, 0.00403728, 0.0114722, 0.0325992, 0.0926331, 0.263224" \
         );
         values ( \
-          "0.5205393, 0.535323, 0.5760925, 0.6898519, 1.009587, 1.912201, 4.467037", \
-          "0.5290442, 0.5438304, 0.5846039, 0.6983696, 1.018114, 1.92074, 4.475587", \
-          "0.5531766, 0.5679537, 0.6087137, 0.7224622, 1.042193, 1.94484, 4.499847", \
-          "0.6218264, 0.6365848, 0.6773176, 0.7910323, 1.110741, 2.013449, 4.568839", \
-          "0.7858246, 0.8005492, 0.8412326, 0.9548851, 1.274549, 2.177352, 4.733387", \
-          "1.114472, 1.12915, 1.169765, 1.283332, 1.602938, 2.505886, 5.062856", \
-          "1.767053, 1.781678, 1.822215, 1.935686, 2.255225, 3.158333, 5.71635" \
+          "0.5199731, 0.5353751, 0.5767238, 0.6904279, 1.008711, 1.910171, 4.47151", \
+          "0.528479, 0.5438803, 0.5852313, 0.6989468, 1.017256, 1.91873, 4.479969", \
+          "0.5525974, 0.5679988, 0.6093486, 0.7230591, 1.041357, 1.942826, 4.50411", \
+          "0.6212179, 0.6366165, 0.6779633, 0.7916726, 1.109975, 2.011454, 4.572749", \
+          "0.78515, 0.8005533, 0.8419051, 0.9556161, 1.273912, 2.175383, 4.736701", \
+          "1.113719, 1.129111, 1.170452, 1.284166, 1.602498, 2.504027, 5.065349", \
+          "1.766201, 1.781585, 1.82292, 1.936639, 2.255005, 3.156611, 5.718068" \
         );
       }
       cell_fall ("nuance_delay_7x7") {
@@ -155,13 +155,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00142079, 0.00403728, 0.0114722, 0.0325992, 0.0926331, 0.263224" \
         );
         values ( \
-          "0.5981761, 0.6050771, 0.6211007, 0.6605878, 0.7626033, 1.03531, 1.78127", \
-          "0.6067253, 0.613621, 0.6296365, 0.6691125, 0.771117, 1.043826, 1.789852", \
-          "0.6304986, 0.6373805, 0.6533756, 0.6928246, 0.7948053, 1.067536, 1.813772", \
-          "0.697477, 0.7043259, 0.7202715, 0.7596544, 0.8615728, 1.134338, 1.88103", \
-          "0.8588423, 0.8656269, 0.8814757, 0.9207293, 1.022525, 1.295356, 2.042927", \
-          "1.182511, 1.189215, 1.204943, 1.244034, 1.345674, 1.61858, 2.367237", \
-          "1.824943, 1.831559, 1.847154, 1.886064, 1.987523, 2.260473, 3.010198" \
+          "0.5956335, 0.6041554, 0.623457, 0.6643657, 0.7621888, 1.028998, 1.786848", \
+          "0.6041696, 0.6126924, 0.6319961, 0.6729047, 0.7707225, 1.037523, 1.795375", \
+          "0.6279157, 0.6364365, 0.6557365, 0.6966432, 0.7944654, 1.061276, 1.819133", \
+          "0.6948205, 0.7033408, 0.7226393, 0.7635459, 0.8613707, 1.128179, 1.885999", \
+          "0.8560432, 0.8645614, 0.8838556, 0.9247589, 1.022584, 1.289392, 2.047194", \
+          "1.179522, 1.18804, 1.207334, 1.24824, 1.346073, 1.612887, 2.370656", \
+          "1.821739, 1.830261, 1.849562, 1.890467, 1.988279, 2.25506, 3.012834" \
         );
       }
       rise_transition ("nuance_delay_7x7") {
@@ -172,13 +172,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00142079, 0.00403728, 0.0114722, 0.0325992, 0.0926331, 0.263224" \
         );
         values ( \
-          "0.04671086, 0.06482012, 0.1171794, 0.2674794, 0.6971295, 1.922325, 5.411082", \
-          "0.04673814, 0.06482978, 0.1171616, 0.2674219, 0.6970233, 1.922189, 5.411043", \
-          "0.0467086, 0.06481195, 0.1171633, 0.2674559, 0.6971101, 1.92236, 5.411343", \
-          "0.04672641, 0.06482348, 0.1171673, 0.2674558, 0.6971278, 1.922477, 5.411827", \
-          "0.04674752, 0.06483835, 0.1171714, 0.2674413, 0.6970801, 1.922369, 5.411603", \
-          "0.04680128, 0.06488582, 0.1172078, 0.2674577, 0.6970589, 1.922273, 5.411352", \
-          "0.04688819, 0.06495363, 0.1172434, 0.2674391, 0.696949, 1.92201, 5.41083" \
+          "0.04674636, 0.06476035, 0.117071, 0.2677746, 0.6981116, 1.922493, 5.402979", \
+          "0.04677387, 0.06476974, 0.1170527, 0.2677184, 0.69801, 1.922357, 5.402899", \
+          "0.04674461, 0.06475136, 0.1170535, 0.2677552, 0.6981059, 1.92253, 5.403126", \
+          "0.04676594, 0.06475702, 0.1170468, 0.2677842, 0.6982205, 1.922664, 5.402812", \
+          "0.04678511, 0.06477515, 0.1170568, 0.2677534, 0.6981187, 1.922547, 5.403034", \
+          "0.04683587, 0.06482771, 0.1171024, 0.2677442, 0.6980131, 1.922437, 5.403479", \
+          "0.04692085, 0.0648989, 0.117144, 0.2677087, 0.6978473, 1.922164, 5.403418" \
         );
       }
       fall_transition ("nuance_delay_7x7") {
@@ -189,13 +189,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00142079, 0.00403728, 0.0114722, 0.0325992, 0.0926331, 0.263224" \
         );
         values ( \
-          "0.03127798, 0.03605395, 0.05021345, 0.09144022, 0.2102614, 0.5507184, 1.522903", \
-          "0.03127502, 0.03605346, 0.05021695, 0.0914499, 0.21028, 0.5507476, 1.522937", \
-          "0.03127595, 0.03605464, 0.05021818, 0.09145012, 0.2102755, 0.5507264, 1.522864", \
-          "0.03128266, 0.03605895, 0.0502193, 0.09144831, 0.2102757, 0.5507496, 1.522982", \
-          "0.03128578, 0.03606244, 0.0502232, 0.09145225, 0.2102778, 0.5507436, 1.522947", \
-          "0.03130313, 0.03607608, 0.05023136, 0.09145343, 0.2102736, 0.5507484, 1.523018", \
-          "0.03132732, 0.03609659, 0.0502462, 0.09146023, 0.2102712, 0.5507426, 1.523042" \
+          "0.03081274, 0.03659896, 0.05092208, 0.09034256, 0.2072038, 0.5525134, 1.539985", \
+          "0.03080869, 0.03660004, 0.05092753, 0.09034929, 0.207214, 0.5525468, 1.540063", \
+          "0.03081051, 0.03660016, 0.05092737, 0.0903516, 0.2072153, 0.5525215, 1.539955", \
+          "0.03081872, 0.0366022, 0.05092577, 0.09035425, 0.2072277, 0.5525383, 1.540006", \
+          "0.0308206, 0.03660727, 0.05093172, 0.09035528, 0.2072215, 0.5525369, 1.540017", \
+          "0.03083713, 0.03662174, 0.05094116, 0.09035524, 0.2072131, 0.5525439, 1.540109", \
+          "0.0308608, 0.03664248, 0.05095666, 0.09036216, 0.2072099, 0.5525383, 1.540133" \
         );
       }
     }

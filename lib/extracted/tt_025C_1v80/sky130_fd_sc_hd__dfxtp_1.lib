@@ -138,13 +138,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058" \
         );
         values ( \
-          "0.2723845, 0.2791157, 0.2958935, 0.3384685, 0.4477892, 0.7306436, 1.466041", \
-          "0.2771293, 0.28386, 0.3006377, 0.3432136, 0.452539, 0.7354096, 1.470855", \
-          "0.2881556, 0.2948834, 0.3116569, 0.3542278, 0.4635494, 0.7464256, 1.481911", \
-          "0.3133896, 0.3201108, 0.336875, 0.3794342, 0.4887461, 0.7716304, 1.507192", \
-          "0.3590044, 0.3657157, 0.3824657, 0.4250071, 0.5343037, 0.8171982, 1.552868", \
-          "0.421677, 0.4283733, 0.4451023, 0.4876178, 0.5968931, 0.8798082, 1.615655", \
-          "0.4944814, 0.5011681, 0.517884, 0.5603849, 0.6696543, 0.9526056, 1.688631" \
+          "0.2719638, 0.2792165, 0.2963438, 0.338717, 0.4473747, 0.7298613, 1.467419", \
+          "0.27671, 0.283959, 0.301085, 0.3434631, 0.4521326, 0.7346353, 1.472203", \
+          "0.287729, 0.2949808, 0.3121086, 0.3544855, 0.4631511, 0.7456503, 1.483225", \
+          "0.3129513, 0.3202038, 0.3373316, 0.3797069, 0.4883686, 0.7708606, 1.508423", \
+          "0.3585464, 0.3658017, 0.3829312, 0.425304, 0.5339578, 0.8164362, 1.553979", \
+          "0.4211907, 0.4284521, 0.4455829, 0.4879452, 0.5965795, 0.8790483, 1.61665", \
+          "0.4939641, 0.50124, 0.5183821, 0.5607438, 0.6693697, 0.9518443, 1.68953" \
         );
       }
       cell_fall ("nuance_delay_7x7") {
@@ -155,13 +155,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058" \
         );
         values ( \
-          "0.2881321, 0.2926451, 0.3023185, 0.3241832, 0.3758409, 0.5020887, 0.8181694", \
-          "0.2928352, 0.2973455, 0.3070149, 0.3288744, 0.3805265, 0.5067726, 0.8228703", \
-          "0.3036984, 0.3082007, 0.3178589, 0.3397048, 0.3913474, 0.5176103, 0.8338199", \
-          "0.3284839, 0.332973, 0.3426124, 0.3644343, 0.4160551, 0.5423273, 0.8586683", \
-          "0.3728214, 0.3772891, 0.3868981, 0.408682, 0.4602705, 0.5865674, 0.9031502", \
-          "0.4328801, 0.4373223, 0.4468954, 0.4686349, 0.5201877, 0.646521, 0.9634103", \
-          "0.5005086, 0.5049299, 0.5144733, 0.5361758, 0.5876973, 0.7140558, 1.031184" \
+          "0.2869493, 0.2922881, 0.3035016, 0.3259253, 0.3755121, 0.4990247, 0.8208181", \
+          "0.2916468, 0.2969855, 0.3081985, 0.3306219, 0.3802087, 0.5037172, 0.8254876", \
+          "0.3024938, 0.3078329, 0.3190473, 0.3414702, 0.3910532, 0.514564, 0.8363771", \
+          "0.3272518, 0.3325907, 0.3438041, 0.3662272, 0.4158121, 0.5393175, 0.8610869", \
+          "0.3715413, 0.3768824, 0.3880997, 0.4105246, 0.4601049, 0.5836019, 0.9053738", \
+          "0.4315459, 0.4368879, 0.4481079, 0.4705326, 0.5201071, 0.6436048, 0.96543", \
+          "0.4991262, 0.5044705, 0.5156944, 0.5381213, 0.5876929, 0.7111872, 1.033028" \
         );
       }
       rise_transition ("nuance_delay_7x7") {
@@ -172,13 +172,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058" \
         );
         values ( \
-          "0.02554432, 0.03312981, 0.05409088, 0.1107769, 0.2621763, 0.6635639, 1.722977", \
-          "0.02555056, 0.03312767, 0.05407603, 0.1107437, 0.2621193, 0.6634837, 1.7229", \
-          "0.02554865, 0.03312832, 0.05408026, 0.1107523, 0.2621309, 0.66349, 1.722871", \
-          "0.02554521, 0.03312783, 0.05408425, 0.1107626, 0.2621494, 0.6635158, 1.722893", \
-          "0.02555111, 0.03313075, 0.05408178, 0.1107501, 0.2621168, 0.6634413, 1.722726", \
-          "0.02560038, 0.03317314, 0.05411568, 0.1107771, 0.2621508, 0.6635337, 1.723037", \
-          "0.02570449, 0.03326106, 0.05418043, 0.1108123, 0.2621591, 0.6635534, 1.723218" \
+          "0.0255702, 0.03313885, 0.0538762, 0.1108658, 0.2634992, 0.6648032, 1.714549", \
+          "0.02557545, 0.03313636, 0.05386967, 0.110829, 0.2633902, 0.6646739, 1.714798", \
+          "0.02557358, 0.03313702, 0.05387355, 0.1108377, 0.263404, 0.6646822, 1.714755", \
+          "0.02557067, 0.03313673, 0.05387302, 0.11085, 0.2634506, 0.6647347, 1.714601", \
+          "0.0255759, 0.03313942, 0.05387629, 0.110835, 0.2633826, 0.6646262, 1.714655", \
+          "0.02562645, 0.03318224, 0.05390019, 0.110866, 0.2634777, 0.6647771, 1.714582", \
+          "0.0257311, 0.03327032, 0.05396192, 0.1109021, 0.2635032, 0.6648133, 1.714653" \
         );
       }
       fall_transition ("nuance_delay_7x7") {
@@ -189,13 +189,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058" \
         );
         values ( \
-          "0.01849418, 0.02170049, 0.03024458, 0.05286558, 0.1125215, 0.2694708, 0.6817839", \
-          "0.01848842, 0.021695, 0.03024032, 0.05286545, 0.1125336, 0.2695173, 0.6819245", \
-          "0.0184945, 0.02170128, 0.03024645, 0.05287005, 0.1125324, 0.2694979, 0.6818527", \
-          "0.01849192, 0.02169903, 0.03024415, 0.05286621, 0.1125221, 0.2694672, 0.681762", \
-          "0.01849173, 0.02169904, 0.03024464, 0.05286789, 0.1125269, 0.2694798, 0.6817949", \
-          "0.01849728, 0.0217016, 0.03024345, 0.05286346, 0.1125246, 0.2695007, 0.6819044", \
-          "0.01850401, 0.02171123, 0.03025673, 0.05287991, 0.112539, 0.2694929, 0.6818115" \
+          "0.01823489, 0.0219883, 0.03069883, 0.05245752, 0.1104945, 0.2688991, 0.6927485", \
+          "0.01822867, 0.02198331, 0.03069529, 0.05245639, 0.1105028, 0.268946, 0.6929165", \
+          "0.01823512, 0.02198915, 0.03070074, 0.05246164, 0.1105046, 0.2689271, 0.6928264", \
+          "0.01823268, 0.02198682, 0.03069833, 0.05245801, 0.1104951, 0.2688958, 0.6927285", \
+          "0.01823187, 0.02198754, 0.03069997, 0.05245887, 0.1104952, 0.268907, 0.6927864", \
+          "0.01823778, 0.02198945, 0.03069784, 0.05245522, 0.1104971, 0.2689299, 0.6928779", \
+          "0.01824428, 0.02199936, 0.03071162, 0.05247148, 0.1105098, 0.268921, 0.6927911" \
         );
       }
     }

@@ -2,7 +2,7 @@
 
 nuance-wire characterises the output stages of the sky130_fd_sc_hd flip-flops, latches and clock gates. Each arc is simulated in ngspice on the cell's extracted netlist, fitted with a logical-effort model and written as NLDM Liberty at ss_n40C_1v60, ss_125C_1v60 and tt_025C_1v80. OpenSTA, Yosys and the sign-off tool `signoff` read the libraries. Checks of the wires that these cells drive will be added later.
 
-The library now contains sky130_fd_sc_hd__dfxtp_1 from the extracted view at the three corners, with its CLK to Q arc, the setup and hold of D and the minimum high and low pulse widths of CLK, and sky130_fd_sc_hd__dfrtp_4 at the same corners with its CLK to Q arc, the setup and hold of D, the recovery and removal of RESET_B and the minimum pulse widths of CLK high and low and of RESET_B low. The RESET_B to Q clear arc of dfrtp_4 is characterised but left out, because its fall transition misses the fit bound. The constraints are found by a search that runs inside one ngspice deck per table, from brackets predicted by the neighbouring points, with secant steps to a 1 ps bracket. Each delay arc is also simulated at points between the index points, which no fit uses, and the written tables are checked there. The ss corners use the R and C extraction and tt the C-only one, for the reason given in `doc/flow.rst`. The other cells and corners of the sign-off limits are listed in `signoff/pending`.
+The library now contains sky130_fd_sc_hd__dfxtp_1 from the extracted view at the three corners, with its CLK to Q arc, the setup and hold of D and the minimum high and low pulse widths of CLK, and sky130_fd_sc_hd__dfrtp_4 at the same corners with its CLK to Q arc, its RESET_B to Q clear arc (the slowest of four side states at each point), the setup and hold of D, the recovery and removal of RESET_B and the minimum pulse widths of CLK high and low and of RESET_B low. Each table row is fitted with a four-term row model whose last term follows a slow input edge. The constraints are found by a search that runs inside one ngspice deck per table, from brackets predicted by the neighbouring points, with secant steps to a 1 ps bracket. Each delay arc is also simulated at points between the index points, which no fit uses, and the written tables are checked there. The ss corners use the R and C extraction and tt the C-only one, for the reason given in `doc/flow.rst`. The other cells and corners of the sign-off limits are listed in `signoff/pending`.
 
 ## Setting up
 
@@ -24,7 +24,7 @@ The tools below are not installed by the project. Every machine of the chip kind
 | ngspice 45 | simulation |
 | Magic | layout extraction, run by signoff |
 | OpenSTA (`sta`) | reads the library in sign-off |
-| Yosys | reads the library in sign-off |
+| Yosys | reads the library in sign-off and maps the counters of `make map` |
 | sky130A PDK under `$PDK_ROOT` | device models, cell layouts and the kit's Liberty |
 
 ## Make targets
@@ -37,6 +37,7 @@ The tools below are not installed by the project. Every machine of the chip kind
 | `models` | characterises the built cells at the three corners into `models/`; `ARCS=RELATED:PIN` builds only those arcs again into the committed model files |
 | `fragments` | writes a Liberty fragment per cell and corner to `lib/` from the model files |
 | `merge` | merges the fragments of `lib/` into `build/lib/extracted/CORNER/nuance_CORNER.lib` |
+| `map` | maps the two counters of `designs/` with Yosys onto the merged library of each corner, which `merge` must have written, and checks the flops they get |
 | `test` | `install` and `netlists`, then pytest |
 | `sample` | characterises dfxtp_1 at the three corners into `build/sample`, with a result cache and run records of its own, the cache starting empty |
 | `signoff` | `netlists`, `merge` and the sample (taking results from `build/cache`), then `signoff run signoff/extracted.toml` |
@@ -51,7 +52,7 @@ The tools below are not installed by the project. Every machine of the chip kind
 
 `make signoff` runs the whole sign-off, which takes several minutes. Its `rebuilt` items compare the committed fragments of dfxtp_1 with those of the sample in `build/sample`, so the target makes the sample first. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all failures are listed in `signoff/pending`.
 
-CI runs `.ci/run`, which installs what it uses, characterises a sample afresh, runs the tests, merges the committed fragments, runs the sign-off and the project's own checks (fits, held-out points and playback of the model files), and prints the wall time of each step.
+CI runs `.ci/run`, which installs what it uses, characterises a sample afresh, runs the tests, merges the committed fragments, maps the two counters of `designs/` onto the merged libraries with Yosys, runs the sign-off and the project's own checks (fits, held-out points and playback of the model files), and prints the wall time of each step.
 
 ## Repository
 
@@ -63,6 +64,7 @@ CI runs `.ci/run`, which installs what it uses, characterises a sample afresh, r
 | `models/` | committed model files, `VIEW/CORNER/CELL.json` |
 | `lib/` | committed Liberty fragments, `VIEW/CORNER/CELL.lib` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `designs/` | the counters that `make map` maps, the Yosys script and the flops each must get (`flops.toml`) |
 | `tests/` | pytest tests, recorded cases and fault patches |
 | `doc/` | the reference manual, starting at `doc/index.rst` |
 | `tools/` | studies that write a committed record, such as the side-by-side run of two constraint searches |

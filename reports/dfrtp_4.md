@@ -62,7 +62,7 @@ These figures come from the following runs.
 - ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
 - ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
 - tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/study/new/cache --records build/records --jobs 4` (recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`)
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 6` (recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`)
 
 ## Compact model on the NLDM grid
 
@@ -72,20 +72,20 @@ The compact model writes no table, because the Liberty tables come from the row 
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | ss_125C_1v60 | CLK to Q | rise | +193.57% (+8587.39 ps) | 1.77477 | 1.18638 | 42 | 7 | 22.39 | 33.84 |
 | ss_125C_1v60 | CLK to Q | fall | +317.88% (+9237.35 ps) | 0.629961 | 1.18638 | 42 | 7 | 22.39 | 33.84 |
-| ss_125C_1v60 | RESET_B to Q | fall | +208.20% (+5426.99 ps) | 0.629961 | 1.18638 | 42 | 7 | 12.72 | 21.98 |
+| ss_125C_1v60 | RESET_B to Q | fall | +208.20% (+5426.99 ps) | 0.629961 | 1.18638 | 56 | 8 | 12.72 | 21.98 |
 | ss_n40C_1v60 | CLK to Q | rise | +149.48% (+7162.87 ps) | 1.77477 | 0.886546 | 35 | 14 | 28.90 | 42.65 |
 | ss_n40C_1v60 | CLK to Q | fall | +351.62% (+8036.73 ps) | 0.223607 | 0.886546 | 35 | 14 | 28.90 | 42.65 |
-| ss_n40C_1v60 | RESET_B to Q | fall | +202.85% (+3836.46 ps) | 0.223607 | 0.886546 | 42 | 7 | 10.91 | 18.90 |
+| ss_n40C_1v60 | RESET_B to Q | fall | +202.84% (+3836.40 ps) | 0.223607 | 0.886546 | 64 | 8 | 10.91 | 18.90 |
 | tt_025C_1v80 | CLK to Q | rise | +133.65% (+2208.15 ps) | 1.5 | 0.551157 | 42 | 7 | 15.64 | 25.74 |
 | tt_025C_1v80 | CLK to Q | fall | +217.54% (+2419.20 ps) | 0.282311 | 0.551157 | 42 | 7 | 15.64 | 25.74 |
-| tt_025C_1v80 | RESET_B to Q | fall | +158.47% (+1380.37 ps) | 0.122474 | 0.551157 | 49 | 0 | 7.60 | 14.99 |
+| tt_025C_1v80 | RESET_B to Q | fall | +158.46% (+1380.34 ps) | 0.122474 | 0.551157 | 49 | 0 | 7.60 | 14.99 |
 
 These figures come from the following runs.
 
 - ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
 - ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
 - tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/study/new/cache --records build/records --jobs 4` (recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`)
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 6` (recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`)
 
 ## Side states
 
@@ -93,37 +93,61 @@ An arc that moves its output the same way from more than one side state is measu
 
 | corner | arc | table | points where slower (state) | largest difference | at slew (ns) | at load (pF) | slower there |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | RESET_B to Q | cell_fall | 38 (CLK=0 D=1), 11 (CLK=1 D=1) | +9.22% (+237.05 ps) | 5 | 0.0889487 | CLK=0 D=1 |
-| ss_125C_1v60 | RESET_B to Q | fall_transition | 30 (CLK=0 D=1), 19 (CLK=1 D=1) | +163.03% (+127.72 ps) | 5 | 0.0005 | CLK=0 D=1 |
-| ss_n40C_1v60 | RESET_B to Q | cell_fall | 33 (CLK=0 D=1), 16 (CLK=1 D=1) | +3.08% (+117.67 ps) | 5 | 0.254827 | CLK=0 D=1 |
-| ss_n40C_1v60 | RESET_B to Q | fall_transition | 13 (CLK=0 D=1), 36 (CLK=1 D=1) | +97.72% (+91.54 ps) | 5 | 0.00605174 | CLK=0 D=1 |
-| tt_025C_1v80 | RESET_B to Q | cell_fall | 35 (CLK=0 D=1), 14 (CLK=1 D=1) | +4.59% (+51.59 ps) | 1.5 | 0.171484 | CLK=0 D=1 |
-| tt_025C_1v80 | RESET_B to Q | fall_transition | 34 (CLK=0 D=1), 15 (CLK=1 D=1) | +63.63% (+45.03 ps) | 1.5 | 0.0166006 | CLK=0 D=1 |
+| ss_125C_1v60 | RESET_B to Q | cell_fall | 46 (CLK=0 D=1), 6 (CLK=1 D=1), 12 (CLK=1 D=0), 0 (CLK=0 D=0) | +9.22% (+237.05 ps) | 5 | 0.0889487 | CLK=0 D=1 |
+| ss_125C_1v60 | RESET_B to Q | fall_transition | 32 (CLK=0 D=1), 11 (CLK=1 D=1), 14 (CLK=1 D=0), 7 (CLK=0 D=0) | +163.09% (+127.74 ps) | 5 | 0.0005 | CLK=0 D=1 |
+| ss_n40C_1v60 | RESET_B to Q | cell_fall | 46 (CLK=0 D=1), 11 (CLK=1 D=1), 15 (CLK=1 D=0), 0 (CLK=0 D=0) | +3.08% (+117.67 ps) | 5 | 0.254827 | CLK=0 D=1 |
+| ss_n40C_1v60 | RESET_B to Q | fall_transition | 18 (CLK=0 D=1), 24 (CLK=1 D=1), 18 (CLK=1 D=0), 12 (CLK=0 D=0) | +97.74% (+91.57 ps) | 5 | 0.00605174 | CLK=0 D=0 |
+| tt_025C_1v80 | RESET_B to Q | cell_fall | 35 (CLK=0 D=1), 5 (CLK=1 D=1), 9 (CLK=1 D=0), 0 (CLK=0 D=0) | +4.59% (+51.59 ps) | 1.5 | 0.171484 | CLK=0 D=1 |
+| tt_025C_1v80 | RESET_B to Q | fall_transition | 33 (CLK=0 D=1), 6 (CLK=1 D=1), 9 (CLK=1 D=0), 1 (CLK=0 D=0) | +63.63% (+45.03 ps) | 1.5 | 0.0166006 | CLK=0 D=1 |
 
 ## Row-model residuals
 
-The worst residual of the row model d = tau * (p_s + g_s * h + c_s * sqrt(h)) over every index point of each table. The bound is 5% or 2 ps, whichever is larger.
+Each row of a table (one input slew) is fitted on its own against h = load / C_in, by least squares on relative error, with the row model
 
-| corner | arc | table | worst error | at slew (ns) | at load (pF) | kept |
-| --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | CLK to Q | cell_rise | +1.52% (+24.87 ps) | 0.01 | 0.324849 | yes |
-| ss_125C_1v60 | CLK to Q | cell_fall | +1.22% (+17.99 ps) | 0.01 | 0.324849 | yes |
-| ss_125C_1v60 | CLK to Q | rise_transition | +3.17% (+12.80 ps) | 0.0793701 | 0.0889487 | yes |
-| ss_125C_1v60 | CLK to Q | fall_transition | +3.12% (+21.67 ps) | 0.0793701 | 0.324849 | yes |
-| ss_125C_1v60 | RESET_B to Q | cell_fall | +2.79% (+30.89 ps) | 0.01 | 0.324849 | left out |
-| ss_125C_1v60 | RESET_B to Q | fall_transition | -11.67% (-33.68 ps) | 5 | 0.0243555 | left out |
-| ss_n40C_1v60 | CLK to Q | cell_rise | +0.79% (+13.70 ps) | 0.01 | 0.254827 | yes |
-| ss_n40C_1v60 | CLK to Q | cell_fall | +0.71% (+10.18 ps) | 0.01 | 0.254827 | yes |
-| ss_n40C_1v60 | CLK to Q | rise_transition | +1.59% (+6.97 ps) | 5 | 0.0732471 | yes |
-| ss_n40C_1v60 | CLK to Q | fall_transition | +2.83% (+13.52 ps) | 0.629961 | 0.254827 | yes |
-| ss_n40C_1v60 | RESET_B to Q | cell_fall | +1.67% (+17.38 ps) | 0.01 | 0.254827 | left out |
-| ss_n40C_1v60 | RESET_B to Q | fall_transition | +10.40% (+47.18 ps) | 5 | 0.254827 | left out |
-| tt_025C_1v80 | CLK to Q | cell_rise | +1.02% (+7.43 ps) | 0.01 | 0.171484 | yes |
-| tt_025C_1v80 | CLK to Q | cell_fall | -0.46% (-2.67 ps) | 0.01 | 0.0533548 | yes |
-| tt_025C_1v80 | CLK to Q | rise_transition | +2.79% (+4.80 ps) | 0.01 | 0.0533548 | yes |
-| tt_025C_1v80 | CLK to Q | fall_transition | +3.11% (+7.39 ps) | 0.0230506 | 0.171484 | yes |
-| tt_025C_1v80 | RESET_B to Q | cell_fall | -1.46% (-5.80 ps) | 0.01 | 0.0533548 | left out |
-| tt_025C_1v80 | RESET_B to Q | fall_transition | +10.80% (+23.98 ps) | 1.5 | 0.171484 | left out |
+    d = tau * (p + g * h + c * sqrt(h) + f / (1 + h / h_s))
+
+h_s is taken from 12 values spaced geometrically between the arc's first and last index load, expressed in h, and the value with the smallest worst residual of the row is kept. A row keeps the three terms p, g and c when four terms fit worse or when it has fewer than five loads. A row of cell_rise or cell_fall also keeps three terms when its four-term slope is zero or negative anywhere between its first and last load.
+
+The worst error is that of the index point nearest its bound, which is 5% of the measured value or 2 ps, whichever is larger. The two residual columns give the largest |relative residual| over the rows of the table, first with three terms in every row and then with the terms that each row keeps, so the difference is what the fourth term gains.
+
+| corner | arc | table | rows with four terms | worst residual, three terms | worst residual, as written | worst error | at slew (ns) | at load (pF) | kept |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_125C_1v60 | CLK to Q | cell_rise | 7 of 7 | 1.516% | 0.112% | -0.11% (-1.12 ps) | 0.01 | 0.0889487 | yes |
+| ss_125C_1v60 | CLK to Q | cell_fall | 7 of 7 | 1.223% | 0.151% | -0.15% (-1.32 ps) | 0.01 | 0.00666891 | yes |
+| ss_125C_1v60 | CLK to Q | rise_transition | 7 of 7 | 3.174% | 0.664% | +0.66% (+0.55 ps) | 0.223607 | 0.00182605 | yes |
+| ss_125C_1v60 | CLK to Q | fall_transition | 7 of 7 | 3.118% | 0.570% | +0.57% (+0.58 ps) | 0.629961 | 0.00182605 | yes |
+| ss_125C_1v60 | RESET_B to Q | cell_fall | 8 of 8 | 2.625% | 0.497% | +0.50% (+2.95 ps) | 0.01 | 0.0243555 | yes |
+| ss_125C_1v60 | RESET_B to Q | fall_transition | 8 of 8 | 14.208% | 2.720% | -2.72% (-18.37 ps) | 5 | 0.324849 | yes |
+| ss_n40C_1v60 | CLK to Q | cell_rise | 7 of 7 | 0.786% | 0.105% | -0.11% (-0.78 ps) | 0.01 | 0.00605174 | yes |
+| ss_n40C_1v60 | CLK to Q | cell_fall | 7 of 7 | 0.706% | 0.054% | -0.05% (-0.54 ps) | 0.01 | 0.00605174 | yes |
+| ss_n40C_1v60 | CLK to Q | rise_transition | 7 of 7 | 1.587% | 0.267% | +0.27% (+0.20 ps) | 0.0281727 | 0.0017395 | yes |
+| ss_n40C_1v60 | CLK to Q | fall_transition | 7 of 7 | 2.833% | 0.390% | -0.39% (-0.42 ps) | 0.629961 | 0.0005 | yes |
+| ss_n40C_1v60 | RESET_B to Q | cell_fall | 9 of 9 | 1.893% | 0.796% | -0.80% (-6.33 ps) | 0.01 | 0.0732471 | yes |
+| ss_n40C_1v60 | RESET_B to Q | fall_transition | 9 of 9 | 12.065% | 3.435% | +3.44% (+7.49 ps) | 5 | 0.021054 | yes |
+| tt_025C_1v80 | CLK to Q | cell_rise | 7 of 7 | 1.020% | 0.169% | -0.17% (-0.85 ps) | 0.01 | 0.0533548 | yes |
+| tt_025C_1v80 | CLK to Q | cell_fall | 7 of 7 | 0.460% | 0.232% | -0.23% (-1.20 ps) | 0.01 | 0.0166006 | yes |
+| tt_025C_1v80 | CLK to Q | rise_transition | 7 of 7 | 2.785% | 0.469% | +0.47% (+0.21 ps) | 1.5 | 0.00160702 | yes |
+| tt_025C_1v80 | CLK to Q | fall_transition | 7 of 7 | 3.112% | 0.717% | -0.72% (-0.89 ps) | 0.01 | 0.0533548 | yes |
+| tt_025C_1v80 | RESET_B to Q | cell_fall | 7 of 7 | 1.460% | 0.723% | +0.72% (+2.39 ps) | 0.01 | 0.0166006 | yes |
+| tt_025C_1v80 | RESET_B to Q | fall_transition | 7 of 7 | 10.798% | 2.533% | +2.53% (+1.69 ps) | 0.282311 | 0.00516502 | yes |
+
+No row keeps three terms.
+
+## Slope against load
+
+The wire model reads Rgate from the slope of the written delay against load. Each row of cell_rise and cell_fall therefore records the secant slope of the written table over every index interval whose lower load is at least 6 fF, beside the secant slope that ngspice measured. The table gives the largest difference between the two, as 100 * (fitted / measured - 1), with the slew and the load interval where it occurs. Both slopes are in ps/fF. The bound on this difference comes with the wire checks, so none is applied here.
+
+| corner | arc | table | worst difference | at slew (ns) | between loads (pF) | fitted (ps/fF) | measured (ps/fF) | kept |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_125C_1v60 | CLK to Q | cell_rise | +1.01% | 5 | 0.00666891 to 0.0243555 | 4.576 | 4.531 | yes |
+| ss_125C_1v60 | CLK to Q | cell_fall | +2.22% | 5 | 0.00666891 to 0.0243555 | 4.106 | 4.017 | yes |
+| ss_125C_1v60 | RESET_B to Q | cell_fall | +17.63% | 1.77477 | 0.00666891 to 0.0243555 | 4.288 | 3.645 | yes |
+| ss_n40C_1v60 | CLK to Q | cell_rise | +1.12% | 0.01 | 0.00605174 to 0.021054 | 5.111 | 5.055 | yes |
+| ss_n40C_1v60 | CLK to Q | cell_fall | +1.42% | 1.77477 | 0.00605174 to 0.021054 | 3.878 | 3.823 | yes |
+| ss_n40C_1v60 | RESET_B to Q | cell_fall | -16.55% | 2.9789 | 0.0392701 to 0.0732471 | 1.905 | 2.283 | yes |
+| tt_025C_1v80 | CLK to Q | cell_rise | -1.47% | 1.5 | 0.0166006 to 0.0533548 | 2.162 | 2.194 | yes |
+| tt_025C_1v80 | CLK to Q | cell_fall | +1.50% | 0.650743 | 0.0166006 to 0.0533548 | 1.731 | 1.705 | yes |
+| tt_025C_1v80 | RESET_B to Q | cell_fall | -7.76% | 0.282311 | 0.0166006 to 0.0533548 | 1.674 | 1.814 | yes |
 
 ## Interpolation between index points
 
@@ -131,83 +155,75 @@ Every arc is also simulated at points between its index points, most of them at 
 
 | corner | arc | table | worst error | point | at slew (ns) | at load (pF) | bound | kept |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | CLK to Q | cell_rise | -2.93% (-41.94 ps) | slew 5-6 at load 3 | 2.9789 | 0.0243555 | 5% (71.54 ps) | yes |
-| ss_125C_1v60 | CLK to Q | cell_fall | -2.46% (-38.47 ps) | slew 5-6 at load 3 | 2.9789 | 0.0243555 | 5% (78.10 ps) | yes |
-| ss_125C_1v60 | CLK to Q | rise_transition | -2.46% (-3.18 ps) | load 2-3 at slew 0 | 0.01 | 0.0127446 | 5% (6.45 ps) | yes |
-| ss_125C_1v60 | CLK to Q | fall_transition | -3.04% (-4.06 ps) | load 2-3 at slew 6 | 5 | 0.0127446 | 5% (6.68 ps) | yes |
-| ss_125C_1v60 | RESET_B to Q | cell_fall | -3.59% (-69.65 ps) | slew 5-6 at load 3 | 2.9789 | 0.0243555 | 5% (97.13 ps) | left out |
-| ss_125C_1v60 | RESET_B to Q | fall_transition | +13.94% (+59.80 ps) | load 4-5 at slew 6 | 5 | 0.169985 | 5% (21.45 ps) | left out |
-| ss_n40C_1v60 | CLK to Q | cell_rise | -2.07% (-34.98 ps) | slew 5-6 at load 3 | 2.9789 | 0.021054 | 5% (84.46 ps) | yes |
-| ss_n40C_1v60 | CLK to Q | cell_fall | -1.68% (-32.39 ps) | slew 5-6 at load 3 | 2.9789 | 0.021054 | 5% (96.24 ps) | yes |
-| ss_n40C_1v60 | CLK to Q | rise_transition | +1.58% (+4.20 ps) | load 3-4 at slew 3 | 0.223607 | 0.0392701 | 5% (13.28 ps) | yes |
-| ss_n40C_1v60 | CLK to Q | fall_transition | -2.07% (-29.14 ps) | slew 3-4 at load 6 | 0.375318 | 0.886546 | 5% (70.25 ps) | yes |
-| ss_n40C_1v60 | RESET_B to Q | cell_fall | -2.48% (-58.46 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (117.97 ps) | left out |
-| ss_n40C_1v60 | RESET_B to Q | fall_transition | -10.23% (-25.97 ps) | load 3-4 at slew 6 | 5 | 0.0392701 | 5% (12.69 ps) | left out |
-| tt_025C_1v80 | CLK to Q | cell_rise | -1.79% (-10.96 ps) | slew 5-6 at load 3 | 0.987985 | 0.0166006 | 5% (30.60 ps) | yes |
-| tt_025C_1v80 | CLK to Q | cell_fall | -1.37% (-8.85 ps) | slew 5-6 at load 0 | 0.987985 | 0.0005 | 5% (32.29 ps) | yes |
-| tt_025C_1v80 | CLK to Q | rise_transition | +2.42% (+6.72 ps) | load 4-5 at slew 6 | 1.5 | 0.095653 | 5% (13.88 ps) | yes |
-| tt_025C_1v80 | CLK to Q | fall_transition | -2.45% (-2.41 ps) | load 3-4 at slew 6 | 1.5 | 0.0297611 | 5% (4.91 ps) | yes |
-| tt_025C_1v80 | RESET_B to Q | cell_fall | -2.38% (-17.35 ps) | slew 5-6 at load 0 | 0.987985 | 0.0005 | 5% (36.45 ps) | left out |
-| tt_025C_1v80 | RESET_B to Q | fall_transition | -9.28% (-12.24 ps) | load 3-4 at slew 6 | 1.5 | 0.0297611 | 5% (6.60 ps) | left out |
+| ss_125C_1v60 | CLK to Q | cell_rise | -2.31% (-30.14 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (65.34 ps) | yes |
+| ss_125C_1v60 | CLK to Q | cell_fall | -2.08% (-30.14 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (72.49 ps) | yes |
+| ss_125C_1v60 | CLK to Q | rise_transition | -1.13% (-1.46 ps) | load 2-3 at slew 3 | 0.223607 | 0.0127446 | 5% (6.45 ps) | yes |
+| ss_125C_1v60 | CLK to Q | fall_transition | -1.29% (-1.73 ps) | load 2-3 at slew 6 | 5 | 0.0127446 | 5% (6.68 ps) | yes |
+| ss_125C_1v60 | RESET_B to Q | cell_fall | -2.74% (-53.24 ps) | slew 6-7 at load 3 | 2.9789 | 0.0243555 | 5% (97.13 ps) | yes |
+| ss_125C_1v60 | RESET_B to Q | fall_transition | -4.06% (-13.06 ps) | load 3-4 at slew 7 | 5 | 0.0465445 | 5% (16.08 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | cell_rise | -1.71% (-26.90 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (78.73 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | cell_fall | -1.50% (-27.50 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (91.55 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | rise_transition | +0.59% (+1.58 ps) | load 3-4 at slew 3 | 0.223607 | 0.0392701 | 5% (13.28 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | fall_transition | +1.10% (+8.70 ps) | load 5-6 at slew 0 | 0.01 | 0.475306 | 5% (39.64 ps) | yes |
+| ss_n40C_1v60 | RESET_B to Q | cell_fall | -1.61% (-14.34 ps) | load 5-6 at slew 0 | 0.01 | 0.136621 | 5% (44.55 ps) | yes |
+| ss_n40C_1v60 | RESET_B to Q | fall_transition | -3.92% (-10.54 ps) | load 4-5 at slew 8 | 5 | 0.0536323 | 5% (13.45 ps) | yes |
+| tt_025C_1v80 | CLK to Q | cell_rise | -1.39% (-7.74 ps) | slew 5-6 at load 0 | 0.987985 | 0.0005 | 5% (27.89 ps) | yes |
+| tt_025C_1v80 | CLK to Q | cell_fall | -1.23% (-8.61 ps) | slew 5-6 at load 3 | 0.987985 | 0.0166006 | 5% (34.88 ps) | yes |
+| tt_025C_1v80 | CLK to Q | rise_transition | -0.86% (-0.56 ps) | load 2-3 at slew 6 | 1.5 | 0.00925972 | 5% (3.28 ps) | yes |
+| tt_025C_1v80 | CLK to Q | fall_transition | -1.54% (-1.51 ps) | load 3-4 at slew 6 | 1.5 | 0.0297611 | 5% (4.91 ps) | yes |
+| tt_025C_1v80 | RESET_B to Q | cell_fall | -2.04% (-14.86 ps) | slew 5-6 at load 0 | 0.987985 | 0.0005 | 5% (36.45 ps) | yes |
+| tt_025C_1v80 | RESET_B to Q | fall_transition | -4.93% (-5.14 ps) | load 3-4 at slew 3 | 0.122474 | 0.0297611 | 5% (5.22 ps) | yes |
 
 The index points added by refinement are listed per arc.
 
 | corner | arc | index_1 added (ns) | index_2 added (pF) | rounds | kept |
 | --- | --- | --- | --- | --- | --- |
 | ss_125C_1v60 | CLK to Q | none | none | 0 | yes |
-| ss_125C_1v60 | RESET_B to Q | none | none | 0 | left out |
+| ss_125C_1v60 | RESET_B to Q | 1.05737 | 0.169985 | 1 | yes |
 | ss_n40C_1v60 | CLK to Q | none | none | 0 | yes |
-| ss_n40C_1v60 | RESET_B to Q | none | none | 0 | left out |
+| ss_n40C_1v60 | RESET_B to Q | 2.9789, 2.29932 | 0.0392701 | 2 | yes |
 | tt_025C_1v80 | CLK to Q | none | none | 0 | yes |
-| tt_025C_1v80 | RESET_B to Q | none | none | 0 | left out |
-
-An arc whose row model already misses at its own index points gains no index points, because added points only help the interpolation. The arcs left out of the library give these reasons.
-
-| corner | arc | reason |
-| --- | --- | --- |
-| ss_125C_1v60 | RESET_B to Q | row model misses: fall_transition -11.7% at slew 5.0 ns, load 0.0243555 pF; held-out points miss with the index unrefined, because the row model misses: fall_transition +13.9% at load 4-5 at slew 6 (slew 5 ns, load 0.169985 pF) |
-| ss_n40C_1v60 | RESET_B to Q | row model misses: fall_transition +10.4% at slew 5.0 ns, load 0.254827 pF; held-out points miss with the index unrefined, because the row model misses: fall_transition -10.2% at load 3-4 at slew 6 (slew 5 ns, load 0.0392701 pF) |
-| tt_025C_1v80 | RESET_B to Q | row model misses: fall_transition +10.8% at slew 1.5 ns, load 0.171484 pF; held-out points miss with the index unrefined, because the row model misses: fall_transition -9.3% at load 3-4 at slew 6 (slew 1.5 ns, load 0.0297611 pF) |
+| tt_025C_1v80 | RESET_B to Q | none | none | 0 | yes |
 
 These figures come from the following runs.
 
 - ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
 - ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
 - tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/study/new/cache --records build/records --jobs 4` (recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`)
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 6` (recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`)
 
 ### Error of every point
 
 The histograms count the error of the Liberty value against ngspice, in percent, at every point and in every table of every arc of the corner. Each bin holds its lower edge. An error of 5% or more can still be inside the bound where 2 ps is the larger.
 
 ```
-ss_125C_1v60, 228 errors
-below 0.5%    ########################################   58
-0.5 to 1%     ###############################            45
-1 to 2%       #######################################    56
-2 to 3%       ############################               40
-3 to 5%       ########                                   12
-5% and above  ############                               17
+ss_125C_1v60, 240 errors
+below 0.5%    ########################################  149
+0.5 to 1%     ##############                             51
+1 to 2%       ########                                   30
+2 to 3%       ##                                          7
+3 to 5%       #                                           3
+5% and above                                              0
 ```
 
 ```
-ss_n40C_1v60, 228 errors
-below 0.5%    ########################################   88
-0.5 to 1%     #########################                  56
-1 to 2%       #######################                    51
-2 to 3%       #########                                  19
-3 to 5%       ###                                         7
-5% and above  ###                                         7
+ss_n40C_1v60, 246 errors
+below 0.5%    ########################################  166
+0.5 to 1%     #########                                  36
+1 to 2%       #######                                    28
+2 to 3%       ##                                          9
+3 to 5%       ##                                          7
+5% and above                                              0
 ```
 
 ```
 tt_025C_1v80, 228 errors
-below 0.5%    ########################################   85
-0.5 to 1%     ##################                         39
-1 to 2%       #####################                      45
-2 to 3%       #################                          36
-3 to 5%       #####                                      11
-5% and above  ######                                     12
+below 0.5%    ########################################  142
+0.5 to 1%     ###############                            53
+1 to 2%       ######                                     20
+2 to 3%       ###                                         9
+3 to 5%       #                                           4
+5% and above                                              0
 ```
 
 ## Kit median
@@ -217,9 +233,9 @@ The median error of the library's delay and slew tables against the kit's own ta
 | figure | value (%) |
 | --- | --- |
 | kit_median_error_ss_n40C_1v60_constraints_pct | 17.25 |
-| kit_median_error_ss_n40C_1v60_extracted_pct | 6.40 |
+| kit_median_error_ss_n40C_1v60_extracted_pct | 6.78 |
 | kit_median_error_tt_025C_1v80_constraints_pct | 9.76 |
-| kit_median_error_tt_025C_1v80_extracted_pct | 3.91 |
+| kit_median_error_tt_025C_1v80_extracted_pct | 3.87 |
 
 The merged library of that sign-off run held these cells.
 
@@ -234,46 +250,46 @@ Each constraint table is searched in a deck of its own. The least and greatest v
 
 | corner | pin | related pin | timing type | table | least (ns) | at slews (ns) | greatest (ns) | at slews (ns) | probes | core-seconds |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | -0.1697 | 5, 0.01 | 0.8609 | 0.01, 5 | 90 | 144.3 |
-| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | -0.4555 | 5, 0.01 | 1.8379 | 0.01, 5 | 98 | 138.6 |
-| ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | -0.6708 | 0.01, 5 | 0.1971 | 5, 0.01 | 98 | 168.5 |
-| ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | -1.2851 | 0.01, 5 | 0.5748 | 5, 0.01 | 83 | 156.0 |
-| ss_125C_1v60 | RESET_B | CLK | recovery_rising | rise_constraint | -1.2792 | 5, 0.01 | 1.9204 | 0.01, 5 | 79 | 141.1 |
-| ss_125C_1v60 | RESET_B | CLK | removal_rising | rise_constraint | 0.5078 | 0.01, 0.01 | 2.5484 | 5, 5 | 108 | 186.9 |
-| ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.3273 | 0.01 | 1.2441 | 5 | 74 | 128.4 |
-| ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.3843 | 0.01 | 2.1124 | 5 | 82 | 161.5 |
-| ss_125C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.6018 | 0.01 | 3.7574 | 5 | 83 | 125.1 |
-| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | -0.5302 | 5, 0.01 | 1.3763 | 0.01, 5 | 90 | 151.2 |
-| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | -0.8444 | 5, 0.01 | 2.9104 | 0.01, 5 | 102 | 171.2 |
-| ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | -1.1412 | 0.01, 5 | 0.5747 | 5, 0.01 | 113 | 239.3 |
-| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | -2.1257 | 0.01, 5 | 1.082 | 5, 0.01 | 80 | 158.9 |
-| ss_n40C_1v60 | RESET_B | CLK | recovery_rising | rise_constraint | -1.7283 | 5, 0.01 | 2.0306 | 0.01, 5 | 81 | 177.9 |
-| ss_n40C_1v60 | RESET_B | CLK | removal_rising | rise_constraint | 0.5644 | 0.01, 0.01 | 4.0445 | 5, 5 | 108 | 227.0 |
-| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.3128 | 0.01 | 2.0068 | 5 | 80 | 167.9 |
-| ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.5023 | 0.01 | 4.7872 | 5 | 81 | 176.6 |
-| ss_n40C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.7246 | 0.01 | 5.8611 | 5 | 80 | 142.2 |
-| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | -0.0052 | 1.5, 0.01 | 0.2625 | 0.01, 1.5 | 86 | 40.7 |
-| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | -0.0587 | 1.5, 0.01 | 0.664 | 0.01, 1.5 | 96 | 42.8 |
-| tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | -0.1904 | 0.01, 1.5 | 0.0247 | 1.5, 0.01 | 94 | 47.9 |
-| tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | -0.4787 | 0.01, 1.5 | 0.1364 | 1.5, 0.01 | 83 | 45.8 |
-| tt_025C_1v80 | RESET_B | CLK | recovery_rising | rise_constraint | -0.4504 | 1.5, 0.01 | 0.352 | 0.01, 1.5 | 78 | 42.8 |
-| tt_025C_1v80 | RESET_B | CLK | removal_rising | rise_constraint | 0.286 | 0.01, 0.01 | 0.9146 | 1.5, 1.5 | 101 | 52.2 |
-| tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 0.1862 | 0.01 | 0.361 | 1.5 | 71 | 47.0 |
-| tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 0.2229 | 0.01 | 0.9283 | 1.5 | 76 | 47.2 |
-| tt_025C_1v80 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.3447 | 0.01 | 1.4137 | 1.5 | 77 | 39.4 |
+| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | -0.1697 | 5, 0.01 | 0.8609 | 0.01, 5 | 90 | 325.1 |
+| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | -0.4555 | 5, 0.01 | 1.8379 | 0.01, 5 | 98 | 305.5 |
+| ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | -0.6708 | 0.01, 5 | 0.1971 | 5, 0.01 | 98 | 371.2 |
+| ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | -1.2851 | 0.01, 5 | 0.5748 | 5, 0.01 | 83 | 338.3 |
+| ss_125C_1v60 | RESET_B | CLK | recovery_rising | rise_constraint | -1.2792 | 5, 0.01 | 1.9204 | 0.01, 5 | 79 | 314.4 |
+| ss_125C_1v60 | RESET_B | CLK | removal_rising | rise_constraint | 0.5078 | 0.01, 0.01 | 2.5484 | 5, 5 | 108 | 416.0 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.3273 | 0.01 | 1.2441 | 5 | 74 | 276.9 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.3843 | 0.01 | 2.1124 | 5 | 82 | 344.3 |
+| ss_125C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.6018 | 0.01 | 3.7574 | 5 | 166 | 550.5 |
+| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | -0.5302 | 5, 0.01 | 1.3763 | 0.01, 5 | 90 | 301.9 |
+| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | -0.8444 | 5, 0.01 | 2.9104 | 0.01, 5 | 102 | 346.7 |
+| ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | -1.1412 | 0.01, 5 | 0.5747 | 5, 0.01 | 113 | 430.4 |
+| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | -2.1257 | 0.01, 5 | 1.082 | 5, 0.01 | 80 | 298.3 |
+| ss_n40C_1v60 | RESET_B | CLK | recovery_rising | rise_constraint | -1.7283 | 5, 0.01 | 2.0306 | 0.01, 5 | 81 | 332.4 |
+| ss_n40C_1v60 | RESET_B | CLK | removal_rising | rise_constraint | 0.5644 | 0.01, 0.01 | 4.0445 | 5, 5 | 108 | 433.1 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.3128 | 0.01 | 2.0068 | 5 | 80 | 300.0 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.5023 | 0.01 | 4.7872 | 5 | 81 | 315.0 |
+| ss_n40C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.7246 | 0.01 | 5.8611 | 5 | 160 | 591.3 |
+| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | -0.0052 | 1.5, 0.01 | 0.2625 | 0.01, 1.5 | 86 | 77.2 |
+| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | -0.0587 | 1.5, 0.01 | 0.664 | 0.01, 1.5 | 96 | 74.5 |
+| tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | -0.1904 | 0.01, 1.5 | 0.0247 | 1.5, 0.01 | 94 | 84.4 |
+| tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | -0.4787 | 0.01, 1.5 | 0.1364 | 1.5, 0.01 | 83 | 80.6 |
+| tt_025C_1v80 | RESET_B | CLK | recovery_rising | rise_constraint | -0.4504 | 1.5, 0.01 | 0.352 | 0.01, 1.5 | 78 | 72.4 |
+| tt_025C_1v80 | RESET_B | CLK | removal_rising | rise_constraint | 0.286 | 0.01, 0.01 | 0.9146 | 1.5, 1.5 | 101 | 89.6 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 0.1862 | 0.01 | 0.361 | 1.5 | 71 | 76.1 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 0.2229 | 0.01 | 0.9283 | 1.5 | 76 | 83.4 |
+| tt_025C_1v80 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.3447 | 0.01 | 1.4137 | 1.5 | 154 | 141.2 |
 
 The constraint tables of each corner add up as follows.
 
 | corner | tables | probes | core-seconds |
 | --- | --- | --- | --- |
-| ss_125C_1v60 | 9 | 795 | 1350.4 |
-| ss_n40C_1v60 | 9 | 815 | 1612.2 |
-| tt_025C_1v80 | 9 | 762 | 405.8 |
+| ss_125C_1v60 | 9 | 878 | 3242.2 |
+| ss_n40C_1v60 | 9 | 895 | 3349.1 |
+| tt_025C_1v80 | 9 | 839 | 779.4 |
 
-The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/study/new/cache --records build/records --jobs 4`, recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`) ran 36 constraint decks, which took 3368.5 core-seconds when each ran, from the cache or not.
+The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 6`, recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`) ran 42 constraint decks, which took 7370.9 core-seconds when each ran, from the cache or not.
 
 ## Run cost
 
-The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/study/new/cache --records build/records --jobs 4`, recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`) ran 105 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 105 of them from the cache, in 0 core-seconds on 4 workers (ngspice-45 : Circuit level simulation program).
+The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 6`, recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`) ran 120 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 7 of them from the cache, in 15780.8 core-seconds on 6 workers (ngspice-45 : Circuit level simulation program).
 
-Those core-seconds (core_seconds) count only the decks that the command simulated. Every deck of the work, cached or not, took 5849.1 core-seconds when it ran (every_deck_core_seconds), which is the cost of the whole work from an empty cache.
+Those core-seconds (core_seconds) count only the decks that the command simulated. Every deck of the work, cached or not, took 15890.5 core-seconds when it ran (every_deck_core_seconds), which is the cost of the whole work from an empty cache.

@@ -54,7 +54,7 @@ These figures come from the following runs.
 - ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
 - ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
 - tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/study/new/cache --records build/records --jobs 4` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 6` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
 
 ## Compact model on the NLDM grid
 
@@ -74,26 +74,47 @@ These figures come from the following runs.
 - ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
 - ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
 - tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/study/new/cache --records build/records --jobs 4` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 6` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
 
 ## Row-model residuals
 
-The worst residual of the row model d = tau * (p_s + g_s * h + c_s * sqrt(h)) over every index point of each table. The bound is 5% or 2 ps, whichever is larger.
+Each row of a table (one input slew) is fitted on its own against h = load / C_in, by least squares on relative error, with the row model
 
-| corner | arc | table | worst error | at slew (ns) | at load (pF) | kept |
-| --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | CLK to Q | cell_rise | -0.34% (-1.75 ps) | 0.01 | 0.00442418 | yes |
-| ss_125C_1v60 | CLK to Q | cell_fall | -0.60% (-3.59 ps) | 0.01 | 0.0131603 | yes |
-| ss_125C_1v60 | CLK to Q | rise_transition | -0.45% (-2.76 ps) | 5 | 0.0391467 | yes |
-| ss_125C_1v60 | CLK to Q | fall_transition | +1.34% (+1.60 ps) | 0.0793701 | 0.0131603 | yes |
-| ss_n40C_1v60 | CLK to Q | cell_rise | +0.11% (+0.60 ps) | 0.01 | 0.0005 | yes |
-| ss_n40C_1v60 | CLK to Q | cell_fall | +0.60% (+6.18 ps) | 0.01 | 0.0926331 | yes |
-| ss_n40C_1v60 | CLK to Q | rise_transition | -0.16% (-1.15 ps) | 0.629961 | 0.0325992 | yes |
-| ss_n40C_1v60 | CLK to Q | fall_transition | +1.80% (+3.73 ps) | 0.01 | 0.0325992 | yes |
-| tt_025C_1v80 | CLK to Q | cell_rise | +0.15% (+0.41 ps) | 0.01 | 0.0005 | yes |
-| tt_025C_1v80 | CLK to Q | cell_fall | +0.64% (+3.17 ps) | 0.01 | 0.0618331 | yes |
-| tt_025C_1v80 | CLK to Q | rise_transition | -0.52% (-1.38 ps) | 1.5 | 0.0235923 | yes |
-| tt_025C_1v80 | CLK to Q | fall_transition | +2.02% (+2.23 ps) | 0.0230506 | 0.0235923 | yes |
+    d = tau * (p + g * h + c * sqrt(h) + f / (1 + h / h_s))
+
+h_s is taken from 12 values spaced geometrically between the arc's first and last index load, expressed in h, and the value with the smallest worst residual of the row is kept. A row keeps the three terms p, g and c when four terms fit worse or when it has fewer than five loads. A row of cell_rise or cell_fall also keeps three terms when its four-term slope is zero or negative anywhere between its first and last load.
+
+The worst error is that of the index point nearest its bound, which is 5% of the measured value or 2 ps, whichever is larger. The two residual columns give the largest |relative residual| over the rows of the table, first with three terms in every row and then with the terms that each row keeps, so the difference is what the fourth term gains.
+
+| corner | arc | table | rows with four terms | worst residual, three terms | worst residual, as written | worst error | at slew (ns) | at load (pF) | kept |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_125C_1v60 | CLK to Q | cell_rise | 7 of 7 | 0.339% | 0.030% | -0.03% (-0.15 ps) | 0.0281727 | 0.00148731 | yes |
+| ss_125C_1v60 | CLK to Q | cell_fall | 7 of 7 | 0.602% | 0.062% | +0.06% (+0.47 ps) | 0.0281727 | 0.0391467 | yes |
+| ss_125C_1v60 | CLK to Q | rise_transition | 7 of 7 | 0.453% | 0.263% | -0.26% (-1.60 ps) | 5 | 0.0391467 | yes |
+| ss_125C_1v60 | CLK to Q | fall_transition | 7 of 7 | 1.344% | 0.150% | +0.15% (+0.18 ps) | 0.0793701 | 0.0131603 | yes |
+| ss_n40C_1v60 | CLK to Q | cell_rise | 7 of 7 | 0.114% | 0.009% | -0.01% (-0.05 ps) | 0.0281727 | 0.00142079 | yes |
+| ss_n40C_1v60 | CLK to Q | cell_fall | 7 of 7 | 0.601% | 0.033% | -0.03% (-0.20 ps) | 0.01 | 0.00142079 | yes |
+| ss_n40C_1v60 | CLK to Q | rise_transition | 7 of 7 | 0.164% | 0.061% | -0.06% (-0.04 ps) | 1.77477 | 0.00142079 | yes |
+| ss_n40C_1v60 | CLK to Q | fall_transition | 7 of 7 | 1.804% | 0.324% | +0.32% (+0.67 ps) | 0.01 | 0.0325992 | yes |
+| tt_025C_1v80 | CLK to Q | cell_rise | 7 of 7 | 0.150% | 0.022% | +0.02% (+0.16 ps) | 0.01 | 0.0618331 | yes |
+| tt_025C_1v80 | CLK to Q | cell_fall | 7 of 7 | 0.636% | 0.038% | +0.04% (+0.12 ps) | 0.0230506 | 0.00343455 | yes |
+| tt_025C_1v80 | CLK to Q | rise_transition | 7 of 7 | 0.525% | 0.079% | +0.08% (+0.52 ps) | 1.5 | 0.0618331 | yes |
+| tt_025C_1v80 | CLK to Q | fall_transition | 7 of 7 | 2.023% | 0.212% | +0.18% (+0.20 ps) | 0.0230506 | 0.0235923 | yes |
+
+No row keeps three terms.
+
+## Slope against load
+
+The wire model reads Rgate from the slope of the written delay against load. Each row of cell_rise and cell_fall therefore records the secant slope of the written table over every index interval whose lower load is at least 6 fF, beside the secant slope that ngspice measured. The table gives the largest difference between the two, as 100 * (fitted / measured - 1), with the slew and the load interval where it occurs. Both slopes are in ps/fF. The bound on this difference comes with the wire checks, so none is applied here.
+
+| corner | arc | table | worst difference | at slew (ns) | between loads (pF) | fitted (ps/fF) | measured (ps/fF) | kept |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_125C_1v60 | CLK to Q | cell_rise | -0.09% | 0.0281727 | 0.0131603 to 0.0391467 | 10.492 | 10.502 | yes |
+| ss_125C_1v60 | CLK to Q | cell_fall | +0.49% | 5 | 0.0131603 to 0.0391467 | 5.538 | 5.511 | yes |
+| ss_n40C_1v60 | CLK to Q | cell_rise | -0.05% | 0.0281727 | 0.0114722 to 0.0325992 | 15.066 | 15.073 | yes |
+| ss_n40C_1v60 | CLK to Q | cell_fall | +0.15% | 1.77477 | 0.0114722 to 0.0325992 | 4.631 | 4.624 | yes |
+| tt_025C_1v80 | CLK to Q | cell_rise | -0.10% | 0.650743 | 0.00900162 to 0.0235923 | 7.445 | 7.453 | yes |
+| tt_025C_1v80 | CLK to Q | cell_fall | +0.16% | 0.0531329 | 0.0235923 to 0.0618331 | 3.230 | 3.225 | yes |
 
 ## Interpolation between index points
 
@@ -101,18 +122,18 @@ Every arc is also simulated at points between its index points, most of them at 
 
 | corner | arc | table | worst error | point | at slew (ns) | at load (pF) | bound | kept |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | CLK to Q | cell_rise | -2.49% (-27.58 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (55.34 ps) | yes |
-| ss_125C_1v60 | CLK to Q | cell_fall | -2.89% (-35.01 ps) | slew 5-6 at load 3 | 2.9789 | 0.0131603 | 5% (60.48 ps) | yes |
-| ss_125C_1v60 | CLK to Q | rise_transition | +0.66% (+0.94 ps) | load 2-3 at slew 6 | 5 | 0.00763043 | 5% (7.12 ps) | yes |
-| ss_125C_1v60 | CLK to Q | fall_transition | +1.72% (+3.19 ps) | load 3-4 at slew 6 | 5 | 0.0226976 | 5% (9.28 ps) | yes |
-| ss_n40C_1v60 | CLK to Q | cell_rise | -1.90% (-26.31 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (69.22 ps) | yes |
-| ss_n40C_1v60 | CLK to Q | cell_fall | -2.07% (-31.43 ps) | slew 5-6 at load 3 | 2.9789 | 0.0114722 | 5% (75.76 ps) | yes |
-| ss_n40C_1v60 | CLK to Q | rise_transition | +0.27% (+0.23 ps) | load 1-2 at slew 3 | 0.223607 | 0.00239502 | 5% (4.20 ps) | yes |
-| ss_n40C_1v60 | CLK to Q | fall_transition | +2.07% (+2.75 ps) | load 3-4 at slew 3 | 0.223607 | 0.0193387 | 5% (6.65 ps) | yes |
-| tt_025C_1v80 | CLK to Q | cell_rise | -1.48% (-6.75 ps) | slew 5-6 at load 0 | 0.987985 | 0.0005 | 5% (22.87 ps) | yes |
-| tt_025C_1v80 | CLK to Q | cell_fall | -1.83% (-9.24 ps) | slew 5-6 at load 3 | 0.987985 | 0.00900162 | 5% (25.23 ps) | yes |
-| tt_025C_1v80 | CLK to Q | rise_transition | +0.56% (+0.23 ps) | load 1-2 at slew 6 | 1.5 | 0.00212151 | 5% (2.05 ps) | yes |
-| tt_025C_1v80 | CLK to Q | fall_transition | +1.89% (+1.40 ps) | load 3-4 at slew 6 | 1.5 | 0.0145729 | 5% (3.71 ps) | yes |
+| ss_125C_1v60 | CLK to Q | cell_rise | -2.66% (-29.41 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (55.34 ps) | yes |
+| ss_125C_1v60 | CLK to Q | cell_fall | -2.75% (-30.79 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (56.06 ps) | yes |
+| ss_125C_1v60 | CLK to Q | rise_transition | +0.43% (+0.61 ps) | load 2-3 at slew 6 | 5 | 0.00763043 | 5% (7.12 ps) | yes |
+| ss_125C_1v60 | CLK to Q | fall_transition | +0.55% (+1.03 ps) | load 3-4 at slew 0 | 0.01 | 0.0226976 | 5% (9.28 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | cell_rise | -1.96% (-27.10 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (69.22 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | cell_fall | -1.86% (-26.96 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (72.31 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | rise_transition | +0.19% (+0.16 ps) | load 1-2 at slew 6 | 5 | 0.00239502 | 5% (4.21 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | fall_transition | +0.70% (+0.93 ps) | load 3-4 at slew 3 | 0.223607 | 0.0193387 | 5% (6.65 ps) | yes |
+| tt_025C_1v80 | CLK to Q | cell_rise | -1.58% (-7.24 ps) | slew 5-6 at load 0 | 0.987985 | 0.0005 | 5% (22.87 ps) | yes |
+| tt_025C_1v80 | CLK to Q | cell_fall | -1.57% (-7.33 ps) | slew 5-6 at load 0 | 0.987985 | 0.0005 | 5% (23.29 ps) | yes |
+| tt_025C_1v80 | CLK to Q | rise_transition | +0.38% (+0.29 ps) | load 2-3 at slew 6 | 1.5 | 0.00556026 | 5% (3.77 ps) | yes |
+| tt_025C_1v80 | CLK to Q | fall_transition | +0.51% (+0.38 ps) | load 3-4 at slew 6 | 1.5 | 0.0145729 | 5% (3.71 ps) | yes |
 
 The index points added by refinement are listed per arc.
 
@@ -127,7 +148,7 @@ These figures come from the following runs.
 - ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
 - ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
 - tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/study/new/cache --records build/records --jobs 4` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 6` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
 
 ### Error of every point
 
@@ -135,29 +156,29 @@ The histograms count the error of the Liberty value against ngspice, in percent,
 
 ```
 ss_125C_1v60, 152 errors
-below 0.5%    ########################################   94
-0.5 to 1%     ###########                                26
-1 to 2%       ###########                                27
-2 to 3%       ##                                          5
+below 0.5%    ########################################  132
+0.5 to 1%     ##                                          7
+1 to 2%       ###                                         9
+2 to 3%       #                                           4
 3 to 5%                                                   0
 5% and above                                              0
 ```
 
 ```
 ss_n40C_1v60, 152 errors
-below 0.5%    ########################################   99
-0.5 to 1%     #########                                  22
-1 to 2%       ###########                                27
-2 to 3%       ##                                          4
+below 0.5%    ########################################  130
+0.5 to 1%     ###                                        11
+1 to 2%       ###                                        11
+2 to 3%                                                   0
 3 to 5%                                                   0
 5% and above                                              0
 ```
 
 ```
 tt_025C_1v80, 152 errors
-below 0.5%    ########################################   93
-0.5 to 1%     ############                               28
-1 to 2%       #############                              31
+below 0.5%    ########################################  136
+0.5 to 1%     ###                                         9
+1 to 2%       ##                                          7
 2 to 3%                                                   0
 3 to 5%                                                   0
 5% and above                                              0
@@ -170,9 +191,9 @@ The median error of the library's delay and slew tables against the kit's own ta
 | figure | value (%) |
 | --- | --- |
 | kit_median_error_ss_n40C_1v60_constraints_pct | 17.25 |
-| kit_median_error_ss_n40C_1v60_extracted_pct | 6.40 |
+| kit_median_error_ss_n40C_1v60_extracted_pct | 6.78 |
 | kit_median_error_tt_025C_1v80_constraints_pct | 9.76 |
-| kit_median_error_tt_025C_1v80_extracted_pct | 3.91 |
+| kit_median_error_tt_025C_1v80_extracted_pct | 3.87 |
 
 The merged library of that sign-off run held these cells.
 
@@ -187,34 +208,34 @@ Each constraint table is searched in a deck of its own. The least and greatest v
 
 | corner | pin | related pin | timing type | table | least (ns) | at slews (ns) | greatest (ns) | at slews (ns) | probes | core-seconds |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | -0.1799 | 5, 0.01 | 0.8308 | 0.01, 5 | 91 | 80.4 |
-| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | -0.4667 | 5, 0.01 | 1.8323 | 0.01, 5 | 105 | 90.5 |
-| ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | -0.5936 | 0.01, 5 | 0.1941 | 5, 0.01 | 101 | 103.2 |
-| ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | -1.318 | 0.01, 5 | 0.5562 | 5, 0.01 | 85 | 86.5 |
-| ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.2732 | 0.01 | 1.2356 | 5 | 75 | 79.5 |
-| ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.3795 | 0.01 | 2.1203 | 5 | 82 | 89.9 |
-| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | -0.5195 | 5, 0.01 | 1.3381 | 0.01, 5 | 84 | 81.0 |
-| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | -0.8611 | 5, 0.01 | 2.9182 | 0.01, 5 | 109 | 115.8 |
-| ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | -1.0711 | 0.01, 5 | 0.5691 | 5, 0.01 | 112 | 136.0 |
-| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | -2.2119 | 0.01, 5 | 1.0653 | 5, 0.01 | 81 | 89.9 |
-| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.2915 | 0.01 | 2.003 | 5 | 81 | 97.1 |
-| ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.4917 | 0.01 | 4.8051 | 5 | 80 | 103.4 |
-| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | -0.0058 | 1.5, 0.01 | 0.2551 | 0.01, 1.5 | 86 | 30.2 |
-| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | -0.0624 | 1.5, 0.01 | 0.667 | 0.01, 1.5 | 98 | 33.4 |
-| tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | -0.1644 | 0.01, 1.5 | 0.0254 | 1.5, 0.01 | 102 | 37.9 |
-| tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | -0.4965 | 0.01, 1.5 | 0.1291 | 1.5, 0.01 | 81 | 30.2 |
-| tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 0.1542 | 0.01 | 0.352 | 1.5 | 71 | 32.3 |
-| tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 0.2219 | 0.01 | 0.9198 | 1.5 | 77 | 34.9 |
+| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | -0.1799 | 5, 0.01 | 0.8308 | 0.01, 5 | 91 | 163.4 |
+| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | -0.4667 | 5, 0.01 | 1.8323 | 0.01, 5 | 105 | 189.7 |
+| ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | -0.5936 | 0.01, 5 | 0.1941 | 5, 0.01 | 101 | 215.6 |
+| ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | -1.318 | 0.01, 5 | 0.5562 | 5, 0.01 | 85 | 174.9 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.2732 | 0.01 | 1.2356 | 5 | 75 | 162.1 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.3795 | 0.01 | 2.1203 | 5 | 82 | 194.7 |
+| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | -0.5195 | 5, 0.01 | 1.3381 | 0.01, 5 | 84 | 153.4 |
+| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | -0.8611 | 5, 0.01 | 2.9182 | 0.01, 5 | 109 | 218.5 |
+| ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | -1.0711 | 0.01, 5 | 0.5691 | 5, 0.01 | 112 | 259.8 |
+| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | -2.2119 | 0.01, 5 | 1.0653 | 5, 0.01 | 81 | 171.7 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.2915 | 0.01 | 2.003 | 5 | 81 | 183.1 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.4917 | 0.01 | 4.8051 | 5 | 80 | 203.6 |
+| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | -0.0058 | 1.5, 0.01 | 0.2551 | 0.01, 1.5 | 86 | 57.8 |
+| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | -0.0624 | 1.5, 0.01 | 0.667 | 0.01, 1.5 | 98 | 59.7 |
+| tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | -0.1644 | 0.01, 1.5 | 0.0254 | 1.5, 0.01 | 102 | 70.5 |
+| tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | -0.4965 | 0.01, 1.5 | 0.1291 | 1.5, 0.01 | 81 | 59.3 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 0.1542 | 0.01 | 0.352 | 1.5 | 71 | 65.4 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 0.2219 | 0.01 | 0.9198 | 1.5 | 77 | 75.1 |
 
 The constraint tables of each corner add up as follows.
 
 | corner | tables | probes | core-seconds |
 | --- | --- | --- | --- |
-| ss_125C_1v60 | 6 | 539 | 530.0 |
-| ss_n40C_1v60 | 6 | 547 | 623.2 |
-| tt_025C_1v80 | 6 | 515 | 198.9 |
+| ss_125C_1v60 | 6 | 539 | 1100.4 |
+| ss_n40C_1v60 | 6 | 547 | 1190.1 |
+| tt_025C_1v80 | 6 | 515 | 387.8 |
 
-The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/study/new/cache --records build/records --jobs 4`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`) ran 24 constraint decks, which took 1352.0 core-seconds when each ran, from the cache or not.
+The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 6`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`) ran 24 constraint decks, which took 2678.2 core-seconds when each ran, from the cache or not.
 
 ## Constraint search, side by side
 
@@ -353,6 +374,6 @@ The model files were written with the present step limit, which also follows the
 
 ## Run cost
 
-The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/study/new/cache --records build/records --jobs 4`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`) ran 63 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 63 of them from the cache, in 0 core-seconds on 4 workers (ngspice-45 : Circuit level simulation program).
+The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 6`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`) ran 63 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 63 of them from the cache, in 0 core-seconds on 6 workers (ngspice-45 : Circuit level simulation program).
 
-Those core-seconds (core_seconds) count only the decks that the command simulated. Every deck of the work, cached or not, took 2210 core-seconds when it ran (every_deck_core_seconds), which is the cost of the whole work from an empty cache.
+Those core-seconds (core_seconds) count only the decks that the command simulated. Every deck of the work, cached or not, took 4244.8 core-seconds when it ran (every_deck_core_seconds), which is the cost of the whole work from an empty cache.

@@ -401,8 +401,10 @@ The faults check of ``signoff`` applies each patch of ``tests/faults`` to a copy
      - ``arcs:sky130_fd_sc_hd__dfxtp_1/*/*/CLK-Q/*``, the CLK to Q delay and slew items of dfxtp_1 at every corner
    * - ``double_pullup_dfrtp_4.patch``
      - the netlist that the testbenches include for dfrtp_4 doubles ``l`` of every finger of the Q pull-up (the four pfets between Q and VPWR), in a copy beside the extraction, so ``build/netlists``, which ``signoff`` simulates, stays as extracted
-     - ``make models fragments merge CELLS=sky130_fd_sc_hd__dfrtp_4 CORNERS=ss_n40C_1v60 ARCS=CLK:Q``, which characterises that arc at that corner again
-     - ``arcs:sky130_fd_sc_hd__dfrtp_4/ss_n40C_1v60/delay/CLK-Q/rise``
+     - ``make models fragments merge CELLS=sky130_fd_sc_hd__dfrtp_4 CORNERS=tt_025C_1v80 ARCS=CLK:Q``, which characterises that arc at that corner again
+     - ``arcs:sky130_fd_sc_hd__dfrtp_4/tt_025C_1v80/delay/CLK-Q/rise``
+
+The pull-up fault is rebuilt at tt_025C_1v80. At ss_n40C_1v60 its rebuild took most of the 618 s and 630 s of the faults check in the two CI runs of 5a6dd41 (two cores each), and the same arc's decks run about five times faster at tt_025C_1v80. There ``signoff run signoff/extracted.toml --only faults`` caught it in 132 s on eight cores, with the faulted table 72.7 % above ngspice on CLK to Q rise at 551.2 fF.
 
 ``signoff`` runs a fault's build with ``OMP_NUM_THREADS=1``, which ``nproc`` follows, so the Makefile counts the cores the process may run on instead.
 
@@ -485,12 +487,20 @@ Budgets
      - about 2,000 core-seconds
      - 1985.9 and 1792.7 core-seconds on two workers, 1213.3 and 1093.9 of them in the 24 constraint decks
      - ``.ci/run`` of 0bb807b and of 2a44cb6, each on a clean clone pinned to two otherwise idle cores
+   * - CI sample on a slower machine
+     - about 2,000 core-seconds
+     - 4081.5 and 4143.4 core-seconds for the same 63 decks, 2433.5 and 2501.3 of them in the 24 constraint decks, so each deck took about 2.1 times as long as in the runs above
+     - ``.ci/run`` of 5a6dd41, two clean clones run at the same time, pinned to cores 0 and 1 and to cores 2 and 3 of an eight-core machine with 2.0 GHz cores
    * - CI
      - under 60 minutes on two cores, and under 40 minutes while four cells and the wire and path checks are still to come
      - 1958 s and 1616 s. The slower run took 31 s for the set-up, 6 s for the netlists, 1009 s for the sample, 524 s for the tests, 6 s for the merge, 371 s for the sign-off (341 s of it in the faults check with the rebuild of dfrtp_4 CLK to Q) and 10 s for the checks
-     - the same runs
+     - ``.ci/run`` of 0bb807b and of 2a44cb6
+   * - CI on a slower machine
+     - the same
+     - 3702 s and 3734 s, over both budgets. The slower run took 66 s for the set-up, 10 s for the netlists, 2112 s for the sample, 821 s for the tests, 13 s for the merge, 5 s for the map, 682 s for the sign-off (630 s of it in the faults check, then with the rebuild of dfrtp_4 CLK to Q at ss_n40C_1v60) and 23 s for the checks
+     - the runs of 5a6dd41 above
 
-Before the error control, the CI runs of 1d23498 and 0ee1140 took 3656 s and 3072 s, with the sample at 4652.7 and 3694.0 core-seconds. Between the two runs above, the second simulation moved its 0.25 ps steps out of the tests into the study tool, and its decks took 89 s of the test step instead of 239 s. The sample alone differs by 193 core-seconds between the runs with the same decks. The sample of the slower run lies 14 core-seconds under its budget, so a slower machine can still take it over.
+Before the error control, the CI runs of 1d23498 and 0ee1140 took 3656 s and 3072 s, with the sample at 4652.7 and 3694.0 core-seconds. Between the two runs above, the second simulation moved its 0.25 ps steps out of the tests into the study tool, and its decks took 89 s of the test step instead of 239 s. The sample alone differs by 193 core-seconds between the runs with the same decks. The sample of the slower run lies 14 core-seconds under its budget, so a slower machine can still take it over. The runs of 5a6dd41 found such a machine, where every deck took about 2.1 times as long and CI passed only after 62 minutes. The pull-up fault was then moved to tt_025C_1v80 (see Sign-off), where its decks run about five times faster. The constraint decks are 60 % of the sample, and the search with fewer transients a point is the next cut.
 
 Constraints
 -----------

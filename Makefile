@@ -9,7 +9,8 @@ JOBS ?= $(shell $(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
 VIEW := extracted
 CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4
 CORNERS := ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80
-# RELATED:PIN of the arcs to build again into the committed model files; empty builds whole cells
+# RELATED:PIN of the arcs to build again into the committed model files, or constraints for the constraint
+# tables alone; empty builds whole cells
 ARCS :=
 MODELS := models
 LIB := lib

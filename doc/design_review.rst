@@ -136,12 +136,12 @@ The change from the fixed bisection to a predicted bracket with secant steps was
      - The second point of a table has one finished neighbour, so a bracket width taken from the spread of the neighbours is undefined. With the fixed start of 0.5 ns the low pulse at ss_n40C_1v60 (0.413 ns to 2.830 ns between neighbours) already needed both widenings, and setup fall jumps by 1.43 ns between (0, 0) and (0, 1).
      - medium
      - The half-width of a later point is at least 0.1 ns and grows with the change of the ramps from its neighbour, by a rule set so that no recorded dfxtp_1 point needs more than one widening. A bracket widens by four times its width, up to four times.
-     - ``test_no_recorded_point_needs_a_second_widening`` replays the rule on all 144 points of the bisection's dfxtp_1 tables, and ``test_a_jump_of_2_4_ns_between_neighbours_needs_one_widening`` covers a jump of 2.4 ns.
+     - The centre-first start of the search (Search in the flow manual) has since replaced the half-width and the widenings. ``test_recorded_tables_as_sharp_boundaries`` runs it on all 144 points of the bisection's dfxtp_1 tables, and ``test_step_rule_on_a_stand_in_curve`` covers a prediction 1 ns off on either side.
    * - C4
      - The budget of 6 transients a point cannot be reached. On the failing side Q has no edge until a probe lands within tens of ps of the root, so the first steps are bisections. Replayed on the recorded curves, a root finder needs 7.5 to 11.5 transients a point for start brackets of 0.1 ns to 2 ns, against 10 to 14 for bisection. The glitch peak of removal is a step, on which a root finder does worse than bisection.
      - medium
      - The budget counts 8 to 10 transients a searched state and counts the data states (48 searches a corner on dfxtp_1). Removal and the pulse widths bisect.
-     - The side-by-side run of both searches on the 24 dfxtp_1 decks in ``reports/dfxtp_1.md``, with transients a point and core-seconds, and ``test_pulse_and_removal_bisect``.
+     - The side-by-side run of both searches on the 24 dfxtp_1 decks in ``reports/dfxtp_1.md``, with transients a point and core-seconds, and ``test_pulse_and_removal_bisect``. The centre-first search was run side by side with it on the 66 constraint decks of both cells (``reports/constraint_search.json``).
    * - C5
      - A clock-gate hold judged by the GCLK width alone passes a gated edge 2.5 times late. With a 2 ns CLK high, at -0.208 ns GCLK reaches 1.6 V and is 9.4 % short (1.859 ns against 2.052 ns), while CLK to GCLK is 325 ps against 132 ps.
      - medium

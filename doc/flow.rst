@@ -460,9 +460,13 @@ Budgets
      - Measured
      - Run
    * - transients a searched point
-     - 8 to 10
-     - 11.1 on dfxtp_1 (1601 over its 144 searched points of the three corners) and 11.0 on dfrtp_4 (2372 over 216)
-     - the committed model files, written from the side-by-side run of ``reports/error_control.md``
+     - 8 to 10, and a goal of 6 or fewer
+     - 8.20 over the 378 searched points of both cells at the three corners (7.74 on dfxtp_1, 8.48 on dfrtp_4), against 11.15 for the older search. Setup, hold and recovery took 6.82 over 243 points, the pulse widths and removal, which bisect, 10.68 over 135
+     - the side-by-side run of ``reports/constraint_search.json`` (``tools/search_side_by_side.py --old 9d5539f --jobs 8 --dense``), whose new decks wrote the committed tables
+   * - constraint decks of both cells at three corners
+     - part of about 25,000 core-seconds for the library
+     - 5981.3 core-seconds over the 66 decks (1405.6 for dfxtp_1, 4575.7 for dfrtp_4), against 7490.5 for the older search, 20.1 % less
+     - the same run, old and new decks alternating in one pool of eight workers
    * - dfxtp_1 at three corners
      - part of about 25,000 core-seconds for the library
      - 2210.0 core-seconds over its 63 decks, 1352.0 of them in the 24 constraint decks, against 2641.5 with the old step limits
@@ -602,7 +606,7 @@ Each probe passes or fails by the criterion of its mode (``nuance/criteria.py``)
    * - ``gate_disable``
      - GCLK stays below 10 % of VDD through the next CLK high
 
-Each mode is one object in ``nuance/criteria.py``. It holds the measure statements that a probe of the mode runs, its pass criterion, the delay it times and the edge that delay starts from, whether it needs a reference, the index along which that reference does not change, and whether its search takes secant steps. The deck generator, the replay and the model file all call it.
+Each mode is one object in ``nuance/criteria.py``. It holds the measure statements that a probe of the mode runs, its pass criterion, the delay it times and the edge that delay starts from, whether it needs a reference, the index along which that reference does not change, and whether its search takes model steps on that delay. The deck generator, the replay and the model file all call it.
 
 .. list-table:: Modes
    :header-rows: 1
@@ -615,7 +619,7 @@ Each mode is one object in ``nuance/criteria.py``. It holds the measure statemen
    * - ``flop``
      - CLK to Q, from the related edge
      - constrained slews (one for each CLK slew)
-     - secant
+     - model
      - yes
    * - ``pulse``
      - none
@@ -625,7 +629,7 @@ Each mode is one object in ``nuance/criteria.py``. It holds the measure statemen
    * - ``latch``
      - D to Q, from the constrained edge
      - related slews (one for each D slew)
-     - secant
+     - model
      - with dlxtn_1
    * - ``removal``
      - none
@@ -635,7 +639,7 @@ Each mode is one object in ``nuance/criteria.py``. It holds the measure statemen
    * - ``gate_enable``
      - CLK to GCLK, from the related edge
      - constrained slews
-     - secant
+     - model
      - with dlclkp_4
    * - ``gate_hold``
      - CLK to GCLK, from the related edge
@@ -657,23 +661,47 @@ Search
 
 Offsets, ramps, timed delays and brackets are whole ticks of 0.1 ps, in the deck and in Python. The deck rounds each measured delay to a tick and prints offsets and delays in ps, which six digits carry exactly, so the replay follows each step of the deck to the last bit.
 
-The points of a table are walked in a snake through the rows, so that each point follows a neighbour. The first point starts from the bracket plus and minus 2 ns, half of a 4 ns bench clock period (pulse widths from 20 ps to 2 ns). A later point is centred on the value predicted from the finished points:
+The points of a table are walked in a snake through the rows, so that each point follows a neighbour. The first probe of a point is placed at a value predicted from the points already finished, and the prediction is of one of four kinds:
 
-- where the step from the previous point was already made one line over, between two finished points, the previous value plus the change of that parallel step,
-- else where the point behind the previous one is finished, the previous value plus the change of the last step,
-- else the previous value.
+.. list-table:: Start predictions
+   :header-rows: 1
 
-The half-width is 0.1 ns, plus 5 % of the change of the full ramps (summed over both edges) from the previous point where the prediction did not come from a parallel step. The rule was set on the 144 points of the dfxtp_1 tables that the bisection wrote, where it needs at most one widening at any point (``test_no_recorded_point_needs_a_second_widening``). The largest prediction errors there were 2.42 ns where only the previous value stood (the ss_n40C_1v60 low pulse from the 0.01 ns to the 2.5 ns slew), 0.53 ns for a straight extrapolation and 0.15 ns for a parallel step.
+   * - Kind
+     - Taken when
+     - Predicted value
+     - First outward step
+   * - pair
+     - the step from the previous point was already made one line over, between two finished points
+     - the previous value plus the change of that parallel step
+     - 5 ps
+   * - first
+     - the point is the first of the walk
+     - the class plane a + k\ :sub:`r` r\ :sub:`related` + k\ :sub:`c` r\ :sub:`constrained` in the full ramps
+     - 40 ps
+   * - line
+     - the point behind the previous one on its line is finished
+     - the previous value plus the class curvature times the last slope of the line, times the change of ramp
+     - 40 ps
+   * - axis
+     - any other point
+     - the previous value plus the class plane's slope times the change of ramp along the step
+     - 40 ps
 
-Both ends of a bracket are simulated first. When both pass, the lower end becomes the upper end and a new lower end is placed four times the bracket width below it. When both fail, the upper end becomes the lower end and a new upper end is placed four times the width above it. A pulse keeps its lower end at a quarter of the old one or above, so that the width stays positive. A bracket may widen four times. If its ends still agree, or if a lower end passes while the upper end fails, the run fails and leaves the deck in the run folder.
+A class is one kind of table, a timing type, pin and table (``setup_rising`` on D, ``rise_constraint``). ``decks/constraint_start.toml`` holds each class's plane and curvature, generated by ``tools/prediction_study.py`` from the recorded tables. A table whose class is not in the file starts its first point at 0 (a pulse width at 1.01 ns), repeats the last step of a line whole and starts an axis point at the previous value. The weights of a prediction are whole multiples of 1/65536, so the deck sums them without rounding and rounds the sum to a tick. The prediction study (``reports/prediction_study.md``) scores these rules and two that would need another deck's table on every recorded point. Over the 378 points of the model files of 9d5539f the class rule was 49.3 ps off at the median and 838.1 ps at most, against 179.4 ps and 2,753.0 ps for the older rule that used only the table's own points. The classes are fitted on those same tables. Fitted without the point's own corner, as for a corner not built yet, they were 66.9 ps off at the median. A pair prediction was 11.4 ps off at the median and every other kind 67 to 146 ps, so the first outward step is larger after a prediction that is not a pair.
 
-Inside the bracket each step is an Illinois (regula falsi) step on the timed delay minus 1.1 times the reference wherever both ends have a timed delay, and a bisection step otherwise. The Illinois rule halves the weight of an end that has been kept for two steps in a row, and a secant step lands at least 0.5 ps inside each end. The ``pulse`` and ``removal`` modes, whose outcome is only stored or not stored, always bisect. The search stops when the bracket is at most 1 ps wide, and the passing end is written. A point that does not narrow to 1 ps in 40 steps fails the run.
+The first probe is at the prediction. While no probe has both passed and failed, the search steps outward from the last probe, down after a pass and up after a fail, doubling the step after each probe. At most 12 outward steps are taken, which reach 20 ns from a 5 ps step. The least passing offset and the greatest failing offset then bracket the written value.
+
+Inside the bracket, a ``flop``, ``latch`` or ``gate_enable`` search steps on the timed delay wherever its last probe had one. The form d = d\ :sub:`0` + exp(q - x/s) is fitted exactly through the three timed probes nearest the bracket, and the step aims 0.5 ps past the offset where the fit reaches 1.1 times the reference, on the passing side, at least 1 ps inside each end. 1/s is found by 48 bisections of its logarithm between 40 over the spacing of the first two probes and 2\ :sup:`20` times less. The fit needs falling delays that bend upward, and at that least 1/s it already bends enough to refuse a straight line, whose exp(a/s) - 1 would keep too few digits further down. Where the fit has no solution, or only two probes have a delay, the secant through the nearest timed probe on each side is taken instead, or through the two nearest on one side. A root further outside the bracket than the bracket's width is not believed. The search bisects after a probe with no output edge, when no root is believed, when the bracket is under 2 ps wide, and once after two model steps in a row that did not halve the bracket. The other modes always bisect, because a ``pulse``, ``removal`` or ``gate_disable`` probe only stores or does not, and ``gate_hold`` bounds two figures from both sides. The search stops when the bracket is at most 1 ps wide, and the passing end is written. A point that does not narrow to 1 ps in 40 steps fails the run.
+
+The fit, the secant and every rounding run in the deck's control language, and the replay repeats them operation by operation in Python. ngspice and Python use the same ``exp``, ``ln`` and ``sqrt`` of the C library on a machine, and the offsets they give are whole ticks, so a replay that differs by one tick from the deck fails the run. Halving where the fit has no solution, as first planned, was tried against the secant in two trial runs of the 24 dfxtp_1 constraint decks, made with a patched copy of the rule that the repository does not keep. Halving took 8.01 transients a point and the secant 7.79, so the secant was taken, and the rule that disbelieves a root far outside the bracket brought a third trial to 7.74.
+
+``tools/search_side_by_side.py`` runs the constraint decks of both cells at the three corners with the search of an older commit and with the present one, alternating in one pool, and writes ``reports/constraint_search.json``, which ``make report`` renders in each cell's report. Against the widening search of 9d5539f, the present one took 8.20 transients a point over the 378 points instead of 11.15, and 5,981.3 core-seconds instead of 7,490.5. Every written value lay within the older search's final bracket widened by 1 ps, and no value moved by more than 0.9 ps. With ``--dense`` the tool also searches up to three points of every ss_n40C_1v60 table alone to 0.2 ps. Of those 66 points, 65 were run, and both searches wrote every value from 0.5 ps below to 0.9 ps above the dense passing end, except the recovery point of ``nuance:constraints:recovery-reference``, 9.8 ps below it. The point that was not run is the last recovery point, whose reference alone would need a 20.567 ns transient. The new decks of that run are the ones that wrote the committed tables, through ``make models ARCS=constraints``, which rebuilds only the constraint tables of the committed model files.
 
 Each probe stops 0.3 ns after the end of its later ramp and at least 2 ns after the 50 % point of each edge. The reference probe of a hold table does not wait for its far D edge, which comes after the stop. The prefix and the ramps of a point fix the least and the greatest offset whose probe stops within 20 ns, and every bracket is kept inside them. A bracket that would have to widen past them fails the run instead of running a longer probe. At ss_n40C_1v60 the low pulse at a 5 ns slew is 4.81 ns wide, over the 4 ns bench clock period, and its probes may reach 6.87 ns before the limit (``test_low_pulse_near_the_stop_limit``).
 
 A probe takes the error control of the constraint kind (Error control). Its step limit is the guard of that kind, the same for every probe. ``tests/test_step_limit.py`` searches one hold point again with the settings halved.
 
-Every probe prints its offset, the output level at its end and at the start of the edges, its stop time, its verdict and, when the output moved, its delay. A removal probe also prints the greatest output level from the end of the prefix to its stop. ``constraints.replay`` walks every search again in Python from these lines with the same mode objects and step rule. It fails when a probe ran at another offset than the search gives, when the Python criterion disagrees with the deck (except for a level within the six printed digits of its bound), when the deck and the search end or stop differently, when the prefix did not leave the old value (Q low for removal, which keeps it), when a probe needs more than 20 ns, or when a value is missing, not a number or not a whole tick. The model file keeps each table with its deck, load, transient count of every point, reference delays and the point that served each, start brackets, widenings and final brackets. The key of the result cache is the deck text, which holds the whole search, so a change of rule or limit misses the cache.
+Every probe prints its offset, the output level at its end and at the start of the edges, its stop time, its verdict and, when the output moved, its delay. A removal probe also prints the greatest output level from the end of the prefix to its stop. ``constraints.replay`` walks every search again in Python from these lines with the same mode objects and step rule. It fails when a probe ran at another offset than the search gives, when the Python criterion disagrees with the deck (except for a level within the six printed digits of its bound), when the deck and the search end or stop differently, when the prefix did not leave the old value (Q low for removal, which keeps it), when a probe needs more than 20 ns, or when a value is missing, not a number or not a whole tick. The model file keeps each table with its deck, load, transient count of every point, reference delays and the point that served each, prediction kinds, first probes and first steps, outward steps, model steps and final brackets. The key of the result cache is the deck text, which holds the whole search, so a change of rule or limit misses the cache.
 
 ``signoff`` simulates one point of each table and requires the cell to work at the written value and to be disturbed 30 % short of it.
 

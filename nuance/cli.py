@@ -153,7 +153,8 @@ def main(argv=None):
     step.add_argument("--corner", nargs="+", default=list(corners.BUILT))
     step.add_argument("--cell", required=True)
     step.add_argument("--arc", nargs="+", metavar="RELATED:PIN",
-                      help="build only these arcs again, into the committed model files")
+                      help="build only these arcs again, into the committed model files; 'constraints' alone "
+                           "builds only the constraint tables again")
     step.add_argument("--models", default="models")
     step.add_argument("--build", default="build")
     step.add_argument("--cache", help="result cache (default: BUILD/cache)")

@@ -1,5 +1,7 @@
 import math
+import tomllib
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from . import benches, criteria, liberty
 from .spice import Deck
@@ -13,19 +15,25 @@ TABLES = liberty.CONSTRAINT_TABLES
 # Six printed digits then carry every value exactly, so replay repeats each step to the last bit.
 TICK_NS = 1e-4
 
-# the first point starts from plus and minus half of a 4 ns bench clock period
-FIRST_HALF = 20000
+# A point's first probe is at its predicted value. The search then steps outward, by FIRST_STEP after a
+# prediction from a parallel pair of finished points and by ROUGH_STEP after any other, doubling the step
+# after each probe with the same outcome, for at most OUTWARD steps.
+FIRST_STEP = 50
+ROUGH_STEP = 400
+OUTWARD = 12
 PULSE_FLOOR = 200
-# a later point's half-width: 0.1 ns, plus 5 % of the change of the full ramps from its neighbour where
-# no parallel pair has shown that change, set on the bisection's dfxtp_1 tables so that none of their
-# points needs a second widening
-HALF_MIN = 1000
-HALF_PER_RAMP = 0.05
-WIDEN = 4
-WIDENINGS = 4
 RESOLUTION = 10
-# a secant step lands at least 0.5 ps inside each end, so a good estimate closes the bracket
-INSIDE = 5
+# inside the bracket a model step aims this far past the predicted root, on the passing side, and POOR model
+# steps in a row that do not halve the bracket are followed by one bisection
+AIM = 5
+POOR = 2
+# the push-out fit solves for 1/s by FIT_ITERATIONS bisections of its logarithm, between FIT_REACH over the
+# nearer spacing of the three probes and FIT_SPAN times less
+FIT_ITERATIONS = 48
+FIT_REACH = 40
+FIT_SPAN = 2 ** 20
+# a prediction's weights are whole multiples of 1/WEIGHT, so the deck sums them exactly
+WEIGHT = 65536
 MAX_STEPS = 40
 STOP_LIMIT_NS = 20.0
 
@@ -41,9 +49,11 @@ REFERENCE_FLOOR = 20000
 # levels are printed to six digits, so a level that close to its bound may be judged either way
 PRINTED = 2e-5
 KEPT = ("dead", "ref", "dqt", "hasd", "k", "x", "xs", "xp", "dp", "lo", "hi", "ok", "moved", "lev", "pre", "tq",
-        "oklo", "okhi", "dlo", "dhi", "wlo", "whi", "f", "c", "num", "den", "nwid", "agree",
-        "stuck", "w", "step", "last", "t1t", "t2t", "t1s", "tstop", "stops", "tedge", "tend", "r1t", "r2t",
-        "hmax", "resp", "lowp")
+        "c", "hlo", "hhi", "nl", "nh", "lx1", "lx2", "lx3", "ld1", "ld2", "ld3", "hx1", "hx2", "hx3", "hd1", "hd2",
+        "hd3", "sz", "nout", "stuck", "step", "poor", "nmod", "mk", "wid", "ia", "ib", "np", "dl", "dh", "fx1",
+        "fx2", "fx3", "fd1", "fd2", "fd3", "solv", "flim", "fa", "fb", "fr", "th", "tl", "gl", "gh", "it", "tm",
+        "gm", "ft", "famp", "fflo", "root", "f1", "f2", "t1t", "t2t", "t1s", "tstop", "stops", "tedge", "tend",
+        "r1t", "r2t", "hmax", "resp", "lowp")
 
 
 class ConstraintError(RuntimeError):
@@ -223,44 +233,105 @@ def point_name(i, j):
     return f"c{i}_{j}"
 
 
-def prediction(order, number):
-    """The value of point `number` of the walk from finished neighbours, as (coefficient, point) terms.
+START_FILE = Path(__file__).resolve().parent.parent / "decks" / "constraint_start.toml"
 
-    The step from the previous point is repeated from a parallel pair one line over where both are
-    finished, else from the pair behind the previous point, else the previous value stands alone."""
-    point, previous = order[number], order[number - 1]
+
+@dataclass(frozen=True)
+class StartClass:
+    """The fitted start of one kind of table: a plane in the related and constrained ramps (ns) and the share
+    of a line's last slope that its next step repeats."""
+    plane: tuple
+    curvature: float
+
+
+def load_start(path=START_FILE):
+    """The start classes of decks/constraint_start.toml, keyed by (timing_type, pin, table)."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ConstraintError(f"{path}: {error.strerror}") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise ConstraintError(f"{path}: {error}") from None
+    classes = {}
+    for number, entry in enumerate(data.get("class", [])):
+        where = f"{path} class {number}"
+        try:
+            key = (entry["timing_type"], entry["pin"], entry["table"])
+            plane = tuple(float(value) for value in entry["plane"])
+            curvature = float(entry["curvature"])
+        except (KeyError, TypeError, ValueError):
+            raise ConstraintError(f"{where}: needs timing_type, pin, table, a plane of three numbers and a "
+                                  f"curvature") from None
+        if len(plane) != 3 or not all(math.isfinite(value) for value in plane + (curvature,)):
+            raise ConstraintError(f"{where}: needs a plane of three finite numbers and a finite curvature")
+        if key in classes:
+            raise ConstraintError(f"{where}: {' '.join(key)} is given twice")
+        classes[key] = StartClass(plane, curvature)
+    if not classes:
+        raise ConstraintError(f"{path}: no class")
+    return classes
+
+
+@dataclass(frozen=True)
+class Prediction:
+    """A point's predicted value, (constant + sum of weight * finished value) / WEIGHT in ticks, and the
+    first outward step that goes with how it was made."""
+    kind: str
+    terms: tuple
+    constant: int
+    step: int
+
+
+def predict(order, number, ramps, start=None, pulse=False):
+    """The prediction of point `number` of the walk.
+
+    ramps maps each point to its (related, constrained) full ramps in ns; start is the table's StartClass,
+    or None where no recorded table of its kind was fitted. A step repeated from a parallel pair of
+    finished points (a pair) needs no class. Otherwise, with a class, the first point lies on the class's
+    plane, a point with a finished point behind the previous one on its line repeats the share `curvature`
+    of the line's last slope (a line), and any other adds the plane's slope along its step to the previous
+    value (an axis). Without a class the first point starts at 0 (a pulse width at 1.01 ns), a line
+    repeats its last step whole and an axis point starts at the previous value."""
+    point = order[number]
+    if number == 0:
+        if start is None:
+            centre = (PULSE_FLOOR + 20000) // 2 if pulse else 0
+            return Prediction("first", (), centre * WEIGHT, ROUGH_STEP)
+        a, related, constrained = start.plane
+        value = a + related * ramps[point][0] + constrained * ramps[point][1]
+        return Prediction("first", (), round(value / TICK_NS * WEIGHT), ROUGH_STEP)
+    previous = order[number - 1]
     done = set(order[:number])
     step = (point[0] - previous[0], point[1] - previous[1])
+    axis = 0 if step[0] else 1
     across = [(0, 1), (0, -1)] if step[0] else [(1, 0), (-1, 0)]
     for shift in across:
         beside = (point[0] - shift[0], point[1] - shift[1])
         behind = (previous[0] - shift[0], previous[1] - shift[1])
         if beside in done and behind in done:
-            return ((1, previous), (1, beside), (-1, behind))
+            return Prediction("pair", ((WEIGHT, previous), (WEIGHT, beside), (-WEIGHT, behind)), 0, FIRST_STEP)
     behind = (previous[0] - step[0], previous[1] - step[1])
     if behind in done:
-        return ((2, previous), (-1, behind))
-    return ((1, previous),)
+        if start is None:
+            return Prediction("line", ((2 * WEIGHT, previous), (-WEIGHT, behind)), 0, ROUGH_STEP)
+        share = start.curvature * (ramps[point][axis] - ramps[previous][axis]) / \
+            (ramps[previous][axis] - ramps[behind][axis])
+        weight = round(share * WEIGHT)
+        return Prediction("line", ((WEIGHT + weight, previous), (-weight, behind)), 0, ROUGH_STEP)
+    if start is None:
+        return Prediction("axis", ((WEIGHT, previous),), 0, ROUGH_STEP)
+    # a pulse width has one ramp, which the plane's first slope carries
+    slope = start.plane[1 + axis] if not pulse else start.plane[1]
+    change = slope * (ramps[point][axis] - ramps[previous][axis])
+    return Prediction("axis", ((WEIGHT, previous),), round(change / TICK_NS * WEIGHT), ROUGH_STEP)
 
 
-def half_width(ramps, point, previous, terms):
-    """A step repeated from a parallel pair has seen the change of the ramps already; the others widen with it."""
-    if len(terms) == 3:
-        return HALF_MIN
-    change = abs(ramps[point][0] - ramps[previous][0]) + abs(ramps[point][1] - ramps[previous][1])
-    return HALF_MIN + int(round(HALF_PER_RAMP * change))
-
-
-def start_bracket(centre, half, low_limit, high_limit):
-    """A bracket of half-width `half` about `centre`, shifted to lie inside the limits (ticks)."""
-    low, high = centre - half, centre + half
-    if high > high_limit:
-        low, high = low - (high - high_limit), high_limit
-    if low < low_limit:
-        low, high = low_limit, high + (low_limit - low)
-    if high > high_limit:
-        high = high_limit
-    return low, high
+def predicted(prediction, values):
+    """The predicted offset (ticks) from the finished points' values, rounded as the deck rounds it."""
+    total = prediction.constant + sum(weight * values[point_name(*point)] for weight, point in prediction.terms)
+    return math.floor(total / WEIGHT + 0.5)
 
 
 @dataclass
@@ -274,9 +345,7 @@ class PointPlan:
     low_limit: int
     high_limit: int
     floor: int
-    start: tuple = (-FIRST_HALF, FIRST_HALF)
-    terms: tuple = ()
-    half: int = FIRST_HALF
+    prediction: Prediction = None
     line: int | None = None
     reference_here: bool = False
     reference_offset: int = 0
@@ -286,19 +355,27 @@ class PointPlan:
         return point_name(self.i, self.j)
 
 
-def plan(spec, index_1, index_2, full, start, guard_s, where):
-    if RESOLUTION < 2 * INSIDE:
-        raise ConstraintError(f"a {RESOLUTION}-tick resolution leaves no room for steps {INSIDE} ticks inside "
-                              f"each end")
+def start_key(spec, table):
+    return spec.timing_type, spec.pin, table
+
+
+def plan(spec, index_1, index_2, full, start, guard_s, where, table=None, classes=None):
+    if RESOLUTION < 2:
+        raise ConstraintError(f"a {RESOLUTION}-tick resolution leaves no room for a step inside the bracket")
     mode = criteria.MODES[spec.mode]
     columns = 1 if spec.pulse else len(index_2)
     order = walk(len(index_1), columns)
     related_first = TIMING_TYPES[spec.timing_type] == "after"
     ramps = {}
+    slews = {}
     for i, j in order:
         related = ticks(index_1[i] * full)
         constrained = related if spec.pulse else ticks(index_2[j] * full)
         ramps[(i, j)] = (related, constrained) if related_first else (constrained, related)
+        slews[(i, j)] = (index_1[i] * full, index_1[i] * full if spec.pulse else index_2[j] * full)
+    start_class = None
+    if classes is not None and table is not None:
+        start_class = classes.get(start_key(spec, table))
 
     lines = {}
     for point in order:
@@ -315,12 +392,8 @@ def plan(spec, index_1, index_2, full, start, guard_s, where):
         here = f"{where} point {point_name(i, j)}"
         low_limit, high_limit = offset_limits(ramp_1, ramp_2, start, spec.pulse, here)
         floor = max(low_limit, PULSE_FLOOR) if spec.pulse else low_limit
-        entry = PointPlan(i, j, ramp_1, ramp_2, float(f"{guard_s:.6g}"), low_limit, high_limit, floor)
-        if spec.pulse:
-            entry.start = (PULSE_FLOOR, FIRST_HALF)
-        if number:
-            entry.terms = prediction(order, number)
-            entry.half = half_width(ramps, (i, j), order[number - 1], entry.terms)
+        entry = PointPlan(i, j, ramp_1, ramp_2, float(f"{guard_s:.6g}"), low_limit, high_limit, floor,
+                          predict(order, number, slews, start_class, spec.pulse))
         key = mode.reference_line(i, j)
         if key is not None:
             entry.line = numbers[key]
@@ -335,43 +408,103 @@ def plan(spec, index_1, index_2, full, start, guard_s, where):
     return plans
 
 
-def first_bracket(entry, values):
-    """The start bracket of a point from its plan and the finished points' values (ticks)."""
-    if not entry.terms:
-        return max(entry.start[0], entry.floor), min(entry.start[1], entry.high_limit)
-    centre = sum(coefficient * values[point_name(*point)] for coefficient, point in entry.terms)
-    return start_bracket(centre, entry.half, entry.floor, entry.high_limit)
+def first_start(entry, values):
+    """The first probe and the first outward step of a point (ticks), from its plan and the finished values."""
+    return predicted(entry.prediction, values), entry.prediction.step
 
 
-# f of a secant step: the timed delay minus this many references
-PUSH_LIMIT = float(f"{1 + criteria.PUSH_OUT:.6g}")
+def push_limit(reference):
+    """The greatest passing delay, 1.1 times the reference (ticks), as the deck computes it."""
+    return 11 * reference / 10
+
+
+def _g(t, a, b):
+    """(exp(a t) - 1) / (1 - exp(-b t)), which rises from a / b as t grows from 0."""
+    return (math.exp(a * t) - 1) / (1 - math.exp(-b * t))
+
+
+def exponential_root(probes, limit):
+    """The offset where d = d0 + exp(q - x / s) through three (offset, delay) probes reaches `limit`, or None.
+
+    The probes are in offset order. The fit needs delays falling and bending up (a convex curve); 1/s is
+    found by bisecting its logarithm, every operation in the order the deck takes it."""
+    (x1, d1), (x2, d2), (x3, d3) = probes
+    if not (d1 > d2 and d2 > d3):
+        return None
+    a = x2 - x1
+    b = x3 - x2
+    r = (d1 - d2) / (d2 - d3)
+    high = FIT_REACH / a
+    low = high / FIT_SPAN
+    if not (_g(low, a, b) < r and r < _g(high, a, b)):
+        return None
+    for _ in range(FIT_ITERATIONS):
+        middle = math.sqrt(low * high)
+        if _g(middle, a, b) < r:
+            low = middle
+        else:
+            high = middle
+    t = math.sqrt(low * high)
+    amplitude = (d1 - d3) / (math.exp(a * t) - math.exp(-b * t))
+    floor = d2 - amplitude
+    if not limit > floor:
+        return None
+    return x2 - math.log((limit - floor) / amplitude) / t
+
+
+def secant_root(probes, limit):
+    """The offset where the line through two (offset, delay) probes reaches `limit`, or None."""
+    (x1, d1), (x2, d2) = probes
+    f1 = d1 - limit
+    f2 = d2 - limit
+    if f2 == f1:
+        return None
+    return x2 - f2 * (x2 - x1) / (f2 - f1)
+
+
+def nearest(probes, low, high, count=3):
+    """The `count` probes nearest the bracket [low, high], in offset order; a tie goes to the passing side.
+
+    probes are (offset, delay) pairs, each at or below low or at or above high."""
+    def distance(probe):
+        x = probe[0]
+        return (low - x, 1) if x <= low else (x - high, 0)
+    return sorted(sorted(probes, key=distance)[:count])
 
 
 class Search:
     """The search of one point in ticks, step for step as the deck's control script runs it.
 
-    offset() gives the next probe and record() takes its outcome, with the timed delay in ticks
-    where the mode times one and the output moved. The pass end is the larger offset."""
+    offset() gives the next probe and record() takes its outcome, with the timed delay in ticks where the
+    mode times one and the output moved. The first probe is at `centre`; the search steps outward from it
+    by `step`, doubling, until one probe passes and one fails, held between `floor` and `high_limit`.
+    A `model` search then steps on the timed delay against `reference`; the others bisect. The pass end is
+    the larger offset."""
 
-    def __init__(self, low, high, low_limit, high_limit, pulse=False, secant=False, reference=None):
-        if not low < high:
-            raise ConstraintError(f"bracket [{low}, {high}] is empty")
-        if secant and reference is None:
-            raise ConstraintError("a secant search needs a reference delay")
-        self.low, self.high = low, high
-        self.start = (low, high)
-        self.low_limit, self.high_limit = low_limit, high_limit
-        self.pulse, self.secant, self.reference = pulse, secant, reference
-        self.low_passed = self.high_passed = None
-        self.low_weight = self.high_weight = None
-        self.last = None
-        self.widened = 0
+    def __init__(self, centre, step, floor, high_limit, model=False, reference=None):
+        if not floor < high_limit:
+            raise ConstraintError(f"offset limits [{floor}, {high_limit}] are empty")
+        if step < 1:
+            raise ConstraintError(f"an outward step of {step} ticks is not a step")
+        if model and reference is None:
+            raise ConstraintError("a model search needs a reference delay")
+        self.floor, self.high_limit = floor, high_limit
+        self.model, self.reference = model, reference
+        self.limit = push_limit(reference) if model else None
+        self.centre = min(max(centre, floor), high_limit)
+        self.step = step
+        self.next = self.centre
+        self.low = self.high = None
+        self.timed = []
+        self.outward = 0
         self.steps = 0
+        self.model_steps = 0
+        self.poor = 0
         self.probes = 0
         self.failure = None
         self.done = False
-        self.phase = "low"
-        self.next = low
+        self.phase = "outward"
+        self._pending = None
 
     def offset(self):
         if self.done:
@@ -392,70 +525,40 @@ class Search:
         if self.done:
             raise ConstraintError("probe recorded after the search ended")
         passed = bool(passed)
+        x = self.next
         self.probes += 1
-        weight = delay - PUSH_LIMIT * self.reference if self.secant and delay is not None else None
-        if self.phase == "low":
-            self.low_passed, self.low_weight = passed, weight
-            self.phase, self.next = "high", self.high
-            return
-        if self.phase in ("high", "widen-high"):
-            self.high_passed, self.high_weight = passed, weight
-            self._bracket()
-            return
-        if self.phase == "widen-low":
-            self.low_passed, self.low_weight = passed, weight
-            self._bracket()
-            return
-
-        # steps
-        self.steps += 1
         if passed:
-            self.high, self.high_passed, self.high_weight = self.next, True, weight
-            if self.last == "high" and self.low_weight is not None:
-                self.low_weight /= 2
-            self.last = "high"
+            self.high = x
         else:
-            self.low, self.low_passed, self.low_weight = self.next, False, weight
-            if self.last == "low" and self.high_weight is not None:
-                self.high_weight /= 2
-            self.last = "low"
-        self._advance()
-
-    def _bracket(self):
-        """After both ends are known: widen, refuse a reversed bracket, or start the steps."""
-        if self.low_passed == self.high_passed:
-            if self.widened == WIDENINGS:
-                self._fail("nobracket")
+            self.low = x
+        if self.model and delay is not None:
+            self.timed.append((x, delay))
+        if self.phase == "outward":
+            if self.low is None or self.high is None:
+                self._outward(x, passed)
                 return
-            width = self.high - self.low
-            if self.low_passed:
-                self.high, self.high_passed, self.high_weight = self.low, True, self.low_weight
-                low = self.low - WIDEN * width
-                if self.pulse:
-                    low = max(low, math.ceil(self.high / 4))
-                low = max(low, self.low_limit)
-                if low >= self.high:
-                    self._fail("limit")
-                    return
-                self.low, self.next = low, low
-                self.phase = "widen-low"
-            else:
-                self.low, self.low_passed, self.low_weight = self.high, False, self.high_weight
-                high = min(self.high + WIDEN * width, self.high_limit)
-                if high <= self.low:
-                    self._fail("limit")
-                    return
-                self.high, self.next = high, high
-                self.phase = "widen-high"
-            self.widened += 1
-            return
-        if self.low_passed:
-            self._fail("reversed")
-            return
-        self.phase = "step"
-        self._advance()
+            self.phase = "steps"
+        else:
+            self.steps += 1
+            width, took_model = self._pending
+            if took_model:
+                self.poor = self.poor + 1 if 2 * (self.high - self.low) > width else 0
+        self._advance(delay)
 
-    def _advance(self):
+    def _outward(self, x, passed):
+        if self.outward == OUTWARD:
+            self._fail("nobracket")
+            return
+        target = x - self.step if passed else x + self.step
+        target = min(max(target, self.floor), self.high_limit)
+        if target == x:
+            self._fail("limit")
+            return
+        self.step *= 2
+        self.outward += 1
+        self.next = target
+
+    def _advance(self, delay):
         low, high = self.low, self.high
         if high - low <= RESOLUTION:
             self.done = True
@@ -463,18 +566,46 @@ class Search:
         if self.steps == MAX_STEPS:
             self._fail("nosteps")
             return
-        if self.secant and self.low_weight is not None and self.high_weight is not None:
-            numerator = self.high_weight * (high - low)
-            denominator = self.high_weight - self.low_weight
-            offset = high - numerator / denominator
-            offset = math.floor(offset + 0.5)
-            if offset < low + INSIDE:
-                offset = low + INSIDE
-            if offset > high - INSIDE:
-                offset = high - INSIDE
-        else:
-            offset = (low + high) // 2
+        offset = (low + high) // 2
+        took_model = False
+        if self.model and delay is not None and self.poor < POOR and high - low >= 2 * RESOLUTION:
+            root = self._root()
+            # a root further outside the bracket than its width is not believed
+            if root is not None and (root < low - (high - low) or root > high + (high - low)):
+                root = None
+            if root is not None:
+                aim = root + AIM
+                if aim < low + RESOLUTION:
+                    aim = low + RESOLUTION
+                if aim > high - RESOLUTION:
+                    aim = high - RESOLUTION
+                offset = math.floor(aim + 0.5)
+                took_model = True
+                self.model_steps += 1
+        if self.poor >= POOR:
+            self.poor = 0
+        self._pending = (high - low, took_model)
         self.next = offset
+
+    def _root(self):
+        """The model's root: the push-out fit through the three timed probes nearest the bracket, else the
+        secant through the nearest timed probe on each side, else through the two nearest on one side."""
+        picked = nearest(self.timed, self.low, self.high)
+        if len(picked) == 3:
+            root = exponential_root(picked, self.limit)
+            if root is not None:
+                return root
+        if len(picked) < 2:
+            return None
+        below = sorted((probe for probe in self.timed if probe[0] <= self.low), reverse=True)
+        above = sorted(probe for probe in self.timed if probe[0] >= self.high)
+        if below and above:
+            pair = [below[0], above[0]]
+        elif below:
+            pair = [below[1], below[0]]
+        else:
+            pair = [above[0], above[1]]
+        return secant_root(pair, self.limit)
 
 
 @dataclass
@@ -559,7 +690,7 @@ class Script:
         self.timed = None
         if self.mode.timed_from is not None:
             self.timed = "t1s" if (self.mode.timed_from == "related") == self.related_first else "t1s + xs"
-        self.secant = self.mode.secant
+        self.stepped = self.mode.stepped
 
     def add(self, *lines):
         self.lines.extend(lines)
@@ -568,7 +699,7 @@ class Script:
         self.add(f"let tedge = {expression}", f"if tedge > {name}", f"  let {name} = tedge", "end")
 
     def probe(self, point, name, reference=False):
-        """One transient at offset x (ticks); sets ok, and f for a secant step."""
+        """One transient at offset x (ticks); sets ok, and dqt with hasd where the mode times a delay."""
         self.add("let t1t = r1t",
                  "let t2t = r2t - 2*x",
                  "if t2t > t1t",
@@ -604,24 +735,109 @@ class Script:
             self.add(f'echo "nw {point} h{name} = $&top"')
         if not reference:
             self.add(f'echo "nw {point} v{name} = $&ok"')
-            if self.secant:
-                self.add("let f = 0", "if hasd > 0.5", f"  let f = dqt - {PUSH_LIMIT!r}*ref", "end")
         self.add("destroy all")
 
     def counted_probe(self, point):
+        """A probe of the search; moves the bracket end its outcome names and keeps a timed probe."""
         self.add("let k = k + 1")
         self.probe(point, "$&k")
+        self.add("if ok > 0.5", "  let hi = x", "  let hhi = 1", "else", "  let lo = x", "  let hlo = 1", "end")
+        if self.stepped:
+            self.add("if hasd > 0.5", "  if ok > 0.5")
+            self._push("h")
+            self.add("  else")
+            self._push("l")
+            self.add("  end", "end")
 
-    def _take(self, end):
-        """Keep the last probe's outcome as the low or high end."""
-        self.add(f"let ok{end} = ok")
-        if self.secant:
-            self.add(f"let d{end} = hasd", f"let w{end} = f")
+    def _push(self, side):
+        """The newest timed probe on one side of the bracket is the nearest; three are kept a side."""
+        self.add(f"    let {side}x3 = {side}x2", f"    let {side}d3 = {side}d2",
+                 f"    let {side}x2 = {side}x1", f"    let {side}d2 = {side}d1",
+                 f"    let {side}x1 = x", f"    let {side}d1 = dqt",
+                 f"    if n{side} < 2.5", f"      let n{side} = n{side} + 1", "    end")
 
-    def _move(self, target, source):
-        self.add(f"let ok{target} = ok{source}")
-        if self.secant:
-            self.add(f"let d{target} = d{source}", f"let w{target} = w{source}")
+    def _nearest(self):
+        """Three timed probes nearest the bracket into fx1..fx3 and fd1..fd3 in offset order, their count in np;
+        a tie goes to the passing side."""
+        self.add("let ia = 0", "let ib = 0", "let np = 0")
+        for _ in range(3):
+            self.add("let dl = -1", "let dh = -1", "if ia < nl - 0.5")
+            for index in range(3):
+                self.add(f"  if ia > {index - 0.5} and ia < {index + 0.5}", f"    let dl = lo - lx{index + 1}", "  end")
+            self.add("end", "if ib < nh - 0.5")
+            for index in range(3):
+                self.add(f"  if ib > {index - 0.5} and ib < {index + 0.5}", f"    let dh = hx{index + 1} - hi", "  end")
+            self.add("end",
+                     "if dh > -0.5 and (dl < -0.5 or dh <= dl)", "  let ib = ib + 1", "  let np = np + 1", "else",
+                     "  if dl > -0.5", "    let ia = ia + 1", "    let np = np + 1", "  end", "end")
+        for low in range(4):
+            for high in range(4 - low):
+                if low + high < 2:
+                    continue
+                order = [f"l{n}" for n in range(low, 0, -1)] + [f"h{n}" for n in range(1, high + 1)]
+                self.add(f"if ia > {low - 0.5} and ia < {low + 0.5} and ib > {high - 0.5} and ib < {high + 0.5}")
+                for place, name in enumerate(order, 1):
+                    self.add(f"  let fx{place} = {name[0]}x{name[1]}", f"  let fd{place} = {name[0]}d{name[1]}")
+                self.add("end")
+
+    def _fit(self):
+        """The model's root as Search._root finds it; sets root, and solv where it is believed."""
+        g = "(exp(fa*{t}) - 1)/(1 - exp(-fb*{t}))"
+        self.add("let solv = 0",
+                 "let flim = 11*ref/10",
+                 "if np > 2.5",
+                 "  if fd1 > fd2 and fd2 > fd3",
+                 "    let fa = fx2 - fx1",
+                 "    let fb = fx3 - fx2",
+                 "    let fr = (fd1 - fd2)/(fd2 - fd3)",
+                 f"    let th = {FIT_REACH}/fa",
+                 f"    let tl = th/{FIT_SPAN}",
+                 f"    let gl = {g.format(t='tl')}",
+                 f"    let gh = {g.format(t='th')}",
+                 "    if gl < fr and fr < gh",
+                 "      let it = 0",
+                 f"      while it < {FIT_ITERATIONS}",
+                 "        let tm = sqrt(tl*th)",
+                 f"        let gm = {g.format(t='tm')}",
+                 "        if gm < fr",
+                 "          let tl = tm",
+                 "        else",
+                 "          let th = tm",
+                 "        end",
+                 "        let it = it + 1",
+                 "      end",
+                 "      let ft = sqrt(tl*th)",
+                 "      let famp = (fd1 - fd3)/(exp(fa*ft) - exp(-fb*ft))",
+                 "      let fflo = fd2 - famp",
+                 "      if flim > fflo",
+                 "        let root = fx2 - ln((flim - fflo)/famp)/ft",
+                 "        let solv = 1",
+                 "      end",
+                 "    end",
+                 "  end",
+                 "end",
+                 "if np > 1.5 and solv < 0.5",
+                 "  if nl > 0.5 and nh > 0.5",
+                 "    let fx1 = lx1", "    let fd1 = ld1", "    let fx2 = hx1", "    let fd2 = hd1",
+                 "  else",
+                 "    if nl > 1.5",
+                 "      let fx1 = lx2", "      let fd1 = ld2", "      let fx2 = lx1", "      let fd2 = ld1",
+                 "    else",
+                 "      let fx1 = hx1", "      let fd1 = hd1", "      let fx2 = hx2", "      let fd2 = hd2",
+                 "    end",
+                 "  end",
+                 "  let f1 = fd1 - flim",
+                 "  let f2 = fd2 - flim",
+                 "  if abs(f2 - f1) > 0",
+                 "    let root = fx2 - f2*(fx2 - fx1)/(f2 - f1)",
+                 "    let solv = 1",
+                 "  end",
+                 "end",
+                 "if solv > 0.5",
+                 "  if root < lo - (hi - lo) or root > hi + (hi - lo)",
+                 "    let solv = 0",
+                 "  end",
+                 "end")
 
     def point(self, entry):
         point = entry.name
@@ -639,126 +855,83 @@ class Script:
         if entry.line is not None:
             self.add(f"let ref = ref{entry.line}")
 
-        # start bracket
-        if not entry.terms:
-            low, high = first_bracket(entry, {})
-            self.add(f"let lo = {low}", f"let hi = {high}")
-        else:
-            centre = " + ".join(f"{coefficient}*v{i}_{j}" for coefficient, (i, j) in entry.terms)
-            self.add(f"let c = {centre}",
-                     f"let lo = c - {entry.half}",
-                     f"let hi = c + {entry.half}",
-                     f"if hi > {entry.high_limit}",
-                     f"  let lo = lo - (hi - {entry.high_limit})",
-                     f"  let hi = {entry.high_limit}",
-                     "end",
-                     f"if lo < {entry.floor}",
-                     f"  let hi = hi + ({entry.floor} - lo)",
-                     f"  let lo = {entry.floor}",
-                     "end",
-                     f"if hi > {entry.high_limit}",
-                     f"  let hi = {entry.high_limit}",
-                     "end")
-        self.add("let x = lo")
+        # first probe at the prediction
+        prediction = entry.prediction
+        total = [str(prediction.constant)] + [f"{'-' if weight < 0 else '+'} {abs(weight)}*v{i}_{j}"
+                                              for weight, (i, j) in prediction.terms]
+        self.add(f"let c = floor(({' '.join(total)})/{WEIGHT} + 0.5)",
+                 f"if c < {entry.floor}", f"  let c = {entry.floor}", "end",
+                 f"if c > {entry.high_limit}", f"  let c = {entry.high_limit}", "end",
+                 "let hlo = 0", "let hhi = 0", "let nl = 0", "let nh = 0",
+                 "let x = c")
         self.counted_probe(point)
-        self._take("lo")
-        self.add("let x = hi")
-        self.counted_probe(point)
-        self._take("hi")
 
-        # widenings
-        self.add("let nwid = 0",
+        # outward steps
+        self.add(f"let sz = {prediction.step}",
+                 "let nout = 0",
                  "let stuck = 0",
-                 "let agree = 0",
-                 "if oklo eq okhi",
-                 "  let agree = 1",
-                 "end",
-                 f"while agree > 0.5 and nwid < {WIDENINGS} and stuck < 0.5",
-                 "  let w = hi - lo",
-                 "  if oklo > 0.5")
-        self._move("hi", "lo")
-        self.add("    let hi = lo",
-                 f"    let lo = lo - {WIDEN}*w")
-        if self.spec.pulse:
-            self.add("    let c = ceil(hi/4)", "    if lo < c", "      let lo = c", "    end")
-        self.add(f"    if lo < {entry.low_limit}",
-                 f"      let lo = {entry.low_limit}",
+                 "while (hlo < 0.5 or hhi < 0.5) and stuck < 0.5",
+                 f"  if nout > {OUTWARD - 0.5}",
+                 "    let stuck = 2",
+                 "  else",
+                 "    if ok > 0.5",
+                 "      let c = x - sz",
+                 "    else",
+                 "      let c = x + sz",
                  "    end",
-                 "    if lo >= hi",
+                 f"    if c < {entry.floor}", f"      let c = {entry.floor}", "    end",
+                 f"    if c > {entry.high_limit}", f"      let c = {entry.high_limit}", "    end",
+                 "    if abs(c - x) < 0.5",
                  "      let stuck = 1",
                  "    else",
-                 "      let x = lo")
+                 "      let x = c")
         self.counted_probe(point)
-        self._take("lo")
-        self.add("      let nwid = nwid + 1",
-                 "    end",
-                 "  else")
-        self._move("lo", "hi")
-        self.add("    let lo = hi",
-                 f"    let hi = hi + {WIDEN}*w",
-                 f"    if hi > {entry.high_limit}",
-                 f"      let hi = {entry.high_limit}",
-                 "    end",
-                 "    if hi <= lo",
-                 "      let stuck = 1",
-                 "    else",
-                 "      let x = hi")
-        self.counted_probe(point)
-        self._take("hi")
-        self.add("      let nwid = nwid + 1",
+        self.add("      let sz = 2*sz",
+                 "      let nout = nout + 1",
                  "    end",
                  "  end",
-                 "  let agree = 0",
-                 "  if oklo eq okhi",
-                 "    let agree = 1",
-                 "  end",
                  "end",
-                 "if stuck > 0.5",
-                 f'  echo "nw {point} limit = $&nwid"',
+                 "if stuck > 0.5 and stuck < 1.5",
+                 f'  echo "nw {point} limit = $&nout"',
                  "  let dead = 1",
                  "end",
-                 "if agree > 0.5 and stuck < 0.5",
-                 f'  echo "nw {point} nobracket = $&nwid"',
-                 "  let dead = 1",
-                 "end",
-                 "if agree < 0.5 and oklo > 0.5",
-                 f'  echo "nw {point} reversed = 1"',
+                 "if stuck > 1.5",
+                 f'  echo "nw {point} nobracket = $&nout"',
                  "  let dead = 1",
                  "end",
                  "end")
 
-        # steps
+        # steps inside the bracket
         self.add("if dead < 0.5",
                  "let step = 0",
-                 "let last = 0",
+                 "let poor = 0",
+                 "let nmod = 0",
                  f"while hi - lo > {RESOLUTION} and step < {MAX_STEPS}",
-                 "  let c = floor((lo + hi)/2)")
-        if self.secant:
-            self.add("  if dlo > 0.5 and dhi > 0.5",
-                     "    let num = whi*(hi - lo)",
-                     "    let den = whi - wlo",
-                     "    let c = hi - num/den",
-                     "    let c = floor(c + 0.5)",
-                     f"    if c < lo + {INSIDE}",
-                     f"      let c = lo + {INSIDE}",
-                     "    end",
-                     f"    if c > hi - {INSIDE}",
-                     f"      let c = hi - {INSIDE}",
+                 "  let c = floor((lo + hi)/2)",
+                 "  let mk = 0")
+        if self.stepped:
+            self.add(f"  if hasd > 0.5 and poor < {POOR - 0.5} and hi - lo > {2 * RESOLUTION - 0.5}")
+            self._nearest()
+            self._fit()
+            self.add("    if solv > 0.5",
+                     f"      let c = root + {AIM}",
+                     f"      if c < lo + {RESOLUTION}", f"        let c = lo + {RESOLUTION}", "      end",
+                     f"      if c > hi - {RESOLUTION}", f"        let c = hi - {RESOLUTION}", "      end",
+                     "      let c = floor(c + 0.5)",
+                     "      let mk = 1",
+                     "      let nmod = nmod + 1",
                      "    end",
                      "  end")
-        self.add("  let x = c")
+        self.add(f"  if poor > {POOR - 0.5}", "    let poor = 0", "  end",
+                 "  let wid = hi - lo",
+                 "  let x = c")
         self.counted_probe(point)
-        self.add("  if ok > 0.5",
-                 "    let hi = x")
-        if self.secant:
-            self.add("    let dhi = hasd", "    let whi = f", "    if last > 1.5", "      let wlo = wlo/2", "    end")
-        self.add("    let last = 2",
-                 "  else",
-                 "    let lo = x")
-        if self.secant:
-            self.add("    let dlo = hasd", "    let wlo = f", "    if last > 0.5 and last < 1.5",
-                     "      let whi = whi/2", "    end")
-        self.add("    let last = 1",
+        self.add("  if mk > 0.5",
+                 "    if 2*(hi - lo) > wid",
+                 "      let poor = poor + 1",
+                 "    else",
+                 "      let poor = 0",
+                 "    end",
                  "  end",
                  "  let step = step + 1",
                  "end",
@@ -770,15 +943,17 @@ class Script:
                  "  let lowp = lo/10",
                  f'  echo "nw {point} res = $&resp"',
                  f'  echo "nw {point} low = $&lowp"',
-                 f'  echo "nw {point} widened = $&nwid"',
+                 f'  echo "nw {point} outward = $&nout"',
+                 f'  echo "nw {point} model = $&nmod"',
                  f"  let v{entry.i}_{entry.j} = hi",
                  "end",
                  "end")
 
 
 def constraint_bench(cell, spec, table, corner, header, netlists, index_1, index_2, load_pf, name, state=0,
-                     control=None):
-    """One deck that searches every point of one constraint table in one data state."""
+                     control=None, classes=None):
+    """One deck that searches every point of one constraint table in one data state; classes are the start
+    classes of decks/constraint_start.toml unless given."""
     control = (control or benches.error_control("constraint")).check(load_pf, corner.vdd, name)
     table_spec = spec.tables[table][state]
     thresholds = benches.Thresholds.from_header(header)
@@ -789,7 +964,8 @@ def constraint_bench(cell, spec, table, corner, header, netlists, index_1, index
     inputs = benches.inputs_of(cell)
     text_sources, start_ns = sources(spec, table_spec, inputs)
     start = ticks(start_ns)
-    plans = plan(spec, index_1, index_2, full, start, control.guard, name)
+    plans = plan(spec, index_1, index_2, full, start, control.guard, name, table,
+                 load_start() if classes is None else classes)
     script = Script(spec, table_spec, corner.vdd, start)
     # vectors made after the first transient would go with its plot at each destroy
     kept = list(KEPT) + (["top"] if "high_v" in script.mode.probe else []) + \
@@ -825,13 +1001,12 @@ def _ticks(values, key, where):
     return int(whole)
 
 
-FAILURES = ("nobracket", "limit", "reversed", "nosteps")
+FAILURES = ("nobracket", "limit", "nosteps")
 
 
 def failure_text(name):
-    return {"nobracket": f"the bracket held no change of outcome after {WIDENINGS} widenings",
-            "limit": f"the bracket cannot widen further without a probe over {STOP_LIMIT_NS:g} ns",
-            "reversed": "the smaller offset passes and the larger fails",
+    return {"nobracket": f"no change of outcome after {OUTWARD} outward steps",
+            "limit": f"no change of outcome up to the offset limit, past which a probe needs over {STOP_LIMIT_NS:g} ns",
             "nosteps": f"the bracket did not narrow to {RESOLUTION * TICK_NS * 1e3:g} ps in {MAX_STEPS} steps"}[name]
 
 
@@ -883,9 +1058,9 @@ def _replay(bench, results, vdd):
             reference = criteria.Reference(delay_ns=delay * TICK_NS)
 
         # search
-        low, high = first_bracket(entry, done)
-        search = Search(low, high, entry.low_limit, entry.high_limit, spec.pulse, mode.secant,
-                        references[entry.line][0] if mode.secant else None)
+        centre, step = first_start(entry, done)
+        search = Search(centre, step, entry.floor, entry.high_limit, mode.stepped,
+                        references[entry.line][0] if mode.stepped else None)
         k = 0
         while not search.done:
             offset = _ticks(found, f"x{k}", where)
@@ -919,14 +1094,18 @@ def _replay(bench, results, vdd):
         if _ticks(found, "res", where) != search.result or _ticks(found, "low", where) != search.low:
             raise ConstraintError(f"{where}: the deck ends on [{found.get('low')}, {found.get('res')}] ps, the "
                                   f"search on [{search.low / 10:g}, {search.high / 10:g}] ps")
-        if _number(found, "widened", where) != search.widened:
-            raise ConstraintError(f"{where}: the deck widened {found['widened']:g} times, the search "
-                                  f"{search.widened}")
+        if _number(found, "outward", where) != search.outward:
+            raise ConstraintError(f"{where}: the deck took {found['outward']:g} outward steps, the search "
+                                  f"{search.outward}")
+        if _number(found, "model", where) != search.model_steps:
+            raise ConstraintError(f"{where}: the deck took {found['model']:g} model steps, the search "
+                                  f"{search.model_steps}")
         done[point] = search.result
         values[(entry.i, entry.j)] = search.result / 1e4
         facts[(entry.i, entry.j)] = {
-            "probes": k + probes, "widened": search.widened,
-            "start_ns": [search.start[0] / 1e4, search.start[1] / 1e4],
+            "probes": k + probes, "outward": search.outward, "model_steps": search.model_steps,
+            "prediction": entry.prediction.kind, "start_ns": search.centre / 1e4,
+            "first_step_ns": entry.prediction.step / 1e4,
             "bracket_ns": [search.low / 1e4, search.high / 1e4],
             "reference_ns": reference.delay_ns, "reference_point": served}
     return values, facts

@@ -54,7 +54,7 @@ class Mode:
 
     ``timed_from`` is the input edge ("related" or "constrained") that the timed delay starts
     from. ``shared_along`` is the index along which the reference does not change, so one
-    reference probe serves every point of a line along it. ``secant`` modes step on the timed
+    reference probe serves every point of a line along it. ``stepped`` modes take model steps on the timed
     delay, the others bisect. ``measures`` gives the deck lines of a probe, or None for a mode
     whose cell is not characterised yet.
     """
@@ -68,7 +68,7 @@ class Mode:
     rule: Callable[["Mode", Probe, Reference, float, bool], Verdict]
     timed_from: str | None = None
     shared_along: str | None = None
-    secant: bool = False
+    stepped: bool = False
     measures: Callable | None = None
     keeps: bool = False
 
@@ -300,15 +300,15 @@ def _peak_lines(lines):
 MODES = {mode.mode: mode for mode in (
     Mode("flop", "Q", "CLK to Q", rising=None, rule=_stored_in_time,
          probe=("level_v", "delay_ns"), unmoved=("delay_ns",), reference=("delay_ns",),
-         timed_from="related", shared_along="index_2", secant=True, measures=_stored_in_time_lines),
+         timed_from="related", shared_along="index_2", stepped=True, measures=_stored_in_time_lines),
     Mode("removal", "Q", None, rising=False, rule=_stays_low,
          probe=("high_v",), unmoved=(), reference=(), measures=_peak_lines, keeps=True),
     Mode("latch", "Q", "D to Q", rising=None, rule=_stored_in_time,
          probe=("level_v", "delay_ns"), unmoved=("delay_ns",), reference=("delay_ns",),
-         timed_from="constrained", shared_along="index_1", secant=True),
+         timed_from="constrained", shared_along="index_1", stepped=True),
     Mode("gate_enable", "GCLK", "CLK to GCLK", rising=True, rule=_pulse_in_time,
          probe=("high_v", "delay_ns"), unmoved=("delay_ns",), reference=("delay_ns",),
-         timed_from="related", shared_along="index_2", secant=True),
+         timed_from="related", shared_along="index_2", stepped=True),
     Mode("gate_hold", "GCLK", "CLK to GCLK", rising=True, rule=_full_pulse,
          probe=("high_v", "low_v", "width_ns", "delay_ns"), unmoved=("low_v", "width_ns", "delay_ns"),
          reference=("delay_ns", "width_ns"), timed_from="related", shared_along="index_2"),

@@ -18,6 +18,10 @@ DELAY_TABLES = ("cell_rise", "cell_fall")
 SLOPE_FROM_PF = 0.006
 
 
+# the --arc key that rebuilds only the constraint tables
+CONSTRAINTS = "constraints"
+
+
 class ModelError(RuntimeError):
     pass
 
@@ -59,10 +63,13 @@ class Job:
         self.corner = corners.get(corner)
         self.cell = benches.load_cell(cell_name)
         known = [self.arc_key(arc) for arc in self.cell["arc"]]
+        # a rebuild of some arcs runs only what those arcs need and no constraint deck; a rebuild of the
+        # constraints (the key CONSTRAINTS alone) runs only the constraint decks
+        self.constraints_only = list(only or []) == [CONSTRAINTS]
         for key in only or []:
-            if key not in known:
-                raise ModelError(f"{cell_name} has no arc {key}; its arcs are {', '.join(known)}")
-        # a rebuild of some arcs runs only what those arcs need and no constraint deck
+            if key not in known and not self.constraints_only:
+                raise ModelError(f"{cell_name} has no arc {key}; its arcs are {', '.join(known)}, or "
+                                 f"{CONSTRAINTS} alone")
         self.only = list(only) if only else None
         self.arcs = [arc for arc in self.cell["arc"] if self.only is None or self.arc_key(arc) in self.only]
         related = {arc["related_pin"] for arc in self.arcs}
@@ -96,6 +103,8 @@ class Job:
 
     def first_decks(self):
         decks = []
+        if self.constraints_only:
+            return self._constraint_decks()
         smallest = min(kit.delay_index(self.grids, arc["pin"], arc["related_pin"])[1][0] for arc in self.cell["arc"])
         sweep, line = benches.capacitance_sweep(self.inverter, self.inverter["pin"][0], self.corner, self.header,
                                                 self.netlists, CAPACITANCE_SLEW_NS, f"cap_inv_1_A_{self.corner.name}",
@@ -125,7 +134,13 @@ class Job:
             self.point_sweeps.append((key, sweep, line))
         for key, (sweep, _) in self.sweeps.items():
             decks += sweep.decks
-        for spec in constraints.load_specs(self.cell) if self.only is None else []:
+        if self.only is None:
+            decks += self._constraint_decks()
+        return decks
+
+    def _constraint_decks(self):
+        decks = []
+        for spec in constraints.load_specs(self.cell):
             for table, states in spec.tables.items():
                 for state in range(len(states)):
                     bench = self.constraint_bench(spec, table, state)
@@ -142,7 +157,8 @@ class Job:
             raise ModelError(f"{self.liberty}: {self.cell['cell']} {spec.timing_type} {table} has "
                              f"{len(grid)} indices")
         output = spec.tables[table][state].output
-        loads = [loads[0] for key, (_, loads) in self.index.items() if key.split(":")[1] == output]
+        loads = [kit.delay_index(self.grids, arc["pin"], arc["related_pin"])[1][0] for arc in self.cell["arc"]
+                 if arc["pin"] == output]
         if not loads:
             raise ModelError(f"{self.cell['cell']}: no delay arc to {output}, so no load for the constraint bench")
         edge = table.split("_")[0]
@@ -214,6 +230,8 @@ class Job:
         return decks
 
     def second_decks(self):
+        if self.constraints_only:
+            return []
         vdd = self.corner.vdd
         self.caps = {}
         sweep, line = self.sweeps["cap:inverter"]
@@ -263,6 +281,11 @@ class Job:
         return curves
 
     def build(self, command):
+        if self.constraints_only:
+            model = copy.deepcopy(existing)
+            model["constraints"] = self.build_constraints()
+            model["rebuilt_by"] = model.get("rebuilt_by", []) + [command]
+            return model
         inverter = self._effort_edges("tau")
         tau = effort.fit_tau(inverter[1][0], inverter[1][1], inverter[0][1])
         self.tau = tau
@@ -321,6 +344,11 @@ class Job:
 
         tau comes from inv_1 alone, so a tau that differs from the file's means another inverter netlist or
         bench, and the whole cell must be characterised again."""
+        if self.constraints_only:
+            model = copy.deepcopy(existing)
+            model["constraints"] = self.build_constraints()
+            model["rebuilt_by"] = model.get("rebuilt_by", []) + [command]
+            return model
         inverter = self._effort_edges("tau")
         tau = effort.fit_tau(inverter[1][0], inverter[1][1], inverter[0][1])
         self.tau = tau
@@ -451,8 +479,11 @@ class Job:
                 "reference_ns": constraints.table_facts(bench, facts, "reference_ns"),
                 "reference_point": constraints.table_facts(bench, facts, "reference_point"),
                 "probes": constraints.table_facts(bench, facts, "probes"),
-                "widened": constraints.table_facts(bench, facts, "widened"),
+                "prediction": constraints.table_facts(bench, facts, "prediction"),
                 "start_ns": constraints.table_facts(bench, facts, "start_ns"),
+                "first_step_ns": constraints.table_facts(bench, facts, "first_step_ns"),
+                "outward": constraints.table_facts(bench, facts, "outward"),
+                "model_steps": constraints.table_facts(bench, facts, "model_steps"),
                 "bracket_ns": constraints.table_facts(bench, facts, "bracket_ns"),
             })
         for entry in entries.values():

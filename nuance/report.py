@@ -102,6 +102,23 @@ def _record(build, cell):
     return path, json.loads(path.read_text())
 
 
+def _constraint_record(build, cell, entries):
+    """The run record of the constraint tables: that of the cell's whole characterisation, or that of a rebuild
+    of the constraints alone where a model file names one (python -m nuance characterise ... --arc constraints)."""
+    rebuilt = any(" --arc constraints" in command for path, model in entries
+                  for command in model.get("rebuilt_by", []))
+    if not rebuilt:
+        return _record(build, cell)
+    path = Path(build) / "records" / f"{cell}.extracted.arcs.json"
+    if not path.is_file():
+        raise ReportError(f"{path}: no run record of the rebuild of the constraints that the model files name")
+    record = json.loads(path.read_text())
+    if record.get("arcs") != ["constraints"]:
+        raise ReportError(f"{path}: the last rebuild recorded there is of {record.get('arcs')}, not of the "
+                          f"constraints alone that the model files name")
+    return path, record
+
+
 def _corner(path, model):
     return field(model, path, "corner", "name")
 
@@ -799,110 +816,163 @@ def _constraints_section(entries, record_path, record):
               "| corner | tables | probes | core-seconds |", "| --- | --- | --- | --- |"] + totals
     if empty:
         lines += ["", f"No constraints are characterised at {', '.join(empty)}."]
-    lines += ["", f"The last characterisation of this cell (`{field(record, record_path, 'command')}`, recorded in "
+    lines += ["", f"The last run of these tables (`{field(record, record_path, 'command')}`, recorded in "
                   f"`{record_path}`) ran {int(number(record, record_path, 'constraint_decks'))} constraint decks, "
                   f"which took {number(record, record_path, 'constraint_core_seconds'):.1f} core-seconds when each "
                   f"ran, from the cache or not."]
     return lines
 
 
-def _point_slews(entry, source, point):
-    """The slews of a table point named c{row}_{column}."""
-    row, column = (int(number) for number in point[1:].split("_"))
-    index_1 = numbers(entry, source, "index_1")
-    if field(entry, source, "timing_type") == "min_pulse_width":
-        return (index_1[row],)
-    return index_1[row], numbers(entry, source, "index_2")[column]
+# a present value may lie this far outside the older search's final bracket (ns)
+WIDENING_NS = 0.001
+# a value found to 1 ps lies this far above the passing end of a search to 0.2 ps (ps)
+DENSE_BAND_PS = (-0.2, 1.0)
 
 
-def _differences(points, rows):
-    by_row = {}
+def inside_widened(value_ns, bracket_ns):
+    """Whether a value lies inside a bracket widened by 1 ps on each side; 1e-9 ns covers float rounding."""
+    low, high = bracket_ns
+    return low - WIDENING_NS - 1e-9 <= value_ns <= high + WIDENING_NS + 1e-9
+
+
+def _side_by_side_row(path, table):
+    """The row of one deck, and its values outside the widened bracket."""
+    deck = field(table, path, "deck")
+    source = f"{path}: {deck}"
+    points = field(table, source, "points")
+    if not isinstance(points, list) or not points:
+        raise ReportError(f"{source}: points is not a list of points")
+    largest, outside = 0.0, []
     for point in points:
-        row = int(point["point"][1:].split("_")[0])
-        by_row.setdefault(row, []).append(point)
-    text = []
-    for row in range(rows):
-        ordered = sorted(by_row.get(row, []), key=lambda point: int(point["point"].split("_")[1]))
-        text.append(" ".join(f"{point['difference_ps']:+.1f}" for point in ordered))
-    return " / ".join(text)
+        where = f"{source} {field(point, source, 'point')}"
+        value, old = number(point, where, "new_ns"), number(point, where, "old_ns")
+        bracket = numbers(point, where, "old_bracket_ns")
+        if len(bracket) != 2:
+            raise ReportError(f"{where}: old_bracket_ns is not a pair")
+        difference = number(point, where, "difference_ps")
+        if abs(difference - (value - old) * 1e3) > 0.01:
+            raise ReportError(f"{where}: difference_ps {difference:g} is not new_ns minus old_ns")
+        inside = field(point, where, "inside")
+        if inside is not inside_widened(value, bracket):
+            raise ReportError(f"{where}: inside is {inside}, but {value:g} ns and the bracket "
+                              f"[{bracket[0]:g}, {bracket[1]:g}] ns say otherwise")
+        largest = max(largest, abs(difference))
+        if not inside:
+            outside.append(f"{deck} {point['point']} ({difference:+.2f} ps)")
+    cells = []
+    for search in ("old", "new"):
+        cells += [f"{number(table, source, search, 'mean_transients'):.2f}, "
+                  f"{int(number(table, source, search, 'largest_transients'))}"]
+    cells += [f"{number(table, source, search, 'core_seconds'):.1f}" for search in ("old", "new")]
+    row = f"| {deck} | {' | '.join(cells)} | {largest:.2f} | {'yes' if not outside else '**no**'} |"
+    return row, outside
 
 
-def _search_section(path, comparison, entries):
-    """The side-by-side run of the bisection and the secant search, and the values the step limit moved."""
-    if comparison is None:
+def _totals_row(path, totals, key, label):
+    group = field(totals, path, "totals", key)
+    where = f"{path}: totals.{key}"
+    saving = f"{number(group, where, 'saving_core_seconds'):.1f} ({number(group, where, 'saving_percent'):.1f} %)"
+    return (f"| {label} | {int(number(group, where, 'tables'))} | {int(number(group, where, 'points'))} "
+            f"| {number(group, where, 'old', 'mean_transients'):.2f} "
+            f"| {number(group, where, 'new', 'mean_transients'):.2f} "
+            f"| {number(group, where, 'old', 'core_seconds'):.1f} | {number(group, where, 'new', 'core_seconds'):.1f} "
+            f"| {saving} |")
+
+
+def _dense_section(path, comparison, cell):
+    if "dense" not in comparison:
+        raise ReportError(f"{path}: no dense")
+    dense = comparison["dense"]
+    lines = ["", "### Dense check", ""]
+    if dense is None:
+        return lines + ["The dense check was not run for this record."]
+    source = f"{path}: dense"
+    low, high = DENSE_BAND_PS
+    lines += [f"At {field(dense, source, 'corner')}, up to three points of every table (the diagonal of a 3 by 3 "
+              f"table, every point of a pulse width table) were searched alone by the present search to "
+              f"{number(dense, source, 'resolution_ps'):g} ps, starting at the present value with a first step of "
+              f"{number(dense, source, 'first_step_ps'):g} ps. A point alone has its own reference probe, placed for "
+              f"its own ramps. The {int(number(dense, source, 'decks'))} decks ran in a second pool "
+              f"after the side-by-side decks and took {number(dense, source, 'core_seconds'):.1f} core-seconds, "
+              f"which the totals above leave out. Each distance is a value minus the dense passing end, and a value "
+              f"found to 1 ps lies {low:+g} to {high:+g} ps above it.", "",
+              "| deck | point | dense passing end (ns) | old above (ps) | present above (ps) | both in band "
+              "| reference alone minus table (ps) | transients |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+    rows = field(dense, source, "points")
+    if not isinstance(rows, list):
+        raise ReportError(f"{source}: points is not a list")
+    shown, missed = 0, []
+    for row in rows:
+        if field(row, source, "cell") != cell:
+            continue
+        where = f"{source} {field(row, source, 'deck')} {field(row, source, 'point')}"
+        above = [number(row, where, key) for key in ("old_above_ps", "new_above_ps")]
+        band = all(low - 1e-6 <= distance <= high + 1e-6 for distance in above)
+        if not band:
+            missed.append(f"{row['deck']} {row['point']}")
+        reference = ""
+        if row.get("reference_ns") is not None or row.get("table_reference_ns") is not None:
+            reference = f"{(number(row, where, 'reference_ns') - number(row, where, 'table_reference_ns')) * 1e3:+.2f}"
+        lines.append(f"| {row['deck']} | {row['point']} | {number(row, where, 'dense_ns'):.4f} | {above[0]:+.2f} "
+                     f"| {above[1]:+.2f} | {'yes' if band else '**no**'} | {reference} "
+                     f"| {int(number(row, where, 'transients'))} |")
+        shown += 1
+    lines += ["", f"{shown - len(missed)} of {shown} points of this cell have both values in the band."
+              + (f" The points outside it are {', '.join(missed)}." if missed else "")]
+    for key, text in (("not_cut", "could not be cut out alone"), ("failed", "were cut out, but their search failed")):
+        entries = field(dense, source, key)
+        if not isinstance(entries, list):
+            raise ReportError(f"{source}: {key} is not a list")
+        named = [f"{field(entry, source, 'deck')} {field(entry, source, 'point')} "
+                 f"({field(entry, source, 'reason')})" for entry in entries if field(entry, source, "cell") == cell]
+        if named:
+            lines += ["", f"These points {text}: {'; '.join(named)}."]
+    return lines
+
+
+def _search_section(path, comparison, entries, cell):
+    """The side-by-side run of the older and the present constraint search, and the dense check."""
+    if comparison is None or not any(entry.get("constraints") for _, entry in entries):
         return []
+    cells = field(comparison, path, "cells")
+    lines = ["", "## Constraint search, side by side", ""]
+    if not isinstance(cells, list) or cell not in cells:
+        return lines + [f"The side-by-side record `{path}` does not cover this cell, so its constraint search "
+                        f"was not compared."]
     old = field(comparison, path, "old")
     tables = field(comparison, path, "tables")
-    lines = ["", "## Constraint search, side by side", "",
-             f"The bisection of commit {old} and the present search ran every constraint deck of this cell in one "
-             f"run (`{field(comparison, path, 'generated_by')}`, {field(comparison, path, 'ngspice')}, recorded in "
-             f"`{path}`), the decks of the two searches alternating on {int(number(comparison, path, 'jobs'))} "
-             f"workers and both with the step limit of {old}. A transient count holds the reference probes, "
-             f"which the bisection ran at every point and the present search once a line. The differences are "
-             f"the present value minus the bisection's, in ps, row by row (related slew) with the constrained "
-             f"slews in index order.", "",
-             "| corner | timing type | table | state | transients a point, bisection (mean, largest) "
-             "| transients a point, present (mean, largest) | core-seconds, bisection | core-seconds, present "
-             "| differences (ps) | inside the old bracket |",
-             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
-    totals = {"old": [0, 0, 0.0], "new": [0, 0, 0.0]}
+    if not isinstance(tables, list):
+        raise ReportError(f"{path}: tables is not a list")
+    ours = [table for table in tables if field(table, path, "cell") == cell]
+    if not ours:
+        raise ReportError(f"{path}: no table of {cell}")
+    lines += [f"The search of commit {old} (old) and the present search ran the constraint decks of "
+              f"{' and '.join(name.split('__')[-1] for name in cells)} at "
+              f"{', '.join(field(comparison, path, 'corners'))} in one run "
+              f"(`{field(comparison, path, 'generated_by')}`, {field(comparison, path, 'ngspice')}, recorded in "
+              f"`{path}`). The decks of the two searches alternated on {int(number(comparison, path, 'jobs'))} "
+              f"workers, and those of one table differ only in their control lines. A transient count holds the "
+              f"reference probes. The largest difference is the largest absolute difference between the present "
+              f"and the old value over the points of a deck. A value is inside when it lies in the old search's "
+              f"final bracket widened by {WIDENING_NS * 1e3:g} ps on each side.", "",
+              "| deck | transients a point, old (mean, largest) | transients a point, present (mean, largest) "
+              "| core-s, old | core-s, present | largest difference (ps) | all inside |",
+              "| --- | --- | --- | --- | --- | --- | --- |"]
     outside = []
-    for table in tables:
-        points = field(table, path, "points")
-        rows = 1 + max(int(point["point"][1:].split("_")[0]) for point in points)
-        inside = sum(1 for point in points if point["inside"])
-        outside += [f"{table['deck']} {point['point']}" for point in points if not point["inside"]]
-        cells = []
-        for search in ("old", "new"):
-            figures = field(table, path, search)
-            totals[search][0] += int(number(figures, path, "transients"))
-            totals[search][1] += len(points)
-            totals[search][2] += number(figures, path, "core_seconds")
-            cells.append(f"{number(figures, path, 'mean_transients'):.1f}, "
-                         f"{int(number(figures, path, 'largest_transients'))}")
-        lines.append(f"| {table['corner']} | {table['timing_type']} | {table['table']} | {table['state']} "
-                     f"| {cells[0]} | {cells[1]} | {table['old']['core_seconds']:.1f} "
-                     f"| {table['new']['core_seconds']:.1f} | {_differences(points, rows)} "
-                     f"| {inside} of {len(points)} |")
-    old_total, new_total = totals["old"], totals["new"]
-    lines += ["", f"Over all {len(tables)} decks the bisection ran {old_total[0]} transients "
-                  f"({old_total[0] / old_total[1]:.2f} a point) in {old_total[2]:.1f} core-seconds, and the present "
-                  f"search {new_total[0]} ({new_total[0] / new_total[1]:.2f} a point) in {new_total[2]:.1f}. "
-              + (f"Every present value lies inside the bisection's final bracket widened by 1 ps on each side."
-                 if not outside else
-                 f"{len(outside)} present values lie outside the bisection's final bracket widened by 1 ps: "
-                 f"{', '.join(outside)}.")]
-
-    # values that the present step limit moved
-    models = {(_corner(model_path, model), entry["timing_type"]): (model_path, entry)
-              for model_path, model in entries for entry in model.get("constraints", [])}
-    moved = []
-    for table in tables:
-        key = (table["corner"], table["timing_type"])
-        if key not in models:
-            raise ReportError(f"{path}: no model file holds {table['timing_type']} at {table['corner']}")
-        model_path, entry = models[key]
-        source = constraint_source(model_path, entry)
-        states = field(entry, source, "search", table["table"], "states")
-        if not isinstance(states, list) or len(states) <= table["state"]:
-            raise ReportError(f"{source}: no state {table['state']} of {table['table']}")
-        values = field(states[table["state"]], source, "values")
-        for point in table["points"]:
-            row, column = (int(number) for number in point["point"][1:].split("_"))
-            written = values[row] if entry["timing_type"] == "min_pulse_width" else values[row][column]
-            change = round((written - point["new_ns"]) * 1e3, 1)
-            if change:
-                moved.append(f"| {table['corner']} | {table['timing_type']} | {table['table']} | {table['state']} "
-                             f"| {_slews(_point_slews(entry, source, point['point']))} | {point['new_ns']:g} "
-                             f"| {written:g} | {change:+.1f} |")
-    lines += ["", "### Values moved by the step limit", "",
-              f"The model files were written with the present step limit, which also follows the output edge. "
-              f"Against the present search with the step limit of {old} above, {len(moved)} of "
-              f"{sum(len(table['points']) for table in tables)} searched values moved."]
-    if moved:
-        lines += ["", "| corner | timing type | table | state | at slews (ns) | with the old limit (ns) "
-                      "| written (ns) | moved (ps) |", "| --- | --- | --- | --- | --- | --- | --- | --- |"] + moved
-    return lines
+    for table in ours:
+        row, missed = _side_by_side_row(path, table)
+        lines.append(row)
+        outside += missed
+    count = sum(len(table["points"]) for table in ours)
+    lines += ["", ("Every present value of this cell lies inside." if not outside else
+                   f"{len(outside)} of {count} present values of this cell lie outside: {', '.join(outside)}."),
+              "", "| cells | tables | points | transients a point, old | transients a point, present "
+              "| core-s, old | core-s, present | saving (core-s) |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- |",
+              _totals_row(path, comparison, cell, cell.split("__")[-1]),
+              _totals_row(path, comparison, "all", "all")]
+    return lines + _dense_section(path, comparison, cell)
 
 
 def _cost_section(record_path, record):
@@ -928,24 +998,24 @@ def _whole_cost(record_path, record):
             "it ran (every_deck_core_seconds), which is the cost of the whole work from an empty cache.")
 
 
-def _comparison(out, cell):
-    """The side-by-side record of tools/search_side_by_side.py, where it covers this cell."""
+def _comparison(out):
+    """The side-by-side record of tools/search_side_by_side.py."""
     path = Path(out) / "constraint_search.json"
     if not path.is_file():
-        return path, None
+        raise ReportError(f"{path}: no side-by-side record of the constraint search")
     try:
-        comparison = json.loads(path.read_text())
+        return path, json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise ReportError(f"{path}: {error}") from None
-    return path, comparison if field(comparison, path, "cell") == cell else None
 
 
 def cell_report(cell, models, build, out=None):
-    """out is the report folder, where a side-by-side record of the constraint search may lie."""
+    """out is the report folder, which must hold the side-by-side record of the constraint search."""
     entries = load_models(models, cell)
-    comparison_path, comparison = _comparison(out, cell) if out is not None else (None, None)
+    comparison_path, comparison = _comparison(out) if out is not None else (None, None)
     signoff_path, signoff = _signoff(build)
     record_path, record = _record(build, cell)
+    constraint_path, constraint_record = _constraint_record(build, cell, entries)
     runs = _runs(entries, record_path, record)
     lines = [f"# {cell.split('__')[-1]}", "",
              f"Written by `python -m nuance report` from the model files below and from the sign-off report "
@@ -961,8 +1031,8 @@ def cell_report(cell, models, build, out=None):
     lines += _slope_section(entries)
     lines += _interpolation_section(entries, runs)
     lines += _kit_section(signoff_path, signoff, cell)
-    lines += _constraints_section(entries, record_path, record)
-    lines += _search_section(comparison_path, comparison, entries)
+    lines += _constraints_section(entries, constraint_path, constraint_record)
+    lines += _search_section(comparison_path, comparison, entries, cell)
     lines += _cost_section(record_path, record)
     return "\n".join(lines) + "\n"
 

@@ -22,7 +22,7 @@ POINTS = [
 
 def alone(cell, timing_type, table, i, j, folder):
     """The written value of one table point and the value that the same search finds with the point alone,
-    started from the 1 ps bracket whose passing end is the written value."""
+    started at the written value with a 1 ps outward step."""
     written = json.loads(model.model_path(ROOT / "models", VIEW, CORNER, cell).read_text())
     job = model.Job(VIEW, CORNER, cell, ROOT / "build" / "netlists" / VIEW / CORNER)
     if not (job.netlists / f"{cell}.sp").is_file():
@@ -34,7 +34,8 @@ def alone(cell, timing_type, table, i, j, folder):
     value = entry["search"][table]["states"][0]["values"][i][j]
     ticks = constraints.ticks(value)
     with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(constraints, "first_bracket", lambda entry, values: (ticks - constraints.RESOLUTION, ticks))
+        patch.setattr(constraints, "predict", lambda *args: constraints.Prediction(
+            "first", (), ticks * constraints.WEIGHT, constraints.RESOLUTION))
         point = constraints.constraint_bench(job.cell, bench.spec, table, job.corner, job.header, job.netlists,
                                              [bench.index_1[i]], [bench.index_2[j]], bench.load_pf,
                                              f"alone_{timing_type}_c{i}_{j}", 0)

@@ -81,9 +81,7 @@ POINTS = {point.name: point for point in (
           4.0, ("CLK=1", "D=1"), "Q=0", at_value=True, cell=DFRTP),
 )}
 # short of the push-out limit at the written value of the committed tables
-SHORT = ("setup_fall_ss_2p5_5", "setup_fall_ss_5_2p5", "setup_fall_tt_1p5_0p5", "setup_fall_ss125_0p01_2p5",
-         "setup_fall_ss_5_0p01", "hold_fall_ss_0p01_2p5", "dfrtp_4_setup_fall_tt_0p5_0p5",
-         "dfrtp_4_setup_fall_ss125_2p5_2p5", "dfrtp_4_setup_fall_ss_2p5_2p5")
+SHORT = ("dfrtp_4_setup_fall_ss125_2p5_2p5", "dfrtp_4_setup_fall_ss_2p5_2p5")
 AT_VALUE = [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason="nuance:constraints:second-bench"))
             if name in SHORT else name for name, point in POINTS.items() if point.at_value]
 # a setup value below zero is its own wrong side, so only these two points probe it

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from nuance import benches, constraints, corners, criteria, kit, spice
-from nuance.constraints import ConstraintError, Search
+from nuance.constraints import ConstraintError, Prediction, Search, StartClass
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 CASES = Path(__file__).parent / "cases"
@@ -14,6 +14,19 @@ CASE = CASES / "constraint_setup_rise_ss_n40C_1v60.json"
 BISECTION = CASES / "constraint_setup_rise_ss_n40C_1v60_bisection.json"
 SAMPLE_CACHE = Path(__file__).resolve().parent.parent / "build" / "sample" / "cache"
 REFERENCE = 5000
+LIMIT = constraints.push_limit(REFERENCE)
+WEIGHT = constraints.WEIGHT
+
+
+def timed(delay, moved_from):
+    """A flop whose CLK to Q at offset x is delay(x), rounded to whole ticks, and whose Q does not move below
+    `moved_from`."""
+    def outcome(x):
+        if x < moved_from:
+            return False, None
+        value = round(delay(x))
+        return value <= LIMIT, value
+    return outcome
 
 
 def push_out(metastable, point_10):
@@ -30,6 +43,17 @@ def push_out(metastable, point_10):
     return outcome
 
 
+def exponential(moved_from):
+    # d = d0 + exp(q - x/s) with s = 30 ps and the 10 % point at 200 ps
+    return timed(lambda x: REFERENCE + 500 * math.exp((2000 - x) / 300), moved_from)
+
+
+# a shoulder 80 ps high over a 1/x rise, falling through its inflection at 200 ps
+SHOULDER = timed(lambda x: REFERENCE + 400 * (1 - math.tanh((x - 2000) / 150)) + 2e5 / (x - 800), 801)
+CONCAVE = timed(lambda x: 6500 - 1000 * ((x - 1000) / 1000) ** 2, 1000)
+FLAT = timed(lambda x: REFERENCE, 2000)
+
+
 def step_at(boundary):
     def outcome(x):
         return x >= boundary, None
@@ -44,108 +68,134 @@ def run(search, outcome):
     return offsets
 
 
-def secant(low, high, low_limit=-200000, high_limit=200000):
-    return Search(low, high, low_limit, high_limit, secant=True, reference=REFERENCE)
+def stepped(centre, step=constraints.ROUGH_STEP, floor=-200000, high_limit=200000):
+    return Search(centre, step, floor, high_limit, model=True, reference=REFERENCE)
 
 
-# step rule on stand-in probes
+# step rule on stand-in curves
 
-def test_smooth_push_out_ends_within_a_picosecond_of_its_ten_percent_point():
-    outcome = push_out(1000, 1763)
-    search = secant(-20000, 20000)
+@pytest.mark.parametrize("outcome, centre, root, written, transients", [
+    pytest.param(exponential(1000), 1800, 2000, 2005, 6, id="exponential"),
+    pytest.param(push_out(1000, 1763), 1800, 1763, 1766, 6, id="hyperbola"),
+    pytest.param(SHOULDER, 2300, 2024, 2031, 6, id="shoulder"),
+    pytest.param(exponential(1800), 2100, 2000, 2005, 7, id="no-q-edge-20ps-below"),
+    pytest.param(exponential(1000), 12000, 2000, 2006, 10, id="1ns-high"),
+    pytest.param(exponential(1000), -8000, 2000, 2004, 12, id="1ns-low"),
+    pytest.param(CONCAVE, 1800, 2000, 2004, 5, id="concave"),
+    pytest.param(FLAT, 2300, 2000, 2000, 8, id="flat"),
+])
+def test_step_rule_on_a_stand_in_curve(outcome, centre, root, written, transients):
+    assert outcome(root)[0] and not outcome(root - 1)[0]
+    search = stepped(centre)
     offsets = run(search, outcome)
-    assert not search.failure
-    assert outcome(search.result)[0] and not outcome(search.low)[0]
-    assert 1763 <= search.result <= 1763 + constraints.RESOLUTION
-    bisection = Search(-20000, 20000, -200000, 200000)
-    assert len(offsets) < len(run(bisection, outcome))
-    assert 1763 <= bisection.result <= 1763 + constraints.RESOLUTION
+    assert search.result == written and root <= written <= root + constraints.RESOLUTION
+    assert len(offsets) == transients
 
 
-def test_fail_side_without_an_output_edge_bisects_until_the_output_moves():
-    outcome = push_out(1000, 1763)
-    search = secant(-20000, 20000)
-    offsets = run(search, outcome)
-    silent = [offset for offset in offsets if outcome(offset)[1] is None]
-    assert silent and all(offset <= 1000 for offset in silent)
-    assert search.widened == 0 and 1763 <= search.result <= 1773
+def test_a_concave_curve_falls_back_to_the_secant():
+    offsets = run(stepped(1800), CONCAVE)
+    assert offsets[:3] == [1800, 2200, 1985]
+    probes = [(x, CONCAVE(x)[1]) for x in (1800, 1985, 2200)]
+    assert constraints.exponential_root(probes, LIMIT) is None
+    root = constraints.secant_root(probes[1:], LIMIT)
+    assert offsets[3] == math.floor(root + constraints.AIM + 0.5) == 2004
+
+
+def test_equal_delays_on_one_side_fall_back_to_halving():
+    search = stepped(2300)
+    offsets = run(search, FLAT)
+    # 2300 and 2100 pass with the same delay and 1900 has no Q edge, so no secant can be taken
+    assert offsets[:4] == [2300, 1900, 2100, (1900 + 2100) // 2]
+    assert search.model_steps == 0
+
+
+def test_a_root_more_than_the_bracket_width_outside_it_is_not_believed():
+    search = stepped(1300, step=100)
+    for x, passed, delay in [(1300, True, 5000), (1200, True, 5197), (1000, False, None), (1100, True, 5297)]:
+        assert search.offset() == x
+        search.record(passed, delay)
+    # the passing delays bend down, so the fit fails, and the secant through 1100 and 1200 puts the root
+    # 103 ticks below a bracket 100 wide
+    assert constraints.exponential_root([(1100, 5297), (1200, 5197), (1300, 5000)], LIMIT) is None
+    assert constraints.secant_root([(1100, 5297), (1200, 5197)], LIMIT) == 897
+    assert search.offset() == (1000 + 1100) // 2
 
 
 def test_no_delay_anywhere_bisects_to_the_boundary():
-    search = secant(-20000, 20000)
+    search = stepped(0)
     offsets = run(search, step_at(-7321))
-    assert offsets[2] == 0 and offsets[3] == -10000
-    assert -7321 <= search.result <= -7321 + constraints.RESOLUTION
+    assert offsets[5:7] == [-12400, (-12400 - 6000) // 2]
+    assert search.model_steps == 0 and -7321 <= search.result <= -7321 + constraints.RESOLUTION
 
 
-def test_a_jump_of_2_4_ns_between_neighbours_needs_one_widening():
-    ramps = {(0, 0): (167, 167), (1, 0): (41667, 167)}
-    half = constraints.half_width(ramps, (1, 0), (0, 0), ((1, (0, 0)),))
-    assert half == constraints.HALF_MIN + round(constraints.HALF_PER_RAMP * 41500)
-    neighbour = 4918
-    low, high = constraints.start_bracket(neighbour, half, -200000, 200000)
-    search = secant(low, high)
-    offsets = run(search, push_out(neighbour + 23900, neighbour + 24000))
-    assert search.widened == 1
-    assert offsets[2] == high + constraints.WIDEN * (high - low)
-    assert neighbour + 24000 <= search.result <= neighbour + 24000 + constraints.RESOLUTION
+@pytest.mark.parametrize("probes, picked", [
+    pytest.param([(150, 3), (190, 2), (320, 1), (360, 0)], [(150, 3), (190, 2), (320, 1)], id="low-side-nearer"),
+    pytest.param([(140, 3), (180, 2), (310, 1), (350, 0)], [(180, 2), (310, 1), (350, 0)], id="high-side-nearer"),
+    pytest.param([(150, 3), (190, 2), (310, 1), (350, 0)], [(190, 2), (310, 1), (350, 0)], id="tie"),
+])
+def test_nearest_three_probes_to_the_bracket(probes, picked):
+    assert constraints.nearest(probes, 200, 300) == picked
+    assert constraints.nearest(list(reversed(probes)), 200, 300) == picked
+
+
+def exact(x):
+    return 4000 + math.exp(8 - x / 300)
+
+
+def test_exponential_root_of_an_exact_exponential():
+    root = constraints.exponential_root([(x, exact(x)) for x in (0, 150, 450)], 5000)
+    assert abs(root - 300 * (8 - math.log(1000))) < 0.01
+
+
+@pytest.mark.parametrize("probes, limit", [
+    pytest.param([(0, 5000), (150, 5000), (450, 4000)], 4500, id="level-start"),
+    pytest.param([(0, 4000), (150, 4500), (450, 5000)], 4500, id="rising"),
+    pytest.param([(0, 6000), (150, 5900), (450, 5000)], 5500, id="concave"),
+    pytest.param([(x, exact(x)) for x in (0, 150, 450)], 3999, id="limit-below-the-floor"),
+    # exp(a*t) - 1 at the low end of the search for 1/s keeps about five digits, which can put a
+    # straight line on the convex side
+    pytest.param([(1800, 5900), (2005, 5490), (2200, 5100)], 5500, id="straight"),
+])
+def test_exponential_root_refuses_a_curve_it_cannot_fit(probes, limit):
+    assert constraints.exponential_root(probes, limit) is None
 
 
 @pytest.mark.parametrize("passed", [False, True])
-def test_a_bracket_that_never_changes_outcome_fails_after_four_widenings(passed):
-    search = secant(-1000, 1000)
-    offsets = run(search, lambda x: (passed, REFERENCE if passed else None))
-    assert search.failure == "nobracket"
-    assert search.widened == constraints.WIDENINGS == 4
-    assert len(offsets) == 2 + 4
-    sign = -1 if passed else 1
-    assert offsets[2:] == [sign * 9000, sign * 41000, sign * 169000, sign * 200000]
+def test_no_change_of_outcome_fails_after_twelve_outward_steps(passed):
+    search = Search(0, 400, -10 ** 7, 10 ** 7)
+    offsets = run(search, lambda x: (passed, None))
+    assert search.failure == "nobracket" and search.outward == constraints.OUTWARD == 12
+    assert offsets[-1] == (-1 if passed else 1) * 400 * (2 ** 12 - 1) and len(offsets) == 13
     with pytest.raises(ConstraintError, match="no result"):
         search.result
 
 
-def test_widening_by_four_widths():
-    search = secant(0, 100)
-    run(search, step_at(300))
-    assert search.widened == 1 and search.start == (0, 100)
-    search = secant(0, 100)
-    offsets = run(search, step_at(-300))
-    assert offsets[2] == -400 and search.widened == 1
-
-
-def test_a_reversed_bracket_is_refused():
-    search = secant(0, 1000)
-    search.record(True, REFERENCE)
-    search.record(False, None)
-    assert search.failure == "reversed" and search.done
-
-
-def test_pulse_widening_keeps_the_width_positive():
-    search = Search(200, 1000, 1, 60000, pulse=True)
+def test_a_pulse_search_stays_on_its_floor():
+    search = Search(1000, 400, constraints.PULSE_FLOOR, 60000)
     offsets = run(search, step_at(3))
-    assert all(offset >= 1 for offset in offsets)
-    assert offsets[2:] == [50, 13, 4, 1]
-    assert search.failure is None and search.result == 4
+    assert offsets == [1000, 600, constraints.PULSE_FLOOR] and search.failure == "limit"
 
 
 def test_pulse_and_removal_bisect():
-    assert not criteria.MODES["pulse"].secant and not criteria.MODES["removal"].secant
-    assert criteria.MODES["flop"].secant and criteria.MODES["latch"].secant
-    search = Search(200, 20000, 1, 60000, pulse=True)
+    assert not criteria.MODES["pulse"].stepped and not criteria.MODES["removal"].stepped
+    assert criteria.MODES["flop"].stepped and criteria.MODES["latch"].stepped
+    search = Search(10100, 400, 200, 60000)
     offsets = run(search, step_at(4918))
-    assert offsets[2:4] == [10100, 5150]
+    assert offsets[:6] == [10100, 9700, 8900, 7300, 4100, 5700]
     assert 4918 <= search.result <= 4928
 
 
-def test_an_empty_bracket_and_a_secant_search_without_reference_are_refused():
+def test_empty_limits_no_step_and_a_model_search_without_reference_are_refused():
     with pytest.raises(ConstraintError, match="empty"):
-        secant(10, 10)
+        stepped(10, floor=10, high_limit=10)
+    with pytest.raises(ConstraintError, match="not a step"):
+        stepped(10, step=0)
     with pytest.raises(ConstraintError, match="reference"):
-        Search(0, 10, -100, 100, secant=True)
+        Search(0, 400, -100, 100, model=True)
 
 
 def test_recording_past_the_end_fails():
-    search = secant(0, 100)
+    search = stepped(0)
     run(search, step_at(50))
     with pytest.raises(ConstraintError, match="after the search ended"):
         search.record(True, REFERENCE)
@@ -191,19 +241,26 @@ def test_replay_refuses_a_probe_over_the_limit():
         constraints.replay(bench_for("setup_rising", "rise_constraint"), results, 1.6)
 
 
-def test_a_boundary_past_the_limit_fails_at_the_limit():
-    search = Search(10000, 12000, -50000, 30000, secant=True, reference=REFERENCE)
-    offsets = run(search, step_at(45000))
-    assert max(offsets) == 30000 and search.failure == "limit"
+def test_outward_steps_at_the_offset_limit():
+    bench = bench_for("setup_rising", "rise_constraint")
+    entry = bench.plans[-1]
+    high = entry.high_limit
+    stops = [constraints.probe_stop(x, entry.ramp_1, entry.ramp_2, bench.start) * constraints.TICK_NS
+             for x in (high, high + 1)]
+    assert stops[0] <= constraints.STOP_LIMIT_NS < stops[1]
+    search = stepped(high - 401, floor=entry.floor, high_limit=high)
+    offsets = run(search, lambda x: (False, None))
+    # 40 ps up lands a tick inside the limit, the next 80 ps are cut to it and the step after would repeat it
+    assert offsets == [high - 401, high - 1, high]
+    assert search.failure == "limit" and search.outward == 2
 
 
 def test_low_pulse_near_the_stop_limit():
     # ss_n40C_1v60 writes a 4.81 ns low pulse at a 5 ns slew, over the 4 ns bench clock period
     bench = bench_for("min_pulse_width", "fall_constraint", (0.01, 2.5, 5.0), state=1)
     last = bench.plans[-1]
-    assert (last.i, last.j) == (2, 0) and last.terms == ((2, (1, 0)), (-1, (0, 0)))
-    done = {"c0_0": 4918, "c1_0": 28300}
-    low, high = constraints.first_bracket(last, done)
+    assert (last.i, last.j) == (2, 0) and last.prediction.kind == "line"
+    centre, step = constraints.first_start(last, {"c0_0": 4918, "c1_0": 28300})
     stops = []
 
     def stored_from(boundary):
@@ -212,18 +269,18 @@ def test_low_pulse_near_the_stop_limit():
             return x >= boundary, None
         return outcome
 
-    search = Search(low, high, last.low_limit, last.high_limit, pulse=True)
+    search = Search(centre, step, last.floor, last.high_limit)
     run(search, stored_from(48066))
     assert 48066 <= search.result <= 48076
     assert max(stops) * constraints.TICK_NS <= constraints.STOP_LIMIT_NS
 
     # a boundary past the last offset that fits fails there, without a probe over the limit
     stops.clear()
-    search = Search(low, high, last.low_limit, last.high_limit, pulse=True)
+    search = Search(centre, step, last.floor, last.high_limit)
     run(search, stored_from(70000))
     assert search.failure == "limit" and last.high_limit < 70000
     assert max(stops) * constraints.TICK_NS <= constraints.STOP_LIMIT_NS
-    assert f"if hi > {last.high_limit}" in bench.deck.text
+    assert f"if c > {last.high_limit}" in bench.deck.text
 
 
 # plan
@@ -234,27 +291,66 @@ def test_walk_steps_to_a_neighbour():
     assert all(abs(a[0] - b[0]) + abs(a[1] - b[1]) == 1 for a, b in zip(order, order[1:]))
 
 
-def test_prediction_repeats_the_step_from_finished_neighbours():
+RAMPS = {(i, j): ((0.02, 3.0, 8.0)[i], (0.02, 4.0, 6.0)[j]) for i in range(3) for j in range(3)}
+
+
+def test_predictions_without_a_start_class():
     order = constraints.walk(3, 3)
-    terms = [constraints.prediction(order, number) for number in range(1, 9)]
-    assert terms[0] == ((1, (0, 0)),)
-    assert terms[1] == ((2, (0, 1)), (-1, (0, 0)))
-    assert terms[2] == ((1, (0, 2)),)
-    assert terms[3] == ((1, (1, 2)), (1, (0, 1)), (-1, (0, 2)))
-    assert terms[5] == ((2, (1, 0)), (-1, (0, 0)))
-    assert terms[7] == ((1, (2, 1)), (1, (1, 2)), (-1, (1, 1)))
-    # a table that is a plane is predicted exactly
-    plane = {f"c{i}_{j}": 300 * i - 70 * j + 11 for i in range(3) for j in range(3)}
-    for number in (4, 5, 7, 8):
-        predicted = sum(coefficient * plane[constraints.point_name(*point)]
-                        for coefficient, point in constraints.prediction(order, number))
-        assert predicted == plane[constraints.point_name(*order[number])]
+    made = [constraints.predict(order, number, RAMPS) for number in range(9)]
+    assert [prediction.kind for prediction in made] == ["first", "axis", "line", "axis", "pair", "pair", "line",
+                                                        "pair", "pair"]
+    assert made[0] == Prediction("first", (), 0, constraints.ROUGH_STEP)
+    assert made[1] == Prediction("axis", ((WEIGHT, (0, 0)),), 0, constraints.ROUGH_STEP)
+    assert made[2] == Prediction("line", ((2 * WEIGHT, (0, 1)), (-WEIGHT, (0, 0))), 0, constraints.ROUGH_STEP)
+    assert made[4] == Prediction("pair", ((WEIGHT, (1, 2)), (WEIGHT, (0, 1)), (-WEIGHT, (0, 2))), 0,
+                                 constraints.FIRST_STEP)
+    assert made[7].terms == ((WEIGHT, (2, 0)), (WEIGHT, (1, 1)), (-WEIGHT, (1, 0)))
+    # a pulse width starts at 1.01 ns
+    assert constraints.predict([(0, 0)], 0, RAMPS, pulse=True).constant == 10100 * WEIGHT
+    # every pair and line of a table that is a plane is exact
+    plane = {constraints.point_name(i, j): 300 * i - 70 * j + 11 for i in range(3) for j in range(3)}
+    for point, prediction in zip(order, made):
+        if prediction.kind in ("pair", "line"):
+            assert constraints.predicted(prediction, plane) == plane[constraints.point_name(*point)]
 
 
-def test_start_bracket_is_shifted_inside_the_limits():
-    assert constraints.start_bracket(0, 1000, -5000, 5000) == (-1000, 1000)
-    assert constraints.start_bracket(4500, 1000, -5000, 5000) == (3000, 5000)
-    assert constraints.start_bracket(150, 1000, 200, 5000) == (200, 2200)
+def test_predictions_with_a_start_class():
+    start = StartClass((0.1, 0.2, -0.05), 0.5)
+    order = constraints.walk(3, 3)
+    first, axis, line, across, pair = (constraints.predict(order, number, RAMPS, start) for number in range(5))
+    # 0.1 + 0.2 * 0.02 - 0.05 * 0.02 = 0.103 ns
+    assert first == Prediction("first", (), 1030 * WEIGHT, constraints.ROUGH_STEP)
+    assert constraints.predicted(first, {}) == 1030
+    # -0.05 * (4.0 - 0.02) = -0.199 ns along the D ramp
+    assert axis == Prediction("axis", ((WEIGHT, (0, 0)),), -1990 * WEIGHT, constraints.ROUGH_STEP)
+    # half of the last slope over 2 ns of ramp after 3.98 ns: 0.25126 of the last step, 16466 / 65536
+    assert line == Prediction("line", ((WEIGHT + 16466, (0, 1)), (-16466, (0, 0))), 0, constraints.ROUGH_STEP)
+    assert constraints.predicted(line, {"c0_0": 1030, "c0_1": -960}) == -1460
+    # 0.2 * (3.0 - 0.02) = 0.596 ns along the CLK ramp
+    assert across == Prediction("axis", ((WEIGHT, (0, 2)),), 5960 * WEIGHT, constraints.ROUGH_STEP)
+    assert pair.kind == "pair" and pair.constant == 0
+
+
+@pytest.mark.parametrize("value, rounded", [(7, 8), (-8, -7)])
+def test_a_prediction_half_a_tick_off_rounds_up(value, rounded):
+    half = Prediction("axis", ((WEIGHT, (0, 0)),), WEIGHT // 2, constraints.ROUGH_STEP)
+    assert constraints.predicted(half, {"c0_0": value}) == rounded
+    text = bench_for("setup_rising", "rise_constraint").deck.text
+    assert f"let c = floor((0 + {WEIGHT}*v1_2 + {WEIGHT}*v0_1 - {WEIGHT}*v0_2)/{WEIGHT} + 0.5)" in text
+
+
+@pytest.mark.parametrize("text, message", [
+    pytest.param(None, "No such file", id="missing"),
+    pytest.param("[[class]\n", "start.toml: Expected ']]'", id="garbled"),
+    pytest.param('[[class]]\ntiming_type = "setup_rising"\npin = "D"\ntable = "rise_constraint"\ncurvature = 0.5\n',
+                 "class 0: needs timing_type, pin, table, a plane", id="no-plane"),
+])
+def test_unreadable_start_classes_fail(tmp_path, text, message):
+    path = tmp_path / "start.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ConstraintError, match=message):
+        constraints.load_start(path)
 
 
 def test_flop_references_are_shared_along_the_data_ramps():
@@ -346,7 +442,7 @@ def test_garbled_constraint_descriptions_fail(edit, message):
 # decks
 
 def bench_for(timing_type, table, index_1=(0.01, 2.5, 5.0), index_2=(0.01, 2.5, 5.0), state=0, cell_name=CELL,
-              pin=None):
+              pin=None, classes=None):
     corner = corners.get("ss_n40C_1v60")
     cell = benches.load_cell(cell_name)
     spec = next(spec for spec in constraints.load_specs(cell)
@@ -357,7 +453,7 @@ def bench_for(timing_type, table, index_1=(0.01, 2.5, 5.0), index_2=(0.01, 2.5, 
     short = cell_name.split("__")[-1]
     name = f"constraint_{timing_type}_{spec.pin}_{edge}_{short}_ss_n40C_1v60"
     return constraints.constraint_bench(cell, spec, table, corner, header, netlists, list(index_1),
-                                        [] if spec.pulse else list(index_2), 0.0005, name, state)
+                                        [] if spec.pulse else list(index_2), 0.0005, name, state, classes=classes)
 
 
 def test_deck_places_the_edges():
@@ -383,8 +479,17 @@ def test_reference_offset_is_large_at_every_slew():
     assert offsets[2] == 83333 + constraints.REFERENCE_GAP
 
 
-@pytest.mark.parametrize("name, value", [("INSIDE", 4), ("HALF_PER_RAMP", 0.06), ("WIDEN", 3),
-                                         ("RESOLUTION", 20), ("WIDENINGS", 3)])
+def moved_start(load=constraints.load_start):
+    # stands in for load_start, whose own reader the default keeps
+    classes = load()
+    key = ("setup_rising", "D", "rise_constraint")
+    plane = classes[key].plane
+    classes[key] = StartClass((plane[0] + 0.001,) + plane[1:], classes[key].curvature)
+    return classes
+
+
+@pytest.mark.parametrize("name, value", [("FIRST_STEP", 60), ("ROUGH_STEP", 300), ("AIM", 4), ("POOR", 3),
+                                         ("RESOLUTION", 20), ("OUTWARD", 11), ("load_start", moved_start)])
 def test_a_changed_step_rule_misses_the_cache(monkeypatch, name, value):
     before = spice.cache_key(bench_for("setup_rising", "rise_constraint").deck)
     monkeypatch.setattr(constraints, name, value)
@@ -411,10 +516,14 @@ def test_replay_of_a_recorded_deck():
     # setup shrinks as the clock slows and grows as D slows
     assert table[0][0] > table[2][0] and table[0][2] > table[0][0]
     # probes that left Q at the old value are outcomes
-    first = recorded()["c0_0"]
-    assert first["x0"] == -2000.0 and "d0" not in first and first["v0"] == 0.0
+    first = recorded()["c0_1"]
+    assert first["x0"] == 628.1 and "d0" not in first and first["v0"] == 0.0
     assert first["l0"] < 0.1 * 1.6
     assert {facts[point]["reference_point"] for point in facts} == {"c0_0", "c1_2", "c2_0"}
+    assert [facts[(0, j)]["prediction"] for j in range(3)] == ["first", "axis", "line"]
+    assert [facts[(i, 1)]["prediction"] for i in (1, 2)] == ["pair", "pair"]
+    assert [facts[(0, 0)][name] for name in ("outward", "model_steps")] == [2, 2]
+    assert all(fact["model_steps"] > 0 for fact in facts.values())
     assert sum(facts[point]["probes"] for point in facts) == \
         sum(1 for point in recorded().values() for name in point if name[0] == "x")
 
@@ -435,15 +544,11 @@ def verdict_flipped(results):
 
 
 def delay_pushed(results, scale):
-    # the last probe of a point feeds no later step, so only its verdict can change
-    for name, point in results.items():
-        k = probe_count(point) - 1
-        if point[f"v{k}"] == 1.0:
-            row = name.split("_")[0]
-            reference = next(other["dr"] for key, other in results.items() if key.split("_")[0] == row and "dr" in other)
-            point[f"d{k}"] = math.floor(reference * 10 * scale) / 10
-            return
-    raise AssertionError("no point ends on a passing probe")
+    # the first probe of c1_2 passes 29 ps above the written value, behind three nearer passing probes, so it
+    # feeds no model step and only its verdict can change
+    point = results["c1_2"]
+    assert point["v0"] == 1.0 and [point[f"v{k}"] for k in (1, 2, 3)] == [1.0] * 3
+    point["d0"] = math.floor(point["dr"] * 10 * scale) / 10
 
 
 def probe_count(point):
@@ -458,11 +563,13 @@ def probe_count(point):
     (lambda results: results["c1_1"].pop("res"), "no res"),
     (lambda results: results["c1_1"].update(res=float("nan")), "res is not a number"),
     (lambda results: results["c1_1"].update(res=results["c1_1"]["res"] + 0.1), "ends on"),
-    (lambda results: results["c2_2"].pop("l5"), "no l5"),
+    (lambda results: results["c1_1"].update(low=results["c1_1"]["low"] - 0.1), "ends on"),
+    (lambda results: results["c2_2"].pop("l4"), "no l4"),
     (lambda results: results["c0_1"].update(nobracket=2.0), "the deck stops"),
     (lambda results: results["c0_0"].update({f"x{probe_count(results['c0_0'])}": 0.0}), "past the end"),
     (lambda results: results["c0_0"].update(p2=0.9), "prefix left"),
-    (lambda results: results["c0_0"].update(widened=1.0), "widened"),
+    (lambda results: results["c0_0"].update(outward=3.0), "took 3 outward steps, the search 2"),
+    (lambda results: results["c0_0"].update(model=1.0), "took 1 model steps, the search 2"),
     (lambda results: delay_pushed(results, 1.1001), "the deck says pass, the criterion says"),
     (lambda results: results["c0_0"].update(dr=0.0), "reference delay_ns is 0"),
     (lambda results: results["c1_2"].pop("dr"), "no dr"),
@@ -506,14 +613,15 @@ def test_rerun_of_the_recorded_deck_repeats_it(tmp_path):
 
 
 def test_deck_that_finds_no_change_of_outcome_fails(tmp_path, monkeypatch):
-    # a 10 ps bracket two nanoseconds short of the setup time, allowed one widening, stays short
-    monkeypatch.setattr(constraints, "WIDENINGS", 1)
-    monkeypatch.setattr(constraints, "first_bracket", lambda entry, values: (-20050, -19950))
+    # a first probe two nanoseconds short of the setup time, allowed one outward step of 5 ps, stays short
+    monkeypatch.setattr(constraints, "OUTWARD", 1)
+    monkeypatch.setattr(constraints, "predict", lambda *args: Prediction("first", (), -20000 * WEIGHT, 50))
     bench = bench_for("setup_rising", "rise_constraint", [0.01], [0.01])
     results, _, _ = spice.run_deck(bench.deck, tmp_path / "cache", tmp_path / "runs", {})
     assert results["c0_0"]["nobracket"] == 1.0
-    assert [results["c0_0"][f"v{k}"] for k in range(3)] == [0.0] * 3
-    with pytest.raises(ConstraintError, match="no change of outcome after 1 widenings") as failed:
+    assert [results["c0_0"][f"x{k}"] for k in range(2)] == [-2000.0, -1995.0] and "x2" not in results["c0_0"]
+    assert [results["c0_0"][f"v{k}"] for k in range(2)] == [0.0] * 2
+    with pytest.raises(ConstraintError, match="no change of outcome after 1 outward steps") as failed:
         constraints.replay(bench, results, 1.6)
     assert failed.value.deck is bench.deck
 
@@ -561,12 +669,12 @@ def test_hold_source_places_d_after_the_clock_by_the_offset(tmp_path, x):
     assert times["data"] - times["clock"] == pytest.approx(x, abs=1e-3)
 
 
-def test_no_recorded_point_needs_a_second_widening():
-    # the half-width rule on the tables that the bisection wrote, each value standing in as a sharp boundary
+def test_recorded_tables_as_sharp_boundaries():
+    # the tables that the bisection wrote, each value standing in as a sharp boundary with no timed delay
     recorded_tables = json.loads((CASES / "constraint_tables_bisection.json").read_text())["tables"]
     cell = benches.load_cell(CELL)
     specs = {spec.timing_type: spec for spec in constraints.load_specs(cell)}
-    widened = []
+    transients = []
     for table in recorded_tables:
         corner = corners.get(table["corner"])
         header = kit.read_header(kit.liberty_path(corner))
@@ -577,18 +685,17 @@ def test_no_recorded_point_needs_a_second_widening():
         for entry in bench.plans:
             value = table["values_ns"][entry.i] if spec.pulse else table["values_ns"][entry.i][entry.j]
             boundary = constraints.ticks(value)
-            low, high = constraints.first_bracket(entry, done)
-            search = Search(low, high, entry.low_limit, entry.high_limit, spec.pulse)
-            run(search, step_at(boundary))
-            assert boundary <= search.result <= boundary + constraints.RESOLUTION
+            search = Search(*constraints.first_start(entry, done), entry.floor, entry.high_limit)
+            transients.append(len(run(search, step_at(boundary))))
+            assert boundary <= search.result <= boundary + constraints.RESOLUTION, (table["timing_type"], entry.name)
             done[entry.name] = search.result
-            widened.append(search.widened)
-    assert len(widened) == 12 * 9 + 12 * 3
-    assert max(widened) == 1
+    print(f"{sum(transients) / len(transients):.2f} transients a point")
+    assert len(transients) == 12 * 9 + 12 * 3
+    assert sum(transients) == 1338
 
 
-def test_a_resolution_finer_than_the_secant_margin_is_refused(monkeypatch):
-    monkeypatch.setattr(constraints, "RESOLUTION", 2 * constraints.INSIDE - 1)
+def test_a_resolution_of_one_tick_is_refused(monkeypatch):
+    monkeypatch.setattr(constraints, "RESOLUTION", 1)
     with pytest.raises(ConstraintError, match="no room"):
         bench_for("setup_rising", "rise_constraint", (0.01,), (0.01,))
 
@@ -619,7 +726,7 @@ def test_removal_search_does_not_return_the_recovery_boundary_with_its_sign_flip
     outcome = clear_release(recovery=3000, removal=1200)
 
     # recovery: RESET_B first, the offset runs to the CLK edge, so s = -x
-    recovery = secant(-20000, 20000)
+    recovery = stepped(0)
     while not recovery.done:
         x = recovery.offset()
         level, _, delay = outcome(-x)
@@ -628,7 +735,7 @@ def test_removal_search_does_not_return_the_recovery_boundary_with_its_sign_flip
         recovery.record(passed, delay)
 
     # removal: CLK first, the offset runs to the RESET_B release, so s = x
-    removal = Search(-20000, 20000, -200000, 200000)
+    removal = Search(0, constraints.ROUGH_STEP, -200000, 200000)
     while not removal.done:
         x = removal.offset()
         level, peak, _ = outcome(x)
@@ -702,6 +809,9 @@ def test_replay_of_a_recorded_removal_deck():
     assert any(level > 0.9 * VDD and not passed for level, _, passed in probes)
     assert any(level < 0.1 * VDD and peak >= 0.1 * VDD and not passed for level, peak, passed in probes)
     assert all(fact["reference_point"] is None for fact in facts.values())
+    # a removal probe only stores or does not, so the search bisects inside the bracket
+    assert all(fact["model_steps"] == 0 for fact in facts.values())
+    assert [facts[(0, j)]["outward"] for j in range(3)] == [3, 3, 3]
 
 
 def removal_passes_a_glitch(results):

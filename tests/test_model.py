@@ -161,6 +161,32 @@ def test_rebuild_of_one_arc_runs_its_related_pin_and_no_constraint(tmp_path):
     assert [pin["name"] for pin in whole.measured_pins] == ["CLK", "D"]
 
 
+def test_rebuild_of_the_constraints_runs_only_the_constraint_decks(tmp_path):
+    alone = model.Job("extracted", "ss_n40C_1v60", "sky130_fd_sc_hd__dfrtp_4", tmp_path, [model.CONSTRAINTS])
+    decks = alone.first_decks()
+    assert decks and all(deck.name.startswith("constraint") for deck in decks)
+    assert not alone.arcs and not alone.measured_pins and alone.second_decks() == []
+    whole = model.Job("extracted", "ss_n40C_1v60", "sky130_fd_sc_hd__dfrtp_4", tmp_path)
+    whole.first_decks()
+    assert [deck.text for deck in decks] == [bench.deck.text for bench in whole.benches]
+
+
+def test_constraints_beside_an_arc_are_refused(tmp_path):
+    with pytest.raises(model.ModelError, match="has no arc constraints"):
+        model.Job("extracted", "ss_n40C_1v60", "sky130_fd_sc_hd__dfrtp_4", tmp_path, ["CLK:Q", model.CONSTRAINTS])
+
+
+def test_rebuild_of_the_constraints_keeps_the_arcs(monkeypatch):
+    job = model.Job.__new__(model.Job)
+    job.constraints_only = True
+    job.build_constraints = lambda: ["searched again"]
+    existing = committed_file()
+    rebuilt = job.rebuild(existing, "cmd --arc constraints")
+    assert rebuilt["constraints"] == ["searched again"] and rebuilt["rebuilt_by"] == ["cmd --arc constraints"]
+    assert rebuilt["arcs"] == existing["arcs"] and rebuilt["pins"] == existing["pins"]
+    assert existing["constraints"] == ["kept as it is"]
+
+
 def test_rebuild_without_a_model_file_fails(tmp_path):
     with pytest.raises(model.ModelError, match="no model file to rebuild CLK:Q into"):
         model.characterise("extracted", ["ss_n40C_1v60"], "sky130_fd_sc_hd__dfrtp_4", tmp_path, tmp_path / "models",
@@ -176,6 +202,7 @@ def built_arc(related, timing_type, last_load, ratio=0.5):
 
 def rebuilding_job(monkeypatch, tau_ns, new_arc):
     job = model.Job.__new__(model.Job)
+    job.constraints_only = False
     job.cell = benches.load_cell("sky130_fd_sc_hd__dfrtp_4")
     job.corner = SimpleNamespace(name="ss_n40C_1v60")
     job.arcs = [arc for arc in job.cell["arc"] if arc["related_pin"] == "CLK"]

@@ -209,7 +209,7 @@ def test_model_without_constraints_says_so(tmp_path):
 
 
 def test_cell_without_constraint_tables_or_search_record(tmp_path):
-    out = comparison(tmp_path, with_constraints(second_corner()))
+    out = comparison(tmp_path)
     models, build = tree(tmp_path, [dfrtp_4()], record=True, library=(CELL, DFRTP))
     text = report.cell_report(DFRTP, models, build, out)
     assert section(text, "Constraints") == ("## Constraints\n\n"
@@ -530,6 +530,26 @@ def test_constraint_extremes_and_their_points(tmp_path, first, second):
     assert f"(`{RECORD}`, recorded in" in part and "ran 6 constraint decks, which took 435.9 core-seconds when each" in part
 
 
+def test_constraints_rebuilt_alone_take_the_record_of_that_rebuild(tmp_path):
+    model = with_constraints(case())
+    model["rebuilt_by"] = [RECORD + " --arc constraints"]
+    models, build = tree(tmp_path, [model], record=True, record_keys=CONSTRAINT_RUN)
+    with pytest.raises(report.ReportError, match="no run record of the rebuild of the constraints"):
+        report.cell_report(CELL, models, build)
+    rebuild = dict(CONSTRAINT_RUN, command=RECORD + " --arc constraints", arcs=["CLK:Q"],
+                   constraint_deck_seconds={name: 2 * seconds for name, seconds in
+                                            CONSTRAINT_RUN["constraint_deck_seconds"].items()},
+                   constraint_core_seconds=2 * CONSTRAINT_RUN["constraint_core_seconds"])
+    path = build / "records" / f"{CELL}.extracted.arcs.json"
+    path.write_text(json.dumps(rebuild))
+    with pytest.raises(report.ReportError, match="not of the constraints alone"):
+        report.cell_report(CELL, models, build)
+    path.write_text(json.dumps(dict(rebuild, arcs=["constraints"])))
+    part = section(report.cell_report(CELL, models, build), "Constraints")
+    assert "| tt_025C_1v80 | 6 | 564 | 871.8 |" in part
+    assert f"(`{RECORD} --arc constraints`, recorded in" in part
+
+
 @pytest.mark.parametrize("missing", ["constraint_core_seconds", "constraint_decks", "constraint_deck_seconds"])
 def test_record_without_constraint_cost_fails(tmp_path, missing):
     keys = {key: value for key, value in CONSTRAINT_RUN.items() if key != missing}
@@ -552,63 +572,171 @@ def test_constraint_without_probes_fails(tmp_path):
         report.cell_report(CELL, models, build)
 
 
-def comparison(tmp_path, model, inside=True):
-    rows = model["constraints"][0]["rise_constraint"]
-    model["constraints"][0]["search"]["rise_constraint"]["states"] = [{"values": rows}]
-    points = [{"point": "c0_0", "old_ns": rows[0][0] - 0.0004, "new_ns": rows[0][0], "difference_ps": 0.4,
-               "old_bracket_ns": [rows[0][0] - 0.0008, rows[0][0] - 0.0004], "inside": True,
-               "old_transients": 14, "new_transients": 12},
-              {"point": "c1_1", "old_ns": rows[1][1] - 0.0017, "new_ns": rows[1][1] - 0.0021, "difference_ps": -0.4,
-               "old_bracket_ns": [rows[1][1] - 0.0027, rows[1][1] - 0.0017], "inside": inside,
-               "old_transients": 13, "new_transients": 9}]
-    record = {"generated_by": "python tools/search_side_by_side.py --old 6879725 --jobs 4", "cell": CELL,
-              "old": "6879725", "jobs": 4, "ngspice": "ngspice-45", "wall_seconds": 10.0, "core_seconds": 90.0,
-              "tables": [{"deck": "constraint_setup_rising_D_rise_dfxtp_1_ss_n40C_1v60", "corner": "ss_n40C_1v60",
-                          "timing_type": "setup_rising", "table": "rise_constraint", "state": 0, "points": points,
-                          "old": {"transients": 27, "mean_transients": 13.5, "largest_transients": 14,
-                                  "core_seconds": 50.0},
-                          "new": {"transients": 21, "mean_transients": 10.5, "largest_transients": 12,
-                                  "core_seconds": 40.0}}]}
+SIDE_DECK = "constraint_setup_rising_D_rise_dfxtp_1_ss_n40C_1v60"
+SIDE_COMMAND = "python tools/search_side_by_side.py --old 9d5539f --jobs 4 --keep-new build/cache --dense"
+
+
+def side_point(point, old_ns, new_ns, bracket_ns, inside=True):
+    return {"point": point, "old_ns": old_ns, "new_ns": new_ns, "difference_ps": round((new_ns - old_ns) * 1e3, 2),
+            "old_bracket_ns": bracket_ns, "inside": inside, "old_transients": 14, "new_transients": 8,
+            "prediction": "pair", "outward": 1, "model_steps": 2}
+
+
+def side_record():
+    """Two decks, one of each cell; the dfxtp_1 deck's c1_1 lies 0.9 ps above the old bracket."""
+    points = [side_point("c0_0", 0.1214, 0.1211, [0.12109375, 0.1214]),
+              side_point("c1_1", -0.0410, -0.0392, [-0.0410, -0.0401])]
+    other = [side_point("c0_0", 0.2, 0.2003, [0.1995, 0.2])]
+    tables = [{"deck": SIDE_DECK, "cell": CELL, "corner": "ss_n40C_1v60", "timing_type": "setup_rising",
+               "table": "rise_constraint", "state": 0, "points": points,
+               "old": {"transients": 28, "mean_transients": 14.0, "largest_transients": 14, "core_seconds": 50.0},
+               "new": {"transients": 17, "mean_transients": 8.5, "largest_transients": 9, "core_seconds": 31.5}},
+              {"deck": "constraint_recovery_rising_RESET_B_rise_dfrtp_4_ss_n40C_1v60", "cell": DFRTP,
+               "corner": "ss_n40C_1v60", "timing_type": "recovery_rising", "table": "rise_constraint", "state": 0,
+               "points": other,
+               "old": {"transients": 15, "mean_transients": 15.0, "largest_transients": 15, "core_seconds": 30.0},
+               "new": {"transients": 10, "mean_transients": 10.0, "largest_transients": 10, "core_seconds": 20.0}}]
+    def group(tables, points, old, new, saving, percent):
+        return {"tables": tables, "points": points,
+                "old": {"transients": old[0], "mean_transients": old[1], "core_seconds": old[2]},
+                "new": {"transients": new[0], "mean_transients": new[1], "core_seconds": new[2]},
+                "saving_core_seconds": saving, "saving_percent": percent}
+
+    totals = {CELL: group(1, 2, (28, 14.0, 50.0), (17, 8.5, 31.5), 18.5, 37.0),
+              DFRTP: group(1, 1, (15, 15.0, 30.0), (10, 10.0, 20.0), 10.0, 33.3),
+              "all": group(2, 3, (43, 14.333, 80.0), (27, 9.0, 51.5), 28.5, 35.6)}
+    dense = {"corner": "ss_n40C_1v60", "resolution_ps": 0.2, "first_step_ps": 1.0, "decks": 2, "core_seconds": 12.4,
+             "wall_seconds": 7.0,
+             "points": [{"cell": CELL, "deck": SIDE_DECK, "point": "c0_0", "dense_ns": 0.1209,
+                         "dense_bracket_ns": [0.1207, 0.1209], "old_ns": 0.1214, "new_ns": 0.1211,
+                         "old_above_ps": 0.5, "new_above_ps": 0.2, "transients": 5, "core_seconds": 6.1,
+                         "reference_ns": None, "table_reference_ns": None},
+                        {"cell": CELL, "deck": SIDE_DECK, "point": "c1_1", "dense_ns": -0.0405,
+                         "dense_bracket_ns": [-0.0407, -0.0405], "old_ns": -0.0410, "new_ns": -0.0392,
+                         "old_above_ps": -0.5, "new_above_ps": 1.3, "transients": 6, "core_seconds": 6.3,
+                         "reference_ns": 0.4512, "table_reference_ns": 0.4510}],
+             "not_cut": [{"cell": CELL, "deck": SIDE_DECK, "point": "c2_2",
+                          "reason": "the reference probe needs a 20.100 ns transient, over 20 ns"}],
+             "failed": []}
+    return {"generated_by": SIDE_COMMAND, "old": "9d5539f", "cells": [CELL, DFRTP],
+            "corners": ["ss_n40C_1v60", "ss_125C_1v60", "tt_025C_1v80"], "deck_pattern": None, "jobs": 4,
+            "ngspice": "ngspice-45", "wall_seconds": 40.0, "core_seconds": 131.5, "tables": tables, "totals": totals,
+            "dense": dense}
+
+
+def comparison(tmp_path, record=None):
     out = tmp_path / "reports"
     out.mkdir()
-    (out / "constraint_search.json").write_text(json.dumps(record))
+    (out / "constraint_search.json").write_text(json.dumps(side_record() if record is None else record))
     return out
 
 
-@pytest.mark.parametrize("inside", [True, False])
-def test_side_by_side_section_and_the_values_the_step_limit_moved(tmp_path, inside):
-    model = with_constraints(second_corner())
-    out = comparison(tmp_path, model, inside)
-    models, build = tree(tmp_path, [case(), model], record=True, record_keys=CONSTRAINT_RUN)
-    part = section(report.cell_report(CELL, models, build, out), "Constraint search, side by side")
-    assert ("| ss_n40C_1v60 | setup_rising | rise_constraint | 0 | 13.5, 14 | 10.5, 12 | 50.0 | 40.0 "
-            f"| +0.4 / -0.4 | {2 if inside else 1} of 2 |") in part
-    assert "ran 27 transients (13.50 a point) in 50.0 core-seconds, and the present search 21 (10.50 a point)" in part
-    assert ("Every present value lies inside" in part) is inside
-    if not inside:
-        assert "1 present values lie outside the bisection's final bracket widened by 1 ps: " \
-               "constraint_setup_rising_D_rise_dfxtp_1_ss_n40C_1v60 c1_1." in part
-    # c0_0 did not move; c1_1 moved by 2.1 ps, at CLK 0.3 ns and D 0.1 ns
-    assert "1 of 2 searched values moved" in part
-    assert "| ss_n40C_1v60 | setup_rising | rise_constraint | 0 | 0.3, 0.1 |" in part and "| +2.1 |" in part
+def side_by_side(tmp_path, record=None):
+    out = comparison(tmp_path, record)
+    models, build = tree(tmp_path, [case(), with_constraints(second_corner())], record=True,
+                         record_keys=CONSTRAINT_RUN)
+    return section(report.cell_report(CELL, models, build, out), "Constraint search, side by side")
 
 
-def test_side_by_side_of_a_table_no_model_holds_fails(tmp_path):
-    model = with_constraints(second_corner())
-    out = comparison(tmp_path, model)
-    record = json.loads((out / "constraint_search.json").read_text())
-    record["tables"][0]["corner"] = "ss_125C_1v60"
-    (out / "constraint_search.json").write_text(json.dumps(record))
-    models, build = tree(tmp_path, [case(), model], record=True, record_keys=CONSTRAINT_RUN)
-    with pytest.raises(report.ReportError, match="no model file holds setup_rising at ss_125C_1v60"):
+def test_side_by_side_rows_totals_and_dense_check(tmp_path):
+    part = side_by_side(tmp_path)
+    assert f"(`{SIDE_COMMAND}`, ngspice-45, recorded in" in part and "dfxtp_1 and dfrtp_4 at ss_n40C_1v60" in part
+    assert f"| {SIDE_DECK} | 14.00, 14 | 8.50, 9 | 50.0 | 31.5 | 1.80 | yes |" in part
+    assert "dfrtp_4_ss_n40C" not in part.split("| cells |")[0]
+    assert "Every present value of this cell lies inside." in part
+    assert "| dfxtp_1 | 1 | 2 | 14.00 | 8.50 | 50.0 | 31.5 | 18.5 (37.0 %) |" in part
+    assert "| all | 2 | 3 | 14.33 | 9.00 | 80.0 | 51.5 | 28.5 (35.6 %) |" in part
+    assert "The 2 decks ran in a second pool after the side-by-side decks and took 12.4 " in part
+    assert f"| {SIDE_DECK} | c0_0 | 0.1209 | +0.50 | +0.20 | yes |  | 5 |" in part
+    assert f"| {SIDE_DECK} | c1_1 | -0.0405 | -0.50 | +1.30 | **no** | +0.20 | 6 |" in part
+    assert f"1 of 2 points of this cell have both values in the band. The points outside it are {SIDE_DECK} c1_1." \
+        in part
+    assert f"could not be cut out alone: {SIDE_DECK} c2_2 (the reference probe needs a 20.100 ns" in part
+
+
+def test_value_just_outside_the_widened_bracket_is_reported(tmp_path):
+    record = side_record()
+    point = record["tables"][0]["points"][1]
+    point["new_ns"] = -0.0401 + 0.0010002
+    point["difference_ps"] = round((point["new_ns"] - point["old_ns"]) * 1e3, 2)
+    point["inside"] = False
+    part = side_by_side(tmp_path, record)
+    assert f"| {SIDE_DECK} | 14.00, 14 | 8.50, 9 | 50.0 | 31.5 | 1.90 | **no** |" in part
+    assert f"1 of 2 present values of this cell lie outside: {SIDE_DECK} c1_1 (+1.90 ps)." in part
+
+
+def test_inside_widened_at_its_edges():
+    assert report.inside_widened(0.1014, [0.099, 0.1004])
+    assert report.inside_widened(0.098, [0.099, 0.1004])
+    assert not report.inside_widened(0.10141, [0.099, 0.1004])
+    assert not report.inside_widened(0.09799, [0.099, 0.1004])
+
+
+def test_dense_check_not_run_says_so(tmp_path):
+    record = side_record()
+    record["dense"] = None
+    part = side_by_side(tmp_path, record)
+    assert part.rstrip().endswith("The dense check was not run for this record.")
+
+
+def drop_tables(record):
+    del record["tables"]
+
+
+def flip_inside(record):
+    record["tables"][0]["points"][1]["inside"] = False
+
+
+def text_mean(record):
+    record["tables"][0]["new"]["mean_transients"] = "8.5"
+
+
+def wrong_difference(record):
+    record["tables"][0]["points"][0]["difference_ps"] = 3.0
+
+
+def drop_totals(record):
+    del record["totals"]["all"]
+
+
+def drop_dense(record):
+    del record["dense"]
+
+
+def dense_without_distance(record):
+    del record["dense"]["points"][0]["new_above_ps"]
+
+
+@pytest.mark.parametrize("garble, message", [
+    (drop_tables, "no tables$"),
+    (flip_inside, "c1_1: inside is False, but -0.0392 ns and the bracket"),
+    (text_mean, "new.mean_transients is not a finite number"),
+    (wrong_difference, "c0_0: difference_ps 3 is not new_ns minus old_ns"),
+    (drop_totals, "no totals.all$"),
+    (drop_dense, "no dense$"),
+    (dense_without_distance, "dense .* c0_0: no new_above_ps$"),
+])
+def test_garbled_side_by_side_record_fails(tmp_path, garble, message):
+    record = side_record()
+    garble(record)
+    with pytest.raises(report.ReportError, match=message):
+        side_by_side(tmp_path, record)
+
+
+def test_unreadable_or_missing_side_by_side_record_fails(tmp_path):
+    models, build = tree(tmp_path, [case(), with_constraints(second_corner())], record=True,
+                         record_keys=CONSTRAINT_RUN)
+    out = tmp_path / "reports"
+    out.mkdir()
+    with pytest.raises(report.ReportError, match="constraint_search.json: no side-by-side record"):
+        report.cell_report(CELL, models, build, out)
+    (out / "constraint_search.json").write_text('{"old": "9d5539f", "tables": [')
+    with pytest.raises(report.ReportError, match="constraint_search.json: Expecting value"):
         report.cell_report(CELL, models, build, out)
 
 
-def test_side_by_side_of_another_cell_is_left_out(tmp_path):
-    model = with_constraints(second_corner())
-    out = comparison(tmp_path, model)
-    record = json.loads((out / "constraint_search.json").read_text())
-    record["cell"] = "sky130_fd_sc_hd__dfrtp_4"
-    (out / "constraint_search.json").write_text(json.dumps(record))
-    models, build = tree(tmp_path, [case(), model], record=True, record_keys=CONSTRAINT_RUN)
-    assert "side by side" not in report.cell_report(CELL, models, build, out)
+def test_side_by_side_of_other_cells_says_so(tmp_path):
+    record = side_record()
+    record["cells"] = [DFRTP]
+    part = side_by_side(tmp_path, record)
+    assert "does not cover this cell, so its constraint search was not compared." in part

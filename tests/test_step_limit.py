@@ -83,12 +83,13 @@ def cell_sweeps(cell_name, halved):
 
 
 def narrow(patch):
-    # hold fall at CLK 2.5 ns and D 0.01 ns, searched to 0.2 ps from 20 ps either side of the committed value
+    # hold fall at CLK 2.5 ns and D 0.01 ns, searched to 0.2 ps from 20 ps above the committed value, whose
+    # first outward step of 40 ps lands 20 ps below it
     entry = next(entry for entry in committed(CELL)["constraints"] if entry["timing_type"] == "hold_rising")
     value = constraints.ticks(entry["fall_constraint"][1][0])
     patch.setattr(constraints, "RESOLUTION", 2)
-    patch.setattr(constraints, "INSIDE", 1)
-    patch.setattr(constraints, "first_bracket", lambda entry, values: (value - 200, value + 200))
+    patch.setattr(constraints, "predict", lambda *args: constraints.Prediction(
+        "first", (), (value + 200) * constraints.WEIGHT, 400))
 
 
 def hold_benches():

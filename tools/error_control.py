@@ -173,12 +173,13 @@ def candidates(bench):
 
 def constraints_command(arguments):
     """Each chosen point of every constraint table searched again alone, with converged settings or the new
-    ones, from a 1 ps bracket whose passing end is the value that the new settings wrote."""
+    ones, started at the value that the new settings wrote with a 1 ps outward step."""
     folder = ROOT / arguments.folder
     control = Converged() if arguments.settings == "converged" else benches.error_control("constraint")
     start = {}
-    saved = constraints.first_bracket
-    constraints.first_bracket = lambda entry, values: start["ticks"] if start else saved(entry, values)
+    saved = constraints.predict
+    constraints.predict = lambda *args: constraints.Prediction(
+        "first", (), start["ticks"][0] * constraints.WEIGHT, start["ticks"][1]) if start else saved(*args)
     try:
         made = []
         for cell in arguments.cell:
@@ -198,7 +199,7 @@ def constraints_command(arguments):
                         break
                     value = values[i] if spec.pulse else values[i][j]
                     ticks = constraints.ticks(value)
-                    start["ticks"] = (ticks - constraints.RESOLUTION, ticks)
+                    start["ticks"] = (ticks, constraints.RESOLUTION)
                     name = f"{bench.deck.name}__c{i}_{j}"
                     try:
                         point = constraints.constraint_bench(job.cell, spec, bench.table, job.corner, job.header,
@@ -223,10 +224,10 @@ def constraints_command(arguments):
             start["ticks"] = ticks
             found, facts = constraints.replay(point, results[point.deck.name], vdd)
             out[point.deck.name] = {**info, "converged_ns": found[(0, 0)], "probes": facts[(0, 0)]["probes"],
-                                    "widened": facts[(0, 0)]["widened"],
+                                    "outward": facts[(0, 0)]["outward"],
                                     "core_seconds": spice.stored_seconds(point.deck, arguments.cache)}
     finally:
-        constraints.first_bracket = saved
+        constraints.predict = saved
     Path(arguments.out).write_text(json.dumps(out, indent=1) + "\n")
 
 
@@ -528,8 +529,8 @@ def report_command(arguments):
     lines += ["", "## Constraint points against converged runs", "",
               "Run by " + " and ".join(f"`{command}`" for command in arguments.constraints_command) + ". Each point "
               "was searched alone (a table of one point, with its own reference probe) with default tolerances and "
-              "a 0.5 ps step limit, from a 1 ps bracket whose passing end is the value that the new settings "
-              "wrote. A bracket whose ends agree widens as in the characterisation. The same search was run alone "
+              "a 0.5 ps step limit, started at the value that the new settings wrote with a 1 ps outward step. "
+              "A first probe that fails steps outward as in the characterisation. The same search was run alone "
               "with the new settings, to tell the settings from the arrangement of the table. Each difference is "
               "the passing end of that search minus the written value. A difference of 0 means that the search "
               "passes at the written value and fails 1 ps below it, and a positive one that the written value lies "

@@ -40,7 +40,7 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.3273, 0.9785, 1.2441" \
+          "0.3273, 0.9789, 1.2445" \
         );
       }
       fall_constraint ("nuance_pulse_3") {
@@ -48,7 +48,7 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.3843, 1.4794, 2.1124" \
+          "0.3836, 1.4796, 2.1119" \
         );
       }
     }
@@ -71,9 +71,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.1577, 0.661, 0.8609", \
-          "-0.1078, 0.3356, 0.5006", \
-          "-0.1697, 0.2625, 0.4181" \
+          "0.1579, 0.6615, 0.8614", \
+          "-0.1075, 0.3355, 0.5014", \
+          "-0.1695, 0.2629, 0.4183" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -84,9 +84,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.207, 1.1956, 1.8379", \
-          "-0.2701, 0.668, 1.3033", \
-          "-0.4555, 0.4619, 1.0898" \
+          "0.2076, 1.1956, 1.838", \
+          "-0.2701, 0.6684, 1.3034", \
+          "-0.4554, 0.4627, 1.0901" \
         );
       }
     }
@@ -101,9 +101,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "-0.088, -0.5316, -0.6708", \
-          "0.1435, -0.2733, -0.412", \
-          "0.1971, -0.2186, -0.3557" \
+          "-0.0871, -0.5318, -0.6704", \
+          "0.1434, -0.2728, -0.4114", \
+          "0.1974, -0.2188, -0.3551" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -114,9 +114,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "-0.0482, -0.8518, -1.2851", \
-          "0.4004, -0.454, -1", \
-          "0.5748, -0.2717, -0.8246" \
+          "-0.0479, -0.852, -1.2846", \
+          "0.4008, -0.4533, -0.9997", \
+          "0.5754, -0.2714, -0.8243" \
         );
       }
     }
@@ -139,9 +139,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "-0.3659, 0.7119, 1.9204", \
-          "-0.9908, -0.112, 0.8656", \
-          "-1.2792, -0.4614, 0.4374" \
+          "-0.3654, 0.7117, 1.9207", \
+          "-0.9905, -0.1115, 0.8652", \
+          "-1.2787, -0.4612, 0.4375" \
         );
       }
     }
@@ -156,9 +156,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.5078, 1.2494, 1.8042", \
-          "1.0808, 1.7881, 2.3164", \
-          "1.3575, 2.0342, 2.5484" \
+          "0.507, 1.2494, 1.8041", \
+          "1.0811, 1.7879, 2.3164", \
+          "1.3575, 2.0343, 2.5484" \
         );
       }
     }
@@ -170,7 +170,7 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.6018, 2.5128, 3.7574" \
+          "0.6018, 2.5131, 3.7572" \
         );
       }
     }

@@ -39,7 +39,7 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.2732, 0.9674, 1.2356" \
+          "0.2736, 0.9671, 1.2352" \
         );
       }
       fall_constraint ("nuance_pulse_3") {
@@ -47,7 +47,7 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.3795, 1.4824, 2.1203" \
+          "0.3792, 1.4821, 2.1207" \
         );
       }
     }
@@ -70,9 +70,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.1522, 0.6417, 0.8308", \
-          "-0.1126, 0.3032, 0.45", \
-          "-0.1799, 0.2182, 0.3511" \
+          "0.1527, 0.6419, 0.8308", \
+          "-0.112, 0.3032, 0.4502", \
+          "-0.1794, 0.218, 0.3512" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -83,9 +83,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.2171, 1.2003, 1.8323", \
-          "-0.2781, 0.6692, 1.3055", \
-          "-0.4667, 0.4597, 1.09" \
+          "0.2175, 1.2007, 1.8332", \
+          "-0.2776, 0.6696, 1.3061", \
+          "-0.4664, 0.4606, 1.0905" \
         );
       }
     }
@@ -100,9 +100,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "-0.0727, -0.483, -0.5936", \
-          "0.1484, -0.2396, -0.3591", \
-          "0.1941, -0.1911, -0.3096" \
+          "-0.0723, -0.4826, -0.593", \
+          "0.1488, -0.2392, -0.3587", \
+          "0.1946, -0.1911, -0.31" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -113,9 +113,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "-0.0492, -0.8684, -1.318", \
-          "0.3849, -0.4949, -1.0623", \
-          "0.5562, -0.3167, -0.892" \
+          "-0.0492, -0.8683, -1.3172", \
+          "0.3856, -0.4947, -1.0618", \
+          "0.5565, -0.3163, -0.8918" \
         );
       }
     }

@@ -40,7 +40,7 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.3128, 1.3385, 2.0068" \
+          "0.3129, 1.3383, 2.0069" \
         );
       }
       fall_constraint ("nuance_pulse_3") {
@@ -48,7 +48,7 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.5023, 2.8192, 4.7872" \
+          "0.5024, 2.819, 4.787" \
         );
       }
     }
@@ -71,9 +71,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.1841, 0.9076, 1.3763", \
-          "-0.291, 0.39, 0.833", \
-          "-0.5302, 0.133, 0.5695" \
+          "0.1844, 0.9079, 1.3758", \
+          "-0.2907, 0.3904, 0.8332", \
+          "-0.5301, 0.1333, 0.5693" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -84,9 +84,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.2636, 1.6905, 2.9104", \
-          "-0.4215, 0.9617, 2.1607", \
-          "-0.8444, 0.5275, 1.7159" \
+          "0.264, 1.691, 2.9106", \
+          "-0.4209, 0.9617, 2.1606", \
+          "-0.8446, 0.5276, 1.7161" \
         );
       }
     }
@@ -101,9 +101,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "-0.0762, -0.7407, -1.1412", \
-          "0.3386, -0.3019, -0.7065", \
-          "0.5747, -0.0571, -0.4629" \
+          "-0.0756, -0.7404, -1.1409", \
+          "0.3385, -0.3013, -0.7068", \
+          "0.5746, -0.0566, -0.4631" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -114,9 +114,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "-0.0377, -1.2159, -2.1257", \
-          "0.6637, -0.6783, -1.7476", \
-          "1.082, -0.2861, -1.3754" \
+          "-0.0374, -1.2159, -2.1256", \
+          "0.6635, -0.6782, -1.7476", \
+          "1.082, -0.2862, -1.3756" \
         );
       }
     }
@@ -139,9 +139,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "-0.3816, 0.7451, 2.0306", \
-          "-1.2042, -0.2527, 0.821", \
-          "-1.7283, -0.8472, 0.1338" \
+          "-0.3813, 0.745, 2.0302", \
+          "-1.2039, -0.2526, 0.8214", \
+          "-1.7281, -0.8469, 0.1342" \
         );
       }
     }
@@ -156,9 +156,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.5644, 1.7559, 2.86", \
-          "1.3184, 2.4951, 3.5836", \
-          "1.8044, 2.9654, 4.0445" \
+          "0.5638, 1.7562, 2.8599", \
+          "1.3186, 2.4948, 3.5835", \
+          "1.8047, 2.9652, 4.0439" \
         );
       }
     }
@@ -170,7 +170,7 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.7246, 3.4776, 5.8611" \
+          "0.7249, 3.4781, 5.8607" \
         );
       }
     }

@@ -39,7 +39,7 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.2915, 1.3325, 2.003" \
+          "0.2917, 1.3327, 2.0032" \
         );
       }
       fall_constraint ("nuance_pulse_3") {
@@ -47,7 +47,7 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.4917, 2.8283, 4.8051" \
+          "0.4917, 2.8284, 4.8048" \
         );
       }
     }
@@ -70,9 +70,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.1727, 0.8811, 1.3381", \
-          "-0.289, 0.3685, 0.7945", \
-          "-0.5195, 0.1206, 0.5391" \
+          "0.1731, 0.8817, 1.3382", \
+          "-0.2885, 0.3689, 0.7947", \
+          "-0.5186, 0.1209, 0.539" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -83,9 +83,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.2736, 1.6993, 2.9182", \
-          "-0.4324, 0.9593, 2.1635", \
-          "-0.8611, 0.5211, 1.7149" \
+          "0.274, 1.6993, 2.9183", \
+          "-0.4324, 0.96, 2.164", \
+          "-0.8607, 0.5216, 1.7151" \
         );
       }
     }
@@ -100,9 +100,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "-0.0648, -0.6986, -1.0711", \
-          "0.3406, -0.2734, -0.6589", \
-          "0.5691, -0.0377, -0.4242" \
+          "-0.0646, -0.6981, -1.0708", \
+          "0.3414, -0.273, -0.6581", \
+          "0.5686, -0.0378, -0.4239" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -113,9 +113,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "-0.0463, -1.2702, -2.2119", \
-          "0.6378, -0.7171, -1.8091", \
-          "1.0653, -0.3174, -1.4258" \
+          "-0.0462, -1.2697, -2.2114", \
+          "0.6378, -0.7166, -1.8084", \
+          "1.0656, -0.3177, -1.4257" \
         );
       }
     }

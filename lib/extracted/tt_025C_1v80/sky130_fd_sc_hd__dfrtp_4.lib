@@ -40,7 +40,7 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "0.1862, 0.2903, 0.361" \
+          "0.1861, 0.2906, 0.3611" \
         );
       }
       fall_constraint ("nuance_pulse_3") {
@@ -48,7 +48,7 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "0.2229, 0.5095, 0.9283" \
+          "0.2224, 0.5097, 0.9283" \
         );
       }
     }
@@ -71,9 +71,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "0.0721, 0.1857, 0.2625", \
-          "0.001, 0.1042, 0.1664", \
-          "-0.0052, 0.0931, 0.1505" \
+          "0.0728, 0.1859, 0.2625", \
+          "0.001, 0.1044, 0.167", \
+          "-0.0049, 0.0935, 0.1511" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -84,9 +84,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "0.1093, 0.3311, 0.664", \
-          "0.0078, 0.2223, 0.5487", \
-          "-0.0587, 0.1531, 0.4734" \
+          "0.1095, 0.3314, 0.6644", \
+          "0.0078, 0.2227, 0.5493", \
+          "-0.0587, 0.1535, 0.4738" \
         );
       }
     }
@@ -101,9 +101,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "-0.0373, -0.1395, -0.1904", \
-          "0.0203, -0.0751, -0.1217", \
-          "0.0247, -0.0688, -0.1149" \
+          "-0.0375, -0.1392, -0.1899", \
+          "0.0203, -0.0754, -0.1219", \
+          "0.0249, -0.0682, -0.1147" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -114,9 +114,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "-0.0297, -0.2294, -0.4787", \
-          "0.0748, -0.1283, -0.4022", \
-          "0.1364, -0.063, -0.3397" \
+          "-0.0291, -0.2289, -0.4785", \
+          "0.0748, -0.1276, -0.4026", \
+          "0.1368, -0.0624, -0.3399" \
         );
       }
     }
@@ -139,9 +139,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "-0.2067, -0.0582, 0.352", \
-          "-0.3468, -0.2098, 0.1592", \
-          "-0.4504, -0.3218, 0.02" \
+          "-0.2065, -0.0579, 0.3521", \
+          "-0.3463, -0.2095, 0.1593", \
+          "-0.4505, -0.3215, 0.0204" \
         );
       }
     }
@@ -156,9 +156,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "0.286, 0.4312, 0.713", \
-          "0.4114, 0.5551, 0.8307", \
-          "0.508, 0.6469, 0.9146" \
+          "0.2857, 0.4314, 0.7132", \
+          "0.4113, 0.5552, 0.8308", \
+          "0.508, 0.6469, 0.915" \
         );
       }
     }
@@ -170,7 +170,7 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "0.3447, 0.7584, 1.4137" \
+          "0.3449, 0.7581, 1.4138" \
         );
       }
     }

@@ -39,7 +39,7 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "0.1542, 0.2818, 0.352" \
+          "0.1542, 0.2819, 0.3525" \
         );
       }
       fall_constraint ("nuance_pulse_3") {
@@ -47,7 +47,7 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "0.2219, 0.5042, 0.9198" \
+          "0.2217, 0.504, 0.9199" \
         );
       }
     }
@@ -70,9 +70,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "0.0736, 0.1835, 0.2551", \
-          "0.0003, 0.0986, 0.154", \
-          "-0.0058, 0.0866, 0.1358" \
+          "0.0737, 0.1837, 0.2549", \
+          "0.0007, 0.0984, 0.1546", \
+          "-0.0052, 0.0865, 0.1359" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -83,9 +83,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "0.1139, 0.3359, 0.667", \
-          "0.008, 0.2247, 0.5518", \
-          "-0.0624, 0.1528, 0.4755" \
+          "0.1144, 0.3361, 0.6676", \
+          "0.008, 0.2247, 0.5522", \
+          "-0.0616, 0.1535, 0.476" \
         );
       }
     }
@@ -100,9 +100,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "-0.0313, -0.1256, -0.1644", \
-          "0.0247, -0.064, -0.1014", \
-          "0.0254, -0.0611, -0.099" \
+          "-0.0312, -0.126, -0.1639", \
+          "0.0249, -0.0636, -0.1015", \
+          "0.0256, -0.0614, -0.0983" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -113,9 +113,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "-0.0336, -0.2366, -0.4965", \
-          "0.068, -0.1404, -0.4239", \
-          "0.1291, -0.0767, -0.3636" \
+          "-0.0329, -0.2362, -0.4964", \
+          "0.0674, -0.1399, -0.4233", \
+          "0.1291, -0.0764, -0.3636" \
         );
       }
     }

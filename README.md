@@ -2,7 +2,7 @@
 
 nuance-wire characterises the output stages of the sky130_fd_sc_hd flip-flops, latches and clock gates. Each arc is simulated in ngspice on the cell's extracted netlist, fitted with a logical-effort model and written as NLDM Liberty at ss_n40C_1v60, ss_125C_1v60 and tt_025C_1v80. OpenSTA, Yosys and the sign-off tool `signoff` read the libraries. Checks of the wires that these cells drive will be added later.
 
-The library now contains sky130_fd_sc_hd__dfxtp_1 from the extracted view at the three corners, with its CLK to Q arc, the setup and hold of D and the minimum high and low pulse widths of CLK, and sky130_fd_sc_hd__dfrtp_4 at the same corners with its CLK to Q arc, its RESET_B to Q clear arc (the slowest of four side states at each point), the setup and hold of D, the recovery and removal of RESET_B and the minimum pulse widths of CLK high and low and of RESET_B low. Each table row is fitted with a four-term row model whose last term follows a slow input edge. The constraints are found by a search that runs inside one ngspice deck per table, from brackets predicted by the neighbouring points, with secant steps to a 1 ps bracket. Each delay arc is also simulated at points between the index points, which no fit uses, and the written tables are checked there. The ss corners use the R and C extraction and tt the C-only one, for the reason given in `doc/flow.rst`. The other cells and corners of the sign-off limits are listed in `signoff/pending`.
+The library now contains sky130_fd_sc_hd__dfxtp_1 from the extracted view at the three corners, with its CLK to Q arc, the setup and hold of D and the minimum high and low pulse widths of CLK, and sky130_fd_sc_hd__dfrtp_4 at the same corners with its CLK to Q arc, its RESET_B to Q clear arc (the slowest of four side states at each point), the setup and hold of D, the recovery and removal of RESET_B and the minimum pulse widths of CLK high and low and of RESET_B low. Each table row is fitted with a four-term row model whose last term follows a slow input edge. The constraints are found by a search that runs inside one ngspice deck per table. Each point starts at a value predicted from the finished points and fitted classes of tables, steps outward until a probe passes and one fails, and then steps on a model of the CLK to Q push-out to a 1 ps bracket. Each delay arc is also simulated at points between the index points, which no fit uses, and the written tables are checked there. The ss corners use the R and C extraction and tt the C-only one, for the reason given in `doc/flow.rst`. The other cells and corners of the sign-off limits are listed in `signoff/pending`.
 
 ## Setting up
 
@@ -34,7 +34,7 @@ The tools below are not installed by the project. Every machine of the chip kind
 | `library` | `install`, `netlists`, `models`, `fragments` and `merge` in that order |
 | `install` | creates `.venv` and installs the packages of `requirements.txt` into it, again only when that file changes |
 | `netlists` | writes the extracted netlists of each corner to `build/netlists/extracted/CORNER` |
-| `models` | characterises the built cells at the three corners into `models/`; `ARCS=RELATED:PIN` builds only those arcs again into the committed model files |
+| `models` | characterises the built cells at the three corners into `models/`; `ARCS=RELATED:PIN` builds only those arcs again into the committed model files, and `ARCS=constraints` only the constraint tables |
 | `fragments` | writes a Liberty fragment per cell and corner to `lib/` from the model files |
 | `merge` | merges the fragments of `lib/` into `build/lib/extracted/CORNER/nuance_CORNER.lib` |
 | `map` | maps the two counters of `designs/` with Yosys onto the merged library of each corner, which `merge` must have written, and checks the flops they get |

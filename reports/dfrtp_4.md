@@ -232,9 +232,9 @@ The median error of the library's delay and slew tables against the kit's own ta
 
 | figure | value (%) |
 | --- | --- |
-| kit_median_error_ss_n40C_1v60_constraints_pct | 17.25 |
+| kit_median_error_ss_n40C_1v60_constraints_pct | 17.27 |
 | kit_median_error_ss_n40C_1v60_extracted_pct | 6.78 |
-| kit_median_error_tt_025C_1v80_constraints_pct | 9.76 |
+| kit_median_error_tt_025C_1v80_constraints_pct | 9.48 |
 | kit_median_error_tt_025C_1v80_extracted_pct | 3.87 |
 
 The merged library of that sign-off run held these cells.
@@ -250,43 +250,152 @@ Each constraint table is searched in a deck of its own. The least and greatest v
 
 | corner | pin | related pin | timing type | table | least (ns) | at slews (ns) | greatest (ns) | at slews (ns) | probes | core-seconds |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | -0.1697 | 5, 0.01 | 0.8609 | 0.01, 5 | 90 | 325.1 |
-| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | -0.4555 | 5, 0.01 | 1.8379 | 0.01, 5 | 98 | 305.5 |
-| ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | -0.6708 | 0.01, 5 | 0.1971 | 5, 0.01 | 98 | 371.2 |
-| ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | -1.2851 | 0.01, 5 | 0.5748 | 5, 0.01 | 83 | 338.3 |
-| ss_125C_1v60 | RESET_B | CLK | recovery_rising | rise_constraint | -1.2792 | 5, 0.01 | 1.9204 | 0.01, 5 | 79 | 314.4 |
-| ss_125C_1v60 | RESET_B | CLK | removal_rising | rise_constraint | 0.5078 | 0.01, 0.01 | 2.5484 | 5, 5 | 108 | 416.0 |
-| ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.3273 | 0.01 | 1.2441 | 5 | 74 | 276.9 |
-| ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.3843 | 0.01 | 2.1124 | 5 | 82 | 344.3 |
-| ss_125C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.6018 | 0.01 | 3.7574 | 5 | 166 | 550.5 |
-| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | -0.5302 | 5, 0.01 | 1.3763 | 0.01, 5 | 90 | 301.9 |
-| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | -0.8444 | 5, 0.01 | 2.9104 | 0.01, 5 | 102 | 346.7 |
-| ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | -1.1412 | 0.01, 5 | 0.5747 | 5, 0.01 | 113 | 430.4 |
-| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | -2.1257 | 0.01, 5 | 1.082 | 5, 0.01 | 80 | 298.3 |
-| ss_n40C_1v60 | RESET_B | CLK | recovery_rising | rise_constraint | -1.7283 | 5, 0.01 | 2.0306 | 0.01, 5 | 81 | 332.4 |
-| ss_n40C_1v60 | RESET_B | CLK | removal_rising | rise_constraint | 0.5644 | 0.01, 0.01 | 4.0445 | 5, 5 | 108 | 433.1 |
-| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.3128 | 0.01 | 2.0068 | 5 | 80 | 300.0 |
-| ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.5023 | 0.01 | 4.7872 | 5 | 81 | 315.0 |
-| ss_n40C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.7246 | 0.01 | 5.8611 | 5 | 160 | 591.3 |
-| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | -0.0052 | 1.5, 0.01 | 0.2625 | 0.01, 1.5 | 86 | 77.2 |
-| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | -0.0587 | 1.5, 0.01 | 0.664 | 0.01, 1.5 | 96 | 74.5 |
-| tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | -0.1904 | 0.01, 1.5 | 0.0247 | 1.5, 0.01 | 94 | 84.4 |
-| tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | -0.4787 | 0.01, 1.5 | 0.1364 | 1.5, 0.01 | 83 | 80.6 |
-| tt_025C_1v80 | RESET_B | CLK | recovery_rising | rise_constraint | -0.4504 | 1.5, 0.01 | 0.352 | 0.01, 1.5 | 78 | 72.4 |
-| tt_025C_1v80 | RESET_B | CLK | removal_rising | rise_constraint | 0.286 | 0.01, 0.01 | 0.9146 | 1.5, 1.5 | 101 | 89.6 |
-| tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 0.1862 | 0.01 | 0.361 | 1.5 | 71 | 76.1 |
-| tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 0.2229 | 0.01 | 0.9283 | 1.5 | 76 | 83.4 |
-| tt_025C_1v80 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.3447 | 0.01 | 1.4137 | 1.5 | 154 | 141.2 |
+| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | -0.1695 | 5, 0.01 | 0.8614 | 0.01, 5 | 56 | 160.6 |
+| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | -0.4554 | 5, 0.01 | 1.838 | 0.01, 5 | 63 | 151.3 |
+| ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | -0.6704 | 0.01, 5 | 0.1974 | 5, 0.01 | 56 | 179.8 |
+| ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | -1.2846 | 0.01, 5 | 0.5754 | 5, 0.01 | 57 | 176.3 |
+| ss_125C_1v60 | RESET_B | CLK | recovery_rising | rise_constraint | -1.2787 | 5, 0.01 | 1.9207 | 0.01, 5 | 76 | 231.2 |
+| ss_125C_1v60 | RESET_B | CLK | removal_rising | rise_constraint | 0.507 | 0.01, 0.01 | 2.5484 | 5, 5 | 90 | 265.9 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.3273 | 0.01 | 1.2445 | 5 | 60 | 150.5 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.3836 | 0.01 | 2.1119 | 5 | 70 | 237.6 |
+| ss_125C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.6018 | 0.01 | 3.7572 | 5 | 144 | 389.1 |
+| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | -0.5301 | 5, 0.01 | 1.3758 | 0.01, 5 | 72 | 198.4 |
+| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | -0.8446 | 5, 0.01 | 2.9106 | 0.01, 5 | 69 | 174.0 |
+| ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | -1.1409 | 0.01, 5 | 0.5746 | 5, 0.01 | 65 | 233.6 |
+| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | -2.1256 | 0.01, 5 | 1.082 | 5, 0.01 | 64 | 173.4 |
+| ss_n40C_1v60 | RESET_B | CLK | recovery_rising | rise_constraint | -1.7281 | 5, 0.01 | 2.0302 | 0.01, 5 | 74 | 253.0 |
+| ss_n40C_1v60 | RESET_B | CLK | removal_rising | rise_constraint | 0.5638 | 0.01, 0.01 | 4.0439 | 5, 5 | 90 | 286.1 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.3129 | 0.01 | 2.0069 | 5 | 72 | 182.3 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.5024 | 0.01 | 4.787 | 5 | 78 | 268.5 |
+| ss_n40C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.7249 | 0.01 | 5.8607 | 5 | 156 | 447.1 |
+| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | -0.0049 | 1.5, 0.01 | 0.2625 | 0.01, 1.5 | 56 | 32.8 |
+| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | -0.0587 | 1.5, 0.01 | 0.6644 | 0.01, 1.5 | 53 | 28.0 |
+| tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | -0.1899 | 0.01, 1.5 | 0.0249 | 1.5, 0.01 | 64 | 49.0 |
+| tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | -0.4785 | 0.01, 1.5 | 0.1368 | 1.5, 0.01 | 50 | 28.9 |
+| tt_025C_1v80 | RESET_B | CLK | recovery_rising | rise_constraint | -0.4505 | 1.5, 0.01 | 0.3521 | 0.01, 1.5 | 55 | 39.0 |
+| tt_025C_1v80 | RESET_B | CLK | removal_rising | rise_constraint | 0.2857 | 0.01, 0.01 | 0.915 | 1.5, 1.5 | 74 | 54.1 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 0.1861 | 0.01 | 0.3611 | 1.5 | 52 | 36.5 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 0.2224 | 0.01 | 0.9283 | 1.5 | 56 | 50.9 |
+| tt_025C_1v80 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.3449 | 0.01 | 1.4138 | 1.5 | 112 | 97.8 |
 
 The constraint tables of each corner add up as follows.
 
 | corner | tables | probes | core-seconds |
 | --- | --- | --- | --- |
-| ss_125C_1v60 | 9 | 878 | 3242.2 |
-| ss_n40C_1v60 | 9 | 895 | 3349.1 |
-| tt_025C_1v80 | 9 | 839 | 779.4 |
+| ss_125C_1v60 | 9 | 672 | 1942.3 |
+| ss_n40C_1v60 | 9 | 740 | 2216.4 |
+| tt_025C_1v80 | 9 | 572 | 417.0 |
 
-The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 6`, recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`) ran 42 constraint decks, which took 7370.9 core-seconds when each ran, from the cache or not.
+The last run of these tables (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 8 --arc constraints`, recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.arcs.json`) ran 42 constraint decks, which took 4575.9 core-seconds when each ran, from the cache or not.
+
+## Constraint search, side by side
+
+The search of commit 9d5539f (old) and the present search ran the constraint decks of dfxtp_1 and dfrtp_4 at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80 in one run (`python tools/search_side_by_side.py --old 9d5539f --jobs 8 --keep-new build/cache --dense --out reports/constraint_search.json --work build/side`, ngspice-45 : Circuit level simulation program, recorded in `reports/constraint_search.json`). The decks of the two searches alternated on 8 workers, and those of one table differ only in their control lines. A transient count holds the reference probes. The largest difference is the largest absolute difference between the present and the old value over the points of a deck. A value is inside when it lies in the old search's final bracket widened by 1 ps on each side.
+
+| deck | transients a point, old (mean, largest) | transients a point, present (mean, largest) | core-s, old | core-s, present | largest difference (ps) | all inside |
+| --- | --- | --- | --- | --- | --- | --- |
+| constraint_hold_rising_D_fall_dfrtp_4_ss_125C_1v60 | 9.22, 14 | 6.33, 9 | 249.3 | 176.3 | 0.70 | yes |
+| constraint_hold_rising_D_fall_dfrtp_4_ss_n40C_1v60 | 8.89, 14 | 7.11, 10 | 223.1 | 173.4 | 0.30 | yes |
+| constraint_hold_rising_D_fall_dfrtp_4_tt_025C_1v80 | 9.22, 14 | 5.56, 7 | 47.8 | 28.9 | 0.70 | yes |
+| constraint_hold_rising_D_rise_dfrtp_4_ss_125C_1v60 | 10.89, 16 | 6.22, 10 | 306.6 | 179.8 | 0.90 | yes |
+| constraint_hold_rising_D_rise_dfrtp_4_ss_n40C_1v60 | 12.56, 16 | 7.22, 12 | 375.9 | 233.6 | 0.60 | yes |
+| constraint_hold_rising_D_rise_dfrtp_4_tt_025C_1v80 | 10.44, 15 | 7.11, 10 | 63.9 | 49.0 | 0.60 | yes |
+| constraint_min_pulse_width_CLK_fall_s0_dfrtp_4_ss_125C_1v60 | 14.00, 15 | 11.33, 14 | 144.3 | 128.3 | 0.50 | yes |
+| constraint_min_pulse_width_CLK_fall_s0_dfrtp_4_ss_n40C_1v60 | 13.33, 15 | 12.67, 16 | 139.2 | 136.9 | 0.30 | yes |
+| constraint_min_pulse_width_CLK_fall_s0_dfrtp_4_tt_025C_1v80 | 12.67, 14 | 10.00, 12 | 36.5 | 28.3 | 0.40 | yes |
+| constraint_min_pulse_width_CLK_fall_s1_dfrtp_4_ss_125C_1v60 | 13.33, 15 | 12.00, 14 | 122.6 | 109.3 | 0.70 | yes |
+| constraint_min_pulse_width_CLK_fall_s1_dfrtp_4_ss_n40C_1v60 | 13.67, 16 | 13.33, 16 | 121.6 | 131.6 | 0.10 | yes |
+| constraint_min_pulse_width_CLK_fall_s1_dfrtp_4_tt_025C_1v80 | 12.67, 14 | 8.67, 10 | 28.9 | 22.6 | 0.50 | yes |
+| constraint_min_pulse_width_CLK_rise_s0_dfrtp_4_ss_125C_1v60 | 12.33, 13 | 10.00, 10 | 104.6 | 80.6 | 0.40 | yes |
+| constraint_min_pulse_width_CLK_rise_s0_dfrtp_4_ss_n40C_1v60 | 13.33, 15 | 12.00, 14 | 100.9 | 88.4 | 0.20 | yes |
+| constraint_min_pulse_width_CLK_rise_s0_dfrtp_4_tt_025C_1v80 | 12.00, 13 | 8.00, 8 | 22.3 | 18.4 | 0.30 | yes |
+| constraint_min_pulse_width_CLK_rise_s1_dfrtp_4_ss_125C_1v60 | 12.33, 13 | 10.00, 10 | 86.0 | 69.9 | 0.60 | yes |
+| constraint_min_pulse_width_CLK_rise_s1_dfrtp_4_ss_n40C_1v60 | 13.33, 15 | 12.00, 14 | 104.1 | 93.9 | 0.30 | yes |
+| constraint_min_pulse_width_CLK_rise_s1_dfrtp_4_tt_025C_1v80 | 11.67, 13 | 9.33, 10 | 23.6 | 18.1 | 0.70 | yes |
+| constraint_min_pulse_width_RESET_B_fall_s0_dfrtp_4_ss_125C_1v60 | 14.33, 15 | 12.00, 14 | 86.4 | 73.2 | 0.30 | yes |
+| constraint_min_pulse_width_RESET_B_fall_s0_dfrtp_4_ss_n40C_1v60 | 13.33, 15 | 13.33, 16 | 90.6 | 91.6 | 0.50 | yes |
+| constraint_min_pulse_width_RESET_B_fall_s0_dfrtp_4_tt_025C_1v80 | 13.00, 14 | 8.67, 10 | 18.7 | 14.5 | 0.30 | yes |
+| constraint_min_pulse_width_RESET_B_fall_s1_dfrtp_4_ss_125C_1v60 | 13.33, 15 | 12.00, 14 | 107.7 | 99.8 | 0.50 | yes |
+| constraint_min_pulse_width_RESET_B_fall_s1_dfrtp_4_ss_n40C_1v60 | 13.33, 15 | 12.67, 14 | 115.8 | 108.7 | 0.20 | yes |
+| constraint_min_pulse_width_RESET_B_fall_s1_dfrtp_4_tt_025C_1v80 | 12.67, 14 | 10.00, 12 | 27.0 | 26.2 | 0.40 | yes |
+| constraint_min_pulse_width_RESET_B_fall_s2_dfrtp_4_ss_125C_1v60 | 14.33, 15 | 12.00, 14 | 131.1 | 98.8 | 0.30 | yes |
+| constraint_min_pulse_width_RESET_B_fall_s2_dfrtp_4_ss_n40C_1v60 | 13.33, 15 | 13.33, 16 | 130.9 | 122.8 | 0.30 | yes |
+| constraint_min_pulse_width_RESET_B_fall_s2_dfrtp_4_tt_025C_1v80 | 13.00, 14 | 8.67, 10 | 26.4 | 25.6 | 0.30 | yes |
+| constraint_min_pulse_width_RESET_B_fall_s3_dfrtp_4_ss_125C_1v60 | 13.33, 15 | 12.00, 14 | 130.7 | 117.3 | 0.30 | yes |
+| constraint_min_pulse_width_RESET_B_fall_s3_dfrtp_4_ss_n40C_1v60 | 13.33, 15 | 12.67, 14 | 128.4 | 124.0 | 0.70 | yes |
+| constraint_min_pulse_width_RESET_B_fall_s3_dfrtp_4_tt_025C_1v80 | 12.67, 14 | 10.00, 12 | 34.3 | 31.5 | 0.40 | yes |
+| constraint_recovery_rising_RESET_B_rise_dfrtp_4_ss_125C_1v60 | 8.78, 13 | 8.44, 12 | 235.0 | 231.2 | 0.50 | yes |
+| constraint_recovery_rising_RESET_B_rise_dfrtp_4_ss_n40C_1v60 | 9.00, 13 | 8.22, 10 | 242.0 | 253.0 | 0.40 | yes |
+| constraint_recovery_rising_RESET_B_rise_dfrtp_4_tt_025C_1v80 | 8.67, 13 | 6.11, 8 | 44.9 | 39.0 | 0.50 | yes |
+| constraint_removal_rising_RESET_B_rise_dfrtp_4_ss_125C_1v60 | 12.00, 15 | 10.00, 12 | 326.4 | 265.9 | 0.80 | yes |
+| constraint_removal_rising_RESET_B_rise_dfrtp_4_ss_n40C_1v60 | 12.00, 15 | 10.00, 12 | 337.6 | 286.1 | 0.60 | yes |
+| constraint_removal_rising_RESET_B_rise_dfrtp_4_tt_025C_1v80 | 11.22, 14 | 8.22, 10 | 55.5 | 54.1 | 0.40 | yes |
+| constraint_setup_rising_D_fall_dfrtp_4_ss_125C_1v60 | 10.89, 15 | 7.00, 10 | 224.1 | 151.3 | 0.80 | yes |
+| constraint_setup_rising_D_fall_dfrtp_4_ss_n40C_1v60 | 11.33, 15 | 7.67, 10 | 252.7 | 174.0 | 0.60 | yes |
+| constraint_setup_rising_D_fall_dfrtp_4_tt_025C_1v80 | 10.67, 13 | 5.89, 9 | 44.0 | 28.0 | 0.60 | yes |
+| constraint_setup_rising_D_rise_dfrtp_4_ss_125C_1v60 | 10.00, 14 | 6.22, 10 | 236.3 | 160.6 | 0.80 | yes |
+| constraint_setup_rising_D_rise_dfrtp_4_ss_n40C_1v60 | 10.00, 14 | 8.00, 12 | 230.3 | 198.4 | 0.50 | yes |
+| constraint_setup_rising_D_rise_dfrtp_4_tt_025C_1v80 | 9.56, 13 | 6.22, 8 | 49.3 | 32.8 | 0.70 | yes |
+
+Every present value of this cell lies inside.
+
+| cells | tables | points | transients a point, old | transients a point, present | core-s, old | core-s, present | saving (core-s) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| dfrtp_4 | 42 | 234 | 11.16 | 8.48 | 5607.3 | 4575.7 | 1031.6 (18.4 %) |
+| all | 66 | 378 | 11.15 | 8.20 | 7490.5 | 5981.3 | 1509.2 (20.1 %) |
+
+### Dense check
+
+At ss_n40C_1v60, up to three points of every table (the diagonal of a 3 by 3 table, every point of a pulse width table) were searched alone by the present search to 0.2 ps, starting at the present value with a first step of 1 ps. A point alone has its own reference probe, placed for its own ramps. The 66 decks ran in a second pool after the side-by-side decks and took 1273.0 core-seconds, which the totals above leave out. Each distance is a value minus the dense passing end, and a value found to 1 ps lies -0.2 to +1 ps above it.
+
+| deck | point | dense passing end (ns) | old above (ps) | present above (ps) | both in band | reference alone minus table (ps) | transients |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| constraint_setup_rising_D_rise_dfrtp_4_ss_n40C_1v60 | c0_0 | 0.1844 | -0.30 | +0.00 | **no** | -0.30 | 4 |
+| constraint_setup_rising_D_rise_dfrtp_4_ss_n40C_1v60 | c1_1 | 0.3898 | +0.20 | +0.60 | yes | +0.60 | 7 |
+| constraint_setup_rising_D_rise_dfrtp_4_ss_n40C_1v60 | c2_2 | 0.5695 | +0.00 | -0.20 | yes | -1.50 | 6 |
+| constraint_setup_rising_D_fall_dfrtp_4_ss_n40C_1v60 | c0_0 | 0.2636 | +0.00 | +0.40 | yes | +0.00 | 7 |
+| constraint_setup_rising_D_fall_dfrtp_4_ss_n40C_1v60 | c1_1 | 0.9615 | +0.20 | +0.20 | yes | +0.00 | 5 |
+| constraint_setup_rising_D_fall_dfrtp_4_ss_n40C_1v60 | c2_2 | 1.7157 | +0.20 | +0.40 | yes | +0.00 | 7 |
+| constraint_hold_rising_D_rise_dfrtp_4_ss_n40C_1v60 | c0_0 | -0.0763 | +0.10 | +0.70 | yes | +0.00 | 7 |
+| constraint_hold_rising_D_rise_dfrtp_4_ss_n40C_1v60 | c1_1 | -0.3019 | +0.00 | +0.60 | yes | +0.00 | 7 |
+| constraint_hold_rising_D_rise_dfrtp_4_ss_n40C_1v60 | c2_2 | -0.4635 | +0.60 | +0.40 | yes | +0.00 | 7 |
+| constraint_hold_rising_D_fall_dfrtp_4_ss_n40C_1v60 | c0_0 | -0.0376 | -0.10 | +0.20 | yes | +0.00 | 5 |
+| constraint_hold_rising_D_fall_dfrtp_4_ss_n40C_1v60 | c1_1 | -0.6786 | +0.30 | +0.40 | yes | +0.00 | 7 |
+| constraint_hold_rising_D_fall_dfrtp_4_ss_n40C_1v60 | c2_2 | -1.3758 | +0.40 | +0.20 | yes | +0.00 | 5 |
+| constraint_recovery_rising_RESET_B_rise_dfrtp_4_ss_n40C_1v60 | c0_0 | -0.3811 | -0.50 | -0.20 | **no** | -0.40 | 6 |
+| constraint_recovery_rising_RESET_B_rise_dfrtp_4_ss_n40C_1v60 | c1_1 | -0.2530 | +0.30 | +0.40 | yes | +0.10 | 7 |
+| constraint_recovery_rising_RESET_B_rise_dfrtp_4_ss_n40C_1v60 | c2_1 | -0.8371 | -10.10 | -9.80 | **no** | -4.70 | 11 |
+| constraint_removal_rising_RESET_B_rise_dfrtp_4_ss_n40C_1v60 | c0_0 | 0.5638 | +0.60 | +0.00 | yes |  | 5 |
+| constraint_removal_rising_RESET_B_rise_dfrtp_4_ss_n40C_1v60 | c1_1 | 2.4946 | +0.50 | +0.20 | yes |  | 5 |
+| constraint_removal_rising_RESET_B_rise_dfrtp_4_ss_n40C_1v60 | c2_2 | 4.0439 | +0.60 | +0.00 | yes |  | 5 |
+| constraint_min_pulse_width_CLK_rise_s0_dfrtp_4_ss_n40C_1v60 | c0_0 | 0.3129 | -0.10 | +0.00 | yes |  | 5 |
+| constraint_min_pulse_width_CLK_rise_s0_dfrtp_4_ss_n40C_1v60 | c1_0 | 1.3378 | +0.70 | +0.50 | yes |  | 5 |
+| constraint_min_pulse_width_CLK_rise_s0_dfrtp_4_ss_n40C_1v60 | c2_0 | 2.0066 | +0.20 | +0.30 | yes |  | 4 |
+| constraint_min_pulse_width_CLK_rise_s1_dfrtp_4_ss_n40C_1v60 | c0_0 | 0.2742 | +0.00 | +0.00 | yes |  | 5 |
+| constraint_min_pulse_width_CLK_rise_s1_dfrtp_4_ss_n40C_1v60 | c1_0 | 1.2840 | +0.30 | +0.00 | yes |  | 5 |
+| constraint_min_pulse_width_CLK_rise_s1_dfrtp_4_ss_n40C_1v60 | c2_0 | 1.9199 | -0.10 | +0.00 | yes |  | 5 |
+| constraint_min_pulse_width_CLK_fall_s0_dfrtp_4_ss_n40C_1v60 | c0_0 | 0.4221 | +0.00 | +0.30 | yes |  | 4 |
+| constraint_min_pulse_width_CLK_fall_s0_dfrtp_4_ss_n40C_1v60 | c1_0 | 2.8187 | +0.50 | +0.30 | yes |  | 4 |
+| constraint_min_pulse_width_CLK_fall_s0_dfrtp_4_ss_n40C_1v60 | c2_0 | 4.7865 | +0.70 | +0.50 | yes |  | 5 |
+| constraint_min_pulse_width_CLK_fall_s1_dfrtp_4_ss_n40C_1v60 | c0_0 | 0.5019 | +0.40 | +0.50 | yes |  | 5 |
+| constraint_min_pulse_width_CLK_fall_s1_dfrtp_4_ss_n40C_1v60 | c1_0 | 2.7559 | +0.00 | +0.00 | yes |  | 5 |
+| constraint_min_pulse_width_CLK_fall_s1_dfrtp_4_ss_n40C_1v60 | c2_0 | 4.6822 | +0.20 | +0.20 | yes |  | 5 |
+| constraint_min_pulse_width_RESET_B_fall_s0_dfrtp_4_ss_n40C_1v60 | c0_0 | 0.7240 | +0.60 | +0.30 | yes |  | 4 |
+| constraint_min_pulse_width_RESET_B_fall_s0_dfrtp_4_ss_n40C_1v60 | c1_0 | 3.4776 | +0.00 | +0.50 | yes |  | 5 |
+| constraint_min_pulse_width_RESET_B_fall_s0_dfrtp_4_ss_n40C_1v60 | c2_0 | 5.8605 | +0.60 | +0.20 | yes |  | 5 |
+| constraint_min_pulse_width_RESET_B_fall_s1_dfrtp_4_ss_n40C_1v60 | c0_0 | 0.6190 | +0.30 | +0.30 | yes |  | 4 |
+| constraint_min_pulse_width_RESET_B_fall_s1_dfrtp_4_ss_n40C_1v60 | c1_0 | 3.0097 | +0.40 | +0.30 | yes |  | 4 |
+| constraint_min_pulse_width_RESET_B_fall_s1_dfrtp_4_ss_n40C_1v60 | c2_0 | 5.0888 | +0.10 | +0.30 | yes |  | 4 |
+| constraint_min_pulse_width_RESET_B_fall_s2_dfrtp_4_ss_n40C_1v60 | c0_0 | 0.7246 | +0.00 | +0.30 | yes |  | 4 |
+| constraint_min_pulse_width_RESET_B_fall_s2_dfrtp_4_ss_n40C_1v60 | c1_0 | 3.4773 | +0.30 | +0.20 | yes |  | 5 |
+| constraint_min_pulse_width_RESET_B_fall_s2_dfrtp_4_ss_n40C_1v60 | c2_0 | 5.8601 | +0.00 | +0.20 | yes |  | 5 |
+| constraint_min_pulse_width_RESET_B_fall_s3_dfrtp_4_ss_n40C_1v60 | c0_0 | 0.6205 | +0.70 | +0.00 | yes |  | 5 |
+| constraint_min_pulse_width_RESET_B_fall_s3_dfrtp_4_ss_n40C_1v60 | c1_0 | 3.0115 | +0.50 | +0.30 | yes |  | 4 |
+| constraint_min_pulse_width_RESET_B_fall_s3_dfrtp_4_ss_n40C_1v60 | c2_0 | 5.0909 | +0.90 | +0.50 | yes |  | 5 |
+
+39 of 42 points of this cell have both values in the band. The points outside it are constraint_setup_rising_D_rise_dfrtp_4_ss_n40C_1v60 c0_0, constraint_recovery_rising_RESET_B_rise_dfrtp_4_ss_n40C_1v60 c0_0, constraint_recovery_rising_RESET_B_rise_dfrtp_4_ss_n40C_1v60 c2_1.
+
+These points could not be cut out alone: constraint_recovery_rising_RESET_B_rise_dfrtp_4_ss_n40C_1v60 c2_2 (dense_constraint_recovery_rising_RESET_B_rise_dfrtp_4_ss_n40C_1v60_c2_2 point c0_0: the reference probe needs a 20.567 ns transient, over 20 ns).
 
 ## Run cost
 

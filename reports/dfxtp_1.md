@@ -190,9 +190,9 @@ The median error of the library's delay and slew tables against the kit's own ta
 
 | figure | value (%) |
 | --- | --- |
-| kit_median_error_ss_n40C_1v60_constraints_pct | 17.25 |
+| kit_median_error_ss_n40C_1v60_constraints_pct | 17.27 |
 | kit_median_error_ss_n40C_1v60_extracted_pct | 6.78 |
-| kit_median_error_tt_025C_1v80_constraints_pct | 9.76 |
+| kit_median_error_tt_025C_1v80_constraints_pct | 9.48 |
 | kit_median_error_tt_025C_1v80_extracted_pct | 3.87 |
 
 The merged library of that sign-off run held these cells.
@@ -208,169 +208,105 @@ Each constraint table is searched in a deck of its own. The least and greatest v
 
 | corner | pin | related pin | timing type | table | least (ns) | at slews (ns) | greatest (ns) | at slews (ns) | probes | core-seconds |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | -0.1799 | 5, 0.01 | 0.8308 | 0.01, 5 | 91 | 163.4 |
-| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | -0.4667 | 5, 0.01 | 1.8323 | 0.01, 5 | 105 | 189.7 |
-| ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | -0.5936 | 0.01, 5 | 0.1941 | 5, 0.01 | 101 | 215.6 |
-| ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | -1.318 | 0.01, 5 | 0.5562 | 5, 0.01 | 85 | 174.9 |
-| ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.2732 | 0.01 | 1.2356 | 5 | 75 | 162.1 |
-| ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.3795 | 0.01 | 2.1203 | 5 | 82 | 194.7 |
-| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | -0.5195 | 5, 0.01 | 1.3381 | 0.01, 5 | 84 | 153.4 |
-| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | -0.8611 | 5, 0.01 | 2.9182 | 0.01, 5 | 109 | 218.5 |
-| ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | -1.0711 | 0.01, 5 | 0.5691 | 5, 0.01 | 112 | 259.8 |
-| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | -2.2119 | 0.01, 5 | 1.0653 | 5, 0.01 | 81 | 171.7 |
-| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.2915 | 0.01 | 2.003 | 5 | 81 | 183.1 |
-| ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.4917 | 0.01 | 4.8051 | 5 | 80 | 203.6 |
-| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | -0.0058 | 1.5, 0.01 | 0.2551 | 0.01, 1.5 | 86 | 57.8 |
-| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | -0.0624 | 1.5, 0.01 | 0.667 | 0.01, 1.5 | 98 | 59.7 |
-| tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | -0.1644 | 0.01, 1.5 | 0.0254 | 1.5, 0.01 | 102 | 70.5 |
-| tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | -0.4965 | 0.01, 1.5 | 0.1291 | 1.5, 0.01 | 81 | 59.3 |
-| tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 0.1542 | 0.01 | 0.352 | 1.5 | 71 | 65.4 |
-| tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 0.2219 | 0.01 | 0.9198 | 1.5 | 77 | 75.1 |
+| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | -0.1794 | 5, 0.01 | 0.8308 | 0.01, 5 | 65 | 89.7 |
+| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | -0.4664 | 5, 0.01 | 1.8332 | 0.01, 5 | 56 | 75.1 |
+| ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | -0.593 | 0.01, 5 | 0.1946 | 5, 0.01 | 62 | 114.1 |
+| ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | -1.3172 | 0.01, 5 | 0.5565 | 5, 0.01 | 61 | 80.4 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.2736 | 0.01 | 1.2352 | 5 | 56 | 76.6 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.3792 | 0.01 | 2.1207 | 5 | 70 | 124.6 |
+| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | -0.5186 | 5, 0.01 | 1.3382 | 0.01, 5 | 69 | 96.7 |
+| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | -0.8607 | 5, 0.01 | 2.9183 | 0.01, 5 | 69 | 99.0 |
+| ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | -1.0708 | 0.01, 5 | 0.5686 | 5, 0.01 | 71 | 141.4 |
+| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | -2.2114 | 0.01, 5 | 1.0656 | 5, 0.01 | 60 | 82.7 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.2917 | 0.01 | 2.0032 | 5 | 72 | 99.7 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.4917 | 0.01 | 4.8048 | 5 | 78 | 137.3 |
+| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | -0.0052 | 1.5, 0.01 | 0.2549 | 0.01, 1.5 | 57 | 27.1 |
+| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | -0.0616 | 1.5, 0.01 | 0.6676 | 0.01, 1.5 | 51 | 23.2 |
+| tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | -0.1639 | 0.01, 1.5 | 0.0256 | 1.5, 0.01 | 57 | 36.0 |
+| tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | -0.4964 | 0.01, 1.5 | 0.1291 | 1.5, 0.01 | 49 | 32.4 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 0.1542 | 0.01 | 0.3525 | 1.5 | 56 | 31.0 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 0.2217 | 0.01 | 0.9199 | 1.5 | 56 | 38.6 |
 
 The constraint tables of each corner add up as follows.
 
 | corner | tables | probes | core-seconds |
 | --- | --- | --- | --- |
-| ss_125C_1v60 | 6 | 539 | 1100.4 |
-| ss_n40C_1v60 | 6 | 547 | 1190.1 |
-| tt_025C_1v80 | 6 | 515 | 387.8 |
+| ss_125C_1v60 | 6 | 370 | 560.5 |
+| ss_n40C_1v60 | 6 | 419 | 656.8 |
+| tt_025C_1v80 | 6 | 326 | 188.3 |
 
-The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 6`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`) ran 24 constraint decks, which took 2678.2 core-seconds when each ran, from the cache or not.
+The last run of these tables (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 8 --arc constraints`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.arcs.json`) ran 24 constraint decks, which took 1405.8 core-seconds when each ran, from the cache or not.
 
 ## Constraint search, side by side
 
-The bisection of commit 6879725 and the present search ran every constraint deck of this cell in one run (`python tools/search_side_by_side.py --old 6879725 --jobs 4 --out reports/constraint_search.json`, ngspice-45 : Circuit level simulation program, recorded in `reports/constraint_search.json`), the decks of the two searches alternating on 4 workers and both with the step limit of 6879725. A transient count holds the reference probes, which the bisection ran at every point and the present search once a line. The differences are the present value minus the bisection's, in ps, row by row (related slew) with the constrained slews in index order.
+The search of commit 9d5539f (old) and the present search ran the constraint decks of dfxtp_1 and dfrtp_4 at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80 in one run (`python tools/search_side_by_side.py --old 9d5539f --jobs 8 --keep-new build/cache --dense --out reports/constraint_search.json --work build/side`, ngspice-45 : Circuit level simulation program, recorded in `reports/constraint_search.json`). The decks of the two searches alternated on 8 workers, and those of one table differ only in their control lines. A transient count holds the reference probes. The largest difference is the largest absolute difference between the present and the old value over the points of a deck. A value is inside when it lies in the old search's final bracket widened by 1 ps on each side.
 
-| corner | timing type | table | state | transients a point, bisection (mean, largest) | transients a point, present (mean, largest) | core-seconds, bisection | core-seconds, present | differences (ps) | inside the old bracket |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | hold_rising | fall_constraint | 0 | 13.6, 14 | 9.3, 14 | 248.1 | 189.3 | -2.4 -2.0 +0.1 / -1.8 -1.3 -0.5 / -0.1 -0.2 -1.4 | 9 of 9 |
-| ss_n40C_1v60 | hold_rising | fall_constraint | 0 | 13.7, 14 | 9.0, 14 | 260.5 | 182.2 | -3.1 -1.0 -0.9 / -1.4 -0.0 -0.0 / -0.1 -0.9 -0.2 | 9 of 9 |
-| tt_025C_1v80 | hold_rising | fall_constraint | 0 | 13.0, 13 | 9.1, 15 | 61.5 | 46.2 | -2.4 -0.5 -0.6 / -1.0 +0.4 -0.1 / -0.6 +0.7 +1.0 | 9 of 9 |
-| ss_125C_1v60 | hold_rising | rise_constraint | 0 | 13.0, 13 | 11.6, 16 | 242.5 | 228.5 | -2.4 -0.9 -0.1 / -0.2 -0.4 +0.1 / +0.2 -0.1 -0.2 | 9 of 9 |
-| ss_n40C_1v60 | hold_rising | rise_constraint | 0 | 13.3, 14 | 12.6, 17 | 256.3 | 243.3 | -2.3 -1.8 -0.1 / -0.9 -0.3 -0.0 / +0.1 -1.8 -0.6 | 9 of 9 |
-| tt_025C_1v80 | hold_rising | rise_constraint | 0 | 13.0, 13 | 11.0, 15 | 52.4 | 51.5 | -0.1 +0.1 -0.2 / -0.5 -0.3 -0.6 / +0.2 -0.1 -0.4 | 9 of 9 |
-| ss_125C_1v60 | min_pulse_width | fall_constraint | 0 | 12.7, 13 | 14.0, 15 | 63.0 | 66.0 | -1.1 / +0.2 / -0.6 | 3 of 3 |
-| ss_n40C_1v60 | min_pulse_width | fall_constraint | 0 | 13.0, 14 | 13.3, 15 | 63.7 | 67.5 | -0.2 / -0.7 / -1.5 | 3 of 3 |
-| tt_025C_1v80 | min_pulse_width | fall_constraint | 0 | 12.0, 12 | 12.7, 14 | 22.3 | 23.2 | +0.8 / +0.1 / -0.4 | 3 of 3 |
-| ss_125C_1v60 | min_pulse_width | fall_constraint | 1 | 12.7, 13 | 13.3, 15 | 64.7 | 68.7 | -0.1 / -0.6 / -1.0 | 3 of 3 |
-| ss_n40C_1v60 | min_pulse_width | fall_constraint | 1 | 12.7, 13 | 13.3, 15 | 63.5 | 69.8 | -0.1 / -0.8 / +0.2 | 3 of 3 |
-| tt_025C_1v80 | min_pulse_width | fall_constraint | 1 | 12.0, 12 | 13.0, 14 | 23.1 | 23.6 | -1.1 / +0.2 / -0.6 | 3 of 3 |
-| ss_125C_1v60 | min_pulse_width | rise_constraint | 0 | 12.3, 13 | 12.3, 13 | 58.9 | 54.6 | -0.1 / -0.1 / -0.5 | 3 of 3 |
-| ss_n40C_1v60 | min_pulse_width | rise_constraint | 0 | 12.7, 13 | 13.3, 15 | 58.2 | 61.2 | -1.1 / -0.4 / -1.8 | 3 of 3 |
-| tt_025C_1v80 | min_pulse_width | rise_constraint | 0 | 12.0, 12 | 11.7, 13 | 20.5 | 22.0 | -1.1 / +0.6 / -0.3 | 3 of 3 |
-| ss_125C_1v60 | min_pulse_width | rise_constraint | 1 | 12.3, 13 | 12.7, 13 | 57.9 | 59.2 | -0.2 / -0.3 / -0.6 | 3 of 3 |
-| ss_n40C_1v60 | min_pulse_width | rise_constraint | 1 | 12.7, 13 | 13.7, 16 | 63.6 | 67.3 | -0.0 / -0.0 / -0.2 | 3 of 3 |
-| tt_025C_1v80 | min_pulse_width | rise_constraint | 1 | 12.0, 12 | 11.7, 13 | 21.4 | 21.3 | -1.2 / -0.1 / -0.2 | 3 of 3 |
-| ss_125C_1v60 | setup_rising | fall_constraint | 0 | 13.8, 14 | 11.7, 15 | 214.6 | 193.3 | -1.6 -0.6 -1.4 / -1.1 -0.7 -1.1 / -0.3 -1.0 -1.6 | 9 of 9 |
-| ss_n40C_1v60 | setup_rising | fall_constraint | 0 | 13.8, 14 | 12.2, 18 | 226.4 | 205.2 | +0.1 +0.1 -1.4 / -1.6 -1.3 -0.5 / -0.4 -0.3 +0.1 | 9 of 9 |
-| tt_025C_1v80 | setup_rising | fall_constraint | 0 | 13.0, 13 | 10.7, 15 | 47.1 | 35.7 | -3.2 +0.3 -0.8 / +0.2 -0.1 -0.1 / -0.1 -0.0 +0.0 | 9 of 9 |
-| ss_125C_1v60 | setup_rising | rise_constraint | 0 | 13.0, 13 | 10.0, 12 | 202.5 | 159.8 | -0.1 -0.7 -0.9 / -0.2 -0.4 -0.2 / -0.6 -0.1 +0.6 | 9 of 9 |
-| ss_n40C_1v60 | setup_rising | rise_constraint | 0 | 13.4, 14 | 9.2, 13 | 230.3 | 165.2 | -3.1 -1.4 -0.5 / -0.3 -0.6 +0.6 / -0.3 -0.1 -0.9 | 9 of 9 |
-| tt_025C_1v80 | setup_rising | rise_constraint | 0 | 13.0, 13 | 9.4, 13 | 52.4 | 41.5 | -1.1 +0.0 -0.1 / -1.0 -0.6 +0.3 / -0.1 +0.6 +0.1 | 9 of 9 |
+| deck | transients a point, old (mean, largest) | transients a point, present (mean, largest) | core-s, old | core-s, present | largest difference (ps) | all inside |
+| --- | --- | --- | --- | --- | --- | --- |
+| constraint_hold_rising_D_fall_dfxtp_1_ss_125C_1v60 | 9.44, 14 | 6.78, 11 | 110.5 | 80.4 | 0.80 | yes |
+| constraint_hold_rising_D_fall_dfxtp_1_ss_n40C_1v60 | 9.00, 15 | 6.67, 9 | 108.0 | 82.7 | 0.70 | yes |
+| constraint_hold_rising_D_fall_dfxtp_1_tt_025C_1v80 | 9.00, 15 | 5.44, 8 | 36.3 | 32.4 | 0.70 | yes |
+| constraint_hold_rising_D_rise_dfxtp_1_ss_125C_1v60 | 11.22, 16 | 6.89, 10 | 185.5 | 114.1 | 0.60 | yes |
+| constraint_hold_rising_D_rise_dfxtp_1_ss_n40C_1v60 | 12.44, 17 | 7.89, 12 | 214.0 | 141.4 | 0.80 | yes |
+| constraint_hold_rising_D_rise_dfxtp_1_tt_025C_1v80 | 11.33, 15 | 6.33, 11 | 56.0 | 36.0 | 0.70 | yes |
+| constraint_min_pulse_width_CLK_fall_s0_dfxtp_1_ss_125C_1v60 | 14.00, 15 | 11.33, 14 | 68.4 | 57.1 | 0.40 | yes |
+| constraint_min_pulse_width_CLK_fall_s0_dfxtp_1_ss_n40C_1v60 | 13.33, 15 | 12.67, 16 | 61.2 | 67.5 | 0.30 | yes |
+| constraint_min_pulse_width_CLK_fall_s0_dfxtp_1_tt_025C_1v80 | 12.67, 14 | 10.00, 12 | 27.8 | 22.3 | 0.60 | yes |
+| constraint_min_pulse_width_CLK_fall_s1_dfxtp_1_ss_125C_1v60 | 13.33, 15 | 12.00, 14 | 70.2 | 67.5 | 0.30 | yes |
+| constraint_min_pulse_width_CLK_fall_s1_dfxtp_1_ss_n40C_1v60 | 13.33, 15 | 13.33, 16 | 75.4 | 69.8 | 0.60 | yes |
+| constraint_min_pulse_width_CLK_fall_s1_dfxtp_1_tt_025C_1v80 | 13.00, 14 | 8.67, 10 | 22.5 | 16.3 | 0.20 | yes |
+| constraint_min_pulse_width_CLK_rise_s0_dfxtp_1_ss_125C_1v60 | 12.33, 13 | 9.33, 10 | 48.0 | 38.2 | 0.40 | yes |
+| constraint_min_pulse_width_CLK_rise_s0_dfxtp_1_ss_n40C_1v60 | 13.33, 15 | 12.00, 14 | 54.3 | 45.5 | 0.20 | yes |
+| constraint_min_pulse_width_CLK_rise_s0_dfxtp_1_tt_025C_1v80 | 11.67, 13 | 9.33, 10 | 19.6 | 16.7 | 0.50 | yes |
+| constraint_min_pulse_width_CLK_rise_s1_dfxtp_1_ss_125C_1v60 | 12.67, 13 | 9.33, 10 | 50.2 | 38.4 | 0.30 | yes |
+| constraint_min_pulse_width_CLK_rise_s1_dfxtp_1_ss_n40C_1v60 | 13.67, 16 | 12.00, 14 | 60.0 | 54.2 | 0.60 | yes |
+| constraint_min_pulse_width_CLK_rise_s1_dfxtp_1_tt_025C_1v80 | 12.00, 13 | 9.33, 10 | 17.7 | 14.3 | 0.50 | yes |
+| constraint_setup_rising_D_fall_dfxtp_1_ss_125C_1v60 | 11.67, 15 | 6.22, 9 | 132.2 | 75.1 | 0.90 | yes |
+| constraint_setup_rising_D_fall_dfxtp_1_ss_n40C_1v60 | 12.11, 17 | 7.67, 12 | 149.1 | 99.0 | 0.70 | yes |
+| constraint_setup_rising_D_fall_dfxtp_1_tt_025C_1v80 | 10.89, 15 | 5.67, 10 | 37.3 | 23.2 | 0.80 | yes |
+| constraint_setup_rising_D_rise_dfxtp_1_ss_125C_1v60 | 10.11, 12 | 7.22, 10 | 126.8 | 89.7 | 0.60 | yes |
+| constraint_setup_rising_D_rise_dfxtp_1_ss_n40C_1v60 | 9.33, 13 | 7.67, 12 | 109.9 | 96.7 | 0.90 | yes |
+| constraint_setup_rising_D_rise_dfxtp_1_tt_025C_1v80 | 9.56, 14 | 6.33, 10 | 42.3 | 27.1 | 0.60 | yes |
 
-Over all 24 decks the bisection ran 1883 transients (13.08 a point) in 2675.4 core-seconds, and the present search 1597 (11.09 a point) in 2346.1. Every present value lies inside the bisection's final bracket widened by 1 ps on each side.
+Every present value of this cell lies inside.
 
-### Values moved by the step limit
-
-The model files were written with the present step limit, which also follows the output edge. Against the present search with the step limit of 6879725 above, 95 of 144 searched values moved.
-
-| corner | timing type | table | state | at slews (ns) | with the old limit (ns) | written (ns) | moved (ps) |
+| cells | tables | points | transients a point, old | transients a point, present | core-s, old | core-s, present | saving (core-s) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | hold_rising | fall_constraint | 0 | 0.01, 0.01 | -0.0493 | -0.0492 | +0.1 |
-| ss_125C_1v60 | hold_rising | fall_constraint | 0 | 0.01, 2.5 | -0.8692 | -0.8684 | +0.8 |
-| ss_125C_1v60 | hold_rising | fall_constraint | 0 | 0.01, 5 | -1.3183 | -1.318 | +0.3 |
-| ss_125C_1v60 | hold_rising | fall_constraint | 0 | 2.5, 2.5 | -0.4954 | -0.4949 | +0.5 |
-| ss_125C_1v60 | hold_rising | fall_constraint | 0 | 2.5, 5 | -1.063 | -1.0623 | +0.7 |
-| ss_125C_1v60 | hold_rising | fall_constraint | 0 | 5, 0.01 | 0.5565 | 0.5562 | -0.3 |
-| ss_125C_1v60 | hold_rising | fall_constraint | 0 | 5, 2.5 | -0.3166 | -0.3167 | -0.1 |
-| ss_n40C_1v60 | hold_rising | fall_constraint | 0 | 0.01, 0.01 | -0.0461 | -0.0463 | -0.2 |
-| ss_n40C_1v60 | hold_rising | fall_constraint | 0 | 0.01, 2.5 | -1.2705 | -1.2702 | +0.3 |
-| ss_n40C_1v60 | hold_rising | fall_constraint | 0 | 0.01, 5 | -2.2118 | -2.2119 | -0.1 |
-| ss_n40C_1v60 | hold_rising | fall_constraint | 0 | 2.5, 0.01 | 0.6382 | 0.6378 | -0.4 |
-| ss_n40C_1v60 | hold_rising | fall_constraint | 0 | 2.5, 2.5 | -0.7178 | -0.7171 | +0.7 |
-| ss_n40C_1v60 | hold_rising | fall_constraint | 0 | 2.5, 5 | -1.8096 | -1.8091 | +0.5 |
-| ss_n40C_1v60 | hold_rising | fall_constraint | 0 | 5, 0.01 | 1.0663 | 1.0653 | -1.0 |
-| ss_n40C_1v60 | hold_rising | fall_constraint | 0 | 5, 2.5 | -0.3173 | -0.3174 | -0.1 |
-| ss_n40C_1v60 | hold_rising | fall_constraint | 0 | 5, 5 | -1.426 | -1.4258 | +0.2 |
-| tt_025C_1v80 | hold_rising | fall_constraint | 0 | 0.01, 0.5 | -0.2368 | -0.2366 | +0.2 |
-| tt_025C_1v80 | hold_rising | fall_constraint | 0 | 0.01, 1.5 | -0.4967 | -0.4965 | +0.2 |
-| tt_025C_1v80 | hold_rising | fall_constraint | 0 | 0.5, 0.01 | 0.0664 | 0.068 | +1.6 |
-| tt_025C_1v80 | hold_rising | fall_constraint | 0 | 0.5, 0.5 | -0.1422 | -0.1404 | +1.8 |
-| tt_025C_1v80 | hold_rising | fall_constraint | 0 | 0.5, 1.5 | -0.4269 | -0.4239 | +3.0 |
-| tt_025C_1v80 | hold_rising | fall_constraint | 0 | 1.5, 0.01 | 0.1293 | 0.1291 | -0.2 |
-| tt_025C_1v80 | hold_rising | fall_constraint | 0 | 1.5, 0.5 | -0.0765 | -0.0767 | -0.2 |
-| tt_025C_1v80 | hold_rising | fall_constraint | 0 | 1.5, 1.5 | -0.3633 | -0.3636 | -0.3 |
-| ss_125C_1v60 | hold_rising | rise_constraint | 0 | 0.01, 2.5 | -0.4833 | -0.483 | +0.3 |
-| ss_125C_1v60 | hold_rising | rise_constraint | 0 | 0.01, 5 | -0.5939 | -0.5936 | +0.3 |
-| ss_125C_1v60 | hold_rising | rise_constraint | 0 | 2.5, 0.01 | 0.1482 | 0.1484 | +0.2 |
-| ss_125C_1v60 | hold_rising | rise_constraint | 0 | 2.5, 2.5 | -0.2397 | -0.2396 | +0.1 |
-| ss_125C_1v60 | hold_rising | rise_constraint | 0 | 2.5, 5 | -0.3593 | -0.3591 | +0.2 |
-| ss_125C_1v60 | hold_rising | rise_constraint | 0 | 5, 0.01 | 0.1945 | 0.1941 | -0.4 |
-| ss_125C_1v60 | hold_rising | rise_constraint | 0 | 5, 2.5 | -0.1915 | -0.1911 | +0.4 |
-| ss_125C_1v60 | hold_rising | rise_constraint | 0 | 5, 5 | -0.3098 | -0.3096 | +0.2 |
-| ss_n40C_1v60 | hold_rising | rise_constraint | 0 | 0.01, 2.5 | -0.6991 | -0.6986 | +0.5 |
-| ss_n40C_1v60 | hold_rising | rise_constraint | 0 | 0.01, 5 | -1.0714 | -1.0711 | +0.3 |
-| ss_n40C_1v60 | hold_rising | rise_constraint | 0 | 2.5, 0.01 | 0.3409 | 0.3406 | -0.3 |
-| ss_n40C_1v60 | hold_rising | rise_constraint | 0 | 2.5, 2.5 | -0.2737 | -0.2734 | +0.3 |
-| ss_n40C_1v60 | hold_rising | rise_constraint | 0 | 2.5, 5 | -0.6592 | -0.6589 | +0.3 |
-| ss_n40C_1v60 | hold_rising | rise_constraint | 0 | 5, 0.01 | 0.5694 | 0.5691 | -0.3 |
-| ss_n40C_1v60 | hold_rising | rise_constraint | 0 | 5, 2.5 | -0.0379 | -0.0377 | +0.2 |
-| ss_n40C_1v60 | hold_rising | rise_constraint | 0 | 5, 5 | -0.4244 | -0.4242 | +0.2 |
-| tt_025C_1v80 | hold_rising | rise_constraint | 0 | 0.01, 0.5 | -0.1259 | -0.1256 | +0.3 |
-| tt_025C_1v80 | hold_rising | rise_constraint | 0 | 0.01, 1.5 | -0.1643 | -0.1644 | -0.1 |
-| tt_025C_1v80 | hold_rising | rise_constraint | 0 | 0.5, 0.01 | 0.0249 | 0.0247 | -0.2 |
-| tt_025C_1v80 | hold_rising | rise_constraint | 0 | 0.5, 0.5 | -0.0648 | -0.064 | +0.8 |
-| tt_025C_1v80 | hold_rising | rise_constraint | 0 | 0.5, 1.5 | -0.1022 | -0.1014 | +0.8 |
-| tt_025C_1v80 | hold_rising | rise_constraint | 0 | 1.5, 0.01 | 0.0256 | 0.0254 | -0.2 |
-| tt_025C_1v80 | hold_rising | rise_constraint | 0 | 1.5, 0.5 | -0.0616 | -0.0611 | +0.5 |
-| ss_n40C_1v60 | min_pulse_width | fall_constraint | 0 | 2.5 | 2.8293 | 2.8283 | -1.0 |
-| ss_n40C_1v60 | min_pulse_width | fall_constraint | 1 | 2.5 | 2.7448 | 2.7438 | -1.0 |
-| ss_n40C_1v60 | min_pulse_width | fall_constraint | 1 | 5 | 4.6657 | 4.6658 | +0.1 |
-| tt_025C_1v80 | min_pulse_width | rise_constraint | 1 | 0.5 | 0.2485 | 0.2492 | +0.7 |
-| tt_025C_1v80 | min_pulse_width | rise_constraint | 1 | 1.5 | 0.2909 | 0.2913 | +0.4 |
-| ss_125C_1v60 | setup_rising | fall_constraint | 0 | 0.01, 0.01 | 0.2172 | 0.2171 | -0.1 |
-| ss_125C_1v60 | setup_rising | fall_constraint | 0 | 0.01, 2.5 | 1.2006 | 1.2003 | -0.3 |
-| ss_125C_1v60 | setup_rising | fall_constraint | 0 | 0.01, 5 | 1.8326 | 1.8323 | -0.3 |
-| ss_125C_1v60 | setup_rising | fall_constraint | 0 | 2.5, 0.01 | -0.2784 | -0.2781 | +0.3 |
-| ss_125C_1v60 | setup_rising | fall_constraint | 0 | 5, 0.01 | -0.4671 | -0.4667 | +0.4 |
-| ss_125C_1v60 | setup_rising | fall_constraint | 0 | 5, 2.5 | 0.4599 | 0.4597 | -0.2 |
-| ss_125C_1v60 | setup_rising | fall_constraint | 0 | 5, 5 | 1.0902 | 1.09 | -0.2 |
-| ss_n40C_1v60 | setup_rising | fall_constraint | 0 | 0.01, 0.01 | 0.2735 | 0.2736 | +0.1 |
-| ss_n40C_1v60 | setup_rising | fall_constraint | 0 | 0.01, 5 | 2.9185 | 2.9182 | -0.3 |
-| ss_n40C_1v60 | setup_rising | fall_constraint | 0 | 2.5, 0.01 | -0.4332 | -0.4324 | +0.8 |
-| ss_n40C_1v60 | setup_rising | fall_constraint | 0 | 2.5, 2.5 | 0.9596 | 0.9593 | -0.3 |
-| ss_n40C_1v60 | setup_rising | fall_constraint | 0 | 2.5, 5 | 2.1636 | 2.1635 | -0.1 |
-| ss_n40C_1v60 | setup_rising | fall_constraint | 0 | 5, 0.01 | -0.8617 | -0.8611 | +0.6 |
-| ss_n40C_1v60 | setup_rising | fall_constraint | 0 | 5, 2.5 | 0.5212 | 0.5211 | -0.1 |
-| tt_025C_1v80 | setup_rising | fall_constraint | 0 | 0.01, 0.01 | 0.114 | 0.1139 | -0.1 |
-| tt_025C_1v80 | setup_rising | fall_constraint | 0 | 0.01, 0.5 | 0.3362 | 0.3359 | -0.3 |
-| tt_025C_1v80 | setup_rising | fall_constraint | 0 | 0.01, 1.5 | 0.6672 | 0.667 | -0.2 |
-| tt_025C_1v80 | setup_rising | fall_constraint | 0 | 0.5, 0.5 | 0.2255 | 0.2247 | -0.8 |
-| tt_025C_1v80 | setup_rising | fall_constraint | 0 | 0.5, 1.5 | 0.5526 | 0.5518 | -0.8 |
-| tt_025C_1v80 | setup_rising | fall_constraint | 0 | 1.5, 0.01 | -0.0626 | -0.0624 | +0.2 |
-| tt_025C_1v80 | setup_rising | fall_constraint | 0 | 1.5, 0.5 | 0.1533 | 0.1528 | -0.5 |
-| tt_025C_1v80 | setup_rising | fall_constraint | 0 | 1.5, 1.5 | 0.4756 | 0.4755 | -0.1 |
-| ss_125C_1v60 | setup_rising | rise_constraint | 0 | 0.01, 2.5 | 0.6419 | 0.6417 | -0.2 |
-| ss_125C_1v60 | setup_rising | rise_constraint | 0 | 0.01, 5 | 0.8311 | 0.8308 | -0.3 |
-| ss_125C_1v60 | setup_rising | rise_constraint | 0 | 2.5, 0.01 | -0.1125 | -0.1126 | -0.1 |
-| ss_125C_1v60 | setup_rising | rise_constraint | 0 | 2.5, 2.5 | 0.3033 | 0.3032 | -0.1 |
-| ss_125C_1v60 | setup_rising | rise_constraint | 0 | 5, 0.01 | -0.1803 | -0.1799 | +0.4 |
-| ss_125C_1v60 | setup_rising | rise_constraint | 0 | 5, 2.5 | 0.2186 | 0.2182 | -0.4 |
-| ss_125C_1v60 | setup_rising | rise_constraint | 0 | 5, 5 | 0.3512 | 0.3511 | -0.1 |
-| ss_n40C_1v60 | setup_rising | rise_constraint | 0 | 0.01, 2.5 | 0.8814 | 0.8811 | -0.3 |
-| ss_n40C_1v60 | setup_rising | rise_constraint | 0 | 0.01, 5 | 1.3384 | 1.3381 | -0.3 |
-| ss_n40C_1v60 | setup_rising | rise_constraint | 0 | 2.5, 0.01 | -0.2894 | -0.289 | +0.4 |
-| ss_n40C_1v60 | setup_rising | rise_constraint | 0 | 5, 0.01 | -0.5198 | -0.5195 | +0.3 |
-| ss_n40C_1v60 | setup_rising | rise_constraint | 0 | 5, 2.5 | 0.121 | 0.1206 | -0.4 |
-| tt_025C_1v80 | setup_rising | rise_constraint | 0 | 0.01, 0.01 | 0.0731 | 0.0736 | +0.5 |
-| tt_025C_1v80 | setup_rising | rise_constraint | 0 | 0.01, 0.5 | 0.1836 | 0.1835 | -0.1 |
-| tt_025C_1v80 | setup_rising | rise_constraint | 0 | 0.01, 1.5 | 0.2548 | 0.2551 | +0.3 |
-| tt_025C_1v80 | setup_rising | rise_constraint | 0 | 0.5, 0.01 | 0 | 0.0003 | +0.3 |
-| tt_025C_1v80 | setup_rising | rise_constraint | 0 | 0.5, 0.5 | 0.098 | 0.0986 | +0.6 |
-| tt_025C_1v80 | setup_rising | rise_constraint | 0 | 0.5, 1.5 | 0.1536 | 0.154 | +0.4 |
-| tt_025C_1v80 | setup_rising | rise_constraint | 0 | 1.5, 0.01 | -0.006 | -0.0058 | +0.2 |
-| tt_025C_1v80 | setup_rising | rise_constraint | 0 | 1.5, 0.5 | 0.0875 | 0.0866 | -0.9 |
-| tt_025C_1v80 | setup_rising | rise_constraint | 0 | 1.5, 1.5 | 0.1368 | 0.1358 | -1.0 |
+| dfxtp_1 | 24 | 144 | 11.12 | 7.74 | 1883.2 | 1405.6 | 477.6 (25.4 %) |
+| all | 66 | 378 | 11.15 | 8.20 | 7490.5 | 5981.3 | 1509.2 (20.1 %) |
+
+### Dense check
+
+At ss_n40C_1v60, up to three points of every table (the diagonal of a 3 by 3 table, every point of a pulse width table) were searched alone by the present search to 0.2 ps, starting at the present value with a first step of 1 ps. A point alone has its own reference probe, placed for its own ramps. The 66 decks ran in a second pool after the side-by-side decks and took 1273.0 core-seconds, which the totals above leave out. Each distance is a value minus the dense passing end, and a value found to 1 ps lies -0.2 to +1 ps above it.
+
+| deck | point | dense passing end (ns) | old above (ps) | present above (ps) | both in band | reference alone minus table (ps) | transients |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| constraint_setup_rising_D_rise_dfxtp_1_ss_n40C_1v60 | c0_0 | 0.1729 | -0.20 | +0.20 | yes | -0.10 | 5 |
+| constraint_setup_rising_D_rise_dfxtp_1_ss_n40C_1v60 | c1_1 | 0.3685 | +0.00 | +0.40 | yes | +0.20 | 7 |
+| constraint_setup_rising_D_rise_dfxtp_1_ss_n40C_1v60 | c2_2 | 0.5392 | -0.10 | -0.20 | yes | -0.40 | 6 |
+| constraint_setup_rising_D_fall_dfxtp_1_ss_n40C_1v60 | c0_0 | 0.2736 | +0.00 | +0.40 | yes | +0.00 | 7 |
+| constraint_setup_rising_D_fall_dfxtp_1_ss_n40C_1v60 | c1_1 | 0.9591 | +0.20 | +0.90 | yes | +0.00 | 6 |
+| constraint_setup_rising_D_fall_dfxtp_1_ss_n40C_1v60 | c2_2 | 1.7147 | +0.20 | +0.40 | yes | +0.00 | 7 |
+| constraint_hold_rising_D_rise_dfxtp_1_ss_n40C_1v60 | c0_0 | -0.0648 | +0.00 | +0.20 | yes | +0.00 | 5 |
+| constraint_hold_rising_D_rise_dfxtp_1_ss_n40C_1v60 | c1_1 | -0.2734 | +0.00 | +0.40 | yes | +0.00 | 7 |
+| constraint_hold_rising_D_rise_dfxtp_1_ss_n40C_1v60 | c2_2 | -0.4241 | -0.10 | +0.20 | yes | +0.00 | 5 |
+| constraint_hold_rising_D_fall_dfxtp_1_ss_n40C_1v60 | c0_0 | -0.0466 | +0.30 | +0.40 | yes | +0.00 | 7 |
+| constraint_hold_rising_D_fall_dfxtp_1_ss_n40C_1v60 | c1_1 | -0.7170 | -0.10 | +0.40 | yes | +0.00 | 7 |
+| constraint_hold_rising_D_fall_dfxtp_1_ss_n40C_1v60 | c2_2 | -1.4261 | +0.30 | +0.40 | yes | +0.00 | 7 |
+| constraint_min_pulse_width_CLK_rise_s0_dfxtp_1_ss_n40C_1v60 | c0_0 | 0.2912 | +0.30 | +0.50 | yes |  | 5 |
+| constraint_min_pulse_width_CLK_rise_s0_dfxtp_1_ss_n40C_1v60 | c1_0 | 1.3322 | +0.30 | +0.50 | yes |  | 5 |
+| constraint_min_pulse_width_CLK_rise_s0_dfxtp_1_ss_n40C_1v60 | c2_0 | 2.0027 | +0.30 | +0.50 | yes |  | 5 |
+| constraint_min_pulse_width_CLK_rise_s1_dfxtp_1_ss_n40C_1v60 | c0_0 | 0.2520 | +0.00 | +0.30 | yes |  | 4 |
+| constraint_min_pulse_width_CLK_rise_s1_dfxtp_1_ss_n40C_1v60 | c1_0 | 1.2750 | +0.30 | +0.20 | yes |  | 5 |
+| constraint_min_pulse_width_CLK_rise_s1_dfxtp_1_ss_n40C_1v60 | c2_0 | 1.9093 | +0.60 | +0.00 | yes |  | 5 |
+| constraint_min_pulse_width_CLK_fall_s0_dfxtp_1_ss_n40C_1v60 | c0_0 | 0.4121 | +0.20 | +0.30 | yes |  | 4 |
+| constraint_min_pulse_width_CLK_fall_s0_dfxtp_1_ss_n40C_1v60 | c1_0 | 2.8284 | -0.10 | +0.00 | yes |  | 5 |
+| constraint_min_pulse_width_CLK_fall_s0_dfxtp_1_ss_n40C_1v60 | c2_0 | 4.8048 | +0.30 | +0.00 | yes |  | 5 |
+| constraint_min_pulse_width_CLK_fall_s1_dfxtp_1_ss_n40C_1v60 | c0_0 | 0.4917 | +0.00 | +0.00 | yes |  | 5 |
+| constraint_min_pulse_width_CLK_fall_s1_dfxtp_1_ss_n40C_1v60 | c1_0 | 2.7437 | +0.10 | +0.20 | yes |  | 5 |
+| constraint_min_pulse_width_CLK_fall_s1_dfxtp_1_ss_n40C_1v60 | c2_0 | 4.6649 | +0.90 | +0.30 | yes |  | 4 |
+
+24 of 24 points of this cell have both values in the band.
 
 ## Run cost
 

@@ -300,7 +300,10 @@ def predict(order, number, ramps, start=None, pulse=False):
             centre = (PULSE_FLOOR + 20000) // 2 if pulse else 0
             return Prediction("first", (), centre * WEIGHT, ROUGH_STEP)
         a, related, constrained = start.plane
-        value = a + related * ramps[point][0] + constrained * ramps[point][1]
+        # a pulse width has one ramp, which the plane's first slope carries
+        value = a + related * ramps[point][0]
+        if not pulse:
+            value += constrained * ramps[point][1]
         return Prediction("first", (), round(value / TICK_NS * WEIGHT), ROUGH_STEP)
     previous = order[number - 1]
     done = set(order[:number])
@@ -322,7 +325,6 @@ def predict(order, number, ramps, start=None, pulse=False):
         return Prediction("line", ((WEIGHT + weight, previous), (-weight, behind)), 0, ROUGH_STEP)
     if start is None:
         return Prediction("axis", ((WEIGHT, previous),), 0, ROUGH_STEP)
-    # a pulse width has one ramp, which the plane's first slope carries
     slope = start.plane[1 + axis] if not pulse else start.plane[1]
     change = slope * (ramps[point][axis] - ramps[previous][axis])
     return Prediction("axis", ((WEIGHT, previous),), round(change / TICK_NS * WEIGHT), ROUGH_STEP)

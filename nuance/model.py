@@ -639,7 +639,7 @@ def characterise(view, corner_names, cell_name, netlists, models_folder, cache, 
         spent["every"] += sum(spice.stored_seconds(deck, cache) for deck in decks)
 
     run_pass([deck for job in work for deck in job.first_decks()],
-             "capacitance, grid, held-out and constraint decks")
+             "constraint decks" if work[0].constraints_only else "capacitance, grid, held-out and constraint decks")
     run_pass([deck for job in work for deck in job.second_decks()], "tau, effort and mismatch decks")
     models = [_built(job, recorded, runs, existing) for job in work]
     for round_number in range(1, tables.REFINE_ROUNDS + 1):

@@ -479,6 +479,10 @@ Budgets
      - part of about 25,000 core-seconds for the library
      - 4244.8 core-seconds for dfxtp_1 (63 decks, the same decks as above, so this run was 1.92 times slower for each deck) and 15780.8 for dfrtp_4 (113 decks run, and 7 from the cache, six of them shared with dfxtp_1 and one clear grid deck at tt_025C_1v80 that had been run alone in 49.8 core-seconds), 7370.7 of them in the 42 constraint decks and 5656.0 in the clear's other grid, held-out, effort, mismatch and refinement decks
      - ``make models`` from an empty cache for the fourth row term, six workers on an eight-core machine that was running other work
+   * - both cells at three corners with the centre-first search
+     - part of about 25,000 core-seconds for the library
+     - 3309.4 core-seconds for dfxtp_1 (63 decks) and 12953.8 for dfrtp_4 (120 decks run, and 6 from the cache, shared with dfxtp_1), 16263.2 for both, 6958.7 of them in the 66 constraint decks. The model files it wrote equal the committed ones
+     - ``make models`` of 4a14bb1 into a folder of its own from an empty cache, four workers pinned to cores 4 to 7 of the eight-core machine with 2.0 GHz cores while two CI runs used cores 0 to 3
    * - dfrtp_4 clear arc at tt_025C_1v80
      - none yet
      - 435.5 core-seconds over 12 decks with four side states, against 226.7 with the two states of a8cc841. tt_025C_1v80 needs no refinement
@@ -503,8 +507,16 @@ Budgets
      - the same
      - 3702 s and 3734 s, over both budgets. The slower run took 66 s for the set-up, 10 s for the netlists, 2112 s for the sample, 821 s for the tests, 13 s for the merge, 5 s for the map, 682 s for the sign-off (630 s of it in the faults check, then with the rebuild of dfrtp_4 CLK to Q at ss_n40C_1v60) and 23 s for the checks
      - the runs of 5a6dd41 above
+   * - CI sample with the centre-first search, slower machine
+     - about 2,000 core-seconds
+     - 3239.7 and 3250.4 core-seconds for the same 63 decks, 1753.8 and 1761.7 of them in the 24 constraint decks
+     - ``.ci/run`` of 4a14bb1, two clean clones run at the same time, pinned to cores 0 and 1 and to cores 2 and 3 of the eight-core machine with 2.0 GHz cores
+   * - CI with the centre-first search, slower machine
+     - under 60 minutes on two cores, and under 40 minutes while four cells and the wire and path checks are still to come
+     - 3008 s and 2998 s, within the first budget and over the second. The slower run took 65 s for the set-up, 13 s for the netlists, 1687 s for the sample, 850 s for the tests, 12 s for the merge, 4 s for the map, 351 s for the sign-off and 24 s for the checks
+     - the runs of 4a14bb1 above
 
-Before the error control, the CI runs of 1d23498 and 0ee1140 took 3656 s and 3072 s, with the sample at 4652.7 and 3694.0 core-seconds. Between the two runs above, the second simulation moved its 0.25 ps steps out of the tests into the study tool, and its decks took 89 s of the test step instead of 239 s. The sample alone differs by 193 core-seconds between the runs with the same decks. The sample of the slower run lies 14 core-seconds under its budget, so a slower machine can still take it over. The runs of 5a6dd41 found such a machine, where every deck took about 2.1 times as long and CI passed only after 62 minutes. The pull-up fault was then moved to tt_025C_1v80 (see Sign-off), where its decks run about five times faster. The constraint decks are 60 % of the sample, and the search with fewer transients a point is the next cut.
+Before the error control, the CI runs of 1d23498 and 0ee1140 took 3656 s and 3072 s, with the sample at 4652.7 and 3694.0 core-seconds. Between the two runs above, the second simulation moved its 0.25 ps steps out of the tests into the study tool, and its decks took 89 s of the test step instead of 239 s. The sample alone differs by 193 core-seconds between the runs with the same decks. The sample of the slower run lies 14 core-seconds under its budget, so a slower machine can still take it over. The runs of 5a6dd41 found such a machine, where every deck took about 2.1 times as long and CI passed only after 62 minutes. The pull-up fault was then moved to tt_025C_1v80 (see Sign-off), where its decks run about five times faster. The constraint decks were 60 % of the sample. The centre-first search cut them from 2,433.5 to 1,753.8 core-seconds and the sample step from 2,112 s to 1,687 s on that machine. With the pull-up fault at tt_025C_1v80 as well, the slower CI run went from 3,734 s to 3,008 s, which is still over the 40-minute budget, so the sample remains the step to cut next.
 
 Constraints
 -----------

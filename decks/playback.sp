@@ -1,4 +1,5 @@
 * {{title}}
+{{options}}
 .param vdd={{vdd}} tau={{tau}} cin={{c_in}}
 .param input_rise={{input_rise}} input_fall={{input_fall}} output_rise={{output_rise}} output_fall={{output_fall}}
 .param lower={{lower}} upper={{upper}} start={{start}}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture went through a design review before any design work. Its first round searched the whole plan for three classes of failure (ordinary operation, limits and errors, budgets) and worked each case with short ngspice runs and the kit's tables. A second round read the plan against the specification without simulation and raised six more cases, which were checked on the first slice (dfxtp_1 at three corners) where a run could show them. A third round read the change of the constraint search, and a fourth the error control of the testbenches and the input-limited row term. Each finding below gives its failing case, the severity that the review gave it, the fix now in the plan and the test or run of this repository that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
+The architecture went through a design review before any design work. Its first round searched the whole plan for three classes of failure (ordinary operation, limits and errors, budgets) and worked each case with short ngspice runs and the kit's tables. A second round read the plan against the specification without simulation and raised six more cases, which were checked on the first slice (dfxtp_1 at three corners) where a run could show them. A third round read the change of the constraint search, a fourth the error control of the testbenches and the input-limited row term, and a fifth the view study, the cells still to come and the linear solver. Each finding below gives its failing case, the severity that the review gave it, the fix now in the plan and the test or run of this repository that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 .. list-table:: First round
    :header-rows: 1
@@ -204,3 +204,40 @@ Two changes were read by one reviewer who had no part in them, with the specific
      - The converged constraint points of ``reports/error_control.md`` at ss_n40C_1v60.
 
 The first reviewer found no accuracy fault in either change at the points run. The second did not check constraint decks under the new settings, ss_125C_1v60, the effort and mismatch decks, or hosts with another ngspice build. The cache key holds only the version line of ngspice, so a KLU and a Sparse build of the same version share keys.
+
+Fifth round
+-----------
+
+The fifth round read the view study over six cells and the scan, enable and clock-gate cells (findings V1 to V5, which belong to parts not built yet and are held with them in ``signoff/pending``), and then the linear-solver change. A second reviewer read the solver change with seven ngspice runs of its own: a recorded constraint deck rendered by the project's code with and without ``.option klu``, the measured grid decks again, a deck of sources alone and a deck with a node reached only through capacitors.
+
+.. list-table:: Fifth round, the linear solver
+   :header-rows: 1
+   :widths: 6 36 8 24 26
+
+   * - ID
+     - Finding and failing case
+     - Severity
+     - Fix in the plan
+     - Test or run
+   * - K1
+     - A test compares a fresh run of the recorded dfxtp_1 setup deck with its recording exactly, and under KLU 7 of its 437 values differ (Q levels within 1e-7 V of a rail, c1_0 l0 -5.71773e-08 against -4.96093e-08), so CI fails once the sample runs KLU.
+     - high
+     - Every recorded case that a test compares with a fresh run is recorded again with the solver that the benches use.
+     - ``tests/cases/constraint_case.py`` wrote both recorded constraint decks again from the KLU build's cache. No probe offset or verdict changed. Only Q levels moved (the level before each probe edge, the end level and the removal deck's peak), each by a few digits in its last places. ``test_rerun_of_the_recorded_deck_repeats_it`` runs in CI.
+   * - K2
+     - The saving was overstated. Weighted by the measured cost of each deck kind, the measured ratios give 1.52 to 1.66 times, not 1.6 to 1.8, and the CI sample of a 3,008 s run would fall from 1,687 s to 1,016 to 1,110 s, so CI lands near 2,400 s rather than under it.
+     - medium
+     - The budget states the measured figures, and the 40-minute row stays on the list until a measured run meets it.
+     - The side-by-side run of ``reports/solver.md``, the library from an empty cache and two pinned CI runs, all in the Budgets of the flow manual.
+   * - K3
+     - ``ngspice -v`` prints the same text for two builds of ngspice-45 that differ in flags, patches or KLU version (creation date 1 Jan 1970), and the solver is already in the deck text, so adding either to the key still lets two builds share results.
+     - medium
+     - The key holds a digest of the resolved ngspice executable, taken once a process.
+     - ``tests/test_spice.py``: a copy of the executable first on ``PATH`` keeps the key, and the same copy with one byte changed moves it.
+   * - K4
+     - Decks that tests render for themselves (``edge_times`` in ``tests/test_constraints.py``, seven cases) and the playback template name no solver, so a rule that every run must name KLU breaks them, and a rule that skips them leaves them on Sparse unnoticed.
+     - low
+     - The solver line comes from the one place that renders options, for every deck, and a run fails when its output does not name the solver that its deck asked for.
+     - ``tests/test_spice.py``: a deck that names no solver or two is refused before it runs, a stand-in ngspice that reports Sparse for a KLU deck fails with the deck's path, and output with no solver line fails.
+
+The reviewer confirmed that no probe outcome flipped on two setup decks, that every point took the same number of probes, that the largest delay or slew change was 0.047 % and 0.063 %, and that KLU runs repeat exactly. The reviewer did not run a build without KLU, a case where KLU fails and Sparse does not, or the tau, effort, mismatch, capacitance and held-out decks under KLU. The side-by-side run of ``reports/solver.md`` covers every deck kind of both cells at the three corners.

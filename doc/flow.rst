@@ -101,7 +101,9 @@ The clear arc of dfrtp_4 (RESET_B to Q, Q falling only, so ``cell_fall`` and ``f
 Error control
 ~~~~~~~~~~~~~
 
-ngspice resolves the edges with its own truncation-error control. Every deck sets the charge tolerance and the truncation tolerance of its bench kind with an ``.option`` line, and keeps a coarse step limit in ``tran`` only as a guard. The settings of each kind stand in ``decks/error_control.toml``, and the deck text carries them, so a change misses the cache.
+ngspice resolves the edges with its own truncation-error control. Every deck sets the linear solver, the charge tolerance and the truncation tolerance of its bench kind with one ``.option`` line, and keeps a coarse step limit in ``tran`` only as a guard. The settings of each kind stand in ``decks/error_control.toml``, and the deck text carries them, so a change misses the cache. The playback decks, the second simulations and the decks that the tests write for themselves keep ngspice's default tolerances and name only their solver, from the ``playback`` and ``second`` entries of the same file. ``spice.option_line`` writes every such line.
+
+The ngspice on these machines is built with KLU, but it solves with Sparse 1.3 unless a deck names KLU. Every deck therefore names its solver (``.option klu`` or ``.option sparse``), and a deck that names none, or two, is refused before it runs. ngspice prints the solver of each analysis (``Using KLU as Direct Linear Solver``), and a run in which any analysis names another solver, or none names one, fails with the deck's path. A build of ngspice without KLU therefore stops the stage instead of changing the solver silently. The solver of each kind was chosen by the side-by-side run in ``reports/solver.md`` (see Linear solver below).
 
 The charge tolerance is the setting that matters at small loads. The ngspice default (``chgtol``, 1e-14 C) is more than the whole charge of a 0.5 fF load at 1.6 V (8e-16 C), so the truncation error of a lightly loaded output is never checked and only a step limit can resolve its edge. The runs that preceded the fourth review round put ``rise_transition`` of dfrtp_4 7.7 % off at 0.5 fF with a 50 ps limit and the default tolerances, and the study repeats that case on every grid deck (``coarse`` in ``reports/error_control.md``). Each bench therefore refuses a charge tolerance that is not below the charge of its smallest load (the first index load for the grid, held-out and constraint testbenches, the smallest h times the pin capacitance for the tau, effort and mismatch testbenches, and the cell's first index load for the capacitance testbench, whose output is unloaded). Forcing fine steps in windows through the breakpoints of an idle source is no alternative, because each breakpoint restarts the integration order. In those same runs it moved ``cell_rise`` by 0.32 %.
 
@@ -117,7 +119,10 @@ The results of each deck are stored in ``build/cache`` under a SHA-256 key compu
 - the deck text,
 - the path and content of each file that the deck includes, netlists and device models among them,
 - the corner name,
-- the version line of ngspice.
+- the version line of ngspice,
+- the SHA-256 digest of the ngspice executable found on ``PATH``, with links resolved, taken once a process.
+
+``ngspice -v`` prints the same text for two builds of one version that differ in flags, patches or the KLU version, so the digest keeps two builds from sharing a result. The solver itself is in the deck text.
 
 A change to any of these misses the cache. A path under the repository root or under ``PDK_ROOT``, whether spelled through a link or resolved, enters the key relative to that root, so a second checkout or a moved PDK hits the same entries. Any other path enters whole, and the deck that ngspice runs keeps its absolute paths. Each characterisation writes a record to ``build/records`` (the sample's to ``build/sample/records``) with the number of decks, the cache hits, the core-seconds and the wall time.
 

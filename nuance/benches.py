@@ -3,7 +3,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit
+from . import kit, spice
 from .spice import Deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -154,17 +154,19 @@ def pwl(node, wave):
 
 @dataclass(frozen=True)
 class ErrorControl:
-    """ngspice's charge and truncation tolerances of a bench, and the step limit kept as a guard (s)."""
+    """ngspice's linear solver, charge and truncation tolerances of a bench, and the step limit kept as a
+    guard (s)."""
     chgtol: float
     trtol: float
     guard: float
+    solver: str
     source: str = ""
 
     def option(self):
-        return f".option chgtol={self.chgtol:.6g} trtol={self.trtol:.6g}"
+        return spice.option_line(self.solver, chgtol=self.chgtol, trtol=self.trtol)
 
     def halved(self):
-        return ErrorControl(self.chgtol / 2, self.trtol / 2, self.guard / 2, self.source)
+        return ErrorControl(self.chgtol / 2, self.trtol / 2, self.guard / 2, self.solver, self.source)
 
     def check(self, load_pf, vdd, where):
         """The truncation error of an output node is only checked where its charge is above chgtol."""
@@ -177,21 +179,44 @@ class ErrorControl:
 
 ERROR_CONTROL = DECKS / "error_control.toml"
 BENCH_KINDS = ("capacitance", "grid", "heldout", "tau", "effort", "mismatch", "constraint")
+# decks that keep ngspice's default tolerances and name only their solver
+SOLVER_KINDS = ("playback", "second")
 
 
-def read_error_control(path=ERROR_CONTROL):
+def _table(path):
     path = Path(path)
     try:
         with open(path, "rb") as handle:
             table = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise BenchError(f"{path}: {error}") from None
+    for kind in BENCH_KINDS + SOLVER_KINDS:
+        if not isinstance(table.get(kind), dict):
+            raise BenchError(f"{path}: no [{kind}] settings")
+    extra = sorted(set(table) - set(BENCH_KINDS) - set(SOLVER_KINDS))
+    if extra:
+        raise BenchError(f"{path}: unknown bench kinds {', '.join(extra)}")
+    for kind in SOLVER_KINDS:
+        unknown = sorted(set(table[kind]) - {"solver"})
+        if unknown:
+            raise BenchError(f"{path}: [{kind}] has unknown keys {', '.join(unknown)}")
+        _solver(path, kind, table[kind])
+    return table
+
+
+def _solver(path, kind, entry):
+    solver = entry.get("solver")
+    if solver not in spice.SOLVERS:
+        raise BenchError(f"{path}: [{kind}] solver is {solver!r}, not one of {', '.join(spice.SOLVERS)}")
+    return solver
+
+
+def read_error_control(path=ERROR_CONTROL):
+    table = _table(path)
     settings = {}
     for kind in BENCH_KINDS:
-        entry = table.get(kind)
-        if not isinstance(entry, dict):
-            raise BenchError(f"{path}: no [{kind}] settings")
-        unknown = sorted(set(entry) - {"chgtol", "trtol", "guard_ps"})
+        entry = table[kind]
+        unknown = sorted(set(entry) - {"solver", "chgtol", "trtol", "guard_ps"})
         if unknown:
             raise BenchError(f"{path}: [{kind}] has unknown keys {', '.join(unknown)}")
         values = {}
@@ -200,11 +225,17 @@ def read_error_control(path=ERROR_CONTROL):
             if not isinstance(value, (int, float)) or isinstance(value, bool) or not 0 < value < math.inf:
                 raise BenchError(f"{path}: [{kind}] {key} is {value!r}, not a positive number")
             values[key] = float(value)
-        settings[kind] = ErrorControl(values["chgtol"], values["trtol"], values["guard_ps"] * 1e-12, str(path))
-    extra = sorted(set(table) - set(BENCH_KINDS))
-    if extra:
-        raise BenchError(f"{path}: unknown bench kinds {', '.join(extra)}")
+        settings[kind] = ErrorControl(values["chgtol"], values["trtol"], values["guard_ps"] * 1e-12,
+                                      _solver(path, kind, entry), str(path))
     return settings
+
+
+def solver_option(kind, path=ERROR_CONTROL):
+    """The .option line of a deck kind that keeps ngspice's default tolerances."""
+    if kind not in SOLVER_KINDS:
+        raise BenchError(f"{path}: {kind} is not a solver-only deck kind; its bench has error control")
+    read_error_control(path)
+    return spice.option_line(_table(path)[kind]["solver"])
 
 
 def error_control(kind, path=ERROR_CONTROL):

@@ -18,6 +18,10 @@ INCLUDE = re.compile(r"^[ \t]*\.(include|inc|lib)[ \t]+(\"[^\"]+\"|\S+)([ \t]+\S
 ERROR = re.compile(r"error|failed|cannot|can't|not found|aborted|singular|timestep too small", re.IGNORECASE)
 # model-card warnings the sky130 models print on every load
 HARMLESS = re.compile(r"^Warning: (Eta0|Pdiblcb|P?[Kk]1|Nfactor) ", re.IGNORECASE)
+# the linear solvers that a deck may name in its .option line, and how ngspice names each when it starts one
+SOLVERS = {"klu": "KLU", "sparse": "SPARSE"}
+SOLVER_USED = re.compile(r"^Using (\S+)(?: \S+)? as Direct Linear Solver\s*$", re.MULTILINE)
+OPTION = re.compile(r"^[ \t]*\.options?[ \t]+(.*)$", re.IGNORECASE | re.MULTILINE)
 
 
 class SpiceError(RuntimeError):
@@ -51,10 +55,53 @@ def included_paths(text, folder):
     return paths
 
 
+def option_line(solver, **settings):
+    """The .option line of every deck the project renders: its linear solver first, then its settings."""
+    if solver not in SOLVERS:
+        raise SpiceError(f"unknown linear solver {solver!r}; known solvers are {', '.join(SOLVERS)}")
+    return " ".join([".option", solver, *(f"{name}={value:.6g}" for name, value in settings.items())])
+
+
+def requested_solver(text, name):
+    """The linear solver that a deck's .option lines name; a deck that names none, or two, is refused."""
+    named = {word.lower() for match in OPTION.finditer(text) for word in match.group(1).split()
+             if word.lower() in SOLVERS}
+    if not named:
+        raise SpiceError(f"{name}: the deck names no linear solver (.option {' or .option '.join(SOLVERS)})")
+    if len(named) > 1:
+        raise SpiceError(f"{name}: the deck names two linear solvers ({', '.join(sorted(named))})")
+    return named.pop()
+
+
+def check_solver(output, deck_path, solver):
+    """Every analysis of the run solved with the deck's solver, and ngspice said so at least once."""
+    used = SOLVER_USED.findall(output)
+    if not used:
+        raise SpiceError(f"{deck_path}: ngspice named no linear solver; the deck asked for {SOLVERS[solver]}")
+    for name in used:
+        if name.upper() != SOLVERS[solver]:
+            raise SpiceError(f"{deck_path}: ngspice solved with {name}; the deck asked for {SOLVERS[solver]}")
+
+
+@lru_cache(maxsize=None)
+def ngspice_executable():
+    """The resolved path of the ngspice that every deck runs, found once a process."""
+    found = shutil.which("ngspice")
+    if found is None:
+        raise SpiceError("ngspice is not on PATH")
+    return os.path.realpath(found)
+
+
+@lru_cache(maxsize=None)
+def ngspice_digest():
+    """Two builds of one ngspice version print the same version text, so the key holds the executable's digest."""
+    return _file_digest(ngspice_executable())
+
+
 @lru_cache(maxsize=None)
 def ngspice_version():
     try:
-        output = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60).stdout
+        output = subprocess.run([ngspice_executable(), "-v"], capture_output=True, text=True, timeout=60).stdout
     except FileNotFoundError:
         raise SpiceError("ngspice is not on PATH") from None
     for line in output.splitlines():
@@ -140,6 +187,7 @@ def cache_key(deck: Deck):
         digest.update(file_digest(path).encode())
     digest.update(deck.corner.encode())
     digest.update(ngspice_version().encode())
+    digest.update(ngspice_digest().encode())
     return digest.hexdigest()[:24]
 
 
@@ -168,6 +216,7 @@ def parse_output(text, deck_path, expected):
 
 
 def run_deck(deck: Deck, cache_dir, run_root, expected):
+    solver = requested_solver(deck.text, deck.name)
     key = cache_key(deck)
     cached = Path(cache_dir) / f"{key}.json"
     if cached.is_file():
@@ -181,7 +230,7 @@ def run_deck(deck: Deck, cache_dir, run_root, expected):
     deck_path.write_text(deck.text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     before = os.times()
-    process = subprocess.run(["ngspice", "-b", deck_path.name], cwd=run_dir, capture_output=True, text=True,
+    process = subprocess.run([ngspice_executable(), "-b", deck_path.name], cwd=run_dir, capture_output=True, text=True,
                              env=environment)
     after = os.times()
     seconds = (after.children_user - before.children_user) + (after.children_system - before.children_system)
@@ -191,6 +240,7 @@ def run_deck(deck: Deck, cache_dir, run_root, expected):
         first = next((line for line in output.splitlines() if ERROR.search(line)), f"exit {process.returncode}")
         raise SpiceError(f"{deck_path}: {first.strip()}")
     results = parse_output(output, deck_path, expected)
+    check_solver(output, deck_path, solver)
 
     Path(cache_dir).mkdir(parents=True, exist_ok=True)
     partial = cached.with_suffix(".part")

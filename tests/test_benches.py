@@ -37,33 +37,44 @@ def test_timeline_places_measured_edges_after_a_settle():
 
 SETTINGS = """
 [capacitance]
+solver = "klu"
 chgtol = 1e-17
 trtol = 0.05
 guard_ps = 50
 [grid]
+solver = "klu"
 chgtol = 1e-17
 trtol = 0.05
 guard_ps = 50
 [heldout]
+solver = "klu"
 chgtol = 1e-17
 trtol = 0.05
 guard_ps = 50
 [tau]
+solver = "klu"
 chgtol = 1e-17
 trtol = 0.05
 guard_ps = 50
 [effort]
+solver = "klu"
 chgtol = 1e-17
 trtol = 0.05
 guard_ps = 50
 [mismatch]
+solver = "klu"
 chgtol = 1e-17
 trtol = 0.05
 guard_ps = 50
 [constraint]
+solver = "klu"
 chgtol = 1e-17
 trtol = 0.1
 guard_ps = 50
+[playback]
+solver = "klu"
+[second]
+solver = "sparse"
 """
 
 
@@ -76,7 +87,8 @@ def settings_file(tmp_path, text=SETTINGS):
 def test_error_control_reads_every_bench_kind(tmp_path):
     settings = benches.read_error_control(settings_file(tmp_path))
     assert sorted(settings) == sorted(benches.BENCH_KINDS)
-    assert settings["grid"].option() == ".option chgtol=1e-17 trtol=0.05"
+    assert settings["grid"].option() == ".option klu chgtol=1e-17 trtol=0.05"
+    assert settings["grid"].halved().solver == "klu"
     assert settings["constraint"].trtol == 0.1
     assert settings["grid"].guard == pytest.approx(50e-12)
     half = settings["grid"].halved()
@@ -91,7 +103,7 @@ def test_committed_error_control_reads():
 # 0.5 fF at 1.6 V holds 8e-16 C
 @pytest.mark.parametrize("chgtol, passes", [(7.99e-16, True), (8.01e-16, False)])
 def test_charge_tolerance_must_lie_below_the_smallest_load(tmp_path, chgtol, passes):
-    control = benches.ErrorControl(chgtol, 0.05, 50e-12, "settings.toml")
+    control = benches.ErrorControl(chgtol, 0.05, 50e-12, "klu", "settings.toml")
     if passes:
         assert control.check(0.0005, 1.6, "grid_x") is control
     else:
@@ -102,8 +114,8 @@ def test_charge_tolerance_must_lie_below_the_smallest_load(tmp_path, chgtol, pas
 @pytest.mark.parametrize("key, value", [("chgtol", "0"), ("trtol", "-0.05"), ("guard_ps", '"50"'),
                                         ("trtol", "true"), ("chgtol", "nan"), ("guard_ps", "inf")])
 def test_garbled_setting_is_refused_with_its_file(tmp_path, key, value):
-    text = SETTINGS.replace(f"[grid]\nchgtol = 1e-17\ntrtol = 0.05\nguard_ps = 50",
-                            "[grid]\n" + "\n".join(f"{name} = {value if name == key else default}"
+    text = SETTINGS.replace(f"[grid]\nsolver = \"klu\"\nchgtol = 1e-17\ntrtol = 0.05\nguard_ps = 50",
+                            "[grid]\nsolver = \"klu\"\n" + "\n".join(f"{name} = {value if name == key else default}"
                                                     for name, default in (("chgtol", "1e-17"), ("trtol", "0.05"),
                                                                           ("guard_ps", "50"))))
     path = settings_file(tmp_path, text)
@@ -113,13 +125,28 @@ def test_garbled_setting_is_refused_with_its_file(tmp_path, key, value):
 
 @pytest.mark.parametrize("text, message", [
     (SETTINGS.replace("[tau]", "[taus]"), r"no \[tau\]"),
+    (SETTINGS.replace('[grid]\nsolver = "klu"', '[grid]'), r"\[grid\] solver is None"),
+    (SETTINGS.replace('[grid]\nsolver = "klu"', '[grid]\nsolver = "nosolver"'), r"\[grid\] solver is 'nosolver'"),
+    (SETTINGS.replace('[playback]\nsolver = "klu"', '[playback]\nsolver = "klu"\ntrtol = 0.1'), "unknown keys trtol"),
+    (SETTINGS.replace("[second]", "[seconds]"), r"no \[second\]"),
     (SETTINGS + "[grid2]\nchgtol = 1e-17\ntrtol = 0.05\nguard_ps = 50\n", "unknown bench kinds grid2"),
     (SETTINGS.replace("guard_ps = 50\n[heldout]", "guard_ps = 50\nreltol = 1e-4\n[heldout]"), "unknown keys reltol"),
     ("[grid\n", "error_control.toml"),
 ])
 def test_garbled_settings_file_is_refused(tmp_path, text, message):
+    path = settings_file(tmp_path, text)
     with pytest.raises(benches.BenchError, match=message):
-        benches.read_error_control(settings_file(tmp_path, text))
+        benches.read_error_control(path)
+    with pytest.raises(benches.BenchError, match=message):
+        benches.solver_option("playback", path)
+
+
+def test_solver_only_kinds_name_their_solver(tmp_path):
+    path = settings_file(tmp_path)
+    assert benches.solver_option("playback", path) == ".option klu"
+    assert benches.solver_option("second", path) == ".option sparse"
+    with pytest.raises(benches.BenchError, match="grid is not a solver-only deck kind"):
+        benches.solver_option("grid", path)
 
 
 def test_missing_settings_file_is_refused(tmp_path):
@@ -221,10 +248,10 @@ def grid_and_constraint_keys(control):
 
 
 @pytest.mark.parametrize("changed", [
-    benches.ErrorControl(2e-17, 0.05, 50e-12), benches.ErrorControl(1e-17, 0.1, 50e-12),
-    benches.ErrorControl(1e-17, 0.05, 25e-12)])
+    benches.ErrorControl(2e-17, 0.05, 50e-12, "klu"), benches.ErrorControl(1e-17, 0.1, 50e-12, "klu"),
+    benches.ErrorControl(1e-17, 0.05, 25e-12, "klu"), benches.ErrorControl(1e-17, 0.05, 50e-12, "sparse")])
 def test_changed_error_control_misses_the_cache(changed):
-    same = grid_and_constraint_keys(benches.ErrorControl(1e-17, 0.05, 50e-12))
-    assert grid_and_constraint_keys(benches.ErrorControl(1e-17, 0.05, 50e-12)) == same
+    same = grid_and_constraint_keys(benches.ErrorControl(1e-17, 0.05, 50e-12, "klu"))
+    assert grid_and_constraint_keys(benches.ErrorControl(1e-17, 0.05, 50e-12, "klu")) == same
     keys = grid_and_constraint_keys(changed)
     assert keys[0] != same[0] and keys[1] != same[1]

@@ -47,8 +47,8 @@ def deck_text(corner, netlist, labels):
     assert (clock_slew, reset_slew) == committed("recovery_rising")[1:]
     return render("clear_second.sp", {
         "models": benches.models_path(), "process": corner.process, "netlist": netlist.resolve(),
-        "temp": corner.temp, "vdd": corner.vdd, "half": corner.vdd / 2,
-        "clock_ramp": f"{clock_slew * RAMP_PER_SLEW * 1e-9:.6g}", "reset_ramp": f"{reset_slew * RAMP_PER_SLEW * 1e-9:.6g}",
+        "temp": corner.temp, "options": benches.solver_option("second"), "vdd": corner.vdd,
+        "half": corner.vdd / 2, "clock_ramp": f"{clock_slew * RAMP_PER_SLEW * 1e-9:.6g}", "reset_ramp": f"{reset_slew * RAMP_PER_SLEW * 1e-9:.6g}",
         "clock_at": f"{CLOCK_AT_NS:g}n", "cleared_at": f"{CLOCK_AT_NS - 2.1:g}n",
         "watch_end": f"{CLOCK_AT_NS + WATCH_NS:g}n", "stop": f"{CLOCK_AT_NS + 5:g}n",
         "step": f"{STEP_PS:g}p", "load": LOAD, "offsets": " ".join(labels)})

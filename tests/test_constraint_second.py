@@ -79,9 +79,13 @@ POINTS = {point.name: point for point in (
           4.0, ("D=0", "CLK=1"), "Q=0", at_value=True, cell=DFRTP),
     Point("dfrtp_4_hold_rise_ss_0p01_2p5", "hold_rising", "rise_constraint", 0.01, 2.5, "constraint_second_hold.sp",
           4.0, ("CLK=1", "D=1"), "Q=0", at_value=True, cell=DFRTP),
+    Point("dfrtp_4_setup_fall_ss_2p5_5", "setup_rising", "fall_constraint", 2.5, 5.0, "constraint_second_setup.sp",
+          4.0, ("D=0", "CLK=1"), "Q=0", at_value=True, cell=DFRTP),
+    Point("dfrtp_4_setup_fall_ss125_2p5_5", "setup_rising", "fall_constraint", 2.5, 5.0,
+          "constraint_second_setup.sp", 4.0, ("D=0", "CLK=1"), "Q=0", "ss_125C_1v60", True, DFRTP),
 )}
 # short of the push-out limit at the written value of the committed tables
-SHORT = ("dfrtp_4_setup_fall_ss125_2p5_2p5", "dfrtp_4_setup_fall_ss_2p5_2p5")
+SHORT = ("dfrtp_4_setup_fall_ss125_2p5_2p5", "dfrtp_4_setup_fall_ss_2p5_2p5", "dfrtp_4_setup_fall_ss125_2p5_5")
 AT_VALUE = [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason="nuance:constraints:second-bench"))
             if name in SHORT else name for name, point in POINTS.items() if point.at_value]
 # a setup value below zero is its own wrong side, so only these two points probe it
@@ -214,7 +218,7 @@ def bench(point, scan=False):
         control = benches.error_control("constraint").halved().check(LOAD_PF, corner.vdd, point.name)
         options, step, load = control.option(), f"{control.guard * 1e12:.6g}p", f"{LOAD_PF * 1e3:g}f"
     else:
-        options, step, load = "* default tolerances", "4p", "1f"
+        options, step, load = benches.solver_option("second"), "4p", "1f"
     text = render(point.template, {
         "cell": point.cell.removeprefix(LIBRARY), "models": benches.models_path(), "process": corner.process,
         "netlist": netlist(point).resolve(), "temp": corner.temp, "options": options, "vdd": corner.vdd,

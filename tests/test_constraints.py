@@ -635,7 +635,7 @@ def edge_times(tmp_path, timing_type, table, x, ramp_1, ramp_2, start, crossings
     measures = [f"meas tran {name} when v({node})=0.8 cross={cross}" for name, (node, cross) in crossings.items()]
     echoes = [f'echo "nw e {name} = $&{name}"' for name in crossings]
     deck = "\n".join([
-        f"* edges {timing_type} {table}",
+        f"* edges {timing_type} {table}", benches.solver_option("second"),
         f".param vdd=1.6 x={x}n t1={t1}n r1={ramp_1}n r2={ramp_2}n",
         text, "rclk clk 0 1k", "rd d 0 1k",
         ".control", "set num_threads=1", f"tran 1p {t1 + abs(x) + ramp_1 + ramp_2 + 1}n 0 2p",

@@ -203,3 +203,30 @@ def test_row_record_round_trip_and_refusals():
                    {"p": 1.0, "g": 2.0, "c": 3.0, "f": 0.5, "h_s": None}):
         with pytest.raises(effort.FitError):
             effort.row_from_record(broken)
+
+
+# rows whose measurements moved by less than 0.05 % between the Sparse and the KLU build
+H_S_FLIP = json.loads((CASES / "rows_h_s_flip.json").read_text())["rows"]
+
+
+def fitted_values(case, measured):
+    h = [load / case["c_in"] for load in case["loads"]]
+    candidates = effort.h_s_candidates(h[0], h[-1])
+    row, _ = effort.choose_row(h, measured, case["tau_ns"], candidates, positive_slope=case["delay"])
+    return [float(value) for value in row(h, case["tau_ns"])], row.h_s
+
+
+@pytest.mark.parametrize("case", H_S_FLIP, ids=lambda case: f"{case['corner']}-{case['table']}")
+def test_recorded_rows_differ_by_less_than_the_half_tolerance_bound(case):
+    measured = case["measured"]
+    assert max(abs(k / s - 1) for s, k in zip(measured["sparse"], measured["klu"])) < 0.0005
+
+
+@pytest.mark.xfail(strict=True, reason="nuance:fit:h_s-choice")
+@pytest.mark.parametrize("case", H_S_FLIP, ids=lambda case: f"{case['corner']}-{case['table']}")
+def test_row_fit_moves_its_written_values_no_more_than_the_bound(case):
+    # the written row may move by no more than the 0.15 % bound of the benches when its measurements move by
+    # less than 0.05 %; the h_s of the least worst residual jumps between two candidates here
+    sparse, _ = fitted_values(case, case["measured"]["sparse"])
+    klu, _ = fitted_values(case, case["measured"]["klu"])
+    assert max(abs(k / s - 1) for s, k in zip(sparse, klu)) <= 0.0015

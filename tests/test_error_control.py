@@ -10,7 +10,7 @@ import error_control  # noqa: E402
 DECK = """* grid_x
 .lib "models" ss
 .temp -40.0
-.option chgtol=1e-17 trtol=0.05
+.option klu chgtol=1e-17 trtol=0.05
 .param vdd=1.6 ramp=10p
 
 .control
@@ -37,15 +37,16 @@ def test_a_point_is_cut_alone_with_other_settings():
     assert "p0_0" not in text and 'echo "nw p0_1 d0 = $&d0"' in text
     assert "alterparam cload=1e-13" in text and "alterparam cload=5e-16" not in text
     assert "tran 1p 2e-08 0 25p" in text
-    assert text.count(".option") == 1 and ".option chgtol=5e-18 trtol=0.025" in text
+    assert text.count(".option") == 1 and ".option klu chgtol=5e-18 trtol=0.025" in text
     assert "set num_threads=1" in text and text.endswith(".endc\n.end\n")
 
 
-def test_converged_cut_drops_the_options_and_keep_leaves_the_guard():
+def test_converged_cut_drops_the_tolerances_keeps_the_solver_and_keep_leaves_the_guard():
     converged = error_control.single(DECK, "p0_0", None, "0.5p")
-    assert ".option" not in converged and "tran 1p 1e-08 0 0.5p" in converged
-    coarse = error_control.single(DECK, "p0_0", None, "keep")
-    assert ".option" not in coarse and "tran 1p 1e-08 0 5e-11" in coarse
+    assert "chgtol" not in converged and "tran 1p 1e-08 0 0.5p" in converged
+    assert converged.count(".option") == 1 and ".option klu\n" in converged
+    coarse = error_control.single(DECK.replace(".option klu", ".option sparse"), "p0_0", None, "keep")
+    assert ".option sparse\n" in coarse and "chgtol" not in coarse and "tran 1p 1e-08 0 5e-11" in coarse
 
 
 def test_a_point_without_a_transient_fails():

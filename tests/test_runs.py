@@ -5,6 +5,7 @@ from nuance import spice
 
 def rc_deck(name, resistance):
     return spice.Deck(name, f"""* rc step {name}
+.option klu
 v1 in 0 pwl(0 0 1n 0 1.01n 1)
 r1 in out {resistance}
 c1 out 0 1p
@@ -41,7 +42,7 @@ def test_one_line_a_finished_deck(tmp_path, jobs):
 
 
 def test_failed_deck_stops_the_batch_with_its_path(tmp_path):
-    broken = spice.Deck("rc_broken", "* broken\nv1 a 0 pwl(\n.control\nrun\n.endc\n.end\n", "ss_n40C_1v60", ["p"])
+    broken = spice.Deck("rc_broken", "* broken\n.option klu\nv1 a 0 pwl(\n.control\nrun\n.endc\n.end\n", "ss_n40C_1v60", ["p"])
     decks = [rc_deck("rc_a", "1k"), broken]
     expected = {deck.name: {"p": ["d0"]} for deck in decks}
     with pytest.raises(spice.SpiceError, match="rc_broken"):

@@ -23,7 +23,8 @@ def fanout_of_four(corner_name):
     corner = corners.get(corner_name)
     text = (CASES / "fo4_inv_1.sp").read_text()
     for key, value in {"models": benches.models_path(), "process": corner.process, "netlist": netlist.resolve(),
-                       "temp": corner.temp, "vdd": corner.vdd, "half": corner.vdd / 2}.items():
+                       "temp": corner.temp, "options": benches.solver_option("second"), "vdd": corner.vdd,
+                       "half": corner.vdd / 2}.items():
         text = text.replace("{{%s}}" % key, str(value))
     return netlist, spice.Deck(f"fo4_{corner_name}", text, corner_name, ["fo4"])
 

@@ -56,7 +56,8 @@ def test_garbled_or_missing_results_fail(text, message):
 
 
 def test_failed_run_is_not_cached(tmp_path):
-    deck = spice.Deck("broken", "* broken\nv1 a 0 pwl(\n.control\nrun\n.endc\n.end\n", "ss_n40C_1v60", ["p"])
+    deck = spice.Deck("broken", "* broken\n.option klu\nv1 a 0 pwl(\n.control\nrun\n.endc\n.end\n", "ss_n40C_1v60",
+                      ["p"])
     with pytest.raises(spice.SpiceError, match="broken"):
         spice.run_deck(deck, tmp_path / "cache", tmp_path / "runs", {"p": ["d0"]})
     assert not list((tmp_path / "cache").glob("*.json")) if (tmp_path / "cache").exists() else True
@@ -80,8 +81,9 @@ def test_nested_include_that_is_missing_fails(tmp_path):
         spice.cache_key(deck)
 
 
-def rc_deck(level):
+def rc_deck(level, solver="klu"):
     return spice.Deck("rc", f"""* rc step
+{spice.option_line(solver)}
 v1 in 0 pwl(0 0 1n 0 1.01n 1)
 r1 in out 1k
 c1 out 0 1p
@@ -115,7 +117,8 @@ def test_measure_lines_give_the_rc_hand_values(tmp_path, rising):
     edge = benches.Edge("IN", rising, benches.Time(1.0), benches.Time(9.0))
     lines, names = benches.delay_measures("p", 0, edge, "in", "out", rising, (1e-9, 9e-9), 1.0, thresholds)
     start, end = (0, 1) if rising else (1, 0)
-    text = "\n".join([f"* rc {rising}", f"v1 in 0 pwl(0 {start} 1n {start} 1.001n {end})", "r1 in out 1k",
+    text = "\n".join([f"* rc {rising}", spice.option_line("klu"), f"v1 in 0 pwl(0 {start} 1n {start} 1.001n {end})",
+                      "r1 in out 1k",
                       "c1 out 0 1p", f".ic v(out)={start}", ".control", "tran 1p 10n 0 5p uic", *lines, ".endc",
                       ".end"])
     results, _, _ = spice.run_deck(spice.Deck(f"rc{int(rising)}", text, "ss_n40C_1v60", ["p"]),
@@ -147,7 +150,7 @@ netlist = (netlists / f"{model.INVERTER}.sp").resolve()
 print(spice.__file__)
 print(spice.cache_key(sweep.decks[0]))
 if len(sys.argv) > 1:
-    text = (f'* rc with a netlist\\n.include "{netlist}"\\nv1 in 0 pwl(0 0 1n 0 1.01n 1)\\nr1 in out 1k\\n'
+    text = (f'* rc with a netlist\\n.option klu\\n.include "{netlist}"\\nv1 in 0 pwl(0 0 1n 0 1.01n 1)\\nr1 in out 1k\\n'
             'c1 out 0 1p\\n.control\\ntran 1p 10n\\n'
             'meas tran d0 trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1\\n'
             'echo "nw p d0 = $&d0"\\n.endc\\n.end\\n')
@@ -235,6 +238,104 @@ def test_cache_key_follows_ngspice_version(tmp_path, monkeypatch):
     deck = deck_with(tmp_path, "X0 a b c d nfet w=0.65 l=0.15\n")
     first = spice.cache_key(deck)
     monkeypatch.setattr(spice, "ngspice_version", lambda: "ngspice-46 : Circuit level simulation program")
+    assert spice.cache_key(deck) != first
+
+
+def test_option_line_puts_the_solver_first():
+    assert spice.option_line("klu", chgtol=1e-17, trtol=0.05) == ".option klu chgtol=1e-17 trtol=0.05"
+    assert spice.option_line("sparse") == ".option sparse"
+    with pytest.raises(spice.SpiceError, match="unknown linear solver 'nosolver'"):
+        spice.option_line("nosolver")
+
+
+@pytest.mark.parametrize("head, message", [
+    ("* no options\n", "names no linear solver"),
+    (".option chgtol=1e-17 trtol=0.05\n", "names no linear solver"),
+    (".option klu\n.options sparse\n", "names two linear solvers"),
+])
+def test_deck_must_name_one_solver_before_it_runs(tmp_path, head, message):
+    deck = spice.Deck("rc", rc_deck(0.5).text.replace(".option klu\n", head), "ss_n40C_1v60", ["p"])
+    with pytest.raises(spice.SpiceError, match=f"rc: the deck {message}"):
+        spice.run_deck(deck, tmp_path / "cache", tmp_path / "runs", {"p": ["d0"]})
+    assert not (tmp_path / "runs").exists()
+
+
+@pytest.mark.parametrize("solver, name", [("klu", "KLU"), ("sparse", "SPARSE 1.3")])
+def test_run_with_either_solver_names_it(tmp_path, solver, name):
+    assert spice.requested_solver(f"* t\n.OPTION {solver.upper()} trtol=1\n", "t") == solver
+    results, _, _ = spice.run_deck(rc_deck(0.5, solver), tmp_path / "cache", tmp_path / "runs", {"p": ["d0"]})
+    assert results["p"]["d0"] == pytest.approx(0.693e-9, rel=0.02)
+    spice.check_solver(f"Using {name} as Direct Linear Solver\n", "rc.sp", solver)
+
+
+@pytest.mark.parametrize("solver, output, message", [
+    ("klu", "Using SPARSE 1.3 as Direct Linear Solver\n", "solved with SPARSE; the deck asked for KLU"),
+    ("sparse", "Using KLU as Direct Linear Solver\n", "solved with KLU; the deck asked for SPARSE"),
+    ("klu", "Using KLU as Direct Linear Solver\nUsing SPARSE 1.3 as Direct Linear Solver\n", "solved with SPARSE"),
+    ("klu", "nw p d0 = 1e-9\n", "named no linear solver; the deck asked for KLU"),
+])
+def test_output_that_does_not_name_the_asked_solver_fails(solver, output, message):
+    with pytest.raises(spice.SpiceError, match=f"rc.sp: ngspice {message}"):
+        spice.check_solver(output, "rc.sp", solver)
+
+
+def stand_in_ngspice(folder, solver_line):
+    """An ngspice on PATH that prints a version, a solver line and one result."""
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n"
+                      'if [ "$1" = -v ]; then echo "** ngspice-45 : Circuit level simulation program"; exit 0; fi\n'
+                      f'echo "{solver_line}"\necho "nw p d0 = 6.9e-10"\n')
+    script.chmod(0o755)
+    return folder
+
+
+@pytest.fixture
+def fresh_ngspice(monkeypatch):
+    """The executable, its digest and its version are found once a process; each case finds them again."""
+    for function in (spice.ngspice_executable, spice.ngspice_digest, spice.ngspice_version):
+        function.cache_clear()
+    yield monkeypatch
+    for function in (spice.ngspice_executable, spice.ngspice_digest, spice.ngspice_version):
+        function.cache_clear()
+
+
+def test_run_whose_ngspice_solves_with_another_solver_fails_naming_the_deck(tmp_path, fresh_ngspice):
+    folder = stand_in_ngspice(tmp_path / "bin", "Using SPARSE 1.3 as Direct Linear Solver")
+    fresh_ngspice.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(spice.SpiceError, match=r"rc\.sp: ngspice solved with SPARSE; the deck asked for KLU"):
+        spice.run_deck(rc_deck(0.5), tmp_path / "cache", tmp_path / "runs", {"p": ["d0"]})
+    assert not list((tmp_path / "cache").glob("*.json")) if (tmp_path / "cache").exists() else True
+
+
+def test_cache_key_follows_the_solver(tmp_path):
+    assert spice.cache_key(rc_deck(0.5, "klu")) != spice.cache_key(rc_deck(0.5, "sparse"))
+    assert spice.cache_key(rc_deck(0.5, "klu")) == spice.cache_key(rc_deck(0.5, "klu"))
+
+
+def test_cache_key_follows_the_ngspice_executable(tmp_path, fresh_ngspice):
+    deck = rc_deck(0.5)
+    first = spice.cache_key(deck)
+    assert spice.cache_key(deck) == first
+
+    # a copy of the same build, then a copy with one byte changed, each first on PATH
+    real = Path(spice.ngspice_executable())
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    copy = folder / "ngspice"
+    shutil.copyfile(real, copy)
+    copy.chmod(0o755)
+    fresh_ngspice.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    for function in (spice.ngspice_executable, spice.ngspice_digest, spice.ngspice_version):
+        function.cache_clear()
+    assert spice.ngspice_executable() == str(copy.resolve()) and spice.cache_key(deck) == first
+
+    data = bytearray(copy.read_bytes())
+    offset = data.index(b"Circuit level simulation program")
+    data[offset] = ord("c")
+    copy.write_bytes(bytes(data))
+    for function in (spice.ngspice_executable, spice.ngspice_digest, spice.ngspice_version):
+        function.cache_clear()
     assert spice.cache_key(deck) != first
 
 

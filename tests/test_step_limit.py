@@ -164,6 +164,18 @@ def test_halved_tolerances_move_a_constraint_value_less_than_the_bound(simulated
     assert abs(full - half) < BOUND_PCT / 100 * abs(full), f"{full} ns against {half} ns"
 
 
+@pytest.mark.parametrize("halved", [False, True])
+def test_both_sides_solve_with_the_solver_of_their_bench(halved):
+    sweeps = [sweep for cell_name in (CELL, DFRTP_4) for sweep in cell_sweeps(cell_name, halved)]
+    decks = [deck for sweep in sweeps for deck in sweep.decks] + [bench.deck for bench in hold_benches()]
+    assert sorted({deck.name.split("_")[0] for deck in decks}) == \
+        ["cap", "effort", "grid", "heldout", "hold", "mismatch", "tau"]
+    for deck in decks:
+        prefix = deck.name.split("_")[0]
+        kind = {"cap": "capacitance", "hold": "constraint"}.get(prefix, prefix)
+        assert spice.requested_solver(deck.text, deck.name) == benches.error_control(kind).solver
+
+
 def test_movement_is_measured_in_both_directions():
     results = {"grid_x_full": {"p": {"d0": 1.0, "s0": 2.0, "b0": 0.0}},
                "grid_x_half": {"p": {"d0": 1.002, "s0": 1.99, "b0": 1.6}}}

@@ -52,11 +52,14 @@ def blocks(text):
 
 
 def single(text, point, options, guard):
-    """One point of a deck at other settings: options None drops the deck's own .option line."""
+    """One point of a deck at other settings: options None drops the deck's own tolerances and keeps its
+    solver."""
     head, prefix, named, tail = blocks(text)
+    line = spice.option_line(spice.requested_solver(head, point))
     head = OPTION.sub("", head)
     if options:
-        head = re.sub(r"^(\.temp .*)$", r"\1\n.option " + options, head, count=1, flags=re.MULTILINE)
+        line += " " + options
+    head = re.sub(r"^(\.temp .*)$", lambda match: match.group(1) + "\n" + line, head, count=1, flags=re.MULTILINE)
     lines = []
     for line in named[point]:
         match = TRAN.match(line)
@@ -150,11 +153,12 @@ def points_command(arguments):
 
 
 class Converged:
-    """Default tolerances and a 0.5 ps step limit, the reference of the study; below any load's charge check."""
+    """Default tolerances and a 0.5 ps step limit, the reference of the study; below any load's charge check.
+    It solves with the constraint bench's solver."""
     guard = 0.5e-12
 
     def option(self):
-        return "* default tolerances"
+        return spice.option_line(benches.error_control("constraint").solver)
 
     def check(self, load_pf, vdd, where):
         return self

@@ -2,6 +2,7 @@
 .lib "{{models}}" {{process}}
 .include "{{netlist}}"
 .temp {{temp}}
+{{options}}
 .param vdd={{vdd}} s=3n tc={{clock_at}} rc={{clock_ramp}} rr={{reset_ramp}}
 
 vdd vpwr 0 {vdd}

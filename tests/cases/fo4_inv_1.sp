@@ -2,6 +2,7 @@
 .lib "{{models}}" {{process}}
 .include "{{netlist}}"
 .temp {{temp}}
+{{options}}
 .param vdd={{vdd}}
 
 vdd vpwr 0 {vdd}

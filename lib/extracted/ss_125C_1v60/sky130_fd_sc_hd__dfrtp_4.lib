@@ -27,8 +27,8 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
   pin ("CLK") {
     direction : "input";
     clock : true;
-    capacitance : 0.002042303;
-    rise_capacitance : 0.00204235;
+    capacitance : 0.002042328;
+    rise_capacitance : 0.0020424;
     fall_capacitance : 0.002042256;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
@@ -55,9 +55,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
   }
   pin ("D") {
     direction : "input";
-    capacitance : 0.002115275;
-    rise_capacitance : 0.002115244;
-    fall_capacitance : 0.002115306;
+    capacitance : 0.002115297;
+    rise_capacitance : 0.002115275;
+    fall_capacitance : 0.002115319;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
     timing () {
@@ -73,7 +73,7 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
         values ( \
           "0.1579, 0.6615, 0.8614", \
           "-0.1075, 0.3355, 0.5014", \
-          "-0.1695, 0.2629, 0.4183" \
+          "-0.1695, 0.263, 0.4183" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -115,7 +115,7 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
         );
         values ( \
           "-0.0479, -0.852, -1.2846", \
-          "0.4008, -0.4533, -0.9997", \
+          "0.4008, -0.4534, -0.9997", \
           "0.5754, -0.2714, -0.8243" \
         );
       }
@@ -123,9 +123,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
   }
   pin ("RESET_B") {
     direction : "input";
-    capacitance : 0.003698369;
-    rise_capacitance : 0.003697356;
-    fall_capacitance : 0.003699381;
+    capacitance : 0.003695922;
+    rise_capacitance : 0.00369985;
+    fall_capacitance : 0.003691994;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
     timing () {
@@ -141,7 +141,7 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
         values ( \
           "-0.3654, 0.7117, 1.9207", \
           "-0.9905, -0.1115, 0.8652", \
-          "-1.2787, -0.4612, 0.4375" \
+          "-1.2786, -0.4611, 0.4376" \
         );
       }
     }
@@ -193,13 +193,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.00182605, 0.00666891, 0.0243555, 0.0889487, 0.324849, 1.18638" \
         );
         values ( \
-          "0.6673269, 0.6782671, 0.7111398, 0.7918606, 0.9931921, 1.641048, 3.964807", \
-          "0.6747493, 0.6856895, 0.7185649, 0.7992899, 1.000617, 1.648458, 3.972223", \
-          "0.6959061, 0.7068448, 0.7397254, 0.8204577, 1.021766, 1.669568, 3.993395", \
-          "0.7562943, 0.7672325, 0.800123, 0.8808703, 1.082162, 1.729921, 4.05384", \
-          "0.8965952, 0.9075317, 0.9404456, 1.021228, 1.22248, 1.870139, 4.194295", \
-          "1.137723, 1.148661, 1.181605, 1.262437, 1.463668, 2.111265, 4.435749", \
-          "1.509927, 1.520877, 1.553887, 1.634825, 1.836069, 2.483607, 4.808535" \
+          "0.6673227, 0.678261, 0.7111388, 0.7918667, 0.9931756, 1.640982, 3.964797", \
+          "0.6747513, 0.6856906, 0.7185659, 0.7992905, 1.000611, 1.648443, 3.97223", \
+          "0.6959081, 0.7068464, 0.7397222, 0.8204471, 1.021761, 1.669585, 3.993409", \
+          "0.7562924, 0.7672283, 0.8001182, 0.880864, 1.082142, 1.729883, 4.053863", \
+          "0.8965929, 0.9075288, 0.9404446, 1.02123, 1.222473, 1.870115, 4.194292", \
+          "1.137719, 1.148659, 1.181605, 1.26244, 1.463675, 2.111273, 4.435727", \
+          "1.509932, 1.520882, 1.553886, 1.634817, 1.836067, 2.483629, 4.808543" \
         );
       }
       cell_fall ("nuance_delay_7x7") {
@@ -210,13 +210,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.00182605, 0.00666891, 0.0243555, 0.0889487, 0.324849, 1.18638" \
         );
         values ( \
-          "0.8331307, 0.8432557, 0.8722948, 0.9448335, 1.096749, 1.471481, 2.680625", \
-          "0.8405549, 0.8506748, 0.879716, 0.9522723, 1.104191, 1.478878, 2.68805", \
-          "0.8616055, 0.8717226, 0.9007656, 0.9733337, 1.125257, 1.499921, 2.709115", \
-          "0.9214483, 0.9315636, 0.960601, 1.033157, 1.185067, 1.559731, 2.768959", \
-          "1.057992, 1.0681, 1.097135, 1.169704, 1.32161, 1.696232, 2.905559", \
-          "1.290186, 1.300284, 1.329315, 1.40189, 1.553786, 1.928358, 3.137807", \
-          "1.637005, 1.647091, 1.67613, 1.748757, 1.900669, 2.275127, 3.484628" \
+          "0.8331324, 0.8432563, 0.8722956, 0.944838, 1.096754, 1.471481, 2.680647", \
+          "0.8405586, 0.8506761, 0.8797172, 0.9522787, 1.104197, 1.478867, 2.688059", \
+          "0.8616005, 0.8717183, 0.9007585, 0.973317, 1.125234, 1.499913, 2.709123", \
+          "0.921444, 0.9315624, 0.9605978, 1.033141, 1.185047, 1.559744, 2.768968", \
+          "1.057998, 1.068106, 1.09714, 1.169705, 1.321609, 1.696234, 2.90556", \
+          "1.29019, 1.300284, 1.329315, 1.401901, 1.553795, 1.928333, 3.137818", \
+          "1.637004, 1.647089, 1.676126, 1.748751, 1.900658, 2.27511, 3.484627" \
         );
       }
       rise_transition ("nuance_delay_7x7") {
@@ -227,13 +227,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.00182605, 0.00666891, 0.0243555, 0.0889487, 0.324849, 1.18638" \
         );
         values ( \
-          "0.07627559, 0.08239036, 0.1048858, 0.171975, 0.4045737, 1.28986, 4.634032", \
-          "0.07627691, 0.08239285, 0.1048948, 0.1719831, 0.4045621, 1.289858, 4.634299", \
-          "0.07554748, 0.08351291, 0.1049349, 0.1707514, 0.4045859, 1.298458, 4.616695", \
-          "0.07555676, 0.08350709, 0.1049182, 0.1707626, 0.4046965, 1.298527, 4.616011", \
-          "0.07558873, 0.08352261, 0.1049125, 0.1707455, 0.4047072, 1.298592, 4.616265", \
-          "0.07636009, 0.08247371, 0.1049745, 0.1720448, 0.4045607, 1.289741, 4.634058", \
-          "0.07658236, 0.08268972, 0.1051892, 0.1722249, 0.4046338, 1.289732, 4.634535" \
+          "0.07556418, 0.08351353, 0.1049205, 0.1707516, 0.404663, 1.298529, 4.616343", \
+          "0.07554247, 0.08350002, 0.1049196, 0.170766, 0.4046927, 1.298593, 4.616463", \
+          "0.07556244, 0.08350796, 0.1049138, 0.1707594, 0.4047178, 1.298613, 4.616317", \
+          "0.07629274, 0.08240262, 0.1048864, 0.1719681, 0.4045812, 1.289912, 4.634167", \
+          "0.07631097, 0.08242571, 0.1049323, 0.1720053, 0.4045198, 1.289754, 4.634442", \
+          "0.07636765, 0.08248145, 0.1049848, 0.1720539, 0.4045609, 1.289752, 4.634229", \
+          "0.07661148, 0.08271158, 0.1051976, 0.1722113, 0.4045887, 1.289659, 4.634526" \
         );
       }
       fall_transition ("nuance_delay_7x7") {
@@ -244,13 +244,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.00182605, 0.00666891, 0.0243555, 0.0889487, 0.324849, 1.18638" \
         );
         values ( \
-          "0.09653392, 0.1028824, 0.1180576, 0.1583688, 0.279146, 0.6944746, 2.310219", \
-          "0.09652163, 0.1028775, 0.1180657, 0.1583976, 0.2792002, 0.6945366, 2.310209", \
-          "0.09652567, 0.1028838, 0.1180748, 0.1584074, 0.2791961, 0.6944784, 2.31011", \
-          "0.0965512, 0.1029024, 0.1180816, 0.1583965, 0.279168, 0.6944601, 2.310163", \
-          "0.09654787, 0.1029048, 0.1180932, 0.15842, 0.2791962, 0.6944635, 2.310187", \
-          "0.09658926, 0.1029333, 0.1180993, 0.1583902, 0.2791217, 0.6943681, 2.310149", \
-          "0.09659769, 0.102947, 0.1181229, 0.158432, 0.2791944, 0.6944755, 2.310173" \
+          "0.09653863, 0.1028841, 0.1180557, 0.1583675, 0.2791655, 0.6945382, 2.309969", \
+          "0.09654592, 0.1028964, 0.1180754, 0.1583939, 0.2791832, 0.6945195, 2.31016", \
+          "0.09655457, 0.1028993, 0.1180699, 0.1583809, 0.2791816, 0.6945701, 2.310047", \
+          "0.09654162, 0.1028941, 0.1180762, 0.1583986, 0.2791892, 0.6945177, 2.310182", \
+          "0.09654176, 0.1029013, 0.1180948, 0.1584309, 0.2792231, 0.6945093, 2.310191", \
+          "0.09657668, 0.1029214, 0.1180918, 0.1584019, 0.2791998, 0.694585, 2.310102", \
+          "0.09659508, 0.1029444, 0.1181207, 0.1584321, 0.2792039, 0.6945128, 2.31025" \
         );
       }
     }
@@ -266,14 +266,14 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.00182605, 0.00666891, 0.0243555, 0.0889487, 0.169985, 0.324849, 1.18638" \
         );
         values ( \
-          "0.478171, 0.4871217, 0.5175161, 0.5965389, 0.7503744, 0.8833196, 1.108633, 2.30589", \
-          "0.4860971, 0.4950186, 0.5254157, 0.6045108, 0.758339, 0.8911767, 1.116339, 2.313684", \
-          "0.5099583, 0.5188396, 0.5492278, 0.628386, 0.7821781, 0.9148799, 1.139865, 2.337419", \
-          "0.5792796, 0.5880165, 0.6183676, 0.6977342, 0.8513634, 0.9835496, 1.207849, 2.405823", \
-          "0.7800415, 0.7886605, 0.8189605, 0.8984358, 1.051879, 1.183648, 1.407409, 2.6057", \
-          "0.9964787, 1.004734, 1.034747, 1.114175, 1.266731, 1.397279, 1.619587, 2.819101", \
-          "1.347994, 1.356737, 1.385901, 1.461735, 1.612306, 1.744769, 1.970346, 3.166945", \
-          "2.428355, 2.440073, 2.486615, 2.607332, 2.803471, 2.942057, 3.162461, 4.358866" \
+          "0.4781672, 0.4871182, 0.5175119, 0.5965325, 0.750368, 0.8833166, 1.108636, 2.30592", \
+          "0.4860951, 0.4950163, 0.5254138, 0.6045106, 0.7583404, 0.8911781, 1.116341, 2.3137", \
+          "0.5099569, 0.5188377, 0.5492249, 0.6283811, 0.7821722, 0.9148755, 1.139865, 2.337452", \
+          "0.5792794, 0.5880169, 0.6183671, 0.6977301, 0.8513584, 0.9835482, 1.207854, 2.40584", \
+          "0.7800378, 0.7886596, 0.8189595, 0.8984284, 1.051871, 1.183649, 1.407421, 2.605689", \
+          "0.9964812, 1.004734, 1.034746, 1.114179, 1.266732, 1.39727, 1.619564, 2.8191", \
+          "1.348007, 1.356752, 1.385913, 1.461732, 1.612295, 1.744766, 1.970356, 3.166939", \
+          "2.428375, 2.440094, 2.486632, 2.607332, 2.80346, 2.942054, 3.162472, 4.358871" \
         );
       }
       fall_transition ("nuance_delay_8x8") {
@@ -284,14 +284,14 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.00182605, 0.00666891, 0.0243555, 0.0889487, 0.169985, 0.324849, 1.18638" \
         );
         values ( \
-          "0.1017866, 0.1050098, 0.1237021, 0.1710502, 0.2797744, 0.4106041, 0.67486, 2.279124", \
-          "0.1018226, 0.1050089, 0.1237024, 0.1710411, 0.2795111, 0.4101229, 0.6742124, 2.279433", \
-          "0.1018743, 0.105016, 0.123701, 0.1710145, 0.2791968, 0.4095743, 0.6735003, 2.27992", \
-          "0.102069, 0.1050531, 0.1238668, 0.1713264, 0.2782397, 0.4074161, 0.670364, 2.28159", \
-          "0.1045983, 0.1068828, 0.1256851, 0.1729212, 0.2750936, 0.4002585, 0.6602289, 2.290056", \
-          "0.1026606, 0.1110072, 0.1284318, 0.1678604, 0.2741096, 0.4013367, 0.6589388, 2.295077", \
-          "0.1234521, 0.1244047, 0.140311, 0.1826331, 0.2790285, 0.4015247, 0.659604, 2.295192", \
-          "0.2100085, 0.2090484, 0.232889, 0.2857256, 0.3519169, 0.4386443, 0.6571262, 2.31147" \
+          "0.1017818, 0.1050061, 0.1237002, 0.1710507, 0.2797759, 0.410603, 0.6748499, 2.279039", \
+          "0.1018261, 0.1050147, 0.123704, 0.1710372, 0.2795287, 0.4101629, 0.6742718, 2.279412", \
+          "0.101879, 0.1050188, 0.1237029, 0.1710138, 0.2791814, 0.4095455, 0.6734563, 2.279868", \
+          "0.1020791, 0.1050579, 0.1238647, 0.1713131, 0.2782042, 0.4073701, 0.6703207, 2.28171", \
+          "0.104587, 0.1068746, 0.1256804, 0.1729215, 0.2751022, 0.400267, 0.6602237, 2.289883", \
+          "0.1026621, 0.1109991, 0.128412, 0.1678406, 0.2741497, 0.4014493, 0.6591358, 2.295123", \
+          "0.1234502, 0.1243993, 0.140317, 0.1826553, 0.2790102, 0.4014614, 0.6595007, 2.295242", \
+          "0.2100185, 0.2090596, 0.2328961, 0.2857288, 0.3519454, 0.4387035, 0.6572283, 2.311676" \
         );
       }
     }

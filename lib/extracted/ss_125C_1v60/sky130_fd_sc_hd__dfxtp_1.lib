@@ -26,9 +26,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
   pin ("CLK") {
     direction : "input";
     clock : true;
-    capacitance : 0.002008481;
-    rise_capacitance : 0.002008537;
-    fall_capacitance : 0.002008425;
+    capacitance : 0.002008503;
+    rise_capacitance : 0.002008575;
+    fall_capacitance : 0.002008431;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
     timing () {
@@ -54,9 +54,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
   }
   pin ("D") {
     direction : "input";
-    capacitance : 0.001791872;
-    rise_capacitance : 0.001792531;
-    fall_capacitance : 0.001791213;
+    capacitance : 0.001791862;
+    rise_capacitance : 0.001792506;
+    fall_capacitance : 0.001791219;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
     timing () {
@@ -70,9 +70,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.1527, 0.6419, 0.8308", \
-          "-0.112, 0.3032, 0.4502", \
-          "-0.1794, 0.218, 0.3512" \
+          "0.1524, 0.6419, 0.8309", \
+          "-0.1123, 0.3032, 0.4502", \
+          "-0.1802, 0.2189, 0.3509" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -102,7 +102,7 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
         values ( \
           "-0.0723, -0.4826, -0.593", \
           "0.1488, -0.2392, -0.3587", \
-          "0.1946, -0.1911, -0.31" \
+          "0.1946, -0.191, -0.3099" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -113,9 +113,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "-0.0492, -0.8683, -1.3172", \
-          "0.3856, -0.4947, -1.0618", \
-          "0.5565, -0.3163, -0.8918" \
+          "-0.0492, -0.8683, -1.3181", \
+          "0.3857, -0.4948, -1.0618", \
+          "0.5564, -0.3163, -0.8918" \
         );
       }
     }
@@ -138,13 +138,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00148731, 0.00442418, 0.0131603, 0.0391467, 0.116447, 0.346384" \
         );
         values ( \
-          "0.4687845, 0.4821025, 0.5169315, 0.6113635, 0.884012, 1.691426, 4.093421", \
-          "0.4762085, 0.4895278, 0.5243586, 0.6187911, 0.8914376, 1.698846, 4.10083", \
-          "0.4974115, 0.5107289, 0.5455573, 0.6399904, 0.9126407, 1.72005, 4.122008", \
-          "0.5579894, 0.5713038, 0.6061293, 0.7005662, 0.9732289, 1.780648, 4.182573", \
-          "0.6970612, 0.7103687, 0.7451866, 0.8396274, 1.112311, 1.919756, 4.321662", \
-          "0.9372181, 0.9505272, 0.9853504, 1.079812, 1.352539, 2.160048, 4.562012", \
-          "1.312647, 1.326007, 1.360908, 1.455465, 1.728306, 2.535949, 4.93801" \
+          "0.4687885, 0.4821005, 0.5169221, 0.6113526, 0.8840083, 1.691431, 4.093411", \
+          "0.4762088, 0.4895253, 0.5243527, 0.6187851, 0.8914362, 1.698851, 4.100827", \
+          "0.4974105, 0.5107267, 0.5455539, 0.6399873, 0.9126411, 1.720059, 4.122038", \
+          "0.5579925, 0.5713046, 0.6061266, 0.7005596, 0.9732184, 1.780634, 4.182559", \
+          "0.6970688, 0.7103704, 0.7451812, 0.839622, 1.112316, 1.919772, 4.321656", \
+          "0.9372255, 0.9505336, 0.9853546, 1.079809, 1.352524, 2.160023, 4.562011", \
+          "1.31265, 1.326011, 1.360913, 1.455469, 1.728305, 2.535942, 4.938002" \
         );
       }
       cell_fall ("nuance_delay_7x7") {
@@ -155,13 +155,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00148731, 0.00442418, 0.0131603, 0.0391467, 0.116447, 0.346384" \
         );
         values ( \
-          "0.5086353, 0.5192921, 0.5423244, 0.5968348, 0.7406672, 1.157985, 2.401942", \
-          "0.5160536, 0.5267094, 0.5497406, 0.6042502, 0.7480833, 1.165403, 2.409361", \
-          "0.5370884, 0.5477469, 0.5707803, 0.6252883, 0.7691099, 1.186411, 2.430367", \
-          "0.596744, 0.6073961, 0.6304228, 0.6849297, 0.8287648, 1.246078, 2.489967", \
-          "0.7317981, 0.7424432, 0.7654633, 0.8199711, 0.963826, 1.381159, 2.624968", \
-          "0.9619818, 0.9726257, 0.9956451, 1.050155, 1.194017, 1.611346, 2.855076", \
-          "1.306172, 1.31682, 1.33985, 1.394385, 1.538294, 1.95566, 3.199262" \
+          "0.508636, 0.5192919, 0.5423224, 0.5968292, 0.7406551, 1.157968, 2.40194", \
+          "0.5160526, 0.5267091, 0.549741, 0.6042505, 0.7480807, 1.165393, 2.409334", \
+          "0.5370921, 0.547746, 0.5707747, 0.6252821, 0.7691142, 1.186428, 2.430352", \
+          "0.5967452, 0.6073959, 0.6304213, 0.6849284, 0.828768, 1.24609, 2.489982", \
+          "0.7317986, 0.7424426, 0.7654608, 0.8199664, 0.9638191, 1.381153, 2.624975", \
+          "0.9619771, 0.9726234, 0.9956449, 1.050154, 1.194005, 1.611319, 2.855054", \
+          "1.306173, 1.316823, 1.339855, 1.394392, 1.538304, 1.955671, 3.199275" \
         );
       }
       rise_transition ("nuance_delay_7x7") {
@@ -172,13 +172,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00148731, 0.00442418, 0.0131603, 0.0391467, 0.116447, 0.346384" \
         );
         values ( \
-          "0.04182289, 0.05533312, 0.09636756, 0.2226818, 0.6072914, 1.759337, 5.188376", \
-          "0.04180805, 0.05534658, 0.09634066, 0.2226038, 0.6073373, 1.759481, 5.18717", \
-          "0.04180959, 0.05532993, 0.09636011, 0.2226673, 0.6073019, 1.75933, 5.187889", \
-          "0.04182845, 0.05534591, 0.0963662, 0.2226637, 0.6073155, 1.759416, 5.18814", \
-          "0.04182853, 0.05536447, 0.09637334, 0.2226542, 0.6073589, 1.759448, 5.187296", \
-          "0.04197633, 0.05548481, 0.09645914, 0.2226719, 0.6072083, 1.758978, 5.186382", \
-          "0.04260519, 0.05600654, 0.09677369, 0.2227241, 0.6071797, 1.75949, 5.189184" \
+          "0.04180033, 0.05534628, 0.09634132, 0.2226082, 0.6073752, 1.759558, 5.187106", \
+          "0.04182005, 0.05534497, 0.09633605, 0.2225967, 0.6073018, 1.759477, 5.187704", \
+          "0.0418129, 0.05534, 0.09638231, 0.222705, 0.6073461, 1.759344, 5.187755", \
+          "0.04181832, 0.05534883, 0.09637374, 0.2226706, 0.6073201, 1.759296, 5.187262", \
+          "0.04184119, 0.0553687, 0.09636957, 0.2226418, 0.6073396, 1.759477, 5.187648", \
+          "0.04198442, 0.05549212, 0.09645468, 0.2226635, 0.6072679, 1.759252, 5.187123", \
+          "0.04260094, 0.05600148, 0.09678194, 0.2227464, 0.6071708, 1.759401, 5.189095" \
         );
       }
       fall_transition ("nuance_delay_7x7") {
@@ -189,13 +189,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00148731, 0.00442418, 0.0131603, 0.0391467, 0.116447, 0.346384" \
         );
         values ( \
-          "0.03169698, 0.0391367, 0.0594947, 0.1192313, 0.3030083, 0.8659448, 2.549961", \
-          "0.03168987, 0.03914138, 0.05950442, 0.1192241, 0.3029625, 0.8658554, 2.549701", \
-          "0.03168961, 0.0391393, 0.05950038, 0.1192231, 0.3029948, 0.8660369, 2.550389", \
-          "0.03168985, 0.03913488, 0.05949364, 0.1192195, 0.302985, 0.8659562, 2.550088", \
-          "0.03169279, 0.03915022, 0.05951505, 0.1192276, 0.3029727, 0.8659727, 2.550164", \
-          "0.0317278, 0.03917612, 0.05953123, 0.1192373, 0.3029762, 0.8659605, 2.550173", \
-          "0.03181165, 0.03924372, 0.05957567, 0.1192533, 0.3029679, 0.865976, 2.550449" \
+          "0.03168811, 0.03913986, 0.05949936, 0.1192101, 0.3029548, 0.8659463, 2.550148", \
+          "0.03169972, 0.03912437, 0.05947934, 0.1192464, 0.303072, 0.8659964, 2.549979", \
+          "0.03168912, 0.03913949, 0.05950538, 0.1192387, 0.3030075, 0.8659595, 2.549973", \
+          "0.03169909, 0.03914722, 0.05950266, 0.1192104, 0.3029531, 0.8659442, 2.550176", \
+          "0.03169154, 0.03913467, 0.05949933, 0.1192479, 0.3030408, 0.8659861, 2.549978", \
+          "0.03173029, 0.03917281, 0.05953054, 0.1192591, 0.303025, 0.8659707, 2.550024", \
+          "0.03179132, 0.03923796, 0.05958951, 0.1192891, 0.3030215, 0.8660126, 2.550277" \
         );
       }
     }

@@ -27,8 +27,8 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
   pin ("CLK") {
     direction : "input";
     clock : true;
-    capacitance : 0.001944616;
-    rise_capacitance : 0.001944619;
+    capacitance : 0.001944634;
+    rise_capacitance : 0.001944656;
     fall_capacitance : 0.001944612;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
@@ -55,9 +55,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
   }
   pin ("D") {
     direction : "input";
-    capacitance : 0.002056166;
-    rise_capacitance : 0.002056131;
-    fall_capacitance : 0.0020562;
+    capacitance : 0.002056178;
+    rise_capacitance : 0.002056169;
+    fall_capacitance : 0.002056187;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
     timing () {
@@ -73,7 +73,7 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
         values ( \
           "0.1844, 0.9079, 1.3758", \
           "-0.2907, 0.3904, 0.8332", \
-          "-0.5301, 0.1333, 0.5693" \
+          "-0.5301, 0.1333, 0.5692" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -85,7 +85,7 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
         );
         values ( \
           "0.264, 1.691, 2.9106", \
-          "-0.4209, 0.9617, 2.1606", \
+          "-0.4209, 0.9618, 2.1616", \
           "-0.8446, 0.5276, 1.7161" \
         );
       }
@@ -114,7 +114,7 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "-0.0374, -1.2159, -2.1256", \
+          "-0.0374, -1.2159, -2.1258", \
           "0.6635, -0.6782, -1.7476", \
           "1.082, -0.2862, -1.3756" \
         );
@@ -123,9 +123,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
   }
   pin ("RESET_B") {
     direction : "input";
-    capacitance : 0.003581625;
-    rise_capacitance : 0.003580381;
-    fall_capacitance : 0.003582869;
+    capacitance : 0.003579556;
+    rise_capacitance : 0.003579856;
+    fall_capacitance : 0.003579256;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
     timing () {
@@ -140,8 +140,8 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
         );
         values ( \
           "-0.3813, 0.745, 2.0302", \
-          "-1.2039, -0.2526, 0.8214", \
-          "-1.7281, -0.8469, 0.1342" \
+          "-1.2038, -0.2526, 0.8214", \
+          "-1.7282, -0.8469, 0.1342" \
         );
       }
     }
@@ -193,13 +193,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.0017395, 0.00605174, 0.021054, 0.0732471, 0.254827, 0.886546" \
         );
         values ( \
-          "0.7044407, 0.7135453, 0.7418175, 0.8184952, 1.034559, 1.742233, 4.193652", \
-          "0.7129516, 0.7220565, 0.7503247, 0.826997, 1.043071, 1.750773, 4.202191", \
-          "0.7370441, 0.7461486, 0.7744123, 0.8510778, 1.067155, 1.774866, 4.226249", \
-          "0.8056706, 0.8147732, 0.8430301, 0.9196854, 1.135759, 1.843479, 4.294868", \
-          "0.9717475, 0.9808491, 1.009091, 1.085723, 1.301812, 2.009581, 4.460891", \
-          "1.302963, 1.312061, 1.34029, 1.416903, 1.632993, 2.340788, 4.792088", \
-          "1.95844, 1.967538, 1.995744, 2.072324, 2.288443, 2.996335, 5.447566" \
+          "0.7044409, 0.7135445, 0.7418143, 0.8184883, 1.034551, 1.742231, 4.193672", \
+          "0.7129504, 0.7220552, 0.7503243, 0.8269979, 1.043069, 1.750765, 4.20219", \
+          "0.7370455, 0.746149, 0.7744158, 0.8510854, 1.067151, 1.774839, 4.226258", \
+          "0.8056698, 0.8147729, 0.8430346, 0.9196965, 1.135765, 1.843463, 4.294843", \
+          "0.9717469, 0.9808481, 1.009089, 1.08572, 1.301808, 2.009576, 4.460893", \
+          "1.302963, 1.312062, 1.340287, 1.416895, 1.632992, 2.340809, 4.792087", \
+          "1.958437, 1.967537, 1.995746, 2.072332, 2.288462, 2.996363, 5.447563" \
         );
       }
       cell_fall ("nuance_delay_7x7") {
@@ -210,13 +210,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.0017395, 0.00605174, 0.021054, 0.0732471, 0.254827, 0.886546" \
         );
         values ( \
-          "0.9742853, 0.9845184, 1.010086, 1.068223, 1.183258, 1.441774, 2.186123", \
-          "0.9828318, 0.9930656, 1.018637, 1.076785, 1.191827, 1.450333, 2.194645", \
-          "1.006616, 1.016848, 1.042423, 1.100586, 1.215635, 1.474112, 2.218414", \
-          "1.073788, 1.084019, 1.109589, 1.167734, 1.282768, 1.541258, 2.285569", \
-          "1.236708, 1.246938, 1.27251, 1.330665, 1.445705, 1.704178, 2.448492", \
-          "1.562566, 1.572792, 1.598368, 1.656543, 1.771591, 2.030029, 2.774358", \
-          "2.208017, 2.218245, 2.24382, 2.301986, 2.417029, 2.675477, 3.419775" \
+          "0.9742802, 0.9845126, 1.010085, 1.068236, 1.183278, 1.441774, 2.186095", \
+          "0.982835, 0.9930683, 1.018639, 1.076785, 1.191825, 1.450331, 2.194654", \
+          "1.006621, 1.016854, 1.042424, 1.100571, 1.21561, 1.474109, 2.218425", \
+          "1.073781, 1.084012, 1.109587, 1.167752, 1.282799, 1.541266, 2.285568", \
+          "1.236713, 1.246942, 1.272512, 1.33066, 1.445694, 1.704173, 2.448503", \
+          "1.562572, 1.572797, 1.598373, 1.65655, 1.771597, 2.03003, 2.774378", \
+          "2.208013, 2.218236, 2.243816, 2.302008, 2.417061, 2.67546, 3.419775" \
         );
       }
       rise_transition ("nuance_delay_7x7") {
@@ -227,13 +227,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.0017395, 0.00605174, 0.021054, 0.0732471, 0.254827, 0.886546" \
         );
         values ( \
-          "0.06884955, 0.07630527, 0.0992758, 0.174961, 0.4393982, 1.386691, 4.722896", \
-          "0.0688474, 0.07629923, 0.09926842, 0.1749668, 0.4394494, 1.386806, 4.723099", \
-          "0.06884476, 0.07629725, 0.09925717, 0.1749129, 0.4393051, 1.38667, 4.723504", \
-          "0.06885238, 0.07631708, 0.09929091, 0.1749492, 0.4393166, 1.386677, 4.723588", \
-          "0.0688594, 0.0763185, 0.09928493, 0.1749377, 0.4393076, 1.386673, 4.723611", \
-          "0.06888956, 0.07634801, 0.09931271, 0.1749605, 0.439315, 1.386631, 4.723405", \
-          "0.06893242, 0.07640825, 0.09939517, 0.1750574, 0.4394036, 1.386744, 4.723639" \
+          "0.06884761, 0.07630123, 0.09926679, 0.1749407, 0.4393618, 1.386674, 4.723077", \
+          "0.06884012, 0.07629574, 0.099266, 0.1749511, 0.4393936, 1.386728, 4.723119", \
+          "0.06883965, 0.07630528, 0.09928713, 0.1749753, 0.4394017, 1.386749, 4.723261", \
+          "0.0688452, 0.07631407, 0.0992944, 0.1749606, 0.4393299, 1.386654, 4.723356", \
+          "0.06886123, 0.07632775, 0.09930739, 0.1749824, 0.4393837, 1.386768, 4.723608", \
+          "0.06888676, 0.07634785, 0.09932214, 0.1749985, 0.4394049, 1.386705, 4.723103", \
+          "0.06894729, 0.076421, 0.09939753, 0.1750248, 0.439298, 1.386607, 4.723749" \
         );
       }
       fall_transition ("nuance_delay_7x7") {
@@ -244,13 +244,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.0017395, 0.00605174, 0.021054, 0.0732471, 0.254827, 0.886546" \
         );
         values ( \
-          "0.1063427, 0.1108777, 0.1214019, 0.1483593, 0.2257006, 0.4783966, 1.404084", \
-          "0.1063337, 0.110873, 0.1214055, 0.1483791, 0.2257503, 0.4784672, 1.403898", \
-          "0.1063554, 0.110886, 0.1214041, 0.1483564, 0.2257042, 0.4784097, 1.403796", \
-          "0.1063453, 0.1108841, 0.121414, 0.1483765, 0.2257105, 0.4783438, 1.403801", \
-          "0.1063539, 0.1108988, 0.121437, 0.1484058, 0.2257253, 0.478301, 1.403872", \
-          "0.1063773, 0.1109126, 0.1214386, 0.1484023, 0.2257616, 0.4784676, 1.403852", \
-          "0.106392, 0.1109354, 0.1214721, 0.1484412, 0.2257689, 0.4783556, 1.403764" \
+          "0.106356, 0.1108862, 0.1214035, 0.1483544, 0.2257008, 0.4784128, 1.403872", \
+          "0.1063485, 0.110886, 0.1214155, 0.1483845, 0.2257509, 0.4784711, 1.403947", \
+          "0.1063559, 0.1108886, 0.1214102, 0.1483673, 0.2257204, 0.4784345, 1.4039", \
+          "0.1063499, 0.1108889, 0.12142, 0.1483872, 0.2257354, 0.4783902, 1.403742", \
+          "0.1063584, 0.1108981, 0.1214284, 0.1483875, 0.2257045, 0.4783081, 1.403928", \
+          "0.1063912, 0.1109273, 0.1214506, 0.1483963, 0.22569, 0.478277, 1.404076", \
+          "0.1063953, 0.1109343, 0.1214637, 0.1484232, 0.2257447, 0.478344, 1.403771" \
         );
       }
     }
@@ -266,15 +266,15 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.0017395, 0.00605174, 0.021054, 0.03927015, 0.0732471, 0.254827, 0.886546" \
         );
         values ( \
-          "0.5690497, 0.5793757, 0.6068746, 0.6701334, 0.7206737, 0.7887037, 1.040864, 1.769799", \
-          "0.5786916, 0.5889949, 0.6165084, 0.6798528, 0.7304279, 0.7984425, 1.050393, 1.779344", \
-          "0.6074545, 0.6177419, 0.645253, 0.7086221, 0.7592025, 0.8271968, 1.079021, 1.807993", \
-          "0.6912142, 0.7014628, 0.7289545, 0.7923457, 0.8429189, 0.9108536, 1.162398, 1.891443", \
-          "0.9338055, 0.9437439, 0.9711498, 1.034908, 1.085521, 1.153016, 1.402099, 2.131307", \
-          "1.632985, 1.641796, 1.668605, 1.732897, 1.783217, 1.848877, 2.089373, 2.818985", \
-          "1.954786, 1.963423, 1.989564, 2.052313, 2.101702, 2.166603, 2.406517, 3.135837", \
-          "2.362741, 2.372262, 2.396996, 2.454033, 2.500747, 2.565475, 2.814138, 3.540597", \
-          "3.417868, 3.429816, 3.464891, 3.546277, 3.607456, 3.683433, 3.937855, 4.665202" \
+          "0.5690451, 0.5793695, 0.6068695, 0.6701349, 0.7206781, 0.7887079, 1.040858, 1.769812", \
+          "0.5786932, 0.5889978, 0.6165115, 0.6798536, 0.7304275, 0.7984425, 1.050395, 1.779312", \
+          "0.6074572, 0.6177451, 0.6452553, 0.708621, 0.7591998, 0.8271939, 1.079023, 1.807992", \
+          "0.6912144, 0.7014636, 0.7289565, 0.7923496, 0.8429239, 0.9108592, 1.1624, 1.891421", \
+          "0.9338069, 0.9437465, 0.9711525, 1.034909, 1.08552, 1.153016, 1.402102, 2.131287", \
+          "1.632982, 1.641795, 1.668605, 1.732894, 1.783214, 1.848876, 2.089384, 2.818994", \
+          "1.954778, 1.963415, 1.989558, 2.052314, 2.101707, 2.166609, 2.406519, 3.135846", \
+          "2.362746, 2.372265, 2.396999, 2.454034, 2.500747, 2.565473, 2.814127, 3.540577", \
+          "3.417877, 3.429827, 3.464899, 3.546272, 3.607444, 3.683422, 3.937865, 4.665202" \
         );
       }
       fall_transition ("nuance_delay_9x8") {
@@ -285,15 +285,15 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.0017395, 0.00605174, 0.021054, 0.03927015, 0.0732471, 0.254827, 0.886546" \
         );
         values ( \
-          "0.1140978, 0.1135277, 0.1236449, 0.1606774, 0.1937274, 0.2419405, 0.4719244, 1.360925", \
-          "0.1143669, 0.1137355, 0.1237719, 0.1606967, 0.1936562, 0.2417295, 0.471309, 1.360301", \
-          "0.1091892, 0.1162363, 0.1305255, 0.1614449, 0.190249, 0.2371083, 0.4695253, 1.375377", \
-          "0.1096573, 0.1167008, 0.130949, 0.1616813, 0.1902519, 0.2367068, 0.4678054, 1.375475", \
-          "0.1117522, 0.1187716, 0.1328089, 0.1626132, 0.1900379, 0.2345204, 0.4592851, 1.376585", \
-          "0.1140328, 0.121166, 0.1351826, 0.164193, 0.1903994, 0.2326147, 0.4495759, 1.378379", \
-          "0.1206413, 0.1264663, 0.1383812, 0.1645957, 0.189535, 0.2311289, 0.4508093, 1.37765", \
-          "0.1402018, 0.1348429, 0.1400142, 0.1728146, 0.2016246, 0.2417287, 0.4485897, 1.374288", \
-          "0.1712055, 0.1723467, 0.1894546, 0.2254818, 0.2463204, 0.2748968, 0.4634121, 1.374038" \
+          "0.1140905, 0.1135281, 0.1236473, 0.1606693, 0.1937162, 0.2419363, 0.4719583, 1.360871", \
+          "0.108925, 0.1159803, 0.1303028, 0.1613426, 0.1902866, 0.2373799, 0.4705274, 1.375235", \
+          "0.109204, 0.1162443, 0.1305231, 0.1614306, 0.1902315, 0.2370928, 0.469533, 1.375264", \
+          "0.1096747, 0.1167149, 0.1309577, 0.1616816, 0.1902474, 0.2366983, 0.4678033, 1.375566", \
+          "0.1117683, 0.1187855, 0.1328188, 0.1626163, 0.1900363, 0.2345135, 0.4592742, 1.376644", \
+          "0.1140302, 0.1211657, 0.1351855, 0.1641989, 0.1904052, 0.2326181, 0.4495709, 1.378472", \
+          "0.1206406, 0.1264626, 0.1383729, 0.1645828, 0.1895217, 0.2311188, 0.4508234, 1.377661", \
+          "0.1401821, 0.1348274, 0.1400027, 0.1728058, 0.2016192, 0.2417306, 0.4486157, 1.374292", \
+          "0.171258, 0.1723919, 0.189476, 0.2254669, 0.2462948, 0.274872, 0.4634254, 1.374114" \
         );
       }
     }

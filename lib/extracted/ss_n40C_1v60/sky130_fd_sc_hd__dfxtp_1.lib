@@ -26,8 +26,8 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
   pin ("CLK") {
     direction : "input";
     clock : true;
-    capacitance : 0.001910775;
-    rise_capacitance : 0.001910812;
+    capacitance : 0.001910769;
+    rise_capacitance : 0.0019108;
     fall_capacitance : 0.001910737;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
@@ -39,7 +39,7 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 2.5, 5" \
         );
         values ( \
-          "0.2917, 1.3327, 2.0032" \
+          "0.2911, 1.3327, 2.0029" \
         );
       }
       fall_constraint ("nuance_pulse_3") {
@@ -54,9 +54,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
   }
   pin ("D") {
     direction : "input";
-    capacitance : 0.001732541;
-    rise_capacitance : 0.001733412;
-    fall_capacitance : 0.001731669;
+    capacitance : 0.001732497;
+    rise_capacitance : 0.001733331;
+    fall_capacitance : 0.001731662;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
     timing () {
@@ -84,7 +84,7 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
         );
         values ( \
           "0.274, 1.6993, 2.9183", \
-          "-0.4324, 0.96, 2.164", \
+          "-0.4324, 0.9599, 2.1639", \
           "-0.8607, 0.5216, 1.7151" \
         );
       }
@@ -101,8 +101,8 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
         );
         values ( \
           "-0.0646, -0.6981, -1.0708", \
-          "0.3414, -0.273, -0.6581", \
-          "0.5686, -0.0378, -0.4239" \
+          "0.3414, -0.2731, -0.6581", \
+          "0.5686, -0.0378, -0.4238" \
         );
       }
       fall_constraint ("nuance_constraint_3x3") {
@@ -138,13 +138,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00142079, 0.00403728, 0.0114722, 0.0325992, 0.0926331, 0.263224" \
         );
         values ( \
-          "0.5199731, 0.5353751, 0.5767238, 0.6904279, 1.008711, 1.910171, 4.47151", \
-          "0.528479, 0.5438803, 0.5852313, 0.6989468, 1.017256, 1.91873, 4.479969", \
-          "0.5525974, 0.5679988, 0.6093486, 0.7230591, 1.041357, 1.942826, 4.50411", \
-          "0.6212179, 0.6366165, 0.6779633, 0.7916726, 1.109975, 2.011454, 4.572749", \
-          "0.78515, 0.8005533, 0.8419051, 0.9556161, 1.273912, 2.175383, 4.736701", \
-          "1.113719, 1.129111, 1.170452, 1.284166, 1.602498, 2.504027, 5.065349", \
-          "1.766201, 1.781585, 1.82292, 1.936639, 2.255005, 3.156611, 5.718068" \
+          "0.5199741, 0.5353705, 0.576716, 0.6904282, 1.008741, 1.910224, 4.471458", \
+          "0.5284817, 0.5438821, 0.5852321, 0.6989468, 1.017256, 1.918733, 4.479977", \
+          "0.5525986, 0.567999, 0.6093487, 0.7230622, 1.041369, 1.94284, 4.504078", \
+          "0.6212191, 0.6366172, 0.6779628, 0.7916691, 1.109966, 2.011442, 4.572758", \
+          "0.7851531, 0.8005532, 0.8419019, 0.9556128, 1.273916, 2.175397, 4.736706", \
+          "1.11372, 1.129113, 1.170456, 1.284168, 1.602494, 2.504017, 5.065366", \
+          "1.766203, 1.781592, 1.822932, 1.936652, 2.255008, 3.156596, 5.718045" \
         );
       }
       cell_fall ("nuance_delay_7x7") {
@@ -155,13 +155,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00142079, 0.00403728, 0.0114722, 0.0325992, 0.0926331, 0.263224" \
         );
         values ( \
-          "0.5956335, 0.6041554, 0.623457, 0.6643657, 0.7621888, 1.028998, 1.786848", \
-          "0.6041696, 0.6126924, 0.6319961, 0.6729047, 0.7707225, 1.037523, 1.795375", \
-          "0.6279157, 0.6364365, 0.6557365, 0.6966432, 0.7944654, 1.061276, 1.819133", \
-          "0.6948205, 0.7033408, 0.7226393, 0.7635459, 0.8613707, 1.128179, 1.885999", \
-          "0.8560432, 0.8645614, 0.8838556, 0.9247589, 1.022584, 1.289392, 2.047194", \
-          "1.179522, 1.18804, 1.207334, 1.24824, 1.346073, 1.612887, 2.370656", \
-          "1.821739, 1.830261, 1.849562, 1.890467, 1.988279, 2.25506, 3.012834" \
+          "0.595636, 0.6041568, 0.6234562, 0.6643644, 0.7621922, 1.029008, 1.786848", \
+          "0.6041715, 0.6126922, 0.6319915, 0.6729, 0.7707292, 1.03755, 1.795406", \
+          "0.6279135, 0.636435, 0.6557361, 0.696644, 0.7944665, 1.061275, 1.819123", \
+          "0.6948214, 0.7033411, 0.7226381, 0.7635455, 0.8613763, 1.128194, 1.886012", \
+          "0.8560426, 0.8645622, 0.8838594, 0.9247638, 1.022585, 1.28939, 2.047211", \
+          "1.179521, 1.18804, 1.207336, 1.248242, 1.346068, 1.612872, 2.370655", \
+          "1.821748, 1.830265, 1.849556, 1.89046, 1.988298, 2.255117, 3.012867" \
         );
       }
       rise_transition ("nuance_delay_7x7") {
@@ -172,13 +172,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00142079, 0.00403728, 0.0114722, 0.0325992, 0.0926331, 0.263224" \
         );
         values ( \
-          "0.04674636, 0.06476035, 0.117071, 0.2677746, 0.6981116, 1.922493, 5.402979", \
-          "0.04677387, 0.06476974, 0.1170527, 0.2677184, 0.69801, 1.922357, 5.402899", \
-          "0.04674461, 0.06475136, 0.1170535, 0.2677552, 0.6981059, 1.92253, 5.403126", \
-          "0.04676594, 0.06475702, 0.1170468, 0.2677842, 0.6982205, 1.922664, 5.402812", \
-          "0.04678511, 0.06477515, 0.1170568, 0.2677534, 0.6981187, 1.922547, 5.403034", \
-          "0.04683587, 0.06482771, 0.1171024, 0.2677442, 0.6980131, 1.922437, 5.403479", \
-          "0.04692085, 0.0648989, 0.117144, 0.2677087, 0.6978473, 1.922164, 5.403418" \
+          "0.04678255, 0.06477531, 0.1170538, 0.2677146, 0.6980013, 1.922343, 5.402882", \
+          "0.04678069, 0.06478684, 0.1170748, 0.2676982, 0.6979028, 1.922244, 5.403297", \
+          "0.04672696, 0.06484091, 0.1170316, 0.2675763, 0.6982172, 1.923101, 5.402332", \
+          "0.04677369, 0.06479034, 0.1171027, 0.267797, 0.6981173, 1.922514, 5.403184", \
+          "0.0467528, 0.06476702, 0.1170772, 0.2677748, 0.6981078, 1.922529, 5.403234", \
+          "0.04682073, 0.0648131, 0.1170989, 0.2678046, 0.6981763, 1.922566, 5.402835", \
+          "0.04691647, 0.0648788, 0.1171164, 0.2677456, 0.6980206, 1.922367, 5.402923" \
         );
       }
       fall_transition ("nuance_delay_7x7") {
@@ -189,13 +189,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00142079, 0.00403728, 0.0114722, 0.0325992, 0.0926331, 0.263224" \
         );
         values ( \
-          "0.03081274, 0.03659896, 0.05092208, 0.09034256, 0.2072038, 0.5525134, 1.539985", \
-          "0.03080869, 0.03660004, 0.05092753, 0.09034929, 0.207214, 0.5525468, 1.540063", \
-          "0.03081051, 0.03660016, 0.05092737, 0.0903516, 0.2072153, 0.5525215, 1.539955", \
-          "0.03081872, 0.0366022, 0.05092577, 0.09035425, 0.2072277, 0.5525383, 1.540006", \
-          "0.0308206, 0.03660727, 0.05093172, 0.09035528, 0.2072215, 0.5525369, 1.540017", \
-          "0.03083713, 0.03662174, 0.05094116, 0.09035524, 0.2072131, 0.5525439, 1.540109", \
-          "0.0308608, 0.03664248, 0.05095666, 0.09036216, 0.2072099, 0.5525383, 1.540133" \
+          "0.03081314, 0.0365926, 0.05091281, 0.09034087, 0.2072148, 0.5525199, 1.539991", \
+          "0.03081255, 0.03659424, 0.05091796, 0.09035038, 0.2072246, 0.5525082, 1.539887", \
+          "0.03081216, 0.03659926, 0.05092521, 0.09035168, 0.2072187, 0.55252, 1.539944", \
+          "0.03081776, 0.03660448, 0.05092857, 0.09035075, 0.2072142, 0.5525251, 1.539993", \
+          "0.03082702, 0.03660687, 0.05092743, 0.09035578, 0.2072312, 0.5525428, 1.540033", \
+          "0.03083475, 0.0366151, 0.05093436, 0.09035744, 0.2072243, 0.5525292, 1.540009", \
+          "0.03085734, 0.03664194, 0.0509592, 0.09036539, 0.2072037, 0.5524879, 1.539922" \
         );
       }
     }

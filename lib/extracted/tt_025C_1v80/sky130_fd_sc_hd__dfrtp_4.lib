@@ -27,9 +27,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
   pin ("CLK") {
     direction : "input";
     clock : true;
-    capacitance : 0.002071142;
-    rise_capacitance : 0.002071272;
-    fall_capacitance : 0.002071011;
+    capacitance : 0.002071083;
+    rise_capacitance : 0.002071028;
+    fall_capacitance : 0.002071139;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
     timing () {
@@ -55,9 +55,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
   }
   pin ("D") {
     direction : "input";
-    capacitance : 0.002152375;
-    rise_capacitance : 0.002152333;
-    fall_capacitance : 0.002152417;
+    capacitance : 0.002152622;
+    rise_capacitance : 0.002152817;
+    fall_capacitance : 0.002152428;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
     timing () {
@@ -114,8 +114,8 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 0.5, 1.5" \
         );
         values ( \
-          "-0.0291, -0.2289, -0.4785", \
-          "0.0748, -0.1276, -0.4026", \
+          "-0.0291, -0.2291, -0.4786", \
+          "0.0748, -0.1275, -0.4026", \
           "0.1368, -0.0624, -0.3399" \
         );
       }
@@ -123,9 +123,9 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
   }
   pin ("RESET_B") {
     direction : "input";
-    capacitance : 0.003763811;
-    rise_capacitance : 0.003764022;
-    fall_capacitance : 0.0037636;
+    capacitance : 0.003764036;
+    rise_capacitance : 0.00376395;
+    fall_capacitance : 0.003764122;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
     timing () {
@@ -140,8 +140,8 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
         );
         values ( \
           "-0.2065, -0.0579, 0.3521", \
-          "-0.3463, -0.2095, 0.1593", \
-          "-0.4505, -0.3215, 0.0204" \
+          "-0.3465, -0.2096, 0.1588", \
+          "-0.4505, -0.3215, 0.0205" \
         );
       }
     }
@@ -193,13 +193,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0533548, 0.171484, 0.551157" \
         );
         values ( \
-          "0.3703052, 0.3760946, 0.3911232, 0.4252403, 0.5047417, 0.7290537, 1.428188", \
-          "0.3750455, 0.380834, 0.3958615, 0.4299771, 0.5094763, 0.73379, 1.432953", \
-          "0.3860837, 0.3918727, 0.4069014, 0.4410183, 0.5205154, 0.7448179, 1.443945", \
-          "0.4114108, 0.4171996, 0.4322325, 0.4663551, 0.5458474, 0.7701394, 1.469311", \
-          "0.4577329, 0.4635225, 0.4785662, 0.5127037, 0.5921862, 0.8164477, 1.515679", \
-          "0.521047, 0.5268358, 0.5418933, 0.5760484, 0.6555054, 0.879702, 1.579001", \
-          "0.593986, 0.5997763, 0.6148482, 0.6490232, 0.7284721, 0.9526384, 1.65202" \
+          "0.3703092, 0.3760961, 0.3911247, 0.4252411, 0.5047292, 0.7290238, 1.428216", \
+          "0.3750454, 0.3808337, 0.3958623, 0.4299789, 0.5094728, 0.7337711, 1.43291", \
+          "0.386083, 0.3918728, 0.4069019, 0.4410194, 0.5205193, 0.7448218, 1.443918", \
+          "0.4114058, 0.4171953, 0.4322299, 0.4663549, 0.5458485, 0.7701385, 1.469301", \
+          "0.4577361, 0.4635241, 0.478568, 0.5127045, 0.5921744, 0.8164098, 1.515629", \
+          "0.5210481, 0.5268383, 0.541893, 0.576045, 0.6555139, 0.8797325, 1.57899", \
+          "0.5939859, 0.5997786, 0.6148471, 0.6490183, 0.7284824, 0.9526706, 1.65196" \
         );
       }
       cell_fall ("nuance_delay_7x7") {
@@ -210,13 +210,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0533548, 0.171484, 0.551157" \
         );
         values ( \
-          "0.4655168, 0.4713867, 0.4849724, 0.5158887, 0.5794938, 0.7088289, 1.026059", \
-          "0.4702252, 0.476088, 0.4896674, 0.5205847, 0.584195, 0.7135202, 1.030771", \
-          "0.4810826, 0.4869401, 0.5005162, 0.5314382, 0.595058, 0.7243745, 1.041622", \
-          "0.5059487, 0.5118062, 0.525379, 0.5562896, 0.6198926, 0.7492097, 1.066496", \
-          "0.5508547, 0.5567, 0.5702605, 0.6011674, 0.6647718, 0.7940744, 1.111421", \
-          "0.6116114, 0.6174452, 0.6309946, 0.6618998, 0.7255078, 0.854795, 1.172188", \
-          "0.6800601, 0.6858697, 0.6993987, 0.7303091, 0.793938, 0.9231936, 1.240655" \
+          "0.4655251, 0.4713847, 0.4849639, 0.5158905, 0.5795156, 0.7088334, 1.026054", \
+          "0.470225, 0.4760843, 0.4896633, 0.52059, 0.584215, 0.7135315, 1.030749", \
+          "0.4810828, 0.486942, 0.5005178, 0.5314335, 0.5950433, 0.7243639, 1.041633", \
+          "0.5059555, 0.5118026, 0.5253693, 0.5562918, 0.6199173, 0.749218, 1.066493", \
+          "0.5508591, 0.5567031, 0.5702629, 0.6011714, 0.6647787, 0.7940779, 1.111419", \
+          "0.6116148, 0.6174414, 0.630984, 0.6618882, 0.7254994, 0.85478, 1.172212", \
+          "0.6800549, 0.6858735, 0.6994077, 0.730308, 0.7939175, 0.9231873, 1.240659" \
         );
       }
       rise_transition ("nuance_delay_7x7") {
@@ -227,13 +227,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0533548, 0.171484, 0.551157" \
         );
         values ( \
-          "0.04024475, 0.0443172, 0.05468073, 0.08365475, 0.1730723, 0.471072, 1.466825", \
-          "0.04024765, 0.04430977, 0.05465818, 0.08361459, 0.1730206, 0.4710193, 1.466785", \
-          "0.04025618, 0.04432141, 0.0546726, 0.08362629, 0.1730124, 0.4709689, 1.466683", \
-          "0.04025612, 0.04432616, 0.05468538, 0.08365168, 0.1730554, 0.4710299, 1.466736", \
-          "0.04026148, 0.04432598, 0.05468079, 0.08365364, 0.1730909, 0.4710908, 1.466617", \
-          "0.04051952, 0.04392028, 0.0547883, 0.08394552, 0.1728334, 0.4707423, 1.467202", \
-          "0.04031471, 0.04437673, 0.05472376, 0.08367467, 0.1730671, 0.4710554, 1.466875" \
+          "0.04025151, 0.0443251, 0.05468868, 0.08365735, 0.1730555, 0.4710206, 1.466748", \
+          "0.04050331, 0.04389948, 0.0547594, 0.08390787, 0.1727934, 0.4707213, 1.467274", \
+          "0.04025006, 0.04432126, 0.05468098, 0.08364439, 0.1730397, 0.4710274, 1.46689", \
+          "0.0404975, 0.04389537, 0.05475476, 0.08391147, 0.172821, 0.4707457, 1.46708", \
+          "0.04025864, 0.04433371, 0.05469742, 0.08365991, 0.1730388, 0.4709961, 1.466853", \
+          "0.04051371, 0.04391845, 0.05479494, 0.08395531, 0.1728261, 0.4706918, 1.467082", \
+          "0.04030201, 0.04437096, 0.05472686, 0.08368391, 0.1730686, 0.4710357, 1.466853" \
         );
       }
       fall_transition ("nuance_delay_7x7") {
@@ -244,13 +244,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0533548, 0.171484, 0.551157" \
         );
         values ( \
-          "0.05327078, 0.05609692, 0.06416893, 0.08227144, 0.1227325, 0.2387341, 0.6128803", \
-          "0.05329204, 0.05611261, 0.06418254, 0.08228103, 0.1227184, 0.2386998, 0.6129945", \
-          "0.05330089, 0.0561246, 0.0641876, 0.08227654, 0.1227322, 0.2387334, 0.6128314", \
-          "0.05328771, 0.05611336, 0.06417903, 0.08227225, 0.1227353, 0.2387426, 0.6128197", \
-          "0.05330503, 0.05612777, 0.06418861, 0.08227452, 0.122729, 0.2387347, 0.6128528", \
-          "0.0532839, 0.05610953, 0.06417904, 0.08227734, 0.122735, 0.2387277, 0.6128261", \
-          "0.05329886, 0.05612006, 0.06418272, 0.08227181, 0.1227226, 0.2387354, 0.6129751" \
+          "0.05328711, 0.0561096, 0.06417851, 0.08227524, 0.1227184, 0.2386967, 0.6128789", \
+          "0.05328274, 0.05610577, 0.06418074, 0.08228455, 0.1227161, 0.2386544, 0.6127924", \
+          "0.05329014, 0.05611267, 0.0641797, 0.08227573, 0.1227317, 0.2387517, 0.6130299", \
+          "0.0532918, 0.05611608, 0.06418264, 0.08227637, 0.1227297, 0.2387198, 0.6128194", \
+          "0.05330247, 0.05612569, 0.06418689, 0.08227346, 0.12273, 0.238738, 0.6128484", \
+          "0.05328412, 0.05610891, 0.06417757, 0.08227586, 0.1227381, 0.2387556, 0.6129534", \
+          "0.05330369, 0.05612735, 0.06419154, 0.08228314, 0.1227432, 0.2387613, 0.6129351" \
         );
       }
     }
@@ -266,13 +266,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0533548, 0.171484, 0.551157" \
         );
         values ( \
-          "0.2747305, 0.2816052, 0.2980514, 0.3327524, 0.3944529, 0.5149021, 0.8231335", \
-          "0.2801438, 0.2870002, 0.3034507, 0.3381916, 0.3998832, 0.5201795, 0.8283488", \
-          "0.2932252, 0.3000576, 0.3165097, 0.3512931, 0.412965, 0.5330668, 0.8411565", \
-          "0.3245416, 0.3312958, 0.3477411, 0.3826328, 0.444222, 0.5637269, 0.8716358", \
-          "0.3991489, 0.4058601, 0.4223132, 0.4572869, 0.5188012, 0.6377506, 0.9448589", \
-          "0.576323, 0.5828474, 0.5990281, 0.6336007, 0.6944318, 0.812434, 1.119596", \
-          "0.9235581, 0.9257139, 0.9384195, 0.9778576, 1.055882, 1.179956, 1.481133" \
+          "0.274731, 0.2816062, 0.2980519, 0.3327502, 0.3944496, 0.5149023, 0.8231295", \
+          "0.2801437, 0.2870002, 0.3034508, 0.3381919, 0.399884, 0.5201818, 0.8283542", \
+          "0.2932257, 0.3000583, 0.3165106, 0.3512944, 0.4129666, 0.533067, 0.8411503", \
+          "0.3245413, 0.3312945, 0.3477394, 0.3826323, 0.444221, 0.563722, 0.8716437", \
+          "0.399149, 0.4058598, 0.4223116, 0.4572829, 0.5187961, 0.6377518, 0.9448855", \
+          "0.5763203, 0.5828443, 0.5990268, 0.6336043, 0.6944375, 0.8124304, 1.119577", \
+          "0.9235599, 0.925715, 0.9384206, 0.9778603, 1.055886, 1.179951, 1.481094" \
         );
       }
       fall_transition ("nuance_delay_7x7") {
@@ -283,13 +283,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0533548, 0.171484, 0.551157" \
         );
         values ( \
-          "0.05419721, 0.05920436, 0.06845053, 0.08612542, 0.1235081, 0.2252923, 0.5944739", \
-          "0.0542085, 0.05922027, 0.06846547, 0.08611143, 0.123379, 0.2249374, 0.5944877", \
-          "0.0542148, 0.05923394, 0.06848082, 0.08609576, 0.1232265, 0.2244921, 0.5943396", \
-          "0.05421515, 0.05925328, 0.06850068, 0.08601822, 0.1227462, 0.223225, 0.5944976", \
-          "0.05412481, 0.05925987, 0.06858895, 0.0859805, 0.1218259, 0.2202765, 0.5940603", \
-          "0.05534225, 0.06040712, 0.0696029, 0.08673543, 0.1220896, 0.2198579, 0.5943544", \
-          "0.08359404, 0.08525884, 0.09621105, 0.1169634, 0.142877, 0.2250668, 0.5948608" \
+          "0.05420241, 0.05921102, 0.06845848, 0.08613175, 0.1235023, 0.2252608, 0.5945007", \
+          "0.05420632, 0.05922128, 0.06847049, 0.0861185, 0.1233769, 0.2249046, 0.5944786", \
+          "0.05421109, 0.05923049, 0.06847772, 0.08609292, 0.123223, 0.224485, 0.5943204", \
+          "0.05421813, 0.05925472, 0.06850035, 0.08601764, 0.1227524, 0.2232496, 0.5944986", \
+          "0.05412247, 0.05925854, 0.06858848, 0.08597871, 0.1218149, 0.2202444, 0.5940548", \
+          "0.05533961, 0.06040759, 0.06960778, 0.08674475, 0.1220977, 0.2198503, 0.5943453", \
+          "0.08360816, 0.08526829, 0.09620797, 0.1169435, 0.1428567, 0.2250857, 0.5949948" \
         );
       }
     }

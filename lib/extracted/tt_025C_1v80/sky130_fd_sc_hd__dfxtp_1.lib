@@ -26,9 +26,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
   pin ("CLK") {
     direction : "input";
     clock : true;
-    capacitance : 0.002037367;
-    rise_capacitance : 0.002037417;
-    fall_capacitance : 0.002037317;
+    capacitance : 0.002037219;
+    rise_capacitance : 0.002037211;
+    fall_capacitance : 0.002037228;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
     timing () {
@@ -54,9 +54,9 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
   }
   pin ("D") {
     direction : "input";
-    capacitance : 0.001829597;
-    rise_capacitance : 0.001829611;
-    fall_capacitance : 0.001829583;
+    capacitance : 0.001829469;
+    rise_capacitance : 0.001829483;
+    fall_capacitance : 0.001829456;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
     timing () {
@@ -138,13 +138,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058" \
         );
         values ( \
-          "0.2719638, 0.2792165, 0.2963438, 0.338717, 0.4473747, 0.7298613, 1.467419", \
-          "0.27671, 0.283959, 0.301085, 0.3434631, 0.4521326, 0.7346353, 1.472203", \
-          "0.287729, 0.2949808, 0.3121086, 0.3544855, 0.4631511, 0.7456503, 1.483225", \
-          "0.3129513, 0.3202038, 0.3373316, 0.3797069, 0.4883686, 0.7708606, 1.508423", \
-          "0.3585464, 0.3658017, 0.3829312, 0.425304, 0.5339578, 0.8164362, 1.553979", \
-          "0.4211907, 0.4284521, 0.4455829, 0.4879452, 0.5965795, 0.8790483, 1.61665", \
-          "0.4939641, 0.50124, 0.5183821, 0.5607438, 0.6693697, 0.9518443, 1.68953" \
+          "0.2720218, 0.2791397, 0.296321, 0.3387925, 0.4473719, 0.7296978, 1.467565", \
+          "0.2767092, 0.2839574, 0.3010832, 0.3434629, 0.452136, 0.7346431, 1.472212", \
+          "0.28773, 0.2949831, 0.3121109, 0.3544841, 0.4631402, 0.7456206, 1.483159", \
+          "0.3129539, 0.320206, 0.3373327, 0.3797049, 0.4883603, 0.7708404, 1.50838", \
+          "0.358551, 0.3657986, 0.3829234, 0.4253008, 0.5339685, 0.8164611, 1.553993", \
+          "0.4211978, 0.4284458, 0.4455696, 0.4879438, 0.5966079, 0.8791059, 1.616678", \
+          "0.4939691, 0.5012364, 0.5183742, 0.5607436, 0.669387, 0.9518725, 1.689511" \
         );
       }
       cell_fall ("nuance_delay_7x7") {
@@ -155,13 +155,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058" \
         );
         values ( \
-          "0.2869493, 0.2922881, 0.3035016, 0.3259253, 0.3755121, 0.4990247, 0.8208181", \
-          "0.2916468, 0.2969855, 0.3081985, 0.3306219, 0.3802087, 0.5037172, 0.8254876", \
-          "0.3024938, 0.3078329, 0.3190473, 0.3414702, 0.3910532, 0.514564, 0.8363771", \
-          "0.3272518, 0.3325907, 0.3438041, 0.3662272, 0.4158121, 0.5393175, 0.8610869", \
-          "0.3715413, 0.3768824, 0.3880997, 0.4105246, 0.4601049, 0.5836019, 0.9053738", \
-          "0.4315459, 0.4368879, 0.4481079, 0.4705326, 0.5201071, 0.6436048, 0.96543", \
-          "0.4991262, 0.5044705, 0.5156944, 0.5381213, 0.5876929, 0.7111872, 1.033028" \
+          "0.2869508, 0.2922892, 0.3035022, 0.3259236, 0.3755045, 0.4990065, 0.820785", \
+          "0.2916481, 0.2969868, 0.3082004, 0.3306224, 0.3802038, 0.5037078, 0.8254937", \
+          "0.3024959, 0.3078349, 0.3190491, 0.3414713, 0.391052, 0.5145557, 0.8363486", \
+          "0.3272529, 0.3325923, 0.3438064, 0.3662296, 0.4158123, 0.5393089, 0.8610507", \
+          "0.3715439, 0.3768828, 0.3880969, 0.4105181, 0.4600963, 0.5835969, 0.9053913", \
+          "0.4315456, 0.4368875, 0.4481066, 0.4705308, 0.5201046, 0.6435906, 0.9653577", \
+          "0.4991252, 0.5044692, 0.5156925, 0.5381192, 0.5876915, 0.7111853, 1.033017" \
         );
       }
       rise_transition ("nuance_delay_7x7") {
@@ -172,13 +172,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058" \
         );
         values ( \
-          "0.0255702, 0.03313885, 0.0538762, 0.1108658, 0.2634992, 0.6648032, 1.714549", \
-          "0.02557545, 0.03313636, 0.05386967, 0.110829, 0.2633902, 0.6646739, 1.714798", \
-          "0.02557358, 0.03313702, 0.05387355, 0.1108377, 0.263404, 0.6646822, 1.714755", \
-          "0.02557067, 0.03313673, 0.05387302, 0.11085, 0.2634506, 0.6647347, 1.714601", \
-          "0.0255759, 0.03313942, 0.05387629, 0.110835, 0.2633826, 0.6646262, 1.714655", \
-          "0.02562645, 0.03318224, 0.05390019, 0.110866, 0.2634777, 0.6647771, 1.714582", \
-          "0.0257311, 0.03327032, 0.05396192, 0.1109021, 0.2635032, 0.6648133, 1.714653" \
+          "0.02557168, 0.03313446, 0.05386725, 0.1108385, 0.2634337, 0.6647359, 1.714718", \
+          "0.02557374, 0.03313711, 0.05387357, 0.1108456, 0.2634393, 0.6647724, 1.714935", \
+          "0.02556669, 0.03313741, 0.05387938, 0.1108721, 0.2635056, 0.6648234, 1.714653", \
+          "0.02556138, 0.03313575, 0.05388709, 0.1108723, 0.2634613, 0.66473, 1.71465", \
+          "0.02557179, 0.03314244, 0.05388826, 0.1108769, 0.2634943, 0.6648316, 1.714884", \
+          "0.02561276, 0.03317323, 0.05389923, 0.1108775, 0.2635092, 0.6648474, 1.714738", \
+          "0.02573156, 0.03326905, 0.0539597, 0.110888, 0.2634558, 0.6647267, 1.714595" \
         );
       }
       fall_transition ("nuance_delay_7x7") {
@@ -189,13 +189,13 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058" \
         );
         values ( \
-          "0.01823489, 0.0219883, 0.03069883, 0.05245752, 0.1104945, 0.2688991, 0.6927485", \
-          "0.01822867, 0.02198331, 0.03069529, 0.05245639, 0.1105028, 0.268946, 0.6929165", \
-          "0.01823512, 0.02198915, 0.03070074, 0.05246164, 0.1105046, 0.2689271, 0.6928264", \
-          "0.01823268, 0.02198682, 0.03069833, 0.05245801, 0.1104951, 0.2688958, 0.6927285", \
-          "0.01823187, 0.02198754, 0.03069997, 0.05245887, 0.1104952, 0.268907, 0.6927864", \
-          "0.01823778, 0.02198945, 0.03069784, 0.05245522, 0.1104971, 0.2689299, 0.6928779", \
-          "0.01824428, 0.02199936, 0.03071162, 0.05247148, 0.1105098, 0.268921, 0.6927911" \
+          "0.01823297, 0.02198355, 0.03069133, 0.05244931, 0.1104913, 0.2689135, 0.692819", \
+          "0.01823488, 0.02198792, 0.03070117, 0.05246894, 0.1105184, 0.2689123, 0.6926721", \
+          "0.01823425, 0.02198618, 0.0306976, 0.05246268, 0.1105097, 0.268907, 0.6926904", \
+          "0.01823488, 0.02198789, 0.03069764, 0.05245553, 0.1104956, 0.2689216, 0.6928473", \
+          "0.01823566, 0.02198794, 0.03069555, 0.05244928, 0.1104871, 0.2689323, 0.6929454", \
+          "0.01823841, 0.02199192, 0.03070124, 0.0524568, 0.1104945, 0.2689301, 0.6929035", \
+          "0.01824717, 0.02199661, 0.03070324, 0.05246109, 0.110507, 0.2689459, 0.6929052" \
         );
       }
     }

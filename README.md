@@ -21,7 +21,7 @@ The tools below are not installed by the project. Every machine of the chip kind
 | Tool | Use |
 |---|---|
 | signoff | extraction of the cell netlists and sign-off of the library |
-| ngspice 45 | simulation |
+| ngspice 45, built with KLU | simulation; every deck names its linear solver and a run whose output names another fails |
 | Magic | layout extraction, run by signoff |
 | OpenSTA (`sta`) | reads the library in sign-off |
 | Yosys | reads the library in sign-off and maps the counters of `make map` |
@@ -60,7 +60,7 @@ CI runs `.ci/run`, which installs what it uses, characterises a sample afresh, r
 |---|---|
 | `nuance/` | the Python package (`python -m nuance`) |
 | `cells/` | cell descriptions (pins, arcs and stimulus vectors) |
-| `decks/` | ngspice deck templates and the error control of each bench kind (`error_control.toml`) |
+| `decks/` | ngspice deck templates and the linear solver and error control of each bench kind (`error_control.toml`) |
 | `models/` | committed model files, `VIEW/CORNER/CELL.json` |
 | `lib/` | committed Liberty fragments, `VIEW/CORNER/CELL.lib` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |

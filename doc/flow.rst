@@ -111,6 +111,15 @@ The settings were chosen by the study in ``reports/error_control.md``. It judges
 
 ``tests/test_step_limit.py`` runs every bench kind of both cells again with all three settings halved, at the fastest input into the largest load and the slowest input into the smallest, and requires each delay, slew and charge to move by less than 0.15 %. It also searches the hold fall point of dfxtp_1 at ss_n40C_1v60 (CLK slew 2.5 ns, D slew 0.01 ns) again to 0.2 ps with the constraint settings halved, with the same bound. A looser bound would pass a setting twice as far off (finding E3 of the design review).
 
+Linear solver
+~~~~~~~~~~~~~
+
+Every bench kind, the playback and the second simulations solve with KLU. The choice rests on the side-by-side run in ``reports/solver.md`` (``tools/solver_side_by_side.py``), which built both cells at the three corners once with each solver, at the same time on the same eight cores with four workers each. The two builds ran the same 177 decks, and KLU took 5245.9 core-seconds against 8683.5 for Sparse (1.66 times less). The R and C netlists of the ss corners gain most: grid and held-out decks about 2.0 times, constraint, mismatch and refinement decks 1.8 times and effort decks 1.6 times. On the 18-node C-only netlist of tt_025C_1v80 KLU is slower. Sparse/KLU lies between 0.80 (grid) and 1.01 (tau) there, and the tt decks took 1043.1 core-seconds with KLU against 927.5 with Sparse, 115.6 more, which is 2.2 % of the library. The capacitance and tau decks, bound by their model load, change by less than 16 % either way. The solver is set by bench kind, not by netlist, and tt keeps KLU, because the view study may still move a netlist between corners and a second setting would have to follow it.
+
+Every simulated delay and slew of both cells (the grid in every side state, the held-out points, the effort testbench and the inverter) stayed within 0.0897 % of Sparse, inside the 0.15 % bound of the half-tolerance test. 36 of the 315 constraint values moved, none by more than the search's 1 ps, and the largest by +1.0 ps (dfrtp_4 setup fall at ss_n40C_1v60, CLK 2.5 ns, D 5 ns). The playback decks gave the same values with both solvers. The written tables moved more than the measurements in nine rows, where the row model took another h_s on almost the same measurements. Thirty-five written values of dfrtp_4 moved by more than 0.15 %, up to 5.28 %. This is a property of the fit, and ``nuance:fit:h_s-choice`` in ``signoff/pending`` holds it (see Delay model).
+
+The Sparse build wrote the model files of c983632 again, apart from the ``rebuilt_by`` note of their last partial rebuild. The KLU build's model files and fragments are the committed ones, so every change against the Sparse tables in the report is a change against the earlier library.
+
 Cache
 -----
 
@@ -150,6 +159,8 @@ A row keeps the three-term fit, and its record says why under ``kept``, when
 * it is a ``cell_rise`` or ``cell_fall`` row and the slope of the four-term fit is zero or negative anywhere between its first and last load, checked at 2,001 efforts spread geometrically over that span. The wire model reads Rgate from that slope.
 
 Both worst residuals are stored with every row (``worst_pct_three``, ``worst_pct_four``). The Liberty tables hold the values of the row models. The ``max_capacitance`` of an output is the last index load of its arcs.
+
+Where two h_s values give almost the same worst residual, the choice between them is not stable. In the solver side-by-side run, measurements that moved by less than 0.1 % made nine rows take another h_s, and the written values of three dfrtp_4 rows moved by up to 5.28 % (RESET_B to Q ``fall_transition`` at ss_n40C_1v60, slew 0.028 ns), 1.36 % and 0.97 % (CLK to Q ``rise_transition`` at ss_125C_1v60 and tt_025C_1v80). Both fits of each row lie within the fit bound, so such a row is known only to the fit's own residual. ``tests/test_effort.py`` keeps two of the rows as expected failures, and ``nuance:fit:h_s-choice`` holds the rule that is still missing.
 
 Slope against load
 ~~~~~~~~~~~~~~~~~~
@@ -488,6 +499,18 @@ Budgets
      - part of about 25,000 core-seconds for the library
      - 3309.4 core-seconds for dfxtp_1 (63 decks) and 12953.8 for dfrtp_4 (120 decks run, and 6 from the cache, shared with dfxtp_1), 16263.2 for both, 6958.7 of them in the 66 constraint decks. The model files it wrote equal the committed ones
      - ``make models`` of 4a14bb1 into a folder of its own from an empty cache, four workers pinned to cores 4 to 7 of the eight-core machine with 2.0 GHz cores while two CI runs used cores 0 to 3
+   * - both cells at three corners, Sparse against KLU
+     - part of about 25,000 core-seconds for the library
+     - 8683.5 core-seconds with Sparse and 5245.9 with KLU over the same 177 decks, 1.66 times less: dfxtp_1 1750.4 against 1222.8 (1.43 times), dfrtp_4 6897.5 against 3987.8 (1.73 times) and the six inverter decks 35.6 against 35.2. The constraint decks took 3827.9 against 2368.2 core-seconds
+     - the side-by-side run of ``reports/solver.md`` (``tools/solver_side_by_side.py run --jobs 4``), both builds from empty caches at the same time on four workers each on the eight-core machine with 2.0 GHz cores
+   * - the library of both cells from an empty cache, KLU
+     - under 25,000 core-seconds for six cells, under an hour on 8 cores
+     - 5785.9 core-seconds (dfxtp_1 1503.8 over 63 decks, dfrtp_4 4282.1 over 120 decks, six of them shared with dfxtp_1), 1843.9 and 803.3 of them in the 42 and 24 constraint decks. ``make library`` took 849 s with the set-up and the netlists, 788 s of it in the characterisation, and left ``git status`` clean
+     - ``make library JOBS=8`` of 14abe0f on a clean clone, alone on the eight-core machine with 2.0 GHz cores
+   * - half-tolerance and reference set-up of the test step
+     - part of the CI budget
+     - the half-tolerance set-up of ``tests/test_step_limit.py`` 265.7 s before and 172.6 s after, the reference set-up of ``tests/test_constraint_second.py`` 114.4 s before and 78.5 s after (with two more points after)
+     - both test files of c983632 and of the KLU tree, run at the same time pinned to cores 0 and 1 and to cores 2 and 3 while the Sparse build of the side-by-side run used four workers
    * - dfrtp_4 clear arc at tt_025C_1v80
      - none yet
      - 435.5 core-seconds over 12 decks with four side states, against 226.7 with the two states of a8cc841. tt_025C_1v80 needs no refinement

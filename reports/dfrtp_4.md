@@ -20,7 +20,7 @@ tau is the mean slope of inv_1's delay against h in its matched-effort bench (h 
 | --- | --- | --- | --- | --- | --- | --- |
 | ss_125C_1v60 | 31.57 | 2.395 | 1.115 | 0.885 | 1.006 | 0.785 |
 | ss_n40C_1v60 | 36.18 | 2.243 | 1.189 | 0.811 | 1.111 | 0.649 |
-| tt_025C_1v80 | 21.61 | 2.423 | 1.169 | 0.831 | 0.990 | 0.697 |
+| tt_025C_1v80 | 21.61 | 2.423 | 1.169 | 0.831 | 0.990 | 0.696 |
 
 ## Effort of each arc
 
@@ -28,10 +28,10 @@ g and p come from the effort bench, with the related pin driven by two inv_1 sta
 
 | corner | arc | C_in (fF) | g rise | p rise | g fall | p fall | h run |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | CLK to Q | 2.042 | 0.827 | 21.81 | 0.787 | 27.06 | 1, 2, 4, 6, 8 |
-| ss_125C_1v60 | RESET_B to Q | 3.698 | none | none | 0.838 | 15.88 | 2, 4, 6, 8 |
+| ss_125C_1v60 | CLK to Q | 2.042 | 0.827 | 21.81 | 0.787 | 27.05 | 1, 2, 4, 6, 8 |
+| ss_125C_1v60 | RESET_B to Q | 3.696 | none | none | 0.838 | 15.88 | 2, 4, 6, 8 |
 | ss_n40C_1v60 | CLK to Q | 1.945 | 0.877 | 20.11 | 0.814 | 27.63 | 1, 2, 4, 6, 8 |
-| ss_n40C_1v60 | RESET_B to Q | 3.582 | none | none | 0.660 | 16.37 | 2, 4, 6, 8 |
+| ss_n40C_1v60 | RESET_B to Q | 3.580 | none | none | 0.660 | 16.37 | 2, 4, 6, 8 |
 | tt_025C_1v80 | CLK to Q | 2.071 | 0.704 | 17.78 | 0.675 | 22.18 | 1, 2, 4, 6, 8 |
 | tt_025C_1v80 | RESET_B to Q | 3.764 | none | none | 0.744 | 13.38 | 2, 4, 6, 8 |
 
@@ -49,7 +49,7 @@ is fitted to it by least squares on relative error. g_in is the logical effort o
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | ss_125C_1v60 | CLK to Q | rise | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.059 | 0.764 | 21.50 | 1.115 | -3.27% | above |
 | ss_125C_1v60 | CLK to Q | fall | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.047 | 0.719 | 26.68 | 1.115 | -2.77% | above |
-| ss_125C_1v60 | RESET_B to Q | fall | fall | 12 | 1, 2, 4, 8 | 2, 4, 8 | -0.075 | 0.905 | 15.49 | 0.885 | +3.58% | above |
+| ss_125C_1v60 | RESET_B to Q | fall | fall | 12 | 1, 2, 4, 8 | 2, 4, 8 | -0.075 | 0.904 | 15.49 | 0.885 | +3.58% | above |
 | ss_n40C_1v60 | CLK to Q | rise | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.076 | 0.802 | 19.70 | 1.189 | -3.88% | above |
 | ss_n40C_1v60 | CLK to Q | fall | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.056 | 0.729 | 27.10 | 1.189 | -3.20% | above |
 | ss_n40C_1v60 | RESET_B to Q | fall | fall | 12 | 1, 2, 4, 8 | 2, 4, 8 | -0.060 | 0.699 | 15.91 | 0.811 | -3.09% | above |
@@ -62,7 +62,7 @@ These figures come from the following runs.
 - ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
 - ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
 - tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 6` (recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`)
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 8` (recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`)
 
 ## Compact model on the NLDM grid
 
@@ -70,22 +70,22 @@ The compact model writes no table, because the Liberty tables come from the row 
 
 | corner | arc | edge | worst error | at slew (ns) | at load (pF) | points judged | points outside | intercept (ps) | slope (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | CLK to Q | rise | +193.57% (+8587.39 ps) | 1.77477 | 1.18638 | 42 | 7 | 22.39 | 33.84 |
-| ss_125C_1v60 | CLK to Q | fall | +317.88% (+9237.35 ps) | 0.629961 | 1.18638 | 42 | 7 | 22.39 | 33.84 |
-| ss_125C_1v60 | RESET_B to Q | fall | +208.20% (+5426.99 ps) | 0.629961 | 1.18638 | 56 | 8 | 12.72 | 21.98 |
-| ss_n40C_1v60 | CLK to Q | rise | +149.48% (+7162.87 ps) | 1.77477 | 0.886546 | 35 | 14 | 28.90 | 42.65 |
-| ss_n40C_1v60 | CLK to Q | fall | +351.62% (+8036.73 ps) | 0.223607 | 0.886546 | 35 | 14 | 28.90 | 42.65 |
-| ss_n40C_1v60 | RESET_B to Q | fall | +202.84% (+3836.40 ps) | 0.223607 | 0.886546 | 64 | 8 | 10.91 | 18.90 |
-| tt_025C_1v80 | CLK to Q | rise | +133.65% (+2208.15 ps) | 1.5 | 0.551157 | 42 | 7 | 15.64 | 25.74 |
-| tt_025C_1v80 | CLK to Q | fall | +217.54% (+2419.20 ps) | 0.282311 | 0.551157 | 42 | 7 | 15.64 | 25.74 |
-| tt_025C_1v80 | RESET_B to Q | fall | +158.46% (+1380.34 ps) | 0.122474 | 0.551157 | 49 | 0 | 7.60 | 14.99 |
+| ss_125C_1v60 | CLK to Q | rise | +193.57% (+8587.16 ps) | 1.77477 | 1.18638 | 42 | 7 | 22.39 | 33.84 |
+| ss_125C_1v60 | CLK to Q | fall | +317.92% (+9238.38 ps) | 0.629961 | 1.18638 | 42 | 7 | 22.39 | 33.84 |
+| ss_125C_1v60 | RESET_B to Q | fall | +208.33% (+5430.34 ps) | 0.629961 | 1.18638 | 56 | 8 | 12.76 | 21.97 |
+| ss_n40C_1v60 | CLK to Q | rise | +149.48% (+7162.86 ps) | 1.77477 | 0.886546 | 35 | 14 | 28.90 | 42.65 |
+| ss_n40C_1v60 | CLK to Q | fall | +351.63% (+8036.98 ps) | 0.223607 | 0.886546 | 35 | 14 | 28.90 | 42.65 |
+| ss_n40C_1v60 | RESET_B to Q | fall | +202.95% (+3838.40 ps) | 0.223607 | 0.886546 | 64 | 8 | 10.91 | 18.90 |
+| tt_025C_1v80 | CLK to Q | rise | +133.66% (+2208.19 ps) | 1.5 | 0.551157 | 42 | 7 | 15.64 | 25.74 |
+| tt_025C_1v80 | CLK to Q | fall | +217.53% (+2419.05 ps) | 0.282311 | 0.551157 | 42 | 7 | 15.64 | 25.74 |
+| tt_025C_1v80 | RESET_B to Q | fall | +158.46% (+1380.30 ps) | 0.122474 | 0.551157 | 49 | 0 | 7.60 | 14.99 |
 
 These figures come from the following runs.
 
 - ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
 - ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
 - tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 6` (recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`)
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 8` (recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`)
 
 ## Side states
 
@@ -93,12 +93,12 @@ An arc that moves its output the same way from more than one side state is measu
 
 | corner | arc | table | points where slower (state) | largest difference | at slew (ns) | at load (pF) | slower there |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | RESET_B to Q | cell_fall | 46 (CLK=0 D=1), 6 (CLK=1 D=1), 12 (CLK=1 D=0), 0 (CLK=0 D=0) | +9.22% (+237.05 ps) | 5 | 0.0889487 | CLK=0 D=1 |
-| ss_125C_1v60 | RESET_B to Q | fall_transition | 32 (CLK=0 D=1), 11 (CLK=1 D=1), 14 (CLK=1 D=0), 7 (CLK=0 D=0) | +163.09% (+127.74 ps) | 5 | 0.0005 | CLK=0 D=1 |
-| ss_n40C_1v60 | RESET_B to Q | cell_fall | 46 (CLK=0 D=1), 11 (CLK=1 D=1), 15 (CLK=1 D=0), 0 (CLK=0 D=0) | +3.08% (+117.67 ps) | 5 | 0.254827 | CLK=0 D=1 |
-| ss_n40C_1v60 | RESET_B to Q | fall_transition | 18 (CLK=0 D=1), 24 (CLK=1 D=1), 18 (CLK=1 D=0), 12 (CLK=0 D=0) | +97.74% (+91.57 ps) | 5 | 0.00605174 | CLK=0 D=0 |
-| tt_025C_1v80 | RESET_B to Q | cell_fall | 35 (CLK=0 D=1), 5 (CLK=1 D=1), 9 (CLK=1 D=0), 0 (CLK=0 D=0) | +4.59% (+51.59 ps) | 1.5 | 0.171484 | CLK=0 D=1 |
-| tt_025C_1v80 | RESET_B to Q | fall_transition | 33 (CLK=0 D=1), 6 (CLK=1 D=1), 9 (CLK=1 D=0), 1 (CLK=0 D=0) | +63.63% (+45.03 ps) | 1.5 | 0.0166006 | CLK=0 D=1 |
+| ss_125C_1v60 | RESET_B to Q | cell_fall | 46 (CLK=0 D=1), 6 (CLK=1 D=1), 12 (CLK=1 D=0), 0 (CLK=0 D=0) | +9.22% (+237.02 ps) | 5 | 0.0889487 | CLK=0 D=1 |
+| ss_125C_1v60 | RESET_B to Q | fall_transition | 33 (CLK=0 D=1), 8 (CLK=1 D=1), 17 (CLK=1 D=0), 6 (CLK=0 D=0) | +163.19% (+127.79 ps) | 5 | 0.0005 | CLK=0 D=1 |
+| ss_n40C_1v60 | RESET_B to Q | cell_fall | 46 (CLK=0 D=1), 11 (CLK=1 D=1), 15 (CLK=1 D=0), 0 (CLK=0 D=0) | +3.08% (+117.68 ps) | 5 | 0.254827 | CLK=0 D=1 |
+| ss_n40C_1v60 | RESET_B to Q | fall_transition | 18 (CLK=0 D=1), 25 (CLK=1 D=1), 18 (CLK=1 D=0), 11 (CLK=0 D=0) | +97.75% (+91.57 ps) | 5 | 0.00605174 | CLK=0 D=0 |
+| tt_025C_1v80 | RESET_B to Q | cell_fall | 35 (CLK=0 D=1), 6 (CLK=1 D=1), 8 (CLK=1 D=0), 0 (CLK=0 D=0) | +4.59% (+51.59 ps) | 1.5 | 0.171484 | CLK=0 D=1 |
+| tt_025C_1v80 | RESET_B to Q | fall_transition | 33 (CLK=0 D=1), 6 (CLK=1 D=1), 10 (CLK=1 D=0), 0 (CLK=0 D=0) | +63.59% (+45.00 ps) | 1.5 | 0.0166006 | CLK=0 D=1 |
 
 ## Row-model residuals
 
@@ -112,24 +112,24 @@ The worst error is that of the index point nearest its bound, which is 5% of the
 
 | corner | arc | table | rows with four terms | worst residual, three terms | worst residual, as written | worst error | at slew (ns) | at load (pF) | kept |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | CLK to Q | cell_rise | 7 of 7 | 1.516% | 0.112% | -0.11% (-1.12 ps) | 0.01 | 0.0889487 | yes |
-| ss_125C_1v60 | CLK to Q | cell_fall | 7 of 7 | 1.223% | 0.151% | -0.15% (-1.32 ps) | 0.01 | 0.00666891 | yes |
-| ss_125C_1v60 | CLK to Q | rise_transition | 7 of 7 | 3.174% | 0.664% | +0.66% (+0.55 ps) | 0.223607 | 0.00182605 | yes |
-| ss_125C_1v60 | CLK to Q | fall_transition | 7 of 7 | 3.118% | 0.570% | +0.57% (+0.58 ps) | 0.629961 | 0.00182605 | yes |
-| ss_125C_1v60 | RESET_B to Q | cell_fall | 8 of 8 | 2.625% | 0.497% | +0.50% (+2.95 ps) | 0.01 | 0.0243555 | yes |
-| ss_125C_1v60 | RESET_B to Q | fall_transition | 8 of 8 | 14.208% | 2.720% | -2.72% (-18.37 ps) | 5 | 0.324849 | yes |
-| ss_n40C_1v60 | CLK to Q | cell_rise | 7 of 7 | 0.786% | 0.105% | -0.11% (-0.78 ps) | 0.01 | 0.00605174 | yes |
-| ss_n40C_1v60 | CLK to Q | cell_fall | 7 of 7 | 0.706% | 0.054% | -0.05% (-0.54 ps) | 0.01 | 0.00605174 | yes |
-| ss_n40C_1v60 | CLK to Q | rise_transition | 7 of 7 | 1.587% | 0.267% | +0.27% (+0.20 ps) | 0.0281727 | 0.0017395 | yes |
-| ss_n40C_1v60 | CLK to Q | fall_transition | 7 of 7 | 2.833% | 0.390% | -0.39% (-0.42 ps) | 0.629961 | 0.0005 | yes |
-| ss_n40C_1v60 | RESET_B to Q | cell_fall | 9 of 9 | 1.893% | 0.796% | -0.80% (-6.33 ps) | 0.01 | 0.0732471 | yes |
-| ss_n40C_1v60 | RESET_B to Q | fall_transition | 9 of 9 | 12.065% | 3.435% | +3.44% (+7.49 ps) | 5 | 0.021054 | yes |
-| tt_025C_1v80 | CLK to Q | cell_rise | 7 of 7 | 1.020% | 0.169% | -0.17% (-0.85 ps) | 0.01 | 0.0533548 | yes |
-| tt_025C_1v80 | CLK to Q | cell_fall | 7 of 7 | 0.460% | 0.232% | -0.23% (-1.20 ps) | 0.01 | 0.0166006 | yes |
-| tt_025C_1v80 | CLK to Q | rise_transition | 7 of 7 | 2.785% | 0.469% | +0.47% (+0.21 ps) | 1.5 | 0.00160702 | yes |
-| tt_025C_1v80 | CLK to Q | fall_transition | 7 of 7 | 3.112% | 0.717% | -0.72% (-0.89 ps) | 0.01 | 0.0533548 | yes |
-| tt_025C_1v80 | RESET_B to Q | cell_fall | 7 of 7 | 1.460% | 0.723% | +0.72% (+2.39 ps) | 0.01 | 0.0166006 | yes |
-| tt_025C_1v80 | RESET_B to Q | fall_transition | 7 of 7 | 10.798% | 2.533% | +2.53% (+1.69 ps) | 0.282311 | 0.00516502 | yes |
+| ss_125C_1v60 | CLK to Q | cell_rise | 7 of 7 | 1.519% | 0.114% | -0.11% (-1.13 ps) | 0.01 | 0.0889487 | yes |
+| ss_125C_1v60 | CLK to Q | cell_fall | 7 of 7 | 1.223% | 0.150% | -0.15% (-1.31 ps) | 0.01 | 0.00666891 | yes |
+| ss_125C_1v60 | CLK to Q | rise_transition | 7 of 7 | 3.168% | 0.665% | -0.67% (-0.55 ps) | 1.77477 | 0.00182605 | yes |
+| ss_125C_1v60 | CLK to Q | fall_transition | 7 of 7 | 3.114% | 0.581% | +0.58% (+0.59 ps) | 0.01 | 0.00182605 | yes |
+| ss_125C_1v60 | RESET_B to Q | cell_fall | 8 of 8 | 2.625% | 0.498% | +0.50% (+2.96 ps) | 0.01 | 0.0243555 | yes |
+| ss_125C_1v60 | RESET_B to Q | fall_transition | 8 of 8 | 14.219% | 2.744% | -2.74% (-18.54 ps) | 5 | 0.324849 | yes |
+| ss_n40C_1v60 | CLK to Q | cell_rise | 7 of 7 | 0.786% | 0.106% | -0.11% (-0.78 ps) | 0.01 | 0.00605174 | yes |
+| ss_n40C_1v60 | CLK to Q | cell_fall | 7 of 7 | 0.707% | 0.054% | -0.05% (-0.55 ps) | 0.01 | 0.00605174 | yes |
+| ss_n40C_1v60 | CLK to Q | rise_transition | 7 of 7 | 1.618% | 0.275% | +0.28% (+0.21 ps) | 0.223607 | 0.0017395 | yes |
+| ss_n40C_1v60 | CLK to Q | fall_transition | 7 of 7 | 2.835% | 0.386% | -0.39% (-0.41 ps) | 0.629961 | 0.0005 | yes |
+| ss_n40C_1v60 | RESET_B to Q | cell_fall | 9 of 9 | 1.894% | 0.795% | -0.79% (-6.32 ps) | 0.01 | 0.0732471 | yes |
+| ss_n40C_1v60 | RESET_B to Q | fall_transition | 9 of 9 | 12.058% | 3.438% | +3.44% (+7.49 ps) | 5 | 0.021054 | yes |
+| tt_025C_1v80 | CLK to Q | cell_rise | 7 of 7 | 1.022% | 0.169% | -0.17% (-0.86 ps) | 0.01 | 0.0533548 | yes |
+| tt_025C_1v80 | CLK to Q | cell_fall | 7 of 7 | 0.464% | 0.231% | -0.23% (-1.19 ps) | 0.01 | 0.0166006 | yes |
+| tt_025C_1v80 | CLK to Q | rise_transition | 7 of 7 | 2.790% | 0.474% | -0.47% (-0.21 ps) | 0.650743 | 0.00160702 | yes |
+| tt_025C_1v80 | CLK to Q | fall_transition | 7 of 7 | 3.120% | 0.720% | -0.72% (-0.89 ps) | 1.5 | 0.0533548 | yes |
+| tt_025C_1v80 | RESET_B to Q | cell_fall | 7 of 7 | 1.461% | 0.725% | +0.72% (+2.39 ps) | 0.01 | 0.0166006 | yes |
+| tt_025C_1v80 | RESET_B to Q | fall_transition | 7 of 7 | 10.799% | 2.529% | +2.53% (+1.69 ps) | 0.282311 | 0.00516502 | yes |
 
 No row keeps three terms.
 
@@ -139,14 +139,14 @@ The wire model reads Rgate from the slope of the written delay against load. Eac
 
 | corner | arc | table | worst difference | at slew (ns) | between loads (pF) | fitted (ps/fF) | measured (ps/fF) | kept |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | CLK to Q | cell_rise | +1.01% | 5 | 0.00666891 to 0.0243555 | 4.576 | 4.531 | yes |
-| ss_125C_1v60 | CLK to Q | cell_fall | +2.22% | 5 | 0.00666891 to 0.0243555 | 4.106 | 4.017 | yes |
-| ss_125C_1v60 | RESET_B to Q | cell_fall | +17.63% | 1.77477 | 0.00666891 to 0.0243555 | 4.288 | 3.645 | yes |
-| ss_n40C_1v60 | CLK to Q | cell_rise | +1.12% | 0.01 | 0.00605174 to 0.021054 | 5.111 | 5.055 | yes |
-| ss_n40C_1v60 | CLK to Q | cell_fall | +1.42% | 1.77477 | 0.00605174 to 0.021054 | 3.878 | 3.823 | yes |
-| ss_n40C_1v60 | RESET_B to Q | cell_fall | -16.55% | 2.9789 | 0.0392701 to 0.0732471 | 1.905 | 2.283 | yes |
+| ss_125C_1v60 | CLK to Q | cell_rise | +1.01% | 5 | 0.00666891 to 0.0243555 | 4.576 | 4.530 | yes |
+| ss_125C_1v60 | CLK to Q | cell_fall | +2.24% | 5 | 0.00666891 to 0.0243555 | 4.106 | 4.016 | yes |
+| ss_125C_1v60 | RESET_B to Q | cell_fall | +17.69% | 1.77477 | 0.00666891 to 0.0243555 | 4.287 | 3.642 | yes |
+| ss_n40C_1v60 | CLK to Q | cell_rise | +1.12% | 0.01 | 0.00605174 to 0.021054 | 5.111 | 5.054 | yes |
+| ss_n40C_1v60 | CLK to Q | cell_fall | +1.44% | 1.77477 | 0.00605174 to 0.021054 | 3.878 | 3.823 | yes |
+| ss_n40C_1v60 | RESET_B to Q | cell_fall | -16.54% | 2.9789 | 0.0392701 to 0.0732471 | 1.905 | 2.282 | yes |
 | tt_025C_1v80 | CLK to Q | cell_rise | -1.47% | 1.5 | 0.0166006 to 0.0533548 | 2.162 | 2.194 | yes |
-| tt_025C_1v80 | CLK to Q | cell_fall | +1.50% | 0.650743 | 0.0166006 to 0.0533548 | 1.731 | 1.705 | yes |
+| tt_025C_1v80 | CLK to Q | cell_fall | +1.47% | 0.282311 | 0.0166006 to 0.0533548 | 1.731 | 1.705 | yes |
 | tt_025C_1v80 | RESET_B to Q | cell_fall | -7.76% | 0.282311 | 0.0166006 to 0.0533548 | 1.674 | 1.814 | yes |
 
 ## Interpolation between index points
@@ -156,21 +156,21 @@ Every arc is also simulated at points between its index points, most of them at 
 | corner | arc | table | worst error | point | at slew (ns) | at load (pF) | bound | kept |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | ss_125C_1v60 | CLK to Q | cell_rise | -2.31% (-30.14 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (65.34 ps) | yes |
-| ss_125C_1v60 | CLK to Q | cell_fall | -2.08% (-30.14 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (72.49 ps) | yes |
-| ss_125C_1v60 | CLK to Q | rise_transition | -1.13% (-1.46 ps) | load 2-3 at slew 3 | 0.223607 | 0.0127446 | 5% (6.45 ps) | yes |
-| ss_125C_1v60 | CLK to Q | fall_transition | -1.29% (-1.73 ps) | load 2-3 at slew 6 | 5 | 0.0127446 | 5% (6.68 ps) | yes |
-| ss_125C_1v60 | RESET_B to Q | cell_fall | -2.74% (-53.24 ps) | slew 6-7 at load 3 | 2.9789 | 0.0243555 | 5% (97.13 ps) | yes |
-| ss_125C_1v60 | RESET_B to Q | fall_transition | -4.06% (-13.06 ps) | load 3-4 at slew 7 | 5 | 0.0465445 | 5% (16.08 ps) | yes |
-| ss_n40C_1v60 | CLK to Q | cell_rise | -1.71% (-26.90 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (78.73 ps) | yes |
+| ss_125C_1v60 | CLK to Q | cell_fall | -2.08% (-30.13 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (72.49 ps) | yes |
+| ss_125C_1v60 | CLK to Q | rise_transition | -1.15% (-1.48 ps) | load 2-3 at slew 0 | 0.01 | 0.0127446 | 5% (6.45 ps) | yes |
+| ss_125C_1v60 | CLK to Q | fall_transition | -1.29% (-1.72 ps) | load 2-3 at slew 0 | 0.01 | 0.0127446 | 5% (6.68 ps) | yes |
+| ss_125C_1v60 | RESET_B to Q | cell_fall | -2.74% (-53.25 ps) | slew 6-7 at load 3 | 2.9789 | 0.0243555 | 5% (97.13 ps) | yes |
+| ss_125C_1v60 | RESET_B to Q | fall_transition | -4.06% (-13.05 ps) | load 3-4 at slew 7 | 5 | 0.0465445 | 5% (16.08 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | cell_rise | -1.71% (-26.89 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (78.73 ps) | yes |
 | ss_n40C_1v60 | CLK to Q | cell_fall | -1.50% (-27.50 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (91.55 ps) | yes |
-| ss_n40C_1v60 | CLK to Q | rise_transition | +0.59% (+1.58 ps) | load 3-4 at slew 3 | 0.223607 | 0.0392701 | 5% (13.28 ps) | yes |
-| ss_n40C_1v60 | CLK to Q | fall_transition | +1.10% (+8.70 ps) | load 5-6 at slew 0 | 0.01 | 0.475306 | 5% (39.64 ps) | yes |
-| ss_n40C_1v60 | RESET_B to Q | cell_fall | -1.61% (-14.34 ps) | load 5-6 at slew 0 | 0.01 | 0.136621 | 5% (44.55 ps) | yes |
-| ss_n40C_1v60 | RESET_B to Q | fall_transition | -3.92% (-10.54 ps) | load 4-5 at slew 8 | 5 | 0.0536323 | 5% (13.45 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | rise_transition | +0.60% (+1.58 ps) | load 3-4 at slew 3 | 0.223607 | 0.0392701 | 5% (13.28 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | fall_transition | +1.09% (+8.63 ps) | load 5-6 at slew 0 | 0.01 | 0.475306 | 5% (39.64 ps) | yes |
+| ss_n40C_1v60 | RESET_B to Q | cell_fall | -1.61% (-14.35 ps) | load 5-6 at slew 0 | 0.01 | 0.136621 | 5% (44.55 ps) | yes |
+| ss_n40C_1v60 | RESET_B to Q | fall_transition | -3.93% (-10.56 ps) | load 4-5 at slew 8 | 5 | 0.0536323 | 5% (13.45 ps) | yes |
 | tt_025C_1v80 | CLK to Q | cell_rise | -1.39% (-7.74 ps) | slew 5-6 at load 0 | 0.987985 | 0.0005 | 5% (27.89 ps) | yes |
 | tt_025C_1v80 | CLK to Q | cell_fall | -1.23% (-8.61 ps) | slew 5-6 at load 3 | 0.987985 | 0.0166006 | 5% (34.88 ps) | yes |
 | tt_025C_1v80 | CLK to Q | rise_transition | -0.86% (-0.56 ps) | load 2-3 at slew 6 | 1.5 | 0.00925972 | 5% (3.28 ps) | yes |
-| tt_025C_1v80 | CLK to Q | fall_transition | -1.54% (-1.51 ps) | load 3-4 at slew 6 | 1.5 | 0.0297611 | 5% (4.91 ps) | yes |
+| tt_025C_1v80 | CLK to Q | fall_transition | -1.53% (-1.50 ps) | load 3-4 at slew 6 | 1.5 | 0.0297611 | 5% (4.91 ps) | yes |
 | tt_025C_1v80 | RESET_B to Q | cell_fall | -2.04% (-14.86 ps) | slew 5-6 at load 0 | 0.987985 | 0.0005 | 5% (36.45 ps) | yes |
 | tt_025C_1v80 | RESET_B to Q | fall_transition | -4.93% (-5.14 ps) | load 3-4 at slew 3 | 0.122474 | 0.0297611 | 5% (5.22 ps) | yes |
 
@@ -190,7 +190,7 @@ These figures come from the following runs.
 - ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
 - ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
 - tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 6` (recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`)
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 8` (recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`)
 
 ### Error of every point
 
@@ -198,9 +198,9 @@ The histograms count the error of the Liberty value against ngspice, in percent,
 
 ```
 ss_125C_1v60, 240 errors
-below 0.5%    ########################################  149
-0.5 to 1%     ##############                             51
-1 to 2%       ########                                   30
+below 0.5%    ########################################  148
+0.5 to 1%     ##############                             53
+1 to 2%       ########                                   29
 2 to 3%       ##                                          7
 3 to 5%       #                                           3
 5% and above                                              0
@@ -209,8 +209,8 @@ below 0.5%    ########################################  149
 ```
 ss_n40C_1v60, 246 errors
 below 0.5%    ########################################  166
-0.5 to 1%     #########                                  36
-1 to 2%       #######                                    28
+0.5 to 1%     #########                                  37
+1 to 2%       #######                                    27
 2 to 3%       ##                                          9
 3 to 5%       ##                                          7
 5% and above                                              0
@@ -218,8 +218,8 @@ below 0.5%    ########################################  166
 
 ```
 tt_025C_1v80, 228 errors
-below 0.5%    ########################################  142
-0.5 to 1%     ###############                            53
+below 0.5%    ########################################  141
+0.5 to 1%     ###############                            54
 1 to 2%       ######                                     20
 2 to 3%       ###                                         9
 3 to 5%       #                                           4
@@ -233,9 +233,9 @@ The median error of the library's delay and slew tables against the kit's own ta
 | figure | value (%) |
 | --- | --- |
 | kit_median_error_ss_n40C_1v60_constraints_pct | 17.27 |
-| kit_median_error_ss_n40C_1v60_extracted_pct | 6.78 |
+| kit_median_error_ss_n40C_1v60_extracted_pct | 6.74 |
 | kit_median_error_tt_025C_1v80_constraints_pct | 9.48 |
-| kit_median_error_tt_025C_1v80_extracted_pct | 3.87 |
+| kit_median_error_tt_025C_1v80_extracted_pct | 3.83 |
 
 The merged library of that sign-off run held these cells.
 
@@ -250,43 +250,43 @@ Each constraint table is searched in a deck of its own. The least and greatest v
 
 | corner | pin | related pin | timing type | table | least (ns) | at slews (ns) | greatest (ns) | at slews (ns) | probes | core-seconds |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | -0.1695 | 5, 0.01 | 0.8614 | 0.01, 5 | 56 | 160.6 |
-| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | -0.4554 | 5, 0.01 | 1.838 | 0.01, 5 | 63 | 151.3 |
-| ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | -0.6704 | 0.01, 5 | 0.1974 | 5, 0.01 | 56 | 179.8 |
-| ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | -1.2846 | 0.01, 5 | 0.5754 | 5, 0.01 | 57 | 176.3 |
-| ss_125C_1v60 | RESET_B | CLK | recovery_rising | rise_constraint | -1.2787 | 5, 0.01 | 1.9207 | 0.01, 5 | 76 | 231.2 |
-| ss_125C_1v60 | RESET_B | CLK | removal_rising | rise_constraint | 0.507 | 0.01, 0.01 | 2.5484 | 5, 5 | 90 | 265.9 |
-| ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.3273 | 0.01 | 1.2445 | 5 | 60 | 150.5 |
-| ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.3836 | 0.01 | 2.1119 | 5 | 70 | 237.6 |
-| ss_125C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.6018 | 0.01 | 3.7572 | 5 | 144 | 389.1 |
-| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | -0.5301 | 5, 0.01 | 1.3758 | 0.01, 5 | 72 | 198.4 |
-| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | -0.8446 | 5, 0.01 | 2.9106 | 0.01, 5 | 69 | 174.0 |
-| ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | -1.1409 | 0.01, 5 | 0.5746 | 5, 0.01 | 65 | 233.6 |
-| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | -2.1256 | 0.01, 5 | 1.082 | 5, 0.01 | 64 | 173.4 |
-| ss_n40C_1v60 | RESET_B | CLK | recovery_rising | rise_constraint | -1.7281 | 5, 0.01 | 2.0302 | 0.01, 5 | 74 | 253.0 |
-| ss_n40C_1v60 | RESET_B | CLK | removal_rising | rise_constraint | 0.5638 | 0.01, 0.01 | 4.0439 | 5, 5 | 90 | 286.1 |
-| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.3129 | 0.01 | 2.0069 | 5 | 72 | 182.3 |
-| ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.5024 | 0.01 | 4.787 | 5 | 78 | 268.5 |
-| ss_n40C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.7249 | 0.01 | 5.8607 | 5 | 156 | 447.1 |
-| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | -0.0049 | 1.5, 0.01 | 0.2625 | 0.01, 1.5 | 56 | 32.8 |
-| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | -0.0587 | 1.5, 0.01 | 0.6644 | 0.01, 1.5 | 53 | 28.0 |
-| tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | -0.1899 | 0.01, 1.5 | 0.0249 | 1.5, 0.01 | 64 | 49.0 |
-| tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | -0.4785 | 0.01, 1.5 | 0.1368 | 1.5, 0.01 | 50 | 28.9 |
-| tt_025C_1v80 | RESET_B | CLK | recovery_rising | rise_constraint | -0.4505 | 1.5, 0.01 | 0.3521 | 0.01, 1.5 | 55 | 39.0 |
-| tt_025C_1v80 | RESET_B | CLK | removal_rising | rise_constraint | 0.2857 | 0.01, 0.01 | 0.915 | 1.5, 1.5 | 74 | 54.1 |
-| tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 0.1861 | 0.01 | 0.3611 | 1.5 | 52 | 36.5 |
-| tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 0.2224 | 0.01 | 0.9283 | 1.5 | 56 | 50.9 |
-| tt_025C_1v80 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.3449 | 0.01 | 1.4138 | 1.5 | 112 | 97.8 |
+| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | -0.1695 | 5, 0.01 | 0.8614 | 0.01, 5 | 56 | 64.0 |
+| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | -0.4554 | 5, 0.01 | 1.838 | 0.01, 5 | 63 | 64.1 |
+| ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | -0.6704 | 0.01, 5 | 0.1974 | 5, 0.01 | 56 | 72.3 |
+| ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | -1.2846 | 0.01, 5 | 0.5754 | 5, 0.01 | 57 | 74.2 |
+| ss_125C_1v60 | RESET_B | CLK | recovery_rising | rise_constraint | -1.2786 | 5, 0.01 | 1.9207 | 0.01, 5 | 76 | 92.9 |
+| ss_125C_1v60 | RESET_B | CLK | removal_rising | rise_constraint | 0.507 | 0.01, 0.01 | 2.5484 | 5, 5 | 90 | 106.5 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.3273 | 0.01 | 1.2445 | 5 | 60 | 75.4 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.3836 | 0.01 | 2.1119 | 5 | 70 | 100.1 |
+| ss_125C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.6018 | 0.01 | 3.7572 | 5 | 144 | 169.3 |
+| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | -0.5301 | 5, 0.01 | 1.3758 | 0.01, 5 | 72 | 54.7 |
+| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | -0.8446 | 5, 0.01 | 2.9106 | 0.01, 5 | 69 | 53.8 |
+| ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | -1.1409 | 0.01, 5 | 0.5746 | 5, 0.01 | 65 | 57.6 |
+| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | -2.1258 | 0.01, 5 | 1.082 | 5, 0.01 | 64 | 53.0 |
+| ss_n40C_1v60 | RESET_B | CLK | recovery_rising | rise_constraint | -1.7282 | 5, 0.01 | 2.0302 | 0.01, 5 | 74 | 65.6 |
+| ss_n40C_1v60 | RESET_B | CLK | removal_rising | rise_constraint | 0.5638 | 0.01, 0.01 | 4.0439 | 5, 5 | 90 | 80.1 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.3129 | 0.01 | 2.0069 | 5 | 72 | 66.2 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.5024 | 0.01 | 4.787 | 5 | 78 | 70.8 |
+| ss_n40C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.7249 | 0.01 | 5.8607 | 5 | 156 | 135.8 |
+| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | -0.0049 | 1.5, 0.01 | 0.2625 | 0.01, 1.5 | 56 | 35.9 |
+| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | -0.0587 | 1.5, 0.01 | 0.6644 | 0.01, 1.5 | 53 | 30.4 |
+| tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | -0.1899 | 0.01, 1.5 | 0.0249 | 1.5, 0.01 | 64 | 41.3 |
+| tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | -0.4786 | 0.01, 1.5 | 0.1368 | 1.5, 0.01 | 50 | 34.6 |
+| tt_025C_1v80 | RESET_B | CLK | recovery_rising | rise_constraint | -0.4505 | 1.5, 0.01 | 0.3521 | 0.01, 1.5 | 55 | 35.0 |
+| tt_025C_1v80 | RESET_B | CLK | removal_rising | rise_constraint | 0.2857 | 0.01, 0.01 | 0.915 | 1.5, 1.5 | 74 | 43.9 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 0.1861 | 0.01 | 0.3611 | 1.5 | 52 | 44.4 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 0.2224 | 0.01 | 0.9283 | 1.5 | 56 | 45.2 |
+| tt_025C_1v80 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.3449 | 0.01 | 1.4138 | 1.5 | 112 | 76.8 |
 
 The constraint tables of each corner add up as follows.
 
 | corner | tables | probes | core-seconds |
 | --- | --- | --- | --- |
-| ss_125C_1v60 | 9 | 672 | 1942.3 |
-| ss_n40C_1v60 | 9 | 740 | 2216.4 |
-| tt_025C_1v80 | 9 | 572 | 417.0 |
+| ss_125C_1v60 | 9 | 672 | 818.8 |
+| ss_n40C_1v60 | 9 | 740 | 637.6 |
+| tt_025C_1v80 | 9 | 572 | 387.5 |
 
-The last run of these tables (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 8 --arc constraints`, recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.arcs.json`) ran 42 constraint decks, which took 4575.9 core-seconds when each ran, from the cache or not.
+The last run of these tables (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 8`, recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`) ran 42 constraint decks, which took 1843.9 core-seconds when each ran, from the cache or not.
 
 ## Constraint search, side by side
 
@@ -399,6 +399,6 @@ These points could not be cut out alone: constraint_recovery_rising_RESET_B_rise
 
 ## Run cost
 
-The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 6`, recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`) ran 120 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 7 of them from the cache, in 15780.8 core-seconds on 6 workers (ngspice-45 : Circuit level simulation program).
+The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 8`, recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`) ran 120 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 6 of them from the cache, in 4247.3 core-seconds on 8 workers (ngspice-45 : Circuit level simulation program).
 
-Those core-seconds (core_seconds) count only the decks that the command simulated. Every deck of the work, cached or not, took 15890.5 core-seconds when it ran (every_deck_core_seconds), which is the cost of the whole work from an empty cache.
+Those core-seconds (core_seconds) count only the decks that the command simulated. Every deck of the work, cached or not, took 4282.1 core-seconds when it ran (every_deck_core_seconds), which is the cost of the whole work from an empty cache.

@@ -18,7 +18,7 @@ tau is the mean slope of inv_1's delay against h in its matched-effort bench (h 
 | --- | --- | --- | --- | --- | --- | --- |
 | ss_125C_1v60 | 31.57 | 2.395 | 1.115 | 0.885 | 1.006 | 0.785 |
 | ss_n40C_1v60 | 36.18 | 2.243 | 1.189 | 0.811 | 1.111 | 0.649 |
-| tt_025C_1v80 | 21.61 | 2.423 | 1.169 | 0.831 | 0.990 | 0.697 |
+| tt_025C_1v80 | 21.61 | 2.423 | 1.169 | 0.831 | 0.990 | 0.696 |
 
 ## Effort of each arc
 
@@ -26,7 +26,7 @@ g and p come from the effort bench, with the related pin driven by two inv_1 sta
 
 | corner | arc | C_in (fF) | g rise | p rise | g fall | p fall | h run |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | CLK to Q | 2.008 | 1.162 | 15.36 | 0.862 | 16.79 | 1, 2, 4, 6, 8 |
+| ss_125C_1v60 | CLK to Q | 2.009 | 1.162 | 15.36 | 0.862 | 16.79 | 1, 2, 4, 6, 8 |
 | ss_n40C_1v60 | CLK to Q | 1.911 | 1.376 | 14.77 | 0.847 | 17.15 | 1, 2, 4, 6, 8 |
 | tt_025C_1v80 | CLK to Q | 2.037 | 1.106 | 13.02 | 0.742 | 13.93 | 1, 2, 4, 6, 8 |
 
@@ -54,7 +54,7 @@ These figures come from the following runs.
 - ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
 - ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
 - tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 6` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 8` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
 
 ## Compact model on the NLDM grid
 
@@ -62,19 +62,19 @@ The compact model writes no table, because the Liberty tables come from the row 
 
 | corner | arc | edge | worst error | at slew (ns) | at load (pF) | points judged | points outside | intercept (ps) | slope (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | CLK to Q | rise | -42.40% (-577.13 ps) | 5 | 0.00442418 | 42 | 7 | 22.39 | 33.84 |
-| ss_125C_1v60 | CLK to Q | fall | +63.77% (+1673.73 ps) | 0.629961 | 0.346384 | 42 | 7 | 22.39 | 33.84 |
-| ss_n40C_1v60 | CLK to Q | rise | -48.94% (-892.18 ps) | 5 | 0.00403728 | 35 | 14 | 28.90 | 42.65 |
-| ss_n40C_1v60 | CLK to Q | fall | +85.98% (+1760.18 ps) | 0.629961 | 0.263224 | 35 | 14 | 28.90 | 42.65 |
-| tt_025C_1v80 | CLK to Q | rise | +26.39% (+445.88 ps) | 1.5 | 0.162058 | 42 | 7 | 15.64 | 25.74 |
-| tt_025C_1v80 | CLK to Q | fall | +46.88% (+424.41 ps) | 0.282311 | 0.162058 | 42 | 7 | 15.64 | 25.74 |
+| ss_125C_1v60 | CLK to Q | rise | -42.40% (-577.14 ps) | 5 | 0.00442418 | 42 | 7 | 22.39 | 33.84 |
+| ss_125C_1v60 | CLK to Q | fall | +63.77% (+1673.69 ps) | 0.629961 | 0.346384 | 42 | 7 | 22.39 | 33.84 |
+| ss_n40C_1v60 | CLK to Q | rise | -48.94% (-892.19 ps) | 5 | 0.00403728 | 35 | 14 | 28.90 | 42.65 |
+| ss_n40C_1v60 | CLK to Q | fall | +85.98% (+1760.11 ps) | 0.629961 | 0.263224 | 35 | 14 | 28.90 | 42.65 |
+| tt_025C_1v80 | CLK to Q | rise | +26.38% (+445.74 ps) | 1.5 | 0.162058 | 42 | 7 | 15.64 | 25.74 |
+| tt_025C_1v80 | CLK to Q | fall | +46.88% (+424.44 ps) | 0.282311 | 0.162058 | 42 | 7 | 15.64 | 25.74 |
 
 These figures come from the following runs.
 
 - ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
 - ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
 - tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 6` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 8` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
 
 ## Row-model residuals
 
@@ -88,18 +88,18 @@ The worst error is that of the index point nearest its bound, which is 5% of the
 
 | corner | arc | table | rows with four terms | worst residual, three terms | worst residual, as written | worst error | at slew (ns) | at load (pF) | kept |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | CLK to Q | cell_rise | 7 of 7 | 0.339% | 0.030% | -0.03% (-0.15 ps) | 0.0281727 | 0.00148731 | yes |
-| ss_125C_1v60 | CLK to Q | cell_fall | 7 of 7 | 0.602% | 0.062% | +0.06% (+0.47 ps) | 0.0281727 | 0.0391467 | yes |
-| ss_125C_1v60 | CLK to Q | rise_transition | 7 of 7 | 0.453% | 0.263% | -0.26% (-1.60 ps) | 5 | 0.0391467 | yes |
-| ss_125C_1v60 | CLK to Q | fall_transition | 7 of 7 | 1.344% | 0.150% | +0.15% (+0.18 ps) | 0.0793701 | 0.0131603 | yes |
-| ss_n40C_1v60 | CLK to Q | cell_rise | 7 of 7 | 0.114% | 0.009% | -0.01% (-0.05 ps) | 0.0281727 | 0.00142079 | yes |
-| ss_n40C_1v60 | CLK to Q | cell_fall | 7 of 7 | 0.601% | 0.033% | -0.03% (-0.20 ps) | 0.01 | 0.00142079 | yes |
-| ss_n40C_1v60 | CLK to Q | rise_transition | 7 of 7 | 0.164% | 0.061% | -0.06% (-0.04 ps) | 1.77477 | 0.00142079 | yes |
-| ss_n40C_1v60 | CLK to Q | fall_transition | 7 of 7 | 1.804% | 0.324% | +0.32% (+0.67 ps) | 0.01 | 0.0325992 | yes |
-| tt_025C_1v80 | CLK to Q | cell_rise | 7 of 7 | 0.150% | 0.022% | +0.02% (+0.16 ps) | 0.01 | 0.0618331 | yes |
-| tt_025C_1v80 | CLK to Q | cell_fall | 7 of 7 | 0.636% | 0.038% | +0.04% (+0.12 ps) | 0.0230506 | 0.00343455 | yes |
-| tt_025C_1v80 | CLK to Q | rise_transition | 7 of 7 | 0.525% | 0.079% | +0.08% (+0.52 ps) | 1.5 | 0.0618331 | yes |
-| tt_025C_1v80 | CLK to Q | fall_transition | 7 of 7 | 2.023% | 0.212% | +0.18% (+0.20 ps) | 0.0230506 | 0.0235923 | yes |
+| ss_125C_1v60 | CLK to Q | cell_rise | 7 of 7 | 0.339% | 0.031% | +0.03% (+0.19 ps) | 0.01 | 0.0131603 | yes |
+| ss_125C_1v60 | CLK to Q | cell_fall | 7 of 7 | 0.602% | 0.062% | +0.06% (+0.46 ps) | 0.01 | 0.0391467 | yes |
+| ss_125C_1v60 | CLK to Q | rise_transition | 7 of 7 | 0.450% | 0.262% | -0.26% (-1.60 ps) | 5 | 0.0391467 | yes |
+| ss_125C_1v60 | CLK to Q | fall_transition | 7 of 7 | 1.361% | 0.166% | +0.17% (+0.20 ps) | 5 | 0.0131603 | yes |
+| ss_n40C_1v60 | CLK to Q | cell_rise | 7 of 7 | 0.114% | 0.010% | +0.01% (+0.07 ps) | 0.01 | 0.0114722 | yes |
+| ss_n40C_1v60 | CLK to Q | cell_fall | 7 of 7 | 0.600% | 0.033% | -0.03% (-0.20 ps) | 0.01 | 0.00142079 | yes |
+| ss_n40C_1v60 | CLK to Q | rise_transition | 7 of 7 | 0.196% | 0.101% | -0.10% (-0.07 ps) | 5 | 0.00142079 | yes |
+| ss_n40C_1v60 | CLK to Q | fall_transition | 7 of 7 | 1.790% | 0.314% | +0.31% (+0.65 ps) | 0.0281727 | 0.0325992 | yes |
+| tt_025C_1v80 | CLK to Q | cell_rise | 7 of 7 | 0.150% | 0.022% | -0.02% (-0.06 ps) | 0.01 | 0.00131045 | yes |
+| tt_025C_1v80 | CLK to Q | cell_fall | 7 of 7 | 0.637% | 0.040% | +0.04% (+0.12 ps) | 0.01 | 0.00343455 | yes |
+| tt_025C_1v80 | CLK to Q | rise_transition | 7 of 7 | 0.523% | 0.081% | +0.08% (+0.54 ps) | 1.5 | 0.0618331 | yes |
+| tt_025C_1v80 | CLK to Q | fall_transition | 7 of 7 | 2.024% | 0.212% | +0.19% (+0.21 ps) | 0.0230506 | 0.0235923 | yes |
 
 No row keeps three terms.
 
@@ -109,12 +109,12 @@ The wire model reads Rgate from the slope of the written delay against load. Eac
 
 | corner | arc | table | worst difference | at slew (ns) | between loads (pF) | fitted (ps/fF) | measured (ps/fF) | kept |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | CLK to Q | cell_rise | -0.09% | 0.0281727 | 0.0131603 to 0.0391467 | 10.492 | 10.502 | yes |
-| ss_125C_1v60 | CLK to Q | cell_fall | +0.49% | 5 | 0.0131603 to 0.0391467 | 5.538 | 5.511 | yes |
-| ss_n40C_1v60 | CLK to Q | cell_rise | -0.05% | 0.0281727 | 0.0114722 to 0.0325992 | 15.066 | 15.073 | yes |
-| ss_n40C_1v60 | CLK to Q | cell_fall | +0.15% | 1.77477 | 0.0114722 to 0.0325992 | 4.631 | 4.624 | yes |
-| tt_025C_1v80 | CLK to Q | cell_rise | -0.10% | 0.650743 | 0.00900162 to 0.0235923 | 7.445 | 7.453 | yes |
-| tt_025C_1v80 | CLK to Q | cell_fall | +0.16% | 0.0531329 | 0.0235923 to 0.0618331 | 3.230 | 3.225 | yes |
+| ss_125C_1v60 | CLK to Q | cell_rise | -0.10% | 0.01 | 0.0131603 to 0.0391467 | 10.492 | 10.503 | yes |
+| ss_125C_1v60 | CLK to Q | cell_fall | +0.50% | 5 | 0.0131603 to 0.0391467 | 5.538 | 5.511 | yes |
+| ss_n40C_1v60 | CLK to Q | cell_rise | -0.05% | 0.01 | 0.0114722 to 0.0325992 | 15.067 | 15.074 | yes |
+| ss_n40C_1v60 | CLK to Q | cell_fall | +0.16% | 5 | 0.0114722 to 0.0325992 | 4.631 | 4.623 | yes |
+| tt_025C_1v80 | CLK to Q | cell_rise | -0.11% | 0.01 | 0.00900162 to 0.0235923 | 7.442 | 7.450 | yes |
+| tt_025C_1v80 | CLK to Q | cell_fall | +0.17% | 0.01 | 0.0235923 to 0.0618331 | 3.230 | 3.224 | yes |
 
 ## Interpolation between index points
 
@@ -122,18 +122,18 @@ Every arc is also simulated at points between its index points, most of them at 
 
 | corner | arc | table | worst error | point | at slew (ns) | at load (pF) | bound | kept |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | CLK to Q | cell_rise | -2.66% (-29.41 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (55.34 ps) | yes |
+| ss_125C_1v60 | CLK to Q | cell_rise | -2.66% (-29.40 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (55.34 ps) | yes |
 | ss_125C_1v60 | CLK to Q | cell_fall | -2.75% (-30.79 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (56.06 ps) | yes |
-| ss_125C_1v60 | CLK to Q | rise_transition | +0.43% (+0.61 ps) | load 2-3 at slew 6 | 5 | 0.00763043 | 5% (7.12 ps) | yes |
-| ss_125C_1v60 | CLK to Q | fall_transition | +0.55% (+1.03 ps) | load 3-4 at slew 0 | 0.01 | 0.0226976 | 5% (9.28 ps) | yes |
-| ss_n40C_1v60 | CLK to Q | cell_rise | -1.96% (-27.10 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (69.22 ps) | yes |
-| ss_n40C_1v60 | CLK to Q | cell_fall | -1.86% (-26.96 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (72.31 ps) | yes |
-| ss_n40C_1v60 | CLK to Q | rise_transition | +0.19% (+0.16 ps) | load 1-2 at slew 6 | 5 | 0.00239502 | 5% (4.21 ps) | yes |
-| ss_n40C_1v60 | CLK to Q | fall_transition | +0.70% (+0.93 ps) | load 3-4 at slew 3 | 0.223607 | 0.0193387 | 5% (6.65 ps) | yes |
-| tt_025C_1v80 | CLK to Q | cell_rise | -1.58% (-7.24 ps) | slew 5-6 at load 0 | 0.987985 | 0.0005 | 5% (22.87 ps) | yes |
+| ss_125C_1v60 | CLK to Q | rise_transition | +0.44% (+0.63 ps) | load 2-3 at slew 6 | 5 | 0.00763043 | 5% (7.12 ps) | yes |
+| ss_125C_1v60 | CLK to Q | fall_transition | +0.54% (+1.00 ps) | load 3-4 at slew 0 | 0.01 | 0.0226976 | 5% (9.28 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | cell_rise | -1.96% (-27.11 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (69.22 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | cell_fall | -1.86% (-26.97 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (72.31 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | rise_transition | +0.22% (+0.19 ps) | load 1-2 at slew 3 | 0.223607 | 0.00239502 | 5% (4.20 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | fall_transition | +0.70% (+0.92 ps) | load 3-4 at slew 3 | 0.223607 | 0.0193387 | 5% (6.65 ps) | yes |
+| tt_025C_1v80 | CLK to Q | cell_rise | -1.58% (-7.23 ps) | slew 5-6 at load 0 | 0.987985 | 0.0005 | 5% (22.87 ps) | yes |
 | tt_025C_1v80 | CLK to Q | cell_fall | -1.57% (-7.33 ps) | slew 5-6 at load 0 | 0.987985 | 0.0005 | 5% (23.29 ps) | yes |
-| tt_025C_1v80 | CLK to Q | rise_transition | +0.38% (+0.29 ps) | load 2-3 at slew 6 | 1.5 | 0.00556026 | 5% (3.77 ps) | yes |
-| tt_025C_1v80 | CLK to Q | fall_transition | +0.51% (+0.38 ps) | load 3-4 at slew 6 | 1.5 | 0.0145729 | 5% (3.71 ps) | yes |
+| tt_025C_1v80 | CLK to Q | rise_transition | +0.36% (+0.27 ps) | load 2-3 at slew 3 | 0.122474 | 0.00556026 | 5% (3.77 ps) | yes |
+| tt_025C_1v80 | CLK to Q | fall_transition | +0.54% (+0.40 ps) | load 3-4 at slew 6 | 1.5 | 0.0145729 | 5% (3.71 ps) | yes |
 
 The index points added by refinement are listed per arc.
 
@@ -148,7 +148,7 @@ These figures come from the following runs.
 - ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
 - ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
 - tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 6` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
+- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 8` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
 
 ### Error of every point
 
@@ -166,8 +166,8 @@ below 0.5%    ########################################  132
 
 ```
 ss_n40C_1v60, 152 errors
-below 0.5%    ########################################  130
-0.5 to 1%     ###                                        11
+below 0.5%    ########################################  129
+0.5 to 1%     ####                                       12
 1 to 2%       ###                                        11
 2 to 3%                                                   0
 3 to 5%                                                   0
@@ -176,9 +176,9 @@ below 0.5%    ########################################  130
 
 ```
 tt_025C_1v80, 152 errors
-below 0.5%    ########################################  136
-0.5 to 1%     ###                                         9
-1 to 2%       ##                                          7
+below 0.5%    ########################################  134
+0.5 to 1%     ###                                        10
+1 to 2%       ##                                          8
 2 to 3%                                                   0
 3 to 5%                                                   0
 5% and above                                              0
@@ -191,9 +191,9 @@ The median error of the library's delay and slew tables against the kit's own ta
 | figure | value (%) |
 | --- | --- |
 | kit_median_error_ss_n40C_1v60_constraints_pct | 17.27 |
-| kit_median_error_ss_n40C_1v60_extracted_pct | 6.78 |
+| kit_median_error_ss_n40C_1v60_extracted_pct | 6.74 |
 | kit_median_error_tt_025C_1v80_constraints_pct | 9.48 |
-| kit_median_error_tt_025C_1v80_extracted_pct | 3.87 |
+| kit_median_error_tt_025C_1v80_extracted_pct | 3.83 |
 
 The merged library of that sign-off run held these cells.
 
@@ -208,34 +208,34 @@ Each constraint table is searched in a deck of its own. The least and greatest v
 
 | corner | pin | related pin | timing type | table | least (ns) | at slews (ns) | greatest (ns) | at slews (ns) | probes | core-seconds |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | -0.1794 | 5, 0.01 | 0.8308 | 0.01, 5 | 65 | 89.7 |
-| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | -0.4664 | 5, 0.01 | 1.8332 | 0.01, 5 | 56 | 75.1 |
-| ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | -0.593 | 0.01, 5 | 0.1946 | 5, 0.01 | 62 | 114.1 |
-| ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | -1.3172 | 0.01, 5 | 0.5565 | 5, 0.01 | 61 | 80.4 |
-| ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.2736 | 0.01 | 1.2352 | 5 | 56 | 76.6 |
-| ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.3792 | 0.01 | 2.1207 | 5 | 70 | 124.6 |
-| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | -0.5186 | 5, 0.01 | 1.3382 | 0.01, 5 | 69 | 96.7 |
-| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | -0.8607 | 5, 0.01 | 2.9183 | 0.01, 5 | 69 | 99.0 |
-| ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | -1.0708 | 0.01, 5 | 0.5686 | 5, 0.01 | 71 | 141.4 |
-| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | -2.2114 | 0.01, 5 | 1.0656 | 5, 0.01 | 60 | 82.7 |
-| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.2917 | 0.01 | 2.0032 | 5 | 72 | 99.7 |
-| ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.4917 | 0.01 | 4.8048 | 5 | 78 | 137.3 |
-| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | -0.0052 | 1.5, 0.01 | 0.2549 | 0.01, 1.5 | 57 | 27.1 |
-| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | -0.0616 | 1.5, 0.01 | 0.6676 | 0.01, 1.5 | 51 | 23.2 |
-| tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | -0.1639 | 0.01, 1.5 | 0.0256 | 1.5, 0.01 | 57 | 36.0 |
-| tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | -0.4964 | 0.01, 1.5 | 0.1291 | 1.5, 0.01 | 49 | 32.4 |
-| tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 0.1542 | 0.01 | 0.3525 | 1.5 | 56 | 31.0 |
-| tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 0.2217 | 0.01 | 0.9199 | 1.5 | 56 | 38.6 |
+| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | -0.1802 | 5, 0.01 | 0.8309 | 0.01, 5 | 65 | 45.9 |
+| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | -0.4664 | 5, 0.01 | 1.8332 | 0.01, 5 | 56 | 39.2 |
+| ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | -0.593 | 0.01, 5 | 0.1946 | 5, 0.01 | 62 | 47.2 |
+| ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | -1.3181 | 0.01, 5 | 0.5564 | 5, 0.01 | 61 | 47.8 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.2736 | 0.01 | 1.2352 | 5 | 56 | 52.5 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.3792 | 0.01 | 2.1207 | 5 | 70 | 62.6 |
+| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | -0.5186 | 5, 0.01 | 1.3382 | 0.01, 5 | 69 | 47.0 |
+| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | -0.8607 | 5, 0.01 | 2.9183 | 0.01, 5 | 69 | 52.0 |
+| ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | -1.0708 | 0.01, 5 | 0.5686 | 5, 0.01 | 71 | 62.9 |
+| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | -2.2114 | 0.01, 5 | 1.0656 | 5, 0.01 | 60 | 46.6 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.2911 | 0.01 | 2.0029 | 5 | 72 | 61.8 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.4917 | 0.01 | 4.8048 | 5 | 78 | 68.5 |
+| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | -0.0052 | 1.5, 0.01 | 0.2549 | 0.01, 1.5 | 57 | 25.5 |
+| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | -0.0616 | 1.5, 0.01 | 0.6676 | 0.01, 1.5 | 51 | 24.5 |
+| tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | -0.1639 | 0.01, 1.5 | 0.0256 | 1.5, 0.01 | 57 | 25.5 |
+| tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | -0.4964 | 0.01, 1.5 | 0.1291 | 1.5, 0.01 | 49 | 24.9 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 0.1542 | 0.01 | 0.3525 | 1.5 | 56 | 33.3 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 0.2217 | 0.01 | 0.9199 | 1.5 | 56 | 35.6 |
 
 The constraint tables of each corner add up as follows.
 
 | corner | tables | probes | core-seconds |
 | --- | --- | --- | --- |
-| ss_125C_1v60 | 6 | 370 | 560.5 |
-| ss_n40C_1v60 | 6 | 419 | 656.8 |
-| tt_025C_1v80 | 6 | 326 | 188.3 |
+| ss_125C_1v60 | 6 | 370 | 295.2 |
+| ss_n40C_1v60 | 6 | 419 | 338.8 |
+| tt_025C_1v80 | 6 | 326 | 169.3 |
 
-The last run of these tables (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 8 --arc constraints`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.arcs.json`) ran 24 constraint decks, which took 1405.8 core-seconds when each ran, from the cache or not.
+The last run of these tables (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 8`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`) ran 24 constraint decks, which took 803.3 core-seconds when each ran, from the cache or not.
 
 ## Constraint search, side by side
 
@@ -310,6 +310,6 @@ At ss_n40C_1v60, up to three points of every table (the diagonal of a 3 by 3 tab
 
 ## Run cost
 
-The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 6`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`) ran 63 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 63 of them from the cache, in 0 core-seconds on 6 workers (ngspice-45 : Circuit level simulation program).
+The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 8`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`) ran 63 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 0 of them from the cache, in 1503.8 core-seconds on 8 workers (ngspice-45 : Circuit level simulation program).
 
-Those core-seconds (core_seconds) count only the decks that the command simulated. Every deck of the work, cached or not, took 4244.8 core-seconds when it ran (every_deck_core_seconds), which is the cost of the whole work from an empty cache.
+Those core-seconds (core_seconds) count only the decks that the command simulated. Every deck of the work, cached or not, took 1503.8 core-seconds when it ran (every_deck_core_seconds), which is the cost of the whole work from an empty cache.

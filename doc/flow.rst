@@ -118,7 +118,7 @@ Every bench kind, the playback and the second simulations solve with KLU. The ch
 
 Every simulated delay and slew of both cells (the grid in every side state, the held-out points, the effort testbench and the inverter) stayed within 0.0897 % of Sparse, inside the 0.15 % bound of the half-tolerance test. 36 of the 315 constraint values moved, none by more than the search's 1 ps, and the largest by +1.0 ps (dfrtp_4 setup fall at ss_n40C_1v60, CLK 2.5 ns, D 5 ns). The playback decks gave the same values with both solvers. The written tables moved more than the measurements in nine rows, where the row model took another h_s on almost the same measurements. Thirty-five written values of dfrtp_4 moved by more than 0.15 %, up to 5.28 %. This is a property of the fit, and ``nuance:fit:h_s-choice`` in ``signoff/pending`` holds it (see Delay model).
 
-The Sparse build wrote the model files of c983632 again, apart from the ``rebuilt_by`` note of their last partial rebuild. The KLU build's model files and fragments are the committed ones, so every change against the Sparse tables in the report is a change against the earlier library.
+The Sparse build measured every value of the model files of c983632 again exactly. Only fitted values differ, in 531 to 958 numbers a file and by at most 1.0e-10 relative, with the ``rebuilt_by`` note of the committed files' last partial rebuild dropped. The KLU build's model files and fragments are the committed ones, so the changes against the Sparse tables in the report are the changes against the earlier library to within those last digits.
 
 Cache
 -----

@@ -197,9 +197,16 @@ def test_committed_files_are_read_from_the_commit(folder):
                                           text=True, check=True).stdout)
     for solver in side.SOLVERS:
         write(folder / solver / MODEL_PATH, committed)
-    assert side.committed_against("HEAD") == [{"cell": CELL, "corner": CORNER, "differs_in": []}]
+    assert [row["differs_in"] for row in side.committed_against("HEAD")] == [[]]
     committed["tau_ns"] *= 1.001
+    committed["arcs"][0]["fit"]["tables"]["cell_rise"]["measured"][0][0] *= 1.0001
     write(folder / "sparse" / MODEL_PATH, committed)
-    assert side.committed_against("HEAD")[0]["differs_in"] == ["tau_ns"]
+    row = side.committed_against("HEAD")[0]
+    assert row["differs_in"] == ["arcs", "tau_ns"] and (row["numbers_moved"], row["measured_moved"]) == (2, 1)
+    assert row["largest_relative"] == pytest.approx(0.001 / 1.001) and row["largest_at"] == ["tau_ns"]
+    committed["arcs"][0]["pin"] = "QN"
+    write(folder / "sparse" / MODEL_PATH, committed)
+    with pytest.raises(SystemExit, match="differ in more than numbers"):
+        side.committed_against("HEAD")
     with pytest.raises(SystemExit, match="nocommit"):
         side.committed_against("nocommit")

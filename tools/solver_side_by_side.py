@@ -721,8 +721,13 @@ def markdown(record):
         lines.append("The changes above are therefore the changes of the KLU build against the committed files.")
     else:
         lines += ["The Sparse build's model files differ from those committed at "
-                  f"{main['commit']} in these keys:", "", "| cell | corner | keys |", "| --- | --- | --- |"]
-        lines += [f"| {short(row['cell'])} | {row['corner']} | {', '.join(row['differs_in'])} |" for row in differing]
+                  f"{main['commit']} in these keys, by the numbers and the largest relative change given. The "
+                  "rebuilt_by note is the one that the committed files carried from their last partial rebuild.",
+                  "", "| cell | corner | keys | numbers moved | measured values moved | largest relative change | at |",
+                  "| --- | --- | --- | --- | --- | --- | --- |"]
+        lines += [f"| {short(row['cell'])} | {row['corner']} | {', '.join(row['differs_in'])} | "
+                  f"{row['numbers_moved']} | {row['measured_moved']} | {row['largest_relative']:.3g} | "
+                  f"{' '.join(map(str, row['largest_at'])) or '-'} |" for row in differing]
 
     played = record["playback"]
     sparse, klu = played["solvers"]["sparse"], played["solvers"]["klu"]
@@ -751,8 +756,35 @@ def committed_against(commit):
             raise SystemExit(f"{commit}:{relative}: not readable as JSON ({error})") from None
         sparse = read(sparse_path)
         keys = sorted(key for key in set(old) | set(sparse) if old.get(key) != sparse.get(key))
-        rows.append({"cell": cell, "corner": corner, "differs_in": keys})
+        moved = []
+        for key in keys:
+            if key != "rebuilt_by":
+                moved += numbers_moved(old.get(key), sparse.get(key), (key,))
+        largest = max(moved, default=(0.0, ()))
+        measured = [at for _, at in moved if MEASURED_KEYS & set(at)]
+        rows.append({"cell": cell, "corner": corner, "differs_in": keys, "numbers_moved": len(moved),
+                     "measured_moved": len(measured),
+                     "largest_relative": largest[0], "largest_at": list(largest[1])})
     return rows
+
+
+# keys under which a model file keeps what ngspice measured rather than what was fitted
+MEASURED_KEYS = {"measured", "states_measured", "delay_ns", "slew_ns", "rise_ns", "fall_ns", "rise_slew_ns",
+                 "fall_slew_ns", "capacitance", "rise_capacitance", "fall_capacitance"}
+
+
+def numbers_moved(old, new, at):
+    """(relative change, place) of every number that differs between two trees of equal shape; any other
+    difference is refused."""
+    if isinstance(old, dict) and isinstance(new, dict) and old.keys() == new.keys():
+        return [moved for key in old for moved in numbers_moved(old[key], new[key], at + (key,))]
+    if isinstance(old, list) and isinstance(new, list) and len(old) == len(new):
+        return [moved for n, pair in enumerate(zip(old, new)) for moved in numbers_moved(*pair, at + (n,))]
+    if number(old) and number(new):
+        return [] if old == new else [(abs(new - old) / max(abs(old), abs(new)), at)]
+    if old == new:
+        return []
+    raise SystemExit(f"the Sparse build and the committed model file differ in more than numbers at {list(at)}")
 
 
 def playback_figures():

@@ -315,16 +315,16 @@ Transient runs of the constraint searches (probes):
 
 ## Against the committed model files
 
-The Sparse build's model files differ from those committed at c983632 in these keys:
+The Sparse build's model files differ from those committed at c983632 in these keys, by the numbers and the largest relative change given. The rebuilt_by note is the one that the committed files carried from their last partial rebuild.
 
-| cell | corner | keys |
-| --- | --- | --- |
-| dfxtp_1 | ss_n40C_1v60 | arcs, inverter, rebuilt_by |
-| dfxtp_1 | ss_125C_1v60 | arcs, inverter, rebuilt_by |
-| dfxtp_1 | tt_025C_1v80 | arcs, inverter, rebuilt_by |
-| dfrtp_4 | ss_n40C_1v60 | arcs, inverter, rebuilt_by |
-| dfrtp_4 | ss_125C_1v60 | arcs, inverter, rebuilt_by |
-| dfrtp_4 | tt_025C_1v80 | arcs, inverter, rebuilt_by |
+| cell | corner | keys | numbers moved | measured values moved | largest relative change | at |
+| --- | --- | --- | --- | --- | --- | --- |
+| dfxtp_1 | ss_n40C_1v60 | arcs, inverter, rebuilt_by | 531 | 0 | 1e-10 | arcs 0 fit tables cell_rise slopes rows 6 intervals 2 difference_pct |
+| dfxtp_1 | ss_125C_1v60 | arcs, inverter, rebuilt_by | 567 | 0 | 5.67e-11 | arcs 0 compact rise bench worst_pct |
+| dfxtp_1 | tt_025C_1v80 | arcs, inverter, rebuilt_by | 555 | 0 | 2.37e-11 | arcs 0 compact fall bench worst_pct |
+| dfrtp_4 | ss_n40C_1v60 | arcs, inverter, rebuilt_by | 956 | 0 | 6.62e-11 | arcs 0 fit tables cell_fall slopes rows 6 intervals 3 difference_pct |
+| dfrtp_4 | ss_125C_1v60 | arcs, inverter, rebuilt_by | 958 | 0 | 5.36e-11 | arcs 1 compact fall alpha |
+| dfrtp_4 | tt_025C_1v80 | arcs, inverter, rebuilt_by | 861 | 0 | 2.14e-11 | arcs 0 compact fall bench worst_pct |
 
 ## Playback
 

@@ -212,7 +212,10 @@ def _solver(path, kind, entry):
 
 
 def read_error_control(path=ERROR_CONTROL):
-    table = _table(path)
+    return _bench_settings(path, _table(path))
+
+
+def _bench_settings(path, table):
     settings = {}
     for kind in BENCH_KINDS:
         entry = table[kind]
@@ -234,8 +237,9 @@ def solver_option(kind, path=ERROR_CONTROL):
     """The .option line of a deck kind that keeps ngspice's default tolerances."""
     if kind not in SOLVER_KINDS:
         raise BenchError(f"{path}: {kind} is not a solver-only deck kind; its bench has error control")
-    read_error_control(path)
-    return spice.option_line(_table(path)[kind]["solver"])
+    table = _table(path)
+    _bench_settings(path, table)
+    return spice.option_line(table[kind]["solver"])
 
 
 def error_control(kind, path=ERROR_CONTROL):

@@ -234,7 +234,8 @@ def _deck(model, arc, limits):
             names += measured + [f"i{edge}"]
         expected[tag] = names
     text = benches.render("playback.sp", {
-        "title": arc["deck"], "options": benches.solver_option("playback"), "vdd": f"{vdd:.12g}", "tau": f"{model['tau'] * 1e-9:.12g}",
+        "title": arc["deck"], "options": benches.solver_option("playback"), "vdd": f"{vdd:.12g}",
+        "tau": f"{model['tau'] * 1e-9:.12g}",
         "c_in": f"{arc['c_in'] * 1e-12:.12g}", "input_rise": f"{limits.input_rise:.6g}",
         "input_fall": f"{limits.input_fall:.6g}", "output_rise": f"{limits.output_rise:.6g}",
         "output_fall": f"{limits.output_fall:.6g}", "lower": f"{lower:.6g}", "upper": f"{upper:.6g}",

@@ -230,8 +230,8 @@ def run_deck(deck: Deck, cache_dir, run_root, expected):
     deck_path.write_text(deck.text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     before = os.times()
-    process = subprocess.run([ngspice_executable(), "-b", deck_path.name], cwd=run_dir, capture_output=True, text=True,
-                             env=environment)
+    process = subprocess.run([ngspice_executable(), "-b", deck_path.name], cwd=run_dir, capture_output=True,
+                             text=True, env=environment)
     after = os.times()
     seconds = (after.children_user - before.children_user) + (after.children_system - before.children_system)
     output = process.stdout + process.stderr

@@ -42,7 +42,8 @@ def test_one_line_a_finished_deck(tmp_path, jobs):
 
 
 def test_failed_deck_stops_the_batch_with_its_path(tmp_path):
-    broken = spice.Deck("rc_broken", "* broken\n.option klu\nv1 a 0 pwl(\n.control\nrun\n.endc\n.end\n", "ss_n40C_1v60", ["p"])
+    broken = spice.Deck("rc_broken", "* broken\n.option klu\nv1 a 0 pwl(\n.control\nrun\n.endc\n.end\n",
+                        "ss_n40C_1v60", ["p"])
     decks = [rc_deck("rc_a", "1k"), broken]
     expected = {deck.name: {"p": ["d0"]} for deck in decks}
     with pytest.raises(spice.SpiceError, match="rc_broken"):

@@ -605,7 +605,8 @@ def written_table(table):
 
 
 def past_rows(rows):
-    return (["| cell | corner | table | point | Sparse | KLU | change (%) |", "| --- | --- | --- | --- | --- | --- | --- |"]
+    return (["| cell | corner | table | point | Sparse | KLU | change (%) |",
+             "| --- | --- | --- | --- | --- | --- | --- |"]
             + [f"| {short(row['cell'])} | {row['corner']} | {row['table']} | {place_text(row['point'])} | "
                f"{figure_text(row['sparse'])} | {figure_text(row['klu'])} | {row['change_percent']:+.4f} |"
                for row in rows])

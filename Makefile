@@ -7,7 +7,8 @@ PYTHON ?= python3
 JOBS ?= $(shell $(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
 
 VIEW := extracted
-CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4
+# every description in cells/ that sets library = true
+CELLS := $(shell $(PYTHON) -m nuance.cells)
 CORNERS := ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80
 # RELATED:PIN of the arcs to build again into the committed model files, or constraints for the constraint
 # tables alone; empty builds whole cells
@@ -43,6 +44,7 @@ netlists: install
 	$(NUANCE) netlists --view $(VIEW)
 
 models: install
+	$(if $(strip $(CELLS)),,$(error no cells to characterise; $(PYTHON) -m nuance.cells names none))
 	for cell in $(CELLS); do \
 	  $(NUANCE) characterise --view $(VIEW) --corner $(CORNERS) --cell $$cell --models $(MODELS) \
 	    --cache $(CACHE) --records $(RECORDS) --jobs $(JOBS) $(if $(ARCS),--arc $(ARCS)); \

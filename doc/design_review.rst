@@ -16,7 +16,7 @@ The architecture went through a design review before any design work. Its first 
      - One straight effort line per slew row cannot follow delay over the 500:1 load range of the index grid. For dlclkp_4 GCLK fall at a 10 ps slew at ss_n40C_1v60, ngspice gives 183.9 ps to 874.4 ps between 0.5 fF and 803 fF, and the line is 12.6 % off at 68.5 fF, which is one of the fitted loads. The edfxtp_1 Q fall row is 10.1 % off at 33.7 fF. The arcs check of ``signoff`` would fail on grid points and the arcs would be dropped.
      - high
      - Every row is fitted over all index loads with the row model of the flow, which adds a square-root term. The two failing rows then fit within 2.2 % and 2.3 %.
-     - ``tests/test_effort.py`` fits the row model to 24 recorded rows of dfxtp_1 and shows a bent row that the straight line misses. ``python -m nuance check fits`` applies the bound to every table point in CI. The straight line fits every dfxtp_1 row within 2.7 %, so the rows of R1 wait for dlclkp_4 and edfxtp_1 under ``nuance:review:R1-rows`` and their test is a strict expected failure. ``python -m nuance check unseen`` compares 38 held-out points of each arc and corner with the written tables, where the worst point of the committed dfxtp_1 model files stands at 0.57 of the bound (cell_fall at ss_125C_1v60).
+     - ``tests/test_effort.py`` fits the row model to 24 recorded rows of dfxtp_1 and shows a bent row that the straight line misses. ``python -m nuance check fits`` applies the bound to every table point in CI. The straight line fits every dfxtp_1 row within 2.7 %, so the rows of R1 wait for dlclkp_4 and edfxtp_1 under ``nuance:review:R1-rows`` and their test is a strict expected failure. ``python -m nuance check unseen`` compares 38 held-out points of each arc and corner with the written tables, where the worst point of the committed dfxtp_1 model files stands at 0.55 of the bound (cell_fall at ss_125C_1v60).
    * - R2
      - A probe of six cells on C-only extraction gave a kit median of 11.1 % at ss_n40C_1v60, over the 10 % bound, so a correct characteriser would fail ``reference`` at a corner that the block must close at.
      - high
@@ -36,7 +36,7 @@ The architecture went through a design review before any design work. Its first 
      - Doubling ``l`` of one finger of the dfrtp_4 Q pull-up moves CLK to Q rise by only 3.8 % at 0.5 fF and 5.9 % at 21 fF, which the sampled point of ``signoff`` may not catch.
      - high
      - The fault doubles ``l`` of every finger of that pull-up (one transistor of the schematic), which moved the delay by 23 % at 0.5 fF and 28.5 % at 6 fF.
-     - The ``[[fault]]`` entry of ``double_pullup_dfrtp_4.patch`` in ``signoff/extracted.toml`` rebuilds dfrtp_4 CLK to Q at ss_n40C_1v60 and must fail ``arcs`` on its rise delay. In the sign-off run that closed the dfrtp_4 arcs (``signoff run signoff/extracted.toml``, signoff 1.6c) the fault's model moved CLK to Q rise at ss_n40C_1v60 by 16.6 % at 0.5 fF and 19.7 % at 6 fF at the fastest CLK slew (6.0 % and 7.3 % at the slowest), less than the 23 % and 28.5 % of the probe, and 96 % at 887 fF, where ``arcs`` caught it (8189 ps in the table against 4224 ps in ngspice).
+     - The ``[[fault]]`` entry of ``double_pullup_dfrtp_4.patch`` in ``signoff/extracted.toml`` rebuilds dfrtp_4 CLK to Q at tt_025C_1v80 and must fail ``arcs`` on its rise delay there, which every CI sign-off runs. The entry first rebuilt the arc at ss_n40C_1v60. In the sign-off run that closed the dfrtp_4 arcs with that entry (``signoff run signoff/extracted.toml``, signoff 1.6c) the fault's model moved CLK to Q rise at ss_n40C_1v60 by 16.6 % at 0.5 fF and 19.7 % at 6 fF at the fastest CLK slew (6.0 % and 7.3 % at the slowest), less than the 23 % and 28.5 % of the probe, and 96 % at 887 fF, where ``arcs`` caught it (8189 ps in the table against 4224 ps in ngspice).
    * - R6
      - The constraint bisections break the library budget. At 14 steps and one model load each, the 372 constraint points of a corner take 42 minutes on 8 cores at 0.8 s a transient, and a transient on one thread takes 1.6 s.
      - high
@@ -46,7 +46,7 @@ The architecture went through a design review before any design work. Its first 
      - CI runs past 60 minutes on two cores. The dfrtp_4 fault rebuild characterises the whole cell again (31 min), both configurations list every fault, and the writer faults need tables that a fresh clone does not have. In ``plain.toml`` the dfrtp_4 patch changes nothing, and the faults check fails.
      - high
      - Each fault is placed only in the configuration where it must fail and rebuilds only its arc at one corner. The model files are committed, so a writer fault rewrites fragments without simulation.
-     - The closing CI run of the first slice, ``.ci/run`` on a clean clone pinned to two cores (``taskset -c 0,1``) with an empty HOME, took 535 s in all. The sample of dfxtp_1 at three corners took 398 s of it and 785 core-seconds. The writer fault in ``signoff/extracted.toml`` is rebuilt with ``make fragments merge``. With the dfrtp_4 pull-up fault, which rebuilds one arc at one corner, the CI run of c0654b5 took 3364 s in the same way, and its faults check 730 s of it.
+     - ``.ci/run`` of 9fceb68 and of 66148eb, each on a clean clone pinned to cores 0 and 1 (``taskset -c 0,1``) with an empty HOME, took 1397 s and 1282 s with both faults of ``signoff/extracted.toml`` in place. The writer fault is rebuilt with ``make fragments merge``, and the pull-up fault rebuilds dfrtp_4 CLK to Q at tt_025C_1v80 alone. The whole sign-off, faults check included, took 228 s of the slower run. The per-step times stand in the Budgets of the flow manual.
    * - R8
      - A gate resistance taken from the small-h effort testbench overstates the driver at wire loads. The dlclkp_4 fall slope is 2.0 to 3.3 ps/fF at h of 1 to 8 but 0.72 to 1.04 ps/fF at 85 to 254 fF, which puts the met1 crossover near 300 um instead of 140 um.
      - medium
@@ -100,7 +100,7 @@ Second round
    * - S5
      - The clock-gate hold criterion accepts a runt pulse on GCLK, and the bisection converges on one.
      - high
-     - GCLK must reach 90 % of VDD and stay there until CLK falls, with a width within 10 % of its value at a large offset.
+     - GCLK must reach 90 % of VDD and stay there until CLK falls, with CLK to GCLK and the GCLK width within 10 % of their values at a large offset (the delay from C5 of the third round).
      - ``nuance:constraints:gclk-runt``
    * - S6
      - Ladders, SPEF and the ngspice path keep the nominal wire resistance at -40 °C and 125 °C, so OpenSTA and ngspice agree on a wrong wire.
@@ -176,7 +176,7 @@ Two changes were read by one reviewer who had no part in them, with the specific
      - The refinement of the clear was described on the load axis only. At ss_n40C_1v60 the cited miss lies on the slew axis (1.77 to 5 ns at 21 fF), and with four-term rows each ss corner misses on both axes.
      - low
      - Refinement on either axis, and each ss corner gains a slow-slew row and a load column, counted in the budget.
-     - Not built yet. The clear stays out of the library under ``nuance:arc:sky130_fd_sc_hd__dfrtp_4/CORNER/RESET_B-Q``.
+     - ``test_refine_adds_the_midpoint_of_each_missed_interval`` in ``tests/test_tables.py`` refines both axes at once. The committed model files of dfrtp_4 hold the added points of the clear: the slews 2.9789 and 2.2993 ns and the load 39.27 fF at ss_n40C_1v60, and the slew 1.0574 ns and the load 170.0 fF at ss_125C_1v60. The clear is written at the three corners, and no ``nuance:arc`` row remains.
    * - E1
      - Both settings first proposed miss a converged run by more than the plan allowed. At the dfxtp_1 grid points p1_1 and p4_1 (ss_n40C_1v60) rise_transition was 0.246 % and 0.264 % off with ``trtol=0.1`` and a 50 ps guard, and 0.489 % and 0.296 % with ``trtol=0.3`` and 200 ps, against 0.043 % and 0.048 % with the step limit of the time. ``trtol=0.05`` met the bound at 0.097 % and saved only 1.29 times on that deck.
      - high

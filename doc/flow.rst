@@ -62,6 +62,8 @@ Testbenches
 
 Each cell is described in ``cells/CELL.toml``, which gives its pins, its Liberty function and, for each arc, the input vectors that produce the measured output edges. The deck templates are in ``decks/``. ngspice runs in batch mode with one thread, and ``JOBS`` runs go in parallel.
 
+The ``kind`` of a description decides which state groups it must hold and which go into the model file and the Liberty: ``ff`` holds an ``[ff]`` group, ``latch`` a ``[latch]`` group, ``clock_gate`` a ``[statetable]`` group and ``clock_gating_integrated_cell``, and ``reference`` (inv_1) none. A description that lacks its kind's groups or holds another kind's is refused. The cells of the library are the descriptions that set ``library = true``. ``python -m nuance.cells`` prints them in name order, the Makefile takes ``CELLS`` from it, and the netlist stage, the report and the plots read the same list. A reference cell cannot set ``library = true``.
+
 .. list-table:: Testbenches
    :header-rows: 1
 
@@ -180,7 +182,50 @@ with f = g h the stage effort of the arc, f_in = g_in h_in the stage effort of t
 
 For each output edge, g, p and alpha are fitted together with lmfit to the 16 points of the mismatch testbench, by least squares on relative error. Together they form the compact model of the edge. It is evaluated on the whole grid, where the input slew of each row is mapped to the effort of a driving inv_1 through the straight line of inv_1's output slew against effort in its tau testbench. A slew faster than an inv_1 can make at any positive effort lies outside that mapping, and those points are counted but not judged. The compact model writes no table. Its worst error over the grid is reported, so the report shows how far a single g, p and alpha per edge can go.
 
-The section quotes alpha between -0.20 and -0.32 for static gates. A flip-flop's CLK to Q path contains several stages behind the clock input, and only the first of them sees the input edge, so its alpha is expected to be smaller in magnitude. The committed model files of dfxtp_1 give -0.072 to -0.092 over both edges and the three corners, and the compact model's worst grid error is 26 to 86 %, at the largest loads and slowest slews (``reports/dfxtp_1.md`` lists each figure with the run that made it). The range is reported beside each alpha and is not a pass mark.
+The section quotes alpha between -0.20 and -0.32 for static gates. A flip-flop's CLK to Q path contains several stages behind the clock input, and only the first of them sees the input edge, so its alpha is expected to be smaller in magnitude. The committed model files of dfxtp_1 give -0.072 to -0.092 over both edges and the three corners, and the compact model's worst grid error is 26 to 86 % (``reports/dfxtp_1.md`` lists each figure with the run that made it). The range is reported beside each alpha and is not a pass mark.
+
+The worst grid points below are read from ``compact.rise.grid`` and ``compact.fall.grid`` of the CLK to Q arc in ``models/extracted/CORNER/sky130_fd_sc_hd__dfxtp_1.json`` at the three corners, the model files that the KLU build of the side-by-side run in ``reports/solver.md`` wrote. A positive error is a model delay above ngspice's.
+
+.. list-table:: Worst grid point of the compact model, dfxtp_1 CLK to Q
+   :header-rows: 1
+
+   * - Corner
+     - Edge
+     - Error
+     - Slew (ns)
+     - Load (fF)
+   * - ss_n40C_1v60
+     - rise
+     - -48.9 % (-892 ps)
+     - 5.0
+     - 4.04
+   * - ss_n40C_1v60
+     - fall
+     - +86.0 % (+1760 ps)
+     - 0.63
+     - 263.2
+   * - ss_125C_1v60
+     - rise
+     - -42.4 % (-577 ps)
+     - 5.0
+     - 4.42
+   * - ss_125C_1v60
+     - fall
+     - +63.8 % (+1674 ps)
+     - 0.63
+     - 346.4
+   * - tt_025C_1v80
+     - rise
+     - +26.4 % (+446 ps)
+     - 1.5
+     - 162.1
+   * - tt_025C_1v80
+     - fall
+     - +46.9 % (+424 ps)
+     - 0.28
+     - 162.1
+
+The fall is worst at the largest index load of every corner, at a middle slew of the grid rather than the slowest. The rise is worst at the slowest slew of every corner, at a small load (4.0 to 4.4 fF) at the ss corners, where the model falls short of ngspice, and at the largest load only at tt_025C_1v80.
 
 Fit bound
 ---------

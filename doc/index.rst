@@ -3,7 +3,7 @@ nuance-wire
 
 nuance-wire characterises the output stages of the sky130_fd_sc_hd flip-flops, latches and clock gates. The arcs are simulated in ngspice on extracted netlists, fitted with a logical-effort model and written as NLDM Liberty. OpenSTA, Yosys and ``signoff`` read the libraries.
 
-The sign-off limits name six cells at three corners. The library now contains dfxtp_1 with its CLK to Q arc, setup, hold and pulse widths, and dfrtp_4 with its CLK to Q arc, setup, hold, recovery, removal and pulse widths, at the three corners and from the extracted view. The clear arc of dfrtp_4 is left out because its fall transition misses the fit bound, and it and the other parts are listed in ``signoff/pending``.
+The sign-off limits name six cells at three corners. The library holds sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__dfrtp_4 from the extracted view at ss_n40C_1v60, ss_125C_1v60 and tt_025C_1v80. The other four cells are not characterised yet, and the plain view, the wire checks and the timed paths are not built. ``signoff/pending`` lists each of them with its reason.
 
 .. list-table:: State of the library
    :header-rows: 1
@@ -13,29 +13,87 @@ The sign-off limits name six cells at three corners. The library now contains df
      - ss_125C_1v60
      - tt_025C_1v80
    * - sky130_fd_sc_hd__dfxtp_1
-     - CLK to Q, constraints
-     - CLK to Q, constraints
-     - CLK to Q, constraints
+     - CLK to Q, setup, hold, pulse widths
+     - CLK to Q, setup, hold, pulse widths
+     - CLK to Q, setup, hold, pulse widths
    * - sky130_fd_sc_hd__dfrtp_4
-     - CLK to Q, constraints
-     - CLK to Q, constraints
-     - CLK to Q, constraints
+     - CLK to Q, clear, setup, hold, recovery, removal, pulse widths
+     - CLK to Q, clear, setup, hold, recovery, removal, pulse widths
+     - CLK to Q, clear, setup, hold, recovery, removal, pulse widths
    * - sky130_fd_sc_hd__sdfxtp_2
-     - pending
-     - pending
-     - pending
+     - not characterised
+     - not characterised
+     - not characterised
    * - sky130_fd_sc_hd__edfxtp_1
-     - pending
-     - pending
-     - pending
+     - not characterised
+     - not characterised
+     - not characterised
    * - sky130_fd_sc_hd__dlxtn_1
-     - pending
-     - pending
-     - pending
+     - not characterised
+     - not characterised
+     - not characterised
    * - sky130_fd_sc_hd__dlclkp_4
-     - pending
-     - pending
-     - pending
+     - not characterised
+     - not characterised
+     - not characterised
+
+Each built cell carries the same timing groups at every corner.
+
+.. list-table:: Timing groups of the built cells
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - Related pin
+     - timing_type
+     - Tables
+   * - sky130_fd_sc_hd__dfxtp_1
+     - Q
+     - CLK
+     - rising_edge
+     - cell_rise, cell_fall, rise_transition, fall_transition
+   * - sky130_fd_sc_hd__dfxtp_1
+     - D
+     - CLK
+     - setup_rising, hold_rising
+     - rise_constraint, fall_constraint
+   * - sky130_fd_sc_hd__dfxtp_1
+     - CLK
+     - CLK
+     - min_pulse_width
+     - rise_constraint (high pulse), fall_constraint (low pulse)
+   * - sky130_fd_sc_hd__dfrtp_4
+     - Q
+     - CLK
+     - rising_edge
+     - cell_rise, cell_fall, rise_transition, fall_transition
+   * - sky130_fd_sc_hd__dfrtp_4
+     - Q
+     - RESET_B
+     - clear
+     - cell_fall, fall_transition
+   * - sky130_fd_sc_hd__dfrtp_4
+     - D
+     - CLK
+     - setup_rising, hold_rising
+     - rise_constraint, fall_constraint
+   * - sky130_fd_sc_hd__dfrtp_4
+     - RESET_B
+     - CLK
+     - recovery_rising, removal_rising
+     - rise_constraint
+   * - sky130_fd_sc_hd__dfrtp_4
+     - CLK
+     - CLK
+     - min_pulse_width
+     - rise_constraint (high pulse), fall_constraint (low pulse)
+   * - sky130_fd_sc_hd__dfrtp_4
+     - RESET_B
+     - RESET_B
+     - min_pulse_width
+     - fall_constraint (low pulse)
+
+The clear only pulls Q low, so it has fall tables alone, each holding the slowest of four side states at every point. No arc of either cell is left out, and the ``left_out`` list of every committed model file is empty. The delay tables use the kit's 7 by 7 index, except the clear at the ss corners, where refinement added index points between the kit's (9 slews by 8 loads at ss_n40C_1v60, 8 by 8 at ss_125C_1v60). Every constraint table uses the kit's 3 by 3 index, and every pulse width its 3 slews.
 
 .. toctree::
    :maxdepth: 2

@@ -8,7 +8,6 @@ from .spice import Deck
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "decks"
-CELLS = ROOT / "cells"
 
 SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 
@@ -24,17 +23,6 @@ SOURCE_RAMP_NS = 0.02
 
 class BenchError(ValueError):
     pass
-
-
-def load_cell(name, cells=CELLS):
-    path = Path(cells) / f"{name}.toml"
-    if not path.is_file():
-        raise BenchError(f"{path}: no cell description")
-    with open(path, "rb") as handle:
-        cell = tomllib.load(handle)
-    if cell.get("cell") != name:
-        raise BenchError(f"{path}: describes {cell.get('cell')}, not {name}")
-    return cell
 
 
 def models_path():

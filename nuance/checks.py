@@ -2,10 +2,8 @@ import json
 import math
 from pathlib import Path
 
-from . import effort, tables
+from . import effort, names, tables
 
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 CONSTRAINT_KEYS = ("pin", "related_pin", "timing_type", "mode")
 
 
@@ -139,13 +137,13 @@ def fragment_tables(path, arc_keys):
     for pin in cell.get_groups("pin"):
         pin_name = str(pin.args[0]).strip('"')
         for timing in pin.get_groups("timing"):
-            if any(timing.get_groups(name) for name in CONSTRAINT_TABLES):
+            if any(timing.get_groups(name) for name in names.CONSTRAINT_TABLES):
                 continue
             key = (str(timing.get("related_pin")).strip('"'), pin_name, str(timing.get("timing_type")).strip('"'))
             if key not in arc_keys:
                 continue
             entry = {}
-            for name in TABLES:
+            for name in names.TABLES:
                 groups = timing.get_groups(name)
                 if not groups:
                     continue
@@ -226,17 +224,17 @@ def unseen(models, lib, pending, out=print):
                     and all(math.isclose(a, b, rel_tol=1e-6) for a, b in zip(index_1 + index_2,
                                                                              arc["index_1"] + arc["index_2"]))):
                 raise CheckError(f"{fragment}: {arc['related_pin']} to {arc['pin']} index differs from {path}")
-            names = held_tables(arc, path)
-            found = [name for name in TABLES if name in entry]
-            if found != names:
+            held = held_tables(arc, path)
+            found = [name for name in names.TABLES if name in entry]
+            if found != held:
                 raise CheckError(f"{fragment}: {arc['related_pin']} to {arc['pin']} holds {', '.join(found)}, "
-                                 f"{path} holds {', '.join(names)}")
+                                 f"{path} holds {', '.join(held)}")
             points, measured = heldout_records(arc, path)
             try:
-                _, worst = tables.judge(points, {name: entry[name] for name in names}, index_1, index_2, measured)
+                _, worst = tables.judge(points, {name: entry[name] for name in held}, index_1, index_2, measured)
             except (tables.TableError, effort.FitError) as error:
                 raise CheckError(f"{path}: {arc['related_pin']} to {arc['pin']}: {error}") from None
-            for name in names:
+            for name in held:
                 item = worst[name]
                 text = (f"{cell} {arc['related_pin']} to {arc['pin']} {name} {corner}: worst of {len(points)} "
                         f"held-out points at {item['label']} (slew {item['slew']:.6g} ns, load {item['load']:.6g} pF), "

@@ -7,11 +7,18 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import checks, corners
+from . import cells, checks, corners, kit, model
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4"]
-INVERTER = "sky130_fd_sc_hd__inv_1"
+
+
+class UsageError(Exception):
+    pass
+
+
+# a bad name, a missing input or an unset PDK_ROOT gets one line and status 2, while any other exception
+# (ngspice, a fit, a bug) is a fault and keeps its traceback
+USER_ERRORS = (UsageError, cells.CellError, corners.CornerError, kit.KitError, checks.CheckError, model.InputError)
 
 
 def _command(argv):
@@ -35,14 +42,14 @@ def _jobs(value):
 def netlists(arguments):
     view = arguments.view
     if view != "extracted":
-        raise SystemExit(f"view {view} is not built")
-    cells = arguments.cells or CELLS + [INVERTER]
+        raise UsageError(f"view {view} is not built (the built view is extracted)")
+    wanted = arguments.cells or cells.library() + [cells.INVERTER]
     target = ROOT / "build" / "netlists" / view
     built = corners.load()
     for parasitics in sorted({corner.parasitics for corner in built.values()}):
         folder = target / parasitics
         process = subprocess.run(["signoff", "extract", f"signoff/{view}.toml", "-D", f"parasitics={parasitics}",
-                                  "--to", str(folder), *cells], cwd=ROOT, capture_output=True, text=True)
+                                  "--to", str(folder), *wanted], cwd=ROOT, capture_output=True, text=True)
         sys.stdout.write(process.stdout)
         if process.returncode != 0:
             sys.stderr.write(process.stderr)
@@ -51,7 +58,7 @@ def netlists(arguments):
             if corner.parasitics != parasitics:
                 continue
             (target / corner.name).mkdir(parents=True, exist_ok=True)
-            for cell in cells:
+            for cell in wanted:
                 source = folder / f"{cell}.spice"
                 if not source.is_file():
                     raise SystemExit(f"{source}: signoff extract wrote no netlist")
@@ -60,7 +67,6 @@ def netlists(arguments):
 
 
 def characterise(arguments, argv):
-    from . import model
     build = Path(arguments.build)
     netlist_dir = build / "netlists" / arguments.view
     written, record = model.characterise(arguments.view, arguments.corner, arguments.cell, netlist_dir,
@@ -84,13 +90,13 @@ def characterise(arguments, argv):
 
 
 def liberty(arguments):
-    from . import kit, liberty as writer
+    from . import liberty as writer
     header_corner = corners.get(arguments.corner)
     header = kit.read_header(kit.liberty_path(header_corner))
     folder = Path(arguments.models) / arguments.view / arguments.corner
     models = sorted(folder.glob("*.json"))
     if not models:
-        raise SystemExit(f"{folder}: no model files")
+        raise UsageError(f"{folder}: no model files")
     for path in models:
         out = writer.fragment_path(arguments.view, arguments.corner, path.stem, arguments.lib)
         writer.write_fragment(path, header, out, canonical("liberty", arguments.view, arguments.corner))
@@ -195,6 +201,14 @@ def main(argv=None):
     step.add_argument("--plots", help="folder for the delay against effort plots (PNG)")
 
     arguments = parser.parse_args(argv)
+    try:
+        run(arguments, argv)
+    except USER_ERRORS as error:
+        sys.stderr.write("nuance: error: " + " ".join(str(error).splitlines()) + "\n")
+        raise SystemExit(2) from None
+
+
+def run(arguments, argv):
     if arguments.command == "netlists":
         netlists(arguments)
     elif arguments.command == "characterise":

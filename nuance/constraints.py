@@ -3,13 +3,12 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import benches, criteria, liberty
+from . import benches, criteria, liberty, names
 from .spice import Deck
 
 # whether the constrained edge comes before the related one
 TIMING_TYPES = {name: "before" if name.startswith(("setup", "recovery")) else "after"
                 for name in liberty.CONSTRAINT_TYPES}
-TABLES = liberty.CONSTRAINT_TABLES
 
 # Offsets, ramps, delays and brackets are whole ticks of 0.1 ps, in the deck and in replay alike.
 # Six printed digits then carry every value exactly, so replay repeats each step to the last bit.
@@ -122,7 +121,7 @@ def load_specs(cell):
         if (entry["timing_type"] == "min_pulse_width") != (entry["mode"] == "pulse"):
             raise ConstraintError(f"{where}: min_pulse_width goes with mode pulse")
         tables = {}
-        for table in TABLES:
+        for table in names.CONSTRAINT_TABLES:
             if table not in entry:
                 continue
             states = entry[table] if isinstance(entry[table], list) else [entry[table]]

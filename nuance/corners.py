@@ -22,6 +22,10 @@ EXTRACTION = {
 BUILT = ("ss_n40C_1v60", "ss_125C_1v60", "tt_025C_1v80")
 
 
+class CornerError(ValueError):
+    pass
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str
@@ -52,5 +56,5 @@ def load(limits=LIMITS):
 def get(name, limits=LIMITS):
     corners = load(limits)
     if name not in corners:
-        raise ValueError(f"unknown corner {name}")
+        raise CornerError(f"unknown corner {name}; known corners are {', '.join(corners)}")
     return corners[name]

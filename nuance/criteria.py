@@ -223,7 +223,8 @@ def _within(criterion, name, value, reference):
 
 
 def _full_pulse(criterion, probe, reference, vdd, rising):
-    """gate_hold: a full-height pulse that holds until CLK falls, on time and as wide as at a large offset."""
+    """gate_hold: GCLK reaches 90 % of VDD and stays there until CLK falls, and both CLK to GCLK and the GCLK
+    width are within 10 % of their values at a large offset."""
     bound = HIGH * vdd
     if not _at_least(probe.high_v, bound):
         return Verdict(False, f"{criterion.output} peaks at {probe.high_v:.2f} V, short of {bound:.2f} V")

@@ -1,3 +1,4 @@
+import json
 import os
 import re
 from dataclasses import dataclass, field
@@ -5,6 +6,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from . import names
 from .corners import Corner
 
 
@@ -51,10 +53,25 @@ class CellGrids:
     constraint: dict = field(default_factory=dict)
 
 
+def version(root=None):
+    """The PDK's build of open_pdks and the commits of its device models and cell library, from its version file."""
+    path = Path(root or pdk_root()) / "sky130A" / ".config" / "nodeinfo.json"
+    if not path.is_file():
+        raise KitError(f"{path}: the PDK has no version file")
+    try:
+        info = json.loads(path.read_text())
+        return {"open_pdks": info["build"]["open_pdks"], "open_pdks_commit": info["commit"]["open_pdks"],
+                "sky130_fd_pr": info["reference"]["sky130_fd_pr"],
+                "sky130_fd_sc_hd": info["reference"]["sky130_fd_sc_hd"]}
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise KitError(f"{path}: no open_pdks build and commits ({error.__class__.__name__}: {error})") from None
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise KitError("PDK_ROOT is not set")
+        state = "empty" if root == "" else "not set"
+        raise KitError(f"PDK_ROOT is {state}, but it must name the folder that holds sky130A")
     # decks run in their own folders, so a relative root would not reach the models there
     return Path(root).absolute()
 
@@ -157,7 +174,7 @@ def read_grids(path, cell) -> CellGrids:
                 if not indices:
                     raise KitError(f"{path}: {cell} {pin_name} {table.group_name} has no index")
                 key = (pin_name, related, kind, table.group_name)
-                if table.group_name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                if table.group_name in names.TABLES:
                     grids.delay[key] = indices
                 elif table.group_name in ("rise_constraint", "fall_constraint"):
                     grids.constraint[key] = indices

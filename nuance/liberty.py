@@ -7,7 +7,7 @@ from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
 from . import corners as corners_module
-from . import kit, tables
+from . import kit, names, tables
 from .corners import Corner
 
 
@@ -15,8 +15,6 @@ class LibertyError(RuntimeError):
     pass
 
 
-DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling", "recovery_rising",
                     "recovery_falling", "removal_rising", "removal_falling", "min_pulse_width")
 TEMPLATE = re.compile(r"^nuance_(delay|constraint|pulse)_(\d+(?:x\d+)?)$")
@@ -32,14 +30,20 @@ RAILS = ("VPWR", "VGND", "VPB", "VNB")
 FF_ATTRIBUTES = ("clocked_on", "next_state", "clear", "preset", "clear_preset_var1", "clear_preset_var2")
 LATCH_ATTRIBUTES = ("enable", "data_in", "clear", "preset", "clear_preset_var1", "clear_preset_var2")
 PIN_FLAGS = ("clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin")
+# significant digits of every number written
+DIGITS = 7
+
+
+def significant(value, digits=DIGITS):
+    return float("%.*g" % (digits, value))
 
 
 def number(value):
-    """A number with 7 significant digits, as Liberty text."""
+    """A number with DIGITS significant digits, as Liberty text."""
     value = float(value)
     if not math.isfinite(value):
         raise LibertyError(f"not a finite number: {value}")
-    text = "%.7g" % value
+    text = "%.*g" % (DIGITS, value)
     return "0" if text == "-0" else text
 
 
@@ -251,7 +255,7 @@ def _check_arc(arc, path):
     for key in ("pin", "related_pin", "timing_type", "timing_sense", "index_1", "index_2"):
         if key not in arc:
             raise LibertyError(f"{name} has no {key}")
-    if any(key in arc for key in CONSTRAINT_TABLES):
+    if any(key in arc for key in names.CONSTRAINT_TABLES):
         raise LibertyError(f"{name} holds a constraint table, which belongs in constraints")
     rows, columns = len(arc["index_1"]), len(arc["index_2"])
     if rows == 0 or columns == 0:
@@ -293,7 +297,7 @@ def _check_constraint(entry, pins, path):
         if any(later <= earlier for earlier, later in zip(index, index[1:])):
             raise LibertyError(f"{name}: {key} does not increase")
 
-    if all(entry.get(table) is None for table in CONSTRAINT_TABLES):
+    if all(entry.get(table) is None for table in names.CONSTRAINT_TABLES):
         raise LibertyError(f"{name} has neither rise_constraint nor fall_constraint")
     rows = len(entry["index_1"])
     if pulse:
@@ -301,7 +305,7 @@ def _check_constraint(entry, pins, path):
     else:
         columns = len(entry["index_2"])
         shape, size = (rows, columns), f"{rows}x{columns}"
-    for table in CONSTRAINT_TABLES:
+    for table in names.CONSTRAINT_TABLES:
         values = entry.get(table)
         if values is None:
             continue
@@ -344,7 +348,7 @@ def constraint_group(entry):
     else:
         indices = (entry["index_1"], entry["index_2"])
         template = template_name(len(entry["index_1"]), len(entry["index_2"]), kind="constraint")
-    for table in CONSTRAINT_TABLES:
+    for table in names.CONSTRAINT_TABLES:
         if entry.get(table) is not None:
             values = [entry[table]] if len(indices) == 1 else entry[table]
             group.groups.append(_table(table, template, indices, values))
@@ -388,7 +392,7 @@ def _templates_used(cell, path):
                 if found is None:
                     raise LibertyError(f"{path}: unknown template {name}")
                 kind, wanted = found
-                if (kind == "delay") != (table.group_name in DELAY_TABLES):
+                if (kind == "delay") != (table.group_name in names.TABLES):
                     raise LibertyError(f"{path}: {table.group_name} uses the {kind} template {name}")
                 sizes = tuple(len(table.get_array(key).flatten()) for key in ("index_1", "index_2")
                               if table.get(key) is not None)

@@ -2,28 +2,39 @@ import copy
 import json
 import math
 import time
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import benches, constraints, corners, effort, kit, spice, tables
+from . import benches, cells, constraints, corners, effort, kit, liberty, names, spice, tables
 
-INVERTER = "sky130_fd_sc_hd__inv_1"
 EFFORTS = (1, 2, 4, 6, 8)
 MISMATCH_EFFORTS = (1, 2, 4, 8)
 HELDOUT_DECKS = 3
 CAPACITANCE_SLEW_NS = 0.0793701
-TABLES = {1: ("cell_rise", "rise_transition"), 0: ("cell_fall", "fall_transition")}
 EDGES = {1: "rise", 0: "fall"}
-DELAY_TABLES = ("cell_rise", "cell_fall")
 # the wire model reads Rgate from the row slope at loads of a wire, so slopes are reported from here up
 SLOPE_FROM_PF = 0.006
 
 
 # the --arc key that rebuilds only the constraint tables
 CONSTRAINTS = "constraints"
+# sweeps of an arc that drive its related pin through inv_1 rather than measure it point by point
+DRIVEN = ("effort", "mismatch")
+# Fitted numbers are written to fixed significant digits, so that the last-place differences of another host's
+# fit kernels never reach a model file. Tables carry the Liberty's digits and are the Liberty's text. tau, the
+# row coefficients and the h_s candidates carry two more, because the checks rebuild every table from them and
+# the row terms cancel by up to 50 times.
+COEFFICIENT_DIGITS = liberty.DIGITS + 2
+SEARCH_FACTS = ("reference_ns", "reference_point", "probes", "prediction", "start_ns", "first_step_ns", "outward",
+                "model_steps", "bracket_ns")
 
 
 class ModelError(RuntimeError):
     pass
+
+
+class InputError(ModelError):
+    """An arc that the cell lacks, or no model file to rebuild into: a fault of the request, not of the run."""
 
 
 def model_path(models, view, corner, cell):
@@ -55,27 +66,54 @@ def capacitance(results, deck, vdd, line):
     return {"capacitance": 0.5 * (rise_pf + fall_pf), "rise_capacitance": rise_pf, "fall_capacitance": fall_pf}
 
 
+@dataclass
+class ArcWork:
+    """One delay arc of a job: its index as refined, its sweeps by kind, what each point measured and how
+    its last fit was judged."""
+    arc: dict
+    slews: list
+    loads: list
+    added: dict = field(default_factory=lambda: {"index_1": [], "index_2": []})
+    rounds: int = 0
+    sweeps: dict = field(default_factory=dict)
+    measured: dict = field(default_factory=dict)
+    misses: list = field(default_factory=list)
+    row_missed: bool = False
+
+    @property
+    def key(self):
+        return arc_key(self.arc)
+
+    def point_sweeps(self):
+        """The sweeps measured point by point: the grid, the held-out points and every refinement round."""
+        return [pair for kind, pair in self.sweeps.items() if kind not in DRIVEN]
+
+
+@dataclass
+class ConstraintTable:
+    """One constraint table of a timing group, with a bench for each data state it is searched in."""
+    spec: constraints.Spec
+    table: str
+    benches: list = field(default_factory=list)
+
+
 class Job:
     """Every sweep of one cell at one corner."""
 
     def __init__(self, view, corner, cell_name, netlists, only=None):
         self.view = view
         self.corner = corners.get(corner)
-        self.cell = benches.load_cell(cell_name)
-        known = [self.arc_key(arc) for arc in self.cell["arc"]]
+        self.cell = cells.load(cell_name)
+        known = [arc_key(arc) for arc in self.cell["arc"]]
         # a rebuild of some arcs runs only what those arcs need and no constraint deck; a rebuild of the
         # constraints (the key CONSTRAINTS alone) runs only the constraint decks
         self.constraints_only = list(only or []) == [CONSTRAINTS]
         for key in only or []:
             if key not in known and not self.constraints_only:
-                raise ModelError(f"{cell_name} has no arc {key}; its arcs are {', '.join(known)}, or "
+                raise InputError(f"{cell_name} has no arc {key}; its arcs are {', '.join(known)}, or "
                                  f"{CONSTRAINTS} alone")
         self.only = list(only) if only else None
-        self.arcs = [arc for arc in self.cell["arc"] if self.only is None or self.arc_key(arc) in self.only]
-        related = {arc["related_pin"] for arc in self.arcs}
-        self.measured_pins = [pin for pin in self.cell["pin"] if pin["direction"] == "input"
-                              and (self.only is None or pin["name"] in related)]
-        self.inverter = benches.load_cell(INVERTER)
+        self.inverter = cells.load(cells.INVERTER)
         self.netlists = Path(netlists)
         self.liberty = kit.liberty_path(self.corner)
         self.header = kit.read_header(self.liberty)
@@ -85,68 +123,76 @@ class Job:
         if self.header.capacitive_load_unit != (1.0, "pf"):
             raise ModelError(f"{self.liberty}: capacitive_load_unit is {self.header.capacitive_load_unit}")
         self.grids = kit.read_grids(self.liberty, cell_name)
-        self.lines = {}
-        self.sweeps = {}
+        self.arcs = []
+        for arc in self.cell["arc"]:
+            if self.only is None or arc_key(arc) in self.only:
+                slews, loads = kit.delay_index(self.grids, arc["pin"], arc["related_pin"])
+                self.arcs.append(ArcWork(arc, list(slews), list(loads)))
+        related = {work.arc["related_pin"] for work in self.arcs}
+        self.measured_pins = [pin for pin in self.cell["pin"] if pin["direction"] == "input"
+                              and (self.only is None or pin["name"] in related)]
+        self.capacitance = {}
+        self.tau_sweep = None
+        self.constraint_tables = []
         self.results = {}
-        self.index = {}
-        self.added = {}
-        self.rounds = {}
-        self.misses = {}
-        self.row_missed = {}
-        self.measured = {}
-        self.point_sweeps = []
         self.refined = False
-        self.benches = []
+
+    def provenance(self):
+        """What the numbers of the model file were made from: the simulator, the PDK and the netlists."""
+        netlists = {name: spice.file_digest(benches.bench_netlist(self.netlists, name))
+                    for name in (self.cell["cell"], cells.INVERTER)}
+        return {"ngspice": spice.ngspice_version(), "ngspice_sha256": spice.ngspice_digest(),
+                "pdk": {**kit.version(), "models_sha256": spice.tree_digest(benches.models_path())},
+                "netlist_sha256": netlists}
+
+    @property
+    def benches(self):
+        return [bench for table in self.constraint_tables for bench in table.benches]
+
+    def sweeps(self):
+        """Every delay sweep made so far, each with its line."""
+        found = list(self.capacitance.values())
+        if self.tau_sweep is not None:
+            found.append(self.tau_sweep)
+        for work in self.arcs:
+            found += work.sweeps.values()
+        return found
 
     def tag(self, what):
         return f"{what}_{self.cell['cell'].split('__')[-1]}_{self.corner.name}"
 
     def first_decks(self):
-        decks = []
         if self.constraints_only:
             return self._constraint_decks()
         smallest = min(kit.delay_index(self.grids, arc["pin"], arc["related_pin"])[1][0] for arc in self.cell["arc"])
-        sweep, line = benches.capacitance_sweep(self.inverter, self.inverter["pin"][0], self.corner, self.header,
-                                                self.netlists, CAPACITANCE_SLEW_NS, f"cap_inv_1_A_{self.corner.name}",
-                                                smallest)
-        self.sweeps["cap:inverter"] = (sweep, line)
+        self.capacitance["inverter"] = benches.capacitance_sweep(
+            self.inverter, self.inverter["pin"][0], self.corner, self.header, self.netlists, CAPACITANCE_SLEW_NS,
+            f"cap_inv_1_A_{self.corner.name}", smallest)
         for pin in self.measured_pins:
-            sweep, line = benches.capacitance_sweep(self.cell, pin, self.corner, self.header, self.netlists,
-                                                    CAPACITANCE_SLEW_NS, self.tag(f"cap_{pin['name']}"), smallest)
-            self.sweeps[f"cap:{pin['name']}"] = (sweep, line)
-        for arc in self.arcs:
-            key = self.arc_key(arc)
-            slews, loads = kit.delay_index(self.grids, arc["pin"], arc["related_pin"])
-            self.index[key] = (list(slews), list(loads))
-            self.added[key] = {"index_1": [], "index_2": []}
-            self.rounds[key] = 0
-            self.measured[key] = {}
-            sweep, line = benches.grid_sweep(self.cell, arc, self.corner, self.header, self.netlists, slews, loads,
-                                             name=self.tag(f"grid_{arc['related_pin']}_{arc['pin']}"))
-            self.sweeps[f"grid:{key}"] = (sweep, line)
-            self.point_sweeps.append((key, sweep, line))
+            self.capacitance[pin["name"]] = benches.capacitance_sweep(
+                self.cell, pin, self.corner, self.header, self.netlists, CAPACITANCE_SLEW_NS,
+                self.tag(f"cap_{pin['name']}"), smallest)
+        for work in self.arcs:
+            arc = work.arc
+            label = f"{arc['related_pin']}_{arc['pin']}"
+            work.sweeps["grid"] = benches.grid_sweep(self.cell, arc, self.corner, self.header, self.netlists,
+                                                     work.slews, work.loads, name=self.tag(f"grid_{label}"))
             points = [(f"u{number}", point.slew, point.load, {"label": point.label})
-                      for number, point in enumerate(tables.heldout_points(slews, loads))]
-            sweep, line = benches.point_sweep(self.cell, arc, self.corner, self.header, self.netlists, points,
-                                              HELDOUT_DECKS, self.tag(f"heldout_{arc['related_pin']}_{arc['pin']}"),
-                                              benches.error_control("heldout"))
-            self.sweeps[f"heldout:{key}"] = (sweep, line)
-            self.point_sweeps.append((key, sweep, line))
-        for key, (sweep, _) in self.sweeps.items():
-            decks += sweep.decks
+                      for number, point in enumerate(tables.heldout_points(work.slews, work.loads))]
+            work.sweeps["heldout"] = benches.point_sweep(self.cell, arc, self.corner, self.header, self.netlists,
+                                                         points, HELDOUT_DECKS, self.tag(f"heldout_{label}"),
+                                                         benches.error_control("heldout"))
+        decks = [deck for sweep, _ in self.sweeps() for deck in sweep.decks]
         if self.only is None:
             decks += self._constraint_decks()
         return decks
 
     def _constraint_decks(self):
-        decks = []
         for spec in constraints.load_specs(self.cell):
             for table, states in spec.tables.items():
-                for state in range(len(states)):
-                    bench = self.constraint_bench(spec, table, state)
-                    self.benches.append(bench)
-                    decks.append(bench.deck)
-        return decks
+                self.constraint_tables.append(ConstraintTable(
+                    spec, table, [self.constraint_bench(spec, table, state) for state in range(len(states))]))
+        return [bench.deck for bench in self.benches]
 
     def constraint_bench(self, spec, table, state):
         grid = self.grids.constraint.get((spec.pin, spec.related_pin, spec.timing_type, table))
@@ -169,10 +215,6 @@ class Job:
                                             self.tag(f"constraint_{spec.timing_type}_{spec.pin}_{edge}"), state)
 
     @staticmethod
-    def arc_key(arc):
-        return f"{arc['related_pin']}:{arc['pin']}"
-
-    @staticmethod
     def point_key(slew, load):
         return f"{slew:.9g}/{load:.9g}"
 
@@ -182,51 +224,49 @@ class Job:
         Where several measured edges move the output the same way, they are the arc's side states,
         and each table takes the slower (the greater value) at the point; every state's value is kept."""
         self.results.update(results)
-        for key, sweep, line in self.point_sweeps:
-            for point, info in sweep.points.items():
-                if info["deck"] not in self.results:
-                    continue
-                found = {}
-                for index, edge in enumerate(line.measured):
-                    rising = edge.target[1] == 1
-                    found.setdefault(rising, []).append(_edge(self.results[info["deck"]], info["deck"], point,
-                                                              index, rising, self.corner.vdd))
-                values = {"states": {}}
-                for rising, pairs in found.items():
-                    for name, column in zip(TABLES[int(rising)], zip(*pairs)):
-                        values[name], _ = tables.slower(list(column), f"{info['deck']} point {point} {name}")
-                        values["states"][name] = list(column)
-                self.measured[key][self.point_key(info["slew"], info["load"])] = values
+        for work in self.arcs:
+            for sweep, line in work.point_sweeps():
+                for point, info in sweep.points.items():
+                    if info["deck"] not in self.results:
+                        continue
+                    found = {}
+                    for index, edge in enumerate(line.measured):
+                        rising = edge.target[1] == 1
+                        found.setdefault(rising, []).append(_edge(self.results[info["deck"]], info["deck"], point,
+                                                                  index, rising, self.corner.vdd))
+                    values = {"states": {}}
+                    for rising, pairs in found.items():
+                        for name, column in zip(names.PAIRS[EDGES[int(rising)]], zip(*pairs)):
+                            values[name], _ = tables.slower(list(column), f"{info['deck']} point {point} {name}")
+                            values["states"][name] = list(column)
+                    work.measured[self.point_key(info["slew"], info["load"])] = values
 
     def refine_decks(self, round_number):
         """Decks of the points that refined indices need, for every arc with a held-out miss."""
         decks = []
         self.refined = False
-        for arc in self.arcs:
-            key = self.arc_key(arc)
+        for work in self.arcs:
             # added index points only help interpolation; a row model that misses at its own points stays out
-            if not self.misses.get(key) or self.rounds[key] >= tables.REFINE_ROUNDS or self.row_missed.get(key):
+            if not work.misses or work.rounds >= tables.REFINE_ROUNDS or work.row_missed:
                 continue
-            slews, loads = self.index[key]
-            slews, loads, added = tables.refine(slews, loads, self.misses[key])
-            self.index[key] = (slews, loads)
+            work.slews, work.loads, added = tables.refine(work.slews, work.loads, work.misses)
             for axis in added:
-                self.added[key][axis] += added[axis]
-            self.rounds[key] += 1
+                work.added[axis] += added[axis]
+            work.rounds += 1
             self.refined = True
-            wanted = [(slew, load) for slew in slews for load in loads]
-            wanted += [(point.slew, point.load) for point in tables.heldout_points(slews, loads)]
-            missing = list(dict.fromkeys(pair for pair in wanted if self.point_key(*pair) not in self.measured[key]))
+            wanted = [(slew, load) for slew in work.slews for load in work.loads]
+            wanted += [(point.slew, point.load) for point in tables.heldout_points(work.slews, work.loads)]
+            missing = list(dict.fromkeys(pair for pair in wanted if self.point_key(*pair) not in work.measured))
             points = [(f"r{number}", slew, load, {}) for number, (slew, load) in enumerate(missing)]
             if not points:
                 continue
-            sweep, line = benches.point_sweep(self.cell, arc, self.corner, self.header, self.netlists, points,
-                                              HELDOUT_DECKS,
-                                              self.tag(f"refine{round_number}_{arc['related_pin']}_{arc['pin']}"),
-                                              benches.error_control("grid"))
-            self.sweeps[f"refine{round_number}:{key}"] = (sweep, line)
-            self.point_sweeps.append((key, sweep, line))
-            decks += sweep.decks
+            arc = work.arc
+            sweep = benches.point_sweep(self.cell, arc, self.corner, self.header, self.netlists, points,
+                                        HELDOUT_DECKS,
+                                        self.tag(f"refine{round_number}_{arc['related_pin']}_{arc['pin']}"),
+                                        benches.error_control("grid"))
+            work.sweeps[f"refine{round_number}"] = sweep
+            decks += sweep[0].decks
         return decks
 
     def second_decks(self):
@@ -234,36 +274,29 @@ class Job:
             return []
         vdd = self.corner.vdd
         self.caps = {}
-        sweep, line = self.sweeps["cap:inverter"]
-        self.caps["inverter"] = capacitance(self.results, sweep.decks[0].name, vdd, line)
-        for pin in self.measured_pins:
-            sweep, line = self.sweeps[f"cap:{pin['name']}"]
-            self.caps[pin["name"]] = capacitance(self.results, sweep.decks[0].name, vdd, line)
+        for name, (sweep, line) in self.capacitance.items():
+            self.caps[name] = capacitance(self.results, sweep.decks[0].name, vdd, line)
         c_inverter = self.caps["inverter"]["capacitance"]
-        decks = []
-        sweep, line = benches.tau_sweep(self.inverter, self.corner, self.header, self.netlists, c_inverter, EFFORTS,
-                                        f"tau_inv_1_{self.corner.name}")
-        self.sweeps["tau"] = (sweep, line)
-        decks += sweep.decks
-        for arc in self.arcs:
+        self.tau_sweep = benches.tau_sweep(self.inverter, self.corner, self.header, self.netlists, c_inverter,
+                                           EFFORTS, f"tau_inv_1_{self.corner.name}")
+        decks = list(self.tau_sweep[0].decks)
+        for work in self.arcs:
+            arc = work.arc
             c_pin = self.caps[arc["related_pin"]]["capacitance"]
-            sweep, line = benches.effort_sweep(self.cell, arc, self.corner, self.header, self.netlists,
-                                               self.inverter, c_inverter, c_pin, EFFORTS,
-                                               self.tag(f"effort_{arc['related_pin']}_{arc['pin']}"))
-            self.sweeps[f"effort:{arc['related_pin']}:{arc['pin']}"] = (sweep, line)
-            decks += sweep.decks
-            sweep, line = benches.mismatch_sweep(self.cell, arc, self.corner, self.header, self.netlists,
-                                                 self.inverter, c_inverter, c_pin, MISMATCH_EFFORTS,
-                                                 MISMATCH_EFFORTS,
-                                                 self.tag(f"mismatch_{arc['related_pin']}_{arc['pin']}"))
-            self.sweeps[f"mismatch:{arc['related_pin']}:{arc['pin']}"] = (sweep, line)
-            decks += sweep.decks
+            label = f"{arc['related_pin']}_{arc['pin']}"
+            work.sweeps["effort"] = benches.effort_sweep(self.cell, arc, self.corner, self.header, self.netlists,
+                                                         self.inverter, c_inverter, c_pin, EFFORTS,
+                                                         self.tag(f"effort_{label}"))
+            work.sweeps["mismatch"] = benches.mismatch_sweep(self.cell, arc, self.corner, self.header,
+                                                             self.netlists, self.inverter, c_inverter, c_pin,
+                                                             MISMATCH_EFFORTS, MISMATCH_EFFORTS,
+                                                             self.tag(f"mismatch_{label}"))
+            decks += work.sweeps["effort"][0].decks + work.sweeps["mismatch"][0].decks
         return decks
 
-    def _effort_edges(self, key):
+    def _effort_edges(self, sweep, line):
         """(h, delay, slew, h_in) lists of each output edge of a driven sweep, keyed by a rising output;
         of several side states, the slower at each point, as in the tables."""
-        sweep, line = self.sweeps[key]
         deck_of = {point: deck.name for deck in sweep.decks for point in deck.points}
         curves = {}
         for rising in dict.fromkeys(edge.target[1] == 1 for edge in line.measured):
@@ -280,15 +313,17 @@ class Job:
             curves[rising] = (h, delays, slews, h_in)
         return curves
 
+    def _tau(self):
+        inverter = self._effort_edges(*self.tau_sweep)
+        self.tau = effort.fit_tau(inverter[1][0], inverter[1][1], inverter[0][1])
+        return inverter
+
     def build(self, command):
-        if self.constraints_only:
-            model = copy.deepcopy(existing)
-            model["constraints"] = self.build_constraints()
-            model["rebuilt_by"] = model.get("rebuilt_by", []) + [command]
-            return model
-        inverter = self._effort_edges("tau")
-        tau = effort.fit_tau(inverter[1][0], inverter[1][1], inverter[0][1])
-        self.tau = tau
+        if self.only is not None:
+            raise ModelError(f"{self.cell['cell']}: a rebuild of {', '.join(self.only)} goes into a model file "
+                             "through rebuild()")
+        inverter = self._tau()
+        tau = self.tau
         model = {
             "generated_by": command,
             "cell": self.cell["cell"],
@@ -296,9 +331,12 @@ class Job:
             "corner": {"name": self.corner.name, "process": self.corner.process, "vdd": self.corner.vdd,
                        "temp": self.corner.temp, "kit_table": self.corner.kit_table,
                        "parasitics": self.corner.parasitics},
-            "tau_ns": tau.tau,
-            "inverter": {"cell": INVERTER, **self.caps["inverter"], "g_rise": tau.g_rise, "g_fall": tau.g_fall,
-                         "p_rise": tau.p_rise, "p_fall": tau.p_fall, "h": inverter[1][0],
+            "provenance": self.provenance(),
+            "tau_ns": liberty.significant(tau.tau, COEFFICIENT_DIGITS),
+            "inverter": {"cell": cells.INVERTER, **self.caps["inverter"],
+                         **to_digits({"g_rise": tau.g_rise, "g_fall": tau.g_fall, "p_rise": tau.p_rise,
+                                      "p_fall": tau.p_fall}),
+                         "h": inverter[1][0],
                          "rise_ns": inverter[1][1], "fall_ns": inverter[0][1],
                          "rise_slew_ns": inverter[1][2], "fall_slew_ns": inverter[0][2]},
             "pins": [],
@@ -307,9 +345,7 @@ class Job:
             "arcs": [],
             "left_out": [],
         }
-        for key in ("ff", "latch", "statetable", "clock_gating_integrated_cell"):
-            if key in self.cell:
-                model[key] = self.cell[key]
+        model.update(cells.state_groups(self.cell))
         for pin in self.cell["pin"]:
             entry = {"name": pin["name"], "direction": pin["direction"]}
             if pin["direction"] == "input":
@@ -319,11 +355,8 @@ class Job:
             else:
                 entry["function"] = pin["function"]
             model["pins"].append(entry)
-        if self.only is not None:
-            raise ModelError(f"{self.cell['cell']}: a rebuild of {', '.join(self.only)} goes into a model file "
-                             "through rebuild()")
-        for arc in self.arcs:
-            built = self.build_arc(arc, tau.tau)
+        for work in self.arcs:
+            built = self.build_arc(work, tau.tau)
             reason = judged_reason(built)
             if reason:
                 built["reason"] = reason
@@ -343,15 +376,20 @@ class Job:
         build(), and the capacitance of their related pins measured again; all else is the file's own.
 
         tau comes from inv_1 alone, so a tau that differs from the file's means another inverter netlist or
-        bench, and the whole cell must be characterised again."""
+        bench, and the whole cell must be characterised again. Rebuilt tables made from another simulator, PDK
+        or netlist than the file's carry their own provenance."""
+        provenance = self.provenance()
+        moved = provenance != existing.get("provenance")
         if self.constraints_only:
             model = copy.deepcopy(existing)
             model["constraints"] = self.build_constraints()
+            if moved:
+                for entry in model["constraints"]:
+                    entry["provenance"] = provenance
             model["rebuilt_by"] = model.get("rebuilt_by", []) + [command]
             return model
-        inverter = self._effort_edges("tau")
-        tau = effort.fit_tau(inverter[1][0], inverter[1][1], inverter[0][1])
-        self.tau = tau
+        self._tau()
+        tau = self.tau
         if not math.isclose(tau.tau, existing["tau_ns"], rel_tol=1e-6):
             raise ModelError(f"{self.cell['cell']} {self.corner.name}: tau is {tau.tau} ns, the model file holds "
                              f"{existing['tau_ns']} ns; characterise the whole cell")
@@ -359,8 +397,11 @@ class Job:
         for pin in model["pins"]:
             if pin["name"] in self.caps:
                 pin.update(self.caps[pin["name"]])
-        for arc in self.arcs:
-            built = self.build_arc(arc, tau.tau)
+        for work in self.arcs:
+            arc = work.arc
+            built = self.build_arc(work, tau.tau)
+            if moved:
+                built["provenance"] = provenance
             reason = judged_reason(built)
             same = lambda entry: (entry["related_pin"], entry["pin"], entry["timing_type"]) == \
                 (arc["related_pin"], arc["pin"], arc["timing_type"])
@@ -371,9 +412,9 @@ class Job:
                 model["left_out"].append(built)
             else:
                 model["arcs"].append(built)
-        order = [self.arc_key(arc) for arc in self.cell["arc"]]
+        order = [arc_key(arc) for arc in self.cell["arc"]]
         for key in ("arcs", "left_out"):
-            model[key].sort(key=lambda entry: order.index(self.arc_key(entry)))
+            model[key].sort(key=lambda entry: order.index(arc_key(entry)))
         for entry in model["pins"]:
             if entry["direction"] == "output":
                 entry["max_capacitance"] = min(arc["index_2"][-1] for arc in model["arcs"] + model["left_out"]
@@ -381,20 +422,21 @@ class Job:
         model["rebuilt_by"] = model.get("rebuilt_by", []) + [command]
         return model
 
-    def build_arc(self, arc, tau):
-        key = self.arc_key(arc)
+    def build_arc(self, work, tau):
+        arc, key = work.arc, work.key
         c_in = self.caps[arc["related_pin"]]["capacitance"]
-        curves = self._effort_edges(f"effort:{key}")
+        curves = self._effort_edges(*work.sweeps["effort"])
         fit = {"c_in": c_in, "effort": {}, "tables": {}}
         for rising, (h, delays, slews, _) in curves.items():
             g, p = effort.fit_effort(h, delays, tau, f"{key} effort")
-            fit["effort"][EDGES[int(rising)]] = {"g": g, "p": p, "h": h, "delay_ns": delays, "slew_ns": slews}
-        slews_index, loads_index = self.index[key]
-        _, line = self.sweeps[f"grid:{key}"]
+            fit["effort"][EDGES[int(rising)]] = {**to_digits({"g": g, "p": p}), "h": h, "delay_ns": delays,
+                                                 "slew_ns": slews}
+        slews_index, loads_index = work.slews, work.loads
+        _, line = work.sweeps["grid"]
         input_edge = input_edges(line, f"{self.cell['cell']} {key}")
-        names = [name for name in tables.TABLES if any(name in TABLES[int(edge == "rise")] for edge in input_edge)]
-        measured = {name: [[self._measured(key, slew, load, name) for load in loads_index] for slew in slews_index]
-                    for name in names}
+        held = [name for name in names.TABLES if any(name in names.PAIRS[edge] for edge in input_edge)]
+        measured = {name: [[self._measured(work, slew, load, name) for load in loads_index] for slew in slews_index]
+                    for name in held}
         h = [load / c_in for load in loads_index]
         entry = {"pin": arc["pin"], "related_pin": arc["related_pin"], "timing_type": arc["timing_type"],
                  "timing_sense": arc["timing_sense"], "index_1": slews_index, "index_2": loads_index,
@@ -403,18 +445,19 @@ class Job:
         if states:
             fit["side_states"] = {"states": states, "written": "the greater value of the states at each point"}
         candidates = effort.h_s_candidates(h[0], h[-1])
-        fit["h_s_candidates"] = candidates
+        fit["h_s_candidates"] = to_digits(candidates, COEFFICIENT_DIGITS)
         for name, rows in measured.items():
             fitted_rows = []
             table = []
             judged = []
-            delay = name in DELAY_TABLES
+            delay = name in names.DELAY
             for i, row in enumerate(rows):
                 what = f"{self.cell['cell']} {key} {name} {self.corner.name} slew {slews_index[i]}"
-                fitted, record = effort.choose_row(h, row, tau, candidates, what, positive_slope=delay)
-                values = [float(value) for value in fitted(h, tau)]
-                fitted_rows.append({"p": fitted.p, "g": fitted.g, "c": fitted.c, "f": fitted.f,
-                                    "h_s": fitted.h_s, **record})
+                row_model, record = effort.choose_row(h, row, tau, candidates, what, positive_slope=delay)
+                values = [liberty.significant(value) for value in row_model(h, tau)]
+                coefficients = {"p": row_model.p, "g": row_model.g, "c": row_model.c, "f": row_model.f,
+                                "h_s": row_model.h_s}
+                fitted_rows.append({**to_digits(coefficients, COEFFICIENT_DIGITS), **to_digits(record)})
                 table.append(values)
                 judged += [((i, j), values[j], row[j]) for j in range(len(row))]
             ratio, (i, j), model_value, measured_value = effort.worst(judged)
@@ -427,25 +470,25 @@ class Job:
             if delay:
                 fit["tables"][name]["slopes"] = slope_report(loads_index, slews_index, rows, table,
                                                               f"{self.cell['cell']} {key} {name} {self.corner.name}")
-            edge = "rise" if name in tables.PAIRS["rise"] else "fall"
+            edge = "rise" if name in names.PAIRS["rise"] else "fall"
             if edge in states:
                 # one table a side state, in the order of fit.side_states
                 fit["tables"][name]["states_measured"] = [
-                    [[self._measured(key, slew, load, "states")[name][k] for load in loads_index]
+                    [[self._measured(work, slew, load, "states")[name][k] for load in loads_index]
                      for slew in slews_index] for k in range(len(states[edge]))]
         entry["fit"] = fit
 
         points = tables.heldout_points(slews_index, loads_index)
-        seen = {point.label: {name: self._measured(key, point.slew, point.load, name) for name in names}
+        seen = {point.label: {name: self._measured(work, point.slew, point.load, name) for name in held}
                 for point in points}
-        entries, worst = tables.judge(points, {name: entry[name] for name in names}, slews_index,
+        entries, worst = tables.judge(points, {name: entry[name] for name in held}, slews_index,
                                       loads_index, seen)
-        self.misses[key] = tables.misses(entries)
-        self.row_missed[key] = any(table["worst"]["ratio"] > 1.0 for table in fit["tables"].values())
+        work.misses = tables.misses(entries)
+        work.row_missed = any(table["worst"]["ratio"] > 1.0 for table in fit["tables"].values())
         entry["heldout"] = {"points": entries, "worst": worst,
-                            "added": {axis: list(values) for axis, values in self.added[key].items()},
-                            "rounds": self.rounds[key]}
-        entry["compact"] = self.build_compact(arc, entry, tau)
+                            "added": {axis: list(values) for axis, values in work.added.items()},
+                            "rounds": work.rounds}
+        entry["compact"] = self.build_compact(work, entry, tau)
         return entry
 
     def build_constraints(self):
@@ -453,77 +496,84 @@ class Job:
 
         A table searched in several data states holds the greatest value of each point."""
         entries = {}
-        for bench in self.benches:
-            spec = bench.spec
+        for constraint in self.constraint_tables:
+            spec = constraint.spec
             key = (spec.pin, spec.related_pin, spec.timing_type)
-            if key not in entries:
-                entries[key] = {"pin": spec.pin, "related_pin": spec.related_pin, "timing_type": spec.timing_type,
-                                "mode": spec.mode, "index_1": bench.index_1}
-                if not spec.pulse:
-                    entries[key]["index_2"] = bench.index_2
-                entries[key]["search"] = {}
-            entry = entries[key]
-            if entry["index_1"] != bench.index_1 or entry.get("index_2", []) != bench.index_2:
-                raise ModelError(f"{self.cell['cell']} {spec.timing_type}: rise and fall tables differ in index")
-            values, facts = constraints.replay(bench, self.results[bench.deck.name], self.corner.vdd)
-            table_spec = spec.tables[bench.table][bench.state]
-            search = entry["search"].setdefault(bench.table, {"decks": [], "load_pf": bench.load_pf, "probes": 0,
-                                                               "states": []})
-            search["decks"].append(bench.deck.name)
-            search["probes"] += sum(fact["probes"] for fact in facts.values())
-            search["states"].append({
-                "deck": bench.deck.name, "prefix": table_spec.prefix,
-                "edges": [f"{edge.pin}={edge.level}" for edge in (table_spec.first, table_spec.second)],
-                "output": f"{table_spec.output}={int(table_spec.rising)}",
-                "values": constraints.table_values(bench, values),
-                "reference_ns": constraints.table_facts(bench, facts, "reference_ns"),
-                "reference_point": constraints.table_facts(bench, facts, "reference_point"),
-                "probes": constraints.table_facts(bench, facts, "probes"),
-                "prediction": constraints.table_facts(bench, facts, "prediction"),
-                "start_ns": constraints.table_facts(bench, facts, "start_ns"),
-                "first_step_ns": constraints.table_facts(bench, facts, "first_step_ns"),
-                "outward": constraints.table_facts(bench, facts, "outward"),
-                "model_steps": constraints.table_facts(bench, facts, "model_steps"),
-                "bracket_ns": constraints.table_facts(bench, facts, "bracket_ns"),
-            })
+            for bench in constraint.benches:
+                if key not in entries:
+                    entries[key] = {"pin": spec.pin, "related_pin": spec.related_pin,
+                                    "timing_type": spec.timing_type, "mode": spec.mode, "index_1": bench.index_1}
+                    if not spec.pulse:
+                        entries[key]["index_2"] = bench.index_2
+                    entries[key]["search"] = {}
+                entry = entries[key]
+                if entry["index_1"] != bench.index_1 or entry.get("index_2", []) != bench.index_2:
+                    raise ModelError(f"{self.cell['cell']} {spec.timing_type}: rise and fall tables differ in index")
+                values, facts = constraints.replay(bench, self.results[bench.deck.name], self.corner.vdd)
+                table_spec = spec.tables[bench.table][bench.state]
+                search = entry["search"].setdefault(bench.table, {"decks": [], "load_pf": bench.load_pf,
+                                                                  "probes": 0, "states": []})
+                search["decks"].append(bench.deck.name)
+                search["probes"] += sum(fact["probes"] for fact in facts.values())
+                state = {"deck": bench.deck.name, "prefix": table_spec.prefix,
+                         "edges": [f"{edge.pin}={edge.level}" for edge in (table_spec.first, table_spec.second)],
+                         "output": f"{table_spec.output}={int(table_spec.rising)}",
+                         "values": constraints.table_values(bench, values)}
+                for name in SEARCH_FACTS:
+                    state[name] = constraints.table_facts(bench, facts, name)
+                search["states"].append(state)
         for entry in entries.values():
             for table, search in entry["search"].items():
                 entry[table], search["worst_state"] = constraints.worst([state["values"] for state in search["states"]])
         return list(entries.values())
 
-    def _measured(self, key, slew, load, name):
-        values = self.measured[key].get(self.point_key(slew, load))
+    def _measured(self, work, slew, load, name):
+        values = work.measured.get(self.point_key(slew, load))
         if values is None:
-            raise ModelError(f"{self.cell['cell']} {key} {self.corner.name}: no ngspice run at slew {slew} ns, "
+            raise ModelError(f"{self.cell['cell']} {work.key} {self.corner.name}: no ngspice run at slew {slew} ns, "
                              f"load {load} pF")
         return values[name]
 
-    def build_compact(self, arc, entry, tau):
+    def build_compact(self, work, entry, tau):
         """One g, p and alpha an output edge from the mismatch testbench, judged on the whole grid."""
-        key = self.arc_key(arc)
         c_in = entry["fit"]["c_in"]
-        inverter = self._effort_edges("tau")
+        inverter = self._effort_edges(*self.tau_sweep)
         compact = {}
-        for rising, (h, delays, _, h_in) in self._effort_edges(f"mismatch:{key}").items():
+        for rising, (h, delays, _, h_in) in self._effort_edges(*work.sweeps["mismatch"]).items():
             edge = EDGES[int(rising)]
             driver = entry["input_edge"][edge]
             g_in = self.tau.g_rise if driver == "rise" else self.tau.g_fall
-            what = f"{self.cell['cell']} {key} {edge} {self.corner.name}"
-            fitted = effort.fit_compact(h, h_in, delays, tau, g_in, what)
-            played = fitted(h, h_in, tau)
+            what = f"{self.cell['cell']} {work.key} {edge} {self.corner.name}"
+            compact_model = effort.fit_compact(h, h_in, delays, tau, g_in, what)
+            played = compact_model(h, h_in, tau)
             bench_worst = max((effort.error_pct(float(value), measured) for value, measured in zip(played, delays)),
                               key=abs)
             driver_curve = inverter[driver == "rise"]
             mapping = effort.slew_map(driver_curve[0], driver_curve[2], f"inv_1 {driver} slew {self.corner.name}")
-            delay_name = TABLES[int(rising)][0]
-            grid = effort.compact_on_grid(fitted, mapping, tau, c_in, entry["index_1"], entry["index_2"],
-                                          entry["fit"]["tables"][delay_name]["measured"], what)
+            grid = effort.compact_on_grid(compact_model, mapping, tau, c_in, entry["index_1"], entry["index_2"],
+                                          entry["fit"]["tables"][names.PAIRS[edge][0]]["measured"], what)
             grid["mapping"] = {"intercept_ns": mapping.intercept, "slope_ns": mapping.slope}
-            compact[edge] = {"g": fitted.g, "p": fitted.p, "alpha": fitted.alpha, "g_in": g_in,
-                             "driver_edge": driver,
-                             "bench": {"h": h, "h_in": h_in, "delay_ns": delays, "worst_pct": bench_worst},
-                             "grid": grid}
+            compact[edge] = {**to_digits({"g": compact_model.g, "p": compact_model.p, "alpha": compact_model.alpha}),
+                             "g_in": liberty.significant(g_in), "driver_edge": driver,
+                             "bench": {"h": h, "h_in": h_in, "delay_ns": delays,
+                                       "worst_pct": liberty.significant(bench_worst)},
+                             "grid": to_digits(grid)}
         return compact
+
+
+def arc_key(arc):
+    return f"{arc['related_pin']}:{arc['pin']}"
+
+
+def to_digits(data, digits=liberty.DIGITS):
+    """The floats of a fit's output, each to digits significant digits; counts, None and words stay."""
+    if isinstance(data, list):
+        return [to_digits(item, digits) for item in data]
+    if isinstance(data, dict):
+        return {key: to_digits(value, digits) for key, value in data.items()}
+    if isinstance(data, float):
+        return liberty.significant(data, digits)
+    return data
 
 
 def slope_report(loads, slews, measured, written, what="slopes"):
@@ -613,48 +663,49 @@ def characterise(view, corner_names, cell_name, netlists, models_folder, cache, 
 
     With `only` (arc keys RELATED:PIN), those arcs are built again into each corner's committed model file."""
     started = time.time()
+    corner_jobs = [Job(view, corner, cell_name, Path(netlists) / corner, only) for corner in corner_names]
     existing = {}
     if only:
         for corner in corner_names:
             path = model_path(models_folder, view, corner, cell_name)
             if not path.is_file():
-                raise ModelError(f"{path}: no model file to rebuild {', '.join(only)} into")
+                raise InputError(f"{path}: no model file to rebuild {', '.join(only)} into")
             existing[corner] = json.loads(path.read_text())
-    work = [Job(view, corner, cell_name, Path(netlists) / corner, only) for corner in corner_names]
     spent = {"decks": 0, "hits": 0, "seconds": 0.0, "every": 0.0}
     costs = {}
 
     def run_pass(decks, what):
-        expected = {name: value for job in work for sweep, _ in job.sweeps.values()
+        expected = {name: value for job in corner_jobs for sweep, _ in job.sweeps()
                     for name, value in sweep.expected.items()}
         # a constraint deck's results are walked by constraints.replay, not named ahead
-        expected.update({bench.deck.name: {} for job in work for bench in job.benches})
+        expected.update({bench.deck.name: {} for job in corner_jobs for bench in job.benches})
         out(f"{cell_name}: {len(decks)} {what}")
         results, seconds, hits = spice.run_all(decks, expected, cache, runs, jobs, out, costs)
-        for job in work:
+        for job in corner_jobs:
             job.absorb(results)
         spent["decks"] += len(decks)
         spent["hits"] += hits
         spent["seconds"] += seconds
         spent["every"] += sum(spice.stored_seconds(deck, cache) for deck in decks)
 
-    run_pass([deck for job in work for deck in job.first_decks()],
-             "constraint decks" if work[0].constraints_only else "capacitance, grid, held-out and constraint decks")
-    run_pass([deck for job in work for deck in job.second_decks()], "tau, effort and mismatch decks")
-    models = [_built(job, recorded, runs, existing) for job in work]
+    run_pass([deck for job in corner_jobs for deck in job.first_decks()],
+             "constraint decks" if corner_jobs[0].constraints_only
+             else "capacitance, grid, held-out and constraint decks")
+    run_pass([deck for job in corner_jobs for deck in job.second_decks()], "tau, effort and mismatch decks")
+    models = [_built(job, recorded, runs, existing) for job in corner_jobs]
     for round_number in range(1, tables.REFINE_ROUNDS + 1):
-        refined = [deck for job in work for deck in job.refine_decks(round_number)]
-        if not any(job.refined for job in work):
+        refined = [deck for job in corner_jobs for deck in job.refine_decks(round_number)]
+        if not any(job.refined for job in corner_jobs):
             break
         run_pass(refined, f"decks of refinement round {round_number}")
-        models = [_built(job, recorded, runs, existing) for job in work]
+        models = [_built(job, recorded, runs, existing) for job in corner_jobs]
     written = []
-    for job, model in zip(work, models):
+    for job, model in zip(corner_jobs, models):
         path = model_path(models_folder, view, job.corner.name, cell_name)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(model, indent=1) + "\n")
         written.append((path, model))
-    constraint_benches = [bench for job in work for bench in job.benches]
+    constraint_benches = [bench for job in corner_jobs for bench in job.benches]
     constraint_decks = [bench.deck.name for bench in constraint_benches]
     own = {bench.deck.name: spice.stored_seconds(bench.deck, cache) for bench in constraint_benches}
     record = {"command": command, "cell": cell_name, "view": view, "corners": list(corner_names),

@@ -4,9 +4,8 @@ from collections import namedtuple
 from functools import lru_cache
 from pathlib import Path
 
-from . import benches, checks, corners, effort, kit, spice, tables
+from . import benches, cells, checks, corners, effort, kit, names, spice, tables
 
-TABLES = checks.TABLES
 # output edge and result prefix of each table in a playback deck
 PLAYED = {"cell_rise": ("rise", "d"), "rise_transition": ("rise", "s"),
           "cell_fall": ("fall", "d"), "fall_transition": ("fall", "s")}
@@ -64,7 +63,7 @@ def _rows(arc, name, count, what):
     return checked
 
 
-def _points(arc, names, what):
+def _points(arc, held, what):
     heldout = arc.get("heldout")
     points = heldout.get("points") if isinstance(heldout, dict) else None
     if not isinstance(points, list) or not points:
@@ -77,7 +76,7 @@ def _points(arc, names, what):
         if not isinstance(point.get("measured"), dict):
             raise PlaybackError(f"{what}: {label} has no measured values")
         measured = {}
-        for name in names:
+        for name in held:
             if name not in point["measured"]:
                 raise PlaybackError(f"{what}: {label} has no measured {name}")
             measured[name] = _number(point["measured"][name], f"{what}: {label} measured {name}", positive=True)
@@ -103,7 +102,7 @@ def _arc(arc, path):
                                                        for edge, given in edges.items()):
         raise PlaybackError(f"{what}: input_edge must give rise or fall for each output edge, not {edges!r}")
     # the tables of the output edges that the arc moves
-    names = [name for name in TABLES if any(name in tables.PAIRS[edge] for edge in edges)]
+    held = [name for name in names.TABLES if any(name in names.PAIRS[edge] for edge in edges)]
     index_1 = arc.get("index_1")
     if not isinstance(index_1, list) or len(index_1) < 2:
         raise PlaybackError(f"{what}: index_1 needs two slews")
@@ -114,10 +113,10 @@ def _arc(arc, path):
     c_in = fit.get("c_in") if isinstance(fit, dict) else None
 
     return {"name": name, "words": words, "input_rises": {edge: edges[edge] == "rise" for edge in EDGES if edge in edges},
-            "edges": [edge for edge in EDGES if edge in edges], "tables": names,
+            "edges": [edge for edge in EDGES if edge in edges], "tables": held,
             "index_1": index_1, "c_in": _number(c_in, f"{what}: fit c_in", positive=True),
-            "rows": {table: _rows(arc, table, len(index_1), what) for table in names},
-            "points": _points(arc, names, what)}
+            "rows": {table: _rows(arc, table, len(index_1), what) for table in held},
+            "points": _points(arc, held, what)}
 
 
 def _model(model, path):
@@ -144,9 +143,9 @@ def _model(model, path):
     if len(set(names)) != len(names):
         raise PlaybackError(f"{path}: two arcs share a deck name")
     try:
-        described = benches.load_cell(cell)
+        described = cells.load(cell)
         settle = (benches.settle_rate(described), benches.settle_base(described))
-    except benches.BenchError as error:
+    except (benches.BenchError, cells.CellError) as error:
         raise PlaybackError(f"{path}: {error}") from None
     return {"cell": cell, "corner": corner, "view": view, "vdd": _number(vdd, f"{path}: vdd", positive=True),
             "settle": settle,
@@ -186,7 +185,7 @@ def _input_slew(tag, edge, rising, vdd, limits):
 
 def edge_lines(edge, input_rises):
     """Parameters, input ramp, driver output and load of one output edge of a playback deck."""
-    delay, transition = tables.PAIRS[edge]
+    delay, transition = names.PAIRS[edge]
     rows = " ".join(f"{name}_{key}{number}={int(key == 's')}" for name in (delay, transition) for number in (0, 1)
                     for key in ROW_KEYS)
     cross = f"{edge}_cross"

@@ -6,7 +6,8 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 from . import tables
-from .report import CELLS, ReportError, arc_edges, arc_source, arcs, field, load_models, number, numbers
+from .cells import library
+from .report import ReportError, arc_edges, arc_source, arcs, field, load_models, number, numbers
 
 EDGES = ("rise", "fall")
 
@@ -91,11 +92,11 @@ def arc_figure(path, model, arc, edge):
     return figure
 
 
-def write(models, out_folder, cells=CELLS):
+def write(models, out_folder, cells=None):
     out_folder = Path(out_folder)
     out_folder.mkdir(parents=True, exist_ok=True)
     paths = []
-    for cell in cells:
+    for cell in cells or library():
         for path, model in load_models(models, cell):
             corner = field(model, path, "corner", "name")
             for arc, _ in arcs(path, model):

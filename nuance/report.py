@@ -3,13 +3,10 @@ import json
 import math
 from pathlib import Path
 
-from . import checks, effort
-from .liberty import CONSTRAINT_TABLES
-from .tables import PAIRS, TableError, arc_tables, slower
+from . import cells, checks, effort, names
+from .tables import TableError, arc_tables, slower
 
-CELLS = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4")
 EDGES = ("rise", "fall")
-DELAY_TABLES = tuple(pair[0] for pair in PAIRS.values())
 # lower edges of the error bins after the first, in percent of the measured value
 HISTOGRAM_EDGES = (0.5, 1.0, 2.0, 3.0, 5.0)
 HISTOGRAM_WIDTH = 40
@@ -65,7 +62,7 @@ def held_tables(source, arc):
 def arc_edges(source, arc):
     """The output edges whose tables an arc holds; a clear or preset arc has one."""
     held = held_tables(source, arc)
-    return [edge for edge, pair in PAIRS.items() if pair[0] in held]
+    return [edge for edge, pair in names.PAIRS.items() if pair[0] in held]
 
 
 def arcs(path, model):
@@ -172,18 +169,22 @@ def interpolation_errors(path, model):
     return errors
 
 
-def _runs(entries, record_path, record):
-    lines = ["", "These figures come from the following runs.", ""]
-    for path, model in entries:
-        lines.append(f"- {_corner(path, model)} from `{field(model, path, 'generated_by')}`")
-    if record is not None:
-        lines.append(f"- the last characterisation of the cell, `{field(record, record_path, 'command')}` "
-                     f"(recorded in `{record_path}`)")
-    return lines
+def _side(comparison_path, comparison, entries, cell):
+    """The side-by-side record as (path, record) where it covers this cell's constraint tables, else None."""
+    if comparison is None or not any(entry.get("constraints") for _, entry in entries):
+        return None
+    cells = field(comparison, comparison_path, "cells")
+    if not isinstance(cells, list) or cell not in cells:
+        return None
+    return comparison_path, comparison
 
 
-def _files_section(entries):
-    lines = ["## Model files", "", "| view | corner | parasitics | made by |", "| --- | --- | --- | --- |"]
+def _sources_section(entries, signoff_path, signoff, record_path, record, constraint_path, constraint_record,
+                     side):
+    """Every model file and run record that the report reads, each listed once for the sections below."""
+    lines = ["## Sources", "",
+             "The figures of each corner come from its model file, written by the command beside it.", "",
+             "| view | corner | parasitics | made by |", "| --- | --- | --- | --- |"]
     for path, model in entries:
         parasitics = field(model, path, "corner", "parasitics")
         kinds = {"rc": "R and C", "c": "C only"}
@@ -191,7 +192,54 @@ def _files_section(entries):
             raise ReportError(f"{path}: corner.parasitics is {parasitics!r}, not rc or c")
         lines.append(f"| {field(model, path, 'view')} | {_corner(path, model)} | {kinds[parasitics]} "
                      f"| `{field(model, path, 'generated_by')}` |")
+
+    lines += _provenance_table(entries)
+
+    # records read by the later sections
+    constraints = any(model.get("constraints") for _, model in entries)
+    separate = constraint_record is not None and constraint_path != record_path
+    lines += ["", "Other figures come from these records:", "",
+              f"- the sign-off report `{signoff_path}` (signoff {field(signoff, signoff_path, 'version')}, "
+              f"configuration {field(signoff, signoff_path, 'name')}, verdict "
+              f"{field(signoff, signoff_path, 'verdict')}), for the kit medians"]
+    if record is not None:
+        uses = "the run cost" + (" and the cost of the constraint decks" if constraints and not separate else "")
+        lines.append(f"- the run record `{record_path}` of the last characterisation of the cell, "
+                     f"`{field(record, record_path, 'command')}` ({field(record, record_path, 'ngspice')}), "
+                     f"for {uses}")
+    if constraints and separate:
+        lines.append(f"- the run record `{constraint_path}` of the last rebuild of the constraint tables alone, "
+                     f"`{field(constraint_record, constraint_path, 'command')}`, for the cost of the constraint decks")
+    if side is not None:
+        path, comparison = side
+        lines.append(f"- the side-by-side record `{path}` of `{field(comparison, path, 'generated_by')}` "
+                     f"({field(comparison, path, 'ngspice')}), for the comparison of the two constraint searches")
     return lines + _one_edge_note(entries)
+
+
+def _provenance_table(entries):
+    """The simulator, PDK and netlists of each model file; digests are cut to their first 12 characters."""
+    lines = ["", "Each model file records what its numbers were made from.", "",
+             "| corner | ngspice | open_pdks | model library SHA-256 | cell netlist SHA-256 | inv_1 netlist SHA-256 |",
+             "| --- | --- | --- | --- | --- | --- |"]
+    rebuilt = []
+    for path, model in entries:
+        cell = field(model, path, "cell")
+        digests = field(model, path, "provenance", "netlist_sha256")
+        if not isinstance(digests, dict) or cell not in digests or len(digests) != 2:
+            raise ReportError(f"{path}: provenance.netlist_sha256 must give the digests of {cell} and inv_1")
+        inverter = next(name for name in digests if name != cell)
+        lines.append(f"| {_corner(path, model)} | {field(model, path, 'provenance', 'ngspice')} "
+                     f"| {field(model, path, 'provenance', 'pdk', 'open_pdks')} "
+                     f"| {field(model, path, 'provenance', 'pdk', 'models_sha256')[:12]} "
+                     f"| {digests[cell][:12]} | {digests[inverter][:12]} |")
+        for arc in model.get("arcs", []) + model.get("left_out", []) + model.get("constraints", []):
+            if "provenance" in arc:
+                rebuilt.append(f"{arc['related_pin']} to {arc['pin']} {arc['timing_type']} at {_corner(path, model)}")
+    if rebuilt:
+        lines += ["", "These were built again from other inputs than the rest of their model file, and carry their "
+                  "own provenance: " + ", ".join(rebuilt) + "."]
+    return lines
 
 
 def _one_edge_note(entries):
@@ -205,7 +253,7 @@ def _one_edge_note(entries):
     if not single:
         return []
     text = [f"The {related} to {pin} arc ({timing_type}) moves {pin} one way only and holds the {edge} tables "
-            f"alone ({' and '.join(PAIRS[edge])})." for related, pin, timing_type, edge in single]
+            f"alone ({' and '.join(names.PAIRS[edge])})." for related, pin, timing_type, edge in single]
     return ["", " ".join(text) + " Where a table below has a column for each output edge, the edge that an arc "
             "does not have reads none, and the rows of that edge are left out."]
 
@@ -252,7 +300,7 @@ def _effort_section(entries):
     return lines
 
 
-def _correction_section(entries, runs):
+def _correction_section(entries):
     low, high = effort.STATIC_ALPHA
     span = f"{low:.2f} to {high:.2f}"
     lines = ["", "## Input-transition correction", "",
@@ -284,10 +332,10 @@ def _correction_section(entries, runs):
                              f"| {len(h)} | {_values(sorted(set(h)))} | {_values(sorted(set(h_in)))} "
                              f"| {alpha:+.3f} | {g:.3f} | {p:.2f} | {g_in:.3f} | {worst:+.2f}% "
                              f"| {alpha_place(alpha)} |")
-    return lines + runs
+    return lines
 
 
-def _grid_section(entries, runs):
+def _grid_section(entries):
     lines = ["", "## Compact model on the NLDM grid", "",
              "The compact model writes no table, because the Liberty tables come from the row models. It is set "
              "here against the cell_rise and cell_fall tables measured by ngspice, to show how far it carries. "
@@ -310,7 +358,7 @@ def _grid_section(entries, runs):
                 lines.append(f"| {_corner(path, model)} | {arc['related_pin']} to {arc['pin']} | {edge} "
                              f"| {_pct_ps(pct, ns)} | {slew:g} | {load:g} | {points} | {outside} "
                              f"| {intercept * 1000:.2f} | {slope * 1000:.2f} |")
-    return lines + runs
+    return lines
 
 
 def _state_tables(arc, source, name, count):
@@ -375,7 +423,7 @@ def _side_state_section(entries):
                 if (not isinstance(states, list) or len(states) < 2
                         or not all(isinstance(state, str) for state in states)):
                     raise ReportError(f"{source}: fit.side_states.states.{edge} is not a list of two or more states")
-                for name in PAIRS[edge]:
+                for name in names.PAIRS[edge]:
                     counts, (pct, ns, slew, load, position) = side_state_figures(arc, source, name, states)
                     slower_in = ", ".join(f"{count} ({state})" for count, state in zip(counts, states))
                     rows.append(f"| {_corner(path, model)} | {arc['related_pin']} to {arc['pin']} | {name} "
@@ -573,7 +621,7 @@ def _slope_section(entries):
         for arc, kept in arcs(path, model):
             source = arc_source(path, arc)
             for name in held_tables(source, arc):
-                if name not in DELAY_TABLES:
+                if name not in names.DELAY:
                     continue
                 start, worst = slope_worst(arc, source, name)
                 starts.add(start)
@@ -619,7 +667,7 @@ def _histogram_block(corner, errors):
     return lines + ["```"]
 
 
-def _interpolation_section(entries, runs):
+def _interpolation_section(entries):
     lines = ["", "## Interpolation between index points", "",
              "Every arc is also simulated at points between its index points, most of them at the geometric "
              "midpoint of one interval of one axis and at an index value of the other. There the bilinear value "
@@ -653,7 +701,6 @@ def _interpolation_section(entries, runs):
             lines.append(f"| {_corner(path, model)} | {arc['related_pin']} to {arc['pin']} | {_values(slews)} "
                          f"| {_values(loads)} | {rounds} | {'yes' if kept else 'left out'} |")
     lines += _left_out(entries)
-    lines += runs
     lines += ["", "### Error of every point", "",
               "The histograms count the error of the Liberty value against ngspice, in percent, at every point "
               "and in every table of every arc of the corner. Each bin holds its lower edge. An error of "
@@ -686,11 +733,11 @@ def _kit_section(signoff_path, signoff, cell):
         raise ReportError(f"{signoff_path}: no kit median figure")
     lines = ["", "## Kit median", "",
              "The median error of the library's delay and slew tables against the kit's own tables at the same "
-             "corner, as `signoff` reports it. Each median is taken over every cell of the merged library at that "
-             "corner, not over this cell alone, and the cells are listed below the figures. The kit ships no "
-             "table at ss_125C_1v60, so that corner is not compared. The figures that end in constraints_pct "
-             "compare the setup, hold and pulse width tables in the same way. `signoff` prints them without a "
-             "bound, because the kit's constraint criterion is not known.", "",
+             "corner, as `signoff` gives it in the sign-off report under Sources. Each median is taken over every "
+             "cell of the merged library at that corner, not over this cell alone, and the cells are listed below "
+             "the figures. The kit ships no table at ss_125C_1v60, so that corner is not compared. The figures "
+             "that end in constraints_pct compare the setup, hold and pulse width tables in the same way. "
+             "`signoff` prints them without a bound, because the kit's constraint criterion is not known.", "",
              "| figure | value (%) |", "| --- | --- |"]
     for key in sorted(medians):
         lines.append(f"| {key} | {number(figures, signoff_path, key):.2f} |")
@@ -770,7 +817,7 @@ def _slews(point):
     return ", ".join(f"{slew:g}" for slew in point)
 
 
-def _constraints_section(entries, record_path, record):
+def _constraints_section(entries, record_path, record, rebuilt):
     lines = ["", "## Constraints", "",
              "Each constraint table is searched in a deck of its own. The least and greatest value of each table "
              "are given with the index point where they occur, as the slew of the related pin and then that of "
@@ -785,7 +832,7 @@ def _constraints_section(entries, record_path, record):
         count, probes, seconds = 0, 0, 0.0
         for entry in model.get("constraints", []):
             source = constraint_source(path, entry)
-            written = [table for table in CONSTRAINT_TABLES if entry.get(table) is not None]
+            written = [table for table in names.CONSTRAINT_TABLES if entry.get(table) is not None]
             if not written:
                 raise ReportError(f"{source}: no rise_constraint or fall_constraint")
             for table in written:
@@ -816,10 +863,10 @@ def _constraints_section(entries, record_path, record):
               "| corner | tables | probes | core-seconds |", "| --- | --- | --- | --- |"] + totals
     if empty:
         lines += ["", f"No constraints are characterised at {', '.join(empty)}."]
-    lines += ["", f"The last run of these tables (`{field(record, record_path, 'command')}`, recorded in "
-                  f"`{record_path}`) ran {int(number(record, record_path, 'constraint_decks'))} constraint decks, "
-                  f"which took {number(record, record_path, 'constraint_core_seconds'):.1f} core-seconds when each "
-                  f"ran, from the cache or not."]
+    run = "rebuild of the constraint tables alone" if rebuilt else "characterisation of the cell"
+    lines += ["", f"The last {run} (Sources) ran {int(number(record, record_path, 'constraint_decks'))} "
+                  f"constraint decks, which took {number(record, record_path, 'constraint_core_seconds'):.1f} "
+                  f"core-seconds when each ran, from the cache or not."]
     return lines
 
 
@@ -949,13 +996,12 @@ def _search_section(path, comparison, entries, cell):
         raise ReportError(f"{path}: no table of {cell}")
     lines += [f"The search of commit {old} (old) and the present search ran the constraint decks of "
               f"{' and '.join(name.split('__')[-1] for name in cells)} at "
-              f"{', '.join(field(comparison, path, 'corners'))} in one run "
-              f"(`{field(comparison, path, 'generated_by')}`, {field(comparison, path, 'ngspice')}, recorded in "
-              f"`{path}`). The decks of the two searches alternated on {int(number(comparison, path, 'jobs'))} "
-              f"workers, and those of one table differ only in their control lines. A transient count holds the "
-              f"reference probes. The largest difference is the largest absolute difference between the present "
-              f"and the old value over the points of a deck. A value is inside when it lies in the old search's "
-              f"final bracket widened by {WIDENING_NS * 1e3:g} ps on each side.", "",
+              f"{', '.join(field(comparison, path, 'corners'))} in one run (Sources). The decks of the two "
+              f"searches alternated on {int(number(comparison, path, 'jobs'))} workers, and those of one table "
+              f"differ only in their control lines. A transient count holds the reference probes. The largest "
+              f"difference is the largest absolute difference between the present and the old value over the "
+              f"points of a deck. A value is inside when it lies in the old search's final bracket widened by "
+              f"{WIDENING_NS * 1e3:g} ps on each side.", "",
               "| deck | transients a point, old (mean, largest) | transients a point, present (mean, largest) "
               "| core-s, old | core-s, present | largest difference (ps) | all inside |",
               "| --- | --- | --- | --- | --- | --- | --- |"]
@@ -980,11 +1026,10 @@ def _cost_section(record_path, record):
         return []
     corners = field(record, record_path, "corners")
     return ["", "## Run cost", "",
-            f"The last characterisation of this cell (`{field(record, record_path, 'command')}`, recorded in "
-            f"`{record_path}`) ran {int(number(record, record_path, 'decks'))} decks at {', '.join(corners)}, "
-            f"{int(number(record, record_path, 'cache_hits'))} of them from the cache, in "
-            f"{number(record, record_path, 'core_seconds'):g} core-seconds on "
-            f"{int(number(record, record_path, 'jobs'))} workers ({field(record, record_path, 'ngspice')}).",
+            f"The last characterisation of this cell (Sources) ran {int(number(record, record_path, 'decks'))} "
+            f"decks at {', '.join(corners)}, {int(number(record, record_path, 'cache_hits'))} of them from the "
+            f"cache, in {number(record, record_path, 'core_seconds'):g} core-seconds on "
+            f"{int(number(record, record_path, 'jobs'))} workers.",
             "", _whole_cost(record_path, record)]
 
 
@@ -1016,31 +1061,30 @@ def cell_report(cell, models, build, out=None):
     signoff_path, signoff = _signoff(build)
     record_path, record = _record(build, cell)
     constraint_path, constraint_record = _constraint_record(build, cell, entries)
-    runs = _runs(entries, record_path, record)
+    side = _side(comparison_path, comparison, entries, cell)
     lines = [f"# {cell.split('__')[-1]}", "",
-             f"Written by `python -m nuance report` from the model files below and from the sign-off report "
-             f"`{signoff_path}` (signoff {field(signoff, signoff_path, 'version')}, configuration "
-             f"{field(signoff, signoff_path, 'name')}, verdict {field(signoff, signoff_path, 'verdict')}).", ""]
-    lines += _files_section(entries)
+             "Written by `python -m nuance report` from the model files and records listed under Sources.", ""]
+    lines += _sources_section(entries, signoff_path, signoff, record_path, record, constraint_path,
+                              constraint_record, side)
     lines += _tau_section(entries)
     lines += _effort_section(entries)
-    lines += _correction_section(entries, runs)
-    lines += _grid_section(entries, runs)
+    lines += _correction_section(entries)
+    lines += _grid_section(entries)
     lines += _side_state_section(entries)
     lines += _residual_section(entries)
     lines += _slope_section(entries)
-    lines += _interpolation_section(entries, runs)
+    lines += _interpolation_section(entries)
     lines += _kit_section(signoff_path, signoff, cell)
-    lines += _constraints_section(entries, constraint_path, constraint_record)
+    lines += _constraints_section(entries, constraint_path, constraint_record, constraint_path != record_path)
     lines += _search_section(comparison_path, comparison, entries, cell)
     lines += _cost_section(record_path, record)
     return "\n".join(lines) + "\n"
 
 
-def write(models, build, out, cells=CELLS):
+def write(models, build, out, names=None):
     Path(out).mkdir(parents=True, exist_ok=True)
     paths = []
-    for cell in cells:
+    for cell in names or cells.library():
         path = Path(out) / f"{cell.split('__')[-1]}.md"
         path.write_text(cell_report(cell, models, build, out))
         print(f"wrote {path}")

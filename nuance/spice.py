@@ -176,15 +176,26 @@ def portable(text):
     return _relabel(pdk_root)(text)
 
 
-def cache_key(deck: Deck):
-    digest = hashlib.sha256()
-    digest.update(portable(deck.text).encode())
+def _digest_tree(digest, paths):
     seen = []
-    for path in deck.includes:
+    for path in paths:
         _tree(path, seen)
     for path in seen:
         digest.update(portable(path).encode())
         digest.update(file_digest(path).encode())
+
+
+def tree_digest(path):
+    """SHA-256 of a file and of every file that it reaches by .include and .lib, each under its portable name."""
+    digest = hashlib.sha256()
+    _digest_tree(digest, [path])
+    return digest.hexdigest()
+
+
+def cache_key(deck: Deck):
+    digest = hashlib.sha256()
+    digest.update(portable(deck.text).encode())
+    _digest_tree(digest, deck.includes)
     digest.update(deck.corner.encode())
     digest.update(ngspice_version().encode())
     digest.update(ngspice_digest().encode())

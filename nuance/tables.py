@@ -2,11 +2,8 @@ import bisect
 import math
 from dataclasses import dataclass
 
-from . import effort
+from . import effort, names
 
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-# the delay and transition table of each output edge; an arc holds both of an edge or neither
-PAIRS = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 # an arc's index gains points in at most this many rounds before the arc is left out
 REFINE_ROUNDS = 2
 
@@ -16,11 +13,11 @@ class TableError(ValueError):
 
 
 def arc_tables(arc, what="arc"):
-    """The delay tables that an arc holds, in the order of TABLES.
+    """The delay tables that an arc holds, in the order of names.TABLES.
 
     A clear or preset arc moves its output one way only, so it holds one edge's pair."""
     held = []
-    for pair in PAIRS.values():
+    for pair in names.PAIRS.values():
         present = [arc.get(name) is not None for name in pair]
         if any(present) and not all(present):
             missing = pair[present.index(False)]
@@ -29,7 +26,7 @@ def arc_tables(arc, what="arc"):
             held += pair
     if not held:
         raise TableError(f"{what}: holds no delay table")
-    return [name for name in TABLES if name in held]
+    return [name for name in names.TABLES if name in held]
 
 
 def slower(values, what="side states"):

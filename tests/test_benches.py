@@ -1,6 +1,6 @@
 import pytest
 
-from nuance import benches
+from nuance import benches, cells
 
 
 def test_vectors_parse_and_mark_the_measured_edge():
@@ -159,11 +159,6 @@ def test_unfilled_template_field_fails():
         benches.render("grid.sp", {"title": "x"})
 
 
-def test_unknown_cell_fails(tmp_path):
-    with pytest.raises(benches.BenchError, match="no cell description"):
-        benches.load_cell("sky130_fd_sc_hd__nokit_1", tmp_path)
-
-
 class Header:
     path = "kit.lib"
 
@@ -188,7 +183,7 @@ def test_unequal_rise_and_fall_slew_thresholds_fail():
 
 
 def test_clear_arc_edges_carry_their_side_states():
-    cell = benches.load_cell("sky130_fd_sc_hd__dfrtp_4")
+    cell = cells.load("sky130_fd_sc_hd__dfrtp_4")
     (arc,) = [arc for arc in cell["arc"] if arc["timing_type"] == "clear"]
     line = benches.timeline(benches.parse_vectors(arc["vectors"], benches.inputs_of(cell)))
     assert [(edge.pin, edge.rising, edge.target) for edge in line.measured] == [("RESET_B", False, ("Q", 0))] * 4
@@ -196,7 +191,7 @@ def test_clear_arc_edges_carry_their_side_states():
 
 
 def test_settle_rate_of_a_cell_and_the_default():
-    cell = benches.load_cell("sky130_fd_sc_hd__dfrtp_4")
+    cell = cells.load("sky130_fd_sc_hd__dfrtp_4")
     assert benches.settle_rate(cell) == cell["settle_ns_per_pf"] != benches.SETTLE_NS_PER_PF
     assert benches.settle_rate({"cell": "sky130_fd_sc_hd__dfxtp_1"}) == benches.SETTLE_NS_PER_PF
     assert benches.settle_rate({"cell": "sky130_fd_sc_hd__dfxtp_1", "settle_ns_per_pf": 1e-6}) == 1e-6
@@ -211,7 +206,7 @@ def test_settle_rate_that_is_not_a_positive_number_fails(rate):
 
 
 def test_settle_of_a_cell_at_a_load():
-    cell = benches.load_cell("sky130_fd_sc_hd__dfrtp_4")
+    cell = cells.load("sky130_fd_sc_hd__dfrtp_4")
     assert benches.settle_base({"cell": "sky130_fd_sc_hd__dfxtp_1"}) == benches.SETTLE_NS
     # 2.5 ns and 20 ns/pF at the last ss_n40C_1v60 index load
     assert benches.cell_settle(cell, 0.886546) == pytest.approx((2.5 + 20.0 * 0.886546) * 1e-9)
@@ -236,7 +231,7 @@ def grid_and_constraint_keys(control):
     netlists = Path(__file__).resolve().parent.parent / "build" / "netlists" / "extracted" / corner.name
     if not (netlists / "sky130_fd_sc_hd__dfxtp_1.sp").is_file():
         pytest.fail(f"{netlists} holds no dfxtp_1 netlist; run make netlists first")
-    cell = benches.load_cell("sky130_fd_sc_hd__dfxtp_1")
+    cell = cells.load("sky130_fd_sc_hd__dfxtp_1")
     sweep, _ = benches.grid_sweep(cell, cell["arc"][0], corner, header, netlists, [0.01], [0.0005], decks=1,
                                   name="grid_keys", control=control)
     spec = constraints.load_specs(cell)[0]

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from nuance import checks, effort
+from nuance import checks, effort, names
 
 TAU = 0.03
 SLEWS = [0.01, 0.1, 1.0]
@@ -12,12 +12,12 @@ LOADS = [0.0005, 0.005, 0.05]
 C_IN = 0.002
 
 
-def model_file(tmp_path, measured_scale=None, left_out=False, names=checks.TABLES):
+def model_file(tmp_path, measured_scale=None, left_out=False, held=names.TABLES):
     rows = [{"p": 15.0 + i, "g": 1.2, "c": 0.8} for i in range(len(SLEWS))]
     tables = {}
     arc = {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "timing_sense": "non_unate",
            "index_1": SLEWS, "index_2": LOADS, "fit": {"c_in": C_IN, "tables": tables}}
-    for name in names:
+    for name in held:
         values = [[float(effort.Row(**row)(load / C_IN, TAU)) for load in LOADS] for row in rows]
         arc[name] = values
         tables[name] = {"measured": copy.deepcopy(values), "rows": rows}
@@ -135,7 +135,7 @@ def test_constraints_leave_the_fit_check_alone(tmp_path):
     with_constraints(models, CONSTRAINTS)
     lines = []
     assert checks.fits(models, pending, out=lines.append) == []
-    assert len([line for line in lines if line.startswith("pass")]) == len(checks.TABLES)
+    assert len([line for line in lines if line.startswith("pass")]) == len(names.TABLES)
 
 
 @pytest.mark.parametrize("constraints, message", [
@@ -157,7 +157,7 @@ FALL_PAIR = ("cell_fall", "fall_transition")
 
 
 def test_fit_check_judges_only_the_tables_an_arc_holds(tmp_path):
-    models, pending = model_file(tmp_path, names=FALL_PAIR)
+    models, pending = model_file(tmp_path, held=FALL_PAIR)
     lines = []
     assert checks.fits(models, pending, out=lines.append) == []
     judged = [line for line in lines if line.startswith("pass")]

@@ -1,8 +1,12 @@
 import json
+import os
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
+from test_unseen import write_case
 
 from nuance import cli, model
 
@@ -64,3 +68,77 @@ def test_fragment_line_does_not_follow_folders_or_spelling(tmp_path):
         texts.append((lib / "extracted" / "ss_n40C_1v60" / f"{CELL}.lib").read_text())
     assert texts[0] == texts[1]
     assert texts[0].splitlines()[0] == "/* written by: python -m nuance liberty --view extracted --corner ss_n40C_1v60 */"
+
+
+def nuance(tmp_path, *words, code=None, **environment):
+    # PATH holds no ngspice, so a deck started by mistake fails loudly
+    env = dict(os.environ, PYTHONPATH=str(ROOT), PATH=str(tmp_path), **environment)
+    command = [sys.executable, "-c", code, *words] if code else [sys.executable, "-m", "nuance", *words]
+    return subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
+
+
+def assert_usage_error(process, *named):
+    lines = process.stderr.splitlines()
+    assert process.returncode == 2, process.stderr
+    assert len(lines) == 1 and lines[0].startswith("nuance: error:"), process.stderr
+    assert all(word in lines[0] for word in named)
+    assert "Traceback" not in process.stderr
+
+
+def test_cell_without_description_is_a_usage_error(tmp_path):
+    process = nuance(tmp_path, "characterise", "--build", str(tmp_path / "build"),
+                     "--cell", "sky130_fd_sc_hd__nokit_1")
+    assert_usage_error(process, "sky130_fd_sc_hd__nokit_1", "no cell description")
+
+
+def test_unknown_arc_is_a_usage_error(tmp_path):
+    process = nuance(tmp_path, "characterise", "--build", str(tmp_path / "build"), "--cell", CELL,
+                     "--models", str(tmp_path / "models"), "--arc", "D:Q")
+    assert_usage_error(process, "no arc D:Q", "CLK:Q")
+
+
+def test_rebuild_without_a_model_file_is_a_usage_error(tmp_path):
+    process = nuance(tmp_path, "characterise", "--build", str(tmp_path / "build"), "--cell", CELL,
+                     "--models", str(tmp_path / "models"), "--arc", "CLK:Q")
+    assert_usage_error(process, "no model file to rebuild CLK:Q into")
+
+
+def test_unknown_corner_is_a_usage_error(tmp_path):
+    process = nuance(tmp_path, "characterise", "--build", str(tmp_path / "build"), "--cell", CELL,
+                     "--corner", "ff_n40C_1v95")
+    assert_usage_error(process, "unknown corner ff_n40C_1v95", "known corners are", "ss_n40C_1v60")
+
+
+def test_empty_pdk_root_is_a_usage_error(tmp_path):
+    process = nuance(tmp_path, "characterise", "--build", str(tmp_path / "build"), "--cell", CELL, PDK_ROOT="")
+    assert_usage_error(process, "PDK_ROOT is empty")
+
+
+def test_check_of_an_empty_folder_is_a_usage_error(tmp_path):
+    (tmp_path / "models").mkdir()
+    process = nuance(tmp_path, "check", "unseen", "--models", str(tmp_path / "models"))
+    assert_usage_error(process, str(tmp_path / "models"), "no model files")
+
+
+def test_check_that_runs_and_fails_exits_one(tmp_path):
+    # the Liberty value is 5.1% above ngspice at one held-out point
+    write_case(tmp_path, [(3, "cell_fall", 1 / 1.051)])
+    process = nuance(tmp_path, "check", "unseen", "--models", str(tmp_path / "models"), "--lib",
+                     str(tmp_path / "lib"), "--pending", str(tmp_path / "pending"))
+    assert process.returncode == 1, process.stderr
+    assert "FAIL" in process.stdout and "1 failed" in process.stdout
+    assert process.stderr == ""
+
+
+@pytest.mark.parametrize("fault", ["KeyError('arcs')", "spice.SpiceError('ngspice exited with 1')"])
+def test_faults_keep_their_traceback(tmp_path, fault):
+    code = ("import sys\n"
+            "from nuance import cli, model, spice\n"
+            "def fail(*arguments, **options):\n"
+            f"    raise {fault}\n"
+            "model.characterise = fail\n"
+            "cli.main(sys.argv[1:])\n")
+    process = nuance(tmp_path, "characterise", "--build", str(tmp_path / "build"), "--cell", CELL, code=code)
+    assert process.returncode == 1
+    assert "Traceback" in process.stderr and fault.split("(")[0] in process.stderr
+    assert "nuance: error:" not in process.stderr

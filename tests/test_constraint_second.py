@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from nuance import benches, corners, criteria, spice
+from nuance import benches, cells, corners, criteria, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -178,7 +178,7 @@ def bench(point, scan=False):
     if not netlist(point).is_file():
         pytest.fail(f"{netlist(point)} is missing; run make netlists first")
     corner = corners.get(point.corner)
-    cell = benches.load_cell(point.cell)
+    cell = cells.load(point.cell)
     mode, value, clock_slew, data_slew, state, load_pf = committed(point)
     assert tuple(state["edges"]) == point.edges, state["edges"]
 

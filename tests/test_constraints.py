@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from nuance import benches, constraints, corners, criteria, kit, spice
+from nuance import benches, cells, constraints, corners, criteria, kit, names, spice
 from nuance.constraints import ConstraintError, Prediction, Search, StartClass
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -227,7 +227,7 @@ def test_no_offset_over_the_twenty_nanosecond_limit(start, fits):
 @pytest.mark.parametrize("start, fits", [(29333, True), (29344, False)])
 def test_a_probe_that_would_need_20_001_ns_fails(start, fits):
     # the reference of a 5 ns row is 8.43 ns out and ends 17.07 ns after the prefix
-    spec = next(spec for spec in constraints.load_specs(benches.load_cell(CELL)) if spec.timing_type == "setup_rising")
+    spec = next(spec for spec in constraints.load_specs(cells.load(CELL)) if spec.timing_type == "setup_rising")
     if fits:
         constraints.plan(spec, [5.0], [5.0], 1 / 0.6, start, 5e-11, "t")
         return
@@ -383,13 +383,13 @@ def test_pulse_tables_have_no_reference():
 # cell descriptions
 
 def cell_with(edit):
-    cell = copy.deepcopy(benches.load_cell(CELL))
+    cell = copy.deepcopy(cells.load(CELL))
     edit(cell["constraint"])
     return cell
 
 
 def test_dfxtp_1_constraints_read():
-    specs = constraints.load_specs(benches.load_cell(CELL))
+    specs = constraints.load_specs(cells.load(CELL))
     assert [(spec.timing_type, sorted(spec.tables)) for spec in specs] == [
         ("setup_rising", ["fall_constraint", "rise_constraint"]),
         ("hold_rising", ["fall_constraint", "rise_constraint"]),
@@ -398,7 +398,7 @@ def test_dfxtp_1_constraints_read():
     assert (hold.first.pin, hold.second.pin, hold.second.level, hold.output, hold.rising) == ("CLK", "D", 1, "Q",
                                                                                                 False)
     # a pulse must store either value
-    assert [[state.rising for state in specs[2].tables[table]] for table in constraints.TABLES] == [[True, False]] * 2
+    assert [[state.rising for state in specs[2].tables[table]] for table in names.CONSTRAINT_TABLES] == [[True, False]] * 2
 
 
 @pytest.mark.parametrize("first, second", [(0.31, 0.42), (0.42, 0.31)])
@@ -432,7 +432,7 @@ def test_worst_of_no_state_fails():
     (lambda entries: entries[0].update(mode="latch"), "does not measure"),
     (lambda entries: entries[0].update(timing_type="setup_sideways"), "unknown timing_type"),
     (lambda entries: entries[2].update(mode="flop"), "goes with mode pulse"),
-    (lambda entries: [entries[0].pop(table) for table in constraints.TABLES], "no rise_constraint"),
+    (lambda entries: [entries[0].pop(table) for table in names.CONSTRAINT_TABLES], "no rise_constraint"),
 ])
 def test_garbled_constraint_descriptions_fail(edit, message):
     with pytest.raises(ConstraintError, match=message):
@@ -444,7 +444,7 @@ def test_garbled_constraint_descriptions_fail(edit, message):
 def bench_for(timing_type, table, index_1=(0.01, 2.5, 5.0), index_2=(0.01, 2.5, 5.0), state=0, cell_name=CELL,
               pin=None, classes=None):
     corner = corners.get("ss_n40C_1v60")
-    cell = benches.load_cell(cell_name)
+    cell = cells.load(cell_name)
     spec = next(spec for spec in constraints.load_specs(cell)
                 if spec.timing_type == timing_type and pin in (None, spec.pin))
     header = kit.read_header(kit.liberty_path(corner))
@@ -628,7 +628,7 @@ def test_deck_that_finds_no_change_of_outcome_fails(tmp_path, monkeypatch):
 
 def edge_times(tmp_path, timing_type, table, x, ramp_1, ramp_2, start, crossings):
     """50 % crossings of the bench's own sources, simulated without the cell."""
-    cell = benches.load_cell(CELL)
+    cell = cells.load(CELL)
     spec = next(spec for spec in constraints.load_specs(cell) if spec.timing_type == timing_type)
     text, _ = constraints.sources(spec, spec.tables[table][0], benches.inputs_of(cell))
     t1 = start + max(ramp_1 / 2, ramp_2 / 2 - x)
@@ -672,7 +672,7 @@ def test_hold_source_places_d_after_the_clock_by_the_offset(tmp_path, x):
 def test_recorded_tables_as_sharp_boundaries():
     # the tables that the bisection wrote, each value standing in as a sharp boundary with no timed delay
     recorded_tables = json.loads((CASES / "constraint_tables_bisection.json").read_text())["tables"]
-    cell = benches.load_cell(CELL)
+    cell = cells.load(CELL)
     specs = {spec.timing_type: spec for spec in constraints.load_specs(cell)}
     transients = []
     for table in recorded_tables:
@@ -758,7 +758,7 @@ def test_removal_fails_a_glitch_that_returns_low(offset, peak, passed):
 
 
 def test_dfrtp_4_constraints_read():
-    specs = constraints.load_specs(benches.load_cell(DFRTP_4))
+    specs = constraints.load_specs(cells.load(DFRTP_4))
     assert [(spec.timing_type, spec.pin, spec.mode, sorted(spec.tables)) for spec in specs] == [
         ("setup_rising", "D", "flop", ["fall_constraint", "rise_constraint"]),
         ("hold_rising", "D", "flop", ["fall_constraint", "rise_constraint"]),

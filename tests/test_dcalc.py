@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nuance import liberty, tables
+from nuance import liberty, names, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 DFF = "sky130_fd_sc_hd__dfxtp_1"
@@ -45,7 +45,7 @@ def q_tables():
     assert str(timing["related_pin"]).strip('"') == "CLK"
     assert str(timing["timing_type"]).strip('"') == "rising_edge"
     found = {}
-    for name in tables.TABLES:
+    for name in names.TABLES:
         (group,) = timing.get_groups(name)
         found[name] = (group.get_array("index_1").flatten(), group.get_array("index_2").flatten(),
                        group.get_array("values"))
@@ -118,5 +118,5 @@ def test_interpolate_matches_opensta(tmp_path, q_tables, point):
 
     units, reported = report_dcalc(tmp_path, slew, load)
     assert units == {"time": "1ns", "capacitance": "1pF"}
-    for name in tables.TABLES:
+    for name in names.TABLES:
         assert reported[name] == pytest.approx(expected[name], abs=TOLERANCE), f"{name} at {slew} ns, {load} pF"

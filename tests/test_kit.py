@@ -135,3 +135,27 @@ def test_attribute_given_twice_fails_with_the_path():
 def test_grids_of_a_file_with_no_library_fail():
     with pytest.raises(kit.KitError, match="no library"):
         kit.read_grids(CASES / "kit_no_library.lib", DFF)
+
+
+def write_version(root, text):
+    folder = root / "sky130A" / ".config"
+    folder.mkdir(parents=True)
+    (folder / "nodeinfo.json").write_text(text)
+
+
+def test_version_of_the_installed_pdk():
+    found = kit.version()
+    assert set(found) == {"open_pdks", "open_pdks_commit", "sky130_fd_pr", "sky130_fd_sc_hd"}
+    assert all(isinstance(value, str) and value for value in found.values())
+
+
+def test_pdk_without_a_version_file_fails(tmp_path):
+    with pytest.raises(kit.KitError, match="has no version file"):
+        kit.version(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["{", '{"build": {"open_pdks": "1.0"}}', "[]"])
+def test_garbled_version_file_fails(tmp_path, text):
+    write_version(tmp_path, text)
+    with pytest.raises(kit.KitError, match="no open_pdks build and commits"):
+        kit.version(tmp_path)

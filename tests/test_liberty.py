@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nuance import checks, corners, kit, liberty
+from nuance import checks, corners, kit, liberty, names
 from test_dcalc import NETLIST
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -452,7 +452,7 @@ def test_constraint_groups_are_written(tmp_path, headers):
         timing = constraint_timing(cell, "D", timing_type)
         assert timing["related_pin"] == "CLK"
         assert timing["timing_sense"] is None
-        for name in liberty.CONSTRAINT_TABLES:
+        for name in names.CONSTRAINT_TABLES:
             group = table(timing, name)
             values = assert_table(group, "nuance_constraint_3x4", (entry["index_1"], entry["index_2"]), (3, 4))
             np.testing.assert_allclose(values, entry[name], rtol=1e-6, atol=0)
@@ -461,7 +461,7 @@ def test_constraint_groups_are_written(tmp_path, headers):
     timing = constraint_timing(cell, "CLK", "min_pulse_width")
     assert timing["related_pin"] == "CLK"
     assert timing["timing_sense"] is None
-    for name in liberty.CONSTRAINT_TABLES:
+    for name in names.CONSTRAINT_TABLES:
         group = table(timing, name)
         assert group.get("index_2") is None
         values = assert_table(group, "nuance_pulse_3", (entry["index_1"],), (1, 3))
@@ -618,9 +618,9 @@ def test_opensta_reads_constraints_without_warning(tmp_path, headers):
     entries = {entry["timing_type"]: entry for entry in constraint_model()["constraints"]}
     setup = [-float(value) for value in re.findall(r"^\s*(\S+)\s+\S+\s+library setup time$", output, re.M)]
     hold = [float(value) for value in re.findall(r"^\s*(\S+)\s+\S+\s+library hold time$", output, re.M)]
-    assert setup == pytest.approx([entries["setup_rising"][name][1][2] for name in liberty.CONSTRAINT_TABLES],
+    assert setup == pytest.approx([entries["setup_rising"][name][1][2] for name in names.CONSTRAINT_TABLES],
                                   abs=1e-4), output
-    assert hold == pytest.approx([entries["hold_rising"][name][1][2] for name in liberty.CONSTRAINT_TABLES],
+    assert hold == pytest.approx([entries["hold_rising"][name][1][2] for name in names.CONSTRAINT_TABLES],
                                  abs=1e-4), output
     (width,) = re.findall(r"^\s*(\S+)\s+required pulse width \(high\)$", output, re.M)
     assert float(width) == pytest.approx(entries["min_pulse_width"]["rise_constraint"][1], abs=1e-4), output

@@ -1,10 +1,18 @@
+import copy
+import math
+import random
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from nuance import benches, model, spice
+from nuance import benches, cells, effort, liberty, model, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = "sky130_fd_sc_hd__dfxtp_1"
 
 VDD = 1.6
+PROVENANCE = {"ngspice": "ngspice-45", "netlist_sha256": {"sky130_fd_sc_hd__dfrtp_4": "a" * 64}}
 
 
 def results(before, after, delay=5e-10, slew=4e-11):
@@ -79,7 +87,7 @@ def test_capacitance_bench_reads_a_known_capacitor(tmp_path):
 
 
 def clear_line():
-    cell = benches.load_cell("sky130_fd_sc_hd__dfrtp_4")
+    cell = cells.load("sky130_fd_sc_hd__dfrtp_4")
     (arc,) = [arc for arc in cell["arc"] if arc["timing_type"] == "clear"]
     return benches.timeline(benches.parse_vectors(arc["vectors"], benches.inputs_of(cell)))
 
@@ -109,9 +117,10 @@ SIDE_STATES = [((0.62, 0.55, 0.60, 0.58), (0.071, 0.083, 0.075, 0.080)),
 @pytest.mark.parametrize("delays, slews", SIDE_STATES)
 def test_absorb_keeps_the_slower_side_state_of_each_table(delays, slews):
     sweep = benches.Sweep(points={"p0": {"deck": "clear_0", "slew": 0.1, "load": 0.01}})
-    job = bare_job(point_sweeps=[("RESET_B:Q", sweep, clear_line())], measured={"RESET_B:Q": {}})
+    work = model.ArcWork({"related_pin": "RESET_B", "pin": "Q"}, [0.1], [0.01], sweeps={"grid": (sweep, clear_line())})
+    job = bare_job(arcs=[work])
     job.absorb({"clear_0": falls(delays, slews)})
-    values = job.measured["RESET_B:Q"][model.Job.point_key(0.1, 0.01)]
+    values = work.measured[model.Job.point_key(0.1, 0.01)]
     assert set(values) == {"cell_fall", "fall_transition", "states"}
     assert values["cell_fall"] == pytest.approx(0.62)
     assert values["fall_transition"] == pytest.approx(0.083)
@@ -123,8 +132,8 @@ def test_absorb_keeps_the_slower_side_state_of_each_table(delays, slews):
 def test_effort_edges_keep_the_slower_side_state(delays, slews):
     sweep = benches.Sweep(decks=[spice.Deck("effort_0", "", "ss_n40C_1v60", ["p0"])],
                           points={"p0": {"h": 2.0, "h_in": 4.0}})
-    job = bare_job(sweeps={"effort:RESET_B:Q": (sweep, clear_line())}, results={"effort_0": falls(delays, slews)})
-    curves = job._effort_edges("effort:RESET_B:Q")
+    job = bare_job(results={"effort_0": falls(delays, slews)})
+    curves = job._effort_edges(sweep, clear_line())
     assert list(curves) == [False]
     h, found_delays, found_slews, h_in = curves[False]
     assert (h, h_in) == ([2.0], [4.0])
@@ -147,7 +156,7 @@ def test_output_fall_after_a_rising_and_a_falling_input_fails(vectors):
 
 
 def test_rebuild_of_an_arc_the_cell_lacks_is_refused(tmp_path):
-    with pytest.raises(model.ModelError, match="has no arc D:Q"):
+    with pytest.raises(model.InputError, match="has no arc D:Q"):
         model.Job("extracted", "ss_n40C_1v60", "sky130_fd_sc_hd__dfrtp_4", tmp_path, ["D:Q"])
 
 
@@ -172,23 +181,36 @@ def test_rebuild_of_the_constraints_runs_only_the_constraint_decks(tmp_path):
 
 
 def test_constraints_beside_an_arc_are_refused(tmp_path):
-    with pytest.raises(model.ModelError, match="has no arc constraints"):
+    with pytest.raises(model.InputError, match="has no arc constraints"):
         model.Job("extracted", "ss_n40C_1v60", "sky130_fd_sc_hd__dfrtp_4", tmp_path, ["CLK:Q", model.CONSTRAINTS])
 
 
-def test_rebuild_of_the_constraints_keeps_the_arcs(monkeypatch):
+def constraint_job(provenance):
     job = model.Job.__new__(model.Job)
     job.constraints_only = True
-    job.build_constraints = lambda: ["searched again"]
+    job.provenance = lambda: provenance
+    job.build_constraints = lambda: [{"timing_type": "setup_rising"}]
+    return job
+
+
+def test_rebuild_of_the_constraints_keeps_the_arcs():
     existing = committed_file()
-    rebuilt = job.rebuild(existing, "cmd --arc constraints")
-    assert rebuilt["constraints"] == ["searched again"] and rebuilt["rebuilt_by"] == ["cmd --arc constraints"]
+    rebuilt = constraint_job(PROVENANCE).rebuild(existing, "cmd --arc constraints")
+    assert rebuilt["constraints"] == [{"timing_type": "setup_rising"}]
+    assert rebuilt["rebuilt_by"] == ["cmd --arc constraints"]
     assert rebuilt["arcs"] == existing["arcs"] and rebuilt["pins"] == existing["pins"]
     assert existing["constraints"] == ["kept as it is"]
 
 
+def test_constraints_rebuilt_from_another_netlist_carry_its_provenance():
+    other = dict(PROVENANCE, netlist_sha256={"sky130_fd_sc_hd__dfrtp_4": "b" * 64})
+    rebuilt = constraint_job(other).rebuild(committed_file(), "cmd --arc constraints")
+    assert rebuilt["constraints"] == [{"timing_type": "setup_rising", "provenance": other}]
+    assert rebuilt["provenance"] == PROVENANCE
+
+
 def test_rebuild_without_a_model_file_fails(tmp_path):
-    with pytest.raises(model.ModelError, match="no model file to rebuild CLK:Q into"):
+    with pytest.raises(model.InputError, match="no model file to rebuild CLK:Q into"):
         model.characterise("extracted", ["ss_n40C_1v60"], "sky130_fd_sc_hd__dfrtp_4", tmp_path, tmp_path / "models",
                            tmp_path / "cache", tmp_path / "runs", 1, "test", lambda corner: "test", only=["CLK:Q"])
 
@@ -200,22 +222,24 @@ def built_arc(related, timing_type, last_load, ratio=0.5):
             "heldout": {"worst": {}, "rounds": 0}}
 
 
-def rebuilding_job(monkeypatch, tau_ns, new_arc):
+def rebuilding_job(monkeypatch, tau_ns, new_arc, provenance=PROVENANCE):
     job = model.Job.__new__(model.Job)
     job.constraints_only = False
-    job.cell = benches.load_cell("sky130_fd_sc_hd__dfrtp_4")
+    job.cell = cells.load("sky130_fd_sc_hd__dfrtp_4")
     job.corner = SimpleNamespace(name="ss_n40C_1v60")
-    job.arcs = [arc for arc in job.cell["arc"] if arc["related_pin"] == "CLK"]
+    job.arcs = [model.ArcWork(arc, [], []) for arc in job.cell["arc"] if arc["related_pin"] == "CLK"]
     job.caps = {"inverter": {"capacitance": 0.0022}, "CLK": {"capacitance": 0.0021, "rise_capacitance": 0.0021,
                                                              "fall_capacitance": 0.0021}}
-    job._effort_edges = lambda key: {True: ([1], [1], [1], [1]), False: ([1], [1], [1], [1])}
+    job.tau_sweep = (None, None)
+    job._effort_edges = lambda sweep, line: {True: ([1], [1], [1], [1]), False: ([1], [1], [1], [1])}
     monkeypatch.setattr(model.effort, "fit_tau", lambda *curves: SimpleNamespace(tau=tau_ns))
-    job.build_arc = lambda arc, tau: new_arc
+    job.build_arc = lambda work, tau: copy.deepcopy(new_arc)
+    job.provenance = lambda: provenance
     return job
 
 
 def committed_file():
-    return {"tau_ns": 0.036, "pins": [{"name": "CLK", "direction": "input", "capacitance": 0.0019},
+    return {"provenance": PROVENANCE, "tau_ns": 0.036, "pins": [{"name": "CLK", "direction": "input", "capacitance": 0.0019},
                                       {"name": "RESET_B", "direction": "input", "capacitance": 0.0036},
                                       {"name": "Q", "direction": "output", "function": "IQ", "max_capacitance": 0.9}],
             "arcs": [built_arc("CLK", "rising_edge", 0.9)], "constraints": ["kept as it is"],
@@ -233,6 +257,14 @@ def test_rebuild_replaces_only_its_arc_and_related_pin(monkeypatch):
     # the clear still reaches 0.9 pF, the rebuilt arc 0.5 pF, and the output takes the lesser
     assert pins["Q"]["max_capacitance"] == 0.5
     assert existing["arcs"][0]["index_2"][-1] == 0.9 and "rebuilt_by" not in existing
+
+
+def test_arc_rebuilt_with_another_simulator_carries_its_provenance(monkeypatch):
+    other = dict(PROVENANCE, ngspice="ngspice-44")
+    rebuilt = rebuilding_job(monkeypatch, 0.036, built_arc("CLK", "rising_edge", 0.5), other).rebuild(
+        committed_file(), "cmd --arc CLK:Q")
+    assert rebuilt["arcs"][0]["provenance"] == other and rebuilt["provenance"] == PROVENANCE
+    assert "provenance" not in rebuilt["left_out"][0]
 
 
 def test_rebuilt_arc_that_misses_is_left_out_in_cell_order(monkeypatch):
@@ -295,3 +327,65 @@ def test_slope_report_starts_at_six_ff():
 def test_slope_report_refuses_a_flat_row_or_no_interval(loads, measured, match):
     with pytest.raises(model.ModelError, match=match):
         model.slope_report(loads, [0.01], measured, measured, "case")
+
+
+def nudged(results):
+    """Every measured number one unit in the last place up, as another host's kernels might leave it."""
+    if isinstance(results, dict):
+        return {key: nudged(value) for key, value in results.items()}
+    if isinstance(results, float) and results != 0.0:
+        return math.nextafter(results, math.inf)
+    return results
+
+
+def test_last_place_move_of_the_fit_inputs_writes_the_same_model_file(tmp_path, jobs, monkeypatch):
+    # the sample's cache holds every deck of dfxtp_1 after make sample, so no ngspice run is repeated
+    cache = next((folder for folder in (ROOT / "build" / "sample" / "cache", ROOT / "build" / "cache")
+                  if folder.is_dir()), tmp_path / "cache")
+    corner = "tt_025C_1v80"
+    coefficients = []
+    choose_row = effort.choose_row
+
+    def recorded(*args, **kwargs):
+        row, record = choose_row(*args, **kwargs)
+        coefficients.append((row.p, row.g, row.c, row.f))
+        return row, record
+
+    monkeypatch.setattr(model.effort, "choose_row", recorded)
+
+    def build(folder):
+        written, _ = model.characterise("extracted", [corner], CELL, ROOT / "build" / "netlists" / "extracted",
+                                        tmp_path / folder, cache, tmp_path / "runs", jobs, "test",
+                                        lambda name: "test", out=lambda text: None)
+        return written[0][0].read_text()
+
+    plain = build("plain")
+    first = list(coefficients)
+    coefficients.clear()
+    run_all = spice.run_all
+
+    def moved(decks, expected, *args, **kwargs):
+        results, seconds, hits = run_all(decks, expected, *args, **kwargs)
+        return {deck: values if deck.startswith("constraint") else nudged(values)
+                for deck, values in results.items()}, seconds, hits
+
+    monkeypatch.setattr(model.spice, "run_all", moved)
+    assert build("moved") == plain
+    assert len(coefficients) == len(first) and coefficients != first
+
+
+def test_rounded_table_values_give_the_same_liberty_text():
+    generator = random.Random(17)
+    values = [generator.uniform(-1, 1) * 10 ** generator.randint(-4, 2) for _ in range(20000)]
+    # ties of the seventh digit, where rounding twice at different digits would move the text
+    values += [1.2345675, 0.00012345665, 9.9999995, 1.0000005e-3]
+    assert all(liberty.number(liberty.significant(value)) == liberty.number(value) for value in values)
+
+
+def test_fitted_numbers_keep_counts_words_and_none():
+    data = {"terms": 4, "kept": "four terms fit worse", "h_s": None, "flag": True,
+            "values": [0.123456789, 12345.6789], "nested": {"g": 1.0000000499}}
+    assert model.to_digits(data) == {"terms": 4, "kept": "four terms fit worse", "h_s": None, "flag": True,
+                                     "values": [0.1234568, 12345.68], "nested": {"g": 1.0}}
+    assert model.to_digits(0.123456789, model.COEFFICIENT_DIGITS) == 0.123456789
+    assert model.to_digits(0.1234567891, model.COEFFICIENT_DIGITS) == 0.123456789

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from nuance import effort, plots, report
+from nuance import effort, names, plots, report
 from nuance.model import slope_report
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -83,6 +83,8 @@ def clear_arc():
 def dfrtp_4():
     model = case()
     model["cell"] = DFRTP
+    digests = model["provenance"]["netlist_sha256"]
+    digests[DFRTP] = digests.pop(CELL)
     model["generated_by"] = f"python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell {DFRTP}"
     model["arcs"].append(clear_arc())
     return model
@@ -126,9 +128,30 @@ def test_report_shows_new_figures_and_their_runs(tmp_path):
     counts = [int(line.split()[-1]) for line in block.splitlines()[2:8]]
     assert counts == [13, 4, 3, 2, 1, 1]
 
+    sources = section(text, "Sources")
+    assert f"| extracted | tt_025C_1v80 | C only | `{made}` |" in sources
+    assert f"| extracted | ss_n40C_1v60 | C only | `{SECOND}` |" in sources
+    assert (f"- the run record `{tmp_path / 'build' / 'records' / f'{CELL}.extracted.json'}` of the last "
+            f"characterisation of the cell, `{RECORD}` (ngspice-45), for the run cost") in sources
     for part in (correction, grid, between):
-        assert f"- tt_025C_1v80 from `{made}`" in part and f"- ss_n40C_1v60 from `{SECOND}`" in part
-        assert f"`{RECORD}`" in part
+        assert made not in part and SECOND not in part and RECORD not in part
+
+
+def test_each_run_is_listed_once(tmp_path):
+    out = comparison(tmp_path)
+    models, build = tree(tmp_path, [case(), with_constraints(second_corner())], record=True,
+                         record_keys=CONSTRAINT_RUN)
+    text = report.cell_report(CELL, models, build, out)
+    for command in (case()["generated_by"], SECOND, RECORD, SIDE_COMMAND):
+        assert text.count(f"`{command}`") == 1, command
+        assert f"`{command}`" in section(text, "Sources")
+    for path in (build / "signoff" / "extracted" / "report.json", build / "records" / f"{CELL}.extracted.json",
+                 out / "constraint_search.json"):
+        assert text.count(f"`{path}`") == 1, path
+    assert "These figures come from the following runs." not in text
+    assert "- the run record" in section(text, "Sources") and "the cost of the constraint decks" in text
+    assert "The last characterisation of the cell (Sources) ran 6 constraint decks" in section(text, "Constraints")
+    assert "in one run (Sources)." in section(text, "Constraint search, side by side")
 
 
 @pytest.mark.parametrize("keys, name", [
@@ -320,7 +343,7 @@ def four_terms(model):
             for i, row in enumerate(table["rows"]):
                 row.update(f=-0.2, h_s=candidates[3], terms=4, worst_pct_three=0.5 + 0.1 * i,
                            worst_pct_four=0.05 + 0.01 * i)
-            if name in report.DELAY_TABLES:
+            if name in names.DELAY:
                 table["slopes"] = slope_report(arc["index_2"], arc["index_1"], table["measured"], arc[name])
     return model
 
@@ -480,7 +503,8 @@ def test_garbled_four_term_file_fails(tmp_path, garble, message):
 def test_cost_of_the_whole_work(tmp_path, keys):
     models, build = tree(tmp_path, [case()], record=True, record_keys=keys)
     part = section(report.cell_report(CELL, models, build), "Run cost")
-    assert "in 700.5 core-seconds on 8 workers (ngspice-45)." in part
+    assert "The last characterisation of this cell (Sources) ran 16 decks" in part
+    assert "in 700.5 core-seconds on 8 workers." in part
     if keys:
         assert "Those core-seconds (core_seconds) count only the decks that the command simulated." in part
         assert "took 2210.4 core-seconds when it ran (every_deck_core_seconds)" in part
@@ -527,7 +551,8 @@ def test_constraint_extremes_and_their_points(tmp_path, first, second):
            "| 33 | 21.4 |" in part
     assert "| ss_n40C_1v60 | 6 | 564 | 435.9 |" in part
     assert "No constraints are characterised at tt_025C_1v80." in part
-    assert f"(`{RECORD}`, recorded in" in part and "ran 6 constraint decks, which took 435.9 core-seconds when each" in part
+    assert "The last characterisation of the cell (Sources) ran 6 constraint decks, which took 435.9 core-seconds " \
+           "when each" in part
 
 
 def test_constraints_rebuilt_alone_take_the_record_of_that_rebuild(tmp_path):
@@ -545,9 +570,14 @@ def test_constraints_rebuilt_alone_take_the_record_of_that_rebuild(tmp_path):
     with pytest.raises(report.ReportError, match="not of the constraints alone"):
         report.cell_report(CELL, models, build)
     path.write_text(json.dumps(dict(rebuild, arcs=["constraints"])))
-    part = section(report.cell_report(CELL, models, build), "Constraints")
+    text = report.cell_report(CELL, models, build)
+    part = section(text, "Constraints")
     assert "| tt_025C_1v80 | 6 | 564 | 871.8 |" in part
-    assert f"(`{RECORD} --arc constraints`, recorded in" in part
+    assert "The last rebuild of the constraint tables alone (Sources) ran 6 constraint decks" in part
+    sources = section(text, "Sources")
+    assert (f"- the run record `{path}` of the last rebuild of the constraint tables alone, "
+            f"`{RECORD} --arc constraints`, for the cost of the constraint decks") in sources
+    assert f"`{RECORD}` (ngspice-45), for the run cost\n" in sources
 
 
 @pytest.mark.parametrize("missing", ["constraint_core_seconds", "constraint_decks", "constraint_deck_seconds"])
@@ -640,7 +670,7 @@ def side_by_side(tmp_path, record=None):
 
 def test_side_by_side_rows_totals_and_dense_check(tmp_path):
     part = side_by_side(tmp_path)
-    assert f"(`{SIDE_COMMAND}`, ngspice-45, recorded in" in part and "dfxtp_1 and dfrtp_4 at ss_n40C_1v60" in part
+    assert "in one run (Sources)." in part and "dfxtp_1 and dfrtp_4 at ss_n40C_1v60" in part
     assert f"| {SIDE_DECK} | 14.00, 14 | 8.50, 9 | 50.0 | 31.5 | 1.80 | yes |" in part
     assert "dfrtp_4_ss_n40C" not in part.split("| cells |")[0]
     assert "Every present value of this cell lies inside." in part
@@ -740,3 +770,27 @@ def test_side_by_side_of_other_cells_says_so(tmp_path):
     record["cells"] = [DFRTP]
     part = side_by_side(tmp_path, record)
     assert "does not cover this cell, so its constraint search was not compared." in part
+
+
+def test_sources_give_the_provenance_of_each_model_file(tmp_path):
+    text = section(report.cell_report(CELL, *tree(tmp_path, [case()])), "Sources")
+    row = next(line for line in text.splitlines() if line.startswith("| tt_025C_1v80 | ngspice-45"))
+    assert row.split(" | ")[2:] == ["1.0.493", "ac0b1a249c42", "934a28e7c3a2", "8e4de3bcf597 |"]
+    assert "built again from other inputs" not in text
+
+
+def test_arc_built_from_other_inputs_is_named(tmp_path):
+    model = case()
+    model["arcs"][0]["provenance"] = dict(model["provenance"], ngspice="ngspice-44")
+    text = section(report.cell_report(CELL, *tree(tmp_path, [model])), "Sources")
+    assert "carry their own provenance: CLK to Q rising_edge at tt_025C_1v80." in text
+
+
+@pytest.mark.parametrize("garble", [lambda model: model.pop("provenance"),
+                                    lambda model: model["provenance"]["netlist_sha256"].pop(CELL),
+                                    lambda model: model["provenance"]["pdk"].pop("models_sha256")])
+def test_model_file_without_provenance_fails(tmp_path, garble):
+    model = case()
+    garble(model)
+    with pytest.raises(report.ReportError, match="provenance"):
+        report.cell_report(CELL, *tree(tmp_path, [model]))

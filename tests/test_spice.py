@@ -74,6 +74,20 @@ def test_cache_key_follows_files_that_an_include_reaches(tmp_path):
     assert spice.cache_key(deck) != first
 
 
+def test_tree_digest_follows_every_file_that_the_library_reaches(tmp_path):
+    models = tmp_path / "models"
+    models.mkdir()
+    (models / "fet.spice").write_text(".model nfet nmos level=1 vto=0.5\n")
+    (models / "all.lib").write_text(".lib ss\n.include fet.spice\n.endl ss\n")
+    first = spice.tree_digest(models / "all.lib")
+    assert spice.tree_digest(models / "all.lib") == first and len(first) == 64
+    (models / "fet.spice").write_text(".model nfet nmos level=1 vto=0.6\n")
+    assert spice.tree_digest(models / "all.lib") != first
+    (models / "fet.spice").unlink()
+    with pytest.raises(spice.SpiceError, match="fet.spice"):
+        spice.tree_digest(models / "all.lib")
+
+
 def test_nested_include_that_is_missing_fails(tmp_path):
     (tmp_path / "top.spice").write_text(".include absent.spice\n")
     deck = spice.Deck("probe", f'.include "{tmp_path / "top.spice"}"\n', "ss_n40C_1v60", [])
@@ -138,15 +152,15 @@ NETLISTS = "build/netlists/extracted/ss_n40C_1v60"
 PROBE = """
 import sys
 from pathlib import Path
-from nuance import benches, corners, kit, model, spice
+from nuance import benches, cells, corners, kit, model, spice
 
 corner = corners.get("ss_n40C_1v60")
-inverter = benches.load_cell(model.INVERTER)
+inverter = cells.load(cells.INVERTER)
 header = kit.read_header(kit.liberty_path(corner))
 netlists = Path("build/netlists/extracted") / corner.name
 sweep, _ = benches.capacitance_sweep(inverter, inverter["pin"][0], corner, header, netlists,
                                      model.CAPACITANCE_SLEW_NS, f"cap_inv_1_A_{corner.name}", 0.0005)
-netlist = (netlists / f"{model.INVERTER}.sp").resolve()
+netlist = (netlists / f"{cells.INVERTER}.sp").resolve()
 print(spice.__file__)
 print(spice.cache_key(sweep.decks[0]))
 if len(sys.argv) > 1:

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from nuance import benches, constraints, corners, kit, model, spice, tables
+from nuance import benches, cells, constraints, corners, kit, model, spice, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = ROOT / "build" / "netlists" / "extracted" / "ss_n40C_1v60"
@@ -44,8 +44,8 @@ def extremes(entry):
 def cell_sweeps(cell_name, halved):
     corner = corners.get(CORNER)
     header = kit.read_header(kit.liberty_path(corner))
-    cell = benches.load_cell(cell_name)
-    inverter = benches.load_cell(model.INVERTER)
+    cell = cells.load(cell_name)
+    inverter = cells.load(cells.INVERTER)
     stored = committed(cell_name)
     c_inverter = stored["inverter"]["capacitance"]
     pins = {pin["name"]: pin for pin in stored["pins"]}
@@ -95,7 +95,7 @@ def narrow(patch):
 def hold_benches():
     corner = corners.get(CORNER)
     header = kit.read_header(kit.liberty_path(corner))
-    cell = benches.load_cell(CELL)
+    cell = cells.load(CELL)
     spec = next(spec for spec in constraints.load_specs(cell) if spec.timing_type == "hold_rising")
     made = []
     with pytest.MonkeyPatch.context() as patch:

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from nuance import tables
+from nuance import names, tables
 
 SLEWS = [0.01, 0.1, 1.0]
 LOADS = [0.001, 0.01, 0.1]
@@ -139,11 +139,11 @@ def test_refine_adds_the_midpoint_of_each_missed_interval():
         tables.refine(SLEWS, LOADS, [("index_2", 2)])
 
 
-FULL = {name: VALUES for name in tables.TABLES}
+FULL = {name: VALUES for name in names.TABLES}
 
 
 @pytest.mark.parametrize("kept, held", [
-    (tables.TABLES, list(tables.TABLES)),
+    (names.TABLES, list(names.TABLES)),
     (("cell_fall", "fall_transition"), ["cell_fall", "fall_transition"]),
     (("rise_transition", "cell_rise"), ["cell_rise", "rise_transition"]),
 ])
@@ -152,7 +152,7 @@ def test_arc_tables_are_whole_pairs_in_table_order(kept, held):
     assert tables.arc_tables(arc) == held
 
 
-@pytest.mark.parametrize("missing", tables.TABLES)
+@pytest.mark.parametrize("missing", names.TABLES)
 def test_half_a_pair_fails(missing):
     arc = {name: values for name, values in FULL.items() if name != missing}
     with pytest.raises(tables.TableError, match=f"no {missing}"):

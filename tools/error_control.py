@@ -19,9 +19,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import search_side_by_side  # noqa: E402
-from nuance import benches, constraints, corners, model, spice  # noqa: E402
+from nuance import benches, cells, constraints, corners, model, names, spice  # noqa: E402
 
-CELLS = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4")
+CELLS = tuple(cells.library())
 CORNERS = ("ss_n40C_1v60", "tt_025C_1v80")
 VIEW = "extracted"
 TRAN = re.compile(r"^tran (\S+) (\S+) 0 (\S+)$")
@@ -94,8 +94,7 @@ def all_decks(cell, corner):
     decks = [deck for deck in job.first_decks() if not deck.name.startswith("constraint")]
     caps = {pin["name"]: {"capacitance": pin["capacitance"]} for pin in committed["pins"] if "capacitance" in pin}
     caps["inverter"] = {"capacitance": committed["inverter"]["capacitance"]}
-    names = {sweep.decks[0].name: key.split(":", 1)[1] for key, (sweep, _) in job.sweeps.items()
-             if key.startswith("cap:")}
+    names = {sweep.decks[0].name: name for name, (sweep, _) in job.capacitance.items()}
     saved = model.capacitance
     model.capacitance = lambda results, deck, vdd, line: caps[names[deck]]
     try:
@@ -397,7 +396,7 @@ def table_changes(today_models, new_models, cells, corners_):
             fresh = json.loads(model.model_path(new_models, VIEW, corner, cell).read_text())
             for group in ("arcs", "left_out"):
                 for before, after in zip(old[group], fresh[group]):
-                    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    for name in names.TABLES:
                         if name not in before:
                             continue
                         worst = (0.0, None)
@@ -474,12 +473,12 @@ def report_command(arguments):
         lines.append(f"| {kind} | {corner} | {row['points']} | {row['values']} | " +
                      " | ".join(cell_text(label) for label in labels) +
                      f" | {'' if row.get('new') is None else row['new'][1]} | {verdict} |")
-    names = dict((variant, label) for label, variant in SINGLE)
+    labels = dict((variant, label) for label, variant in SINGLE)
     lines += ["", "Cost of the single-point runs, over the points that each setting shares with the new settings "
               "(single):", "", "| setting | points | core-s | core-s at the new settings | ratio |",
               "| --- | --- | --- | --- | --- |"]
     for variant, (count, seconds, reference) in single_costs(runs).items():
-        label = names.get(variant, "converged" if variant == "conv" else variant)
+        label = labels.get(variant, "converged" if variant == "conv" else variant)
         lines.append(f"| {label} | {count} | {seconds:.1f} | {reference:.1f} | {seconds / reference:.2f} |")
 
     lines += ["", "## Cost", "",

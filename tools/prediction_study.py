@@ -23,7 +23,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nuance import benches, constraints, corners, kit  # noqa: E402
+from nuance import benches, cells, constraints, corners, kit  # noqa: E402
 
 MODELS = ROOT / "models" / "extracted"
 BISECTION = ROOT / "tests" / "cases" / "constraint_tables_bisection.json"
@@ -143,7 +143,7 @@ def bisection_tables(path=BISECTION):
         raise StudyError(f"{path}: the note names no cell and commit")
     cell, commit = match.groups()
     try:
-        specs = constraints.load_specs(benches.load_cell(cell))
+        specs = constraints.load_specs(cells.load(cell))
     except (benches.BenchError, constraints.ConstraintError) as error:
         raise StudyError(f"{path}: {error}") from None
     pins = {}

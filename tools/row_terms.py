@@ -13,9 +13,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nuance import tables  # noqa: E402
+from nuance import cells, names, tables  # noqa: E402
 
-CELLS = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4")
+CELLS = tuple(cells.library())
 CORNERS = ("ss_n40C_1v60", "ss_125C_1v60", "tt_025C_1v80")
 VIEW = "extracted"
 
@@ -86,7 +86,7 @@ def compare(commit, models):
                 before, was_kept = old_arcs[key]
                 largest, common = grid_difference(before, arc)
                 grids.append((cell, corner, key, largest, common))
-                for name in tables.TABLES:
+                for name in names.TABLES:
                     if name not in arc["fit"]["tables"]:
                         continue
                     fit_old = before["fit"]["tables"][name]["worst"]

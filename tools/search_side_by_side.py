@@ -19,9 +19,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nuance import constraints, corners, model, report, spice  # noqa: E402
+from nuance import cells, constraints, corners, model, report, spice  # noqa: E402
 
-CELLS = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4")
+CELLS = tuple(cells.library())
 CORNERS = ("ss_n40C_1v60", "ss_125C_1v60", "tt_025C_1v80")
 VIEW = "extracted"
 # what builds and replays a deck

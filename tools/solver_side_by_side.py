@@ -28,9 +28,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nuance import benches, constraints, liberty  # noqa: E402
+from nuance import benches, cells, constraints, liberty, names  # noqa: E402
 
-CELLS = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4")
+CELLS = tuple(cells.library())
 CORNERS = ("ss_n40C_1v60", "ss_125C_1v60", "tt_025C_1v80")
 VIEW = "extracted"
 SOLVERS = ("sparse", "klu")
@@ -354,7 +354,7 @@ def arc_tables(sparse, klu):
     for name, left, right in matched(sparse.get("arcs", []), klu.get("arcs", []), arc_name, "arc"):
         for axis in ("index_1", "index_2"):
             same(left.get(axis), right.get(axis), f"{axis} of {name}")
-        for table in liberty.DELAY_TABLES:
+        for table in names.TABLES:
             if table in left or table in right:
                 points = [(index_place(left, at), s, k)
                           for at, s, k in pairs(left.get(table), right.get(table), f"{table} of {name}")]
@@ -502,7 +502,7 @@ def constraint_moves(cell, corner, sparse, klu):
                                      constraint_name, "constraint"):
         for axis in ("index_1", "index_2"):
             same(left.get(axis), right.get(axis), f"{axis} of {name}")
-        for table in liberty.CONSTRAINT_TABLES:
+        for table in names.CONSTRAINT_TABLES:
             if table not in left and table not in right:
                 continue
             for at, s, k in pairs(left.get(table), right.get(table), f"{table} of {name}"):
@@ -601,7 +601,7 @@ def cost_line(label, figures):
 
 
 def written_table(table):
-    return table.split()[-1] in liberty.DELAY_TABLES
+    return table.split()[-1] in names.TABLES
 
 
 def past_rows(rows):

@@ -1,14 +1,30 @@
 # dfrtp_4
 
-Written by `python -m nuance report` from the model files below and from the sign-off report `build/signoff/extracted/report.json` (signoff 1.6c, configuration extracted, verdict OPEN).
+Written by `python -m nuance report` from the model files and records listed under Sources.
 
-## Model files
+## Sources
+
+The figures of each corner come from its model file, written by the command beside it.
 
 | view | corner | parasitics | made by |
 | --- | --- | --- | --- |
 | extracted | ss_125C_1v60 | R and C | `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfrtp_4` |
 | extracted | ss_n40C_1v60 | R and C | `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfrtp_4` |
 | extracted | tt_025C_1v80 | C only | `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4` |
+
+Each model file records what its numbers were made from.
+
+| corner | ngspice | open_pdks | model library SHA-256 | cell netlist SHA-256 | inv_1 netlist SHA-256 |
+| --- | --- | --- | --- | --- | --- |
+| ss_125C_1v60 | ngspice-45 : Circuit level simulation program | 1.0.493 | ac0b1a249c42 | efb92a5047ed | 8e4de3bcf597 |
+| ss_n40C_1v60 | ngspice-45 : Circuit level simulation program | 1.0.493 | ac0b1a249c42 | efb92a5047ed | 8e4de3bcf597 |
+| tt_025C_1v80 | ngspice-45 : Circuit level simulation program | 1.0.493 | ac0b1a249c42 | 09a131673ed4 | 8e4de3bcf597 |
+
+Other figures come from these records:
+
+- the sign-off report `build/signoff/extracted/report.json` (signoff 1.6c, configuration extracted, verdict OPEN), for the kit medians
+- the run record `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json` of the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache /work/cache17 --records build/records --jobs 6` (ngspice-45 : Circuit level simulation program), for the run cost and the cost of the constraint decks
+- the side-by-side record `reports/constraint_search.json` of `python tools/search_side_by_side.py --old 9d5539f --jobs 8 --keep-new build/cache --dense --out reports/constraint_search.json --work build/side` (ngspice-45 : Circuit level simulation program), for the comparison of the two constraint searches
 
 The RESET_B to Q arc (clear) moves Q one way only and holds the fall tables alone (cell_fall and fall_transition). Where a table below has a column for each output edge, the edge that an arc does not have reads none, and the rows of that edge are left out.
 
@@ -57,13 +73,6 @@ is fitted to it by least squares on relative error. g_in is the logical effort o
 | tt_025C_1v80 | CLK to Q | fall | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.048 | 0.615 | 21.64 | 1.169 | -2.69% | above |
 | tt_025C_1v80 | RESET_B to Q | fall | fall | 12 | 1, 2, 4, 8 | 2, 4, 8 | -0.077 | 0.803 | 12.96 | 0.831 | +3.77% | above |
 
-These figures come from the following runs.
-
-- ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
-- ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
-- tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 8` (recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`)
-
 ## Compact model on the NLDM grid
 
 The compact model writes no table, because the Liberty tables come from the row models. It is set here against the cell_rise and cell_fall tables measured by ngspice, to show how far it carries. The load of each point gives h = load / C_in, and the input slew gives h_in through inv_1's own output slew against effort (slew = intercept + slope * h). A slew at or below the intercept maps to no positive effort, and its row is counted as outside.
@@ -79,13 +88,6 @@ The compact model writes no table, because the Liberty tables come from the row 
 | tt_025C_1v80 | CLK to Q | rise | +133.66% (+2208.19 ps) | 1.5 | 0.551157 | 42 | 7 | 15.64 | 25.74 |
 | tt_025C_1v80 | CLK to Q | fall | +217.53% (+2419.05 ps) | 0.282311 | 0.551157 | 42 | 7 | 15.64 | 25.74 |
 | tt_025C_1v80 | RESET_B to Q | fall | +158.46% (+1380.30 ps) | 0.122474 | 0.551157 | 49 | 0 | 7.60 | 14.99 |
-
-These figures come from the following runs.
-
-- ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
-- ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
-- tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 8` (recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`)
 
 ## Side states
 
@@ -140,7 +142,7 @@ The wire model reads Rgate from the slope of the written delay against load. Eac
 | corner | arc | table | worst difference | at slew (ns) | between loads (pF) | fitted (ps/fF) | measured (ps/fF) | kept |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | ss_125C_1v60 | CLK to Q | cell_rise | +1.01% | 5 | 0.00666891 to 0.0243555 | 4.576 | 4.530 | yes |
-| ss_125C_1v60 | CLK to Q | cell_fall | +2.24% | 5 | 0.00666891 to 0.0243555 | 4.106 | 4.016 | yes |
+| ss_125C_1v60 | CLK to Q | cell_fall | +2.25% | 5 | 0.00666891 to 0.0243555 | 4.106 | 4.016 | yes |
 | ss_125C_1v60 | RESET_B to Q | cell_fall | +17.69% | 1.77477 | 0.00666891 to 0.0243555 | 4.287 | 3.642 | yes |
 | ss_n40C_1v60 | CLK to Q | cell_rise | +1.12% | 0.01 | 0.00605174 to 0.021054 | 5.111 | 5.054 | yes |
 | ss_n40C_1v60 | CLK to Q | cell_fall | +1.44% | 1.77477 | 0.00605174 to 0.021054 | 3.878 | 3.823 | yes |
@@ -185,13 +187,6 @@ The index points added by refinement are listed per arc.
 | tt_025C_1v80 | CLK to Q | none | none | 0 | yes |
 | tt_025C_1v80 | RESET_B to Q | none | none | 0 | yes |
 
-These figures come from the following runs.
-
-- ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
-- ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfrtp_4`
-- tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 8` (recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`)
-
 ### Error of every point
 
 The histograms count the error of the Liberty value against ngspice, in percent, at every point and in every table of every arc of the corner. Each bin holds its lower edge. An error of 5% or more can still be inside the bound where 2 ps is the larger.
@@ -228,7 +223,7 @@ below 0.5%    ########################################  141
 
 ## Kit median
 
-The median error of the library's delay and slew tables against the kit's own tables at the same corner, as `signoff` reports it. Each median is taken over every cell of the merged library at that corner, not over this cell alone, and the cells are listed below the figures. The kit ships no table at ss_125C_1v60, so that corner is not compared. The figures that end in constraints_pct compare the setup, hold and pulse width tables in the same way. `signoff` prints them without a bound, because the kit's constraint criterion is not known.
+The median error of the library's delay and slew tables against the kit's own tables at the same corner, as `signoff` gives it in the sign-off report under Sources. Each median is taken over every cell of the merged library at that corner, not over this cell alone, and the cells are listed below the figures. The kit ships no table at ss_125C_1v60, so that corner is not compared. The figures that end in constraints_pct compare the setup, hold and pulse width tables in the same way. `signoff` prints them without a bound, because the kit's constraint criterion is not known.
 
 | figure | value (%) |
 | --- | --- |
@@ -250,47 +245,47 @@ Each constraint table is searched in a deck of its own. The least and greatest v
 
 | corner | pin | related pin | timing type | table | least (ns) | at slews (ns) | greatest (ns) | at slews (ns) | probes | core-seconds |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | -0.1695 | 5, 0.01 | 0.8614 | 0.01, 5 | 56 | 64.0 |
-| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | -0.4554 | 5, 0.01 | 1.838 | 0.01, 5 | 63 | 64.1 |
-| ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | -0.6704 | 0.01, 5 | 0.1974 | 5, 0.01 | 56 | 72.3 |
-| ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | -1.2846 | 0.01, 5 | 0.5754 | 5, 0.01 | 57 | 74.2 |
-| ss_125C_1v60 | RESET_B | CLK | recovery_rising | rise_constraint | -1.2786 | 5, 0.01 | 1.9207 | 0.01, 5 | 76 | 92.9 |
-| ss_125C_1v60 | RESET_B | CLK | removal_rising | rise_constraint | 0.507 | 0.01, 0.01 | 2.5484 | 5, 5 | 90 | 106.5 |
-| ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.3273 | 0.01 | 1.2445 | 5 | 60 | 75.4 |
-| ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.3836 | 0.01 | 2.1119 | 5 | 70 | 100.1 |
-| ss_125C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.6018 | 0.01 | 3.7572 | 5 | 144 | 169.3 |
-| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | -0.5301 | 5, 0.01 | 1.3758 | 0.01, 5 | 72 | 54.7 |
-| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | -0.8446 | 5, 0.01 | 2.9106 | 0.01, 5 | 69 | 53.8 |
-| ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | -1.1409 | 0.01, 5 | 0.5746 | 5, 0.01 | 65 | 57.6 |
-| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | -2.1258 | 0.01, 5 | 1.082 | 5, 0.01 | 64 | 53.0 |
-| ss_n40C_1v60 | RESET_B | CLK | recovery_rising | rise_constraint | -1.7282 | 5, 0.01 | 2.0302 | 0.01, 5 | 74 | 65.6 |
-| ss_n40C_1v60 | RESET_B | CLK | removal_rising | rise_constraint | 0.5638 | 0.01, 0.01 | 4.0439 | 5, 5 | 90 | 80.1 |
-| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.3129 | 0.01 | 2.0069 | 5 | 72 | 66.2 |
-| ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.5024 | 0.01 | 4.787 | 5 | 78 | 70.8 |
-| ss_n40C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.7249 | 0.01 | 5.8607 | 5 | 156 | 135.8 |
-| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | -0.0049 | 1.5, 0.01 | 0.2625 | 0.01, 1.5 | 56 | 35.9 |
-| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | -0.0587 | 1.5, 0.01 | 0.6644 | 0.01, 1.5 | 53 | 30.4 |
-| tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | -0.1899 | 0.01, 1.5 | 0.0249 | 1.5, 0.01 | 64 | 41.3 |
-| tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | -0.4786 | 0.01, 1.5 | 0.1368 | 1.5, 0.01 | 50 | 34.6 |
-| tt_025C_1v80 | RESET_B | CLK | recovery_rising | rise_constraint | -0.4505 | 1.5, 0.01 | 0.3521 | 0.01, 1.5 | 55 | 35.0 |
-| tt_025C_1v80 | RESET_B | CLK | removal_rising | rise_constraint | 0.2857 | 0.01, 0.01 | 0.915 | 1.5, 1.5 | 74 | 43.9 |
-| tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 0.1861 | 0.01 | 0.3611 | 1.5 | 52 | 44.4 |
-| tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 0.2224 | 0.01 | 0.9283 | 1.5 | 56 | 45.2 |
-| tt_025C_1v80 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.3449 | 0.01 | 1.4138 | 1.5 | 112 | 76.8 |
+| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | -0.1695 | 5, 0.01 | 0.8614 | 0.01, 5 | 56 | 37.2 |
+| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | -0.4554 | 5, 0.01 | 1.838 | 0.01, 5 | 63 | 40.0 |
+| ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | -0.6704 | 0.01, 5 | 0.1974 | 5, 0.01 | 56 | 42.9 |
+| ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | -1.2846 | 0.01, 5 | 0.5754 | 5, 0.01 | 57 | 45.5 |
+| ss_125C_1v60 | RESET_B | CLK | recovery_rising | rise_constraint | -1.2786 | 5, 0.01 | 1.9207 | 0.01, 5 | 76 | 54.4 |
+| ss_125C_1v60 | RESET_B | CLK | removal_rising | rise_constraint | 0.507 | 0.01, 0.01 | 2.5484 | 5, 5 | 90 | 69.7 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.3273 | 0.01 | 1.2445 | 5 | 60 | 50.5 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.3836 | 0.01 | 2.1119 | 5 | 70 | 61.4 |
+| ss_125C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.6018 | 0.01 | 3.7572 | 5 | 144 | 106.2 |
+| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | -0.5301 | 5, 0.01 | 1.3758 | 0.01, 5 | 72 | 60.1 |
+| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | -0.8446 | 5, 0.01 | 2.9106 | 0.01, 5 | 69 | 56.1 |
+| ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | -1.1409 | 0.01, 5 | 0.5746 | 5, 0.01 | 65 | 62.0 |
+| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | -2.1258 | 0.01, 5 | 1.082 | 5, 0.01 | 64 | 58.4 |
+| ss_n40C_1v60 | RESET_B | CLK | recovery_rising | rise_constraint | -1.7282 | 5, 0.01 | 2.0302 | 0.01, 5 | 74 | 68.4 |
+| ss_n40C_1v60 | RESET_B | CLK | removal_rising | rise_constraint | 0.5638 | 0.01, 0.01 | 4.0439 | 5, 5 | 90 | 83.3 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.3129 | 0.01 | 2.0069 | 5 | 72 | 63.4 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.5024 | 0.01 | 4.787 | 5 | 78 | 75.8 |
+| ss_n40C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.7249 | 0.01 | 5.8607 | 5 | 156 | 148.7 |
+| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | -0.0049 | 1.5, 0.01 | 0.2625 | 0.01, 1.5 | 56 | 21.6 |
+| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | -0.0587 | 1.5, 0.01 | 0.6644 | 0.01, 1.5 | 53 | 20.4 |
+| tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | -0.1899 | 0.01, 1.5 | 0.0249 | 1.5, 0.01 | 64 | 26.0 |
+| tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | -0.4786 | 0.01, 1.5 | 0.1368 | 1.5, 0.01 | 50 | 22.8 |
+| tt_025C_1v80 | RESET_B | CLK | recovery_rising | rise_constraint | -0.4505 | 1.5, 0.01 | 0.3521 | 0.01, 1.5 | 55 | 24.8 |
+| tt_025C_1v80 | RESET_B | CLK | removal_rising | rise_constraint | 0.2857 | 0.01, 0.01 | 0.915 | 1.5, 1.5 | 74 | 35.8 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 0.1861 | 0.01 | 0.3611 | 1.5 | 52 | 29.7 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 0.2224 | 0.01 | 0.9283 | 1.5 | 56 | 32.9 |
+| tt_025C_1v80 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 0.3449 | 0.01 | 1.4138 | 1.5 | 112 | 58.5 |
 
 The constraint tables of each corner add up as follows.
 
 | corner | tables | probes | core-seconds |
 | --- | --- | --- | --- |
-| ss_125C_1v60 | 9 | 672 | 818.8 |
-| ss_n40C_1v60 | 9 | 740 | 637.6 |
-| tt_025C_1v80 | 9 | 572 | 387.5 |
+| ss_125C_1v60 | 9 | 672 | 507.8 |
+| ss_n40C_1v60 | 9 | 740 | 676.2 |
+| tt_025C_1v80 | 9 | 572 | 272.5 |
 
-The last run of these tables (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 8`, recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`) ran 42 constraint decks, which took 1843.9 core-seconds when each ran, from the cache or not.
+The last characterisation of the cell (Sources) ran 42 constraint decks, which took 1456.6 core-seconds when each ran, from the cache or not.
 
 ## Constraint search, side by side
 
-The search of commit 9d5539f (old) and the present search ran the constraint decks of dfxtp_1 and dfrtp_4 at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80 in one run (`python tools/search_side_by_side.py --old 9d5539f --jobs 8 --keep-new build/cache --dense --out reports/constraint_search.json --work build/side`, ngspice-45 : Circuit level simulation program, recorded in `reports/constraint_search.json`). The decks of the two searches alternated on 8 workers, and those of one table differ only in their control lines. A transient count holds the reference probes. The largest difference is the largest absolute difference between the present and the old value over the points of a deck. A value is inside when it lies in the old search's final bracket widened by 1 ps on each side.
+The search of commit 9d5539f (old) and the present search ran the constraint decks of dfxtp_1 and dfrtp_4 at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80 in one run (Sources). The decks of the two searches alternated on 8 workers, and those of one table differ only in their control lines. A transient count holds the reference probes. The largest difference is the largest absolute difference between the present and the old value over the points of a deck. A value is inside when it lies in the old search's final bracket widened by 1 ps on each side.
 
 | deck | transients a point, old (mean, largest) | transients a point, present (mean, largest) | core-s, old | core-s, present | largest difference (ps) | all inside |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -399,6 +394,6 @@ These points could not be cut out alone: constraint_recovery_rising_RESET_B_rise
 
 ## Run cost
 
-The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 8`, recorded in `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json`) ran 120 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 6 of them from the cache, in 4247.3 core-seconds on 8 workers (ngspice-45 : Circuit level simulation program).
+The last characterisation of this cell (Sources) ran 120 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 6 of them from the cache, in 3421.4 core-seconds on 6 workers.
 
-Those core-seconds (core_seconds) count only the decks that the command simulated. Every deck of the work, cached or not, took 4282.1 core-seconds when it ran (every_deck_core_seconds), which is the cost of the whole work from an empty cache.
+Those core-seconds (core_seconds) count only the decks that the command simulated. Every deck of the work, cached or not, took 3457.5 core-seconds when it ran (every_deck_core_seconds), which is the cost of the whole work from an empty cache.

@@ -1,14 +1,30 @@
 # dfxtp_1
 
-Written by `python -m nuance report` from the model files below and from the sign-off report `build/signoff/extracted/report.json` (signoff 1.6c, configuration extracted, verdict OPEN).
+Written by `python -m nuance report` from the model files and records listed under Sources.
 
-## Model files
+## Sources
+
+The figures of each corner come from its model file, written by the command beside it.
 
 | view | corner | parasitics | made by |
 | --- | --- | --- | --- |
 | extracted | ss_125C_1v60 | R and C | `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfxtp_1` |
 | extracted | ss_n40C_1v60 | R and C | `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfxtp_1` |
 | extracted | tt_025C_1v80 | C only | `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1` |
+
+Each model file records what its numbers were made from.
+
+| corner | ngspice | open_pdks | model library SHA-256 | cell netlist SHA-256 | inv_1 netlist SHA-256 |
+| --- | --- | --- | --- | --- | --- |
+| ss_125C_1v60 | ngspice-45 : Circuit level simulation program | 1.0.493 | ac0b1a249c42 | 08d7cb94220c | 8e4de3bcf597 |
+| ss_n40C_1v60 | ngspice-45 : Circuit level simulation program | 1.0.493 | ac0b1a249c42 | 08d7cb94220c | 8e4de3bcf597 |
+| tt_025C_1v80 | ngspice-45 : Circuit level simulation program | 1.0.493 | ac0b1a249c42 | 934a28e7c3a2 | 8e4de3bcf597 |
+
+Other figures come from these records:
+
+- the sign-off report `build/signoff/extracted/report.json` (signoff 1.6c, configuration extracted, verdict OPEN), for the kit medians
+- the run record `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json` of the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache /work/cache17 --records build/records --jobs 6` (ngspice-45 : Circuit level simulation program), for the run cost and the cost of the constraint decks
+- the side-by-side record `reports/constraint_search.json` of `python tools/search_side_by_side.py --old 9d5539f --jobs 8 --keep-new build/cache --dense --out reports/constraint_search.json --work build/side` (ngspice-45 : Circuit level simulation program), for the comparison of the two constraint searches
 
 ## tau and inv_1
 
@@ -49,13 +65,6 @@ is fitted to it by least squares on relative error. g_in is the logical effort o
 | tt_025C_1v80 | CLK to Q | rise | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.074 | 1.103 | 13.04 | 1.169 | -3.03% | above |
 | tt_025C_1v80 | CLK to Q | fall | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.072 | 0.693 | 13.51 | 1.169 | -3.39% | above |
 
-These figures come from the following runs.
-
-- ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
-- ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
-- tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 8` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
-
 ## Compact model on the NLDM grid
 
 The compact model writes no table, because the Liberty tables come from the row models. It is set here against the cell_rise and cell_fall tables measured by ngspice, to show how far it carries. The load of each point gives h = load / C_in, and the input slew gives h_in through inv_1's own output slew against effort (slew = intercept + slope * h). A slew at or below the intercept maps to no positive effort, and its row is counted as outside.
@@ -68,13 +77,6 @@ The compact model writes no table, because the Liberty tables come from the row 
 | ss_n40C_1v60 | CLK to Q | fall | +85.98% (+1760.11 ps) | 0.629961 | 0.263224 | 35 | 14 | 28.90 | 42.65 |
 | tt_025C_1v80 | CLK to Q | rise | +26.38% (+445.74 ps) | 1.5 | 0.162058 | 42 | 7 | 15.64 | 25.74 |
 | tt_025C_1v80 | CLK to Q | fall | +46.88% (+424.44 ps) | 0.282311 | 0.162058 | 42 | 7 | 15.64 | 25.74 |
-
-These figures come from the following runs.
-
-- ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
-- ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
-- tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 8` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
 
 ## Row-model residuals
 
@@ -143,13 +145,6 @@ The index points added by refinement are listed per arc.
 | ss_n40C_1v60 | CLK to Q | none | none | 0 | yes |
 | tt_025C_1v80 | CLK to Q | none | none | 0 | yes |
 
-These figures come from the following runs.
-
-- ss_125C_1v60 from `python -m nuance characterise --view extracted --corner ss_125C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
-- ss_n40C_1v60 from `python -m nuance characterise --view extracted --corner ss_n40C_1v60 --cell sky130_fd_sc_hd__dfxtp_1`
-- tt_025C_1v80 from `python -m nuance characterise --view extracted --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1`
-- the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 8` (recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`)
-
 ### Error of every point
 
 The histograms count the error of the Liberty value against ngspice, in percent, at every point and in every table of every arc of the corner. Each bin holds its lower edge. An error of 5% or more can still be inside the bound where 2 ps is the larger.
@@ -186,7 +181,7 @@ below 0.5%    ########################################  134
 
 ## Kit median
 
-The median error of the library's delay and slew tables against the kit's own tables at the same corner, as `signoff` reports it. Each median is taken over every cell of the merged library at that corner, not over this cell alone, and the cells are listed below the figures. The kit ships no table at ss_125C_1v60, so that corner is not compared. The figures that end in constraints_pct compare the setup, hold and pulse width tables in the same way. `signoff` prints them without a bound, because the kit's constraint criterion is not known.
+The median error of the library's delay and slew tables against the kit's own tables at the same corner, as `signoff` gives it in the sign-off report under Sources. Each median is taken over every cell of the merged library at that corner, not over this cell alone, and the cells are listed below the figures. The kit ships no table at ss_125C_1v60, so that corner is not compared. The figures that end in constraints_pct compare the setup, hold and pulse width tables in the same way. `signoff` prints them without a bound, because the kit's constraint criterion is not known.
 
 | figure | value (%) |
 | --- | --- |
@@ -208,38 +203,38 @@ Each constraint table is searched in a deck of its own. The least and greatest v
 
 | corner | pin | related pin | timing type | table | least (ns) | at slews (ns) | greatest (ns) | at slews (ns) | probes | core-seconds |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | -0.1802 | 5, 0.01 | 0.8309 | 0.01, 5 | 65 | 45.9 |
-| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | -0.4664 | 5, 0.01 | 1.8332 | 0.01, 5 | 56 | 39.2 |
-| ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | -0.593 | 0.01, 5 | 0.1946 | 5, 0.01 | 62 | 47.2 |
-| ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | -1.3181 | 0.01, 5 | 0.5564 | 5, 0.01 | 61 | 47.8 |
-| ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.2736 | 0.01 | 1.2352 | 5 | 56 | 52.5 |
-| ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.3792 | 0.01 | 2.1207 | 5 | 70 | 62.6 |
-| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | -0.5186 | 5, 0.01 | 1.3382 | 0.01, 5 | 69 | 47.0 |
-| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | -0.8607 | 5, 0.01 | 2.9183 | 0.01, 5 | 69 | 52.0 |
-| ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | -1.0708 | 0.01, 5 | 0.5686 | 5, 0.01 | 71 | 62.9 |
-| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | -2.2114 | 0.01, 5 | 1.0656 | 5, 0.01 | 60 | 46.6 |
-| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.2911 | 0.01 | 2.0029 | 5 | 72 | 61.8 |
-| ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.4917 | 0.01 | 4.8048 | 5 | 78 | 68.5 |
-| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | -0.0052 | 1.5, 0.01 | 0.2549 | 0.01, 1.5 | 57 | 25.5 |
-| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | -0.0616 | 1.5, 0.01 | 0.6676 | 0.01, 1.5 | 51 | 24.5 |
-| tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | -0.1639 | 0.01, 1.5 | 0.0256 | 1.5, 0.01 | 57 | 25.5 |
-| tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | -0.4964 | 0.01, 1.5 | 0.1291 | 1.5, 0.01 | 49 | 24.9 |
-| tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 0.1542 | 0.01 | 0.3525 | 1.5 | 56 | 33.3 |
+| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | -0.1802 | 5, 0.01 | 0.8309 | 0.01, 5 | 65 | 38.6 |
+| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | -0.4664 | 5, 0.01 | 1.8332 | 0.01, 5 | 56 | 34.3 |
+| ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | -0.593 | 0.01, 5 | 0.1946 | 5, 0.01 | 62 | 40.8 |
+| ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | -1.3181 | 0.01, 5 | 0.5564 | 5, 0.01 | 61 | 39.0 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.2736 | 0.01 | 1.2352 | 5 | 56 | 44.8 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.3792 | 0.01 | 2.1207 | 5 | 70 | 51.0 |
+| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | -0.5186 | 5, 0.01 | 1.3382 | 0.01, 5 | 69 | 41.9 |
+| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | -0.8607 | 5, 0.01 | 2.9183 | 0.01, 5 | 69 | 45.5 |
+| ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | -1.0708 | 0.01, 5 | 0.5686 | 5, 0.01 | 71 | 54.5 |
+| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | -2.2114 | 0.01, 5 | 1.0656 | 5, 0.01 | 60 | 41.2 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.2911 | 0.01 | 2.0029 | 5 | 72 | 53.9 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.4917 | 0.01 | 4.8048 | 5 | 78 | 58.2 |
+| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | -0.0052 | 1.5, 0.01 | 0.2549 | 0.01, 1.5 | 57 | 25.1 |
+| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | -0.0616 | 1.5, 0.01 | 0.6676 | 0.01, 1.5 | 51 | 22.3 |
+| tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | -0.1639 | 0.01, 1.5 | 0.0256 | 1.5, 0.01 | 57 | 27.6 |
+| tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | -0.4964 | 0.01, 1.5 | 0.1291 | 1.5, 0.01 | 49 | 23.0 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 0.1542 | 0.01 | 0.3525 | 1.5 | 56 | 32.2 |
 | tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 0.2217 | 0.01 | 0.9199 | 1.5 | 56 | 35.6 |
 
 The constraint tables of each corner add up as follows.
 
 | corner | tables | probes | core-seconds |
 | --- | --- | --- | --- |
-| ss_125C_1v60 | 6 | 370 | 295.2 |
-| ss_n40C_1v60 | 6 | 419 | 338.8 |
-| tt_025C_1v80 | 6 | 326 | 169.3 |
+| ss_125C_1v60 | 6 | 370 | 248.5 |
+| ss_n40C_1v60 | 6 | 419 | 295.2 |
+| tt_025C_1v80 | 6 | 326 | 165.8 |
 
-The last run of these tables (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 8`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`) ran 24 constraint decks, which took 803.3 core-seconds when each ran, from the cache or not.
+The last characterisation of the cell (Sources) ran 24 constraint decks, which took 709.4 core-seconds when each ran, from the cache or not.
 
 ## Constraint search, side by side
 
-The search of commit 9d5539f (old) and the present search ran the constraint decks of dfxtp_1 and dfrtp_4 at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80 in one run (`python tools/search_side_by_side.py --old 9d5539f --jobs 8 --keep-new build/cache --dense --out reports/constraint_search.json --work build/side`, ngspice-45 : Circuit level simulation program, recorded in `reports/constraint_search.json`). The decks of the two searches alternated on 8 workers, and those of one table differ only in their control lines. A transient count holds the reference probes. The largest difference is the largest absolute difference between the present and the old value over the points of a deck. A value is inside when it lies in the old search's final bracket widened by 1 ps on each side.
+The search of commit 9d5539f (old) and the present search ran the constraint decks of dfxtp_1 and dfrtp_4 at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80 in one run (Sources). The decks of the two searches alternated on 8 workers, and those of one table differ only in their control lines. A transient count holds the reference probes. The largest difference is the largest absolute difference between the present and the old value over the points of a deck. A value is inside when it lies in the old search's final bracket widened by 1 ps on each side.
 
 | deck | transients a point, old (mean, largest) | transients a point, present (mean, largest) | core-s, old | core-s, present | largest difference (ps) | all inside |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -310,6 +305,6 @@ At ss_n40C_1v60, up to three points of every table (the diagonal of a 3 by 3 tab
 
 ## Run cost
 
-The last characterisation of this cell (`python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 8`, recorded in `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json`) ran 63 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 0 of them from the cache, in 1503.8 core-seconds on 8 workers (ngspice-45 : Circuit level simulation program).
+The last characterisation of this cell (Sources) ran 63 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 0 of them from the cache, in 1347.2 core-seconds on 6 workers.
 
-Those core-seconds (core_seconds) count only the decks that the command simulated. Every deck of the work, cached or not, took 1503.8 core-seconds when it ran (every_deck_core_seconds), which is the cost of the whole work from an empty cache.
+Those core-seconds (core_seconds) count only the decks that the command simulated. Every deck of the work, cached or not, took 1347.2 core-seconds when it ran (every_deck_core_seconds), which is the cost of the whole work from an empty cache.

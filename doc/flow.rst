@@ -30,6 +30,37 @@ Each model file and fragment records the command that makes it, reduced to the o
 
 The Makefile runs every stage with the interpreter of a virtual environment in ``.venv``, which ``make install`` creates and fills from ``requirements.txt``.
 
+A request that names no described cell, an unknown corner or an arc that the cell lacks, an empty or unset ``PDK_ROOT``, a rebuild without a model file and a check of a folder without model files each stop with one line on stderr (``nuance: error: unknown corner ff_n40C_1v95; known corners are ...``) and exit status 2. A check that runs and finds a failure exits with 1. Any other error, such as a failed ngspice run or a fit that cannot be made, keeps its traceback.
+
+Model files
+-----------
+
+Each model file records under ``provenance`` what its numbers were made from.
+
+.. list-table:: Provenance of a model file
+   :header-rows: 1
+
+   * - Field
+     - Content
+   * - ``ngspice``, ``ngspice_sha256``
+     - the version line of ``ngspice -v`` and a SHA-256 of the executable, because two builds of one version print the same line
+   * - ``pdk``
+     - the open_pdks build and commit and the sky130_fd_pr and sky130_fd_sc_hd commits from the PDK's version file (``sky130A/.config/nodeinfo.json``), and ``models_sha256``, a SHA-256 over ``sky130.lib.spice`` and every file that it reaches by ``.include`` and ``.lib``, each under its name relative to ``PDK_ROOT``
+   * - ``netlist_sha256``
+     - a SHA-256 of the netlist of the cell and of inv_1 that the testbenches include at that corner
+
+The values do not depend on the checkout's or the PDK's folder, so a rebuild with the same tools leaves the file unchanged. An arc or a constraint table built again with ``--arc`` from other inputs than the rest of its file carries a ``provenance`` of its own. The report of each cell lists the provenance of its model files under Sources.
+
+The fits run on the OpenBLAS of the numpy wheel, which picks its kernels by CPU, so the fitted numbers of another host differ in their last digits. Every fitted number is therefore written to a fixed number of significant digits, far above that noise and below the six digits that ngspice prints for each measurement:
+
+- the delay and transition tables to 7, the digits of the Liberty writer, so that a model file's tables are the text of its fragment;
+- tau, the row coefficients (p, g, c, f and h_s) and the h_s candidates to 9, because ``check fits`` rebuilds every table entry from them within 1e-6 relative and the terms of a row cancel by up to 50 times (with 7 digits a rebuilt entry of dfrtp_4's clear was 2.9e-6 off);
+- every other fitted number (the effort lines, inv_1's g and p, the row records, the compact model and its grid) to 7.
+
+Measured values are written as measured. The worst errors, the held-out points and the slopes are computed from the rounded tables, so they are those of the written library.
+
+``make library`` of b5f01ec filled an empty result cache. From that cache, the tree of c2d1948 with the job's per-arc records but without the provenance and the rounding wrote model files and fragments byte-identical to b5f01ec's, and ``make library`` of c2d1948 left every fragment of b5f01ec byte for byte. Its model files differ from b5f01ec's in the provenance, the rounded fitted numbers and the figures judged on the rounded tables: table entries by at most 5.0e-7 ns, held-out errors by 1.8e-5 and row-model worst errors by 3.4e-5 percentage points, and slope differences by 0.0019 percentage points. A second ``make library`` left ``git status`` clean. ``tools/fit_kernels.py`` builds every library cell from the result cache with OpenBLAS forced to each of four kernels (``reports/fit_kernels.md``). With the rounding taken out, 3,258 to 3,479 numbers of the six model files differed from the machine's own kernel, by at most 1.03e-10 relative. As written, all six files were identical under every kernel. ``tests/test_model.py`` builds dfxtp_1 at tt_025C_1v80 from the cache twice, the second time with every measured value of its delay testbenches moved up by one unit in the last place, and requires the same model file while the row coefficients of the fits differ.
+
 Netlists
 --------
 
@@ -552,6 +583,10 @@ Budgets
      - under 25,000 core-seconds for six cells, under an hour on 8 cores
      - 5785.9 core-seconds (dfxtp_1 1503.8 over 63 decks, dfrtp_4 4282.1 over 120 decks, six of them shared with dfxtp_1), 1843.9 and 803.3 of them in the 42 and 24 constraint decks. ``make library`` took 849 s with the set-up and the netlists, 788 s of it in the characterisation, and left ``git status`` clean
      - ``make library JOBS=8`` of 14abe0f on a clean clone, alone on the eight-core machine with 2.0 GHz cores
+   * - the library of both cells from an empty cache, KLU, fewer workers
+     - under 25,000 core-seconds for six cells, under an hour on 8 cores
+     - 4768.6 core-seconds (dfxtp_1 1347.2 over 63 decks, dfrtp_4 3421.4 over 114 decks run and 6 shared with dfxtp_1), 1456.6 and 709.4 of them in the 42 and 24 constraint decks, and 4,820 s of processor time in all. ``make library`` took 881 s and left ``git status`` clean
+     - ``make library JOBS=6 CACHE=DIR`` of b5f01ec on a clean clone with an empty cache folder, on the eight-core machine while the changes of c2d1948 were written and tested beside it
    * - half-tolerance and reference set-up of the test step
      - part of the CI budget
      - the half-tolerance set-up of ``tests/test_step_limit.py`` 265.7 s before and 172.6 s after, the reference set-up of ``tests/test_constraint_second.py`` 114.4 s before and 78.5 s after (with two more points after)

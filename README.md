@@ -14,7 +14,7 @@ make test
 make signoff
 ```
 
-`make library` creates a virtual environment in `.venv` and installs the Python packages there, then extracts the netlists, characterises the cells and writes the library. It prints one line for each finished ngspice deck, with its name, its count against the total and either `cache` or the core-seconds it took. The model files in `models/` and the Liberty fragments in `lib/` are committed, and `make library` rewrites them in place, so `git diff` afterwards shows every value that moved. The merged libraries, the result cache and the run records go to `build/`, which is not committed. `make test` extracts the netlists that the ngspice tests use and runs pytest. `make signoff` characterises the CI sample again (dfxtp_1 at the three corners, from the result cache when `make library` has filled it), merges the library and runs the sign-off. The packages are numpy, scipy, lmfit, liberty-parser and pytest, pinned in `requirements.txt`, and matplotlib is added for plots. pip only writes into `.venv`, so the system interpreter is never changed and no root access is needed.
+`make library` creates a virtual environment in `.venv` and installs the Python packages there, then extracts the netlists, characterises the cells and writes the library. It prints one line for each finished ngspice deck, with its name, its count against the total and either `cache` or the core-seconds it took. The model files in `models/` and the Liberty fragments in `lib/` are committed, and `make library` rewrites them in place, so `git diff` afterwards shows every value that moved. From an empty cache it takes about a quarter of an hour on the eight-core machine with 2.0 GHz cores: `make library JOBS=8` of 14abe0f took 849 s there with nothing else running, and `make library JOBS=6` of b5f01ec 881 s beside other work (the Budgets of the flow manual give both runs). The merged libraries, the result cache and the run records go to `build/`, which is not committed. `make test` extracts the netlists that the ngspice tests use and runs pytest. `make signoff` characterises the CI sample again (dfxtp_1 at the three corners, from the result cache when `make library` has filled it), merges the library and runs the sign-off. The packages are numpy, scipy, lmfit, liberty-parser and pytest, pinned in `requirements.txt`, and matplotlib is added for plots. pip only writes into `.venv`, so the system interpreter is never changed and no root access is needed.
 
 The project does not install the tools below. The machines that the project is developed and checked on, CI included, all run one Debian 13 image set up for chip design, which has these tools on `PATH` and the sky130A PDK under `PDK_ROOT` (`/opt/pdk`). On any other machine they must be installed before `make library`.
 
@@ -60,7 +60,7 @@ CI runs `.ci/run`, which installs what it uses, characterises a sample afresh, r
 | Path | Contents |
 |---|---|
 | `nuance/` | the Python package (`python -m nuance`) |
-| `cells/` | cell descriptions (pins, arcs and stimulus vectors) |
+| `cells/` | cell descriptions (kind, pins, arcs and stimulus vectors); those that set `library = true` make up the library |
 | `decks/` | ngspice deck templates and the linear solver and error control of each bench kind (`error_control.toml`) |
 | `models/` | committed model files, `VIEW/CORNER/CELL.json` |
 | `lib/` | committed Liberty fragments, `VIEW/CORNER/CELL.lib` |

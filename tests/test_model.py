@@ -4,6 +4,7 @@ import random
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from nuance import benches, cells, effort, liberty, model, spice
@@ -329,48 +330,45 @@ def test_slope_report_refuses_a_flat_row_or_no_interval(loads, measured, match):
         model.slope_report(loads, [0.01], measured, measured, "case")
 
 
-def nudged(results):
-    """Every measured number one unit in the last place up, as another host's kernels might leave it."""
-    if isinstance(results, dict):
-        return {key: nudged(value) for key, value in results.items()}
-    if isinstance(results, float) and results != 0.0:
-        return math.nextafter(results, math.inf)
-    return results
+def nudged(value):
+    """A fit input one unit in the last place up, as another host's kernels might leave it."""
+    if isinstance(value, (list, tuple, np.ndarray)):
+        return [nudged(item) for item in value]
+    if isinstance(value, float) and value != 0.0:
+        return math.nextafter(value, math.inf)
+    return value
+
+
+FITS = ("fit_tau", "fit_effort", "choose_row", "fit_compact", "slew_map")
 
 
 def test_last_place_move_of_the_fit_inputs_writes_the_same_model_file(tmp_path, jobs, monkeypatch):
     # the sample's cache holds every deck of dfxtp_1 after make sample, so no ngspice run is repeated
     cache = next((folder for folder in (ROOT / "build" / "sample" / "cache", ROOT / "build" / "cache")
                   if folder.is_dir()), tmp_path / "cache")
-    corner = "tt_025C_1v80"
     coefficients = []
-    choose_row = effort.choose_row
+    fits = {name: getattr(effort, name) for name in FITS}
 
-    def recorded(*args, **kwargs):
-        row, record = choose_row(*args, **kwargs)
-        coefficients.append((row.p, row.g, row.c, row.f))
-        return row, record
+    def build(folder, move):
+        def wrapped(name):
+            def fit(*arguments, **options):
+                found = fits[name](*[nudged(argument) for argument in arguments] if move else arguments, **options)
+                if name == "choose_row":
+                    coefficients.append((found[0].p, found[0].g, found[0].c, found[0].f))
+                return found
+            return fit
 
-    monkeypatch.setattr(model.effort, "choose_row", recorded)
-
-    def build(folder):
-        written, _ = model.characterise("extracted", [corner], CELL, ROOT / "build" / "netlists" / "extracted",
+        for name in FITS:
+            monkeypatch.setattr(model.effort, name, wrapped(name))
+        written, _ = model.characterise("extracted", ["tt_025C_1v80"], CELL, ROOT / "build" / "netlists" / "extracted",
                                         tmp_path / folder, cache, tmp_path / "runs", jobs, "test",
                                         lambda name: "test", out=lambda text: None)
         return written[0][0].read_text()
 
-    plain = build("plain")
+    plain = build("plain", False)
     first = list(coefficients)
     coefficients.clear()
-    run_all = spice.run_all
-
-    def moved(decks, expected, *args, **kwargs):
-        results, seconds, hits = run_all(decks, expected, *args, **kwargs)
-        return {deck: values if deck.startswith("constraint") else nudged(values)
-                for deck, values in results.items()}, seconds, hits
-
-    monkeypatch.setattr(model.spice, "run_all", moved)
-    assert build("moved") == plain
+    assert build("moved", True) == plain
     assert len(coefficients) == len(first) and coefficients != first
 
 

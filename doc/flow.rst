@@ -59,7 +59,7 @@ The fits run on the OpenBLAS of the numpy wheel, which picks its kernels by CPU,
 
 Measured values are written as measured. The worst errors, the held-out points and the slopes are computed from the rounded tables, so they are those of the written library.
 
-``make library`` of b5f01ec filled an empty result cache. From that cache, the tree of c2d1948 with the job's per-arc records but without the provenance and the rounding wrote model files and fragments byte-identical to b5f01ec's, and ``make library`` of c2d1948 left every fragment of b5f01ec byte for byte. Its model files differ from b5f01ec's in the provenance, the rounded fitted numbers and the figures judged on the rounded tables: table entries by at most 5.0e-7 ns, held-out errors by 1.8e-5 and row-model worst errors by 3.4e-5 percentage points, and slope differences by 0.0019 percentage points. A second ``make library`` left ``git status`` clean. ``tools/fit_kernels.py`` builds every library cell from the result cache with OpenBLAS forced to each of four kernels (``reports/fit_kernels.md``). With the rounding taken out, 3,258 to 3,479 numbers of the six model files differed from the machine's own kernel, by at most 1.03e-10 relative. As written, all six files were identical under every kernel. ``tests/test_model.py`` builds dfxtp_1 at tt_025C_1v80 from the cache twice, the second time with every measured value of its delay testbenches moved up by one unit in the last place, and requires the same model file while the row coefficients of the fits differ.
+``make library`` of b5f01ec filled an empty result cache. From that cache, the tree of c2d1948 with the job's per-arc records but without the provenance and the rounding wrote model files and fragments byte-identical to b5f01ec's, and ``make library`` of c2d1948 left every fragment of b5f01ec byte for byte. Its model files differ from b5f01ec's in the provenance, the rounded fitted numbers and the figures judged on the rounded tables: table entries by at most 5.0e-7 ns, held-out errors by 1.8e-5 and row-model worst errors by 3.4e-5 percentage points, and slope differences by 0.0019 percentage points. A second ``make library`` left ``git status`` clean. ``tools/fit_kernels.py`` builds every library cell from the result cache with OpenBLAS forced to each of four kernels (``reports/fit_kernels.md``). With the rounding taken out, 3,258 to 3,479 numbers of the six model files differed from the machine's own kernel, by at most 1.03e-10 relative. As written, all six files were identical under every kernel. ``tests/test_model.py`` builds dfxtp_1 at tt_025C_1v80 from the cache twice, the second time with every number that goes into a fit (of tau, the effort lines, the rows, the compact model and the slew map) moved up by one unit in the last place, as another host's kernels would leave it, and requires the same model file while the fitted row coefficients differ. With the rounding taken out the same test fails.
 
 Netlists
 --------

@@ -30,7 +30,7 @@ Each model file and fragment records the command that makes it, reduced to the o
 
 The Makefile runs every stage with the interpreter of a virtual environment in ``.venv``, which ``make install`` creates and fills from ``requirements.txt``.
 
-A request that names no described cell, an unknown corner or an arc that the cell lacks, an empty or unset ``PDK_ROOT``, a rebuild without a model file and a check of a folder without model files each stop with one line on stderr (``nuance: error: unknown corner ff_n40C_1v95; known corners are ...``) and exit status 2. A check that runs and finds a failure exits with 1. Any other error, such as a failed ngspice run or a fit that cannot be made, keeps its traceback.
+A request that names no described cell, an unknown corner or an arc that the cell lacks, an empty or unset ``PDK_ROOT``, a characterisation before ``make netlists``, a rebuild without a model file and a check of a folder without model files each stop with one line on stderr (``nuance: error: unknown corner ff_n40C_1v95; known corners are ...``) and exit status 2. A check that runs and finds a failure exits with 1, and so does a playback whose decks ran but give no readable result. Any other error, such as a failed ngspice run or a fit that cannot be made, keeps its traceback.
 
 Model files
 -----------
@@ -59,7 +59,7 @@ The fits run on the OpenBLAS of the numpy wheel, which picks its kernels by CPU,
 
 Measured values are written as measured. The worst errors, the held-out points and the slopes are computed from the rounded tables, so they are those of the written library.
 
-``make library`` of b5f01ec filled an empty result cache. From that cache, the tree of c2d1948 with the job's per-arc records but without the provenance and the rounding wrote model files and fragments byte-identical to b5f01ec's, and ``make library`` of c2d1948 left every fragment of b5f01ec byte for byte. Its model files differ from b5f01ec's in the provenance, the rounded fitted numbers and the figures judged on the rounded tables: table entries by at most 5.0e-7 ns, held-out errors by 1.8e-5 and row-model worst errors by 3.4e-5 percentage points, and slope differences by 0.0019 percentage points. A second ``make library`` left ``git status`` clean. ``tools/fit_kernels.py`` builds every library cell from the result cache with OpenBLAS forced to each of four kernels (``reports/fit_kernels.md``). With the rounding taken out, 3,258 to 3,479 numbers of the six model files differed from the machine's own kernel, by at most 1.03e-10 relative. As written, all six files were identical under every kernel. ``tests/test_model.py`` builds dfxtp_1 at tt_025C_1v80 from the cache twice, the second time with every number that goes into a fit (of tau, the effort lines, the rows, the compact model and the slew map) moved up by one unit in the last place, as another host's kernels would leave it, and requires the same model file while the fitted row coefficients differ. With the rounding taken out the same test fails.
+``make library`` of b5f01ec filled an empty result cache. From that cache, the tree of c2d1948 with the job's per-arc records but without the provenance and the rounding wrote model files and fragments byte-identical to b5f01ec's, and ``make library`` of c2d1948 left every fragment of b5f01ec byte for byte. Its model files differ from b5f01ec's in the provenance, the rounded fitted numbers and the figures judged on the rounded tables: table entries by at most 5.0e-7 ns, held-out errors by 1.8e-5 and row-model worst errors by 3.4e-5 percentage points, and slope differences by 0.0019 percentage points. A second ``make library`` left ``git status`` clean. ``tools/fit_kernels.py`` builds every library cell from the result cache with OpenBLAS forced to each of four kernels (``reports/fit_kernels.md``). With the rounding taken out, 3,258 to 3,479 numbers of the six model files differed from the machine's own kernel, by at most 1.03e-10 relative. As written, all six files were identical under every kernel. A fitted number that lies within that noise of a rounding boundary would still change, so the rounding makes a change on another host unlikely rather than impossible, and the row coefficients at 9 digits are the likeliest to move. ``tests/test_model.py`` builds dfxtp_1 at tt_025C_1v80 from the cache twice, the second time with every number that goes into a fit (of tau, the effort lines, the rows, the compact model and the slew map) moved up by one unit in the last place, as another host's kernels would leave it, and requires the same model file while the fitted row coefficients differ. With the rounding taken out the same test fails.
 
 Netlists
 --------

@@ -127,8 +127,13 @@ def check(arguments):
     elif arguments.what == "playback":
         from . import playback
         build = Path(arguments.build)
-        failures = playback.check(Path(arguments.models), Path(arguments.cache or build / "cache"), build / "runs",
-                                  _jobs(arguments.jobs), out=lambda text: print(text, flush=True))
+        try:
+            failures = playback.check(Path(arguments.models), Path(arguments.cache or build / "cache"),
+                                      build / "runs", _jobs(arguments.jobs), out=lambda text: print(text, flush=True))
+        except playback.PlaybackResultError as error:
+            # the decks ran, so a played value that cannot be read is a failed check, not a bad request
+            print(f"FAIL {error}", flush=True)
+            failures = [str(error)]
     elif arguments.what == "pending":
         failures = checks.pending_gate(Path(arguments.pending))
     else:

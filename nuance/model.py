@@ -671,6 +671,10 @@ def characterise(view, corner_names, cell_name, netlists, models_folder, cache, 
             if not path.is_file():
                 raise InputError(f"{path}: no model file to rebuild {', '.join(only)} into")
             existing[corner] = json.loads(path.read_text())
+    for job in corner_jobs:
+        for name in (cell_name, cells.INVERTER):
+            if not benches.bench_netlist(job.netlists, name).is_file():
+                raise InputError(f"{job.netlists}: no netlist of {name}; make netlists extracts it")
     spent = {"decks": 0, "hits": 0, "seconds": 0.0, "every": 0.0}
     costs = {}
 

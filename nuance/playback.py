@@ -23,6 +23,10 @@ class PlaybackError(checks.CheckError):
     pass
 
 
+class PlaybackResultError(PlaybackError):
+    """A playback deck that ran but whose results are missing or not what its stimulus must give."""
+
+
 @lru_cache(maxsize=None)
 def thresholds(corner_name):
     header = kit.read_header(kit.liberty_path(corners.get(corner_name)))
@@ -261,7 +265,7 @@ def decks(model, path):
 
 def _result(values, name, what):
     if name not in values:
-        raise PlaybackError(f"{what}: no result {name}")
+        raise PlaybackResultError(f"{what}: no result {name}")
     return _number(values[name], f"{what}: result {name}")
 
 
@@ -273,22 +277,22 @@ def judge(model, results, path):
     for arc in checked["arcs"]:
         what = f"{path}: {arc['name']}"
         if arc["deck"] not in results:
-            raise PlaybackError(f"{what}: no results of deck {arc['deck']}")
+            raise PlaybackResultError(f"{what}: no results of deck {arc['deck']}")
         for k, point in enumerate(arc["points"]):
             tag = f"p{k}"
             values = results[arc["deck"]].get(tag)
             if values is None:
-                raise PlaybackError(f"{what}: no results at {point['label']}")
+                raise PlaybackResultError(f"{what}: no results at {point['label']}")
             for edge in arc["edges"]:
                 slew = _result(values, f"i{edge}", what) * 1e9
                 if not math.isclose(slew, point["slew"], rel_tol=1e-3):
-                    raise PlaybackError(f"{what}: at {point['label']} the {edge} input ramp has a slew of "
+                    raise PlaybackResultError(f"{what}: at {point['label']} the {edge} input ramp has a slew of "
                                         f"{slew:.6g} ns, not {point['slew']:.6g} ns")
                 before = _result(values, f"b{edge}", what)
                 after = _result(values, f"a{edge}", what)
                 low, high = (before, after) if edge == "rise" else (after, before)
                 if low > 0.1 * vdd or high < 0.9 * vdd:
-                    raise PlaybackError(f"{what}: at {point['label']} the {edge} output went from {before:.3f} V "
+                    raise PlaybackResultError(f"{what}: at {point['label']} the {edge} output went from {before:.3f} V "
                                         f"to {after:.3f} V in its window, not rail to rail")
             for name in arc["tables"]:
                 edge, prefix = PLAYED[name]

@@ -103,6 +103,12 @@ def test_rebuild_without_a_model_file_is_a_usage_error(tmp_path):
     assert_usage_error(process, "no model file to rebuild CLK:Q into")
 
 
+def test_characterise_without_netlists_is_a_usage_error(tmp_path):
+    process = nuance(tmp_path, "characterise", "--build", str(tmp_path / "build"), "--cell", CELL,
+                     "--corner", "tt_025C_1v80")
+    assert_usage_error(process, "no netlist of sky130_fd_sc_hd__dfxtp_1", "make netlists")
+
+
 def test_unknown_corner_is_a_usage_error(tmp_path):
     process = nuance(tmp_path, "characterise", "--build", str(tmp_path / "build"), "--cell", CELL,
                      "--corner", "ff_n40C_1v95")
@@ -142,3 +148,16 @@ def test_faults_keep_their_traceback(tmp_path, fault):
     assert process.returncode == 1
     assert "Traceback" in process.stderr and fault.split("(")[0] in process.stderr
     assert "nuance: error:" not in process.stderr
+
+
+def test_playback_that_ran_but_cannot_be_read_fails_the_check(tmp_path):
+    code = ("import sys\n"
+            "from nuance import cli, playback\n"
+            "def fail(*arguments, **options):\n"
+            "    raise playback.PlaybackResultError('model.json: CLK to Q rising_edge: no result dfall')\n"
+            "playback.check = fail\n"
+            "cli.main(sys.argv[1:])\n")
+    process = nuance(tmp_path, "check", "playback", "--build", str(tmp_path / "build"), code=code)
+    assert process.returncode == 1, process.stderr
+    assert process.stdout.splitlines() == ["FAIL model.json: CLK to Q rising_edge: no result dfall"]
+    assert process.stderr == ""

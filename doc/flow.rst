@@ -215,7 +215,7 @@ For each output edge, g, p and alpha are fitted together with lmfit to the 16 po
 
 The section quotes alpha between -0.20 and -0.32 for static gates. A flip-flop's CLK to Q path contains several stages behind the clock input, and only the first of them sees the input edge, so its alpha is expected to be smaller in magnitude. The committed model files of dfxtp_1 give -0.072 to -0.092 over both edges and the three corners, and the compact model's worst grid error is 26 to 86 % (``reports/dfxtp_1.md`` lists each figure with the run that made it). The range is reported beside each alpha and is not a pass mark.
 
-The worst grid points below are read from ``compact.rise.grid`` and ``compact.fall.grid`` of the CLK to Q arc in ``models/extracted/CORNER/sky130_fd_sc_hd__dfxtp_1.json`` at the three corners, the model files that the KLU build of the side-by-side run in ``reports/solver.md`` wrote. A positive error is a model delay above ngspice's.
+The worst grid points below are read from ``compact.rise.grid`` and ``compact.fall.grid`` of the CLK to Q arc in ``models/extracted/CORNER/sky130_fd_sc_hd__dfxtp_1.json`` at the three corners, as ``make library`` of c2d1948 wrote them (the figures equal those of the KLU build of the side-by-side run in ``reports/solver.md`` to the digits given). A positive error is a model delay above ngspice's.
 
 .. list-table:: Worst grid point of the compact model, dfxtp_1 CLK to Q
    :header-rows: 1

@@ -30,7 +30,7 @@ Each model file and fragment records the command that makes it, reduced to the o
 
 The Makefile runs every stage with the interpreter of a virtual environment in ``.venv``, which ``make install`` creates and fills from ``requirements.txt``.
 
-A request that names no described cell, an unknown corner or an arc that the cell lacks, an empty or unset ``PDK_ROOT``, a characterisation before ``make netlists``, a rebuild without a model file and a check of a folder without model files each stop with one line on stderr (``nuance: error: unknown corner ff_n40C_1v95; known corners are ...``) and exit status 2. A check that runs and finds a failure exits with 1, and so does a playback whose decks ran but give no readable result. Any other error, such as a failed ngspice run or a fit that cannot be made, keeps its traceback.
+A request that names no described cell, an unknown corner or an arc that the cell lacks, an empty or unset ``PDK_ROOT``, a characterisation before ``make netlists``, a merge before ``make fragments``, a rebuild without a model file and a check of a folder without model files each stop with one line on stderr (``nuance: error: unknown corner ff_n40C_1v95; known corners are ...``) and exit status 2. A check that runs and finds a failure exits with 1, and so does a playback whose decks ran but give no readable result. Any other error, such as a failed ngspice run or a fit that cannot be made, keeps its traceback.
 
 Model files
 -----------

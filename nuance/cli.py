@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import cells, checks, corners, kit, model
+from . import cells, checks, corners, kit, liberty as writer, model
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -18,7 +18,8 @@ class UsageError(Exception):
 
 # a bad name, a missing input or an unset PDK_ROOT gets one line and status 2, while any other exception
 # (ngspice, a fit, a bug) is a fault and keeps its traceback
-USER_ERRORS = (UsageError, cells.CellError, corners.CornerError, kit.KitError, checks.CheckError, model.InputError)
+USER_ERRORS = (UsageError, cells.CellError, corners.CornerError, kit.KitError, checks.CheckError, model.InputError,
+               writer.InputError)
 
 
 def _command(argv):
@@ -90,7 +91,6 @@ def characterise(arguments, argv):
 
 
 def liberty(arguments):
-    from . import liberty as writer
     header_corner = corners.get(arguments.corner)
     header = kit.read_header(kit.liberty_path(header_corner))
     folder = Path(arguments.models) / arguments.view / arguments.corner
@@ -104,7 +104,6 @@ def liberty(arguments):
 
 
 def merge(arguments):
-    from . import liberty as writer
     out = Path(arguments.out) / arguments.view / arguments.corner / f"nuance_{arguments.corner}.lib"
     writer.merge(arguments.view, arguments.corner, Path(arguments.lib), out,
                  canonical("merge", arguments.view, arguments.corner))
@@ -112,7 +111,7 @@ def merge(arguments):
 
 
 def map_designs(arguments):
-    from . import liberty as writer, synthesis
+    from . import synthesis
     libraries = [writer.merged_path(arguments.view, corner, arguments.lib) for corner in arguments.corner]
     failures = synthesis.map_libraries(libraries, arguments.designs, out=lambda text: print(text, flush=True))
     if failures:

@@ -15,6 +15,10 @@ class LibertyError(RuntimeError):
     pass
 
 
+class InputError(LibertyError):
+    """No fragments to merge: a request made before the liberty stage, not a fault of the writer."""
+
+
 CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling", "recovery_rising",
                     "recovery_falling", "removal_rising", "removal_falling", "min_pulse_width")
 TEMPLATE = re.compile(r"^nuance_(delay|constraint|pulse)_(\d+(?:x\d+)?)$")
@@ -466,10 +470,10 @@ def merge(view, corner, fragments, out_path, command=None, header=None):
     corner = _corner(corner)
     folder = Path(fragments) / view / corner.name
     if not folder.is_dir():
-        raise LibertyError(f"{folder}: no fragment folder")
+        raise InputError(f"{folder}: no fragment folder; make fragments writes it")
     files = sorted(folder.glob("*.lib"))
     if not files:
-        raise LibertyError(f"{folder}: no fragments")
+        raise InputError(f"{folder}: no fragments; make fragments writes them")
     if header is None:
         header = kit.read_header(kit.liberty_path(corner))
     cells, templates = [], {}

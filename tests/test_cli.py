@@ -109,6 +109,12 @@ def test_characterise_without_netlists_is_a_usage_error(tmp_path):
     assert_usage_error(process, "no netlist of sky130_fd_sc_hd__dfxtp_1", "make netlists")
 
 
+def test_merge_before_the_fragments_is_a_usage_error(tmp_path):
+    process = nuance(tmp_path, "merge", "--corner", "tt_025C_1v80", "--lib", str(tmp_path / "lib"),
+                     "--out", str(tmp_path / "out"))
+    assert_usage_error(process, "no fragment folder", "make fragments")
+
+
 def test_unknown_corner_is_a_usage_error(tmp_path):
     process = nuance(tmp_path, "characterise", "--build", str(tmp_path / "build"), "--cell", CELL,
                      "--corner", "ff_n40C_1v95")

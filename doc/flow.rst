@@ -631,8 +631,16 @@ Budgets
      - under 60 minutes on two cores, and under 40 minutes while four cells and the wire and path checks are still to come
      - 1397 s and 1282 s, within both budgets. The slower run took 43 s for the set-up, 6 s for the netlists, 697 s for the sample, 398 s for the tests (174 s of them in the half-tolerance set-up and 106 s in the reference set-up of the second simulation), 7 s for the merge, 3 s for the map, 228 s for the sign-off and 14 s for the checks
      - the same two runs
+   * - CI sample with provenance and rounded fits
+     - about 2,000 core-seconds
+     - 889.8 and 882.3 core-seconds for the same 63 decks, 477.2 and 478.1 of them in the 24 constraint decks
+     - ``.ci/run`` of a8bbb9b, twice, each on a clean clone pinned to cores 0 and 1 of the eight-core machine with 2.0 GHz cores, one after the other
+   * - CI with provenance and rounded fits
+     - under 60 minutes on two cores, and under 40 minutes while four cells and the wire and path checks are still to come
+     - 941 s and 950 s, within both budgets. The slower run took 26 s for the set-up, 5 s for the netlists, 452 s for the sample, 306 s for the tests (133 s of them in the half-tolerance set-up and 70 s in the reference set-up of the second simulation), 5 s for the merge, 2 s for the map, 142 s for the sign-off and 11 s for the checks
+     - the same two runs
 
-Before the error control, the CI runs of 1d23498 and 0ee1140 took 3656 s and 3072 s, with the sample at 4652.7 and 3694.0 core-seconds. Between the two runs above, the second simulation moved its 0.25 ps steps out of the tests into the study tool, and its decks took 89 s of the test step instead of 239 s. The sample alone differs by 193 core-seconds between the runs with the same decks. The sample of the slower run lies 14 core-seconds under its budget, so a slower machine can still take it over. The runs of 5a6dd41 found such a machine, where every deck took about 2.1 times as long and CI passed only after 62 minutes. The pull-up fault was then moved to tt_025C_1v80 (see Sign-off), where its decks run about five times faster. The constraint decks were 60 % of the sample. The centre-first search cut them from 2,433.5 to 1,753.8 core-seconds and the sample step from 2,112 s to 1,687 s on that machine. With the pull-up fault at tt_025C_1v80 as well, the slower CI run went from 3,734 s to 3,008 s, which is still over the 40-minute budget, so the sample remains the step to cut next. With KLU in every bench the slower of two runs took 1,397 s, within the 40-minute budget. Those runs were made one at a time, where the runs of 4a14bb1 and 5a6dd41 were two clones at the same time, so part of the difference is the lighter machine. No run of c983632 alone was made.
+Before the error control, the CI runs of 1d23498 and 0ee1140 took 3656 s and 3072 s, with the sample at 4652.7 and 3694.0 core-seconds. Between the two runs above, the second simulation moved its 0.25 ps steps out of the tests into the study tool, and its decks took 89 s of the test step instead of 239 s. The sample alone differs by 193 core-seconds between the runs with the same decks. The sample of the slower run lies 14 core-seconds under its budget, so a slower machine can still take it over. The runs of 5a6dd41 found such a machine, where every deck took about 2.1 times as long and CI passed only after 62 minutes. The pull-up fault was then moved to tt_025C_1v80 (see Sign-off), where its decks run about five times faster. The constraint decks were 60 % of the sample. The centre-first search cut them from 2,433.5 to 1,753.8 core-seconds and the sample step from 2,112 s to 1,687 s on that machine. With the pull-up fault at tt_025C_1v80 as well, the slower CI run went from 3,734 s to 3,008 s, which is still over the 40-minute budget, so the sample remains the step to cut next. With KLU in every bench the slower of two runs took 1,397 s, within the 40-minute budget. The runs of a8bbb9b ran the same 63 sample decks in 882.3 and 889.8 core-seconds against 1,195.8 and 1,348.5 in the runs of 9fceb68 and 66148eb, and the decks are unchanged, so the difference is the machine's and not the change's. Those runs were made one at a time, where the runs of 4a14bb1 and 5a6dd41 were two clones at the same time, so part of the difference is the lighter machine. No run of c983632 alone was made.
 
 Constraints
 -----------

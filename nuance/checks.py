@@ -2,7 +2,7 @@ import json
 import math
 from pathlib import Path
 
-from . import effort, names, tables
+from . import constraints, effort, names, tables
 
 CONSTRAINT_KEYS = ("pin", "related_pin", "timing_type", "mode")
 
@@ -195,6 +195,144 @@ def heldout_records(arc, path):
     return expected, measured
 
 
+def constraint_key(cell, corner, entry, table):
+    return (f"nuance:constraint:{cell}/{corner}/{entry['related_pin']}-{entry['pin']}/{entry['timing_type']}/"
+            f"{table}")
+
+
+def fragment_constraints(path):
+    """Index and tables of each (related_pin, pin, timing_type) constraint group in a Liberty fragment; a pulse
+    width's index_2 is None."""
+    from . import liberty
+    try:
+        cell = liberty.read_library(path)
+    except liberty.LibertyError as error:
+        raise CheckError(str(error)) from None
+    found = {}
+    for pin in cell.get_groups("pin"):
+        pin_name = str(pin.args[0]).strip('"')
+        for timing in pin.get_groups("timing"):
+            if not any(timing.get_groups(name) for name in names.CONSTRAINT_TABLES):
+                continue
+            key = (str(timing.get("related_pin")).strip('"'), pin_name, str(timing.get("timing_type")).strip('"'))
+            if key in found:
+                raise CheckError(f"{path}: {key[0]} to {key[1]} {key[2]} is written twice")
+            pulse = key[2] == "min_pulse_width"
+            entry = {}
+            for name in names.CONSTRAINT_TABLES:
+                groups = timing.get_groups(name)
+                if not groups:
+                    continue
+                if len(groups) != 1:
+                    raise CheckError(f"{path}: {key[0]} to {key[1]} {key[2]} has {len(groups)} {name} groups")
+                group = groups[0]
+                try:
+                    index = (list(map(float, group.get_array("index_1").flatten())),
+                             None if pulse else list(map(float, group.get_array("index_2").flatten())))
+                    values = group.get_array("values")
+                    values = list(map(float, values.flatten())) if pulse else values.tolist()
+                except Exception as error:
+                    raise CheckError(f"{path}: {key[0]} to {key[1]} {key[2]} {name} does not read: "
+                                     f"{error}") from None
+                entry.setdefault("index", index)
+                if entry["index"] != index:
+                    raise CheckError(f"{path}: {key[0]} to {key[1]} {key[2]} tables have different indices")
+                entry[name] = values
+            found[key] = entry
+    return found
+
+
+def constraint_heldout(entry, path):
+    """Held-out points of a constraint group and the searched value of each table there, refusing a set that
+    does not match the group's index."""
+    name = f"{path}: constraint {entry.get('related_pin')} to {entry.get('pin')} {entry.get('timing_type')}"
+    try:
+        stored = entry["heldout"]["points"]
+        expected = constraints.heldout_points(entry["index_1"], entry.get("index_2"))
+    except (KeyError, TypeError) as error:
+        raise CheckError(f"{name}: missing {error}") from None
+    except constraints.ConstraintError as error:
+        raise CheckError(f"{name}: {error}") from None
+    by_label = {}
+    for point in stored if isinstance(stored, list) else [stored]:
+        if not isinstance(point, dict) or "label" not in point or not isinstance(point.get("searched"), dict):
+            raise CheckError(f"{name}: garbled held-out point {point}")
+        by_label[point["label"]] = point
+    wanted = {point.label for point in expected}
+    if set(by_label) != wanted:
+        missing = sorted(wanted - set(by_label)) or sorted(set(by_label) - wanted)
+        raise CheckError(f"{name}: held-out points do not match the index ({missing[0]})")
+    searched = {}
+    for point in expected:
+        stored_point = by_label[point.label]
+        at = (stored_point.get("related", math.nan), stored_point.get("constrained"))
+        if not (math.isclose(at[0], point.related, rel_tol=1e-9)
+                and (at[1] is None) == (point.constrained is None)
+                and (point.constrained is None or math.isclose(at[1], point.constrained, rel_tol=1e-9))):
+            raise CheckError(f"{name}: held-out point {point.label} is not at ({point.related}, "
+                             f"{point.constrained})")
+        searched[point.label] = stored_point["searched"]
+    return expected, searched
+
+
+def unseen_constraints(model, path, fragment, listed, pending, failures, out):
+    """Every held-out point of every constraint table against the written Liberty table, read as OpenSTA reads
+    it; a table left out must be listed in the pending list and absent from the fragment."""
+    cell, corner = model["cell"], model["corner"]["name"]
+    written = fragment_constraints(fragment)
+    for entry in model.get("constraints", []):
+        key = (entry["related_pin"], entry["pin"], entry["timing_type"])
+        where = f"{cell} {key[0]} to {key[1]} {key[2]}"
+        held = [name for name in names.CONSTRAINT_TABLES if entry.get(name) is not None]
+        left_out = entry.get("left_out", {})
+        if not isinstance(left_out, dict) or any(name not in held for name in left_out):
+            raise CheckError(f"{path}: {where}: garbled left_out {left_out!r}")
+        group = written.get(key, {})
+        for name in left_out:
+            row = constraint_key(cell, corner, entry, name)
+            if name in group:
+                failures.append(f"{row} is left out but written in {fragment}")
+                out(f"FAIL {row} is left out but written in {fragment}")
+            elif row in listed:
+                out(f"left out and listed: {row} {left_out[name]}")
+            else:
+                failures.append(f"{row} is left out but not in {pending}")
+                out(f"FAIL {row} is left out but not in {pending}")
+        kept = [name for name in held if name not in left_out]
+        found = [name for name in names.CONSTRAINT_TABLES if name in group]
+        if found != kept:
+            raise CheckError(f"{fragment}: {where} holds {', '.join(found) or 'no table'}, {path} writes "
+                             f"{', '.join(kept) or 'no table'}")
+        if not kept:
+            continue
+        index_1, index_2 = group["index"]
+        model_index = (entry["index_1"], entry.get("index_2"))
+        if not (len(index_1) == len(model_index[0]) and (index_2 is None) == (model_index[1] is None)
+                and all(math.isclose(a, b, rel_tol=1e-6) for a, b in zip(index_1, model_index[0]))
+                and (index_2 is None or (len(index_2) == len(model_index[1]) and
+                                         all(math.isclose(a, b, rel_tol=1e-6)
+                                             for a, b in zip(index_2, model_index[1]))))):
+            raise CheckError(f"{fragment}: {where} index differs from {path}")
+        points, searched = constraint_heldout(entry, path)
+        try:
+            _, worst = constraints.judge_heldout(points, {name: group[name] for name in kept}, index_1, index_2,
+                                                 searched)
+        except constraints.ConstraintError as error:
+            raise CheckError(f"{path}: {where}: {error}") from None
+        for name in kept:
+            item = worst[name]
+            at = f"related {item['related']:.6g} ns" + ("" if item["constrained"] is None else
+                                                         f", constrained {item['constrained']:.6g} ns")
+            text = (f"{where} {name} {corner}: worst of {len(points)} held-out points at {item['label']} ({at}), "
+                    f"Liberty {item['liberty']:.5f} ns against ngspice {item['searched']:.5f} ns "
+                    f"({item['error_ns'] * 1000:+.2f} ps, bound {item['bound_ns'] * 1000:.2f} ps)")
+            if item["ratio"] > 1.0:
+                failures.append(text)
+                out("FAIL " + text)
+            else:
+                out("pass " + text)
+
+
 def unseen(models, lib, pending, out=print):
     """Every held-out point against the written Liberty table, bilinear as OpenSTA interpolates."""
     listed = pending_keys(pending)
@@ -245,6 +383,7 @@ def unseen(models, lib, pending, out=print):
                     out("FAIL " + text)
                 else:
                     out("pass " + text)
+        unseen_constraints(model, path, fragment, listed, pending, failures, out)
     out(f"{len(failures)} failed")
     return failures
 

@@ -3,7 +3,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import benches, criteria, liberty, names
+from . import benches, criteria, effort, liberty, names, tables
 from .spice import Deck
 
 # whether the constrained edge comes before the related one
@@ -360,12 +360,25 @@ def start_key(spec, table):
     return spec.timing_type, spec.pin, table
 
 
-def plan(spec, index_1, index_2, full, start, guard_s, where, table=None, classes=None):
+def plan(spec, index_1, index_2, full, start, guard_s, where, table=None, classes=None, points=None, known=None):
+    """The plan of every point that a deck searches.
+
+    With no `points` the deck searches the whole grid in the walk, each point predicted from the finished ones.
+    Otherwise `points` are (i, j, Prediction) in search order, each predicted from the tables of other decks,
+    and `known` holds the reference delay (ticks) of every line already measured in another deck, by line key."""
     if RESOLUTION < 2:
         raise ConstraintError(f"a {RESOLUTION}-tick resolution leaves no room for a step inside the bracket")
     mode = criteria.MODES[spec.mode]
     columns = 1 if spec.pulse else len(index_2)
-    order = walk(len(index_1), columns)
+    if points is None:
+        order = walk(len(index_1), columns)
+        given = None
+    else:
+        order = [(i, j) for i, j, _ in points]
+        given = {(i, j): prediction for i, j, prediction in points}
+        if len(given) != len(order) or not all(0 <= i < len(index_1) and 0 <= j < columns for i, j in order):
+            raise ConstraintError(f"{where}: the points to search are not distinct points of the table")
+    known = known or {}
     related_first = TIMING_TYPES[spec.timing_type] == "after"
     ramps = {}
     slews = {}
@@ -383,8 +396,10 @@ def plan(spec, index_1, index_2, full, start, guard_s, where, table=None, classe
         key = mode.reference_line(*point)
         if key is not None:
             lines.setdefault(key, []).append(point)
-    offsets = {key: max(REFERENCE_FLOOR, max(math.ceil(sum(ramps[point]) / 2) + REFERENCE_GAP for point in points))
-               for key, points in lines.items()}
+    if any(key not in lines for key in known):
+        raise ConstraintError(f"{where}: a known reference serves no point of the deck")
+    offsets = {key: max(REFERENCE_FLOOR, max(math.ceil(sum(ramps[point]) / 2) + REFERENCE_GAP for point in line))
+               for key, line in lines.items() if key not in known}
     numbers = {key: number for number, key in enumerate(lines)}
 
     plans = []
@@ -393,13 +408,13 @@ def plan(spec, index_1, index_2, full, start, guard_s, where, table=None, classe
         here = f"{where} point {point_name(i, j)}"
         low_limit, high_limit = offset_limits(ramp_1, ramp_2, start, spec.pulse, here)
         floor = max(low_limit, PULSE_FLOOR) if spec.pulse else low_limit
-        entry = PointPlan(i, j, ramp_1, ramp_2, float(f"{guard_s:.6g}"), low_limit, high_limit, floor,
-                          predict(order, number, slews, start_class, spec.pulse))
+        prediction = predict(order, number, slews, start_class, spec.pulse) if given is None else given[(i, j)]
+        entry = PointPlan(i, j, ramp_1, ramp_2, float(f"{guard_s:.6g}"), low_limit, high_limit, floor, prediction)
         key = mode.reference_line(i, j)
         if key is not None:
             entry.line = numbers[key]
-            entry.reference_here = lines[key][0] == (i, j)
-            entry.reference_offset = offsets[key]
+            entry.reference_here = key not in known and lines[key][0] == (i, j)
+            entry.reference_offset = offsets.get(key, 0)
             if entry.reference_here:
                 stop = probe_stop(entry.reference_offset, ramp_1, ramp_2, start, far_edge=not related_first)
                 if stop * TICK_NS > STOP_LIMIT_NS:
@@ -620,6 +635,9 @@ class Bench:
     start: int
     state: int = 0
     plans: list = field(default_factory=list)
+    # reference (ticks, the point that measured it) of each line measured in another deck, by line number
+    known: dict = field(default_factory=dict)
+    partial: bool = False
 
 
 def _prefix_waves(table_spec, inputs):
@@ -952,9 +970,12 @@ class Script:
 
 
 def constraint_bench(cell, spec, table, corner, header, netlists, index_1, index_2, load_pf, name, state=0,
-                     control=None, classes=None):
+                     control=None, classes=None, points=None, known=None):
     """One deck that searches every point of one constraint table in one data state; classes are the start
-    classes of decks/constraint_start.toml unless given."""
+    classes of decks/constraint_start.toml unless given.
+
+    With `points` the deck searches only those points of the table (see plan), and `known` gives the reference
+    of each line measured in another deck as (ticks, the point that measured it), by line key."""
     control = (control or benches.error_control("constraint")).check(load_pf, corner.vdd, name)
     table_spec = spec.tables[table][state]
     thresholds = benches.Thresholds.from_header(header)
@@ -965,14 +986,19 @@ def constraint_bench(cell, spec, table, corner, header, netlists, index_1, index
     inputs = benches.inputs_of(cell)
     text_sources, start_ns = sources(spec, table_spec, inputs)
     start = ticks(start_ns)
+    known = known or {}
     plans = plan(spec, index_1, index_2, full, start, control.guard, name, table,
-                 load_start() if classes is None else classes)
+                 load_start() if classes is None else classes, points, known)
+    mode = criteria.MODES[spec.mode]
+    lines = {entry.line: known[mode.reference_line(entry.i, entry.j)] for entry in plans
+             if entry.line is not None and mode.reference_line(entry.i, entry.j) in known}
     script = Script(spec, table_spec, corner.vdd, start)
     # vectors made after the first transient would go with its plot at each destroy
     kept = list(KEPT) + (["top"] if "high_v" in script.mode.probe else []) + \
         [f"v{entry.i}_{entry.j}" for entry in plans] + \
         [f"ref{line}" for line in sorted({entry.line for entry in plans if entry.line is not None})]
     script.add(*(f"let {vector} = 0" for vector in kept))
+    script.add(*(f"let ref{line} = {ticks}" for line, (ticks, _) in sorted(lines.items())))
     for entry in plans:
         script.point(entry)
     values = {**benches._header_values(corner, netlists, [cell["cell"]], name, control),
@@ -981,7 +1007,7 @@ def constraint_bench(cell, spec, table, corner, header, netlists, index_1, index
     text = benches.render("constraint.sp", values)
     deck = Deck(name, text, corner.name, [entry.name for entry in plans])
     return Bench(deck, spec, table, list(index_1), [] if spec.pulse else list(index_2), load_pf, start, state,
-                 plans)
+                 plans, lines, points is not None)
 
 
 def _number(values, key, where):
@@ -1030,7 +1056,7 @@ def _replay(bench, results, vdd):
     new_rail = vdd if table_spec.rising else 0.0
     old_rail = new_rail if mode.keeps else vdd - new_rail
     done = {}
-    references = {}
+    references = dict(bench.known)
     values = {}
     facts = {}
     for entry in bench.plans:
@@ -1159,3 +1185,151 @@ def worst(tables):
         return [[value for value, _ in row] for row in picked], [[state for _, state in row] for row in picked]
     picked = [pick([table[i] for table in tables]) for i in range(len(first))]
     return [value for value, _ in picked], [state for _, state in picked]
+
+
+# a table's index gains points in at most this many rounds before the table is left out
+REFINE_ROUNDS = 0
+# a held-out miss of more than this many times its bound splits its interval in four rather than two, since the
+# interpolation error of a smooth curve falls with the square of the interval
+QUARTER_RATIO = 3.0
+
+
+@dataclass(frozen=True)
+class Unseen:
+    """A held-out point of a constraint table.
+
+    cell holds, for each index, the interval whose geometric midpoint the point lies on, or None where the point
+    lies on an index value: (i, None) on a column, (None, j) on a row, (i, j) at a cell's centre, and (i,) for a
+    pulse width."""
+    label: str
+    related: float
+    constrained: float | None
+    cell: tuple
+
+
+def _index(values, what):
+    if not isinstance(values, list):
+        raise ConstraintError(f"{what} {values!r} is not a list")
+    try:
+        return tables._axis(values, what)
+    except (tables.TableError, TypeError, ValueError) as error:
+        raise ConstraintError(f"{what}: {error}") from None
+
+
+def heldout_points(index_1, index_2=None):
+    """The held-out points of a constraint table.
+
+    A pulse width's are the midpoint of every interval. A table's are the midpoint of every interval of each
+    index on the first and last line of the other, where the two slews' effects add up and so follow each axis
+    alone, and the centres of the four corner cells, which hold the first and last interval of both indices.
+    Midpoints are geometric."""
+    related = _index(index_1, "index_1")
+    middles = [tables.geometric_midpoint(a, b) for a, b in zip(related, related[1:])]
+    if index_2 is None:
+        return [Unseen(f"related {i}-{i + 1}", x, None, (i,)) for i, x in enumerate(middles)]
+    constrained = _index(index_2, "index_2")
+    across = [tables.geometric_midpoint(a, b) for a, b in zip(constrained, constrained[1:])]
+    points = []
+    for k in sorted({0, len(constrained) - 1}):
+        points += [Unseen(f"related {i}-{i + 1} at constrained {k}", x, constrained[k], (i, None))
+                   for i, x in enumerate(middles)]
+    for k in sorted({0, len(related) - 1}):
+        points += [Unseen(f"constrained {j}-{j + 1} at related {k}", related[k], y, (None, j))
+                   for j, y in enumerate(across)]
+    for i in sorted({0, len(middles) - 1}):
+        for j in sorted({0, len(across) - 1}):
+            points.append(Unseen(f"related {i}-{i + 1}, constrained {j}-{j + 1}", middles[i], across[j], (i, j)))
+    return points
+
+
+def lookup(index_1, index_2, values, related, constrained=None):
+    """A constraint table read at one point as OpenSTA reads it: bilinear, or linear for a pulse width, with the
+    end intervals extended outside the index."""
+    try:
+        if index_2 is None:
+            return tables.interpolate_line(index_1, values, related)
+        return tables.interpolate(index_1, index_2, values, related, constrained)
+    except tables.TableError as error:
+        raise ConstraintError(str(error)) from None
+
+
+def judge_heldout(points, written, index_1, index_2, searched):
+    """Held-out errors of the tables of one timing group.
+
+    written maps a table name to its values; searched maps a point label to {table name: searched value (ns)}.
+    Returns one entry a point and the worst of each table, against 5 % of the searched value or 2 ps."""
+    entries = []
+    judged = {name: [] for name in written}
+    for point in points:
+        found = searched.get(point.label)
+        if not isinstance(found, dict):
+            raise ConstraintError(f"no search at held-out point {point.label}")
+        entry = {"label": point.label, "related": point.related, "cell": list(point.cell), "searched": {},
+                 "liberty": {}}
+        if point.constrained is not None:
+            entry["constrained"] = point.constrained
+        for name, values in written.items():
+            value = found.get(name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ConstraintError(f"{point.label}: searched {name} is {value!r}, not a number")
+            table = lookup(index_1, index_2, values, point.related, point.constrained)
+            entry["searched"][name] = float(value)
+            entry["liberty"][name] = table
+            judged[name].append((point, table, float(value)))
+        entries.append(entry)
+    worst = {}
+    for name, items in judged.items():
+        try:
+            ratio, point, table, value = effort.worst(items)
+        except effort.FitError as error:
+            raise ConstraintError(f"{name}: {error}") from None
+        worst[name] = {"ratio": ratio, "label": point.label, "related": point.related,
+                       "constrained": point.constrained, "liberty": table, "searched": value,
+                       "error_ns": table - value, "bound_ns": effort.allowed(value)}
+    return entries, worst
+
+
+def missed_cells(entries):
+    """The cell of every held-out point outside 5 % or 2 ps in any table, with its worst ratio to the bound, in
+    index order."""
+    missed = {}
+    for entry in entries:
+        for name, value in entry["searched"].items():
+            ratio = abs(effort.residual(entry["liberty"][name], value))
+            if ratio > 1.0:
+                cell = tuple(entry["cell"])
+                missed[cell] = max(missed.get(cell, 0.0), ratio)
+    return sorted(missed.items(), key=lambda item: [-1 if k is None else k for k in item[0]])
+
+
+def split(low, high, parts):
+    """The points that cut [low, high] into two or four intervals of equal ratio, by geometric midpoints."""
+    middle = tables.geometric_midpoint(low, high)
+    if parts == 2:
+        return [middle]
+    if parts == 4:
+        return [tables.geometric_midpoint(low, middle), middle, tables.geometric_midpoint(middle, high)]
+    raise ConstraintError(f"an interval is split in two or four, not {parts}")
+
+
+def refine_index(index_1, index_2, missed):
+    """The index with each missed interval split, on the axis of the missed point (on both for a cell's centre):
+    in two at its geometric midpoint, or in four past QUARTER_RATIO, so every missed point becomes a point of the
+    refined index. missed holds (cell, ratio) pairs."""
+    axes = [_index(index_1, "index_1")] + ([] if index_2 is None else [_index(index_2, "index_2")])
+    added = [set() for _ in axes]
+    for cell, ratio in missed:
+        if len(cell) != len(axes):
+            raise ConstraintError(f"cell {cell} does not suit a table of {len(axes)} indices")
+        for axis, interval in enumerate(cell):
+            if interval is None:
+                continue
+            values = axes[axis]
+            if not 0 <= interval < len(values) - 1:
+                raise ConstraintError(f"index_{axis + 1} has no interval {interval}")
+            low, high = values[interval], values[interval + 1]
+            parts = 4 if ratio > QUARTER_RATIO else 2
+            added[axis].update(split(low, high, parts))
+    refined = [sorted(set(values) | extra) for values, extra in zip(axes, added)]
+    return refined[0], None if index_2 is None else refined[1], [sorted(extra - set(values))
+                                                                  for values, extra in zip(axes, added)]

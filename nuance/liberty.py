@@ -244,7 +244,7 @@ def cell_group(model, path="model"):
         group.groups.append(pins[pin["name"]])
 
     for entry in written_constraints(model, pins, path):
-        pins[entry["pin"]].groups.append(constraint_group(entry))
+        pins[entry["pin"]].groups += written_group(entry)
 
     for arc in written_arcs(model, path):
         _check_arc(arc, path)
@@ -303,6 +303,9 @@ def _check_constraint(entry, pins, path):
 
     if all(entry.get(table) is None for table in names.CONSTRAINT_TABLES):
         raise LibertyError(f"{name} has neither rise_constraint nor fall_constraint")
+    left_out = entry.get("left_out", {})
+    if not isinstance(left_out, dict) or any(entry.get(table) is None for table in left_out):
+        raise LibertyError(f"{name}: left_out {left_out!r} does not name tables that the entry holds")
     rows = len(entry["index_1"])
     if pulse:
         shape, size = (1, rows), f"{rows} values"
@@ -353,10 +356,17 @@ def constraint_group(entry):
         indices = (entry["index_1"], entry["index_2"])
         template = template_name(len(entry["index_1"]), len(entry["index_2"]), kind="constraint")
     for table in names.CONSTRAINT_TABLES:
-        if entry.get(table) is not None:
+        if entry.get(table) is not None and table not in entry.get("left_out", {}):
             values = [entry[table]] if len(indices) == 1 else entry[table]
             group.groups.append(_table(table, template, indices, values))
     return group
+
+
+def written_group(entry):
+    """The timing group of a constraint entry, or none where every table it holds is left out."""
+    if all(entry.get(table) is None or table in entry.get("left_out", {}) for table in names.CONSTRAINT_TABLES):
+        return []
+    return [constraint_group(entry)]
 
 
 def _comment(command):

@@ -5,7 +5,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import benches, cells, constraints, corners, effort, kit, liberty, names, spice, tables
+from . import benches, cells, constraints, corners, criteria, effort, kit, liberty, names, spice, tables
 
 EFFORTS = (1, 2, 4, 6, 8)
 MISMATCH_EFFORTS = (1, 2, 4, 8)
@@ -91,10 +91,56 @@ class ArcWork:
 
 @dataclass
 class ConstraintTable:
-    """One constraint table of a timing group, with a bench for each data state it is searched in."""
+    """One constraint table of a timing group: the grid bench of each data state it is searched in, the held-out
+    and refinement benches that followed, and what each state's searches found, by point and by line."""
     spec: constraints.Spec
     table: str
     benches: list = field(default_factory=list)
+    extra: list = field(default_factory=list)
+    # by state: {point key: (value in ns, search facts, deck)} and {line: (reference ticks, the point that probed it)}
+    found: list = field(default_factory=list)
+    references: list = field(default_factory=list)
+
+    def all_benches(self):
+        return self.benches + self.extra
+
+    def values(self, state, index_1, index_2):
+        """One state's values on an index: a list of rows, or one row for a pulse width."""
+        found = self.found[state]
+        if index_2 is None:
+            return [found[point_key(x)][0] for x in index_1]
+        return [[found[point_key(x, y)][0] for y in index_2] for x in index_1]
+
+    def worst(self, index_1, index_2):
+        return constraints.worst([self.values(state, index_1, index_2) for state in range(len(self.found))])
+
+
+@dataclass
+class ConstraintGroup:
+    """The constraint tables of one timing group, which share an index. Where a held-out point of either table
+    misses, the index gains the midpoints of that point's cell, and the new points are searched."""
+    spec: constraints.Spec
+    tables: list
+    index_1: list
+    index_2: list | None
+    added: list = field(default_factory=lambda: [[], []])
+    rounds: int = 0
+    phase: str = "grid"
+    waiting: list = field(default_factory=list)
+    judged: tuple | None = None
+
+    def points(self):
+        """Every point of the index, as point keys."""
+        if self.index_2 is None:
+            return [(x, None) for x in self.index_1]
+        return [(x, y) for x in self.index_1 for y in self.index_2]
+
+    def heldout(self):
+        return constraints.heldout_points(self.index_1, self.index_2)
+
+
+def point_key(related, constrained=None):
+    return f"{related:.9g}" if constrained is None else f"{related:.9g}/{constrained:.9g}"
 
 
 class Job:
@@ -133,7 +179,7 @@ class Job:
                               and (self.only is None or pin["name"] in related)]
         self.capacitance = {}
         self.tau_sweep = None
-        self.constraint_tables = []
+        self.constraint_groups = []
         self.results = {}
         self.refined = False
 
@@ -147,7 +193,11 @@ class Job:
 
     @property
     def benches(self):
-        return [bench for table in self.constraint_tables for bench in table.benches]
+        return [bench for table in self.constraint_tables for bench in table.all_benches()]
+
+    @property
+    def constraint_tables(self):
+        return [table for group in self.constraint_groups for table in group.tables]
 
     def sweeps(self):
         """Every delay sweep made so far, each with its line."""
@@ -189,12 +239,145 @@ class Job:
 
     def _constraint_decks(self):
         for spec in constraints.load_specs(self.cell):
+            found = []
             for table, states in spec.tables.items():
-                self.constraint_tables.append(ConstraintTable(
-                    spec, table, [self.constraint_bench(spec, table, state) for state in range(len(states))]))
+                found.append(ConstraintTable(spec, table, [self.constraint_bench(spec, table, state)
+                                                           for state in range(len(states))],
+                                             found=[{} for _ in states], references=[{} for _ in states]))
+            bench = found[0].benches[0]
+            group = ConstraintGroup(spec, found, list(bench.index_1), None if spec.pulse else list(bench.index_2))
+            group.waiting = [(table, state, bench) for table in found for state, bench in enumerate(table.benches)]
+            self.constraint_groups.append(group)
         return [bench.deck for bench in self.benches]
 
-    def constraint_bench(self, spec, table, state):
+    def constraint_decks(self):
+        """The next constraint decks: the held-out points of each group's index once its points are searched,
+        and the refined index's new points where a held-out point missed. A group whose held-out points all
+        hold, or that has had its rounds, is done."""
+        decks = []
+        for group in self.constraint_groups:
+            if any(bench.deck.name not in self.results for _, _, bench in group.waiting):
+                raise ModelError(f"{self.cell['cell']} {group.spec.timing_type}: a constraint deck has not run")
+            for table, state, bench in group.waiting:
+                self._absorb_constraint(table, state, bench)
+            group.waiting = []
+            while group.phase != "done" and not group.waiting:
+                self._advance(group)
+            decks += [bench.deck for _, _, bench in group.waiting]
+        return decks
+
+    def _absorb_constraint(self, table, state, bench):
+        """The values and references of one replayed deck, by point."""
+        values, facts = constraints.replay(bench, self.results[bench.deck.name], self.corner.vdd)
+        mode = criteria.MODES[table.spec.mode]
+        for (i, j), value in values.items():
+            related = bench.index_1[i]
+            constrained = None if table.spec.pulse else bench.index_2[j]
+            fact = facts[(i, j)]
+            plan = next(entry for entry in bench.plans if (entry.i, entry.j) == (i, j))
+            table.found[state][point_key(related, constrained)] = (value, fact, bench.deck.name)
+            line = mode.reference_line(i, j)
+            if line is not None and plan.line not in bench.known:
+                coordinate = (line[0], related if line[0] == "row" else constrained)
+                table.references[state][coordinate] = (constraints.ticks(fact["reference_ns"]),
+                                                       f"{bench.deck.name}:{fact['reference_point']}")
+
+    def _advance(self, group):
+        if group.phase in ("grid", "refine"):
+            group.phase = "heldout"
+            self._search(group, [(point.related, point.constrained) for point in group.heldout()], "heldout")
+            return
+        written = {table.table: table.worst(group.index_1, group.index_2)[0] for table in group.tables}
+        searched = {}
+        for point in group.heldout():
+            key = point_key(point.related, point.constrained)
+            searched[point.label] = {table.table: max(found[key][0] for found in table.found)
+                                     for table in group.tables}
+        group.judged = constraints.judge_heldout(group.heldout(), written, group.index_1, group.index_2, searched)
+        missed = constraints.missed_cells(group.judged[0])
+        if not missed or group.rounds == constraints.REFINE_ROUNDS:
+            group.phase = "done"
+            return
+        previous = (group.index_1, group.index_2, group.judged[0])
+        group.index_1, group.index_2, added = constraints.refine_index(group.index_1, group.index_2, missed)
+        for axis, values in enumerate(added):
+            group.added[axis] += values
+        group.rounds += 1
+        group.phase = "refine"
+        self._search(group, group.points(), "refine", previous)
+
+    def _search(self, group, wanted, kind, previous=None):
+        """Benches for the points in `wanted` that a state has not searched yet, one a table and state."""
+        spec = group.spec
+        for table in group.tables:
+            for state, found in enumerate(table.found):
+                missing = [point for point in wanted if point_key(*point) not in found]
+                if not missing:
+                    continue
+                related = sorted({x for x, _ in missing})
+                constrained = None if spec.pulse else sorted({y for _, y in missing})
+                if kind == "refine":
+                    related, constrained = group.index_1, group.index_2
+                points = []
+                for x, y in missing:
+                    guess, step = self._prediction(table, state, group, x, y, kind, previous)
+                    i = related.index(x)
+                    j = 0 if spec.pulse else constrained.index(y)
+                    points.append((i, j, constraints.Prediction(kind, (), guess * constraints.WEIGHT, step)))
+                mode = criteria.MODES[spec.mode]
+                known = {}
+                for i, j, _ in points:
+                    line = mode.reference_line(i, j)
+                    if line is None:
+                        continue
+                    coordinate = (line[0], related[i] if line[0] == "row" else constrained[j])
+                    if coordinate in table.references[state]:
+                        known[line] = table.references[state][coordinate]
+                label = f"{kind}{group.rounds}_{spec.timing_type}_{spec.pin}_{table.table.split('_')[0]}"
+                if len(spec.tables[table.table]) > 1:
+                    label += f"_s{state}"
+                bench = self.constraint_bench(spec, table.table, state, related, constrained, points, known,
+                                              self.tag(f"constraint_{label}"))
+                table.extra.append(bench)
+                group.waiting.append((table, state, bench))
+
+    def _prediction(self, table, state, group, x, y, kind, previous):
+        """The first probe (ticks) and outward step of a point searched after the grid.
+
+        A held-out point starts at the table's value there. A point of a refined index starts at the table before
+        refinement, moved along each index by the miss that the held-out points of its interval showed on the
+        first and last line, taken linearly between the two lines and scaled to the point's place in the
+        interval as a parabola would."""
+        if kind == "heldout":
+            values = table.values(state, group.index_1, group.index_2)
+            return constraints.ticks(constraints.lookup(group.index_1, group.index_2, values, x, y)), \
+                constraints.FIRST_STEP
+        index_1, index_2, entries = previous
+        values = table.values(state, index_1, index_2)
+        found = table.found[state]
+        misses = {}
+        for entry in entries:
+            key = point_key(entry["related"], entry.get("constrained"))
+            misses[key] = found[key][0] - constraints.lookup(index_1, index_2, values, entry["related"],
+                                                             entry.get("constrained"))
+        guess = constraints.lookup(index_1, index_2, values, x, y)
+        for axis, (index, at, across) in enumerate(((index_1, x, index_2), (index_2, y, index_1))):
+            if index is None or at in index:
+                continue
+            k = max(n for n in range(len(index) - 1) if index[n] < at)
+            share = math.log(at / index[k]) / math.log(index[k + 1] / index[k])
+            middle = tables.geometric_midpoint(index[k], index[k + 1])
+            if across is None:
+                guess += 4 * share * (1 - share) * misses[point_key(middle)]
+                continue
+            other = y if axis == 0 else x
+            lines = [across[0], across[-1]]
+            ends = [misses[point_key(middle, line) if axis == 0 else point_key(line, middle)] for line in lines]
+            place = min(max((other - lines[0]) / (lines[1] - lines[0]), 0.0), 1.0)
+            guess += 4 * share * (1 - share) * (ends[0] + place * (ends[1] - ends[0]))
+        return constraints.ticks(guess), constraints.FIRST_STEP
+
+    def constraint_bench(self, spec, table, state, index_1=None, index_2=None, points=None, known=None, name=None):
         grid = self.grids.constraint.get((spec.pin, spec.related_pin, spec.timing_type, table))
         if grid is None:
             raise ModelError(f"{self.liberty}: {self.cell['cell']} has no {table} of {spec.timing_type} "
@@ -210,9 +393,12 @@ class Job:
         edge = table.split("_")[0]
         if len(spec.tables[table]) > 1:
             edge += f"_s{state}"
+        if index_1 is None:
+            index_1, index_2 = grid[0], None if spec.pulse else grid[1]
+            name = self.tag(f"constraint_{spec.timing_type}_{spec.pin}_{edge}")
         return constraints.constraint_bench(self.cell, spec, table, self.corner, self.header, self.netlists,
-                                            grid[0], [] if spec.pulse else grid[1], min(loads),
-                                            self.tag(f"constraint_{spec.timing_type}_{spec.pin}_{edge}"), state)
+                                            index_1, [] if spec.pulse else index_2, min(loads), name, state,
+                                            points=points, known=known)
 
     @staticmethod
     def point_key(slew, load):
@@ -492,40 +678,55 @@ class Job:
         return entry
 
     def build_constraints(self):
-        """Constraint tables from the searches the decks ran, each walked again in Python.
+        """Constraint tables from the searches of every deck, each walked again in Python.
 
-        A table searched in several data states holds the greatest value of each point."""
-        entries = {}
-        for constraint in self.constraint_tables:
-            spec = constraint.spec
-            key = (spec.pin, spec.related_pin, spec.timing_type)
-            for bench in constraint.benches:
-                if key not in entries:
-                    entries[key] = {"pin": spec.pin, "related_pin": spec.related_pin,
-                                    "timing_type": spec.timing_type, "mode": spec.mode, "index_1": bench.index_1}
-                    if not spec.pulse:
-                        entries[key]["index_2"] = bench.index_2
-                    entries[key]["search"] = {}
-                entry = entries[key]
-                if entry["index_1"] != bench.index_1 or entry.get("index_2", []) != bench.index_2:
-                    raise ModelError(f"{self.cell['cell']} {spec.timing_type}: rise and fall tables differ in index")
-                values, facts = constraints.replay(bench, self.results[bench.deck.name], self.corner.vdd)
-                table_spec = spec.tables[bench.table][bench.state]
-                search = entry["search"].setdefault(bench.table, {"decks": [], "load_pf": bench.load_pf,
-                                                                  "probes": 0, "states": []})
-                search["decks"].append(bench.deck.name)
-                search["probes"] += sum(fact["probes"] for fact in facts.values())
-                state = {"deck": bench.deck.name, "prefix": table_spec.prefix,
-                         "edges": [f"{edge.pin}={edge.level}" for edge in (table_spec.first, table_spec.second)],
-                         "output": f"{table_spec.output}={int(table_spec.rising)}",
-                         "values": constraints.table_values(bench, values)}
-                for name in SEARCH_FACTS:
-                    state[name] = constraints.table_facts(bench, facts, name)
-                search["states"].append(state)
-        for entry in entries.values():
-            for table, search in entry["search"].items():
-                entry[table], search["worst_state"] = constraints.worst([state["values"] for state in search["states"]])
-        return list(entries.values())
+        A table searched in several data states holds the greatest value of each point, and so does each held-out
+        point. A table whose held-out points still miss after the last round is left out, with its reason."""
+        entries = []
+        for group in self.constraint_groups:
+            if group.phase != "done":
+                raise ModelError(f"{self.cell['cell']} {group.spec.timing_type}: its constraint search is not done")
+            spec = group.spec
+            entry = {"pin": spec.pin, "related_pin": spec.related_pin, "timing_type": spec.timing_type,
+                     "mode": spec.mode, "index_1": group.index_1}
+            if not spec.pulse:
+                entry["index_2"] = group.index_2
+            entry["search"] = {}
+            for table in group.tables:
+                search = {"decks": [bench.deck.name for bench in table.all_benches()],
+                          "load_pf": table.benches[0].load_pf, "probes": 0, "states": []}
+                for state, bench in enumerate(table.benches):
+                    table_spec = spec.tables[table.table][state]
+                    found = table.found[state]
+                    keys = [[point_key(x, y) for y in group.index_2] for x in group.index_1] if not spec.pulse \
+                        else [point_key(x) for x in group.index_1]
+                    shaped = (lambda pick: [[pick(found[key]) for key in row] for row in keys]) if not spec.pulse \
+                        else (lambda pick: [pick(found[key]) for key in keys])
+                    record = {"deck": bench.deck.name, "prefix": table_spec.prefix,
+                              "edges": [f"{edge.pin}={edge.level}" for edge in (table_spec.first, table_spec.second)],
+                              "output": f"{table_spec.output}={int(table_spec.rising)}",
+                              "values": table.values(state, group.index_1, group.index_2)}
+                    for name in SEARCH_FACTS:
+                        record[name] = shaped(lambda item, name=name: item[1][name])
+                    record["searched_in"] = shaped(lambda item: item[2])
+                    search["states"].append(record)
+                    search["probes"] += sum(item[1]["probes"] for item in found.values())
+                entry[table.table], search["worst_state"] = table.worst(group.index_1, group.index_2)
+                entry["search"][table.table] = search
+            points, worst = group.judged
+            for point in points:
+                key = point_key(point["related"], point.get("constrained"))
+                point["states"] = {table.table: [{"value": found[key][0], "searched_in": found[key][2],
+                                                  "probes": found[key][1]["probes"]} for found in table.found]
+                                   for table in group.tables}
+            entry["heldout"] = {"points": points, "worst": worst, "rounds": group.rounds,
+                                "added": {"index_1": group.added[0], "index_2": group.added[1]}}
+            left_out = {name: constraint_reason(item, group.rounds) for name, item in worst.items()
+                        if item["ratio"] > 1.0}
+            if left_out:
+                entry["left_out"] = left_out
+            entries.append(entry)
+        return entries
 
     def _measured(self, work, slew, load, name):
         values = work.measured.get(self.point_key(slew, load))
@@ -602,6 +803,14 @@ def slope_report(loads, slews, measured, written, what="slopes"):
     if worst is None:
         raise ModelError(f"{what}: no index interval from {SLOPE_FROM_PF} pF up")
     return {"from_pf": SLOPE_FROM_PF, "rows": rows, "worst": worst}
+
+
+def constraint_reason(worst, rounds):
+    """Why a constraint table is left out: its worst held-out point after the last refinement round."""
+    where = f"related {worst['related']:.6g} ns" + ("" if worst["constrained"] is None else
+                                                     f", constrained {worst['constrained']:.6g} ns")
+    return (f"held-out points miss after {rounds} refinement rounds: {worst['error_ns'] * 1e3:+.1f} ps at "
+            f"{worst['label']} ({where}) against a bound of {worst['bound_ns'] * 1e3:.1f} ps")
 
 
 def judged_reason(built):
@@ -695,14 +904,24 @@ def characterise(view, corner_names, cell_name, netlists, models_folder, cache, 
     run_pass([deck for job in corner_jobs for deck in job.first_decks()],
              "constraint decks" if corner_jobs[0].constraints_only
              else "capacitance, grid, held-out and constraint decks")
-    run_pass([deck for job in corner_jobs for deck in job.second_decks()], "tau, effort and mismatch decks")
-    models = [_built(job, recorded, runs, existing) for job in corner_jobs]
-    for round_number in range(1, tables.REFINE_ROUNDS + 1):
-        refined = [deck for job in corner_jobs for deck in job.refine_decks(round_number)]
-        if not any(job.refined for job in corner_jobs):
+    run_pass([deck for job in corner_jobs for deck in job.second_decks() + _searched(job, runs)],
+             "constraint held-out decks" if corner_jobs[0].constraints_only
+             else "tau, effort, mismatch and constraint held-out decks")
+    # a delay arc refines in one pass a round and a constraint table in two, its new points and then their
+    # held-out points, so the passes go on until neither has decks left
+    round_number = 0
+    while True:
+        round_number += 1
+        delay = round_number <= tables.REFINE_ROUNDS and corner_jobs[0].arcs
+        if delay:
+            [_built(job, recorded, runs, existing, whole=False) for job in corner_jobs]
+        refined = [deck for job in corner_jobs for deck in job.refine_decks(round_number)] if delay else []
+        searched = [deck for job in corner_jobs for deck in _searched(job, runs)]
+        if not (delay and any(job.refined for job in corner_jobs)) and not searched:
             break
-        run_pass(refined, f"decks of refinement round {round_number}")
-        models = [_built(job, recorded, runs, existing) for job in corner_jobs]
+        if refined or searched:
+            run_pass(refined + searched, f"decks of refinement round {round_number}")
+    models = [_built(job, recorded, runs, existing) for job in corner_jobs]
     written = []
     for job, model in zip(corner_jobs, models):
         path = model_path(models_folder, view, job.corner.name, cell_name)
@@ -726,16 +945,34 @@ def characterise(view, corner_names, cell_name, netlists, models_folder, cache, 
     return written, record
 
 
-def _built(job, recorded, runs, existing):
-    """The model of one job; a failed constraint search leaves its deck in the run folder."""
+def _built(job, recorded, runs, existing, whole=True):
+    """The model of one job; a failed constraint search leaves its deck in the run folder. Short of whole, only
+    the delay arcs are judged, for their refinement."""
     try:
+        if not whole:
+            job._tau()
+            for work in job.arcs:
+                job.build_arc(work, job.tau.tau)
+            return None
         if job.only is not None:
             return job.rebuild(existing[job.corner.name], recorded(job.corner.name))
         return job.build(recorded(job.corner.name))
     except constraints.ConstraintError as error:
-        if error.deck is None:
-            raise
-        path = Path(runs) / f"{error.deck.name}.sp"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(error.deck.text)
-        raise constraints.ConstraintError(f"{path}: {error}", error.deck) from None
+        _kept(error, runs)
+
+
+def _searched(job, runs):
+    """The next constraint decks of one job; a failed constraint search leaves its deck in the run folder."""
+    try:
+        return job.constraint_decks()
+    except constraints.ConstraintError as error:
+        _kept(error, runs)
+
+
+def _kept(error, runs):
+    if error.deck is None:
+        raise error
+    path = Path(runs) / f"{error.deck.name}.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(error.deck.text)
+    raise constraints.ConstraintError(f"{path}: {error}", error.deck) from None

@@ -822,10 +822,12 @@ def _constraints_section(entries, record_path, record, rebuilt):
              "Each constraint table is searched in a deck of its own. The least and greatest value of each table "
              "are given with the index point where they occur, as the slew of the related pin and then that of "
              "the constrained pin. A pulse width table has the related slew only. Setup and hold values can be "
-             "negative.", "",
-             "| corner | pin | related pin | timing type | table | least (ns) | at slews (ns) | greatest (ns) "
-             "| at slews (ns) | probes | core-seconds |",
-             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+             "negative. The index gives the points of each slew, the kit's and those that refinement added; the "
+             "held-out error is that of the worst held-out point, the table read bilinearly less the searched "
+             "value, against its bound of 5 % or 2 ps.", "",
+             "| corner | pin | related pin | timing type | table | index | least (ns) | at slews (ns) "
+             "| greatest (ns) | at slews (ns) | held-out error (ps) | bound (ps) | probes | core-seconds |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     totals, empty = [], []
     for path, model in entries:
         corner = _corner(path, model)
@@ -844,12 +846,19 @@ def _constraints_section(entries, record_path, record, rebuilt):
                 if not isinstance(decks, list) or not decks:
                     raise ReportError(f"{source}: search.{table}.decks is not a list of decks")
                 table_seconds = sum(number(record, record_path, "constraint_deck_seconds", deck) for deck in decks)
+                worst = field(entry, source, "heldout", "worst", table)
+                error_ps = number(worst, source, "error_ns") * 1e3
+                bound_ps = number(worst, source, "bound_ns") * 1e3
+                size = "x".join(str(len(entry[key])) for key in ("index_1", "index_2") if key in entry)
+                if table in entry.get("left_out", {}):
+                    size += ", left out"
                 count += 1
                 probes += table_probes
                 seconds += table_seconds
                 lines.append(f"| {corner} | {entry['pin']} | {entry['related_pin']} | {entry['timing_type']} "
-                             f"| {table} | {least:g} | {_slews(at_least)} | {greatest:g} | {_slews(at_greatest)} "
-                             f"| {table_probes} | {table_seconds:.1f} |")
+                             f"| {table} | {size} | {least:g} | {_slews(at_least)} | {greatest:g} "
+                             f"| {_slews(at_greatest)} | {error_ps:+.2f} | {bound_ps:.2f} | {table_probes} "
+                             f"| {table_seconds:.1f} |")
         if count:
             totals.append(f"| {corner} | {count} | {probes} | {seconds:.1f} |")
         else:

@@ -73,6 +73,22 @@ def interpolate(index_1, index_2, values, slew, load):
             + (1 - x) * y * values[i][j + 1] + x * y * values[i + 1][j + 1])
 
 
+def interpolate_line(index_1, values, slew):
+    """Linear value at slew, with linear extrapolation from the end intervals, as OpenSTA reads a table of one
+    index."""
+    slews = _axis(index_1, "index_1")
+    if len(values) != len(slews):
+        raise TableError(f"{len(values)} values for {len(slews)} index points")
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+               for value in values):
+        raise TableError(f"values {values} are not all finite numbers")
+    if not math.isfinite(slew):
+        raise TableError(f"point {slew} is not finite")
+    i = _interval(slews, slew)
+    x = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    return (1 - x) * values[i] + x * values[i + 1]
+
+
 @dataclass(frozen=True)
 class Point:
     label: str

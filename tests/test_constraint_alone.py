@@ -48,3 +48,41 @@ def alone(cell, timing_type, table, i, j, folder):
 def test_a_point_searched_alone_finds_its_written_value(tmp_path, cell, timing_type, table, i, j):
     written, found = alone(cell, timing_type, table, i, j, tmp_path)
     assert abs(found - written) <= RESOLUTION_NS + 1e-9, f"written {written} ns, alone {found} ns"
+
+
+# A held-out point between index points, searched alone in every data state of its table, against the written
+# table read bilinearly there. The first is the lead case of the held-out check: D returning 0.158 ns wide ramps
+# after a 0.158 ns CLK edge, the geometric midpoint of the kit's first interval of both indices.
+HELDOUT = [
+    pytest.param("sky130_fd_sc_hd__dfxtp_1", "hold_rising", "fall_constraint", 0.158114, 0.158114,
+                 id="dfxtp_1-hold-fall-0.158", marks=pytest.mark.xfail(
+                     strict=True, reason="nuance:constraint:sky130_fd_sc_hd__dfxtp_1/ss_n40C_1v60/CLK-D/hold_rising/"
+                                         "fall_constraint")),
+]
+
+
+@pytest.mark.parametrize("cell, timing_type, table, related, constrained", HELDOUT)
+def test_a_heldout_point_searched_alone_lies_within_the_bound_of_the_table(tmp_path, cell, timing_type, table,
+                                                                           related, constrained):
+    written = json.loads(model.model_path(ROOT / "models", VIEW, CORNER, cell).read_text())
+    job = model.Job(VIEW, CORNER, cell, ROOT / "build" / "netlists" / VIEW / CORNER)
+    if not (job.netlists / f"{cell}.sp").is_file():
+        pytest.fail(f"{job.netlists} holds no netlist of {cell}; run make netlists first")
+    job.first_decks()
+    entry = next(entry for entry in written["constraints"] if entry["timing_type"] == timing_type)
+    assert table not in entry.get("left_out", {}), f"{table} is left out: {entry['left_out'][table]}"
+    value = constraints.lookup(entry["index_1"], entry["index_2"], entry[table], related, constrained)
+    ticks = constraints.ticks(value)
+    found = []
+    for bench in [bench for bench in job.benches if bench.spec.timing_type == timing_type and bench.table == table]:
+        with pytest.MonkeyPatch.context() as patch:
+            patch.setattr(constraints, "predict", lambda *args: constraints.Prediction(
+                "first", (), ticks * constraints.WEIGHT, constraints.RESOLUTION))
+            point = constraints.constraint_bench(job.cell, bench.spec, table, job.corner, job.header, job.netlists,
+                                                 [related], [constrained], bench.load_pf,
+                                                 f"heldout_{timing_type}_{table}_s{bench.state}", bench.state)
+            results, _, _ = spice.run_deck(point.deck, tmp_path / "cache", tmp_path / "runs", {})
+            found.append(constraints.replay(point, results, job.corner.vdd)[0][(0, 0)])
+    searched = max(found)
+    assert abs(value - searched) <= max(0.05 * abs(searched), 0.002), \
+        f"table {value:.5f} ns, searched alone {searched:.5f} ns"

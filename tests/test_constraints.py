@@ -890,8 +890,14 @@ def test_no_offset_passes_both_sides_of_a_committed_window(path):
     for early, late, table in PAIRED:
         if early not in entries or late not in entries:
             continue
-        for row_early, row_late in zip(entries[early][table], entries[late][table]):
-            for before, after in zip(row_early, row_late):
-                assert before + after > 0, (early, late, table, before, after)
+        # refinement adds index points to each timing group on its own, so the two meet at the points they share
+        first, second = entries[early], entries[late]
+        for i, x in enumerate(first["index_1"]):
+            for j, y in enumerate(first["index_2"]):
+                if x not in second["index_1"] or y not in second["index_2"]:
+                    continue
+                before = first[table][i][j]
+                after = second[table][second["index_1"].index(x)][second["index_2"].index(y)]
+                assert before + after > 0, (early, late, table, x, y, before, after)
                 checked += 1
     assert checked or not entries

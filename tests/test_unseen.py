@@ -137,8 +137,11 @@ def test_constraint_groups_are_not_taken_as_arcs(tmp_path):
     assert all(f'timing_type : "{entry["timing_type"]}"' in text for entry in CONSTRAINTS)
     failures, lines = run(tmp_path)
     assert len(failures) == 1 and "cell_fall" in failures[0]
-    judged = [line for line in lines if line.startswith(("pass", "FAIL"))]
-    assert len(judged) == 4 and all("CLK to Q" in line for line in judged)
+    judged = [line for line in lines if line.startswith(("pass", "FAIL")) and "CLK to Q" in line]
+    assert len(judged) == 4
+    # each constraint table is judged on its own held-out points, which lie on the fixture's tables
+    held = [line for line in lines if line.startswith("pass") and "_constraint" in line]
+    assert len(held) == 6 and not any("CLK to Q" in line for line in held)
 
 
 def fragment_of(tmp_path):

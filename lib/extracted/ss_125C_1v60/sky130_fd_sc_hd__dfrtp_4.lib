@@ -32,26 +32,6 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
     fall_capacitance : 0.002042256;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
-    timing () {
-      related_pin : "CLK";
-      timing_type : "min_pulse_width";
-      rise_constraint ("nuance_pulse_3") {
-        index_1 ( \
-          "0.01, 2.5, 5" \
-        );
-        values ( \
-          "0.3273, 0.9789, 1.2445" \
-        );
-      }
-      fall_constraint ("nuance_pulse_3") {
-        index_1 ( \
-          "0.01, 2.5, 5" \
-        );
-        values ( \
-          "0.3836, 1.4796, 2.1119" \
-        );
-      }
-    }
   }
   pin ("D") {
     direction : "input";
@@ -60,66 +40,6 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
     fall_capacitance : 0.002115319;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
-    timing () {
-      related_pin : "CLK";
-      timing_type : "setup_rising";
-      rise_constraint ("nuance_constraint_3x3") {
-        index_1 ( \
-          "0.01, 2.5, 5" \
-        );
-        index_2 ( \
-          "0.01, 2.5, 5" \
-        );
-        values ( \
-          "0.1579, 0.6615, 0.8614", \
-          "-0.1075, 0.3355, 0.5014", \
-          "-0.1695, 0.263, 0.4183" \
-        );
-      }
-      fall_constraint ("nuance_constraint_3x3") {
-        index_1 ( \
-          "0.01, 2.5, 5" \
-        );
-        index_2 ( \
-          "0.01, 2.5, 5" \
-        );
-        values ( \
-          "0.2076, 1.1956, 1.838", \
-          "-0.2701, 0.6684, 1.3034", \
-          "-0.4554, 0.4627, 1.0901" \
-        );
-      }
-    }
-    timing () {
-      related_pin : "CLK";
-      timing_type : "hold_rising";
-      rise_constraint ("nuance_constraint_3x3") {
-        index_1 ( \
-          "0.01, 2.5, 5" \
-        );
-        index_2 ( \
-          "0.01, 2.5, 5" \
-        );
-        values ( \
-          "-0.0871, -0.5318, -0.6704", \
-          "0.1434, -0.2728, -0.4114", \
-          "0.1974, -0.2188, -0.3551" \
-        );
-      }
-      fall_constraint ("nuance_constraint_3x3") {
-        index_1 ( \
-          "0.01, 2.5, 5" \
-        );
-        index_2 ( \
-          "0.01, 2.5, 5" \
-        );
-        values ( \
-          "-0.0479, -0.852, -1.2846", \
-          "0.4008, -0.4534, -0.9997", \
-          "0.5754, -0.2714, -0.8243" \
-        );
-      }
-    }
   }
   pin ("RESET_B") {
     direction : "input";
@@ -128,23 +48,6 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
     fall_capacitance : 0.003691994;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
-    timing () {
-      related_pin : "CLK";
-      timing_type : "recovery_rising";
-      rise_constraint ("nuance_constraint_3x3") {
-        index_1 ( \
-          "0.01, 2.5, 5" \
-        );
-        index_2 ( \
-          "0.01, 2.5, 5" \
-        );
-        values ( \
-          "-0.3654, 0.7117, 1.9207", \
-          "-0.9905, -0.1115, 0.8652", \
-          "-1.2786, -0.4611, 0.4376" \
-        );
-      }
-    }
     timing () {
       related_pin : "CLK";
       timing_type : "removal_rising";

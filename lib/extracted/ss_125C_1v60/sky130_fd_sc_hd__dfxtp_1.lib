@@ -42,14 +42,6 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.2736, 0.9671, 1.2352" \
         );
       }
-      fall_constraint ("nuance_pulse_3") {
-        index_1 ( \
-          "0.01, 2.5, 5" \
-        );
-        values ( \
-          "0.3792, 1.4821, 2.1207" \
-        );
-      }
     }
   }
   pin ("D") {
@@ -59,66 +51,6 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
     fall_capacitance : 0.001791219;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
-    timing () {
-      related_pin : "CLK";
-      timing_type : "setup_rising";
-      rise_constraint ("nuance_constraint_3x3") {
-        index_1 ( \
-          "0.01, 2.5, 5" \
-        );
-        index_2 ( \
-          "0.01, 2.5, 5" \
-        );
-        values ( \
-          "0.1524, 0.6419, 0.8309", \
-          "-0.1123, 0.3032, 0.4502", \
-          "-0.1802, 0.2189, 0.3509" \
-        );
-      }
-      fall_constraint ("nuance_constraint_3x3") {
-        index_1 ( \
-          "0.01, 2.5, 5" \
-        );
-        index_2 ( \
-          "0.01, 2.5, 5" \
-        );
-        values ( \
-          "0.2175, 1.2007, 1.8332", \
-          "-0.2776, 0.6696, 1.3061", \
-          "-0.4664, 0.4606, 1.0905" \
-        );
-      }
-    }
-    timing () {
-      related_pin : "CLK";
-      timing_type : "hold_rising";
-      rise_constraint ("nuance_constraint_3x3") {
-        index_1 ( \
-          "0.01, 2.5, 5" \
-        );
-        index_2 ( \
-          "0.01, 2.5, 5" \
-        );
-        values ( \
-          "-0.0723, -0.4826, -0.593", \
-          "0.1488, -0.2392, -0.3587", \
-          "0.1946, -0.191, -0.3099" \
-        );
-      }
-      fall_constraint ("nuance_constraint_3x3") {
-        index_1 ( \
-          "0.01, 2.5, 5" \
-        );
-        index_2 ( \
-          "0.01, 2.5, 5" \
-        );
-        values ( \
-          "-0.0492, -0.8683, -1.3181", \
-          "0.3857, -0.4948, -1.0618", \
-          "0.5564, -0.3163, -0.8918" \
-        );
-      }
-    }
   }
   pin ("Q") {
     direction : "output";

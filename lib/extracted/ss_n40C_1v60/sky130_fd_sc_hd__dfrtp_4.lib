@@ -32,26 +32,6 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
     fall_capacitance : 0.001944612;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
-    timing () {
-      related_pin : "CLK";
-      timing_type : "min_pulse_width";
-      rise_constraint ("nuance_pulse_3") {
-        index_1 ( \
-          "0.01, 2.5, 5" \
-        );
-        values ( \
-          "0.3129, 1.3383, 2.0069" \
-        );
-      }
-      fall_constraint ("nuance_pulse_3") {
-        index_1 ( \
-          "0.01, 2.5, 5" \
-        );
-        values ( \
-          "0.5024, 2.819, 4.787" \
-        );
-      }
-    }
   }
   pin ("D") {
     direction : "input";
@@ -60,66 +40,6 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
     fall_capacitance : 0.002056187;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
-    timing () {
-      related_pin : "CLK";
-      timing_type : "setup_rising";
-      rise_constraint ("nuance_constraint_3x3") {
-        index_1 ( \
-          "0.01, 2.5, 5" \
-        );
-        index_2 ( \
-          "0.01, 2.5, 5" \
-        );
-        values ( \
-          "0.1844, 0.9079, 1.3758", \
-          "-0.2907, 0.3904, 0.8332", \
-          "-0.5301, 0.1333, 0.5692" \
-        );
-      }
-      fall_constraint ("nuance_constraint_3x3") {
-        index_1 ( \
-          "0.01, 2.5, 5" \
-        );
-        index_2 ( \
-          "0.01, 2.5, 5" \
-        );
-        values ( \
-          "0.264, 1.691, 2.9106", \
-          "-0.4209, 0.9618, 2.1616", \
-          "-0.8446, 0.5276, 1.7161" \
-        );
-      }
-    }
-    timing () {
-      related_pin : "CLK";
-      timing_type : "hold_rising";
-      rise_constraint ("nuance_constraint_3x3") {
-        index_1 ( \
-          "0.01, 2.5, 5" \
-        );
-        index_2 ( \
-          "0.01, 2.5, 5" \
-        );
-        values ( \
-          "-0.0756, -0.7404, -1.1409", \
-          "0.3385, -0.3013, -0.7068", \
-          "0.5746, -0.0566, -0.4631" \
-        );
-      }
-      fall_constraint ("nuance_constraint_3x3") {
-        index_1 ( \
-          "0.01, 2.5, 5" \
-        );
-        index_2 ( \
-          "0.01, 2.5, 5" \
-        );
-        values ( \
-          "-0.0374, -1.2159, -2.1258", \
-          "0.6635, -0.6782, -1.7476", \
-          "1.082, -0.2862, -1.3756" \
-        );
-      }
-    }
   }
   pin ("RESET_B") {
     direction : "input";
@@ -128,52 +48,6 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
     fall_capacitance : 0.003579256;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
-    timing () {
-      related_pin : "CLK";
-      timing_type : "recovery_rising";
-      rise_constraint ("nuance_constraint_3x3") {
-        index_1 ( \
-          "0.01, 2.5, 5" \
-        );
-        index_2 ( \
-          "0.01, 2.5, 5" \
-        );
-        values ( \
-          "-0.3813, 0.745, 2.0302", \
-          "-1.2038, -0.2526, 0.8214", \
-          "-1.7282, -0.8469, 0.1342" \
-        );
-      }
-    }
-    timing () {
-      related_pin : "CLK";
-      timing_type : "removal_rising";
-      rise_constraint ("nuance_constraint_3x3") {
-        index_1 ( \
-          "0.01, 2.5, 5" \
-        );
-        index_2 ( \
-          "0.01, 2.5, 5" \
-        );
-        values ( \
-          "0.5638, 1.7562, 2.8599", \
-          "1.3186, 2.4948, 3.5835", \
-          "1.8047, 2.9652, 4.0439" \
-        );
-      }
-    }
-    timing () {
-      related_pin : "RESET_B";
-      timing_type : "min_pulse_width";
-      fall_constraint ("nuance_pulse_3") {
-        index_1 ( \
-          "0.01, 2.5, 5" \
-        );
-        values ( \
-          "0.7249, 3.4781, 5.8607" \
-        );
-      }
-    }
   }
   pin ("Q") {
     direction : "output";

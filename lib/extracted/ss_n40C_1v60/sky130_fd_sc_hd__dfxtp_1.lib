@@ -31,26 +31,6 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
     fall_capacitance : 0.001910737;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
-    timing () {
-      related_pin : "CLK";
-      timing_type : "min_pulse_width";
-      rise_constraint ("nuance_pulse_3") {
-        index_1 ( \
-          "0.01, 2.5, 5" \
-        );
-        values ( \
-          "0.2911, 1.3327, 2.0029" \
-        );
-      }
-      fall_constraint ("nuance_pulse_3") {
-        index_1 ( \
-          "0.01, 2.5, 5" \
-        );
-        values ( \
-          "0.4917, 2.8284, 4.8048" \
-        );
-      }
-    }
   }
   pin ("D") {
     direction : "input";
@@ -59,66 +39,6 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
     fall_capacitance : 0.001731662;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
-    timing () {
-      related_pin : "CLK";
-      timing_type : "setup_rising";
-      rise_constraint ("nuance_constraint_3x3") {
-        index_1 ( \
-          "0.01, 2.5, 5" \
-        );
-        index_2 ( \
-          "0.01, 2.5, 5" \
-        );
-        values ( \
-          "0.1731, 0.8817, 1.3382", \
-          "-0.2885, 0.3689, 0.7947", \
-          "-0.5186, 0.1209, 0.539" \
-        );
-      }
-      fall_constraint ("nuance_constraint_3x3") {
-        index_1 ( \
-          "0.01, 2.5, 5" \
-        );
-        index_2 ( \
-          "0.01, 2.5, 5" \
-        );
-        values ( \
-          "0.274, 1.6993, 2.9183", \
-          "-0.4324, 0.9599, 2.1639", \
-          "-0.8607, 0.5216, 1.7151" \
-        );
-      }
-    }
-    timing () {
-      related_pin : "CLK";
-      timing_type : "hold_rising";
-      rise_constraint ("nuance_constraint_3x3") {
-        index_1 ( \
-          "0.01, 2.5, 5" \
-        );
-        index_2 ( \
-          "0.01, 2.5, 5" \
-        );
-        values ( \
-          "-0.0646, -0.6981, -1.0708", \
-          "0.3414, -0.2731, -0.6581", \
-          "0.5686, -0.0378, -0.4238" \
-        );
-      }
-      fall_constraint ("nuance_constraint_3x3") {
-        index_1 ( \
-          "0.01, 2.5, 5" \
-        );
-        index_2 ( \
-          "0.01, 2.5, 5" \
-        );
-        values ( \
-          "-0.0462, -1.2697, -2.2114", \
-          "0.6378, -0.7166, -1.8084", \
-          "1.0656, -0.3177, -1.4257" \
-        );
-      }
-    }
   }
   pin ("Q") {
     direction : "output";

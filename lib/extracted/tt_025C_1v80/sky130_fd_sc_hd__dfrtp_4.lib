@@ -32,26 +32,6 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
     fall_capacitance : 0.002071139;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
-    timing () {
-      related_pin : "CLK";
-      timing_type : "min_pulse_width";
-      rise_constraint ("nuance_pulse_3") {
-        index_1 ( \
-          "0.01, 0.5, 1.5" \
-        );
-        values ( \
-          "0.1861, 0.2906, 0.3611" \
-        );
-      }
-      fall_constraint ("nuance_pulse_3") {
-        index_1 ( \
-          "0.01, 0.5, 1.5" \
-        );
-        values ( \
-          "0.2224, 0.5097, 0.9283" \
-        );
-      }
-    }
   }
   pin ("D") {
     direction : "input";
@@ -60,66 +40,6 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
     fall_capacitance : 0.002152428;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
-    timing () {
-      related_pin : "CLK";
-      timing_type : "setup_rising";
-      rise_constraint ("nuance_constraint_3x3") {
-        index_1 ( \
-          "0.01, 0.5, 1.5" \
-        );
-        index_2 ( \
-          "0.01, 0.5, 1.5" \
-        );
-        values ( \
-          "0.0728, 0.1859, 0.2625", \
-          "0.001, 0.1044, 0.167", \
-          "-0.0049, 0.0935, 0.1511" \
-        );
-      }
-      fall_constraint ("nuance_constraint_3x3") {
-        index_1 ( \
-          "0.01, 0.5, 1.5" \
-        );
-        index_2 ( \
-          "0.01, 0.5, 1.5" \
-        );
-        values ( \
-          "0.1095, 0.3314, 0.6644", \
-          "0.0078, 0.2227, 0.5493", \
-          "-0.0587, 0.1535, 0.4738" \
-        );
-      }
-    }
-    timing () {
-      related_pin : "CLK";
-      timing_type : "hold_rising";
-      rise_constraint ("nuance_constraint_3x3") {
-        index_1 ( \
-          "0.01, 0.5, 1.5" \
-        );
-        index_2 ( \
-          "0.01, 0.5, 1.5" \
-        );
-        values ( \
-          "-0.0375, -0.1392, -0.1899", \
-          "0.0203, -0.0754, -0.1219", \
-          "0.0249, -0.0682, -0.1147" \
-        );
-      }
-      fall_constraint ("nuance_constraint_3x3") {
-        index_1 ( \
-          "0.01, 0.5, 1.5" \
-        );
-        index_2 ( \
-          "0.01, 0.5, 1.5" \
-        );
-        values ( \
-          "-0.0291, -0.2291, -0.4786", \
-          "0.0748, -0.1275, -0.4026", \
-          "0.1368, -0.0624, -0.3399" \
-        );
-      }
-    }
   }
   pin ("RESET_B") {
     direction : "input";
@@ -128,23 +48,6 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
     fall_capacitance : 0.003764122;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
-    timing () {
-      related_pin : "CLK";
-      timing_type : "recovery_rising";
-      rise_constraint ("nuance_constraint_3x3") {
-        index_1 ( \
-          "0.01, 0.5, 1.5" \
-        );
-        index_2 ( \
-          "0.01, 0.5, 1.5" \
-        );
-        values ( \
-          "-0.2065, -0.0579, 0.3521", \
-          "-0.3465, -0.2096, 0.1588", \
-          "-0.4505, -0.3215, 0.0205" \
-        );
-      }
-    }
     timing () {
       related_pin : "CLK";
       timing_type : "removal_rising";

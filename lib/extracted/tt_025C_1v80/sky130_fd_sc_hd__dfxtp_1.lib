@@ -31,26 +31,6 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
     fall_capacitance : 0.002037228;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
-    timing () {
-      related_pin : "CLK";
-      timing_type : "min_pulse_width";
-      rise_constraint ("nuance_pulse_3") {
-        index_1 ( \
-          "0.01, 0.5, 1.5" \
-        );
-        values ( \
-          "0.1542, 0.2819, 0.3525" \
-        );
-      }
-      fall_constraint ("nuance_pulse_3") {
-        index_1 ( \
-          "0.01, 0.5, 1.5" \
-        );
-        values ( \
-          "0.2217, 0.504, 0.9199" \
-        );
-      }
-    }
   }
   pin ("D") {
     direction : "input";
@@ -59,66 +39,6 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
     fall_capacitance : 0.001829456;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
-    timing () {
-      related_pin : "CLK";
-      timing_type : "setup_rising";
-      rise_constraint ("nuance_constraint_3x3") {
-        index_1 ( \
-          "0.01, 0.5, 1.5" \
-        );
-        index_2 ( \
-          "0.01, 0.5, 1.5" \
-        );
-        values ( \
-          "0.0737, 0.1837, 0.2549", \
-          "0.0007, 0.0984, 0.1546", \
-          "-0.0052, 0.0865, 0.1359" \
-        );
-      }
-      fall_constraint ("nuance_constraint_3x3") {
-        index_1 ( \
-          "0.01, 0.5, 1.5" \
-        );
-        index_2 ( \
-          "0.01, 0.5, 1.5" \
-        );
-        values ( \
-          "0.1144, 0.3361, 0.6676", \
-          "0.008, 0.2247, 0.5522", \
-          "-0.0616, 0.1535, 0.476" \
-        );
-      }
-    }
-    timing () {
-      related_pin : "CLK";
-      timing_type : "hold_rising";
-      rise_constraint ("nuance_constraint_3x3") {
-        index_1 ( \
-          "0.01, 0.5, 1.5" \
-        );
-        index_2 ( \
-          "0.01, 0.5, 1.5" \
-        );
-        values ( \
-          "-0.0312, -0.126, -0.1639", \
-          "0.0249, -0.0636, -0.1015", \
-          "0.0256, -0.0614, -0.0983" \
-        );
-      }
-      fall_constraint ("nuance_constraint_3x3") {
-        index_1 ( \
-          "0.01, 0.5, 1.5" \
-        );
-        index_2 ( \
-          "0.01, 0.5, 1.5" \
-        );
-        values ( \
-          "-0.0329, -0.2362, -0.4964", \
-          "0.0674, -0.1399, -0.4233", \
-          "0.1291, -0.0764, -0.3636" \
-        );
-      }
-    }
   }
   pin ("Q") {
     direction : "output";

@@ -1,0 +1,341 @@
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from nuance import cells, checks, constraints, corners, kit, liberty, tables
+from nuance.constraints import ConstraintError, Prediction
+
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+CORNER = "ss_n40C_1v60"
+RELATED = [0.01, 2.5, 5.0]
+CONSTRAINED = [0.01, 2.5, 5.0]
+# corners all differ, and neither axis is linear
+SETUP = [[0.30, 0.42, 0.61], [0.22, 0.35, 0.50], [0.18, 0.27, 0.44]]
+HOLD = [[-0.05, -0.12, -0.20], [0.02, -0.06, -0.13], [0.01, -0.01, -0.08]]
+PULSE = [0.40, 0.47, 0.71]
+
+
+# held-out points
+
+def test_heldout_points_of_a_three_by_three_index():
+    points = constraints.heldout_points(RELATED, CONSTRAINED)
+    middle_1, middle_2 = math.sqrt(0.01 * 2.5), math.sqrt(2.5 * 5.0)
+    # two intervals of each index on two lines of the other, and the four corner cells
+    assert len(points) == 12 and len({point.label for point in points}) == 12
+    assert [(p.related, p.constrained, p.cell) for p in points[:4]] == [
+        (middle_1, 0.01, (0, None)), (middle_2, 0.01, (1, None)), (middle_1, 5.0, (0, None)),
+        (middle_2, 5.0, (1, None))]
+    assert [(p.related, p.constrained, p.cell) for p in points[4:8]] == [
+        (0.01, middle_1, (None, 0)), (0.01, middle_2, (None, 1)), (5.0, middle_1, (None, 0)),
+        (5.0, middle_2, (None, 1))]
+    assert [(p.related, p.constrained, p.cell) for p in points[8:]] == [
+        (middle_1, middle_1, (0, 0)), (middle_1, middle_2, (0, 1)), (middle_2, middle_1, (1, 0)),
+        (middle_2, middle_2, (1, 1))]
+
+
+def test_heldout_points_of_a_pulse_width_and_a_refined_index():
+    assert [(p.related, p.cell) for p in constraints.heldout_points([0.01, 0.5, 1.5])] == [
+        (math.sqrt(0.005), (0,)), (math.sqrt(0.75), (1,))]
+    points = constraints.heldout_points([0.01, 0.05, 0.5, 1.5], [0.01, 0.5, 1.5])
+    # three intervals of index_1 on two lines, two of index_2 on two lines, four corner cells
+    assert len(points) == 6 + 4 + 4
+    assert {p.cell for p in points if None not in p.cell} == {(0, 0), (0, 1), (2, 0), (2, 1)}
+
+
+@pytest.mark.parametrize("index_1, index_2", [([0.01], [0.01, 0.5]), ([0.5, 0.01], [0.01, 0.5]),
+                                              ([0.01, 0.5], "garbled"), ([0.01, math.nan], [0.01, 0.5])])
+def test_heldout_points_of_a_garbled_index_fail(index_1, index_2):
+    with pytest.raises(ConstraintError):
+        constraints.heldout_points(index_1, index_2)
+
+
+# lookup as OpenSTA reads a table
+
+def test_lookup_off_the_grid_in_both_axes_and_in_the_last_interval():
+    # by hand: 2.0 lies 0.796 of the way from 0.01 to 2.5, 3.0 lies 0.2 of the way from 2.5 to 5
+    x, y = (2.0 - 0.01) / 2.49, 0.2
+    low = (1 - y) * SETUP[0][1] + y * SETUP[0][2]
+    high = (1 - y) * SETUP[1][1] + y * SETUP[1][2]
+    assert constraints.lookup(RELATED, CONSTRAINED, SETUP, 2.0, 3.0) == pytest.approx((1 - x) * low + x * high)
+    # the last interval of both axes
+    x, y = 0.6, 0.8
+    low = (1 - y) * SETUP[1][1] + y * SETUP[1][2]
+    high = (1 - y) * SETUP[2][1] + y * SETUP[2][2]
+    assert constraints.lookup(RELATED, CONSTRAINED, SETUP, 4.0, 4.5) == pytest.approx((1 - x) * low + x * high)
+
+
+def test_lookup_of_a_pulse_width_off_the_grid_in_the_last_interval_and_outside():
+    assert constraints.lookup(RELATED, None, PULSE, 1.0) == pytest.approx(0.40 + (0.99 / 2.49) * 0.07)
+    assert constraints.lookup(RELATED, None, PULSE, 4.0) == pytest.approx(0.47 + 0.6 * 0.24)
+    assert constraints.lookup(RELATED, None, PULSE, 6.0) == pytest.approx(0.71 + 0.4 * 0.24)
+    assert constraints.lookup(RELATED, None, PULSE, 2.5) == 0.47
+
+
+@pytest.mark.parametrize("values", [[0.4, 0.5], [0.4, "x", 0.7], [0.4, math.inf, 0.7], [0.4, True, 0.7]])
+def test_lookup_of_a_garbled_pulse_width_fails(values):
+    with pytest.raises(ConstraintError):
+        constraints.lookup(RELATED, None, values, 1.0)
+
+
+# judging the held-out points
+
+def searched_on_table(points, written, change=None):
+    """The value every table gives at each held-out point, changed at one point."""
+    searched = {p.label: {name: constraints.lookup(RELATED, CONSTRAINED, values, p.related, p.constrained)
+                          for name, values in written.items()} for p in points}
+    if change:
+        label, name, value = change
+        searched[label][name] = value(searched[label][name])
+    return searched
+
+
+def test_judge_a_table_read_at_its_heldout_points_passes():
+    points = constraints.heldout_points(RELATED, CONSTRAINED)
+    written = {"rise_constraint": SETUP}
+    entries, worst = constraints.judge_heldout(points, written, RELATED, CONSTRAINED,
+                                               searched_on_table(points, written))
+    assert len(entries) == 12 and worst["rise_constraint"]["ratio"] == 0.0
+    assert constraints.missed_cells(entries) == []
+
+
+@pytest.mark.parametrize("factor, misses", [(1.049, False), (1.051, True), (0.949, True)])
+def test_judge_just_inside_and_just_past_five_percent(factor, misses):
+    # the table at point 9 is 0.37 ns, far above the 2 ps floor; the search is the table over factor, so the
+    # error is (factor - 1) of the searched value
+    points = constraints.heldout_points(RELATED, CONSTRAINED)
+    written = {"rise_constraint": SETUP}
+    table = constraints.lookup(RELATED, CONSTRAINED, SETUP, points[9].related, points[9].constrained)
+    searched = searched_on_table(points, written, (points[9].label, "rise_constraint", lambda v: v / factor))
+    entries, worst = constraints.judge_heldout(points, written, RELATED, CONSTRAINED, searched)
+    assert worst["rise_constraint"]["label"] == points[9].label
+    assert worst["rise_constraint"]["error_ns"] == pytest.approx(table - table / factor)
+    assert (worst["rise_constraint"]["ratio"] > 1.0) is misses
+    assert constraints.missed_cells(entries) == ([((0, 1), pytest.approx(worst["rise_constraint"]["ratio"]))]
+                                                 if misses else [])
+
+
+@pytest.mark.parametrize("offset_ps, misses", [(1.9, False), (2.1, True), (-2.1, True)])
+def test_judge_two_picosecond_floor_near_zero(offset_ps, misses):
+    # the hold table crosses zero at related 5, constrained 0.01 to 2.5; 5 % of the value there is under 0.5 ps
+    points = constraints.heldout_points(RELATED, CONSTRAINED)
+    point = next(p for p in points if p.cell == (None, 0) and p.related == 5.0)
+    written = {"fall_constraint": HOLD}
+    searched = searched_on_table(points, written, (point.label, "fall_constraint", lambda v: v + offset_ps * 1e-3))
+    _, worst = constraints.judge_heldout(points, written, RELATED, CONSTRAINED, searched)
+    assert abs(worst["fall_constraint"]["searched"]) * 0.05 < 0.002
+    assert worst["fall_constraint"]["bound_ns"] == 0.002
+    assert (worst["fall_constraint"]["ratio"] > 1.0) is misses
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_judge_picks_the_larger_error_in_either_order(order):
+    points = constraints.heldout_points(RELATED, CONSTRAINED)
+    written = {"rise_constraint": SETUP}
+    searched = searched_on_table(points, written)
+    small, large = points[order[0]], points[order[1]]
+    searched[small.label]["rise_constraint"] -= 0.003
+    searched[large.label]["rise_constraint"] -= 0.030
+    entries, worst = constraints.judge_heldout(points, written, RELATED, CONSTRAINED, searched)
+    assert worst["rise_constraint"]["label"] == large.label
+    assert worst["rise_constraint"]["error_ns"] == pytest.approx(0.030)
+    # both lie in interval 0 or 1 of index_1 on a column; each missed cell carries its own worst
+    cells = dict(constraints.missed_cells(entries))
+    assert cells[large.cell] > 1.0
+
+
+@pytest.mark.parametrize("garble", ["missing", "none", "text", "nan", "bool", "table"])
+def test_judge_refuses_a_missing_or_garbled_search(garble):
+    points = constraints.heldout_points(RELATED, CONSTRAINED)
+    written = {"rise_constraint": SETUP}
+    searched = searched_on_table(points, written)
+    label = points[3].label
+    if garble == "missing":
+        del searched[label]
+    elif garble == "table":
+        del searched[label]["rise_constraint"]
+    else:
+        searched[label]["rise_constraint"] = {"none": None, "text": "0.3", "nan": math.nan, "bool": True}[garble]
+    with pytest.raises(ConstraintError):
+        constraints.judge_heldout(points, written, RELATED, CONSTRAINED, searched)
+
+
+# refinement of the index
+
+@pytest.mark.parametrize("ratio, added", [(3.0, [math.sqrt(0.01 * 2.5)]),
+                                          (3.01, [(0.01 ** 3 * 2.5) ** 0.25, math.sqrt(0.01 * 2.5),
+                                                  (0.01 * 2.5 ** 3) ** 0.25])])
+def test_refine_splits_a_missed_interval_in_two_or_just_past_the_ratio_in_four(ratio, added):
+    index_1, index_2, new = constraints.refine_index(RELATED, CONSTRAINED, [((0, None), ratio)])
+    assert index_2 == CONSTRAINED and new[1] == []
+    assert new[0] == pytest.approx(added)
+    assert index_1 == pytest.approx(sorted(RELATED + added))
+    # the kit's points stay
+    assert set(RELATED) <= set(index_1)
+
+
+def test_refine_splits_the_axis_of_the_miss_and_both_for_a_cell_centre():
+    _, index_2, new = constraints.refine_index(RELATED, CONSTRAINED, [((None, 1), 2.0)])
+    assert new == [[], [pytest.approx(math.sqrt(2.5 * 5.0))]] and len(index_2) == 4
+    index_1, index_2, new = constraints.refine_index(RELATED, CONSTRAINED, [((1, 0), 2.0)])
+    assert new == [[pytest.approx(math.sqrt(12.5))], [pytest.approx(math.sqrt(0.025))]]
+    # the held-out point of that cell is now a point of the index
+    point = next(p for p in constraints.heldout_points(RELATED, CONSTRAINED) if p.cell == (1, 0))
+    assert any(math.isclose(point.related, x) for x in index_1)
+    assert any(math.isclose(point.constrained, y) for y in index_2)
+
+
+@pytest.mark.parametrize("missed", [[((2, None), 2.0)], [((0,), 2.0)], [((None, -1), 2.0)]])
+def test_refine_refuses_a_cell_that_the_index_does_not_have(missed):
+    with pytest.raises(ConstraintError):
+        constraints.refine_index(RELATED, CONSTRAINED, missed)
+
+
+def test_split_only_in_two_or_four():
+    with pytest.raises(ConstraintError):
+        constraints.split(0.01, 2.5, 3)
+
+
+# decks of chosen points
+
+def bench(points, known=None):
+    corner = corners.get(CORNER)
+    cell = cells.load(CELL)
+    spec = next(spec for spec in constraints.load_specs(cell) if spec.timing_type == "setup_rising")
+    header = kit.read_header(kit.liberty_path(corner))
+    netlists = Path("build") / "netlists" / "extracted" / corner.name
+    return constraints.constraint_bench(cell, spec, "rise_constraint", corner, header, netlists, [0.01, 0.158],
+                                        [0.01, 0.158], 0.0005, "constraint_heldout0_test", 0, points=points,
+                                        known=known)
+
+
+def test_a_deck_of_chosen_points_takes_a_known_reference_and_probes_no_other():
+    points = [(1, 1, Prediction("heldout", (), 300 * constraints.WEIGHT, constraints.FIRST_STEP)),
+              (0, 1, Prediction("heldout", (), 320 * constraints.WEIGHT, constraints.FIRST_STEP))]
+    made = bench(points, {("row", 1): (4321, "grid:c1_0")})
+    assert [(entry.i, entry.j) for entry in made.plans] == [(1, 1), (0, 1)]
+    # setup shares a reference along each row of CLK slew; row 1 is known, row 0 is probed here
+    served = {entry.i: entry for entry in made.plans}
+    assert not served[1].reference_here and served[0].reference_here
+    assert made.known == {served[1].line: (4321, "grid:c1_0")} and made.partial
+    assert f"let ref{served[1].line} = 4321" in made.deck.text
+    assert made.deck.text.count("* point ") == 2
+
+
+@pytest.mark.parametrize("points, known", [
+    ([(0, 0, Prediction("heldout", (), 0, 60)), (0, 0, Prediction("heldout", (), 0, 60))], None),
+    ([(2, 0, Prediction("heldout", (), 0, 60))], None),
+    ([(0, 0, Prediction("heldout", (), 0, 60))], {("row", 1): (4321, "grid:c1_0")})])
+def test_a_deck_of_garbled_points_or_an_idle_reference_fails(points, known):
+    with pytest.raises(ConstraintError):
+        bench(points, known)
+
+
+# the held-out check of the written library
+
+def constraint_entry(change=None, left_out=None):
+    points = constraints.heldout_points(RELATED, CONSTRAINED)
+    written = {"rise_constraint": SETUP, "fall_constraint": HOLD}
+    searched = searched_on_table(points, written, change)
+    entries, worst = constraints.judge_heldout(points, written, RELATED, CONSTRAINED, searched)
+    entry = {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising", "mode": "flop",
+             "index_1": RELATED, "index_2": CONSTRAINED, **written,
+             "heldout": {"points": entries, "worst": worst, "rounds": 0, "added": {"index_1": [], "index_2": []}}}
+    if left_out:
+        entry["left_out"] = left_out
+    return entry
+
+
+def write_model(tmp_path, entry, pending=""):
+    model = {"cell": CELL, "view": "extracted", "corner": {"name": CORNER, "kit_table": CORNER}, "area": 20.0,
+             "tau_ns": 0.036,
+             "pins": [{"name": "CLK", "direction": "input", "clock": True, "capacitance": 0.0019},
+                      {"name": "D", "direction": "input", "capacitance": 0.0017},
+                      {"name": "Q", "direction": "output", "function": "IQ"}],
+             "pg_pins": [{"name": "VGND", "pg_type": "primary_ground"}, {"name": "VPWR", "pg_type": "primary_power"}],
+             "ff": {"variables": ["IQ", "IQ_N"], "clocked_on": "CLK", "next_state": "D"},
+             "arcs": [], "left_out": [], "constraints": [entry]}
+    path = tmp_path / "models" / "extracted" / CORNER / f"{CELL}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(model))
+    header = kit.read_header(kit.liberty_path(corners.get(CORNER)))
+    liberty.write_fragment(path, header, liberty.fragment_path("extracted", CORNER, CELL, tmp_path / "lib"), "test")
+    (tmp_path / "pending").write_text(pending or "# none\n")
+    return path
+
+
+def check(tmp_path):
+    lines = []
+    return checks.unseen(tmp_path / "models", tmp_path / "lib", tmp_path / "pending", out=lines.append), lines
+
+
+def test_check_passes_tables_that_hold_between_points(tmp_path):
+    write_model(tmp_path, constraint_entry())
+    failures, lines = check(tmp_path)
+    assert failures == [] and len([line for line in lines if line.startswith("pass")]) == 2
+
+
+def test_check_fails_a_heldout_point_just_past_the_bound_and_names_it(tmp_path):
+    label = constraints.heldout_points(RELATED, CONSTRAINED)[9].label
+    write_model(tmp_path, constraint_entry((label, "rise_constraint", lambda v: v / 1.051)))
+    failures, _ = check(tmp_path)
+    assert len(failures) == 1
+    assert all(part in failures[0] for part in ("CLK to D setup_rising rise_constraint", CORNER, label))
+
+
+def test_check_reads_the_fragment_not_the_model(tmp_path):
+    path = write_model(tmp_path, constraint_entry())
+    model = json.loads(path.read_text())
+    model["constraints"][0]["rise_constraint"][0][0] += 0.1
+    path.write_text(json.dumps(model))
+    # the fragment still holds the table that the held-out points were taken on, so the check passes it
+    assert check(tmp_path)[0] == []
+    fragment = liberty.fragment_path("extracted", CORNER, CELL, tmp_path / "lib")
+    liberty.write_fragment(path, kit.read_header(kit.liberty_path(corners.get(CORNER))), fragment, "test")
+    assert len(check(tmp_path)[0]) == 1
+
+
+def test_a_left_out_table_is_not_written_and_must_be_listed(tmp_path):
+    reason = "held-out points miss"
+    key = checks.constraint_key(CELL, CORNER, {"related_pin": "CLK", "pin": "D", "timing_type": "setup_rising"},
+                                "rise_constraint")
+    label = constraints.heldout_points(RELATED, CONSTRAINED)[9].label
+    entry = constraint_entry((label, "rise_constraint", lambda v: v * 1.2), {"rise_constraint": reason})
+    write_model(tmp_path, entry)
+    text = liberty.fragment_path("extracted", CORNER, CELL, tmp_path / "lib").read_text()
+    assert "fall_constraint" in text and "rise_constraint" not in text
+    failures, _ = check(tmp_path)
+    assert failures == [f"{key} is left out but not in {tmp_path / 'pending'}"]
+    write_model(tmp_path, entry, f"{key}  {reason}\n")
+    assert check(tmp_path)[0] == []
+
+
+@pytest.mark.parametrize("garble", ["no heldout", "a point short", "moved point", "garbled point", "left_out"])
+def test_check_refuses_a_missing_or_garbled_heldout_set(tmp_path, garble):
+    entry = constraint_entry()
+    points = entry["heldout"]["points"]
+    if garble == "no heldout":
+        del entry["heldout"]
+    elif garble == "a point short":
+        points.pop()
+    elif garble == "moved point":
+        points[0]["related"] *= 1.01
+    elif garble == "garbled point":
+        points[0]["searched"] = 0.3
+    path = write_model(tmp_path, entry)
+    if garble == "left_out":
+        model = json.loads(path.read_text())
+        model["constraints"][0]["left_out"] = {"nokit_constraint": "x"}
+        path.write_text(json.dumps(model))
+    with pytest.raises(checks.CheckError):
+        check(tmp_path)
+
+
+def test_check_refuses_a_fragment_whose_index_differs(tmp_path):
+    path = write_model(tmp_path, constraint_entry())
+    model = json.loads(path.read_text())
+    model["constraints"][0]["index_1"] = [0.01, 2.4, 5.0]
+    path.write_text(json.dumps(model))
+    with pytest.raises(checks.CheckError, match="index differs"):
+        check(tmp_path)

@@ -147,6 +147,11 @@ The change from the fixed bisection to a predicted bracket with secant steps was
      - medium
      - The hold criterion also requires CLK to GCLK within 10 % of its value at a large offset.
      - ``hold_late_gclk_nearly_full_width`` and the cases just inside and just past 10 % early and late in ``tests/cases/probes_gate.json``. The measurements of the clock gate wait under ``nuance:constraints:gclk-runt``.
+   * - C6
+     - Found after this round: constraint tables held only at index points. Between them dfxtp_1 hold fall at ss_n40C_1v60 was 18.2 ps optimistic against 2 ps.
+     - high
+     - Held-out points and index refinement, as for delay arcs.
+     - ``nuance check unseen``; ``tests/test_constraint_heldout.py``.
 
 Fourth round
 ------------

@@ -276,6 +276,188 @@ Each arc is also simulated at points between the index points, and none of these
 
 Where a held-out point misses during characterisation, the geometric midpoint of its interval is added to the index, and the new grid and held-out points are simulated and fitted like the others. This is repeated at most twice. An arc that still misses is left out with its measured error. An arc whose row model already misses at its own index points is left out without refinement, because added points help only the interpolation. The added values are kept in the model file. In the committed model files no interval of dfxtp_1 or of dfrtp_4's CLK to Q missed at any corner, so their indices are the kit's, and their worst held-out point lies at 0.55 of the bound (dfxtp_1 cell_fall at ss_125C_1v60, 2.75 % low). The clear's fall transition missed between index points at both ss corners once its rows fitted. At ss_n40C_1v60 two rounds added the slews 2.9789 and 2.2993 ns and the load 39.27 fF, at ss_125C_1v60 one round added the slew 1.0574 ns and the load 170.0 fF, and tt_025C_1v80 needed none. Its worst held-out points then lie at 0.78, 0.81 and 0.99 of the bound (-3.92, -4.06 and -4.93 %), so tt_025C_1v80 passes with 1 % of the bound to spare.
 
+Constraint tables are searched between their index points too, with the criteria, error control and references of their own search (Constraints). Their held-out points are the geometric midpoint of every interval of each index on the first and last line of the other index, where the effects of the two slews add and so follow each axis alone, and the centres of the four corner cells, which hold the first and last interval of both indices. A pulse width's are the midpoint of every interval. A 3 by 3 table has 12 such points and a pulse width of 3 slews has 2. Each point is searched in every data state of its table and takes the greatest value, as the table does. Its first probe is the table's value there, and a point on a line whose reference an earlier deck measured takes that reference, so each line of a table has one reference.
+
+Where a held-out point of either table of a timing group misses, its interval is split at the geometric midpoint, or in four where the miss is more than three times the bound, on the axis of the interval and on both axes for a corner cell's centre. Both tables share the new index, and each of its points not yet searched is searched. Such a point starts at the table before the split, moved by the misses of the held-out points of its interval on the first and last line, scaled as a parabola across the interval. The held-out points of the new index are searched and judged in turn, at most four times. The kit's index points stay, and their values are those of the grid decks. A table that still misses is left out of the fragment with its worst point in the model file and must be listed as ``nuance:constraint:CELL/CORNER/RELATED-PIN/TIMING-TYPE/TABLE``. The model file keeps the added index values, the rounds, every held-out point with its value in each state and the deck that searched it.
+
+``python -m nuance check unseen`` reads each constraint group of the written fragment, reads its tables at every held-out point bilinearly (linearly for a pulse width) and compares them with the searched values in the model file, against 5 % or 2 ps, whichever is larger. It fails when the held-out set does not match the index, when a value is missing or not a number, and when a left-out table is written or not listed. ``tests/test_constraint_alone.py`` searches two points of dfxtp_1 at ss_n40C_1v60 alone, each in every data state of its table with its own reference, and compares the greatest value with the committed table read there: hold fall at 0.158 ns on CLK and on D, the geometric midpoint of the kit's first interval of both indices and now a point of the index, and setup rise at 3.0 ns on CLK and 0.3 ns on D, which lies on no index point.
+
+Every constraint table of both cells holds at the three corners, and none is left out. The table gives each timing group's index and the worst held-out point of its two tables.
+
+.. list-table:: Constraint indices and worst held-out points of the committed model files
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Timing group
+     - Index
+     - Rounds
+     - Worst held-out point (table, error against bound)
+   * - dfxtp_1
+     - ss_n40C_1v60
+     - ``setup_rising`` on D
+     - 12 by 9
+     - 4
+     - ``rise_constraint``, -13.12 ps against 15.36 ps (0.85 of it)
+   * - dfxtp_1
+     - ss_n40C_1v60
+     - ``hold_rising`` on D
+     - 8 by 11
+     - 3
+     - ``rise_constraint``, -1.71 ps against 2.00 ps (0.85 of it)
+   * - dfxtp_1
+     - ss_n40C_1v60
+     - ``min_pulse_width`` on CLK
+     - 7
+     - 2
+     - ``fall_constraint``, +24.23 ps against 33.87 ps (0.72 of it)
+   * - dfxtp_1
+     - ss_125C_1v60
+     - ``setup_rising`` on D
+     - 15 by 11
+     - 3
+     - ``rise_constraint``, -12.62 ps against 14.31 ps (0.88 of it)
+   * - dfxtp_1
+     - ss_125C_1v60
+     - ``hold_rising`` on D
+     - 13 by 11
+     - 3
+     - ``rise_constraint``, +3.19 ps against 3.20 ps (1.00 of it)
+   * - dfxtp_1
+     - ss_125C_1v60
+     - ``min_pulse_width`` on CLK
+     - 7
+     - 2
+     - ``rise_constraint``, -22.55 ps against 55.04 ps (0.41 of it)
+   * - dfxtp_1
+     - tt_025C_1v80
+     - ``setup_rising`` on D
+     - 11 by 8
+     - 2
+     - ``rise_constraint``, -1.34 ps against 2.00 ps (0.67 of it)
+   * - dfxtp_1
+     - tt_025C_1v80
+     - ``hold_rising`` on D
+     - 10 by 8
+     - 2
+     - ``rise_constraint``, +1.82 ps against 2.00 ps (0.91 of it)
+   * - dfxtp_1
+     - tt_025C_1v80
+     - ``min_pulse_width`` on CLK
+     - 5
+     - 1
+     - ``rise_constraint``, -8.07 ps against 10.16 ps (0.79 of it)
+   * - dfrtp_4
+     - ss_n40C_1v60
+     - ``setup_rising`` on D
+     - 11 by 10
+     - 3
+     - ``rise_constraint``, -12.84 ps against 16.33 ps (0.79 of it)
+   * - dfrtp_4
+     - ss_n40C_1v60
+     - ``hold_rising`` on D
+     - 9 by 11
+     - 3
+     - ``rise_constraint``, -1.83 ps against 2.32 ps (0.79 of it)
+   * - dfrtp_4
+     - ss_n40C_1v60
+     - ``recovery_rising`` on RESET_B
+     - 9 by 11
+     - 3
+     - ``rise_constraint``, +26.98 ps against 52.22 ps (0.52 of it)
+   * - dfrtp_4
+     - ss_n40C_1v60
+     - ``removal_rising`` on RESET_B
+     - 3 by 4
+     - 1
+     - ``rise_constraint``, -22.50 ps against 31.56 ps (0.71 of it)
+   * - dfrtp_4
+     - ss_n40C_1v60
+     - ``min_pulse_width`` on CLK
+     - 7
+     - 2
+     - ``fall_constraint``, +32.25 ps against 33.80 ps (0.95 of it)
+   * - dfrtp_4
+     - ss_n40C_1v60
+     - ``min_pulse_width`` on RESET_B
+     - 4
+     - 1
+     - ``fall_constraint``, +8.19 ps against 37.04 ps (0.22 of it)
+   * - dfrtp_4
+     - ss_125C_1v60
+     - ``setup_rising`` on D
+     - 15 by 11
+     - 3
+     - ``rise_constraint``, -12.87 ps against 17.01 ps (0.76 of it)
+   * - dfrtp_4
+     - ss_125C_1v60
+     - ``hold_rising`` on D
+     - 14 by 12
+     - 3
+     - ``rise_constraint``, +2.95 ps against 3.08 ps (0.96 of it)
+   * - dfrtp_4
+     - ss_125C_1v60
+     - ``recovery_rising`` on RESET_B
+     - 9 by 10
+     - 3
+     - ``rise_constraint``, +2.13 ps against 2.48 ps (0.86 of it)
+   * - dfrtp_4
+     - ss_125C_1v60
+     - ``removal_rising`` on RESET_B
+     - 3 by 3
+     - 0
+     - ``rise_constraint``, -26.75 ps against 28.39 ps (0.94 of it)
+   * - dfrtp_4
+     - ss_125C_1v60
+     - ``min_pulse_width`` on CLK
+     - 6
+     - 3
+     - ``rise_constraint``, -21.78 ps against 55.54 ps (0.39 of it)
+   * - dfrtp_4
+     - ss_125C_1v60
+     - ``min_pulse_width`` on RESET_B
+     - 3
+     - 0
+     - ``fall_constraint``, +13.19 ps against 35.12 ps (0.38 of it)
+   * - dfrtp_4
+     - tt_025C_1v80
+     - ``setup_rising`` on D
+     - 11 by 8
+     - 2
+     - ``rise_constraint``, +1.03 ps against 2.00 ps (0.52 of it)
+   * - dfrtp_4
+     - tt_025C_1v80
+     - ``hold_rising`` on D
+     - 10 by 8
+     - 2
+     - ``rise_constraint``, -1.89 ps against 2.00 ps (0.95 of it)
+   * - dfrtp_4
+     - tt_025C_1v80
+     - ``recovery_rising`` on RESET_B
+     - 9 by 6
+     - 1
+     - ``rise_constraint``, +9.92 ps against 10.32 ps (0.96 of it)
+   * - dfrtp_4
+     - tt_025C_1v80
+     - ``removal_rising`` on RESET_B
+     - 3 by 3
+     - 0
+     - ``rise_constraint``, +11.85 ps against 14.60 ps (0.81 of it)
+   * - dfrtp_4
+     - tt_025C_1v80
+     - ``min_pulse_width`` on CLK
+     - 5
+     - 1
+     - ``rise_constraint``, -5.56 ps against 17.56 ps (0.32 of it)
+   * - dfrtp_4
+     - tt_025C_1v80
+     - ``min_pulse_width`` on RESET_B
+     - 3
+     - 0
+     - ``fall_constraint``, +13.20 ps against 19.15 ps (0.69 of it)
+
+The held-out and added points cost 5.9 times as much as the kit's index points. The constraint decks of dfxtp_1 took 8733 core-seconds, 1242 of them for the kit's index points, and those of dfrtp_4 17345 (2561), 26078 for both. They ran from an empty cache in ``python -m nuance characterise --arc constraints`` of this change on the eight-core machine: dfxtp_1 at tt_025C_1v80 and then at both ss corners on eight workers, with the fourth round of its ss_n40C_1v60 setup on two workers later, and dfrtp_4 at the three corners on seven workers, beside the delay runs of both cells on two more.
+
 Playback
 --------
 
@@ -473,6 +655,8 @@ Sign-off
      - a cell left out of the library at one corner
    * - ``nuance:arc:CELL/CORNER/CLK-Q``
      - an arc left out by the fit bound or by its held-out points
+   * - ``nuance:constraint:CELL/CORNER/CLK-D/setup_rising/rise_constraint``
+     - a constraint table left out by its held-out points (related pin, then constrained pin, timing type, table)
    * - ``nuance:checks:NAME``
      - a project check that is not built yet. The row fails CI once ``python -m nuance check NAME`` exists, and it may never name ``arcs`` or ``reference``.
    * - other ``nuance:`` keys
@@ -587,6 +771,10 @@ Budgets
      - under 25,000 core-seconds for six cells, under an hour on 8 cores
      - 4768.6 core-seconds (dfxtp_1 1347.2 over 63 decks, dfrtp_4 3421.4 over 114 decks run and 6 shared with dfxtp_1), 1456.6 and 709.4 of them in the 42 and 24 constraint decks, and 4,820 s of processor time in all. ``make library`` took 881 s and left ``git status`` clean
      - ``make library JOBS=6 CACHE=DIR`` of b5f01ec on a clean clone with an empty cache folder, on the eight-core machine while the changes of c2d1948 were written and tested beside it
+   * - constraint decks of both cells at three corners, with held-out and added points
+     - part of about 25,000 core-seconds for the library
+     - 26078 core-seconds over 340 decks (dfxtp_1 8733 over 144, dfrtp_4 17345 over 196), 3803 of them in the 66 decks of the kit's index points, so the held-out and added points cost 5.9 times as much as the kit's. The whole library is over its budget (``nuance:budget:library``)
+     - ``python -m nuance characterise --arc constraints`` of this change from an empty cache, in the runs named in Held-out points, on seven or eight workers of the eight-core machine with 2.0 GHz cores
    * - half-tolerance and reference set-up of the test step
      - part of the CI budget
      - the half-tolerance set-up of ``tests/test_step_limit.py`` 265.7 s before and 172.6 s after, the reference set-up of ``tests/test_constraint_second.py`` 114.4 s before and 78.5 s after (with two more points after)
@@ -645,7 +833,7 @@ Before the error control, the CI runs of 1d23498 and 0ee1140 took 3656 s and 307
 Constraints
 -----------
 
-Setup, hold, recovery, removal and minimum pulse width are found by a search on the offset between two edges, a whole table in one deck. The constraint testbench (``decks/constraint.sp``, generated by ``nuance/constraints.py``) loads the models once and runs every probe of the table from its control script with ``alterparam``, ``reset`` and ``tran``. Each ``[[constraint]]`` entry of ``cells/CELL.toml`` gives, for each table, a prefix of input vectors that writes the old output value through the clock, the two edges in time order and the new output value.
+Setup, hold, recovery, removal and minimum pulse width are found by a search on the offset between two edges, the kit's index points of a table in one deck, and its held-out and added points (Held-out points) in later decks. The constraint testbench (``decks/constraint.sp``, generated by ``nuance/constraints.py``) loads the models once and runs every probe of the table from its control script with ``alterparam``, ``reset`` and ``tran``. Each ``[[constraint]]`` entry of ``cells/CELL.toml`` gives, for each table, a prefix of input vectors that writes the old output value through the clock, the two edges in time order and the new output value.
 
 .. list-table:: Constraint tables of dfxtp_1
    :header-rows: 1
@@ -790,7 +978,7 @@ Each mode is one object in ``nuance/criteria.py``. It holds the measure statemen
 
 A cell description that names a mode with no measure statements is refused. The criteria of those modes are tested on constructed outcomes in ``tests/cases/probes_*.json``.
 
-The reference is the same probe at a large offset, and one reference probe serves every point of a line of the table along the mode's index. CLK to Q of dfxtp_1 at a large offset moves by less than 0.4 ps across D ramps, so a flop runs one reference for each CLK slew, at the first point of that row in the walk. A latch times D to Q from the D edge, which depends on the D ramp, so its reference is shared only across GATE_N slews. The reference offset is the larger of 2 ns and the two full ramps apart plus 0.1 ns, over the slowest point of the line. A reference probe whose output does not move fails the run. A probe whose output does not move is a failed probe and the search goes on. The model file records, for every point, the point whose probe served as its reference.
+The reference is the same probe at a large offset, and one reference probe serves every point of a line of the table along the mode's index. CLK to Q of dfxtp_1 at a large offset moves by less than 0.4 ps across D ramps, so a flop runs one reference for each CLK slew, at the first point of that row in the walk. A latch times D to Q from the D edge, which depends on the D ramp, so its reference is shared only across GATE_N slews. The reference offset is the larger of 2 ns and the two full ramps apart plus 0.1 ns, over the slowest point of the line. A deck of held-out or added points (Held-out points) takes the reference of each line that an earlier deck measured, and probes one only for a new line, so each line of a table keeps one reference. A reference probe whose output does not move fails the run. A probe whose output does not move is a failed probe and the search goes on. The model file records, for every point, the point whose probe served as its reference.
 
 Search
 ~~~~~~

@@ -1188,7 +1188,7 @@ def worst(tables):
 
 
 # a table's index gains points in at most this many rounds before the table is left out
-REFINE_ROUNDS = 0
+REFINE_ROUNDS = 4
 # a held-out miss of more than this many times its bound splits its interval in four rather than two, since the
 # interpolation error of a smooth curve falls with the square of the interval
 QUARTER_RATIO = 3.0

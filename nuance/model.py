@@ -320,7 +320,7 @@ class Job:
                     related, constrained = group.index_1, group.index_2
                 points = []
                 for x, y in missing:
-                    guess, step = self._prediction(table, state, group, x, y, kind, previous)
+                    guess, step = first_probe(table, state, group, x, y, kind, previous)
                     i = related.index(x)
                     j = 0 if spec.pulse else constrained.index(y)
                     points.append((i, j, constraints.Prediction(kind, (), guess * constraints.WEIGHT, step)))
@@ -340,42 +340,6 @@ class Job:
                                               self.tag(f"constraint_{label}"))
                 table.extra.append(bench)
                 group.waiting.append((table, state, bench))
-
-    def _prediction(self, table, state, group, x, y, kind, previous):
-        """The first probe (ticks) and outward step of a point searched after the grid.
-
-        A held-out point starts at the table's value there. A point of a refined index starts at the table before
-        refinement, moved along each index by the miss that the held-out points of its interval showed on the
-        first and last line, taken linearly between the two lines and scaled to the point's place in the
-        interval as a parabola would."""
-        if kind == "heldout":
-            values = table.values(state, group.index_1, group.index_2)
-            return constraints.ticks(constraints.lookup(group.index_1, group.index_2, values, x, y)), \
-                constraints.FIRST_STEP
-        index_1, index_2, entries = previous
-        values = table.values(state, index_1, index_2)
-        found = table.found[state]
-        misses = {}
-        for entry in entries:
-            key = point_key(entry["related"], entry.get("constrained"))
-            misses[key] = found[key][0] - constraints.lookup(index_1, index_2, values, entry["related"],
-                                                             entry.get("constrained"))
-        guess = constraints.lookup(index_1, index_2, values, x, y)
-        for axis, (index, at, across) in enumerate(((index_1, x, index_2), (index_2, y, index_1))):
-            if index is None or at in index:
-                continue
-            k = max(n for n in range(len(index) - 1) if index[n] < at)
-            share = math.log(at / index[k]) / math.log(index[k + 1] / index[k])
-            middle = tables.geometric_midpoint(index[k], index[k + 1])
-            if across is None:
-                guess += 4 * share * (1 - share) * misses[point_key(middle)]
-                continue
-            other = y if axis == 0 else x
-            lines = [across[0], across[-1]]
-            ends = [misses[point_key(middle, line) if axis == 0 else point_key(line, middle)] for line in lines]
-            place = min(max((other - lines[0]) / (lines[1] - lines[0]), 0.0), 1.0)
-            guess += 4 * share * (1 - share) * (ends[0] + place * (ends[1] - ends[0]))
-        return constraints.ticks(guess), constraints.FIRST_STEP
 
     def constraint_bench(self, spec, table, state, index_1=None, index_2=None, points=None, known=None, name=None):
         grid = self.grids.constraint.get((spec.pin, spec.related_pin, spec.timing_type, table))
@@ -803,6 +767,43 @@ def slope_report(loads, slews, measured, written, what="slopes"):
     if worst is None:
         raise ModelError(f"{what}: no index interval from {SLOPE_FROM_PF} pF up")
     return {"from_pf": SLOPE_FROM_PF, "rows": rows, "worst": worst}
+
+
+def first_probe(table, state, group, x, y, kind, previous):
+    """The first probe (ticks) and outward step of a point searched after the grid.
+
+    A held-out point starts at the table's value there. A point of a refined index starts at the table before
+    refinement, moved along each index by the miss that the held-out points of its interval showed on the
+    first and last line, taken linearly between the two lines and scaled to the point's place in the
+    interval as a parabola would."""
+    if kind == "heldout":
+        values = table.values(state, group.index_1, group.index_2)
+        return constraints.ticks(constraints.lookup(group.index_1, group.index_2, values, x, y)), \
+            constraints.FIRST_STEP
+    index_1, index_2, entries = previous
+    values = table.values(state, index_1, index_2)
+    found = table.found[state]
+    misses = {}
+    for entry in entries:
+        key = point_key(entry["related"], entry.get("constrained"))
+        misses[key] = found[key][0] - constraints.lookup(index_1, index_2, values, entry["related"],
+                                                         entry.get("constrained"))
+    guess = constraints.lookup(index_1, index_2, values, x, y)
+    for axis, (index, at, across) in enumerate(((index_1, x, index_2), (index_2, y, index_1))):
+        if index is None or at in index:
+            continue
+        k = max(n for n in range(len(index) - 1) if index[n] < at)
+        share = math.log(at / index[k]) / math.log(index[k + 1] / index[k])
+        middle = tables.geometric_midpoint(index[k], index[k + 1])
+        if across is None:
+            guess += 4 * share * (1 - share) * misses[point_key(middle)]
+            continue
+        other = y if axis == 0 else x
+        lines = [across[0], across[-1]]
+        ends = [misses[point_key(middle, line) if axis == 0 else point_key(line, middle)] for line in lines]
+        place = min(max((other - lines[0]) / (lines[1] - lines[0]), 0.0), 1.0)
+        guess += 4 * share * (1 - share) * (ends[0] + place * (ends[1] - ends[0]))
+    return constraints.ticks(guess), constraints.FIRST_STEP
 
 
 def constraint_reason(worst, rounds):

@@ -819,7 +819,8 @@ def _slews(point):
 
 def _constraints_section(entries, record_path, record, rebuilt):
     lines = ["", "## Constraints", "",
-             "Each constraint table is searched in a deck of its own. The least and greatest value of each table "
+             "The kit's index points of each constraint table are searched in a deck of its own, and its held-out and "
+             "added points in later decks. The least and greatest value of each table "
              "are given with the index point where they occur, as the slew of the related pin and then that of "
              "the constrained pin. A pulse width table has the related slew only. Setup and hold values can be "
              "negative. The index gives the points of each slew, the kit's and those that refinement added; the "

@@ -31,7 +31,9 @@ def alone(cell, timing_type, table, i, j, folder):
     bench = next(bench for bench in job.benches if bench.spec.timing_type == timing_type and bench.table == table
                  and bench.state == 0)
     entry = next(entry for entry in written["constraints"] if entry["timing_type"] == timing_type)
-    value = entry["search"][table]["states"][0]["values"][i][j]
+    # i and j number the kit's index, which refinement keeps inside the written one
+    row, column = entry["index_1"].index(bench.index_1[i]), entry["index_2"].index(bench.index_2[j])
+    value = entry["search"][table]["states"][0]["values"][row][column]
     ticks = constraints.ticks(value)
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(constraints, "predict", lambda *args: constraints.Prediction(
@@ -50,14 +52,15 @@ def test_a_point_searched_alone_finds_its_written_value(tmp_path, cell, timing_t
     assert abs(found - written) <= RESOLUTION_NS + 1e-9, f"written {written} ns, alone {found} ns"
 
 
-# A held-out point between index points, searched alone in every data state of its table, against the written
-# table read bilinearly there. The first is the lead case of the held-out check: D returning 0.158 ns wide ramps
-# after a 0.158 ns CLK edge, the geometric midpoint of the kit's first interval of both indices.
+# A point searched alone in every data state of its table, against the written table read bilinearly there.
+# The first is the lead case of the fault that the held-out points found: D falling with a 0.158 ns ramp after a
+# 0.158 ns CLK edge, the geometric midpoint of the kit's first interval of both indices, which refinement has
+# since made a point of the index. The second lies off every index point that any refinement adds.
 HELDOUT = [
     pytest.param("sky130_fd_sc_hd__dfxtp_1", "hold_rising", "fall_constraint", 0.158114, 0.158114,
-                 id="dfxtp_1-hold-fall-0.158", marks=pytest.mark.xfail(
-                     strict=True, reason="nuance:constraint:sky130_fd_sc_hd__dfxtp_1/ss_n40C_1v60/CLK-D/hold_rising/"
-                                         "fall_constraint")),
+                 id="dfxtp_1-hold-fall-0.158"),
+    pytest.param("sky130_fd_sc_hd__dfxtp_1", "setup_rising", "rise_constraint", 3.0, 0.3,
+                 id="dfxtp_1-setup-rise-3.0-0.3"),
 ]
 
 

@@ -339,3 +339,31 @@ def test_check_refuses_a_fragment_whose_index_differs(tmp_path):
     path.write_text(json.dumps(model))
     with pytest.raises(checks.CheckError, match="index differs"):
         check(tmp_path)
+
+
+# the first probe of a point of a refined index
+
+def test_a_refined_point_starts_at_the_old_table_moved_by_the_misses_of_its_interval():
+    from nuance import model
+    middle = math.sqrt(0.01 * 2.5)
+    table = model.ConstraintTable(None, "rise_constraint", found=[{}])
+    found = table.found[0]
+    for i, x in enumerate(RELATED):
+        for j, y in enumerate(CONSTRAINED):
+            found[model.point_key(x, y)] = (SETUP[i][j], {}, "grid")
+    # the held-out points of related interval 0 on the first and last D line missed by +10 and +20 ps
+    entries = []
+    for y, miss in ((0.01, 0.010), (5.0, 0.020)):
+        found[model.point_key(middle, y)] = (constraints.lookup(RELATED, CONSTRAINED, SETUP, middle, y) + miss, {},
+                                             "heldout0")
+        entries.append({"related": middle, "constrained": y})
+    # by hand: at the interval's midpoint the parabola is 1, and D 2.5 ns lies 2.49 / 4.99 of the way between lines
+    place = 2.49 / 4.99
+    expected = constraints.lookup(RELATED, CONSTRAINED, SETUP, middle, 2.5) + 0.010 + place * 0.010
+    guess, step = model.first_probe(table, 0, None, middle, 2.5, "refine", (RELATED, CONSTRAINED, entries))
+    assert guess == constraints.ticks(expected) and step == constraints.FIRST_STEP
+    # a quarter of the way into the interval (in log slew) the parabola gives 0.75 of the miss
+    quarter = 0.01 * (2.5 / 0.01) ** 0.25
+    expected = constraints.lookup(RELATED, CONSTRAINED, SETUP, quarter, 0.01) + 0.75 * 0.010
+    guess, _ = model.first_probe(table, 0, None, quarter, 0.01, "refine", (RELATED, CONSTRAINED, entries))
+    assert guess == constraints.ticks(expected)

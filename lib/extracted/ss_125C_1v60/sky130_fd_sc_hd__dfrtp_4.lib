@@ -32,6 +32,26 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
     fall_capacitance : 0.002042256;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
+    timing () {
+      related_pin : "CLK";
+      timing_type : "min_pulse_width";
+      rise_constraint ("nuance_pulse_6") {
+        index_1 ( \
+          "0.01, 0.1581139, 0.6287167, 1.253711, 2.5, 5" \
+        );
+        values ( \
+          "0.3273, 0.3467, 0.5474, 0.7396, 0.9789, 1.2445" \
+        );
+      }
+      fall_constraint ("nuance_pulse_6") {
+        index_1 ( \
+          "0.01, 0.1581139, 0.6287167, 1.253711, 2.5, 5" \
+        );
+        values ( \
+          "0.3836, 0.4145, 0.723, 1.0357, 1.4796, 2.1119" \
+        );
+      }
+    }
   }
   pin ("D") {
     direction : "input";
@@ -40,6 +60,112 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
     fall_capacitance : 0.002115319;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
+    timing () {
+      related_pin : "CLK";
+      timing_type : "setup_rising";
+      rise_constraint ("nuance_constraint_15x11") {
+        index_1 ( \
+          "0.01, 0.03976354, 0.1581139, 0.2232756, 0.3152917, 0.4452293, 0.6287167, 0.8878227, 1.253711, 1.770389, 2.5, 2.973018, 3.535534, 4.204482, 5" \
+        );
+        index_2 ( \
+          "0.01, 0.03976354, 0.1581139, 0.3152917, 0.4452293, 0.6287167, 0.8878227, 1.253711, 1.770389, 2.5, 5" \
+        );
+        values ( \
+          "0.1579, 0.1703, 0.2163, 0.2701, 0.3104, 0.3595, 0.4182, 0.4882, 0.5696, 0.6615, 0.8614", \
+          "0.144, 0.1565, 0.2024, 0.2562, 0.2965, 0.3455, 0.4047, 0.4754, 0.557, 0.6481, 0.8478", \
+          "0.0983, 0.1106, 0.1569, 0.21, 0.2498, 0.2982, 0.3566, 0.426, 0.5067, 0.5975, 0.7945", \
+          "0.0801, 0.0928, 0.1396, 0.193, 0.2319, 0.2791, 0.3364, 0.4043, 0.4837, 0.5728, 0.7688", \
+          "0.0602, 0.0725, 0.1199, 0.1732, 0.2116, 0.258, 0.314, 0.3804, 0.458, 0.5457, 0.738", \
+          "0.0386, 0.051, 0.0985, 0.1513, 0.1891, 0.2349, 0.2893, 0.3545, 0.4297, 0.5157, 0.7039", \
+          "0.0145, 0.027, 0.0737, 0.127, 0.1644, 0.2095, 0.2634, 0.3265, 0.4002, 0.4839, 0.667", \
+          "-0.012, 0.0004, 0.0469, 0.099, 0.1363, 0.1815, 0.2343, 0.2966, 0.368, 0.4497, 0.6281", \
+          "-0.0422, -0.0297, 0.0157, 0.0686, 0.1056, 0.1504, 0.2029, 0.2636, 0.3338, 0.413, 0.587", \
+          "-0.074, -0.0618, -0.0168, 0.0343, 0.0714, 0.1165, 0.1684, 0.2287, 0.2976, 0.3748, 0.5442", \
+          "-0.1075, -0.0949, -0.0513, -0.0005, 0.0361, 0.0806, 0.133, 0.1925, 0.2604, 0.3355, 0.5014", \
+          "-0.1236, -0.112, -0.0686, -0.0183, 0.0182, 0.0627, 0.115, 0.1743, 0.2417, 0.3168, 0.479", \
+          "-0.1403, -0.1287, -0.085, -0.0352, 0.001, 0.0453, 0.0975, 0.1572, 0.2237, 0.2975, 0.4581", \
+          "-0.1551, -0.1436, -0.1008, -0.0517, -0.016, 0.0278, 0.0806, 0.1398, 0.2065, 0.2801, 0.4381", \
+          "-0.1695, -0.158, -0.1153, -0.0676, -0.0317, 0.0126, 0.0648, 0.1239, 0.1901, 0.263, 0.4183" \
+        );
+      }
+      fall_constraint ("nuance_constraint_15x11") {
+        index_1 ( \
+          "0.01, 0.03976354, 0.1581139, 0.2232756, 0.3152917, 0.4452293, 0.6287167, 0.8878227, 1.253711, 1.770389, 2.5, 2.973018, 3.535534, 4.204482, 5" \
+        );
+        index_2 ( \
+          "0.01, 0.03976354, 0.1581139, 0.3152917, 0.4452293, 0.6287167, 0.8878227, 1.253711, 1.770389, 2.5, 5" \
+        );
+        values ( \
+          "0.2076, 0.2196, 0.2755, 0.3526, 0.4161, 0.5034, 0.621, 0.7733, 0.9623, 1.1956, 1.838", \
+          "0.1926, 0.2048, 0.2606, 0.3377, 0.4012, 0.4884, 0.6069, 0.7599, 0.949, 1.1827, 1.8255", \
+          "0.143, 0.1551, 0.2111, 0.2886, 0.3524, 0.44, 0.5569, 0.708, 0.897, 1.1303, 1.7746", \
+          "0.1198, 0.1318, 0.1872, 0.2644, 0.3281, 0.4156, 0.5317, 0.6828, 0.87, 1.1032, 1.7473", \
+          "0.0893, 0.1013, 0.156, 0.2328, 0.2963, 0.3834, 0.4986, 0.6486, 0.835, 1.0675, 1.7111", \
+          "0.052, 0.0639, 0.1189, 0.1953, 0.258, 0.3439, 0.4579, 0.6072, 0.7928, 1.0241, 1.6671", \
+          "0.0069, 0.0187, 0.074, 0.1495, 0.2113, 0.2959, 0.4094, 0.5572, 0.7419, 0.9725, 1.6143", \
+          "-0.0476, -0.0353, 0.0201, 0.0954, 0.1567, 0.2406, 0.3517, 0.4985, 0.6823, 0.9118, 1.5527", \
+          "-0.112, -0.0999, -0.0436, 0.0314, 0.0932, 0.1752, 0.2852, 0.4305, 0.6129, 0.8411, 1.4804", \
+          "-0.1869, -0.1734, -0.1169, -0.0417, 0.0181, 0.0993, 0.2085, 0.3521, 0.533, 0.7597, 1.3971", \
+          "-0.2701, -0.2572, -0.2003, -0.125, -0.0656, 0.0149, 0.1222, 0.2643, 0.4431, 0.6684, 1.3034", \
+          "-0.3143, -0.3018, -0.2453, -0.171, -0.1104, -0.0309, 0.0757, 0.2169, 0.3953, 0.6188, 1.2528", \
+          "-0.3604, -0.3479, -0.2915, -0.2173, -0.1581, -0.0784, 0.0275, 0.1678, 0.3449, 0.5679, 1.2", \
+          "-0.4076, -0.3951, -0.3395, -0.2652, -0.2062, -0.1271, -0.0218, 0.1174, 0.2932, 0.5157, 1.1456", \
+          "-0.4554, -0.4427, -0.3869, -0.3126, -0.2541, -0.176, -0.0717, 0.0666, 0.2416, 0.4627, 1.0901" \
+        );
+      }
+    }
+    timing () {
+      related_pin : "CLK";
+      timing_type : "hold_rising";
+      rise_constraint ("nuance_constraint_14x12") {
+        index_1 ( \
+          "0.01, 0.03976354, 0.1581139, 0.3152917, 0.4452293, 0.6287167, 0.8878227, 1.253711, 1.770389, 2.5, 2.973018, 3.535534, 4.204482, 5" \
+        );
+        index_2 ( \
+          "0.01, 0.03976354, 0.1581139, 0.3152917, 0.6287167, 0.7471205, 0.8878227, 1.253711, 1.489818, 1.770389, 2.5, 5" \
+        );
+        values ( \
+          "-0.0871, -0.0999, -0.1467, -0.1988, -0.2788, -0.3036, -0.3308, -0.391, -0.4241, -0.4589, -0.5318, -0.6704", \
+          "-0.0753, -0.088, -0.1338, -0.1873, -0.2671, -0.2918, -0.3188, -0.3791, -0.4122, -0.4469, -0.5196, -0.6582", \
+          "-0.0413, -0.0542, -0.1017, -0.1531, -0.2319, -0.2558, -0.2819, -0.3407, -0.3735, -0.4079, -0.4793, -0.62", \
+          "-0.0118, -0.0248, -0.0718, -0.1238, -0.2009, -0.2242, -0.2495, -0.3068, -0.3387, -0.372, -0.4434, -0.5847", \
+          "0.0072, -0.0059, -0.0526, -0.1043, -0.1809, -0.2043, -0.2296, -0.2863, -0.3179, -0.3509, -0.4216, -0.5625", \
+          "0.0292, 0.0159, -0.0303, -0.0816, -0.1577, -0.1812, -0.2066, -0.2625, -0.2938, -0.3264, -0.3964, -0.5375", \
+          "0.0537, 0.0422, -0.0036, -0.0559, -0.1326, -0.1549, -0.181, -0.236, -0.267, -0.2993, -0.3684, -0.5092", \
+          "0.0823, 0.0706, 0.0254, -0.0256, -0.1029, -0.1263, -0.1514, -0.2074, -0.2377, -0.2691, -0.3386, -0.4785", \
+          "0.1124, 0.1004, 0.0564, 0.0059, -0.0719, -0.0951, -0.1197, -0.1753, -0.2057, -0.2373, -0.3053, -0.4449", \
+          "0.1434, 0.132, 0.0886, 0.039, -0.039, -0.0626, -0.0873, -0.1431, -0.1736, -0.2051, -0.2728, -0.4114", \
+          "0.1594, 0.1468, 0.1045, 0.0561, -0.0229, -0.0467, -0.0714, -0.1274, -0.1579, -0.1895, -0.2578, -0.3951", \
+          "0.1735, 0.1613, 0.1197, 0.0708, -0.0071, -0.0315, -0.0567, -0.1128, -0.1433, -0.1749, -0.2428, -0.3805", \
+          "0.186, 0.1743, 0.1323, 0.0852, 0.0072, -0.0174, -0.0426, -0.0998, -0.1296, -0.1625, -0.2292, -0.3663", \
+          "0.1974, 0.1853, 0.1445, 0.0967, 0.0194, -0.0055, -0.0307, -0.0883, -0.1193, -0.1514, -0.2188, -0.3551" \
+        );
+      }
+      fall_constraint ("nuance_constraint_14x12") {
+        index_1 ( \
+          "0.01, 0.03976354, 0.1581139, 0.3152917, 0.4452293, 0.6287167, 0.8878227, 1.253711, 1.770389, 2.5, 2.973018, 3.535534, 4.204482, 5" \
+        );
+        index_2 ( \
+          "0.01, 0.03976354, 0.1581139, 0.3152917, 0.6287167, 0.7471205, 0.8878227, 1.253711, 1.489818, 1.770389, 2.5, 5" \
+        );
+        values ( \
+          "-0.0479, -0.0599, -0.1158, -0.1903, -0.3282, -0.3734, -0.4245, -0.5434, -0.6117, -0.6859, -0.852, -1.2846", \
+          "-0.0367, -0.0491, -0.1042, -0.1787, -0.3165, -0.3618, -0.4131, -0.5324, -0.601, -0.6756, -0.8427, -1.2771", \
+          "0.0044, -0.0074, -0.0612, -0.1352, -0.2721, -0.3194, -0.3709, -0.4924, -0.5631, -0.6402, -0.8158, -1.2652", \
+          "0.0566, 0.0443, -0.0109, -0.0835, -0.2203, -0.2668, -0.3194, -0.4429, -0.5155, -0.595, -0.7795, -1.2615", \
+          "0.0935, 0.0809, 0.0248, -0.0478, -0.1838, -0.2316, -0.2834, -0.4075, -0.4804, -0.5612, -0.7493, -1.2505", \
+          "0.1377, 0.1248, 0.0679, -0.0043, -0.1405, -0.1872, -0.24, -0.3647, -0.4374, -0.5194, -0.71, -1.2256", \
+          "0.1905, 0.1774, 0.1202, 0.047, -0.0884, -0.135, -0.1878, -0.3127, -0.3869, -0.4686, -0.6612, -1.1872", \
+          "0.2518, 0.2388, 0.1818, 0.1082, -0.0275, -0.0741, -0.1268, -0.2517, -0.3259, -0.4078, -0.6021, -1.1366", \
+          "0.3219, 0.3088, 0.252, 0.1786, 0.0433, -0.0033, -0.0561, -0.1811, -0.2554, -0.3376, -0.5325, -1.0739", \
+          "0.4008, 0.3877, 0.3314, 0.2583, 0.1239, 0.0769, 0.0238, -0.101, -0.1753, -0.2579, -0.4534, -0.9997", \
+          "0.4425, 0.43, 0.3733, 0.3005, 0.1667, 0.1199, 0.0671, -0.0576, -0.1317, -0.2144, -0.4109, -0.959", \
+          "0.486, 0.4736, 0.4175, 0.3437, 0.2111, 0.1647, 0.1122, -0.0126, -0.0866, -0.1693, -0.3659, -0.9157", \
+          "0.5305, 0.5182, 0.4615, 0.3882, 0.2566, 0.2102, 0.1579, 0.0336, -0.0399, -0.1225, -0.319, -0.8706", \
+          "0.5754, 0.5633, 0.506, 0.434, 0.3023, 0.2561, 0.204, 0.0803, 0.0071, -0.0755, -0.2714, -0.8243" \
+        );
+      }
+    }
   }
   pin ("RESET_B") {
     direction : "input";
@@ -48,6 +174,29 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
     fall_capacitance : 0.003691994;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
+    timing () {
+      related_pin : "CLK";
+      timing_type : "recovery_rising";
+      rise_constraint ("nuance_constraint_9x10") {
+        index_1 ( \
+          "0.01, 0.1581139, 0.6287167, 1.253711, 2.5, 2.973018, 3.535534, 4.204482, 5" \
+        );
+        index_2 ( \
+          "0.01, 0.1581139, 0.3152917, 0.6287167, 1.253711, 2.5, 2.973018, 3.535534, 4.204482, 5" \
+        );
+        values ( \
+          "-0.3654, -0.3181, -0.2766, -0.1637, 0.1169, 0.7117, 0.9405, 1.2125, 1.536, 1.9207", \
+          "-0.4322, -0.3855, -0.3437, -0.235, 0.0362, 0.6144, 0.8354, 1.0995, 1.4143, 1.7882", \
+          "-0.6144, -0.5707, -0.5294, -0.4255, -0.1749, 0.3614, 0.5678, 0.8138, 1.1063, 1.4552", \
+          "-0.774, -0.7333, -0.6919, -0.5908, -0.353, 0.1524, 0.3485, 0.5808, 0.8582, 1.1888", \
+          "-0.9905, -0.9525, -0.9121, -0.8134, -0.588, -0.1115, 0.0729, 0.2926, 0.5541, 0.8652", \
+          "-1.0581, -1.0209, -0.9811, -0.8832, -0.6636, -0.199, -0.0192, 0.1951, 0.4496, 0.7536", \
+          "-1.1273, -1.0917, -1.0517, -0.9547, -0.739, -0.2825, -0.106, 0.1043, 0.3549, 0.6531", \
+          "-1.2011, -1.1659, -1.1261, -1.0293, -0.8186, -0.3705, -0.1966, 0.0095, 0.2551, 0.5474", \
+          "-1.2786, -1.2437, -1.2042, -1.1079, -0.9015, -0.4611, -0.2918, -0.0898, 0.1509, 0.4376" \
+        );
+      }
+    }
     timing () {
       related_pin : "CLK";
       timing_type : "removal_rising";

@@ -34,12 +34,20 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
     timing () {
       related_pin : "CLK";
       timing_type : "min_pulse_width";
-      rise_constraint ("nuance_pulse_3") {
+      rise_constraint ("nuance_pulse_7") {
         index_1 ( \
-          "0.01, 2.5, 5" \
+          "0.01, 0.1581139, 0.3152917, 0.6287167, 1.253711, 2.5, 5" \
         );
         values ( \
-          "0.2736, 0.9671, 1.2352" \
+          "0.2736, 0.3099, 0.3934, 0.5345, 0.7268, 0.9671, 1.2352" \
+        );
+      }
+      fall_constraint ("nuance_pulse_7") {
+        index_1 ( \
+          "0.01, 0.1581139, 0.3152917, 0.6287167, 1.253711, 2.5, 5" \
+        );
+        values ( \
+          "0.3792, 0.4082, 0.5045, 0.7221, 1.0361, 1.4821, 2.1207" \
         );
       }
     }
@@ -51,6 +59,110 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
     fall_capacitance : 0.001791219;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
+    timing () {
+      related_pin : "CLK";
+      timing_type : "setup_rising";
+      rise_constraint ("nuance_constraint_15x11") {
+        index_1 ( \
+          "0.01, 0.03976354, 0.1581139, 0.2232756, 0.3152917, 0.4452293, 0.6287167, 0.8878227, 1.253711, 1.770389, 2.5, 2.973018, 3.535534, 4.204482, 5" \
+        );
+        index_2 ( \
+          "0.01, 0.03976354, 0.1581139, 0.3152917, 0.4452293, 0.6287167, 0.8878227, 1.253711, 1.770389, 2.5, 5" \
+        );
+        values ( \
+          "0.1524, 0.1648, 0.2103, 0.2634, 0.3027, 0.35, 0.4074, 0.4752, 0.5539, 0.6419, 0.8309", \
+          "0.1381, 0.1504, 0.196, 0.2492, 0.2886, 0.336, 0.3935, 0.4613, 0.5401, 0.6283, 0.8168", \
+          "0.092, 0.1044, 0.1495, 0.2031, 0.2415, 0.2876, 0.3441, 0.4111, 0.4884, 0.5746, 0.7606", \
+          "0.0743, 0.0868, 0.1329, 0.1851, 0.2231, 0.2685, 0.3232, 0.3882, 0.465, 0.5501, 0.7331", \
+          "0.0548, 0.0673, 0.1136, 0.1654, 0.2024, 0.2465, 0.3002, 0.3639, 0.4379, 0.521, 0.7005", \
+          "0.0335, 0.0461, 0.0927, 0.1434, 0.1801, 0.2238, 0.2758, 0.3376, 0.4098, 0.4902, 0.6644", \
+          "0.0096, 0.0225, 0.0685, 0.1196, 0.1556, 0.1984, 0.2488, 0.3095, 0.3791, 0.4573, 0.6256", \
+          "-0.0163, -0.004, 0.0414, 0.0923, 0.1279, 0.1702, 0.2202, 0.2788, 0.3465, 0.4225, 0.5854", \
+          "-0.0461, -0.0336, 0.0113, 0.0614, 0.0967, 0.1386, 0.1882, 0.2453, 0.3111, 0.3848, 0.5424", \
+          "-0.0782, -0.0661, -0.0221, 0.0275, 0.0626, 0.1043, 0.1529, 0.2092, 0.2733, 0.3447, 0.4971", \
+          "-0.1123, -0.1005, -0.0571, -0.0082, 0.0264, 0.0677, 0.1163, 0.1712, 0.2339, 0.3032, 0.4502", \
+          "-0.1291, -0.1172, -0.0751, -0.0274, 0.0075, 0.0491, 0.0971, 0.1516, 0.2136, 0.2818, 0.4255", \
+          "-0.147, -0.1351, -0.0934, -0.0452, -0.0121, 0.0296, 0.0773, 0.1317, 0.193, 0.2601, 0.4012", \
+          "-0.1645, -0.1526, -0.1111, -0.0647, -0.0308, 0.0097, 0.0577, 0.1119, 0.1722, 0.2382, 0.3756", \
+          "-0.1802, -0.1683, -0.1269, -0.0808, -0.0472, -0.0069, 0.0405, 0.094, 0.154, 0.2189, 0.3509" \
+        );
+      }
+      fall_constraint ("nuance_constraint_15x11") {
+        index_1 ( \
+          "0.01, 0.03976354, 0.1581139, 0.2232756, 0.3152917, 0.4452293, 0.6287167, 0.8878227, 1.253711, 1.770389, 2.5, 2.973018, 3.535534, 4.204482, 5" \
+        );
+        index_2 ( \
+          "0.01, 0.03976354, 0.1581139, 0.3152917, 0.4452293, 0.6287167, 0.8878227, 1.253711, 1.770389, 2.5, 5" \
+        );
+        values ( \
+          "0.2175, 0.2299, 0.286, 0.3631, 0.4265, 0.5135, 0.63, 0.7815, 0.9692, 1.2007, 1.8332", \
+          "0.2026, 0.2151, 0.2712, 0.3485, 0.412, 0.4992, 0.616, 0.7676, 0.9559, 1.1876, 1.82", \
+          "0.1498, 0.1621, 0.2186, 0.2961, 0.3598, 0.4471, 0.5638, 0.7153, 0.9033, 1.1357, 1.7704", \
+          "0.1251, 0.1373, 0.1932, 0.2706, 0.3343, 0.4217, 0.5376, 0.6884, 0.8757, 1.1078, 1.7444", \
+          "0.0931, 0.1054, 0.1607, 0.2378, 0.3014, 0.3887, 0.5037, 0.6538, 0.84, 1.072, 1.7099", \
+          "0.0542, 0.0665, 0.1222, 0.1991, 0.2619, 0.348, 0.4622, 0.6116, 0.7974, 1.0283, 1.6675", \
+          "0.0072, 0.0195, 0.0754, 0.1517, 0.2141, 0.2995, 0.4127, 0.5609, 0.7456, 0.9765, 1.6165", \
+          "-0.0489, -0.0366, 0.0205, 0.0957, 0.1586, 0.2423, 0.3538, 0.5019, 0.6855, 0.9153, 1.5553", \
+          "-0.1155, -0.1031, -0.0452, 0.0309, 0.0921, 0.1755, 0.2861, 0.4321, 0.6152, 0.844, 1.4833", \
+          "-0.1922, -0.1798, -0.1214, -0.045, 0.0156, 0.098, 0.2079, 0.3524, 0.5342, 0.7617, 1.4", \
+          "-0.2776, -0.265, -0.2072, -0.1306, -0.0703, 0.0116, 0.12, 0.2632, 0.4428, 0.6696, 1.3061", \
+          "-0.3236, -0.3108, -0.2531, -0.1768, -0.116, -0.0361, 0.0725, 0.215, 0.3943, 0.6198, 1.2551", \
+          "-0.3708, -0.3579, -0.301, -0.2243, -0.1645, -0.0837, 0.0234, 0.165, 0.3428, 0.567, 1.2018", \
+          "-0.4186, -0.4059, -0.3487, -0.2733, -0.2138, -0.1335, -0.0269, 0.1134, 0.2905, 0.5144, 1.1466", \
+          "-0.4664, -0.4542, -0.3973, -0.3218, -0.2627, -0.1833, -0.0777, 0.062, 0.2382, 0.4606, 1.0905" \
+        );
+      }
+    }
+    timing () {
+      related_pin : "CLK";
+      timing_type : "hold_rising";
+      rise_constraint ("nuance_constraint_13x11") {
+        index_1 ( \
+          "0.01, 0.03976354, 0.1581139, 0.3152917, 0.6287167, 0.8878227, 1.253711, 1.770389, 2.5, 2.973018, 3.535534, 4.204482, 5" \
+        );
+        index_2 ( \
+          "0.01, 0.03976354, 0.1581139, 0.3152917, 0.6287167, 0.8878227, 1.253711, 1.489818, 1.770389, 2.5, 5" \
+        );
+        values ( \
+          "-0.0723, -0.0843, -0.131, -0.1812, -0.2566, -0.3045, -0.3595, -0.3886, -0.42, -0.4826, -0.593", \
+          "-0.0604, -0.0731, -0.119, -0.1703, -0.2449, -0.2927, -0.3478, -0.3769, -0.4083, -0.4708, -0.5813", \
+          "-0.0282, -0.0405, -0.0875, -0.1368, -0.2105, -0.2569, -0.3101, -0.34, -0.3701, -0.4337, -0.549", \
+          "0.0005, -0.0117, -0.058, -0.1079, -0.1791, -0.2251, -0.2774, -0.3069, -0.3366, -0.3999, -0.5178", \
+          "0.0399, 0.0279, -0.017, -0.0663, -0.1376, -0.1832, -0.2355, -0.2631, -0.2926, -0.3555, -0.4751", \
+          "0.0641, 0.0519, 0.0075, -0.0417, -0.1133, -0.1582, -0.2097, -0.2373, -0.2666, -0.3287, -0.4487", \
+          "0.0913, 0.0792, 0.0354, -0.0135, -0.085, -0.1301, -0.1816, -0.209, -0.2381, -0.3004, -0.4201", \
+          "0.1195, 0.1076, 0.0648, 0.0167, -0.0555, -0.1002, -0.1514, -0.179, -0.2081, -0.27, -0.389", \
+          "0.1488, 0.1366, 0.0948, 0.0475, -0.0255, -0.07, -0.1219, -0.1496, -0.1787, -0.2392, -0.3587", \
+          "0.1617, 0.1502, 0.1092, 0.0622, -0.0108, -0.0562, -0.1077, -0.1355, -0.1645, -0.2245, -0.3446", \
+          "0.1748, 0.163, 0.1213, 0.0752, 0.0033, -0.0421, -0.0937, -0.1219, -0.1513, -0.2118, -0.3307", \
+          "0.1853, 0.174, 0.1329, 0.0871, 0.0149, -0.0303, -0.0827, -0.1107, -0.1397, -0.1998, -0.3186", \
+          "0.1946, 0.1828, 0.1421, 0.097, 0.0251, -0.021, -0.0727, -0.1011, -0.1304, -0.191, -0.3099" \
+        );
+      }
+      fall_constraint ("nuance_constraint_13x11") {
+        index_1 ( \
+          "0.01, 0.03976354, 0.1581139, 0.3152917, 0.6287167, 0.8878227, 1.253711, 1.770389, 2.5, 2.973018, 3.535534, 4.204482, 5" \
+        );
+        index_2 ( \
+          "0.01, 0.03976354, 0.1581139, 0.3152917, 0.6287167, 0.8878227, 1.253711, 1.489818, 1.770389, 2.5, 5" \
+        );
+        values ( \
+          "-0.0492, -0.0613, -0.1177, -0.1932, -0.3318, -0.4291, -0.5497, -0.6191, -0.6954, -0.8683, -1.3181", \
+          "-0.0378, -0.0503, -0.1064, -0.182, -0.3208, -0.4185, -0.5396, -0.6092, -0.6858, -0.8602, -1.3129", \
+          "0.0013, -0.0106, -0.0652, -0.1397, -0.2792, -0.3792, -0.5026, -0.5746, -0.654, -0.8364, -1.3153", \
+          "0.0508, 0.0381, -0.0178, -0.0916, -0.2305, -0.3314, -0.4569, -0.5309, -0.6128, -0.803, -1.3141", \
+          "0.1292, 0.1153, 0.0581, -0.016, -0.1548, -0.2565, -0.384, -0.4594, -0.5429, -0.7392, -1.276", \
+          "0.1805, 0.167, 0.1087, 0.0337, -0.1046, -0.2062, -0.3346, -0.4103, -0.4944, -0.6932, -1.2395", \
+          "0.2403, 0.2266, 0.1681, 0.0924, -0.0454, -0.1478, -0.2764, -0.3525, -0.437, -0.6375, -1.1924", \
+          "0.3087, 0.2952, 0.2376, 0.1619, 0.0234, -0.0791, -0.2079, -0.2843, -0.3693, -0.571, -1.133", \
+          "0.3857, 0.3725, 0.3154, 0.24, 0.1015, -0.0008, -0.1298, -0.2064, -0.2918, -0.4948, -1.0618", \
+          "0.4267, 0.4138, 0.3566, 0.2818, 0.1445, 0.0422, -0.0873, -0.1637, -0.2491, -0.452, -1.0223", \
+          "0.4693, 0.4565, 0.3992, 0.3248, 0.1883, 0.0856, -0.043, -0.1195, -0.2051, -0.4089, -0.9803", \
+          "0.5128, 0.5002, 0.4429, 0.3689, 0.2332, 0.1314, 0.0028, -0.0738, -0.1597, -0.3628, -0.9366", \
+          "0.5564, 0.5442, 0.4865, 0.413, 0.2784, 0.1777, 0.0486, -0.0274, -0.1128, -0.3163, -0.8918" \
+        );
+      }
+    }
   }
   pin ("Q") {
     direction : "output";

@@ -31,6 +31,26 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
     fall_capacitance : 0.001910737;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
+    timing () {
+      related_pin : "CLK";
+      timing_type : "min_pulse_width";
+      rise_constraint ("nuance_pulse_7") {
+        index_1 ( \
+          "0.01, 0.03976354, 0.1581139, 0.6287167, 1.253711, 2.5, 5" \
+        );
+        values ( \
+          "0.2911, 0.2952, 0.3262, 0.5898, 0.8829, 1.3327, 2.0029" \
+        );
+      }
+      fall_constraint ("nuance_pulse_7") {
+        index_1 ( \
+          "0.01, 0.03976354, 0.1581139, 0.6287167, 1.253711, 2.5, 5" \
+        );
+        values ( \
+          "0.4917, 0.4943, 0.535, 1.0339, 1.6944, 2.8284, 4.8048" \
+        );
+      }
+    }
   }
   pin ("D") {
     direction : "input";
@@ -39,6 +59,94 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
     fall_capacitance : 0.001731662;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
+    timing () {
+      related_pin : "CLK";
+      timing_type : "setup_rising";
+      rise_constraint ("nuance_constraint_12x9") {
+        index_1 ( \
+          "0.01, 0.03976354, 0.1581139, 0.2232756, 0.3152917, 0.4452293, 0.6287167, 0.8878227, 1.253711, 2.5, 3.535534, 5" \
+        );
+        index_2 ( \
+          "0.01, 0.1581139, 0.6287167, 1.253711, 1.489818, 1.770389, 2.1038, 2.5, 5" \
+        );
+        values ( \
+          "0.1731, 0.2395, 0.4119, 0.5922, 0.652, 0.7202, 0.7957, 0.8817, 1.3382", \
+          "0.1574, 0.2239, 0.3962, 0.5764, 0.6372, 0.7044, 0.7808, 0.8659, 1.3225", \
+          "0.0995, 0.1661, 0.3382, 0.5191, 0.5786, 0.6464, 0.7225, 0.8071, 1.2617", \
+          "0.0721, 0.1403, 0.312, 0.4908, 0.5501, 0.6177, 0.6935, 0.7778, 1.2306", \
+          "0.04, 0.1085, 0.2811, 0.4581, 0.5167, 0.5835, 0.6584, 0.7416, 1.1916", \
+          "0.0056, 0.0727, 0.2451, 0.4194, 0.4786, 0.5439, 0.6182, 0.7008, 1.146", \
+          "-0.0337, 0.0331, 0.2035, 0.3761, 0.4347, 0.4993, 0.5718, 0.6545, 1.0938", \
+          "-0.0794, -0.0131, 0.1546, 0.3255, 0.3833, 0.447, 0.5196, 0.6002, 1.0352", \
+          "-0.1355, -0.0696, 0.0949, 0.2653, 0.3216, 0.3858, 0.4569, 0.5379, 0.9681", \
+          "-0.2885, -0.2236, -0.0643, 0.1008, 0.1559, 0.219, 0.29, 0.3689, 0.7947", \
+          "-0.3933, -0.3286, -0.1713, -0.009, 0.0463, 0.1076, 0.178, 0.2563, 0.6785", \
+          "-0.5186, -0.4553, -0.2998, -0.1396, -0.0857, -0.0255, 0.0437, 0.1209, 0.539" \
+        );
+      }
+      fall_constraint ("nuance_constraint_12x9") {
+        index_1 ( \
+          "0.01, 0.03976354, 0.1581139, 0.2232756, 0.3152917, 0.4452293, 0.6287167, 0.8878227, 1.253711, 2.5, 3.535534, 5" \
+        );
+        index_2 ( \
+          "0.01, 0.1581139, 0.6287167, 1.253711, 1.489818, 1.770389, 2.1038, 2.5, 5" \
+        );
+        values ( \
+          "0.274, 0.3577, 0.6394, 1.0084, 1.1441, 1.3035, 1.4879, 1.6993, 2.9183", \
+          "0.258, 0.3416, 0.6236, 0.993, 1.129, 1.2884, 1.4733, 1.6846, 2.9038", \
+          "0.1934, 0.276, 0.5597, 0.9318, 1.0682, 1.2283, 1.4139, 1.6262, 2.8475", \
+          "0.162, 0.245, 0.528, 0.8995, 1.0358, 1.1954, 1.3805, 1.5926, 2.8156", \
+          "0.1239, 0.2056, 0.4883, 0.8582, 0.9937, 1.1529, 1.3367, 1.5484, 2.7716", \
+          "0.077, 0.1594, 0.4397, 0.8065, 0.9418, 1.0999, 1.283, 1.4937, 2.7161", \
+          "0.0175, 0.1003, 0.3793, 0.744, 0.8782, 1.0356, 1.2168, 1.4271, 2.6465", \
+          "-0.0581, 0.0254, 0.3046, 0.666, 0.7991, 0.9547, 1.1358, 1.3448, 2.5609", \
+          "-0.1551, -0.0705, 0.2097, 0.5685, 0.7006, 0.8555, 1.0351, 1.2437, 2.4557", \
+          "-0.4324, -0.3436, -0.0606, 0.293, 0.4229, 0.5759, 0.7536, 0.9599, 2.1639", \
+          "-0.6217, -0.5332, -0.2495, 0.1014, 0.2307, 0.382, 0.5584, 0.7636, 1.963", \
+          "-0.8607, -0.7675, -0.4864, -0.1368, -0.0082, 0.1426, 0.3187, 0.5216, 1.7151" \
+        );
+      }
+    }
+    timing () {
+      related_pin : "CLK";
+      timing_type : "hold_rising";
+      rise_constraint ("nuance_constraint_8x11") {
+        index_1 ( \
+          "0.01, 0.03976354, 0.1581139, 0.3152917, 0.6287167, 1.253711, 2.5, 5" \
+        );
+        index_2 ( \
+          "0.01, 0.03976354, 0.1581139, 0.6287167, 1.253711, 1.489818, 1.770389, 2.1038, 2.5, 3.535534, 5" \
+        );
+        values ( \
+          "-0.0646, -0.0789, -0.1313, -0.2919, -0.4509, -0.5037, -0.5614, -0.6265, -0.6981, -0.8665, -1.0708", \
+          "-0.0506, -0.0647, -0.1178, -0.2788, -0.4377, -0.4905, -0.5482, -0.6133, -0.6849, -0.8531, -1.0573", \
+          "-0.0111, -0.0244, -0.0791, -0.238, -0.3951, -0.4472, -0.5048, -0.57, -0.6428, -0.8125, -1.0197", \
+          "0.0275, 0.0138, -0.0393, -0.1982, -0.3539, -0.4059, -0.4637, -0.5282, -0.6008, -0.7713, -0.98", \
+          "0.0894, 0.0749, 0.0233, -0.1339, -0.2898, -0.3414, -0.3984, -0.4632, -0.5354, -0.7063, -0.9157", \
+          "0.1876, 0.1733, 0.1233, -0.0312, -0.1864, -0.2382, -0.2953, -0.3605, -0.4333, -0.6042, -0.8157", \
+          "0.3414, 0.3276, 0.2776, 0.1254, -0.0272, -0.0781, -0.1362, -0.2003, -0.2731, -0.4454, -0.6581", \
+          "0.5686, 0.5552, 0.5071, 0.3573, 0.2061, 0.1553, 0.0988, 0.0351, -0.0378, -0.2094, -0.4238" \
+        );
+      }
+      fall_constraint ("nuance_constraint_8x11") {
+        index_1 ( \
+          "0.01, 0.03976354, 0.1581139, 0.3152917, 0.6287167, 1.253711, 2.5, 5" \
+        );
+        index_2 ( \
+          "0.01, 0.03976354, 0.1581139, 0.6287167, 1.253711, 1.489818, 1.770389, 2.1038, 2.5, 3.535534, 5" \
+        );
+        values ( \
+          "-0.0462, -0.0614, -0.1295, -0.4044, -0.7334, -0.8438, -0.9662, -1.1071, -1.2697, -1.6738, -2.2114", \
+          "-0.0333, -0.0483, -0.1163, -0.3911, -0.7209, -0.8317, -0.9544, -1.0957, -1.2589, -1.6642, -2.2024", \
+          "0.0127, -0.0021, -0.0683, -0.3425, -0.6785, -0.7935, -0.9216, -1.0655, -1.23, -1.6399, -2.1842", \
+          "0.0751, 0.0584, -0.0099, -0.2818, -0.6232, -0.7426, -0.8786, -1.0329, -1.2065, -1.6226, -2.1732", \
+          "0.1817, 0.1642, 0.0923, -0.1803, -0.5236, -0.6447, -0.7844, -0.9442, -1.1273, -1.5783, -2.1513", \
+          "0.3533, 0.335, 0.2595, -0.0169, -0.3606, -0.4828, -0.6234, -0.7853, -0.9717, -1.4347, -2.0463", \
+          "0.6378, 0.6184, 0.5334, 0.247, -0.1001, -0.223, -0.3647, -0.5285, -0.7166, -1.1861, -1.8084", \
+          "1.0656, 1.0522, 0.9694, 0.6631, 0.3089, 0.1823, 0.0386, -0.1264, -0.3177, -0.793, -1.4257" \
+        );
+      }
+    }
   }
   pin ("Q") {
     direction : "output";

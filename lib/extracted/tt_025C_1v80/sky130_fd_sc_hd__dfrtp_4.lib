@@ -32,6 +32,26 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
     fall_capacitance : 0.002071139;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
+    timing () {
+      related_pin : "CLK";
+      timing_type : "min_pulse_width";
+      rise_constraint ("nuance_pulse_5") {
+        index_1 ( \
+          "0.01, 0.07071068, 0.5, 0.8660254, 1.5" \
+        );
+        values ( \
+          "0.1861, 0.189, 0.2906, 0.3339, 0.3611" \
+        );
+      }
+      fall_constraint ("nuance_pulse_5") {
+        index_1 ( \
+          "0.01, 0.07071068, 0.5, 0.8660254, 1.5" \
+        );
+        values ( \
+          "0.2224, 0.2386, 0.5097, 0.6847, 0.9283" \
+        );
+      }
+    }
   }
   pin ("D") {
     direction : "input";
@@ -40,6 +60,96 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
     fall_capacitance : 0.002152428;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
+    timing () {
+      related_pin : "CLK";
+      timing_type : "setup_rising";
+      rise_constraint ("nuance_constraint_11x8") {
+        index_1 ( \
+          "0.01, 0.02659148, 0.07071068, 0.1153072, 0.1880302, 0.3066188, 0.5, 0.658037, 0.8660254, 1.139754, 1.5" \
+        );
+        index_2 ( \
+          "0.01, 0.02659148, 0.07071068, 0.1880302, 0.3066188, 0.5, 0.8660254, 1.5" \
+        );
+        values ( \
+          "0.0728, 0.0787, 0.0939, 0.128, 0.154, 0.1859, 0.2257, 0.2625", \
+          "0.0659, 0.072, 0.0871, 0.1214, 0.1476, 0.1798, 0.2193, 0.2561", \
+          "0.05, 0.0563, 0.0715, 0.1057, 0.1317, 0.1635, 0.2022, 0.2385", \
+          "0.0385, 0.0448, 0.0601, 0.0939, 0.1191, 0.1487, 0.1872, 0.2226", \
+          "0.0256, 0.0318, 0.0474, 0.0806, 0.1047, 0.1335, 0.1693, 0.2037", \
+          "0.0133, 0.0187, 0.035, 0.0672, 0.0906, 0.1185, 0.1524, 0.1837", \
+          "0.001, 0.0077, 0.0228, 0.054, 0.0781, 0.1044, 0.1373, 0.167", \
+          "-0.0045, 0.0021, 0.0171, 0.0486, 0.0713, 0.0981, 0.1301, 0.1589", \
+          "-0.008, -0.0017, 0.013, 0.0442, 0.0666, 0.0929, 0.1248, 0.1524", \
+          "-0.0089, -0.0027, 0.0112, 0.0424, 0.0647, 0.0908, 0.1222, 0.1492", \
+          "-0.0049, 0.0007, 0.0152, 0.0449, 0.0672, 0.0935, 0.1241, 0.1511" \
+        );
+      }
+      fall_constraint ("nuance_constraint_11x8") {
+        index_1 ( \
+          "0.01, 0.02659148, 0.07071068, 0.1153072, 0.1880302, 0.3066188, 0.5, 0.658037, 0.8660254, 1.139754, 1.5" \
+        );
+        index_2 ( \
+          "0.01, 0.02659148, 0.07071068, 0.1880302, 0.3066188, 0.5, 0.8660254, 1.5" \
+        );
+        values ( \
+          "0.1095, 0.116, 0.1357, 0.1897, 0.2461, 0.3314, 0.4694, 0.6644", \
+          "0.1036, 0.1101, 0.1294, 0.184, 0.2392, 0.3252, 0.4632, 0.6581", \
+          "0.0895, 0.0961, 0.1153, 0.1702, 0.226, 0.3102, 0.4475, 0.6416", \
+          "0.0767, 0.0832, 0.1023, 0.1571, 0.2127, 0.2966, 0.4333, 0.6269", \
+          "0.0585, 0.0648, 0.0839, 0.1385, 0.1937, 0.2771, 0.413, 0.606", \
+          "0.0356, 0.0421, 0.0612, 0.1147, 0.1693, 0.2517, 0.3867, 0.5804", \
+          "0.0078, 0.0147, 0.0339, 0.0882, 0.1419, 0.2227, 0.3566, 0.5493", \
+          "-0.0092, -0.0024, 0.0172, 0.0711, 0.1244, 0.2044, 0.338, 0.5301", \
+          "-0.0269, -0.0206, -0.0002, 0.0543, 0.1072, 0.1867, 0.3196, 0.5104", \
+          "-0.0437, -0.0369, -0.0168, 0.0376, 0.0903, 0.1693, 0.3011, 0.4913", \
+          "-0.0587, -0.0518, -0.0314, 0.0229, 0.0752, 0.1535, 0.2847, 0.4738" \
+        );
+      }
+    }
+    timing () {
+      related_pin : "CLK";
+      timing_type : "hold_rising";
+      rise_constraint ("nuance_constraint_10x8") {
+        index_1 ( \
+          "0.01, 0.02659148, 0.07071068, 0.1880302, 0.3066188, 0.5, 0.658037, 0.8660254, 1.139754, 1.5" \
+        );
+        index_2 ( \
+          "0.01, 0.02659148, 0.07071068, 0.1880302, 0.3066188, 0.5, 0.8660254, 1.5" \
+        );
+        values ( \
+          "-0.0375, -0.0435, -0.0589, -0.091, -0.1133, -0.1392, -0.1682, -0.1899", \
+          "-0.0323, -0.038, -0.0533, -0.0853, -0.1084, -0.1331, -0.1627, -0.1837", \
+          "-0.0203, -0.0263, -0.0423, -0.0733, -0.0949, -0.1197, -0.149, -0.1696", \
+          "-0.0016, -0.0074, -0.0226, -0.0537, -0.0749, -0.099, -0.1266, -0.1464", \
+          "0.0102, 0.0035, -0.0116, -0.0426, -0.0627, -0.0867, -0.1141, -0.1342", \
+          "0.0203, 0.0147, 0, -0.0308, -0.0517, -0.0754, -0.1021, -0.1219", \
+          "0.0251, 0.02, 0.0049, -0.0248, -0.0456, -0.0691, -0.0963, -0.1163", \
+          "0.0287, 0.0224, 0.0087, -0.0209, -0.042, -0.0659, -0.0923, -0.112", \
+          "0.0293, 0.023, 0.0096, -0.0197, -0.0408, -0.0646, -0.0918, -0.1108", \
+          "0.0249, 0.0193, 0.0055, -0.0232, -0.0443, -0.0682, -0.0952, -0.1147" \
+        );
+      }
+      fall_constraint ("nuance_constraint_10x8") {
+        index_1 ( \
+          "0.01, 0.02659148, 0.07071068, 0.1880302, 0.3066188, 0.5, 0.658037, 0.8660254, 1.139754, 1.5" \
+        );
+        index_2 ( \
+          "0.01, 0.02659148, 0.07071068, 0.1880302, 0.3066188, 0.5, 0.8660254, 1.5" \
+        );
+        values ( \
+          "-0.0291, -0.0356, -0.0549, -0.1085, -0.1583, -0.2291, -0.3368, -0.4786", \
+          "-0.0237, -0.03, -0.0492, -0.1026, -0.1535, -0.2234, -0.3314, -0.474", \
+          "-0.0102, -0.0164, -0.035, -0.0878, -0.1379, -0.2093, -0.3187, -0.4652", \
+          "0.0221, 0.0154, -0.004, -0.0558, -0.1061, -0.178, -0.2903, -0.4455", \
+          "0.0461, 0.0394, 0.0194, -0.0331, -0.0834, -0.1554, -0.2687, -0.4268", \
+          "0.0748, 0.0681, 0.0473, -0.006, -0.0559, -0.1275, -0.2416, -0.4026", \
+          "0.0916, 0.0849, 0.0642, 0.0107, -0.0392, -0.111, -0.2254, -0.3869", \
+          "0.1083, 0.1015, 0.081, 0.0278, -0.0222, -0.0944, -0.2081, -0.3706", \
+          "0.1238, 0.117, 0.0973, 0.0446, -0.0052, -0.0772, -0.1916, -0.3547", \
+          "0.1368, 0.1301, 0.1106, 0.0583, 0.0091, -0.0624, -0.1766, -0.3399" \
+        );
+      }
+    }
   }
   pin ("RESET_B") {
     direction : "input";
@@ -48,6 +158,29 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
     fall_capacitance : 0.003764122;
     related_power_pin : "VPWR";
     related_ground_pin : "VGND";
+    timing () {
+      related_pin : "CLK";
+      timing_type : "recovery_rising";
+      rise_constraint ("nuance_constraint_9x6") {
+        index_1 ( \
+          "0.01, 0.02659148, 0.07071068, 0.1880302, 0.5, 0.658037, 0.8660254, 1.139754, 1.5" \
+        );
+        index_2 ( \
+          "0.01, 0.5, 0.658037, 0.8660254, 1.139754, 1.5" \
+        );
+        values ( \
+          "-0.2065, -0.0579, 0.0043, 0.0887, 0.2018, 0.3521", \
+          "-0.2132, -0.0648, -0.0042, 0.0804, 0.1934, 0.3423", \
+          "-0.2313, -0.0848, -0.0249, 0.0579, 0.1686, 0.3158", \
+          "-0.2752, -0.1337, -0.0763, 0.004, 0.1108, 0.2516", \
+          "-0.3465, -0.2096, -0.1537, -0.0788, 0.0238, 0.1588", \
+          "-0.3719, -0.2382, -0.1835, -0.1103, -0.0109, 0.1201", \
+          "-0.3978, -0.2664, -0.2116, -0.14, -0.0424, 0.087", \
+          "-0.4242, -0.2941, -0.2401, -0.1698, -0.074, 0.0534", \
+          "-0.4505, -0.3215, -0.2681, -0.1986, -0.1044, 0.0205" \
+        );
+      }
+    }
     timing () {
       related_pin : "CLK";
       timing_type : "removal_rising";

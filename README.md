@@ -2,7 +2,7 @@
 
 nuance-wire characterises the output stages of the sky130_fd_sc_hd flip-flops, latches and clock gates. Each arc is simulated in ngspice on the cell's extracted netlist, fitted with a logical-effort model and written as NLDM Liberty at ss_n40C_1v60, ss_125C_1v60 and tt_025C_1v80. OpenSTA, Yosys and the sign-off tool `signoff` read the libraries. Checks of the wires that these cells drive will be added later.
 
-The library now contains sky130_fd_sc_hd__dfxtp_1 from the extracted view at the three corners, with its CLK to Q arc, the setup and hold of D and the minimum high and low pulse widths of CLK, and sky130_fd_sc_hd__dfrtp_4 at the same corners with its CLK to Q arc, its RESET_B to Q clear arc (the slowest of four side states at each point), the setup and hold of D, the recovery and removal of RESET_B and the minimum pulse widths of CLK high and low and of RESET_B low. Each table row is fitted with a four-term row model whose last term follows a slow input edge. The constraints are found by a search that runs inside one ngspice deck per table. Each point starts at a value predicted from the finished points and fitted classes of tables, steps outward until a probe passes and one fails, and then steps on a model of the CLK to Q push-out to a 1 ps bracket. Each delay arc is also simulated at points between the index points, which no fit uses, and the written tables are checked there. The ss corners use the R and C extraction and tt the C-only one, for the reason given in the Netlists section of the flow manual. The other cells and corners of the sign-off limits are listed in `signoff/pending`.
+The library now contains sky130_fd_sc_hd__dfxtp_1 from the extracted view at the three corners, with its CLK to Q arc, the setup and hold of D and the minimum high and low pulse widths of CLK, and sky130_fd_sc_hd__dfrtp_4 at the same corners with its CLK to Q arc, its RESET_B to Q clear arc (the slowest of four side states at each point), the setup and hold of D, the recovery and removal of RESET_B and the minimum pulse widths of CLK high and low and of RESET_B low. Each table row is fitted with a four-term row model whose last term follows a slow input edge. The constraints are found by a search that runs inside one ngspice deck per table. Each point starts at a value predicted from the finished points and fitted classes of tables, steps outward until a probe passes and one fails, and then steps on a model of the CLK to Q push-out to a 1 ps bracket. Each delay arc is also simulated at points between the index points, which no fit uses, and the written tables are checked there. Each constraint table is searched between its index points in the same way, and where such a point misses, the index gains points between the kit's and the new points are searched, so that a table holds up to 15 by 11 points. The ss corners use the R and C extraction and tt the C-only one, for the reason given in the Netlists section of the flow manual. The other cells and corners of the sign-off limits are listed in `signoff/pending`.
 
 ## Setting up
 
@@ -14,7 +14,7 @@ make test
 make signoff
 ```
 
-`make library` creates a virtual environment in `.venv` and installs the Python packages there, then extracts the netlists, characterises the cells and writes the library. It prints one line for each finished ngspice deck, with its name, its count against the total and either `cache` or the core-seconds it took. The model files in `models/` and the Liberty fragments in `lib/` are committed, and `make library` rewrites them in place, so `git diff` afterwards shows every value that moved. From an empty cache it takes about a quarter of an hour on the eight-core machine with 2.0 GHz cores: `make library JOBS=8` of 14abe0f took 849 s there with nothing else running, and `make library JOBS=6` of b5f01ec 881 s beside other work (the Budgets of the flow manual give both runs). The merged libraries, the result cache and the run records go to `build/`, which is not committed. `make test` extracts the netlists that the ngspice tests use and runs pytest. `make signoff` characterises the CI sample again (dfxtp_1 at the three corners, from the result cache when `make library` has filled it), merges the library and runs the sign-off. The packages are numpy, scipy, lmfit, liberty-parser and pytest, pinned in `requirements.txt`, and matplotlib is added for plots. pip only writes into `.venv`, so the system interpreter is never changed and no root access is needed.
+`make library` creates a virtual environment in `.venv` and installs the Python packages there, then extracts the netlists, characterises the cells and writes the library. It prints one line for each finished ngspice deck, with its name, its count against the total and either `cache` or the core-seconds it took. The model files in `models/` and the Liberty fragments in `lib/` are committed, and `make library` rewrites them in place, so `git diff` afterwards shows every value that moved. From an empty cache it takes about an hour on the eight-core machine with 2.0 GHz cores, most of it in the held-out and added points of the constraint tables: their decks took 26,078 core-seconds for both cells at the three corners, spread over runs of seven or eight workers (the Held-out points section of the flow manual). No `make library` from an empty cache was run as a whole with them; before them `make library JOBS=8` of 14abe0f took 849 s (the Budgets of the flow manual). The merged libraries, the result cache and the run records go to `build/`, which is not committed. `make test` extracts the netlists that the ngspice tests use and runs pytest. `make signoff` characterises the CI sample again (dfxtp_1 at the three corners, from the result cache when `make library` has filled it), merges the library and runs the sign-off. The packages are numpy, scipy, lmfit, liberty-parser and pytest, pinned in `requirements.txt`, and matplotlib is added for plots. pip only writes into `.venv`, so the system interpreter is never changed and no root access is needed.
 
 The project does not install the tools below. The machines that the project is developed and checked on, CI included, all run one Debian 13 image set up for chip design, which has these tools on `PATH` and the sky130A PDK under `PDK_ROOT` (`/opt/pdk`). On any other machine they must be installed before `make library`.
 

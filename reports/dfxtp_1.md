@@ -23,7 +23,7 @@ Each model file records what its numbers were made from.
 Other figures come from these records:
 
 - the sign-off report `build/signoff/extracted/report.json` (signoff 1.6c, configuration extracted, verdict OPEN), for the kit medians
-- the run record `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json` of the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 6` (ngspice-45 : Circuit level simulation program), for the run cost and the cost of the constraint decks
+- the run record `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json` of the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache /work/main/build/cache --records build/records --jobs 2` (ngspice-45 : Circuit level simulation program), for the run cost and the cost of the constraint decks
 - the side-by-side record `reports/constraint_search.json` of `python tools/search_side_by_side.py --old 9d5539f --jobs 8 --keep-new build/cache --dense --out reports/constraint_search.json --work build/side` (ngspice-45 : Circuit level simulation program), for the comparison of the two constraint searches
 
 ## tau and inv_1
@@ -185,9 +185,9 @@ The median error of the library's delay and slew tables against the kit's own ta
 
 | figure | value (%) |
 | --- | --- |
-| kit_median_error_ss_n40C_1v60_constraints_pct | 17.27 |
+| kit_median_error_ss_n40C_1v60_constraints_pct | 13.94 |
 | kit_median_error_ss_n40C_1v60_extracted_pct | 6.74 |
-| kit_median_error_tt_025C_1v80_constraints_pct | 9.48 |
+| kit_median_error_tt_025C_1v80_constraints_pct | 12.60 |
 | kit_median_error_tt_025C_1v80_extracted_pct | 3.83 |
 
 The merged library of that sign-off run held these cells.
@@ -199,38 +199,38 @@ The merged library of that sign-off run held these cells.
 
 ## Constraints
 
-Each constraint table is searched in a deck of its own. The least and greatest value of each table are given with the index point where they occur, as the slew of the related pin and then that of the constrained pin. A pulse width table has the related slew only. Setup and hold values can be negative.
+The kit's index points of each constraint table are searched in a deck of its own, and its held-out and added points in later decks. The least and greatest value of each table are given with the index point where they occur, as the slew of the related pin and then that of the constrained pin. A pulse width table has the related slew only. Setup and hold values can be negative. The index gives the points of each slew, the kit's and those that refinement added; the held-out error is that of the worst held-out point, the table read bilinearly less the searched value, against its bound of 5 % or 2 ps.
 
-| corner | pin | related pin | timing type | table | least (ns) | at slews (ns) | greatest (ns) | at slews (ns) | probes | core-seconds |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | -0.1802 | 5, 0.01 | 0.8309 | 0.01, 5 | 65 | 38.6 |
-| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | -0.4664 | 5, 0.01 | 1.8332 | 0.01, 5 | 56 | 34.3 |
-| ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | -0.593 | 0.01, 5 | 0.1946 | 5, 0.01 | 62 | 40.8 |
-| ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | -1.3181 | 0.01, 5 | 0.5564 | 5, 0.01 | 61 | 39.0 |
-| ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.2736 | 0.01 | 1.2352 | 5 | 56 | 44.8 |
-| ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.3792 | 0.01 | 2.1207 | 5 | 70 | 51.0 |
-| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | -0.5186 | 5, 0.01 | 1.3382 | 0.01, 5 | 69 | 41.9 |
-| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | -0.8607 | 5, 0.01 | 2.9183 | 0.01, 5 | 69 | 45.5 |
-| ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | -1.0708 | 0.01, 5 | 0.5686 | 5, 0.01 | 71 | 54.5 |
-| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | -2.2114 | 0.01, 5 | 1.0656 | 5, 0.01 | 60 | 41.2 |
-| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 0.2911 | 0.01 | 2.0029 | 5 | 72 | 53.9 |
-| ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 0.4917 | 0.01 | 4.8048 | 5 | 78 | 58.2 |
-| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | -0.0052 | 1.5, 0.01 | 0.2549 | 0.01, 1.5 | 57 | 25.1 |
-| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | -0.0616 | 1.5, 0.01 | 0.6676 | 0.01, 1.5 | 51 | 22.3 |
-| tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | -0.1639 | 0.01, 1.5 | 0.0256 | 1.5, 0.01 | 57 | 27.6 |
-| tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | -0.4964 | 0.01, 1.5 | 0.1291 | 1.5, 0.01 | 49 | 23.0 |
-| tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 0.1542 | 0.01 | 0.3525 | 1.5 | 56 | 32.2 |
-| tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 0.2217 | 0.01 | 0.9199 | 1.5 | 56 | 35.6 |
+| corner | pin | related pin | timing type | table | index | least (ns) | at slews (ns) | greatest (ns) | at slews (ns) | held-out error (ps) | bound (ps) | probes | core-seconds |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | 15x11 | -0.1802 | 5, 0.01 | 0.8309 | 0.01, 5 | -12.62 | 14.31 | 989 | 873.1 |
+| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | 15x11 | -0.4664 | 5, 0.01 | 1.8332 | 0.01, 5 | -1.56 | 2.00 | 989 | 860.6 |
+| ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | 13x11 | -0.593 | 0.01, 5 | 0.1946 | 5, 0.01 | +3.19 | 3.20 | 956 | 913.7 |
+| ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | 13x11 | -1.3181 | 0.01, 5 | 0.5564 | 5, 0.01 | -3.00 | 4.32 | 847 | 843.5 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 7 | 0.2736 | 0.01 | 1.2352 | 5 | -22.55 | 55.04 | 216 | 239.5 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 7 | 0.3792 | 0.01 | 2.1207 | 5 | +7.72 | 22.02 | 242 | 270.5 |
+| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | 12x9 | -0.5186 | 5, 0.01 | 1.3382 | 0.01, 5 | -13.12 | 15.36 | 668 | 643.6 |
+| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | 12x9 | -0.8607 | 5, 0.01 | 2.9183 | 0.01, 5 | +8.44 | 13.93 | 682 | 692.6 |
+| ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | 8x11 | -1.0708 | 0.01, 5 | 0.5686 | 5, 0.01 | -1.71 | 2.00 | 657 | 737.8 |
+| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | 8x11 | -2.2114 | 0.01, 5 | 1.0656 | 5, 0.01 | -20.45 | 41.49 | 591 | 619.5 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 7 | 0.2911 | 0.01 | 2.0029 | 5 | -25.59 | 81.80 | 230 | 292.9 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 7 | 0.4917 | 0.01 | 4.8048 | 5 | +24.23 | 33.87 | 250 | 332.5 |
+| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | 11x8 | -0.0091 | 1.13975, 0.01 | 0.2549 | 0.01, 1.5 | -1.34 | 2.00 | 532 | 249.7 |
+| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | 11x8 | -0.0616 | 1.5, 0.01 | 0.6676 | 0.01, 1.5 | +1.00 | 2.00 | 508 | 244.9 |
+| tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | 10x8 | -0.1639 | 0.01, 1.5 | 0.0317 | 0.866025, 0.01 | +1.82 | 2.00 | 571 | 284.2 |
+| tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | 10x8 | -0.4964 | 0.01, 1.5 | 0.1291 | 1.5, 0.01 | +1.26 | 2.00 | 465 | 246.9 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 5 | 0.1542 | 0.01 | 0.3525 | 1.5 | -8.07 | 10.16 | 132 | 117.6 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 5 | 0.2217 | 0.01 | 0.9199 | 1.5 | -5.03 | 29.20 | 136 | 130.1 |
 
 The constraint tables of each corner add up as follows.
 
 | corner | tables | probes | core-seconds |
 | --- | --- | --- | --- |
-| ss_125C_1v60 | 6 | 370 | 248.5 |
-| ss_n40C_1v60 | 6 | 419 | 295.2 |
-| tt_025C_1v80 | 6 | 326 | 165.8 |
+| ss_125C_1v60 | 6 | 4239 | 4000.9 |
+| ss_n40C_1v60 | 6 | 3078 | 3318.9 |
+| tt_025C_1v80 | 6 | 2344 | 1273.4 |
 
-The last characterisation of the cell (Sources) ran 24 constraint decks, which took 709.4 core-seconds when each ran, from the cache or not.
+The last characterisation of the cell (Sources) ran 144 constraint decks, which took 8593.4 core-seconds when each ran, from the cache or not.
 
 ## Constraint search, side by side
 
@@ -305,6 +305,6 @@ At ss_n40C_1v60, up to three points of every table (the diagonal of a 3 by 3 tab
 
 ## Run cost
 
-The last characterisation of this cell (Sources) ran 63 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 63 of them from the cache, in 0 core-seconds on 6 workers.
+The last characterisation of this cell (Sources) ran 183 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 144 of them from the cache, in 922.9 core-seconds on 2 workers.
 
-Those core-seconds (core_seconds) count only the decks that the command simulated. Every deck of the work, cached or not, took 1347.2 core-seconds when it ran (every_deck_core_seconds), which is the cost of the whole work from an empty cache.
+Those core-seconds (core_seconds) count only the decks that the command simulated. Every deck of the work, cached or not, took 9516.2 core-seconds when it ran (every_deck_core_seconds), which is the cost of the whole work from an empty cache.

@@ -644,7 +644,7 @@ The three corners are those of the locked limits. The kit ships no Liberty at 12
 Sign-off
 --------
 
-``signoff/extracted.toml`` includes the locked limits in ``signoff/flops.limits.toml`` and is run with ``make signoff``. Its ``rebuilt`` items compare the committed fragments of dfxtp_1 with the fragments of the sample in ``build/sample``, so the target extracts the netlists, merges the library and makes the sample before ``signoff`` starts. The sample takes its results from ``build/cache`` there, where CI repeats every run. Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that all failures are listed in ``signoff/pending``, one row per line as ``KEY  reason``.
+``signoff/extracted.toml`` includes the locked limits in ``signoff/flops.limits.toml`` and is run with ``make signoff``. Its ``rebuilt`` items compare the committed fragments of dfxtp_1 with the fragments of the sample in ``build/sample``, so the target extracts the netlists, merges the library and makes the sample before ``signoff`` starts. The sample takes its results from ``build/cache`` there, where CI repeats every run. It characterises the whole of dfxtp_1 at tt_025C_1v80, held-out and added constraint points included, and at the ss corners builds its CLK to Q arc again (``ARCS=CLK:Q``) into copies of the committed model files, so that the constraint tables and the D pin capacitance of the ss corners are the committed ones. Their held-out and added points took about 7,300 core-seconds of the 8,733 of dfxtp_1, which would put CI past its hour on two cores (``nuance:ci:sample-constraints``). Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that all failures are listed in ``signoff/pending``, one row per line as ``KEY  reason``.
 
 .. list-table:: Pending rows
    :header-rows: 1
@@ -705,10 +705,10 @@ CI runs ``.ci/run`` in a fresh clone with ``CI=true`` and an empty home director
      - an extraction fails
    * - sample
      - ``make sample``
-     - dfxtp_1 cannot be characterised afresh at the three corners from an empty cache of its own (``build/sample/cache``)
+     - dfxtp_1 cannot be characterised afresh from an empty cache of its own (``build/sample/cache``): the whole cell at tt_025C_1v80 and its CLK to Q arc at the ss corners
    * - test
      - ``make test``
-     - a test fails or pytest collects none. The rerun of the recorded constraint deck takes the sample's run of that deck from ``build/sample/cache``.
+     - a test fails or pytest collects none. The rerun of the recorded constraint deck, an ss_n40C_1v60 deck that the sample does not run, runs in the test.
    * - merge
      - ``make merge``
      - the committed fragments in ``lib/`` do not merge

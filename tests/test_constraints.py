@@ -12,7 +12,6 @@ CELL = "sky130_fd_sc_hd__dfxtp_1"
 CASES = Path(__file__).parent / "cases"
 CASE = CASES / "constraint_setup_rise_ss_n40C_1v60.json"
 BISECTION = CASES / "constraint_setup_rise_ss_n40C_1v60_bisection.json"
-SAMPLE_CACHE = Path(__file__).resolve().parent.parent / "build" / "sample" / "cache"
 REFERENCE = 5000
 LIMIT = constraints.push_limit(REFERENCE)
 WEIGHT = constraints.WEIGHT
@@ -598,12 +597,10 @@ def test_garbled_measure_line_fails():
 
 def test_rerun_of_the_recorded_deck_repeats_it(tmp_path):
     # the ss_n40C_1v60 setup rise table again in ngspice: the same probes as recorded, and every value
-    # inside the bisection search's final bracket widened by 1 ps. make sample runs this deck from an
-    # empty cache of its own, so CI takes that run where it finds one.
+    # inside the bisection search's final bracket widened by 1 ps
     bench = bench_for("setup_rising", "rise_constraint")
     assert bench.deck.name == json.loads(CASE.read_text())["deck"]
-    cache = SAMPLE_CACHE if SAMPLE_CACHE.is_dir() else tmp_path / "cache"
-    results, _, _ = spice.run_deck(bench.deck, cache, tmp_path / "runs", {})
+    results, _, _ = spice.run_deck(bench.deck, tmp_path / "cache", tmp_path / "runs", {})
     assert results == recorded()
     values, _ = constraints.replay(bench, results, 1.6)
     old = json.loads(BISECTION.read_text())["results"]

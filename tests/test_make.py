@@ -37,6 +37,18 @@ def test_sample_starts_from_an_empty_cache_of_its_own():
     assert not any("rm" in line.split() and "build/cache" in line.split() for line in lines)
 
 
+def test_sample_searches_constraints_at_one_corner_and_rebuilds_the_delay_arcs_at_the_others():
+    lines = dry_run("sample")
+    whole = position(lines, "-m nuance characterise", "--corner tt_025C_1v80 ", "--models build/sample/models")
+    assert "--arc" not in lines[whole]
+    copied = position(lines, "cp models/extracted/$corner/sky130_fd_sc_hd__dfxtp_1.json")
+    rebuilt = position(lines, "-m nuance characterise", "--corner ss_n40C_1v60 ss_125C_1v60 ",
+                       "--models build/sample/models", "--arc CLK:Q")
+    fragments = position(lines, "-m nuance liberty", "--models build/sample/models", "--lib build/sample/lib")
+    assert whole < copied < rebuilt < fragments
+    assert "for corner in ss_n40C_1v60 ss_125C_1v60;" in lines[copied]
+
+
 def test_every_stage_runs_in_the_virtual_environment():
     for target in ("netlists", "models", "fragments", "merge", "map", "check", "pending"):
         words = [line.split() for line in dry_run(target)]

@@ -343,7 +343,7 @@ FITS = ("fit_tau", "fit_effort", "choose_row", "fit_compact", "slew_map")
 
 
 def test_last_place_move_of_the_fit_inputs_writes_the_same_model_file(tmp_path, jobs, monkeypatch):
-    # the sample's cache holds every deck of dfxtp_1 after make sample, so no ngspice run is repeated
+    # the sample's cache holds every deck of dfxtp_1 at tt_025C_1v80 after make sample, so no ngspice run is repeated
     cache = next((folder for folder in (ROOT / "build" / "sample" / "cache", ROOT / "build" / "cache")
                   if folder.is_dir()), tmp_path / "cache")
     coefficients = []

@@ -46,7 +46,7 @@ The architecture went through a design review before any design work. Its first 
      - CI runs past 60 minutes on two cores. The dfrtp_4 fault rebuild characterises the whole cell again (31 min), both configurations list every fault, and the writer faults need tables that a fresh clone does not have. In ``plain.toml`` the dfrtp_4 patch changes nothing, and the faults check fails.
      - high
      - Each fault is placed only in the configuration where it must fail and rebuilds only its arc at one corner. The model files are committed, so a writer fault rewrites fragments without simulation.
-     - ``.ci/run`` of a8bbb9b, twice on clean clones pinned to cores 0 and 1 (``taskset -c 0,1``) with an empty HOME, one run after the other, took 941 s and 950 s with both faults of ``signoff/extracted.toml`` in place. The writer fault is rebuilt with ``make fragments merge``, and the pull-up fault rebuilds dfrtp_4 CLK to Q at tt_025C_1v80 alone. The whole sign-off, faults check included, took 142 s of the slower run. The per-step times stand in the Budgets of the flow manual.
+     - ``.ci/run`` of 6dce1ff, twice on clean clones pinned to cores 0 and 1 and to cores 2 and 3 (``taskset``) with an empty HOME, at the same time, took 2089 s and 2119 s with both faults of ``signoff/extracted.toml`` in place. The writer fault is rebuilt with ``make fragments merge``, and the pull-up fault rebuilds dfrtp_4 CLK to Q at tt_025C_1v80 alone. The whole sign-off, faults check included, took 271 s of the slower run. The per-step times stand in the Budgets of the flow manual.
    * - R8
      - A gate resistance taken from the small-h effort testbench overstates the driver at wire loads. The dlclkp_4 fall slope is 2.0 to 3.3 ps/fF at h of 1 to 8 but 0.72 to 1.04 ps/fF at 85 to 254 fF, which puts the met1 crossover near 300 um instead of 140 um.
      - medium

@@ -827,6 +827,14 @@ Budgets
      - under 60 minutes on two cores, and under 40 minutes while four cells and the wire and path checks are still to come
      - 941 s and 950 s, within both budgets. The slower run took 26 s for the set-up, 5 s for the netlists, 452 s for the sample, 306 s for the tests (133 s of them in the half-tolerance set-up and 70 s in the reference set-up of the second simulation), 5 s for the merge, 2 s for the map, 142 s for the sign-off and 11 s for the checks
      - the same two runs
+   * - CI sample with held-out and added constraint points, searched at tt_025C_1v80 only
+     - about 2,000 core-seconds
+     - 2093.7 and 2123.7 core-seconds: the whole of dfxtp_1 at tt_025C_1v80 in 1483.8 and 1494.3 over 49 decks, 36 of them constraint decks, of which 28 search held-out and added points, and CLK to Q at the ss corners in 609.9 and 629.4 over 24 decks. The sample of e40ee03, before the held-out points, took 1729.9 over its 63 decks in the same hour
+     - ``.ci/run`` of 6dce1ff, two clean clones pinned to cores 0 and 1 and to cores 2 and 3, and ``.ci/run`` of e40ee03 pinned to cores 4 and 5, on the eight-core machine with 2.0 GHz cores, the three started within an hour of each other
+   * - CI with held-out and added constraint points
+     - under 60 minutes on two cores, and under 40 minutes while four cells and the wire and path checks are still to come
+     - 2089 s and 2119 s, within both budgets, against 1830 s for e40ee03 beside them. The slower run took 48 s for the set-up, 7 s for the netlists, 1110 s for the sample, 650 s for the tests, 8 s for the merge, 3 s for the map, 271 s for the sign-off and 19 s for the checks. A run of 1c76b21, whose sample characterised the whole cell at the three corners, had spent 1709.8 core-seconds and 15.5 minutes in the sample, in the second of about ten passes, when it was stopped
+     - the same runs
 
 Before the error control, the CI runs of 1d23498 and 0ee1140 took 3656 s and 3072 s, with the sample at 4652.7 and 3694.0 core-seconds. Between the two runs above, the second simulation moved its 0.25 ps steps out of the tests into the study tool, and its decks took 89 s of the test step instead of 239 s. The sample alone differs by 193 core-seconds between the runs with the same decks. The sample of the slower run lies 14 core-seconds under its budget, so a slower machine can still take it over. The runs of 5a6dd41 found such a machine, where every deck took about 2.1 times as long and CI passed only after 62 minutes. The pull-up fault was then moved to tt_025C_1v80 (see Sign-off), where its decks run about five times faster. The constraint decks were 60 % of the sample. The centre-first search cut them from 2,433.5 to 1,753.8 core-seconds and the sample step from 2,112 s to 1,687 s on that machine. With the pull-up fault at tt_025C_1v80 as well, the slower CI run went from 3,734 s to 3,008 s, which is still over the 40-minute budget, so the sample remains the step to cut next. With KLU in every bench the slower of two runs took 1,397 s, within the 40-minute budget. The runs of a8bbb9b ran the same 63 sample decks in 882.3 and 889.8 core-seconds against 1,195.8 and 1,348.5 in the runs of 9fceb68 and 66148eb, and the decks are unchanged, so the difference is the machine's and not the change's. Those runs were made one at a time, where the runs of 4a14bb1 and 5a6dd41 were two clones at the same time, so part of the difference is the lighter machine. No run of c983632 alone was made.
 

@@ -126,43 +126,55 @@ def fits(models, pending, out=print):
     return failures
 
 
-def fragment_tables(path, arc_keys):
-    """Index and tables of each (related_pin, pin, timing_type) timing group in a Liberty fragment."""
+def _timing_groups(path):
+    """Each timing group of a Liberty fragment with its (related_pin, pin, timing_type)."""
     from . import liberty
     try:
         cell = liberty.read_library(path)
     except liberty.LibertyError as error:
         raise CheckError(str(error)) from None
-    found = {}
     for pin in cell.get_groups("pin"):
         pin_name = str(pin.args[0]).strip('"')
         for timing in pin.get_groups("timing"):
-            if any(timing.get_groups(name) for name in names.CONSTRAINT_TABLES):
-                continue
-            key = (str(timing.get("related_pin")).strip('"'), pin_name, str(timing.get("timing_type")).strip('"'))
-            if key not in arc_keys:
-                continue
-            entry = {}
-            for name in names.TABLES:
-                groups = timing.get_groups(name)
-                if not groups:
-                    continue
-                if len(groups) != 1:
-                    raise CheckError(f"{path}: {key[0]} to {key[1]} has {len(groups)} {name} groups")
-                group = groups[0]
-                try:
-                    index = (list(map(float, group.get_array("index_1").flatten())),
-                             list(map(float, group.get_array("index_2").flatten())))
-                    values = group.get_array("values").tolist()
-                except Exception as error:
-                    raise CheckError(f"{path}: {key[0]} to {key[1]} {name} does not read: {error}") from None
-                entry.setdefault("index", index)
-                if entry["index"] != index:
-                    raise CheckError(f"{path}: {key[0]} to {key[1]} tables have different indices")
-                entry[name] = values
-            if "index" not in entry:
-                raise CheckError(f"{path}: {key[0]} to {key[1]} has no delay table")
-            found[key] = entry
+            yield (str(timing.get("related_pin")).strip('"'), pin_name,
+                   str(timing.get("timing_type")).strip('"')), timing
+
+
+def _read_tables(timing, table_names, path, where, pulse=False):
+    """The index and the values of each table of a timing group that it holds, refusing a group given twice and
+    tables whose indices differ; a pulse width's index_2 is None and its values one list."""
+    entry = {}
+    for name in table_names:
+        groups = timing.get_groups(name)
+        if not groups:
+            continue
+        if len(groups) != 1:
+            raise CheckError(f"{path}: {where} has {len(groups)} {name} groups")
+        group = groups[0]
+        try:
+            index = (list(map(float, group.get_array("index_1").flatten())),
+                     None if pulse else list(map(float, group.get_array("index_2").flatten())))
+            values = group.get_array("values")
+            values = list(map(float, values.flatten())) if pulse else values.tolist()
+        except Exception as error:
+            raise CheckError(f"{path}: {where} {name} does not read: {error}") from None
+        entry.setdefault("index", index)
+        if entry["index"] != index:
+            raise CheckError(f"{path}: {where} tables have different indices")
+        entry[name] = values
+    return entry
+
+
+def fragment_tables(path, arc_keys):
+    """Index and tables of each (related_pin, pin, timing_type) timing group in a Liberty fragment."""
+    found = {}
+    for key, timing in _timing_groups(path):
+        if any(timing.get_groups(name) for name in names.CONSTRAINT_TABLES) or key not in arc_keys:
+            continue
+        entry = _read_tables(timing, names.TABLES, path, f"{key[0]} to {key[1]}")
+        if "index" not in entry:
+            raise CheckError(f"{path}: {key[0]} to {key[1]} has no delay table")
+        found[key] = entry
     return found
 
 
@@ -203,42 +215,14 @@ def constraint_key(cell, corner, entry, table):
 def fragment_constraints(path):
     """Index and tables of each (related_pin, pin, timing_type) constraint group in a Liberty fragment; a pulse
     width's index_2 is None."""
-    from . import liberty
-    try:
-        cell = liberty.read_library(path)
-    except liberty.LibertyError as error:
-        raise CheckError(str(error)) from None
     found = {}
-    for pin in cell.get_groups("pin"):
-        pin_name = str(pin.args[0]).strip('"')
-        for timing in pin.get_groups("timing"):
-            if not any(timing.get_groups(name) for name in names.CONSTRAINT_TABLES):
-                continue
-            key = (str(timing.get("related_pin")).strip('"'), pin_name, str(timing.get("timing_type")).strip('"'))
-            if key in found:
-                raise CheckError(f"{path}: {key[0]} to {key[1]} {key[2]} is written twice")
-            pulse = key[2] == "min_pulse_width"
-            entry = {}
-            for name in names.CONSTRAINT_TABLES:
-                groups = timing.get_groups(name)
-                if not groups:
-                    continue
-                if len(groups) != 1:
-                    raise CheckError(f"{path}: {key[0]} to {key[1]} {key[2]} has {len(groups)} {name} groups")
-                group = groups[0]
-                try:
-                    index = (list(map(float, group.get_array("index_1").flatten())),
-                             None if pulse else list(map(float, group.get_array("index_2").flatten())))
-                    values = group.get_array("values")
-                    values = list(map(float, values.flatten())) if pulse else values.tolist()
-                except Exception as error:
-                    raise CheckError(f"{path}: {key[0]} to {key[1]} {key[2]} {name} does not read: "
-                                     f"{error}") from None
-                entry.setdefault("index", index)
-                if entry["index"] != index:
-                    raise CheckError(f"{path}: {key[0]} to {key[1]} {key[2]} tables have different indices")
-                entry[name] = values
-            found[key] = entry
+    for key, timing in _timing_groups(path):
+        if not any(timing.get_groups(name) for name in names.CONSTRAINT_TABLES):
+            continue
+        if key in found:
+            raise CheckError(f"{path}: {key[0]} to {key[1]} {key[2]} is written twice")
+        found[key] = _read_tables(timing, names.CONSTRAINT_TABLES, path, f"{key[0]} to {key[1]} {key[2]}",
+                                  pulse=key[2] == "min_pulse_width")
     return found
 
 

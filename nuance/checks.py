@@ -178,6 +178,21 @@ def fragment_tables(path, arc_keys):
     return found
 
 
+def _stored_by_label(stored, expected, values, name):
+    """The stored held-out points by label, each with its `values` object, refusing a set whose labels are not
+    those of the expected points."""
+    by_label = {}
+    for entry in stored if isinstance(stored, list) else [stored]:
+        if not isinstance(entry, dict) or "label" not in entry or not isinstance(entry.get(values), dict):
+            raise CheckError(f"{name}: garbled held-out point {entry}")
+        by_label[entry["label"]] = entry
+    wanted = {point.label for point in expected}
+    if set(by_label) != wanted:
+        missing = sorted(wanted - set(by_label)) or sorted(set(by_label) - wanted)
+        raise CheckError(f"{name}: held-out points do not match the index ({missing[0]})")
+    return by_label
+
+
 def heldout_records(arc, path):
     """Held-out points of an arc as tables.Point and their measured values, refusing a partial set."""
     name = f"{path}: {arc.get('related_pin')} to {arc.get('pin')}"
@@ -188,15 +203,7 @@ def heldout_records(arc, path):
         raise CheckError(f"{name}: missing {error}") from None
     except tables.TableError as error:
         raise CheckError(f"{name}: {error}") from None
-    by_label = {}
-    for entry in stored:
-        if not isinstance(entry, dict) or "label" not in entry or not isinstance(entry.get("measured"), dict):
-            raise CheckError(f"{name}: garbled held-out point {entry}")
-        by_label[entry["label"]] = entry
-    wanted = {point.label for point in expected}
-    if set(by_label) != wanted:
-        missing = sorted(wanted - set(by_label)) or sorted(set(by_label) - wanted)
-        raise CheckError(f"{name}: held-out points do not match the index ({missing[0]})")
+    by_label = _stored_by_label(stored, expected, "measured", name)
     measured = {}
     for point in expected:
         entry = by_label[point.label]
@@ -237,15 +244,7 @@ def constraint_heldout(entry, path):
         raise CheckError(f"{name}: missing {error}") from None
     except constraints.ConstraintError as error:
         raise CheckError(f"{name}: {error}") from None
-    by_label = {}
-    for point in stored if isinstance(stored, list) else [stored]:
-        if not isinstance(point, dict) or "label" not in point or not isinstance(point.get("searched"), dict):
-            raise CheckError(f"{name}: garbled held-out point {point}")
-        by_label[point["label"]] = point
-    wanted = {point.label for point in expected}
-    if set(by_label) != wanted:
-        missing = sorted(wanted - set(by_label)) or sorted(set(by_label) - wanted)
-        raise CheckError(f"{name}: held-out points do not match the index ({missing[0]})")
+    by_label = _stored_by_label(stored, expected, "searched", name)
     searched = {}
     for point in expected:
         stored_point = by_label[point.label]

@@ -54,7 +54,7 @@ def test_heldout_points_of_a_garbled_index_fail(index_1, index_2):
 # lookup as OpenSTA reads a table
 
 def test_lookup_off_the_grid_in_both_axes_and_in_the_last_interval():
-    # by hand: 2.0 lies 0.796 of the way from 0.01 to 2.5, 3.0 lies 0.2 of the way from 2.5 to 5
+    # worked from the index: 2.0 lies 0.799 of the way from 0.01 to 2.5, 3.0 lies 0.2 of the way from 2.5 to 5
     x, y = (2.0 - 0.01) / 2.49, 0.2
     low = (1 - y) * SETUP[0][1] + y * SETUP[0][2]
     high = (1 - y) * SETUP[1][1] + y * SETUP[1][2]
@@ -357,7 +357,8 @@ def test_a_refined_point_starts_at_the_old_table_moved_by_the_misses_of_its_inte
         found[model.point_key(middle, y)] = (constraints.lookup(RELATED, CONSTRAINED, SETUP, middle, y) + miss, {},
                                              "heldout0")
         entries.append({"related": middle, "constrained": y})
-    # by hand: at the interval's midpoint the parabola is 1, and D 2.5 ns lies 2.49 / 4.99 of the way between lines
+    # worked from the index: at the interval's midpoint the parabola is 1, and D 2.5 ns lies 2.49 / 4.99 of the
+    # way between the lines
     place = 2.49 / 4.99
     expected = constraints.lookup(RELATED, CONSTRAINED, SETUP, middle, 2.5) + 0.010 + place * 0.010
     guess, step = model.first_probe(table, 0, None, middle, 2.5, "refine", (RELATED, CONSTRAINED, entries))

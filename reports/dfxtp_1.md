@@ -23,7 +23,7 @@ Each model file records what its numbers were made from.
 Other figures come from these records:
 
 - the sign-off report `build/signoff/extracted/report.json` (signoff 1.6c, configuration extracted, verdict OPEN), for the kit medians
-- the run record `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json` of the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache /work/main/build/cache --records build/records --jobs 2` (ngspice-45 : Circuit level simulation program), for the run cost and the cost of the constraint decks
+- the run record `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json` of the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 8` (ngspice-45 : Circuit level simulation program), for the run cost and the cost of the constraint decks
 - the side-by-side record `reports/constraint_search.json` of `python tools/search_side_by_side.py --old 9d5539f --jobs 8 --keep-new build/cache --dense --out reports/constraint_search.json --work build/side` (ngspice-45 : Circuit level simulation program), for the comparison of the two constraint searches
 
 ## tau and inv_1
@@ -305,6 +305,6 @@ At ss_n40C_1v60, up to three points of every table (the diagonal of a 3 by 3 tab
 
 ## Run cost
 
-The last characterisation of this cell (Sources) ran 183 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 144 of them from the cache, in 922.9 core-seconds on 2 workers.
+The last characterisation of this cell (Sources) ran 183 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 183 of them from the cache, in 0 core-seconds on 8 workers.
 
 Those core-seconds (core_seconds) count only the decks that the command simulated. Every deck of the work, cached or not, took 9516.2 core-seconds when it ran (every_deck_core_seconds), which is the cost of the whole work from an empty cache.

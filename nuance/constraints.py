@@ -35,6 +35,9 @@ FIT_SPAN = 2 ** 20
 WEIGHT = 65536
 MAX_STEPS = 40
 STOP_LIMIT_NS = 20.0
+# A reference probe is not searched: its ramps, which must not touch, and the prefix fix its length. Both
+# pins at the kit's greatest slew, 5 ns, after the 3.5 ns prefix of a recovery table take 20.567 ns.
+REFERENCE_STOP_LIMIT_NS = 25.0
 
 PREFIX_START_NS = 0.5
 PREFIX_STEP_NS = 1.0
@@ -417,9 +420,9 @@ def plan(spec, index_1, index_2, full, start, guard_s, where, table=None, classe
             entry.reference_offset = offsets.get(key, 0)
             if entry.reference_here:
                 stop = probe_stop(entry.reference_offset, ramp_1, ramp_2, start, far_edge=not related_first)
-                if stop * TICK_NS > STOP_LIMIT_NS:
+                if stop * TICK_NS > REFERENCE_STOP_LIMIT_NS:
                     raise ConstraintError(f"{here}: the reference probe needs a {stop * TICK_NS:.3f} ns transient, "
-                                          f"over {STOP_LIMIT_NS:g} ns")
+                                          f"over {REFERENCE_STOP_LIMIT_NS:g} ns")
         plans.append(entry)
     return plans
 
@@ -1144,8 +1147,9 @@ def _probe_checks(found, name, where, old_rail, vdd):
         raise ConstraintError(f"{where}: probe {name}: the prefix left the output at {before:.3f} V, not at "
                               f"{old_rail:g} V")
     stop = _number(found, f"e{name}", where) * 1e9
-    if stop > STOP_LIMIT_NS:
-        raise ConstraintError(f"{where}: probe {name} needs a {stop:.3f} ns transient, over {STOP_LIMIT_NS:g} ns")
+    limit = REFERENCE_STOP_LIMIT_NS if name == "r" else STOP_LIMIT_NS
+    if stop > limit:
+        raise ConstraintError(f"{where}: probe {name} needs a {stop:.3f} ns transient, over {limit:g} ns")
 
 
 def _borderline(probe, mode, vdd):

@@ -55,20 +55,28 @@ def test_a_point_searched_alone_finds_its_written_value(tmp_path, cell, timing_t
 # A point searched alone in every data state of its table, against the written table read bilinearly there.
 # The first is the lead case of the fault that the held-out points found: D falling with a 0.158 ns ramp after a
 # 0.158 ns CLK edge, the geometric midpoint of the kit's first interval of both indices, which refinement has
-# since made a point of the index. The second lies off every index point that any refinement adds.
+# since made a point of the index. The second lies off every index point that any refinement adds. The
+# recovery points are index points of dfrtp_4 whose table took its reference from another point of the row.
+RECOVERY = pytest.mark.xfail(strict=True, reason="nuance:constraints:recovery-reference")
 HELDOUT = [
-    pytest.param("sky130_fd_sc_hd__dfxtp_1", "hold_rising", "fall_constraint", 0.158114, 0.158114,
+    pytest.param(CORNER, "sky130_fd_sc_hd__dfxtp_1", "hold_rising", "fall_constraint", 0.158114, 0.158114,
                  id="dfxtp_1-hold-fall-0.158"),
-    pytest.param("sky130_fd_sc_hd__dfxtp_1", "setup_rising", "rise_constraint", 3.0, 0.3,
+    pytest.param(CORNER, "sky130_fd_sc_hd__dfxtp_1", "setup_rising", "rise_constraint", 3.0, 0.3,
                  id="dfxtp_1-setup-rise-3.0-0.3"),
+    pytest.param(CORNER, "sky130_fd_sc_hd__dfrtp_4", "recovery_rising", "rise_constraint", 5.0, 5.0,
+                 id="dfrtp_4-recovery-5.0-5.0", marks=RECOVERY),
+    pytest.param("tt_025C_1v80", "sky130_fd_sc_hd__dfrtp_4", "recovery_rising", "rise_constraint", 0.01, 0.5,
+                 id="dfrtp_4-recovery-tt-0.01-0.5", marks=RECOVERY),
+    pytest.param("tt_025C_1v80", "sky130_fd_sc_hd__dfrtp_4", "recovery_rising", "rise_constraint", 1.5, 1.5,
+                 id="dfrtp_4-recovery-tt-1.5-1.5", marks=RECOVERY),
 ]
 
 
-@pytest.mark.parametrize("cell, timing_type, table, related, constrained", HELDOUT)
-def test_a_heldout_point_searched_alone_lies_within_the_bound_of_the_table(tmp_path, cell, timing_type, table,
-                                                                           related, constrained):
-    written = json.loads(model.model_path(ROOT / "models", VIEW, CORNER, cell).read_text())
-    job = model.Job(VIEW, CORNER, cell, ROOT / "build" / "netlists" / VIEW / CORNER)
+@pytest.mark.parametrize("corner, cell, timing_type, table, related, constrained", HELDOUT)
+def test_a_heldout_point_searched_alone_lies_within_the_bound_of_the_table(tmp_path, corner, cell, timing_type,
+                                                                           table, related, constrained):
+    written = json.loads(model.model_path(ROOT / "models", VIEW, corner, cell).read_text())
+    job = model.Job(VIEW, corner, cell, ROOT / "build" / "netlists" / VIEW / corner)
     if not (job.netlists / f"{cell}.sp").is_file():
         pytest.fail(f"{job.netlists} holds no netlist of {cell}; run make netlists first")
     job.first_decks()

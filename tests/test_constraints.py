@@ -223,21 +223,27 @@ def test_no_offset_over_the_twenty_nanosecond_limit(start, fits):
     assert constraints.probe_stop(low, 167, 167, start) <= 200000 < constraints.probe_stop(low - 1, 167, 167, start)
 
 
-@pytest.mark.parametrize("start, fits", [(29333, True), (29344, False)])
-def test_a_probe_that_would_need_20_001_ns_fails(start, fits):
+@pytest.mark.parametrize("start, fits", [(79333, True), (79344, False)])
+def test_a_reference_probe_that_would_need_25_001_ns_fails(start, fits):
     # the reference of a 5 ns row is 8.43 ns out and ends 17.07 ns after the prefix
     spec = next(spec for spec in constraints.load_specs(cells.load(CELL)) if spec.timing_type == "setup_rising")
     if fits:
         constraints.plan(spec, [5.0], [5.0], 1 / 0.6, start, 5e-11, "t")
         return
-    with pytest.raises(ConstraintError, match="reference probe needs a 20.001 ns transient"):
+    with pytest.raises(ConstraintError, match="reference probe needs a 25.001 ns transient"):
         constraints.plan(spec, [5.0], [5.0], 1 / 0.6, start, 5e-11, "t")
 
 
-def test_replay_refuses_a_probe_over_the_limit():
-    results = altered(lambda results: results["c0_0"].update(e3=20.001e-9))
-    with pytest.raises(ConstraintError, match="over 20 ns"):
-        constraints.replay(bench_for("setup_rising", "rise_constraint"), results, 1.6)
+@pytest.mark.parametrize("name, stop, fails", [("3", 20.001e-9, True), ("r", 20.001e-9, False),
+                                               ("r", 25.001e-9, True)])
+def test_replay_refuses_a_probe_over_its_limit(name, stop, fails):
+    results = altered(lambda results: results["c0_0"].update({f"e{name}": stop}))
+    bench = bench_for("setup_rising", "rise_constraint")
+    if not fails:
+        constraints.replay(bench, results, 1.6)
+        return
+    with pytest.raises(ConstraintError, match=f"probe {name} needs a {stop * 1e9:.3f} ns transient"):
+        constraints.replay(bench, results, 1.6)
 
 
 def test_outward_steps_at_the_offset_limit():

@@ -126,7 +126,7 @@ The change from the fixed bisection to a predicted bracket with secant steps was
      - A reference shared across the ramps of the constrained pin breaks the latch, whose timed delay runs from the D edge. D to Q of dlxtn_1 at 0.5 fF is 0.667 ns with a 10 ps D ramp and 1.825 ns with a 5 ns one, so a reference from the first column fails every probe of the third, and one from the third passes 2.0 ns in the first.
      - high
      - Each mode names the index along which its reference does not change. The latch shares its reference only across GATE_N slews. Flop setup and hold share one reference for each CLK slew, because CLK to Q at a large offset moves by less than 0.4 ps across D ramps.
-     - ``test_a_latch_reference_is_never_shared_across_data_ramps`` and ``test_flop_references_are_shared_along_the_data_ramps`` in ``tests/test_constraints.py``. The model file records the point whose probe served as each point's reference. The latch tables of dlxtn_1 wait under ``extracted:liberty:sky130_fd_sc_hd__dlxtn_1/CORNER/present``.
+     - ``test_a_latch_reference_is_never_shared_across_data_ramps`` and ``test_a_setup_point_takes_its_own_reference_and_a_hold_row_shares_one`` in ``tests/test_constraints.py``. The model file records the point whose probe served as each point's reference. The latch tables of dlxtn_1 wait under ``extracted:liberty:sky130_fd_sc_hd__dlxtn_1/CORNER/present``.
    * - C2
      - A search driven from Python through the shared library or pipe mode of ngspice is not the batch run of generated decks that the specification asks for, and a cache key of deck, table and settings misses a change of criterion or step rule, so stale tables come back.
      - high
@@ -152,6 +152,11 @@ The change from the fixed bisection to a predicted bracket with secant steps was
      - high
      - Held-out points and index refinement, as for delay arcs.
      - ``nuance check unseen``; ``tests/test_constraint_heldout.py``.
+   * - C7
+     - Found after this round: a setup or recovery reference shared along a CLK row. dfrtp_4 recovery at ss_n40C_1v60 was 18.2 ps optimistic.
+     - high
+     - Each point takes its own reference unless the reference probe leaves the constrained edge out.
+     - ``tests/test_constraint_alone.py``.
 
 Fourth round
 ------------

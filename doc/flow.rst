@@ -276,11 +276,11 @@ Each arc is also simulated at points between the index points, and none of these
 
 Where a held-out point misses during characterisation, the geometric midpoint of its interval is added to the index, and the new grid and held-out points are simulated and fitted like the others. This is repeated at most twice. An arc that still misses is left out with its measured error. An arc whose row model already misses at its own index points is left out without refinement, because added points help only the interpolation. The added values are kept in the model file. In the committed model files no interval of dfxtp_1 or of dfrtp_4's CLK to Q missed at any corner, so their indices are the kit's, and their worst held-out point lies at 0.55 of the bound (dfxtp_1 cell_fall at ss_125C_1v60, 2.75 % low). The clear's fall transition missed between index points at both ss corners once its rows fitted. At ss_n40C_1v60 two rounds added the slews 2.9789 and 2.2993 ns and the load 39.27 fF, at ss_125C_1v60 one round added the slew 1.0574 ns and the load 170.0 fF, and tt_025C_1v80 needed none. Its worst held-out points then lie at 0.78, 0.81 and 0.99 of the bound (-3.92, -4.06 and -4.93 %), so tt_025C_1v80 passes with 1 % of the bound to spare.
 
-Constraint tables are searched between their index points too, with the criteria, error control and references of their own search (Constraints). Their held-out points are the geometric midpoint of every interval of each index on the first and last line of the other index, where the effects of the two slews add and so follow each axis alone, and the centres of the four corner cells, which hold the first and last interval of both indices. A pulse width's are the midpoint of every interval. A 3 by 3 table has 12 such points and a pulse width of 3 slews has 2. Each point is searched in every data state of its table and takes the greatest value, as the table does. Its first probe is the table's value there, and a point on a line whose reference an earlier deck measured takes that reference, so each line of a table has one reference.
+Constraint tables are searched between their index points too, with the criteria, error control and references of their own search (Constraints). Their held-out points are the geometric midpoint of every interval of each index on the first and last line of the other index, where the effects of the two slews add and so follow each axis alone, and the centres of the four corner cells, which hold the first and last interval of both indices. A pulse width's are the midpoint of every interval. A 3 by 3 table has 12 such points and a pulse width of 3 slews has 2. Each point is searched in every data state of its table and takes the greatest value, as the table does. Its first probe is the table's value there, and a point on a shared line whose reference an earlier deck measured takes that reference, so each shared line of a table has one reference.
 
 Where a held-out point of either table of a timing group misses, its interval is split at the geometric midpoint, or in four where the miss is more than three times the bound, on the axis of the interval and on both axes for a corner cell's centre. Both tables share the new index, and each of its points not yet searched is searched. Such a point starts at the table before the split, moved by the misses of the held-out points of its interval on the first and last line, scaled as a parabola across the interval. The held-out points of the new index are searched and judged in turn, at most four times. The kit's index points stay, and their values are those of the grid decks. A table that still misses is left out of the fragment with its worst point in the model file and must be listed as ``nuance:constraint:CELL/CORNER/RELATED-PIN/TIMING-TYPE/TABLE``. The model file keeps the added index values, the rounds, every held-out point with its value in each state and the deck that searched it.
 
-``python -m nuance check unseen`` reads each constraint group of the written fragment, reads its tables at every held-out point bilinearly (linearly for a pulse width) and compares them with the searched values in the model file, against 5 % or 2 ps, whichever is larger. It fails when the held-out set does not match the index, when a value is missing or not a number, and when a left-out table is written or not listed. ``tests/test_constraint_alone.py`` searches two points of dfxtp_1 at ss_n40C_1v60 alone, each in every data state of its table with its own reference, and compares the greatest value with the committed table read there: hold fall at 0.158 ns on CLK and on D, the geometric midpoint of the kit's first interval of both indices and now a point of the index, and setup rise at 3.0 ns on CLK and 0.3 ns on D, which lies on no index point.
+``python -m nuance check unseen`` reads each constraint group of the written fragment, reads its tables at every held-out point bilinearly (linearly for a pulse width) and compares them with the searched values in the model file, against 5 % or 2 ps, whichever is larger. It fails when the held-out set does not match the index, when a value is missing or not a number, and when a left-out table is written or not listed. ``tests/test_constraint_alone.py`` searches five points alone, each in every data state of its table with its own reference, and compares the greatest value with the committed table read there: at ss_n40C_1v60 dfxtp_1 hold fall at 0.158 ns on CLK and on D, the geometric midpoint of the kit's first interval of both indices and now a point of the index, dfxtp_1 setup rise at 3.0 ns on CLK and 0.3 ns on D, which lies on no index point, and dfrtp_4 recovery at 5 ns on CLK and on RESET_B, and at tt_025C_1v80 dfrtp_4 recovery at 0.01 ns on CLK and 0.5 ns on RESET_B and at 1.5 ns on both. The three recovery points missed by 18.2, 3.0 and 3.0 ps while the table shared a reference along each CLK row (Constraints), and lie within 0.1 ps of the table now.
 
 Every constraint table of both cells holds at the three corners, and none is left out. The table gives each timing group's index and the worst held-out point of its two tables.
 
@@ -298,7 +298,7 @@ Every constraint table of both cells holds at the three corners, and none is lef
      - ``setup_rising`` on D
      - 12 by 9
      - 4
-     - ``rise_constraint``, -13.12 ps against 15.36 ps (0.85 of it)
+     - ``rise_constraint``, -12.66 ps against 15.36 ps (0.82 of it)
    * - dfxtp_1
      - ss_n40C_1v60
      - ``hold_rising`` on D
@@ -334,7 +334,7 @@ Every constraint table of both cells holds at the three corners, and none is lef
      - ``setup_rising`` on D
      - 11 by 8
      - 2
-     - ``rise_constraint``, -1.34 ps against 2.00 ps (0.67 of it)
+     - ``rise_constraint``, -1.30 ps against 2.00 ps (0.65 of it)
    * - dfxtp_1
      - tt_025C_1v80
      - ``hold_rising`` on D
@@ -352,7 +352,7 @@ Every constraint table of both cells holds at the three corners, and none is lef
      - ``setup_rising`` on D
      - 11 by 10
      - 3
-     - ``rise_constraint``, -12.84 ps against 16.33 ps (0.79 of it)
+     - ``rise_constraint``, -12.82 ps against 16.36 ps (0.78 of it)
    * - dfrtp_4
      - ss_n40C_1v60
      - ``hold_rising`` on D
@@ -362,9 +362,9 @@ Every constraint table of both cells holds at the three corners, and none is lef
    * - dfrtp_4
      - ss_n40C_1v60
      - ``recovery_rising`` on RESET_B
-     - 9 by 11
+     - 8 by 11
      - 3
-     - ``rise_constraint``, +26.98 ps against 52.22 ps (0.52 of it)
+     - ``rise_constraint``, +56.73 ps against 63.83 ps (0.89 of it)
    * - dfrtp_4
      - ss_n40C_1v60
      - ``removal_rising`` on RESET_B
@@ -388,7 +388,7 @@ Every constraint table of both cells holds at the three corners, and none is lef
      - ``setup_rising`` on D
      - 15 by 11
      - 3
-     - ``rise_constraint``, -12.87 ps against 17.01 ps (0.76 of it)
+     - ``rise_constraint``, -12.99 ps against 17.02 ps (0.76 of it)
    * - dfrtp_4
      - ss_125C_1v60
      - ``hold_rising`` on D
@@ -398,9 +398,9 @@ Every constraint table of both cells holds at the three corners, and none is lef
    * - dfrtp_4
      - ss_125C_1v60
      - ``recovery_rising`` on RESET_B
-     - 9 by 10
+     - 9 by 11
      - 3
-     - ``rise_constraint``, +2.13 ps against 2.48 ps (0.86 of it)
+     - ``rise_constraint``, +1.44 ps against 2.00 ps (0.72 of it)
    * - dfrtp_4
      - ss_125C_1v60
      - ``removal_rising`` on RESET_B
@@ -436,7 +436,7 @@ Every constraint table of both cells holds at the three corners, and none is lef
      - ``recovery_rising`` on RESET_B
      - 9 by 6
      - 1
-     - ``rise_constraint``, +9.92 ps against 10.32 ps (0.96 of it)
+     - ``rise_constraint``, +1.70 ps against 2.00 ps (0.85 of it)
    * - dfrtp_4
      - tt_025C_1v80
      - ``removal_rising`` on RESET_B
@@ -457,6 +457,8 @@ Every constraint table of both cells holds at the three corners, and none is lef
      - ``fall_constraint``, +13.20 ps against 19.15 ps (0.69 of it)
 
 The held-out and added points cost 5.9 times as much as the kit's index points. The constraint decks of dfxtp_1 took 8733 core-seconds, 1242 of them for the kit's index points, and those of dfrtp_4 17345 (2561), 26078 for both. They ran from an empty cache in ``python -m nuance characterise --arc constraints`` of this change on the eight-core machine: dfxtp_1 at tt_025C_1v80 and then at both ss corners on eight workers, with the fourth round of its ss_n40C_1v60 setup on two workers later, and dfrtp_4 at the three corners on seven workers, beside the delay runs of both cells on two more.
+
+Since each setup and recovery point takes its own reference probe (Constraints), those decks were run again, in ``python -m nuance characterise --arc constraints`` of that change, dfxtp_1 on three workers and dfrtp_4 on five at the same time on the eight-core machine, with every hold, removal and pulse width deck from the cache. The 48 setup decks of dfxtp_1 took 4216.5 core-seconds and 5217 transients, against 3564.5 and 4368 with shared references, and the 44 setup and 20 recovery decks of dfrtp_4 8831.5 and 7117, against 7759.0 and 5977; 15.2 % more core-seconds for both (13,048.0 against 11,323.5) and 19.2 % more transients. The older figures are those of the run above, on another load, not a side-by-side run. Every constraint deck of both cells, each at the cost of its own run, now takes 27,662 core-seconds (9245.0 for dfxtp_1, 18,416.7 for dfrtp_4; ``reports/dfxtp_1.md`` and ``reports/dfrtp_4.md``). The recovery index lost a line at ss_n40C_1v60 (8 by 11) and gained one at ss_125C_1v60 (9 by 11), since refinement follows the new misses.
 
 Playback
 --------
@@ -775,6 +777,10 @@ Budgets
      - part of about 25,000 core-seconds for the library
      - 26078 core-seconds over 340 decks (dfxtp_1 8733 over 144, dfrtp_4 17345 over 196), 3803 of them in the 66 decks of the kit's index points, so the held-out and added points cost 5.9 times as much as the kit's. The whole library is over its budget (``nuance:budget:library``)
      - ``python -m nuance characterise --arc constraints`` of this change from an empty cache, in the runs named in Held-out points, on seven or eight workers of the eight-core machine with 2.0 GHz cores
+   * - setup and recovery decks of both cells at three corners, with a reference probe at every point
+     - part of about 25,000 core-seconds for the library
+     - 13,048.0 core-seconds over 112 decks (dfxtp_1 4216.5 over 48, dfrtp_4 8831.5 over 64), against 11,323.5 with one reference a CLK row, 15.2 % more; every constraint deck of both cells 27,662 core-seconds. The older figure is from the run of the row above, not side by side
+     - ``python -m nuance characterise --arc constraints`` of this change, dfxtp_1 on three workers and dfrtp_4 on five at the same time on the eight-core machine with 2.0 GHz cores (Held-out points)
    * - half-tolerance and reference set-up of the test step
      - part of the CI budget
      - the half-tolerance set-up of ``tests/test_step_limit.py`` 265.7 s before and 172.6 s after, the reference set-up of ``tests/test_constraint_second.py`` 114.4 s before and 78.5 s after (with two more points after)
@@ -938,7 +944,7 @@ Each probe passes or fails by the criterion of its mode (``nuance/criteria.py``)
    * - ``gate_disable``
      - GCLK stays below 10 % of VDD through the next CLK high
 
-Each mode is one object in ``nuance/criteria.py``. It holds the measure statements that a probe of the mode runs, its pass criterion, the delay it times and the edge that delay starts from, whether it needs a reference, the index along which that reference does not change, and whether its search takes model steps on that delay. The deck generator, the replay and the model file all call it.
+Each mode is one object in ``nuance/criteria.py``. It holds the measure statements that a probe of the mode runs, its pass criterion, the delay it times and the edge that delay starts from, whether it needs a reference, the index whose ramp cannot move that reference where its edge comes second, and whether its search takes model steps on that delay. The deck generator, the replay and the model file all call it.
 
 .. list-table:: Modes
    :header-rows: 1
@@ -950,7 +956,7 @@ Each mode is one object in ``nuance/criteria.py``. It holds the measure statemen
      - Measured by the testbench
    * - ``flop``
      - CLK to Q, from the related edge
-     - constrained slews (one for each CLK slew)
+     - constrained slews where D comes after CLK (hold, one for each CLK slew); none in setup and recovery
      - model
      - yes
    * - ``pulse``
@@ -960,7 +966,7 @@ Each mode is one object in ``nuance/criteria.py``. It holds the measure statemen
      - yes
    * - ``latch``
      - D to Q, from the constrained edge
-     - related slews (one for each D slew)
+     - related slews where GATE_N comes after D (setup, one for each D slew); none in hold
      - model
      - with dlxtn_1
    * - ``removal``
@@ -970,12 +976,12 @@ Each mode is one object in ``nuance/criteria.py``. It holds the measure statemen
      - yes
    * - ``gate_enable``
      - CLK to GCLK, from the related edge
-     - constrained slews
+     - none, since GATE comes first
      - model
      - with dlclkp_4
    * - ``gate_hold``
      - CLK to GCLK, from the related edge
-     - constrained slews
+     - constrained slews (GATE comes after CLK)
      - bisection
      - with dlclkp_4
    * - ``gate_disable``
@@ -986,7 +992,9 @@ Each mode is one object in ``nuance/criteria.py``. It holds the measure statemen
 
 A cell description that names a mode with no measure statements is refused. The criteria of those modes are tested on constructed outcomes in ``tests/cases/probes_*.json``.
 
-The reference is the same probe at a large offset, and one reference probe serves every point of a line of the table along the mode's index. CLK to Q of dfxtp_1 at a large offset moves by less than 0.4 ps across D ramps, so a flop runs one reference for each CLK slew, at the first point of that row in the walk. A latch times D to Q from the D edge, which depends on the D ramp, so its reference is shared only across GATE_N slews. The reference offset is the larger of 2 ns and the two full ramps apart plus 0.1 ns, over the slowest point of the line. A deck of held-out or added points (Held-out points) takes the reference of each line that an earlier deck measured, and probes one only for a new line, so each line of a table keeps one reference. A reference probe whose output does not move fails the run. A probe whose output does not move is a failed probe and the search goes on. The model file records, for every point, the point whose probe served as its reference.
+The reference is the same probe at a large offset. One reference probe serves every point of a line of the table only where the edge of the mode's index comes second and cannot reach the timed delay: the far D edge of a flop's hold, which the reference probe leaves out, so that every point of a CLK row runs the same transient, and the GATE_N edge that closes a latch after D to Q. A latch times D to Q from the D edge, which depends on the D ramp, so its reference is never shared across D slews. Where the constrained edge comes first, as in setup and recovery, it lies inside the reference probe and each point takes its own. CLK to Q of dfrtp_4 at a large offset is 1.9556 ns after a 0.01 ns RESET_B ramp and 1.9505 ns after a 5 ns one (ss_n40C_1v60), and where the push-out grows by 0.3 ps of delay a ps of offset, a reference shared along the row from its first point wrote the recovery at CLK 5 ns and RESET_B 5 ns as 0.1342 ns, 18.2 ps short of the 0.1524 ns where the point passes with its own (``tests/test_constraint_alone.py``). CLK to Q of dfxtp_1 moves by less than 0.4 ps across D ramps, and its own references moved the setup values at the points that both searches share by -0.9 to +1.1 ps, about the 1 ps resolution of the search. Those of dfrtp_4's setup moved by -0.9 to +1.0 ps, and its recovery by -3.9 to +39.9 ps at ss_n40C_1v60, -1.7 to +31.5 ps at ss_125C_1v60 and -1.1 to +8.8 ps at tt_025C_1v80, always later where the move was larger than 4 ps. The hold, removal and pulse width decks did not change and came from the cache. These are the model files of ``python -m nuance characterise --arc constraints`` of this change, each cell at the three corners (Held-out points).
+
+The reference offset is the larger of 2 ns and the two full ramps apart plus 0.1 ns, at the point's own ramps, or over the slowest point of a shared line. A reference probe is not searched and its ramps fix its length, so it has a limit of its own, 25 ns: both pins at a 5 ns slew after the 3.5 ns prefix of a recovery table take 20.567 ns, over the 20 ns of a searched probe. A deck of held-out or added points (Held-out points) takes the reference of each line or point that an earlier deck measured, and probes one only for a new one. A reference probe whose output does not move fails the run. A probe whose output does not move is a failed probe and the search goes on. The model file records, for every point, the point whose probe served as its reference.
 
 Search
 ~~~~~~

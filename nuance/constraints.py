@@ -186,6 +186,15 @@ def edge_start(x, ramp_1, ramp_2):
     return math.ceil(max(ramp_1, ramp_2 - 2 * x) / 2)
 
 
+def related_first(spec):
+    return TIMING_TYPES[spec.timing_type] == "after"
+
+
+def reference_line(spec, i, j):
+    """The key of the reference probe that serves point (i, j) of a table of `spec`, or None."""
+    return criteria.MODES[spec.mode].reference_line(i, j, related_first(spec))
+
+
 def probe_stop(x, ramp_1, ramp_2, start, far_edge=True):
     """The stop time of a probe at offset x (ticks): each edge's ramp plus a settle, and its 50 % point
     plus the output window. A reference probe leaves out a constrained edge that comes after the related one."""
@@ -371,7 +380,6 @@ def plan(spec, index_1, index_2, full, start, guard_s, where, table=None, classe
     and `known` holds the reference delay (ticks) of every line already measured in another deck, by line key."""
     if RESOLUTION < 2:
         raise ConstraintError(f"a {RESOLUTION}-tick resolution leaves no room for a step inside the bracket")
-    mode = criteria.MODES[spec.mode]
     columns = 1 if spec.pulse else len(index_2)
     if points is None:
         order = walk(len(index_1), columns)
@@ -382,13 +390,13 @@ def plan(spec, index_1, index_2, full, start, guard_s, where, table=None, classe
         if len(given) != len(order) or not all(0 <= i < len(index_1) and 0 <= j < columns for i, j in order):
             raise ConstraintError(f"{where}: the points to search are not distinct points of the table")
     known = known or {}
-    related_first = TIMING_TYPES[spec.timing_type] == "after"
+    first = related_first(spec)
     ramps = {}
     slews = {}
     for i, j in order:
         related = ticks(index_1[i] * full)
         constrained = related if spec.pulse else ticks(index_2[j] * full)
-        ramps[(i, j)] = (related, constrained) if related_first else (constrained, related)
+        ramps[(i, j)] = (related, constrained) if first else (constrained, related)
         slews[(i, j)] = (index_1[i] * full, index_1[i] * full if spec.pulse else index_2[j] * full)
     start_class = None
     if classes is not None and table is not None:
@@ -396,7 +404,7 @@ def plan(spec, index_1, index_2, full, start, guard_s, where, table=None, classe
 
     lines = {}
     for point in order:
-        key = mode.reference_line(*point)
+        key = reference_line(spec, *point)
         if key is not None:
             lines.setdefault(key, []).append(point)
     if any(key not in lines for key in known):
@@ -413,13 +421,13 @@ def plan(spec, index_1, index_2, full, start, guard_s, where, table=None, classe
         floor = max(low_limit, PULSE_FLOOR) if spec.pulse else low_limit
         prediction = predict(order, number, slews, start_class, spec.pulse) if given is None else given[(i, j)]
         entry = PointPlan(i, j, ramp_1, ramp_2, float(f"{guard_s:.6g}"), low_limit, high_limit, floor, prediction)
-        key = mode.reference_line(i, j)
+        key = reference_line(spec, i, j)
         if key is not None:
             entry.line = numbers[key]
             entry.reference_here = key not in known and lines[key][0] == (i, j)
             entry.reference_offset = offsets.get(key, 0)
             if entry.reference_here:
-                stop = probe_stop(entry.reference_offset, ramp_1, ramp_2, start, far_edge=not related_first)
+                stop = probe_stop(entry.reference_offset, ramp_1, ramp_2, start, far_edge=not first)
                 if stop * TICK_NS > REFERENCE_STOP_LIMIT_NS:
                     raise ConstraintError(f"{here}: the reference probe needs a {stop * TICK_NS:.3f} ns transient, "
                                           f"over {REFERENCE_STOP_LIMIT_NS:g} ns")
@@ -708,7 +716,7 @@ class Script:
         self.lines = []
         self.output = table_spec.output.lower()
         self.rising = table_spec.rising
-        self.related_first = TIMING_TYPES[spec.timing_type] == "after"
+        self.related_first = related_first(spec)
         self.timed = None
         if self.mode.timed_from is not None:
             self.timed = "t1s" if (self.mode.timed_from == "related") == self.related_first else "t1s + xs"
@@ -992,9 +1000,8 @@ def constraint_bench(cell, spec, table, corner, header, netlists, index_1, index
     known = known or {}
     plans = plan(spec, index_1, index_2, full, start, control.guard, name, table,
                  load_start() if classes is None else classes, points, known)
-    mode = criteria.MODES[spec.mode]
-    lines = {entry.line: known[mode.reference_line(entry.i, entry.j)] for entry in plans
-             if entry.line is not None and mode.reference_line(entry.i, entry.j) in known}
+    lines = {entry.line: known[reference_line(spec, entry.i, entry.j)] for entry in plans
+             if entry.line is not None and reference_line(spec, entry.i, entry.j) in known}
     script = Script(spec, table_spec, corner.vdd, start)
     # vectors made after the first transient would go with its plot at each destroy
     kept = list(KEPT) + (["top"] if "high_v" in script.mode.probe else []) + \

@@ -53,8 +53,10 @@ class Mode:
     rather than at the other rail.
 
     ``timed_from`` is the input edge ("related" or "constrained") that the timed delay starts
-    from. ``shared_along`` is the index along which the reference does not change, so one
-    reference probe serves every point of a line along it. ``stepped`` modes take model steps on the timed
+    from. ``shared_along`` names the index whose ramp cannot move the reference where that index's edge
+    comes second, after the timed delay: a hold's far D edge, which the reference probe leaves out, or
+    the clock edge that closes a latch after D to Q. There one reference probe serves every point of a
+    line along it; where that edge comes first, each point takes its own. ``stepped`` modes take model steps on the timed
     delay, the others bisect. ``measures`` gives the deck lines of a probe, or None for a mode
     whose cell is not characterised yet.
     """
@@ -76,11 +78,14 @@ class Mode:
     def needs_reference(self):
         return bool(self.reference)
 
-    def reference_line(self, i, j):
+    def reference_line(self, i, j, related_first):
         """The key of the reference probe that serves point (i, j), or None."""
         if not self.needs_reference:
             return None
-        return ("row", i) if self.shared_along == "index_2" else ("column", j)
+        second = "index_2" if related_first else "index_1"
+        if self.shared_along != second:
+            return ("point", i, j)
+        return ("row", i) if second == "index_2" else ("column", j)
 
     def __call__(self, probe, reference, vdd, rising):
         if not isinstance(probe, Probe):

@@ -5,7 +5,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import benches, cells, constraints, corners, criteria, effort, kit, liberty, names, spice, tables
+from . import benches, cells, constraints, corners, effort, kit, liberty, names, spice, tables
 
 EFFORTS = (1, 2, 4, 6, 8)
 MISMATCH_EFFORTS = (1, 2, 4, 8)
@@ -139,6 +139,15 @@ class ConstraintGroup:
         return constraints.heldout_points(self.index_1, self.index_2)
 
 
+def reference_coordinate(line, related, constrained):
+    """A reference line's key by slews rather than index numbers, which refinement changes."""
+    if line[0] == "row":
+        return ("row", related)
+    if line[0] == "column":
+        return ("column", constrained)
+    return ("point", related, constrained)
+
+
 def point_key(related, constrained=None):
     return f"{related:.9g}" if constrained is None else f"{related:.9g}/{constrained:.9g}"
 
@@ -269,18 +278,16 @@ class Job:
     def _absorb_constraint(self, table, state, bench):
         """The values and references of one replayed deck, by point."""
         values, facts = constraints.replay(bench, self.results[bench.deck.name], self.corner.vdd)
-        mode = criteria.MODES[table.spec.mode]
         for (i, j), value in values.items():
             related = bench.index_1[i]
             constrained = None if table.spec.pulse else bench.index_2[j]
             fact = facts[(i, j)]
             plan = next(entry for entry in bench.plans if (entry.i, entry.j) == (i, j))
             table.found[state][point_key(related, constrained)] = (value, fact, bench.deck.name)
-            line = mode.reference_line(i, j)
+            line = constraints.reference_line(table.spec, i, j)
             if line is not None and plan.line not in bench.known:
-                coordinate = (line[0], related if line[0] == "row" else constrained)
-                table.references[state][coordinate] = (constraints.ticks(fact["reference_ns"]),
-                                                       f"{bench.deck.name}:{fact['reference_point']}")
+                table.references[state][reference_coordinate(line, related, constrained)] = (
+                    constraints.ticks(fact["reference_ns"]), f"{bench.deck.name}:{fact['reference_point']}")
 
     def _advance(self, group):
         if group.phase in ("grid", "refine"):
@@ -324,13 +331,12 @@ class Job:
                     i = related.index(x)
                     j = 0 if spec.pulse else constrained.index(y)
                     points.append((i, j, constraints.Prediction(kind, (), guess * constraints.WEIGHT, step)))
-                mode = criteria.MODES[spec.mode]
                 known = {}
                 for i, j, _ in points:
-                    line = mode.reference_line(i, j)
+                    line = constraints.reference_line(spec, i, j)
                     if line is None:
                         continue
-                    coordinate = (line[0], related[i] if line[0] == "row" else constrained[j])
+                    coordinate = reference_coordinate(line, related[i], None if spec.pulse else constrained[j])
                     if coordinate in table.references[state]:
                         known[line] = table.references[state][coordinate]
                 label = f"{kind}{group.rounds}_{spec.timing_type}_{spec.pin}_{table.table.split('_')[0]}"

@@ -10,13 +10,12 @@ CORNER = "ss_n40C_1v60"
 VIEW = "extracted"
 RESOLUTION_NS = constraints.RESOLUTION * constraints.TICK_NS
 
-# A point searched alone has its own reference probe, placed for its own ramps, where the table shares one
-# reference along a line. The recovery point's push-out curve is shallow there, so a 0.25 % change of
-# reference moves its boundary by about 10 ps.
+# A point searched alone has its own reference probe, placed for its own ramps, as every point of a setup or
+# recovery table has. The recovery point's push-out curve is shallow there, so a 0.25 % change of reference
+# would move its boundary by about 10 ps.
 POINTS = [
     pytest.param("sky130_fd_sc_hd__dfxtp_1", "setup_rising", "rise_constraint", 1, 1, id="dfxtp_1-setup-c1_1"),
-    pytest.param("sky130_fd_sc_hd__dfrtp_4", "recovery_rising", "rise_constraint", 2, 1, id="dfrtp_4-recovery-c2_1",
-                 marks=pytest.mark.xfail(strict=True, reason="nuance:constraints:recovery-reference")),
+    pytest.param("sky130_fd_sc_hd__dfrtp_4", "recovery_rising", "rise_constraint", 2, 1, id="dfrtp_4-recovery-c2_1"),
 ]
 
 
@@ -56,19 +55,18 @@ def test_a_point_searched_alone_finds_its_written_value(tmp_path, cell, timing_t
 # The first is the lead case of the fault that the held-out points found: D falling with a 0.158 ns ramp after a
 # 0.158 ns CLK edge, the geometric midpoint of the kit's first interval of both indices, which refinement has
 # since made a point of the index. The second lies off every index point that any refinement adds. The
-# recovery points are index points of dfrtp_4 whose table took its reference from another point of the row.
-RECOVERY = pytest.mark.xfail(strict=True, reason="nuance:constraints:recovery-reference")
+# recovery points are index points of dfrtp_4 that missed while a table took one reference for each CLK row.
 HELDOUT = [
     pytest.param(CORNER, "sky130_fd_sc_hd__dfxtp_1", "hold_rising", "fall_constraint", 0.158114, 0.158114,
                  id="dfxtp_1-hold-fall-0.158"),
     pytest.param(CORNER, "sky130_fd_sc_hd__dfxtp_1", "setup_rising", "rise_constraint", 3.0, 0.3,
                  id="dfxtp_1-setup-rise-3.0-0.3"),
     pytest.param(CORNER, "sky130_fd_sc_hd__dfrtp_4", "recovery_rising", "rise_constraint", 5.0, 5.0,
-                 id="dfrtp_4-recovery-5.0-5.0", marks=RECOVERY),
+                 id="dfrtp_4-recovery-5.0-5.0"),
     pytest.param("tt_025C_1v80", "sky130_fd_sc_hd__dfrtp_4", "recovery_rising", "rise_constraint", 0.01, 0.5,
-                 id="dfrtp_4-recovery-tt-0.01-0.5", marks=RECOVERY),
+                 id="dfrtp_4-recovery-tt-0.01-0.5"),
     pytest.param("tt_025C_1v80", "sky130_fd_sc_hd__dfrtp_4", "recovery_rising", "rise_constraint", 1.5, 1.5,
-                 id="dfrtp_4-recovery-tt-1.5-1.5", marks=RECOVERY),
+                 id="dfrtp_4-recovery-tt-1.5-1.5"),
 ]
 
 

@@ -199,15 +199,15 @@ def test_split_only_in_two_or_four():
 
 # decks of chosen points
 
-def bench(points, known=None):
+def bench(points, known=None, timing_type="hold_rising"):
     corner = corners.get(CORNER)
     cell = cells.load(CELL)
-    spec = next(spec for spec in constraints.load_specs(cell) if spec.timing_type == "setup_rising")
+    spec = next(spec for spec in constraints.load_specs(cell) if spec.timing_type == timing_type)
     header = kit.read_header(kit.liberty_path(corner))
     netlists = Path("build") / "netlists" / "extracted" / corner.name
     return constraints.constraint_bench(cell, spec, "rise_constraint", corner, header, netlists, [0.01, 0.158],
-                                        [0.01, 0.158], 0.0005, "constraint_heldout0_test", 0, points=points,
-                                        known=known)
+                                        [0.01, 0.158], 0.0005, f"constraint_heldout0_{timing_type}_test", 0,
+                                        points=points, known=known)
 
 
 def test_a_deck_of_chosen_points_takes_a_known_reference_and_probes_no_other():
@@ -215,12 +215,23 @@ def test_a_deck_of_chosen_points_takes_a_known_reference_and_probes_no_other():
               (0, 1, Prediction("heldout", (), 320 * constraints.WEIGHT, constraints.FIRST_STEP))]
     made = bench(points, {("row", 1): (4321, "grid:c1_0")})
     assert [(entry.i, entry.j) for entry in made.plans] == [(1, 1), (0, 1)]
-    # setup shares a reference along each row of CLK slew; row 1 is known, row 0 is probed here
+    # hold shares a reference along each row of CLK slew; row 1 is known, row 0 is probed here
     served = {entry.i: entry for entry in made.plans}
     assert not served[1].reference_here and served[0].reference_here
     assert made.known == {served[1].line: (4321, "grid:c1_0")} and made.partial
     assert f"let ref{served[1].line} = 4321" in made.deck.text
     assert made.deck.text.count("* point ") == 2
+
+
+def test_a_setup_point_takes_a_known_reference_of_its_own_point_only():
+    points = [(1, 1, Prediction("heldout", (), 300 * constraints.WEIGHT, constraints.FIRST_STEP)),
+              (1, 0, Prediction("heldout", (), 320 * constraints.WEIGHT, constraints.FIRST_STEP))]
+    made = bench(points, {("point", 1, 1): (4321, "grid:c1_1")}, "setup_rising")
+    served = {entry.j: entry for entry in made.plans}
+    assert not served[1].reference_here and served[0].reference_here
+    assert made.known == {served[1].line: (4321, "grid:c1_1")}
+    with pytest.raises(ConstraintError, match="a known reference serves no point"):
+        bench(points, {("row", 1): (4321, "grid:c1_0")}, "setup_rising")
 
 
 @pytest.mark.parametrize("points, known", [

@@ -358,15 +358,29 @@ def test_unreadable_start_classes_fail(tmp_path, text, message):
         constraints.load_start(path)
 
 
-def test_flop_references_are_shared_along_the_data_ramps():
-    bench = bench_for("setup_rising", "rise_constraint")
+def test_a_setup_point_takes_its_own_reference_and_a_hold_row_shares_one():
+    # the D edge of setup comes before CLK and lies inside the reference probe, so each point probes its own
+    setup = bench_for("setup_rising", "rise_constraint")
+    assert len({entry.line for entry in setup.plans}) == 9 and all(entry.reference_here for entry in setup.plans)
+    assert all(setup.deck.text.count(f"nw {entry.name} xr") == 1 for entry in setup.plans)
+    # the far D edge of hold comes after CLK and the reference probe leaves it out
+    hold = bench_for("hold_rising", "rise_constraint")
     lines = {}
-    for entry in bench.plans:
+    for entry in hold.plans:
         lines.setdefault(entry.line, set()).add(entry.i)
     assert all(len(rows) == 1 for rows in lines.values()) and len(lines) == 3
-    here = [entry.name for entry in bench.plans if entry.reference_here]
+    here = [entry.name for entry in hold.plans if entry.reference_here]
     assert here == ["c0_0", "c1_2", "c2_0"]
-    assert bench.deck.text.count("nw c0_0 xr") == 1 and "nw c0_1 xr" not in bench.deck.text
+    assert hold.deck.text.count("nw c0_0 xr") == 1 and "nw c0_1 xr" not in hold.deck.text
+
+
+@pytest.mark.parametrize("mode, related_first, key", [
+    ("flop", False, ("point", 1, 2)), ("flop", True, ("row", 1)),
+    ("latch", False, ("column", 2)), ("latch", True, ("point", 1, 2)),
+    ("gate_enable", False, ("point", 1, 2)), ("gate_hold", True, ("row", 1)),
+    ("removal", True, None), ("pulse", False, None)])
+def test_a_reference_is_shared_only_along_the_edge_that_comes_second(mode, related_first, key):
+    assert criteria.MODES[mode].reference_line(1, 2, related_first) == key
 
 
 def test_a_latch_reference_is_never_shared_across_data_ramps():
@@ -477,11 +491,16 @@ def test_deck_places_the_edges():
 def test_reference_offset_is_large_at_every_slew():
     fast = bench_for("setup_rising", "rise_constraint", (0.01,), (0.01,))
     assert fast.plans[0].reference_offset == constraints.REFERENCE_FLOOR
-    # the row's slowest D ramp sets its offset
+    # a setup point's own ramps set its offset
     bench = bench_for("setup_rising", "rise_constraint")
-    offsets = {entry.i: entry.reference_offset for entry in bench.plans}
+    offsets = {(entry.i, entry.j): entry.reference_offset for entry in bench.plans}
+    assert offsets[(0, 0)] == constraints.REFERENCE_FLOOR
+    assert offsets[(0, 1)] == math.ceil((167 + 41667) / 2) + constraints.REFERENCE_GAP
+    assert offsets[(2, 2)] == 83333 + constraints.REFERENCE_GAP
+    # the slowest D ramp of a hold row sets the row's offset
+    hold = bench_for("hold_rising", "rise_constraint")
+    offsets = {entry.i: entry.reference_offset for entry in hold.plans}
     assert offsets[0] == math.ceil((167 + 83333) / 2) + constraints.REFERENCE_GAP
-    assert offsets[2] == 83333 + constraints.REFERENCE_GAP
 
 
 def moved_start(load=constraints.load_start):
@@ -524,7 +543,9 @@ def test_replay_of_a_recorded_deck():
     first = recorded()["c0_1"]
     assert first["x0"] == 628.1 and "d0" not in first and first["v0"] == 0.0
     assert first["l0"] < 0.1 * 1.6
-    assert {facts[point]["reference_point"] for point in facts} == {"c0_0", "c1_2", "c2_0"}
+    # every setup point is served by its own reference probe
+    assert all(facts[point]["reference_point"] == constraints.point_name(*point) for point in facts)
+    assert len({facts[point]["reference_ns"] for point in facts}) > 1
     assert [facts[(0, j)]["prediction"] for j in range(3)] == ["first", "axis", "line"]
     assert [facts[(i, 1)]["prediction"] for i in (1, 2)] == ["pair", "pair"]
     assert [facts[(0, 0)][name] for name in ("outward", "model_steps")] == [2, 2]

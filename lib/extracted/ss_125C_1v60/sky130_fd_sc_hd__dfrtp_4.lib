@@ -71,21 +71,21 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 0.03976354, 0.1581139, 0.3152917, 0.4452293, 0.6287167, 0.8878227, 1.253711, 1.770389, 2.5, 5" \
         );
         values ( \
-          "0.1579, 0.1703, 0.2163, 0.2701, 0.3104, 0.3595, 0.4182, 0.4882, 0.5696, 0.6615, 0.8614", \
-          "0.144, 0.1565, 0.2024, 0.2562, 0.2965, 0.3455, 0.4047, 0.4754, 0.557, 0.6481, 0.8478", \
-          "0.0983, 0.1106, 0.1569, 0.21, 0.2498, 0.2982, 0.3566, 0.426, 0.5067, 0.5975, 0.7945", \
-          "0.0801, 0.0928, 0.1396, 0.193, 0.2319, 0.2791, 0.3364, 0.4043, 0.4837, 0.5728, 0.7688", \
-          "0.0602, 0.0725, 0.1199, 0.1732, 0.2116, 0.258, 0.314, 0.3804, 0.458, 0.5457, 0.738", \
-          "0.0386, 0.051, 0.0985, 0.1513, 0.1891, 0.2349, 0.2893, 0.3545, 0.4297, 0.5157, 0.7039", \
-          "0.0145, 0.027, 0.0737, 0.127, 0.1644, 0.2095, 0.2634, 0.3265, 0.4002, 0.4839, 0.667", \
-          "-0.012, 0.0004, 0.0469, 0.099, 0.1363, 0.1815, 0.2343, 0.2966, 0.368, 0.4497, 0.6281", \
-          "-0.0422, -0.0297, 0.0157, 0.0686, 0.1056, 0.1504, 0.2029, 0.2636, 0.3338, 0.413, 0.587", \
-          "-0.074, -0.0618, -0.0168, 0.0343, 0.0714, 0.1165, 0.1684, 0.2287, 0.2976, 0.3748, 0.5442", \
-          "-0.1075, -0.0949, -0.0513, -0.0005, 0.0361, 0.0806, 0.133, 0.1925, 0.2604, 0.3355, 0.5014", \
-          "-0.1236, -0.112, -0.0686, -0.0183, 0.0182, 0.0627, 0.115, 0.1743, 0.2417, 0.3168, 0.479", \
-          "-0.1403, -0.1287, -0.085, -0.0352, 0.001, 0.0453, 0.0975, 0.1572, 0.2237, 0.2975, 0.4581", \
-          "-0.1551, -0.1436, -0.1008, -0.0517, -0.016, 0.0278, 0.0806, 0.1398, 0.2065, 0.2801, 0.4381", \
-          "-0.1695, -0.158, -0.1153, -0.0676, -0.0317, 0.0126, 0.0648, 0.1239, 0.1901, 0.263, 0.4183" \
+          "0.158, 0.1703, 0.2164, 0.2702, 0.3104, 0.3595, 0.4182, 0.4883, 0.5698, 0.6618, 0.862", \
+          "0.1441, 0.1566, 0.2025, 0.2563, 0.2965, 0.3456, 0.4048, 0.4756, 0.5563, 0.6485, 0.8485", \
+          "0.0984, 0.1107, 0.1569, 0.2102, 0.2499, 0.2984, 0.3567, 0.4262, 0.5069, 0.5978, 0.7951", \
+          "0.0802, 0.0928, 0.1396, 0.193, 0.2319, 0.2792, 0.3365, 0.4045, 0.484, 0.5731, 0.7694", \
+          "0.0603, 0.0726, 0.1199, 0.1732, 0.2115, 0.2582, 0.3142, 0.3805, 0.4582, 0.5459, 0.7387", \
+          "0.0387, 0.0511, 0.0985, 0.1515, 0.1892, 0.2349, 0.2894, 0.3547, 0.4299, 0.5159, 0.7045", \
+          "0.0145, 0.027, 0.0737, 0.1269, 0.1642, 0.2095, 0.2634, 0.3265, 0.4003, 0.4841, 0.6675", \
+          "-0.012, 0.0004, 0.0469, 0.0992, 0.1363, 0.1816, 0.2343, 0.2967, 0.3682, 0.4498, 0.6284", \
+          "-0.0423, -0.0298, 0.0167, 0.0686, 0.1054, 0.1504, 0.203, 0.2636, 0.3339, 0.4134, 0.5873", \
+          "-0.074, -0.0618, -0.0168, 0.0346, 0.0713, 0.1165, 0.1684, 0.2289, 0.297, 0.375, 0.5445", \
+          "-0.1078, -0.0952, -0.0513, -0.0003, 0.0358, 0.0805, 0.1329, 0.1925, 0.2603, 0.3363, 0.5005", \
+          "-0.1236, -0.112, -0.0686, -0.0188, 0.0185, 0.0627, 0.115, 0.1743, 0.2418, 0.3168, 0.4798", \
+          "-0.1402, -0.1286, -0.085, -0.0355, 0.0004, 0.0453, 0.0975, 0.1572, 0.2238, 0.2974, 0.4583", \
+          "-0.155, -0.1434, -0.1006, -0.0524, -0.0165, 0.0288, 0.0806, 0.1403, 0.2065, 0.2797, 0.4384", \
+          "-0.1695, -0.157, -0.1153, -0.0666, -0.0317, 0.0126, 0.0649, 0.1239, 0.1901, 0.263, 0.4185" \
         );
       }
       fall_constraint ("nuance_constraint_15x11") {
@@ -105,12 +105,12 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0069, 0.0187, 0.074, 0.1495, 0.2113, 0.2959, 0.4094, 0.5572, 0.7419, 0.9725, 1.6143", \
           "-0.0476, -0.0353, 0.0201, 0.0954, 0.1567, 0.2406, 0.3517, 0.4985, 0.6823, 0.9118, 1.5527", \
           "-0.112, -0.0999, -0.0436, 0.0314, 0.0932, 0.1752, 0.2852, 0.4305, 0.6129, 0.8411, 1.4804", \
-          "-0.1869, -0.1734, -0.1169, -0.0417, 0.0181, 0.0993, 0.2085, 0.3521, 0.533, 0.7597, 1.3971", \
+          "-0.1869, -0.1734, -0.1169, -0.0417, 0.019, 0.0993, 0.2085, 0.3521, 0.533, 0.7597, 1.3971", \
           "-0.2701, -0.2572, -0.2003, -0.125, -0.0656, 0.0149, 0.1222, 0.2643, 0.4431, 0.6684, 1.3034", \
-          "-0.3143, -0.3018, -0.2453, -0.171, -0.1104, -0.0309, 0.0757, 0.2169, 0.3953, 0.6188, 1.2528", \
-          "-0.3604, -0.3479, -0.2915, -0.2173, -0.1581, -0.0784, 0.0275, 0.1678, 0.3449, 0.5679, 1.2", \
-          "-0.4076, -0.3951, -0.3395, -0.2652, -0.2062, -0.1271, -0.0218, 0.1174, 0.2932, 0.5157, 1.1456", \
-          "-0.4554, -0.4427, -0.3869, -0.3126, -0.2541, -0.176, -0.0717, 0.0666, 0.2416, 0.4627, 1.0901" \
+          "-0.3143, -0.3018, -0.2453, -0.171, -0.1105, -0.0309, 0.0757, 0.2169, 0.3953, 0.6188, 1.2528", \
+          "-0.3604, -0.3479, -0.2915, -0.2173, -0.1582, -0.0784, 0.0275, 0.1678, 0.3449, 0.5679, 1.2", \
+          "-0.4076, -0.3951, -0.3395, -0.2652, -0.2063, -0.1271, -0.0218, 0.1174, 0.2932, 0.5157, 1.1455", \
+          "-0.4554, -0.4427, -0.3869, -0.3126, -0.2542, -0.176, -0.0717, 0.0666, 0.2416, 0.4627, 1.0901" \
         );
       }
     }
@@ -177,23 +177,23 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
     timing () {
       related_pin : "CLK";
       timing_type : "recovery_rising";
-      rise_constraint ("nuance_constraint_9x10") {
+      rise_constraint ("nuance_constraint_9x11") {
         index_1 ( \
           "0.01, 0.1581139, 0.6287167, 1.253711, 2.5, 2.973018, 3.535534, 4.204482, 5" \
         );
         index_2 ( \
-          "0.01, 0.1581139, 0.3152917, 0.6287167, 1.253711, 2.5, 2.973018, 3.535534, 4.204482, 5" \
+          "0.01, 0.1581139, 0.3152917, 0.6287167, 0.8878227, 1.253711, 2.5, 2.973018, 3.535534, 4.204482, 5" \
         );
         values ( \
-          "-0.3654, -0.3181, -0.2766, -0.1637, 0.1169, 0.7117, 0.9405, 1.2125, 1.536, 1.9207", \
-          "-0.4322, -0.3855, -0.3437, -0.235, 0.0362, 0.6144, 0.8354, 1.0995, 1.4143, 1.7882", \
-          "-0.6144, -0.5707, -0.5294, -0.4255, -0.1749, 0.3614, 0.5678, 0.8138, 1.1063, 1.4552", \
-          "-0.774, -0.7333, -0.6919, -0.5908, -0.353, 0.1524, 0.3485, 0.5808, 0.8582, 1.1888", \
-          "-0.9905, -0.9525, -0.9121, -0.8134, -0.588, -0.1115, 0.0729, 0.2926, 0.5541, 0.8652", \
-          "-1.0581, -1.0209, -0.9811, -0.8832, -0.6636, -0.199, -0.0192, 0.1951, 0.4496, 0.7536", \
-          "-1.1273, -1.0917, -1.0517, -0.9547, -0.739, -0.2825, -0.106, 0.1043, 0.3549, 0.6531", \
-          "-1.2011, -1.1659, -1.1261, -1.0293, -0.8186, -0.3705, -0.1966, 0.0095, 0.2551, 0.5474", \
-          "-1.2786, -1.2437, -1.2042, -1.1079, -0.9015, -0.4611, -0.2918, -0.0898, 0.1509, 0.4376" \
+          "-0.3653, -0.3163, -0.2742, -0.1595, -0.0438, 0.125, 0.728, 0.9587, 1.2338, 1.5617, 1.9522", \
+          "-0.4319, -0.3834, -0.3411, -0.2311, -0.1192, 0.0443, 0.6288, 0.8528, 1.1203, 1.4377, 1.8163", \
+          "-0.6143, -0.5688, -0.5271, -0.4222, -0.3193, -0.1681, 0.374, 0.5818, 0.8304, 1.1275, 1.4797", \
+          "-0.7738, -0.7316, -0.6896, -0.5879, -0.4922, -0.3472, 0.1637, 0.3607, 0.5959, 0.8761, 1.2087", \
+          "-0.9922, -0.9536, -0.9127, -0.8138, -0.7256, -0.5881, -0.1126, 0.0726, 0.2914, 0.5535, 0.8656", \
+          "-1.0576, -1.0201, -0.9793, -0.881, -0.7948, -0.6598, -0.1921, -0.0114, 0.2041, 0.4608, 0.7667", \
+          "-1.1273, -1.0905, -1.0502, -0.9528, -0.8677, -0.7357, -0.2772, -0.0989, 0.1126, 0.3648, 0.6642", \
+          "-1.201, -1.165, -1.1249, -1.0277, -0.9447, -0.8157, -0.3651, -0.1913, 0.016, 0.2628, 0.5563", \
+          "-1.2785, -1.243, -1.2031, -1.1066, -1.0246, -0.8991, -0.4572, -0.2872, -0.0845, 0.1582, 0.445" \
         );
       }
     }

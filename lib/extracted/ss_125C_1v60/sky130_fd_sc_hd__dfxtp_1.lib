@@ -70,21 +70,21 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 0.03976354, 0.1581139, 0.3152917, 0.4452293, 0.6287167, 0.8878227, 1.253711, 1.770389, 2.5, 5" \
         );
         values ( \
-          "0.1524, 0.1648, 0.2103, 0.2634, 0.3027, 0.35, 0.4074, 0.4752, 0.5539, 0.6419, 0.8309", \
-          "0.1381, 0.1504, 0.196, 0.2492, 0.2886, 0.336, 0.3935, 0.4613, 0.5401, 0.6283, 0.8168", \
-          "0.092, 0.1044, 0.1495, 0.2031, 0.2415, 0.2876, 0.3441, 0.4111, 0.4884, 0.5746, 0.7606", \
-          "0.0743, 0.0868, 0.1329, 0.1851, 0.2231, 0.2685, 0.3232, 0.3882, 0.465, 0.5501, 0.7331", \
-          "0.0548, 0.0673, 0.1136, 0.1654, 0.2024, 0.2465, 0.3002, 0.3639, 0.4379, 0.521, 0.7005", \
-          "0.0335, 0.0461, 0.0927, 0.1434, 0.1801, 0.2238, 0.2758, 0.3376, 0.4098, 0.4902, 0.6644", \
-          "0.0096, 0.0225, 0.0685, 0.1196, 0.1556, 0.1984, 0.2488, 0.3095, 0.3791, 0.4573, 0.6256", \
-          "-0.0163, -0.004, 0.0414, 0.0923, 0.1279, 0.1702, 0.2202, 0.2788, 0.3465, 0.4225, 0.5854", \
-          "-0.0461, -0.0336, 0.0113, 0.0614, 0.0967, 0.1386, 0.1882, 0.2453, 0.3111, 0.3848, 0.5424", \
-          "-0.0782, -0.0661, -0.0221, 0.0275, 0.0626, 0.1043, 0.1529, 0.2092, 0.2733, 0.3447, 0.4971", \
-          "-0.1123, -0.1005, -0.0571, -0.0082, 0.0264, 0.0677, 0.1163, 0.1712, 0.2339, 0.3032, 0.4502", \
-          "-0.1291, -0.1172, -0.0751, -0.0274, 0.0075, 0.0491, 0.0971, 0.1516, 0.2136, 0.2818, 0.4255", \
-          "-0.147, -0.1351, -0.0934, -0.0452, -0.0121, 0.0296, 0.0773, 0.1317, 0.193, 0.2601, 0.4012", \
-          "-0.1645, -0.1526, -0.1111, -0.0647, -0.0308, 0.0097, 0.0577, 0.1119, 0.1722, 0.2382, 0.3756", \
-          "-0.1802, -0.1683, -0.1269, -0.0808, -0.0472, -0.0069, 0.0405, 0.094, 0.154, 0.2189, 0.3509" \
+          "0.1524, 0.1648, 0.2103, 0.2634, 0.3027, 0.3499, 0.4075, 0.4754, 0.5542, 0.6423, 0.8314", \
+          "0.1381, 0.1505, 0.196, 0.2493, 0.2887, 0.3361, 0.3935, 0.4616, 0.5404, 0.6285, 0.8171", \
+          "0.092, 0.1044, 0.1496, 0.2022, 0.241, 0.2876, 0.3442, 0.4103, 0.4886, 0.5748, 0.7608", \
+          "0.0743, 0.0868, 0.1329, 0.1851, 0.223, 0.2683, 0.3232, 0.3882, 0.4651, 0.5502, 0.7334", \
+          "0.0548, 0.0671, 0.1135, 0.1655, 0.2024, 0.2462, 0.3002, 0.3639, 0.438, 0.5211, 0.7007", \
+          "0.0338, 0.046, 0.0925, 0.1443, 0.1797, 0.2238, 0.2758, 0.3376, 0.4098, 0.4903, 0.6648", \
+          "0.0104, 0.0225, 0.0685, 0.1196, 0.1556, 0.1984, 0.2489, 0.3095, 0.3792, 0.4574, 0.6257", \
+          "-0.0163, -0.004, 0.0414, 0.0922, 0.1279, 0.1702, 0.2202, 0.2785, 0.3466, 0.4226, 0.5856", \
+          "-0.0464, -0.0335, 0.0113, 0.0614, 0.0968, 0.1387, 0.1875, 0.2453, 0.3111, 0.3847, 0.5426", \
+          "-0.0782, -0.0661, -0.0221, 0.0271, 0.0624, 0.1043, 0.1529, 0.2088, 0.2729, 0.3448, 0.4973", \
+          "-0.1117, -0.1001, -0.0571, -0.0082, 0.0265, 0.0677, 0.1163, 0.1712, 0.2339, 0.3032, 0.4502", \
+          "-0.1299, -0.1173, -0.0752, -0.0268, 0.0074, 0.0482, 0.0967, 0.1516, 0.2136, 0.2816, 0.4255", \
+          "-0.147, -0.1354, -0.0934, -0.0452, -0.0121, 0.0296, 0.0773, 0.1317, 0.193, 0.2598, 0.4012", \
+          "-0.1644, -0.1528, -0.1114, -0.0639, -0.0303, 0.0097, 0.0577, 0.1119, 0.1722, 0.2382, 0.3756", \
+          "-0.1796, -0.1681, -0.1269, -0.0808, -0.0472, -0.0069, 0.0405, 0.094, 0.154, 0.2189, 0.3509" \
         );
       }
       fall_constraint ("nuance_constraint_15x11") {
@@ -96,15 +96,15 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
         );
         values ( \
           "0.2175, 0.2299, 0.286, 0.3631, 0.4265, 0.5135, 0.63, 0.7815, 0.9692, 1.2007, 1.8332", \
-          "0.2026, 0.2151, 0.2712, 0.3485, 0.412, 0.4992, 0.616, 0.7676, 0.9559, 1.1876, 1.82", \
-          "0.1498, 0.1621, 0.2186, 0.2961, 0.3598, 0.4471, 0.5638, 0.7153, 0.9033, 1.1357, 1.7704", \
-          "0.1251, 0.1373, 0.1932, 0.2706, 0.3343, 0.4217, 0.5376, 0.6884, 0.8757, 1.1078, 1.7444", \
-          "0.0931, 0.1054, 0.1607, 0.2378, 0.3014, 0.3887, 0.5037, 0.6538, 0.84, 1.072, 1.7099", \
-          "0.0542, 0.0665, 0.1222, 0.1991, 0.2619, 0.348, 0.4622, 0.6116, 0.7974, 1.0283, 1.6675", \
-          "0.0072, 0.0195, 0.0754, 0.1517, 0.2141, 0.2995, 0.4127, 0.5609, 0.7456, 0.9765, 1.6165", \
-          "-0.0489, -0.0366, 0.0205, 0.0957, 0.1586, 0.2423, 0.3538, 0.5019, 0.6855, 0.9153, 1.5553", \
-          "-0.1155, -0.1031, -0.0452, 0.0309, 0.0921, 0.1755, 0.2861, 0.4321, 0.6152, 0.844, 1.4833", \
-          "-0.1922, -0.1798, -0.1214, -0.045, 0.0156, 0.098, 0.2079, 0.3524, 0.5342, 0.7617, 1.4", \
+          "0.2026, 0.2151, 0.2712, 0.3485, 0.412, 0.4991, 0.616, 0.7685, 0.9559, 1.1876, 1.82", \
+          "0.1498, 0.1621, 0.2186, 0.2961, 0.3598, 0.4471, 0.5637, 0.7153, 0.9032, 1.1356, 1.7703", \
+          "0.1251, 0.1373, 0.1932, 0.2706, 0.3343, 0.4217, 0.5376, 0.6884, 0.8756, 1.1078, 1.7444", \
+          "0.0931, 0.1054, 0.1607, 0.2378, 0.3014, 0.3887, 0.5037, 0.6538, 0.8399, 1.072, 1.7099", \
+          "0.0542, 0.0665, 0.1222, 0.1991, 0.2619, 0.348, 0.4622, 0.6116, 0.7973, 1.0283, 1.6674", \
+          "0.0072, 0.0195, 0.0754, 0.1517, 0.2141, 0.2995, 0.4127, 0.5609, 0.7456, 0.9765, 1.6164", \
+          "-0.0489, -0.0366, 0.0205, 0.0957, 0.1586, 0.2423, 0.3538, 0.5018, 0.6855, 0.9153, 1.5552", \
+          "-0.1155, -0.1031, -0.0452, 0.0308, 0.092, 0.1755, 0.2861, 0.432, 0.6152, 0.844, 1.4832", \
+          "-0.1922, -0.1798, -0.1214, -0.045, 0.0156, 0.098, 0.2079, 0.3524, 0.5342, 0.7617, 1.3999", \
           "-0.2776, -0.265, -0.2072, -0.1306, -0.0703, 0.0116, 0.12, 0.2632, 0.4428, 0.6696, 1.3061", \
           "-0.3236, -0.3108, -0.2531, -0.1768, -0.116, -0.0361, 0.0725, 0.215, 0.3943, 0.6198, 1.2551", \
           "-0.3708, -0.3579, -0.301, -0.2243, -0.1645, -0.0837, 0.0234, 0.165, 0.3428, 0.567, 1.2018", \

@@ -71,17 +71,17 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 0.03976354, 0.1581139, 0.6287167, 1.253711, 1.489818, 1.770389, 2.1038, 2.5, 5" \
         );
         values ( \
-          "0.1844, 0.1987, 0.2518, 0.4275, 0.6119, 0.6732, 0.7429, 0.821, 0.9079, 1.3758", \
-          "0.1695, 0.1837, 0.2368, 0.4126, 0.5969, 0.6581, 0.7278, 0.8059, 0.8927, 1.3609", \
-          "0.1121, 0.1264, 0.1798, 0.3559, 0.5412, 0.6023, 0.6718, 0.7497, 0.8364, 1.3027", \
-          "0.0848, 0.0994, 0.154, 0.3305, 0.514, 0.5749, 0.6443, 0.722, 0.8084, 1.2737", \
-          "0.052, 0.0663, 0.1213, 0.2991, 0.4813, 0.5417, 0.6105, 0.6875, 0.7731, 1.2369", \
-          "0.0155, 0.0295, 0.0837, 0.2613, 0.4431, 0.5031, 0.5715, 0.648, 0.7331, 1.1928", \
-          "-0.0259, -0.0115, 0.0414, 0.2178, 0.3975, 0.4572, 0.5251, 0.6012, 0.6858, 1.1414", \
-          "-0.0741, -0.0598, -0.0072, 0.1654, 0.3447, 0.4038, 0.4711, 0.5455, 0.6304, 1.082", \
-          "-0.1326, -0.1184, -0.0662, 0.104, 0.2809, 0.3404, 0.4062, 0.481, 0.5641, 1.0126", \
-          "-0.2907, -0.2767, -0.2254, -0.0609, 0.1107, 0.1693, 0.2341, 0.3081, 0.3904, 0.8332", \
-          "-0.5301, -0.516, -0.4654, -0.3058, -0.1393, -0.0827, -0.0197, 0.0516, 0.1333, 0.5692" \
+          "0.1847, 0.199, 0.252, 0.4278, 0.6124, 0.6737, 0.7434, 0.8216, 0.9086, 1.3768", \
+          "0.1697, 0.1839, 0.237, 0.4128, 0.5973, 0.6585, 0.7282, 0.8063, 0.8933, 1.3619", \
+          "0.1123, 0.1267, 0.1801, 0.3562, 0.5417, 0.6028, 0.6723, 0.7502, 0.837, 1.3036", \
+          "0.085, 0.0996, 0.1542, 0.3308, 0.5143, 0.5752, 0.6446, 0.7223, 0.8089, 1.2747", \
+          "0.0522, 0.0666, 0.1214, 0.2993, 0.4816, 0.542, 0.6108, 0.6879, 0.7737, 1.2378", \
+          "0.0156, 0.0296, 0.0839, 0.2616, 0.4435, 0.5035, 0.5718, 0.6474, 0.7336, 1.1936", \
+          "-0.0258, -0.0114, 0.0415, 0.218, 0.3979, 0.4575, 0.5254, 0.6015, 0.6862, 1.1421", \
+          "-0.0741, -0.0598, -0.0071, 0.1655, 0.345, 0.404, 0.4713, 0.5458, 0.6307, 1.0827", \
+          "-0.1326, -0.1183, -0.066, 0.1041, 0.2811, 0.3406, 0.4063, 0.4812, 0.5644, 1.0132", \
+          "-0.2909, -0.2768, -0.2249, -0.0614, 0.1104, 0.1689, 0.2338, 0.3078, 0.3902, 0.8332", \
+          "-0.5295, -0.5159, -0.4654, -0.3058, -0.1391, -0.0825, -0.0195, 0.0518, 0.1336, 0.5698" \
         );
       }
       fall_constraint ("nuance_constraint_11x10") {
@@ -92,16 +92,16 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 0.03976354, 0.1581139, 0.6287167, 1.253711, 1.489818, 1.770389, 2.1038, 2.5, 5" \
         );
         values ( \
-          "0.264, 0.2787, 0.3471, 0.6285, 0.9984, 1.1353, 1.2952, 1.4796, 1.691, 2.9106", \
-          "0.2466, 0.2616, 0.3295, 0.611, 0.9818, 1.1193, 1.2793, 1.4646, 1.6762, 2.8958", \
-          "0.1848, 0.1998, 0.2674, 0.5499, 0.9225, 1.0595, 1.22, 1.4045, 1.6169, 2.8396", \
-          "0.1567, 0.1707, 0.2382, 0.5204, 0.8925, 1.0287, 1.1878, 1.3725, 1.5843, 2.8073", \
-          "0.121, 0.136, 0.2019, 0.4832, 0.8528, 0.9881, 1.1466, 1.3303, 1.541, 2.7628", \
-          "0.0758, 0.0907, 0.1572, 0.4363, 0.8034, 0.9379, 1.0955, 1.2772, 1.4877, 2.7071", \
-          "0.0178, 0.0328, 0.1, 0.378, 0.7416, 0.8757, 1.0322, 1.214, 1.4225, 2.6386", \
-          "-0.056, -0.0409, 0.0271, 0.3049, 0.6659, 0.7982, 0.954, 1.1342, 1.3424, 2.5538", \
-          "-0.1506, -0.1353, -0.0661, 0.2121, 0.5702, 0.7015, 0.856, 1.0351, 1.242, 2.4499", \
-          "-0.4209, -0.405, -0.334, -0.0535, 0.2983, 0.4276, 0.5799, 0.757, 0.9618, 2.1616", \
+          "0.264, 0.2787, 0.3471, 0.6285, 0.9984, 1.1353, 1.2952, 1.4798, 1.6912, 2.9106", \
+          "0.2466, 0.2616, 0.3295, 0.611, 0.9818, 1.1193, 1.2793, 1.4647, 1.6764, 2.8967", \
+          "0.1848, 0.1998, 0.2674, 0.5499, 0.9225, 1.0595, 1.2199, 1.4046, 1.6169, 2.8395", \
+          "0.1567, 0.1707, 0.2382, 0.521, 0.8925, 1.0287, 1.1878, 1.3725, 1.5844, 2.8073", \
+          "0.121, 0.136, 0.2019, 0.4832, 0.8528, 0.9881, 1.1465, 1.3303, 1.541, 2.7628", \
+          "0.0758, 0.0907, 0.1572, 0.4363, 0.8034, 0.9379, 1.0954, 1.2771, 1.4877, 2.7071", \
+          "0.0178, 0.0328, 0.1, 0.378, 0.7416, 0.8757, 1.0321, 1.2139, 1.4225, 2.6386", \
+          "-0.056, -0.0409, 0.0271, 0.3049, 0.6659, 0.7982, 0.9539, 1.1341, 1.3424, 2.5538", \
+          "-0.1506, -0.1354, -0.0661, 0.2121, 0.5702, 0.7014, 0.856, 1.0351, 1.242, 2.4499", \
+          "-0.4209, -0.4051, -0.334, -0.0535, 0.2983, 0.4276, 0.5799, 0.7569, 0.9618, 2.1616", \
           "-0.8446, -0.8263, -0.7538, -0.4766, -0.1284, -0.0002, 0.1501, 0.3254, 0.5276, 1.7161" \
         );
       }
@@ -159,23 +159,22 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
     timing () {
       related_pin : "CLK";
       timing_type : "recovery_rising";
-      rise_constraint ("nuance_constraint_9x11") {
+      rise_constraint ("nuance_constraint_8x11") {
         index_1 ( \
-          "0.01, 0.1581139, 0.6287167, 1.253711, 2.5, 2.973018, 3.535534, 4.204482, 5" \
+          "0.01, 0.1581139, 0.6287167, 2.5, 2.973018, 3.535534, 4.204482, 5" \
         );
         index_2 ( \
           "0.01, 0.1581139, 0.3152917, 0.6287167, 0.8878227, 1.253711, 2.5, 2.973018, 3.535534, 4.204482, 5" \
         );
         values ( \
-          "-0.3813, -0.3382, -0.3068, -0.1809, -0.0615, 0.1165, 0.745, 0.9874, 1.2763, 1.6205, 2.0302", \
-          "-0.4523, -0.4101, -0.3792, -0.2591, -0.1437, 0.0307, 0.6441, 0.8805, 1.163, 1.4992, 1.8991", \
-          "-0.6655, -0.6226, -0.595, -0.4772, -0.3696, -0.2052, 0.3726, 0.5959, 0.8622, 1.1791, 1.5575", \
-          "-0.8769, -0.8334, -0.8076, -0.6928, -0.5891, -0.4332, 0.1179, 0.3309, 0.5853, 0.8874, 1.2484", \
-          "-1.2038, -1.1608, -1.1358, -1.0261, -0.9243, -0.7782, -0.2526, -0.0505, 0.1918, 0.4785, 0.8214", \
-          "-1.318, -1.2755, -1.2506, -1.1435, -1.0426, -0.9014, -0.3884, -0.1925, 0.0424, 0.3223, 0.655", \
-          "-1.4397, -1.3992, -1.3735, -1.2686, -1.1685, -1.0301, -0.5249, -0.3334, -0.103, 0.1713, 0.4979", \
-          "-1.5763, -1.5377, -1.511, -1.4091, -1.3105, -1.1736, -0.6773, -0.4903, -0.2644, 0.0046, 0.3247", \
-          "-1.7282, -1.6928, -1.6647, -1.5661, -1.4677, -1.3333, -0.8469, -0.6618, -0.4425, -0.1795, 0.1342" \
+          "-0.3808, -0.3355, -0.3028, -0.176, -0.0541, 0.1265, 0.7647, 1.0117, 1.3054, 1.6547, 2.0701", \
+          "-0.4518, -0.4073, -0.3763, -0.2543, -0.1365, 0.0403, 0.6628, 0.903, 1.189, 1.5298, 1.9369", \
+          "-0.6651, -0.6196, -0.5911, -0.4725, -0.3634, -0.1962, 0.3891, 0.615, 0.8853, 1.2068, 1.5898", \
+          "-1.2077, -1.1626, -1.137, -1.0262, -0.9256, -0.7788, -0.2527, -0.0502, 0.1913, 0.479, 0.8216", \
+          "-1.3174, -1.2727, -1.2469, -1.1384, -1.0377, -0.8945, -0.3767, -0.1785, 0.0586, 0.3411, 0.6775", \
+          "-1.4395, -1.3963, -1.3699, -1.264, -1.1635, -1.0243, -0.5137, -0.3207, -0.0877, 0.1888, 0.5191", \
+          "-1.5758, -1.5348, -1.5075, -1.4044, -1.3052, -1.1672, -0.6664, -0.4773, -0.2498, 0.0214, 0.3446", \
+          "-1.7279, -1.6899, -1.6613, -1.5617, -1.4628, -1.3272, -0.8366, -0.651, -0.429, -0.1638, 0.1524" \
         );
       }
     }

@@ -70,18 +70,18 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 0.1581139, 0.6287167, 1.253711, 1.489818, 1.770389, 2.1038, 2.5, 5" \
         );
         values ( \
-          "0.1731, 0.2395, 0.4119, 0.5922, 0.652, 0.7202, 0.7957, 0.8817, 1.3382", \
-          "0.1574, 0.2239, 0.3962, 0.5764, 0.6372, 0.7044, 0.7808, 0.8659, 1.3225", \
-          "0.0995, 0.1661, 0.3382, 0.5191, 0.5786, 0.6464, 0.7225, 0.8071, 1.2617", \
-          "0.0721, 0.1403, 0.312, 0.4908, 0.5501, 0.6177, 0.6935, 0.7778, 1.2306", \
-          "0.04, 0.1085, 0.2811, 0.4581, 0.5167, 0.5835, 0.6584, 0.7416, 1.1916", \
-          "0.0056, 0.0727, 0.2451, 0.4194, 0.4786, 0.5439, 0.6182, 0.7008, 1.146", \
-          "-0.0337, 0.0331, 0.2035, 0.3761, 0.4347, 0.4993, 0.5718, 0.6545, 1.0938", \
-          "-0.0794, -0.0131, 0.1546, 0.3255, 0.3833, 0.447, 0.5196, 0.6002, 1.0352", \
-          "-0.1355, -0.0696, 0.0949, 0.2653, 0.3216, 0.3858, 0.4569, 0.5379, 0.9681", \
-          "-0.2885, -0.2236, -0.0643, 0.1008, 0.1559, 0.219, 0.29, 0.3689, 0.7947", \
-          "-0.3933, -0.3286, -0.1713, -0.009, 0.0463, 0.1076, 0.178, 0.2563, 0.6785", \
-          "-0.5186, -0.4553, -0.2998, -0.1396, -0.0857, -0.0255, 0.0437, 0.1209, 0.539" \
+          "0.1731, 0.2395, 0.4121, 0.5923, 0.6522, 0.7204, 0.7968, 0.8818, 1.3387", \
+          "0.1574, 0.2239, 0.3964, 0.5765, 0.6374, 0.7046, 0.781, 0.866, 1.323", \
+          "0.0995, 0.1661, 0.3384, 0.5192, 0.5788, 0.6467, 0.7227, 0.8073, 1.2621", \
+          "0.0721, 0.1403, 0.3122, 0.4909, 0.5503, 0.6179, 0.6937, 0.778, 1.2309", \
+          "0.04, 0.1085, 0.2811, 0.4581, 0.5168, 0.5837, 0.6586, 0.7418, 1.192", \
+          "0.0056, 0.0727, 0.2452, 0.4194, 0.4787, 0.5441, 0.6184, 0.701, 1.1463", \
+          "-0.0337, 0.0331, 0.2035, 0.376, 0.4347, 0.4993, 0.5719, 0.6546, 1.0941", \
+          "-0.0794, -0.0131, 0.1546, 0.3255, 0.3825, 0.4475, 0.5194, 0.6012, 1.0354", \
+          "-0.1355, -0.0696, 0.095, 0.2653, 0.3216, 0.3859, 0.4579, 0.5379, 0.9683", \
+          "-0.2885, -0.2237, -0.0644, 0.1008, 0.1559, 0.219, 0.2899, 0.3688, 0.7948", \
+          "-0.3933, -0.3285, -0.1714, -0.009, 0.0462, 0.1075, 0.1778, 0.256, 0.6786", \
+          "-0.5186, -0.4553, -0.2998, -0.1396, -0.0857, -0.0255, 0.0437, 0.1209, 0.5401" \
         );
       }
       fall_constraint ("nuance_constraint_12x9") {
@@ -92,16 +92,16 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
           "0.01, 0.1581139, 0.6287167, 1.253711, 1.489818, 1.770389, 2.1038, 2.5, 5" \
         );
         values ( \
-          "0.274, 0.3577, 0.6394, 1.0084, 1.1441, 1.3035, 1.4879, 1.6993, 2.9183", \
-          "0.258, 0.3416, 0.6236, 0.993, 1.129, 1.2884, 1.4733, 1.6846, 2.9038", \
-          "0.1934, 0.276, 0.5597, 0.9318, 1.0682, 1.2283, 1.4139, 1.6262, 2.8475", \
+          "0.274, 0.3577, 0.6394, 1.0084, 1.1441, 1.3035, 1.488, 1.6994, 2.9183", \
+          "0.258, 0.3416, 0.6236, 0.993, 1.129, 1.2884, 1.4734, 1.6847, 2.9038", \
+          "0.1934, 0.276, 0.5597, 0.9318, 1.0682, 1.2282, 1.4139, 1.6262, 2.8475", \
           "0.162, 0.245, 0.528, 0.8995, 1.0358, 1.1954, 1.3805, 1.5926, 2.8156", \
-          "0.1239, 0.2056, 0.4883, 0.8582, 0.9937, 1.1529, 1.3367, 1.5484, 2.7716", \
-          "0.077, 0.1594, 0.4397, 0.8065, 0.9418, 1.0999, 1.283, 1.4937, 2.7161", \
-          "0.0175, 0.1003, 0.3793, 0.744, 0.8782, 1.0356, 1.2168, 1.4271, 2.6465", \
-          "-0.0581, 0.0254, 0.3046, 0.666, 0.7991, 0.9547, 1.1358, 1.3448, 2.5609", \
+          "0.1239, 0.2056, 0.4883, 0.8582, 0.9936, 1.1528, 1.336, 1.5484, 2.7716", \
+          "0.077, 0.1594, 0.4397, 0.8065, 0.9418, 1.0998, 1.2829, 1.4937, 2.7161", \
+          "0.0175, 0.1003, 0.3792, 0.7439, 0.8781, 1.0355, 1.2173, 1.4271, 2.6464", \
+          "-0.0581, 0.0254, 0.3046, 0.666, 0.799, 0.9547, 1.1363, 1.3448, 2.5609", \
           "-0.1551, -0.0705, 0.2097, 0.5685, 0.7006, 0.8555, 1.0351, 1.2437, 2.4557", \
-          "-0.4324, -0.3436, -0.0606, 0.293, 0.4229, 0.5759, 0.7536, 0.9599, 2.1639", \
+          "-0.4324, -0.3436, -0.0606, 0.293, 0.4229, 0.5759, 0.7536, 0.96, 2.1639", \
           "-0.6217, -0.5332, -0.2495, 0.1014, 0.2307, 0.382, 0.5584, 0.7636, 1.963", \
           "-0.8607, -0.7675, -0.4864, -0.1368, -0.0082, 0.1426, 0.3187, 0.5216, 1.7151" \
         );

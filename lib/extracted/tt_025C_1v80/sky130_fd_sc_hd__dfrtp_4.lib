@@ -71,17 +71,17 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 0.02659148, 0.07071068, 0.1880302, 0.3066188, 0.5, 0.8660254, 1.5" \
         );
         values ( \
-          "0.0728, 0.0787, 0.0939, 0.128, 0.154, 0.1859, 0.2257, 0.2625", \
-          "0.0659, 0.072, 0.0871, 0.1214, 0.1476, 0.1798, 0.2193, 0.2561", \
-          "0.05, 0.0563, 0.0715, 0.1057, 0.1317, 0.1635, 0.2022, 0.2385", \
-          "0.0385, 0.0448, 0.0601, 0.0939, 0.1191, 0.1487, 0.1872, 0.2226", \
-          "0.0256, 0.0318, 0.0474, 0.0806, 0.1047, 0.1335, 0.1693, 0.2037", \
-          "0.0133, 0.0187, 0.035, 0.0672, 0.0906, 0.1185, 0.1524, 0.1837", \
-          "0.001, 0.0077, 0.0228, 0.054, 0.0781, 0.1044, 0.1373, 0.167", \
-          "-0.0045, 0.0021, 0.0171, 0.0486, 0.0713, 0.0981, 0.1301, 0.1589", \
-          "-0.008, -0.0017, 0.013, 0.0442, 0.0666, 0.0929, 0.1248, 0.1524", \
-          "-0.0089, -0.0027, 0.0112, 0.0424, 0.0647, 0.0908, 0.1222, 0.1492", \
-          "-0.0049, 0.0007, 0.0152, 0.0449, 0.0672, 0.0935, 0.1241, 0.1511" \
+          "0.0728, 0.0787, 0.0939, 0.1281, 0.1541, 0.186, 0.2258, 0.2627", \
+          "0.0659, 0.072, 0.0871, 0.1214, 0.1476, 0.1799, 0.2195, 0.2564", \
+          "0.05, 0.0563, 0.0715, 0.1057, 0.1317, 0.1636, 0.2023, 0.2388", \
+          "0.0385, 0.0448, 0.0601, 0.0939, 0.1191, 0.1488, 0.1873, 0.2228", \
+          "0.0256, 0.0318, 0.0474, 0.0806, 0.1047, 0.1336, 0.1694, 0.2039", \
+          "0.0133, 0.0186, 0.035, 0.0671, 0.0906, 0.1185, 0.1525, 0.1839", \
+          "0.001, 0.0076, 0.0228, 0.0539, 0.078, 0.1043, 0.1374, 0.167", \
+          "-0.0045, 0.0021, 0.0171, 0.0486, 0.0713, 0.098, 0.1303, 0.159", \
+          "-0.008, -0.0017, 0.013, 0.0442, 0.0667, 0.093, 0.1249, 0.1524", \
+          "-0.0089, -0.0027, 0.0121, 0.0424, 0.0647, 0.0908, 0.1222, 0.1489", \
+          "-0.0048, 0.0007, 0.0152, 0.0449, 0.0673, 0.0935, 0.1241, 0.1502" \
         );
       }
       fall_constraint ("nuance_constraint_11x8") {
@@ -169,15 +169,15 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.01, 0.5, 0.658037, 0.8660254, 1.139754, 1.5" \
         );
         values ( \
-          "-0.2065, -0.0579, 0.0043, 0.0887, 0.2018, 0.3521", \
-          "-0.2132, -0.0648, -0.0042, 0.0804, 0.1934, 0.3423", \
-          "-0.2313, -0.0848, -0.0249, 0.0579, 0.1686, 0.3158", \
-          "-0.2752, -0.1337, -0.0763, 0.004, 0.1108, 0.2516", \
-          "-0.3465, -0.2096, -0.1537, -0.0788, 0.0238, 0.1588", \
-          "-0.3719, -0.2382, -0.1835, -0.1103, -0.0109, 0.1201", \
-          "-0.3978, -0.2664, -0.2116, -0.14, -0.0424, 0.087", \
-          "-0.4242, -0.2941, -0.2401, -0.1698, -0.074, 0.0534", \
-          "-0.4505, -0.3215, -0.2681, -0.1986, -0.1044, 0.0205" \
+          "-0.2065, -0.055, 0.0079, 0.0934, 0.2082, 0.3609", \
+          "-0.2132, -0.0619, -0.0007, 0.085, 0.1987, 0.3509", \
+          "-0.2313, -0.0821, -0.0206, 0.0628, 0.1753, 0.3237", \
+          "-0.2753, -0.1309, -0.072, 0.0085, 0.1168, 0.2601", \
+          "-0.3476, -0.2098, -0.154, -0.0781, 0.0237, 0.1591", \
+          "-0.3721, -0.2363, -0.1813, -0.1071, -0.0069, 0.1262", \
+          "-0.3978, -0.2647, -0.2095, -0.137, -0.0388, 0.0918", \
+          "-0.4242, -0.2926, -0.239, -0.1674, -0.0711, 0.0571", \
+          "-0.4498, -0.3204, -0.2666, -0.1968, -0.1021, 0.0235" \
         );
       }
     }

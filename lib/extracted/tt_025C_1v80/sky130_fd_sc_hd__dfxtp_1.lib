@@ -71,16 +71,16 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
         );
         values ( \
           "0.0737, 0.0797, 0.0949, 0.1283, 0.1534, 0.1837, 0.2213, 0.2549", \
-          "0.0665, 0.0725, 0.0877, 0.1217, 0.1468, 0.1772, 0.2144, 0.2482", \
-          "0.0497, 0.0559, 0.0711, 0.1046, 0.1297, 0.1599, 0.1965, 0.2297", \
-          "0.0377, 0.0437, 0.0591, 0.0921, 0.1154, 0.1444, 0.1807, 0.2128", \
-          "0.0246, 0.0303, 0.0461, 0.0782, 0.1013, 0.1283, 0.1617, 0.1922", \
-          "0.0123, 0.0181, 0.0335, 0.0648, 0.0871, 0.1128, 0.1443, 0.1719", \
+          "0.0665, 0.0725, 0.0877, 0.1217, 0.1468, 0.1772, 0.2145, 0.2483", \
+          "0.0497, 0.0559, 0.0711, 0.1046, 0.1297, 0.1599, 0.1966, 0.2298", \
+          "0.0377, 0.0437, 0.0591, 0.0921, 0.1154, 0.1443, 0.1808, 0.2128", \
+          "0.0246, 0.0303, 0.0461, 0.0782, 0.1013, 0.1283, 0.1618, 0.1922", \
+          "0.0123, 0.0181, 0.0335, 0.0648, 0.0871, 0.1128, 0.1444, 0.1719", \
           "0.0007, 0.0068, 0.0217, 0.0523, 0.0739, 0.0984, 0.1287, 0.1546", \
           "-0.0042, 0.0014, 0.0161, 0.0461, 0.0676, 0.0921, 0.1215, 0.1464", \
           "-0.0081, -0.0022, 0.0122, 0.0417, 0.0629, 0.0868, 0.1158, 0.1394", \
           "-0.0091, -0.0031, 0.0113, 0.04, 0.0609, 0.0844, 0.1127, 0.1354", \
-          "-0.0052, 0.0002, 0.014, 0.0423, 0.0631, 0.0865, 0.1137, 0.1359" \
+          "-0.0052, 0.0002, 0.014, 0.0424, 0.0632, 0.0865, 0.1137, 0.1359" \
         );
       }
       fall_constraint ("nuance_constraint_11x8") {

@@ -23,7 +23,8 @@ Each model file records what its numbers were made from.
 Other figures come from these records:
 
 - the sign-off report `build/signoff/extracted/report.json` (signoff 1.6c, configuration extracted, verdict OPEN), for the kit medians
-- the run record `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json` of the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 8` (ngspice-45 : Circuit level simulation program), for the run cost and the cost of the constraint decks
+- the run record `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json` of the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 8` (ngspice-45 : Circuit level simulation program), for the run cost
+- the run record `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.arcs.json` of the last rebuild of the constraint tables alone, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 5 --arc constraints`, for the cost of the constraint decks
 - the side-by-side record `reports/constraint_search.json` of `python tools/search_side_by_side.py --old 9d5539f --jobs 8 --keep-new build/cache --dense --out reports/constraint_search.json --work build/side` (ngspice-45 : Circuit level simulation program), for the comparison of the two constraint searches
 
 The RESET_B to Q arc (clear) moves Q one way only and holds the fall tables alone (cell_fall and fall_transition). Where a table below has a column for each output edge, the edge that an arc does not have reads none, and the rows of that edge are left out.
@@ -227,9 +228,9 @@ The median error of the library's delay and slew tables against the kit's own ta
 
 | figure | value (%) |
 | --- | --- |
-| kit_median_error_ss_n40C_1v60_constraints_pct | 13.94 |
+| kit_median_error_ss_n40C_1v60_constraints_pct | 14.04 |
 | kit_median_error_ss_n40C_1v60_extracted_pct | 6.74 |
-| kit_median_error_tt_025C_1v80_constraints_pct | 12.60 |
+| kit_median_error_tt_025C_1v80_constraints_pct | 12.30 |
 | kit_median_error_tt_025C_1v80_extracted_pct | 3.83 |
 
 The merged library of that sign-off run held these cells.
@@ -245,29 +246,29 @@ The kit's index points of each constraint table are searched in a deck of its ow
 
 | corner | pin | related pin | timing type | table | index | least (ns) | at slews (ns) | greatest (ns) | at slews (ns) | held-out error (ps) | bound (ps) | probes | core-seconds |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | 15x11 | -0.1695 | 5, 0.01 | 0.8614 | 0.01, 5 | -12.87 | 17.01 | 960 | 1454.5 |
-| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | 15x11 | -0.4554 | 5, 0.01 | 1.838 | 0.01, 5 | -1.50 | 2.00 | 996 | 1304.0 |
+| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | 15x11 | -0.1695 | 5, 0.01 | 0.862 | 0.01, 5 | -12.99 | 17.02 | 1148 | 1602.9 |
+| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | 15x11 | -0.4554 | 5, 0.01 | 1.838 | 0.01, 5 | -1.50 | 2.00 | 1186 | 1484.9 |
 | ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | 14x12 | -0.6704 | 0.01, 5 | 0.1974 | 5, 0.01 | +2.95 | 3.08 | 997 | 1571.4 |
 | ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | 14x12 | -1.2846 | 0.01, 5 | 0.5754 | 5, 0.01 | +17.18 | 25.88 | 948 | 1601.3 |
-| ss_125C_1v60 | RESET_B | CLK | recovery_rising | rise_constraint | 9x10 | -1.2786 | 5, 0.01 | 1.9207 | 0.01, 5 | +2.13 | 2.48 | 587 | 925.9 |
+| ss_125C_1v60 | RESET_B | CLK | recovery_rising | rise_constraint | 9x11 | -1.2785 | 5, 0.01 | 1.9522 | 0.01, 5 | +1.44 | 2.00 | 760 | 1110.6 |
 | ss_125C_1v60 | RESET_B | CLK | removal_rising | rise_constraint | 3x3 | 0.507 | 0.01, 0.01 | 2.5484 | 5, 5 | -26.75 | 28.39 | 188 | 245.1 |
 | ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 6 | 0.3273 | 0.01 | 1.2445 | 5 | -21.78 | 55.54 | 190 | 337.0 |
 | ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 6 | 0.3836 | 0.01 | 2.1119 | 5 | -13.06 | 43.29 | 208 | 406.7 |
 | ss_125C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 3 | 0.6018 | 0.01 | 3.7572 | 5 | +13.19 | 35.12 | 212 | 309.2 |
-| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | 11x10 | -0.5301 | 5, 0.01 | 1.3758 | 0.01, 5 | -12.84 | 16.33 | 696 | 1035.1 |
-| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | 11x10 | -0.8446 | 5, 0.01 | 2.9106 | 0.01, 5 | +8.04 | 13.54 | 695 | 1049.2 |
+| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | 11x10 | -0.5295 | 5, 0.01 | 1.3768 | 0.01, 5 | -12.82 | 16.36 | 828 | 1143.0 |
+| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | 11x10 | -0.8446 | 5, 0.01 | 2.9106 | 0.01, 5 | +8.04 | 13.54 | 828 | 1202.3 |
 | ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | 9x11 | -1.1409 | 0.01, 5 | 0.5746 | 5, 0.01 | -1.83 | 2.32 | 683 | 1184.6 |
 | ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | 9x11 | -2.1258 | 0.01, 5 | 1.082 | 5, 0.01 | -1.01 | 2.00 | 644 | 1070.5 |
-| ss_n40C_1v60 | RESET_B | CLK | recovery_rising | rise_constraint | 9x11 | -1.7282 | 5, 0.01 | 2.0302 | 0.01, 5 | +26.98 | 52.22 | 631 | 1073.2 |
+| ss_n40C_1v60 | RESET_B | CLK | recovery_rising | rise_constraint | 8x11 | -1.7279 | 5, 0.01 | 2.0701 | 0.01, 5 | +56.73 | 63.83 | 680 | 1156.1 |
 | ss_n40C_1v60 | RESET_B | CLK | removal_rising | rise_constraint | 3x4 | 0.5638 | 0.01, 0.01 | 4.0439 | 5, 5 | -22.50 | 31.56 | 235 | 378.2 |
 | ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 7 | 0.3129 | 0.01 | 2.0069 | 5 | +9.97 | 20.82 | 232 | 368.8 |
 | ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 7 | 0.5024 | 0.01 | 4.787 | 5 | +32.25 | 33.80 | 254 | 458.6 |
 | ss_n40C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 4 | 0.7249 | 0.01 | 5.8607 | 5 | +8.19 | 37.04 | 296 | 478.3 |
-| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | 11x8 | -0.0089 | 1.13975, 0.01 | 0.2625 | 0.01, 1.5 | +1.03 | 2.00 | 529 | 348.0 |
-| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | 11x8 | -0.0587 | 1.5, 0.01 | 0.6644 | 0.01, 1.5 | +0.99 | 2.00 | 512 | 319.2 |
+| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | 11x8 | -0.0089 | 1.13975, 0.01 | 0.2627 | 0.01, 1.5 | +1.03 | 2.00 | 632 | 443.4 |
+| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | 11x8 | -0.0587 | 1.5, 0.01 | 0.6644 | 0.01, 1.5 | +0.99 | 2.00 | 617 | 393.7 |
 | tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | 10x8 | -0.1899 | 0.01, 1.5 | 0.0293 | 1.13975, 0.01 | -1.89 | 2.00 | 567 | 377.9 |
 | tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | 10x8 | -0.4786 | 0.01, 1.5 | 0.1368 | 1.5, 0.01 | +1.30 | 2.00 | 464 | 349.1 |
-| tt_025C_1v80 | RESET_B | CLK | recovery_rising | rise_constraint | 9x6 | -0.4505 | 1.5, 0.01 | 0.3521 | 0.01, 1.5 | +9.92 | 10.32 | 371 | 249.9 |
+| tt_025C_1v80 | RESET_B | CLK | recovery_rising | rise_constraint | 9x6 | -0.4498 | 1.5, 0.01 | 0.3609 | 0.01, 1.5 | +1.70 | 2.00 | 438 | 294.6 |
 | tt_025C_1v80 | RESET_B | CLK | removal_rising | rise_constraint | 3x3 | 0.2857 | 0.01, 0.01 | 0.915 | 1.5, 1.5 | +11.85 | 14.60 | 160 | 92.0 |
 | tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 5 | 0.1861 | 0.01 | 0.3611 | 1.5 | -5.56 | 17.56 | 128 | 109.6 |
 | tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 5 | 0.2224 | 0.01 | 0.9283 | 1.5 | +1.93 | 11.24 | 136 | 117.5 |
@@ -277,11 +278,11 @@ The constraint tables of each corner add up as follows.
 
 | corner | tables | probes | core-seconds |
 | --- | --- | --- | --- |
-| ss_125C_1v60 | 9 | 5286 | 8155.1 |
-| ss_n40C_1v60 | 9 | 4366 | 7096.5 |
-| tt_025C_1v80 | 9 | 3043 | 2092.6 |
+| ss_125C_1v60 | 9 | 5837 | 8669.1 |
+| ss_n40C_1v60 | 9 | 4680 | 7440.4 |
+| tt_025C_1v80 | 9 | 3318 | 2307.2 |
 
-The last characterisation of the cell (Sources) ran 196 constraint decks, which took 17344.6 core-seconds when each ran, from the cache or not.
+The last rebuild of the constraint tables alone (Sources) ran 196 constraint decks, which took 18416.7 core-seconds when each ran, from the cache or not.
 
 ## Constraint search, side by side
 

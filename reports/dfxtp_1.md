@@ -23,7 +23,8 @@ Each model file records what its numbers were made from.
 Other figures come from these records:
 
 - the sign-off report `build/signoff/extracted/report.json` (signoff 1.6c, configuration extracted, verdict OPEN), for the kit medians
-- the run record `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json` of the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 8` (ngspice-45 : Circuit level simulation program), for the run cost and the cost of the constraint decks
+- the run record `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json` of the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 8` (ngspice-45 : Circuit level simulation program), for the run cost
+- the run record `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.arcs.json` of the last rebuild of the constraint tables alone, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 3 --arc constraints`, for the cost of the constraint decks
 - the side-by-side record `reports/constraint_search.json` of `python tools/search_side_by_side.py --old 9d5539f --jobs 8 --keep-new build/cache --dense --out reports/constraint_search.json --work build/side` (ngspice-45 : Circuit level simulation program), for the comparison of the two constraint searches
 
 ## tau and inv_1
@@ -185,9 +186,9 @@ The median error of the library's delay and slew tables against the kit's own ta
 
 | figure | value (%) |
 | --- | --- |
-| kit_median_error_ss_n40C_1v60_constraints_pct | 13.94 |
+| kit_median_error_ss_n40C_1v60_constraints_pct | 14.04 |
 | kit_median_error_ss_n40C_1v60_extracted_pct | 6.74 |
-| kit_median_error_tt_025C_1v80_constraints_pct | 12.60 |
+| kit_median_error_tt_025C_1v80_constraints_pct | 12.30 |
 | kit_median_error_tt_025C_1v80_extracted_pct | 3.83 |
 
 The merged library of that sign-off run held these cells.
@@ -203,20 +204,20 @@ The kit's index points of each constraint table are searched in a deck of its ow
 
 | corner | pin | related pin | timing type | table | index | least (ns) | at slews (ns) | greatest (ns) | at slews (ns) | held-out error (ps) | bound (ps) | probes | core-seconds |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | 15x11 | -0.1802 | 5, 0.01 | 0.8309 | 0.01, 5 | -12.62 | 14.31 | 989 | 873.1 |
-| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | 15x11 | -0.4664 | 5, 0.01 | 1.8332 | 0.01, 5 | -1.56 | 2.00 | 989 | 860.6 |
+| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | 15x11 | -0.1796 | 5, 0.01 | 0.8314 | 0.01, 5 | -12.62 | 14.31 | 1180 | 1048.8 |
+| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | 15x11 | -0.4664 | 5, 0.01 | 1.8332 | 0.01, 5 | -1.56 | 2.00 | 1179 | 1034.5 |
 | ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | 13x11 | -0.593 | 0.01, 5 | 0.1946 | 5, 0.01 | +3.19 | 3.20 | 956 | 913.7 |
 | ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | 13x11 | -1.3181 | 0.01, 5 | 0.5564 | 5, 0.01 | -3.00 | 4.32 | 847 | 843.5 |
 | ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 7 | 0.2736 | 0.01 | 1.2352 | 5 | -22.55 | 55.04 | 216 | 239.5 |
 | ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 7 | 0.3792 | 0.01 | 2.1207 | 5 | +7.72 | 22.02 | 242 | 270.5 |
-| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | 12x9 | -0.5186 | 5, 0.01 | 1.3382 | 0.01, 5 | -13.12 | 15.36 | 668 | 643.6 |
-| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | 12x9 | -0.8607 | 5, 0.01 | 2.9183 | 0.01, 5 | +8.44 | 13.93 | 682 | 692.6 |
+| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | 12x9 | -0.5186 | 5, 0.01 | 1.3387 | 0.01, 5 | -12.66 | 15.36 | 797 | 693.4 |
+| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | 12x9 | -0.8607 | 5, 0.01 | 2.9183 | 0.01, 5 | +8.44 | 13.93 | 812 | 751.0 |
 | ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | 8x11 | -1.0708 | 0.01, 5 | 0.5686 | 5, 0.01 | -1.71 | 2.00 | 657 | 737.8 |
 | ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | 8x11 | -2.2114 | 0.01, 5 | 1.0656 | 5, 0.01 | -20.45 | 41.49 | 591 | 619.5 |
 | ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 7 | 0.2911 | 0.01 | 2.0029 | 5 | -25.59 | 81.80 | 230 | 292.9 |
 | ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 7 | 0.4917 | 0.01 | 4.8048 | 5 | +24.23 | 33.87 | 250 | 332.5 |
-| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | 11x8 | -0.0091 | 1.13975, 0.01 | 0.2549 | 0.01, 1.5 | -1.34 | 2.00 | 532 | 249.7 |
-| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | 11x8 | -0.0616 | 1.5, 0.01 | 0.6676 | 0.01, 1.5 | +1.00 | 2.00 | 508 | 244.9 |
+| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | 11x8 | -0.0091 | 1.13975, 0.01 | 0.2549 | 0.01, 1.5 | -1.30 | 2.00 | 636 | 337.0 |
+| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | 11x8 | -0.0616 | 1.5, 0.01 | 0.6676 | 0.01, 1.5 | +1.00 | 2.00 | 613 | 351.8 |
 | tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | 10x8 | -0.1639 | 0.01, 1.5 | 0.0317 | 0.866025, 0.01 | +1.82 | 2.00 | 571 | 284.2 |
 | tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | 10x8 | -0.4964 | 0.01, 1.5 | 0.1291 | 1.5, 0.01 | +1.26 | 2.00 | 465 | 246.9 |
 | tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 5 | 0.1542 | 0.01 | 0.3525 | 1.5 | -8.07 | 10.16 | 132 | 117.6 |
@@ -226,11 +227,11 @@ The constraint tables of each corner add up as follows.
 
 | corner | tables | probes | core-seconds |
 | --- | --- | --- | --- |
-| ss_125C_1v60 | 6 | 4239 | 4000.9 |
-| ss_n40C_1v60 | 6 | 3078 | 3318.9 |
-| tt_025C_1v80 | 6 | 2344 | 1273.4 |
+| ss_125C_1v60 | 6 | 4620 | 4350.5 |
+| ss_n40C_1v60 | 6 | 3337 | 3427.1 |
+| tt_025C_1v80 | 6 | 2553 | 1467.6 |
 
-The last characterisation of the cell (Sources) ran 144 constraint decks, which took 8593.4 core-seconds when each ran, from the cache or not.
+The last rebuild of the constraint tables alone (Sources) ran 144 constraint decks, which took 9245.0 core-seconds when each ran, from the cache or not.
 
 ## Constraint search, side by side
 

@@ -157,6 +157,11 @@ The change from the fixed bisection to a predicted bracket with secant steps was
      - high
      - Each point takes its own reference unless the reference probe leaves the constrained edge out.
      - ``tests/test_constraint_alone.py``.
+   * - C8
+     - Found after this round: clear side states named by input levels only; with Q held across the CLK edge, fall_transition at ss_n40C_1v60 was 7.0 ps slow.
+     - medium
+     - Side states named by that edge's history too, both histories measured.
+     - ``tests/test_clear_history.py``.
 
 Fourth round
 ------------

@@ -129,7 +129,7 @@ Side states
 
 Where an arc's vectors measure the same output edge more than once, each measurement is a side state of the arc, named by the levels of the other inputs while the related pin moves. A Liberty arc without ``when`` must hold its slowest side state, so each table takes the greater value over the states at every point, the delay and the transition separately. The effort and mismatch testbenches take the greater value in the same way. The model file lists the states under ``fit.side_states`` and keeps each state's table under ``states_measured``. The side states of one output edge must follow the same input edge, otherwise the model is refused.
 
-The clear arc of dfrtp_4 (RESET_B to Q, Q falling only, so ``cell_fall`` and ``fall_transition`` alone) is measured in four side states, each over Q = 1 written through the clock: D = 1 with CLK low and with CLK high, then D = 0 with CLK high and with CLK low. In the committed model files the slowest delay comes from D = 1 with CLK low at 35 to 46 of the index points of each corner, and from D = 0 with CLK high at 9 to 15. The delays of the states differ by at most 3.1 % at ss_n40C_1v60, 9.2 % at ss_125C_1v60 and 4.6 % at tt_025C_1v80, all at the slowest RESET_B slew. The transitions differ far more there, because with CLK low the output follows the slow RESET_B edge. The slowest fall transition is up to 1.98, 2.63 and 1.64 times the fastest state's at the small loads of the three corners, and at ss_n40C_1v60 it comes from D = 0 with CLK low at 12 of the 72 index points, the largest difference among them. Measuring the D = 0 states moved the slowest measured value at the clear's index points by up to 0.25 % against the two-state files of a8cc841 (``reports/row_terms.md``). That input-limited shape is what the fourth row term follows (see Fit bound).
+The clear arc of dfrtp_4 (RESET_B to Q, Q falling only, so ``cell_fall`` and ``fall_transition`` alone) is measured in six side states, each over Q = 1 written through the clock: D = 1 with CLK low and with CLK high, then D = 0 with CLK high and with CLK low, where the CLK edge that is high wrote Q from 0 to 1, and then CLK high with D = 1 and with D = 0 where that edge found Q already at 1. A node of the cell keeps the history of that edge, so a CLK-high state is named by it too (a vector's note after ``#``, such as ``CLK=1 D=1, Q held at the CLK edge``): at ss_n40C_1v60, a 0.01 ns RESET_B slew and 6.05 fF, Q falls in 130.6 ps after an edge that held Q and in 126.7 ps at most after one that wrote it (``tests/test_clear_history.py``). In the committed model files the slowest delay comes from D = 1 with CLK low at 16 to 40 of the index points of each corner and from the two states where the edge held Q at the rest, never from the states where it wrote Q. The delays of the states differ by at most 3.1 % at ss_n40C_1v60, 9.2 % at ss_125C_1v60 and 4.6 % at tt_025C_1v80, all at the slowest RESET_B slew. The transitions differ far more there, because with CLK low the output follows the slow RESET_B edge. The slowest fall transition is up to 1.98, 2.63 and 1.64 times the fastest state's at the small loads of the three corners. The Q-held states moved the clear's written ``fall_transition`` by -1.7 to +7.5 % at ss_n40C_1v60, -1.5 to +5.5 % at ss_125C_1v60 and -0.1 to +2.7 % at tt_025C_1v80, and ``cell_fall`` by at most 0.42 %. The RESET_B low pulse is searched in the same six states, and there the states where the edge wrote Q need shorter pulses than those with CLK low, so its tables did not move. These are the model files of ``python -m nuance characterise --arc RESET_B:Q`` and ``--arc constraints`` of that change, at the three corners. Measuring the D = 0 states moved the slowest measured value at the clear's index points by up to 0.25 % against the two-state files of a8cc841 (``reports/row_terms.md``). That input-limited shape is what the fourth row term follows (see Fit bound).
 
 Error control
 ~~~~~~~~~~~~~
@@ -274,7 +274,7 @@ Each arc is also simulated at points between the index points, and none of these
 
 ``python -m nuance check unseen`` reads the written Liberty fragment of each model file, interpolates each of its four tables at every held-out point, and compares the result with the ngspice value stored in the model file. The interpolation is bilinear inside the grid and extends the end intervals linearly outside it, as OpenSTA does. ``tests/test_dcalc.py`` compares it with OpenSTA's ``report_dcalc`` on the merged library at four points, to 1e-5 ns. The check fails when any point of a written arc is off by more than 5 % or 2 ps, whichever is larger, and its message names the arc, table, corner and point. It also fails when the held-out set of a model file does not match its index, when a value is missing or not a number, and when a left-out arc is written or not listed.
 
-Where a held-out point misses during characterisation, the geometric midpoint of its interval is added to the index, and the new grid and held-out points are simulated and fitted like the others. This is repeated at most twice. An arc that still misses is left out with its measured error. An arc whose row model already misses at its own index points is left out without refinement, because added points help only the interpolation. The added values are kept in the model file. In the committed model files no interval of dfxtp_1 or of dfrtp_4's CLK to Q missed at any corner, so their indices are the kit's, and their worst held-out point lies at 0.55 of the bound (dfxtp_1 cell_fall at ss_125C_1v60, 2.75 % low). The clear's fall transition missed between index points at both ss corners once its rows fitted. At ss_n40C_1v60 two rounds added the slews 2.9789 and 2.2993 ns and the load 39.27 fF, at ss_125C_1v60 one round added the slew 1.0574 ns and the load 170.0 fF, and tt_025C_1v80 needed none. Its worst held-out points then lie at 0.78, 0.81 and 0.99 of the bound (-3.92, -4.06 and -4.93 %), so tt_025C_1v80 passes with 1 % of the bound to spare.
+Where a held-out point misses during characterisation, the geometric midpoint of its interval is added to the index, and the new grid and held-out points are simulated and fitted like the others. This is repeated at most twice. An arc that still misses is left out with its measured error. An arc whose row model already misses at its own index points is left out without refinement, because added points help only the interpolation. The added values are kept in the model file. In the committed model files no interval of dfxtp_1 or of dfrtp_4's CLK to Q missed at any corner, so their indices are the kit's, and their worst held-out point lies at 0.55 of the bound (dfxtp_1 cell_fall at ss_125C_1v60, 2.75 % low). The clear's fall transition missed between index points at both ss corners once its rows fitted. At ss_n40C_1v60 two rounds added the slews 2.9789 and 2.2993 ns and the load 39.27 fF, at ss_125C_1v60 one round added the slew 1.0574 ns and the load 170.0 fF, and tt_025C_1v80 needed none. Its worst held-out points then lie at 0.78, 0.81 and 0.99 of the bound (-3.92, -4.06 and -4.93 %), and with the six side states (Side states) at 0.88, 0.90 and 0.98 (+4.42, -4.49 and -4.92 %), so tt_025C_1v80 passes with 2 % of the bound to spare.
 
 Constraint tables are searched between their index points too, with the criteria, error control and references of their own search (Constraints). Their held-out points are the geometric midpoint of every interval of each index on the first and last line of the other index, where the effects of the two slews add and so follow each axis alone, and the centres of the four corner cells, which hold the first and last interval of both indices. A pulse width's are the midpoint of every interval. A 3 by 3 table has 12 such points and a pulse width of 3 slews has 2. Each point is searched in every data state of its table and takes the greatest value, as the table does. Its first probe is the table's value there, and a point on a shared line whose reference an earlier deck measured takes that reference, so each shared line of a table has one reference.
 
@@ -789,6 +789,10 @@ Budgets
      - none yet
      - 435.5 core-seconds over 12 decks with four side states, against 226.7 with the two states of a8cc841. tt_025C_1v80 needs no refinement
      - ``python -m nuance characterise --corner tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --arc RESET_B:Q`` in both trees from empty caches, started together with two workers each on the same four cores (the old one finished after 120 s of the new one's 230 s)
+   * - dfrtp_4 clear arc with six side states, and the RESET_B low pulse in two more states
+     - counted in the library's budget
+     - 3414.1 core-seconds over the 36 clear decks run and 9 from the cache (1484.5 at ss_n40C_1v60, 1431.3 at ss_125C_1v60, 498.5 at tt_025C_1v80, each with its refinement), and 572.9 over the 14 new pulse decks with every other constraint deck from the cache. No run of the four-state arc stood beside it
+     - ``python -m nuance characterise --arc RESET_B:Q`` on two workers pinned to cores 6 and 7 while three CI runs used cores 0 to 5, then ``--arc constraints`` on eight workers
    * - refinement of the clear
      - counted in the library's budget
      - 1151.2 core-seconds over 9 decks: 824.0 in round 1 at both ss corners and 327.2 in round 2 at ss_n40C_1v60
@@ -840,6 +844,14 @@ Budgets
    * - CI with held-out and added constraint points
      - under 60 minutes on two cores, and under 40 minutes while four cells and the wire and path checks are still to come
      - 2089 s and 2119 s, within both budgets, against 1830 s for e40ee03 beside them. The slower run took 48 s for the set-up, 7 s for the netlists, 1110 s for the sample, 650 s for the tests, 8 s for the merge, 3 s for the map, 271 s for the sign-off and 19 s for the checks. A run of 1c76b21, whose sample characterised the whole cell at the three corners, had spent 1709.8 core-seconds and 15.5 minutes in the sample, in the second of about ten passes, when it was stopped
+     - the same runs
+   * - CI sample with a reference probe at every setup point
+     - about 2,000 core-seconds
+     - 2133.8 and 2147.7 core-seconds: the whole of dfxtp_1 at tt_025C_1v80 in 1511.4 and 1504.9 over 49 decks and CLK to Q at the ss corners in 622.4 and 642.8 over 24 decks, against 1335.2 and 604.9 (1940.1) for the sample of c52d67c beside them
+     - ``.ci/run`` of b135f50, two clean clones pinned to cores 0 and 1 and to cores 2 and 3, and ``.ci/run`` of c52d67c pinned to cores 4 and 5, on the eight-core machine with 2.0 GHz cores, the three started together
+   * - CI with a reference probe at every setup point
+     - under 60 minutes on two cores, and under 40 minutes while four cells and the wire and path checks are still to come
+     - 2228 s and 2217 s, within both budgets, against 2132 s for c52d67c beside them. The slower run took 42 s for the set-up, 8 s for the netlists, 1127 s for the sample, 740 s for the tests, 9 s for the merge, 3 s for the map, 278 s for the sign-off and 19 s for the checks
      - the same runs
 
 Before the error control, the CI runs of 1d23498 and 0ee1140 took 3656 s and 3072 s, with the sample at 4652.7 and 3694.0 core-seconds. Between the two runs above, the second simulation moved its 0.25 ps steps out of the tests into the study tool, and its decks took 89 s of the test step instead of 239 s. The sample alone differs by 193 core-seconds between the runs with the same decks. The sample of the slower run lies 14 core-seconds under its budget, so a slower machine can still take it over. The runs of 5a6dd41 found such a machine, where every deck took about 2.1 times as long and CI passed only after 62 minutes. The pull-up fault was then moved to tt_025C_1v80 (see Sign-off), where its decks run about five times faster. The constraint decks were 60 % of the sample. The centre-first search cut them from 2,433.5 to 1,753.8 core-seconds and the sample step from 2,112 s to 1,687 s on that machine. With the pull-up fault at tt_025C_1v80 as well, the slower CI run went from 3,734 s to 3,008 s, which is still over the 40-minute budget, so the sample remains the step to cut next. With KLU in every bench the slower of two runs took 1,397 s, within the 40-minute budget. The runs of a8bbb9b ran the same 63 sample decks in 882.3 and 889.8 core-seconds against 1,195.8 and 1,348.5 in the runs of 9fceb68 and 66148eb, and the decks are unchanged, so the difference is the machine's and not the change's. Those runs were made one at a time, where the runs of 4a14bb1 and 5a6dd41 were two clones at the same time, so part of the difference is the lighter machine. No run of c983632 alone was made.
@@ -918,7 +930,7 @@ The recovery and removal prefixes write Q = 1 through the clock and then clear i
 
 ``tests/test_clear_second.py`` simulates the first point of both ss_n40C_1v60 tables again (slews of 0.01 ns) with a stimulus of its own. A running clock writes Q = 1, RESET_B clears it with CLK low and is released at an offset from the next CLK edge, and Q is watched up to 0.1 ns before the edge after that, a 4 ns period later. The step is 4 ps and the load 1 fF. A release 10 ps on the passing side of each written value must pass and one 10 ps on the other side must fail, by the same mode objects. Run with ``pytest tests/test_clear_second.py`` on the model files committed with it, recovery stored 1 with CLK to Q 9.7 % above its value at a 2 ns offset on the passing side and 12.2 % above on the other, and removal kept Q at 0.013 V on the passing side while Q rose to the rail on the other. The removal value with its sign flipped, a release 0.56 ns before CLK, stores 1 in time.
 
-A table can list several data states, each searched in a deck of its own, and each point then takes the greatest value over the states, because a Liberty constraint without a condition must hold for all of them. The pulse widths of dfxtp_1 are searched storing 1 over Q = 0 and storing 0 over Q = 1. The RESET_B low pulse of dfrtp_4 is searched in the clear arc's four side states (D = 1 and D = 0, each with CLK low and with CLK high). Recovery and removal are searched with D = 1 only, because the clock edge after the release must store a value that differs from the cleared Q for either to mean anything. The model file keeps the values of every state and the state that gave each written point.
+A table can list several data states, each searched in a deck of its own, and each point then takes the greatest value over the states, because a Liberty constraint without a condition must hold for all of them. The pulse widths of dfxtp_1 are searched storing 1 over Q = 0 and storing 0 over Q = 1. The RESET_B low pulse of dfrtp_4 is searched in the clear arc's six side states (D = 1 and D = 0, each with CLK low, with CLK high after an edge that held Q at 1 and with CLK high after an edge that wrote it from 0). Recovery and removal are searched with D = 1 only, because the clock edge after the release must store a value that differs from the cleared Q for either to mean anything. The model file keeps the values of every state and the state that gave each written point.
 
 The offset runs from the 50 % point of the first edge to that of the second, so a larger offset is easier in every table and the written value is the smallest offset that passes. Edges are straight ramps of the index slew over 20 % to 80 %. The related pin's slew is index_1 and the constrained pin's slew is index_2, as in the kit's ``vio`` template. The prefix moves one input a nanosecond with 50 ps edges. A pulse narrower than its full ramp is a triangle that stops short of the rail at its 50 % width. The output is loaded with the first index load of its delay table.
 

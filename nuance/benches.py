@@ -38,12 +38,17 @@ class Step:
     changes: dict
     measured: bool = False
     target: tuple = None
+    # what a measured step's side state holds beyond the input levels, from the text after " # "
+    note: str = ""
 
 
 def parse_vectors(vectors, inputs):
     steps = []
     for number, text in enumerate(vectors):
-        step = Step({})
+        text, marked, note = text.partition(" # ")
+        step = Step({}, note=note.strip())
+        if marked and not step.note:
+            raise BenchError(f"vector {number} '{text}': an empty note after #")
         for token in text.split():
             if token == "@":
                 step.measured = True
@@ -59,6 +64,8 @@ def parse_vectors(vectors, inputs):
                 if name not in inputs:
                     raise BenchError(f"vector {number} '{text}': {name} is not an input")
                 step.changes[name] = int(level)
+        if step.note and not step.measured:
+            raise BenchError(f"vector {number} '{text}': only a measured vector names its side state")
         steps.append(step)
     if not steps or set(steps[0].changes) != set(inputs):
         raise BenchError(f"first vector must set every input ({', '.join(inputs)})")
@@ -96,7 +103,8 @@ class Edge:
     start: Time
     end: Time
     target: tuple = None
-    # the levels of the other inputs while the edge moves, e.g. "CLK=0 D=1": its side state
+    # the levels of the other inputs while the edge moves and the vector's note, e.g. "CLK=0 D=1" or
+    # "CLK=1 D=1, Q held at the CLK edge": its side state
     state: str = ""
 
 
@@ -122,6 +130,8 @@ def timeline(steps):
             waves[name].append((now + duration, level))
             if step.measured:
                 state = " ".join(f"{other}={levels[other]}" for other in levels if other != name)
+                if step.note:
+                    state += f", {step.note}"
                 measured.append(Edge(name, level == 1, now, None, step.target, state))
             levels[name] = level
         if step.measured:

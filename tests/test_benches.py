@@ -186,8 +186,29 @@ def test_clear_arc_edges_carry_their_side_states():
     cell = cells.load("sky130_fd_sc_hd__dfrtp_4")
     (arc,) = [arc for arc in cell["arc"] if arc["timing_type"] == "clear"]
     line = benches.timeline(benches.parse_vectors(arc["vectors"], benches.inputs_of(cell)))
-    assert [(edge.pin, edge.rising, edge.target) for edge in line.measured] == [("RESET_B", False, ("Q", 0))] * 4
-    assert [edge.state for edge in line.measured] == ["CLK=0 D=1", "CLK=1 D=1", "CLK=1 D=0", "CLK=0 D=0"]
+    assert [(edge.pin, edge.rising, edge.target) for edge in line.measured] == [("RESET_B", False, ("Q", 0))] * 6
+    assert [edge.state for edge in line.measured] == STATES
+
+
+# the clear's CLK-high states are named by the history of the CLK edge too, which the levels do not tell
+STATES = ["CLK=0 D=1", "CLK=1 D=1, Q written at the CLK edge", "CLK=1 D=0, Q written at the CLK edge", "CLK=0 D=0",
+          "CLK=1 D=1, Q held at the CLK edge", "CLK=1 D=0, Q held at the CLK edge"]
+
+
+@pytest.mark.parametrize("vectors, message", [
+    (["CLK=0 D=0", "CLK=1 # after reset"], "only a measured vector"),
+    (["CLK=0 D=0", "CLK=1 @Q=1 # "], "empty note"),
+])
+def test_a_note_stands_only_on_a_measured_vector(vectors, message):
+    with pytest.raises(benches.BenchError, match=message):
+        benches.parse_vectors(vectors, ["CLK", "D"])
+
+
+def test_a_note_names_the_side_state_and_moves_no_edge():
+    plain = benches.timeline(benches.parse_vectors(["CLK=0 D=0", "D=1", "CLK=1 @Q=1"], ["CLK", "D"]))
+    noted = benches.timeline(benches.parse_vectors(["CLK=0 D=0", "D=1", "CLK=1 @Q=1 # D set"], ["CLK", "D"]))
+    assert [edge.state for edge in noted.measured] == ["D=1, D set"]
+    assert plain.waves == noted.waves and plain.stop == noted.stop
 
 
 def test_settle_rate_of_a_cell_and_the_default():

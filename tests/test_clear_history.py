@@ -21,12 +21,11 @@ HELD = [
     "RESET_B=0 @Q=0",
 ]
 
-# the points of the clear's fall_transition where a Q-held state was found above the written table; at the tt
-# point, between index loads on an inner slew line where no held-out point lies, the arc's own slowest state
-# is already 5.5 ps above the table
+# the points of the clear's fall_transition where a Q-held state was found above the table written before the
+# arc measured it; at the tt point, between index loads on an inner slew line where no held-out point lies, the
+# arc's slowest state without the Q-held ones is already 5.3 ps above the table
 POINTS = [
-    pytest.param("ss_n40C_1v60", 0.01, 0.00605174, id="ss_n40C-0.01-6.05fF",
-                 marks=pytest.mark.xfail(strict=True, reason="nuance:clear:q-held-history")),
+    pytest.param("ss_n40C_1v60", 0.01, 0.00605174, id="ss_n40C-0.01-6.05fF"),
     pytest.param("ss_n40C_1v60", 0.0281727, 0.0005, id="ss_n40C-0.028-0.5fF"),
     pytest.param("ss_125C_1v60", 0.629961, 0.00182605, id="ss_125C-0.63-1.83fF"),
     pytest.param("ss_125C_1v60", 0.223607, 0.00182605, id="ss_125C-0.22-1.83fF"),
@@ -64,7 +63,7 @@ def written(corner_name, slew, load):
 @pytest.mark.parametrize("corner, slew, load", POINTS)
 def test_clear_fall_transition_holds_after_either_clock_history(tmp_path, corner, slew, load):
     own, held = measured(corner, slew, load, tmp_path)
-    assert len(own) == 4 and len(held) == 2
+    assert len(own) == 6 and len(held) == 2
     assert all(math.isfinite(value) and value > 0 for value in own + held)
     table = written(corner, slew, load)
     slowest = max(own + held)

@@ -793,10 +793,14 @@ def test_dfrtp_4_constraints_read():
     recovery, removal = specs[2].tables["rise_constraint"][0], specs[3].tables["rise_constraint"][0]
     assert (recovery.first.pin, recovery.second.pin, recovery.rising) == ("RESET_B", "CLK", True)
     assert (removal.first.pin, removal.second.pin, removal.rising) == ("CLK", "RESET_B", False)
-    # the clear pulse is searched in the clear arc's four side states
+    # the clear pulse is searched in the clear arc's six side states: the CLK edge that is high holds Q at 1 in
+    # the second and fourth, and writes it from 0 in the last two
     pulses = specs[5].tables["fall_constraint"]
-    assert [[step for step in state.prefix[1:] if not step.startswith("CLK=0 D=1")] for state in pulses] == [
-        ["CLK=1", "CLK=0"], ["CLK=1", "CLK=0", "CLK=1"], ["CLK=1", "CLK=0", "D=0"], ["CLK=1", "CLK=0", "CLK=1", "D=0"]]
+    assert [state.prefix for state in pulses] == [
+        ["CLK=0 D=1 RESET_B=1", "CLK=1", "CLK=0"], ["CLK=0 D=1 RESET_B=1", "CLK=1", "CLK=0", "CLK=1"],
+        ["CLK=0 D=1 RESET_B=1", "CLK=1", "CLK=0", "D=0"], ["CLK=0 D=1 RESET_B=1", "CLK=1", "CLK=0", "CLK=1", "D=0"],
+        ["CLK=0 D=0 RESET_B=1", "CLK=1", "CLK=0", "D=1", "CLK=1"],
+        ["CLK=0 D=0 RESET_B=1", "CLK=1", "CLK=0", "D=1", "CLK=1", "D=0"]]
     assert all(step.split()[0] != "RESET_B=0" for spec in specs[:2] for states in spec.tables.values()
                for state in states for step in state.prefix)
 

@@ -111,8 +111,8 @@ def bare_job(**attributes):
 
 
 # the slower delay and the slower transition come from different side states
-SIDE_STATES = [((0.62, 0.55, 0.60, 0.58), (0.071, 0.083, 0.075, 0.080)),
-               ((0.55, 0.58, 0.60, 0.62), (0.083, 0.080, 0.075, 0.071))]
+SIDE_STATES = [((0.62, 0.55, 0.60, 0.58, 0.57, 0.59), (0.071, 0.080, 0.075, 0.078, 0.083, 0.074)),
+               ((0.59, 0.57, 0.58, 0.60, 0.55, 0.62), (0.074, 0.083, 0.078, 0.075, 0.080, 0.071))]
 
 
 @pytest.mark.parametrize("delays, slews", SIDE_STATES)
@@ -141,10 +141,13 @@ def test_effort_edges_keep_the_slower_side_state(delays, slews):
     assert found_delays == pytest.approx([0.62]) and found_slews == pytest.approx([0.083])
 
 
-def test_clear_arc_has_one_input_edge_and_four_side_states():
+def test_clear_arc_has_one_input_edge_and_six_side_states():
     line = clear_line()
     assert model.input_edges(line, "RESET_B:Q") == {"fall": "fall"}
-    assert model.side_states(line) == {"fall": ["CLK=0 D=1", "CLK=1 D=1", "CLK=1 D=0", "CLK=0 D=0"]}
+    assert model.side_states(line) == {"fall": ["CLK=0 D=1", "CLK=1 D=1, Q written at the CLK edge",
+                                                "CLK=1 D=0, Q written at the CLK edge", "CLK=0 D=0",
+                                                "CLK=1 D=1, Q held at the CLK edge",
+                                                "CLK=1 D=0, Q held at the CLK edge"]}
 
 
 @pytest.mark.parametrize("vectors", [

@@ -146,7 +146,8 @@ def simulated(tmp_path_factory, jobs):
     return by_cell, hold, results
 
 
-@pytest.mark.parametrize("cell_name, count", [(CELL, 42), (DFRTP_4, 98)])
+# every delay, slew and charge of the benches, with each of the clear's six side states measured
+@pytest.mark.parametrize("cell_name, count", [(CELL, 42), (DFRTP_4, 130)])
 def test_halved_tolerances_move_every_bench_less_than_the_bound(simulated, cell_name, count):
     by_cell, _, _ = simulated
     moved = movements(by_cell[cell_name])

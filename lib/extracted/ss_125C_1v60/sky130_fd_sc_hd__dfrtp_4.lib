@@ -318,13 +318,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.00182605, 0.00666891, 0.0243555, 0.0889487, 0.169985, 0.324849, 1.18638" \
         );
         values ( \
-          "0.4781672, 0.4871182, 0.5175119, 0.5965325, 0.750368, 0.8833166, 1.108636, 2.30592", \
-          "0.4860951, 0.4950163, 0.5254138, 0.6045106, 0.7583404, 0.8911781, 1.116341, 2.3137", \
-          "0.5099569, 0.5188377, 0.5492249, 0.6283811, 0.7821722, 0.9148755, 1.139865, 2.337452", \
-          "0.5792794, 0.5880169, 0.6183671, 0.6977301, 0.8513584, 0.9835482, 1.207854, 2.40584", \
-          "0.7800378, 0.7886596, 0.8189595, 0.8984284, 1.051871, 1.183649, 1.407421, 2.605689", \
-          "0.9964812, 1.004734, 1.034746, 1.114179, 1.266732, 1.39727, 1.619564, 2.8191", \
-          "1.348007, 1.356752, 1.385913, 1.461732, 1.612295, 1.744766, 1.970356, 3.166939", \
+          "0.4778213, 0.4872331, 0.5178418, 0.5964871, 0.7511252, 0.8857501, 1.113259, 2.309884", \
+          "0.4857495, 0.4951242, 0.5257411, 0.6044924, 0.7591334, 0.8936206, 1.120932, 2.317667", \
+          "0.509605, 0.5189321, 0.5495533, 0.6284225, 0.7830558, 0.9173747, 1.144453, 2.341402", \
+          "0.5789443, 0.5880888, 0.6186743, 0.6978417, 0.8523061, 0.9859823, 1.212205, 2.40983", \
+          "0.7809548, 0.7894263, 0.8197552, 0.8996371, 1.053051, 1.184227, 1.407114, 2.605328", \
+          "1.000308, 1.008281, 1.037918, 1.116852, 1.268292, 1.397873, 1.619111, 2.818836", \
+          "1.352461, 1.361049, 1.389599, 1.463955, 1.612873, 1.744908, 1.970356, 3.16679", \
           "2.428375, 2.440094, 2.486632, 2.607332, 2.80346, 2.942054, 3.162472, 4.358871" \
         );
       }
@@ -336,14 +336,14 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.00182605, 0.00666891, 0.0243555, 0.0889487, 0.169985, 0.324849, 1.18638" \
         );
         values ( \
-          "0.1017818, 0.1050061, 0.1237002, 0.1710507, 0.2797759, 0.410603, 0.6748499, 2.279039", \
-          "0.1018261, 0.1050147, 0.123704, 0.1710372, 0.2795287, 0.4101629, 0.6742718, 2.279412", \
-          "0.101879, 0.1050188, 0.1237029, 0.1710138, 0.2791814, 0.4095455, 0.6734563, 2.279868", \
-          "0.1020791, 0.1050579, 0.1238647, 0.1713131, 0.2782042, 0.4073701, 0.6703207, 2.28171", \
-          "0.104587, 0.1068746, 0.1256804, 0.1729215, 0.2751022, 0.400267, 0.6602237, 2.289883", \
-          "0.1026621, 0.1109991, 0.128412, 0.1678406, 0.2741497, 0.4014493, 0.6591358, 2.295123", \
-          "0.1234502, 0.1243993, 0.140317, 0.1826553, 0.2790102, 0.4014614, 0.6595007, 2.295242", \
-          "0.2100185, 0.2090596, 0.2328961, 0.2857288, 0.3519454, 0.4387035, 0.6572283, 2.311676" \
+          "0.1021076, 0.1100239, 0.1273027, 0.168531, 0.2816591, 0.4125026, 0.6676995, 2.291489", \
+          "0.1022234, 0.1101416, 0.1274117, 0.1685814, 0.2814802, 0.4120908, 0.6670234, 2.291862", \
+          "0.1023834, 0.1103124, 0.1275828, 0.1686833, 0.281252, 0.4115089, 0.6660258, 2.292374", \
+          "0.1029125, 0.1108717, 0.1281314, 0.1689783, 0.2804078, 0.4094684, 0.6626186, 2.29465", \
+          "0.1080608, 0.1100739, 0.1280846, 0.1740075, 0.2752473, 0.4002392, 0.6601323, 2.289291", \
+          "0.1061647, 0.1140056, 0.1305834, 0.1688055, 0.2739767, 0.4010916, 0.6589859, 2.295944", \
+          "0.1255404, 0.126285, 0.1412964, 0.1821929, 0.2783951, 0.4015188, 0.6604148, 2.295217", \
+          "0.2100185, 0.2090596, 0.2328961, 0.2857289, 0.3519452, 0.4387034, 0.6572288, 2.311686" \
         );
       }
     }

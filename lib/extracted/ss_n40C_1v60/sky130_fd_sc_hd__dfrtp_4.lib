@@ -299,15 +299,15 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.0017395, 0.00605174, 0.021054, 0.03927015, 0.0732471, 0.254827, 0.886546" \
         );
         values ( \
-          "0.5690451, 0.5793695, 0.6068695, 0.6701349, 0.7206781, 0.7887079, 1.040858, 1.769812", \
-          "0.5786932, 0.5889978, 0.6165115, 0.6798536, 0.7304275, 0.7984425, 1.050395, 1.779312", \
-          "0.6074572, 0.6177451, 0.6452553, 0.708621, 0.7591998, 0.8271939, 1.079023, 1.807992", \
-          "0.6912144, 0.7014636, 0.7289565, 0.7923496, 0.8429239, 0.9108592, 1.1624, 1.891421", \
-          "0.9338069, 0.9437465, 0.9711525, 1.034909, 1.08552, 1.153016, 1.402102, 2.131287", \
-          "1.632982, 1.641795, 1.668605, 1.732894, 1.783214, 1.848876, 2.089384, 2.818994", \
-          "1.954778, 1.963415, 1.989558, 2.052314, 2.101707, 2.166609, 2.406519, 3.135846", \
-          "2.362746, 2.372265, 2.396999, 2.454034, 2.500747, 2.565473, 2.814127, 3.540577", \
-          "3.417877, 3.429827, 3.464899, 3.546272, 3.607444, 3.683422, 3.937865, 4.665202" \
+          "0.5687857, 0.5795185, 0.6071407, 0.6699545, 0.7204741, 0.7891248, 1.044711, 1.774194", \
+          "0.5784336, 0.589147, 0.6167828, 0.6796728, 0.7302229, 0.7988592, 1.054252, 1.783701", \
+          "0.6071967, 0.6178948, 0.6455276, 0.7084394, 0.7589936, 0.8276093, 1.082879, 1.812342", \
+          "0.6910124, 0.7016453, 0.7292824, 0.7923344, 0.8429318, 0.9114749, 1.166208, 1.895749", \
+          "0.9343503, 0.9445496, 0.9722019, 1.036143, 1.086993, 1.155008, 1.405974, 2.135286", \
+          "1.63593, 1.644352, 1.671146, 1.736156, 1.786664, 1.851842, 2.0891, 2.818861", \
+          "1.952596, 1.965702, 1.997809, 2.059546, 2.104057, 2.164546, 2.406837, 3.13601", \
+          "2.365884, 2.375289, 2.399608, 2.455704, 2.501842, 2.566084, 2.814278, 3.540434", \
+          "3.419185, 3.431111, 3.465917, 3.546589, 3.607371, 3.683114, 3.937781, 4.665259" \
         );
       }
       fall_transition ("nuance_delay_9x8") {
@@ -318,14 +318,14 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.0017395, 0.00605174, 0.021054, 0.03927015, 0.0732471, 0.254827, 0.886546" \
         );
         values ( \
-          "0.1140905, 0.1135281, 0.1236473, 0.1606693, 0.1937162, 0.2419363, 0.4719583, 1.360871", \
-          "0.108925, 0.1159803, 0.1303028, 0.1613426, 0.1902866, 0.2373799, 0.4705274, 1.375235", \
-          "0.109204, 0.1162443, 0.1305231, 0.1614306, 0.1902315, 0.2370928, 0.469533, 1.375264", \
-          "0.1096747, 0.1167149, 0.1309577, 0.1616816, 0.1902474, 0.2366983, 0.4678033, 1.375566", \
-          "0.1117683, 0.1187855, 0.1328188, 0.1626163, 0.1900363, 0.2345135, 0.4592742, 1.376644", \
-          "0.1140302, 0.1211657, 0.1351855, 0.1641989, 0.1904052, 0.2326181, 0.4495709, 1.378472", \
-          "0.1206406, 0.1264626, 0.1383729, 0.1645828, 0.1895217, 0.2311188, 0.4508234, 1.377661", \
-          "0.1401821, 0.1348274, 0.1400027, 0.1728058, 0.2016192, 0.2417306, 0.4486157, 1.374292", \
+          "0.1123511, 0.1191336, 0.1329659, 0.1631578, 0.191498, 0.2378685, 0.4696476, 1.37683", \
+          "0.1125685, 0.1193543, 0.1331746, 0.1632859, 0.1915171, 0.2376927, 0.4688159, 1.376865", \
+          "0.1128192, 0.1196125, 0.1334228, 0.1634375, 0.1915315, 0.2374582, 0.4677424, 1.377036", \
+          "0.1133054, 0.1200896, 0.1338507, 0.1636693, 0.1915282, 0.237055, 0.4660641, 1.377228", \
+          "0.1153559, 0.122157, 0.1357733, 0.1647525, 0.191506, 0.2350798, 0.4576437, 1.378224", \
+          "0.1177718, 0.1245711, 0.1379888, 0.1659688, 0.1914462, 0.2327945, 0.4481458, 1.379957", \
+          "0.1246288, 0.129861, 0.1407933, 0.1655876, 0.1897565, 0.2307258, 0.4505166, 1.378098", \
+          "0.1421783, 0.1365501, 0.1412185, 0.1731706, 0.2014504, 0.241038, 0.4476513, 1.377997", \
           "0.171258, 0.1723919, 0.189476, 0.2254669, 0.2462948, 0.274872, 0.4634254, 1.374114" \
         );
       }

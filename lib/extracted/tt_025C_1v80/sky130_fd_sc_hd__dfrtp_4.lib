@@ -302,13 +302,13 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0533548, 0.171484, 0.551157" \
         );
         values ( \
-          "0.274731, 0.2816062, 0.2980519, 0.3327502, 0.3944496, 0.5149023, 0.8231295", \
-          "0.2801437, 0.2870002, 0.3034508, 0.3381919, 0.399884, 0.5201818, 0.8283542", \
-          "0.2932257, 0.3000583, 0.3165106, 0.3512944, 0.4129666, 0.533067, 0.8411503", \
-          "0.3245413, 0.3312945, 0.3477394, 0.3826323, 0.444221, 0.563722, 0.8716437", \
-          "0.399149, 0.4058598, 0.4223116, 0.4572829, 0.5187961, 0.6377518, 0.9448855", \
-          "0.5763203, 0.5828443, 0.5990268, 0.6336043, 0.6944375, 0.8124304, 1.119577", \
-          "0.9235599, 0.925715, 0.9384206, 0.9778603, 1.055886, 1.179951, 1.481094" \
+          "0.2747794, 0.2818514, 0.2982985, 0.3326802, 0.3945295, 0.5163992, 0.8247345", \
+          "0.2802259, 0.2872803, 0.3037253, 0.3381297, 0.3999569, 0.5216836, 0.829947", \
+          "0.2933743, 0.3004061, 0.3168389, 0.3512475, 0.4130257, 0.5345758, 0.8427294", \
+          "0.3248671, 0.3318121, 0.348214, 0.382682, 0.4443207, 0.5652388, 0.873193", \
+          "0.4001705, 0.4068348, 0.4231435, 0.4578186, 0.519002, 0.6377947, 0.9448606", \
+          "0.5778291, 0.5842216, 0.6002702, 0.6347149, 0.6951782, 0.812401, 1.119493", \
+          "0.9250149, 0.9271195, 0.9396373, 0.9785868, 1.055863, 1.179532, 1.481261" \
         );
       }
       fall_transition ("nuance_delay_7x7") {
@@ -319,12 +319,12 @@ cell ("sky130_fd_sc_hd__dfrtp_4") {
           "0.0005, 0.00160702, 0.00516502, 0.0166006, 0.0533548, 0.171484, 0.551157" \
         );
         values ( \
-          "0.05420241, 0.05921102, 0.06845848, 0.08613175, 0.1235023, 0.2252608, 0.5945007", \
-          "0.05420632, 0.05922128, 0.06847049, 0.0861185, 0.1233769, 0.2249046, 0.5944786", \
-          "0.05421109, 0.05923049, 0.06847772, 0.08609292, 0.123223, 0.224485, 0.5943204", \
-          "0.05421813, 0.05925472, 0.06850035, 0.08601764, 0.1227524, 0.2232496, 0.5944986", \
-          "0.05412247, 0.05925854, 0.06858848, 0.08597871, 0.1218149, 0.2202444, 0.5940548", \
-          "0.05533961, 0.06040759, 0.06960778, 0.08674475, 0.1220977, 0.2198503, 0.5943453", \
+          "0.05466419, 0.05956784, 0.06865838, 0.0861449, 0.1234295, 0.2254156, 0.5943844", \
+          "0.05471655, 0.05961756, 0.06869581, 0.08613824, 0.1232943, 0.2250535, 0.5943672", \
+          "0.05478095, 0.05967877, 0.06874218, 0.08613147, 0.1231326, 0.2246171, 0.5943359", \
+          "0.0549439, 0.05983621, 0.06886154, 0.0861005, 0.1226482, 0.2233358, 0.5944414", \
+          "0.05541556, 0.06034234, 0.06934578, 0.08629943, 0.1217579, 0.2202562, 0.594057", \
+          "0.05681812, 0.06167682, 0.07054218, 0.08720319, 0.1220529, 0.2196509, 0.5945544", \
           "0.08360816, 0.08526829, 0.09620797, 0.1169435, 0.1428567, 0.2250857, 0.5949948" \
         );
       }

@@ -24,7 +24,7 @@ Other figures come from these records:
 
 - the sign-off report `build/signoff/extracted/report.json` (signoff 1.6c, configuration extracted, verdict OPEN), for the kit medians
 - the run record `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json` of the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 8` (ngspice-45 : Circuit level simulation program), for the run cost
-- the run record `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.arcs.json` of the last rebuild of the constraint tables alone, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 5 --arc constraints`, for the cost of the constraint decks
+- the run record `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.arcs.json` of the last rebuild of the constraint tables alone, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 8 --arc constraints`, for the cost of the constraint decks
 - the side-by-side record `reports/constraint_search.json` of `python tools/search_side_by_side.py --old 9d5539f --jobs 8 --keep-new build/cache --dense --out reports/constraint_search.json --work build/side` (ngspice-45 : Circuit level simulation program), for the comparison of the two constraint searches
 
 The RESET_B to Q arc (clear) moves Q one way only and holds the fall tables alone (cell_fall and fall_transition). Where a table below has a column for each output edge, the edge that an arc does not have reads none, and the rows of that edge are left out.
@@ -48,9 +48,9 @@ g and p come from the effort bench, with the related pin driven by two inv_1 sta
 | ss_125C_1v60 | CLK to Q | 2.042 | 0.827 | 21.81 | 0.787 | 27.05 | 1, 2, 4, 6, 8 |
 | ss_125C_1v60 | RESET_B to Q | 3.696 | none | none | 0.838 | 15.88 | 2, 4, 6, 8 |
 | ss_n40C_1v60 | CLK to Q | 1.945 | 0.877 | 20.11 | 0.814 | 27.63 | 1, 2, 4, 6, 8 |
-| ss_n40C_1v60 | RESET_B to Q | 3.580 | none | none | 0.660 | 16.37 | 2, 4, 6, 8 |
+| ss_n40C_1v60 | RESET_B to Q | 3.580 | none | none | 0.665 | 16.37 | 2, 4, 6, 8 |
 | tt_025C_1v80 | CLK to Q | 2.071 | 0.704 | 17.78 | 0.675 | 22.18 | 1, 2, 4, 6, 8 |
-| tt_025C_1v80 | RESET_B to Q | 3.764 | none | none | 0.744 | 13.38 | 2, 4, 6, 8 |
+| tt_025C_1v80 | RESET_B to Q | 3.764 | none | none | 0.740 | 13.42 | 2, 4, 6, 8 |
 
 ## Input-transition correction
 
@@ -69,10 +69,10 @@ is fitted to it by least squares on relative error. g_in is the logical effort o
 | ss_125C_1v60 | RESET_B to Q | fall | fall | 12 | 1, 2, 4, 8 | 2, 4, 8 | -0.075 | 0.904 | 15.49 | 0.885 | +3.58% | above |
 | ss_n40C_1v60 | CLK to Q | rise | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.076 | 0.802 | 19.70 | 1.189 | -3.88% | above |
 | ss_n40C_1v60 | CLK to Q | fall | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.056 | 0.729 | 27.10 | 1.189 | -3.20% | above |
-| ss_n40C_1v60 | RESET_B to Q | fall | fall | 12 | 1, 2, 4, 8 | 2, 4, 8 | -0.060 | 0.699 | 15.91 | 0.811 | -3.09% | above |
+| ss_n40C_1v60 | RESET_B to Q | fall | fall | 12 | 1, 2, 4, 8 | 2, 4, 8 | -0.061 | 0.704 | 15.91 | 0.811 | -3.21% | above |
 | tt_025C_1v80 | CLK to Q | rise | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.061 | 0.646 | 17.27 | 1.169 | -3.13% | above |
 | tt_025C_1v80 | CLK to Q | fall | rise | 16 | 1, 2, 4, 8 | 1, 2, 4, 8 | -0.048 | 0.615 | 21.64 | 1.169 | -2.69% | above |
-| tt_025C_1v80 | RESET_B to Q | fall | fall | 12 | 1, 2, 4, 8 | 2, 4, 8 | -0.077 | 0.803 | 12.96 | 0.831 | +3.77% | above |
+| tt_025C_1v80 | RESET_B to Q | fall | fall | 12 | 1, 2, 4, 8 | 2, 4, 8 | -0.078 | 0.799 | 13.00 | 0.831 | +3.80% | above |
 
 ## Compact model on the NLDM grid
 
@@ -85,10 +85,10 @@ The compact model writes no table, because the Liberty tables come from the row 
 | ss_125C_1v60 | RESET_B to Q | fall | +208.33% (+5430.34 ps) | 0.629961 | 1.18638 | 56 | 8 | 12.76 | 21.97 |
 | ss_n40C_1v60 | CLK to Q | rise | +149.48% (+7162.86 ps) | 1.77477 | 0.886546 | 35 | 14 | 28.90 | 42.65 |
 | ss_n40C_1v60 | CLK to Q | fall | +351.63% (+8036.98 ps) | 0.223607 | 0.886546 | 35 | 14 | 28.90 | 42.65 |
-| ss_n40C_1v60 | RESET_B to Q | fall | +202.95% (+3838.40 ps) | 0.223607 | 0.886546 | 64 | 8 | 10.91 | 18.90 |
+| ss_n40C_1v60 | RESET_B to Q | fall | +203.60% (+3859.32 ps) | 0.223607 | 0.886546 | 64 | 8 | 10.91 | 18.90 |
 | tt_025C_1v80 | CLK to Q | rise | +133.66% (+2208.19 ps) | 1.5 | 0.551157 | 42 | 7 | 15.64 | 25.74 |
 | tt_025C_1v80 | CLK to Q | fall | +217.53% (+2419.05 ps) | 0.282311 | 0.551157 | 42 | 7 | 15.64 | 25.74 |
-| tt_025C_1v80 | RESET_B to Q | fall | +158.46% (+1380.30 ps) | 0.122474 | 0.551157 | 49 | 0 | 7.60 | 14.99 |
+| tt_025C_1v80 | RESET_B to Q | fall | +156.75% (+1367.83 ps) | 0.122474 | 0.551157 | 49 | 0 | 7.60 | 14.99 |
 
 ## Side states
 
@@ -96,12 +96,12 @@ An arc that moves its output the same way from more than one side state is measu
 
 | corner | arc | table | points where slower (state) | largest difference | at slew (ns) | at load (pF) | slower there |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | RESET_B to Q | cell_fall | 46 (CLK=0 D=1), 6 (CLK=1 D=1), 12 (CLK=1 D=0), 0 (CLK=0 D=0) | +9.22% (+237.02 ps) | 5 | 0.0889487 | CLK=0 D=1 |
-| ss_125C_1v60 | RESET_B to Q | fall_transition | 33 (CLK=0 D=1), 8 (CLK=1 D=1), 17 (CLK=1 D=0), 6 (CLK=0 D=0) | +163.19% (+127.79 ps) | 5 | 0.0005 | CLK=0 D=1 |
-| ss_n40C_1v60 | RESET_B to Q | cell_fall | 46 (CLK=0 D=1), 11 (CLK=1 D=1), 15 (CLK=1 D=0), 0 (CLK=0 D=0) | +3.08% (+117.68 ps) | 5 | 0.254827 | CLK=0 D=1 |
-| ss_n40C_1v60 | RESET_B to Q | fall_transition | 18 (CLK=0 D=1), 25 (CLK=1 D=1), 18 (CLK=1 D=0), 11 (CLK=0 D=0) | +97.75% (+91.57 ps) | 5 | 0.00605174 | CLK=0 D=0 |
-| tt_025C_1v80 | RESET_B to Q | cell_fall | 35 (CLK=0 D=1), 6 (CLK=1 D=1), 8 (CLK=1 D=0), 0 (CLK=0 D=0) | +4.59% (+51.59 ps) | 1.5 | 0.171484 | CLK=0 D=1 |
-| tt_025C_1v80 | RESET_B to Q | fall_transition | 33 (CLK=0 D=1), 6 (CLK=1 D=1), 10 (CLK=1 D=0), 0 (CLK=0 D=0) | +63.59% (+45.00 ps) | 1.5 | 0.0166006 | CLK=0 D=1 |
+| ss_125C_1v60 | RESET_B to Q | cell_fall | 37 (CLK=0 D=1), 0 (CLK=1 D=1, Q written at the CLK edge), 0 (CLK=1 D=0, Q written at the CLK edge), 0 (CLK=0 D=0), 9 (CLK=1 D=1, Q held at the CLK edge), 18 (CLK=1 D=0, Q held at the CLK edge) | +9.22% (+237.02 ps) | 5 | 0.0889487 | CLK=0 D=1 |
+| ss_125C_1v60 | RESET_B to Q | fall_transition | 20 (CLK=0 D=1), 0 (CLK=1 D=1, Q written at the CLK edge), 12 (CLK=1 D=0, Q written at the CLK edge), 6 (CLK=0 D=0), 15 (CLK=1 D=1, Q held at the CLK edge), 11 (CLK=1 D=0, Q held at the CLK edge) | +163.19% (+127.79 ps) | 5 | 0.0005 | CLK=0 D=1 |
+| ss_n40C_1v60 | RESET_B to Q | cell_fall | 40 (CLK=0 D=1), 0 (CLK=1 D=1, Q written at the CLK edge), 0 (CLK=1 D=0, Q written at the CLK edge), 0 (CLK=0 D=0), 18 (CLK=1 D=1, Q held at the CLK edge), 14 (CLK=1 D=0, Q held at the CLK edge) | +3.08% (+117.68 ps) | 5 | 0.254827 | CLK=0 D=1 |
+| ss_n40C_1v60 | RESET_B to Q | fall_transition | 16 (CLK=0 D=1), 1 (CLK=1 D=1, Q written at the CLK edge), 12 (CLK=1 D=0, Q written at the CLK edge), 11 (CLK=0 D=0), 26 (CLK=1 D=1, Q held at the CLK edge), 6 (CLK=1 D=0, Q held at the CLK edge) | +97.75% (+91.57 ps) | 5 | 0.00605174 | CLK=0 D=0 |
+| tt_025C_1v80 | RESET_B to Q | cell_fall | 16 (CLK=0 D=1), 0 (CLK=1 D=1, Q written at the CLK edge), 0 (CLK=1 D=0, Q written at the CLK edge), 0 (CLK=0 D=0), 18 (CLK=1 D=1, Q held at the CLK edge), 15 (CLK=1 D=0, Q held at the CLK edge) | +4.59% (+51.59 ps) | 1.5 | 0.171484 | CLK=0 D=1 |
+| tt_025C_1v80 | RESET_B to Q | fall_transition | 17 (CLK=0 D=1), 3 (CLK=1 D=1, Q written at the CLK edge), 5 (CLK=1 D=0, Q written at the CLK edge), 0 (CLK=0 D=0), 19 (CLK=1 D=1, Q held at the CLK edge), 5 (CLK=1 D=0, Q held at the CLK edge) | +64.09% (+45.21 ps) | 1.5 | 0.0166006 | CLK=0 D=1 |
 
 ## Row-model residuals
 
@@ -119,20 +119,20 @@ The worst error is that of the index point nearest its bound, which is 5% of the
 | ss_125C_1v60 | CLK to Q | cell_fall | 7 of 7 | 1.223% | 0.150% | -0.15% (-1.31 ps) | 0.01 | 0.00666891 | yes |
 | ss_125C_1v60 | CLK to Q | rise_transition | 7 of 7 | 3.168% | 0.665% | -0.67% (-0.55 ps) | 1.77477 | 0.00182605 | yes |
 | ss_125C_1v60 | CLK to Q | fall_transition | 7 of 7 | 3.114% | 0.581% | +0.58% (+0.59 ps) | 0.01 | 0.00182605 | yes |
-| ss_125C_1v60 | RESET_B to Q | cell_fall | 8 of 8 | 2.625% | 0.498% | +0.50% (+2.96 ps) | 0.01 | 0.0243555 | yes |
+| ss_125C_1v60 | RESET_B to Q | cell_fall | 8 of 8 | 2.546% | 0.492% | +0.49% (+3.08 ps) | 0.0793701 | 0.0243555 | yes |
 | ss_125C_1v60 | RESET_B to Q | fall_transition | 8 of 8 | 14.219% | 2.744% | -2.74% (-18.54 ps) | 5 | 0.324849 | yes |
 | ss_n40C_1v60 | CLK to Q | cell_rise | 7 of 7 | 0.786% | 0.106% | -0.11% (-0.78 ps) | 0.01 | 0.00605174 | yes |
 | ss_n40C_1v60 | CLK to Q | cell_fall | 7 of 7 | 0.707% | 0.054% | -0.05% (-0.55 ps) | 0.01 | 0.00605174 | yes |
 | ss_n40C_1v60 | CLK to Q | rise_transition | 7 of 7 | 1.618% | 0.275% | +0.28% (+0.21 ps) | 0.223607 | 0.0017395 | yes |
 | ss_n40C_1v60 | CLK to Q | fall_transition | 7 of 7 | 2.835% | 0.386% | -0.39% (-0.41 ps) | 0.629961 | 0.0005 | yes |
-| ss_n40C_1v60 | RESET_B to Q | cell_fall | 9 of 9 | 1.894% | 0.795% | -0.79% (-6.32 ps) | 0.01 | 0.0732471 | yes |
-| ss_n40C_1v60 | RESET_B to Q | fall_transition | 9 of 9 | 12.058% | 3.438% | +3.44% (+7.49 ps) | 5 | 0.021054 | yes |
+| ss_n40C_1v60 | RESET_B to Q | cell_fall | 9 of 9 | 1.700% | 0.743% | -0.74% (-5.90 ps) | 0.01 | 0.0732471 | yes |
+| ss_n40C_1v60 | RESET_B to Q | fall_transition | 9 of 9 | 12.058% | 3.868% | +3.87% (+6.17 ps) | 2.29932 | 0.021054 | yes |
 | tt_025C_1v80 | CLK to Q | cell_rise | 7 of 7 | 1.022% | 0.169% | -0.17% (-0.86 ps) | 0.01 | 0.0533548 | yes |
 | tt_025C_1v80 | CLK to Q | cell_fall | 7 of 7 | 0.464% | 0.231% | -0.23% (-1.19 ps) | 0.01 | 0.0166006 | yes |
 | tt_025C_1v80 | CLK to Q | rise_transition | 7 of 7 | 2.790% | 0.474% | -0.47% (-0.21 ps) | 0.650743 | 0.00160702 | yes |
 | tt_025C_1v80 | CLK to Q | fall_transition | 7 of 7 | 3.120% | 0.720% | -0.72% (-0.89 ps) | 1.5 | 0.0533548 | yes |
-| tt_025C_1v80 | RESET_B to Q | cell_fall | 7 of 7 | 1.461% | 0.725% | +0.72% (+2.39 ps) | 0.01 | 0.0166006 | yes |
-| tt_025C_1v80 | RESET_B to Q | fall_transition | 7 of 7 | 10.799% | 2.529% | +2.53% (+1.69 ps) | 0.282311 | 0.00516502 | yes |
+| tt_025C_1v80 | RESET_B to Q | cell_fall | 7 of 7 | 1.358% | 0.704% | +0.70% (+2.32 ps) | 0.01 | 0.0166006 | yes |
+| tt_025C_1v80 | RESET_B to Q | fall_transition | 7 of 7 | 10.799% | 2.547% | +2.55% (+1.72 ps) | 0.282311 | 0.00516502 | yes |
 
 No row keeps three terms.
 
@@ -144,13 +144,13 @@ The wire model reads Rgate from the slope of the written delay against load. Eac
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | ss_125C_1v60 | CLK to Q | cell_rise | +1.01% | 5 | 0.00666891 to 0.0243555 | 4.576 | 4.530 | yes |
 | ss_125C_1v60 | CLK to Q | cell_fall | +2.25% | 5 | 0.00666891 to 0.0243555 | 4.106 | 4.016 | yes |
-| ss_125C_1v60 | RESET_B to Q | cell_fall | +17.69% | 1.77477 | 0.00666891 to 0.0243555 | 4.287 | 3.642 | yes |
+| ss_125C_1v60 | RESET_B to Q | cell_fall | +18.21% | 1.77477 | 0.00666891 to 0.0243555 | 4.204 | 3.556 | yes |
 | ss_n40C_1v60 | CLK to Q | cell_rise | +1.12% | 0.01 | 0.00605174 to 0.021054 | 5.111 | 5.054 | yes |
 | ss_n40C_1v60 | CLK to Q | cell_fall | +1.44% | 1.77477 | 0.00605174 to 0.021054 | 3.878 | 3.823 | yes |
-| ss_n40C_1v60 | RESET_B to Q | cell_fall | -16.54% | 2.9789 | 0.0392701 to 0.0732471 | 1.905 | 2.282 | yes |
+| ss_n40C_1v60 | RESET_B to Q | cell_fall | -17.16% | 2.9789 | 0.0392701 to 0.0732471 | 1.891 | 2.282 | yes |
 | tt_025C_1v80 | CLK to Q | cell_rise | -1.47% | 1.5 | 0.0166006 to 0.0533548 | 2.162 | 2.194 | yes |
 | tt_025C_1v80 | CLK to Q | cell_fall | +1.47% | 0.282311 | 0.0166006 to 0.0533548 | 1.731 | 1.705 | yes |
-| tt_025C_1v80 | RESET_B to Q | cell_fall | -7.76% | 0.282311 | 0.0166006 to 0.0533548 | 1.674 | 1.814 | yes |
+| tt_025C_1v80 | RESET_B to Q | cell_fall | -7.48% | 0.122474 | 0.0166006 to 0.0533548 | 1.677 | 1.813 | yes |
 
 ## Interpolation between index points
 
@@ -162,20 +162,20 @@ Every arc is also simulated at points between its index points, most of them at 
 | ss_125C_1v60 | CLK to Q | cell_fall | -2.08% (-30.13 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (72.49 ps) | yes |
 | ss_125C_1v60 | CLK to Q | rise_transition | -1.15% (-1.48 ps) | load 2-3 at slew 0 | 0.01 | 0.0127446 | 5% (6.45 ps) | yes |
 | ss_125C_1v60 | CLK to Q | fall_transition | -1.29% (-1.72 ps) | load 2-3 at slew 0 | 0.01 | 0.0127446 | 5% (6.68 ps) | yes |
-| ss_125C_1v60 | RESET_B to Q | cell_fall | -2.74% (-53.25 ps) | slew 6-7 at load 3 | 2.9789 | 0.0243555 | 5% (97.13 ps) | yes |
-| ss_125C_1v60 | RESET_B to Q | fall_transition | -4.06% (-13.05 ps) | load 3-4 at slew 7 | 5 | 0.0465445 | 5% (16.08 ps) | yes |
+| ss_125C_1v60 | RESET_B to Q | cell_fall | -2.67% (-51.86 ps) | slew 6-7 at load 3 | 2.9789 | 0.0243555 | 5% (97.13 ps) | yes |
+| ss_125C_1v60 | RESET_B to Q | fall_transition | -4.49% (-9.74 ps) | load 3-4 at slew 0 | 0.01 | 0.0465445 | 5% (10.86 ps) | yes |
 | ss_n40C_1v60 | CLK to Q | cell_rise | -1.71% (-26.89 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (78.73 ps) | yes |
 | ss_n40C_1v60 | CLK to Q | cell_fall | -1.50% (-27.50 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (91.55 ps) | yes |
 | ss_n40C_1v60 | CLK to Q | rise_transition | +0.60% (+1.58 ps) | load 3-4 at slew 3 | 0.223607 | 0.0392701 | 5% (13.28 ps) | yes |
 | ss_n40C_1v60 | CLK to Q | fall_transition | +1.09% (+8.63 ps) | load 5-6 at slew 0 | 0.01 | 0.475306 | 5% (39.64 ps) | yes |
-| ss_n40C_1v60 | RESET_B to Q | cell_fall | -1.61% (-14.35 ps) | load 5-6 at slew 0 | 0.01 | 0.136621 | 5% (44.55 ps) | yes |
-| ss_n40C_1v60 | RESET_B to Q | fall_transition | -3.93% (-10.56 ps) | load 4-5 at slew 8 | 5 | 0.0536323 | 5% (13.45 ps) | yes |
+| ss_n40C_1v60 | RESET_B to Q | cell_fall | -1.92% (-17.22 ps) | load 5-6 at slew 0 | 0.01 | 0.136621 | 5% (44.78 ps) | yes |
+| ss_n40C_1v60 | RESET_B to Q | fall_transition | +4.42% (+6.55 ps) | slew 7-8 at load 0 | 3.85934 | 0.0005 | 5% (7.41 ps) | yes |
 | tt_025C_1v80 | CLK to Q | cell_rise | -1.39% (-7.74 ps) | slew 5-6 at load 0 | 0.987985 | 0.0005 | 5% (27.89 ps) | yes |
 | tt_025C_1v80 | CLK to Q | cell_fall | -1.23% (-8.61 ps) | slew 5-6 at load 3 | 0.987985 | 0.0166006 | 5% (34.88 ps) | yes |
 | tt_025C_1v80 | CLK to Q | rise_transition | -0.86% (-0.56 ps) | load 2-3 at slew 6 | 1.5 | 0.00925972 | 5% (3.28 ps) | yes |
 | tt_025C_1v80 | CLK to Q | fall_transition | -1.53% (-1.50 ps) | load 3-4 at slew 6 | 1.5 | 0.0297611 | 5% (4.91 ps) | yes |
-| tt_025C_1v80 | RESET_B to Q | cell_fall | -2.04% (-14.86 ps) | slew 5-6 at load 0 | 0.987985 | 0.0005 | 5% (36.45 ps) | yes |
-| tt_025C_1v80 | RESET_B to Q | fall_transition | -4.93% (-5.14 ps) | load 3-4 at slew 3 | 0.122474 | 0.0297611 | 5% (5.22 ps) | yes |
+| tt_025C_1v80 | RESET_B to Q | cell_fall | -2.06% (-15.04 ps) | slew 5-6 at load 0 | 0.987985 | 0.0005 | 5% (36.54 ps) | yes |
+| tt_025C_1v80 | RESET_B to Q | fall_transition | -4.92% (-5.13 ps) | load 3-4 at slew 3 | 0.122474 | 0.0297611 | 5% (5.22 ps) | yes |
 
 The index points added by refinement are listed per arc.
 
@@ -194,9 +194,9 @@ The histograms count the error of the Liberty value against ngspice, in percent,
 
 ```
 ss_125C_1v60, 240 errors
-below 0.5%    ########################################  148
-0.5 to 1%     ##############                             53
-1 to 2%       ########                                   29
+below 0.5%    ########################################  149
+0.5 to 1%     #############                              49
+1 to 2%       #########                                  32
 2 to 3%       ##                                          7
 3 to 5%       #                                           3
 5% and above                                              0
@@ -204,20 +204,20 @@ below 0.5%    ########################################  148
 
 ```
 ss_n40C_1v60, 246 errors
-below 0.5%    ########################################  166
-0.5 to 1%     #########                                  37
-1 to 2%       #######                                    27
-2 to 3%       ##                                          9
-3 to 5%       ##                                          7
+below 0.5%    ########################################  169
+0.5 to 1%     ##########                                 41
+1 to 2%       #####                                      23
+2 to 3%       ##                                          8
+3 to 5%       #                                           5
 5% and above                                              0
 ```
 
 ```
 tt_025C_1v80, 228 errors
-below 0.5%    ########################################  141
-0.5 to 1%     ###############                            54
-1 to 2%       ######                                     20
-2 to 3%       ###                                         9
+below 0.5%    ########################################  142
+0.5 to 1%     ###############                            52
+1 to 2%       #####                                      19
+2 to 3%       ###                                        11
 3 to 5%       #                                           4
 5% and above                                              0
 ```
@@ -229,9 +229,9 @@ The median error of the library's delay and slew tables against the kit's own ta
 | figure | value (%) |
 | --- | --- |
 | kit_median_error_ss_n40C_1v60_constraints_pct | 14.04 |
-| kit_median_error_ss_n40C_1v60_extracted_pct | 6.74 |
+| kit_median_error_ss_n40C_1v60_extracted_pct | 6.91 |
 | kit_median_error_tt_025C_1v80_constraints_pct | 12.30 |
-| kit_median_error_tt_025C_1v80_extracted_pct | 3.83 |
+| kit_median_error_tt_025C_1v80_extracted_pct | 3.72 |
 
 The merged library of that sign-off run held these cells.
 
@@ -254,7 +254,7 @@ The kit's index points of each constraint table are searched in a deck of its ow
 | ss_125C_1v60 | RESET_B | CLK | removal_rising | rise_constraint | 3x3 | 0.507 | 0.01, 0.01 | 2.5484 | 5, 5 | -26.75 | 28.39 | 188 | 245.1 |
 | ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 6 | 0.3273 | 0.01 | 1.2445 | 5 | -21.78 | 55.54 | 190 | 337.0 |
 | ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 6 | 0.3836 | 0.01 | 2.1119 | 5 | -13.06 | 43.29 | 208 | 406.7 |
-| ss_125C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 3 | 0.6018 | 0.01 | 3.7572 | 5 | +13.19 | 35.12 | 212 | 309.2 |
+| ss_125C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 3 | 0.6018 | 0.01 | 3.7572 | 5 | +13.19 | 35.12 | 316 | 509.9 |
 | ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | 11x10 | -0.5295 | 5, 0.01 | 1.3768 | 0.01, 5 | -12.82 | 16.36 | 828 | 1143.0 |
 | ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | 11x10 | -0.8446 | 5, 0.01 | 2.9106 | 0.01, 5 | +8.04 | 13.54 | 828 | 1202.3 |
 | ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | 9x11 | -1.1409 | 0.01, 5 | 0.5746 | 5, 0.01 | -1.83 | 2.32 | 683 | 1184.6 |
@@ -263,7 +263,7 @@ The kit's index points of each constraint table are searched in a deck of its ow
 | ss_n40C_1v60 | RESET_B | CLK | removal_rising | rise_constraint | 3x4 | 0.5638 | 0.01, 0.01 | 4.0439 | 5, 5 | -22.50 | 31.56 | 235 | 378.2 |
 | ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 7 | 0.3129 | 0.01 | 2.0069 | 5 | +9.97 | 20.82 | 232 | 368.8 |
 | ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 7 | 0.5024 | 0.01 | 4.787 | 5 | +32.25 | 33.80 | 254 | 458.6 |
-| ss_n40C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 4 | 0.7249 | 0.01 | 5.8607 | 5 | +8.19 | 37.04 | 296 | 478.3 |
+| ss_n40C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 4 | 0.7249 | 0.01 | 5.8607 | 5 | +8.19 | 37.04 | 440 | 757.8 |
 | tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | 11x8 | -0.0089 | 1.13975, 0.01 | 0.2627 | 0.01, 1.5 | +1.03 | 2.00 | 632 | 443.4 |
 | tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | 11x8 | -0.0587 | 1.5, 0.01 | 0.6644 | 0.01, 1.5 | +0.99 | 2.00 | 617 | 393.7 |
 | tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | 10x8 | -0.1899 | 0.01, 1.5 | 0.0293 | 1.13975, 0.01 | -1.89 | 2.00 | 567 | 377.9 |
@@ -272,17 +272,17 @@ The kit's index points of each constraint table are searched in a deck of its ow
 | tt_025C_1v80 | RESET_B | CLK | removal_rising | rise_constraint | 3x3 | 0.2857 | 0.01, 0.01 | 0.915 | 1.5, 1.5 | +11.85 | 14.60 | 160 | 92.0 |
 | tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 5 | 0.1861 | 0.01 | 0.3611 | 1.5 | -5.56 | 17.56 | 128 | 109.6 |
 | tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 5 | 0.2224 | 0.01 | 0.9283 | 1.5 | +1.93 | 11.24 | 136 | 117.5 |
-| tt_025C_1v80 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 3 | 0.3449 | 0.01 | 1.4138 | 1.5 | +13.20 | 19.15 | 176 | 129.4 |
+| tt_025C_1v80 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 3 | 0.3449 | 0.01 | 1.4138 | 1.5 | +13.20 | 19.15 | 268 | 222.2 |
 
 The constraint tables of each corner add up as follows.
 
 | corner | tables | probes | core-seconds |
 | --- | --- | --- | --- |
-| ss_125C_1v60 | 9 | 5837 | 8669.1 |
-| ss_n40C_1v60 | 9 | 4680 | 7440.4 |
-| tt_025C_1v80 | 9 | 3318 | 2307.2 |
+| ss_125C_1v60 | 9 | 5941 | 8869.8 |
+| ss_n40C_1v60 | 9 | 4824 | 7719.9 |
+| tt_025C_1v80 | 9 | 3410 | 2400.0 |
 
-The last rebuild of the constraint tables alone (Sources) ran 196 constraint decks, which took 18416.7 core-seconds when each ran, from the cache or not.
+The last rebuild of the constraint tables alone (Sources) ran 210 constraint decks, which took 18989.6 core-seconds when each ran, from the cache or not.
 
 ## Constraint search, side by side
 

@@ -187,9 +187,9 @@ The median error of the library's delay and slew tables against the kit's own ta
 | figure | value (%) |
 | --- | --- |
 | kit_median_error_ss_n40C_1v60_constraints_pct | 14.04 |
-| kit_median_error_ss_n40C_1v60_extracted_pct | 6.74 |
+| kit_median_error_ss_n40C_1v60_extracted_pct | 6.91 |
 | kit_median_error_tt_025C_1v80_constraints_pct | 12.30 |
-| kit_median_error_tt_025C_1v80_extracted_pct | 3.83 |
+| kit_median_error_tt_025C_1v80_extracted_pct | 3.72 |
 
 The merged library of that sign-off run held these cells.
 

@@ -56,9 +56,9 @@ class Mode:
     from. ``shared_along`` names the index whose ramp cannot move the reference where that index's edge
     comes second, after the timed delay: a hold's far D edge, which the reference probe leaves out, or
     the clock edge that closes a latch after D to Q. There one reference probe serves every point of a
-    line along it; where that edge comes first, each point takes its own. ``stepped`` modes take model steps on the timed
-    delay, the others bisect. ``measures`` gives the deck lines of a probe, or None for a mode
-    whose cell is not characterised yet.
+    line along it; where that edge comes first, each point takes its own. ``stepped`` modes take model
+    steps on the timed delay, the others bisect. ``measures`` gives the deck lines of a probe, or None
+    for a mode whose cell is not characterised yet.
     """
     mode: str
     output: str

@@ -31,6 +31,10 @@ POINTS = [
     pytest.param("ss_125C_1v60", 0.223607, 0.00182605, id="ss_125C-0.22-1.83fF"),
     pytest.param("tt_025C_1v80", 0.282311, 0.0297606, id="tt-0.28-29.8fF",
                  marks=pytest.mark.xfail(strict=True, reason="nuance:heldout:inner-lines")),
+    # the centre of the cell of RESET_B slews 2.30 to 2.98 ns and loads 6.05 to 21.05 fF, where no held-out point
+    # lay; it held before the Q-held states moved the rows fitted there
+    pytest.param("ss_n40C_1v60", 2.617133, 0.0112876, id="ss_n40C-2.62-11.3fF",
+                 marks=pytest.mark.xfail(strict=True, reason="nuance:heldout:inner-lines")),
 ]
 
 

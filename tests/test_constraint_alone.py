@@ -67,6 +67,18 @@ HELDOUT = [
                  id="dfrtp_4-recovery-tt-0.01-0.5"),
     pytest.param("tt_025C_1v80", "sky130_fd_sc_hd__dfrtp_4", "recovery_rising", "rise_constraint", 1.5, 1.5,
                  id="dfrtp_4-recovery-tt-1.5-1.5"),
+    # cell centres and a point on an inner line of the recovery table, where no held-out point lay: the geometric
+    # midpoints of CLK 0.188 to 0.5 ns, of RESET_B 0.658 to 0.866 ns and of 1.14 to 1.5 ns on both pins, with
+    # RESET_B 1.14 ns, an index value
+    pytest.param("tt_025C_1v80", "sky130_fd_sc_hd__dfrtp_4", "recovery_rising", "rise_constraint", 0.306619,
+                 0.754902, id="dfrtp_4-recovery-tt-0.31-0.75",
+                 marks=pytest.mark.xfail(strict=True, reason="nuance:heldout:inner-lines")),
+    pytest.param("tt_025C_1v80", "sky130_fd_sc_hd__dfrtp_4", "recovery_rising", "rise_constraint", 0.306619,
+                 1.139754, id="dfrtp_4-recovery-tt-0.31-1.14",
+                 marks=pytest.mark.xfail(strict=True, reason="nuance:heldout:inner-lines")),
+    pytest.param("tt_025C_1v80", "sky130_fd_sc_hd__dfrtp_4", "recovery_rising", "rise_constraint", 1.307528,
+                 1.307528, id="dfrtp_4-recovery-tt-1.31-1.31",
+                 marks=pytest.mark.xfail(strict=True, reason="nuance:heldout:inner-lines")),
 ]
 
 
@@ -83,6 +95,7 @@ def test_a_heldout_point_searched_alone_lies_within_the_bound_of_the_table(tmp_p
     value = constraints.lookup(entry["index_1"], entry["index_2"], entry[table], related, constrained)
     ticks = constraints.ticks(value)
     found = []
+    lows = []
     for bench in [bench for bench in job.benches if bench.spec.timing_type == timing_type and bench.table == table]:
         with pytest.MonkeyPatch.context() as patch:
             patch.setattr(constraints, "predict", lambda *args: constraints.Prediction(
@@ -91,7 +104,12 @@ def test_a_heldout_point_searched_alone_lies_within_the_bound_of_the_table(tmp_p
                                                  [related], [constrained], bench.load_pf,
                                                  f"heldout_{timing_type}_{table}_s{bench.state}", bench.state)
             results, _, _ = spice.run_deck(point.deck, tmp_path / "cache", tmp_path / "runs", {})
-            found.append(constraints.replay(point, results, job.corner.vdd)[0][(0, 0)])
-    searched = max(found)
-    assert abs(value - searched) <= max(0.05 * abs(searched), 0.002), \
-        f"table {value:.5f} ns, searched alone {searched:.5f} ns"
+            values, facts = constraints.replay(point, results, job.corner.vdd)
+            found.append(values[(0, 0)])
+            lows.append(facts[(0, 0)]["bracket_ns"][0])
+    # the boundary lies above the failing end of the last bracket and at or below its passing end, so both ends
+    # must lie inside the bound
+    searched, low = max(found), max(lows)
+    for end in (searched, low):
+        assert abs(value - end) <= max(0.05 * abs(end), 0.002), \
+            f"table {value:.5f} ns, searched alone on ({low:.5f}, {searched:.5f}] ns"

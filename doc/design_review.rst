@@ -162,6 +162,11 @@ The change from the fixed bisection to a predicted bracket with secant steps was
      - medium
      - Side states named by that edge's history too, both histories measured.
      - ``tests/test_clear_history.py``.
+   * - C9
+     - Found after this round: held-out points on edge lines only; inner cells missed unseen (recovery at tt_025C_1v80 7.9 ps).
+     - high
+     - Every cell centre held out, judged on both bracket ends.
+     - ``tests/test_constraint_alone.py``.
 
 Fourth round
 ------------

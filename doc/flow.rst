@@ -270,19 +270,21 @@ With three terms the row model missed the fall transition of dfrtp_4's clear at 
 Held-out points
 ---------------
 
-Each arc is also simulated at points between the index points, and none of these enters a fit. They are the geometric midpoint of every pair of neighbouring index loads at the first, middle and last index slew, the geometric midpoint of every pair of neighbouring index slews at the first, middle and last index load, and one point three quarters of the way into the last interval of each axis (at the middle slew or the middle load). A 7 by 7 table has 38 such points, each with a rise and a fall edge.
+Each arc is also simulated at points between the index points, and none of these enters a fit. They are the geometric midpoint of every pair of neighbouring index loads at every index slew, the geometric midpoint of every pair of neighbouring index slews at every index load, the centre of every cell (the geometric midpoints of its slew and its load interval), and one point three quarters of the way into the last interval of each axis (at the middle slew or the middle load). So every line and every cell of the table is read between its index points. A 7 by 7 table has 122 such points, each in every side state of the arc. A held-out or refinement sweep runs in one deck for every 16 points, and in three decks at least.
 
 ``python -m nuance check unseen`` reads the written Liberty fragment of each model file, interpolates each of its four tables at every held-out point, and compares the result with the ngspice value stored in the model file. The interpolation is bilinear inside the grid and extends the end intervals linearly outside it, as OpenSTA does. ``tests/test_dcalc.py`` compares it with OpenSTA's ``report_dcalc`` on the merged library at four points, to 1e-5 ns. The check fails when any point of a written arc is off by more than 5 % or 2 ps, whichever is larger, and its message names the arc, table, corner and point. It also fails when the held-out set of a model file does not match its index, when a value is missing or not a number, and when a left-out arc is written or not listed.
 
-Where a held-out point misses during characterisation, the geometric midpoint of its interval is added to the index, and the new grid and held-out points are simulated and fitted like the others. This is repeated at most twice. An arc that still misses is left out with its measured error. An arc whose row model already misses at its own index points is left out without refinement, because added points help only the interpolation. The added values are kept in the model file. In the committed model files no interval of dfxtp_1 or of dfrtp_4's CLK to Q missed at any corner, so their indices are the kit's, and their worst held-out point lies at 0.55 of the bound (dfxtp_1 cell_fall at ss_125C_1v60, 2.75 % low). The clear's fall transition missed between index points at both ss corners once its rows fitted. At ss_n40C_1v60 two rounds added the slews 2.9789 and 2.2993 ns and the load 39.27 fF, at ss_125C_1v60 one round added the slew 1.0574 ns and the load 170.0 fF, and tt_025C_1v80 needed none. Its worst held-out points then lie at 0.78, 0.81 and 0.99 of the bound (-3.92, -4.06 and -4.93 %), and with the six side states (Side states) at 0.88, 0.90 and 0.98 (+4.42, -4.49 and -4.92 %), so tt_025C_1v80 passes with 2 % of the bound to spare.
+Where a held-out point misses during characterisation, the geometric midpoint of its interval is added to the index, and the new grid and held-out points are simulated and fitted like the others. A cell's centre adds the midpoints of both its intervals, but not where a point on one of the cell's own edges missed: that line's miss already splits its interval, and the cell's halves are judged again. This is repeated at most three times. An arc that still misses is left out with its measured error. An arc whose row model already misses at its own index points is left out without refinement, because added points help only the interpolation. The added values are kept in the model file. The row model is judged at the held-out points too, as ``python -m nuance check playback`` plays it (the written rows of the two index slews around the point, at the point's own load and linear in slew between them), and a point where it misses counts as a miss of its interval. In the committed model files no interval of dfxtp_1 or of dfrtp_4's CLK to Q missed at any corner, so their indices are the kit's, and their worst held-out point lies at 0.55 of the bound (dfxtp_1 cell_fall at ss_125C_1v60, slew 5-6 at load 1 to 2, 2.75 % low). The clear's fall transition missed between index points at all three corners. At ss_n40C_1v60 three rounds added the slews 2.9789, 2.2993 and 2.6171 ns and the loads 39.27, 136.6 and 11.29 fF (10 by 10), at ss_125C_1v60 three rounds added the slews 1.0574, 1.3699 and 2.9789 ns and the loads 170.0, 12.74 and 46.54 fF (10 by 10), and at tt_025C_1v80 one round added the load 29.76 fF (7 by 8). Its worst held-out points then lie at 0.97, 0.66 and 0.85 of the bound in the tables (-4.86, +3.28 and -4.26 %) and at 0.95, 0.80 and 0.93 in the row model. With the held-out points of 6cc0d76 (the first, middle and last lines), its tables held at 0.88, 0.90 and 0.98 of the bound on the points then held out, and missed by 7.4 ps against 7.2 ps at ss_n40C_1v60 (2.617 ns, 11.29 fF) and 5.3 ps against 5.2 ps at tt_025C_1v80 (0.2823 ns, 29.76 fF); the row model missed the played cell centre at 1.3699 ns and 12.74 fF at ss_125C_1v60 by 5.17 % until it was judged there as well.
 
-Constraint tables are searched between their index points too, with the criteria, error control and references of their own search (Constraints). Their held-out points are the geometric midpoint of every interval of each index on the first and last line of the other index, where the effects of the two slews add and so follow each axis alone, and the centres of the four corner cells, which hold the first and last interval of both indices. A pulse width's are the midpoint of every interval. A 3 by 3 table has 12 such points and a pulse width of 3 slews has 2. Each point is searched in every data state of its table and takes the greatest value, as the table does. Its first probe is the table's value there, and a point on a shared line whose reference an earlier deck measured takes that reference, so each shared line of a table has one reference.
+Constraint tables are searched between their index points too, with the criteria, error control and references of their own search (Constraints). Their held-out points are the geometric midpoint of every interval of each index on the first and last line of the other index, where the effects of the two slews add and so follow each axis alone, and the centre of every cell, which holds one interval of each index. A pulse width's are the midpoint of every interval. A 3 by 3 table has 12 such points, a 4 by 4 table 21, and a pulse width of 3 slews has 2. A held-out point of a refined index that lay in the same place before the split keeps its search. Each point is searched in every data state of its table and takes the greatest value, as the table does. Its first probe is the table's value there, and a point on a shared line whose reference an earlier deck measured takes that reference, so each shared line of a table has one reference.
 
-Where a held-out point of either table of a timing group misses, its interval is split at the geometric midpoint, or in four where the miss is more than three times the bound, on the axis of the interval and on both axes for a corner cell's centre. Both tables share the new index, and each of its points not yet searched is searched. Such a point starts at the table before the split, moved by the misses of the held-out points of its interval on the first and last line, scaled as a parabola across the interval. The held-out points of the new index are searched and judged in turn, at most four times. The kit's index points stay, and their values are those of the grid decks. A table that still misses is left out of the fragment with its worst point in the model file and must be listed as ``nuance:constraint:CELL/CORNER/RELATED-PIN/TIMING-TYPE/TABLE``. The model file keeps the added index values, the rounds, every held-out point with its value in each state and the deck that searched it.
+A search ends on a bracket of 1 ps, and the boundary lies anywhere above its failing end and at or below its passing end, so a held-out point is judged at the end further from the table, and holds only where both ends lie inside the bound. The bound is 5 % of that end or 2 ps, and a 1 ps bracket can straddle its edge. A held-out point's search is therefore given the least and the greatest offset inside the bound around the table's value there, in ticks of 0.1 ps, and where its last bracket holds one of them inside, it takes one more probe there. A failing probe at the lower edge or a passing probe at the upper one puts that end inside the bound, and the other outcome puts the point past it; either way the point is decided to the tick, with at most one probe more. In a table of several data states the point's value is the greatest of the states' passing ends and its failing end the greatest of theirs.
 
-``python -m nuance check unseen`` reads each constraint group of the written fragment, reads its tables at every held-out point bilinearly (linearly for a pulse width) and compares them with the searched values in the model file, against 5 % or 2 ps, whichever is larger. It fails when the held-out set does not match the index, when a value is missing or not a number, and when a left-out table is written or not listed. ``tests/test_constraint_alone.py`` searches five points alone, each in every data state of its table with its own reference, and compares the greatest value with the committed table read there: at ss_n40C_1v60 dfxtp_1 hold fall at 0.158 ns on CLK and on D, the geometric midpoint of the kit's first interval of both indices and now a point of the index, dfxtp_1 setup rise at 3.0 ns on CLK and 0.3 ns on D, which lies on no index point, and dfrtp_4 recovery at 5 ns on CLK and on RESET_B, and at tt_025C_1v80 dfrtp_4 recovery at 0.01 ns on CLK and 0.5 ns on RESET_B and at 1.5 ns on both. The three recovery points missed by 18.2, 3.0 and 3.0 ps while the table shared a reference along each CLK row (Constraints), and lie within 0.1 ps of the table now.
+Where a held-out point of either table of a timing group misses, its interval is split at the geometric midpoint, or in four where the miss is more than three times the bound, on the axis of the interval, and on both axes for a cell's centre unless a held-out point on one of the cell's own edges missed too (only the first and last lines hold such points). Both tables share the new index, and each of its points not yet searched is searched. Such a point starts at the table before the split, moved by the misses of the held-out points of its interval on the first and last line, scaled as a parabola across the interval. The held-out points of the new index are searched and judged in turn, at most six times. The kit's index points stay, and their values are those of the grid decks. A table that still misses is left out of the fragment with its worst point in the model file and must be listed as ``nuance:constraint:CELL/CORNER/RELATED-PIN/TIMING-TYPE/TABLE``. The model file keeps the added index values, the rounds, every held-out point with its value in each state and the deck that searched it.
 
-Every constraint table of both cells holds at the three corners, and none is left out. The table gives each timing group's index and the worst held-out point of its two tables.
+``python -m nuance check unseen`` reads each constraint group of the written fragment, reads its tables at every held-out point bilinearly (linearly for a pulse width) and compares them with both ends of the point's last bracket in the model file, against 5 % or 2 ps, whichever is larger. It fails when the held-out set does not match the index, when a value or failing end is missing or not a number, or a failing end does not lie below its value, and when a left-out table is written or not listed. ``tests/test_constraint_alone.py`` searches eight points alone, each in every data state of its table with its own reference, as a held-out point is searched (from the table's value, with the bound's edges), and judges both ends of the last bracket of the greatest state against the committed table read there: at ss_n40C_1v60 dfxtp_1 hold fall at 0.158 ns on CLK and on D, the geometric midpoint of the kit's first interval of both indices and now a point of the index, dfxtp_1 setup rise at 3.0 ns on CLK and 0.3 ns on D, which lies on no index point, and dfrtp_4 recovery at 5 ns on CLK and on RESET_B, and at tt_025C_1v80 dfrtp_4 recovery at 0.01 ns on CLK and 0.5 ns on RESET_B, at 1.5 ns on both, at 0.3066 ns on CLK and 0.7549 ns on RESET_B (the centre of a cell of the earlier index), at 0.3066 ns on CLK and 1.1398 ns on RESET_B (an inner line of it) and at 1.3075 ns on both. The first three recovery points missed by 18.2, 3.0 and 3.0 ps while the table shared a reference along each CLK row (Constraints). The last three missed the tables of 6cc0d76, whose held-out points lay on the first and last lines and in the four corner cells only: -66.5 ps against a boundary in (-74.5, -73.5] ps and +81.4 ps against (+72.4, +73.4] ps, past a bound of 3.7 ps, and -26.4 ps against (-29.4, -28.4] ps, which a 1 ps bracket does not show inside 2 ps. ``tests/test_clear_history.py`` runs the clear at the centre of the ss_n40C_1v60 cell of RESET_B 2.2993 to 2.9789 ns and 6.05 to 21.05 fF (150.8 ps in those tables against 143.4 ps in the slowest side state) and on the inner tt_025C_1v80 slew line 0.2823 ns at 29.76 fF (99.0 ps against 104.3 ps).
+
+Every constraint table of both cells holds at the three corners except dfrtp_4's recovery at both ss corners, which still misses after four rounds and is left out of the fragments: at ss_n40C_1v60 by +14.2 ps against 2.0 ps at CLK 1.7704 ns and RESET_B 2.5547 ns, on an index of 12 by 39 slews, and at ss_125C_1v60 by +2.8 ps against 2.0 ps at CLK 0.2233 ns and RESET_B 1.1501 ns, on 23 by 39. Both stand in ``signoff/pending`` under their ``nuance:constraint`` keys. Many tables now have their worst held-out point at 0.95 to 1.00 of the bound: a point whose last bracket held an edge of the bound was decided there by its edge probe, so it lies within 0.1 ps of that edge. The table gives each timing group's index, its rounds, its held-out points and the worst of them over its two tables.
 
 .. list-table:: Constraint indices and worst held-out points of the committed model files
    :header-rows: 1
@@ -292,171 +294,199 @@ Every constraint table of both cells holds at the three corners, and none is lef
      - Timing group
      - Index
      - Rounds
+     - Held-out points
      - Worst held-out point (table, error against bound)
    * - dfxtp_1
      - ss_n40C_1v60
      - ``setup_rising`` on D
-     - 12 by 9
+     - 16 by 14
      - 4
-     - ``rise_constraint``, -12.66 ps against 15.36 ps (0.82 of it)
+     - 251
+     - ``rise_constraint``, +2.00 ps against 2.00 ps (1.00 of it)
    * - dfxtp_1
      - ss_n40C_1v60
      - ``hold_rising`` on D
-     - 8 by 11
-     - 3
-     - ``rise_constraint``, -1.71 ps against 2.00 ps (0.85 of it)
+     - 14 by 26
+     - 4
+     - 401
+     - ``fall_constraint``, -1.93 ps against 2.00 ps (0.96 of it)
    * - dfxtp_1
      - ss_n40C_1v60
      - ``min_pulse_width`` on CLK
      - 7
      - 2
-     - ``fall_constraint``, +24.23 ps against 33.87 ps (0.72 of it)
+     - 6
+     - ``fall_constraint``, +24.93 ps against 33.83 ps (0.74 of it)
    * - dfxtp_1
      - ss_125C_1v60
      - ``setup_rising`` on D
-     - 15 by 11
+     - 23 by 23
      - 3
-     - ``rise_constraint``, -12.62 ps against 14.31 ps (0.88 of it)
+     - 572
+     - ``fall_constraint``, +1.99 ps against 2.00 ps (1.00 of it)
    * - dfxtp_1
      - ss_125C_1v60
      - ``hold_rising`` on D
-     - 13 by 11
+     - 16 by 30
      - 3
-     - ``rise_constraint``, +3.19 ps against 3.20 ps (1.00 of it)
+     - 523
+     - ``fall_constraint``, -2.51 ps against 2.51 ps (1.00 of it)
    * - dfxtp_1
      - ss_125C_1v60
      - ``min_pulse_width`` on CLK
      - 7
      - 2
+     - 6
      - ``rise_constraint``, -22.55 ps against 55.04 ps (0.41 of it)
    * - dfxtp_1
      - tt_025C_1v80
      - ``setup_rising`` on D
-     - 11 by 8
+     - 12 by 10
      - 2
-     - ``rise_constraint``, -1.30 ps against 2.00 ps (0.65 of it)
+     - 139
+     - ``rise_constraint``, +2.00 ps against 2.00 ps (1.00 of it)
    * - dfxtp_1
      - tt_025C_1v80
      - ``hold_rising`` on D
-     - 10 by 8
+     - 13 by 10
      - 2
-     - ``rise_constraint``, +1.82 ps against 2.00 ps (0.91 of it)
+     - 150
+     - ``fall_constraint``, +1.99 ps against 2.00 ps (1.00 of it)
    * - dfxtp_1
      - tt_025C_1v80
      - ``min_pulse_width`` on CLK
      - 5
      - 1
+     - 4
      - ``rise_constraint``, -8.07 ps against 10.16 ps (0.79 of it)
    * - dfrtp_4
      - ss_n40C_1v60
      - ``setup_rising`` on D
-     - 11 by 10
-     - 3
-     - ``rise_constraint``, -12.82 ps against 16.36 ps (0.78 of it)
+     - 17 by 15
+     - 4
+     - 284
+     - ``fall_constraint``, +1.99 ps against 2.00 ps (1.00 of it)
    * - dfrtp_4
      - ss_n40C_1v60
      - ``hold_rising`` on D
-     - 9 by 11
-     - 3
-     - ``rise_constraint``, -1.83 ps against 2.32 ps (0.79 of it)
+     - 16 by 27
+     - 4
+     - 472
+     - ``rise_constraint``, -1.21 ps against 2.00 ps (0.61 of it)
    * - dfrtp_4
      - ss_n40C_1v60
      - ``recovery_rising`` on RESET_B
-     - 8 by 11
-     - 3
-     - ``rise_constraint``, +56.73 ps against 63.83 ps (0.89 of it)
+     - 12 by 39
+     - 4
+     - 516
+     - ``rise_constraint``, +14.19 ps against 2.00 ps (7.10 of it); left out: ``rise_constraint``
    * - dfrtp_4
      - ss_n40C_1v60
      - ``removal_rising`` on RESET_B
      - 3 by 4
      - 1
+     - 16
      - ``rise_constraint``, -22.50 ps against 31.56 ps (0.71 of it)
    * - dfrtp_4
      - ss_n40C_1v60
      - ``min_pulse_width`` on CLK
      - 7
      - 2
-     - ``fall_constraint``, +32.25 ps against 33.80 ps (0.95 of it)
+     - 6
+     - ``fall_constraint``, +32.85 ps against 33.77 ps (0.97 of it)
    * - dfrtp_4
      - ss_n40C_1v60
      - ``min_pulse_width`` on RESET_B
      - 4
      - 1
-     - ``fall_constraint``, +8.19 ps against 37.04 ps (0.22 of it)
+     - 3
+     - ``fall_constraint``, +8.79 ps against 37.01 ps (0.24 of it)
    * - dfrtp_4
      - ss_125C_1v60
      - ``setup_rising`` on D
-     - 15 by 11
+     - 21 by 22
      - 3
-     - ``rise_constraint``, -12.99 ps against 17.02 ps (0.76 of it)
+     - 502
+     - ``fall_constraint``, +2.00 ps against 2.00 ps (1.00 of it)
    * - dfrtp_4
      - ss_125C_1v60
      - ``hold_rising`` on D
-     - 14 by 12
+     - 16 by 27
      - 3
-     - ``rise_constraint``, +2.95 ps against 3.08 ps (0.96 of it)
+     - 472
+     - ``rise_constraint``, -1.99 ps against 2.00 ps (0.99 of it)
    * - dfrtp_4
      - ss_125C_1v60
      - ``recovery_rising`` on RESET_B
-     - 9 by 11
-     - 3
-     - ``rise_constraint``, +1.44 ps against 2.00 ps (0.72 of it)
+     - 23 by 39
+     - 4
+     - 956
+     - ``rise_constraint``, +2.84 ps against 2.00 ps (1.42 of it); left out: ``rise_constraint``
    * - dfrtp_4
      - ss_125C_1v60
      - ``removal_rising`` on RESET_B
      - 3 by 3
      - 0
+     - 12
      - ``rise_constraint``, -26.75 ps against 28.39 ps (0.94 of it)
    * - dfrtp_4
      - ss_125C_1v60
      - ``min_pulse_width`` on CLK
      - 6
      - 3
+     - 5
      - ``rise_constraint``, -21.78 ps against 55.54 ps (0.39 of it)
    * - dfrtp_4
      - ss_125C_1v60
      - ``min_pulse_width`` on RESET_B
      - 3
      - 0
-     - ``fall_constraint``, +13.19 ps against 35.12 ps (0.38 of it)
+     - 2
+     - ``fall_constraint``, +13.79 ps against 35.09 ps (0.39 of it)
    * - dfrtp_4
      - tt_025C_1v80
      - ``setup_rising`` on D
-     - 11 by 8
+     - 11 by 10
      - 2
-     - ``rise_constraint``, +1.03 ps against 2.00 ps (0.52 of it)
+     - 128
+     - ``rise_constraint``, +2.00 ps against 2.00 ps (1.00 of it)
    * - dfrtp_4
      - tt_025C_1v80
      - ``hold_rising`` on D
-     - 10 by 8
+     - 13 by 10
      - 2
-     - ``rise_constraint``, -1.89 ps against 2.00 ps (0.95 of it)
+     - 150
+     - ``fall_constraint``, +2.00 ps against 2.00 ps (1.00 of it)
    * - dfrtp_4
      - tt_025C_1v80
      - ``recovery_rising`` on RESET_B
-     - 9 by 6
-     - 1
-     - ``rise_constraint``, +1.70 ps against 2.00 ps (0.85 of it)
+     - 14 by 12
+     - 2
+     - 191
+     - ``rise_constraint``, +2.00 ps against 2.00 ps (1.00 of it)
    * - dfrtp_4
      - tt_025C_1v80
      - ``removal_rising`` on RESET_B
      - 3 by 3
      - 0
-     - ``rise_constraint``, +11.85 ps against 14.60 ps (0.81 of it)
+     - 12
+     - ``rise_constraint``, +12.45 ps against 14.57 ps (0.85 of it)
    * - dfrtp_4
      - tt_025C_1v80
      - ``min_pulse_width`` on CLK
      - 5
      - 1
+     - 4
      - ``rise_constraint``, -5.56 ps against 17.56 ps (0.32 of it)
    * - dfrtp_4
      - tt_025C_1v80
      - ``min_pulse_width`` on RESET_B
      - 3
      - 0
-     - ``fall_constraint``, +13.20 ps against 19.15 ps (0.69 of it)
+     - 2
+     - ``fall_constraint``, +13.80 ps against 19.11 ps (0.72 of it)
 
-The held-out and added points cost 5.9 times as much as the kit's index points. The constraint decks of dfxtp_1 took 8733 core-seconds, 1242 of them for the kit's index points, and those of dfrtp_4 17345 (2561), 26078 for both. They ran from an empty cache in ``python -m nuance characterise --arc constraints`` of this change on the eight-core machine: dfxtp_1 at tt_025C_1v80 and then at both ss corners on eight workers, with the fourth round of its ss_n40C_1v60 setup on two workers later, and dfrtp_4 at the three corners on seven workers, beside the delay runs of both cells on two more.
+The held-out and added points cost 27 times as much as the kit's index points. The constraint decks of dfxtp_1 took 9524.7 core-seconds, 276.8 of them for the kit's index points, 6140.9 for held-out points and 3106.7 for added points, and those of dfrtp_4 21528.0 (817.9, 14016.2 and 6693.7), 31052.7 for both; with the delay arcs and the other decks both cells took 34751.8 (9925.0 and 24826.8), each deck at the cost of its own run. They ran from an empty cache in ``python -m nuance characterise`` of this change and of two earlier states of it whose decks it shares, on the eight-core machine with up to eight workers; the run was not made as one, so no wall time of the whole is given. The 5.9 times of the runs that built the constraint tables of 6cc0d76 from an empty cache (26078 core-seconds, 3803 of them for the kit's index points, on a more loaded machine) and the 27 times here compare only as ratios within each run; no run of the older held-out points stood beside this one. No run with more than four rounds finished, so whether dfrtp_4's recovery would hold at the ss corners after more rounds is not known.
 
 Since each setup and recovery point takes its own reference probe (Constraints), those decks were run again, in ``python -m nuance characterise --arc constraints`` of that change, dfxtp_1 on three workers and dfrtp_4 on five at the same time on the eight-core machine, with every hold, removal and pulse width deck from the cache. The 48 setup decks of dfxtp_1 took 4216.5 core-seconds and 5217 transients, against 3564.5 and 4368 with shared references, and the 44 setup and 20 recovery decks of dfrtp_4 8831.5 and 7117, against 7759.0 and 5977; 15.2 % more core-seconds for both (13,048.0 against 11,323.5) and 19.2 % more transients. The older figures are those of the run above, on another load, not a side-by-side run. Every constraint deck of both cells, each at the cost of its own run, now takes 27,662 core-seconds (9245.0 for dfxtp_1, 18,416.7 for dfrtp_4; ``reports/dfxtp_1.md`` and ``reports/dfrtp_4.md``). The recovery index lost a line at ss_n40C_1v60 (8 by 11) and gained one at ss_125C_1v60 (9 by 11), since refinement follows the new misses.
 
@@ -781,6 +811,10 @@ Budgets
      - part of about 25,000 core-seconds for the library
      - 13,048.0 core-seconds over 112 decks (dfxtp_1 4216.5 over 48, dfrtp_4 8831.5 over 64), against 11,323.5 with one reference a CLK row, 15.2 % more; every constraint deck of both cells 27,662 core-seconds. The older figure is from the run of the row above, not side by side
      - ``python -m nuance characterise --arc constraints`` of this change, dfxtp_1 on three workers and dfrtp_4 on five at the same time on the eight-core machine with 2.0 GHz cores (Held-out points)
+   * - both cells at three corners from an empty cache, with held-out points on every line and cell of a delay table and in every cell of a constraint table
+     - part of about 25,000 core-seconds for the library
+     - 34,751.8 core-seconds over 556 decks, each at the cost of its own run (dfxtp_1 9925.0 over 202, dfrtp_4 24,826.8 over 354), 31,052.7 of them in the 372 constraint decks, of which 1094.7 were the kit's index points; over the budget by 39 % with two of six cells
+     - ``python -m nuance characterise`` of this change and of two earlier states of it whose decks it shares, on up to eight workers of the eight-core machine with 2.0 GHz cores (Held-out points)
    * - half-tolerance and reference set-up of the test step
      - part of the CI budget
      - the half-tolerance set-up of ``tests/test_step_limit.py`` 265.7 s before and 172.6 s after, the reference set-up of ``tests/test_constraint_second.py`` 114.4 s before and 78.5 s after (with two more points after)

@@ -93,7 +93,7 @@ Each built cell carries the same timing groups at every corner.
      - min_pulse_width
      - fall_constraint (low pulse)
 
-The clear only pulls Q low, so it has fall tables alone, each holding the slowest of six side states at every point. No arc of either cell is left out, and the ``left_out`` list of every committed model file is empty. The delay tables use the kit's 7 by 7 index, except the clear at the ss corners, where refinement added index points between the kit's (9 slews by 8 loads at ss_n40C_1v60, 8 by 8 at ss_125C_1v60). Every constraint table holds the kit's index points (3 by 3, and 3 slews for a pulse width) and the points that refinement added between them where a held-out point missed, up to 15 by 11 (setup of both cells at ss_125C_1v60) and 14 by 12 (hold of dfrtp_4 there). Only dfrtp_4's removal and RESET_B low pulse at ss_125C_1v60 and tt_025C_1v80 kept the kit's index. No constraint table is left out. The Held-out points section of the flow manual gives every index.
+The clear only pulls Q low, so it has fall tables alone, each holding the slowest of six side states at every point. No arc of either cell is left out, and the ``left_out`` list of every committed model file is empty. The delay tables use the kit's 7 by 7 index, except the clear, where refinement added index points between the kit's (10 slews by 10 loads at both ss corners, 7 by 8 at tt_025C_1v80). Held-out points lie on every line and in every cell of each table. Every constraint table holds the kit's index points (3 by 3, and 3 slews for a pulse width) and the points that refinement added between them where a held-out point missed, up to 23 by 23 (setup of dfxtp_1 at ss_125C_1v60) and 23 by 39 (recovery of dfrtp_4 there). Only dfrtp_4's removal and RESET_B low pulse at ss_125C_1v60 and tt_025C_1v80 kept the kit's index. dfrtp_4's recovery at both ss corners still misses after four rounds and is left out of the library, listed in ``signoff/pending`` with its error. The Held-out points section of the flow manual gives every index.
 
 .. toctree::
    :maxdepth: 2

@@ -234,8 +234,8 @@ def fragment_constraints(path):
 
 
 def constraint_heldout(entry, path):
-    """Held-out points of a constraint group and the searched value of each table there, refusing a set that
-    does not match the group's index."""
+    """Held-out points of a constraint group, and the searched value and failing end of each table there,
+    refusing a set that does not match the group's index."""
     name = f"{path}: constraint {entry.get('related_pin')} to {entry.get('pin')} {entry.get('timing_type')}"
     try:
         stored = entry["heldout"]["points"]
@@ -246,6 +246,7 @@ def constraint_heldout(entry, path):
         raise CheckError(f"{name}: {error}") from None
     by_label = _stored_by_label(stored, expected, "searched", name)
     searched = {}
+    low = {}
     for point in expected:
         stored_point = by_label[point.label]
         at = (stored_point.get("related", math.nan), stored_point.get("constrained"))
@@ -255,7 +256,10 @@ def constraint_heldout(entry, path):
             raise CheckError(f"{name}: held-out point {point.label} is not at ({point.related}, "
                              f"{point.constrained})")
         searched[point.label] = stored_point["searched"]
-    return expected, searched
+        if not isinstance(stored_point.get("low"), dict):
+            raise CheckError(f"{name}: held-out point {point.label} has no failing ends")
+        low[point.label] = stored_point["low"]
+    return expected, searched, low
 
 
 def unseen_constraints(model, path, fragment, listed, pending, failures, out):
@@ -296,10 +300,10 @@ def unseen_constraints(model, path, fragment, listed, pending, failures, out):
                                          all(math.isclose(a, b, rel_tol=1e-6)
                                              for a, b in zip(index_2, model_index[1]))))):
             raise CheckError(f"{fragment}: {where} index differs from {path}")
-        points, searched = constraint_heldout(entry, path)
+        points, searched, low = constraint_heldout(entry, path)
         try:
             _, worst = constraints.judge_heldout(points, {name: group[name] for name in kept}, index_1, index_2,
-                                                 searched)
+                                                 searched, low)
         except constraints.ConstraintError as error:
             raise CheckError(f"{path}: {where}: {error}") from None
         for name in kept:
@@ -307,7 +311,8 @@ def unseen_constraints(model, path, fragment, listed, pending, failures, out):
             at = f"related {item['related']:.6g} ns" + ("" if item["constrained"] is None else
                                                          f", constrained {item['constrained']:.6g} ns")
             text = (f"{where} {name} {corner}: worst of {len(points)} held-out points at {item['label']} ({at}), "
-                    f"Liberty {item['liberty']:.5f} ns against ngspice {item['searched']:.5f} ns "
+                    f"Liberty {item['liberty']:.5f} ns against ngspice {item['judged']:.5f} ns, the end of the "
+                    f"search's last bracket ({item['low']:.5f}, {item['searched']:.5f}] ns further from it "
                     f"({item['error_ns'] * 1000:+.2f} ps, bound {item['bound_ns'] * 1000:.2f} ps)")
             if item["ratio"] > 1.0:
                 failures.append(text)

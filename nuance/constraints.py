@@ -362,6 +362,8 @@ class PointPlan:
     line: int | None = None
     reference_here: bool = False
     reference_offset: int = 0
+    # a held-out point's bound as the least and greatest offset inside it (bound_edges)
+    edges: tuple | None = None
 
     @property
     def name(self):
@@ -372,12 +374,14 @@ def start_key(spec, table):
     return spec.timing_type, spec.pin, table
 
 
-def plan(spec, index_1, index_2, full, start, guard_s, where, table=None, classes=None, points=None, known=None):
+def plan(spec, index_1, index_2, full, start, guard_s, where, table=None, classes=None, points=None, known=None,
+         edges=None):
     """The plan of every point that a deck searches.
 
     With no `points` the deck searches the whole grid in the walk, each point predicted from the finished ones.
     Otherwise `points` are (i, j, Prediction) in search order, each predicted from the tables of other decks,
-    and `known` holds the reference delay (ticks) of every line already measured in another deck, by line key."""
+    and `known` holds the reference delay (ticks) of every line already measured in another deck, by line key.
+    `edges` gives the bound edges (bound_edges) of the held-out points among them, by (i, j)."""
     if RESOLUTION < 2:
         raise ConstraintError(f"a {RESOLUTION}-tick resolution leaves no room for a step inside the bracket")
     columns = 1 if spec.pulse else len(index_2)
@@ -390,6 +394,9 @@ def plan(spec, index_1, index_2, full, start, guard_s, where, table=None, classe
         if len(given) != len(order) or not all(0 <= i < len(index_1) and 0 <= j < columns for i, j in order):
             raise ConstraintError(f"{where}: the points to search are not distinct points of the table")
     known = known or {}
+    edges = edges or {}
+    if any(point not in given for point in edges) if given is not None else edges:
+        raise ConstraintError(f"{where}: bound edges are given for a point that the deck does not search")
     first = related_first(spec)
     ramps = {}
     slews = {}
@@ -421,6 +428,11 @@ def plan(spec, index_1, index_2, full, start, guard_s, where, table=None, classe
         floor = max(low_limit, PULSE_FLOOR) if spec.pulse else low_limit
         prediction = predict(order, number, slews, start_class, spec.pulse) if given is None else given[(i, j)]
         entry = PointPlan(i, j, ramp_1, ramp_2, float(f"{guard_s:.6g}"), low_limit, high_limit, floor, prediction)
+        if (i, j) in edges:
+            below, top = edges[(i, j)]
+            if not below < top:
+                raise ConstraintError(f"{here}: bound edges {below} and {top} are not in order")
+            entry.edges = (below, top)
         key = reference_line(spec, i, j)
         if key is not None:
             entry.line = numbers[key]
@@ -506,9 +518,11 @@ class Search:
     mode times one and the output moved. The first probe is at `centre`; the search steps outward from it
     by `step`, doubling, until one probe passes and one fails, held between `floor` and `high_limit`.
     A `model` search then steps on the timed delay against `reference`; the others bisect. The pass end is
-    the larger offset."""
+    the larger offset. A held-out point's search has its bound's `edges` (bound_edges): where its last
+    bracket holds one of them inside, one more probe there decides on which side of the bound the point
+    lies."""
 
-    def __init__(self, centre, step, floor, high_limit, model=False, reference=None):
+    def __init__(self, centre, step, floor, high_limit, model=False, reference=None, edges=None):
         if not floor < high_limit:
             raise ConstraintError(f"offset limits [{floor}, {high_limit}] are empty")
         if step < 1:
@@ -517,6 +531,10 @@ class Search:
             raise ConstraintError("a model search needs a reference delay")
         self.floor, self.high_limit = floor, high_limit
         self.model, self.reference = model, reference
+        if edges is not None and not edges[0] < edges[1]:
+            raise ConstraintError(f"bound edges {edges} are not in order")
+        self.edges = edges
+        self.edge_probe = None
         self.limit = push_limit(reference) if model else None
         self.centre = min(max(centre, floor), high_limit)
         self.step = step
@@ -560,6 +578,9 @@ class Search:
             self.low = x
         if self.model and delay is not None:
             self.timed.append((x, delay))
+        if self.phase == "edge":
+            self.done = True
+            return
         if self.phase == "outward":
             if self.low is None or self.high is None:
                 self._outward(x, passed)
@@ -588,7 +609,12 @@ class Search:
     def _advance(self, delay):
         low, high = self.low, self.high
         if high - low <= RESOLUTION:
-            self.done = True
+            inside = [edge for edge in self.edges or () if low < edge < high]
+            if inside:
+                self.phase = "edge"
+                self.edge_probe = self.next = inside[0]
+            else:
+                self.done = True
             return
         if self.steps == MAX_STEPS:
             self._fail("nosteps")
@@ -968,8 +994,16 @@ class Script:
                  f"if hi - lo > {RESOLUTION}",
                  f'  echo "nw {point} nosteps = $&step"',
                  "  let dead = 1",
-                 "else",
-                 "  let resp = hi/10",
+                 "else")
+        if entry.edges is not None:
+            # one more probe at a bound edge inside the last bracket, the lower first
+            below, top = entry.edges
+            self.add(f"  if lo < {below - 0.5} and hi > {below + 0.5}", f"    let x = {below}")
+            self.counted_probe(point)
+            self.add("  else", f"    if lo < {top - 0.5} and hi > {top + 0.5}", f"      let x = {top}")
+            self.counted_probe(point)
+            self.add("    end", "  end")
+        self.add("  let resp = hi/10",
                  "  let lowp = lo/10",
                  f'  echo "nw {point} res = $&resp"',
                  f'  echo "nw {point} low = $&lowp"',
@@ -981,12 +1015,13 @@ class Script:
 
 
 def constraint_bench(cell, spec, table, corner, header, netlists, index_1, index_2, load_pf, name, state=0,
-                     control=None, classes=None, points=None, known=None):
+                     control=None, classes=None, points=None, known=None, edges=None):
     """One deck that searches every point of one constraint table in one data state; classes are the start
     classes of decks/constraint_start.toml unless given.
 
     With `points` the deck searches only those points of the table (see plan), and `known` gives the reference
-    of each line measured in another deck as (ticks, the point that measured it), by line key."""
+    of each line measured in another deck as (ticks, the point that measured it), by line key; `edges` the
+    bound edges of the held-out points among them, by (i, j)."""
     control = (control or benches.error_control("constraint")).check(load_pf, corner.vdd, name)
     table_spec = spec.tables[table][state]
     thresholds = benches.Thresholds.from_header(header)
@@ -999,7 +1034,7 @@ def constraint_bench(cell, spec, table, corner, header, netlists, index_1, index
     start = ticks(start_ns)
     known = known or {}
     plans = plan(spec, index_1, index_2, full, start, control.guard, name, table,
-                 load_start() if classes is None else classes, points, known)
+                 load_start() if classes is None else classes, points, known, edges)
     lines = {entry.line: known[reference_line(spec, entry.i, entry.j)] for entry in plans
              if entry.line is not None and reference_line(spec, entry.i, entry.j) in known}
     script = Script(spec, table_spec, corner.vdd, start)
@@ -1097,7 +1132,7 @@ def _replay(bench, results, vdd):
         # search
         centre, step = first_start(entry, done)
         search = Search(centre, step, entry.floor, entry.high_limit, mode.stepped,
-                        references[entry.line][0] if mode.stepped else None)
+                        references[entry.line][0] if mode.stepped else None, entry.edges)
         k = 0
         while not search.done:
             offset = _ticks(found, f"x{k}", where)
@@ -1144,6 +1179,7 @@ def _replay(bench, results, vdd):
             "prediction": entry.prediction.kind, "start_ns": search.centre / 1e4,
             "first_step_ns": entry.prediction.step / 1e4,
             "bracket_ns": [search.low / 1e4, search.high / 1e4],
+            "edge_probe": search.edge_probe is not None,
             "reference_ns": reference.delay_ns, "reference_point": served}
     return values, facts
 
@@ -1211,11 +1247,12 @@ class Unseen:
 
     cell holds, for each index, the interval whose geometric midpoint the point lies on, or None where the point
     lies on an index value: (i, None) on a column, (None, j) on a row, (i, j) at a cell's centre, and (i,) for a
-    pulse width."""
+    pulse width. line is the position of that index value on its index, None elsewhere."""
     label: str
     related: float
     constrained: float | None
     cell: tuple
+    line: int | None = None
 
 
 def _index(values, what):
@@ -1232,8 +1269,7 @@ def heldout_points(index_1, index_2=None):
 
     A pulse width's are the midpoint of every interval. A table's are the midpoint of every interval of each
     index on the first and last line of the other, where the two slews' effects add up and so follow each axis
-    alone, and the centres of the four corner cells, which hold the first and last interval of both indices.
-    Midpoints are geometric."""
+    alone, and the centre of every cell, which holds one interval of each index. Midpoints are geometric."""
     related = _index(index_1, "index_1")
     middles = [tables.geometric_midpoint(a, b) for a, b in zip(related, related[1:])]
     if index_2 is None:
@@ -1242,15 +1278,45 @@ def heldout_points(index_1, index_2=None):
     across = [tables.geometric_midpoint(a, b) for a, b in zip(constrained, constrained[1:])]
     points = []
     for k in sorted({0, len(constrained) - 1}):
-        points += [Unseen(f"related {i}-{i + 1} at constrained {k}", x, constrained[k], (i, None))
+        points += [Unseen(f"related {i}-{i + 1} at constrained {k}", x, constrained[k], (i, None), k)
                    for i, x in enumerate(middles)]
     for k in sorted({0, len(related) - 1}):
-        points += [Unseen(f"constrained {j}-{j + 1} at related {k}", related[k], y, (None, j))
+        points += [Unseen(f"constrained {j}-{j + 1} at related {k}", related[k], y, (None, j), k)
                    for j, y in enumerate(across)]
-    for i in sorted({0, len(middles) - 1}):
-        for j in sorted({0, len(across) - 1}):
+    for i in range(len(middles)):
+        for j in range(len(across)):
             points.append(Unseen(f"related {i}-{i + 1}, constrained {j}-{j + 1}", middles[i], across[j], (i, j)))
     return points
+
+
+def bound_edges(table_ns):
+    """The least and the greatest offset (ticks) inside the bound around the table's value at a held-out point.
+    A failing probe at the first or above it and a passing probe at the second or below it put the point's
+    boundary inside the bound."""
+    if isinstance(table_ns, bool) or not isinstance(table_ns, (int, float)) or not math.isfinite(table_ns):
+        raise ConstraintError(f"a table value of {table_ns!r} has no bound")
+
+    def inside(x):
+        return abs(effort.residual(table_ns, x / 1e4)) <= 1.0
+
+    centre = round(table_ns / TICK_NS)
+    if not inside(centre):
+        raise ConstraintError(f"{table_ns} ns lies outside its own bound")
+    low = high = centre
+    while inside(low - 1):
+        low -= 1
+    while inside(high + 1):
+        high += 1
+    return low, high
+
+
+def judged_end(table, searched, low):
+    """The end of a search's last bracket, from `low` (its failing end) to `searched` (its passing end), that
+    lies further from the table in shares of the bound, and that share. The boundary lies above the failing end
+    and at or below the passing one, so a point holds only where both ends lie inside the bound."""
+    ends = [(abs(effort.residual(table, value)), value) for value in (searched, low)]
+    ratio, value = max(ends, key=lambda end: end[0])
+    return value, ratio
 
 
 def lookup(index_1, index_2, values, related, constrained=None):
@@ -1264,29 +1330,41 @@ def lookup(index_1, index_2, values, related, constrained=None):
         raise ConstraintError(str(error)) from None
 
 
-def judge_heldout(points, written, index_1, index_2, searched):
+def _value(found, name, what, label):
+    value = found.get(name) if isinstance(found, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ConstraintError(f"{label}: {what} {name} is {value!r}, not a number")
+    return float(value)
+
+
+def judge_heldout(points, written, index_1, index_2, searched, low):
     """Held-out errors of the tables of one timing group.
 
-    written maps a table name to its values; searched maps a point label to {table name: searched value (ns)}.
-    Returns one entry a point and the worst of each table, against 5 % of the searched value or 2 ps."""
+    written maps a table name to its values; searched maps a point label to {table name: searched value (ns)},
+    the passing end of the last bracket, and low maps it to {table name: the failing end (ns)}. Each point is
+    judged at the end of that bracket further from the table (judged_end), against 5 % of that value or 2 ps.
+    Returns one entry a point and the worst of each table."""
     entries = []
     judged = {name: [] for name in written}
     for point in points:
         found = searched.get(point.label)
         if not isinstance(found, dict):
             raise ConstraintError(f"no search at held-out point {point.label}")
-        entry = {"label": point.label, "related": point.related, "cell": list(point.cell), "searched": {},
-                 "liberty": {}}
+        entry = {"label": point.label, "related": point.related, "cell": list(point.cell), "line": point.line,
+                 "searched": {}, "low": {}, "liberty": {}}
         if point.constrained is not None:
             entry["constrained"] = point.constrained
         for name, values in written.items():
-            value = found.get(name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise ConstraintError(f"{point.label}: searched {name} is {value!r}, not a number")
+            value = _value(found, name, "searched", point.label)
+            failing = _value(low.get(point.label), name, "low", point.label)
+            if not failing < value:
+                raise ConstraintError(f"{point.label}: the failing end {failing} ns of {name} does not lie below "
+                                      f"its searched {value} ns")
             table = lookup(index_1, index_2, values, point.related, point.constrained)
-            entry["searched"][name] = float(value)
+            entry["searched"][name] = value
+            entry["low"][name] = failing
             entry["liberty"][name] = table
-            judged[name].append((point, table, float(value)))
+            judged[name].append((point, table, judged_end(table, value, failing)[0]))
         entries.append(entry)
     worst = {}
     for name, items in judged.items():
@@ -1294,22 +1372,34 @@ def judge_heldout(points, written, index_1, index_2, searched):
             ratio, point, table, value = effort.worst(items)
         except effort.FitError as error:
             raise ConstraintError(f"{name}: {error}") from None
+        entry = next(entry for entry in entries if entry["label"] == point.label)
         worst[name] = {"ratio": ratio, "label": point.label, "related": point.related,
-                       "constrained": point.constrained, "liberty": table, "searched": value,
-                       "error_ns": table - value, "bound_ns": effort.allowed(value)}
+                       "constrained": point.constrained, "liberty": table, "searched": entry["searched"][name],
+                       "low": entry["low"][name], "judged": value, "error_ns": table - value,
+                       "bound_ns": effort.allowed(value)}
     return entries, worst
 
 
 def missed_cells(entries):
-    """The cell of every held-out point outside 5 % or 2 ps in any table, with its worst ratio to the bound, in
-    index order."""
+    """The cell of every held-out point outside 5 % or 2 ps in any table at either end of its search's last
+    bracket (judged_end), with its worst ratio to the bound, in index order. A cell's centre is left out where a
+    point on one of the cell's own edges missed: that line's miss already splits its interval, and the cell's
+    halves are judged again."""
     missed = {}
+    lines = set()
     for entry in entries:
         for name, value in entry["searched"].items():
-            ratio = abs(effort.residual(entry["liberty"][name], value))
+            _, ratio = judged_end(entry["liberty"][name], value, entry["low"][name])
             if ratio > 1.0:
                 cell = tuple(entry["cell"])
                 missed[cell] = max(missed.get(cell, 0.0), ratio)
+                if len(cell) == 2 and None in cell:
+                    lines.add((cell, entry["line"]))
+    for cell in [cell for cell in missed if len(cell) == 2 and None not in cell]:
+        i, j = cell
+        edges = {((i, None), j), ((i, None), j + 1), ((None, j), i), ((None, j), i + 1)}
+        if edges & lines:
+            del missed[cell]
     return sorted(missed.items(), key=lambda item: [-1 if k is None else k for k in item[0]])
 
 

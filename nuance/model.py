@@ -1,3 +1,4 @@
+import bisect
 import copy
 import json
 import math
@@ -9,6 +10,8 @@ from . import benches, cells, constraints, corners, effort, kit, liberty, names,
 
 EFFORTS = (1, 2, 4, 6, 8)
 MISMATCH_EFFORTS = (1, 2, 4, 8)
+# a held-out or refinement sweep runs in one deck for every this many points, in three at least
+HELDOUT_POINTS = 16
 HELDOUT_DECKS = 3
 CAPACITANCE_SLEW_NS = 0.0793701
 EDGES = {1: "rise", 0: "fall"}
@@ -239,7 +242,7 @@ class Job:
             points = [(f"u{number}", point.slew, point.load, {"label": point.label})
                       for number, point in enumerate(tables.heldout_points(work.slews, work.loads))]
             work.sweeps["heldout"] = benches.point_sweep(self.cell, arc, self.corner, self.header, self.netlists,
-                                                         points, HELDOUT_DECKS, self.tag(f"heldout_{label}"),
+                                                         points, sweep_decks(points), self.tag(f"heldout_{label}"),
                                                          benches.error_control("heldout"))
         decks = [deck for sweep, _ in self.sweeps() for deck in sweep.decks]
         if self.only is None:
@@ -296,11 +299,16 @@ class Job:
             return
         written = {table.table: table.worst(group.index_1, group.index_2)[0] for table in group.tables}
         searched = {}
+        low = {}
         for point in group.heldout():
             key = point_key(point.related, point.constrained)
             searched[point.label] = {table.table: max(found[key][0] for found in table.found)
                                      for table in group.tables}
-        group.judged = constraints.judge_heldout(group.heldout(), written, group.index_1, group.index_2, searched)
+            # the greatest of the states' boundaries lies above the greatest of their failing ends
+            low[point.label] = {table.table: max(found[key][1]["bracket_ns"][0] for found in table.found)
+                                for table in group.tables}
+        group.judged = constraints.judge_heldout(group.heldout(), written, group.index_1, group.index_2, searched,
+                                                 low)
         missed = constraints.missed_cells(group.judged[0])
         if not missed or group.rounds == constraints.REFINE_ROUNDS:
             group.phase = "done"
@@ -326,11 +334,17 @@ class Job:
                 if kind == "refine":
                     related, constrained = group.index_1, group.index_2
                 points = []
+                edges = {}
+                written = table.worst(group.index_1, group.index_2)[0] if kind == "heldout" else None
                 for x, y in missing:
                     guess, step = first_probe(table, state, group, x, y, kind, previous)
                     i = related.index(x)
                     j = 0 if spec.pulse else constrained.index(y)
                     points.append((i, j, constraints.Prediction(kind, (), guess * constraints.WEIGHT, step)))
+                    if written is not None:
+                        # decided against the table that is written, the greatest of its states
+                        edges[(i, j)] = constraints.bound_edges(
+                            constraints.lookup(group.index_1, group.index_2, written, x, y))
                 known = {}
                 for i, j, _ in points:
                     line = constraints.reference_line(spec, i, j)
@@ -343,11 +357,12 @@ class Job:
                 if len(spec.tables[table.table]) > 1:
                     label += f"_s{state}"
                 bench = self.constraint_bench(spec, table.table, state, related, constrained, points, known,
-                                              self.tag(f"constraint_{label}"))
+                                              self.tag(f"constraint_{label}"), edges)
                 table.extra.append(bench)
                 group.waiting.append((table, state, bench))
 
-    def constraint_bench(self, spec, table, state, index_1=None, index_2=None, points=None, known=None, name=None):
+    def constraint_bench(self, spec, table, state, index_1=None, index_2=None, points=None, known=None, name=None,
+                         edges=None):
         grid = self.grids.constraint.get((spec.pin, spec.related_pin, spec.timing_type, table))
         if grid is None:
             raise ModelError(f"{self.liberty}: {self.cell['cell']} has no {table} of {spec.timing_type} "
@@ -368,7 +383,7 @@ class Job:
             name = self.tag(f"constraint_{spec.timing_type}_{spec.pin}_{edge}")
         return constraints.constraint_bench(self.cell, spec, table, self.corner, self.header, self.netlists,
                                             index_1, [] if spec.pulse else index_2, min(loads), name, state,
-                                            points=points, known=known)
+                                            points=points, known=known, edges=edges)
 
     @staticmethod
     def point_key(slew, load):
@@ -418,7 +433,7 @@ class Job:
                 continue
             arc = work.arc
             sweep = benches.point_sweep(self.cell, arc, self.corner, self.header, self.netlists, points,
-                                        HELDOUT_DECKS,
+                                        sweep_decks(points),
                                         self.tag(f"refine{round_number}_{arc['related_pin']}_{arc['pin']}"),
                                         benches.error_control("grid"))
             work.sweeps[f"refine{round_number}"] = sweep
@@ -639,9 +654,16 @@ class Job:
                 for point in points}
         entries, worst = tables.judge(points, {name: entry[name] for name in held}, slews_index,
                                       loads_index, seen)
+        # the row model as python -m nuance check playback plays it: the written rows of the two index slews
+        # around the point at the point's own load, linear in slew between them
+        rows = {name: [effort.row_from_record(record) for record in fit["tables"][name]["rows"]] for name in held}
+        played = {point.label: {name: row_between(rows[name], slews_index, point.slew, point.load / c_in,
+                                                  float(liberty.significant(tau, COEFFICIENT_DIGITS)))
+                                for name in held} for point in points}
+        model_worst = tables.judge_model(entries, played)
         work.misses = tables.misses(entries)
         work.row_missed = any(table["worst"]["ratio"] > 1.0 for table in fit["tables"].values())
-        entry["heldout"] = {"points": entries, "worst": worst,
+        entry["heldout"] = {"points": entries, "worst": worst, "model_worst": model_worst,
                             "added": {axis: list(values) for axis, values in work.added.items()},
                             "rounds": work.rounds}
         entry["compact"] = self.build_compact(work, entry, tau)
@@ -775,6 +797,11 @@ def slope_report(loads, slews, measured, written, what="slopes"):
     return {"from_pf": SLOPE_FROM_PF, "rows": rows, "worst": worst}
 
 
+def sweep_decks(points):
+    """The number of decks that a held-out or refinement sweep of these points runs in."""
+    return max(HELDOUT_DECKS, math.ceil(len(points) / HELDOUT_POINTS))
+
+
 def first_probe(table, state, group, x, y, kind, previous):
     """The first probe (ticks) and outward step of a point searched after the grid.
 
@@ -820,6 +847,17 @@ def constraint_reason(worst, rounds):
             f"{worst['label']} ({where}) against a bound of {worst['bound_ns'] * 1e3:.1f} ps")
 
 
+def row_between(rows, slews, slew, h, tau):
+    """The row model at slew and h = load / c_in: the rows of the two index slews around slew (one row at an
+    index slew), linear in slew between them, as the playback deck evaluates it."""
+    for i, value in enumerate(slews):
+        if math.isclose(slew, value, rel_tol=1e-9):
+            return float(rows[i](h, tau))
+    i = min(max(bisect.bisect_right(slews, slew) - 1, 0), len(slews) - 2)
+    weight = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    return float((1 - weight) * rows[i](h, tau) + weight * rows[i + 1](h, tau))
+
+
 def judged_reason(built):
     """Why a built arc is left out of the library (its row model or held-out points miss), or None."""
     reasons = []
@@ -831,6 +869,9 @@ def judged_reason(built):
     missed = [f"{name} {worst['error_pct']:+.1f}% at {worst['label']} (slew {worst['slew']:.6g} ns, "
               f"load {worst['load']:.6g} pF)"
               for name, worst in built["heldout"]["worst"].items() if worst["ratio"] > 1.0]
+    missed += [f"{name} row model {worst['error_pct']:+.1f}% at {worst['label']} (slew {worst['slew']:.6g} ns, "
+               f"load {worst['load']:.6g} pF)"
+               for name, worst in built["heldout"].get("model_worst", {}).items() if worst["ratio"] > 1.0]
     if missed:
         rounds = built["heldout"]["rounds"]
         how = "with the index unrefined, because the row model misses" if row_missed and not rounds else \
@@ -933,7 +974,7 @@ def characterise(view, corner_names, cell_name, netlists, models_folder, cache, 
     for job, model in zip(corner_jobs, models):
         path = model_path(models_folder, view, job.corner.name, cell_name)
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(model, indent=1) + "\n")
+        path.write_text(model_text(model))
         written.append((path, model))
     constraint_benches = [bench for job in corner_jobs for bench in job.benches]
     constraint_decks = [bench.deck.name for bench in constraint_benches]
@@ -950,6 +991,26 @@ def characterise(view, corner_names, cell_name, netlists, models_folder, cache, 
               "wall_seconds": round(time.time() - started, 1),
               "jobs": jobs, "ngspice": spice.ngspice_version()}
     return written, record
+
+
+# a list or object that fits this many characters is written on one line of its model file
+LINE = 400
+
+
+def model_text(value, level=0):
+    """A model file's JSON: each list or object on one line where it fits in LINE characters, so a table row or
+    a held-out point takes a line, and indented by one a level otherwise."""
+    text = json.dumps(value, separators=(", ", ": "))
+    if len(text) <= LINE or not isinstance(value, (dict, list)) or not value:
+        return text + ("\n" if level == 0 else "")
+    pad = " " * (level + 1)
+    if isinstance(value, dict):
+        items = [f"{pad}{json.dumps(key)}: {model_text(item, level + 1)}" for key, item in value.items()]
+        opening, closing = "{", "}"
+    else:
+        items = [pad + model_text(item, level + 1) for item in value]
+        opening, closing = "[", "]"
+    return opening + "\n" + ",\n".join(items) + "\n" + " " * level + closing + ("\n" if level == 0 else "")
 
 
 def _built(job, recorded, runs, existing, whole=True):

@@ -669,10 +669,10 @@ def _histogram_block(corner, errors):
 
 def _interpolation_section(entries):
     lines = ["", "## Interpolation between index points", "",
-             "Every arc is also simulated at points between its index points, most of them at the geometric "
-             "midpoint of one interval of one axis and at an index value of the other. There the bilinear value "
-             "of the written table is compared with ngspice. The point label names the interval and the index of "
-             f"the other axis. The bound is {effort.BOUND_PCT:g}% of the measured value or "
+             "Every arc is also simulated at points between its index points: the geometric midpoint of every "
+             "interval of each axis at every index value of the other, and the centre of every cell. There the "
+             "bilinear value of the written table is compared with ngspice. The point label names the interval "
+             f"and the index of the other axis, or the intervals of a cell. The bound is {effort.BOUND_PCT:g}% of the measured value or "
              f"{effort.BOUND_NS * 1000:g} ps, whichever is larger. An arc that misses it gains index points in "
              "refinement rounds, and is left out of the library when it still misses.", "",
              "| corner | arc | table | worst error | point | at slew (ns) | at load (pF) | bound | kept |",
@@ -824,8 +824,8 @@ def _constraints_section(entries, record_path, record, rebuilt):
              "are given with the index point where they occur, as the slew of the related pin and then that of "
              "the constrained pin. A pulse width table has the related slew only. Setup and hold values can be "
              "negative. The index gives the points of each slew, the kit's and those that refinement added; the "
-             "held-out error is that of the worst held-out point, the table read bilinearly less the searched "
-             "value, against its bound of 5 % or 2 ps.", "",
+             "held-out error is that of the worst held-out point, the table read bilinearly less the end of the "
+             "point's last bracket further from it, against its bound of 5 % or 2 ps.", "",
              "| corner | pin | related pin | timing type | table | index | least (ns) | at slews (ns) "
              "| greatest (ns) | at slews (ns) | held-out error (ps) | bound (ps) | probes | core-seconds |",
              "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]

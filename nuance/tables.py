@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from . import effort, names
 
 # an arc's index gains points in at most this many rounds before the arc is left out
-REFINE_ROUNDS = 2
+REFINE_ROUNDS = 3
 
 
 class TableError(ValueError):
@@ -91,11 +91,15 @@ def interpolate_line(index_1, values, slew):
 
 @dataclass(frozen=True)
 class Point:
+    """A held-out point: on line `line` of one axis (the position of its index value), at the midpoint of
+    `interval` of the other (axis "index_1" or "index_2"), or at the centre of a cell (axis "cell", interval the
+    pair of intervals, line None)."""
     label: str
     slew: float
     load: float
     axis: str
-    interval: int
+    interval: int | tuple
+    line: int | None = None
 
 
 def _middle(values):
@@ -107,23 +111,30 @@ def geometric_midpoint(low, high):
 
 
 def heldout_points(index_1, index_2):
-    """The unseen points of one table: interval midpoints along each axis and a point 3/4 into each last interval."""
+    """The unseen points of one table: the midpoint of every interval of each axis on every line of the other,
+    the centre of every cell, and a point 3/4 into each last interval. Midpoints are geometric."""
     slews, loads = _axis(index_1, "index_1"), _axis(index_2, "index_2")
     points = []
-    for i in sorted({0, (len(slews) - 1) // 2, len(slews) - 1}):
+    for i in range(len(slews)):
         for j in range(len(loads) - 1):
             points.append(Point(f"load {j}-{j + 1} at slew {i}", slews[i],
-                                geometric_midpoint(loads[j], loads[j + 1]), "index_2", j))
-    for j in sorted({0, (len(loads) - 1) // 2, len(loads) - 1}):
+                                geometric_midpoint(loads[j], loads[j + 1]), "index_2", j, i))
+    for j in range(len(loads)):
         for i in range(len(slews) - 1):
             points.append(Point(f"slew {i}-{i + 1} at load {j}", geometric_midpoint(slews[i], slews[i + 1]),
-                                loads[j], "index_1", i))
+                                loads[j], "index_1", i, j))
+    for i in range(len(slews) - 1):
+        for j in range(len(loads) - 1):
+            points.append(Point(f"slew {i}-{i + 1}, load {j}-{j + 1}", geometric_midpoint(slews[i], slews[i + 1]),
+                                geometric_midpoint(loads[j], loads[j + 1]), "cell", (i, j)))
     last = len(loads) - 2
     points.append(Point(f"load 3/4 of {last}-{last + 1} at slew {(len(slews) - 1) // 2}", _middle(slews),
-                        loads[last] + 0.75 * (loads[last + 1] - loads[last]), "index_2", last))
+                        loads[last] + 0.75 * (loads[last + 1] - loads[last]), "index_2", last,
+                        (len(slews) - 1) // 2))
     last = len(slews) - 2
     points.append(Point(f"slew 3/4 of {last}-{last + 1} at load {(len(loads) - 1) // 2}",
-                        slews[last] + 0.75 * (slews[last + 1] - slews[last]), _middle(loads), "index_1", last))
+                        slews[last] + 0.75 * (slews[last + 1] - slews[last]), _middle(loads), "index_1", last,
+                        (len(loads) - 1) // 2))
     return points
 
 
@@ -139,7 +150,7 @@ def judge(points, tables, index_1, index_2, measured):
         if values is None:
             raise TableError(f"no measurement at {point.label}")
         entry = {"label": point.label, "slew": point.slew, "load": point.load, "axis": point.axis,
-                 "interval": point.interval, "measured": {}, "liberty": {}}
+                 "interval": point.interval, "line": point.line, "measured": {}, "liberty": {}}
         for name, table in tables.items():
             if name not in values:
                 raise TableError(f"{point.label}: no measured {name}")
@@ -160,13 +171,48 @@ def judge(points, tables, index_1, index_2, measured):
     return entries, worst
 
 
+def judge_model(entries, played):
+    """The row model against ngspice at every held-out point: stores each point's model value and returns the
+    worst point of each table. played maps a point label to {table name: model value}."""
+    worst = {}
+    for entry in entries:
+        values = played.get(entry["label"])
+        if not isinstance(values, dict):
+            raise TableError(f"no model value at {entry['label']}")
+        entry["model"] = {}
+        for name, measured in entry["measured"].items():
+            value = values.get(name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise TableError(f"{entry['label']}: model {name} is {value!r}")
+            entry["model"][name] = float(value)
+            ratio = abs(effort.residual(value, measured))
+            if name not in worst or ratio > worst[name]["ratio"]:
+                worst[name] = {"ratio": ratio, "label": entry["label"], "slew": entry["slew"], "load": entry["load"],
+                               "model": float(value), "measured": measured,
+                               "error_pct": effort.error_pct(value, measured), "error_ns": value - measured}
+    return worst
+
+
 def misses(entries):
-    """(axis, interval) of every held-out point outside 5% or 2 ps in any table."""
-    missed = set()
+    """(axis, interval) of every held-out point outside 5% or 2 ps in any table, read bilinearly or from the row
+    model where judge_model has stored its value. A cell's centre gives an
+    interval of each axis, but not where a point on one of the cell's own edges missed: that line's miss already
+    splits its interval, and the cell's halves are judged again."""
+    lines = set()
+    cells = set()
     for entry in entries:
         for name, value in entry["measured"].items():
-            if abs(effort.residual(entry["liberty"][name], value)) > 1.0:
-                missed.add((entry["axis"], entry["interval"]))
+            written = [entry["liberty"][name]] + ([entry["model"][name]] if "model" in entry else [])
+            if any(abs(effort.residual(estimate, value)) > 1.0 for estimate in written):
+                if entry["axis"] == "cell":
+                    cells.add(tuple(entry["interval"]))
+                else:
+                    lines.add((entry["axis"], entry["interval"], entry["line"]))
+    missed = {(axis, interval) for axis, interval, _ in lines}
+    for i, j in cells:
+        edges = {("index_1", i, j), ("index_1", i, j + 1), ("index_2", j, i), ("index_2", j, i + 1)}
+        if not edges & lines:
+            missed.update({("index_1", i), ("index_2", j)})
     return sorted(missed)
 
 

@@ -22,19 +22,18 @@ HELD = [
 ]
 
 # the points of the clear's fall_transition where a Q-held state was found above the table written before the
-# arc measured it; at the tt point, between index loads on an inner slew line where no held-out point lies, the
-# arc's slowest state without the Q-held ones is already 5.3 ps above the table
+# arc measured it; at the tt point, between index loads on an inner slew line, and at the last ss_n40C_1v60 point,
+# the centre of a cell, the arc's slowest state without the Q-held ones was 5.3 and 7.4 ps off the tables of
+# 6cc0d76, whose held-out points lay on the first, middle and last lines only
 POINTS = [
     pytest.param("ss_n40C_1v60", 0.01, 0.00605174, id="ss_n40C-0.01-6.05fF"),
     pytest.param("ss_n40C_1v60", 0.0281727, 0.0005, id="ss_n40C-0.028-0.5fF"),
     pytest.param("ss_125C_1v60", 0.629961, 0.00182605, id="ss_125C-0.63-1.83fF"),
     pytest.param("ss_125C_1v60", 0.223607, 0.00182605, id="ss_125C-0.22-1.83fF"),
-    pytest.param("tt_025C_1v80", 0.282311, 0.0297606, id="tt-0.28-29.8fF",
-                 marks=pytest.mark.xfail(strict=True, reason="nuance:heldout:inner-lines")),
+    pytest.param("tt_025C_1v80", 0.282311, 0.0297606, id="tt-0.28-29.8fF"),
     # the centre of the cell of RESET_B slews 2.30 to 2.98 ns and loads 6.05 to 21.05 fF, where no held-out point
     # lay; it held before the Q-held states moved the rows fitted there
-    pytest.param("ss_n40C_1v60", 2.617133, 0.0112876, id="ss_n40C-2.62-11.3fF",
-                 marks=pytest.mark.xfail(strict=True, reason="nuance:heldout:inner-lines")),
+    pytest.param("ss_n40C_1v60", 2.617133, 0.0112876, id="ss_n40C-2.62-11.3fF"),
 ]
 
 

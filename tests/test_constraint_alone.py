@@ -61,24 +61,24 @@ HELDOUT = [
                  id="dfxtp_1-hold-fall-0.158"),
     pytest.param(CORNER, "sky130_fd_sc_hd__dfxtp_1", "setup_rising", "rise_constraint", 3.0, 0.3,
                  id="dfxtp_1-setup-rise-3.0-0.3"),
+    # the table is left out: its held-out points miss after the last refinement round
     pytest.param(CORNER, "sky130_fd_sc_hd__dfrtp_4", "recovery_rising", "rise_constraint", 5.0, 5.0,
-                 id="dfrtp_4-recovery-5.0-5.0"),
+                 id="dfrtp_4-recovery-5.0-5.0", marks=pytest.mark.xfail(strict=True, reason=(
+                     "nuance:constraint:sky130_fd_sc_hd__dfrtp_4/ss_n40C_1v60/CLK-RESET_B/recovery_rising/"
+                     "rise_constraint"))),
     pytest.param("tt_025C_1v80", "sky130_fd_sc_hd__dfrtp_4", "recovery_rising", "rise_constraint", 0.01, 0.5,
                  id="dfrtp_4-recovery-tt-0.01-0.5"),
     pytest.param("tt_025C_1v80", "sky130_fd_sc_hd__dfrtp_4", "recovery_rising", "rise_constraint", 1.5, 1.5,
                  id="dfrtp_4-recovery-tt-1.5-1.5"),
-    # cell centres and a point on an inner line of the recovery table, where no held-out point lay: the geometric
-    # midpoints of CLK 0.188 to 0.5 ns, of RESET_B 0.658 to 0.866 ns and of 1.14 to 1.5 ns on both pins, with
-    # RESET_B 1.14 ns, an index value
+    # cell centres and a point on an inner line of the recovery table of 6cc0d76, where it had no held-out point: the
+    # geometric midpoints of CLK 0.188 to 0.5 ns, of RESET_B 0.658 to 0.866 ns and of 1.14 to 1.5 ns on both pins,
+    # with RESET_B 1.14 ns, an index value
     pytest.param("tt_025C_1v80", "sky130_fd_sc_hd__dfrtp_4", "recovery_rising", "rise_constraint", 0.306619,
-                 0.754902, id="dfrtp_4-recovery-tt-0.31-0.75",
-                 marks=pytest.mark.xfail(strict=True, reason="nuance:heldout:inner-lines")),
+                 0.754902, id="dfrtp_4-recovery-tt-0.31-0.75"),
     pytest.param("tt_025C_1v80", "sky130_fd_sc_hd__dfrtp_4", "recovery_rising", "rise_constraint", 0.306619,
-                 1.139754, id="dfrtp_4-recovery-tt-0.31-1.14",
-                 marks=pytest.mark.xfail(strict=True, reason="nuance:heldout:inner-lines")),
+                 1.139754, id="dfrtp_4-recovery-tt-0.31-1.14"),
     pytest.param("tt_025C_1v80", "sky130_fd_sc_hd__dfrtp_4", "recovery_rising", "rise_constraint", 1.307528,
-                 1.307528, id="dfrtp_4-recovery-tt-1.31-1.31",
-                 marks=pytest.mark.xfail(strict=True, reason="nuance:heldout:inner-lines")),
+                 1.307528, id="dfrtp_4-recovery-tt-1.31-1.31"),
 ]
 
 
@@ -94,22 +94,24 @@ def test_a_heldout_point_searched_alone_lies_within_the_bound_of_the_table(tmp_p
     assert table not in entry.get("left_out", {}), f"{table} is left out: {entry['left_out'][table]}"
     value = constraints.lookup(entry["index_1"], entry["index_2"], entry[table], related, constrained)
     ticks = constraints.ticks(value)
+    # searched as a held-out point of the table is: from the table's value, with a probe at the bound's edge
+    # where the last bracket holds it
+    start = [(0, 0, constraints.Prediction("heldout", (), ticks * constraints.WEIGHT, constraints.RESOLUTION))]
+    edges = {(0, 0): constraints.bound_edges(value)}
     found = []
     lows = []
     for bench in [bench for bench in job.benches if bench.spec.timing_type == timing_type and bench.table == table]:
-        with pytest.MonkeyPatch.context() as patch:
-            patch.setattr(constraints, "predict", lambda *args: constraints.Prediction(
-                "first", (), ticks * constraints.WEIGHT, constraints.RESOLUTION))
-            point = constraints.constraint_bench(job.cell, bench.spec, table, job.corner, job.header, job.netlists,
-                                                 [related], [constrained], bench.load_pf,
-                                                 f"heldout_{timing_type}_{table}_s{bench.state}", bench.state)
-            results, _, _ = spice.run_deck(point.deck, tmp_path / "cache", tmp_path / "runs", {})
-            values, facts = constraints.replay(point, results, job.corner.vdd)
-            found.append(values[(0, 0)])
-            lows.append(facts[(0, 0)]["bracket_ns"][0])
+        point = constraints.constraint_bench(job.cell, bench.spec, table, job.corner, job.header, job.netlists,
+                                             [related], [constrained], bench.load_pf,
+                                             f"heldout_{timing_type}_{table}_s{bench.state}", bench.state,
+                                             points=start, edges=edges)
+        results, _, _ = spice.run_deck(point.deck, tmp_path / "cache", tmp_path / "runs", {})
+        values, facts = constraints.replay(point, results, job.corner.vdd)
+        found.append(values[(0, 0)])
+        lows.append(facts[(0, 0)]["bracket_ns"][0])
     # the boundary lies above the failing end of the last bracket and at or below its passing end, so both ends
     # must lie inside the bound
     searched, low = max(found), max(lows)
-    for end in (searched, low):
-        assert abs(value - end) <= max(0.05 * abs(end), 0.002), \
-            f"table {value:.5f} ns, searched alone on ({low:.5f}, {searched:.5f}] ns"
+    _, ratio = constraints.judged_end(value, searched, low)
+    assert ratio <= 1.0, f"table {value:.5f} ns, searched alone on ({low:.5f}, {searched:.5f}] ns, " \
+                         f"{ratio:.2f} of the bound"

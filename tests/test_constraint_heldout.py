@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from nuance import cells, checks, constraints, corners, kit, liberty, tables
+from nuance import cells, checks, constraints, corners, effort, kit, liberty, spice, tables
 from nuance.constraints import ConstraintError, Prediction
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -39,9 +39,21 @@ def test_heldout_points_of_a_pulse_width_and_a_refined_index():
     assert [(p.related, p.cell) for p in constraints.heldout_points([0.01, 0.5, 1.5])] == [
         (math.sqrt(0.005), (0,)), (math.sqrt(0.75), (1,))]
     points = constraints.heldout_points([0.01, 0.05, 0.5, 1.5], [0.01, 0.5, 1.5])
-    # three intervals of index_1 on two lines, two of index_2 on two lines, four corner cells
-    assert len(points) == 6 + 4 + 4
-    assert {p.cell for p in points if None not in p.cell} == {(0, 0), (0, 1), (2, 0), (2, 1)}
+    # three intervals of index_1 on two lines, two of index_2 on two lines, and every cell
+    assert len(points) == 6 + 4 + 6
+    assert {p.cell for p in points if None not in p.cell} == {(i, j) for i in range(3) for j in range(2)}
+
+
+def test_heldout_points_reach_every_inner_cell_of_a_four_by_four_index():
+    index = [0.01, 0.1, 1.0, 5.0]
+    points = constraints.heldout_points(index, index)
+    cells = {p.cell: p for p in points if None not in p.cell}
+    assert len(points) == 3 * 2 + 3 * 2 + 9 and set(cells) == {(i, j) for i in range(3) for j in range(3)}
+    # the inner cell, which no edge line touches
+    assert (cells[(1, 1)].related, cells[(1, 1)].constrained) == (pytest.approx(math.sqrt(0.1)),
+                                                                  pytest.approx(math.sqrt(0.1)))
+    # no line point lies on an inner line
+    assert {p.constrained for p in points if p.cell[1] is None} == {0.01, 5.0}
 
 
 @pytest.mark.parametrize("index_1, index_2", [([0.01], [0.01, 0.5]), ([0.5, 0.01], [0.01, 0.5]),
@@ -91,12 +103,19 @@ def searched_on_table(points, written, change=None):
     return searched
 
 
+def least_of(searched):
+    """Failing ends 1e-9 ns below the searched values, a bracket that hardly moves the judged value."""
+    return {label: {name: value - 1e-9 if isinstance(value, float) else value
+                    for name, value in values.items()} if isinstance(values, dict) else values
+            for label, values in searched.items()}
+
+
 def test_judge_a_table_read_at_its_heldout_points_passes():
     points = constraints.heldout_points(RELATED, CONSTRAINED)
     written = {"rise_constraint": SETUP}
-    entries, worst = constraints.judge_heldout(points, written, RELATED, CONSTRAINED,
-                                               searched_on_table(points, written))
-    assert len(entries) == 12 and worst["rise_constraint"]["ratio"] == 0.0
+    searched = searched_on_table(points, written)
+    entries, worst = constraints.judge_heldout(points, written, RELATED, CONSTRAINED, searched, least_of(searched))
+    assert len(entries) == 12 and worst["rise_constraint"]["ratio"] < 1e-6
     assert constraints.missed_cells(entries) == []
 
 
@@ -108,7 +127,7 @@ def test_judge_just_inside_and_just_past_five_percent(factor, misses):
     written = {"rise_constraint": SETUP}
     table = constraints.lookup(RELATED, CONSTRAINED, SETUP, points[9].related, points[9].constrained)
     searched = searched_on_table(points, written, (points[9].label, "rise_constraint", lambda v: v / factor))
-    entries, worst = constraints.judge_heldout(points, written, RELATED, CONSTRAINED, searched)
+    entries, worst = constraints.judge_heldout(points, written, RELATED, CONSTRAINED, searched, least_of(searched))
     assert worst["rise_constraint"]["label"] == points[9].label
     assert worst["rise_constraint"]["error_ns"] == pytest.approx(table - table / factor)
     assert (worst["rise_constraint"]["ratio"] > 1.0) is misses
@@ -123,7 +142,7 @@ def test_judge_two_picosecond_floor_near_zero(offset_ps, misses):
     point = next(p for p in points if p.cell == (None, 0) and p.related == 5.0)
     written = {"fall_constraint": HOLD}
     searched = searched_on_table(points, written, (point.label, "fall_constraint", lambda v: v + offset_ps * 1e-3))
-    _, worst = constraints.judge_heldout(points, written, RELATED, CONSTRAINED, searched)
+    _, worst = constraints.judge_heldout(points, written, RELATED, CONSTRAINED, searched, least_of(searched))
     assert abs(worst["fall_constraint"]["searched"]) * 0.05 < 0.002
     assert worst["fall_constraint"]["bound_ns"] == 0.002
     assert (worst["fall_constraint"]["ratio"] > 1.0) is misses
@@ -137,7 +156,7 @@ def test_judge_picks_the_larger_error_in_either_order(order):
     small, large = points[order[0]], points[order[1]]
     searched[small.label]["rise_constraint"] -= 0.003
     searched[large.label]["rise_constraint"] -= 0.030
-    entries, worst = constraints.judge_heldout(points, written, RELATED, CONSTRAINED, searched)
+    entries, worst = constraints.judge_heldout(points, written, RELATED, CONSTRAINED, searched, least_of(searched))
     assert worst["rise_constraint"]["label"] == large.label
     assert worst["rise_constraint"]["error_ns"] == pytest.approx(0.030)
     # both lie in interval 0 or 1 of index_1 on a column; each missed cell carries its own worst
@@ -158,7 +177,120 @@ def test_judge_refuses_a_missing_or_garbled_search(garble):
     else:
         searched[label]["rise_constraint"] = {"none": None, "text": "0.3", "nan": math.nan, "bool": True}[garble]
     with pytest.raises(ConstraintError):
-        constraints.judge_heldout(points, written, RELATED, CONSTRAINED, searched)
+        constraints.judge_heldout(points, written, RELATED, CONSTRAINED, searched, least_of(searched))
+
+
+# the bound's edges and the span of the last bracket
+
+@pytest.mark.parametrize("table_ns", [0.3, -0.3, 0.0005, -0.0264, 0.0])
+def test_bound_edges_are_the_first_and_last_tick_inside_the_bound(table_ns):
+    below, top = constraints.bound_edges(table_ns)
+
+    def inside(tick):
+        return abs(effort.residual(table_ns, tick / 1e4)) <= 1.0
+    assert inside(below) and not inside(below - 1)
+    assert inside(top) and not inside(top + 1)
+
+
+def test_bound_edges_by_hand():
+    # 0.3 ns: a searched value v holds while 0.3 - v <= 0.05 v and v - 0.3 <= 0.05 v, from 0.285714 to 0.315789 ns
+    assert constraints.bound_edges(0.3) == (2858, 3157)
+    # 0.5 ps: the 2 ps floor, from -1.5 to 2.5 ps
+    assert constraints.bound_edges(0.0005) == (-15, 25)
+
+
+@pytest.mark.parametrize("table_ns", [math.nan, None, True, "0.3"])
+def test_bound_edges_of_a_garbled_value_fail(table_ns):
+    with pytest.raises(ConstraintError):
+        constraints.bound_edges(table_ns)
+
+
+def test_a_point_is_judged_at_the_end_of_its_last_bracket_further_from_the_table():
+    # the recovery point of the tt corner at CLK and RESET_B 1.3075 ns: the table reads -26.4 ps, the search
+    # ended on the bracket (-29.1, -28.1] ps; its passing end lies 1.7 ps off, but the boundary may lie just
+    # above -29.1 ps, 2.7 ps off
+    value, ratio = constraints.judged_end(-0.0264, -0.0281, -0.0291)
+    assert value == -0.0291 and ratio == pytest.approx(1.35)
+    # the same with the bracket on the other side, where its passing end lies further off
+    value, ratio = constraints.judged_end(-0.0264, -0.0245, -0.0255)
+    assert value == -0.0245 and ratio == pytest.approx(0.95)
+
+
+@pytest.mark.parametrize("low_ps, misses", [(-28.4, False), (-28.5, True)])
+def test_judge_takes_the_failing_end_just_inside_and_just_past_the_floor(low_ps, misses):
+    points = constraints.heldout_points(RELATED, CONSTRAINED)
+    point = next(p for p in points if p.cell == (None, 0) and p.related == 5.0)
+    written = {"fall_constraint": HOLD}
+    searched = searched_on_table(points, written)
+    table = searched[point.label]["fall_constraint"]
+    low = least_of(searched)
+    # the passing end 0.3 ps below the table, the failing end low_ps + 26.4 ps below it
+    searched[point.label]["fall_constraint"] = table - 0.0003
+    low[point.label]["fall_constraint"] = table + (low_ps + 26.4) * 1e-3
+    entries, worst = constraints.judge_heldout(points, written, RELATED, CONSTRAINED, searched, low)
+    assert worst["fall_constraint"]["label"] == point.label
+    assert worst["fall_constraint"]["judged"] == low[point.label]["fall_constraint"]
+    assert (worst["fall_constraint"]["ratio"] > 1.0) is misses
+    assert (constraints.missed_cells(entries) != []) is misses
+
+
+@pytest.mark.parametrize("garble", ["missing", "table", "nan", "equal"])
+def test_judge_refuses_a_missing_or_garbled_failing_end(garble):
+    points = constraints.heldout_points(RELATED, CONSTRAINED)
+    written = {"rise_constraint": SETUP}
+    searched = searched_on_table(points, written)
+    low = least_of(searched)
+    label = points[3].label
+    if garble == "missing":
+        del low[label]
+    elif garble == "table":
+        del low[label]["rise_constraint"]
+    elif garble == "nan":
+        low[label]["rise_constraint"] = math.nan
+    else:
+        low[label]["rise_constraint"] = searched[label]["rise_constraint"]
+    with pytest.raises(ConstraintError):
+        constraints.judge_heldout(points, written, RELATED, CONSTRAINED, searched, low)
+
+
+def run_search(boundary, edges, centre=0, step=50):
+    """A bisecting search in ticks of a point that passes from `boundary` up; the probes it made."""
+    search = constraints.Search(centre, step, -20000, 20000, edges=edges)
+    probes = []
+    while not search.done:
+        probes.append(search.offset())
+        search.record(probes[-1] >= boundary)
+    return search, probes
+
+
+@pytest.mark.parametrize("boundary, edge, passes", [(-284, -285, False), (-285, -285, True), (-220, -221, False),
+                                                    (-221, -221, True)])
+def test_a_search_probes_a_bound_edge_inside_its_last_bracket(boundary, edge, passes):
+    # the bracket narrows to 1 ps around the boundary; an edge 1 tick off the boundary lies inside it
+    plain, plain_probes = run_search(boundary, None)
+    assert plain.low < edge < plain.high
+    searched, probes = run_search(boundary, (-285, -221))
+    assert probes == plain_probes + [edge] and searched.edge_probe == edge
+    assert (searched.high == edge) is passes and (searched.low == edge) is not passes
+    assert searched.low < boundary <= searched.high
+
+
+def test_a_search_whose_last_bracket_holds_no_edge_takes_no_more_probes():
+    plain, plain_probes = run_search(-250, None)
+    searched, probes = run_search(-250, (-285, -221))
+    assert probes == plain_probes and searched.edge_probe is None
+
+
+@pytest.mark.parametrize("edges", [(-249, -246), (-246, -249)])
+def test_a_search_probes_the_lower_of_two_edges_inside_its_bracket_and_refuses_them_out_of_order(edges):
+    plain, _ = run_search(-244, None)
+    assert plain.low < -249 and -246 < plain.high
+    if edges[0] > edges[1]:
+        with pytest.raises(ConstraintError):
+            constraints.Search(0, 50, -20000, 20000, edges=edges)
+        return
+    searched, _ = run_search(-244, edges)
+    assert searched.edge_probe == -249
 
 
 # refinement of the index
@@ -186,6 +318,25 @@ def test_refine_splits_the_axis_of_the_miss_and_both_for_a_cell_centre():
     assert any(math.isclose(point.constrained, y) for y in index_2)
 
 
+@pytest.mark.parametrize("line", ["constrained 0", "related 2", "constrained 2", "related 0"])
+def test_a_missed_cell_centre_is_left_to_a_miss_on_its_own_edge(line):
+    # the cell (1, 0) lies between related 2.5 and 5 and constrained 0.01 and 2.5; the first two lines bound it
+    points = constraints.heldout_points(RELATED, CONSTRAINED)
+    written = {"rise_constraint": SETUP}
+    searched = searched_on_table(points, written)
+    cell = next(p for p in points if p.cell == (1, 0))
+    if line.startswith("constrained"):
+        edge = next(p for p in points if p.cell == (1, None) and p.line == int(line[-1]))
+    else:
+        edge = next(p for p in points if p.cell == (None, 0) and p.line == int(line[-1]))
+    searched[cell.label]["rise_constraint"] += 0.05
+    searched[edge.label]["rise_constraint"] += 0.05
+    entries, _ = constraints.judge_heldout(points, written, RELATED, CONSTRAINED, searched, least_of(searched))
+    cells = [missed for missed, _ in constraints.missed_cells(entries)]
+    bounding = line in ("constrained 0", "related 2")
+    assert ((1, 0) in cells) is not bounding and edge.cell in cells
+
+
 @pytest.mark.parametrize("missed", [[((2, None), 2.0)], [((0,), 2.0)], [((None, -1), 2.0)]])
 def test_refine_refuses_a_cell_that_the_index_does_not_have(missed):
     with pytest.raises(ConstraintError):
@@ -199,7 +350,7 @@ def test_split_only_in_two_or_four():
 
 # decks of chosen points
 
-def bench(points, known=None, timing_type="hold_rising"):
+def bench(points, known=None, timing_type="hold_rising", edges=None):
     corner = corners.get(CORNER)
     cell = cells.load(CELL)
     spec = next(spec for spec in constraints.load_specs(cell) if spec.timing_type == timing_type)
@@ -207,7 +358,7 @@ def bench(points, known=None, timing_type="hold_rising"):
     netlists = Path("build") / "netlists" / "extracted" / corner.name
     return constraints.constraint_bench(cell, spec, "rise_constraint", corner, header, netlists, [0.01, 0.158],
                                         [0.01, 0.158], 0.0005, f"constraint_heldout0_{timing_type}_test", 0,
-                                        points=points, known=known)
+                                        points=points, known=known, edges=edges)
 
 
 def test_a_deck_of_chosen_points_takes_a_known_reference_and_probes_no_other():
@@ -234,6 +385,29 @@ def test_a_setup_point_takes_a_known_reference_of_its_own_point_only():
         bench(points, {("row", 1): (4321, "grid:c1_0")}, "setup_rising")
 
 
+def test_a_heldout_deck_probes_a_bound_edge_inside_its_last_bracket_as_its_replay_does(tmp_path):
+    netlists = Path("build") / "netlists" / "extracted" / CORNER
+    if not (netlists / f"{CELL}.sp").is_file():
+        pytest.fail(f"{netlists} holds no netlist of {CELL}; run make netlists first")
+    vdd = corners.get(CORNER).vdd
+    points = [(1, 1, Prediction("heldout", (), 300 * constraints.WEIGHT, constraints.FIRST_STEP))]
+    plain = bench(points)
+    _, facts = constraints.replay(plain, spice.run_deck(plain.deck, tmp_path / "cache", tmp_path / "plain", {})[0],
+                                  vdd)
+    low, high = (constraints.ticks(value) for value in facts[(1, 1)]["bracket_ns"])
+    assert not facts[(1, 1)]["edge_probe"] and high - low <= constraints.RESOLUTION
+    # a lower edge one tick above the failing end, and an upper one far away
+    edged = bench(points, edges={(1, 1): (low + 1, low + 1000)})
+    assert edged.deck.text.count(f"let x = {low + 1}") == 1
+    with pytest.raises(ConstraintError, match="bound edges"):
+        bench(points, edges={(0, 1): (low + 1, low + 1000)})
+    values, found = constraints.replay(edged, spice.run_deck(edged.deck, tmp_path / "cache", tmp_path / "edged",
+                                                              {})[0], vdd)
+    fact = found[(1, 1)]
+    assert fact["edge_probe"] and fact["probes"] == facts[(1, 1)]["probes"] + 1
+    assert low + 1 in [constraints.ticks(end) for end in fact["bracket_ns"]]
+
+
 @pytest.mark.parametrize("points, known", [
     ([(0, 0, Prediction("heldout", (), 0, 60)), (0, 0, Prediction("heldout", (), 0, 60))], None),
     ([(2, 0, Prediction("heldout", (), 0, 60))], None),
@@ -249,7 +423,7 @@ def constraint_entry(change=None, left_out=None):
     points = constraints.heldout_points(RELATED, CONSTRAINED)
     written = {"rise_constraint": SETUP, "fall_constraint": HOLD}
     searched = searched_on_table(points, written, change)
-    entries, worst = constraints.judge_heldout(points, written, RELATED, CONSTRAINED, searched)
+    entries, worst = constraints.judge_heldout(points, written, RELATED, CONSTRAINED, searched, least_of(searched))
     entry = {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising", "mode": "flop",
              "index_1": RELATED, "index_2": CONSTRAINED, **written,
              "heldout": {"points": entries, "worst": worst, "rounds": 0, "added": {"index_1": [], "index_2": []}}}

@@ -1,4 +1,5 @@
 import copy
+import json
 import math
 import random
 from pathlib import Path
@@ -390,3 +391,25 @@ def test_fitted_numbers_keep_counts_words_and_none():
                                      "values": [0.1234568, 12345.68], "nested": {"g": 1.0}}
     assert model.to_digits(0.123456789, model.COEFFICIENT_DIGITS) == 0.123456789
     assert model.to_digits(0.1234567891, model.COEFFICIENT_DIGITS) == 0.123456789
+
+
+def test_a_model_file_keeps_short_lists_on_one_line_and_reads_back_whole():
+    value = {"index_1": [0.01, 0.5], "rows": [[round(0.001 * k, 6) for k in range(40)] for _ in range(3)],
+             "points": [{"label": "related 0-1", "searched": {"rise_constraint": 0.1}}], "empty": [], "name": "x"}
+    text = model.model_text(value)
+    assert json.loads(text) == value and text.endswith("}\n")
+    lines = text.splitlines()
+    # the rows are each too long for one line with the others, so each takes its own
+    assert ' "index_1": [0.01, 0.5],' in lines and all(len(line) <= model.LINE + 8 for line in lines)
+    assert sum(line.strip().startswith("[0.0, 0.001") for line in lines) == 3
+    assert model.model_text([1, 2]) == "[1, 2]\n"
+
+
+def test_row_between_is_linear_in_slew_between_the_rows_around_it():
+    rows = [effort.Row(1.0, 2.0, 0.0), effort.Row(3.0, 1.0, 0.0), effort.Row(5.0, 0.5, 4.0)]
+    slews = [0.01, 0.1, 1.0]
+    # from the row formula with tau 0.01 ns and h 4: the rows give 0.09, 0.07 and 0.15 ns
+    assert model.row_between(rows, slews, 0.1, 4.0, 0.01) == pytest.approx(0.07)
+    assert model.row_between(rows, slews, 0.055, 4.0, 0.01) == pytest.approx(0.08)
+    # in the last interval, a quarter of the way from 0.1 to 1.0 ns
+    assert model.row_between(rows, slews, 0.325, 4.0, 0.01) == pytest.approx(0.09)

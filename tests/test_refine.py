@@ -126,22 +126,24 @@ def test_square_root_load_term_is_refined_once_and_kept(monkeypatch, tmp_path):
     assert kinds == {"cap", "grid", "heldout", "tau", "effort", "mismatch", "refine1"}
 
 
-def test_step_in_slew_still_misses_after_two_rounds(monkeypatch, tmp_path):
+def test_step_in_slew_still_misses_after_the_last_round(monkeypatch, tmp_path):
     # The step at 0.3 ns stays inside the slew interval that is halved: sqrt(0.1) = 0.316 ns
-    # is added first, then sqrt(0.1 * 0.316) = 0.178 ns, and the midpoint of 0.178 to
-    # 0.316 ns still reads about 14% high.
+    # is added first, then sqrt(0.1 * 0.316) = 0.178 ns and sqrt(0.178 * 0.316) = 0.237 ns,
+    # and the midpoint of 0.237 to 0.316 ns still reads about 14% high.
     built, kinds = characterise(monkeypatch, tmp_path,
                                 lambda slew, load: (0.2 + 0.3 * slew + 2.5 * load) * (1.3 if slew > 0.3 else 1.0))
 
     assert not built["arcs"]
     (arc,) = built["left_out"]
     assert "held-out" in arc["reason"]
-    assert arc["heldout"]["rounds"] == 2
-    assert arc["heldout"]["added"]["index_1"] == pytest.approx([math.sqrt(0.1), math.sqrt(0.1 * math.sqrt(0.1))])
+    assert arc["heldout"]["rounds"] == model.tables.REFINE_ROUNDS == 3
+    first = math.sqrt(0.1)
+    second = math.sqrt(0.1 * first)
+    assert arc["heldout"]["added"]["index_1"] == pytest.approx([first, second, math.sqrt(second * first)])
     assert arc["heldout"]["added"]["index_2"] == []
     assert arc["index_2"] == LOADS
-    assert {"refine1", "refine2"} <= kinds
-    assert "refine3" not in kinds
+    assert {"refine1", "refine2", "refine3"} <= kinds
+    assert "refine4" not in kinds
 
 
 def test_smooth_delay_asks_for_no_refinement(monkeypatch, tmp_path):

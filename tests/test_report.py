@@ -543,13 +543,14 @@ def test_constraint_extremes_and_their_points(tmp_path, first, second):
     text = report.cell_report(CELL, *tree(tmp_path, [case(), model], record=True, record_keys=CONSTRAINT_RUN))
     part = section(text, "Constraints")
     least, greatest = sorted([(first, "0.3, 0.5"), (second, "1.5, 0.1")])
-    # the held-out figures are those stored with the fixture's tables, on which its held-out points lie
+    # the held-out figures are those stored with the fixture's tables, on which its held-out points lie with their
+    # failing ends 0.1 ps below, so the worst lies where the bound is least
     assert (f"| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | 3x4 | {least[0]:g} | {least[1]} "
-            f"| {greatest[0]:g} | {greatest[1]} | +0.00 | 5.69 | 124 | 98.6 |") in part
+            f"| {greatest[0]:g} | {greatest[1]} | +0.10 | 2.00 | 124 | 98.6 |") in part
     assert "| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | 3x4 | -0.414 | 0.01, 1.5 | 0.094 " \
-           "| 1.5, 0.01 | +0.00 | 4.04 | 122 | 95.7 |" in part
+           "| 1.5, 0.01 | +0.10 | 2.00 | 122 | 95.7 |" in part
     assert "| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 3 | 0.262 | 0.01 | 0.577 | 1.5 " \
-           "| +0.00 | 13.53 | 33 | 21.4 |" in part
+           "| +0.10 | 13.53 | 33 | 21.4 |" in part
     assert "| ss_n40C_1v60 | 6 | 564 | 435.9 |" in part
     assert "No constraints are characterised at tt_025C_1v80." in part
     assert "The last characterisation of the cell (Sources) ran 6 constraint decks, which took 435.9 core-seconds " \

@@ -58,12 +58,19 @@ def test_heldout_points_of_a_seven_by_seven_index():
     slews = [0.01 * 2.8 ** k for k in range(7)]
     loads = [0.0005 * 2.8 ** k for k in range(7)]
     points = tables.heldout_points(slews, loads)
-    assert len(points) == 3 * 6 + 3 * 6 + 2
+    assert len(points) == 7 * 6 + 7 * 6 + 6 * 6 + 2
     along_loads = [point for point in points if point.axis == "index_2"]
-    assert {point.slew for point in along_loads} == {slews[0], slews[3], slews[6]}
+    assert {point.slew for point in along_loads} == set(slews)
     first = along_loads[0]
     assert first.load == pytest.approx(math.sqrt(loads[0] * loads[1]))
     assert first.load not in loads and first.slew in slews
+    along_slews = [point for point in points if point.axis == "index_1"]
+    assert {point.load for point in along_slews} == set(loads)
+    cells = [point for point in points if point.axis == "cell"]
+    assert {point.interval for point in cells} == {(i, j) for i in range(6) for j in range(6)}
+    inner = next(point for point in cells if point.interval == (4, 2))
+    assert (inner.slew, inner.load) == (pytest.approx(math.sqrt(slews[4] * slews[5])),
+                                        pytest.approx(math.sqrt(loads[2] * loads[3])))
     last_load = points[-2]
     assert last_load.load == pytest.approx(loads[5] + 0.75 * (loads[6] - loads[5]))
     assert (last_load.slew, last_load.interval) == (slews[3], 5)
@@ -71,6 +78,17 @@ def test_heldout_points_of_a_seven_by_seven_index():
     assert last_slew.slew == pytest.approx(slews[5] + 0.75 * (slews[6] - slews[5]))
     assert (last_slew.load, last_slew.axis) == (loads[3], "index_1")
     assert len({point.label for point in points}) == len(points)
+
+
+def test_a_missed_cell_centre_splits_an_interval_of_each_axis():
+    points = tables.heldout_points(SLEWS, LOADS)
+    cell = next(point for point in points if point.axis == "cell" and point.interval == (1, 0))
+    missed = tables.judge(points, {"cell_rise": VALUES}, SLEWS, LOADS, measured_at(points, (cell.label, 1.1)))
+    assert tables.misses(missed[0]) == [("index_1", 1), ("index_2", 0)]
+    # a model file stores the pair as a list
+    stored = [dict(entry, interval=list(entry["interval"])) if entry["axis"] == "cell" else entry
+              for entry in missed[0]]
+    assert tables.misses(stored) == [("index_1", 1), ("index_2", 0)]
 
 
 def measured_at(points, scale=None):
@@ -130,6 +148,26 @@ def test_two_picosecond_floor_on_small_values():
     assert tables.misses(tables.judge(points, {"cell_rise": small}, SLEWS, LOADS, measured)[0]) != []
 
 
+@pytest.mark.parametrize("line", ["index_1", "index_2"])
+@pytest.mark.parametrize("own_edge", [True, False])
+def test_a_missed_cell_centre_adds_nothing_more_beside_a_miss_on_its_own_edge_only(line, own_edge):
+    points = tables.heldout_points(SLEWS, LOADS)
+    cell = next(point for point in points if point.axis == "cell" and point.interval == (1, 0))
+    # a line point in the cell's own interval of one axis: on a line that bounds the cell, or on one that does not
+    interval = 1 if line == "index_1" else 0
+    if line == "index_1":
+        at = LOADS[1] if own_edge else LOADS[2]
+        other = next(p for p in points if p.axis == line and p.interval == interval and p.load == at)
+    else:
+        at = SLEWS[2] if own_edge else SLEWS[0]
+        other = next(p for p in points if p.axis == line and p.interval == interval and p.slew == at)
+    measured = measured_at(points, (cell.label, 1.1))
+    measured[other.label]["cell_rise"] *= 1.1
+    entries, _ = tables.judge(points, {"cell_rise": VALUES}, SLEWS, LOADS, measured)
+    expected = [(line, interval)] if own_edge else [("index_1", 1), ("index_2", 0)]
+    assert tables.misses(entries) == expected
+
+
 def test_refine_adds_the_midpoint_of_each_missed_interval():
     slews, loads, added = tables.refine(SLEWS, LOADS, [("index_2", 1), ("index_1", 0)])
     assert added == {"index_1": [pytest.approx(math.sqrt(0.001))], "index_2": [pytest.approx(math.sqrt(0.001))]}
@@ -179,3 +217,35 @@ def test_slower_picks_the_greater_value_and_the_first_of_equals(values, expected
 def test_slower_refuses_a_missing_or_garbled_value(values):
     with pytest.raises(tables.TableError):
         tables.slower(values, "RESET_B to Q cell_fall")
+
+
+@pytest.mark.parametrize("order", [(0, 3), (3, 0)])
+def test_judge_model_stores_each_value_and_picks_the_worst_in_either_order(order):
+    points = tables.heldout_points(SLEWS, LOADS)
+    entries, _ = tables.judge(points, {"cell_rise": VALUES}, SLEWS, LOADS, measured_at(points))
+    played = {entry["label"]: {"cell_rise": entry["measured"]["cell_rise"]} for entry in entries}
+    small, large = entries[order[0]]["label"], entries[order[1]]["label"]
+    played[small]["cell_rise"] *= 1.03
+    played[large]["cell_rise"] *= 1.06
+    worst = tables.judge_model(entries, played)
+    assert worst["cell_rise"]["label"] == large and worst["cell_rise"]["ratio"] == pytest.approx(1.2)
+    assert entries[order[1]]["model"]["cell_rise"] == played[large]["cell_rise"]
+    # the table holds there, the row model does not, and the point's interval is refined
+    assert entries[order[1]]["axis"] != "cell"
+    assert tables.misses(entries) == [(entries[order[1]]["axis"], entries[order[1]]["interval"])]
+
+
+@pytest.mark.parametrize("garble", ["missing point", "missing table", "nan"])
+def test_judge_model_refuses_a_missing_or_garbled_value(garble):
+    points = tables.heldout_points(SLEWS, LOADS)
+    entries, _ = tables.judge(points, {"cell_rise": VALUES}, SLEWS, LOADS, measured_at(points))
+    played = {entry["label"]: {"cell_rise": entry["measured"]["cell_rise"]} for entry in entries}
+    label = entries[2]["label"]
+    if garble == "missing point":
+        del played[label]
+    elif garble == "missing table":
+        played[label] = {"cell_fall": 1.0}
+    else:
+        played[label]["cell_rise"] = math.nan
+    with pytest.raises(tables.TableError):
+        tables.judge_model(entries, played)

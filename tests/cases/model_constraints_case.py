@@ -1,7 +1,8 @@
 """Adds the held-out points to the constraint entries of model_dfxtp_1_constraints.json.
 
 The fixture's tables are constructed, not simulated, and so are its held-out points: each searched value is the
-table read bilinearly there, so every held-out point lies on its table. Run from the repository root:
+table read bilinearly there, so every held-out point lies on its table, with its failing end one 0.1 ps tick
+below. Run from the repository root:
     PYTHONPATH=. .venv/bin/python tests/cases/model_constraints_case.py
 """
 import json
@@ -11,7 +12,7 @@ from nuance import constraints, names
 
 CASE = Path(__file__).with_name("model_dfxtp_1_constraints.json")
 NOTE = ("the constraint tables and their search records are constructed for the tests, not simulated; the held-out "
-        "points, whose searched values are the tables read there, were added by "
+        "points, whose searched values are the tables read there and whose failing ends lie 0.1 ps below, were added by "
         "tests/cases/model_constraints_case.py")
 
 
@@ -24,7 +25,9 @@ def main():
         searched = {point.label: {name: constraints.lookup(entry["index_1"], index_2, values, point.related,
                                                            point.constrained)
                                   for name, values in written.items()} for point in points}
-        judged, worst = constraints.judge_heldout(points, written, entry["index_1"], index_2, searched)
+        low = {label: {name: value - constraints.TICK_NS for name, value in values.items()}
+               for label, values in searched.items()}
+        judged, worst = constraints.judge_heldout(points, written, entry["index_1"], index_2, searched, low)
         entry["heldout"] = {"points": judged, "worst": worst, "rounds": 0, "added": {"index_1": [], "index_2": []}}
     model["note"] = NOTE
     CASE.write_text(json.dumps(model, indent=1) + "\n")

@@ -62,90 +62,98 @@ cell ("sky130_fd_sc_hd__dfxtp_1") {
     timing () {
       related_pin : "CLK";
       timing_type : "setup_rising";
-      rise_constraint ("nuance_constraint_11x8") {
+      rise_constraint ("nuance_constraint_12x10") {
         index_1 ( \
-          "0.01, 0.02659148, 0.07071068, 0.1153072, 0.1880302, 0.3066188, 0.5, 0.658037, 0.8660254, 1.139754, 1.5" \
+          "0.01, 0.02659148, 0.07071068, 0.1153072, 0.1880302, 0.3066188, 0.5, 0.658037, 0.8660254, 0.9935067, 1.139754, 1.5" \
         );
         index_2 ( \
-          "0.01, 0.02659148, 0.07071068, 0.1880302, 0.3066188, 0.5, 0.8660254, 1.5" \
+          "0.01, 0.02659148, 0.04336244, 0.07071068, 0.1153072, 0.1880302, 0.3066188, 0.5, 0.8660254, 1.5" \
         );
         values ( \
-          "0.0737, 0.0797, 0.0949, 0.1283, 0.1534, 0.1837, 0.2213, 0.2549", \
-          "0.0665, 0.0725, 0.0877, 0.1217, 0.1468, 0.1772, 0.2145, 0.2483", \
-          "0.0497, 0.0559, 0.0711, 0.1046, 0.1297, 0.1599, 0.1966, 0.2298", \
-          "0.0377, 0.0437, 0.0591, 0.0921, 0.1154, 0.1443, 0.1808, 0.2128", \
-          "0.0246, 0.0303, 0.0461, 0.0782, 0.1013, 0.1283, 0.1618, 0.1922", \
-          "0.0123, 0.0181, 0.0335, 0.0648, 0.0871, 0.1128, 0.1444, 0.1719", \
-          "0.0007, 0.0068, 0.0217, 0.0523, 0.0739, 0.0984, 0.1287, 0.1546", \
-          "-0.0042, 0.0014, 0.0161, 0.0461, 0.0676, 0.0921, 0.1215, 0.1464", \
-          "-0.0081, -0.0022, 0.0122, 0.0417, 0.0629, 0.0868, 0.1158, 0.1394", \
-          "-0.0091, -0.0031, 0.0113, 0.04, 0.0609, 0.0844, 0.1127, 0.1354", \
-          "-0.0052, 0.0002, 0.014, 0.0424, 0.0632, 0.0865, 0.1137, 0.1359" \
+          "0.0737, 0.0797, 0.0855, 0.0949, 0.1086, 0.1283, 0.1534, 0.1837, 0.2208, 0.2549", \
+          "0.0665, 0.0725, 0.0783, 0.0877, 0.1016, 0.1217, 0.1468, 0.1772, 0.2146, 0.2483", \
+          "0.0497, 0.0559, 0.0617, 0.0711, 0.0849, 0.1046, 0.1297, 0.1599, 0.1966, 0.2298", \
+          "0.0377, 0.0437, 0.0496, 0.0591, 0.0729, 0.0921, 0.1154, 0.1443, 0.18, 0.2128", \
+          "0.0246, 0.0303, 0.0363, 0.0461, 0.0593, 0.0782, 0.1013, 0.1283, 0.1624, 0.1922", \
+          "0.0123, 0.0181, 0.0244, 0.0335, 0.0465, 0.0648, 0.0868, 0.1128, 0.144, 0.1719", \
+          "0.0007, 0.0068, 0.0125, 0.0217, 0.0344, 0.0523, 0.0739, 0.0984, 0.1294, 0.1546", \
+          "-0.0042, 0.0014, 0.007, 0.0161, 0.0286, 0.0461, 0.0676, 0.0921, 0.1212, 0.1464", \
+          "-0.0081, -0.0022, 0.0033, 0.0122, 0.0246, 0.0417, 0.0629, 0.0868, 0.1158, 0.1394", \
+          "-0.0086, -0.0027, 0.0029, 0.0117, 0.0239, 0.0409, 0.0616, 0.0856, 0.1143, 0.1375", \
+          "-0.0091, -0.0031, 0.0023, 0.0113, 0.0234, 0.04, 0.0609, 0.0844, 0.1126, 0.1354", \
+          "-0.0052, 0.0002, 0.0054, 0.014, 0.0261, 0.0424, 0.0632, 0.0865, 0.1137, 0.1359" \
         );
       }
-      fall_constraint ("nuance_constraint_11x8") {
+      fall_constraint ("nuance_constraint_12x10") {
         index_1 ( \
-          "0.01, 0.02659148, 0.07071068, 0.1153072, 0.1880302, 0.3066188, 0.5, 0.658037, 0.8660254, 1.139754, 1.5" \
+          "0.01, 0.02659148, 0.07071068, 0.1153072, 0.1880302, 0.3066188, 0.5, 0.658037, 0.8660254, 0.9935067, 1.139754, 1.5" \
         );
         index_2 ( \
-          "0.01, 0.02659148, 0.07071068, 0.1880302, 0.3066188, 0.5, 0.8660254, 1.5" \
+          "0.01, 0.02659148, 0.04336244, 0.07071068, 0.1153072, 0.1880302, 0.3066188, 0.5, 0.8660254, 1.5" \
         );
         values ( \
-          "0.1144, 0.1211, 0.1408, 0.1955, 0.2511, 0.3361, 0.474, 0.6676", \
-          "0.1079, 0.1145, 0.134, 0.1882, 0.2441, 0.3296, 0.4675, 0.6607", \
-          "0.093, 0.0997, 0.1191, 0.1743, 0.2299, 0.3147, 0.4513, 0.644", \
-          "0.0798, 0.0864, 0.1058, 0.1608, 0.2162, 0.3006, 0.4369, 0.6294", \
-          "0.0609, 0.0674, 0.0868, 0.1415, 0.1965, 0.2803, 0.4162, 0.6086", \
-          "0.0372, 0.0438, 0.0625, 0.1172, 0.1727, 0.2545, 0.3908, 0.5832", \
-          "0.008, 0.0148, 0.0351, 0.0897, 0.1435, 0.2247, 0.3593, 0.5522", \
-          "-0.0094, -0.0026, 0.0175, 0.0721, 0.1259, 0.2069, 0.3412, 0.5331", \
-          "-0.0283, -0.0213, -0.001, 0.0539, 0.1074, 0.1877, 0.3217, 0.5131", \
-          "-0.0459, -0.039, -0.0192, 0.0368, 0.0903, 0.1699, 0.3027, 0.4938", \
-          "-0.0616, -0.0553, -0.0349, 0.0206, 0.0742, 0.1535, 0.2855, 0.476" \
+          "0.1144, 0.1211, 0.1286, 0.1408, 0.1606, 0.1955, 0.2511, 0.3361, 0.474, 0.6676", \
+          "0.1079, 0.1145, 0.1209, 0.134, 0.1546, 0.1882, 0.2441, 0.3296, 0.4675, 0.6607", \
+          "0.093, 0.0997, 0.1071, 0.1191, 0.1401, 0.1743, 0.2299, 0.3147, 0.4513, 0.644", \
+          "0.0798, 0.0864, 0.0937, 0.1058, 0.1266, 0.1608, 0.2165, 0.3006, 0.4369, 0.6294", \
+          "0.0609, 0.0674, 0.0748, 0.0868, 0.1077, 0.1415, 0.1965, 0.2803, 0.4162, 0.6086", \
+          "0.0372, 0.0438, 0.0509, 0.0625, 0.0838, 0.1172, 0.1727, 0.2545, 0.3908, 0.5832", \
+          "0.008, 0.0148, 0.0225, 0.0351, 0.0552, 0.0897, 0.1435, 0.2247, 0.3593, 0.5522", \
+          "-0.0094, -0.0026, 0.0051, 0.0175, 0.0377, 0.0721, 0.1259, 0.2069, 0.3412, 0.5331", \
+          "-0.0283, -0.0213, -0.0136, -0.001, 0.0204, 0.0539, 0.1074, 0.1877, 0.3217, 0.5131", \
+          "-0.0375, -0.0305, -0.0229, -0.0105, 0.0106, 0.0449, 0.0989, 0.1784, 0.3118, 0.5031", \
+          "-0.0459, -0.039, -0.0314, -0.0192, 0.0018, 0.0368, 0.0903, 0.1699, 0.3027, 0.4938", \
+          "-0.0616, -0.0553, -0.0475, -0.0349, -0.0138, 0.0206, 0.0742, 0.1535, 0.2855, 0.476" \
         );
       }
     }
     timing () {
       related_pin : "CLK";
       timing_type : "hold_rising";
-      rise_constraint ("nuance_constraint_10x8") {
+      rise_constraint ("nuance_constraint_13x10") {
         index_1 ( \
-          "0.01, 0.02659148, 0.07071068, 0.1880302, 0.3066188, 0.5, 0.658037, 0.8660254, 1.139754, 1.5" \
+          "0.01, 0.02659148, 0.07071068, 0.1880302, 0.3066188, 0.5, 0.5736013, 0.658037, 0.7549018, 0.8660254, 0.9935067, 1.139754, 1.5" \
         );
         index_2 ( \
-          "0.01, 0.02659148, 0.07071068, 0.1880302, 0.3066188, 0.5, 0.8660254, 1.5" \
+          "0.01, 0.02659148, 0.04336244, 0.07071068, 0.1153072, 0.1880302, 0.3066188, 0.5, 0.8660254, 1.5" \
         );
         values ( \
-          "-0.0312, -0.0371, -0.0519, -0.0824, -0.1034, -0.126, -0.1498, -0.1639", \
-          "-0.0259, -0.0317, -0.0474, -0.0768, -0.0978, -0.1204, -0.1448, -0.1586", \
-          "-0.0142, -0.0201, -0.0359, -0.0649, -0.0844, -0.1072, -0.1314, -0.1453", \
-          "0.0049, -0.0016, -0.0165, -0.0457, -0.0647, -0.0868, -0.1095, -0.124", \
-          "0.0151, 0.0087, -0.006, -0.0347, -0.054, -0.0744, -0.0984, -0.1128", \
-          "0.0249, 0.0186, 0.0043, -0.0237, -0.0431, -0.0636, -0.0871, -0.1015", \
-          "0.0289, 0.023, 0.0094, -0.0185, -0.0382, -0.0592, -0.0815, -0.0968", \
-          "0.0317, 0.0255, 0.0115, -0.0155, -0.0351, -0.0561, -0.0788, -0.0934", \
-          "0.0313, 0.0251, 0.0112, -0.0157, -0.0352, -0.0564, -0.0793, -0.0933", \
-          "0.0256, 0.0196, 0.0068, -0.0205, -0.04, -0.0614, -0.0838, -0.0983" \
+          "-0.0312, -0.0371, -0.0427, -0.0519, -0.0656, -0.0824, -0.1034, -0.126, -0.1498, -0.1639", \
+          "-0.0259, -0.0317, -0.0376, -0.0474, -0.0607, -0.0768, -0.0978, -0.1204, -0.1448, -0.1586", \
+          "-0.0142, -0.0201, -0.0261, -0.0359, -0.049, -0.0649, -0.0844, -0.1072, -0.1314, -0.1453", \
+          "0.0049, -0.0016, -0.0072, -0.0165, -0.0297, -0.0457, -0.0647, -0.0868, -0.1095, -0.124", \
+          "0.0145, 0.0088, 0.0033, -0.006, -0.0186, -0.0343, -0.0538, -0.0752, -0.0976, -0.1128", \
+          "0.0249, 0.0186, 0.0132, 0.0043, -0.0078, -0.0237, -0.0431, -0.0636, -0.0871, -0.1015", \
+          "0.0268, 0.0217, 0.0153, 0.0068, -0.005, -0.0211, -0.0406, -0.0612, -0.0839, -0.0983", \
+          "0.0289, 0.023, 0.0178, 0.0094, -0.0032, -0.0185, -0.0382, -0.0592, -0.0815, -0.0968", \
+          "0.0302, 0.0247, 0.0189, 0.0114, -0.0011, -0.017, -0.0364, -0.0574, -0.0797, -0.0942", \
+          "0.0317, 0.0255, 0.0202, 0.0115, -0.0002, -0.0155, -0.0351, -0.0561, -0.0788, -0.0934", \
+          "0.0315, 0.0258, 0.021, 0.012, 0.0001, -0.0156, -0.0347, -0.0553, -0.0781, -0.0934", \
+          "0.0313, 0.0251, 0.0198, 0.0112, -0.0003, -0.0157, -0.0352, -0.0564, -0.0793, -0.0933", \
+          "0.0256, 0.0196, 0.0147, 0.0068, -0.0055, -0.0205, -0.04, -0.0614, -0.0838, -0.0983" \
         );
       }
-      fall_constraint ("nuance_constraint_10x8") {
+      fall_constraint ("nuance_constraint_13x10") {
         index_1 ( \
-          "0.01, 0.02659148, 0.07071068, 0.1880302, 0.3066188, 0.5, 0.658037, 0.8660254, 1.139754, 1.5" \
+          "0.01, 0.02659148, 0.07071068, 0.1880302, 0.3066188, 0.5, 0.5736013, 0.658037, 0.7549018, 0.8660254, 0.9935067, 1.139754, 1.5" \
         );
         index_2 ( \
-          "0.01, 0.02659148, 0.07071068, 0.1880302, 0.3066188, 0.5, 0.8660254, 1.5" \
+          "0.01, 0.02659148, 0.04336244, 0.07071068, 0.1153072, 0.1880302, 0.3066188, 0.5, 0.8660254, 1.5" \
         );
         values ( \
-          "-0.0329, -0.0395, -0.0591, -0.1135, -0.1641, -0.2362, -0.3464, -0.4964", \
-          "-0.0275, -0.034, -0.0535, -0.1077, -0.1594, -0.2307, -0.3413, -0.492", \
-          "-0.0145, -0.0208, -0.0397, -0.094, -0.1448, -0.2173, -0.3293, -0.4833", \
-          "0.016, 0.0092, -0.0103, -0.0633, -0.1146, -0.1879, -0.303, -0.4639", \
-          "0.0395, 0.0327, 0.0125, -0.0412, -0.0926, -0.1663, -0.2827, -0.4465", \
-          "0.0674, 0.0606, 0.0396, -0.015, -0.0662, -0.1399, -0.2569, -0.4233", \
-          "0.0843, 0.0765, 0.0562, 0.0013, -0.05, -0.1239, -0.2418, -0.4087", \
-          "0.1009, 0.0941, 0.0729, 0.0181, -0.0333, -0.1076, -0.2249, -0.3931", \
-          "0.1166, 0.1095, 0.0893, 0.0341, -0.0169, -0.0907, -0.209, -0.3776", \
-          "0.1291, 0.1226, 0.1025, 0.0486, -0.0023, -0.0764, -0.1945, -0.3636" \
+          "-0.0329, -0.0395, -0.047, -0.0591, -0.0798, -0.1135, -0.1641, -0.2362, -0.3464, -0.4964", \
+          "-0.0275, -0.034, -0.0415, -0.0535, -0.0741, -0.1077, -0.1594, -0.2307, -0.3413, -0.492", \
+          "-0.0145, -0.0208, -0.028, -0.0397, -0.0604, -0.094, -0.1448, -0.2173, -0.3293, -0.4833", \
+          "0.016, 0.0092, 0.0017, -0.0103, -0.0305, -0.0633, -0.1146, -0.1879, -0.303, -0.4639", \
+          "0.0395, 0.0327, 0.0249, 0.0125, -0.0084, -0.0412, -0.0923, -0.1663, -0.2827, -0.4465", \
+          "0.0674, 0.0606, 0.0526, 0.0396, 0.0188, -0.015, -0.0662, -0.1399, -0.2569, -0.4233", \
+          "0.0763, 0.069, 0.0611, 0.0473, 0.0265, -0.0065, -0.058, -0.1318, -0.2494, -0.4165", \
+          "0.0843, 0.0765, 0.0688, 0.0562, 0.0353, 0.0013, -0.05, -0.1239, -0.2418, -0.4087", \
+          "0.093, 0.0857, 0.0778, 0.0649, 0.0431, 0.01, -0.0415, -0.1156, -0.2335, -0.4014", \
+          "0.1009, 0.0941, 0.086, 0.0729, 0.0521, 0.0181, -0.0333, -0.1076, -0.2249, -0.3931", \
+          "0.1092, 0.1013, 0.0944, 0.0815, 0.0606, 0.0265, -0.0248, -0.0987, -0.2165, -0.3849", \
+          "0.1166, 0.1095, 0.1018, 0.0893, 0.0683, 0.0341, -0.0169, -0.0907, -0.209, -0.3776", \
+          "0.1291, 0.1226, 0.115, 0.1025, 0.082, 0.0486, -0.0023, -0.0764, -0.1945, -0.3636" \
         );
       }
     }

@@ -14,7 +14,7 @@ make test
 make signoff
 ```
 
-`make library` creates a virtual environment in `.venv` and installs the Python packages there, then extracts the netlists, characterises the cells and writes the library. It prints one line for each finished ngspice deck, with its name, its count against the total and either `cache` or the core-seconds it took. The model files in `models/` and the Liberty fragments in `lib/` are committed, and `make library` rewrites them in place, so `git diff` afterwards shows every value that moved. From an empty cache it takes about an hour on the eight-core machine with 2.0 GHz cores, most of it in the held-out and added points of the constraint tables: their decks took 26,078 core-seconds for both cells at the three corners, spread over runs of seven or eight workers, and 27,662 since every setup and recovery point takes its own reference probe (the Held-out points section of the flow manual). No `make library` from an empty cache was run as a whole with them; before them `make library JOBS=8` of 14abe0f took 849 s (the Budgets of the flow manual). The merged libraries, the result cache and the run records go to `build/`, which is not committed. `make test` extracts the netlists that the ngspice tests use and runs pytest. `make signoff` characterises the CI sample again (dfxtp_1's delay arcs at the three corners and its constraint tables at tt_025C_1v80, from the result cache when `make library` has filled it), merges the library and runs the sign-off. The packages are numpy, scipy, lmfit, liberty-parser and pytest, pinned in `requirements.txt`, and matplotlib is added for plots. pip only writes into `.venv`, so the system interpreter is never changed and no root access is needed.
+`make library` creates a virtual environment in `.venv` and installs the Python packages there, then extracts the netlists, characterises the cells and writes the library. It prints one line for each finished ngspice deck, with its name, its count against the total and either `cache` or the core-seconds it took. The model files in `models/` and the Liberty fragments in `lib/` are committed, and `make library` rewrites them in place, so `git diff` afterwards shows every value that moved. From an empty cache it takes well over an hour on the eight-core machine with 2.0 GHz cores, most of it in the held-out and added points of the constraint tables, since every cell of each table, and every line of a delay table, is read between its index points: the decks of both cells at the three corners took 34,752 core-seconds, 31,053 of them constraint decks (the Held-out points section of the flow manual). No `make library` from an empty cache was run as a whole with them, so no wall time of the whole is given; before them `make library JOBS=8` of 14abe0f took 849 s (the Budgets of the flow manual). The merged libraries, the result cache and the run records go to `build/`, which is not committed. `make test` extracts the netlists that the ngspice tests use and runs pytest. `make signoff` characterises the CI sample again (dfxtp_1's delay arcs at the three corners and its constraint tables at tt_025C_1v80, from the result cache when `make library` has filled it), merges the library and runs the sign-off. The packages are numpy, scipy, lmfit, liberty-parser and pytest, pinned in `requirements.txt`, and matplotlib is added for plots. pip only writes into `.venv`, so the system interpreter is never changed and no root access is needed.
 
 The project does not install the tools below. The machines that the project is developed and checked on, CI included, all run one Debian 13 image set up for chip design, which has these tools on `PATH` and the sky130A PDK under `PDK_ROOT` (`/opt/pdk`). On any other machine they must be installed before `make library`.
 

@@ -23,8 +23,7 @@ Each model file records what its numbers were made from.
 Other figures come from these records:
 
 - the sign-off report `build/signoff/extracted/report.json` (signoff 1.6c, configuration extracted, verdict OPEN), for the kit medians
-- the run record `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json` of the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 8` (ngspice-45 : Circuit level simulation program), for the run cost
-- the run record `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.arcs.json` of the last rebuild of the constraint tables alone, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 8 --arc constraints`, for the cost of the constraint decks
+- the run record `build/records/sky130_fd_sc_hd__dfrtp_4.extracted.json` of the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfrtp_4 --models models --cache build/cache --records build/records --jobs 5` (ngspice-45 : Circuit level simulation program), for the run cost and the cost of the constraint decks
 - the side-by-side record `reports/constraint_search.json` of `python tools/search_side_by_side.py --old 9d5539f --jobs 8 --keep-new build/cache --dense --out reports/constraint_search.json --work build/side` (ngspice-45 : Circuit level simulation program), for the comparison of the two constraint searches
 
 The RESET_B to Q arc (clear) moves Q one way only and holds the fall tables alone (cell_fall and fall_transition). Where a table below has a column for each output edge, the edge that an arc does not have reads none, and the rows of that edge are left out.
@@ -82,13 +81,13 @@ The compact model writes no table, because the Liberty tables come from the row 
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | ss_125C_1v60 | CLK to Q | rise | +193.57% (+8587.16 ps) | 1.77477 | 1.18638 | 42 | 7 | 22.39 | 33.84 |
 | ss_125C_1v60 | CLK to Q | fall | +317.92% (+9238.38 ps) | 0.629961 | 1.18638 | 42 | 7 | 22.39 | 33.84 |
-| ss_125C_1v60 | RESET_B to Q | fall | +208.33% (+5430.34 ps) | 0.629961 | 1.18638 | 56 | 8 | 12.76 | 21.97 |
+| ss_125C_1v60 | RESET_B to Q | fall | +208.33% (+5430.34 ps) | 0.629961 | 1.18638 | 90 | 10 | 12.76 | 21.97 |
 | ss_n40C_1v60 | CLK to Q | rise | +149.48% (+7162.86 ps) | 1.77477 | 0.886546 | 35 | 14 | 28.90 | 42.65 |
 | ss_n40C_1v60 | CLK to Q | fall | +351.63% (+8036.98 ps) | 0.223607 | 0.886546 | 35 | 14 | 28.90 | 42.65 |
-| ss_n40C_1v60 | RESET_B to Q | fall | +203.60% (+3859.32 ps) | 0.223607 | 0.886546 | 64 | 8 | 10.91 | 18.90 |
+| ss_n40C_1v60 | RESET_B to Q | fall | +203.60% (+3859.32 ps) | 0.223607 | 0.886546 | 90 | 10 | 10.91 | 18.90 |
 | tt_025C_1v80 | CLK to Q | rise | +133.66% (+2208.19 ps) | 1.5 | 0.551157 | 42 | 7 | 15.64 | 25.74 |
 | tt_025C_1v80 | CLK to Q | fall | +217.53% (+2419.05 ps) | 0.282311 | 0.551157 | 42 | 7 | 15.64 | 25.74 |
-| tt_025C_1v80 | RESET_B to Q | fall | +156.75% (+1367.83 ps) | 0.122474 | 0.551157 | 49 | 0 | 7.60 | 14.99 |
+| tt_025C_1v80 | RESET_B to Q | fall | +156.75% (+1367.83 ps) | 0.122474 | 0.551157 | 56 | 0 | 7.60 | 14.99 |
 
 ## Side states
 
@@ -96,12 +95,12 @@ An arc that moves its output the same way from more than one side state is measu
 
 | corner | arc | table | points where slower (state) | largest difference | at slew (ns) | at load (pF) | slower there |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | RESET_B to Q | cell_fall | 37 (CLK=0 D=1), 0 (CLK=1 D=1, Q written at the CLK edge), 0 (CLK=1 D=0, Q written at the CLK edge), 0 (CLK=0 D=0), 9 (CLK=1 D=1, Q held at the CLK edge), 18 (CLK=1 D=0, Q held at the CLK edge) | +9.22% (+237.02 ps) | 5 | 0.0889487 | CLK=0 D=1 |
-| ss_125C_1v60 | RESET_B to Q | fall_transition | 20 (CLK=0 D=1), 0 (CLK=1 D=1, Q written at the CLK edge), 12 (CLK=1 D=0, Q written at the CLK edge), 6 (CLK=0 D=0), 15 (CLK=1 D=1, Q held at the CLK edge), 11 (CLK=1 D=0, Q held at the CLK edge) | +163.19% (+127.79 ps) | 5 | 0.0005 | CLK=0 D=1 |
-| ss_n40C_1v60 | RESET_B to Q | cell_fall | 40 (CLK=0 D=1), 0 (CLK=1 D=1, Q written at the CLK edge), 0 (CLK=1 D=0, Q written at the CLK edge), 0 (CLK=0 D=0), 18 (CLK=1 D=1, Q held at the CLK edge), 14 (CLK=1 D=0, Q held at the CLK edge) | +3.08% (+117.68 ps) | 5 | 0.254827 | CLK=0 D=1 |
-| ss_n40C_1v60 | RESET_B to Q | fall_transition | 16 (CLK=0 D=1), 1 (CLK=1 D=1, Q written at the CLK edge), 12 (CLK=1 D=0, Q written at the CLK edge), 11 (CLK=0 D=0), 26 (CLK=1 D=1, Q held at the CLK edge), 6 (CLK=1 D=0, Q held at the CLK edge) | +97.75% (+91.57 ps) | 5 | 0.00605174 | CLK=0 D=0 |
-| tt_025C_1v80 | RESET_B to Q | cell_fall | 16 (CLK=0 D=1), 0 (CLK=1 D=1, Q written at the CLK edge), 0 (CLK=1 D=0, Q written at the CLK edge), 0 (CLK=0 D=0), 18 (CLK=1 D=1, Q held at the CLK edge), 15 (CLK=1 D=0, Q held at the CLK edge) | +4.59% (+51.59 ps) | 1.5 | 0.171484 | CLK=0 D=1 |
-| tt_025C_1v80 | RESET_B to Q | fall_transition | 17 (CLK=0 D=1), 3 (CLK=1 D=1, Q written at the CLK edge), 5 (CLK=1 D=0, Q written at the CLK edge), 0 (CLK=0 D=0), 19 (CLK=1 D=1, Q held at the CLK edge), 5 (CLK=1 D=0, Q held at the CLK edge) | +64.09% (+45.21 ps) | 1.5 | 0.0166006 | CLK=0 D=1 |
+| ss_125C_1v60 | RESET_B to Q | cell_fall | 62 (CLK=0 D=1), 0 (CLK=1 D=1, Q written at the CLK edge), 0 (CLK=1 D=0, Q written at the CLK edge), 0 (CLK=0 D=0), 16 (CLK=1 D=1, Q held at the CLK edge), 22 (CLK=1 D=0, Q held at the CLK edge) | +9.22% (+237.02 ps) | 5 | 0.0889487 | CLK=0 D=1 |
+| ss_125C_1v60 | RESET_B to Q | fall_transition | 39 (CLK=0 D=1), 0 (CLK=1 D=1, Q written at the CLK edge), 13 (CLK=1 D=0, Q written at the CLK edge), 9 (CLK=0 D=0), 21 (CLK=1 D=1, Q held at the CLK edge), 18 (CLK=1 D=0, Q held at the CLK edge) | +163.19% (+127.79 ps) | 5 | 0.0005 | CLK=0 D=1 |
+| ss_n40C_1v60 | RESET_B to Q | cell_fall | 52 (CLK=0 D=1), 0 (CLK=1 D=1, Q written at the CLK edge), 0 (CLK=1 D=0, Q written at the CLK edge), 0 (CLK=0 D=0), 25 (CLK=1 D=1, Q held at the CLK edge), 23 (CLK=1 D=0, Q held at the CLK edge) | +3.24% (+119.11 ps) | 5 | 0.136621 | CLK=0 D=1 |
+| ss_n40C_1v60 | RESET_B to Q | fall_transition | 22 (CLK=0 D=1), 1 (CLK=1 D=1, Q written at the CLK edge), 17 (CLK=1 D=0, Q written at the CLK edge), 18 (CLK=0 D=0), 32 (CLK=1 D=1, Q held at the CLK edge), 10 (CLK=1 D=0, Q held at the CLK edge) | +98.23% (+97.64 ps) | 5 | 0.0112878 | CLK=0 D=0 |
+| tt_025C_1v80 | RESET_B to Q | cell_fall | 21 (CLK=0 D=1), 0 (CLK=1 D=1, Q written at the CLK edge), 0 (CLK=1 D=0, Q written at the CLK edge), 0 (CLK=0 D=0), 19 (CLK=1 D=1, Q held at the CLK edge), 16 (CLK=1 D=0, Q held at the CLK edge) | +4.59% (+51.59 ps) | 1.5 | 0.171484 | CLK=0 D=1 |
+| tt_025C_1v80 | RESET_B to Q | fall_transition | 24 (CLK=0 D=1), 3 (CLK=1 D=1, Q written at the CLK edge), 5 (CLK=1 D=0, Q written at the CLK edge), 0 (CLK=0 D=0), 19 (CLK=1 D=1, Q held at the CLK edge), 5 (CLK=1 D=0, Q held at the CLK edge) | +64.09% (+45.21 ps) | 1.5 | 0.0166006 | CLK=0 D=1 |
 
 ## Row-model residuals
 
@@ -119,22 +118,26 @@ The worst error is that of the index point nearest its bound, which is 5% of the
 | ss_125C_1v60 | CLK to Q | cell_fall | 7 of 7 | 1.223% | 0.150% | -0.15% (-1.31 ps) | 0.01 | 0.00666891 | yes |
 | ss_125C_1v60 | CLK to Q | rise_transition | 7 of 7 | 3.168% | 0.665% | -0.67% (-0.55 ps) | 1.77477 | 0.00182605 | yes |
 | ss_125C_1v60 | CLK to Q | fall_transition | 7 of 7 | 3.114% | 0.581% | +0.58% (+0.59 ps) | 0.01 | 0.00182605 | yes |
-| ss_125C_1v60 | RESET_B to Q | cell_fall | 8 of 8 | 2.546% | 0.492% | +0.49% (+3.08 ps) | 0.0793701 | 0.0243555 | yes |
-| ss_125C_1v60 | RESET_B to Q | fall_transition | 8 of 8 | 14.219% | 2.744% | -2.74% (-18.54 ps) | 5 | 0.324849 | yes |
+| ss_125C_1v60 | RESET_B to Q | cell_fall | 10 of 10 | 2.853% | 0.414% | +0.41% (+2.46 ps) | 0.01 | 0.0243555 | yes |
+| ss_125C_1v60 | RESET_B to Q | fall_transition | 10 of 10 | 12.128% | 2.815% | -2.82% (-6.04 ps) | 1.36989 | 0.0465445 | yes |
 | ss_n40C_1v60 | CLK to Q | cell_rise | 7 of 7 | 0.786% | 0.106% | -0.11% (-0.78 ps) | 0.01 | 0.00605174 | yes |
 | ss_n40C_1v60 | CLK to Q | cell_fall | 7 of 7 | 0.707% | 0.054% | -0.05% (-0.55 ps) | 0.01 | 0.00605174 | yes |
 | ss_n40C_1v60 | CLK to Q | rise_transition | 7 of 7 | 1.618% | 0.275% | +0.28% (+0.21 ps) | 0.223607 | 0.0017395 | yes |
 | ss_n40C_1v60 | CLK to Q | fall_transition | 7 of 7 | 2.835% | 0.386% | -0.39% (-0.41 ps) | 0.629961 | 0.0005 | yes |
-| ss_n40C_1v60 | RESET_B to Q | cell_fall | 9 of 9 | 1.700% | 0.743% | -0.74% (-5.90 ps) | 0.01 | 0.0732471 | yes |
-| ss_n40C_1v60 | RESET_B to Q | fall_transition | 9 of 9 | 12.058% | 3.868% | +3.87% (+6.17 ps) | 2.29932 | 0.021054 | yes |
+| ss_n40C_1v60 | RESET_B to Q | cell_fall | 10 of 10 | 1.759% | 0.623% | -0.62% (-4.95 ps) | 0.01 | 0.0732471 | yes |
+| ss_n40C_1v60 | RESET_B to Q | fall_transition | 10 of 10 | 9.541% | 4.044% | -4.04% (-10.27 ps) | 5 | 0.0392701 | yes |
 | tt_025C_1v80 | CLK to Q | cell_rise | 7 of 7 | 1.022% | 0.169% | -0.17% (-0.86 ps) | 0.01 | 0.0533548 | yes |
 | tt_025C_1v80 | CLK to Q | cell_fall | 7 of 7 | 0.464% | 0.231% | -0.23% (-1.19 ps) | 0.01 | 0.0166006 | yes |
 | tt_025C_1v80 | CLK to Q | rise_transition | 7 of 7 | 2.790% | 0.474% | -0.47% (-0.21 ps) | 0.650743 | 0.00160702 | yes |
 | tt_025C_1v80 | CLK to Q | fall_transition | 7 of 7 | 3.120% | 0.720% | -0.72% (-0.89 ps) | 1.5 | 0.0533548 | yes |
-| tt_025C_1v80 | RESET_B to Q | cell_fall | 7 of 7 | 1.358% | 0.704% | +0.70% (+2.32 ps) | 0.01 | 0.0166006 | yes |
-| tt_025C_1v80 | RESET_B to Q | fall_transition | 7 of 7 | 10.799% | 2.547% | +2.55% (+1.72 ps) | 0.282311 | 0.00516502 | yes |
+| tt_025C_1v80 | RESET_B to Q | cell_fall | 6 of 7 | 1.279% | 0.865% | -0.86% (-9.15 ps) | 1.5 | 0.0533548 | yes |
+| tt_025C_1v80 | RESET_B to Q | fall_transition | 7 of 7 | 12.301% | 2.362% | -2.36% (-2.47 ps) | 0.650743 | 0.0297611 | yes |
 
-No row keeps three terms.
+These rows keep three terms. The residual with four terms is that of the best h_s, and reads none where the row has fewer than five loads.
+
+| corner | arc | table | slew (ns) | worst residual, three terms | worst residual, four terms | reason |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt_025C_1v80 | RESET_B to Q | cell_fall | 1.5 | 0.865% | 0.288% | four-term slope not positive at h 0.1328 |
 
 ## Slope against load
 
@@ -144,81 +147,81 @@ The wire model reads Rgate from the slope of the written delay against load. Eac
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | ss_125C_1v60 | CLK to Q | cell_rise | +1.01% | 5 | 0.00666891 to 0.0243555 | 4.576 | 4.530 | yes |
 | ss_125C_1v60 | CLK to Q | cell_fall | +2.25% | 5 | 0.00666891 to 0.0243555 | 4.106 | 4.016 | yes |
-| ss_125C_1v60 | RESET_B to Q | cell_fall | +18.21% | 1.77477 | 0.00666891 to 0.0243555 | 4.204 | 3.556 | yes |
+| ss_125C_1v60 | RESET_B to Q | cell_fall | +22.83% | 1.77477 | 0.0127446 to 0.0243555 | 3.802 | 3.095 | yes |
 | ss_n40C_1v60 | CLK to Q | cell_rise | +1.12% | 0.01 | 0.00605174 to 0.021054 | 5.111 | 5.054 | yes |
 | ss_n40C_1v60 | CLK to Q | cell_fall | +1.44% | 1.77477 | 0.00605174 to 0.021054 | 3.878 | 3.823 | yes |
-| ss_n40C_1v60 | RESET_B to Q | cell_fall | -17.16% | 2.9789 | 0.0392701 to 0.0732471 | 1.891 | 2.282 | yes |
+| ss_n40C_1v60 | RESET_B to Q | cell_fall | -18.03% | 2.9789 | 0.0392701 to 0.0732471 | 1.871 | 2.282 | yes |
 | tt_025C_1v80 | CLK to Q | cell_rise | -1.47% | 1.5 | 0.0166006 to 0.0533548 | 2.162 | 2.194 | yes |
 | tt_025C_1v80 | CLK to Q | cell_fall | +1.47% | 0.282311 | 0.0166006 to 0.0533548 | 1.731 | 1.705 | yes |
-| tt_025C_1v80 | RESET_B to Q | cell_fall | -7.48% | 0.122474 | 0.0166006 to 0.0533548 | 1.677 | 1.813 | yes |
+| tt_025C_1v80 | RESET_B to Q | cell_fall | -17.28% | 1.5 | 0.0166006 to 0.0297611 | 2.112 | 2.553 | yes |
 
 ## Interpolation between index points
 
-Every arc is also simulated at points between its index points, most of them at the geometric midpoint of one interval of one axis and at an index value of the other. There the bilinear value of the written table is compared with ngspice. The point label names the interval and the index of the other axis. The bound is 5% of the measured value or 2 ps, whichever is larger. An arc that misses it gains index points in refinement rounds, and is left out of the library when it still misses.
+Every arc is also simulated at points between its index points: the geometric midpoint of every interval of each axis at every index value of the other, and the centre of every cell. There the bilinear value of the written table is compared with ngspice. The point label names the interval and the index of the other axis, or the intervals of a cell. The bound is 5% of the measured value or 2 ps, whichever is larger. An arc that misses it gains index points in refinement rounds, and is left out of the library when it still misses.
 
 | corner | arc | table | worst error | point | at slew (ns) | at load (pF) | bound | kept |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | CLK to Q | cell_rise | -2.31% (-30.14 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (65.34 ps) | yes |
-| ss_125C_1v60 | CLK to Q | cell_fall | -2.08% (-30.13 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (72.49 ps) | yes |
+| ss_125C_1v60 | CLK to Q | cell_rise | -2.46% (-33.96 ps) | slew 5-6, load 2-3 | 2.9789 | 0.0127446 | 5% (69.12 ps) | yes |
+| ss_125C_1v60 | CLK to Q | cell_fall | -2.46% (-39.87 ps) | slew 5-6, load 3-4 | 2.9789 | 0.0465445 | 5% (81.17 ps) | yes |
 | ss_125C_1v60 | CLK to Q | rise_transition | -1.15% (-1.48 ps) | load 2-3 at slew 0 | 0.01 | 0.0127446 | 5% (6.45 ps) | yes |
-| ss_125C_1v60 | CLK to Q | fall_transition | -1.29% (-1.72 ps) | load 2-3 at slew 0 | 0.01 | 0.0127446 | 5% (6.68 ps) | yes |
-| ss_125C_1v60 | RESET_B to Q | cell_fall | -2.67% (-51.86 ps) | slew 6-7 at load 3 | 2.9789 | 0.0243555 | 5% (97.13 ps) | yes |
-| ss_125C_1v60 | RESET_B to Q | fall_transition | -4.49% (-9.74 ps) | load 3-4 at slew 0 | 0.01 | 0.0465445 | 5% (10.86 ps) | yes |
-| ss_n40C_1v60 | CLK to Q | cell_rise | -1.71% (-26.89 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (78.73 ps) | yes |
-| ss_n40C_1v60 | CLK to Q | cell_fall | -1.50% (-27.50 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (91.55 ps) | yes |
-| ss_n40C_1v60 | CLK to Q | rise_transition | +0.60% (+1.58 ps) | load 3-4 at slew 3 | 0.223607 | 0.0392701 | 5% (13.28 ps) | yes |
-| ss_n40C_1v60 | CLK to Q | fall_transition | +1.09% (+8.63 ps) | load 5-6 at slew 0 | 0.01 | 0.475306 | 5% (39.64 ps) | yes |
-| ss_n40C_1v60 | RESET_B to Q | cell_fall | -1.92% (-17.22 ps) | load 5-6 at slew 0 | 0.01 | 0.136621 | 5% (44.78 ps) | yes |
-| ss_n40C_1v60 | RESET_B to Q | fall_transition | +4.42% (+6.55 ps) | slew 7-8 at load 0 | 3.85934 | 0.0005 | 5% (7.41 ps) | yes |
-| tt_025C_1v80 | CLK to Q | cell_rise | -1.39% (-7.74 ps) | slew 5-6 at load 0 | 0.987985 | 0.0005 | 5% (27.89 ps) | yes |
-| tt_025C_1v80 | CLK to Q | cell_fall | -1.23% (-8.61 ps) | slew 5-6 at load 3 | 0.987985 | 0.0166006 | 5% (34.88 ps) | yes |
-| tt_025C_1v80 | CLK to Q | rise_transition | -0.86% (-0.56 ps) | load 2-3 at slew 6 | 1.5 | 0.00925972 | 5% (3.28 ps) | yes |
-| tt_025C_1v80 | CLK to Q | fall_transition | -1.53% (-1.50 ps) | load 3-4 at slew 6 | 1.5 | 0.0297611 | 5% (4.91 ps) | yes |
-| tt_025C_1v80 | RESET_B to Q | cell_fall | -2.06% (-15.04 ps) | slew 5-6 at load 0 | 0.987985 | 0.0005 | 5% (36.54 ps) | yes |
-| tt_025C_1v80 | RESET_B to Q | fall_transition | -4.92% (-5.13 ps) | load 3-4 at slew 3 | 0.122474 | 0.0297611 | 5% (5.22 ps) | yes |
+| ss_125C_1v60 | CLK to Q | fall_transition | -1.30% (-1.73 ps) | slew 5-6, load 2-3 | 2.9789 | 0.0127446 | 5% (6.68 ps) | yes |
+| ss_125C_1v60 | RESET_B to Q | cell_fall | -1.37% (-21.56 ps) | slew 7-8 at load 1 | 2.29932 | 0.00182605 | 5% (78.94 ps) | yes |
+| ss_125C_1v60 | RESET_B to Q | fall_transition | +3.28% (+4.55 ps) | slew 6-7, load 2-3 | 1.55924 | 0.00921914 | 5% (6.95 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | cell_rise | -1.86% (-30.62 ps) | slew 5-6, load 2-3 | 2.9789 | 0.0112878 | 5% (82.12 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | cell_fall | -1.77% (-37.92 ps) | slew 5-6, load 4-5 | 2.9789 | 0.136621 | 5% (107.03 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | rise_transition | +0.61% (+1.61 ps) | slew 4-5, load 3-4 | 1.05737 | 0.0392701 | 5% (13.28 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | fall_transition | +1.11% (+8.76 ps) | slew 2-3, load 5-6 | 0.133221 | 0.475306 | 5% (39.63 ps) | yes |
+| ss_n40C_1v60 | RESET_B to Q | cell_fall | -1.11% (-31.59 ps) | slew 8-9 at load 0 | 3.85934 | 0.0005 | 5% (142.63 ps) | yes |
+| ss_n40C_1v60 | RESET_B to Q | fall_transition | -4.86% (-13.07 ps) | load 5-6 at slew 9 | 5 | 0.0536323 | 5% (13.45 ps) | yes |
+| tt_025C_1v80 | CLK to Q | cell_rise | -1.55% (-9.96 ps) | slew 5-6, load 3-4 | 0.987985 | 0.0297611 | 5% (32.17 ps) | yes |
+| tt_025C_1v80 | CLK to Q | cell_fall | -1.68% (-12.14 ps) | slew 5-6, load 3-4 | 0.987985 | 0.0297611 | 5% (36.20 ps) | yes |
+| tt_025C_1v80 | CLK to Q | rise_transition | -0.86% (-0.56 ps) | load 2-3 at slew 4 | 0.282311 | 0.00925972 | 5% (3.28 ps) | yes |
+| tt_025C_1v80 | CLK to Q | fall_transition | -1.53% (-1.50 ps) | slew 2-3, load 3-4 | 0.0806684 | 0.0297611 | 5% (4.91 ps) | yes |
+| tt_025C_1v80 | RESET_B to Q | cell_fall | -2.39% (-17.46 ps) | slew 5-6 at load 0 | 0.987985 | 0.0005 | 5% (36.54 ps) | yes |
+| tt_025C_1v80 | RESET_B to Q | fall_transition | -4.26% (-2.99 ps) | slew 5-6 at load 0 | 0.987985 | 0.0005 | 5% (3.51 ps) | yes |
 
 The index points added by refinement are listed per arc.
 
 | corner | arc | index_1 added (ns) | index_2 added (pF) | rounds | kept |
 | --- | --- | --- | --- | --- | --- |
 | ss_125C_1v60 | CLK to Q | none | none | 0 | yes |
-| ss_125C_1v60 | RESET_B to Q | 1.05737 | 0.169985 | 1 | yes |
+| ss_125C_1v60 | RESET_B to Q | 1.05737, 1.36989, 2.9789 | 0.169985, 0.0127446, 0.0465445 | 3 | yes |
 | ss_n40C_1v60 | CLK to Q | none | none | 0 | yes |
-| ss_n40C_1v60 | RESET_B to Q | 2.9789, 2.29932 | 0.0392701 | 2 | yes |
+| ss_n40C_1v60 | RESET_B to Q | 2.9789, 2.29932, 2.61714 | 0.0392701, 0.136621, 0.0112878 | 3 | yes |
 | tt_025C_1v80 | CLK to Q | none | none | 0 | yes |
-| tt_025C_1v80 | RESET_B to Q | none | none | 0 | yes |
+| tt_025C_1v80 | RESET_B to Q | none | 0.0297611 | 1 | yes |
 
 ### Error of every point
 
 The histograms count the error of the Liberty value against ngspice, in percent, at every point and in every table of every arc of the corner. Each bin holds its lower edge. An error of 5% or more can still be inside the bound where 2 ps is the larger.
 
 ```
-ss_125C_1v60, 240 errors
-below 0.5%    ########################################  149
-0.5 to 1%     #############                              49
-1 to 2%       #########                                  32
-2 to 3%       ##                                          7
-3 to 5%       #                                           3
+ss_125C_1v60, 1014 errors
+below 0.5%    ########################################  581
+0.5 to 1%     ##############                            209
+1 to 2%       ############                              172
+2 to 3%       ###                                        50
+3 to 5%       #                                           2
 5% and above                                              0
 ```
 
 ```
-ss_n40C_1v60, 246 errors
-below 0.5%    ########################################  169
-0.5 to 1%     ##########                                 41
-1 to 2%       #####                                      23
-2 to 3%       ##                                          8
+ss_n40C_1v60, 1014 errors
+below 0.5%    ########################################  638
+0.5 to 1%     ##########                                152
+1 to 2%       ##########                                161
+2 to 3%       ###                                        40
+3 to 5%       #                                          23
+5% and above                                              0
+```
+
+```
+tt_025C_1v80, 770 errors
+below 0.5%    ########################################  424
+0.5 to 1%     ###################                       198
+1 to 2%       #########                                  99
+2 to 3%       ####                                       44
 3 to 5%       #                                           5
-5% and above                                              0
-```
-
-```
-tt_025C_1v80, 228 errors
-below 0.5%    ########################################  142
-0.5 to 1%     ###############                            52
-1 to 2%       #####                                      19
-2 to 3%       ###                                        11
-3 to 5%       #                                           4
 5% and above                                              0
 ```
 
@@ -228,10 +231,10 @@ The median error of the library's delay and slew tables against the kit's own ta
 
 | figure | value (%) |
 | --- | --- |
-| kit_median_error_ss_n40C_1v60_constraints_pct | 14.04 |
-| kit_median_error_ss_n40C_1v60_extracted_pct | 6.91 |
-| kit_median_error_tt_025C_1v80_constraints_pct | 12.30 |
-| kit_median_error_tt_025C_1v80_extracted_pct | 3.72 |
+| kit_median_error_ss_n40C_1v60_constraints_pct | 15.02 |
+| kit_median_error_ss_n40C_1v60_extracted_pct | 6.76 |
+| kit_median_error_tt_025C_1v80_constraints_pct | 13.95 |
+| kit_median_error_tt_025C_1v80_extracted_pct | 3.59 |
 
 The merged library of that sign-off run held these cells.
 
@@ -242,47 +245,47 @@ The merged library of that sign-off run held these cells.
 
 ## Constraints
 
-The kit's index points of each constraint table are searched in a deck of its own, and its held-out and added points in later decks. The least and greatest value of each table are given with the index point where they occur, as the slew of the related pin and then that of the constrained pin. A pulse width table has the related slew only. Setup and hold values can be negative. The index gives the points of each slew, the kit's and those that refinement added; the held-out error is that of the worst held-out point, the table read bilinearly less the searched value, against its bound of 5 % or 2 ps.
+The kit's index points of each constraint table are searched in a deck of its own, and its held-out and added points in later decks. The least and greatest value of each table are given with the index point where they occur, as the slew of the related pin and then that of the constrained pin. A pulse width table has the related slew only. Setup and hold values can be negative. The index gives the points of each slew, the kit's and those that refinement added; the held-out error is that of the worst held-out point, the table read bilinearly less the end of the point's last bracket further from it, against its bound of 5 % or 2 ps.
 
 | corner | pin | related pin | timing type | table | index | least (ns) | at slews (ns) | greatest (ns) | at slews (ns) | held-out error (ps) | bound (ps) | probes | core-seconds |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | 15x11 | -0.1695 | 5, 0.01 | 0.862 | 0.01, 5 | -12.99 | 17.02 | 1148 | 1602.9 |
-| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | 15x11 | -0.4554 | 5, 0.01 | 1.838 | 0.01, 5 | -1.50 | 2.00 | 1186 | 1484.9 |
-| ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | 14x12 | -0.6704 | 0.01, 5 | 0.1974 | 5, 0.01 | +2.95 | 3.08 | 997 | 1571.4 |
-| ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | 14x12 | -1.2846 | 0.01, 5 | 0.5754 | 5, 0.01 | +17.18 | 25.88 | 948 | 1601.3 |
-| ss_125C_1v60 | RESET_B | CLK | recovery_rising | rise_constraint | 9x11 | -1.2785 | 5, 0.01 | 1.9522 | 0.01, 5 | +1.44 | 2.00 | 760 | 1110.6 |
-| ss_125C_1v60 | RESET_B | CLK | removal_rising | rise_constraint | 3x3 | 0.507 | 0.01, 0.01 | 2.5484 | 5, 5 | -26.75 | 28.39 | 188 | 245.1 |
-| ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 6 | 0.3273 | 0.01 | 1.2445 | 5 | -21.78 | 55.54 | 190 | 337.0 |
-| ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 6 | 0.3836 | 0.01 | 2.1119 | 5 | -13.06 | 43.29 | 208 | 406.7 |
-| ss_125C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 3 | 0.6018 | 0.01 | 3.7572 | 5 | +13.19 | 35.12 | 316 | 509.9 |
-| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | 11x10 | -0.5295 | 5, 0.01 | 1.3768 | 0.01, 5 | -12.82 | 16.36 | 828 | 1143.0 |
-| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | 11x10 | -0.8446 | 5, 0.01 | 2.9106 | 0.01, 5 | +8.04 | 13.54 | 828 | 1202.3 |
-| ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | 9x11 | -1.1409 | 0.01, 5 | 0.5746 | 5, 0.01 | -1.83 | 2.32 | 683 | 1184.6 |
-| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | 9x11 | -2.1258 | 0.01, 5 | 1.082 | 5, 0.01 | -1.01 | 2.00 | 644 | 1070.5 |
-| ss_n40C_1v60 | RESET_B | CLK | recovery_rising | rise_constraint | 8x11 | -1.7279 | 5, 0.01 | 2.0701 | 0.01, 5 | +56.73 | 63.83 | 680 | 1156.1 |
-| ss_n40C_1v60 | RESET_B | CLK | removal_rising | rise_constraint | 3x4 | 0.5638 | 0.01, 0.01 | 4.0439 | 5, 5 | -22.50 | 31.56 | 235 | 378.2 |
-| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 7 | 0.3129 | 0.01 | 2.0069 | 5 | +9.97 | 20.82 | 232 | 368.8 |
-| ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 7 | 0.5024 | 0.01 | 4.787 | 5 | +32.25 | 33.80 | 254 | 458.6 |
-| ss_n40C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 4 | 0.7249 | 0.01 | 5.8607 | 5 | +8.19 | 37.04 | 440 | 757.8 |
-| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | 11x8 | -0.0089 | 1.13975, 0.01 | 0.2627 | 0.01, 1.5 | +1.03 | 2.00 | 632 | 443.4 |
-| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | 11x8 | -0.0587 | 1.5, 0.01 | 0.6644 | 0.01, 1.5 | +0.99 | 2.00 | 617 | 393.7 |
-| tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | 10x8 | -0.1899 | 0.01, 1.5 | 0.0293 | 1.13975, 0.01 | -1.89 | 2.00 | 567 | 377.9 |
-| tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | 10x8 | -0.4786 | 0.01, 1.5 | 0.1368 | 1.5, 0.01 | +1.30 | 2.00 | 464 | 349.1 |
-| tt_025C_1v80 | RESET_B | CLK | recovery_rising | rise_constraint | 9x6 | -0.4498 | 1.5, 0.01 | 0.3609 | 0.01, 1.5 | +1.70 | 2.00 | 438 | 294.6 |
-| tt_025C_1v80 | RESET_B | CLK | removal_rising | rise_constraint | 3x3 | 0.2857 | 0.01, 0.01 | 0.915 | 1.5, 1.5 | +11.85 | 14.60 | 160 | 92.0 |
-| tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 5 | 0.1861 | 0.01 | 0.3611 | 1.5 | -5.56 | 17.56 | 128 | 109.6 |
-| tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 5 | 0.2224 | 0.01 | 0.9283 | 1.5 | +1.93 | 11.24 | 136 | 117.5 |
-| tt_025C_1v80 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 3 | 0.3449 | 0.01 | 1.4138 | 1.5 | +13.20 | 19.15 | 268 | 222.2 |
+| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | 21x22 | -0.1695 | 5, 0.01 | 0.862 | 0.01, 5 | +1.97 | 2.00 | 4844 | 2046.7 |
+| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | 21x22 | -0.4554 | 5, 0.01 | 1.838 | 0.01, 5 | +2.00 | 2.00 | 5078 | 1905.7 |
+| ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | 16x27 | -0.6704 | 0.01, 5 | 0.1974 | 5, 0.01 | -1.99 | 2.00 | 3653 | 1595.4 |
+| ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | 16x27 | -1.2846 | 0.01, 5 | 0.5754 | 5, 0.01 | +1.98 | 2.00 | 3624 | 1661.0 |
+| ss_125C_1v60 | RESET_B | CLK | recovery_rising | rise_constraint | 23x39, left out | -1.2785 | 5, 0.01 | 1.9522 | 0.01, 5 | +2.84 | 2.00 | 9789 | 3958.5 |
+| ss_125C_1v60 | RESET_B | CLK | removal_rising | rise_constraint | 3x3 | 0.507 | 0.01, 0.01 | 2.5484 | 5, 5 | -26.75 | 28.39 | 188 | 73.1 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 6 | 0.3273 | 0.01 | 1.2445 | 5 | -21.78 | 55.54 | 190 | 88.7 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 6 | 0.3836 | 0.01 | 2.1119 | 5 | +7.84 | 25.49 | 208 | 103.9 |
+| ss_125C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 3 | 0.6018 | 0.01 | 3.7572 | 5 | +13.79 | 35.09 | 316 | 140.2 |
+| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | 17x15 | -0.5295 | 5, 0.01 | 1.3768 | 0.01, 5 | +1.98 | 2.00 | 3004 | 1148.9 |
+| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | 17x15 | -0.8446 | 5, 0.01 | 2.9106 | 0.01, 5 | +1.99 | 2.00 | 3023 | 1189.6 |
+| ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | 16x27 | -1.1409 | 0.01, 5 | 0.5746 | 5, 0.01 | -1.21 | 2.00 | 4010 | 1738.1 |
+| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | 16x27 | -2.1258 | 0.01, 5 | 1.082 | 5, 0.01 | -1.12 | 2.00 | 3720 | 1515.8 |
+| ss_n40C_1v60 | RESET_B | CLK | recovery_rising | rise_constraint | 12x39, left out | -1.7279 | 5, 0.01 | 2.0701 | 0.01, 5 | +14.19 | 2.00 | 5384 | 2196.2 |
+| ss_n40C_1v60 | RESET_B | CLK | removal_rising | rise_constraint | 3x4 | 0.5638 | 0.01, 0.01 | 4.0439 | 5, 5 | -22.50 | 31.56 | 251 | 104.2 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 7 | 0.3129 | 0.01 | 2.0069 | 5 | +10.67 | 20.79 | 232 | 100.2 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 7 | 0.5024 | 0.01 | 4.787 | 5 | +32.85 | 33.77 | 254 | 118.0 |
+| ss_n40C_1v60 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 4 | 0.7249 | 0.01 | 5.8607 | 5 | +8.79 | 37.01 | 440 | 210.6 |
+| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | 11x10 | -0.0089 | 1.13975, 0.01 | 0.2627 | 0.01, 1.5 | +2.00 | 2.00 | 1253 | 264.9 |
+| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | 11x10 | -0.0587 | 1.5, 0.01 | 0.6644 | 0.01, 1.5 | +2.00 | 2.00 | 1258 | 253.2 |
+| tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | 13x10 | -0.1899 | 0.01, 1.5 | 0.0293 | 1.13975, 0.01 | -1.89 | 2.00 | 1401 | 312.6 |
+| tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | 13x10 | -0.4786 | 0.01, 1.5 | 0.1368 | 1.5, 0.01 | +2.00 | 2.00 | 1096 | 260.2 |
+| tt_025C_1v80 | RESET_B | CLK | recovery_rising | rise_constraint | 14x12 | -0.4498 | 1.5, 0.01 | 0.3609 | 0.01, 1.5 | +2.00 | 2.00 | 1772 | 359.6 |
+| tt_025C_1v80 | RESET_B | CLK | removal_rising | rise_constraint | 3x3 | 0.2857 | 0.01, 0.01 | 0.915 | 1.5, 1.5 | +12.45 | 14.57 | 160 | 33.7 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 5 | 0.1861 | 0.01 | 0.3611 | 1.5 | -5.56 | 17.56 | 128 | 37.8 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 5 | 0.2224 | 0.01 | 0.9283 | 1.5 | +2.53 | 11.22 | 136 | 39.8 |
+| tt_025C_1v80 | RESET_B | RESET_B | min_pulse_width | fall_constraint | 3 | 0.3449 | 0.01 | 1.4138 | 1.5 | +13.80 | 19.11 | 268 | 71.2 |
 
 The constraint tables of each corner add up as follows.
 
 | corner | tables | probes | core-seconds |
 | --- | --- | --- | --- |
-| ss_125C_1v60 | 9 | 5941 | 8869.8 |
-| ss_n40C_1v60 | 9 | 4824 | 7719.9 |
-| tt_025C_1v80 | 9 | 3410 | 2400.0 |
+| ss_125C_1v60 | 9 | 27890 | 11573.2 |
+| ss_n40C_1v60 | 9 | 20318 | 8321.6 |
+| tt_025C_1v80 | 9 | 7472 | 1633.0 |
 
-The last rebuild of the constraint tables alone (Sources) ran 210 constraint decks, which took 18989.6 core-seconds when each ran, from the cache or not.
+The last characterisation of the cell (Sources) ran 224 constraint decks, which took 21528.0 core-seconds when each ran, from the cache or not.
 
 ## Constraint search, side by side
 
@@ -395,6 +398,6 @@ These points could not be cut out alone: constraint_recovery_rising_RESET_B_rise
 
 ## Run cost
 
-The last characterisation of this cell (Sources) ran 274 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 274 of them from the cache, in 0 core-seconds on 8 workers.
+The last characterisation of this cell (Sources) ran 354 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 344 of them from the cache, in 372.9 core-seconds on 5 workers.
 
-Those core-seconds (core_seconds) count only the decks that the command simulated. Every deck of the work, cached or not, took 20864 core-seconds when it ran (every_deck_core_seconds), which is the cost of the whole work from an empty cache.
+Those core-seconds (core_seconds) count only the decks that the command simulated. Every deck of the work, cached or not, took 24826.8 core-seconds when it ran (every_deck_core_seconds), which is the cost of the whole work from an empty cache.

@@ -23,8 +23,7 @@ Each model file records what its numbers were made from.
 Other figures come from these records:
 
 - the sign-off report `build/signoff/extracted/report.json` (signoff 1.6c, configuration extracted, verdict OPEN), for the kit medians
-- the run record `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json` of the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 8` (ngspice-45 : Circuit level simulation program), for the run cost
-- the run record `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.arcs.json` of the last rebuild of the constraint tables alone, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 3 --arc constraints`, for the cost of the constraint decks
+- the run record `build/records/sky130_fd_sc_hd__dfxtp_1.extracted.json` of the last characterisation of the cell, `python -m nuance characterise --view extracted --corner ss_n40C_1v60 ss_125C_1v60 tt_025C_1v80 --cell sky130_fd_sc_hd__dfxtp_1 --models models --cache build/cache --records build/records --jobs 2` (ngspice-45 : Circuit level simulation program), for the run cost and the cost of the constraint decks
 - the side-by-side record `reports/constraint_search.json` of `python tools/search_side_by_side.py --old 9d5539f --jobs 8 --keep-new build/cache --dense --out reports/constraint_search.json --work build/side` (ngspice-45 : Circuit level simulation program), for the comparison of the two constraint searches
 
 ## tau and inv_1
@@ -121,21 +120,21 @@ The wire model reads Rgate from the slope of the written delay against load. Eac
 
 ## Interpolation between index points
 
-Every arc is also simulated at points between its index points, most of them at the geometric midpoint of one interval of one axis and at an index value of the other. There the bilinear value of the written table is compared with ngspice. The point label names the interval and the index of the other axis. The bound is 5% of the measured value or 2 ps, whichever is larger. An arc that misses it gains index points in refinement rounds, and is left out of the library when it still misses.
+Every arc is also simulated at points between its index points: the geometric midpoint of every interval of each axis at every index value of the other, and the centre of every cell. There the bilinear value of the written table is compared with ngspice. The point label names the interval and the index of the other axis, or the intervals of a cell. The bound is 5% of the measured value or 2 ps, whichever is larger. An arc that misses it gains index points in refinement rounds, and is left out of the library when it still misses.
 
 | corner | arc | table | worst error | point | at slew (ns) | at load (pF) | bound | kept |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | CLK to Q | cell_rise | -2.66% (-29.40 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (55.34 ps) | yes |
-| ss_125C_1v60 | CLK to Q | cell_fall | -2.75% (-30.79 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (56.06 ps) | yes |
-| ss_125C_1v60 | CLK to Q | rise_transition | +0.44% (+0.63 ps) | load 2-3 at slew 6 | 5 | 0.00763043 | 5% (7.12 ps) | yes |
-| ss_125C_1v60 | CLK to Q | fall_transition | +0.54% (+1.00 ps) | load 3-4 at slew 0 | 0.01 | 0.0226976 | 5% (9.28 ps) | yes |
-| ss_n40C_1v60 | CLK to Q | cell_rise | -1.96% (-27.11 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (69.22 ps) | yes |
-| ss_n40C_1v60 | CLK to Q | cell_fall | -1.86% (-26.97 ps) | slew 5-6 at load 0 | 2.9789 | 0.0005 | 5% (72.31 ps) | yes |
+| ss_125C_1v60 | CLK to Q | cell_rise | -2.67% (-29.74 ps) | slew 5-6, load 0-1 | 2.9789 | 0.000862354 | 5% (55.60 ps) | yes |
+| ss_125C_1v60 | CLK to Q | cell_fall | -2.75% (-31.38 ps) | slew 5-6, load 1-2 | 2.9789 | 0.00256518 | 5% (57.05 ps) | yes |
+| ss_125C_1v60 | CLK to Q | rise_transition | +0.45% (+0.32 ps) | slew 5-6, load 1-2 | 2.9789 | 0.00256518 | 5% (3.52 ps) | yes |
+| ss_125C_1v60 | CLK to Q | fall_transition | +0.58% (+1.08 ps) | slew 1-2, load 3-4 | 0.0472871 | 0.0226976 | 5% (9.28 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | cell_rise | -1.96% (-27.27 ps) | slew 5-6, load 0-1 | 2.9789 | 0.000842849 | 5% (69.52 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | cell_fall | -1.91% (-27.98 ps) | slew 5-6, load 1-2 | 2.9789 | 0.00239502 | 5% (73.15 ps) | yes |
 | ss_n40C_1v60 | CLK to Q | rise_transition | +0.22% (+0.19 ps) | load 1-2 at slew 3 | 0.223607 | 0.00239502 | 5% (4.20 ps) | yes |
-| ss_n40C_1v60 | CLK to Q | fall_transition | +0.70% (+0.92 ps) | load 3-4 at slew 3 | 0.223607 | 0.0193387 | 5% (6.65 ps) | yes |
-| tt_025C_1v80 | CLK to Q | cell_rise | -1.58% (-7.23 ps) | slew 5-6 at load 0 | 0.987985 | 0.0005 | 5% (22.87 ps) | yes |
-| tt_025C_1v80 | CLK to Q | cell_fall | -1.57% (-7.33 ps) | slew 5-6 at load 0 | 0.987985 | 0.0005 | 5% (23.29 ps) | yes |
-| tt_025C_1v80 | CLK to Q | rise_transition | +0.36% (+0.27 ps) | load 2-3 at slew 3 | 0.122474 | 0.00556026 | 5% (3.77 ps) | yes |
+| ss_n40C_1v60 | CLK to Q | fall_transition | +0.70% (+0.93 ps) | slew 1-2, load 3-4 | 0.0472871 | 0.0193387 | 5% (6.65 ps) | yes |
+| tt_025C_1v80 | CLK to Q | cell_rise | -1.59% (-7.31 ps) | slew 5-6, load 0-1 | 0.987985 | 0.00080946 | 5% (23.01 ps) | yes |
+| tt_025C_1v80 | CLK to Q | cell_fall | -1.60% (-7.87 ps) | slew 5-6, load 2-3 | 0.987985 | 0.00556026 | 5% (24.57 ps) | yes |
+| tt_025C_1v80 | CLK to Q | rise_transition | +0.40% (+0.30 ps) | slew 2-3, load 2-3 | 0.0806684 | 0.00556026 | 5% (3.77 ps) | yes |
 | tt_025C_1v80 | CLK to Q | fall_transition | +0.54% (+0.40 ps) | load 3-4 at slew 6 | 1.5 | 0.0145729 | 5% (3.71 ps) | yes |
 
 The index points added by refinement are listed per arc.
@@ -151,30 +150,30 @@ The index points added by refinement are listed per arc.
 The histograms count the error of the Liberty value against ngspice, in percent, at every point and in every table of every arc of the corner. Each bin holds its lower edge. An error of 5% or more can still be inside the bound where 2 ps is the larger.
 
 ```
-ss_125C_1v60, 152 errors
-below 0.5%    ########################################  132
-0.5 to 1%     ##                                          7
-1 to 2%       ###                                         9
-2 to 3%       #                                           4
+ss_125C_1v60, 488 errors
+below 0.5%    ########################################  401
+0.5 to 1%     ###                                        30
+1 to 2%       ####                                       39
+2 to 3%       ##                                         18
 3 to 5%                                                   0
 5% and above                                              0
 ```
 
 ```
-ss_n40C_1v60, 152 errors
-below 0.5%    ########################################  129
-0.5 to 1%     ####                                       12
-1 to 2%       ###                                        11
+ss_n40C_1v60, 488 errors
+below 0.5%    ########################################  391
+0.5 to 1%     ######                                     54
+1 to 2%       ####                                       43
 2 to 3%                                                   0
 3 to 5%                                                   0
 5% and above                                              0
 ```
 
 ```
-tt_025C_1v80, 152 errors
-below 0.5%    ########################################  134
-0.5 to 1%     ###                                        10
-1 to 2%       ##                                          8
+tt_025C_1v80, 488 errors
+below 0.5%    ########################################  410
+0.5 to 1%     ####                                       43
+1 to 2%       ###                                        35
 2 to 3%                                                   0
 3 to 5%                                                   0
 5% and above                                              0
@@ -186,10 +185,10 @@ The median error of the library's delay and slew tables against the kit's own ta
 
 | figure | value (%) |
 | --- | --- |
-| kit_median_error_ss_n40C_1v60_constraints_pct | 14.04 |
-| kit_median_error_ss_n40C_1v60_extracted_pct | 6.91 |
-| kit_median_error_tt_025C_1v80_constraints_pct | 12.30 |
-| kit_median_error_tt_025C_1v80_extracted_pct | 3.72 |
+| kit_median_error_ss_n40C_1v60_constraints_pct | 15.02 |
+| kit_median_error_ss_n40C_1v60_extracted_pct | 6.76 |
+| kit_median_error_tt_025C_1v80_constraints_pct | 13.95 |
+| kit_median_error_tt_025C_1v80_extracted_pct | 3.59 |
 
 The merged library of that sign-off run held these cells.
 
@@ -200,38 +199,38 @@ The merged library of that sign-off run held these cells.
 
 ## Constraints
 
-The kit's index points of each constraint table are searched in a deck of its own, and its held-out and added points in later decks. The least and greatest value of each table are given with the index point where they occur, as the slew of the related pin and then that of the constrained pin. A pulse width table has the related slew only. Setup and hold values can be negative. The index gives the points of each slew, the kit's and those that refinement added; the held-out error is that of the worst held-out point, the table read bilinearly less the searched value, against its bound of 5 % or 2 ps.
+The kit's index points of each constraint table are searched in a deck of its own, and its held-out and added points in later decks. The least and greatest value of each table are given with the index point where they occur, as the slew of the related pin and then that of the constrained pin. A pulse width table has the related slew only. Setup and hold values can be negative. The index gives the points of each slew, the kit's and those that refinement added; the held-out error is that of the worst held-out point, the table read bilinearly less the end of the point's last bracket further from it, against its bound of 5 % or 2 ps.
 
 | corner | pin | related pin | timing type | table | index | least (ns) | at slews (ns) | greatest (ns) | at slews (ns) | held-out error (ps) | bound (ps) | probes | core-seconds |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | 15x11 | -0.1796 | 5, 0.01 | 0.8314 | 0.01, 5 | -12.62 | 14.31 | 1180 | 1048.8 |
-| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | 15x11 | -0.4664 | 5, 0.01 | 1.8332 | 0.01, 5 | -1.56 | 2.00 | 1179 | 1034.5 |
-| ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | 13x11 | -0.593 | 0.01, 5 | 0.1946 | 5, 0.01 | +3.19 | 3.20 | 956 | 913.7 |
-| ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | 13x11 | -1.3181 | 0.01, 5 | 0.5564 | 5, 0.01 | -3.00 | 4.32 | 847 | 843.5 |
-| ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 7 | 0.2736 | 0.01 | 1.2352 | 5 | -22.55 | 55.04 | 216 | 239.5 |
-| ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 7 | 0.3792 | 0.01 | 2.1207 | 5 | +7.72 | 22.02 | 242 | 270.5 |
-| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | 12x9 | -0.5186 | 5, 0.01 | 1.3387 | 0.01, 5 | -12.66 | 15.36 | 797 | 693.4 |
-| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | 12x9 | -0.8607 | 5, 0.01 | 2.9183 | 0.01, 5 | +8.44 | 13.93 | 812 | 751.0 |
-| ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | 8x11 | -1.0708 | 0.01, 5 | 0.5686 | 5, 0.01 | -1.71 | 2.00 | 657 | 737.8 |
-| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | 8x11 | -2.2114 | 0.01, 5 | 1.0656 | 5, 0.01 | -20.45 | 41.49 | 591 | 619.5 |
-| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 7 | 0.2911 | 0.01 | 2.0029 | 5 | -25.59 | 81.80 | 230 | 292.9 |
-| ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 7 | 0.4917 | 0.01 | 4.8048 | 5 | +24.23 | 33.87 | 250 | 332.5 |
-| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | 11x8 | -0.0091 | 1.13975, 0.01 | 0.2549 | 0.01, 1.5 | -1.30 | 2.00 | 636 | 337.0 |
-| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | 11x8 | -0.0616 | 1.5, 0.01 | 0.6676 | 0.01, 1.5 | +1.00 | 2.00 | 613 | 351.8 |
-| tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | 10x8 | -0.1639 | 0.01, 1.5 | 0.0317 | 0.866025, 0.01 | +1.82 | 2.00 | 571 | 284.2 |
-| tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | 10x8 | -0.4964 | 0.01, 1.5 | 0.1291 | 1.5, 0.01 | +1.26 | 2.00 | 465 | 246.9 |
-| tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 5 | 0.1542 | 0.01 | 0.3525 | 1.5 | -8.07 | 10.16 | 132 | 117.6 |
-| tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 5 | 0.2217 | 0.01 | 0.9199 | 1.5 | -5.03 | 29.20 | 136 | 130.1 |
+| ss_125C_1v60 | D | CLK | setup_rising | rise_constraint | 23x23 | -0.1796 | 5, 0.01 | 0.8314 | 0.01, 5 | +1.98 | 2.00 | 5530 | 1425.6 |
+| ss_125C_1v60 | D | CLK | setup_rising | fall_constraint | 23x23 | -0.4664 | 5, 0.01 | 1.8332 | 0.01, 5 | +1.99 | 2.00 | 5684 | 1477.1 |
+| ss_125C_1v60 | D | CLK | hold_rising | rise_constraint | 16x30 | -0.593 | 0.01, 5 | 0.1946 | 5, 0.01 | -2.03 | 2.25 | 4199 | 1243.1 |
+| ss_125C_1v60 | D | CLK | hold_rising | fall_constraint | 16x30 | -1.3188 | 0.223276, 5 | 0.5564 | 5, 0.01 | -2.51 | 2.51 | 3943 | 1156.9 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 7 | 0.2736 | 0.01 | 1.2352 | 5 | -22.55 | 55.04 | 216 | 70.5 |
+| ss_125C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 7 | 0.3792 | 0.01 | 2.1207 | 5 | +8.42 | 21.98 | 242 | 79.7 |
+| ss_n40C_1v60 | D | CLK | setup_rising | rise_constraint | 16x14 | -0.5186 | 5, 0.01 | 1.3387 | 0.01, 5 | +2.00 | 2.00 | 2695 | 609.0 |
+| ss_n40C_1v60 | D | CLK | setup_rising | fall_constraint | 16x14 | -0.8607 | 5, 0.01 | 2.9183 | 0.01, 5 | +1.99 | 2.00 | 2722 | 693.1 |
+| ss_n40C_1v60 | D | CLK | hold_rising | rise_constraint | 14x26 | -1.0708 | 0.01, 5 | 0.5686 | 5, 0.01 | -1.59 | 2.00 | 3335 | 905.9 |
+| ss_n40C_1v60 | D | CLK | hold_rising | fall_constraint | 14x26 | -2.2114 | 0.01, 5 | 1.0656 | 5, 0.01 | -1.93 | 2.00 | 3167 | 774.8 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | rise_constraint | 7 | 0.2911 | 0.01 | 2.0029 | 5 | -25.59 | 81.80 | 230 | 68.8 |
+| ss_n40C_1v60 | CLK | CLK | min_pulse_width | fall_constraint | 7 | 0.4917 | 0.01 | 4.8048 | 5 | +24.93 | 33.83 | 250 | 81.7 |
+| tt_025C_1v80 | D | CLK | setup_rising | rise_constraint | 12x10 | -0.0091 | 1.13975, 0.01 | 0.2549 | 0.01, 1.5 | +2.00 | 2.00 | 1333 | 212.3 |
+| tt_025C_1v80 | D | CLK | setup_rising | fall_constraint | 12x10 | -0.0616 | 1.5, 0.01 | 0.6676 | 0.01, 1.5 | +2.00 | 2.00 | 1334 | 208.6 |
+| tt_025C_1v80 | D | CLK | hold_rising | rise_constraint | 13x10 | -0.1639 | 0.01, 1.5 | 0.0317 | 0.866025, 0.01 | +1.85 | 2.00 | 1407 | 253.5 |
+| tt_025C_1v80 | D | CLK | hold_rising | fall_constraint | 13x10 | -0.4964 | 0.01, 1.5 | 0.1291 | 1.5, 0.01 | +1.99 | 2.00 | 1094 | 200.7 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | rise_constraint | 5 | 0.1542 | 0.01 | 0.3525 | 1.5 | -8.07 | 10.16 | 133 | 30.7 |
+| tt_025C_1v80 | CLK | CLK | min_pulse_width | fall_constraint | 5 | 0.2217 | 0.01 | 0.9199 | 1.5 | +2.50 | 11.17 | 136 | 32.4 |
 
 The constraint tables of each corner add up as follows.
 
 | corner | tables | probes | core-seconds |
 | --- | --- | --- | --- |
-| ss_125C_1v60 | 6 | 4620 | 4350.5 |
-| ss_n40C_1v60 | 6 | 3337 | 3427.1 |
-| tt_025C_1v80 | 6 | 2553 | 1467.6 |
+| ss_125C_1v60 | 6 | 19814 | 5452.9 |
+| ss_n40C_1v60 | 6 | 12399 | 3133.3 |
+| tt_025C_1v80 | 6 | 5437 | 938.2 |
 
-The last rebuild of the constraint tables alone (Sources) ran 144 constraint decks, which took 9245.0 core-seconds when each ran, from the cache or not.
+The last characterisation of the cell (Sources) ran 148 constraint decks, which took 9524.7 core-seconds when each ran, from the cache or not.
 
 ## Constraint search, side by side
 
@@ -306,6 +305,6 @@ At ss_n40C_1v60, up to three points of every table (the diagonal of a 3 by 3 tab
 
 ## Run cost
 
-The last characterisation of this cell (Sources) ran 183 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 183 of them from the cache, in 0 core-seconds on 8 workers.
+The last characterisation of this cell (Sources) ran 202 decks at ss_n40C_1v60, ss_125C_1v60, tt_025C_1v80, 202 of them from the cache, in 0 core-seconds on 2 workers.
 
-Those core-seconds (core_seconds) count only the decks that the command simulated. Every deck of the work, cached or not, took 9516.2 core-seconds when it ran (every_deck_core_seconds), which is the cost of the whole work from an empty cache.
+Those core-seconds (core_seconds) count only the decks that the command simulated. Every deck of the work, cached or not, took 9925 core-seconds when it ran (every_deck_core_seconds), which is the cost of the whole work from an empty cache.

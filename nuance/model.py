@@ -1,4 +1,3 @@
-import bisect
 import copy
 import json
 import math
@@ -6,7 +5,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import benches, cells, constraints, corners, effort, kit, liberty, names, spice, tables
+from . import benches, cells, constraints, corners, effort, kit, liberty, names, playback, spice, tables
 
 EFFORTS = (1, 2, 4, 6, 8)
 MISMATCH_EFFORTS = (1, 2, 4, 8)
@@ -850,12 +849,11 @@ def constraint_reason(worst, rounds):
 def row_between(rows, slews, slew, h, tau):
     """The row model at slew and h = load / c_in: the rows of the two index slews around slew (one row at an
     index slew), linear in slew between them, as the playback deck evaluates it."""
-    for i, value in enumerate(slews):
-        if math.isclose(slew, value, rel_tol=1e-9):
-            return float(rows[i](h, tau))
-    i = min(max(bisect.bisect_right(slews, slew) - 1, 0), len(slews) - 2)
-    weight = (slew - slews[i]) / (slews[i + 1] - slews[i])
-    return float((1 - weight) * rows[i](h, tau) + weight * rows[i + 1](h, tau))
+    first, second = playback.bracket(slews, slew)
+    if first == second:
+        return float(rows[first](h, tau))
+    weight = (slew - slews[first]) / (slews[second] - slews[first])
+    return float((1 - weight) * rows[first](h, tau) + weight * rows[second](h, tau))
 
 
 def judged_reason(built):

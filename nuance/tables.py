@@ -195,9 +195,9 @@ def judge_model(entries, played):
 
 def misses(entries):
     """(axis, interval) of every held-out point outside 5% or 2 ps in any table, read bilinearly or from the row
-    model where judge_model has stored its value. A cell's centre gives an
-    interval of each axis, but not where a point on one of the cell's own edges missed: that line's miss already
-    splits its interval, and the cell's halves are judged again."""
+    model where judge_model has stored its value. A cell's centre gives an interval of each axis, but not where
+    a point on one of the cell's own edges missed: that line's miss already splits its interval, and the cell's
+    halves are judged again."""
     lines = set()
     cells = set()
     for entry in entries:

@@ -86,7 +86,7 @@ Second round
      - Removal searched with the recovery criterion lands on the recovery boundary with its sign reversed, so a RESET_B release 0.29 ns before CLK passes both checks.
      - high
      - Removal has a criterion of its own. With D = 1 and Q = 0, RESET_B rises near or after CLK, and Q must stay low without a glitch until the next CLK edge.
-     - The ``removal`` mode in ``nuance/criteria.py`` and its deck lines. ``test_removal_search_does_not_return_the_recovery_boundary_with_its_sign_flipped`` searches both tables on constructed outcomes with recovery at 0.30 ns, ``test_removal_fails_a_glitch_that_returns_low`` and the removal cases of ``tests/cases/probes_removal.json`` hold the glitch rule, ``test_replay_of_a_recorded_removal_deck`` replays the ss_n40C_1v60 removal deck of dfrtp_4, and ``tests/test_clear_second.py`` simulates one point of recovery and removal again with a running clock. signoff's recovery and removal items on dfrtp_4 run at three corners in CI.
+     - The ``removal`` mode in ``nuance/criteria.py`` and its deck lines. ``test_removal_search_does_not_return_the_recovery_boundary_with_its_sign_flipped`` searches both tables on constructed outcomes with recovery at 0.30 ns, ``test_removal_fails_a_glitch_that_returns_low`` and the removal cases of ``tests/cases/probes_removal.json`` hold the glitch rule, ``test_replay_of_a_recorded_removal_deck`` replays the ss_n40C_1v60 removal deck of dfrtp_4, and ``tests/test_clear_second.py`` simulates one point of recovery and removal again with a running clock. signoff's removal items on dfrtp_4 run at three corners in CI and its recovery items at tt_025C_1v80 only, since the ss recovery tables are left out.
    * - S3
      - A rule that allowed a wider bound behind a ``tool:`` row would let an arc that misses by 5 % ship with CI green.
      - high
@@ -167,6 +167,11 @@ The change from the fixed bisection to a predicted bracket with secant steps was
      - high
      - Every cell centre held out, judged on both bracket ends.
      - ``tests/test_constraint_alone.py``.
+   * - C10
+     - Found after this round: the README and the index page named dfrtp_4 recovery at both ss corners, where the library leaves it out.
+     - medium
+     - They and row S2 name it at tt_025C_1v80 only.
+     - None; documents only.
 
 Fourth round
 ------------

@@ -17,8 +17,8 @@ The sign-off limits name six cells at three corners. The library holds sky130_fd
      - CLK to Q, setup, hold, pulse widths
      - CLK to Q, setup, hold, pulse widths
    * - sky130_fd_sc_hd__dfrtp_4
-     - CLK to Q, clear, setup, hold, recovery, removal, pulse widths
-     - CLK to Q, clear, setup, hold, recovery, removal, pulse widths
+     - CLK to Q, clear, setup, hold, recovery left out (misses), removal, pulse widths
+     - CLK to Q, clear, setup, hold, recovery left out (misses), removal, pulse widths
      - CLK to Q, clear, setup, hold, recovery, removal, pulse widths
    * - sky130_fd_sc_hd__sdfxtp_2
      - not characterised
@@ -37,7 +37,7 @@ The sign-off limits name six cells at three corners. The library holds sky130_fd
      - not characterised
      - not characterised
 
-Each built cell carries the same timing groups at every corner.
+Each built cell carries the timing groups below at every corner, except dfrtp_4's recovery_rising, which is written at tt_025C_1v80 only.
 
 .. list-table:: Timing groups of the built cells
    :header-rows: 1
@@ -93,7 +93,7 @@ Each built cell carries the same timing groups at every corner.
      - min_pulse_width
      - fall_constraint (low pulse)
 
-The clear only pulls Q low, so it has fall tables alone, each holding the slowest of six side states at every point. No arc of either cell is left out, and the ``left_out`` list of every committed model file is empty. The delay tables use the kit's 7 by 7 index, except the clear, where refinement added index points between the kit's (10 slews by 10 loads at both ss corners, 7 by 8 at tt_025C_1v80). Held-out points lie on every line and in every cell of each table. Every constraint table holds the kit's index points (3 by 3, and 3 slews for a pulse width) and the points that refinement added between them where a held-out point missed, up to 23 by 23 (setup of dfxtp_1 at ss_125C_1v60) and 23 by 39 (recovery of dfrtp_4 there). Only dfrtp_4's removal and RESET_B low pulse at ss_125C_1v60 and tt_025C_1v80 kept the kit's index. dfrtp_4's recovery at both ss corners still misses after four rounds and is left out of the library, listed in ``signoff/pending`` with its error. The Held-out points section of the flow manual gives every index.
+The clear only pulls Q low, so it has fall tables alone, each holding the slowest of six side states at every point. No delay arc of either cell is left out, and the top-level ``left_out`` list of every committed model file, which holds left-out arcs, is empty. The delay tables use the kit's 7 by 7 index, except the clear, where refinement added index points between the kit's (10 slews by 10 loads at both ss corners, 7 by 8 at tt_025C_1v80). Held-out points lie on every line and in every cell of a delay table, and on the first and last lines and in every cell of a constraint table. Every constraint table holds the kit's index points (3 by 3, and 3 slews for a pulse width) and the points that refinement added between them where a held-out point missed, up to 23 by 23 (setup of dfxtp_1 at ss_125C_1v60) and 23 by 39 (recovery of dfrtp_4 there). Only dfrtp_4's removal and RESET_B low pulse at ss_125C_1v60 and tt_025C_1v80 kept the kit's index. dfrtp_4's recovery at both ss corners still misses after four rounds and is left out of the library, listed in ``signoff/pending`` with its error. The Held-out points section of the flow manual gives every index.
 
 .. toctree::
    :maxdepth: 2

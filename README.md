@@ -2,7 +2,7 @@
 
 nuance-wire characterises the output stages of the sky130_fd_sc_hd flip-flops, latches and clock gates. Each arc is simulated in ngspice on the cell's extracted netlist, fitted with a logical-effort model and written as NLDM Liberty at ss_n40C_1v60, ss_125C_1v60 and tt_025C_1v80. OpenSTA, Yosys and the sign-off tool `signoff` read the libraries. Checks of the wires that these cells drive will be added later.
 
-The library now contains sky130_fd_sc_hd__dfxtp_1 from the extracted view at the three corners, with its CLK to Q arc, the setup and hold of D and the minimum high and low pulse widths of CLK, and sky130_fd_sc_hd__dfrtp_4 at the same corners with its CLK to Q arc, its RESET_B to Q clear arc (the slowest of six side states at each point), the setup and hold of D, the recovery and removal of RESET_B and the minimum pulse widths of CLK high and low and of RESET_B low. Each table row is fitted with a four-term row model whose last term follows a slow input edge. The constraints are found by a search that runs inside one ngspice deck per table. Each point starts at a value predicted from the finished points and fitted classes of tables, steps outward until a probe passes and one fails, and then steps on a model of the CLK to Q push-out to a 1 ps bracket. Each delay arc is also simulated at points between the index points, which no fit uses, and the written tables are checked there. Each constraint table is searched between its index points in the same way, and where such a point misses, the index gains points between the kit's and the new points are searched, so that a table holds up to 15 by 11 points. The ss corners use the R and C extraction and tt the C-only one, for the reason given in the Netlists section of the flow manual. The other cells and corners of the sign-off limits are listed in `signoff/pending`.
+The library now contains sky130_fd_sc_hd__dfxtp_1 from the extracted view at the three corners, with its CLK to Q arc, the setup and hold of D and the minimum high and low pulse widths of CLK, and sky130_fd_sc_hd__dfrtp_4 at the same corners with its CLK to Q arc, its RESET_B to Q clear arc (the slowest of six side states at each point), the setup and hold of D, the removal of RESET_B, and its recovery at tt_025C_1v80 only (left out at both ss corners, where it misses by +14.2 and +2.8 ps against 2.0 ps, see `signoff/pending`), and the minimum pulse widths of CLK high and low and of RESET_B low. Each table row is fitted with a four-term row model whose last term follows a slow input edge. The constraints are found by a search that runs inside one ngspice deck per table. Each point starts at a value predicted from the finished points and fitted classes of tables, steps outward until a probe passes and one fails, and then steps on a model of the CLK to Q push-out to a 1 ps bracket. Each delay arc is also simulated at points between the index points, which no fit uses, and the written tables are checked there. Each constraint table is searched between its index points in the same way, and where such a point misses, the index gains points between the kit's and the new points are searched, so that a table holds up to 23 by 39 points. The ss corners use the R and C extraction and tt the C-only one, for the reason given in the Netlists section of the flow manual. The other cells and corners of the sign-off limits are listed in `signoff/pending`.
 
 ## Setting up
 
